@@ -1,0 +1,234 @@
+demux bench: bit order of w[7:0] and e[3:0], and the slicer-output timing window that passes
+* clk_buf (instantiated) makes ck, ckb, ck500, ck250 from a 1 GHz differential clock as clk_dly
+* gives it (CM 1.42 V, 0.4 V pp diff, 50 ps edges, 500 ohm per side); ck carries the even and
+* error slicers' clock inputs, ckb the odd one's (kit-device equivalents until cells/slicer.spice
+* exists). rstb is low until 2.3 ns.
+* Data: PRBS7 (x^7+x^6+1, all-ones seed) bits d[n]; qe carries d[2k+30] after ck edge k, qo
+* carries d[2k+31] after ckb edge k+1/2, qx carries d[150+k] after ck edge k (offsets chosen so
+* that each stream changes at least 3 times in bits 3..8, which the margin runs read), as the slicers' SR latches
+* give them: each changes tq after its clock edge (50% points; a 40 ps ramp through 1 kohm into
+* the demux pin's wire). Pe, Po, Px hold 48 bits of each stream, bit k = floor(P/2^k) mod 2
+* (generated once from the recurrence above and typed in).
+* Nominal run (tq = 200 ps, the middle of the slicers' 150-250 ps): a word is read on each
+* ck250 falling edge (the edge the lane samples on) from 11 ns, 3 words. The ck edge kc that
+* loaded it is the ck rising edge 2 ns before that ck250 edge, and then
+*   w(2m) = qe bit kc-5+m, w(2m+1) = qo bit kc-5+m, e(m) = qx bit kc-5+m, m = 0..3 (w0 oldest).
+* Each word is read 1 ns before, at, and 1 ns after that ck250 falling edge and must match all
+* three times (the lane's sampling window). A measure that fails counts as an error.
+* Prints demux_errors, demux_words, qe_delay_ps (the data timing as measured), retime_slack_ps (the qe and qx samples' arrival at E0/X0 before the
+* demux's ck edge, the half-cycle path; the flop's setup, ~60-80 ps at ss_hot, comes off it).
+* Margin runs: 3-step bisections of the latest tq that passes (start bracket 250..750 ps) and the
+* earliest (-550..150 ps), each a 9.8 ns run that reads the first shift stages E0, O0, X0
+* (after ck edge k they hold qe, qo, qx bit k-1) at ck edges 3..8 + 0.85 ns.
+* demux_setup_ps = latest passing tq - 250 ps; demux_hold_ps = 150 ps - earliest passing tq;
+* resolution 62 and 88 ps, rounded toward the smaller margin; no passing step leaves 0.
+* Run 0 (3 ns) finds clk_buf's delay dck so that tq is counted from the real ck edge.
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../cells/clk_buf.spice
+.include ../cells/demux.spice
+.param cm=1.42 amp=0.1
+.param dck=300p tq=200p
+.param Pe=26160218628742 Po=257946561572715 Px=123962809143060
+* ck edge 0 is the input's differential crossing at 0.225 ns plus clk_buf's delay dck
+.param tck0={0.225n + dck}
+.func bit(P, k) {floor(P/pow(2,k)) - 2*floor(P/pow(2,k+1))}
+* a 40 ps ramp from the previous bit to bit floor(x), starting 20 ps before the 50% point
+.func ramp(P, x) {bit(P,floor(x)-1) + (bit(P,floor(x)) - bit(P,floor(x)-1))*min((x-floor(x))*25,1)}
+
+* slicer clock input stand-in: StrongARM tail nfet W=4 and four precharge pfets W=1, all L=0.15
+.subckt slicer_ck clk vdd vss
+XMn vss clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMp vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
+.ends slicer_ck
+
+Vdd vdd 0 {vdd}
+Vpa pa 0 pulse(-1 1 0.2n 50p 50p 450p 1n)
+Bp sp 0 v = {cm} + {amp}*v(pa)
+Bn sn 0 v = {cm} - {amp}*v(pa)
+Rp sp inp 500
+Rn sn inn 500
+Vr r0 0 pwl(0 0 2.3n 0 2.35n {vdd})
+Rr r0 rstb 1k
+Xcb inp inn rstb ck ckb ck500 ck250 ck125 vdd 0 clk_buf
+Xse ck vdd 0 slicer_ck
+Xsx ck vdd 0 slicer_ck
+Xso ckb vdd 0 slicer_ck
+
+* slicer outputs
+Be qes 0 v = {vdd} * ramp({Pe}, (time - {tck0} - {tq} + 20p)/1n)
+Bo qos 0 v = {vdd} * ramp({Po}, (time - {tck0} - 500p - {tq} + 20p)/1n)
+Bx qxs 0 v = {vdd} * ramp({Px}, (time - {tck0} - {tq} + 20p)/1n)
+Rqe qes qe 1k
+Rqo qos qo 1k
+Rqx qxs qx 1k
+
+Xdm qe qo qx ck ckb ck500 ck250 rstb w7 w6 w5 w4 w3 w2 w1 w0 e3 e2 e1 e0 vdd 0 demux
+
+.control
+save v(vdd) v(ck) v(ck250) v(qe) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(e0) v(e1) v(e2) v(e3)
+save v(xdm.e0q) v(xdm.o0q) v(xdm.x0q) v(xdm.qe1) v(xdm.qx1) v(xdm.cki)
+* cross-run state lives in control variables (vectors belong to one run's plot)
+* (the pattern words are retyped after each run: a control variable keeps 6 digits)
+* --- run 0: clk_buf's delay from the input crossing to ck
+tran 5p 3n
+meas tran vsup avg v(vdd) from=0.5n to=1n
+let vhv = vsup/2
+set vh = $&vhv
+meas tran tck2 when v(ck)=$&vhv rise=1 td=2.225n
+let dckv = tck2 - 2.225n
+let tck0v = 0.225n + dckv
+set tck0 = $&tck0v
+print dckv
+alterparam dck = $&dckv
+* --- run 1: nominal timing, words
+alterparam tq = 200p
+reset
+tran 5p 23.5n
+let Pev = 26160218628742
+let Pov = 257946561572715
+let Pxv = 123962809143060
+let nerr = 0
+let nwd = 0
+foreach j 1 2 3
+  meas tran ts$j when v(ck250)=$vh fall=$j td=11n
+  let tsj = ts$j
+  let kc = floor((tsj - 2n - $tck0)/1n)
+  foreach d 1 2 3
+    let tsd = tsj + ($d - 2)*1n
+    let m = 0
+    foreach i 0 2 4 6
+      meas tran w$j$d$i find v(w$i) at=$&tsd
+      let got = -1
+      let got = w$j$d$i gt $vh
+      let k = kc - 5 + m
+      let xb = floor(Pev/2^k) - 2*floor(Pev/2^(k+1))
+      if got ne xb
+        let nerr = nerr + 1
+      end
+      let m = m + 1
+    end
+    let m = 0
+    foreach i 1 3 5 7
+      meas tran w$j$d$i find v(w$i) at=$&tsd
+      let got = -1
+      let got = w$j$d$i gt $vh
+      let k = kc - 5 + m
+      let xb = floor(Pov/2^k) - 2*floor(Pov/2^(k+1))
+      if got ne xb
+        let nerr = nerr + 1
+      end
+      let m = m + 1
+    end
+    foreach i 0 1 2 3
+      meas tran e$j$d$i find v(e$i) at=$&tsd
+      let got = -1
+      let got = e$j$d$i gt $vh
+      let k = kc - 5 + $i
+      let xb = floor(Pxv/2^k) - 2*floor(Pxv/2^(k+1))
+      if got ne xb
+        let nerr = nerr + 1
+      end
+    end
+  end
+  let nwd = nwd + 1
+end
+let demux_errors = nerr
+let demux_words = nwd
+* data timing as measured: qe's first change after 11 ns against the ck edge before it
+meas tran tqe1 when v(qe)=$vh cross=1 td=11n
+let tckq = tqe1 - 0.7n
+meas tran tckb1 when v(ck)=$vh rise=1 td=$&tckq
+let qe_delay_ps = 0
+let qe_delay_ps = (tqe1 - tckb1)*1e12
+* half-cycle path: last change of qe1 / qx1 before the cki edge that follows it
+meas tran tq1 when v(xdm.qe1)=$vh cross=1 td=11n
+meas tran tci1 when v(xdm.cki)=$vh rise=1 td=$&tq1
+meas tran tx1 when v(xdm.qx1)=$vh cross=1 td=11n
+meas tran tci2 when v(xdm.cki)=$vh rise=1 td=$&tx1
+let sl1 = 0
+let sl2 = 0
+let sl1 = tci1 - tq1
+let sl2 = tci2 - tx1
+let retime_slack_ps = sl1*1e12
+if sl2 lt sl1
+  let retime_slack_ps = sl2*1e12
+end
+print demux_errors demux_words qe_delay_ps retime_slack_ps
+set demux_errors = $&demux_errors
+set demux_words = $&demux_words
+* --- margin runs: bisection, 3 steps a side
+set slo = 250e-12
+set shi = 750e-12
+set hlo = -550e-12
+set hhi = 150e-12
+set spass = 0
+set hpass = 0
+foreach r 1 2 3 4 5 6
+  if $r le 3
+    let tqv = ($slo + $shi)/2
+  else
+    let tqv = ($hlo + $hhi)/2
+  end
+  set tqs = $&tqv
+  alterparam tq = $&tqv
+  reset
+  tran 5p 9.8n
+  let Pev = 26160218628742
+  let Pov = 257946561572715
+  let Pxv = 123962809143060
+  let nerr = 0
+  foreach k 3 4 5 6 7 8
+    let tsv = $tck0 + $k*1n + 0.85n
+    meas tran se$r$k find v(xdm.e0q) at=$&tsv
+    meas tran so$r$k find v(xdm.o0q) at=$&tsv
+    meas tran sx$r$k find v(xdm.x0q) at=$&tsv
+    let kb = $k - 1
+    let xe = floor(Pev/2^kb) - 2*floor(Pev/2^(kb+1))
+    let xo = floor(Pov/2^kb) - 2*floor(Pov/2^(kb+1))
+    let xx = floor(Pxv/2^kb) - 2*floor(Pxv/2^(kb+1))
+    let ge = -1
+    let go = -1
+    let gx = -1
+    let ge = se$r$k gt $vh
+    let go = so$r$k gt $vh
+    let gx = sx$r$k gt $vh
+    if ge ne xe
+      let nerr = nerr + 1
+    end
+    if go ne xo
+      let nerr = nerr + 1
+    end
+    if gx ne xx
+      let nerr = nerr + 1
+    end
+  end
+  echo margin run $r tq $tqs errors $&nerr
+  if $r le 3
+    if nerr = 0
+      set slo = $tqs
+      set spass = 1
+    else
+      set shi = $tqs
+    end
+  else
+    if nerr = 0
+      set hhi = $tqs
+      set hpass = 1
+    else
+      set hlo = $tqs
+    end
+  end
+end
+let demux_errors = $demux_errors
+let demux_words = $demux_words
+let demux_setup_ps = 0
+let demux_hold_ps = 0
+if $spass gt 0
+  let demux_setup_ps = ($slo - 250e-12)*1e12
+end
+if $hpass gt 0
+  let demux_hold_ps = (150e-12 - $hhi)*1e12
+end
+print demux_errors demux_words demux_setup_ps demux_hold_ps
+.endc
+.end

@@ -1,0 +1,111 @@
+* mult: each signed multiplier in place on the summer, 31 codes, DC gain per code
+* The summer with its four multipliers and the slicer loads; one multiplier at a time is driven
+* with +/-100 mV differential DC at its input CM (1.42 V, the rx_in/dly_line/cr_diff target),
+* the other inputs sit at that CM. Two settings: the other taps at code 0, and the other taps at
+* +15 (the cascodes' least headroom: the sink at its smallest current). Gain per code =
+* (Vd(+100 mV) - Vd(-100 mV)) / 0.2 V, Vd = v(sump) - v(sumn). One DC sweep per tap and
+* setting: the code k (source vk, -15..+15) inside, the input step (vdif, -0.1 / +0.1 V)
+* outside; the code pins and input levels follow vk and vdif through behavioural bench sources
+* (stimulus only, ahead of the 250 ohm source resistors and on the static code pins). Each table goes to
+* gains_<tap>_others<0|15>.txt in the run folder ("code gain", -15..+15), for the post step
+* build/tools/linearity, which prints nonmonotonic_steps and linearity_error_pct.
+* Prints sum_cm_v (the summing-node CM at the tap's code +15, each sweep).
+* vcas and vcms from bias_gen (the multipliers need vcas = 0.90 VDD, see cells/mult.spice).
+.include ../cells/mult.spice
+.include ../cells/summer.spice
+.include ../cells/bias_gen.spice
+.include ../cells/slicer.spice
+vd vdd 0 {vdd}
+Xbias vbn vcas vcm vcms vdd 0 bias_gen
+* stimulus: code k, input step, which tap is swept (vs_<tap> = 1), level of the other taps
+vk kc 0 0
+vdif dif 0 0.1
+voth oth 0 0
+vs_c s_c 0 1
+vs_p s_p 0 0
+vs_fl s_fl 0 0
+vs_fr s_fr 0 0
+* sign-magnitude bits of round(k): magnitude m = |k|
+.func km(x) = floor(abs(x) + 0.5)
+.func kb3(x) = km(x) > 7.5 ? 1 : 0
+.func kb2(x) = km(x) - 8*kb3(x) > 3.5 ? 1 : 0
+.func kb1(x) = km(x) - 8*kb3(x) - 4*kb2(x) > 1.5 ? 1 : 0
+.func kb0(x) = km(x) - 8*kb3(x) - 4*kb2(x) - 2*kb1(x) > 0.5 ? 1 : 0
+* inputs: CM 1.42 V (rx_in/dly_line/cr_diff target) through 250 ohm a side (their output R)
+Bcp cpi 0 V = 1.42 + v(s_c)*v(dif)/2
+Bcn cni 0 V = 1.42 - v(s_c)*v(dif)/2
+rcp cpi cp 250
+rcn cni cn 250
+Bc4 c4 0 V = v(s_c) > 0.5 ? (v(kc) < -0.5 ? {vdd} : 0) : 0
+Bc3 c3 0 V = v(s_c) > 0.5 ? {vdd}*kb3(v(kc)) : v(oth)
+Bc2 c2 0 V = v(s_c) > 0.5 ? {vdd}*kb2(v(kc)) : v(oth)
+Bc1 c1 0 V = v(s_c) > 0.5 ? {vdd}*kb1(v(kc)) : v(oth)
+Bc0 c0 0 V = v(s_c) > 0.5 ? {vdd}*kb0(v(kc)) : v(oth)
+Bpp ppi 0 V = 1.42 + v(s_p)*v(dif)/2
+Bpn pni 0 V = 1.42 - v(s_p)*v(dif)/2
+rpp ppi pp 250
+rpn pni pn 250
+Bp4 p4 0 V = v(s_p) > 0.5 ? (v(kc) < -0.5 ? {vdd} : 0) : 0
+Bp3 p3 0 V = v(s_p) > 0.5 ? {vdd}*kb3(v(kc)) : v(oth)
+Bp2 p2 0 V = v(s_p) > 0.5 ? {vdd}*kb2(v(kc)) : v(oth)
+Bp1 p1 0 V = v(s_p) > 0.5 ? {vdd}*kb1(v(kc)) : v(oth)
+Bp0 p0 0 V = v(s_p) > 0.5 ? {vdd}*kb0(v(kc)) : v(oth)
+Bflp flpi 0 V = 1.42 + v(s_fl)*v(dif)/2
+Bfln flni 0 V = 1.42 - v(s_fl)*v(dif)/2
+rflp flpi flp 250
+rfln flni fln 250
+Bfl4 fl4 0 V = v(s_fl) > 0.5 ? (v(kc) < -0.5 ? {vdd} : 0) : 0
+Bfl3 fl3 0 V = v(s_fl) > 0.5 ? {vdd}*kb3(v(kc)) : v(oth)
+Bfl2 fl2 0 V = v(s_fl) > 0.5 ? {vdd}*kb2(v(kc)) : v(oth)
+Bfl1 fl1 0 V = v(s_fl) > 0.5 ? {vdd}*kb1(v(kc)) : v(oth)
+Bfl0 fl0 0 V = v(s_fl) > 0.5 ? {vdd}*kb0(v(kc)) : v(oth)
+Bfrp frpi 0 V = 1.42 + v(s_fr)*v(dif)/2
+Bfrn frni 0 V = 1.42 - v(s_fr)*v(dif)/2
+rfrp frpi frp 250
+rfrn frni frn 250
+Bfr4 fr4 0 V = v(s_fr) > 0.5 ? (v(kc) < -0.5 ? {vdd} : 0) : 0
+Bfr3 fr3 0 V = v(s_fr) > 0.5 ? {vdd}*kb3(v(kc)) : v(oth)
+Bfr2 fr2 0 V = v(s_fr) > 0.5 ? {vdd}*kb2(v(kc)) : v(oth)
+Bfr1 fr1 0 V = v(s_fr) > 0.5 ? {vdd}*kb1(v(kc)) : v(oth)
+Bfr0 fr0 0 V = v(s_fr) > 0.5 ? {vdd}*kb0(v(kc)) : v(oth)
+XDUT cp cn pp pn flp fln frp frn sump sumn c4 c3 c2 c1 c0 p4 p3 p2 p1 p0
++ fl4 fl3 fl2 fl1 fl0 fr4 fr3 fr2 fr1 fr0 vcas vcms vdd 0 summer
+* slicer loads: the three slicers (even, odd, error), thresholds at vcms, clk held at VDD
+* (evaluation: input pair in triode after the decision, its largest gate capacitance)
+Xse sump sumn vcms vcms vdd qe qeb vdd 0 slicer
+Xso sump sumn vcms vcms vdd qo qob vdd 0 slicer
+Xsx sump sumn vcms vcms vdd qx qxb vdd 0 slicer
+.control
+op
+let vh0 = v(vdd)
+set vh = "$&vh0"
+foreach oth 0 15
+  let ob = $vh * ($oth gt 0)
+  alter voth dc = $&ob
+  foreach t c p fl fr
+    foreach u c p fl fr
+      alter vs_$u dc = 0
+    end
+    alter vs_$t dc = 1
+    dc vk -15 15 1 vdif -0.1 0.1 0.2
+    let vdd_ = v(sump) - v(sumn)
+    let g = (vdd_[31,61] - vdd_[0,30]) / 0.2
+    let cm = (v(sump) + v(sumn)) / 2
+    let i = 0
+    foreach k -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let idx = $k + 15
+      let gk = g[idx]
+      if $k eq -15
+        echo "$k $&gk" > gains_{$t}_others{$oth}.txt
+      else
+        echo "$k $&gk" >> gains_{$t}_others{$oth}.txt
+      end
+    end
+    let g15 = g[30]
+    let cm15 = cm[61]
+    echo "sweep $t, other taps at $oth: gain at +15 = $&g15"
+    echo "sum_cm_v = $&cm15"
+  end
+end
+.endc
+.end

@@ -1,0 +1,119 @@
+* clk_buf: CML-to-CMOS clock buffer with /2 /4 /8 dividers, one per lane.
+* Driven by clk_dly's CML output (differential, CM 1.30-1.50 V, >= 0.4 V pp diff, 1 GHz,
+* ~500 ohm per side). Drives ck (even and error slicers, demux) and ckb (odd slicer, demux),
+* ck500 and ck250 (demux word strobe), ck125 (gwafir_ctrl's clock, long met2 run).
+* Budget (architecture sect. 2, 3): ck/ckb duty error <= 3%, skew <= 10 ps; /2 /4 /8 with
+* active-low reset rstb; no runt pulse when the input phase steps by one cd LSB (DR5).
+*
+* Structure: two NMOS-input mirror amplifiers with their inputs swapped (one per phase), so the
+* rising and falling edges of ck each come from the same kind of edge of one amplifier as ckb's;
+* three inverters per phase, with weak cross-coupled inverter pairs between the phases at the
+* first two inverter outputs, which pull the ck and ckb crossings together (skew, duty).
+* ckb carries a dummy equal to one slicer clock input, because ck drives two slicers and ckb one.
+* Dividers: synchronous counter of kit standard cells clocked by ckd (a copy of ck), so ck500, ck250 and ck125
+* all change a fixed clock-to-q after the same ck rising edge; rstb is released through a two-flop
+* synchroniser on ck, so a rstb edge near a ck edge cannot leave the counter metastable.
+* Kit standard cells (sky130_fd_sc_hd) are instantiated by name; the bench includes their netlists.
+.subckt clk_buf inp inn rstb ck ckb ck500 ck250 ck125 vdd vss
+
+* ---- local bias (no bias port): kit poly resistor into a diode nfet, ~50 uA at tt.
+* R = (VDD - Vgs) / 50 uA ~ 21 kohm: res_high_po w=0.35 l=22 (~63 squares x 325 ohm, heads small)
+XRb vdd nb vss sky130_fd_pr__res_high_po w=0.35 l=22
+* reference diode: L=0.5 like the lane's tails for matching; W=2 gives Vgs ~0.75 V at 50 uA
+XMb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- amplifier A (inp on the diode side): oa rises when inp > inn -> ckb after 3 inversions
+* tail 6x the reference (~300 uA): slews the ~15 fF output node by 1.2 V in ~60 ps
+XMta ta nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* input pair: W=4 L=0.15 gives gm ~2 mS at 150 uA, gain ~10 into the mirror's output resistance
+XM1a da inp ta vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2a oa inn ta vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirror load: W=4 keeps the diode node near VDD-0.8 V so the input pair stays saturated
+XM3a da da vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4a oa da vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---- amplifier B (inputs swapped): ob rises when inn > inp -> ck after 3 inversions
+XMtb tb nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM1b db inn tb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2b ob inp tb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3b db db vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4b ob db vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---- inverter 1 (small, light load on the amplifier output): Wp/Wn = 2 balances rise and fall
+XM5an a1 oa vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5ap a1 oa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM5bn b1 ob vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5bp b1 ob vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cross-coupled pair a1<->b1: about 1/2 of inverter 1, strong enough to align, weak enough
+* that the amplifiers still flip it
+XM6an b1 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM6ap b1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM6bn a1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM6bp a1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- inverter 2: fan-out ~3 from inverter 1
+XM7an a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM7ap a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM7bn b2 b1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM7bp b2 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* cross-coupled pair a2<->b2: 1/3 of inverter 2
+XM8an b2 a2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM8ap b2 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM8bn a2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM8bp a2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- output drivers: ~80 fF each (two slicer clocks ~40 fF, or one and the dummy; demux clock
+* buffer ~5 fF; ~200 um of met2 ~30 fF). nfet W=8 gives ~40 ps edges at ss_hot; pfet W=22
+* (2.75x, not 2x) because ck's crossing spacing is set by the sum of rise and fall delays down
+* the chain: at 16 the rising edges came 9.5 ps late at tt (ck and ckb both 49% high, 9.6 ps
+* crossing skew, docs/failures.md); 22 brings both to <= 4 ps at all three corners
+XM9an ckb a2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.16
+XM9ap ckb a2 vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.15 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16
+XM9bn ck b2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.16
+XM9bp ck b2 vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.15 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16
+
+* ---- divider clock ckd: its own inverter off b2, in phase with ck, so the five divider flops do
+* not load ck; the same inverter on a2 (output unused) keeps a2 and b2 loaded alike
+XM10bn ckd b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM10bp ckd b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM10an ckdb a2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM10ap ckdb a2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- dummy slicer clock input on ckb (ck drives the even and error slicers, ckb the odd one):
+* the same gates as one StrongARM clock input: tail nfet W=4 and four precharge pfets W=1
+XMdn vss ckb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdp vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
+
+* ---- reset synchroniser: rstb asserts the dividers at once, releases them on a ck edge
+Xs1 ckd vdd rstb vss vss vdd vdd rs1 sky130_fd_sc_hd__dfrtp_1
+Xs2 ckd rs1 rstb vss vss vdd vdd rsb sky130_fd_sc_hd__dfrtp_1
+* ---- synchronous /2 /4 /8: q0 toggles every ck; q1 toggles when q0 = 1; q2 when q0 = q1 = 1
+Xf0 ckd q0n rsb vss vss vdd vdd q0 q0n sky130_fd_sc_hd__dfrbp_1
+Xx1 q0 q1 vss vss vdd vdd d1 sky130_fd_sc_hd__xor2_1
+Xf1 ckd d1 rsb vss vss vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
+Xa01 q0 q1 vss vss vdd vdd a01 sky130_fd_sc_hd__and2_1
+Xx2 a01 q2 vss vss vdd vdd d2 sky130_fd_sc_hd__xor2_1
+Xf2 ckd d2 rsb vss vss vdd vdd q2 sky130_fd_sc_hd__dfrtp_1
+* output buffers: ck500, ck250 go ~50 um to the demux; ck125 ~1 mm to the controller
+Xb0 q0 vss vss vdd vdd ck500 sky130_fd_sc_hd__buf_2
+Xb1 q1 vss vss vdd vdd ck250 sky130_fd_sc_hd__buf_2
+Xb2 q2 vss vss vdd vdd ck125 sky130_fd_sc_hd__buf_4
+
+* ---- wire loads (estimates, met1/met2 ~0.15 fF/um)
+* amplifier inputs: ~60 um of met2 from clk_dly
+Cw_inp inp vss 9f
+Cw_inn inn vss 9f
+* amplifier outputs to inverter 1: ~10 um of met1
+Cw_oa oa vss 1.5f
+Cw_ob ob vss 1.5f
+* divider clock: ~30 um of met1 over five flops
+Cw_ckd ckd vss 4.5f
+Cw_ckdb ckdb vss 4.5f
+* ck and ckb: ~200 um of met2 across the three slicers and the demux
+Cw_ck ck vss 30f
+Cw_ckb ckb vss 30f
+* divider outputs: ck500, ck250 ~50 um to the demux; ck125 ~1 mm of met2 to gwafir_ctrl
+Cw_ck500 ck500 vss 7.5f
+Cw_ck250 ck250 vss 7.5f
+Cw_ck125 ck125 vss 150f
+.ends clk_buf

@@ -1,0 +1,71 @@
+* lane: the receive lane of gwafir at its top level (architecture sect. 1): one victim lane with its
+* two neighbours' input stages, the four-tap CT-FIR summer, half-rate slicers, the 1:8 demux and the
+* forwarded-clock path. Included by the lane decks; not listed as a cell in signoff (its leaf blocks are).
+* Supplies, for the energy figure (architecture sect. 6):
+*   vdd_rx: own termination, rx_in, vref, bias, delay line, summer, slicers, ladder, demux;
+*   vdd_ck: the clock's termination and the whole clock path (clk_rx, clk_dly, clk_buf);
+*   vdd_nb: the neighbours' terminations, input stages and vref (not counted: they belong to
+*           the neighbouring lanes, DR11).
+* Codes are static CMOS levels from the registers: c, p, fl, fr sign-magnitude (bit 4 = sign),
+* ld 4-bit delay-line load, cd 5-bit clock delay, t 5-bit error-slicer threshold.
+.subckt lane pad_v pad_l pad_r pad_ck
++ c4 c3 c2 c1 c0 p4 p3 p2 p1 p0 fl4 fl3 fl2 fl1 fl0 fr4 fr3 fr2 fr1 fr0
++ ld3 ld2 ld1 ld0 cd4 cd3 cd2 cd1 cd0 t4 t3 t2 t1 t0 rstb
++ w7 w6 w5 w4 w3 w2 w1 w0 e3 e2 e1 e0 ck125 sump sumn vref
++ vdd_rx vdd_ck vdd_nb vss
+
+* --- pads: 50 ohm terminations to the supply of the lane that owns each line
+Xterm_v pad_v vdd_rx vss rx_term
+Xterm_ck pad_ck vdd_ck vss rx_term
+Xterm_l pad_l vdd_nb vss rx_term
+Xterm_r pad_r vdd_nb vss rx_term
+
+* --- references and bias (this lane's), and the neighbours' own vref
+Xvref vref vdd_rx vss vref_gen
+Xvref_nb vref_nb vdd_nb vss vref_gen
+Xbias vbn vcas vcm vcms vdd_rx vss bias_gen
+
+* --- input stages: the victim, and each neighbour (its lane's stage, on the neighbours' supply)
+Xin_v pad_v vref cvp cvn vbn vdd_rx vss rx_in
+Xin_l pad_l vref_nb lp ln vbn vdd_nb vss rx_in
+Xin_r pad_r vref_nb rp rn vbn vdd_nb vss rx_in
+* bundle loads of the neighbours' stages in their own lanes (estimates, until the bundle is built):
+* own cursor multiplier input, own delay line input and the other neighbour's CR differentiator,
+* ~45 + 20 + 40 fF a side (rx_in carries its own 300 um of output wire)
+Cw_lp lp vss 105f
+Cw_ln ln vss 105f
+Cw_rp rp vss 105f
+Cw_rn rn vss 105f
+
+* --- FEXT paths: CR differentiators of the neighbours' signals
+Xcr_l lp ln flp fln vcm vss cr_diff
+Xcr_r rp rn frp frn vcm vss cr_diff
+
+* --- one-UI delay line for the post-cursor tap
+Xdly cvp cvn dp dn ld3 ld2 ld1 ld0 vbn vdd_rx vss dly_line
+
+* --- the CT-FIR: cursor, post-cursor, left and right FEXT on one summing node
+Xsum cvp cvn dp dn flp fln frp frn sump sumn c4 c3 c2 c1 c0 p4 p3 p2 p1 p0
++ fl4 fl3 fl2 fl1 fl0 fr4 fr3 fr2 fr1 fr0 vcas vcms vdd_rx vss summer
+
+* --- slicers: even data on ck, odd data on ckb, error (threshold from the ladder) on ck
+Xlad t4 t3 t2 t1 t0 thp thn vcms vdd_rx vss ladder
+Xsle sump sumn vcms vcms ck qe qeb vdd_rx vss slicer
+Xslo sump sumn vcms vcms ckb qo qob vdd_rx vss slicer
+Xslx sump sumn thp thn ck qx qxb vdd_rx vss slicer
+
+* --- 1:8 demux to 250 MHz
+Xdmx qe qo qx ck ckb ck500 ck250 rstb w7 w6 w5 w4 w3 w2 w1 w0 e3 e2 e1 e0 vdd_rx vss demux
+
+* --- forwarded clock: receiver, 5-bit delay, CML-to-CMOS buffer and dividers
+Xckrx pad_ck ckp ckn vbn vdd_ck vss clk_rx
+Xckdly ckp ckn cdp cdn cd4 cd3 cd2 cd1 cd0 vbn vdd_ck vss clk_dly
+Xckbuf cdp cdn rstb ck ckb ck500 ck250 ck125 vdd_ck vss clk_buf
+
+* wire loads at the top level (estimates): rx_in to summer and delay line ~150 um of met2 each side,
+* the clock from clk_buf to three slicers and the demux ~200 um of met2
+Cw_cvp cvp vss 15f
+Cw_cvn cvn vss 15f
+Cw_ck ck vss 20f
+Cw_ckb ckb vss 20f
+.ends lane

@@ -1,0 +1,141 @@
+#!/usr/bin/env bash
+# Tests of tools/prbs_compare on demux words written here: a word clock of period T = 4 ns
+# (high 0.8 ns, 50 ps edges, rising at k*T from k = 1), eight word outputs w0..w7 (0 / 1.8 V)
+# that change at k*T + 2.4 ns, word k holding stream bits 8k..8k+7 (w0 the oldest) of the
+# PRBS7 started at phase P0. Sampled 2 ns after each edge: the rising edge at k*T reads
+# word k, the falling edge at k*T + 0.8 ns reads word k + 1. With 24 words and 2 skipped,
+# both compare 21 words, 168 bits; rising starts at word 3 (lag 24 from P0), falling at
+# word 4 (lag 32). Prints one ok/FAIL line per case.
+set -u
+HERE=$(cd "$(dirname "$0")" && pwd)
+ROOT=$(cd "$HERE/../.." && pwd)
+BIN=${TOOLS_BIN:-$ROOT/build/tools}
+TMP=$(mktemp -d)
+trap 'rm -rf "$TMP"' EXIT
+ok()   { echo "ok $1"; }
+fail() { echo "FAIL $1: $2"; }
+# run CMD...: stdout in OUT, stderr in ERR, exit status in RC
+run() { OUT=$("$@" 2>"$TMP/stderr"); RC=$?; ERR=$(cat "$TMP/stderr"); }
+# check CASE [NAME WANT TOL]...: exit 0 and every "NAME = v" line within TOL of WANT
+check() {
+    local c=$1; shift
+    if [ "$RC" -ne 0 ]; then fail "$c" "exit $RC: $ERR"; return; fi
+    while [ $# -ge 3 ]; do
+        local got
+        got=$(printf '%s\n' "$OUT" | awk -v n="$1" '$1 == n && $2 == "=" && NF == 3 { print $3 }')
+        if ! printf '%s' "$got" | grep -Eq '^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$'; then
+            fail "$c" "no single '$1 = number' line in: $OUT"; return
+        fi
+        if ! awk -v g="$got" -v w="$2" -v t="$3" 'BEGIN { d = g - w; if (d < 0) d = -d; exit !(d <= t) }'; then
+            fail "$c" "$1 = $got, want $2 +/- $3"; return
+        fi
+        shift 3
+    done
+    ok "$c"
+}
+# refused CASE: exit 1 with a message on stderr and no figure on stdout
+refused() {
+    [ -n "${SHOW_ERR:-}" ] && echo "   ($ERR)" >&2
+    if [ "$RC" -eq 1 ] && [ -n "$ERR" ] && ! printf '%s\n' "$OUT" | grep -q ' = '; then ok "$1"
+    else fail "$1" "want exit 1, a message and no figure; got exit $RC, stdout '$OUT'"; fi
+}
+# need PROGRAM...: a program that is not built fails the whole file
+need() {
+    local p
+    for p in "$@"; do
+        command -v "$p" >/dev/null 2>&1 || [ -x "$p" ] || { fail "setup" "$p not found"; exit 1; }
+    done
+}
+C=$BIN/prbs_compare
+need "$C"
+
+# words FILE P0 "k:i ..." [plain]: word file, flipping bit i of word k for each k:i;
+# column names v(x) unless "plain". Rows only at the edges (uneven time steps).
+words() {
+    awk -v P0="$2" -v flips="$3" -v plain="${4:-}" '
+        function emit(t,   k, m, c, w, i, bit) {
+            k = int(t / T); m = t - k * T
+            c = (k >= 1 && m >= 25 && m <= 775) ? 1.8 : 0
+            w = int((t + T - 2425) / T)
+            printf "%.6e %.4f", t * 1e-12, c
+            for (i = 0; i < 8; i++) {
+                bit = b[(P0 + 8 * w + i) % 127]
+                if ((w ":" i) in fl) bit = 1 - bit
+                printf " %.4f", bit * 1.8
+            }
+            print ""
+        }
+        BEGIN {
+            T = 4000; N = 24
+            for (n = 0; n < 127; n++) b[n] = n < 7 ? 1 : (b[n-6] + b[n-7]) % 2
+            nf = split(flips, F, " "); for (q = 1; q <= nf; q++) fl[F[q]] = 1
+            if (plain == "plain") { printf "time ck125"; for (i = 0; i < 8; i++) printf " w%d", i }
+            else { printf "time v(ck125)"; for (i = 0; i < 8; i++) printf " v(w%d)", i }
+            print ""
+            emit(0)
+            for (k = 0; k < N; k++) {
+                if (k >= 1) { emit(k*T - 25); emit(k*T + 25); emit(k*T + 775); emit(k*T + 825) }
+                emit(k*T + 2375); emit(k*T + 2425)
+            }
+            emit(N*T - 100)
+        }' > "$1"
+}
+W="w0 w1 w2 w3 w4 w5 w6 w7"
+cmp_run() {  # cmp_run FILE EDGE PHASE [more options]
+    local f=$1 e=$2 p=$3; shift 3
+    run "$C" --wave "$f" --clock CK125 --edge "$e" --threshold 0.9 --delay 2n --words "$W" --skip 2 --phase "$p" "$@"
+}
+
+words "$TMP/clean17.txt" 17 ""
+cmp_run "$TMP/clean17.txt" rise 17; check "rise_clean"  bits_compared 168 0 bit_errors 0 0 prbs_lag 24 0
+cmp_run "$TMP/clean17.txt" fall 17; check "fall_clean"  bits_compared 168 0 bit_errors 0 0 prbs_lag 32 0
+# lag counted from the phase given: 17 + 24 = 41 from phase 0; P0 = 110: (110 + 24) mod 127 = 7
+cmp_run "$TMP/clean17.txt" rise 0;  check "lag_41"      bit_errors 0 0 prbs_lag 41 0
+words "$TMP/clean110.txt" 110 ""
+cmp_run "$TMP/clean110.txt" rise 0; check "lag_7"       bit_errors 0 0 prbs_lag 7 0
+# crossing time interpolated between rows: the words change on 2375..2425 ps after each
+# rising crossing, so a delay of 2390 ps still reads word k (lag 24), 2410 ps reads k + 1
+# (lag 32); a crossing taken at a row (25 ps off) would give the other word.
+run "$C" --wave "$TMP/clean17.txt" --clock ck125 --edge rise --threshold 0.9 --delay 2.39n --words "$W" --skip 2 --phase 17
+check "delay_2390ps" bit_errors 0 0 prbs_lag 24 0
+run "$C" --wave "$TMP/clean17.txt" --clock ck125 --edge rise --threshold 0.9 --delay 2.41n --words "$W" --skip 2 --phase 17
+check "delay_2410ps" bit_errors 0 0 prbs_lag 32 0
+# three planted errors in compared words; one in a skipped word (word 2) does not count
+words "$TMP/three.txt" 17 "5:0 10:7 15:3 2:4"
+cmp_run "$TMP/three.txt" rise 17;   check "three_errors" bits_compared 168 0 bit_errors 3 0 prbs_lag 24 0
+# the same words through the falling edge: the compared words are 4..24, still 3 errors
+cmp_run "$TMP/three.txt" fall 17;   check "three_errors_fall" bit_errors 3 0 prbs_lag 32 0
+# column names without v(), given with v() and in upper case
+words "$TMP/plain.txt" 17 "" plain
+run "$C" --wave "$TMP/plain.txt" --clock "v(ck125)" --edge rise --threshold 0.9 --delay 2n \
+    --words "V(W0),V(W1),V(W2),V(W3),V(W4),V(W5),V(W6),V(W7)" --skip 2 --phase 17
+check "column_spelling" bits_compared 168 0 bit_errors 0 0 prbs_lag 24 0
+# word order reversed (w7 taken as the oldest): nothing aligns
+run "$C" --wave "$TMP/clean17.txt" --clock ck125 --edge rise --threshold 0.9 --delay 2n \
+    --words "w7 w6 w5 w4 w3 w2 w1 w0" --skip 2 --phase 17
+refused "reversed_words"
+# 10 % gate: 16 errors in 168 bits (9.5 %) are counted, 17 (10.1 %) mean nothing aligns
+f16=""; for i in $(seq 0 15); do f16="$f16 $((3 + i)):$((i % 8))"; done
+words "$TMP/e16.txt" 17 "$f16"
+cmp_run "$TMP/e16.txt" rise 17;     check "errors_16_of_168" bit_errors 16 0 prbs_lag 24 0
+words "$TMP/e17.txt" 17 "$f16 19:0"
+cmp_run "$TMP/e17.txt" rise 17;     refused "errors_17_of_168"
+# fewer than 127 bits: skipping 8 leaves 15 words, 120 bits
+run "$C" --wave "$TMP/clean17.txt" --clock ck125 --edge rise --threshold 0.9 --delay 2n --words "$W" --skip 8
+refused "too_few_bits"
+
+run "$C" --help
+if [ "$RC" -eq 0 ] && printf '%s' "$OUT" | grep -q '^usage'; then ok "help"; else fail "help" "exit $RC"; fi
+cmp_run "$TMP/none.txt" rise 17;    refused "missing_file"
+run "$C" --wave "$TMP/clean17.txt" --clock ck125 --edge rise --threshold 0.9 --delay 2n \
+    --words "w0 w1 w2 w3 w4 w5 w6 w8" --skip 2
+refused "missing_column"
+awk 'NR == 40 { $5 = "1.8O" } { print }' "$TMP/clean17.txt" > "$TMP/garbled.txt"
+cmp_run "$TMP/garbled.txt" rise 17; refused "garbled_number"
+awk 'NR == 40 { $NF = "" } { print }' "$TMP/clean17.txt" > "$TMP/short.txt"
+cmp_run "$TMP/short.txt" rise 17;   refused "short_row"
+head -2 "$TMP/clean17.txt" > "$TMP/onerow.txt"
+cmp_run "$TMP/onerow.txt" rise 17;  refused "one_row"
+cmp_run "$TMP/clean17.txt" both 17; refused "bad_edge"
+run "$C" --wave "$TMP/clean17.txt" --clock ck125 --edge rise --threshold 0.9 --words "$W"
+refused "missing_delay"

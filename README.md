@@ -1,0 +1,87 @@
+# gwafir
+
+gwafir is a receive-side continuous-time FIR (CT-FIR) crosstalk canceller for a 2 Gb/s-per-lane
+single-ended die-to-die link between chiplets on an organic package, in SKY130 at 1.8 V ±5% over
+−40 to 125 °C. The lane has a forwarded 1 GHz clock and samples at half rate. Four signed
+multipliers share one resistive summing node: the cursor, a post-cursor tap behind a one-UI CML
+delay line, and left and right far-end-crosstalk (FEXT) taps. The FEXT taps are fed from the
+neighbouring lanes through CR differentiators, because microstrip FEXT is the derivative of the
+aggressor's edge. The multipliers port the low-voltage signed CT-FIR multiplier of "A Low Voltage
+CMOS Multiplier for High Frequency Equalization" (Abbott, Plett and Rogers, sect. II–III) from
+1.2 V 0.13 µm CMOS. Each is four binary-weighted degenerated cascode stages under a 5-bit
+sign-magnitude word, with a swap switch for the sign.
+
+Status: the whole lane runs as transistors at the typical corner. The logic (training), the
+bit-by-bit model, the drawn summer and the slow and fast corners are not built yet; each stands in
+`signoff/pending`.
+
+## Block diagram
+
+```
+ TX (bench)               package: 25 mm coupled microstrip, RLGC (channel/)          RX lane (cells/lane.spice)
+ PRBS7 -[sst_drv]--+==================================+-- pad_v  -[rx_term]
+ neighbour L 50 ohm+== coupled: FEXT ~10% of swing ===+-- pad_l  -[rx_term]
+ neighbour R 50 ohm+==================================+-- pad_r  -[rx_term]
+ 1 GHz -[sst_drv]--+========= clock, matched ========+-- pad_ck -[rx_term]
+                                                        [vref_gen]  [bias_gen]: vbn vcas vcm vcms
+ pad_v  -[rx_in]-+------------------------------[mult c ]-+
+                 +-[dly_line 1 UI, load code ld]-[mult p ]-+ summing node sump/sumn
+ pad_l  -[rx_in]---[cr_diff]--------------------[mult fl]-+ (summer: RL, CMFB to vcms)
+ pad_r  -[rx_in]---[cr_diff]--------------------[mult fr]-+
+                                                          |-[slicer even, ck ]--+
+                                                          |-[slicer odd,  ckb]--+-[demux 1:8]- w[7:0], e[3:0] @ 250 MHz
+                                                          |-[slicer error, ck ]--+
+                                                              ^ threshold [ladder, code t]
+ pad_ck -[clk_rx, self-referenced]-[clk_dly, 5-bit code cd]-[clk_buf]- ck/ckb 1 GHz, ck500, ck250, ck125
+```
+
+## Results
+
+Figures from the transistor schematics (ngspice on the kit's models; no block is drawn yet).
+"Run" names the bench and corner; each is made by `make bench B=NAME CORNER=tt` or
+`make lane CORNER=tt`. The lane figures come from one transient of 80 ns (162 bits sent; bits
+compared after the lane has settled), with both neighbours switching. A short run proves no low
+error rate: the count of bits simulated is given with each PRBS figure.
+
+| figure | limit | value | corner | run | from |
+|---|---|---|---|---|---|
+| PRBS7 bit errors (prbs_tt) | 0 | see `docs/datasheet.md` | tt | lane, tt | schematic |
+
+The datasheet (`docs/datasheet.md`) has every figure per corner, and what changed from the 1.2 V
+design. The design-review findings and what shows each are in `docs/review.md`; design failures
+and their fixes in `docs/failures.md`.
+
+## Sign-off
+
+The project needs the machine's sign-off command `signoff` (read `signoff help`). It is the
+project's sign-off: the project writes no runner, parser or judge of what it checks. Only a last
+line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed stands in
+`signoff/pending`, which CI prints on every run.
+
+- `signoff/gwafir.limits.toml`: the locked rows of the specification (a copy of the lock).
+- `signoff/gwafir.toml`: the leaf blocks, the benches and the project's own rows (design-review
+  findings and block budgets).
+- `signoff/pending`: every row not yet met, and every part not yet built, each with its reason.
+
+## Use
+
+```
+make                 # build the measurement programs (tools/)
+make test            # their tests
+make lane CORNER=tt  # the transistor lane at one corner (about 7 CPU-minutes)
+make bench B=summer CORNER=ss_hot
+make check           # the tests, then `signoff run` on each configuration in signoff/, then the pending list
+bash .ci/run         # what CI runs: installs what the project uses, then make and make check
+```
+
+Tools used: ngspice 45, g++ (C++17), GNU make, bc, gnuplot (plots), and `signoff`. The kit is
+SKY130 under `$PDK_ROOT`.
+
+## Layout of the repository
+
+`cells/` the blocks, one hand-written SPICE subcircuit a file (`lane.spice` is the lane's top
+level) · `channel/` the package channel models · `benches/` ngspice decks and the lane's command
+bench (`benches/standin/` holds the behavioural stand-ins that first closed the lane) · `tools/`
+C++17 measurements (eye, PRBS compare, energy, levels, linearity, pulse check) · `tests/` their
+tests (`cases/` own inputs, `fixtures/` outside files, `faults/` planted bugs) · `signoff/` ·
+`docs/` datasheet, failures, review table, plots.

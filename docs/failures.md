@@ -1,0 +1,31 @@
+# Design failures
+
+Each failure met while designing the lane: date, block, symptom, cause, fix. Figures are from the
+schematic (ngspice on the kit's models) unless a note says otherwise. An open item also stands in
+`signoff/pending`.
+
+| date | block | symptom | cause | fix |
+|---|---|---|---|---|
+| 2026-12-20 | sst_drv | Pull-down Rout 60.3 ohm at ss_hot and 40.9 ohm at ff_cold with an NMOS of W=280 um, outside the kit's -18/+21% window | The NMOS's resistance moves x1.45 / x0.66 over the corners against the poly's x1.19 / x0.84; "poly >= 80% of Rout" (DR10) leaves ~2% of margin for an NMOS leg | Separate pull-up and pull-down legs; NMOS W=480 um, ~3% of Rout (the PMOS tracks the poly, 19% stays) |
+| 2026-12-20 | sst_drv | 20-80% edge at the TX pad 91, 87, 85 ps at ss_hot (limit 80) as the pre-driver fan-out went 4.9, 3.5, 2.5 | At ss_hot Rout is +20%, so the 80% point of the settled swing falls where the incident step ends; the rest arrives through ~0.35 pF of the idle leg and the line's resistance | Open (pending): a larger PMOS (86.5 ps) and an LVT NMOS did not help |
+| 2026-12-20 | sst_drv bench | ngspice stopped with "timestep too small" at a PWL corner | Maximum step of 2 ps against the PWL's breakpoints | `tran 0.5p 24n 0 1p` |
+| 2026-12-20 | rx_in | Gain 0.45 and a lopsided output (-0.224 / +0.154 V) with a regular-Vt W=20 pair and ~970 ohm of degeneration | Input Vgs ~1 V: at pad '0' the line-side tail fell into triode | LVT input pair W=50 and ~650 ohm degeneration: sources ~0.2 V higher |
+| 2026-12-20 | rx_in | -3 dB bandwidth jumped from 2.7 to 6.9 GHz between degeneration MIMs of 4x4 and 5x5 um | The degeneration zero made a shelf at -3 dB | 4.5x4.5 um: crosses -3 dB cleanly with no peaking |
+| 2026-12-20 | cr_diff | Time constant fell from 29.7 to 15.7 ps (11.4 ps at ff_cold) with the real multiplier as its load | The multiplier's PMOS swap switch isolates its input gates: ~10 fF instead of the 40 fF assumed | Shunt R raised from ~340 to ~620 ohm (l 1.72 -> 4.2 um) |
+| 2026-12-20 | rx_in bench | Input capacitance read at 10 GHz instead of 1 GHz | Wrong index into the AC vector | Index of 1 GHz; checked against an ideal 36 fF |
+| 2026-12-20 | dly_line | Output swing 168 mV for 450 mV in, and code 0 at ss_hot 523 ps (limit 470) | A stage gain of 0.885 compounds over 8 cells, and RL*C was too large | RL 2.65 -> 2.17 kohm, degeneration 3.8 -> 2.5 kohm, tails W 3.5 -> 3.8, unit cap 0.5x0.5 -> 0.5x0.4 |
+| 2026-12-20 | dly_line | Compression 7.0% at ss_hot for 0.45 V pp (limit 5%) | Tail headroom: Vds 0.45 V against Vdsat 0.39 V with the pair's Vth ~0.73 V (body effect); the sources swing +/-65 mV | Open (pending): a wider pair (W=7) did not help; an LVT pair is the next attempt |
+| 2026-12-20 | summer | Summing node stuck at VDD, sink off | The CMFB's regular-Vt PMOS mirror needed ~1.3 V of Vsg and pushed the amplifier's pair into triode | LVT PMOS load and a 29 kohm tail |
+| 2026-12-20 | summer | CM at 1.414 V with all codes 0 (vcms 1.35 V) | Sink W=8 with 400 ohm could not take (VDD - vcms)/RL | Sink W=16 with ~210 ohm |
+| 2026-12-20 | summer | 1.33 GHz at ss_hot once the real slicers replaced gate stand-ins (limit 1.4) | The slicers load more than estimated (clk high, input pair in triode) | RL 505 -> 430 ohm; a W=0.5 cascode gave 1.40 GHz but cost gain (0.47) and was dropped |
+| 2026-12-20 | mult | Input device at Vds = Vdsat at ss_hot with a 1.50 V input CM | vcas at 0.85 VDD | vcas 0.90 VDD (bias_gen) |
+| 2026-12-20 | bias_gen | Multiplier inputs at the edge of triode, cursor gain 0.43 at tt, summer 1.195 GHz at ss_hot | The first bias_gen gave vcas = 0.75 VDD, set before the multiplier's headroom was known | vcas divider 1:9, 0.90 VDD |
+| 2026-12-20 | mult bench | One operating point per code: 4.5 min a run | 248 separate operating points | One DC sweep per tap, the code pins driven from the swept value |
+| 2026-12-20 | slicer | Wrong decisions up to +/-20 mV (hysteresis) | NAND SR gates straight on the StrongARM outputs: a load that depended on the last decision | Inverters between the StrongARM outputs and the SR latch |
+| 2026-12-20 | slicer | +/-5 mV decided wrong (hysteresis) | Push-pull PMOS gates on om/op; q rising fed back through Miller while om/op sagged together | A second inverter, so the drivers see buffered signals only |
+| 2026-12-20 | slicer | +5.7 mV decided 0 at ss_hot | Reset residue of ~10 mV on om/op (precharge W=1.5, leakage at 125 C) | Precharge W=2, om/op and dip/din equalisers, LVT latch NMOS |
+| 2026-12-20 | slicer | Clock to q 276 ps at ss_hot for 5 mV (limit 250) | q rising passes three stages (om -> s -> sb -> q); the core alone takes ~140 ps at 100 mV | Open (pending): latch W=6 (282 ps) and larger SR drivers (271 ps) did not help |
+| 2026-12-20 | slicer | Kickback 28-50 mV single-ended at the summing node (limit 10); 2.1 mV differential | Common-mode channel charge of the input pairs (~17 fC a slicer at W*L = 2.4 um^2), which the offset budget keeps | Open (pending): a continuous preamp or a lower-impedance summing node |
+| 2026-12-20 | slicer bench | Error-slicer threshold lost behind a 1.4 kohm undecoupled source | The threshold pair's kick on a high-impedance node | The ladder carries 200 fF MIM on thp/thn |
+| 2026-12-20 | stand-in lane | Words of the behavioural demux wrong while the slicer decisions were right | ngspice node names are case-blind: the demux's internal digital nodes E0..E3 and W0..W7 were its ports e0..e3 and w0..w7 | Internal nodes renamed (ev*, od*, dw*, dy*) |
+| 2026-12-20 | lane bench | 6 ns of lane transient took 72 CPU-s (114 ns would take 23 min against 8) | ~2,500 BSIM4 devices, the default sparse solver and 5 ps steps | KLU, reltol 2e-3, steps of at most 20 ps, only the measured nodes saved, 80 ns run: ~4.6 CPU-s a ns |
