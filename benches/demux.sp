@@ -186,19 +186,19 @@ foreach r 1 2 3 4 5 6
     let xe = floor(Pev/2^kb) - 2*floor(Pev/2^(kb+1))
     let xo = floor(Pov/2^kb) - 2*floor(Pov/2^(kb+1))
     let xx = floor(Pxv/2^kb) - 2*floor(Pxv/2^(kb+1))
-    let ge = -1
-    let go = -1
-    let gx = -1
-    let ge = se$r$k gt $vh
-    let go = so$r$k gt $vh
-    let gx = sx$r$k gt $vh
-    if ge ne xe
+    let gve = -1
+    let gvo = -1
+    let gvx = -1
+    let gve = se$r$k gt $vh
+    let gvo = so$r$k gt $vh
+    let gvx = sx$r$k gt $vh
+    if gve ne xe
       let nerr = nerr + 1
     end
-    if go ne xo
+    if gvo ne xo
       let nerr = nerr + 1
     end
-    if gx ne xx
+    if gvx ne xx
       let nerr = nerr + 1
     end
   end

@@ -81,8 +81,14 @@ grep -qiE '^(error|.*timestep too small)' ngspice.log && { echo "lane: ngspice r
 [ -s lane.wave ] || { echo "lane: no waveform written" >&2; exit 1; }
 
 # --- figures
-"$tools/prbs_compare" --wave lane.wave --clock "v(xlane.ck250)" --edge "$wedge" --threshold "$(echo "$vdd / 2" | bc -l)" \
-  --delay "$wdelay" --words "v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)" --skip "$skip_words" --phase 0
+# The PRBS comparison fails when nothing aligns (the lane does not carry the data): it then prints
+# no bit figures, so the PRBS rows fail at this corner, and the other figures are still measured.
+if ! "$tools/prbs_compare" --wave lane.wave --clock "v(xlane.ck250)" --edge "$wedge" --threshold "$(echo "$vdd / 2" | bc -l)" \
+  --delay "$wdelay" --words "v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)" --skip "$skip_words" --phase 0 \
+  > prbs.txt 2> prbs.err; then
+  echo "lane: no PRBS figures at $corner: $(cat prbs.err)" >&2
+fi
+cat prbs.txt
 "$tools/eye" --wave lane.wave --p "v(sump)" --n "v(sumn)" --ui "$ui" --t0 "$t0" --t1 "$t1" --phase 0 --step 2e-12
 "$tools/energy" --wave lane.wave --t0 "$t0" --t1 "$t1" --rate 2e9 \
   --supply "vdd_tx=i(vtx):$vdd" --supply "vdd_rx=i(vrx):$vdd" --supply "vdd_ck=i(vck):$vdd"

@@ -1,14 +1,17 @@
-#!/bin/bash
-# Tests of build/tools/linearity: known answers, the worst picked in both orders, and bad inputs
-# that must fail. The gain tables are written here by awk (exact decimal values).
+#!/usr/bin/env bash
+# Tests of tools/linearity: known answers, the 2%-of-mean-step rise threshold on both sides,
+# the worst picked in both orders, and bad inputs that must fail. The gain tables are written
+# here by awk (exact decimal values). The program is $TOOLS_BIN/linearity (default
+# build/tools); if it is missing or not executable the whole file fails.
 # Prints "ok NAME" / "FAIL NAME" per case; exits non-zero if any failed.
 set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
-tool=$root/build/tools/linearity
+BIN=${TOOLS_BIN:-$root/build/tools}
+tool=$BIN/linearity
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 fails=0
-[ -x "$tool" ] || { echo "FAIL tool_missing ($tool)"; exit 1; }
+[ -f "$tool" ] && [ -x "$tool" ] || { echo "FAIL tool_missing: $tool not found"; exit 1; }
 
 # table NAME AWK_EXPR_FOR_GAIN_OF_k : writes codes -15..15 with gain g(k)
 table() { awk -v OFS=' ' "BEGIN{for(k=-15;k<=15;k++){g=$2; printf \"%d %.9f\n\", k, g}}" > "$work/$1"; }
@@ -41,6 +44,21 @@ expect opposite_sign neg.txt 30 0.000
 # a flat step counts (does not rise)
 table flat.txt '(k==3 ? 2/15 : k/15)'
 expect flat_step flat.txt 1 3.333
+# a step that rises by 1% of the mean step (1/15) is within the DC solution's tolerance: it
+# counts as not rising; 2.01/15 at code 3 -> 0.99/15 off the line on a span of 2 -> 3.300 %
+table rise1pct.txt '(k==3 ? 2.01/15 : k/15)'
+expect rise_1pct_of_step rise1pct.txt 1 3.300
+# 1.5% is still below the threshold (a threshold halved to 1% would count it as a rise):
+# 2.015/15 at code 3 -> 0.985/30 -> 3.283 %
+table rise15pm.txt '(k==3 ? 2.015/15 : k/15)'
+expect rise_1p5pct_of_step rise15pm.txt 1 3.283
+# a rise of 3% of the mean step is a rise (a threshold doubled to 4% would not count it): 2.03/15 at code 3 -> 0.97/30 -> 3.233 %
+table rise3pct.txt '(k==3 ? 2.03/15 : k/15)'
+expect rise_3pct_of_step rise3pct.txt 0 3.233
+# on a falling table (span < 0) the threshold is still positive: a step that falls by 1% of
+# the mean step does not rise, so all 30 steps count; -2.01/15 at code 3 -> 3.300 %
+table fall1pct.txt '(k==3 ? -2.01/15 : -k/15)'
+expect opposite_sign_small_fall fall1pct.txt 30 3.300
 # unequal errors in both orders: 1% at -10 and 2.5% at +10, then swapped
 table worst_late.txt 'k/15 + (k==-10 ? 0.02 : 0) + (k==10 ? -0.05 : 0)'
 table worst_early.txt 'k/15 + (k==-10 ? -0.05 : 0) + (k==10 ? 0.02 : 0)'
@@ -62,6 +80,8 @@ reject thirty_two_lines "$work/long.txt"
 awk '{print $1, 0.5}' "$work/ramp.txt" > "$work/zero.txt"
 reject zero_span "$work/zero.txt"
 reject one_bad_of_two "$work/ramp.txt" "$work/short.txt"
+if out=$("$tool" --help 2>&1) && grep -q '^usage' <<<"$out" && grep -q '0.02' <<<"$out"; then
+  echo "ok help"; else echo "FAIL help (no usage with the 2% rise threshold)"; fails=$((fails+1)); fi
 
 [ $fails -eq 0 ] || { echo "$fails case(s) failed"; exit 1; }
 echo "all cases passed"

@@ -45,7 +45,19 @@ error rate: the count of bits simulated is given with each PRBS figure.
 
 | figure | limit | value | corner | run | from |
 |---|---|---|---|---|---|
-| PRBS7 bit errors (prbs_tt) | 0 | see `docs/datasheet.md` | tt | lane, tt | schematic |
+| PRBS7 bit errors, at the demux outputs (prbs_tt) | 0 | 0 | tt | lane | schematic |
+| PRBS7 bits compared, after settling (prbs_tt_bits) | ≥ 127 | 136 | tt | lane | schematic |
+| summing-node eye height, neighbours switching | ≥ 120 mV (ss_hot, extracted) | 175.3 mV | tt | lane | schematic |
+| summing-node eye width | ≥ 0.55 UI | 0.936 UI | tt | lane | schematic |
+| energy, driver + receiver + clock path | ≤ 55 pJ/bit | 36.0 pJ/bit | tt | lane | schematic |
+| vref against the loaded mid-level (DR2) | ±25 mV | −2.6 mV | tt | lane | schematic |
+| multiplier steps that do not rise, each tap | 0 | 0 | tt, ss_hot, ff_cold | mult | schematic |
+| multiplier linearity error | ≤ 5% | 0.08% worst | tt, ss_hot, ff_cold | mult | schematic |
+| multiplier linearity in mismatch, 20 samples | ≤ 5% | 0.35% worst | tt | mult | schematic |
+| summer bandwidth at maximum codes | ≥ 1.4 GHz (ss_hot, extracted) | 1.45 GHz | ss_hot | summer | schematic |
+| training, crosstalk eye, model agreement | see the specification | not built | | | |
+
+Lane figures at ss_hot and ff_cold, and every row still open, stand in `signoff/pending`.
 
 The datasheet (`docs/datasheet.md`) has every figure per corner, and what changed from the 1.2 V
 design. The design-review findings and what shows each are in `docs/review.md`; design failures

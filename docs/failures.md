@@ -29,3 +29,13 @@ schematic (ngspice on the kit's models) unless a note says otherwise. An open it
 | 2026-12-20 | slicer bench | Error-slicer threshold lost behind a 1.4 kohm undecoupled source | The threshold pair's kick on a high-impedance node | The ladder carries 200 fF MIM on thp/thn |
 | 2026-12-20 | stand-in lane | Words of the behavioural demux wrong while the slicer decisions were right | ngspice node names are case-blind: the demux's internal digital nodes E0..E3 and W0..W7 were its ports e0..e3 and w0..w7 | Internal nodes renamed (ev*, od*, dw*, dy*) |
 | 2026-12-20 | lane bench | 6 ns of lane transient took 72 CPU-s (114 ns would take 23 min against 8) | ~2,500 BSIM4 devices, the default sparse solver and 5 ps steps | KLU, reltol 2e-3, steps of at most 20 ps, only the measured nodes saved, 80 ns run: ~4.6 CPU-s a ns |
+| 2026-12-20 | linearity tool | A flat step (a missing code) could count as a rise of 1e-7 of a step | The test `g[k] > g[k-1]` had no resolution: ngspice's reltol of 1e-3 on a ~0.5 full-scale gain is ~1.5% of one step | A step rises only when it exceeds 2% of the mean step |
+| 2026-12-20 | linearity test | The test passed with the program missing | It ignored TOOLS_BIN and ran a fixed path | Uses TOOLS_BIN; a missing program fails the whole file |
+| 2026-12-20 | clk_dly | Binary weights all one unit (code 16 = code 1) | The kit's FET `mult` scales mismatch only, not the device | `m=2^b` for the weight, `mult` kept for mismatch |
+| 2026-12-20 | clk_dly | Code-0 delay 70 ps a stage and a small code range | Caps switched through a series NMOS: an off unit's floating channel still couples through its junctions | The units' source/drain driven from a code inverter |
+| 2026-12-20 | clk_dly | Steps shrank 25% from code 0 to 31 (4-stage trial, ff_cold) | Stages did not settle within the 500 ps half period | 24 small stages of ~33 ps, largest step 1.006 x the mean |
+| 2026-12-20 | clk_dly | Range and step windows at ff_cold together ~1 ps wide: 31 steps of at most 26 ps give at most 806 ps against at least 800 | The two limits leave 0.75% for the delay curve's curvature | Met on the schematic (800.8 ps, 25.98 ps) by trimming the load length; extraction or mismatch will move it more than the window (signoff/pending) |
+| 2026-12-20 | clk_buf | ck/ckb crossing skew 9.6-11.3 ps (limit 10) | Rising edges slower than falling (driver P/N of 2), and the divider flops loading ck | Dividers on their own clock inverter, output PMOS W 16 -> 22: skew <= 3.7 ps |
+| 2026-12-20 | demux | 19 of 36 bits wrong at ss_hot | The word register's load strobe gated straight from ck500/ck250 into 12 mux selects (~70 fF): ~90 ps left before the register sampled | The strobe registered (nor2, then a flop on ck, then buf_4): 0 errors in 108 checks |
+| 2026-12-20 | lane bench | No clock for the first 16 ns of the lane's transient | clk_rx's self-reference (a 52 ns low-pass of its pad) started at the DC point of a stopped clock, the pad's '0' | The bench starts it at the pad's running mean with .ic (0.795 VDD) |
+| 2026-12-20 | lane, ss_hot | 30 of 136 bits wrong with the tt clock-delay code (cd = 16) while the summing-node eye was open (152 mV, 0.92 UI) | The clock path's delay differs by corner: the sampling instant fell on the crossings | cd chosen for ss_hot (benches/lane_codes.txt); training will set it |
