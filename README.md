@@ -11,9 +11,9 @@ CMOS Multiplier for High Frequency Equalization" (Abbott, Plett and Rogers, sect
 1.2 V 0.13 µm CMOS. Each is four binary-weighted degenerated cascode stages under a 5-bit
 sign-magnitude word, with a swap switch for the sign.
 
-Status: the whole lane runs as transistors at the typical corner. The logic (training), the
-bit-by-bit model, the drawn summer and the slow and fast corners are not built yet; each stands in
-`signoff/pending`.
+Status: the whole lane runs as transistors (schematics) and carries PRBS7 error-free at the
+typical, slow and fast corners on hand-chosen codes. The logic (training), the bit-by-bit model
+and the drawn summer are not built yet; each stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -45,10 +45,10 @@ error rate: the count of bits simulated is given with each PRBS figure.
 
 | figure | limit | value | corner | run | from |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, at the demux outputs (prbs_tt) | 0 | 0 | tt | lane | schematic |
-| PRBS7 bits compared, after settling (prbs_tt_bits) | ≥ 127 | 136 | tt | lane | schematic |
-| summing-node eye height, neighbours switching | ≥ 120 mV (ss_hot, extracted) | 175.3 mV | tt | lane | schematic |
-| summing-node eye width | ≥ 0.55 UI | 0.936 UI | tt | lane | schematic |
+| PRBS7 bit errors, at the demux outputs (prbs_tt, prbs) | 0 | 0 of 136 bits at each corner | tt, ss_hot, ff_cold | lane | schematic |
+| PRBS7 bits compared, after settling (prbs_tt_bits, prbs_bits) | ≥ 127 | 136 | tt, ss_hot, ff_cold | lane | schematic |
+| summing-node eye height, neighbours switching | ≥ 120 mV (summer extracted) | 175.3 / 153.2 / 206.3 mV | tt / ss_hot / ff_cold | lane | schematic |
+| summing-node eye width | ≥ 0.55 UI | 0.936 / 0.924 / 0.936 UI | tt / ss_hot / ff_cold | lane | schematic |
 | energy, driver + receiver + clock path | ≤ 55 pJ/bit | 36.0 pJ/bit | tt | lane | schematic |
 | vref against the loaded mid-level (DR2) | ±25 mV | −2.6 mV | tt | lane | schematic |
 | multiplier steps that do not rise, each tap | 0 | 0 | tt, ss_hot, ff_cold | mult | schematic |
@@ -57,7 +57,9 @@ error rate: the count of bits simulated is given with each PRBS figure.
 | summer bandwidth at maximum codes | ≥ 1.4 GHz (ss_hot, extracted) | 1.45 GHz | ss_hot | summer | schematic |
 | training, crosstalk eye, model agreement | see the specification | not built | | | |
 
-Lane figures at ss_hot and ff_cold, and every row still open, stand in `signoff/pending`.
+The lane runs on hand-chosen codes (`benches/lane_codes.txt`) until the logic trains them; the
+rows that ask for the summer extracted are met here on its schematic only. Every row and part
+still open stands in `signoff/pending`.
 
 The datasheet (`docs/datasheet.md`) has every figure per corner, and what changed from the 1.2 V
 design. The design-review findings and what shows each are in `docs/review.md`; design failures

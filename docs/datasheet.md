@@ -30,20 +30,25 @@ rate.
 
 PRBS7 through the SST driver, the coupled 25 mm channel (3.0 dB at 1 GHz, FEXT 9.9%, Rdc 22 ohm)
 and the pads, both neighbours switching (PRBS7 at other phases, 50 ohm, 40 ps edges), forwarded
-clock, 84 ns transient. Codes of `benches/lane_codes.txt`, chosen by hand until the logic trains
-them: c = +14, p = −3, fl = fr = 0, ld = 7, cd = 22, t = 16 at tt.
+clock, 84 ns transient; bits compared at the demux outputs after a lag search, eye, energy and
+levels over one PRBS7 period (127 UI). Codes of `benches/lane_codes.txt`, chosen by hand until the
+logic trains them: c = +14, p = −3, fl = fr = 0 and t = 16 at every corner; ld = 7 / 3 / 12 and
+cd = 22 / 10 / 14 at tt / ss_hot / ff_cold.
 
-| figure | limit | tt |
-|---|---|---|
-| bit errors / bits compared (at the demux outputs, after a lag search) | 0 / ≥ 127 | 0 / 136 |
-| summing-node eye height (both phases, 127 bits) | ≥ 120 mV (ss_hot, extracted) | 175.3 mV |
-| eye width | ≥ 0.55 UI | 0.936 UI |
-| energy: driver + receiver + clock path | ≤ 55 pJ/bit | 36.0 pJ/bit (2.0 + 17.3 + 16.7) |
-| vref against the pad's loaded mid-level (DR2) | ±25 mV | −2.6 mV |
-| summing-node CM at the lane's codes (DR1) | vcms ±50 mV | 1.349 V (vcms 1.350 V) |
+| figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| bit errors / bits compared | 0 / ≥ 127 | 0 / 136 | 0 / 136 | 0 / 136 |
+| summing-node eye height (both phases, 127 bits) | ≥ 120 mV (extracted) | 175.3 mV | 153.2 mV | 206.3 mV |
+| eye width | ≥ 0.55 UI | 0.936 UI | 0.924 UI | 0.936 UI |
+| energy: driver + receiver + clock path (pJ/bit) | ≤ 55 (tt) | 36.0 (2.0 + 17.3 + 16.7) | 28.9 (2.0 + 13.2 + 13.7) | 45.1 (2.0 + 22.6 + 20.4) |
+| vref against the pad's loaded mid-level (DR2) | ±25 mV | −2.6 mV | +8.7 mV | −15.8 mV |
+| summing-node CM at the lane's codes (DR1) | vcms ±50 mV | 1.349 V (vcms 1.350) | 1.290 V (1.283) | 1.411 V (1.418) |
 
-The eye (docs/eye_tt.png, from the same run) opens with both FEXT taps at 0: at the eye centre
-FEXT is small, and it narrows the crossings. ss_hot and ff_cold: see `signoff/pending`.
+The eye (docs/eye_tt.png, from the tt run) opens with both FEXT taps at 0: at the eye centre FEXT
+is small, and it narrows the crossings. A trial at tt with fl = fr = +6 gave 177.8 mV and 0.916
+UI, and with −6 gave 174.3 mV and 0.892 UI (136 bits error-free each): the best FEXT codes are for
+the training to find (the logic is not built). The summer is the schematic at every corner here:
+the rows ask for it extracted, which waits for its layout.
 
 ## Blocks (schematic; tt / ss_hot / ff_cold)
 

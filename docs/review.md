@@ -8,8 +8,8 @@ part not built yet is listed as not yet shown, and stands in `signoff/pending`.
 
 | id | finding (short) | what shows it | run | result |
 |---|---|---|---|---|
-| DR1 | summing-node CM must stay at vcms for every code set | `summer` bench: CM at all +15, all 0 and cursor +14 alone, and `sum_cm_err_mv` (row `dr1_sum_cm`, at most 50 mV); `lane` bench: `sum_cm_v` at the chosen codes | summer tt, ss_hot, ff_cold; lane tt | summer: 1.348 / 1.361 / 1.357 V against vcms 1.350 V at tt (worst 10.7 mV), worst 16.9 mV at ss_hot; lane at tt: 1.349 V. Met at tt, ss_hot and ff_cold |
-| DR2 | vref at the loaded mid-level (within +/-25 mV) | `lane` bench: `vref_offset_mv` (rows `dr2_vref_offset_lo/hi`); `vref_gen` bench: `vref_mid_err_mv` | lane tt; vref_gen tt, ss_hot, ff_cold | lane at tt: -2.6 mV (transistor lane with its channel, neighbours switching). vref_gen against the computed mid-level: -0.02 / +9.7 / -12.2 mV. Other corners of the lane: not yet shown. The mixed-lot case (TX and RX resistors at opposite corners) is open: doc/design_review.rst, case 2 |
+| DR1 | summing-node CM must stay at vcms for every code set | `summer` bench: CM at all +15, all 0 and cursor +14 alone, and `sum_cm_err_mv` (row `dr1_sum_cm`, at most 50 mV); `lane` bench: `sum_cm_v` at the chosen codes | summer and lane at tt, ss_hot, ff_cold | summer: 1.348 / 1.361 / 1.357 V against vcms 1.350 V at tt (worst 10.7 mV); worst 16.9 mV at ss_hot, 7.4 mV at ff_cold; lane at its codes: 1.349 / 1.290 / 1.411 V against 1.350 / 1.283 / 1.418 V. Met |
+| DR2 | vref at the loaded mid-level (within +/-25 mV) | `lane` bench: `vref_offset_mv` (rows `dr2_vref_offset_lo/hi`); `vref_gen` bench: `vref_mid_err_mv` | lane and vref_gen at tt, ss_hot, ff_cold | lane (transistor lane with its channel, neighbours switching): -2.6 / +8.7 / -15.8 mV. vref_gen against the computed mid-level: -0.02 / +9.7 / -12.2 mV. Met. The mixed-lot case (TX and RX resistors at opposite corners) is open: doc/design_review.rst, case 2 |
 | DR3 | clock duty independent of vref and level errors (<= 3%) | `clk_rx` bench: duty error, and with the pad's DC level moved by 75 mV (row `dr3_clk_rx_duty`) | clk_rx tt, ss_hot, ff_cold | 0.08 / 0.02 / 0.13 % with the 75 mV shift (0.08 / 0.01 / 0.13 % without). Met. The CMOS ck duty after clk_buf: `clk_buf` bench (see the datasheet) |
 | DR4 | clock delay range >= 800 ps and step <= 26 ps at ff_cold; closed pass window | `clk_dly` bench (rows `clkdly_range`, `clkdly_step`, `clkdly_monotonic`) | clk_dly tt, ss_hot, ff_cold | range 979 / 1145 / 800.8 ps, largest step at ff_cold 25.98 ps, monotonic. The window search is the logic's: not yet shown (`logic` cases) |
 | DR5 | cd moves one LSB a word; no runt on a one-LSB step | RTL check and a clock-path transient stepping cd | - | not yet shown: the logic is not built, the clock-path step transient not run |
@@ -18,4 +18,4 @@ part not built yet is listed as not yet shown, and stands in `signoff/pending`.
 | DR8 | a dead lane is flagged; taps towards it stay 0 | `logic` case with a dead lane | - | not yet shown: the logic is not built |
 | DR9 | the model-row fault is the ladder crossed; the CR slip is a sweep case | the fault on `training`; the sweep record | - | not yet shown: the model, logic and sweep are not built |
 | DR10 | Rout and Rt within the kit's -18/+21%; driver poly >= 80% of Rout | `sst_drv` bench (`rout_pd_ohm`, `rout_pu_ohm`), `rx_term` bench (`rt_ohm`) (rows `dr10_*`) | sst_drv, rx_term at tt, ss_hot, ff_cold | Rout pull-down 49.95 / 60.06 / 41.33 ohm, pull-up 49.96 / 59.23 / 41.95 ohm, Rt 49.98 / 59.47 / 41.93 ohm: all within 41.0-60.5 ohm (thin margins: 0.3-0.4 ohm at the ends). The pull-down leg needed its NMOS at ~3% of Rout, not 20% (docs/failures.md) |
-| DR11 | energy sub-budgets add up; neighbours' terminations not counted | `lane` bench: each supply's share beside `energy_pj_per_bit`; neighbours on `vdd_nb`, not counted | lane tt | 36.0 pJ/bit: driver 2.0, receiver 17.3, clock path 16.7 (budgets 8.5, 16, 15; limit 55). The receiver and the clock path exceed their sub-budgets (signoff/pending `energy_shares`) |
+| DR11 | energy sub-budgets add up; neighbours' terminations not counted | `lane` bench: each supply's share beside `energy_pj_per_bit`; neighbours on `vdd_nb`, not counted | lane tt (ss_hot, ff_cold) | 36.0 pJ/bit at tt: driver 2.0, receiver 17.3, clock path 16.7 (budgets 8.5, 16, 15; limit 55); 28.9 at ss_hot, 45.1 at ff_cold. The receiver and the clock path exceed their sub-budgets (signoff/pending `energy_shares`) |
