@@ -5,16 +5,8 @@
 # swing and negative for a rising aggressor (microstrip, inductive coupling), DC resistance in
 # 15-25 ohm, and the transient 1-UI pulse response equal to the one built from S21 by
 # tools/pulse_check (within 1% of its peak). Prints one ok/FAIL line per case.
-set -u
-HERE=$(cd "$(dirname "$0")" && pwd)
-ROOT=$(cd "$HERE/../.." && pwd)
-BIN=${TOOLS_BIN:-$ROOT/build/tools}
-TMP=$(mktemp -d)
-trap 'rm -rf "$TMP"' EXIT
-ok()   { echo "ok $1"; }
-fail() { echo "FAIL $1: $2"; }
-command -v ngspice >/dev/null || { fail setup "ngspice not found"; exit 1; }
-[ -x "$BIN/pulse_check" ] || { fail setup "$BIN/pulse_check not found"; exit 1; }
+. "$(dirname "$0")/lib.sh"
+need ngspice "$BIN/pulse_check"
 mkdir -p "$TMP/benches" "$TMP/channel"
 cp "$ROOT/benches/channel.sp" "$TMP/benches/" && cp "$ROOT/channel/ch_25mm.spice" "$TMP/channel/" || { fail setup "bench or channel missing"; exit 1; }
 printf 'set num_threads=1\nset ngbehavior=hsa\n' > "$TMP/.spiceinit"

@@ -9,46 +9,7 @@
 # c = 290 ps, 48.3 < phi < 465: 50..464 ps, also 208. Window: t0 = 1 ns (bit 2 when S = 0),
 # 130 bits, so lag = G + 2 - P for the transmitter phase P given to eye.
 # Prints one ok/FAIL line per case.
-set -u
-HERE=$(cd "$(dirname "$0")" && pwd)
-ROOT=$(cd "$HERE/../.." && pwd)
-BIN=${TOOLS_BIN:-$ROOT/build/tools}
-TMP=$(mktemp -d)
-trap 'rm -rf "$TMP"' EXIT
-ok()   { echo "ok $1"; }
-fail() { echo "FAIL $1: $2"; }
-# run CMD...: stdout in OUT, stderr in ERR, exit status in RC
-run() { OUT=$("$@" 2>"$TMP/stderr"); RC=$?; ERR=$(cat "$TMP/stderr"); }
-# check CASE [NAME WANT TOL]...: exit 0 and every "NAME = v" line within TOL of WANT
-check() {
-    local c=$1; shift
-    if [ "$RC" -ne 0 ]; then fail "$c" "exit $RC: $ERR"; return; fi
-    while [ $# -ge 3 ]; do
-        local got
-        got=$(printf '%s\n' "$OUT" | awk -v n="$1" '$1 == n && $2 == "=" && NF == 3 { print $3 }')
-        if ! printf '%s' "$got" | grep -Eq '^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$'; then
-            fail "$c" "no single '$1 = number' line in: $OUT"; return
-        fi
-        if ! awk -v g="$got" -v w="$2" -v t="$3" 'BEGIN { d = g - w; if (d < 0) d = -d; exit !(d <= t) }'; then
-            fail "$c" "$1 = $got, want $2 +/- $3"; return
-        fi
-        shift 3
-    done
-    ok "$c"
-}
-# refused CASE: exit 1 with a message on stderr and no figure on stdout
-refused() {
-    [ -n "${SHOW_ERR:-}" ] && echo "   ($ERR)" >&2
-    if [ "$RC" -eq 1 ] && [ -n "$ERR" ] && ! printf '%s\n' "$OUT" | grep -q ' = '; then ok "$1"
-    else fail "$1" "want exit 1, a message and no figure; got exit $RC, stdout '$OUT'"; fi
-}
-# need PROGRAM...: a program that is not built fails the whole file
-need() {
-    local p
-    for p in "$@"; do
-        command -v "$p" >/dev/null 2>&1 || [ -x "$p" ] || { fail "setup" "$p not found"; exit 1; }
-    done
-}
+. "$(dirname "$0")/lib.sh"
 E=$BIN/eye
 need "$E"
 

@@ -2,37 +2,9 @@
 # Tests of tools/levels: a pad of known '1' and '0' levels against a reference above and below
 # its mid-level (the sign of the offset), the summing node's common mode, a window that excludes
 # an outlier, and refused inputs. Prints one ok/FAIL line per case.
-set -u
-HERE=$(cd "$(dirname "$0")" && pwd)
-ROOT=$(cd "$HERE/../.." && pwd)
-BIN=${TOOLS_BIN:-$ROOT/build/tools}
-TMP=$(mktemp -d)
-trap 'rm -rf "$TMP"' EXIT
-ok()   { echo "ok $1"; }
-fail() { echo "FAIL $1: $2"; }
-run() { OUT=$("$@" 2>"$TMP/stderr"); RC=$?; ERR=$(cat "$TMP/stderr"); }
-check() {
-    local c=$1; shift
-    if [ "$RC" -ne 0 ]; then fail "$c" "exit $RC: $ERR"; return; fi
-    while [ $# -ge 3 ]; do
-        local got
-        got=$(printf '%s\n' "$OUT" | awk -v n="$1" '$1 == n && $2 == "=" && NF == 3 { print $3 }')
-        if ! printf '%s' "$got" | grep -Eq '^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$'; then
-            fail "$c" "no single '$1 = number' line in: $OUT"; return
-        fi
-        if ! awk -v g="$got" -v w="$2" -v t="$3" 'BEGIN { d = g - w; if (d < 0) d = -d; exit !(d <= t) }'; then
-            fail "$c" "$1 = $got, want $2 +/- $3"; return
-        fi
-        shift 3
-    done
-    ok "$c"
-}
-refused() {
-    if [ "$RC" -eq 1 ] && [ -n "$ERR" ] && ! printf '%s\n' "$OUT" | grep -q ' = '; then ok "$1"
-    else fail "$1" "want exit 1, a message and no figure; got exit $RC, stdout '$OUT'"; fi
-}
+. "$(dirname "$0")/lib.sh"
 LV=$BIN/levels
-[ -x "$LV" ] || { fail setup "$LV not found"; exit 1; }
+need "$LV"
 
 # pad: one PRBS7 period (b[0..6] = 1, b[n] = b[n-6] xor b[n-7]) at 1 ns a bit, '1' = 1.80 V and
 # '0' = 1.05 V (mid-level 1.425 V), steps of 1 ps, then a 2.5 V spike at 130 ns after the window;
