@@ -5,11 +5,12 @@
 #   make bench B=NAME CORNER=tt   any bench of signoff/gwafir.toml at one corner
 #   make check         test, then `signoff run` on each configuration in signoff/, then the pending list
 #   make cells         regenerate the generated cells (ladder, clk_dly, mult) from cells/gen/*.cpp
-#   make plots         the committed PNG plots (gnuplot), from a channel run
+#   make channel       the channel model's bench (S21, FEXT, Rdc, pulse response) in build/channel
+#   make plots         the committed PNG plots (gnuplot), from a channel run and a lane run
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tools test lane bench check signoff plots clean cells gencheck
+.PHONY: all tools test lane bench check signoff plots clean cells gencheck channel
 all: tools
 
 tools:
@@ -36,11 +37,18 @@ signoff: tools
 check: test signoff
 	@echo "== signoff/pending (open items, printed on every run)"; cat signoff/pending
 
-# the plots are made from runs: the channel bench's and the lane bench's run folders
-CHANNEL_RUN ?= build/signoff/plots/spec/channel/tt
+# the channel bench is plain ngspice (the channel holds no kit device); its run folder is build/channel
+channel:
+	rm -rf build/channel && mkdir -p build/channel/benches build/channel/channel
+	cp benches/channel.sp build/channel/benches/ && cp channel/*.spice build/channel/channel/
+	printf 'set num_threads=1\nset ngbehavior=hsa\n' > build/channel/.spiceinit
+	cd build/channel/benches && SPICE_USERINIT_DIR=.. ngspice -b channel.sp > run.log 2>&1
+	grep -E '^(rdc_ohm|s21_db_1ghz|fext_pct|delay_ps) *=' build/channel/benches/run.log
+
+# the plots are made from runs: the channel bench's, and the lane bench's run folder
 LANE_RUN ?= build/signoff/gwafir.sim.lane/spec/lane/tt
-plots:
-	gnuplot -e "datafile='$(CHANNEL_RUN)/channel_s21.txt'" docs/plots/channel_loss.gp
+plots: channel
+	gnuplot -e "datafile='build/channel/benches/channel_s21.txt'" docs/plots/channel_loss.gp
 	gnuplot -e "datafile='$(LANE_RUN)/lane.wave'; runname='lane bench, tt, schematic'" docs/plots/eye.gp
 
 clean:

@@ -81,6 +81,10 @@ the rows ask for it extracted, which waits for its layout.
 | clk_rx | current (mA) | 0.48 | 0.35 | 0.63 | |
 | clk_dly | range (ps), largest step (ps) | 979, 32.1 | 1145, 38.9 | 800.8, 25.98 | ≥ 800; ≤ 26 at ff_cold |
 | clk_dly | current (mA) | 4.58 | 3.49 | 5.99 | |
+| clk_buf | ck duty error (%), ck/ckb skew (ps) | 0.04, 0.46 | 0.03, 0.32 | 0.37, 3.7 | ≤ 3; ≤ 10 |
+| clk_buf | shortest ck pulse on a 26 ps input phase step (ps) | 474 | 474 | 470 | ≥ 400 |
+| clk_buf | current (mA) | 1.29 | 1.15 | 1.47 | |
+| demux | bit order errors; setup / hold margin (ps) | 0; 250 / 437 | 0; 250 / 350 | 0; 250 / 437 | 0; ≥ 50 |
 
 Bold: a budget missed (docs/failures.md, signoff/pending).
 
