@@ -3,7 +3,7 @@
 # tests/tools/test_*.sh through tests/tools/run_all.sh.
 BUILD    ?= ../build
 CXX      := g++
-# Portable code generation only (no -march=native: gcc 12 miscompiles under it on some hosts).
+# Portable code generation only: no host-specific -march flag (gcc 12 miscompiles under one on some hosts).
 CXXFLAGS := -std=c++17 -O2 -Wall -Wextra
 
 SRCS := $(wildcard *.cpp)

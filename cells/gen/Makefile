@@ -10,7 +10,7 @@
 BUILD    ?= ../../build
 CELLS    ?= ..
 CXX      := g++
-# Portable code generation only (no -march=native).
+# Portable code generation only: no host-specific -march flag.
 CXXFLAGS := -std=c++17 -O2 -Wall -Wextra
 
 # Listed, not found by wildcard: a missing source is an error, never a cell skipped.

@@ -45,8 +45,9 @@ cd = 22 / 10 / 14 at tt / ss_hot / ff_cold.
 | summing-node CM at the lane's codes (DR1) | vcms ±50 mV | 1.349 V (vcms 1.350) | 1.290 V (1.283) | 1.411 V (1.418) |
 
 The eye (docs/eye_tt.png, from the tt run) opens with both FEXT taps at 0: at the eye centre FEXT
-is small, and it narrows the crossings. A trial at tt with fl = fr = +6 gave 177.8 mV and 0.916
-UI, and with −6 gave 174.3 mV and 0.892 UI (136 bits error-free each): the best FEXT codes are for
+is small, and it narrows the crossings. A trial of the lane bench at tt with fl = fr = +6 in place of
+the file's codes gave 177.8 mV and 0.916 UI, and with −6 gave 174.3 mV and 0.892 UI (schematic,
+136 bits error-free each; runs of a working copy, codes not committed): the best FEXT codes are for
 the training to find (the logic is not built). The summer is the schematic at every corner here:
 the rows ask for it extracted, which waits for its layout.
 
