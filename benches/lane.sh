@@ -49,7 +49,7 @@ cd "$dir"
 {
   echo "* lane instance at $corner: c=$c p=$p fl=$fl fr=$fr ld=$ld cd=$cd t=$t"
   printf 'Xlane pad_v pad_l pad_r pad_ck'
-  printf '%s' "$(sm "$c")" "$(sm "$p")" "$(sm "$fl")" "$(sm "$fr")" "$(bits 4 "$ld")" "$(bits 5 "$cd")" "$(bits 5 "$t")"
+  printf '%s' "$(sm "$c")" "$(sm "$p")" "$(sm "$fl")" "$(sm "$fr")" "$(bits 4 "$ld")" "$(bits 5 "$cd")" "$(bits 5 "$t")" "$(bits 4 8)" "$(bits 1 0)"
   printf ' rstb w7 w6 w5 w4 w3 w2 w1 w0 e3 e2 e1 e0 ck125 sump sumn vref_lane vdd_rx vdd_ck vdd_nb 0 lane\n'
   echo ".param tstop=$tstop trst=$trst"
 } > dut.spice

@@ -9,7 +9,7 @@ rx_in: bandwidth, gain, current, output CM and compression of the input stage in
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
 Xbias vbn vcas vcm vcms vddb 0 bias_gen
-Xvref vrefo vddb 0 vref_gen
+Xvref vrefo vddb 0 0 0 vddb 0 vref_gen
 * ref pin through a 0 V sense source (AC 1 V in the second AC run gives the ref pin's capacitance)
 Vsref vrefo ref dc 0 ac 0
 * Driver stand-in: an SST leg, ideal 0 / VDD behind 50 ohm of the same res_high_po bank as the

@@ -45,9 +45,9 @@ XMp2 ckb ckbi vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.
 XL vss vss vss vdd vdd thp thn vcms vdd vss ladder
 * slicers; Vie is a 0 V probe for the DUT's input current (input capacitance)
 Vie sump inpe 0
-Xe inpe sumn vcms vcms ck qe qeb vddut vss slicer
-Xo sump sumn vcms vcms ckb qo qob vdd vss slicer
-Xx sump sumn thp thn ck qx qxb vdd vss slicer
+Xe inpe sumn vcms vcms vss ck qe qeb vddut vss slicer
+Xo sump sumn vcms vcms vss ckb qo qob vdd vss slicer
+Xx sump sumn thp thn vss ck qx qxb vdd vss slicer
 * demux first-flop D loads
 XF1 vss qe  vss vss vdd vdd f1 sky130_fd_sc_hd__dfxtp_1
 XF2 vss qeb vss vss vdd vdd f2 sky130_fd_sc_hd__dfxtp_1

@@ -57,9 +57,9 @@ XDUT cp cn pp pn flp fln frp frn sump sumn c4 c3 c2 c1 c0 p4 p3 p2 p1 p0
 + fl4 fl3 fl2 fl1 fl0 fr4 fr3 fr2 fr1 fr0 vcas vcms vdds 0 summer
 * slicer loads: the three slicers (even, odd, error), thresholds at vcms, clk held at VDD
 * (evaluation: input pair in triode after the decision, its largest gate capacitance)
-Xse sump sumn vcms vcms vdd qe qeb vdd 0 slicer
-Xso sump sumn vcms vcms vdd qo qob vdd 0 slicer
-Xsx sump sumn vcms vcms vdd qx qxb vdd 0 slicer
+Xse sump sumn vcms vcms 0 vdd qe qeb vdd 0 slicer
+Xso sump sumn vcms vcms 0 vdd qo qob vdd 0 slicer
+Xsx sump sumn vcms vcms 0 vdd qx qxb vdd 0 slicer
 .control
 * all codes +15
 op

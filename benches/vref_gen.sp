@@ -6,7 +6,7 @@ vref_gen: level, ratio to VDD, power-up settling, and error against the loaded p
 * Supply: ramps 0 -> VDD in 10 ns at t = 0 (power-up), through 0.5 ohm of supply network.
 Vsup vsup 0 pwl(0 0 10n {vdd})
 Rsup vsup vdd 0.5
-Xdut vref vdd 0 vref_gen
+Xdut vref vdd 0 0 0 vdd 0 vref_gen
 * Load: the next stage, rx_in's ref gate, with rx_in biased and its line input at the mid-level
 Xbias vbn vcas vcm vcms vdd 0 bias_gen
 Vin inx 0 {0.7917*vdd}

@@ -7,10 +7,11 @@
 *   vdd_nb: the neighbours' terminations, input stages and vref (not counted: they belong to
 *           the neighbouring lanes, DR11).
 * Codes are static CMOS levels from the registers: c, p, fl, fr sign-magnitude (bit 4 = sign),
-* ld 4-bit delay-line load, cd 5-bit clock delay, t 5-bit error-slicer threshold.
+* ld 4-bit delay-line load, cd 5-bit clock delay, t 5-bit error-slicer threshold, vr 4-bit vref
+* trim (8 = the divider's own point), es reverses the error slicer's inputs (the '0' test, DR20).
 .subckt lane pad_v pad_l pad_r pad_ck
 + c4 c3 c2 c1 c0 p4 p3 p2 p1 p0 fl4 fl3 fl2 fl1 fl0 fr4 fr3 fr2 fr1 fr0
-+ ld3 ld2 ld1 ld0 cd4 cd3 cd2 cd1 cd0 t4 t3 t2 t1 t0 rstb
++ ld3 ld2 ld1 ld0 cd4 cd3 cd2 cd1 cd0 t4 t3 t2 t1 t0 vr3 vr2 vr1 vr0 es rstb
 + w7 w6 w5 w4 w3 w2 w1 w0 e3 e2 e1 e0 ck125 sump sumn vref
 + vdd_rx vdd_ck vdd_nb vss
 
@@ -21,8 +22,9 @@ Xterm_l pad_l vdd_nb vss rx_term
 Xterm_r pad_r vdd_nb vss rx_term
 
 * --- references and bias (this lane's), and the neighbours' own vref
-Xvref vref vdd_rx vss vref_gen
-Xvref_nb vref_nb vdd_nb vss vref_gen
+Xvref vref vr3 vr2 vr1 vr0 vdd_rx vss vref_gen
+* the neighbours' vref at its untrimmed code 8 (their own lanes train theirs)
+Xvref_nb vref_nb vdd_nb vss vss vss vdd_nb vss vref_gen
 Xbias vbn vcas vcm vcms vdd_rx vss bias_gen
 
 * --- input stages: the victim, and each neighbour (its lane's stage, on the neighbours' supply)
@@ -50,9 +52,9 @@ Xsum cvp cvn dp dn flp fln frp frn sump sumn c4 c3 c2 c1 c0 p4 p3 p2 p1 p0
 
 * --- slicers: even data on ck, odd data on ckb, error (threshold from the ladder) on ck
 Xlad t4 t3 t2 t1 t0 thp thn vcms vdd_rx vss ladder
-Xsle sump sumn vcms vcms ck qe qeb vdd_rx vss slicer
-Xslo sump sumn vcms vcms ckb qo qob vdd_rx vss slicer
-Xslx sump sumn thp thn ck qx qxb vdd_rx vss slicer
+Xsle sump sumn vcms vcms vss ck qe qeb vdd_rx vss slicer
+Xslo sump sumn vcms vcms vss ckb qo qob vdd_rx vss slicer
+Xslx sump sumn thp thn es ck qx qxb vdd_rx vss slicer
 
 * --- 1:8 demux to 250 MHz
 Xdmx qe qo qx ck ckb ck500 ck250 rstb w7 w6 w5 w4 w3 w2 w1 w0 e3 e2 e1 e0 vdd_rx vss demux

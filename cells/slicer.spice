@@ -15,7 +15,8 @@
 *   208 ps tt, 276 ps ss_hot (budget 250: a miss), 160 ps ff_cold; 0.24 mA at 1 GHz.
 * Junction areas: diffusion 0.29 um beyond the gate; nf=1: ad=as=0.29*W, pd=ps=2*(W+0.29);
 * nf fingers: ad=as=0.29*W, pd=ps=W+0.58*nf (shared inner diffusions, gate edges not counted).
-.subckt slicer inp inn thp thn clk q qb vdd vss
+.subckt slicer inp inn thp thn es clk q qb vdd vss
+* es: reverses the signal inputs (the error slicer's '0' test, DR20); not wired yet: the input swap is still to be built
 
 * clocked tail: W=16 so the common source falls to ~0 within the clk edge (two pairs of W=8 above);
 * L minimum for speed

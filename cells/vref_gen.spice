@@ -16,7 +16,8 @@
 * Decoupling: MIM split in the same ratio, 3.8 pF to VDD and 1.0 pF to VSS (C_top/C_bot = 19/5), so
 *   the capacitive divider also gives 19/24*VDD: vref follows supply steps and the power-up ramp at
 *   once, and the resistors only correct the residual. Kickback sees 4.8 pF (33 ohm at 1 GHz).
-.subckt vref_gen vref vdd vss
+.subckt vref_gen vref vr3 vr2 vr1 vr0 vdd vss
+* vr3..vr0: trim code (8 = the divider's own point, DR15); not wired yet: the trim is still to be built
 * upper leg: 5 units, VDD to vref
 XRt1 vdd nt1 vss sky130_fd_pr__res_high_po w=1.41 l=10
 XRt2 nt1 nt2 vss sky130_fd_pr__res_high_po w=1.41 l=10
