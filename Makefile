@@ -6,7 +6,8 @@
 #   make check         test, then `signoff run` on each configuration in signoff/, then the pending list
 #   make cells         regenerate the generated cells (ladder, clk_dly, mult) from cells/gen/*.cpp
 #   make channel       the channel model's bench (S21, FEXT, Rdc, pulse response) in build/channel
-#   make plots         the committed PNG plots (gnuplot), from a channel run and a lane run
+#   make plots         the committed PNG plots in doc/ (gnuplot scripts in doc/plots/), from a channel
+#                      run and a lane run
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -48,8 +49,8 @@ channel:
 # the plots are made from runs: the channel bench's, and the lane bench's run folder
 LANE_RUN ?= build/signoff/gwafir.sim.lane/spec/lane/tt
 plots: channel
-	gnuplot -e "datafile='build/channel/benches/channel_s21.txt'" docs/plots/channel_loss.gp
-	gnuplot -e "datafile='$(LANE_RUN)/lane.wave'; runname='lane bench, tt, schematic'" docs/plots/eye.gp
+	gnuplot -e "datafile='build/channel/benches/channel_s21.txt'" doc/plots/channel_loss.gp
+	gnuplot -e "datafile='$(LANE_RUN)/lane.wave'; runname='lane bench, tt, schematic'" doc/plots/eye.gp
 
 clean:
 	rm -rf build

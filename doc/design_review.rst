@@ -4,7 +4,7 @@ Second review of the plan: cases that held
 Cases found by reading the plan and the specification, each checked here by the shortest run or
 calculation that shows it. Figures are from the transistor schematics (ngspice on the kit's
 models) unless a case says otherwise. The first review's findings (DR1 to DR11) are in
-``docs/review.md``.
+``doc/review.md``.
 
 1. FEXT taps trained at the eye centre
 --------------------------------------

@@ -61,9 +61,10 @@ The lane runs on hand-chosen codes (`benches/lane_codes.txt`) until the logic tr
 rows that ask for the summer extracted are met here on its schematic only. Every row and part
 still open stands in `signoff/pending`.
 
-The datasheet (`docs/datasheet.md`) has every figure per corner, and what changed from the 1.2 V
-design. The design-review findings and what shows each are in `docs/review.md`; design failures
-and their fixes in `docs/failures.md`.
+The datasheet ([doc/datasheet.md](doc/datasheet.md)) has every figure per corner, the pins, and
+what changed from the 1.2 V design. Every design-review finding, with its severity, its fix and the
+run that shows it, stands in one table, [doc/design_review.rst](doc/design_review.rst); design
+failures and their fixes are in [doc/failures.md](doc/failures.md).
 
 ## Sign-off
 
@@ -86,7 +87,7 @@ make lane CORNER=tt  # the transistor lane at one corner (about 7 CPU-minutes)
 make bench B=summer CORNER=ss_hot
 make check           # the tests, then `signoff run` on each configuration in signoff/, then the pending list
 make cells           # regenerate the generated cells (ladder, clk_dly, mult) from cells/gen/*.cpp
-make plots           # docs/channel_loss.png and docs/eye_tt.png from a channel run and a lane run
+make plots           # doc/channel_loss.png and doc/eye_tt.png from a channel run and a lane run
 bash .ci/run         # what CI runs: installs what the project uses, then make and make check
 ```
 

@@ -44,7 +44,7 @@ cd = 22 / 10 / 14 at tt / ss_hot / ff_cold.
 | vref against the pad's loaded mid-level (DR2) | ±25 mV | −2.6 mV | +8.7 mV | −15.8 mV |
 | summing-node CM at the lane's codes (DR1) | vcms ±50 mV | 1.349 V (vcms 1.350) | 1.290 V (1.283) | 1.411 V (1.418) |
 
-The eye (docs/eye_tt.png, from the tt run) opens with both FEXT taps at 0: at the eye centre FEXT
+The eye (doc/eye_tt.png, from the tt run) opens with both FEXT taps at 0: at the eye centre FEXT
 is small, and it narrows the crossings. A trial of the lane bench at tt with fl = fr = +6 in place of
 the file's codes gave 177.8 mV and 0.916 UI, and with −6 gave 174.3 mV and 0.892 UI (schematic,
 136 bits error-free each; runs of a working copy, codes not committed): the best FEXT codes are for
@@ -87,7 +87,7 @@ the rows ask for it extracted, which waits for its layout.
 | clk_buf | current (mA) | 1.29 | 1.15 | 1.47 | |
 | demux | bit order errors; setup / hold margin (ps) | 0; 250 / 437 | 0; 250 / 350 | 0; 250 / 437 | 0; ≥ 50 |
 
-Bold: a budget missed (docs/failures.md, signoff/pending).
+Bold: a budget missed (doc/failures.md, signoff/pending).
 
 ## What changed from the 1.2 V design
 
