@@ -1,53 +1,433 @@
-Second review of the plan: cases that held
-==========================================
+gwafir: design-review findings and the runs that show them
+============================================================
 
-Cases found by reading the plan and the specification, each checked here by the shortest run or
-calculation that shows it. Figures are from the transistor schematics (ngspice on the kit's
-models) unless a case says otherwise. The first review's findings (DR1 to DR11) are in
-``doc/review.md``.
+Every finding of gwafir's design reviews stands in the one table below: its failing case, its
+severity, its fix (or the reason for none), the run that covers it and its status. The fixes are
+folded into the architecture, whose sections the fix column follows; no limit of the
+specification was eased by any of them.
 
-1. FEXT taps trained at the eye centre
---------------------------------------
+The reviews, in the order they were held:
 
-*Held (by analysis; the logic is not built).* FEXT on microstrip is the aggressor's derivative,
-so it lands on the crossings; at the eye centre it is a few mV against the residual ISI and the
-cursor's steps, and sign-sign updates of ``fl`` and ``fr`` taken there carry almost no
-information. The taps would wander or rest near 0, the eye rows would still pass (the lane at tt
-is error-free with both FEXT taps at 0: 136 bits, eye 175 mV and 0.94 UI), and ``fext_reach``
-could not see coupling beyond reach. Rule for the logic, recorded with its pending item: train
-``fl`` and ``fr`` on samples where the victim bit does not change, against the aggressor's
-transition there, with ``cd`` moved towards a pass-window edge and ``c``, ``p``, ``t`` frozen; the
-logic bench checks the trained FEXT codes.
+- **DR1-DR11**, the design review of the architecture, before any circuit was drawn: three
+  reviews by reading and hand calculation, each hunting one kind of failure across the whole
+  plan: ordinary operation (O), limits, errors and mode changes (L), budgets (B). The letters
+  after each id name the reviews that found it. Kit figures used there: res_high_po body
+  325 ohm/sq (+45/-48% at the resistor corners), TC1 +0.514e-3/K, so x1.206 at ss_hot and
+  x0.826 at ff_cold; heads +/-12.5%; MIM +/-11.5%.
+- **R2.1-R2.4**, the second review of the plan: four cases found by reading the plan and the
+  specification, each worked through by the shortest run or calculation that shows it. Each is
+  now carried by a DR finding (named in its row), whose fix the architecture states.
+- **DR12-DR19**, the review of the first lane (tt, ss_hot, ff_cold on schematics, hand-chosen
+  codes): its cells, benches and pending list were read, and the ``lane`` bench was rerun at tt
+  with its neighbours and codes changed (schematic, 136 PRBS7 bits each, error-free): quiet
+  neighbours 188 mV / 0.936 UI; switching as the bench then timed them 175 mV / 0.936 UI;
+  250 ps later 187 mV / 0.864 UI; 250 ps later with fl = fr = +5, 176 mV / 0.892 UI; with -5,
+  175 mV / 0.836 UI. An independent eye and energy computation on the same waveforms gave the
+  project's figures to the printed digit.
+- **DR20-DR24**, one review of the plan after the first lane (architecture sects. 3-9), by
+  reading and hand calculation given the specification, the plan and the measured figures;
+  each case was worked against the plan, the project's cells and the kit's Magic technology
+  file.
 
-2. A fixed vref against TX and RX dies of different resistor corners
---------------------------------------------------------------------
+Columns
+-------
 
-*Held; still open.* The driver and the termination sit on different chiplets, so their poly
-need not track. With the measured ends of the spread (driver Rout 60.1 ohm at ss_hot or
-41.3 ohm at ff_cold, termination 41.9 or 59.5 ohm, line 22 ohm), the loaded '0' is
-VDD * (Rd + Rdc) / (Rd + Rdc + Rt): 1.191 V or 0.928 V at 1.8 V, and the mid-level 1.496 V or
-1.364 V, against the divider's 0.7917 * VDD = 1.425 V: -71 mV or +61 mV, against the 25 mV
-budget. Every bench corner gives both dies one corner, so no row sees it. Fixing it needs a
-trained vref tap (a code input to ``vref_gen`` and a sequencer step that centres it on the
-error-free range), which waits for the logic; it stands in ``signoff/pending`` as
-``vref_mixed_lots``.
+**Severity.** *high*: a locked row of the specification fails, or the lane can fail in use
+(wrong bits, no training, a fault left unflagged). *medium*: a block budget of the
+architecture, one of the project's own rows, or a check of the project itself (a fault, a sweep)
+is missed. *low*: documentation only.
 
-3. The clock search rejecting a good, wide eye
-----------------------------------------------
+**Covering run.** The bench (``signoff sim signoff/gwafir.toml BENCH --corner C``, or
+``make bench B=BENCH CORNER=C``) and its row, a ``make`` target, or a case of a bench. Figures
+are from the transistor schematics (ngspice on the kit's models) unless the cell says
+otherwise; no block is drawn or extracted yet, and the lane runs on hand-chosen codes
+(``benches/lane_codes.txt``) until the logic trains them. A run that does not exist yet is
+written "not run yet", with its reason.
 
-*Held (by analysis; the logic is not built).* The clock delay's range at ff_cold is 800.8 ps
-(``clk_dly`` bench), so a run of passing codes closed by failures at both ends is certain only
-while the pass width stays under about 300 ps; a wide eye leaves both runs open at the range's
-ends. Rule for the logic, recorded with its pending item: treat both ends of the ``cd`` range as
-failures and centre the widest run that has at least one real failing code.
+**Status.** *met*: every covering run exists and its figures meet the limit at the corners
+named. *partly met*: some covering runs exist and meet; the rest (named) are open. *open*: the
+fix is being built; the covering run named is the one that will show it; its figures are
+entered when the run exists. Every open part also stands in ``signoff/pending``.
 
-4. The summing node's common mode with PMOS bleeds alone
---------------------------------------------------------
+The table
+---------
 
-*Held for the plan; fixed.* A load to VDD that must drop 0.45 V to vcms cannot be held by
-sources that only add current. The summer carries a fixed drop on RL, a degenerated NMOS sink
-on each side under a slow CMFB that works both ways, and each multiplier unit's own PMOS bleed,
-so the summing node's CM stays at vcms for every code set: the ``summer`` bench prints it at all
-+15, all 0 and cursor +14 alone, and the row ``dr1_sum_cm`` holds the largest distance (10.7 mV
-at tt, 16.9 mV at ss_hot, 7.4 mV at ff_cold, against 50 mV). The ``mult`` bench measures each
-multiplier with the other taps at 0 and at +15.
+.. list-table:: Design-review findings of gwafir
+   :header-rows: 1
+   :widths: 6 26 6 24 30 8
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - covering run
+     - status
+   * - DR1 (O, L, B)
+     - Summing-node DC headroom: with no tail, each multiplier's DC flows through RL; four taps
+       at code 15 drop 0.7-2.2 V, so at ss_hot the sum CM falls to 1.0 V or less and the
+       cascodes leave saturation. ``summer_bw`` would be measured in triode, and code tables
+       taken with the other taps at 0 would describe another operating point.
+     - high
+     - Sources that hold the sum CM at ``vcms`` for every code set; RL carries signal only
+       (DC drop 0.15 V or less); their drains counted in the bandwidth. As built: a fixed drop
+       on RL, a degenerated NMOS sink a side under a slow two-way CMFB, and each unit's own
+       PMOS bleed (R2.4).
+     - ``summer`` bench, row ``dr1_sum_cm`` (at most 50 mV from vcms at all +15, all 0 and
+       cursor +14 alone): worst 10.7 mV at tt (1.348 / 1.361 / 1.357 V against 1.350 V),
+       16.9 mV at ss_hot, 7.4 mV at ff_cold. ``lane`` bench ``sum_cm_v`` at its codes:
+       1.349 / 1.290 / 1.411 V against vcms 1.350 / 1.283 / 1.418 V (tt / ss_hot / ff_cold).
+       At trained codes: not run yet (the logic and the model are not built).
+     - met (hand-chosen codes); trained codes open
+   * - DR2 (O, L, B)
+     - Vref at 0.75 VDD misses the loaded mid-level: the fine lines' 3 dB at 1 GHz is mostly
+       conductor loss (Rdc 15-25 ohm), so '0' is about 1.05 V and the mid-level 1.425 V, 75 mV
+       off against a 25 mV budget; the kit's Rt/Rd spread adds 19-33 mV at ss_hot. The error
+       slicer sees only '1's, so nothing removes it, and a model of step differences drops it.
+     - high
+     - Divider ratio at the loaded mid-level, the channel's Rdc included; the driver's poly
+       carries 80% of Rout or more, so it tracks ``rx_term``; the model keeps the simulated DC
+       levels (``y0_*``, ``y1_*``, ``yoff_mv``, ``vref_mv`` of its parameter file).
+     - ``lane`` bench, rows ``dr2_vref_offset_lo`` / ``_hi`` (+/-25 mV): -2.6 / +8.7 /
+       -15.8 mV (tt / ss_hot / ff_cold). ``vref_gen`` bench ``vref_mid_err_mv`` against the
+       computed mid-level: -0.02 / +9.7 / -12.2 mV. The model's y_dc against the transistor
+       DC level: not run yet (the model is not built). Mixed lots: DR15.
+     - met on the lane; model part open
+   * - DR3 (O)
+     - The clock receiver sliced against the data vref: a 75 mV error on a near-sinusoidal
+       +/-0.3 V 1 GHz clock moves each crossing 30-40 ps, a duty error of 6-8% against 3%,
+       which half-rate sampling turns into an even/odd offset.
+     - medium
+     - ``clk_rx`` references its own pad's mean through a kit RC low-pass.
+     - ``clk_rx`` bench, row ``dr3_clk_rx_duty`` (3% or less, with the pad's DC level moved by
+       75 mV): 0.08 / 0.02 / 0.13% (0.08 / 0.01 / 0.13% unshifted); ``clk_buf`` bench, row
+       ``dr3_ck_duty`` (CMOS ck, its CML input from a bench source): 0.04 / 0.03 / 0.37%
+       (tt / ss_hot / ff_cold).
+     - met
+   * - DR4 (O, L, B)
+     - The circular clock-delay window: five bits span 1 UI only at ff_cold; at tt the range
+       is about 1.3 UI and 1.5-1.8 UI at ss_hot, so wrapping code 31 onto 0 joins runs 150 ps
+       or more apart and centres the clock 25 ps from an eye edge.
+     - high
+     - Range 800 ps or more (1 UI plus the eye) and step 26 ps or less at ff_cold, still five
+       bits; no wrap: the centre of the widest run of passing codes in the AND of locked
+       lanes' masks, both ends of the range counting as failures, at least one real failure
+       required (R2.3).
+     - ``clk_dly`` bench, rows ``clkdly_range``, ``clkdly_step`` (ff_cold),
+       ``clkdly_monotonic``: range 979 / 1145 / 800.8 ps, largest step 25.98 ps at ff_cold,
+       monotonic. The window search: ``logic`` cases with clock-delay tables of 1.6 and
+       2.4 UI, centre within one code of the eye centre, and the RTL unit bench's hand-made
+       masks (``tests/rtl/``); not run yet (the logic is not built).
+     - partly met; search open
+   * - DR5 (O)
+     - Sweeps jump cd by up to 31 codes (about 650 ps) while ck, ck250 and ck125, which clock
+       the controller itself, follow ``clk_dly``: runt pulses, divider metastability and
+       corrupted state, unseen by a Verilated bench with ideal clocks.
+     - high
+     - cd moves one LSB a word in either direction.
+     - ``clk_buf`` bench, row ``dr5_min_pulse`` (400 ps or more when the input's phase steps
+       by 26 ps): 474 / 474 / 470 ps. The RTL check that cd never moves more than one code a
+       word (``logic`` case and the RTL unit bench) and a transistor run of ``clk_dly``
+       switching its code: not run yet (the logic is not built; no such clk_dly transient
+       exists).
+     - partly met; RTL and clk_dly step open
+   * - DR6 (O)
+     - ``rx_in`` at 1.5 mA or less with a 1.3-1.5 V CM forces 400-670 ohm loads into about
+       225 fF (cursor multiplier, delay line, own drains, two neighbours' ``cr_diff`` over
+       300 um): 1.1-1.8 GHz, about 3 dB more at Nyquist that one post tap cannot remove.
+     - high
+     - Loads about 250 ohm, 3 mA or less, bandwidth 2.5 GHz or more into the real loads.
+     - ``rx_in`` bench with the real cursor multiplier, two ``cr_diff`` into FEXT multipliers
+       and the delay line's input, rows ``dr6_rx_in_bw`` (2.5 GHz or more) and
+       ``rx_in_current`` (3 mA or less, tt): 4.04 / 3.63 / 4.57 GHz; 2.84 mA at tt.
+     - met
+   * - DR7 (L)
+     - The dLev loop moved only at cursor +15 or +1, so any cursor code 2-14 was a resting
+       point; from t = 0 the cursor stalls at 2-3 and the eye is 50-65 mV.
+     - high
+     - dLev (ladder code t) moves on the mean of c over 256 updates, up below 12 and down
+       above 14 (DR21 widened the first fix, up at 12 or less and down at 15); t resets
+       mid-scale.
+     - ``logic`` cases starting from t = 0 and t = 31, ending with the cursor at 12-14 (the
+       band of DR21); not run yet (the logic and the model are not built).
+     - open
+   * - DR8 (L)
+     - A lane that never locks empties the bundle's window intersection (every lane
+       ``no_eye``), and its neighbours' FEXT taps random-walk on its wrong decisions to +/-15,
+       raising a false ``fext_reach``.
+     - high
+     - A lock bit a lane; unlocked lanes left out of the intersection and flagged by number;
+       a FEXT tap adapts only while its aggressor is locked, else holds 0 (edge lanes' outer
+       taps too).
+     - ``logic`` case with a dead lane stuck at '1' (and DR24's stuck at '0'): the other 15
+       train, the dead lane is flagged in ``unlocked``, the taps towards it stay 0, no false
+       ``fext_reach``; not run yet (the logic and the model are not built).
+     - open
+   * - DR9 (B)
+     - FEXT lands on the crossings: at the eye centre it is 0.6-1.2% of swing, so a CR
+       capacitor ten times too small moves ``xtalk_eye`` only to 90-94%, and a fault aimed
+       there would not be caught; the width budget gave FEXT nothing and spent 0.14 UI on
+       clock terms that never enter a summing-node fold.
+     - medium
+     - The model-row fault is the ladder's threshold outputs crossed (training fails); the CR
+       slip is a recorded ``make sweep`` case; FEXT moves to the width budget, clock terms to
+       the sampling margin (DR14).
+     - ``[[fault]]`` on ``training`` (the ladder's outputs crossed) and the sweep record of
+       the CR capacitor ten times too small; not run yet (the model, the logic and
+       ``make sweep`` are not built).
+     - open
+   * - DR10 (B)
+     - ``rx_term`` at +/-15% and Rout at +/-10% are beyond res_high_po's spread: +17 to +21%
+       at ss_hot, -15 to -17% at ff_cold; a 40% FET share gives Rout 66 / 38 ohm.
+     - medium
+     - Bounds restated as the kit's spread (-18/+21% of 50 ohm, 41.0-60.5 ohm); poly 80% of
+       Rout or more.
+     - ``sst_drv`` bench (``rout_pd_ohm``, ``rout_pu_ohm``) and ``rx_term`` bench
+       (``rt_ohm``), rows ``dr10_*``: pull-down 49.95 / 60.06 / 41.33 ohm, pull-up
+       49.96 / 59.23 / 41.95 ohm, Rt 49.98 / 59.47 / 41.93 ohm, all within 41.0-60.5 ohm,
+       with 0.3-0.4 ohm to spare at the ends. The pull-down leg's NMOS is about 3% of Rout,
+       not 20% (``doc/failures.md``).
+     - met
+   * - DR11 (B)
+     - The energy sub-budgets did not add up (receiver 8.6-12.2 pJ/bit before the slicers
+       against 10; the clock line's termination alone 8.1), and the neighbours' terminations
+       on ``vdd_rx`` would add 16.2 pJ/bit (49-55 in all, against the 55 limit).
+     - medium
+     - Re-budgeted: data driver 8.5, receiver 16, clock path 15, about 40 pJ/bit; the
+       neighbours' terminations and stages on a supply that is not counted (``vdd_nb``).
+     - ``lane`` bench, each supply's share beside ``energy_pj_per_bit`` (row ``energy``,
+       55 pJ/bit or less at tt): 36.0 pJ/bit at tt (driver 2.0, receiver 17.3, clock path
+       16.7); 28.9 at ss_hot, 45.1 at ff_cold. The receiver and the clock path exceed their
+       sub-budgets (``signoff/pending``, ``energy_shares``).
+     - partly met; shares over budget
+   * - R2.1
+     - FEXT taps trained at the eye centre: microstrip FEXT is the aggressor's derivative and
+       lands on the crossings; at the eye centre it is a few mV against the residual ISI and
+       the cursor's steps, so sign-sign updates of fl and fr taken there carry almost no
+       information. The taps would wander or rest near 0, the eye rows would still pass (the
+       lane at tt is error-free with both FEXT taps at 0: 136 bits, 175 mV, 0.94 UI), and
+       ``fext_reach`` could not see coupling beyond reach.
+     - high
+     - First rule (recorded with the logic's pending item): train fl and fr on samples where
+       the victim bit does not change, against the aggressor's transition, with cd moved
+       towards a pass-window edge and c, p, t frozen. Replaced by DR23's: SS-LMS at the final
+       sampling phase, the regressor the aggressor's transitions at the bit boundaries either
+       side of the sample, because training at a moved cd serves another phase and trades
+       height for width (DR12, DR23).
+     - Carried by DR12 and DR23 (their ``logic`` case and ``model`` figures).
+     - open
+   * - R2.2
+     - A fixed vref against TX and RX dies of different resistor corners: with the measured
+       ends of the spread (driver Rout 60.1 or 41.3 ohm, termination 41.9 or 59.5 ohm, line
+       22 ohm) the loaded '0', VDD (Rd + Rdc) / (Rd + Rdc + Rt), is 1.191 V or 0.928 V at
+       1.8 V and the mid-level 1.496 V or 1.364 V, against the divider's 0.7917 VDD =
+       1.425 V: -71 mV or +61 mV, against 25 mV. Every bench corner gives both dies one
+       corner, so no row sees it.
+     - high
+     - A trained vref: DR15.
+     - Carried by DR15.
+     - open
+   * - R2.3
+     - The clock search rejecting a good, wide eye: the clock delay's range at ff_cold is
+       800.8 ps (``clk_dly`` bench), so a run of passing codes closed by failures at both ends
+       is certain only while the pass width stays under about 300 ps; a wide eye leaves its
+       run open at the range's ends, and a search that needs two failing edges finds no eye.
+     - high
+     - Both ends of the cd range count as failures; the centre of the widest run that has at
+       least one real failing code (DR4).
+     - Carried by DR4 (its ``logic`` cases and the RTL unit bench's masks: a run touching
+       code 0, one touching 31, two runs, no failure at all).
+     - open
+   * - R2.4
+     - The summing node's CM with PMOS bleeds alone: a load to VDD that must drop 0.45 V to
+       vcms cannot be held by sources that only add current.
+     - high
+     - A fixed drop on RL, a degenerated NMOS sink a side under a slow CMFB that works both
+       ways, and each multiplier unit's own PMOS bleed (DR1).
+     - Carried by DR1 (``summer`` bench, row ``dr1_sum_cm``: 10.7 / 16.9 / 7.4 mV against
+       50 mV); the ``mult`` bench measures each multiplier with the other taps at 0 and at +15.
+     - met
+   * - DR12
+     - The canceller is in the lane but not shown at work: both FEXT taps at 0, and the
+       neighbours' timing an accident of the bench (their sources edge-aligned with the victim
+       driver's input, so the pre-driver delay skews them). Moving them 250 ps turns a 7%
+       height loss into a 0.07 UI width loss; hand-set taps of +/-5 cost 11-12 mV of height
+       there. A row that passes at one accidental skew says nothing of the bundle, whose lanes
+       arrive skewed (deskew is later work).
+     - high
+     - Neighbours timed at the TX pads, then skewed by s_a; the model sweeps the skew in
+       1/16 UI and prints quiet, uncancelled and cancelled eyes at the worst; the lane runs
+       there on trained codes; the FEXT taps train at the sampling phase, where the worst skew
+       puts the FEXT (DR23).
+     - ``model`` bench at every corner (row ``xtalk_eye``, 80% or more; quiet, uncancelled and
+       cancelled eyes and the worst skew printed); ``lane`` bench with the neighbours timed at
+       the TX pads plus ``skew_l_ui`` / ``skew_r_ui`` from the trained codes; ``make xtalk_tt``
+       (the transistor lane at tt, at the worst skew: quiet, switching with fl = fr = 0,
+       switching with the trained taps); ``logic`` case: trained FEXT codes within two codes of
+       the model's best at skews 0 and 0.5 UI. Not run yet (model and logic not built).
+     - open
+   * - DR13
+     - Summer bandwidth 1.45 GHz at ss_hot against 1.4 GHz, a limit that holds after
+       extraction, on 30 fF of estimated wire a side. The reference multiplier lost 18% of its
+       bandwidth to layout; the summing node carries 60 cascode drains, three slicers and the
+       CMFB a side.
+     - high
+     - Wire loads from a floorplan sketch; first set at 1.65 GHz or more at ss_hot on the
+       schematic before drawing, raised by DR22 to 1.71 GHz with the sump-sumn coupling.
+     - ``summer`` bench at ss_hot (row ``summer_bw``; today 1.45 GHz, schematic, 30 fF a
+       side); the drawn summer's extracted figure (``signoff/summer.toml``) against the
+       prediction: not run yet (no layout).
+     - open
+   * - DR14
+     - The eye height (lowest '1' minus highest '0' at the best phase) ignores where the data
+       slicers sample and their threshold: a 26 mV summing-node offset (a 74 mV vref error
+       through ``rx_in`` and the cursor) leaves it unchanged while one side of the sampling
+       margin loses 26 mV.
+     - high
+     - ``eye_margin_mv``: the opening about 0 V at the data slicers' sampling instants (ck
+       and ckb rising edges plus the slicer's aperture), both sides, the smaller kept. The
+       slicer offset's 3 sigma (24 mV) comes off this margin (architecture sect. 7).
+     - ``lane`` bench ``eye_margin_mv`` at every corner, own row of 60 mV or more (half the
+       eye limit; the row is entered with the figure); not run yet (being added to the lane
+       bench).
+     - open
+   * - DR15
+     - (R2.2, left open.) TX and RX dies at opposite resistor limits move the loaded
+       mid-level -71 / +61 mV from a fixed divider, against 25 mV.
+     - high
+     - ``vref_gen`` trim ``vr`` (about +/-90 mV in steps of 12 mV or less, monotonic; vr = 8
+       the divider's own point); an offset loop moves vr so that '0' samples, tested with the
+       error slicer's inputs reversed (``es`` = 1), sit at -dLev while the cursor loop holds
+       '1's at +dLev. (The first fix swapped the ladder's outputs with a sign bit ``ts``;
+       DR20 replaced it with ``es``.)
+     - ``vref_gen`` bench: trim range, largest step and non-monotonic steps (rows entered
+       with the figures: step 12 mV or less, range +/-90 mV or more); ``logic`` case with a
+       70 mV offset; a mixed-lot transistor lane run (TX driver and RX termination at opposite
+       resistor limits), recorded outside CI: not run yet (trim, logic and the run's target
+       not built).
+     - open
+   * - DR16
+     - The specification asks for ``doc/design_review.rst`` as one short table (failing case,
+       severity, fix, covering run); the project held DR1-DR11 in ``docs/review.md`` without
+       severity and the second review's cases as prose, in two document folders.
+     - low
+     - One table in ``doc/design_review.rst`` with every finding; ``docs/`` merged into
+       ``doc/``.
+     - This file; no ``docs/`` folder is left. It renders with docutils 0.19
+       (``rst2html.py``, run by hand; not part of CI).
+     - met
+   * - DR17
+     - The specification says circuits are hand-written SPICE; ``mult``, ``ladder`` and
+       ``clk_dly`` are written by C++ programs (a schematic writer), and the planted
+       ``mult_msb7`` fault edits generated text.
+     - medium
+     - Each hand-written as a unit subcircuit instanced by hand, each instance on its own
+       line, with its sizing reasons; the generators removed.
+     - ``mult``, ``summer``, ``ladder`` and ``clk_dly`` benches at tt, before and after, the
+       figures unchanged within the simulator's tolerance; the ``mult_msb7`` fault (an MSB
+       stage of 7 units) still fails ``mult_monotonic``. Not run yet (being rewritten).
+     - open
+   * - DR18
+     - "Slicers untrimmed" is a condition of every lane row, but the slicer's offset sigma
+       (budget 8 mV) is only a Pelgrom estimate (5.3 mV); the model draws offsets from it.
+     - medium
+     - A 20-sample fixed-seed mismatch run of the slicer's input-referred offset.
+     - Slicer offset bench (``slicer_offset_mv``), own row at tt: sigma over 20 samples,
+       8 mV or less (entered with the bench); not run yet (the bench is being built).
+     - open
+   * - DR19
+     - Only the diagonal corners run before drawing; the summer biases through PMOS (swap
+       switches, bleeds, CMFB mirror), and the skewed MOS corners were first planned for the
+       last step, after the layout is fixed.
+     - medium
+     - ``make sweep`` (sf, fs, ss cold, ff hot; the CR capacitor ten times too small) runs
+       with the logic-and-model step and is recorded, with ``make crossed``; a row that fails
+       there is mended before drawing.
+     - The ``make sweep`` and ``make crossed`` records (failures kept); not run yet (the
+       targets are not built).
+     - open
+   * - DR20
+     - The planned offset loop swapped only the ladder's outputs, so the error slicer's own
+       offset kept its sign in both tests and the loop nulled that offset instead of vref's
+       error: an 8 mV (1 sigma) slicer offset becomes 34 mV of vref at tt (divided by the
+       pad-to-sum gain of 0.24), failing ``dr2_vref_offset`` for most seeds, and a 3 sigma
+       slicer with a mixed lot needs 191 mV of trim against +/-90.
+     - high
+     - The '0' test reverses the error slicer's signal inputs (``es``), so its offset cancels
+       between the two tests; the ladder keeps one polarity.
+     - ``slicer`` bench with both polarities of ``es`` (a figure such as ``es_ok``);
+       ``logic`` case with +/-8 mV on the error slicer: vr within one code of its nominal;
+       ``lane`` bench ``vref_offset_mv`` on trained codes. Not run yet (swap, logic and model
+       being built).
+     - open
+   * - DR21
+     - The dLev loop (up at c of 12 or less, down at 15) lets c rest only when its equilibrium
+       lies in (13, 14), one code wide, while one ladder step moves c by 1.3-1.9 codes
+       (11.5 mV against 6.7-8.7 mV a cursor code at tt): in 20-50% of lanes a corner cycles t
+       up and down for all of LEVEL (at ss, c* = 12.6 at t and 14.3 at t + 1).
+     - high
+     - dLev moves on a 256-update mean of c with a band of two codes (up below 12, down above
+       14), wider than one ladder step; the 50 mm stretch channel (about 3.3 codes a step)
+       needs a wider band or a finer step.
+     - ``logic`` case with the ladder and cursor tables scaled to r = 1.9 codes a step: t
+       settles, c ends at 12-14 (with DR7's cases from t = 0 and t = 31); not run yet (the
+       logic and the model are not built).
+     - open
+   * - DR22
+     - The summing-node wire estimate (30 fF a side to ground) leaves out the bus pair's
+       mutual capacitance, which a differential signal sees twice: a met2 pair at minimum
+       space over 250 um adds about 42 fF a side (Magic: 50 aF/um at 0.3 um) and met1 below
+       about 12 fF, +22-26% on a node of about 211 fF: 1.45 GHz becomes about 1.15-1.19 GHz
+       extracted, and DR13's 1.65 GHz about 1.31-1.35.
+     - high
+     - Floorplan with a short trunk, sump and sumn spaced or shielded on upper metal away from
+       met1; Cm in the schematic's wire loads; 1.71 GHz or more at ss_hot on the schematic,
+       not bought with RL alone (the cursor gain at code 15 does not fall).
+     - ``summer`` bench at ss_hot with the floorplan's loads, sump-sumn coupling included:
+       1.71 GHz or more on the schematic (the locked row ``summer_bw``, 1.4 GHz, holds after
+       extraction); the extracted figure (``signoff/summer.toml``) against it. Not run yet
+       (being built; no layout).
+     - open
+   * - DR23
+     - The FEXT tap is off the FEXT in time and shape. At the bench's timing +6 recovers only
+       2.5 of the 12.7 mV that FEXT costs, and 250 ps later +5 recovers 0.028 UI of width but
+       costs 11 mV of height. On the waveforms (tt, 250 ps
+       skew; FEXT = switching minus quiet, tap = taps at +5 minus taps at 0; the method
+       returns the bench's own 250 ps shift at correlation 0.95): FEXT at the summing node
+       4.7 mV rms, 24 mV peak; the +5 taps add 4.6 mV rms, so reach is not the limit (best
+       code about 3-4 of 15), but the tap lags the FEXT by about 110 ps and differs in shape:
+       at zero lag the best code removes only 15% of the FEXT's rms, and even advanced 110 ps
+       it leaves 55%. A cd-swept training would push it further off.
+     - high
+     - Align the FEXT path with the FEXT at the summing node and match its shape (the CR's
+       time constant and the neighbour stage's load set both; a trim if the corners need
+       one); full scale twice the nominal FEXT or more at every corner; training at the final
+       sampling phase; at most half of the FEXT's rms and of its eye loss left at the worst
+       skew.
+     - ``fext`` bench (``tools/fext_fit``: ``tap_reach`` 2 or more, ``fext_left_pct`` 50 or
+       less, rows entered with the bench) at every corner; the ``model`` bench's h_f against
+       h_x (reach, lag, rms left after the best code) and its quiet, uncancelled and cancelled
+       eyes at the worst skew, at every corner; ``make xtalk_tt`` (one transistor run of the
+       three cases at tt). Not run yet (being built).
+     - open
+   * - DR24
+     - A self-synchronising PRBS7 checker predicts an all-zero stream without error, so a lane
+       stuck at '0' (an unpowered TX clamps the pad low) locks, passes CHECK and ends DONE
+       with ``unlocked`` clear; DR8's case only tried a lane stuck at '1'.
+     - high
+     - Lock needs PRBS7 weight too: 64 ones or more and 32 transitions or more in 127 bits.
+     - ``reset`` bench (Icarus): 127 zeros do not lock (``zeros_lock = 0``), and the RTL unit
+       bench (``tests/rtl/``: lock on PRBS7, none on zeros, on ones, on one flipped bit);
+       ``logic`` case with a lane held at '0': flagged, the other 15 train. Not run yet (the
+       logic is being built).
+     - open
+
+Proposals not adopted
+---------------------
+
+From the design review of the architecture, with the reasons:
+
+- The data vref taken from the clock pad's mean: the specification names a resistor-divider
+  Vref; the clock receiver takes that idea instead (DR3).
+- A sixth clock-delay bit: the specification names five; the range grows instead (DR4).
+- Scaling the post and FEXT multipliers' units: left to the design of the blocks once DR1
+  removed the headroom limit (the FEXT taps may use larger units for their reach, DR23).
