@@ -99,7 +99,7 @@ comments give the reasons), shown for the runs below.
 | neighbours' skew at the worst case, skew_l_ui / skew_r_ui | — | — | — | model |
 | hand-chosen c, p, fl, fr | +14, −3, 0, 0 | +14, −3, 0, 0 | +14, −3, 0, 0 | benches/lane_codes.txt |
 | hand-chosen ld, cd, t | 7, 22, 16 | 3, 10, 16 | 12, 14, 16 | benches/lane_codes.txt |
-| vr, es (lane bench, fixed) | 8, 0 | 8, 0 | 8, 0 | cells/lane.spice ports |
+| vr, es (fixed until trained: the untrimmed divider, es low) | 8, 0 | 8, 0 | 8, 0 | benches/lane.sh |
 
 ## Figures of the specification's rows, per corner
 
