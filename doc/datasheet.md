@@ -78,12 +78,12 @@ corner (model).
 
 Flags: `fext_reach` (a FEXT tap at ±15 over the last 1,024 updates, 75% or more of them outward:
 coupling beyond the tap's reach), `no_eye` (no passing clock-delay run), `timeout` (a step ran out
-of words), `unlocked[15:0]` (lanes whose checker never locked; a lock needs PRBS7 weight, 64 ones
-and 32 transitions in 127 bits, so a lane stuck at '0' stays unlocked, DR24), `done`, `fail`.
+of words), `unlocked[15:0]` (lanes whose checker never locked; a lock needs PRBS7 weight, at least 64
+ones and 32 transitions in 127 bits, so a lane stuck at '0' stays unlocked, DR24), `done`, `fail`.
 State encoding: not built.
 
-**Registers (rtl/regs.sv; not built).** The map is defined and documented there. It holds at
-least: a start/restart bit, read-back of every lane's codes and of the flags, a manual-code
+**Registers (not built).** The map is the logic's to define, in the header of rtl/regs.sv. It is to
+hold at least: a start/restart bit, read-back of every lane's codes and of the flags, a manual-code
 override, and a time-out scale for tests.
 
 ## Trained codes (victim lane 7; model, then the transistor lane)
