@@ -66,7 +66,7 @@ XM8bp a2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * buffer ~5 fF; ~200 um of met2 ~30 fF). nfet W=8 gives ~40 ps edges at ss_hot; pfet W=22
 * (2.75x, not 2x) because ck's crossing spacing is set by the sum of rise and fall delays down
 * the chain: at 16 the rising edges came 9.5 ps late at tt (ck and ckb both 49% high, 9.6 ps
-* crossing skew, docs/failures.md); 22 brings both to <= 4 ps at all three corners
+* crossing skew, doc/failures.md); 22 brings both to <= 4 ps at all three corners
 XM9an ckb a2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.16
 XM9ap ckb a2 vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.15 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16
 XM9bn ck b2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.16

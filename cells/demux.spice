@@ -45,7 +45,7 @@ XX3 cki x2q rstb vss vss vdd vdd x3q sky130_fd_sc_hd__dfrtp_1
 * ---- word strobe, registered: ldn = !ck500 & !ck250 (counter state 0) is sampled on ck, so ld is
 * high for the ck cycle in state 1 (ck500=1, ck250=0) and the word register loads on the ck edge on
 * which ck250 rises. Registered because ld fans out to 12 mux selects (~70 fF): gated straight
-* from the divider outputs it reached the word register too late at ss_hot (docs/failures.md).
+* from the divider outputs it reached the word register too late at ss_hot (doc/failures.md).
 * ck500/ck250 change ~0.56 ns after ck at ss_hot, so ldn has ~0.4 ns of setup; ~0.3 ns of hold
 * at ff_cold.
 Xldn ck500 ck250 vss vss vdd vdd ldn sky130_fd_sc_hd__nor2_1
