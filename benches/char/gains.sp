@@ -1,0 +1,75 @@
+* gains: the four multipliers' code tables for the model (g_c, g_p, g_fl, g_fr): the DC gain of
+* each multiplier at each code -15..+15, in place on the summer, the other three taps at 0.
+* Body of a deck that benches/model.sh completes in the run folder (kit header and cells).
+* Circuit: the summer with its bias (bias_gen) and its load, the three slicers (ck = VDD for the
+* even and error slicers, ckb = 0 for the odd one, as benches/char/steps.sp), ladder at t = 16.
+* Each input pair sits at vcm (bias_gen's replica of rx_in's output CM, where rx_in, the delay line
+* and the CR differentiators hold their outputs) through 250 ohm a side (rx_in's load); the tap
+* swept gets +/-100 mV differential on top (benches/mult.sp's levels). Gain at a code =
+* (Vd(+100 mV) - Vd(-100 mV)) / 0.2 V with Vd = v(sump) - v(sumn).
+* Code pins: static levels decoded from the bench's code source vk (sign-magnitude) by behavioural
+* sources on the pins, a stimulus only (registers in the lane); one DC sweep per tap: vk -15..15
+* inside, the input step outside.
+* Output: gains_<tap>.txt ("code gain", 31 lines) for tap = c p fl fr. Run time: the model bench's log.
+Vd vdd 0 {vdd}
+Xbias vbn vcas vcm vcms vdd 0 bias_gen
+vk kc 0 0
+vdif dif 0 0.1
+vs_c s_c 0 1
+vs_p s_p 0 0
+vs_fl s_fl 0 0
+vs_fr s_fr 0 0
+.func km(x) = floor(abs(x) + 0.5)
+.func kb3(x) = km(x) > 7.5 ? 1 : 0
+.func kb2(x) = km(x) - 8*kb3(x) > 3.5 ? 1 : 0
+.func kb1(x) = km(x) - 8*kb3(x) - 4*kb2(x) > 1.5 ? 1 : 0
+.func kb0(x) = km(x) - 8*kb3(x) - 4*kb2(x) - 2*kb1(x) > 0.5 ? 1 : 0
+* one tap's inputs and code pins: the swept tap (s = 1) gets the step and the code, the others
+* sit at the CM with code 0
+.subckt tapdrv sel kc dif vcm inp inn b4 b3 b2 b1 b0 vdd
+Bp ip 0 V = v(vcm) + v(sel)*v(dif)/2
+Bn in 0 V = v(vcm) - v(sel)*v(dif)/2
+Rp ip inp 250
+Rn in inn 250
+B4 b4 0 V = v(sel) > 0.5 ? (v(kc) < -0.5 ? v(vdd) : 0) : 0
+B3 b3 0 V = v(sel) > 0.5 ? v(vdd)*kb3(v(kc)) : 0
+B2 b2 0 V = v(sel) > 0.5 ? v(vdd)*kb2(v(kc)) : 0
+B1 b1 0 V = v(sel) > 0.5 ? v(vdd)*kb1(v(kc)) : 0
+B0 b0 0 V = v(sel) > 0.5 ? v(vdd)*kb0(v(kc)) : 0
+.ends tapdrv
+Xdc s_c kc dif vcm cp cn c4 c3 c2 c1 c0 vdd tapdrv
+Xdp s_p kc dif vcm pp pn p4 p3 p2 p1 p0 vdd tapdrv
+Xdfl s_fl kc dif vcm flp fln fl4 fl3 fl2 fl1 fl0 vdd tapdrv
+Xdfr s_fr kc dif vcm frp frn fr4 fr3 fr2 fr1 fr0 vdd tapdrv
+Xsum cp cn pp pn flp fln frp frn sump sumn c4 c3 c2 c1 c0 p4 p3 p2 p1 p0
++ fl4 fl3 fl2 fl1 fl0 fr4 fr3 fr2 fr1 fr0 vcas vcms vdd 0 summer
+* slicers and ladder as in cells/lane.spice (ladder at t = 16: static register levels)
+Vck ck 0 {vdd}
+Vckb ckb 0 0
+Xlad vdd 0 0 0 0 thp thn vcms vdd 0 ladder
+Xsle sump sumn vcms vcms 0 ck qe qeb vdd 0 slicer
+Xslo sump sumn vcms vcms 0 ckb qo qob vdd 0 slicer
+Xslx sump sumn thp thn 0 ck qx qxb vdd 0 slicer
+.options klu reltol=1e-5
+.control
+foreach t c p fl fr
+  foreach u c p fl fr
+    alter vs_$u dc = 0
+  end
+  alter vs_$t dc = 1
+  dc vk -15 15 1 vdif -0.1 0.1 0.2
+  let vdi = v(sump) - v(sumn)
+  let g = (vdi[31,61] - vdi[0,30]) / 0.2
+  let i = 0
+  while i < 31
+    let k = i - 15
+    let gk = g[i]
+    if i = 0
+      echo "$&k $&gk" > gains_{$t}.txt
+    else
+      echo "$&k $&gk" >> gains_{$t}.txt
+    end
+    let i = i + 1
+  end
+end
+.endc
