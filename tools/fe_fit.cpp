@@ -176,7 +176,9 @@ int main(int argc, char** argv) {
         };
 
         std::vector<double> ytr, ymo, tt;
-        for (double t = t0; t <= t1 + 1e-18; t += dt) {
+        const long nsamp = static_cast<long>(std::floor((t1 - t0) / dt + 1e-6)) + 1;
+        for (long i = 0; i < nsamp; ++i) {
+            const double t = std::min(t0 + i * dt, t1);
             tt.push_back(t);
             ytr.push_back(tb.at(col, t));
             ymo.push_back(predict(t));

@@ -9,8 +9,10 @@
 // Output, on stdout:
 //   NAME = s0 s1 ... s(n-1)                      (the parameter file's line)
 //   # NAME: final F mV, step peak P mV at T ps, pulse peak Q mV at U ps (pulse = s(t) - s(t - ui))
-// The whole response must lie inside the waveform: a window that runs past its end is an error,
-// never a shorter response.
+// With --hold T the waveform is read up to t50 + T only and the response holds its value at T
+// after that (a response simulated for T, settled there; the comment line says so). The part
+// that is read must lie inside the waveform: a window past its end is an error, never a
+// shorter response.
 #include "wave.hpp"
 
 #include <cmath>
@@ -18,15 +20,16 @@
 
 static const char* kUsage =
     "usage: step_resp --wave FILE --col NAME --t50 T --base0 T --base1 T --dt T --n N\n"
-    "                 --name KEY [--ui T] [--scale X]\n"
+    "                 --name KEY [--ui T] [--scale X] [--hold T]\n"
     "  s(k dt) = (y(t50 + k dt) - mean of y over [base0, base1]) * scale, k = 0..n-1\n"
     "  --ui  spacing of the pulse s(t) - s(t - ui) whose peak the comment line reports (500p)\n"
-    "  --scale  factor on the values (default 1e3: volts in the file, mV printed)\n";
+    "  --scale  factor on the values (default 1e3: volts in the file, mV printed)\n"
+    "  --hold   read only up to t50 + T; later samples hold the value at T\n";
 
 int main(int argc, char** argv) {
     return wave::run_main("step_resp", [&]() -> int {
         wave::Args a(argc, argv,
-                     {"wave", "col", "t50", "base0", "base1", "dt", "n", "name", "ui", "scale"},
+                     {"wave", "col", "t50", "base0", "base1", "dt", "n", "name", "ui", "scale", "hold"},
                      {"help"});
         if (a.flag("help")) {
             std::fputs(kUsage, stdout);
@@ -44,14 +47,17 @@ int main(int argc, char** argv) {
         if (!(scale != 0 && std::isfinite(scale))) throw wave::Error("--scale must be non-zero");
         if (!(b1 > b0)) throw wave::Error("--base1 must be after --base0");
         if (b1 > t50) throw wave::Error("the base window must end by t50 (the level before the step)");
+        const double span = (n - 1) * dt;
+        const double hold = a.num("hold", span);
+        if (!(hold > 0 && hold <= span)) throw wave::Error("--hold must be > 0 and within the response");
 
         wave::Table tb = wave::read_table(a.str("wave"));
         const size_t c = tb.column(a.str("col"));
-        tb.need_time(t50 + (n - 1) * dt, "end of the response");
+        tb.need_time(t50 + hold, "end of the part of the response read");
         const double ybefore = tb.mean(c, b0, b1);
 
         std::vector<double> s(static_cast<size_t>(n));
-        for (long k = 0; k < n; ++k) s[k] = (tb.at(c, t50 + k * dt) - ybefore) * scale;
+        for (long k = 0; k < n; ++k) s[k] = (tb.at(c, t50 + std::min(k * dt, hold)) - ybefore) * scale;
 
         // figures for the comment line: step peak, and the peak of the UI pulse
         const long m = static_cast<long>(std::lround(ui / dt));
@@ -69,6 +75,7 @@ int main(int argc, char** argv) {
         for (double v : s) std::printf(" %.5g", v);
         std::printf("\n# %s: final %.4g mV, step peak %.4g mV at %.0f ps, pulse peak %.4g mV at %.0f ps\n",
                     name.c_str(), s.back(), s[ks], ks * dt * 1e12, h[kp], kp * dt * 1e12);
+        if (hold < span) std::printf("# %s: simulated for %.0f ps, held at that value after\n", name.c_str(), hold * 1e12);
         return 0;
     });
 }

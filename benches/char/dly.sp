@@ -8,9 +8,9 @@
 * Chain: rx_in -> dly_line (the block measured) -> the post multiplier; rx_in also drives the
 * cursor multiplier and its top-level wire (cells/lane.spice). Both multipliers at code +15 (their
 * largest input load), their outputs into a summer-like load (res_high_po w=2 l=1.35 to VDD a side).
-* Codes: ld steps every 4 ns (k-th slot [4k, 4k+4) ns holds ld = k, register-like 50 ps edges);
-* in each slot the pad rises at +1 ns and falls at +3 ns, so each edge is measured after 1 ns of
-* settled level (the line's step settles within ~1 ns; benches/dly_line.sp uses the same slots).
+* Codes: ld steps every 3 ns (k-th slot [3k, 3k+3) ns holds ld = k, register-like 50 ps edges);
+* in each slot the pad rises at +0.6 ns and falls at +1.8 ns, so each edge leaves the line after
+* >= 1.1 ns of settled level (its step settles within ~1 ns).
 * Check of the measurement: two ideal pulses 250 ps apart go through the same lines at every code
 * and must give 250.0 +/- 0.5 ps (catches a swapped edge, a sign or a factor of 2), else the run
 * prints dly_failed and no table.
@@ -18,7 +18,7 @@
 Vd vdd 0 {vdd}
 Xbias vbn vcas vcm vcms vdd 0 bias_gen
 Xvref vref vdd 0 0 0 vdd 0 vref_gen
-Vpad src 0 PULSE(0 {vdd} 1n 100p 100p 1.9n 4n)
+Vpad src 0 PULSE(0 {vdd} 0.6n 100p 100p 1.1n 3n)
 Rpad src pad 72
 Cpad pad 0 200f
 Xterm pad vdd 0 rx_term
@@ -26,10 +26,10 @@ Xin pad vref cvp cvn vbn vdd 0 rx_in
 Cw_cvp cvp 0 15f
 Cw_cvn cvn 0 15f
 * ld: slot k holds ld = k (binary count)
-Vl0 ld0 0 PULSE(0 {vdd} 4n 50p 50p 3.95n 8n)
-Vl1 ld1 0 PULSE(0 {vdd} 8n 50p 50p 7.95n 16n)
-Vl2 ld2 0 PULSE(0 {vdd} 16n 50p 50p 15.95n 32n)
-Vl3 ld3 0 PULSE(0 {vdd} 32n 50p 50p 31.95n 64n)
+Vl0 ld0 0 PULSE(0 {vdd} 3n 50p 50p 2.95n 6n)
+Vl1 ld1 0 PULSE(0 {vdd} 6n 50p 50p 5.95n 12n)
+Vl2 ld2 0 PULSE(0 {vdd} 12n 50p 50p 11.95n 24n)
+Vl3 ld3 0 PULSE(0 {vdd} 24n 50p 50p 23.95n 48n)
 Xdly cvp cvn dp dn ld3 ld2 ld1 ld0 vbn vdd 0 dly_line
 * cursor and post multipliers at +15 (s = 0, m = 1111) into their summing-node load
 Xmc cvp cvn sp sn 0 vdd vdd vdd vdd vcas vdd 0 mult
@@ -37,11 +37,11 @@ Xmp dp dn sp sn 0 vdd vdd vdd vdd vcas vdd 0 mult
 XRLp vdd sp 0 sky130_fd_pr__res_high_po w=2 l=1.35
 XRLn vdd sn 0 sky130_fd_pr__res_high_po w=2 l=1.35
 * measurement check pulses, 250 ps apart
-Vk1 k1 0 PULSE(-1 1 1.3n 40p 40p 1.96n 4n)
-Vk2 k2 0 PULSE(-1 1 1.55n 40p 40p 1.96n 4n)
+Vk1 k1 0 PULSE(-1 1 0.9n 40p 40p 0.86n 3n)
+Vk2 k2 0 PULSE(-1 1 1.15n 40p 40p 0.86n 3n)
 
 .options klu reltol=1e-3 abstol=1e-10 vntol=1e-5
-.tran 1p 64n 0 20p
+.tran 1p 48n 0 20p
 .control
 run
 let vi = v(cvp) - v(cvn)
@@ -50,9 +50,9 @@ let bad = 0
 let c = 0
 echo "# ld delay_ps rise_ps fall_ps" > dly.txt
 while c < 16
-  let ta = c*4e-9 + 0.5e-9
-  let tb = c*4e-9 + 2.5e-9
-  let tc = c*4e-9 + 4e-9
+  let ta = c*3e-9 + 0.3e-9
+  let tb = c*3e-9 + 1.8e-9
+  let tc = c*3e-9 + 3e-9
 * a failed meas keeps its old value: each name is set to -1 first, which the check rejects
   let tir = -1
   let tor = -1

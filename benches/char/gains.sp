@@ -1,8 +1,8 @@
 * gains: the four multipliers' code tables for the model (g_c, g_p, g_fl, g_fr): the DC gain of
 * each multiplier at each code -15..+15, in place on the summer, the other three taps at 0.
 * Body of a deck that benches/model.sh completes in the run folder (kit header and cells).
-* Circuit: the summer with its bias (bias_gen) and its load, the three slicers (ck = VDD for the
-* even and error slicers, ckb = 0 for the odd one, as benches/char/steps.sp), ladder at t = 16.
+* Circuit: the summer with its bias (bias_gen) and its load. At DC the slicers' inputs are gates
+* that draw no current, so the three slicers (and the ladder behind the error one) are left out.
 * Each input pair sits at vcm (bias_gen's replica of rx_in's output CM, where rx_in, the delay line
 * and the CR differentiators hold their outputs) through 250 ohm a side (rx_in's load); the tap
 * swept gets +/-100 mV differential on top (benches/mult.sp's levels). Gain at a code =
@@ -43,13 +43,6 @@ Xdfl s_fl kc dif vcm flp fln fl4 fl3 fl2 fl1 fl0 vdd tapdrv
 Xdfr s_fr kc dif vcm frp frn fr4 fr3 fr2 fr1 fr0 vdd tapdrv
 Xsum cp cn pp pn flp fln frp frn sump sumn c4 c3 c2 c1 c0 p4 p3 p2 p1 p0
 + fl4 fl3 fl2 fl1 fl0 fr4 fr3 fr2 fr1 fr0 vcas vcms vdd 0 summer
-* slicers and ladder as in cells/lane.spice (ladder at t = 16: static register levels)
-Vck ck 0 {vdd}
-Vckb ckb 0 0
-Xlad vdd 0 0 0 0 thp thn vcms vdd 0 ladder
-Xsle sump sumn vcms vcms 0 ck qe qeb vdd 0 slicer
-Xslo sump sumn vcms vcms 0 ckb qo qob vdd 0 slicer
-Xslx sump sumn thp thn 0 ck qx qxb vdd 0 slicer
 .options klu reltol=1e-5
 .control
 foreach t c p fl fr

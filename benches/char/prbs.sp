@@ -1,0 +1,24 @@
+* prbs: one transistor front-end transient of a short PRBS7 pattern, against which the model's
+* prediction from its own responses is checked (front_end_fit_pct, tools/fe_fit).
+* Body of a deck that benches/model.sh completes in the run folder: the kit header and cells, the
+* channel, benches/char/front_end.spice, the run's code parameters (c, p, fl, fr all non-zero,
+* ld = ld_ref) and sources.spice (tools/prbs_pwl: the victim's PRBS7 at phase 0 and the
+* neighbours' at other phases, 40 ps 20-80% edges, each '0' until its first bit).
+* Slicers idle as in the step runs (ck = VDD, ckb = 0): this check is of the responses and of the
+* model's superposition of them (the front end's linearity, rise against fall, the code tables);
+* the clocked slicers' kickback (~2 mV differential, benches/slicer.sp) is in the transistor lane
+* against which the lane bench compares the model's eye (model_agreement). A clocked run cost
+* 2.7 CPU-s a ns here against 1.0 idle.
+* Output: prbs.txt (time, v(sump) - v(sumn)). Run time: the model bench's log.
+Vcks ck 0 {vdd}
+Vckbs ckb 0 0
+.options klu reltol=1e-3 abstol=1e-10 vntol=1e-5
+.tran 1p {tstop} 0 20p
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+let ysum = v(sump) - v(sumn)
+wrdata prbs.txt ysum
+.endc
