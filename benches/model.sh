@@ -30,7 +30,7 @@ header=${SIGNOFF_HEADER:?model: SIGNOFF_HEADER is not set}
 netlist=${SIGNOFF_NETLIST:?model: SIGNOFF_NETLIST is not set}
 vdd=${SIGNOFF_VDD:?model: SIGNOFF_VDD is not set}
 tools=$root/build/tools
-for t in step_resp fe_fit clk_table prbs_pwl; do
+for t in step_resp fe_fit clk_table char_tables prbs_pwl; do
   [ -x "$tools/$t" ] || { echo "model: $tools/$t is not built; run make first" >&2; exit 2; }
 done
 [ -s "$header" ] || { echo "model: kit header $header is missing or empty" >&2; exit 2; }
@@ -127,35 +127,41 @@ if grep -q '^dly_failed' char/dly/ngspice.log; then
   echo "model: the delay line's table is incomplete at $corner:" >&2
   grep '^dly: ' char/dly/ngspice.log >&2; exit 1
 fi
-dly_ps=$(awk '!/^#/ {printf "%s%.2f", (n++ ? " " : ""), $2} END {if (n != 16) exit 1}' char/dly/dly.txt) \
-  || { echo "model: char/dly/dly.txt does not hold 16 codes" >&2; exit 1; }
+dly_ps=$("$tools/char_tables" column char/dly/dly.txt 16 2) || { echo "model: char/dly/dly.txt does not hold 16 codes" >&2; exit 1; }
 # ld_ref: the code whose delay is nearest one UI; the post tap's response is taken there
-ld_ref=$(awk -v ui="$ui_ps" '!/^#/ {d = $2 - ui; if (d < 0) d = -d; if (n++ == 0 || d < best) {best = d; k = $1}} END {print k}' char/dly/dly.txt)
+ld_ref=$("$tools/char_tables" nearest char/dly/dly.txt "$ui_ps") || { echo "model: no ld_ref from char/dly/dly.txt" >&2; exit 1; }
 
 # ---------------------------------------------------------------- 2. everything else
-# step runs (benches/char/steps.sp): the victim's responses are read for 10 ns; the neighbours'
-# for 5 ns, then held (their tails move < 0.5 mV after 5 ns at tt, schematic)
+# the clock path's codes measured, a run each (0 and 31 required): each costs ~10 CPU-s
+clk_codes="0 16 31"
+# step runs (benches/char/steps.sp): the cursor's response is read for 10 ns (it creeps ~10 mV
+# from 1 to 10 ns at tt); the post tap's and the neighbours' for 5 ns, then held (after 5 ns they
+# move < 0.5 mV at tt, schematic: the delay line limits the cursor's creep)
 deck steps_a steps front_end -- "$(codes c=15)" ".param tsv=0.5n tsl=11n tsr=16.5n tstop=21.6n"
-deck steps_b steps front_end -- "$(codes p=15)" ".param tsv=0.5n tsl=40n tsr=40n tstop=10.6n"
+deck steps_b steps front_end -- "$(codes p=15)" ".param tsv=0.5n tsl=40n tsr=40n tstop=5.6n"
 deck steps_c steps front_end -- "$(codes fl=15 fr=15)" ".param tsv=40n tsl=0.5n tsr=6n tstop=11.1n"
 deck dc dc front_end -- "$(codes c=15)"
 deck vref vref
 deck ladder ladder
-deck clk clk channel
+for k in $clk_codes; do deck "clk_$k" clk channel -- ".param cd_code=$k"; done
 deck aperture aperture
-# the front end's check: a short PRBS7 on all three sources, every tap non-zero, neighbours skewed
+# the front end's check: a short PRBS7 on all three sources, every tap non-zero, neighbours skewed;
+# the victim from phase 36, whose first 20 bits (01000101100111010100) carry 12 transitions, single
+# bits and runs of three (phase 0 starts with seven 1s and six 0s); the neighbours 42 and 85 after
 chk_c=14 chk_p=-4 chk_fl=6 chk_fr=-6
-chk_bits=28 chk_t0=0.5e-9 chk_dl=0.625e-9 chk_dr=0.75e-9 chk_stop=14.5e-9
+chk_pv=36 chk_pl=78 chk_pr=121
+chk_bits=20 chk_t0=0.5e-9 chk_dl=0.625e-9 chk_dr=0.75e-9 chk_stop=10.5e-9
 mkdir -p char/prbs
 {
-  "$tools/prbs_pwl" --name Vdata --nodes "dsrc 0" --ui "${ui_ps}e-12" --bits "$chk_bits" --phase 0 --lo 0 --hi "$vdd" --edge 67e-12 --delay "$chk_t0"
-  "$tools/prbs_pwl" --name Vaggl --nodes "asl 0" --ui "${ui_ps}e-12" --bits "$chk_bits" --phase 42 --lo 0 --hi "$vdd" --edge 67e-12 --delay "$chk_dl"
-  "$tools/prbs_pwl" --name Vaggr --nodes "asr 0" --ui "${ui_ps}e-12" --bits "$chk_bits" --phase 85 --lo 0 --hi "$vdd" --edge 67e-12 --delay "$chk_dr"
+  "$tools/prbs_pwl" --name Vdata --nodes "dsrc 0" --ui "${ui_ps}e-12" --bits "$chk_bits" --phase "$chk_pv" --lo 0 --hi "$vdd" --edge 67e-12 --delay "$chk_t0"
+  "$tools/prbs_pwl" --name Vaggl --nodes "asl 0" --ui "${ui_ps}e-12" --bits "$chk_bits" --phase "$chk_pl" --lo 0 --hi "$vdd" --edge 67e-12 --delay "$chk_dl"
+  "$tools/prbs_pwl" --name Vaggr --nodes "asr 0" --ui "${ui_ps}e-12" --bits "$chk_bits" --phase "$chk_pr" --lo 0 --hi "$vdd" --edge 67e-12 --delay "$chk_dr"
 } > char/prbs/sources.spice || { echo "model: prbs_pwl failed" >&2; exit 1; }
 deck prbs prbs front_end -- "$(codes c=$chk_c p=$chk_p fl=$chk_fl fr=$chk_fr)" ".param tstop=$chk_stop" \
   ".include $dir/char/prbs/sources.spice"
-for r in steps_a steps_b steps_c clk prbs aperture dc vref ladder; do spawn "$r"; done
-finished gains steps_a steps_b steps_c clk prbs aperture dc vref ladder
+runs2="steps_a steps_b steps_c $(for k in $clk_codes; do printf 'clk_%s ' "$k"; done)prbs aperture dc vref ladder"
+for r in $runs2; do spawn "$r"; done
+finished gains $runs2
 
 # ---------------------------------------------------------------- 3. reading the runs
 fail() { echo "model: $*" >&2; exit 1; }
@@ -169,12 +175,18 @@ resp() {
 }
 {
   resp s_c steps_a 0.5e-9
-  resp s_p steps_b 0.5e-9
+  resp s_p steps_b 0.5e-9 5e-9
   resp s_xl steps_a 11e-9 5e-9
   resp s_xr steps_a 16.5e-9 5e-9
   resp s_fl steps_c 0.5e-9 5e-9
   resp s_fr steps_c 6e-9 5e-9
 } > responses.txt || fail "a step response could not be read"
+# each TX source's delay to its TX pad: the pad's step reaching half its final value, from the
+# source's 50% crossing (victim through the SST driver, a neighbour through its 50 ohm)
+tx_delay_v=$("$tools/step_resp" --wave char/steps_a/steps.txt --col "v(tv)" --t50 0.5335e-9 --base0 0.2e-9 \
+  --base1 0.5e-9 --dt "${dt_ps}e-12" --n 1000 --name d --cross50 | awk '{print $3}') || fail "no TX pad delay (victim)"
+tx_delay_n=$("$tools/step_resp" --wave char/steps_a/steps.txt --col "v(tl)" --t50 11.0335e-9 --base0 10.7e-9 \
+  --base1 11e-9 --dt "${dt_ps}e-12" --n 900 --name d --cross50 | awk '{print $3}') || fail "no TX pad delay (neighbour)"
 
 # one figure NAME from a run's log: exactly one "NAME = number" line
 fig() {
@@ -194,29 +206,23 @@ grep -q '^aperture_failed' char/aperture/ngspice.log && fail "the slicer's apert
 aperture=$(fig aperture slicer_aperture_ps)
 
 # gains: g(code) = G(code) / G(+15), 31 values
-gtab() {
-  awk '{k[NR] = $1; g[NR] = $2} END {
-         if (NR != 31 || k[1] != -15 || k[31] != 15 || g[31] == 0) exit 1;
-         for (i = 1; i <= 31; i++) printf "%s%.5f", (i > 1 ? " " : ""), g[i] / g[31] }' "char/gains/gains_$1.txt" \
-    || fail "char/gains/gains_$1.txt is not a 31-code table"
-}
-g_c=$(gtab c); g_p=$(gtab p); g_fl=$(gtab fl); g_fr=$(gtab fr)
-gain15() { awk 'NR == 31 {printf "%.4f", $2}' "char/gains/gains_$1.txt"; }
-ladder_mv=$(awk '{printf "%s%.3f", (NR > 1 ? " " : ""), $2} END {if (NR != 32) exit 1}' char/ladder/ladder.txt) \
-  || fail "char/ladder/ladder.txt does not hold 32 codes"
+gtab() { "$tools/char_tables" gain "char/gains/gains_$1.txt" | head -1; }
+g_c=$(gtab c) && g_p=$(gtab p) && g_fl=$(gtab fl) && g_fr=$(gtab fr) || fail "a gain table is malformed (char/gains)"
+gain15() { "$tools/char_tables" gain "char/gains/gains_$1.txt" | awk '$2 == "G(+15)" {print $4}'; }
+ladder_mv=$("$tools/char_tables" column char/ladder/ladder.txt 32 2) || fail "char/ladder/ladder.txt does not hold 32 codes"
 
-# clock path: five measured codes, the others by linear interpolation
-"$tools/clk_table" --wave char/clk/clk.txt --src "v(cksrc)" --ck "v(ck)" --ckb "v(ckb)" \
-  --vth "$(calc "$vdd / 2")" --slot0 2.5e-9 --slot 4e-9 --launch 0.7335e-9 --codes 5 > char/clk/table.txt \
-  || fail "the clock path's table could not be read (char/clk)"
-clk5=$(awk '$1 == "clk_ps" && $2 == "=" {$1 = $2 = ""; print}' char/clk/table.txt)
-ckb_ps=$(awk '$1 == "ckb_ps" && $2 == "=" {print $3}' char/clk/table.txt)
-clk_ps=$(echo "$clk5" | awk '{ split("0 8 16 24 31", c, " ");
-  if (NF != 5) exit 1;
-  for (k = 0; k <= 31; k++) {
-    for (j = 1; j < 5 && k > c[j+1]; j++);
-    v = $j + ($(j+1) - $j) * (k - c[j]) / (c[j+1] - c[j]);
-    printf "%s%.2f", (k ? " " : ""), v } }') || fail "the clock table does not hold five codes"
+# clock path: the measured codes (a run each), the others by linear interpolation
+clk5="" ckb5=""
+for k in $clk_codes; do
+  "$tools/clk_table" --wave "char/clk_$k/clk.txt" --src "v(cksrc)" --ck "v(ck)" --ckb "v(ckb)" \
+    --vth "$(calc "$vdd / 2")" --slot0 0 --slot 5.5e-9 --launch 1.2335e-9 --codes 1 > "char/clk_$k/table.txt" \
+    || fail "the clock path's delay at cd = $k could not be read (char/clk_$k)"
+  clk5="$clk5 $(awk '$1 == "clk_ps" && $2 == "=" && NF == 3 {print $3}' "char/clk_$k/table.txt")"
+  ckb5="$ckb5 $(awk '$1 == "ckb_ps" && $2 == "=" && NF == 3 {print $3}' "char/clk_$k/table.txt")"
+done
+ckb_ps=$(echo "$ckb5" | awk -v n="$(echo $clk_codes | wc -w)" '{if (NF != n) exit 1; for (i = 1; i <= NF; i++) m += $i; printf "%.2f", m / NF}') \
+  || fail "the clock runs gave no ckb lag"
+clk_ps=$("$tools/char_tables" interp "$clk_codes" "$clk5" 32) || fail "the clock runs did not give every measured code"
 
 # ---------------------------------------------------------------- 4. the parameter file
 {
@@ -252,23 +258,27 @@ clk_ps=$(echo "$clk5" | awk '{ split("0 8 16 24 31", c, " ");
   echo "dly_ps = $dly_ps"
   echo "ld_ref = $ld_ref"
   echo "# clock path, TX clock source's rising 50% to ck rising through VDD/2 at the slicers, cd = 0..31"
-  echo "# (benches/char/clk.sp): measured at cd = 0, 8, 16, 24, 31 ($(echo $clk5)), the codes between"
-  echo "# interpolated linearly"
+  echo "# (benches/char/clk.sp): measured at cd = $(echo $clk_codes | sed 's/ /, /g') ($(echo $clk5) ps), the codes"
+  echo "# between interpolated linearly (at tt, schematic, runs of their own: the line from 0 to 16"
+  echo "# missed cd = 8 by 0.4 ps and the one from 16 to 31 missed cd = 24 by 2.7 ps)"
   echo "clk_ps = $clk_ps"
   echo "ckb_ps = $ckb_ps"
-  grep '^#' char/clk/table.txt
+  echo "# ckb lag at cd = $(echo $clk_codes | sed 's/ /, /g'):$ckb5 ps (ckb_ps is their mean)"
   echo "# error slicer's threshold thp - thn, t = 0..31 (benches/char/ladder.sp), mV"
   echo "ladder_mv = $ladder_mv"
   echo "# slicer aperture (benches/char/aperture.sp): mean of a rising and a falling +/-10 mV step"
   echo "slicer_aperture_ps = $aperture"
   echo "# offset sigma drawn per slicer: the architecture's budget for untrimmed slicers"
   echo "slicer_sigma_mv = 8"
+  echo "# each TX source's 50% crossing to its TX pad's 50% of its step (benches/char/steps.sp, run a)"
+  echo "tx_delay_v_ps = $tx_delay_v"
+  echo "tx_delay_n_ps = $tx_delay_n"
 } > params.txt
 
 # ---------------------------------------------------------------- 5. the model against its source
 "$tools/fe_fit" --params params.txt --wave char/prbs/prbs.txt --col ysum \
   --c "$chk_c" --p "$chk_p" --fl "$chk_fl" --fr "$chk_fr" --ui "${ui_ps}e-12" --bits "$chk_bits" --edge 67e-12 \
-  --v "0:$chk_t0" --l "42:$chk_dl" --r "85:$chk_dr" --base0 0.2e-9 --base1 0.5e-9 --t0 1e-9 --t1 "$chk_stop" \
+  --v "$chk_pv:$chk_t0" --l "$chk_pl:$chk_dl" --r "$chk_pr:$chk_dr" --base0 0.2e-9 --base1 0.5e-9 --t0 1e-9 --t1 "$chk_stop" \
   --out char/prbs/fit.txt > fit.txt || fail "the front-end check could not be computed"
 
 # ---------------------------------------------------------------- 6. figures
@@ -284,12 +294,42 @@ echo "ckb_ps = $ckb_ps"
 echo "ladder_mv_t0 = $(echo "$ladder_mv" | awk '{print $1}')"
 echo "ladder_mv_t31 = $(echo "$ladder_mv" | awk '{print $32}')"
 echo "slicer_aperture_ps = $aperture"
+echo "tx_delay_v_ps = $tx_delay_v"
+echo "tx_delay_n_ps = $tx_delay_n"
 echo "y0_c_mv = $y0_c"
 echo "y1_c_mv = $y1_c"
 echo "vref_mv_vr8 = $(echo "$vref_mv" | awk '{print $9}')"
 cat fit.txt
 cpu_total=0
-for r in dly gains steps_a steps_b steps_c clk prbs aperture dc vref ladder; do
+for r in dly gains $runs2; do
   c=$(cpu "$r"); echo "char_cpu_s_$r = $c"; cpu_total=$(calc "$cpu_total + $c")
 done
 echo "char_cpu_s = $cpu_total"
+
+# ---------------------------------------------------------------- 7. the check's verdict
+# Bound on the front end's fit: 10% rms of the signal. The model must agree with the transistor
+# lane on eye height within 20% (locked row model_agreement); the responses' own misfit may take
+# at most half of that, as the lane bench's comparison adds the clocked slicers, the clock path and
+# the training. At tt (schematic, the check's 20 bits) a misfit of 5.3% rms went with an
+# eye-height difference of 1.4% on the same bits folded at 2 GHz (185.6 mV model against 183.1 mV,
+# a one-off analysis of char/prbs/fit.txt, not a bench figure); most of the misfit is the delay
+# line's limiting (in a first pattern the post tap's part lagged the step's prediction by ~70 ps
+# and was 11% smaller), so 10% keeps the eye well inside its 20%.
+fit_bound=10
+fit_pct=$(awk '$1 == "front_end_fit_pct" && $2 == "=" {print $3}' fit.txt)
+[ -n "$fit_pct" ] || fail "the front-end check printed no front_end_fit_pct"
+if ! awk -v f="$fit_pct" -v b="$fit_bound" 'BEGIN {exit !(f <= b)}'; then
+  fail "the model's responses disagree with the transistor front end at $corner: front_end_fit_pct = $fit_pct > $fit_bound (char/prbs/fit.txt holds both waveforms)"
+fi
+
+# ---------------------------------------------------------------- 8. training on the model
+model=$root/build/model/gwafir_model
+if [ ! -x "$model" ]; then
+  echo "model: $model is not built (the bit-by-bit model, model/); params.txt is written, training did not run" >&2
+  exit 1
+fi
+if ! "$model" train --params params.txt --codes-out codes.txt > model.log 2> model.err; then
+  echo "model: gwafir_model train failed at $corner:" >&2; tail -5 model.err >&2; exit 1
+fi
+[ -s codes.txt ] || fail "gwafir_model wrote no codes.txt"
+grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' model.log

@@ -9,6 +9,9 @@
 // Output, on stdout:
 //   NAME = s0 s1 ... s(n-1)                      (the parameter file's line)
 //   # NAME: final F mV, step peak P mV at T ps, pulse peak Q mV at U ps (pulse = s(t) - s(t - ui))
+// With --cross50 it prints instead one line `NAME = T`: the time (ps) from t50 at which the
+// response first reaches half its final value (a pad's delay from its source's 50% crossing);
+// a response that never gets there is an error.
 // With --hold T the waveform is read up to t50 + T only and the response holds its value at T
 // after that (a response simulated for T, settled there; the comment line says so). The part
 // that is read must lie inside the waveform: a window past its end is an error, never a
@@ -24,13 +27,14 @@ static const char* kUsage =
     "  s(k dt) = (y(t50 + k dt) - mean of y over [base0, base1]) * scale, k = 0..n-1\n"
     "  --ui  spacing of the pulse s(t) - s(t - ui) whose peak the comment line reports (500p)\n"
     "  --scale  factor on the values (default 1e3: volts in the file, mV printed)\n"
-    "  --hold   read only up to t50 + T; later samples hold the value at T\n";
+    "  --hold   read only up to t50 + T; later samples hold the value at T\n"
+    "  --cross50  print only NAME = time (ps) at which s first reaches half its final value\n";
 
 int main(int argc, char** argv) {
     return wave::run_main("step_resp", [&]() -> int {
         wave::Args a(argc, argv,
                      {"wave", "col", "t50", "base0", "base1", "dt", "n", "name", "ui", "scale", "hold"},
-                     {"help"});
+                     {"help", "cross50"});
         if (a.flag("help")) {
             std::fputs(kUsage, stdout);
             return 0;
@@ -58,6 +62,18 @@ int main(int argc, char** argv) {
 
         std::vector<double> s(static_cast<size_t>(n));
         for (long k = 0; k < n; ++k) s[k] = (tb.at(c, t50 + std::min(k * dt, hold)) - ybefore) * scale;
+
+        if (a.flag("cross50")) {
+            const double half = s.back() / 2;
+            if (!(std::fabs(half) > 0)) throw wave::Error("the response ends at 0: no 50% crossing");
+            for (size_t k = 1; k < s.size(); ++k)
+                if ((half > 0 && s[k] >= half && s[k - 1] < half) || (half < 0 && s[k] <= half && s[k - 1] > half)) {
+                    double f = (half - s[k - 1]) / (s[k] - s[k - 1]);
+                    std::printf("%s = %.2f\n", name.c_str(), ((k - 1) + f) * dt * 1e12);
+                    return 0;
+                }
+            throw wave::Error("the response never crosses half its final value");
+        }
 
         // figures for the comment line: step peak, and the peak of the UI pulse
         const long m = static_cast<long>(std::lround(ui / dt));

@@ -2,7 +2,8 @@
 * 1 GHz clock from its TX source through the SST driver, the matched channel trace, rx_term,
 * clk_rx (self-referenced), clk_dly and clk_buf into the slicers' and the demux's clock pins.
 * Body of a deck that benches/model.sh completes in the run folder (kit header and cells, the
-* channel). Writes clk.txt (time, v(cksrc), v(ck), v(ckb)) for tools/clk_table.
+* channel, and the run's .param cd_code). Writes clk.txt (time, v(cksrc), v(ck), v(ckb)) for
+* tools/clk_table.
 * Source: the lane bench's clock source (PULSE 0..VDD, 67 ps 0-100% ramps, rising from 0.2 ns,
 * 1 ns period) through 100 ohm into the clock's sst_drv on vdd_ck, then ch_25mm's clock trace; the
 * three data lines are idle, held at '1' (VDD) through 50 ohm at their TX ends and terminated.
@@ -13,15 +14,18 @@
 * the demux's ckb buffer (2 flops: ~10 fF), with the lane's top-level wires. The slicers' inputs sit
 * ~50 mV apart (vcm against vcms), so they decide at once as on data, never metastable.
 * rstb is held low: the dividers rest in reset (ck and ckb do not depend on them).
-* Codes: five slots of 4 ns hold cd = 0, 8, 16, 24, 31 (slot k starts at 2.5 + 4k ns, register-
-* like 50 ps edges; slot 0 holds cd = 0 from t = 0). The edge measured in slot k is the source's
-* rising edge at 3.2 + 4k ns, 0.7 ns after the code moved (the code nets of clk_dly, shared by its
-* 24 stages, settle within that; a 0.2 ns wait left 25 ps errors after a change of bit 3 or 4); its
-* ck edge leaves before the slot ends for any delay under 3.3 ns. Five codes, not 32: the clock
-* path costs ~1.2 CPU-s a ns of transient (tt), and each code needs ~4 ns. The model bench
-* fills the codes between by linear interpolation (clk_dly's stages carry binary-weighted
-* identical unit loads, so the delay is smooth in the code; benches/clk_dly.sp measures all 32
-* codes of the block alone).
+* Code: cd is static (register levels) from t = 0, one code a run, each run from its own DC
+* operating point. A code moved within a run needs > 2 ns to settle (its code nets are shared by
+* clk_dly's 24 stages: a move of bit 4 left the next edge 69 ps late and the one after 6 ps), so a
+* run of its own is cheaper than a settled slot. The source's first rising edge (0.2 ns) pairs
+* source and ck edges across whole periods; the second (1.2 ns) is measured, after the chain has
+* carried one edge (at ss_hot and cd = 31 the first edge from the DC point came 86 ps later than
+* the second). The run lasts 5.55 ns: the measured ck edge and the ckb edge after it (at ss_hot,
+* cd = 31: 4.34 and 4.84 ns) fall inside. The model bench runs cd = 0, 16, 31 and fills the codes between by linear
+* interpolation: a run costs ~10 CPU-s (tt, parse and operating point ~6), and clk_dly's stages
+* carry binary-weighted identical unit loads, so its delay is smooth in the code (tt, runs of
+* their own: the lines missed cd = 8 by 0.4 ps and cd = 24 by 2.7 ps; benches/clk_dly.sp measures
+* all 32 codes of the block alone).
 Vck vdd_ck 0 {vdd}
 Vrx vdd_rx 0 {vdd}
 Vcksrc cksrc 0 PULSE(0 {vdd} 0.2n 67p 67p 433p 1n)
@@ -38,12 +42,13 @@ Xterm_ck pad_ck vdd_ck 0 rx_term
 Xbias vbn vcas vcm vcms vdd_rx 0 bias_gen
 Xckrx pad_ck ckp ckn vbn vdd_ck 0 clk_rx
 .ic v(xckrx.ref)={0.795*vdd}
-* cd: 0 (slot 0, to 6.5 ns), 8 (to 10.5), 16 (to 14.5), 24 (to 18.5), 31 (to 22.5)
-Vcd4 cd4 0 PWL(0 0 10.5n 0 10.55n {vdd})
-Vcd3 cd3 0 PWL(0 0 6.5n 0 6.55n {vdd} 10.5n {vdd} 10.55n 0 14.5n 0 14.55n {vdd})
-Vcd2 cd2 0 PWL(0 0 18.5n 0 18.55n {vdd})
-Vcd1 cd1 0 PWL(0 0 18.5n 0 18.55n {vdd})
-Vcd0 cd0 0 PWL(0 0 18.5n 0 18.55n {vdd})
+* cd: static register levels
+.func bitb(k, w) = floor(abs(k)/w) - 2*floor(abs(k)/(2*w))
+Vcd4 cd4 0 {vdd*bitb(cd_code, 16)}
+Vcd3 cd3 0 {vdd*bitb(cd_code, 8)}
+Vcd2 cd2 0 {vdd*bitb(cd_code, 4)}
+Vcd1 cd1 0 {vdd*bitb(cd_code, 2)}
+Vcd0 cd0 0 {vdd*bitb(cd_code, 1)}
 Xckdly ckp ckn cdp cdn cd4 cd3 cd2 cd1 cd0 vbn vdd_ck 0 clk_dly
 Xckbuf cdp cdn 0 ck ckb ck500 ck250 ck125 vdd_ck 0 clk_buf
 Cw_ck ck 0 20f
@@ -55,8 +60,8 @@ Xbk ck 0 0 vdd_rx vdd_rx cki sky130_fd_sc_hd__clkbuf_4
 Xbkb ckb 0 0 vdd_rx vdd_rx ckbi sky130_fd_sc_hd__clkbuf_4
 Cki cki 0 60f
 Ckbi ckbi 0 10f
-.options klu reltol=1e-3 abstol=1e-10 vntol=1e-5
-.tran 1p 22.6n 0 10p
+.options reltol=1e-3 abstol=1e-10 vntol=1e-5
+.tran 1p 5.55n 0 10p
 .control
 set wr_singlescale
 set wr_vecnames

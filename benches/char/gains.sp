@@ -43,7 +43,7 @@ Xdfl s_fl kc dif vcm flp fln fl4 fl3 fl2 fl1 fl0 vdd tapdrv
 Xdfr s_fr kc dif vcm frp frn fr4 fr3 fr2 fr1 fr0 vdd tapdrv
 Xsum cp cn pp pn flp fln frp frn sump sumn c4 c3 c2 c1 c0 p4 p3 p2 p1 p0
 + fl4 fl3 fl2 fl1 fl0 fr4 fr3 fr2 fr1 fr0 vcas vcms vdd 0 summer
-.options klu reltol=1e-5
+.options reltol=1e-5
 .control
 foreach t c p fl fr
   foreach u c p fl fr

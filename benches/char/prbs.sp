@@ -7,8 +7,7 @@
 * Slicers idle as in the step runs (ck = VDD, ckb = 0): this check is of the responses and of the
 * model's superposition of them (the front end's linearity, rise against fall, the code tables);
 * the clocked slicers' kickback (~2 mV differential, benches/slicer.sp) is in the transistor lane
-* against which the lane bench compares the model's eye (model_agreement). A clocked run cost
-* 2.7 CPU-s a ns here against 1.0 idle.
+* against which the lane bench compares the model's eye (model_agreement).
 * Output: prbs.txt (time, v(sump) - v(sumn)). Run time: the model bench's log.
 Vcks ck 0 {vdd}
 Vckbs ckb 0 0

@@ -2,21 +2,23 @@
 * s_fl, s_fr). Body of a deck that benches/model.sh completes in the run folder: the kit header and
 * cells (from signoff), channel/ch_25mm.spice, benches/char/front_end.spice and the run's lines
 * (.param c_code p_code fl_code fr_code ld_code t_code vr_code es_code, the step times tsv tsl tsr
-* and tstop). Each run has its own folder; it writes steps.txt there.
+* and tstop). Each run has its own folder; it writes steps.txt there (time, sump - sumn, and the
+* three TX pads tv, tl, tr, whose delays from their sources the model uses for the skews).
 * Circuit: benches/char/front_end.spice (victim TX through the SST driver, neighbours' 50 ohm
 * bench sources, the 25 mm channel, terminations, three rx_in, two cr_diff, the delay line at
 * ld_ref, the summer, the ladder and the three slicers' inputs as load). Slicers idle: ck held at
 * VDD and ckb at 0, the state of the lane while ck is high (the even and error slicers evaluated
 * and latched, the odd one in reset); no clock edge, so no kickback enters the responses.
 * Stimulus: each source steps 0 -> VDD once with a 67 ps linear ramp (40 ps 20-80%, as the lane
-* bench's sources); its 50% crossing, ts + 33.5 ps, is t = 0 of the response it makes. Each step
-* has >= 10.5 ns to itself, so its 10 ns response ends before the next step starts. A step time
+* bench's sources); its 50% crossing, ts + 33.5 ps, is t = 0 of the response it makes. A step time
 * past tstop is a source held at '0'.
 * The script runs this body three times, each from its own DC operating point (a second
 * transient in one session started from the last one's state, not from the new codes' DC point):
-*   a: c = +15, p = fl = fr = 0: victim at 0.5 ns (s_c), left at 11 ns (s_xl), right at 21.5 ns (s_xr)
-*   b: p = +15 alone: victim at 0.5 ns (s_p)
-*   c: fl = fr = +15, c = p = 0: left at 0.5 ns (s_fl), right at 11 ns (s_fr)
+*   a: c = +15, p = fl = fr = 0: victim at 0.5 ns (s_c, read for 10 ns), left at 11 ns (s_xl,
+*      5 ns), right at 16.5 ns (s_xr, 5 ns)
+*   b: p = +15 alone: victim at 0.5 ns (s_p, 5 ns)
+*   c: fl = fr = +15, c = p = 0: left at 0.5 ns (s_fl, 5 ns), right at 6 ns (s_fr, 5 ns)
+* Each response is read before the next step starts; the script holds the 5 ns ones after 5 ns.
 * Time step capped at 20 ps (the model samples every 5 ps by linear interpolation; ngspice's own
 * error control takes shorter steps on the edges). Run time: the model bench's log (char_cpu_s).
 .param tedge=67p
@@ -35,5 +37,5 @@ set wr_vecnames
 option numdgt=7
 run
 let ysum = v(sump) - v(sumn)
-wrdata steps.txt ysum
+wrdata steps.txt ysum v(tv) v(tl) v(tr)
 .endc

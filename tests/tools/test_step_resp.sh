@@ -63,3 +63,12 @@ run "$SR" --wave "$TMP/w.txt" --col ysum --t50 1n --base0 0.9n --base1 1.2n --dt
 refused base_after_step
 run "$SR" --wave "$TMP/w.txt" --col ysum --t50 1n --base0 0.5n --base1 1n --dt 5p --n 400 --name "s c"
 refused bad_name
+# --cross50: half of the final 250 mV is reached at 200 ps * ln 2 = 138.63 ps after t50
+run "$SR" --wave "$TMP/w.txt" --col ysum --t50 1n --base0 0.5n --base1 1n --dt 5p --n 400 --name tx_delay_v_ps --cross50
+check cross50 tx_delay_v_ps 138.63 0.3
+# the falling step too: the crossing of half of -250 mV
+run "$SR" --wave "$TMP/w.txt" --col z --t50 1n --base0 0.5n --base1 1n --dt 5p --n 400 --name d --cross50
+check cross50_falling d 138.63 0.3
+# t50 40 ps later: the crossing comes 40 ps sooner
+run "$SR" --wave "$TMP/w.txt" --col ysum --t50 1.04n --base0 0.5n --base1 1n --dt 5p --n 400 --name d --cross50
+check cross50_t50 d 98.63 0.3
