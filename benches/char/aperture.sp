@@ -39,7 +39,7 @@ Xslo sump sumn vcms vcms 0 ckb qo qob vdd 0 slicer
 Xslx sump sumn vcms vcms 0 ck qx qxb vdd 0 slicer
 Cqe qe 0 2f
 Cqeb qeb 0 2f
-.options klu reltol=1e-3 abstol=1e-12
+.options reltol=1e-3 abstol=1e-12
 .control
 * values that must outlive each run's plot are kept in shell variables (set), not vectors
 op

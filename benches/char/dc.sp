@@ -15,10 +15,11 @@ Vaggl asl 0 0
 Vaggr asr 0 0
 Vcks ck 0 {vdd}
 Vckbs ckb 0 0
-.options klu reltol=1e-4
+.options reltol=1e-4
 .control
 * each code set and TX level from its own operating point (alterparam, reset): a DC sweep or an
-* alter from another solution took ~10 s a point here, a fresh operating point ~0.4-5 s
+* alter from another solution took ~10 s a point here, a fresh operating point ~0.4-5 s. The
+* default sparse solver: with KLU the five operating points took twice the CPU time at ff_cold.
 op
 let vh = v(vdd_rx)
 set vhs = "$&vh"

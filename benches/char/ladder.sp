@@ -18,7 +18,7 @@ Xlad t4 t3 t2 t1 t0 thp thn vcms vdd 0 ladder
 * the error slicer, inputs at the summing node's CM
 Vck ck 0 {vdd}
 Xslx vcms vcms thp thn 0 ck qx qxb vdd 0 slicer
-.options klu reltol=1e-5
+.options reltol=1e-5
 .control
 dc vk 0 31 1
 let th = (v(thp) - v(thn))*1e3
