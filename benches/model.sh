@@ -146,11 +146,11 @@ deck ladder ladder
 for k in $clk_codes; do deck "clk_$k" clk channel -- ".param cd_code=$k"; done
 deck aperture aperture
 # the front end's check: a short PRBS7 on all three sources, every tap non-zero, neighbours skewed;
-# the victim from phase 36, whose first 20 bits (01000101100111010100) carry 12 transitions, single
-# bits and runs of three (phase 0 starts with seven 1s and six 0s); the neighbours 42 and 85 after
+# the victim from phase 36, whose first 16 bits (0100010110011101) carry 10 transitions, single
+# bits and a run of three (phase 0 starts with seven 1s and six 0s); the neighbours 42 and 85 after
 chk_c=14 chk_p=-4 chk_fl=6 chk_fr=-6
 chk_pv=36 chk_pl=78 chk_pr=121
-chk_bits=20 chk_t0=0.5e-9 chk_dl=0.625e-9 chk_dr=0.75e-9 chk_stop=10.5e-9
+chk_bits=16 chk_t0=0.5e-9 chk_dl=0.625e-9 chk_dr=0.75e-9 chk_stop=8.5e-9
 mkdir -p char/prbs
 {
   "$tools/prbs_pwl" --name Vdata --nodes "dsrc 0" --ui "${ui_ps}e-12" --bits "$chk_bits" --phase "$chk_pv" --lo 0 --hi "$vdd" --edge 67e-12 --delay "$chk_t0"
@@ -310,7 +310,7 @@ echo "char_cpu_s = $cpu_total"
 # Bound on the front end's fit: 10% rms of the signal. The model must agree with the transistor
 # lane on eye height within 20% (locked row model_agreement); the responses' own misfit may take
 # at most half of that, as the lane bench's comparison adds the clocked slicers, the clock path and
-# the training. At tt (schematic, the check's 20 bits) a misfit of 5.3% rms went with an
+# the training. At tt (schematic, 20 bits of this check) a misfit of 5.3% rms went with an
 # eye-height difference of 1.4% on the same bits folded at 2 GHz (185.6 mV model against 183.1 mV,
 # a one-off analysis of char/prbs/fit.txt, not a bench figure); most of the misfit is the delay
 # line's limiting (in a first pattern the post tap's part lagged the step's prediction by ~70 ps

@@ -14,7 +14,10 @@
 * tells whether the slicer saw the step. The step's 50% crossing at the slicer's pins lags the
 * source's by the RC: measured once with the clock stopped (ckamp = 0), and added.
 * aperture = (source step 50% + that lag) - (ck rising through VDD/2 at the DUT pin), mean of the
-* rising and falling runs. Prints slicer_aperture_ps and the two runs' figures. Run time: the log.
+* rising and falling runs. Prints slicer_aperture_ps and the two runs' figures.
+* Run time, CPU-s, one thread, schematic, tt / ss_hot / ff_cold:
+*   7.1 / 8.0 / 9.0
+* (this machine at a load of 8-10 on its 8 cores; the bench prints each run's as char_cpu_s_<run>).
 .param tsoff=0 pol=1 ckamp=1
 Vd vdd 0 {vdd}
 Xbias vbn vcas vcm vcms vdd 0 bias_gen

@@ -26,6 +26,9 @@
 * carry binary-weighted identical unit loads, so its delay is smooth in the code (tt, runs of
 * their own: the lines missed cd = 8 by 0.4 ps and cd = 24 by 2.7 ps; benches/clk_dly.sp measures
 * all 32 codes of the block alone).
+* Run time, cd = 0, 16, 31, CPU-s, one thread, schematic, tt / ss_hot / ff_cold:
+*   17.3, 15.8, 13.8 / 9.6, 10.6, 11.7 / 18.5, 17.0, 15.5
+* (this machine at a load of 8-10 on its 8 cores; the bench prints each run's as char_cpu_s_<run>).
 Vck vdd_ck 0 {vdd}
 Vrx vdd_rx 0 {vdd}
 Vcksrc cksrc 0 PULSE(0 {vdd} 0.2n 67p 67p 433p 1n)

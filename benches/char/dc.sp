@@ -8,7 +8,10 @@
 * Circuit: benches/char/front_end.spice at DC: the victim's data source (CMOS level into the SST
 * driver through 100 ohm) at 0 and at VDD; the neighbours' sources at 0; slicers idle (ck = VDD,
 * ckb = 0, as benches/char/steps.sp).
-* Prints name = value lines (mV). Run time: the model bench's log.
+* Prints name = value lines (mV).
+* Run time, CPU-s, one thread, schematic, tt / ss_hot / ff_cold:
+*   10.6 / 9.6 / 20.2
+* (this machine at a load of 8-10 on its 8 cores; the bench prints each run's as char_cpu_s_<run>).
 .param vtx=0
 Vdata dsrc 0 {vtx}
 Vaggl asl 0 0

@@ -14,7 +14,10 @@
 * Check of the measurement: two ideal pulses 250 ps apart go through the same lines at every code
 * and must give 250.0 +/- 0.5 ps (catches a swapped edge, a sign or a factor of 2), else the run
 * prints dly_failed and no table.
-* Output: dly.txt, one line "ld delay_ps rise_ps fall_ps" a code. Run time: the model bench's log.
+* Output: dly.txt, one line "ld delay_ps rise_ps fall_ps" a code.
+* Run time, CPU-s, one thread, schematic, tt / ss_hot / ff_cold:
+*   19.4 / 12.7 / 10.5
+* (this machine at a load of 8-10 on its 8 cores; the bench prints each run's as char_cpu_s_<run>).
 Vd vdd 0 {vdd}
 Xbias vbn vcas vcm vcms vdd 0 bias_gen
 Xvref vref vdd 0 0 0 vdd 0 vref_gen

@@ -10,7 +10,10 @@
 * Code pins: static levels decoded from the bench's code source vk (sign-magnitude) by behavioural
 * sources on the pins, a stimulus only (registers in the lane); one DC sweep per tap: vk -15..15
 * inside, the input step outside.
-* Output: gains_<tap>.txt ("code gain", 31 lines) for tap = c p fl fr. Run time: the model bench's log.
+* Output: gains_<tap>.txt ("code gain", 31 lines) for tap = c p fl fr.
+* Run time, CPU-s, one thread, schematic, tt / ss_hot / ff_cold:
+*   17.5 / 13.2 / 11.6
+* (this machine at a load of 8-10 on its 8 cores; the bench prints each run's as char_cpu_s_<run>).
 Vd vdd 0 {vdd}
 Xbias vbn vcas vcm vcms vdd 0 bias_gen
 vk kc 0 0

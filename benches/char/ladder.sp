@@ -4,7 +4,10 @@
 * pair (cells/slicer.spice, clk at VDD as in benches/char/steps.sp; gates: no DC load).
 * Code pins: static levels decoded from the bench's code source vk by behavioural sources on the
 * pins, a stimulus only (registers in the lane); one DC sweep, vk = 0..31.
-* Output: ladder.txt ("t mV", 32 lines). Run time: the model bench's log.
+* Output: ladder.txt ("t mV", 32 lines).
+* Run time, CPU-s, one thread, schematic, tt / ss_hot / ff_cold:
+*   2.1 / 1.5 / 8.4
+* (this machine at a load of 8-10 on its 8 cores; the bench prints each run's as char_cpu_s_<run>).
 Vd vdd 0 {vdd}
 Xbias vbn vcas vcm vcms vdd 0 bias_gen
 vk kc 0 0

@@ -8,7 +8,10 @@
 * model's superposition of them (the front end's linearity, rise against fall, the code tables);
 * the clocked slicers' kickback (~2 mV differential, benches/slicer.sp) is in the transistor lane
 * against which the lane bench compares the model's eye (model_agreement).
-* Output: prbs.txt (time, v(sump) - v(sumn)). Run time: the model bench's log.
+* Output: prbs.txt (time, v(sump) - v(sumn)).
+* Run time (16 bits, 8.5 ns), CPU-s, one thread, schematic, tt / ss_hot / ff_cold:
+*   24.3 / 24.7 / 31.0
+* (this machine at a load of 8-10 on its 8 cores; the bench prints each run's as char_cpu_s_<run>).
 Vcks ck 0 {vdd}
 Vckbs ckb 0 0
 .options klu reltol=1e-3 abstol=1e-10 vntol=1e-5

@@ -20,7 +20,10 @@
 *   c: fl = fr = +15, c = p = 0: left at 0.5 ns (s_fl, 5 ns), right at 6 ns (s_fr, 5 ns)
 * Each response is read before the next step starts; the script holds the 5 ns ones after 5 ns.
 * Time step capped at 20 ps (the model samples every 5 ps by linear interpolation; ngspice's own
-* error control takes shorter steps on the edges). Run time: the model bench's log (char_cpu_s).
+* error control takes shorter steps on the edges).
+* Run time, runs a, b, c, CPU-s, one thread, schematic, tt / ss_hot / ff_cold:
+*   24.3, 9.6, 12.3 / 22.7, 8.0, 11.9 / 31.5, 7.8, 15.9
+* (this machine at a load of 8-10 on its 8 cores; the bench prints each run's as char_cpu_s_<run>).
 .param tedge=67p
 Vdata dsrc 0 PWL(0 0 {tsv} 0 {tsv+tedge} {vdd})
 Vaggl asl 0 PWL(0 0 {tsl} 0 {tsl+tedge} {vdd})

@@ -3,7 +3,10 @@
 * vref_gen on the lane supply, loaded as in cells/lane.spice by the victim rx_in's ref gate (rx_in
 * biased from bias_gen, its input at the pad's mid-level through rx_term); at DC that load draws
 * no current, so the figure is the divider's own point. Code pins are static register levels.
-* Prints vref_mv_vr<k> = value for k = 0..15. Run time: the model bench's log.
+* Prints vref_mv_vr<k> = value for k = 0..15.
+* Run time, CPU-s, one thread, schematic, tt / ss_hot / ff_cold:
+*   0.8 / 0.5 / 0.8
+* (this machine at a load of 8-10 on its 8 cores; the bench prints each run's as char_cpu_s_<run>).
 .func bitb(k, w) = floor(abs(k)/w) - 2*floor(abs(k)/(2*w))
 .param vr_code=8
 Vd vdd 0 {vdd}
