@@ -47,7 +47,6 @@ n_resp=2000          # 10 ns of every response
 
 cd "$dir"
 mkdir -p char
-t_start=$(date +%s)
 
 # deck NAME BODY [front_end] [channel] -- LINES...: writes char/NAME/deck.sp, the kit header and
 # cells, optionally the channel and the front end, the run's lines, then the body.
