@@ -18,6 +18,7 @@
 
 #include <cmath>
 #include <cstdio>
+#include <cstring>
 #include <fstream>
 
 static const char* kUsage =
@@ -57,10 +58,17 @@ std::vector<double> numbers(const std::string& txt, const std::string& what) {
     return out;
 }
 
+// Prints the values with fmt; a value that rounds to zero prints as 0, never as -0.
 void print_list(const std::vector<double>& v, const char* fmt) {
     for (size_t i = 0; i < v.size(); ++i) {
         if (i) std::fputc(' ', stdout);
-        std::printf(fmt, v[i]);
+        char buf[64];
+        std::snprintf(buf, sizeof buf, fmt, v[i]);
+        if (buf[0] == '-' && std::strspn(buf + 1, "0.") == std::strlen(buf + 1)) {
+            std::fputs(buf + 1, stdout);
+            continue;
+        }
+        std::fputs(buf, stdout);
     }
     std::fputc('\n', stdout);
 }

@@ -64,3 +64,7 @@ run "$CT" interp "0 20 16 31" "1 2 3 4" 32
 refused interp_order
 run "$CT" gain "$TMP/none.txt"
 refused missing_file
+# a value that rounds to zero prints as 0, not -0; a negative value keeps its sign
+printf '0 -0.00001\n1 -0.5\n' > "$TMP/z.txt"
+run "$CT" column "$TMP/z.txt" 2 2
+if [ "$RC" -eq 0 ] && [ "$OUT" = "0.0000 -0.5000" ]; then ok no_negative_zero; else fail no_negative_zero "exit $RC, '$OUT'"; fi
