@@ -15,10 +15,19 @@
 * vcms = 0.75 VDD (0.45 V below VDD) can only supply through a PMOS of >100 um (its drain
 * would load the node by ~100 fF). With the bleed a unit puts ~1/4 of its current (~12 uA) into
 * the summing node while its full gm stays in the signal path (the bleed's rout is >200 kohm).
-* Unit: input nfet_01v8 W=1 L=0.3 at ~60 uA (tt, CM 1.42 V), Rdeg res_high_po w=0.5 l=6
-* (~4.7 kohm with head) -> Vs ~0.29 V, gm ~0.25 mS, gm*Rdeg ~1.2, Gm_eff = gm/(1+gm*Rdeg)
-* ~0.115 mS per side (eq. 1 of the reference); the gain tracks RL/Rdeg across corners since
-* both are res_high_po. L=0.3 (not 0.15) for Vt matching of the binary stages.
+* Unit: input nfet_01v8 W=0.75 L=0.15 at ~62 uA (tt, CM 1.42 V), Rdeg res_high_po w=0.5 l=6
+* (~4.7 kohm with heads) -> Vs ~0.29 V, gm ~0.28 mS, gm*Rdeg ~1.3, Gm_eff = gm/(1+gm*Rdeg)
+* ~0.12 mS per side (eq. 1 of the reference); the gain tracks RL/Rdeg across corners since
+* both are res_high_po.
+* Summing-node load (DR13, DR22): one shared cascode a stage and side, as the reference keeps its
+* cascodes small (sect. III): the node sees 4 cascode drains a side per multiplier instead of 15,
+* in fingers that share their drain strips (half the junction of 15 single devices), and the
+* cascodes sit at the trunk end of the multiplier's row, so the trunk need not run along the
+* units (floorplan in summer.spice). The input devices' gate load on gp/gn sets the other pole:
+* L=0.15 (W=0.75) has a quarter of the gate area of the first cut's W=1 L=0.3, and the swap switch
+* grew to W=6 with its shared strip on gp; the driver still sees ~39 fF a side at 1 GHz (first cut
+* 40 fF, summer bench deck at tt), so rx_in, dly_line and cr_diff keep their load. The smaller gate
+* doubles the units' Vt sigma (Pelgrom); the mismatch rows (20 samples) hold it.
 * Swap switches are PMOS: an NMOS pass device cannot conduct at a 1.42 V CM from a 1.8 V gate.
 * A magnitude bit switches its stage's cascode gates between vcas and vss and its bleed gates
 * between vbp and vdd, so an off stage draws no current and the summing node sees the same
@@ -27,23 +36,24 @@
 * the input device saturated at ss_hot with a 1.50 V input CM (0.85 VDD left it at Vds = Vdsat)
 * and the cascode >0.3 V above Vdsat at the negative swing peak.
 *
-* Structure: one unit subcircuit (mult_unit), instanced by hand, 2^k units a side in stage k, each
-* instance on its own line so that each draws its own mismatch; one bit subcircuit (mult_bit) a
-* magnitude bit. A multiplier with another unit count (a FEXT tap with larger reach) is this file
-* with more unit lines in its stages, or a larger unit.
+* Structure: one unit subcircuit (mult_unit: input device, Rdeg, bleed), instanced by hand, 2^k
+* units a side in stage k on the stage's cascode source x<side><k>, each instance on its own line
+* so that each draws its own mismatch; one cascode a stage and side, W = 1 um a unit in fingers of
+* 1 um; one bit subcircuit (mult_bit) a magnitude bit. A multiplier with another unit count (a
+* FEXT tap with more reach) is this file with n units a stage: n unit lines, and the stage's
+* cascode at w=n nf=n with the strip areas below (ad = 0.29*floor(n/2), pd = 2.58*floor(n/2) for
+* even n; as = 0.29*(n/2+1), ps = 2.58*(n/2+1)); a single finger has 0.29 / 2.58 a side.
 
-* --- unit: one degenerated cascode unit of one side (reference sect. III, Fig. 4)
-* g: input (gp or gn, after the swap switch); sum: the summing-node side it drives; cg: the stage's
-* cascode gate (vcas on, vss off); bg: the stage's bleed gate (vbp on, vdd off)
-.subckt mult_unit g sum cg bg vdd vss
-* input device: nfet_01v8 W=1 L=0.3, ~60 uA at tt; L=0.3 (not 0.15) for Vt matching of the stages
-XM x g r vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Rdeg: res_high_po w=0.5 l=6, ~4.7 kohm with heads: gm*Rdeg ~1.2 (eq. 1 of the reference)
+* --- unit: one degenerated unit of one side (reference sect. III, Fig. 4), less its cascode
+* g: input (gp or gn, after the swap switch); x: its stage's shared cascode source;
+* bg: the stage's bleed gate (vbp on, vdd off)
+.subckt mult_unit g x bg vdd vss
+* input device: nfet_01v8 W=0.75 L=0.15, ~62 uA at tt: short for a small gate on gp/gn (see above);
+* W for the cursor gain (0.55 at code 15, tt) inside 2 mA a multiplier
+XM x g r vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* Rdeg: res_high_po w=0.5 l=6, ~4.7 kohm with heads: gm*Rdeg ~1.3 (eq. 1 of the reference)
 XR r vss vss sky130_fd_pr__res_high_po w=0.5 l=6
-* cascode: nfet_01v8_lvt W=1 L=0.15 (LVT: vcas stays below VDD-0.2 V with the source at ~0.8 V;
-* W=1 keeps the summing-node drain at ~1 fF a unit)
-XC sum cg x vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bleed: pfet_01v8_lvt 3 fingers of W=1 L=0.35, 3/4 of the unit's current from the replica's
+* bleed: pfet_01v8_lvt 3 fingers of W=1 L=0.35, ~3/4 of the unit's current from the replica's
 * 4-finger diode (see mult); its rout >200 kohm keeps the unit's gm in the signal path
 XB x bg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends mult_unit
@@ -67,22 +77,25 @@ XSbu bg m vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 * --- sign inverter: pfet W=1, nfet W=0.5, minimum L (static loads only)
 XIsp sb s vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIsn sb s vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* --- swap switch (reference sect. II, Fig. 3): PMOS W=4 L=0.15, ~0.5 kohm at Vsg=1.42 V, into
-* ~35 fF of unit gates: pole > 8 GHz; wider would load rx_in for no gain.
+* --- swap switch (reference sect. II, Fig. 3): PMOS W=6 L=0.15 in 2 fingers, ~0.8 kohm at
+* Vsg = 1.42 V (tt; 0.85 kohm at ss_hot); with the 250 ohm driver into ~30 fF on gp the input pole
+* is ~6 GHz (gp against inp 6.9 GHz at tt). The shared middle strip (drain) is on gp, the side the
+* pole is set on; the outer strips are on the driver's side.
 * s=0: inp->gp, inn->gn; s=1: crossed. gp drives the units whose drains go to sumn (positive gain).
-XSp1 inp s gp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=2
-XSp2 inn s gn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=2
-XSx1 inn sb gp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=2
-XSx2 inp sb gn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=2
+XSp1 gp s inp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XSp2 gn s inn vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XSx1 gp sb inn vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XSx2 gn sb inp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 * --- replica unit and bleed reference: input CM sensed through 2 x ~38 kohm res_high_po
 * (differential signal cancels at gcm; 1.3 uA diff at 100 mV, negligible load on the driver)
 XRcp inp gcm vss sky130_fd_pr__res_high_po w=0.35 l=40
 XRcn inn gcm vss sky130_fd_pr__res_high_po w=0.35 l=40
 * replica: the same unit input device and Rdeg; its current flows through a 4-finger
-* pfet_01v8_lvt diode (W=1 L=0.35 a finger, Vsg ~0.7 V at 15 uA a finger); each unit side
-* mirrors 3 fingers (bleed = 3/4 of the unit current). LVT pfet: the regular pfet needs Vsg
-* ~1.2 V and would push the replica's input device out of saturation.
-XMr xr gcm sr vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pfet_01v8_lvt diode (W=1 L=0.35 a finger, Vsg ~0.7 V at ~15 uA a finger); each unit side
+* mirrors 3 fingers (bleed ~3/4 of the unit current; more at ss_hot, where the replica's larger
+* Vds raises its current). LVT pfet: the regular pfet needs Vsg ~1.2 V and would push the
+* replica's input device out of saturation.
+XMr xr gcm sr vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XRr sr vss vss sky130_fd_pr__res_high_po w=0.5 l=6
 XMrd xr xr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 * vbp (= xr) decoupled to vdd (MIM 10x10 um, ~200 fF): keeps node-X coupling off the bleed gates
@@ -92,42 +105,66 @@ Xbit0 m0 cg0 bg0 vcas xr vdd vss mult_bit
 Xbit1 m1 cg1 bg1 vcas xr vdd vss mult_bit
 Xbit2 m2 cg2 bg2 vcas xr vdd vss mult_bit
 Xbit3 m3 cg3 bg3 vcas xr vdd vss mult_bit
-* --- stages: side a (gate gp, drain to sumn), side b (gate gn, drain to sump)
+* --- stage cascodes: one a stage and side, nfet_01v8_lvt L=0.15, 1 um of W a unit in fingers of
+* 1 um (the first cut's per-unit density: the same Vgs, so the input devices keep their Vds at
+* ss_hot; a 0.5 um/unit trial lost 8% of the gain there), drains on the shared inner strips.
+* LVT: vcas stays below VDD-0.2 V with the source at ~0.8 V. Side a drains to sumn, b to sump.
+XCa0 sumn cg0 xa0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCa1 sumn cg1 xa1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XCa2 sumn cg2 xa2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+XCa3 sumn cg3 xa3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+XCb0 sump cg0 xb0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCb1 sump cg1 xb1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XCb2 sump cg2 xb2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+XCb3 sump cg3 xb3 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+* --- stages: side a (gate gp, on xa<k>), side b (gate gn, on xb<k>)
 * stage 0 (weight 1): one unit a side
-Xa1  gp sumn cg0 bg0 vdd vss mult_unit
-Xb1  gn sump cg0 bg0 vdd vss mult_unit
+Xa1  gp xa0 bg0 vdd vss mult_unit
+Xb1  gn xb0 bg0 vdd vss mult_unit
 * stage 1 (weight 2): two units a side
-Xa2  gp sumn cg1 bg1 vdd vss mult_unit
-Xa3  gp sumn cg1 bg1 vdd vss mult_unit
-Xb2  gn sump cg1 bg1 vdd vss mult_unit
-Xb3  gn sump cg1 bg1 vdd vss mult_unit
+Xa2  gp xa1 bg1 vdd vss mult_unit
+Xa3  gp xa1 bg1 vdd vss mult_unit
+Xb2  gn xb1 bg1 vdd vss mult_unit
+Xb3  gn xb1 bg1 vdd vss mult_unit
 * stage 2 (weight 4): four units a side
-Xa4  gp sumn cg2 bg2 vdd vss mult_unit
-Xa5  gp sumn cg2 bg2 vdd vss mult_unit
-Xa6  gp sumn cg2 bg2 vdd vss mult_unit
-Xa7  gp sumn cg2 bg2 vdd vss mult_unit
-Xb4  gn sump cg2 bg2 vdd vss mult_unit
-Xb5  gn sump cg2 bg2 vdd vss mult_unit
-Xb6  gn sump cg2 bg2 vdd vss mult_unit
-Xb7  gn sump cg2 bg2 vdd vss mult_unit
+Xa4  gp xa2 bg2 vdd vss mult_unit
+Xa5  gp xa2 bg2 vdd vss mult_unit
+Xa6  gp xa2 bg2 vdd vss mult_unit
+Xa7  gp xa2 bg2 vdd vss mult_unit
+Xb4  gn xb2 bg2 vdd vss mult_unit
+Xb5  gn xb2 bg2 vdd vss mult_unit
+Xb6  gn xb2 bg2 vdd vss mult_unit
+Xb7  gn xb2 bg2 vdd vss mult_unit
 * stage 3 (weight 8): eight units a side
-Xa8  gp sumn cg3 bg3 vdd vss mult_unit
-Xa9  gp sumn cg3 bg3 vdd vss mult_unit
-Xa10 gp sumn cg3 bg3 vdd vss mult_unit
-Xa11 gp sumn cg3 bg3 vdd vss mult_unit
-Xa12 gp sumn cg3 bg3 vdd vss mult_unit
-Xa13 gp sumn cg3 bg3 vdd vss mult_unit
-Xa14 gp sumn cg3 bg3 vdd vss mult_unit
-Xa15 gp sumn cg3 bg3 vdd vss mult_unit
-Xb8  gn sump cg3 bg3 vdd vss mult_unit
-Xb9  gn sump cg3 bg3 vdd vss mult_unit
-Xb10 gn sump cg3 bg3 vdd vss mult_unit
-Xb11 gn sump cg3 bg3 vdd vss mult_unit
-Xb12 gn sump cg3 bg3 vdd vss mult_unit
-Xb13 gn sump cg3 bg3 vdd vss mult_unit
-Xb14 gn sump cg3 bg3 vdd vss mult_unit
-Xb15 gn sump cg3 bg3 vdd vss mult_unit
-* wire loads (estimates, removed once drawn): gp/gn run ~60 um of met1 along the 15 units
+Xa8  gp xa3 bg3 vdd vss mult_unit
+Xa9  gp xa3 bg3 vdd vss mult_unit
+Xa10 gp xa3 bg3 vdd vss mult_unit
+Xa11 gp xa3 bg3 vdd vss mult_unit
+Xa12 gp xa3 bg3 vdd vss mult_unit
+Xa13 gp xa3 bg3 vdd vss mult_unit
+Xa14 gp xa3 bg3 vdd vss mult_unit
+Xa15 gp xa3 bg3 vdd vss mult_unit
+Xb8  gn xb3 bg3 vdd vss mult_unit
+Xb9  gn xb3 bg3 vdd vss mult_unit
+Xb10 gn xb3 bg3 vdd vss mult_unit
+Xb11 gn xb3 bg3 vdd vss mult_unit
+Xb12 gn xb3 bg3 vdd vss mult_unit
+Xb13 gn xb3 bg3 vdd vss mult_unit
+Xb14 gn xb3 bg3 vdd vss mult_unit
+Xb15 gn xb3 bg3 vdd vss mult_unit
+* wire loads (estimates, removed once drawn). The row, from the trunk end: cascodes, stage 0, 1,
+* 2, 3 (a units above b, ~3.5 um a unit column), then bits, replica, swap switches and MIM.
+* gp/gn: ~60 um of met1 along the 15 unit columns. x<side><k>: met2 (w=0.3, ~0.08 fF/um with
+* its fringe, 0.1 fF/um with the crossings) from the cascodes to the stage's far unit: stage 0
+* ~5 um, stage 1 ~12 um, stage 2 ~25 um, stage 3 ~52 um.
 Cw_gp gp vss 8f
 Cw_gn gn vss 8f
+Cw_xa0 xa0 vss 0.5f
+Cw_xa1 xa1 vss 1.2f
+Cw_xa2 xa2 vss 2.5f
+Cw_xa3 xa3 vss 5.2f
+Cw_xb0 xb0 vss 0.5f
+Cw_xb1 xb1 vss 1.2f
+Cw_xb2 xb2 vss 2.5f
+Cw_xb3 xb3 vss 5.2f
 .ends mult
