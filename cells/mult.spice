@@ -13,21 +13,25 @@
 * current, mirrored from an in-cell replica unit biased at the input CM. Without it four taps at
 * code 15 would sink ~3.7 mA per side into the summing node, which a load held at
 * vcms = 0.75 VDD (0.45 V below VDD) can only supply through a PMOS of >100 um (its drain
-* would load the node by ~100 fF). With the bleed a unit puts ~1/4 of its current (~12 uA) into
-* the summing node while its full gm stays in the signal path (the bleed's rout is >200 kohm).
+* would load the node by ~100 fF). With the bleed a unit puts ~1/6 of its current (~11 uA at tt,
+* ~8 uA at ss_hot: the replica's larger Vds raises the mirrored share above 3/4) into the summing
+* node while its full gm stays in the signal path (the bleed's rout is >200 kohm).
 * Unit: input nfet_01v8 W=0.75 L=0.15 at ~62 uA (tt, CM 1.42 V), Rdeg res_high_po w=0.5 l=6
 * (~4.7 kohm with heads) -> Vs ~0.29 V, gm ~0.28 mS, gm*Rdeg ~1.3, Gm_eff = gm/(1+gm*Rdeg)
 * ~0.12 mS per side (eq. 1 of the reference); the gain tracks RL/Rdeg across corners since
 * both are res_high_po.
 * Summing-node load (DR13, DR22): one shared cascode a stage and side, as the reference keeps its
 * cascodes small (sect. III): the node sees 4 cascode drains a side per multiplier instead of 15,
-* in fingers that share their drain strips (half the junction of 15 single devices), and the
+* in fingers that share their drain strips (half the junction of 15 single devices): 37 fF a
+* side for the four multipliers at ss_hot against the first cut's 47 fF, and the
 * cascodes sit at the trunk end of the multiplier's row, so the trunk need not run along the
 * units (floorplan in summer.spice). The input devices' gate load on gp/gn sets the other pole:
 * L=0.15 (W=0.75) has a quarter of the gate area of the first cut's W=1 L=0.3, and the swap switch
 * grew to W=6 with its shared strip on gp; the driver still sees ~39 fF a side at 1 GHz (first cut
-* 40 fF, summer bench deck at tt), so rx_in, dly_line and cr_diff keep their load. The smaller gate
-* doubles the units' Vt sigma (Pelgrom); the mismatch rows (20 samples) hold it.
+* 40 fF; AC admittance at the cursor input, a copy of the summer bench deck, tt, schematic), so
+* rx_in, dly_line and cr_diff keep their load. The smaller gate (0.11 against 0.3 um^2) raises the
+* units' Vt sigma ~1.6x (Pelgrom): mult bench, 20 mismatch samples at tt, worst linearity error
+* 1.11% (first cut 0.35%), no step that fails to rise.
 * Swap switches are PMOS: an NMOS pass device cannot conduct at a 1.42 V CM from a 1.8 V gate.
 * A magnitude bit switches its stage's cascode gates between vcas and vss and its bleed gates
 * between vbp and vdd, so an off stage draws no current and the summing node sees the same
@@ -41,8 +45,11 @@
 * so that each draws its own mismatch; one cascode a stage and side, W = 1 um a unit in fingers of
 * 1 um; one bit subcircuit (mult_bit) a magnitude bit. A multiplier with another unit count (a
 * FEXT tap with more reach) is this file with n units a stage: n unit lines, and the stage's
-* cascode at w=n nf=n with the strip areas below (ad = 0.29*floor(n/2), pd = 2.58*floor(n/2) for
-* even n; as = 0.29*(n/2+1), ps = 2.58*(n/2+1)); a single finger has 0.29 / 2.58 a side.
+* cascode at w=n nf=n with its strip areas (even n: ad = 0.29*n/2, pd = 2.58*n/2, as =
+* 0.29*(n/2+1), ps = 2.58*(n/2+1); one finger: 0.29 / 2.58 a side). Every stage's cascode must
+* carry the same current a finger: a unit left off a stage whose cascode keeps its fingers gains
+* ~0.8% a unit (the split of its signal current between the cascode's gm and the ~27 uS a unit
+* of input-device and bleed output conductance at x moves with the cascode's current density).
 
 * --- unit: one degenerated unit of one side (reference sect. III, Fig. 4), less its cascode
 * g: input (gp or gn, after the swap switch); x: its stage's shared cascode source;
