@@ -1,0 +1,27 @@
+# The bit-by-bit model: model/*.cpp around the Verilated gwafir_ctrl (rtl/), one program,
+# $(BUILD)/model/gwafir_model. Verilator 5 writes and builds the C++ of the logic in $(BUILD)/model/obj.
+# Portable code generation only: no host-specific -march flag.
+BUILD    ?= ../build
+RTL      ?= ../rtl
+OBJ      := $(BUILD)/model/obj
+BIN      := $(BUILD)/model/gwafir_model
+VERILATOR ?= verilator
+SRCS     := main.cpp ctrl.cpp
+HDRS     := $(wildcard *.hpp)
+# the logic's files in the order rtl/files.f gives, if it is there, else every rtl/*.sv
+RTL_LIST := $(if $(wildcard $(RTL)/files.f),$(addprefix $(RTL)/,$(shell grep -v '^\s*#' $(RTL)/files.f)),$(wildcard $(RTL)/*.sv))
+
+all: $(BIN)
+
+$(BIN): $(SRCS) $(HDRS) $(RTL_LIST)
+	@test -n "$(RTL_LIST)" || { echo "model: no SystemVerilog in $(RTL)" >&2; exit 1; }
+	@mkdir -p $(OBJ)
+	$(VERILATOR) --cc --exe --build -j 2 --top-module gwafir_ctrl --Mdir $(OBJ) \
+	  -CFLAGS "-std=c++17 -O2 -I$(CURDIR)" -o gwafir_model \
+	  $(abspath $(SRCS)) $(abspath $(RTL_LIST))
+	cp $(OBJ)/gwafir_model $@
+
+clean:
+	rm -rf $(OBJ) $(BIN)
+
+.PHONY: all clean

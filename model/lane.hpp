@@ -1,0 +1,94 @@
+// lane: one receive lane's summing node, sampled, bit by bit.
+//
+// Architecture sect. 5, in the step form (d in {0, 1}, y about the all-'0' level y_dc):
+//   y(t) = y_dc(c, p, vr) + sum_n [ g_c(c) h_c(t - nT) d_v[n] + g_p(p) h_p(t - nT - dD(ld)) d_v[n]
+//          + sum_{a = l, r} ( g_c(c) h_xa(t - nT - s_a) + g_fa(fa) h_fa(t - nT - s_a) ) d_a[n] ]
+// with h the ngspice pulse responses at the corner, s_a the neighbour a's skew (its edges s_a
+// after the victim's, at the TX), d_a its bits (0 for a missing neighbour: edge lanes have one).
+//
+// Sampling: decision j is taken at  t_j = jT + phi_j  after the victim's bit 0 left its TX source,
+//   phi_j = D_clk(cd) + t_ap             (j even: ck)
+//   phi_j = D_clk(cd) + ckb - T + t_ap   (j odd: ckb, whose delay after ck carries the duty error)
+// The forwarded clock's source rises with the victim's even bit boundaries at the TX.
+// With m = j - n:   y(t_j) = y_dc + sum_m A_m d_v[j - m] + sum_a sum_m B_am d_a[j - m],
+//   A_m  = g_c h_c(mT + phi) + g_p h_p(mT + phi - dD),
+//   B_am = g_c h_xa(mT + phi - s_a) + g_fa h_fa(mT + phi - s_a),
+// so the sums run over the few m where a response is not yet settled.
+#pragma once
+
+#include "codes.hpp"
+#include "prbs7.hpp"
+#include "responses.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <vector>
+
+namespace gw {
+
+// The summing node's coefficients at one sampling phase (ps after the bit's TX 50% crossing).
+struct Taps {
+    long m_lo = 0;               // first m
+    std::vector<double> A, Bl, Br;  // index m - m_lo
+    double y_dc = 0;
+};
+
+// The neighbours as one lane sees them.
+struct Surround {
+    const Tx* left = nullptr;   // nullptr: no neighbour (edge lane)
+    const Tx* right = nullptr;
+    double s_l = 0, s_r = 0;    // ps: the neighbour's edges after the victim's, at the TX
+};
+
+struct LaneModel {
+    const Responses* R = nullptr;
+    const Tables* tab = nullptr;
+
+    // the coefficients at sampling phase phi (ps)
+    Taps taps(const Codes& k, const Surround& sur, double phi) const {
+        const double T = R->c.T;
+        const double dD = tab->dD(k.ld);
+        const double sl = sur.left ? sur.s_l : 0.0, sr = sur.right ? sur.s_r : 0.0;
+        const double lo = std::min({0.0, dD, sl, sr}), hi = std::max({0.0, dD, sl, sr});
+        const double tend = std::max({R->c.t_end(), R->p.t_end(), R->xl.t_end(), R->xr.t_end(),
+                                      R->fl.t_end(), R->fr.t_end()});
+        Taps tp;
+        tp.m_lo = static_cast<long>(std::floor((lo - phi) / T));
+        long m_hi = static_cast<long>(std::ceil((tend + T + hi - phi) / T));
+        const size_t n = static_cast<size_t>(m_hi - tp.m_lo + 1);
+        tp.A.assign(n, 0.0);
+        tp.Bl.assign(n, 0.0);
+        tp.Br.assign(n, 0.0);
+        const double gc = tab->g_c(k.c), gp = tab->g_p(k.p);
+        const double gfl = tab->g_fl(k.fl), gfr = tab->g_fr(k.fr);
+        for (size_t i = 0; i < n; ++i) {
+            const double t = static_cast<double>(tp.m_lo + static_cast<long>(i)) * T + phi;
+            tp.A[i] = gc * R->c.h(t) + gp * R->p.h(t - dD);
+            if (sur.left) tp.Bl[i] = gc * R->xl.h(t - sl) + gfl * R->fl.h(t - sl);
+            if (sur.right) tp.Br[i] = gc * R->xr.h(t - sr) + gfr * R->fr.h(t - sr);
+        }
+        tp.y_dc = tab->y_dc(k);
+        return tp;
+    }
+
+    // sampling phases of the even (ck) and odd (ckb) slicers for clock-delay code cd
+    double phi_even(int cd) const { return tab->D_clk(cd) + tab->P.slicer_aperture_ps; }
+    double phi_odd(int cd) const {
+        return tab->D_clk(cd) + tab->P.ckb_ps - tab->P.ui_ps + tab->P.slicer_aperture_ps;
+    }
+
+    // y at sample j (mV), victim TX v, neighbours as in sur
+    static double y(const Taps& tp, long j, const Tx& v, const Surround& sur) {
+        double acc = tp.y_dc;
+        const size_t n = tp.A.size();
+        for (size_t i = 0; i < n; ++i) {
+            const long bit = j - (tp.m_lo + static_cast<long>(i));
+            if (v.bit(bit)) acc += tp.A[i];
+            if (sur.left && sur.left->bit(bit)) acc += tp.Bl[i];
+            if (sur.right && sur.right->bit(bit)) acc += tp.Br[i];
+        }
+        return acc;
+    }
+};
+
+}  // namespace gw

@@ -1,0 +1,326 @@
+// logic_case: one case of the logic bench (benches/logic.sh): the bundle around the Verilated
+// gwafir_ctrl on a committed parameter set, and the checks the case names.
+//
+// A case file (tests/cases/logic/*.case): '#' comments, one `key = value` a line:
+//   params = FILE            the parameter file, relative to the case file
+//   skew_ui = S              the bundle's neighbour skew (lane 7 sees both neighbours S late)
+//   seed = N                 the slicer offsets' draw (default 1)
+//   dead = LANE LEVEL        optional: that lane's TX stuck at LEVEL (0 or 1)
+//   es_offset_mv = X         optional: added to every error slicer's drawn offset
+//   cap_words = N            optional: words before the run is stopped (default 524,288)
+//   reg = ADDR DATA          optional, repeatable: register writes right after the reset
+//                            (rtl/regs.sv has the map), decimal or 0x hex
+//   expect = CHECK ...       the checks, from:
+//     done           DONE, and every live lane error-free on the model after it
+//     fail           FAIL
+//     fext_reach     the flag fext_reach raised          no_fext_reach  never raised
+//     timeout        the flag timeout raised
+//     cd_step        cd never moved more than one code a word (DR5)
+//     cd_centre      the final cd within one code of the eye's centre: the centre of the widest
+//                    run of cd codes where every live lane's data slicers have a positive margin
+//                    on the final codes (both ends of the range count as closed; DR4)
+//     c_band         every live lane's c ends in 12..14 (DR7, DR21)
+//     t_settled      every live lane's t changes at most once in the last 16,384 words of LEVEL
+//     dead_flagged   the dead lane ends unlocked, its neighbours' taps towards it stayed 0, the
+//                    other 15 are error-free on the model (DR8, DR24)
+//     vr_nominal     every live lane's vr within one code of the code that centres its eye about
+//                    the data threshold (mean of its '1' and '0' levels nearest 0; DR20)
+//     fext_best      the victim's fl and fr within two codes of the model's best at the sampling
+//                    phase (DR12)
+#pragma once
+
+#include "bundle.hpp"
+#include "eye.hpp"
+#include "training.hpp"
+#include "xtalk.hpp"
+
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace gw {
+
+constexpr int kStateLevel = 2;  // the sequencer's LEVEL state (rtl/seq.sv's encoding)
+
+struct LogicCase {
+    std::string path, name, params;
+    double skew_ui = 0, es_offset_mv = 0;
+    uint32_t seed = 1;
+    int dead_lane = -1, dead_level = 0;
+    long cap = 524288;
+    std::vector<std::pair<unsigned, unsigned>> regs;
+    std::vector<std::string> expect;
+};
+
+inline LogicCase read_case(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw Error(path + ": cannot open the case file");
+    LogicCase c;
+    c.path = path;
+    size_t slash = path.find_last_of('/');
+    std::string dir = slash == std::string::npos ? "." : path.substr(0, slash);
+    std::string base = slash == std::string::npos ? path : path.substr(slash + 1);
+    c.name = base.substr(0, base.find('.'));
+    const std::set<std::string> keys = {"params", "skew_ui", "seed", "dead", "es_offset_mv",
+                                        "cap_words", "reg", "expect"};
+    const std::set<std::string> checks = {"done", "fail", "fext_reach", "no_fext_reach", "timeout",
+                                          "cd_step", "cd_centre", "c_band", "t_settled",
+                                          "dead_flagged", "vr_nominal", "fext_best"};
+    std::set<std::string> seen;
+    std::string line;
+    int ln = 0;
+    auto num = [&](const std::string& s, const std::string& where) {
+        double x;
+        if (!detail::parse_number(s, x)) throw Error(where + "'" + s + "' is not a number");
+        return x;
+    };
+    auto uint_ = [&](const std::string& s, const std::string& where) {
+        char* end = nullptr;
+        unsigned long x = std::strtoul(s.c_str(), &end, 0);
+        if (s.empty() || *end != '\0' || s[0] == '-') throw Error(where + "'" + s + "' is not a whole number");
+        return static_cast<unsigned>(x);
+    };
+    while (std::getline(in, line)) {
+        ++ln;
+        size_t h = line.find('#');
+        if (h != std::string::npos) line.erase(h);
+        std::string s = detail::trim(line);
+        if (s.empty()) continue;
+        const std::string where = path + ":" + std::to_string(ln) + ": ";
+        size_t eq = s.find('=');
+        if (eq == std::string::npos) throw Error(where + "not a `key = value` line");
+        std::string key = detail::trim(s.substr(0, eq)), val = detail::trim(s.substr(eq + 1));
+        if (!keys.count(key)) throw Error(where + "unknown key '" + key + "'");
+        if (key != "reg" && seen.count(key)) throw Error(where + "key '" + key + "' repeated");
+        seen.insert(key);
+        if (val.empty()) throw Error(where + "key '" + key + "' has no value");
+        std::istringstream ss(val);
+        std::vector<std::string> w;
+        std::string tok;
+        while (ss >> tok) w.push_back(tok);
+        auto one = [&]() {
+            if (w.size() != 1) throw Error(where + "key '" + key + "' takes one value");
+            return w[0];
+        };
+        if (key == "params") c.params = dir + "/" + one();
+        else if (key == "skew_ui") c.skew_ui = num(one(), where);
+        else if (key == "seed") c.seed = uint_(one(), where);
+        else if (key == "es_offset_mv") c.es_offset_mv = num(one(), where);
+        else if (key == "cap_words") {
+            c.cap = static_cast<long>(uint_(one(), where));
+            if (c.cap < 1) throw Error(where + "cap_words must be >= 1");
+        } else if (key == "dead") {
+            if (w.size() != 2) throw Error(where + "dead takes LANE LEVEL");
+            c.dead_lane = static_cast<int>(uint_(w[0], where));
+            c.dead_level = static_cast<int>(uint_(w[1], where));
+            if (c.dead_lane >= kLanes || c.dead_level > 1)
+                throw Error(where + "dead: lane 0..15, level 0 or 1");
+        } else if (key == "reg") {
+            if (w.size() != 2) throw Error(where + "reg takes ADDR DATA");
+            unsigned a = uint_(w[0], where), d = uint_(w[1], where);
+            if (a > 255 || d > 65535) throw Error(where + "reg: address 0..255, data 0..65535");
+            c.regs.emplace_back(a, d);
+        } else if (key == "expect") {
+            for (const auto& x : w) {
+                if (!checks.count(x)) throw Error(where + "unknown check '" + x + "'");
+                c.expect.push_back(x);
+            }
+        }
+    }
+    if (!seen.count("params")) throw Error(path + ": missing key 'params'");
+    if (!seen.count("expect")) throw Error(path + ": missing key 'expect'");
+    for (const auto& x : c.expect)
+        if (x == "dead_flagged" && c.dead_lane < 0)
+            throw Error(path + ": check dead_flagged needs a dead lane (key 'dead')");
+    return c;
+}
+
+// the centre of the widest run of cd codes where every live lane's slicers have a positive
+// margin on the final codes; -1 when no code passes
+inline int eye_centre_cd(Bundle& B, int dead_lane, std::vector<int>* mask_out = nullptr) {
+    std::vector<int> pass(32, 1);
+    for (int cd = 0; cd < 32; ++cd) {
+        for (int i = 0; i < kLanes && pass[cd]; ++i) {
+            if (i == dead_lane) continue;
+            Codes k = B.codes[i];
+            k.cd = cd;
+            Surround s = B.surround(i);
+            if (slicer_margin(B.lm, k, s, B.tx[i], 0, 127) <= 0) pass[cd] = 0;
+        }
+    }
+    if (mask_out) *mask_out = pass;
+    int best_a = -1, best_len = 0;
+    for (int a = 0; a < 32;) {
+        if (!pass[a]) { ++a; continue; }
+        int b = a;
+        while (b + 1 < 32 && pass[b + 1]) ++b;
+        if (b - a + 1 > best_len) { best_len = b - a + 1; best_a = a; }
+        a = b + 1;
+    }
+    if (best_a < 0) return -1;
+    return best_a + (best_len - 1) / 2;  // the lower middle of an even run
+}
+
+// the vr that centres lane i's eye about the data threshold at its even sampling phase
+inline int nominal_vr(Bundle& B, int i) {
+    int best = 8;
+    double bestv = 1e300;
+    const double T = B.P.ui_ps;
+    for (int vr = 0; vr < 16; ++vr) {
+        Codes k = B.codes[i];
+        k.vr = vr;
+        Surround s = B.surround(i);
+        // the lag of the most margin at the even phase
+        double phi = B.lm.phi_even(k.cd), th0 = phi, bm = -1e300;
+        for (long L = -2; L * T + phi <= B.R.c.t_end() + T; ++L) {
+            double th = phi + static_cast<double>(L) * T;
+            if (th < 0) continue;
+            double m = opening_at(B.lm, k, s, B.tx[i], th, 0, 127).open();
+            if (m > bm) { bm = m; th0 = th; }
+        }
+        Taps tp = B.lm.taps(k, s, th0);
+        double s1 = 0, s0 = 0;
+        int n1 = 0, n0 = 0;
+        for (long n = 0; n < 127; ++n) {
+            double y = LaneModel::y(tp, n, B.tx[i], s);
+            if (B.tx[i].bit(n)) { s1 += y; ++n1; } else { s0 += y; ++n0; }
+        }
+        double centre = 0.5 * (s1 / n1 + s0 / n0);
+        if (std::fabs(centre) < bestv) { bestv = std::fabs(centre); best = vr; }
+    }
+    return best;
+}
+
+inline int cmd_logic(int argc, char** argv) {
+    if (argc != 4 || std::string(argv[2]) != "--case")
+        throw Error("usage: gwafir_model logic --case FILE");
+    LogicCase lc = read_case(argv[3]);
+    Params P = read_params(lc.params);
+    Responses R = responses_25mm(P);
+    Bundle B(P, R, lc.seed);
+    B.set_skew(lc.skew_ui * P.ui_ps);
+    B.es_extra_mv = lc.es_offset_mv;
+    if (lc.dead_lane >= 0) B.tx[lc.dead_lane].stuck = lc.dead_level;
+    TrainOptions opt;
+    opt.cap = lc.cap;
+    opt.regs = lc.regs;
+    Ctrl ctrl;
+    TrainResult r = run_training(B, ctrl, opt);
+
+    auto live = [&](int i) { return i != lc.dead_lane; };
+    long live_err = 0;
+    for (int i = 0; i < kLanes; ++i)
+        if (live(i)) live_err += r.check_errors[i];
+    std::fprintf(stderr, "case %s: %s after %ld words, state %d, unlocked 0x%04x, flags%s%s%s%s, "
+                 "max cd step %d, %ld errors on live lanes\n",
+                 lc.name.c_str(), r.done ? "DONE" : r.fail ? "FAIL" : "stopped", r.words,
+                 r.last.state, r.last.unlocked, r.last.fext_reach ? " fext_reach" : "",
+                 r.last.no_eye ? " no_eye" : "", r.last.timeout ? " timeout" : "",
+                 (r.last.fext_reach || r.last.no_eye || r.last.timeout) ? "" : " none",
+                 r.max_cd_step, live_err);
+    for (int i = 0; i < kLanes; ++i) {
+        const Codes& k = B.codes[i];
+        std::fprintf(stderr, "  lane %2d: c %3d p %3d fl %3d fr %3d ld %2d t %2d vr %2d es %d cd %2d, "
+                     "%ld errors in %ld bits\n",
+                     i, k.c, k.p, k.fl, k.fr, k.ld, k.t, k.vr, k.es, k.cd, r.check_errors[i], r.check_bits);
+    }
+
+    int failures = 0;
+    auto result = [&](const std::string& name, bool ok, const std::string& detail) {
+        std::fprintf(stderr, "%s %s: %s\n", ok ? "ok" : "FAIL", name.c_str(), detail.c_str());
+        if (!ok) ++failures;
+    };
+    for (const auto& x : lc.expect) {
+        if (x == "done") {
+            result(x, r.done && live_err == 0,
+                   std::string(r.done ? "DONE" : "not DONE") + ", " + std::to_string(live_err) +
+                       " errors on the live lanes after it");
+        } else if (x == "fail") {
+            result(x, r.fail, r.fail ? "FAIL" : "no FAIL");
+        } else if (x == "fext_reach") {
+            result(x, r.fext_reach_seen, r.fext_reach_seen ? "raised" : "never raised");
+        } else if (x == "no_fext_reach") {
+            result(x, !r.fext_reach_seen, r.fext_reach_seen ? "raised" : "never raised");
+        } else if (x == "timeout") {
+            result(x, r.timeout_seen, r.timeout_seen ? "raised" : "never raised");
+        } else if (x == "cd_step") {
+            result(x, r.max_cd_step <= 1, "largest cd step " + std::to_string(r.max_cd_step) +
+                                              " codes a word, " + std::to_string(r.cd_moves) + " moves");
+        } else if (x == "cd_centre") {
+            std::vector<int> mask;
+            int ref = eye_centre_cd(B, lc.dead_lane, &mask);
+            std::string m;
+            for (int v : mask) m += v ? '1' : '0';
+            const int cd = B.codes[0].cd;
+            result(x, ref >= 0 && std::abs(cd - ref) <= 1,
+                   "cd " + std::to_string(cd) + ", eye centre " + std::to_string(ref) + " (open codes " + m + ")");
+        } else if (x == "c_band") {
+            bool ok = true;
+            std::string d;
+            for (int i = 0; i < kLanes; ++i)
+                if (live(i) && (B.codes[i].c < 12 || B.codes[i].c > 14)) {
+                    ok = false;
+                    d += " lane " + std::to_string(i) + " c " + std::to_string(B.codes[i].c);
+                }
+            result(x, ok, ok ? "every live lane's c in 12..14" : "outside 12..14:" + d);
+        } else if (x == "t_settled") {
+            // trace rows are every 64 words; the last 256 rows of LEVEL are its last 16,384 words
+            long last = -1;
+            for (size_t q = 0; q < r.trace.size() && q < r.t_hist.size(); ++q)
+                if (r.trace[q].state == kStateLevel) last = static_cast<long>(q);
+            if (last < 0) { result(x, false, "LEVEL never seen in the trace"); continue; }
+            long first = std::max(0L, last - 255);
+            int worst = 0, wl = 0;
+            for (int i = 0; i < kLanes; ++i) {
+                if (!live(i)) continue;
+                int ch = 0;
+                for (long q = first + 1; q <= last; ++q)
+                    if (r.t_hist[q][i] != r.t_hist[q - 1][i]) ++ch;
+                if (ch > worst) { worst = ch; wl = i; }
+            }
+            result(x, worst <= 1, "most t changes in LEVEL's last " + std::to_string((last - first) * 64) +
+                                      " words: " + std::to_string(worst) + " (lane " + std::to_string(wl) + ")");
+        } else if (x == "dead_flagged") {
+            const int d = lc.dead_lane;
+            bool flagged = (r.last.unlocked >> d) & 1u;
+            bool taps0 = (d == 0 || r.max_fr[d - 1] == 0) && (d == kLanes - 1 || r.max_fl[d + 1] == 0);
+            result(x, flagged && taps0 && live_err == 0 && !r.fext_reach_seen,
+                   std::string("lane ") + std::to_string(d) + (flagged ? " flagged" : " not flagged") +
+                       ", taps towards it " + (taps0 ? "held 0" : "moved") + ", " +
+                       std::to_string(live_err) + " errors on the other lanes, fext_reach " +
+                       (r.fext_reach_seen ? "raised" : "not raised"));
+        } else if (x == "vr_nominal") {
+            bool ok = true;
+            std::string d;
+            for (int i = 0; i < kLanes; ++i) {
+                if (!live(i)) continue;
+                int nom = nominal_vr(B, i);
+                if (std::abs(B.codes[i].vr - nom) > 1) {
+                    ok = false;
+                    d += " lane " + std::to_string(i) + " vr " + std::to_string(B.codes[i].vr) +
+                         " (nominal " + std::to_string(nom) + ")";
+                }
+            }
+            result(x, ok, ok ? "every live lane's vr within one code of its nominal" : d);
+        } else if (x == "fext_best") {
+            Surround s = B.surround(kVictim);
+            const Codes& k = B.codes[kVictim];
+            int bl = best_sampled_code(B.lm, k, s, 0, 0, 127);
+            int br = best_sampled_code(B.lm, k, s, 1, 0, 127);
+            bool ok = std::abs(k.fl - bl) <= 2 && std::abs(k.fr - br) <= 2;
+            result(x, ok, "fl " + std::to_string(k.fl) + " (best " + std::to_string(bl) + "), fr " +
+                              std::to_string(k.fr) + " (best " + std::to_string(br) + ")");
+        }
+    }
+    std::printf("case = %s\n", lc.name.c_str());
+    std::printf("case_checks = %zu\n", lc.expect.size());
+    std::printf("case_failures = %d\n", failures);
+    std::printf("case_words = %ld\n", r.words);
+    return 0;
+}
+
+}  // namespace gw

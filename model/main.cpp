@@ -1,0 +1,399 @@
+// gwafir_model: the bit-by-bit model of the 16-lane bundle around the Verilated gwafir_ctrl
+// (architecture sect. 5). Sub-commands:
+//   train --params P --codes-out F [--trace F] [--eyes F] [--seed N]
+//       trains the bundle at neighbour skew 0, sweeps the skew in 1/16 UI with the FEXT taps at 0,
+//       trains again at the worst skew, and prints the `model` bench's figures as `name = value`;
+//       writes the victim lane's (lane 7) trained codes at the worst skew to F.
+//   eye --params P --codes F --bits N [--phases 0,42,85] [--first N]
+//       the summing-node eye of one lane on given codes and skews (the lane bench's bits).
+//   logic --case F
+//       one case of the logic bench (tests/cases/logic/).
+// Every fault in the input is an error on stderr with exit status 1; nothing is printed as a
+// figure unless all was read and run.
+#include "ber.hpp"
+#include "bundle.hpp"
+#include "codes.hpp"
+#include "ctrl.hpp"
+#include "eye.hpp"
+#include "logic_case.hpp"
+#include "params.hpp"
+#include "responses.hpp"
+#include "training.hpp"
+#include "xtalk.hpp"
+
+#include <cstdio>
+#include <cstring>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace gw {
+
+// --- command line: --name value pairs, each given once, only the names the sub-command takes
+struct Opts {
+    std::map<std::string, std::string> v;
+    Opts(int argc, char** argv, int first, const std::set<std::string>& names) {
+        for (int i = first; i < argc; ++i) {
+            std::string a = argv[i];
+            if (a.rfind("--", 0) != 0) throw Error("unexpected argument '" + a + "'");
+            std::string n = a.substr(2);
+            if (!names.count(n)) throw Error("unknown option '" + a + "'");
+            if (i + 1 >= argc) throw Error("option '" + a + "' needs a value");
+            if (v.count(n)) throw Error("option '" + a + "' given twice");
+            v[n] = argv[++i];
+        }
+    }
+    bool has(const std::string& n) const { return v.count(n) > 0; }
+    std::string str(const std::string& n) const {
+        auto it = v.find(n);
+        if (it == v.end()) throw Error("missing option --" + n);
+        return it->second;
+    }
+    long integer(const std::string& n, long def, long lo, long hi) const {
+        if (!has(n)) return def;
+        const std::string& s = v.at(n);
+        char* end = nullptr;
+        long x = std::strtol(s.c_str(), &end, 10);
+        if (s.empty() || *end != '\0' || x < lo || x > hi)
+            throw Error("--" + n + " must be a whole number in " + std::to_string(lo) + ".." +
+                        std::to_string(hi) + ", got '" + s + "'");
+        return x;
+    }
+};
+
+void figure(const char* name, double v, const char* fmt = "%.4g") {
+    std::printf("%s = ", name);
+    std::printf(fmt, v);
+    std::printf("\n");
+}
+
+// --- the codes file (victim lane's trained codes, read by benches/lane.sh)
+struct CodesFile {
+    Codes k;
+    double skew_l_ui = 0, skew_r_ui = 0;
+};
+
+void write_codes(const std::string& path, const Codes& k, double skew_ui, double eye_mv, long bits,
+                 const std::string& corner) {
+    std::ofstream f(path);
+    if (!f) throw Error(path + ": cannot write the codes file");
+    f << "# victim lane's trained codes (lane 7 of the model's bundle, corner " << corner
+      << "), written by build/model/gwafir_model train\n";
+    f << "c = " << k.c << "\np = " << k.p << "\nfl = " << k.fl << "\nfr = " << k.fr
+      << "\nld = " << k.ld << "\ncd = " << k.cd << "\nt = " << k.t << "\nvr = " << k.vr
+      << "\nes = " << k.es << "\n";
+    char buf[64];
+    std::snprintf(buf, sizeof buf, "%.6g", skew_ui);
+    f << "skew_l_ui = " << buf << "\nskew_r_ui = " << buf << "\n";
+    std::snprintf(buf, sizeof buf, "%.2f", eye_mv);
+    f << "model_eye_mv = " << buf << "\nmodel_bits = " << bits << "\n";
+    if (!f) throw Error(path + ": write failed");
+}
+
+CodesFile read_codes(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw Error(path + ": cannot open the codes file");
+    const std::set<std::string> need = {"c", "p", "fl", "fr", "ld", "cd", "t", "vr", "es",
+                                        "skew_l_ui", "skew_r_ui"};
+    const std::set<std::string> opt = {"model_eye_mv", "model_bits"};
+    std::map<std::string, double> v;
+    std::string line;
+    int ln = 0;
+    while (std::getline(in, line)) {
+        ++ln;
+        size_t h = line.find('#');
+        if (h != std::string::npos) line.erase(h);
+        std::string s = detail::trim(line);
+        if (s.empty()) continue;
+        size_t eq = s.find('=');
+        const std::string where = path + ":" + std::to_string(ln) + ": ";
+        if (eq == std::string::npos) throw Error(where + "not a `key = value` line");
+        std::string key = detail::trim(s.substr(0, eq)), val = detail::trim(s.substr(eq + 1));
+        if (!need.count(key) && !opt.count(key)) throw Error(where + "unknown key '" + key + "'");
+        if (v.count(key)) throw Error(where + "key '" + key + "' repeated");
+        double x;
+        if (!detail::parse_number(val, x)) throw Error(where + "key '" + key + "': '" + val + "' is not a number");
+        v[key] = x;
+    }
+    for (const auto& k : need)
+        if (!v.count(k)) throw Error(path + ": missing key '" + k + "'");
+    auto whole = [&](const char* k) {
+        double x = v.at(k);
+        if (x != std::floor(x)) throw Error(path + ": key '" + std::string(k) + "' must be a whole number");
+        return static_cast<int>(x);
+    };
+    CodesFile cf;
+    cf.k.c = whole("c"); cf.k.p = whole("p"); cf.k.fl = whole("fl"); cf.k.fr = whole("fr");
+    cf.k.ld = whole("ld"); cf.k.cd = whole("cd"); cf.k.t = whole("t"); cf.k.vr = whole("vr");
+    cf.k.es = whole("es");
+    check_codes(cf.k);
+    cf.skew_l_ui = v.at("skew_l_ui");
+    cf.skew_r_ui = v.at("skew_r_ui");
+    return cf;
+}
+
+// --- eyes of the victim: quiet (neighbours held at '0'), switching with the given codes
+struct VictimView {
+    Tx v, l, r;
+    Surround sur;
+    VictimView(double s_l_ps, double s_r_ps, int pv = 0, int pl = 42, int pr = 85) {
+        v.phase = pv;
+        l.phase = pl;
+        r.phase = pr;
+        sur.left = &l;
+        sur.right = &r;
+        sur.s_l = s_l_ps;
+        sur.s_r = s_r_ps;
+    }
+    VictimView(const VictimView&) = delete;
+    void quiet() { l.stuck = 0; r.stuck = 0; }
+};
+
+// eye traces over 2 UI about the eye's centre, one block a bit, for doc/plots/xtalk_eye.gp
+void write_traces(std::FILE* f, const LaneModel& lm, const Codes& k, const Surround& sur,
+                  const Tx& v, double centre, const char* label) {
+    const double T = lm.tab->P.ui_ps, dt = lm.tab->P.dt_ps;
+    const long nt = static_cast<long>(std::llround(2 * T / dt)) + 1;
+    std::vector<std::vector<double>> y(127, std::vector<double>(static_cast<size_t>(nt)));
+    for (long i = 0; i < nt; ++i) {
+        double th = centre - T + static_cast<double>(i) * dt;
+        Taps tp = lm.taps(k, sur, th);
+        for (long n = 0; n < 127; ++n) y[n][i] = LaneModel::y(tp, n, v, sur);
+    }
+    std::fprintf(f, "# %s: time (ps, 0 = eye centre), summing node (mV, differential); one block a bit\n", label);
+    for (long n = 0; n < 127; ++n) {
+        for (long i = 0; i < nt; ++i)
+            std::fprintf(f, "%.1f %.3f\n", -T + static_cast<double>(i) * dt, y[n][i]);
+        std::fprintf(f, "\n");
+    }
+    std::fprintf(f, "\n");
+}
+
+int cmd_eye(int argc, char** argv) {
+    Opts o(argc, argv, 2, {"params", "codes", "bits", "phases", "first"});
+    Params P = read_params(o.str("params"));
+    CodesFile cf = read_codes(o.str("codes"));
+    long bits = o.integer("bits", -1, 127, 1000000);
+    if (bits < 0) throw Error("missing option --bits");
+    long first = o.integer("first", 0, 0, 1000000000);
+    int ph[3] = {0, 42, 85};
+    if (o.has("phases")) {
+        std::string s = o.str("phases");
+        for (char& ch : s) if (ch == ',') ch = ' ';
+        std::istringstream ss(s);
+        std::string tok;
+        int n = 0;
+        while (ss >> tok) {
+            char* end = nullptr;
+            long x = std::strtol(tok.c_str(), &end, 10);
+            if (*end != '\0' || x < 0 || x > 126 || n >= 3)
+                throw Error("--phases takes three PRBS7 phases 0..126: victim,left,right");
+            ph[n++] = static_cast<int>(x);
+        }
+        if (n != 3) throw Error("--phases takes three PRBS7 phases 0..126: victim,left,right");
+    }
+    Responses R = responses_25mm(P);
+    Tables tab(P);
+    LaneModel lm{&R, &tab};
+    VictimView vv(cf.skew_l_ui * P.ui_ps, cf.skew_r_ui * P.ui_ps, ph[0], ph[1], ph[2]);
+    Eye e = eye(lm, cf.k, vv.sur, vv.v, first, bits);
+    double m = slicer_margin(lm, cf.k, vv.sur, vv.v, first, bits);
+    figure("model_eye_mv", e.height_mv, "%.2f");
+    figure("model_eye_width_ui", e.width_ui, "%.3f");
+    figure("model_margin_mv", m, "%.2f");
+    figure("model_bits", static_cast<double>(bits), "%.0f");
+    return 0;
+}
+
+int cmd_train(int argc, char** argv) {
+    Opts o(argc, argv, 2, {"params", "codes-out", "trace", "eyes", "seed"});
+    Params P = read_params(o.str("params"));
+    const std::string codes_out = o.str("codes-out");
+    const uint32_t seed = static_cast<uint32_t>(o.integer("seed", 1, 0, 2147483647));
+    const double T = P.ui_ps;
+    Responses R = responses_25mm(P);
+    Tables tab(P);
+    LaneModel lm{&R, &tab};
+    TrainOptions topt;
+
+    // 1. training at skew 0
+    Bundle B0(P, R, seed);
+    B0.set_skew(0);
+    TrainResult r0;
+    {
+        Ctrl ctrl;
+        r0 = run_training(B0, ctrl, topt);
+    }
+    auto report_run = [&](const char* what, const TrainResult& r) {
+        long errs = 0;
+        for (long x : r.check_errors) errs += x;
+        std::fprintf(stderr, "model: training at %s: %s after %ld words (state %d, unlocked 0x%04x%s%s%s), "
+                     "%ld errors in %ld bits a lane on the final codes\n",
+                     what, r.done ? "DONE" : r.fail ? "FAIL" : "neither DONE nor FAIL", r.words,
+                     r.last.state, r.last.unlocked, r.last.fext_reach ? ", fext_reach" : "",
+                     r.last.no_eye ? ", no_eye" : "", r.last.timeout ? ", timeout" : "", errs,
+                     r.check_bits);
+        return errs;
+    };
+    long err0 = report_run("skew 0", r0);
+    Codes k0 = B0.codes[kVictim];
+
+    // 2. the worst skew: 1/16-UI sweep, victim on its skew-0 codes with the FEXT taps at 0
+    Codes kz = k0;
+    kz.fl = 0;
+    kz.fr = 0;
+    double worst_s = 0, worst_h = 1e300;
+    std::fprintf(stderr, "model: skew sweep (FEXT taps 0):");
+    for (int q = 0; q < 16; ++q) {
+        double s = q * T / 16.0;
+        VictimView vv(s, s);
+        Eye e = eye(lm, kz, vv.sur, vv.v, 0, 127);
+        std::fprintf(stderr, " %d/16:%.1f", q, e.height_mv);
+        if (e.height_mv < worst_h) { worst_h = e.height_mv; worst_s = s; }
+    }
+    std::fprintf(stderr, " mV\n");
+
+    // 3. training at the worst skew
+    Bundle B1(P, R, seed);
+    B1.set_skew(worst_s);
+    TrainResult r1;
+    {
+        Ctrl ctrl;
+        r1 = run_training(B1, ctrl, topt);
+    }
+    long err1 = report_run("the worst skew", r1);
+    Codes k1 = B1.codes[kVictim];
+
+    // 4. eyes at the worst skew: quiet, uncancelled, cancelled
+    VictimView vs(worst_s, worst_s);
+    Codes ku = k1;
+    ku.fl = 0;
+    ku.fr = 0;
+    Eye e_can = eye(lm, k1, vs.sur, vs.v, 0, 127);
+    Eye e_unc = eye(lm, ku, vs.sur, vs.v, 0, 127);
+    VictimView vq(worst_s, worst_s);
+    vq.quiet();
+    Eye e_q = eye(lm, k1, vq.sur, vq.v, 0, 127);
+    double margin = slicer_margin(lm, k1, vs.sur, vs.v, 0, 127);
+
+    // 5. the canceller's reach, lag and what it leaves (DR23); the best codes at the sampling phase
+    SideFext fl = side_fext(R.xl, R.fl, P.g_fl, tab.g_c(k1.c), P.dt_ps, T);
+    SideFext fr = side_fext(R.xr, R.fr, P.g_fr, tab.g_c(k1.c), P.dt_ps, T);
+    int best_l = best_sampled_code(lm, k1, vs.sur, 0, 0, 127);
+    int best_r = best_sampled_code(lm, k1, vs.sur, 1, 0, 127);
+
+    // 6. codes file on the worst skew's training, eye over the lane bench's bits (127)
+    write_codes(codes_out, k1, worst_s / T, e_can.height_mv, 127, P.corner);
+
+    if (o.has("trace")) {
+        std::FILE* f = std::fopen(o.str("trace").c_str(), "w");
+        if (!f) throw Error(o.str("trace") + ": cannot write");
+        std::fprintf(f, "# training trace of the victim lane (lane 7), corner %s, skew %.4g UI, model;"
+                        " written by gwafir_model train\n# word c p fl fr ld cd t vr es state\n",
+                     P.corner.c_str(), worst_s / T);
+        for (const auto& tr : r1.trace)
+            std::fprintf(f, "%ld %d %d %d %d %d %d %d %d %d %d\n", tr.word, tr.k.c, tr.k.p, tr.k.fl,
+                         tr.k.fr, tr.k.ld, tr.k.cd, tr.k.t, tr.k.vr, tr.k.es, tr.state);
+        std::fclose(f);
+    }
+    if (o.has("eyes")) {
+        std::FILE* f = std::fopen(o.str("eyes").c_str(), "w");
+        if (!f) throw Error(o.str("eyes") + ": cannot write");
+        std::fprintf(f, "# victim lane's eyes at the worst skew (%.4g UI), corner %s, 127 PRBS7 bits, "
+                        "model; written by gwafir_model train\n# index 0 quiet, 1 uncancelled, 2 cancelled\n",
+                     worst_s / T, P.corner.c_str());
+        write_traces(f, lm, k1, vq.sur, vq.v, e_q.centre_ps, "quiet neighbours");
+        write_traces(f, lm, ku, vs.sur, vs.v, e_unc.centre_ps, "switching, FEXT taps 0");
+        write_traces(f, lm, k1, vs.sur, vs.v, e_can.centre_ps, "switching, trained taps");
+        std::fclose(f);
+    }
+
+    // 7. stretch rows
+    Bundle Bv(P, R, seed);  // the victim's drawn slicer offsets
+    double lber = log10_ber(lm, k1, vs.sur, vs.v, Bv.sl[kVictim], 2.0, 8.0);
+
+    // --- figures
+    const bool ok0 = r0.done && err0 == 0, ok1 = r1.done && err1 == 0;
+    if (ok0 && ok1) figure("train_words", static_cast<double>(std::max(r0.words, r1.words)), "%.0f");
+    else
+        std::fprintf(stderr, "model: train_words not printed: training did not end DONE with "
+                             "error-free PRBS on all 16 lanes at %s\n",
+                     !ok0 ? "skew 0" : "the worst skew");
+    figure("train_words_skew0", static_cast<double>(r0.words), "%.0f");
+    figure("train_words_worst", static_cast<double>(r1.words), "%.0f");
+    figure("train_done", (r0.done && r1.done) ? 1 : 0, "%.0f");
+    figure("train_check_errors", static_cast<double>(err0 + err1), "%.0f");
+    figure("train_check_bits", static_cast<double>(r0.check_bits * kLanes * 2), "%.0f");
+    figure("worst_skew_ui", worst_s / T, "%.4f");
+    figure("quiet_eye_mv", e_q.height_mv, "%.2f");
+    figure("uncancelled_eye_mv", e_unc.height_mv, "%.2f");
+    figure("cancelled_eye_mv", e_can.height_mv, "%.2f");
+    figure("quiet_eye_width_ui", e_q.width_ui, "%.3f");
+    figure("uncancelled_eye_width_ui", e_unc.width_ui, "%.3f");
+    figure("cancelled_eye_width_ui", e_can.width_ui, "%.3f");
+    figure("xtalk_eye_pct", e_q.height_mv > 0 ? 100.0 * e_can.height_mv / e_q.height_mv : 0.0, "%.2f");
+    figure("uncancelled_xtalk_eye_pct", e_q.height_mv > 0 ? 100.0 * e_unc.height_mv / e_q.height_mv : 0.0, "%.2f");
+    figure("model_margin_mv", margin, "%.2f");
+    figure("model_bits", 127, "%.0f");
+    figure("fext_reach_l", fl.reach, "%.3f");
+    figure("fext_reach_r", fr.reach, "%.3f");
+    figure("fext_lag_ps_l", fl.lag_ps, "%.1f");
+    figure("fext_lag_ps_r", fr.lag_ps, "%.1f");
+    figure("fext_rms_mv_l", fl.rms_mv, "%.3f");
+    figure("fext_rms_mv_r", fr.rms_mv, "%.3f");
+    figure("fext_left_pct_l", fl.left_pct, "%.1f");
+    figure("fext_left_pct_r", fr.left_pct, "%.1f");
+    figure("fext_best_rms_code_l", fl.best_rms, "%.0f");
+    figure("fext_best_rms_code_r", fr.best_rms, "%.0f");
+    figure("fext_best_sampled_code_l", best_l, "%.0f");
+    figure("fext_best_sampled_code_r", best_r, "%.0f");
+    figure("victim_c", k1.c, "%.0f");
+    figure("victim_p", k1.p, "%.0f");
+    figure("victim_fl", k1.fl, "%.0f");
+    figure("victim_fr", k1.fr, "%.0f");
+    figure("victim_ld", k1.ld, "%.0f");
+    figure("victim_cd", k1.cd, "%.0f");
+    figure("victim_t", k1.t, "%.0f");
+    figure("victim_vr", k1.vr, "%.0f");
+    figure("log10_ber", lber, "%.2f");
+    if (!P.has_50mm)
+        std::fprintf(stderr, "model: errors_50mm not printed: the parameter file has no 50 mm "
+                             "responses (s50_*)\n");
+    else {
+        Responses R50 = responses_50mm(P);
+        Bundle B5(P, R50, seed);
+        B5.set_skew(worst_s);
+        Ctrl ctrl;
+        TrainResult r5 = run_training(B5, ctrl, topt);
+        long e5 = 0;
+        for (long x : r5.check_errors) e5 += x;
+        std::fprintf(stderr, "model: 50 mm: %s after %ld words\n", r5.done ? "DONE" : "not DONE", r5.words);
+        figure("errors_50mm", static_cast<double>(e5), "%.0f");
+        figure("bits_50mm", static_cast<double>(r5.check_bits * kLanes), "%.0f");
+    }
+    return 0;
+}
+
+}  // namespace gw
+
+int main(int argc, char** argv) {
+    static const char* usage =
+        "usage: gwafir_model train --params P --codes-out F [--trace F] [--eyes F] [--seed N]\n"
+        "       gwafir_model eye --params P --codes F --bits N [--phases V,L,R] [--first N]\n"
+        "       gwafir_model logic --case F\n";
+    try {
+        if (argc < 2) throw gw::Error(std::string("no sub-command\n") + usage);
+        std::string cmd = argv[1];
+        if (cmd == "train") return gw::cmd_train(argc, argv);
+        if (cmd == "eye") return gw::cmd_eye(argc, argv);
+        if (cmd == "logic") return gw::cmd_logic(argc, argv);
+        if (cmd == "--help" || cmd == "help") { std::fputs(usage, stdout); return 0; }
+        throw gw::Error("unknown sub-command '" + cmd + "'\n" + usage);
+    } catch (const std::exception& e) {
+        std::fprintf(stderr, "gwafir_model: %s\n", e.what());
+        return 1;
+    }
+}

@@ -1,0 +1,128 @@
+// xtalk: the FEXT and the canceller's hold on it (DR12, DR23).
+//
+// On the pulse responses of one side a (left or right), on the grid t = i dt, 0 <= t <= t_end + T:
+//   reach_a = g_fa(15) peak|h_fa| / peak|h_xa|      (>= 2 asked: full scale twice the FEXT; g(15) = 1)
+//   lag_a   = the tau of the largest |R(tau)|, R(tau) = sum_t h_xa(t) h_fa(t + tau), |tau| <= 2 UI
+//             (> 0: the FEXT tap's response comes after the FEXT)
+// The FEXT waveform of the aggressor's PRBS7 (one period, 127 bits) at cursor code c:
+//   F_a(t) = sum_n g_c(c) h_xa(t - nT) d_a[n],   W_a(t) = sum_n h_fa(t - nT) d_a[n],
+// each with its mean removed (the level is the offset loop's, not the canceller's):
+//   left_a  = min over codes f of rms(F_a + g_fa(f) W_a) / rms(F_a)   (best_rms_a: that f)
+// These do not depend on the skew (one period of a periodic pattern, shifted as a whole).
+// At the sampling phases (skew, c, p, ld, cd of the lane as trained), the best code is the one
+// that leaves the least mean square of the FEXT, mean removed, at the even and odd samples:
+//   best_a = argmin_f  sum_j ( r_j - mean r )^2,  r_j = sum_m B_am(f) d_a[j - m]
+// (what SS-LMS on the aggressor's transitions at the sampling phase aims at).
+#pragma once
+
+#include "lane.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <vector>
+
+namespace gw {
+
+struct SideFext {
+    double reach = 0, lag_ps = 0, left_pct = 0, rms_mv = 0;
+    int best_rms = 0;
+};
+
+inline SideFext side_fext(const Step& hx, const Step& hf, const CodeTable& g_f, double g_c,
+                          double dt, double T) {
+    SideFext r;
+    const double span = std::max(hx.t_end(), hf.t_end()) + T;
+    const long n = static_cast<long>(std::floor(span / dt)) + 1;
+    std::vector<double> x(static_cast<size_t>(n)), f(static_cast<size_t>(n));
+    double px = 0, pf = 0;
+    for (long i = 0; i < n; ++i) {
+        x[i] = hx.h(static_cast<double>(i) * dt);
+        f[i] = hf.h(static_cast<double>(i) * dt);
+        px = std::max(px, std::fabs(x[i]));
+        pf = std::max(pf, std::fabs(f[i]));
+    }
+    if (!(px > 0)) throw Error("xtalk: the FEXT pulse h_x is zero (no coupling in the responses)");
+    if (!(pf > 0)) throw Error("xtalk: the FEXT tap's pulse h_f is zero");
+    r.reach = Tables::g(g_f, 15) * pf / px;
+    const long lmax = static_cast<long>(std::floor(2 * T / dt));
+    double bestR = -1;
+    for (long l = -lmax; l <= lmax; ++l) {
+        double R = 0;
+        for (long i = 0; i < n; ++i) {
+            long j = i + l;
+            if (j >= 0 && j < n) R += x[i] * f[j];
+        }
+        if (std::fabs(R) > bestR) { bestR = std::fabs(R); r.lag_ps = static_cast<double>(l) * dt; }
+    }
+    // waveforms over one PRBS7 period
+    const long per = static_cast<long>(std::llround(127 * T / dt));
+    std::vector<double> F(static_cast<size_t>(per), 0.0), W(static_cast<size_t>(per), 0.0);
+    const long nb = static_cast<long>(std::ceil(span / T)) + 1;
+    for (long i = 0; i < per; ++i) {
+        const double t = static_cast<double>(i) * dt + 127 * T * 2;  // steady state
+        const long nlast = static_cast<long>(std::floor(t / T));
+        for (long nn = nlast - nb; nn <= nlast; ++nn) {
+            if (!prbs7_bit(nn)) continue;
+            const double u = t - static_cast<double>(nn) * T;
+            F[i] += g_c * hx.h(u);
+            W[i] += hf.h(u);
+        }
+    }
+    auto demean = [](std::vector<double>& v) {
+        double m = 0;
+        for (double a : v) m += a;
+        m /= static_cast<double>(v.size());
+        for (double& a : v) a -= m;
+    };
+    demean(F);
+    demean(W);
+    auto rms = [](const std::vector<double>& v) {
+        double s = 0;
+        for (double a : v) s += a * a;
+        return std::sqrt(s / static_cast<double>(v.size()));
+    };
+    r.rms_mv = rms(F);
+    double best = -1;
+    std::vector<double> e(F.size());
+    for (int code = -15; code <= 15; ++code) {
+        const double g = Tables::g(g_f, code);
+        for (size_t i = 0; i < F.size(); ++i) e[i] = F[i] + g * W[i];
+        double v = rms(e);
+        if (best < 0 || v < best) { best = v; r.best_rms = code; }
+    }
+    r.left_pct = r.rms_mv > 0 ? 100.0 * best / r.rms_mv : 0.0;
+    return r;
+}
+
+// The code of side a (0 = left, 1 = right) that leaves the least FEXT at the lane's sampling
+// phases, the other codes as in k; bits n0..n0+N-1.
+inline int best_sampled_code(const LaneModel& lm, Codes k, const Surround& sur, int side, long n0,
+                             long N) {
+    const Tx* agg = side == 0 ? sur.left : sur.right;
+    if (!agg) return 0;
+    int bestc = 0;
+    double bestv = -1;
+    for (int code = -15; code <= 15; ++code) {
+        if (side == 0) k.fl = code; else k.fr = code;
+        std::vector<double> r;
+        for (double phi : {lm.phi_even(k.cd), lm.phi_odd(k.cd)}) {
+            Taps tp = lm.taps(k, sur, phi);
+            const std::vector<double>& B = side == 0 ? tp.Bl : tp.Br;
+            for (long j = n0; j < n0 + N; ++j) {
+                double acc = 0;
+                for (size_t i = 0; i < B.size(); ++i)
+                    if (agg->bit(j - (tp.m_lo + static_cast<long>(i)))) acc += B[i];
+                r.push_back(acc);
+            }
+        }
+        double m = 0;
+        for (double a : r) m += a;
+        m /= static_cast<double>(r.size());
+        double v = 0;
+        for (double a : r) v += (a - m) * (a - m);
+        if (bestv < 0 || v < bestv - 1e-12) { bestv = v; bestc = code; }
+    }
+    return bestc;
+}
+
+}  // namespace gw
