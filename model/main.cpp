@@ -8,6 +8,12 @@
 //       the summing-node eye of one lane on given codes and skews (the lane bench's bits).
 //   logic --case F
 //       one case of the logic bench (tests/cases/logic/).
+//   fext --params P [--c C]
+//       the FEXT tap's reach, lag and the FEXT it leaves (xtalk.hpp), at cursor code C (15).
+//   sweep --params P --codes F
+//       the victim's eye height at each 1/16-UI skew of its neighbours, FEXT taps at 0; the worst.
+//   ber --params P --codes F [--seed N] [--noise-mv 2] [--jitter-ps 8]
+//       the statistical eye's error rate on given codes (ber.hpp), an estimate.
 // Every fault in the input is an error on stderr with exit status 1; nothing is printed as a
 // figure unless all was read and run.
 #include "ber.hpp"
@@ -242,18 +248,10 @@ int cmd_train(int argc, char** argv) {
     Codes k0 = B0.codes[kVictim];
 
     // 2. the worst skew: 1/16-UI sweep, victim on its skew-0 codes with the FEXT taps at 0
-    Codes kz = k0;
-    kz.fl = 0;
-    kz.fr = 0;
-    double worst_s = 0, worst_h = 1e300;
-    std::fprintf(stderr, "model: skew sweep (FEXT taps 0):");
-    for (int q = 0; q < 16; ++q) {
-        double s = q * T / 16.0;
-        VictimView vv(s, s);
-        Eye e = eye(lm, kz, vv.sur, vv.v, 0, 127);
-        std::fprintf(stderr, " %d/16:%.1f", q, e.height_mv);
-        if (e.height_mv < worst_h) { worst_h = e.height_mv; worst_s = s; }
-    }
+    SkewSweep sw = worst_skew(lm, k0, 0, 127);
+    const double worst_s = sw.worst_s_ps;
+    std::fprintf(stderr, "model: skew sweep (FEXT taps 0), eye height:");
+    for (size_t q = 0; q < sw.s_ps.size(); ++q) std::fprintf(stderr, " %zu/16 %.1f", q, sw.height_mv[q]);
     std::fprintf(stderr, " mV\n");
 
     // 3. training at the worst skew
@@ -377,19 +375,81 @@ int cmd_train(int argc, char** argv) {
     return 0;
 }
 
+int cmd_sweep(int argc, char** argv) {
+    Opts o(argc, argv, 2, {"params", "codes"});
+    Params P = read_params(o.str("params"));
+    CodesFile cf = read_codes(o.str("codes"));
+    Responses R = responses_25mm(P);
+    Tables tab(P);
+    LaneModel lm{&R, &tab};
+    SkewSweep sw = worst_skew(lm, cf.k, 0, 127);
+    for (size_t q = 0; q < sw.s_ps.size(); ++q)
+        std::printf("eye_mv_skew_%zu = %.2f\n", q, sw.height_mv[q]);
+    figure("worst_skew_ui", sw.worst_s_ps / P.ui_ps, "%.4f");
+    return 0;
+}
+
+int cmd_fext(int argc, char** argv) {
+    Opts o(argc, argv, 2, {"params", "c"});
+    Params P = read_params(o.str("params"));
+    const int c = static_cast<int>(o.integer("c", 15, -15, 15));
+    Responses R = responses_25mm(P);
+    Tables tab(P);
+    SideFext fl = side_fext(R.xl, R.fl, P.g_fl, tab.g_c(c), P.dt_ps, P.ui_ps);
+    SideFext fr = side_fext(R.xr, R.fr, P.g_fr, tab.g_c(c), P.dt_ps, P.ui_ps);
+    figure("fext_reach_l", fl.reach, "%.3f");
+    figure("fext_reach_r", fr.reach, "%.3f");
+    figure("fext_lag_ps_l", fl.lag_ps, "%.1f");
+    figure("fext_lag_ps_r", fr.lag_ps, "%.1f");
+    figure("fext_rms_mv_l", fl.rms_mv, "%.3f");
+    figure("fext_rms_mv_r", fr.rms_mv, "%.3f");
+    figure("fext_left_pct_l", fl.left_pct, "%.2f");
+    figure("fext_left_pct_r", fr.left_pct, "%.2f");
+    figure("fext_best_rms_code_l", fl.best_rms, "%.0f");
+    figure("fext_best_rms_code_r", fr.best_rms, "%.0f");
+    return 0;
+}
+
+int cmd_ber(int argc, char** argv) {
+    Opts o(argc, argv, 2, {"params", "codes", "seed", "noise-mv", "jitter-ps"});
+    Params P = read_params(o.str("params"));
+    CodesFile cf = read_codes(o.str("codes"));
+    const uint32_t seed = static_cast<uint32_t>(o.integer("seed", 1, 0, 2147483647));
+    double sn = 2.0, sj = 8.0;
+    if (o.has("noise-mv") && (!detail::parse_number(o.str("noise-mv"), sn) || !(sn > 0)))
+        throw Error("--noise-mv must be a number > 0");
+    if (o.has("jitter-ps") && (!detail::parse_number(o.str("jitter-ps"), sj) || !(sj >= 0)))
+        throw Error("--jitter-ps must be a number >= 0");
+    Responses R = responses_25mm(P);
+    Tables tab(P);
+    LaneModel lm{&R, &tab};
+    VictimView vv(cf.skew_l_ui * P.ui_ps, cf.skew_r_ui * P.ui_ps);
+    Bundle B(P, R, seed);  // the victim's drawn slicer offsets
+    figure("log10_ber", log10_ber(lm, cf.k, vv.sur, vv.v, B.sl[kVictim], sn, sj), "%.2f");
+    figure("noise_mv", sn, "%.3g");
+    figure("jitter_ps", sj, "%.3g");
+    return 0;
+}
+
 }  // namespace gw
 
 int main(int argc, char** argv) {
     static const char* usage =
         "usage: gwafir_model train --params P --codes-out F [--trace F] [--eyes F] [--seed N]\n"
         "       gwafir_model eye --params P --codes F --bits N [--phases V,L,R] [--first N]\n"
-        "       gwafir_model logic --case F\n";
+        "       gwafir_model logic --case F\n"
+        "       gwafir_model fext --params P [--c C]\n"
+        "       gwafir_model sweep --params P --codes F\n"
+        "       gwafir_model ber --params P --codes F [--seed N] [--noise-mv X] [--jitter-ps X]\n";
     try {
         if (argc < 2) throw gw::Error(std::string("no sub-command\n") + usage);
         std::string cmd = argv[1];
         if (cmd == "train") return gw::cmd_train(argc, argv);
         if (cmd == "eye") return gw::cmd_eye(argc, argv);
         if (cmd == "logic") return gw::cmd_logic(argc, argv);
+        if (cmd == "fext") return gw::cmd_fext(argc, argv);
+        if (cmd == "sweep") return gw::cmd_sweep(argc, argv);
+        if (cmd == "ber") return gw::cmd_ber(argc, argv);
         if (cmd == "--help" || cmd == "help") { std::fputs(usage, stdout); return 0; }
         throw gw::Error("unknown sub-command '" + cmd + "'\n" + usage);
     } catch (const std::exception& e) {

@@ -13,8 +13,11 @@
 // that leaves the least mean square of the FEXT, mean removed, at the even and odd samples:
 //   best_a = argmin_f  sum_j ( r_j - mean r )^2,  r_j = sum_m B_am(f) d_a[j - m]
 // (what SS-LMS on the aggressor's transitions at the sampling phase aims at).
+// The worst skew (DR12): both neighbours s = q T / 16 late (q = 0..15), the FEXT taps at 0, the
+// victim's other codes as given; the s of the lowest eye height (the first, if two are equal).
 #pragma once
 
+#include "eye.hpp"
 #include "lane.hpp"
 
 #include <algorithm>
@@ -123,6 +126,36 @@ inline int best_sampled_code(const LaneModel& lm, Codes k, const Surround& sur, 
         if (bestv < 0 || v < bestv - 1e-12) { bestv = v; bestc = code; }
     }
     return bestc;
+}
+
+struct SkewSweep {
+    double worst_s_ps = 0;
+    std::vector<double> s_ps, height_mv;
+};
+
+inline SkewSweep worst_skew(const LaneModel& lm, Codes k, long n0, long N) {
+    k.fl = 0;
+    k.fr = 0;
+    const double T = lm.tab->P.ui_ps;
+    SkewSweep r;
+    double worst = 0;
+    for (int q = 0; q < 16; ++q) {
+        const double s = q * T / 16.0;
+        Tx v, l, rr;
+        v.phase = 0;
+        l.phase = 42;
+        rr.phase = 85;
+        Surround sur;
+        sur.left = &l;
+        sur.right = &rr;
+        sur.s_l = s;
+        sur.s_r = s;
+        double h = eye(lm, k, sur, v, n0, N).height_mv;
+        r.s_ps.push_back(s);
+        r.height_mv.push_back(h);
+        if (q == 0 || h < worst) { worst = h; r.worst_s_ps = s; }
+    }
+    return r;
 }
 
 }  // namespace gw

@@ -1,0 +1,240 @@
+#!/usr/bin/env bash
+# Tests of the model's measurements (build/model/gwafir_model): known pulses give known eyes,
+# margins, FEXT reach and lag, and error rates, tight enough to catch a factor of 2, a swapped sign
+# or a swapped edge; a missing or garbled parameter or codes file fails. Every parameter file here
+# is written by this script (gen_params below): ideal ramps and Gaussian bumps, not a corner.
+# Prints one ok/FAIL line a case and "N passed, M failed"; exit non-zero if any failed.
+# MODEL=path overrides build/model/gwafir_model.
+set -u
+HERE=$(cd "$(dirname "$0")" && pwd)
+ROOT=$(cd "$HERE/../.." && pwd)
+M=${MODEL:-$ROOT/build/model/gwafir_model}
+TMP=$(mktemp -d)
+trap 'rm -rf "$TMP"' EXIT
+pass=0
+failed=0
+ok()   { echo "ok $1"; pass=$((pass + 1)); }
+fail() { echo "FAIL $1: $2"; failed=$((failed + 1)); }
+if [ ! -x "$M" ]; then
+    echo "FAIL setup: $M is not built (make -C model)"
+    echo "0 passed, 1 failed"
+    exit 1
+fi
+run() { OUT=$("$@" 2>"$TMP/stderr"); RC=$?; ERR=$(cat "$TMP/stderr"); }
+# check CASE NAME WANT TOL ...: exit 0 and each "NAME = v" within TOL of WANT
+check() {
+    local c=$1; shift
+    if [ "$RC" -ne 0 ]; then fail "$c" "exit $RC: $ERR"; return; fi
+    while [ $# -ge 3 ]; do
+        local got
+        got=$(printf '%s\n' "$OUT" | awk -v n="$1" '$1 == n && $2 == "=" && NF == 3 { print $3 }')
+        if ! printf '%s' "$got" | grep -Eq '^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$'; then
+            fail "$c" "no single '$1 = number' line in: $OUT"; return
+        fi
+        if ! awk -v g="$got" -v w="$2" -v t="$3" 'BEGIN { d = g - w; if (d < 0) d = -d; exit !(d <= t) }'; then
+            fail "$c" "$1 = $got, want $2 +/- $3"; return
+        fi
+        shift 3
+    done
+    ok "$c"
+}
+# refused CASE: exit 1, a message on stderr, no figure on stdout
+refused() {
+    if [ "$RC" -eq 1 ] && [ -n "$ERR" ] && ! printf '%s\n' "$OUT" | grep -q ' = '; then ok "$1"
+    else fail "$1" "want exit 1, a message and no figure; got exit $RC, stdout '$OUT'"; fi
+}
+
+# gen_params FILE [VAR=VALUE ...]: a parameter file, 5 ps grid, 4 UI of response (400 points).
+#   s_c: A (mV) rising linearly over 100 ps from TD, plus POST more from TD + 500 (a post-cursor)
+#   s_p: PA rising over 100 ps from TD + 500 (taken at ld_ref = 8)
+#   s_x*: XA * exp(-((t - XT)/XW)^2) (FEXT bump, XW 60), s_f*: FA * exp(-((t - FT)/60)^2)
+#   levels: y0_c = -A/2, y1_c = +A/2, yoff 0; g tables linear (k/15); ladder 10 mV a code;
+#   clk(cd) = 300 + 25 cd; ckb = CKB; aperture 0; sigma SIG
+gen_params() {
+    local f=$1; shift
+    awk -v A=200 -v TD=300 -v POST=0 -v PA=0 -v XA=-25 -v XT=300 -v FA=50 -v FT=300 -v CKB=500 \
+        -v SIG=0 -v D9=509 -v XW=60 "$@" 'BEGIN {
+        n = 400; dt = 5
+        print "# test parameters written by tests/model/run.sh (ideal shapes, not a corner)"
+        print "corner = tt"; print "vdd_v = 1.8"; print "ui_ps = 500"; print "dt_ps = 5"; print "n_resp = " n
+        line("s_c", 0); line("s_p", 1); line("s_xl", 2); line("s_xr", 2); line("s_fl", 3); line("s_fr", 3)
+        print "y0_c_mv = " (-A / 2); print "y1_c_mv = " (A / 2)
+        print "y0_p_mv = -50"; print "y1_p_mv = 50"; print "yoff_mv = 0"
+        print "pad_lo_mv = 1060"; print "pad_hi_mv = 1800"
+        s = "vref_mv ="; for (v = 0; v < 16; v++) s = s " " (1425 + 11 * (v - 8)); print s
+        split("g_c g_p g_fl g_fr", gn, " ")
+        for (q = 1; q <= 4; q++) { s = gn[q] " ="; for (k = -15; k <= 15; k++) s = s " " (k / 15); print s }
+        s = "dly_ps ="; for (l = 0; l < 16; l++) s = s " " (l == 9 ? D9 : 500 + (l - 8)); print s
+        print "ld_ref = 8"
+        s = "clk_ps ="; for (c = 0; c < 32; c++) s = s " " (300 + 25 * c); print s
+        print "ckb_ps = " CKB
+        s = "ladder_mv ="; for (t = 0; t < 32; t++) s = s " " (10 * t); print s
+        print "slicer_aperture_ps = 0"; print "slicer_sigma_mv = " SIG
+    }
+    function ramp(t, t0) { x = (t - t0) / 100; return x < 0 ? 0 : (x > 1 ? 1 : x) }
+    function line(name, kind,   s, k, t, v) {
+        s = name " ="
+        for (k = 0; k < n; k++) {
+            t = k * dt
+            if (kind == 0) v = A * ramp(t, TD) + POST * ramp(t, TD + 500)
+            else if (kind == 1) v = PA * ramp(t, TD + 500)
+            else if (kind == 2) v = XA * exp(-((t - XT) / XW) ^ 2)
+            else v = FA * exp(-((t - FT) / 60) ^ 2)
+            s = s " " sprintf("%.6f", v)
+        }
+        print s
+    }' > "$f"
+}
+# gen_codes FILE c p fl fr ld cd [skew_ui]
+gen_codes() {
+    printf 'c = %s\np = %s\nfl = %s\nfr = %s\nld = %s\ncd = %s\nt = 16\nvr = 8\nes = 0\nskew_l_ui = %s\nskew_r_ui = %s\n' \
+        "$2" "$3" "$4" "$5" "$6" "$7" "${8:-0}" "${8:-0}" > "$1"
+}
+
+P=$TMP/p.txt
+gen_params "$P"
+gen_codes "$TMP/c15.txt" 15 0 0 0 8 12
+
+# --- eyes of known pulses
+# A 200 mV cursor, flat for 400 ps between 100 ps ramps, no ISI: height 200 mV; the opening is
+# positive where the rising ramp passes half way (350 ps) until the falling one does (850 ps):
+# 0.99 UI on the 5 ps grid. The FEXT bumps of the neighbours (A -25, taps 0) are switched off here.
+gen_params "$TMP/q.txt" -v XA=0 -v FA=0 2>/dev/null
+run "$M" eye --params "$TMP/q.txt" --codes "$TMP/c15.txt" --bits 127
+check eye_ideal_pulse model_eye_mv 200 0.5 model_eye_width_ui 0.99 0.011
+# the cursor at half gain (code 7 of a linear table: 7/15): 93.3 mV, catches a lost or doubled gain
+gen_codes "$TMP/c7.txt" 7 0 0 0 8 12
+run "$M" eye --params "$TMP/q.txt" --codes "$TMP/c7.txt" --bits 127
+check eye_code7 model_eye_mv 93.33 0.5
+# a negative cursor code inverts the pulse: the eye is closed (height -200), not read as open
+gen_codes "$TMP/cm15.txt" -15 0 0 0 8 12
+run "$M" eye --params "$TMP/q.txt" --codes "$TMP/cm15.txt" --bits 127
+check eye_negative_cursor model_eye_mv -200 0.5 model_eye_width_ui 0 0
+# a post-cursor of +50 mV in the channel: the post tap at +15 with s_p = -50 cancels it (200),
+# at -15 it doubles it (200 - 100 = 100): a swapped tap sign shows
+gen_params "$TMP/isi.txt" -v XA=0 -v FA=0 -v POST=50 -v PA=-50
+gen_codes "$TMP/pp.txt" 15 15 0 0 8 12
+run "$M" eye --params "$TMP/isi.txt" --codes "$TMP/pp.txt" --bits 127
+check eye_post_cancels model_eye_mv 200 0.5
+gen_codes "$TMP/pm.txt" 15 -15 0 0 8 12
+run "$M" eye --params "$TMP/isi.txt" --codes "$TMP/pm.txt" --bits 127
+check eye_post_doubles model_eye_mv 100 0.5
+# the delay line: ld = 9 delays the post tap by dly(9) - dly(8) = 500 ps more, onto the second
+# post-cursor: the first (+50) is left and the tap adds -50 a bit later: 200 - 50 - 50 = 100
+gen_params "$TMP/isi9.txt" -v XA=0 -v FA=0 -v POST=50 -v PA=-50 -v D9=1000
+gen_codes "$TMP/pp9.txt" 15 15 0 0 9 12
+run "$M" eye --params "$TMP/isi9.txt" --codes "$TMP/pp9.txt" --bits 127
+check eye_delay_line model_eye_mv 100 0.5
+
+# --- margin about the data threshold at the sampling phases (levels -100 / +100 mV)
+# cd 12: clk 600 ps, both slicers in the flat top: 100 mV
+run "$M" eye --params "$TMP/q.txt" --codes "$TMP/c15.txt" --bits 127
+check margin_centre model_margin_mv 100 0.5
+# cd 2: clk 350 ps, on the crossing: 0
+gen_codes "$TMP/c15cd2.txt" 15 0 0 0 8 2
+run "$M" eye --params "$TMP/q.txt" --codes "$TMP/c15cd2.txt" --bits 127
+check margin_crossing model_margin_mv 0 0.5
+# ckb 250 ps late (750): the odd slicer samples at 850 ps, on the crossing: 0 (the even is at 100)
+gen_params "$TMP/ckb.txt" -v XA=0 -v FA=0 -v CKB=750
+run "$M" eye --params "$TMP/ckb.txt" --codes "$TMP/c15.txt" --bits 127
+check margin_odd_edge model_margin_mv 0 0.5
+
+# the other order: the even slicer on the crossing (cd 2, 350 ps), the odd one (ckb 750) at 600
+gen_codes "$TMP/c15cd2.txt" 15 0 0 0 8 2
+run "$M" eye --params "$TMP/ckb.txt" --codes "$TMP/c15cd2.txt" --bits 127
+check margin_even_edge model_margin_mv 0 0.5
+
+# --- neighbours: FEXT bumps (-25 mV, centred 300 ps after the aggressor's edge) at skew 0.5 UI
+# land at 550 ps, in the cursor's flat top, where cd 10 samples (clk 550 ps). There an aggressor's
+# pulse gives -25 (d[n]) + 25 (d[n-1]): -25 per rising edge, +25 per falling one. The worst '1'
+# has both neighbours rising, the worst '0' both falling: margin 100 - 2 x 25 = 50 mV
+# (a skew or sign slip moves it by 25 or more)
+gen_params "$TMP/x.txt" -v FA=0
+gen_codes "$TMP/x0.txt" 15 0 0 0 8 10 0.5
+run "$M" eye --params "$TMP/x.txt" --codes "$TMP/x0.txt" --bits 127
+check margin_fext_skew model_margin_mv 50 0.5
+# at skew 0 the bumps sit at 300 ps, on the crossing, and not at 550: margin 100 there
+gen_codes "$TMP/x00.txt" 15 0 0 0 8 10 0
+run "$M" eye --params "$TMP/x.txt" --codes "$TMP/x00.txt" --bits 127
+check margin_fext_no_skew model_margin_mv 100 0.5
+# the taps cancel: s_f = +50 of the same shape, code +8 (g = 8/15): -25 + 26.67 = +1.67 a side
+# left, margin 100 - 3.33 = 96.67; with the wrong sign (-8): -51.67 a side, margin -3.33
+gen_params "$TMP/xf.txt"
+gen_codes "$TMP/xf.c" 15 0 8 8 8 10 0.5
+run "$M" eye --params "$TMP/xf.txt" --codes "$TMP/xf.c" --bits 127
+check margin_fext_cancelled model_margin_mv 96.67 0.5
+gen_codes "$TMP/xfw.c" 15 0 -8 -8 8 10 0.5
+run "$M" eye --params "$TMP/xf.txt" --codes "$TMP/xfw.c" --bits 127
+check margin_fext_wrong_sign model_margin_mv -3.33 0.5
+
+# --- the worst skew: a wide FEXT bump (150 ps) 300 ps after the aggressor's edge hurts the eye
+# most when it lands on the middle of the cursor's flat top (600 ps): s ~ 300 ps, 0.5625 or 0.625 UI
+# on the 1/16 grid; 100 ps earlier in the response, s ~ 400 ps: 0.75 or 0.8125 (the worst is found
+# wherever it lies in the sweep, not first or last)
+gen_params "$TMP/w1.txt" -v FA=0 -v XW=150
+run "$M" sweep --params "$TMP/w1.txt" --codes "$TMP/c15.txt"
+check worst_skew_mid worst_skew_ui 0.594 0.035
+gen_params "$TMP/w2.txt" -v FA=0 -v XW=150 -v XT=200
+run "$M" sweep --params "$TMP/w2.txt" --codes "$TMP/c15.txt"
+check worst_skew_late worst_skew_ui 0.781 0.035
+
+# --- FEXT reach, lag and what the best code leaves
+# bumps -25 (FEXT) and +50 (tap) of the same shape: reach 2.00; lag 0; best code +7 or +8
+# (g = 0.467 or 0.533 against the needed +0.5): 6.67% of the rms left
+run "$M" fext --params "$P"
+check fext_same_shape fext_reach_l 2 0.01 fext_lag_ps_l 0 0.1 fext_left_pct_l 6.67 0.1 fext_best_rms_code_l 7.5 0.5
+# the tap 40 ps late: lag +40; 40 ps early: lag -40 (a swapped correlation shows as the other sign)
+gen_params "$TMP/late.txt" -v FT=340
+run "$M" fext --params "$TMP/late.txt"
+check fext_tap_late fext_lag_ps_l 40 0.1 fext_lag_ps_r 40 0.1
+gen_params "$TMP/early.txt" -v FT=260
+run "$M" fext --params "$TMP/early.txt"
+check fext_tap_early fext_lag_ps_l -40 0.1
+# a tap of half the FEXT's size: reach 0.5 (a factor of 2 either way shows)
+gen_params "$TMP/small.txt" -v FA=12.5
+run "$M" fext --params "$TMP/small.txt"
+check fext_reach_half fext_reach_l 0.5 0.01
+
+# --- statistical eye: levels +/-100 mV, sampled in the flat top, 2 mV noise: Q(50),
+# log10 Q(50) = -544.96; jitter (8 ps rms) stays within the flat top. Twice the noise: Q(25), -137.6
+run "$M" ber --params "$TMP/q.txt" --codes "$TMP/c15.txt"
+check ber_known log10_ber -544.96 0.1
+run "$M" ber --params "$TMP/q.txt" --codes "$TMP/c15.txt" --noise-mv 4
+check ber_double_noise log10_ber -137.6 0.2
+# on the crossing (cd 2) the rate is about one in four ('1' after '0' and '0' after '1' at 0 mV: 1/2
+# each, a quarter of the bits): log10 ~ -0.6 (jitter moves it a little)
+run "$M" ber --params "$TMP/q.txt" --codes "$TMP/c15cd2.txt"
+check ber_crossing log10_ber -0.6 0.1
+
+# --- faults in the input: each must fail with a message and no figure
+run "$M" eye --params "$TMP/none.txt" --codes "$TMP/c15.txt" --bits 127;            refused params_missing_file
+grep -v '^ckb_ps' "$P" > "$TMP/m.txt"
+run "$M" eye --params "$TMP/m.txt" --codes "$TMP/c15.txt" --bits 127;                refused params_missing_key
+{ cat "$P"; echo "ckb_ps = 500"; } > "$TMP/r.txt"
+run "$M" eye --params "$TMP/r.txt" --codes "$TMP/c15.txt" --bits 127;                refused params_repeated_key
+{ cat "$P"; echo "clk_skew_ps = 3"; } > "$TMP/u.txt"
+run "$M" eye --params "$TMP/u.txt" --codes "$TMP/c15.txt" --bits 127;                refused params_unknown_key
+sed 's/^ckb_ps = 500/ckb_ps = 5O0/' "$P" > "$TMP/g.txt"
+run "$M" eye --params "$TMP/g.txt" --codes "$TMP/c15.txt" --bits 127;                refused params_garbled_number
+sed 's/^\(vref_mv = [^ ]* [^ ]* [^ ]*\) [^ ]*/\1/' "$P" > "$TMP/s.txt"
+run "$M" eye --params "$TMP/s.txt" --codes "$TMP/c15.txt" --bits 127;                refused params_short_list
+sed 's/^g_c = .*/g_c = 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 2/' "$P" > "$TMP/g15.txt"
+run "$M" eye --params "$TMP/g15.txt" --codes "$TMP/c15.txt" --bits 127;              refused params_table_not_normalised
+head -c 3000 "$P" > "$TMP/trunc.txt"
+run "$M" eye --params "$TMP/trunc.txt" --codes "$TMP/c15.txt" --bits 127;            refused params_truncated
+sed 's/^corner = tt/corner tt/' "$P" > "$TMP/nokey.txt"
+run "$M" eye --params "$TMP/nokey.txt" --codes "$TMP/c15.txt" --bits 127;            refused params_line_without_equals
+grep -v '^cd' "$TMP/c15.txt" > "$TMP/cm.txt"
+run "$M" eye --params "$P" --codes "$TMP/cm.txt" --bits 127;                         refused codes_missing_key
+sed 's/^c = 15/c = 16/' "$TMP/c15.txt" > "$TMP/cr.txt"
+run "$M" eye --params "$P" --codes "$TMP/cr.txt" --bits 127;                         refused codes_out_of_range
+run "$M" eye --params "$P" --codes "$TMP/c15.txt" --bits 100;                        refused eye_too_few_bits
+run "$M" eye --params "$P" --codes "$TMP/c15.txt";                                   refused eye_no_bits
+run "$M" bogus;                                                                      refused unknown_subcommand
+printf 'params = p.txt\nexpect = done finished\n' > "$TMP/bad.case"
+run "$M" logic --case "$TMP/bad.case";                                               refused case_unknown_check
+printf 'params = none.txt\nexpect = done\n' > "$TMP/nop.case"
+run "$M" logic --case "$TMP/nop.case";                                               refused case_missing_params
+
+echo "$pass passed, $failed failed"
+[ "$failed" -eq 0 ] && [ "$pass" -gt 0 ]
