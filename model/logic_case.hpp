@@ -1,4 +1,5 @@
-// logic_case: one case of the logic bench (benches/logic.sh): the bundle around the Verilated
+// logic_case: one case of the logic bench (benches/logic.sh; `logic --case F [--trace F]`, the
+// trace holding every lane's codes every 64 words): the bundle around the Verilated
 // gwafir_ctrl on a committed parameter set, and the checks the case names.
 //
 // A case file (tests/cases/logic/*.case): '#' comments, one `key = value` a line:
@@ -196,9 +197,11 @@ inline int nominal_vr(Bundle& B, int i) {
 }
 
 inline int cmd_logic(int argc, char** argv) {
-    if (argc != 4 || std::string(argv[2]) != "--case")
-        throw Error("usage: gwafir_model logic --case FILE");
+    if (!(argc == 4 || argc == 6) || std::string(argv[2]) != "--case" ||
+        (argc == 6 && std::string(argv[4]) != "--trace"))
+        throw Error("usage: gwafir_model logic --case FILE [--trace FILE]");
     LogicCase lc = read_case(argv[3]);
+    const std::string trace_path = argc == 6 ? argv[5] : "";
     Params P = read_params(lc.params);
     Responses R = responses_25mm(P);
     Bundle B(P, R, lc.seed);
@@ -208,8 +211,22 @@ inline int cmd_logic(int argc, char** argv) {
     TrainOptions opt;
     opt.cap = lc.cap;
     opt.regs = lc.regs;
+    opt.trace_all = !trace_path.empty();
     Ctrl ctrl;
     TrainResult r = run_training(B, ctrl, opt);
+    if (!trace_path.empty()) {
+        std::FILE* f = std::fopen(trace_path.c_str(), "w");
+        if (!f) throw Error(trace_path + ": cannot write");
+        std::fprintf(f, "# case %s, every lane's codes every %ld words; written by gwafir_model logic\n"
+                        "# word state lane c p fl fr ld cd t vr es\n", lc.name.c_str(), opt.trace_every);
+        for (size_t q = 0; q < r.all.size(); ++q)
+            for (int i = 0; i < kLanes; ++i) {
+                const Codes& k = r.all[q][i];
+                std::fprintf(f, "%ld %d %d %d %d %d %d %d %d %d %d %d\n", r.trace[q].word, r.trace[q].state,
+                             i, k.c, k.p, k.fl, k.fr, k.ld, k.cd, k.t, k.vr, k.es);
+            }
+        std::fclose(f);
+    }
 
     auto live = [&](int i) { return i != lc.dead_lane; };
     long live_err = 0;

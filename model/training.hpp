@@ -41,6 +41,7 @@ struct TrainResult {
     long check_bits = 0;                       // per lane
     std::vector<TraceRow> trace;               // the victim lane's codes
     std::vector<std::array<int, kLanes>> t_hist;  // every lane's t, every `trace_every` words
+    std::vector<std::array<Codes, kLanes>> all;    // every lane's codes, likewise (if asked)
 };
 
 struct TrainOptions {
@@ -48,7 +49,11 @@ struct TrainOptions {
     int reset_words = 4;
     long check_words = 64;      // 1,024 bits a lane
     long trace_every = 64;
-    std::vector<std::pair<unsigned, unsigned>> regs;  // written one a word right after the release
+    bool trace_all = false;
+    // register writes, one a word from word 4 after the release (the logic's reset synchroniser
+    // holds its registers for the first two clk125 edges); the sequencer's RESET step (64 words)
+    // is still running then, so start values written here are taken
+    std::vector<std::pair<unsigned, unsigned>> regs;
 };
 
 inline TrainResult run_training(Bundle& B, Ctrl& ctrl, const TrainOptions& opt) {
@@ -62,7 +67,7 @@ inline TrainResult run_training(Bundle& B, Ctrl& ctrl, const TrainOptions& opt) 
     std::array<uint16_t, kLanes> w{};
     std::array<uint8_t, kLanes> e{};
     for (; k < opt.cap; ++k) {
-        if (next_reg < opt.regs.size()) {
+        if (k >= 4 && next_reg < opt.regs.size()) {
             ctrl.write_reg(opt.regs[next_reg].first, opt.regs[next_reg].second);
             ++next_reg;
         }
@@ -86,6 +91,7 @@ inline TrainResult run_training(Bundle& B, Ctrl& ctrl, const TrainOptions& opt) 
             std::array<int, kLanes> th{};
             for (int i = 0; i < kLanes; ++i) th[i] = o.codes[i].t;
             r.t_hist.push_back(th);
+            if (opt.trace_all) r.all.push_back(o.codes);
         }
         if (o.done || o.fail) break;
     }
