@@ -46,11 +46,15 @@ struct Bundle {
     std::array<Codes, kLanes> codes{};
     double es_extra_mv = 0;               // a case's added error-slicer offset (every lane)
 
-    // per lane: the coefficients at the even and odd phases, for the codes they were made for
+    // per lane: the coefficients at the even and odd phases, for the codes they were made for.
+    // Every TX repeats its bits every 127 (PRBS7, or stuck), so while the codes hold, y(j) repeats
+    // with j mod 254 (127 bits, even and odd phases): the sums are kept as they are made.
     struct Cache {
         bool valid = false;
         Codes k;
         Taps even, odd;
+        std::array<double, 254> y{};
+        std::array<bool, 254> have{};
     };
     std::array<Cache, kLanes> cache{};
 
@@ -85,6 +89,7 @@ struct Bundle {
             c.k = codes[i];
             c.even = lm.taps(codes[i], s, lm.phi_even(codes[i].cd));
             c.odd = lm.taps(codes[i], s, lm.phi_odd(codes[i].cd));
+            c.have.fill(false);
             c.valid = true;
         }
         return c;
@@ -92,7 +97,8 @@ struct Bundle {
 
     // lane i's 16 decisions of word k and its 8 error-slicer decisions
     void word_bits(int i, long k, uint16_t& w, uint8_t& e) {
-        const Cache& c = taps(i);
+        taps(i);
+        Cache& c = cache[i];
         const Surround s = surround(i);
         const Codes& kk = codes[i];
         const double dLev = tab.dLev(kk.t);
@@ -101,7 +107,12 @@ struct Bundle {
         for (int b = 0; b < 16; ++b) {
             const long j = 16 * k + b;
             const bool even = (b % 2) == 0;
-            const double y = LaneModel::y(even ? c.even : c.odd, j, tx[i], s);
+            const size_t q = static_cast<size_t>(((j % 254) + 254) % 254);
+            if (!c.have[q]) {
+                c.y[q] = LaneModel::y(even ? c.even : c.odd, j, tx[i], s);
+                c.have[q] = true;
+            }
+            const double y = c.y[q];
             if (Slicers::data(y, even ? sl[i].os_even : sl[i].os_odd)) w |= static_cast<uint16_t>(1u << b);
             if (even && Slicers::error(y, dLev, kk.es, sl[i].os_err + es_extra_mv))
                 e |= static_cast<uint8_t>(1u << (b / 2));

@@ -21,6 +21,7 @@
 #include "responses.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <vector>
 
@@ -77,16 +78,35 @@ struct LaneModel {
         return tab->D_clk(cd) + tab->P.ckb_ps - tab->P.ui_ps + tab->P.slicer_aperture_ps;
     }
 
+    // sum_i C[i] d[j - m_lo - i] for one TX (its bits repeat every 127: walked in a doubled
+    // period table, no division a term)
+    static double stream(const std::vector<double>& C, long j, long m_lo, const Tx& t) {
+        const size_t n = C.size();
+        if (t.stuck >= 0) {
+            if (!t.stuck) return 0.0;
+            double a = 0;
+            for (size_t i = 0; i < n; ++i) a += C[i];
+            return a;
+        }
+        static const std::array<unsigned char, 254> b2 = [] {
+            std::array<unsigned char, 254> v{};
+            for (size_t q = 0; q < 254; ++q) v[q] = prbs7_period()[q % 127];
+            return v;
+        }();
+        double a = 0;
+        long idx = ((t.phase + j - m_lo) % 127 + 127) % 127 + 127;  // bit d[j - m_lo]
+        for (size_t i = 0; i < n; ++i) {
+            if (b2[static_cast<size_t>(idx)]) a += C[i];
+            if (--idx < 127) idx += 127;  // stays in the table's second period
+        }
+        return a;
+    }
+
     // y at sample j (mV), victim TX v, neighbours as in sur
     static double y(const Taps& tp, long j, const Tx& v, const Surround& sur) {
-        double acc = tp.y_dc;
-        const size_t n = tp.A.size();
-        for (size_t i = 0; i < n; ++i) {
-            const long bit = j - (tp.m_lo + static_cast<long>(i));
-            if (v.bit(bit)) acc += tp.A[i];
-            if (sur.left && sur.left->bit(bit)) acc += tp.Bl[i];
-            if (sur.right && sur.right->bit(bit)) acc += tp.Br[i];
-        }
+        double acc = tp.y_dc + stream(tp.A, j, tp.m_lo, v);
+        if (sur.left) acc += stream(tp.Bl, j, tp.m_lo, *sur.left);
+        if (sur.right) acc += stream(tp.Br, j, tp.m_lo, *sur.right);
         return acc;
     }
 };
