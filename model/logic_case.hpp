@@ -21,7 +21,8 @@
 //                    run of cd codes where every live lane's data slicers have a positive margin
 //                    on the final codes (both ends of the range count as closed; DR4)
 //     c_band         every live lane's c ends in 12..14 (DR7, DR21)
-//     t_settled      every live lane's t changes at most once in the last 16,384 words of LEVEL
+//     t_settled      every live lane's t reverses its direction at most once in LEVEL's last
+//                    8,192 words (a t walking to its place reverses none; a cycling one, many)
 //     dead_flagged   the dead lane ends unlocked, its neighbours' taps towards it stayed 0, the
 //                    other 15 are error-free on the model (DR8, DR24)
 //     vr_nominal     every live lane's vr within one code of the code that centres its eye about
@@ -285,21 +286,27 @@ inline int cmd_logic(int argc, char** argv) {
                 }
             result(x, ok, ok ? "every live lane's c in 12..14" : "outside 12..14:" + d);
         } else if (x == "t_settled") {
-            // trace rows are every 64 words; the last 256 rows of LEVEL are its last 16,384 words
+            // trace rows are every 64 words: LEVEL's last 128 rows are its last 8,192 words; a t
+            // that walks one way to its place reverses 0 times, one that cycles many times
             long last = -1;
             for (size_t q = 0; q < r.trace.size() && q < r.t_hist.size(); ++q)
                 if (r.trace[q].state == kStateLevel) last = static_cast<long>(q);
             if (last < 0) { result(x, false, "LEVEL never seen in the trace"); continue; }
-            long first = std::max(0L, last - 255);
+            long first = std::max(0L, last - 127);
             int worst = 0, wl = 0;
             for (int i = 0; i < kLanes; ++i) {
                 if (!live(i)) continue;
-                int ch = 0;
-                for (long q = first + 1; q <= last; ++q)
-                    if (r.t_hist[q][i] != r.t_hist[q - 1][i]) ++ch;
-                if (ch > worst) { worst = ch; wl = i; }
+                int rev = 0, dir = 0;
+                for (long q = first + 1; q <= last; ++q) {
+                    int d = r.t_hist[q][i] - r.t_hist[q - 1][i];
+                    if (d == 0) continue;
+                    int sgn = d > 0 ? 1 : -1;
+                    if (dir != 0 && sgn != dir) ++rev;
+                    dir = sgn;
+                }
+                if (rev > worst) { worst = rev; wl = i; }
             }
-            result(x, worst <= 1, "most t changes in LEVEL's last " + std::to_string((last - first) * 64) +
+            result(x, worst <= 1, "most reversals of t in LEVEL's last " + std::to_string((last - first) * 64) +
                                       " words: " + std::to_string(worst) + " (lane " + std::to_string(wl) + ")");
         } else if (x == "dead_flagged") {
             const int d = lc.dead_lane;

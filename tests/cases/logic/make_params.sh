@@ -1,0 +1,81 @@
+#!/usr/bin/env bash
+# Writes the logic bench's parameter sets (tests/cases/logic/*.txt) from one characterised tt
+# parameter file, the params.txt that the `model` bench's characterisation step writes:
+#   bash tests/cases/logic/make_params.sh build/signoff/gwafir.sim.model/spec/model/tt/params.txt "RUN"
+# RUN names the run that made it (bench, corner, schematic or extracted), for the files' headers.
+# Each output is the characterised file with its header, plus at most one edit, named in its header:
+#   base_tt.txt      the characterised file as it is
+#   reach_tt.txt     s_xl and s_xr (the FEXT through the victim's path) scaled by REACH_X times the
+#                    larger of the two FEXT taps' reach, so no code can cancel the coupling
+#   clk16_tt.txt     clk_ps stretched about its code 0 to span 1.6 UI (DR4)
+#   clk24_tt.txt     clk_ps stretched likewise to span 2.4 UI (DR4)
+#   ladder19_tt.txt  ladder_mv scaled so that one ladder step is 1.9 cursor codes at c = 13 (DR21);
+#                    a cursor code = peak of h_c x (g_c(14) - g_c(12)) / 2
+#   ladderlow_tt.txt ladder_mv scaled by 0.2: dLev's top below the cursor's level at any c the
+#                    loop allows, so LEVEL cannot settle (time-out case)
+# The model binary (build/model/gwafir_model fext) gives the taps' reach.
+set -euo pipefail
+base=${1:?usage: make_params.sh CHARACTERISED_TT_PARAMS "RUN"}
+run=${2:?usage: make_params.sh CHARACTERISED_TT_PARAMS "RUN"}
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$here/../../.." && pwd)
+model=$root/build/model/gwafir_model
+REACH_X=2
+[ -x "$model" ] || { echo "make_params: $model is not built" >&2; exit 1; }
+grep -q '^corner *= *tt *$' "$base" || { echo "make_params: $base is not a tt parameter file" >&2; exit 1; }
+# the file must read: the model refuses anything malformed
+"$model" fext --params "$base" > "$here/.reach.tmp"
+reach=$(awk '$1 ~ /^fext_reach_/ { if ($3 > m) m = $3 } END { print m }' "$here/.reach.tmp")
+rm -f "$here/.reach.tmp"
+
+# UI and grid, for the clock stretch and the cursor code
+ui=$(awk -F= '$1 ~ /^ui_ps[ \t]*$/ { gsub(/[ \t]/, "", $2); print $2 }' "$base")
+dt=$(awk -F= '$1 ~ /^dt_ps[ \t]*$/ { gsub(/[ \t]/, "", $2); print $2 }' "$base")
+
+header() {  # header OUT WHAT
+    {
+        echo "# gwafir logic-bench parameter set ($1), written by tests/cases/logic/make_params.sh"
+        echo "# from a characterised tt parameter file: $run"
+        echo "# edit: $2"
+    } > "$here/$1"
+}
+# edit OUT WHAT AWK-PROGRAM: the characterised file's lines through the program (which gets the
+# key in k and the values in v[1..n])
+edit() {
+    local out=$1 what=$2 prog=$3
+    header "$out" "$what"
+    awk -v REACH="$reach" -v RX="$REACH_X" '
+        function emit(   s, i) { s = k " ="; for (i = 1; i <= n; i++) s = s " " v[i]; print s }
+        /^[ \t]*#/ || /^[ \t]*$/ { print; next }
+        {
+            line = $0; sub(/#.*/, "", line)
+            split(line, kv, "="); k = kv[1]; gsub(/[ \t]/, "", k)
+            n = split(kv[2], v, " ")
+            '"$prog"'
+            emit()
+        }' "$base" >> "$here/$out"
+}
+
+edit base_tt.txt "none" ''
+edit reach_tt.txt "s_xl and s_xr x $REACH_X x $reach (the taps' larger reach)" \
+    'if (k == "s_xl" || k == "s_xr") for (i = 1; i <= n; i++) v[i] = sprintf("%.6g", v[i] * RX * REACH)'
+for span in 16 24; do
+    edit clk${span}_tt.txt "clk_ps stretched about code 0 to span $((span / 10)).$((span % 10)) UI" \
+        'if (k == "clk_ps") { s = v[32] - v[1]; for (i = 2; i <= n; i++) v[i] = sprintf("%.6g", v[1] + (v[i] - v[1]) * ('"$span"' / 10.0) * '"$ui"' / s) }'
+done
+code_mv=$(awk -v ui="$ui" -v dt="$dt" '
+    /^[ \t]*s_c[ \t]*=/ { sub(/^[^=]*=/, ""); n = split($0, s, " ") }
+    /^[ \t]*g_c[ \t]*=/ { sub(/^[^=]*=/, ""); split($0, g, " ") }
+    END { L = int(ui / dt + 0.5); pk = 0
+          for (i = 1; i <= n; i++) { h = s[i] - (i > L ? s[i - L] : 0); if (h > pk) pk = h }
+          print pk * (g[15 + 15] - g[15 + 13]) / 2 }' "$base")
+step_mv=$(awk '/^[ \t]*ladder_mv[ \t]*=/ { sub(/^[^=]*=/, ""); n = split($0, v, " "); print (v[n] - v[1]) / (n - 1) }' "$base")
+scale=$(awk -v c="$code_mv" -v s="$step_mv" 'BEGIN { print 1.9 * c / s }')
+edit ladder19_tt.txt "ladder_mv x $scale: one step ($step_mv mV) becomes 1.9 cursor codes ($code_mv mV a code at c = 13)" \
+    'if (k == "ladder_mv") for (i = 1; i <= n; i++) v[i] = sprintf("%.6g", v[i] * '"$scale"')'
+edit ladderlow_tt.txt "ladder_mv x 0.2" \
+    'if (k == "ladder_mv") for (i = 1; i <= n; i++) v[i] = sprintf("%.6g", v[i] * 0.2)'
+for f in base reach clk16 clk24 ladder19 ladderlow; do
+    "$model" fext --params "$here/${f}_tt.txt" > /dev/null || { echo "make_params: ${f}_tt.txt does not read" >&2; exit 1; }
+done
+echo "make_params: wrote base, reach, clk16, clk24, ladder19, ladderlow (_tt.txt) in $here (reach $reach, cursor code $code_mv mV, ladder step $step_mv mV)"
