@@ -4,7 +4,11 @@
 //   y(t) = y_dc(c, p, vr) + sum_n [ g_c(c) h_c(t - nT) d_v[n] + g_p(p) h_p(t - nT - dD(ld)) d_v[n]
 //          + sum_{a = l, r} ( g_c(c) h_xa(t - nT - s_a) + g_fa(fa) h_fa(t - nT - s_a) ) d_a[n] ]
 // with h the ngspice pulse responses at the corner, s_a the neighbour a's skew (its edges s_a
-// after the victim's, at the TX), d_a its bits (0 for a missing neighbour: edge lanes have one).
+// after the victim's, at the TX pads), d_a its bits (0 for a missing neighbour: edge lanes have one).
+// The responses are timed from each TX source's 50% crossing: the victim's through sst_drv, the
+// neighbour's from a 50 ohm bench source. In the bundle every lane drives through sst_drv, so a
+// neighbour's FEXT arrives  dTX = tx_delay_v - tx_delay_n  later than its bench response says:
+// h_xa and h_fa are taken at (t - nT - s_a - dTX) (dTX = 0 when the file gives no TX delays).
 //
 // Sampling: decision j is taken at  t_j = jT + phi_j  after the victim's bit 0 left its TX source,
 //   phi_j = D_clk(cd) + t_ap             (j even: ck)
@@ -49,7 +53,8 @@ struct LaneModel {
     Taps taps(const Codes& k, const Surround& sur, double phi) const {
         const double T = R->c.T;
         const double dD = tab->dD(k.ld);
-        const double sl = sur.left ? sur.s_l : 0.0, sr = sur.right ? sur.s_r : 0.0;
+        const double dTX = tab->P.tx_delay_v_ps - tab->P.tx_delay_n_ps;
+        const double sl = sur.left ? sur.s_l + dTX : 0.0, sr = sur.right ? sur.s_r + dTX : 0.0;
         const double lo = std::min({0.0, dD, sl, sr}), hi = std::max({0.0, dD, sl, sr});
         const double tend = std::max({R->c.t_end(), R->p.t_end(), R->xl.t_end(), R->xr.t_end(),
                                       R->fl.t_end(), R->fr.t_end()});

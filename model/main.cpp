@@ -220,6 +220,9 @@ int cmd_train(int argc, char** argv) {
     const std::string codes_out = o.str("codes-out");
     const uint32_t seed = static_cast<uint32_t>(o.integer("seed", 1, 0, 2147483647));
     const double T = P.ui_ps;
+    if (!P.has_tx_delay)
+        std::fprintf(stderr, "model: the parameter file gives no TX delays (tx_delay_v_ps, "
+                             "tx_delay_n_ps): skews are taken between the TX sources, not the pads\n");
     Responses R = responses_25mm(P);
     Tables tab(P);
     LaneModel lm{&R, &tab};

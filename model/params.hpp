@@ -3,7 +3,9 @@
 //
 // Plain text: '#' starts a comment; one `key = value` or `key = v0 v1 ...` a line; numbers in the
 // units that the key names (mV, ps). Every key below is required, except the 50 mm stretch
-// channel's six responses (s50_*), which come all together or not at all. An unknown, missing,
+// channel's six responses (s50_*), which come all together or not at all, and the TX delays
+// (tx_delay_v_ps, tx_delay_n_ps: the victim's source to its TX pad through sst_drv, a neighbour's
+// 50 ohm bench source to its pad), which come together or not at all. An unknown, missing,
 // repeated or unparsable key, a list of the wrong length, or a value out of its range is an error
 // that names the file, the line and the key: the model never runs on a half-read corner.
 #pragma once
@@ -49,6 +51,10 @@ struct Params {
     double ckb_ps = 0;
     std::vector<double> ladder_mv; // t = 0..31
     double slicer_aperture_ps = 0, slicer_sigma_mv = 0;
+    // optional: each TX source's delay to its TX pad (victim through sst_drv, a neighbour's bench
+    // source); the responses are timed from the sources, the skews from the pads (0 if not given)
+    bool has_tx_delay = false;
+    double tx_delay_v_ps = 0, tx_delay_n_ps = 0;
 };
 
 namespace detail {
@@ -94,8 +100,9 @@ inline Params read_params(const std::string& path) {
         {"ld_ref", 1},          {"clk_ps", 32},        {"ckb_ps", 1},          {"ladder_mv", 32},
         {"slicer_aperture_ps", 1}, {"slicer_sigma_mv", 1},
         {"s50_c", -1},          {"s50_p", -1},         {"s50_xl", -1},         {"s50_xr", -1},
-        {"s50_fl", -1},         {"s50_fr", -1}};
-    const std::set<std::string> optional = {"s50_c", "s50_p", "s50_xl", "s50_xr", "s50_fl", "s50_fr"};
+        {"s50_fl", -1},         {"s50_fr", -1},        {"tx_delay_v_ps", 1},   {"tx_delay_n_ps", 1}};
+    const std::set<std::string> optional = {"s50_c", "s50_p", "s50_xl", "s50_xr", "s50_fl", "s50_fr",
+                                            "tx_delay_v_ps", "tx_delay_n_ps"};
 
     std::map<std::string, std::vector<double>> num;
     std::map<std::string, int> line_of;
@@ -143,11 +150,16 @@ inline Params read_params(const std::string& path) {
         if (!line_of.count(kv.first)) throw Error(path + ": missing key '" + kv.first + "'");
     }
     int n50 = 0;
-    for (const auto& k : optional) n50 += line_of.count(k) ? 1 : 0;
+    for (const auto& k : optional)
+        if (k.rfind("s50_", 0) == 0) n50 += line_of.count(k) ? 1 : 0;
     if (n50 != 0 && n50 != 6)
         throw Error(path + ": the 50 mm responses s50_c s50_p s50_xl s50_xr s50_fl s50_fr come all "
                            "together or not at all (" + std::to_string(n50) + " of 6 given)");
     P.has_50mm = n50 == 6;
+    const int ntx = static_cast<int>(line_of.count("tx_delay_v_ps") + line_of.count("tx_delay_n_ps"));
+    if (ntx == 1)
+        throw Error(path + ": tx_delay_v_ps and tx_delay_n_ps come together or not at all");
+    P.has_tx_delay = ntx == 2;
 
     auto scalar = [&](const std::string& k) {
         const auto& v = num.at(k);
@@ -223,6 +235,12 @@ inline Params read_params(const std::string& path) {
     P.slicer_aperture_ps = scalar("slicer_aperture_ps");
     P.slicer_sigma_mv = scalar("slicer_sigma_mv");
     if (P.slicer_sigma_mv < 0) throw Error(path + ": slicer_sigma_mv must be >= 0");
+    if (P.has_tx_delay) {
+        P.tx_delay_v_ps = scalar("tx_delay_v_ps");
+        P.tx_delay_n_ps = scalar("tx_delay_n_ps");
+        if (std::fabs(P.tx_delay_v_ps) > P.ui_ps || std::fabs(P.tx_delay_n_ps) > P.ui_ps)
+            throw Error(path + ": a TX delay (tx_delay_v_ps, tx_delay_n_ps) beyond one UI");
+    }
     return P;
 }
 

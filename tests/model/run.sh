@@ -153,6 +153,18 @@ gen_params "$TMP/x.txt" -v FA=0
 gen_codes "$TMP/x0.txt" 15 0 0 0 8 10 0.5
 run "$M" eye --params "$TMP/x.txt" --codes "$TMP/x0.txt" --bits 127
 check margin_fext_skew model_margin_mv 50 0.5
+# the TX delays: the victim's source 100 ps from its pad, the neighbour's bench source 0: a pad skew
+# of 0.3 UI is 250 ps between the sources, as above: margin 50
+{ cat "$TMP/x.txt"; printf 'tx_delay_v_ps = 100\ntx_delay_n_ps = 0\n'; } > "$TMP/xd.txt"
+gen_codes "$TMP/x03.txt" 15 0 0 0 8 10 0.3
+run "$M" eye --params "$TMP/xd.txt" --codes "$TMP/x03.txt" --bits 127
+check margin_fext_tx_delay model_margin_mv 50 0.5
+# the other sign (victim 0, neighbour 100): 0.7 UI at the pads (350 ps) is 250 ps between the
+# sources: margin 50 (a swapped difference would put them 450 ps apart, off the sampling phase)
+{ cat "$TMP/x.txt"; printf 'tx_delay_v_ps = 0\ntx_delay_n_ps = 100\n'; } > "$TMP/xd2.txt"
+gen_codes "$TMP/x07.txt" 15 0 0 0 8 10 0.7
+run "$M" eye --params "$TMP/xd2.txt" --codes "$TMP/x07.txt" --bits 127
+check margin_fext_tx_delay_other model_margin_mv 50 0.5
 # at skew 0 the bumps sit at 300 ps, on the crossing, and not at 550: margin 100 there
 gen_codes "$TMP/x00.txt" 15 0 0 0 8 10 0
 run "$M" eye --params "$TMP/x.txt" --codes "$TMP/x00.txt" --bits 127
@@ -224,6 +236,8 @@ head -c 3000 "$P" > "$TMP/trunc.txt"
 run "$M" eye --params "$TMP/trunc.txt" --codes "$TMP/c15.txt" --bits 127;            refused params_truncated
 sed 's/^corner = tt/corner tt/' "$P" > "$TMP/nokey.txt"
 run "$M" eye --params "$TMP/nokey.txt" --codes "$TMP/c15.txt" --bits 127;            refused params_line_without_equals
+{ cat "$P"; echo "tx_delay_v_ps = 80"; } > "$TMP/tx1.txt"
+run "$M" eye --params "$TMP/tx1.txt" --codes "$TMP/c15.txt" --bits 127;              refused params_one_tx_delay
 grep -v '^cd' "$TMP/c15.txt" > "$TMP/cm.txt"
 run "$M" eye --params "$P" --codes "$TMP/cm.txt" --bits 127;                         refused codes_missing_key
 sed 's/^c = 15/c = 16/' "$TMP/c15.txt" > "$TMP/cr.txt"
