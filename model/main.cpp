@@ -335,8 +335,12 @@ int cmd_train(int argc, char** argv) {
     figure("quiet_eye_width_ui", e_q.width_ui, "%.3f");
     figure("uncancelled_eye_width_ui", e_unc.width_ui, "%.3f");
     figure("cancelled_eye_width_ui", e_can.width_ui, "%.3f");
-    figure("xtalk_eye_pct", e_q.height_mv > 0 ? 100.0 * e_can.height_mv / e_q.height_mv : 0.0, "%.2f");
-    figure("uncancelled_xtalk_eye_pct", e_q.height_mv > 0 ? 100.0 * e_unc.height_mv / e_q.height_mv : 0.0, "%.2f");
+    if (e_q.height_mv > 0) {
+        figure("xtalk_eye_pct", 100.0 * e_can.height_mv / e_q.height_mv, "%.2f");
+        figure("uncancelled_xtalk_eye_pct", 100.0 * e_unc.height_mv / e_q.height_mv, "%.2f");
+    } else
+        std::fprintf(stderr, "model: xtalk_eye_pct not printed: the quiet eye is closed (%.2f mV)\n",
+                     e_q.height_mv);
     figure("model_margin_mv", margin, "%.2f");
     figure("model_bits", 127, "%.0f");
     figure("fext_reach_l", fl.reach, "%.3f");
@@ -359,7 +363,7 @@ int cmd_train(int argc, char** argv) {
     figure("victim_cd", k1.cd, "%.0f");
     figure("victim_t", k1.t, "%.0f");
     figure("victim_vr", k1.vr, "%.0f");
-    figure("log10_ber", lber, "%.2f");
+    figure("log10_ber", lber, "%.2f");  // an estimate: 2 mV rms noise, 8 ps rms jitter (ber.hpp)
     if (!P.has_50mm)
         std::fprintf(stderr, "model: errors_50mm not printed: the parameter file has no 50 mm "
                              "responses (s50_*)\n");

@@ -1,7 +1,7 @@
 // training: the bundle around the logic, from reset until DONE or FAIL.
 //
 // rst_n is held low for a few words, then released; word k = 0 is the first word after the
-// release. Every word each lane's slicers decide 16 bits (and 8 error bits) on the codes the logic
+// release, and the words are counted from there. Every word each lane's slicers decide 16 bits (and 8 error bits) on the codes the logic
 // drove after the previous word; the logic takes them and drives new codes. The run stops at DONE
 // or FAIL, or after `cap` words. train_words = the words from the release to the word at which DONE
 // is first seen.
