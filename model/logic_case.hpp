@@ -333,11 +333,17 @@ inline int cmd_logic(int argc, char** argv) {
         } else if (x == "fext_best") {
             Surround s = B.surround(kVictim);
             const Codes& k = B.codes[kVictim];
-            int bl = best_sampled_code(B.lm, k, s, 0, 0, 127);
-            int br = best_sampled_code(B.lm, k, s, 1, 0, 127);
+            std::vector<double> rl, rr;
+            int bl = best_sampled_code(B.lm, k, s, 0, 0, 127, &rl);
+            int br = best_sampled_code(B.lm, k, s, 1, 0, 127, &rr);
             bool ok = std::abs(k.fl - bl) <= 2 && std::abs(k.fr - br) <= 2;
-            result(x, ok, "fl " + std::to_string(k.fl) + " (best " + std::to_string(bl) + "), fr " +
-                              std::to_string(k.fr) + " (best " + std::to_string(br) + ")");
+            char d[256];
+            std::snprintf(d, sizeof d,
+                          "fl %d (best %d; FEXT left at the samples %.2f mV rms, %.2f at best, %.2f at 0), "
+                          "fr %d (best %d; %.2f, %.2f, %.2f mV)",
+                          k.fl, bl, rl[k.fl + 15], rl[bl + 15], rl[15], k.fr, br, rr[k.fr + 15],
+                          rr[br + 15], rr[15]);
+            result(x, ok, d);
         }
     }
     std::printf("case = %s\n", lc.name.c_str());

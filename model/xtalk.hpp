@@ -99,9 +99,11 @@ inline SideFext side_fext(const Step& hx, const Step& hf, const CodeTable& g_f, 
 
 // The code of side a (0 = left, 1 = right) that leaves the least FEXT at the lane's sampling
 // phases, the other codes as in k; bits n0..n0+N-1.
+// rms_out (optional): the residual's rms (mV) at each code -15..15 (31 values)
 inline int best_sampled_code(const LaneModel& lm, Codes k, const Surround& sur, int side, long n0,
-                             long N) {
+                             long N, std::vector<double>* rms_out = nullptr) {
     const Tx* agg = side == 0 ? sur.left : sur.right;
+    if (rms_out) rms_out->assign(31, 0.0);
     if (!agg) return 0;
     int bestc = 0;
     double bestv = -1;
@@ -123,6 +125,7 @@ inline int best_sampled_code(const LaneModel& lm, Codes k, const Surround& sur, 
         m /= static_cast<double>(r.size());
         double v = 0;
         for (double a : r) v += (a - m) * (a - m);
+        if (rms_out) (*rms_out)[static_cast<size_t>(code + 15)] = std::sqrt(v / static_cast<double>(r.size()));
         if (bestv < 0 || v < bestv - 1e-12) { bestv = v; bestc = code; }
     }
     return bestc;

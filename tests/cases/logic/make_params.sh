@@ -13,6 +13,10 @@
 #                    a cursor code = peak of h_c x (g_c(14) - g_c(12)) / 2
 #   ladderlow_tt.txt ladder_mv scaled by 0.2: dLev's top below the cursor's level at any c the
 #                    loop allows, so LEVEL cannot settle (time-out case)
+# While vref_gen has no trim (the characterised vref_mv holds 16 equal values), every set gets, as
+# one more edit named in its header, the architecture's trim in its place: vref(vr) = vref(8) +
+# 11.25 mV x (vr - 8) (sect. 3: about +/-90 mV in steps of at most 12 mV; a higher vr raises vref,
+# as rtl/sslms.sv's VR_SIGN = +1 takes it), so that the offset loop has something to move.
 # The model binary (build/model/gwafir_model fext) gives the taps' reach.
 set -euo pipefail
 base=${1:?usage: make_params.sh CHARACTERISED_TT_PARAMS "RUN"}
@@ -32,11 +36,15 @@ rm -f "$here/.reach.tmp"
 ui=$(awk -F= '$1 ~ /^ui_ps[ \t]*$/ { gsub(/[ \t]/, "", $2); print $2 }' "$base")
 dt=$(awk -F= '$1 ~ /^dt_ps[ \t]*$/ { gsub(/[ \t]/, "", $2); print $2 }' "$base")
 
+vref_flat=$(awk '/^[ \t]*vref_mv[ \t]*=/ { sub(/^[^=]*=/, ""); n = split($0, v, " ");
+                   f = 1; for (i = 2; i <= n; i++) if (v[i] != v[1]) f = 0; print f }' "$base")
+vref8=$(awk '/^[ \t]*vref_mv[ \t]*=/ { sub(/^[^=]*=/, ""); split($0, v, " "); print v[9] }' "$base")
 header() {  # header OUT WHAT
     {
         echo "# gwafir logic-bench parameter set ($1), written by tests/cases/logic/make_params.sh"
         echo "# from a characterised tt parameter file: $run"
         echo "# edit: $2"
+        [ "$vref_flat" = 1 ] && echo "# edit: vref_mv, 16 equal values in the characterised file (vref_gen has no trim yet), replaced by the architecture's trim: vref(8) + 11.25 mV x (vr - 8)"
     } > "$here/$1"
 }
 # edit OUT WHAT AWK-PROGRAM: the characterised file's lines through the program (which gets the
@@ -44,13 +52,14 @@ header() {  # header OUT WHAT
 edit() {
     local out=$1 what=$2 prog=$3
     header "$out" "$what"
-    awk -v REACH="$reach" -v RX="$REACH_X" '
+    awk -v REACH="$reach" -v RX="$REACH_X" -v VFLAT="$vref_flat" -v V8="$vref8" '
         function emit(   s, i) { s = k " ="; for (i = 1; i <= n; i++) s = s " " v[i]; print s }
         /^[ \t]*#/ || /^[ \t]*$/ { print; next }
         {
             line = $0; sub(/#.*/, "", line)
             split(line, kv, "="); k = kv[1]; gsub(/[ \t]/, "", k)
             n = split(kv[2], v, " ")
+            if (k == "vref_mv" && VFLAT == 1) for (i = 1; i <= n; i++) v[i] = sprintf("%.3f", V8 + 11.25 * (i - 9))
             '"$prog"'
             emit()
         }' "$base" >> "$here/$out"
