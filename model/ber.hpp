@@ -84,7 +84,7 @@ inline double log10_ber(const LaneModel& lm, const Codes& k, const Surround& sur
     for (int s = 0; s < 2; ++s) {
         // the lag with the most margin at this slicer's phase
         double bestm = -INFINITY, th0 = phis[s];
-        for (long L = -2; L * T + phis[s] <= span; ++L) {
+        for (long L = first_lag(phis[s], T); L * T + phis[s] <= span; ++L) {
             double th = phis[s] + static_cast<double>(L) * T;
             if (th < 0) continue;
             double m = opening_at(lm, k, sur, v, th, 0, 127).margin();

@@ -28,6 +28,10 @@ struct Opening {
     double margin() const { return std::min(min1, -max0); }
 };
 
+// the first lag L at which a sampling phase phi lands on or after its bit's start: phi + L T >= 0
+// (phi, the clock path's delay, spans several UI)
+inline long first_lag(double phi, double T) { return -static_cast<long>(std::floor(phi / T)); }
+
 // the samples at delay theta over bits n0..n0+N-1 (both neighbours as in sur)
 inline Opening opening_at(const LaneModel& lm, const Codes& k, const Surround& sur, const Tx& v,
                           double theta, long n0, long N) {
@@ -91,7 +95,7 @@ inline double slicer_margin(const LaneModel& lm, const Codes& k, const Surround&
     double worst = std::numeric_limits<double>::infinity();
     for (double phi : {lm.phi_even(k.cd), lm.phi_odd(k.cd)}) {
         double m = -std::numeric_limits<double>::infinity();
-        for (long L = -2; L * T + phi <= span; ++L) {
+        for (long L = first_lag(phi, T); L * T + phi <= span; ++L) {
             double th = phi + static_cast<double>(L) * T;
             if (th < 0) continue;
             m = std::max(m, opening_at(lm, k, sur, v, th, n0, N).margin());

@@ -178,7 +178,7 @@ inline int nominal_vr(Bundle& B, int i) {
         Surround s = B.surround(i);
         // the lag of the most margin at the even phase
         double phi = B.lm.phi_even(k.cd), th0 = phi, bm = -1e300;
-        for (long L = -2; L * T + phi <= B.R.c.t_end() + T; ++L) {
+        for (long L = first_lag(phi, T); L * T + phi <= B.R.c.t_end() + T; ++L) {
             double th = phi + static_cast<double>(L) * T;
             if (th < 0) continue;
             double m = opening_at(B.lm, k, s, B.tx[i], th, 0, 127).open();

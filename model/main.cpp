@@ -83,11 +83,11 @@ struct CodesFile {
 };
 
 void write_codes(const std::string& path, const Codes& k, double skew_ui, double eye_mv, long bits,
-                 const std::string& corner) {
+                 const std::string& corner, const std::string& how) {
     std::ofstream f(path);
     if (!f) throw Error(path + ": cannot write the codes file");
     f << "# victim lane's trained codes (lane 7 of the model's bundle, corner " << corner
-      << "), written by build/model/gwafir_model train\n";
+      << "), written by build/model/gwafir_model train\n# training: " << how << "\n";
     f << "c = " << k.c << "\np = " << k.p << "\nfl = " << k.fl << "\nfr = " << k.fr
       << "\nld = " << k.ld << "\ncd = " << k.cd << "\nt = " << k.t << "\nvr = " << k.vr
       << "\nes = " << k.es << "\n";
@@ -268,6 +268,8 @@ int cmd_train(int argc, char** argv) {
     long err1 = report_run("the worst skew", r1);
     Codes k1 = B1.codes[kVictim];
 
+    const bool ok0 = r0.done && err0 == 0, ok1 = r1.done && err1 == 0;
+
     // 4. eyes at the worst skew: quiet, uncancelled, cancelled
     VictimView vs(worst_s, worst_s);
     Codes ku = k1;
@@ -287,7 +289,10 @@ int cmd_train(int argc, char** argv) {
     int best_r = best_sampled_code(lm, k1, vs.sur, 1, 0, 127);
 
     // 6. codes file on the worst skew's training, eye over the lane bench's bits (127)
-    write_codes(codes_out, k1, worst_s / T, e_can.height_mv, 127, P.corner);
+    write_codes(codes_out, k1, worst_s / T, e_can.height_mv, 127, P.corner,
+                r1.done ? "DONE after " + std::to_string(r1.words) + " words"
+                        : std::string(r1.fail ? "FAIL" : "stopped") + " after " + std::to_string(r1.words) +
+                              " words: these are the codes it ended on, not trained ones");
 
     if (o.has("trace")) {
         std::FILE* f = std::fopen(o.str("trace").c_str(), "w");
@@ -317,7 +322,6 @@ int cmd_train(int argc, char** argv) {
     double lber = log10_ber(lm, k1, vs.sur, vs.v, Bv.sl[kVictim], 2.0, 8.0);
 
     // --- figures
-    const bool ok0 = r0.done && err0 == 0, ok1 = r1.done && err1 == 0;
     if (ok0 && ok1) figure("train_words", static_cast<double>(std::max(r0.words, r1.words)), "%.0f");
     else
         std::fprintf(stderr, "model: train_words not printed: training did not end DONE with "
@@ -335,12 +339,18 @@ int cmd_train(int argc, char** argv) {
     figure("quiet_eye_width_ui", e_q.width_ui, "%.3f");
     figure("uncancelled_eye_width_ui", e_unc.width_ui, "%.3f");
     figure("cancelled_eye_width_ui", e_can.width_ui, "%.3f");
-    if (e_q.height_mv > 0) {
-        figure("xtalk_eye_pct", 100.0 * e_can.height_mv / e_q.height_mv, "%.2f");
-        figure("uncancelled_xtalk_eye_pct", 100.0 * e_unc.height_mv / e_q.height_mv, "%.2f");
-    } else
+    // the cancelled eye needs trained taps: the crosstalk share only on a training that ended
+    // DONE with every lane error-free
+    if (!ok1)
+        std::fprintf(stderr, "model: xtalk_eye_pct and log10_ber not printed: the training at the "
+                             "worst skew did not end DONE error-free, so there are no trained taps\n");
+    else if (e_q.height_mv <= 0)
         std::fprintf(stderr, "model: xtalk_eye_pct not printed: the quiet eye is closed (%.2f mV)\n",
                      e_q.height_mv);
+    else {
+        figure("xtalk_eye_pct", 100.0 * e_can.height_mv / e_q.height_mv, "%.2f");
+        figure("uncancelled_xtalk_eye_pct", 100.0 * e_unc.height_mv / e_q.height_mv, "%.2f");
+    }
     figure("model_margin_mv", margin, "%.2f");
     figure("model_bits", 127, "%.0f");
     figure("fext_reach_l", fl.reach, "%.3f");
@@ -363,7 +373,8 @@ int cmd_train(int argc, char** argv) {
     figure("victim_cd", k1.cd, "%.0f");
     figure("victim_t", k1.t, "%.0f");
     figure("victim_vr", k1.vr, "%.0f");
-    figure("log10_ber", lber, "%.2f");  // an estimate: 2 mV rms noise, 8 ps rms jitter (ber.hpp)
+    if (ok1) figure("log10_ber", lber, "%.2f");  // an estimate: 2 mV rms noise, 8 ps rms jitter (ber.hpp)
+    else figure("untrained_log10_ber", lber, "%.2f");
     if (!P.has_50mm)
         std::fprintf(stderr, "model: errors_50mm not printed: the parameter file has no 50 mm "
                              "responses (s50_*)\n");

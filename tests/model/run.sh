@@ -49,11 +49,11 @@ refused() {
 #   s_p: PA rising over 100 ps from TD + 500 (taken at ld_ref = 8)
 #   s_x*: XA * exp(-((t - XT)/XW)^2) (FEXT bump, XW 60), s_f*: FA * exp(-((t - FT)/60)^2)
 #   levels: y0_c = -A/2, y1_c = +A/2, yoff 0; g tables linear (k/15); ladder 10 mV a code;
-#   clk(cd) = 300 + 25 cd; ckb = CKB; aperture 0; sigma SIG
+#   clk(cd) = CLK0 + 25 cd (CLK0 300); ckb = CKB; aperture 0; sigma SIG
 gen_params() {
     local f=$1; shift
     awk -v A=200 -v TD=300 -v POST=0 -v PA=0 -v XA=-25 -v XT=300 -v FA=50 -v FT=300 -v CKB=500 \
-        -v SIG=0 -v D9=509 -v XW=60 "$@" 'BEGIN {
+        -v SIG=0 -v D9=509 -v XW=60 -v CLK0=300 "$@" 'BEGIN {
         n = 400; dt = 5
         print "# test parameters written by tests/model/run.sh (ideal shapes, not a corner)"
         print "corner = tt"; print "vdd_v = 1.8"; print "ui_ps = 500"; print "dt_ps = 5"; print "n_resp = " n
@@ -66,7 +66,7 @@ gen_params() {
         for (q = 1; q <= 4; q++) { s = gn[q] " ="; for (k = -15; k <= 15; k++) s = s " " (k / 15); print s }
         s = "dly_ps ="; for (l = 0; l < 16; l++) s = s " " (l == 9 ? D9 : 500 + (l - 8)); print s
         print "ld_ref = 8"
-        s = "clk_ps ="; for (c = 0; c < 32; c++) s = s " " (300 + 25 * c); print s
+        s = "clk_ps ="; for (c = 0; c < 32; c++) s = s " " (CLK0 + 25 * c); print s
         print "ckb_ps = " CKB
         s = "ladder_mv ="; for (t = 0; t < 32; t++) s = s " " (10 * t); print s
         print "slicer_aperture_ps = 0"; print "slicer_sigma_mv = " SIG
@@ -139,6 +139,15 @@ gen_params "$TMP/ckb.txt" -v XA=0 -v FA=0 -v CKB=750
 run "$M" eye --params "$TMP/ckb.txt" --codes "$TMP/c15.txt" --bits 127
 check margin_odd_edge model_margin_mv 0 0.5
 
+# a clock path 3 UI longer (clk(12) = 2100 ps, 600 ps into its bit three bits on): still the flat
+# top, 100 mV, and on the crossing at cd 2 (1850 ps): 0 (the lag is searched over the whole delay)
+gen_params "$TMP/long.txt" -v XA=0 -v FA=0 -v CLK0=1800
+run "$M" eye --params "$TMP/long.txt" --codes "$TMP/c15.txt" --bits 127
+check margin_long_clock model_margin_mv 100 0.5
+run "$M" eye --params "$TMP/long.txt" --codes "$TMP/c15cd2.txt" --bits 127
+check margin_long_clock_crossing model_margin_mv 0 0.5
+run "$M" ber --params "$TMP/long.txt" --codes "$TMP/c15.txt"
+check ber_long_clock log10_ber -544.96 0.1
 # the other order: the even slicer on the crossing (cd 2, 350 ps), the odd one (ckb 750) at 600
 gen_codes "$TMP/c15cd2.txt" 15 0 0 0 8 2
 run "$M" eye --params "$TMP/ckb.txt" --codes "$TMP/c15cd2.txt" --bits 127
