@@ -13,7 +13,9 @@ RTL_LIST := $(if $(wildcard $(RTL)/files.f),$(addprefix $(RTL)/,$(shell grep -v 
 
 all: $(BIN)
 
-$(BIN): $(SRCS) $(HDRS) $(RTL_LIST)
+# Verilator is always asked: it rebuilds only what changed (it keeps its own record of the RTL it
+# read), so an RTL file older than the binary (a checkout keeps commit times) is never missed
+$(BIN): $(SRCS) $(HDRS) $(RTL_LIST) FORCE
 	@test -n "$(RTL_LIST)" || { echo "model: no SystemVerilog in $(RTL)" >&2; exit 1; }
 	@mkdir -p $(OBJ)
 	$(VERILATOR) --cc --exe --build -j 2 --top-module gwafir_ctrl --Mdir $(OBJ) \
@@ -24,4 +26,6 @@ $(BIN): $(SRCS) $(HDRS) $(RTL_LIST)
 clean:
 	rm -rf $(OBJ) $(BIN)
 
-.PHONY: all clean
+FORCE:
+
+.PHONY: all clean FORCE
