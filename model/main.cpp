@@ -253,7 +253,8 @@ int cmd_train(int argc, char** argv) {
     // 2. the worst skew: 1/16-UI sweep, victim on its skew-0 codes with the FEXT taps at 0
     SkewSweep sw = worst_skew(lm, k0, 0, 127);
     const double worst_s = sw.worst_s_ps;
-    std::fprintf(stderr, "model: skew sweep (FEXT taps 0), eye height:");
+    std::fprintf(stderr, "model: skew sweep on the victim's skew-0 codes (c %d p %d ld %d cd %d t %d vr %d), "
+                         "FEXT taps 0, eye height:", k0.c, k0.p, k0.ld, k0.cd, k0.t, k0.vr);
     for (size_t q = 0; q < sw.s_ps.size(); ++q) std::fprintf(stderr, " %zu/16 %.1f", q, sw.height_mv[q]);
     std::fprintf(stderr, " mV\n");
 
