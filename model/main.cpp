@@ -12,6 +12,9 @@
 //       the FEXT tap's reach, lag and the FEXT it leaves (xtalk.hpp), at cursor code C (15).
 //   sweep --params P --codes F
 //       the victim's eye height at each 1/16-UI skew of its neighbours, FEXT taps at 0; the worst.
+//   refs --params P --codes F
+//       the logic bench's references on given codes (every lane): eye-centre cd, nominal vr, best
+//       FEXT codes at the sampling phase.
 //   ber --params P --codes F [--seed N] [--noise-mv 2] [--jitter-ps 8]
 //       the statistical eye's error rate on given codes (ber.hpp), an estimate.
 // Every fault in the input is an error on stderr with exit status 1; nothing is printed as a
@@ -408,6 +411,31 @@ int cmd_sweep(int argc, char** argv) {
     return 0;
 }
 
+// the references the logic bench's checks hold the logic to (logic_case.hpp), every lane of the
+// bundle on the given codes and skew: the eye's centre cd, lane 7's nominal vr and best FEXT codes
+int cmd_refs(int argc, char** argv) {
+    Opts o(argc, argv, 2, {"params", "codes"});
+    Params P = read_params(o.str("params"));
+    CodesFile cf = read_codes(o.str("codes"));
+    if (cf.skew_l_ui != cf.skew_r_ui)
+        throw Error("refs: the bundle has one skew: skew_l_ui and skew_r_ui must be equal");
+    Responses R = responses_25mm(P);
+    Bundle B(P, R, 1);
+    B.set_skew(cf.skew_l_ui * P.ui_ps);
+    for (auto& k : B.codes) k = cf.k;
+    std::vector<int> mask;
+    int centre = eye_centre_cd(B, -1, &mask);
+    std::string m;
+    for (int v : mask) m += v ? '1' : '0';
+    std::fprintf(stderr, "refs: open cd codes %s\n", m.c_str());
+    Surround s = B.surround(kVictim);
+    figure("eye_centre_cd", centre, "%.0f");
+    figure("nominal_vr", nominal_vr(B, kVictim), "%.0f");
+    figure("best_sampled_code_l", best_sampled_code(B.lm, cf.k, s, 0, 0, 127), "%.0f");
+    figure("best_sampled_code_r", best_sampled_code(B.lm, cf.k, s, 1, 0, 127), "%.0f");
+    return 0;
+}
+
 int cmd_fext(int argc, char** argv) {
     Opts o(argc, argv, 2, {"params", "c"});
     Params P = read_params(o.str("params"));
@@ -459,6 +487,7 @@ int main(int argc, char** argv) {
         "       gwafir_model logic --case F\n"
         "       gwafir_model fext --params P [--c C]\n"
         "       gwafir_model sweep --params P --codes F\n"
+        "       gwafir_model refs --params P --codes F\n"
         "       gwafir_model ber --params P --codes F [--seed N] [--noise-mv X] [--jitter-ps X]\n";
     try {
         if (argc < 2) throw gw::Error(std::string("no sub-command\n") + usage);
@@ -468,6 +497,7 @@ int main(int argc, char** argv) {
         if (cmd == "logic") return gw::cmd_logic(argc, argv);
         if (cmd == "fext") return gw::cmd_fext(argc, argv);
         if (cmd == "sweep") return gw::cmd_sweep(argc, argv);
+        if (cmd == "refs") return gw::cmd_refs(argc, argv);
         if (cmd == "ber") return gw::cmd_ber(argc, argv);
         if (cmd == "--help" || cmd == "help") { std::fputs(usage, stdout); return 0; }
         throw gw::Error("unknown sub-command '" + cmd + "'\n" + usage);

@@ -48,17 +48,17 @@ refused() {
 #   s_c: A (mV) rising linearly over 100 ps from TD, plus POST more from TD + 500 (a post-cursor)
 #   s_p: PA rising over 100 ps from TD + 500 (taken at ld_ref = 8)
 #   s_x*: XA * exp(-((t - XT)/XW)^2) (FEXT bump, XW 60), s_f*: FA * exp(-((t - FT)/60)^2)
-#   levels: y0_c = -A/2, y1_c = +A/2, yoff 0; g tables linear (k/15); ladder 10 mV a code;
+#   levels: y0_c = -A/2 + YS, y1_c = +A/2 + YS (YS 0), yoff 0; vref 11 mV a trim code, rising; g tables linear (k/15); ladder 10 mV a code;
 #   clk(cd) = CLK0 + 25 cd (CLK0 300); ckb = CKB; aperture 0; sigma SIG
 gen_params() {
     local f=$1; shift
     awk -v A=200 -v TD=300 -v POST=0 -v PA=0 -v XA=-25 -v XT=300 -v FA=50 -v FT=300 -v CKB=500 \
-        -v SIG=0 -v D9=509 -v XW=60 -v CLK0=300 "$@" 'BEGIN {
+        -v SIG=0 -v D9=509 -v XW=60 -v CLK0=300 -v YS=0 "$@" 'BEGIN {
         n = 400; dt = 5
         print "# test parameters written by tests/model/run.sh (ideal shapes, not a corner)"
         print "corner = tt"; print "vdd_v = 1.8"; print "ui_ps = 500"; print "dt_ps = 5"; print "n_resp = " n
         line("s_c", 0); line("s_p", 1); line("s_xl", 2); line("s_xr", 2); line("s_fl", 3); line("s_fr", 3)
-        print "y0_c_mv = " (-A / 2); print "y1_c_mv = " (A / 2)
+        print "y0_c_mv = " (-A / 2 + YS); print "y1_c_mv = " (A / 2 + YS)
         print "y0_p_mv = -50"; print "y1_p_mv = 50"; print "yoff_mv = 0"
         print "pad_lo_mv = 1060"; print "pad_hi_mv = 1800"
         s = "vref_mv ="; for (v = 0; v < 16; v++) s = s " " (1425 + 11 * (v - 8)); print s
@@ -198,6 +198,25 @@ check worst_skew_mid worst_skew_ui 0.594 0.035
 gen_params "$TMP/w2.txt" -v FA=0 -v XW=150 -v XT=200
 run "$M" sweep --params "$TMP/w2.txt" --codes "$TMP/c15.txt"
 check worst_skew_late worst_skew_ui 0.781 0.035
+
+# --- the logic bench's references (refs), all lanes on the codes given
+# eye centre: with the ideal pulse every sampling phase is open but the crossing (350 ps + k UI):
+# clk = 300 + 25 cd closes cd 2 and 22 only; the widest open run 3..21 has its centre at 12
+run "$M" refs --params "$TMP/q.txt" --codes "$TMP/c15.txt"
+check refs_eye_centre eye_centre_cd 12 0 nominal_vr 8 0
+# 100 ps more clock delay closes cd 18 only: runs 0..17 and 19..31, the first the widest: 8
+gen_params "$TMP/q4.txt" -v XA=0 -v FA=0 -v CLK0=400
+run "$M" refs --params "$TMP/q4.txt" --codes "$TMP/c15.txt"
+check refs_eye_centre_first_run eye_centre_cd 8 0
+# the levels 15 mV above the threshold at vr 8; a code moves the summing node by
+# -11 mV x 200/740 = -2.97 mV (a higher vref lowers y): vr 13 centres it (a sign slip gives 3)
+gen_params "$TMP/ys.txt" -v XA=0 -v FA=0 -v YS=15
+run "$M" refs --params "$TMP/ys.txt" --codes "$TMP/c15.txt"
+check refs_nominal_vr nominal_vr 13 0
+# the FEXT at the sampling phase (skew 0.5, cd 10): -25 mV bumps, the tap +50 of the same shape:
+# best code +7 or +8 (g 0.467 or 0.533 against 0.5); a swapped sign would give -7 or -8
+run "$M" refs --params "$TMP/xf.txt" --codes "$TMP/xf.c"
+check refs_best_code best_sampled_code_l 7.5 0.5 best_sampled_code_r 7.5 0.5
 
 # --- FEXT reach, lag and what the best code leaves
 # bumps -25 (FEXT) and +50 (tap) of the same shape: reach 2.00; lag 0; best code +7 or +8
