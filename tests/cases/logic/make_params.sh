@@ -19,6 +19,7 @@
 # as rtl/sslms.sv's VR_SIGN = +1 takes it), so that the offset loop has something to move.
 # The model binary (build/model/gwafir_model fext) gives the taps' reach.
 set -euo pipefail
+trap 'echo "make_params: failed at line $LINENO" >&2' ERR
 base=${1:?usage: make_params.sh CHARACTERISED_TT_PARAMS "RUN"}
 run=${2:?usage: make_params.sh CHARACTERISED_TT_PARAMS "RUN"}
 here=$(cd "$(dirname "$0")" && pwd)
@@ -44,7 +45,9 @@ header() {  # header OUT WHAT
         echo "# gwafir logic-bench parameter set ($1), written by tests/cases/logic/make_params.sh"
         echo "# from a characterised tt parameter file: $run"
         echo "# edit: $2"
-        [ "$vref_flat" = 1 ] && echo "# edit: vref_mv, 16 equal values in the characterised file (vref_gen has no trim yet), replaced by the architecture's trim: vref(8) + 11.25 mV x (vr - 8)"
+        if [ "$vref_flat" = 1 ]; then
+            echo "# edit: vref_mv, 16 equal values in the characterised file (vref_gen has no trim yet), replaced by the architecture's trim: vref(8) + 11.25 mV x (vr - 8)"
+        fi
     } > "$here/$1"
 }
 # edit OUT WHAT AWK-PROGRAM: the characterised file's lines through the program (which gets the
