@@ -331,8 +331,10 @@ int cmd_train(int argc, char** argv) {
         std::fprintf(stderr, "model: train_words not printed: training did not end DONE with "
                              "error-free PRBS on all 16 lanes at %s\n",
                      !ok0 ? "skew 0" : "the worst skew");
-    figure("train_words_skew0", static_cast<double>(r0.words), "%.0f");
-    figure("train_words_worst", static_cast<double>(r1.words), "%.0f");
+    // words run from reset to DONE, FAIL or the cap, whichever came first (train_words above is the
+    // row's figure, printed only for a DONE with every lane error-free)
+    figure("words_run_skew0", static_cast<double>(r0.words), "%.0f");
+    figure("words_run_worst", static_cast<double>(r1.words), "%.0f");
     figure("train_done", (r0.done && r1.done) ? 1 : 0, "%.0f");
     figure("train_check_errors", static_cast<double>(err0 + err1), "%.0f");
     figure("train_check_bits", static_cast<double>(r0.check_bits * kLanes * 2), "%.0f");
