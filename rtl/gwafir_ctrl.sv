@@ -1,8 +1,12 @@
-// gwafir_ctrl: controller of the 16-lane receive bundle (architecture sect. 4), clk125 domain.
-// Skeleton: ports as the interface fixes them; every output comes from a register reset to a
-// safe value (codes 0, vr 8 = untrimmed divider, t 16 = mid-scale ladder, cd 16 = mid-range).
-// The lanes' logic (demux, PRBS7, SS-LMS), the delay search, the sequencer and the registers
-// are instanced here as they land.
+// gwafir_ctrl: the controller of the 16-lane receive bundle (architecture sect. 4), on clk125 from
+// clk_buf; clk250 clocks only the 8:16 input registers.
+//   16 x lane_ctrl { demux8to16, prbs7_gen, prbs7_chk, sslms } + dsearch + seq + regs
+// Lane i's left neighbour is lane i-1 and its right lane i+1: its FEXT taps read their decided
+// bits and locks; lane 0 has no left neighbour and lane NL-1 no right (those taps hold 0, DR8).
+// Every output comes straight from a register: codes from the loops' and searches' registers,
+// flags from the sequencer's, es from its own register below. After reset: c, p, fl, fr, ld = 0,
+// t = 16, vr = 8, cd = 16, es = 0, every lane unlocked, flags 0, state RESET; training then starts
+// by itself (regs: CTRL.hold keeps it waiting). The register map is in regs.sv.
 module gwafir_ctrl #(parameter int NL = 16) (
   input  logic            clk125,    // word clock (clk_buf's ck125)
   input  logic            clk250,    // the demux's word clock; only the 8:16 input register uses it
@@ -23,45 +27,107 @@ module gwafir_ctrl #(parameter int NL = 16) (
   output logic            fext_reach, no_eye, timeout, done, fail,
   output logic [3:0]      state      // sequencer state (RESET, CLK_SWEEP, LEVEL, LOAD_SEARCH, FEXT, FINAL, CHECK, DONE, FAIL)
 );
-  // the skeleton does not use the data inputs yet
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic unused_in;
-  assign unused_in = ^{w, e, reg_addr, clk250};
-  /* verilator lint_on UNUSEDSIGNAL */
+  localparam logic [3:0] LD_INIT = 4'd8;   // mid-range until the load search
 
-  // reset synchroniser for the clk125 domain: asynchronous assert, synchronous release
-  logic [1:0] rst125_q;
+  // ---- resets: asynchronous assert, release synchronised in each clock's domain
+  logic [1:0] r125_q, r250_q;
   always_ff @(posedge clk125 or negedge rst_n)
-    if (!rst_n) rst125_q <= 2'b00;
-    else        rst125_q <= {rst125_q[0], 1'b1};
+    if (!rst_n) r125_q <= 2'b00;
+    else        r125_q <= {r125_q[0], 1'b1};
+  always_ff @(posedge clk250 or negedge rst_n)
+    if (!rst_n) r250_q <= 2'b00;
+    else        r250_q <= {r250_q[0], 1'b1};
+  logic rst125_n, rst250_n;
+  assign rst125_n = r125_q[1];
+  assign rst250_n = r250_q[1];
 
-  logic [NL*5-1:0] c_q, p_q, fl_q, fr_q, t_q;
-  logic [NL*4-1:0] ld_q, vr_q;
-  logic [NL-1:0]   es_q, unlocked_q;
-  logic [4:0]      cd_q;
-  logic [15:0]     rdata_q;
-  logic [3:0]      state_q;
-  logic            fext_reach_q, no_eye_q, timeout_q, done_q, fail_q;
+  // ---- registers
+  logic            restart, hold, manual;
+  logic [2:0]      tscale;
+  logic [4:0]      t_init, cd_man;
+  logic [3:0]      vr_init;
+  logic [NL*5-1:0] ov_c, ov_p, ov_fl, ov_fr, ov_t;
+  logic [NL*4-1:0] ov_ld, ov_vr;
+  logic [NL-1:0]   ov_es;
 
-  always_ff @(posedge clk125 or negedge rst_n)
-    if (!rst_n) begin
-      c_q <= '0; p_q <= '0; fl_q <= '0; fr_q <= '0;
-      t_q <= {NL{5'd16}};
-      ld_q <= {NL{4'd8}};
-      vr_q <= {NL{4'd8}};
-      es_q <= '0; unlocked_q <= '1;
-      cd_q <= 5'd16;
-      rdata_q <= '0;
-      state_q <= 4'd0;
-      fext_reach_q <= 1'b0; no_eye_q <= 1'b0; timeout_q <= 1'b0; done_q <= 1'b0; fail_q <= 1'b0;
-    end else begin
-      rdata_q <= (rst125_q[1] && reg_we) ? reg_wdata : rdata_q;
-    end
+  // ---- per-lane signals
+  logic [15:0]     x      [NL];
+  logic [NL-1:0]   xp, locked, bad, t_rest, vr_rest, reach_l, reach_r;
+  logic [NL*16-1:0] errcnt;
+  logic [NL*4-1:0] miss;
 
-  assign c = c_q;  assign p = p_q;  assign fl = fl_q;  assign fr = fr_q;
-  assign ld = ld_q; assign t = t_q; assign es = es_q;  assign vr = vr_q;
-  assign cd = cd_q; assign unlocked = unlocked_q;
-  assign reg_rdata = rdata_q; assign state = state_q;
-  assign fext_reach = fext_reach_q; assign no_eye = no_eye_q; assign timeout = timeout_q;
-  assign done = done_q; assign fail = fail_q;
+  // ---- sequencer and searches
+  logic            sweep_start, ld_start, seq_load, en_c, en_p, en_f, en_t, en_vr, seq_es, clr;
+  logic [4:0]      c_init;
+  logic            sweep_done, sweep_no_eye, ld_done, ld_adapt;
+  logic [NL-1:0]   excl;
+  logic [2:0]      t_off;
+  logic [4:0]      win_centre;
+  logic [5:0]      win_width;
+
+  logic            lane_load;
+  assign lane_load = seq_load || manual;
+
+  for (genvar i = 0; i < NL; i++) begin : g_lane
+    localparam bit HL = (i > 0);
+    localparam bit HR = (i < NL - 1);
+    localparam int IL = (i > 0) ? i - 1 : i;
+    localparam int IR = (i < NL - 1) ? i + 1 : i;
+    lane_ctrl #(.HAS_L(HL), .HAS_R(HR)) u_lane (
+      .clk250(clk250), .rst250_n(rst250_n), .clk125(clk125), .rst_n(rst125_n),
+      .w8(w[8*i +: 8]), .e4(e[4*i +: 4]),
+      .x(x[i]), .xp(xp[i]), .locked(locked[i]), .bad(bad[i]),
+      .errcnt(errcnt[16*i +: 16]), .clr(clr),
+      .al(x[IL]), .alp(xp[IL]), .al_lock(HL && locked[IL]),
+      .ar(x[IR]), .arp(xp[IR]), .ar_lock(HR && locked[IR]),
+      .load(lane_load),
+      .c_ld (manual ? ov_c[5*i +: 5]  : c_init),
+      .p_ld (manual ? ov_p[5*i +: 5]  : 5'd0),
+      .fl_ld(manual ? ov_fl[5*i +: 5] : 5'd0),
+      .fr_ld(manual ? ov_fr[5*i +: 5] : 5'd0),
+      .t_ld (manual ? ov_t[5*i +: 5]  : t_init),
+      .vr_ld(manual ? ov_vr[4*i +: 4] : vr_init),
+      .en_c(en_c), .en_p(en_p), .en_f(en_f), .en_t(en_t), .en_vr(en_vr), .t_off(t_off),
+      .c(c[5*i +: 5]), .p(p[5*i +: 5]), .fl(fl[5*i +: 5]), .fr(fr[5*i +: 5]), .t(t[5*i +: 5]),
+      .vr(vr[4*i +: 4]), .miss(miss[4*i +: 4]),
+      .t_rest(t_rest[i]), .vr_rest(vr_rest[i]), .reach_l(reach_l[i]), .reach_r(reach_r[i]));
+  end
+
+  dsearch #(.NL(NL)) u_search (
+    .clk(clk125), .rst_n(rst125_n), .tscale(tscale), .bad(bad), .miss(miss),
+    .sweep_start(sweep_start), .ld_start(ld_start),
+    .manual(manual), .cd_man(cd_man), .ld_load(lane_load),
+    .ld_in(manual ? ov_ld : {NL{LD_INIT}}),
+    .cd(cd), .ld(ld), .sweep_done(sweep_done), .no_eye(sweep_no_eye), .excl(excl),
+    .win_centre(win_centre), .win_width(win_width),
+    .ld_done(ld_done), .ld_adapt(ld_adapt), .t_off(t_off));
+
+  seq #(.NL(NL)) u_seq (
+    .clk(clk125), .rst_n(rst125_n), .restart(restart), .hold(hold), .manual(manual),
+    .tscale(tscale), .locked(locked), .bad(bad), .t_rest(t_rest), .vr_rest(vr_rest),
+    .reach(|{reach_l, reach_r}), .sweep_done(sweep_done), .sweep_no_eye(sweep_no_eye),
+    .excl(excl), .ld_done(ld_done), .ld_adapt(ld_adapt),
+    .sweep_start(sweep_start), .ld_start(ld_start), .load(seq_load), .c_init(c_init),
+    .en_c(en_c), .en_p(en_p), .en_f(en_f), .en_t(en_t), .en_vr(en_vr), .es(seq_es), .clr(clr),
+    .state(state), .done(done), .fail(fail), .timeout(timeout), .no_eye(no_eye),
+    .fext_reach(fext_reach), .unlocked(unlocked));
+
+  // es from a register: the sequencer's test, or the override in manual mode
+  logic [NL-1:0] es_q;
+  always_ff @(posedge clk125 or negedge rst125_n)
+    if (!rst125_n) es_q <= '0;
+    else           es_q <= manual ? ov_es : {NL{seq_es}};
+  assign es = es_q;
+
+  regs #(.NL(NL)) u_regs (
+    .clk(clk125), .rst_n(rst125_n), .we(reg_we), .addr(reg_addr), .wdata(reg_wdata),
+    .rdata(reg_rdata),
+    .restart(restart), .hold(hold), .manual(manual), .tscale(tscale), .t_init(t_init),
+    .vr_init(vr_init), .cd_man(cd_man),
+    .ov_c(ov_c), .ov_p(ov_p), .ov_fl(ov_fl), .ov_fr(ov_fr), .ov_t(ov_t), .ov_ld(ov_ld),
+    .ov_vr(ov_vr), .ov_es(ov_es),
+    .c(c), .p(p), .fl(fl), .fr(fr), .t(t), .ld(ld), .vr(vr), .es(es), .locked(locked),
+    .errcnt(errcnt), .cd(cd), .state(state), .done(done), .fail(fail), .timeout(timeout),
+    .no_eye(no_eye), .fext_reach(fext_reach), .unlocked(unlocked), .excl(excl),
+    .win_centre(win_centre), .win_width(win_width));
 endmodule

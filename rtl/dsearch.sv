@@ -1,0 +1,248 @@
+// dsearch: the delay searches. The clock delay cd (shared by the bundle) and each lane's
+// delay-line load code ld.
+//
+// cd: every change goes through one walker that moves cd one code a word towards its target, so
+// no sweep, search result or manual write ever jumps it (cd clocks the controller itself through
+// clk_dly and clk_buf, DR5). A sweep walks to code 0, then dwells DWELL words at each code up to
+// N_CD - 1; after BLANK words (the checkers re-acquire after a step) a lane passes a code when
+// none of its remaining words is bad (unlocked or with an error). A lane with no passing code is
+// left out of the bundle's AND and flagged (excl, DR8); cd_window centres the widest run of the
+// AND of the others (DR4). With no eye the walker returns cd to mid-range.
+// ld: for each code 0..15, all lanes together, the cursor and post loops adapt LD_ADAPT words
+// (ld_adapt), then, frozen, each lane counts its '1' samples at or below the threshold lowered by
+// 1, 2, 3 and 4 ladder codes (LD_SUB words each, the first LD_BLANK words skipped): a weighted
+// count of the '1's' lower tail, which the post tap leaves smallest where the delay line makes
+// one UI. Each lane keeps the widest run of codes at its least count, streaming, and takes the
+// run's centre (lower middle).
+// tscale shortens the load search's adapt and count windows by 2^tscale (tests only); the cd
+// dwell is not scaled, as a shorter one would judge codes on fewer bits.
+module dsearch #(
+  parameter int NL       = 16,
+  parameter int N_CD     = 32,
+  parameter int DWELL    = 256,
+  parameter int BLANK    = 32,
+  parameter int LD_ADAPT = 4096,
+  parameter int LD_SUB   = 512,
+  parameter int LD_BLANK = 8
+) (
+  input  logic            clk,
+  input  logic            rst_n,
+  input  logic [2:0]      tscale,
+  input  logic [NL-1:0]   bad,          // lanes' last word bad
+  input  logic [NL*4-1:0] miss,         // lanes' tail samples this word
+  input  logic            sweep_start,
+  input  logic            ld_start,
+  input  logic            manual,       // cd follows cd_man (one code a word); ld loads ld_in
+  input  logic [4:0]      cd_man,
+  input  logic            ld_load,
+  input  logic [NL*4-1:0] ld_in,
+  output logic [4:0]      cd,
+  output logic [NL*4-1:0] ld,
+  output logic            sweep_done,   // one cycle, cd at its new place
+  output logic            no_eye,       // of the last sweep
+  output logic [NL-1:0]   excl,         // lanes without a passing code in the last sweep
+  output logic [4:0]      win_centre,
+  output logic [5:0]      win_width,
+  output logic            ld_done,      // one cycle
+  output logic            ld_adapt,     // the loops adapt (load search)
+  output logic [2:0]      t_off         // threshold lowered for the tail count
+);
+  // ---------------------------------------------------------------- cd walker
+  logic [4:0] cd_q, tgt_q;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)             cd_q <= 5'd16;
+    else if (tgt_q > cd_q)  cd_q <= cd_q + 5'd1;
+    else if (tgt_q < cd_q)  cd_q <= cd_q - 5'd1;
+  assign cd = cd_q;
+
+  // ---------------------------------------------------------------- cd sweep
+  typedef enum logic [2:0] {SW_IDLE, SW_WALK0, SW_DWELL, SW_SCAN, SW_WAIT, SW_WALKC} sw_t;
+  sw_t sw_q;
+  logic [4:0]      k_q;
+  logic [8:0]      dw_q;
+  logic [NL-1:0]   pass_q, excl_q;
+  logic [N_CD-1:0] mask_q [NL];
+  logic            swdone_q, no_eye_q, wstart_q;
+
+  // AND of the masks of the lanes that passed somewhere; nothing when no lane did
+  logic [N_CD-1:0] and_m;
+  logic [NL-1:0]   incl;
+  always_comb begin
+    and_m = '1;
+    for (int i = 0; i < NL; i++) begin
+      incl[i] = (mask_q[i] != '0);
+      if (incl[i]) and_m = and_m & mask_q[i];
+    end
+    if (incl == '0) and_m = '0;
+  end
+
+  logic          w_done, w_no_eye;
+  logic [4:0]    w_centre;
+  logic [5:0]    w_width;
+  /* verilator lint_off PINCONNECTEMPTY */
+  cd_window #(.N(N_CD), .CW(5)) u_win (.clk(clk), .rst_n(rst_n), .start(wstart_q), .mask(and_m),
+    .busy(), .done(w_done), .centre(w_centre), .width(w_width), .no_eye(w_no_eye));
+  /* verilator lint_on PINCONNECTEMPTY */
+
+  logic [NL-1:0] pass_d;
+  assign pass_d = (dw_q >= 9'(BLANK)) ? (pass_q & ~bad) : pass_q;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      sw_q <= SW_IDLE; k_q <= '0; dw_q <= '0; pass_q <= '1; excl_q <= '0; tgt_q <= 5'd16;
+      swdone_q <= 1'b0; no_eye_q <= 1'b0; wstart_q <= 1'b0;
+      for (int i = 0; i < NL; i++) mask_q[i] <= '0;
+    end else begin
+      swdone_q <= 1'b0;
+      wstart_q <= 1'b0;
+      if (manual) begin
+        sw_q  <= SW_IDLE;
+        tgt_q <= cd_man;
+      end else begin
+        case (sw_q)
+          SW_IDLE: if (sweep_start) begin
+            tgt_q <= '0;
+            sw_q  <= SW_WALK0;
+          end
+          SW_WALK0: if (cd_q == '0) begin
+            k_q <= '0; dw_q <= '0; pass_q <= '1;
+            sw_q <= SW_DWELL;
+          end
+          SW_DWELL: begin
+            if (dw_q == 9'(DWELL - 1)) begin
+              for (int i = 0; i < NL; i++) mask_q[i][k_q] <= pass_d[i];
+              dw_q <= '0; pass_q <= '1;
+              if (k_q == 5'(N_CD - 1)) begin
+                sw_q <= SW_SCAN;
+              end else begin
+                k_q   <= k_q + 5'd1;
+                tgt_q <= k_q + 5'd1;        // one code: the walker takes it at the next word
+              end
+            end else begin
+              dw_q   <= dw_q + 9'd1;
+              pass_q <= pass_d;
+            end
+          end
+          SW_SCAN: begin                    // the masks are complete: scan their AND
+            wstart_q <= 1'b1;
+            excl_q   <= ~incl;
+            sw_q     <= SW_WAIT;
+          end
+          SW_WAIT: if (w_done) begin
+            no_eye_q <= w_no_eye;
+            tgt_q    <= w_no_eye ? 5'd16 : w_centre;
+            sw_q     <= SW_WALKC;
+          end
+          SW_WALKC: if (cd_q == tgt_q) begin
+            swdone_q <= 1'b1;
+            sw_q     <= SW_IDLE;
+          end
+          default: sw_q <= SW_IDLE;
+        endcase
+      end
+    end
+
+  assign sweep_done = swdone_q;
+  assign no_eye     = no_eye_q;
+  assign excl       = excl_q;
+  assign win_centre = w_centre;
+  assign win_width  = w_width;
+
+  // ---------------------------------------------------------------- load search
+  typedef enum logic [1:0] {LD_IDLE, LD_ADAPTING, LD_COUNTING} ls_t;
+  ls_t ls_q;
+  logic [3:0]  lk_q;
+  logic [12:0] lc_q;
+  logic [1:0]  sub_q;
+  logic [3:0]  ld_q   [NL];
+  logic [15:0] ms_q   [NL];     // this code's tail count (saturating)
+  logic [15:0] best_q [NL];
+  logic [3:0]  bs_q   [NL];     // widest run at the least count: start, length
+  logic [4:0]  bl_q   [NL];
+  logic [3:0]  rs_q   [NL];     // the run the last code belongs to
+  logic [4:0]  rl_q   [NL];
+  logic        inrun_q[NL];
+  logic        lddone_q;
+
+  logic [12:0] adapt_len, sub_len;
+  assign adapt_len = 13'(LD_ADAPT >> tscale);
+  assign sub_len   = ((13'(LD_SUB) >> tscale) < 13'(2 * LD_BLANK)) ? 13'(2 * LD_BLANK)
+                                                                  : (13'(LD_SUB) >> tscale);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      ls_q <= LD_IDLE; lk_q <= '0; lc_q <= '0; sub_q <= '0; lddone_q <= 1'b0;
+      for (int i = 0; i < NL; i++) begin
+        ld_q[i] <= '0; ms_q[i] <= '0; best_q[i] <= '0; bs_q[i] <= '0; bl_q[i] <= '0;
+        rs_q[i] <= '0; rl_q[i] <= '0; inrun_q[i] <= 1'b0;
+      end
+    end else begin
+      lddone_q <= 1'b0;
+      if (manual || ld_load) begin
+        ls_q <= LD_IDLE;
+        if (ld_load) for (int i = 0; i < NL; i++) ld_q[i] <= ld_in[4*i +: 4];
+      end else begin
+        case (ls_q)
+          LD_IDLE: if (ld_start) begin
+            lk_q <= '0; lc_q <= '0; ls_q <= LD_ADAPTING;
+            for (int i = 0; i < NL; i++) begin
+              ld_q[i] <= '0; bl_q[i] <= '0; rl_q[i] <= '0; inrun_q[i] <= 1'b0;
+            end
+          end
+          LD_ADAPTING: begin
+            if (lc_q >= adapt_len - 13'd1) begin
+              lc_q <= '0; sub_q <= '0; ls_q <= LD_COUNTING;
+              for (int i = 0; i < NL; i++) ms_q[i] <= '0;
+            end else lc_q <= lc_q + 13'd1;
+          end
+          LD_COUNTING: begin
+            for (int i = 0; i < NL; i++) begin
+              logic [16:0] s;
+              logic [15:0] m;
+              logic [4:0]  rl;
+              logic [3:0]  rs;
+              s = {1'b0, ms_q[i]} + ((lc_q >= 13'(LD_BLANK)) ? {13'd0, miss[4*i +: 4]} : 17'd0);
+              m = s[16] ? 16'hffff : s[15:0];
+              ms_q[i] <= m;
+              if (lc_q >= sub_len - 13'd1 && sub_q == 2'd3) begin
+                // this code's count is final: keep the widest run at the least count
+                if (lk_q == '0 || m < best_q[i]) begin
+                  best_q[i] <= m; bs_q[i] <= lk_q; bl_q[i] <= 5'd1;
+                  rs_q[i] <= lk_q; rl_q[i] <= 5'd1; inrun_q[i] <= 1'b1;
+                end else if (m == best_q[i]) begin
+                  rs = inrun_q[i] ? rs_q[i] : lk_q;
+                  rl = inrun_q[i] ? rl_q[i] + 5'd1 : 5'd1;
+                  rs_q[i] <= rs; rl_q[i] <= rl; inrun_q[i] <= 1'b1;
+                  if (rl > bl_q[i]) begin bs_q[i] <= rs; bl_q[i] <= rl; end
+                end else begin
+                  inrun_q[i] <= 1'b0;
+                end
+              end
+            end
+            if (lc_q >= sub_len - 13'd1) begin
+              lc_q <= '0;
+              if (sub_q != 2'd3) sub_q <= sub_q + 2'd1;
+              else if (lk_q != 4'd15) begin
+                lk_q <= lk_q + 4'd1;
+                for (int i = 0; i < NL; i++) ld_q[i] <= lk_q + 4'd1;
+                ls_q <= LD_ADAPTING;
+              end else begin
+                ls_q <= LD_IDLE;
+                lddone_q <= 1'b1;
+              end
+            end else lc_q <= lc_q + 13'd1;
+          end
+          default: ls_q <= LD_IDLE;
+        endcase
+      end
+      // the chosen code, once the last count is in (one cycle after ld_done's edge)
+      if (lddone_q)
+        for (int i = 0; i < NL; i++) ld_q[i] <= bs_q[i] + 4'((bl_q[i] - 5'd1) >> 1);
+    end
+
+  always_comb
+    for (int i = 0; i < NL; i++) ld[4*i +: 4] = ld_q[i];
+  assign ld_done  = lddone_q;
+  assign ld_adapt = (ls_q == LD_ADAPTING);
+  assign t_off    = (ls_q == LD_COUNTING) ? {1'b0, sub_q} + 3'd1 : 3'd0;
+endmodule

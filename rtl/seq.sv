@@ -1,0 +1,220 @@
+// seq: the training sequencer of the bundle (architecture sect. 4). Each step has a time-out in
+// clk125 words; the sum of them, about 185,000 words, stays inside the 262,144 allowed.
+//   RESET       T_RESET words: codes at their start values (c = C_INIT, p = fl = fr = 0,
+//               t = t_init, vr = vr_init, ld = LD_INIT, es = 0); the checkers acquire.
+//   CLK_SWEEP   dsearch sweeps cd over 32 codes x 256 words and centres it; no eye -> FAIL.
+//   LEVEL       c, dLev (t) and vr: es alternates every ES_HALF words between the '1' test
+//               (c and the mean of c that moves t) and the '0' test (vr), the first ES_BLANK words
+//               of each half skipped while the error bits of the other test drain from the demux.
+//               Ends, at the end of a '0' half, once LEVEL_MIN words have passed and every lane in
+//               the window has t and vr at rest; not by T_LEVEL -> time-out.
+//   LOAD_SEARCH dsearch tries ld = 0..15 (16 x 6,144 words), c and p adapting in its windows.
+//   FEXT        c, p, fl, fr adapt for T_FEXT words at the sampling phase the sweep chose.
+//   FINAL       a second sweep on the trained codes re-centres cd (8,192 words), then c, p, fl, fr
+//               adapt T_FINAL words at that final phase; fext_reach is taken at its end.
+//   CHECK       codes frozen: T_CHECK consecutive words with no lane in the window unlocked or in
+//               error; then DONE, or FAIL if a lane is unlocked; not within T_CHECK + CHECK_SLACK
+//               -> time-out.
+//   DONE, FAIL  rest there until a restart; FAIL keeps its cause (timeout, no_eye, unlocked).
+// tscale divides every step's words by 2^tscale (not the sweeps' dwell), for tests only.
+// hold keeps the sequencer in RESET; manual freezes it, every loop stopped, while the register
+// block drives the codes.
+module seq #(
+  parameter int NL          = 16,
+  parameter int T_RESET     = 64,
+  parameter int T_SWEEP     = 32 * 256 + 128,   // the sweep and its walks
+  parameter int T_LEVEL     = 32768,
+  parameter int LEVEL_MIN   = 4096,
+  parameter int T_LOAD      = 16 * 6144 + 64,
+  parameter int T_FEXT      = 16384,
+  parameter int T_FINAL     = 16384,
+  parameter int T_CHECK     = 4096,
+  parameter int CHECK_SLACK = 64,
+  parameter int ES_HALF     = 32,
+  parameter int ES_BLANK    = 8,
+  parameter int C_INIT      = 13
+) (
+  input  logic          clk,
+  input  logic          rst_n,
+  input  logic          restart,      // one cycle
+  input  logic          hold,
+  input  logic          manual,
+  input  logic [2:0]    tscale,
+  input  logic [NL-1:0] locked,
+  input  logic [NL-1:0] bad,
+  input  logic [NL-1:0] t_rest,
+  input  logic [NL-1:0] vr_rest,
+  input  logic          reach,        // any FEXT tap beyond its reach
+  input  logic          sweep_done,
+  input  logic          sweep_no_eye,
+  input  logic [NL-1:0] excl,
+  input  logic          ld_done,
+  input  logic          ld_adapt,
+  output logic          sweep_start,
+  output logic          ld_start,
+  output logic          load,         // lanes take their start codes
+  output logic [4:0]    c_init,
+  output logic          en_c, en_p, en_f, en_t, en_vr,
+  output logic          es,
+  output logic          clr,          // clears the lanes' error counters (CHECK)
+  output logic [3:0]    state,
+  output logic          done,
+  output logic          fail,
+  output logic          timeout,
+  output logic          no_eye,
+  output logic          fext_reach,
+  output logic [NL-1:0] unlocked
+);
+  typedef enum logic [3:0] {RESET = 4'd0, CLK_SWEEP = 4'd1, LEVEL = 4'd2, LOAD_SEARCH = 4'd3,
+                            FEXT = 4'd4, FINAL = 4'd5, CHECK = 4'd6, DONE = 4'd7,
+                            FAIL = 4'd8} st_t;
+  st_t         st_q;
+  logic [16:0] cnt_q;               // words in this step
+  logic [16:0] ok_q;                // CHECK: consecutive clean words
+  logic        sub_q;               // FINAL: 0 sweeping, 1 adapting
+  logic        es_q;
+  logic [5:0]  ph_q;                // words into this es half
+  logic        swst_q, ldst_q, clr_q;
+  logic        to_q, ne_q, fr_q;
+  logic [NL-1:0] unl_q;
+  logic        done_q, fail_q;     // the state's flags, a word after it, from registers
+
+  function automatic logic [16:0] sc(input logic [16:0] n, input logic [2:0] s);
+    logic [16:0] v;
+    v = n >> s;
+    return (v < 17'd16) ? 17'd16 : v;
+  endfunction
+
+  logic [16:0] t_reset, t_level, level_min, t_fext, t_final, t_check;
+  assign t_reset   = sc(17'(T_RESET), tscale);
+  assign t_level   = sc(17'(T_LEVEL), tscale);
+  assign level_min = sc(17'(LEVEL_MIN), tscale);
+  assign t_fext    = sc(17'(T_FEXT), tscale);
+  assign t_final   = sc(17'(T_FINAL), tscale);
+  assign t_check   = sc(17'(T_CHECK), tscale);
+
+  logic settled, clean, blank, half_end;
+  assign settled  = &((t_rest & vr_rest) | excl);
+  assign clean    = ~|(bad & ~excl);
+  assign blank    = (cnt_q < 17'(ES_BLANK));
+  assign half_end = (ph_q == 6'(ES_HALF - 1));
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      st_q <= RESET; cnt_q <= '0; ok_q <= '0; sub_q <= 1'b0; es_q <= 1'b0; ph_q <= '0;
+      swst_q <= 1'b0; ldst_q <= 1'b0; clr_q <= 1'b0;
+      to_q <= 1'b0; ne_q <= 1'b0; fr_q <= 1'b0; unl_q <= '1;
+      done_q <= 1'b0; fail_q <= 1'b0;
+    end else if (restart) begin
+      st_q <= RESET; cnt_q <= '0; ok_q <= '0; sub_q <= 1'b0; es_q <= 1'b0; ph_q <= '0;
+      swst_q <= 1'b0; ldst_q <= 1'b0; clr_q <= 1'b0;
+      to_q <= 1'b0; ne_q <= 1'b0; fr_q <= 1'b0; unl_q <= '1;
+      done_q <= 1'b0; fail_q <= 1'b0;
+    end else if (!manual) begin
+      done_q <= (st_q == DONE);
+      fail_q <= (st_q == FAIL);
+      swst_q <= 1'b0;
+      ldst_q <= 1'b0;
+      clr_q  <= 1'b0;
+      if (st_q != FAIL) unl_q <= ~locked;      // FAIL keeps the lanes that caused it
+      cnt_q <= cnt_q + 17'd1;
+      case (st_q)
+        RESET: begin
+          es_q <= 1'b0;
+          if (hold) cnt_q <= '0;
+          else if (cnt_q >= t_reset - 17'd1) begin
+            st_q <= CLK_SWEEP; cnt_q <= '0; swst_q <= 1'b1;
+          end
+        end
+        CLK_SWEEP: begin
+          if (sweep_done) begin
+            cnt_q <= '0; ph_q <= '0; es_q <= 1'b0;
+            if (sweep_no_eye) begin ne_q <= 1'b1; st_q <= FAIL; end
+            else st_q <= LEVEL;
+          end else if (cnt_q >= 17'(T_SWEEP)) begin
+            to_q <= 1'b1; st_q <= FAIL;
+          end
+        end
+        LEVEL: begin
+          ph_q <= half_end ? '0 : ph_q + 6'd1;
+          if (half_end) es_q <= ~es_q;
+          if (half_end && es_q && settled && cnt_q >= level_min) begin
+            st_q <= LOAD_SEARCH; cnt_q <= '0; es_q <= 1'b0;
+          end else if (cnt_q >= t_level - 17'd1) begin
+            to_q <= 1'b1; st_q <= FAIL; es_q <= 1'b0;
+          end
+        end
+        LOAD_SEARCH: begin
+          if (cnt_q == 17'(ES_BLANK)) ldst_q <= 1'b1;
+          if (ld_done) begin
+            st_q <= FEXT; cnt_q <= '0;
+          end else if (cnt_q >= 17'(T_LOAD)) begin
+            to_q <= 1'b1; st_q <= FAIL;
+          end
+        end
+        FEXT: begin
+          if (cnt_q >= t_fext - 17'd1) begin
+            st_q <= FINAL; cnt_q <= '0; sub_q <= 1'b0; swst_q <= 1'b1;
+          end
+        end
+        FINAL: begin
+          if (!sub_q) begin
+            if (sweep_done) begin
+              cnt_q <= '0;
+              if (sweep_no_eye) begin ne_q <= 1'b1; st_q <= FAIL; end
+              else sub_q <= 1'b1;
+            end else if (cnt_q >= 17'(T_SWEEP)) begin
+              to_q <= 1'b1; st_q <= FAIL;
+            end
+          end else if (cnt_q >= t_final - 17'd1) begin
+            fr_q <= reach;
+            st_q <= CHECK; cnt_q <= '0; ok_q <= '0; clr_q <= 1'b1;
+          end
+        end
+        CHECK: begin
+          ok_q <= clean ? ok_q + 17'd1 : 17'd0;
+          if (clean && ok_q >= t_check - 17'd1) begin
+            if (locked == '1) st_q <= DONE;
+            else              st_q <= FAIL;
+          end else if (cnt_q >= t_check + 17'(CHECK_SLACK) - 17'd1) begin
+            to_q <= 1'b1; st_q <= FAIL;
+          end
+        end
+        DONE: cnt_q <= cnt_q;
+        FAIL: cnt_q <= cnt_q;
+        default: st_q <= FAIL;
+      endcase
+    end
+
+  // loop enables: combinational from the step's registers, so they change with the step
+  logic run;
+  assign run = !manual && !restart;
+  always_comb begin
+    en_c = 1'b0; en_p = 1'b0; en_f = 1'b0; en_t = 1'b0; en_vr = 1'b0;
+    if (run) case (st_q)
+      LEVEL: begin
+        en_c  = !es_q && (ph_q >= 6'(ES_BLANK));
+        en_t  = en_c;
+        en_vr =  es_q && (ph_q >= 6'(ES_BLANK));
+      end
+      LOAD_SEARCH: begin en_c = ld_adapt; en_p = ld_adapt; end
+      FEXT:  begin en_c = !blank; en_p = !blank; en_f = !blank; end
+      FINAL: begin en_c = sub_q && !blank; en_p = en_c; en_f = en_c; end
+      default: ;
+    endcase
+  end
+
+  assign sweep_start = swst_q;
+  assign ld_start    = ldst_q;
+  assign load        = (st_q == RESET) && !manual;
+  assign c_init      = 5'(C_INIT);
+  assign es          = es_q;
+  assign clr         = clr_q;
+  assign state       = st_q;
+  assign done        = done_q;
+  assign fail        = fail_q;
+  assign timeout     = to_q;
+  assign no_eye      = ne_q;
+  assign fext_reach  = fr_q;
+  assign unlocked    = unl_q;
+endmodule
