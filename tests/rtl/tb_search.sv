@@ -1,0 +1,150 @@
+// Unit bench of the clock search (Icarus): cd_window on hand-made masks (a run touching code 0,
+// one touching 31, two runs in both orders, equal runs, runs that would join only by wrapping,
+// no failure at all, nothing passing), and dsearch's sweep on a 4-lane bundle: cd never moves
+// more than one code a word, the window of the locked lanes, a dead lane left out and flagged.
+`timescale 1ns/1ps
+module tb_search;
+  logic clk = 1'b0, rst_n = 1'b1;
+  always #5 clk = ~clk;
+
+  // ---- cd_window
+  logic        start = 1'b0, busy, done, no_eye;
+  logic [31:0] mask = '0;
+  logic [4:0]  centre;
+  logic [5:0]  width;
+  cd_window u_w (.clk(clk), .rst_n(rst_n), .start(start), .mask(mask), .busy(busy), .done(done),
+                 .centre(centre), .width(width), .no_eye(no_eye));
+
+  function automatic logic [31:0] run(input int a, input int b);   // codes a..b pass
+    logic [31:0] m;
+    m = '0;
+    for (int k = a; k <= b; k++) m[k] = 1'b1;
+    return m;
+  endfunction
+
+  task automatic win(input string name, input logic [31:0] m, input int e_centre,
+                     input int e_width, input bit e_no_eye);
+    @(negedge clk) begin mask = m; start = 1'b1; end
+    @(negedge clk) start = 1'b0;
+    wait (done);
+    @(negedge clk);
+    if (no_eye == e_no_eye && (e_no_eye || (centre == e_centre && width == e_width)))
+      $display("ok %s (centre %0d, width %0d, no_eye %0d)", name, centre, width, no_eye);
+    else
+      $display("FAIL %s: centre %0d width %0d no_eye %0d (expected %0d %0d %0d)", name, centre,
+               width, no_eye, e_centre, e_width, e_no_eye);
+  endtask
+
+  // ---- dsearch, 4 lanes
+  localparam int NL = 4;
+  logic [NL-1:0]   bad;
+  logic [NL*4-1:0] miss;
+  logic            sweep_start = 1'b0, ld_start = 1'b0, manual = 1'b0, ld_load = 1'b0;
+  logic [4:0]      cd_man = 5'd16, cd;
+  logic [NL*4-1:0] ld;
+  logic            sweep_done, s_no_eye, ld_done, ld_adapt;
+  logic [NL-1:0]   excl;
+  logic [4:0]      wc;
+  logic [5:0]      ww;
+  logic [2:0]      t_off;
+  dsearch #(.NL(NL)) u_s (.clk(clk), .rst_n(rst_n), .tscale(3'd0), .bad(bad), .miss(miss),
+    .sweep_start(sweep_start), .ld_start(ld_start), .manual(manual), .cd_man(cd_man),
+    .ld_load(ld_load), .ld_in('0), .cd(cd), .ld(ld), .sweep_done(sweep_done), .no_eye(s_no_eye),
+    .excl(excl), .win_centre(wc), .win_width(ww), .ld_done(ld_done), .ld_adapt(ld_adapt),
+    .t_off(t_off));
+
+  // lanes' eyes over cd (pass codes lo..hi); lane 3 dead unless alive3
+  int lo [NL] = '{6, 9, 4, 0};
+  int hi [NL] = '{24, 21, 20, 31};
+  bit alive3 = 1'b0;
+  always @*
+    for (int i = 0; i < NL; i++)
+      bad[i] = (i == 3) ? !alive3 : !(int'(cd) >= lo[i] && int'(cd) <= hi[i]);
+
+  // load search's tail counts
+  bit ld_mode = 1'b0;
+  function automatic int absd(input int a, input int b);
+    return (a > b) ? a - b : b - a;
+  endfunction
+  always @* begin
+    int l1, l2;
+    miss = '0;
+    if (ld_mode && t_off != 0) begin
+      miss[3:0]   = 4'(absd(int'(ld[3:0]), 5) > 8 ? 8 : absd(int'(ld[3:0]), 5));
+      l1 = int'(ld[7:4]);
+      miss[7:4]   = 4'((l1 >= 9 && l1 <= 12) ? 0 : (l1 < 9 ? 9 - l1 : l1 - 12));
+      l2 = int'(ld[11:8]);
+      miss[11:8]  = 4'((l2 == 2 || l2 == 13) ? 0 : 3);
+      miss[15:12] = 4'(15 - int'(ld[15:12]) > 8 ? 8 : 15 - int'(ld[15:12]));
+    end
+  end
+
+  // cd monitor: the largest change between words
+  logic [4:0] cd_prev;
+  int max_step = 0, steps = 0;
+  always @(posedge clk) begin
+    int d;
+    d = int'(cd) - int'(cd_prev);
+    if (d < 0) d = -d;
+    if (rst_n && d > max_step) max_step = d;
+    if (d != 0) steps++;
+    cd_prev <= cd;
+  end
+
+  task automatic sweep(input string name, input int e_centre, input bit e_no_eye,
+                       input logic [NL-1:0] e_excl);
+    max_step = 0;
+    @(negedge clk) sweep_start = 1'b1;
+    @(negedge clk) sweep_start = 1'b0;
+    wait (sweep_done);
+    @(negedge clk);
+    if (s_no_eye == e_no_eye && excl == e_excl && (e_no_eye || cd == e_centre) && max_step <= 1)
+      $display("ok %s (cd %0d, excl %b, largest step %0d)", name, cd, excl, max_step);
+    else
+      $display("FAIL %s: cd %0d no_eye %0d excl %b largest step %0d (expected %0d %0d %b, <= 1)",
+               name, cd, s_no_eye, excl, max_step, e_centre, e_no_eye, e_excl);
+  endtask
+
+  initial begin
+    cd_prev = 5'd16;
+    #1 rst_n = 1'b0; #1 rst_n = 1'b1;
+    win("run_at_code_0",   run(0, 9),                      4, 10, 1'b0);
+    win("run_at_code_31",  run(22, 31),                   26, 10, 1'b0);
+    win("wider_run_second", run(2, 5) | run(12, 20),       16,  9, 1'b0);
+    win("wider_run_first",  run(2, 10) | run(20, 23),       6,  9, 1'b0);
+    win("equal_runs_lower", run(2, 5) | run(10, 13),        3,  4, 1'b0);
+    win("no_wrap",          run(0, 3) | run(27, 31),       29,  5, 1'b0);
+    win("no_wrap_equal",    run(0, 3) | run(28, 31),        1,  4, 1'b0);
+    win("one_code",         run(17, 17),                  17,  1, 1'b0);
+    win("no_failure",       32'hffff_ffff,                  0,  0, 1'b1);
+    win("nothing_passes",   32'h0000_0000,                  0,  0, 1'b1);
+
+    // lanes 0..2 pass 6..24, 9..21 and 4..20: AND 9..20, centre 14; lane 3 dead: left out
+    sweep("sweep_dead_lane_out", 14, 1'b0, 4'b1000);
+    // every lane alive, lane 3 passing everywhere: same window, nothing left out
+    alive3 = 1'b1;
+    sweep("sweep_all_lanes", 14, 1'b0, 4'b0000);
+    // lanes 0 and 1 disjoint: no eye, cd back to mid-range
+    lo[1] = 25; hi[1] = 31;
+    sweep("sweep_disjoint_no_eye", 16, 1'b1, 4'b0000);
+    // manual: a write far away is walked one code a word
+    max_step = 0; steps = 0;
+    @(negedge clk) begin manual = 1'b1; cd_man = 5'd0; end
+    repeat (40) @(negedge clk);
+    if (cd == 0 && max_step <= 1 && steps == 16) $display("ok manual_cd_walks (16 steps of one code)");
+    else $display("FAIL manual_cd_walks: cd %0d, largest step %0d, %0d steps", cd, max_step, steps);
+    manual = 1'b0;
+
+    // load search: each lane's tail count a word is |ld - its best code| (lane 1: flat 9..12,
+    // lane 2: two equal single minima, lane 3: the minimum at the last code)
+    ld_mode = 1'b1;
+    @(negedge clk) ld_start = 1'b1;
+    @(negedge clk) ld_start = 1'b0;
+    wait (ld_done);
+    @(negedge clk); @(negedge clk);
+    if (ld == {4'd15, 4'd2, 4'd10, 4'd5} && t_off == 3'd0 && !ld_adapt)
+      $display("ok load_search (lanes 5, 10, 2, 15)");
+    else $display("FAIL load_search: ld %h (f2a5 expected), t_off %0d", ld, t_off);
+    $finish;
+  end
+endmodule

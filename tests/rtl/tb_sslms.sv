@@ -1,0 +1,148 @@
+// Unit bench of sslms (Icarus): the accumulate-and-dump's rate (K = 32 sign products a code),
+// its signs, saturation at +15 / -15 (c at C_MIN) with no wind-up, the dLev loop's direction,
+// the '0' test's direction for vr, and the FEXT taps held at 0 while their aggressor is unlocked.
+`timescale 1ns/1ps
+module tb_sslms;
+  logic        clk = 1'b0, rst_n = 1'b1;
+  logic [15:0] x = '0, al = '0, ar = '0;
+  logic        xp = 1'b0, alp = 1'b0, arp = 1'b0, al_lock = 1'b0, ar_lock = 1'b0;
+  logic [7:0]  ex = '0;
+  logic        load = 1'b0;
+  logic [4:0]  c_ld = 5'd13, p_ld = '0, fl_ld = '0, fr_ld = '0, t_ld = 5'd16;
+  logic [3:0]  vr_ld = 4'd8;
+  logic        en_c = 0, en_p = 0, en_f = 0, en_t = 0, en_vr = 0;
+  logic [2:0]  t_off = '0;
+  logic [4:0]  c, p, fl, fr, t;
+  logic [3:0]  vr, miss;
+  logic        t_rest, vr_rest, reach_l, reach_r;
+  sslms dut (.*);
+
+  function automatic int s(input logic [4:0] v);   // sign-magnitude to int
+    return v[4] ? -int'(v[3:0]) : int'(v[3:0]);
+  endfunction
+
+  task automatic word();
+    #5 clk = 1'b1; #5 clk = 1'b0;
+  endtask
+  task automatic do_load();
+    load = 1'b1; word(); load = 1'b0;
+  endtask
+
+  int n, moved_at;
+  initial begin
+    #1 rst_n = 1'b0; #1 rst_n = 1'b1;
+
+    // cursor: every even sample a '1' below dLev (e = 0): +8 a word, one code every 4 words
+    c_ld = 5'd10; do_load();
+    x = 16'hffff; xp = 1'b1; ex = 8'h00; en_c = 1;
+    moved_at = -1;
+    for (int i = 0; i < 12; i++) begin word(); if (moved_at < 0 && s(c) == 11) moved_at = i; end
+    if (moved_at == 3 && s(c) == 13) $display("ok acc_dump_rate (first move after 4 words, 13 after 12)");
+    else $display("FAIL acc_dump_rate: first move after %0d words, c = %0d after 12 (4 and 13 expected)", moved_at + 1, s(c));
+    // saturation at +15 and no wind-up: 100 more words up, then the first move down after 4
+    for (int i = 0; i < 100; i++) word();
+    n = s(c);
+    ex = 8'hff; moved_at = -1;
+    for (int i = 0; i < 8; i++) begin word(); if (moved_at < 0 && s(c) == 14) moved_at = i; end
+    if (n == 15 && moved_at == 3) $display("ok acc_saturates_no_windup (15, down after 4 words)");
+    else $display("FAIL acc_saturates_no_windup: c = %0d at the rail, first move down after %0d words", n, moved_at + 1);
+    // lower clamp C_MIN = 8
+    for (int i = 0; i < 100; i++) word();
+    if (s(c) == 8) $display("ok cursor_floor (8)");
+    else $display("FAIL cursor_floor: c = %0d (8 expected)", s(c));
+    en_c = 0;
+
+    // post tap: previous bit '1', '1's above dLev -> p falls; previous bit '0' -> p rises
+    p_ld = 5'd0; do_load();
+    x = 16'hffff; xp = 1'b1; ex = 8'hff; en_p = 1;
+    for (int i = 0; i < 8; i++) word();
+    n = s(p);
+    for (int i = 0; i < 100; i++) word();
+    if (n == -2 && s(p) == -15) $display("ok post_sign_prev1 (-2 after 8 words, -15 at the rail)");
+    else $display("FAIL post_sign_prev1: p = %0d after 8 words, %0d after 108 (-2, -15 expected)", n, s(p));
+    x = 16'h5555; xp = 1'b0;     // even samples '1', every previous bit '0'
+    for (int i = 0; i < 8; i++) word();
+    if (s(p) == -13) $display("ok post_sign_prev0 (-15 -> -13 in 8 words)");
+    else $display("FAIL post_sign_prev0: p = %0d (-13 expected)", s(p));
+    en_p = 0;
+
+    // FEXT: aggressor unlocked -> held at 0 whatever the errors say; locked -> adapts
+    fl_ld = 5'd0; do_load();
+    x = 16'hffff; xp = 1'b1; ex = 8'hff; en_f = 1;
+    // aggressor's odd bits 1,0,1,0,... (a[-1] = 0): one edge beside every even sample, rising at
+    // m even and falling at m odd; e = 1 on the rising ones and 0 on the falling ones: each
+    // product says the tap's output is too high (-1)
+    al = 16'h2222; alp = 1'b0; ex = 8'b0101_0101;
+    al_lock = 0;
+    for (int i = 0; i < 40; i++) word();
+    n = s(fl);
+    al_lock = 1;
+    for (int i = 0; i < 16; i++) word();
+    // e = 1 ('1' above dLev) with a rising aggressor: the tap's output was too high -> fl falls,
+    // 8 products a word against K_F = 64: one code every 8 words
+    if (n == 0 && s(fl) == -2) $display("ok fext_hold_and_sign (0 unlocked, -2 locked)");
+    else $display("FAIL fext_hold_and_sign: fl = %0d unlocked, %0d locked (0, -2 expected)", n, s(fl));
+    al_lock = 0; word();
+    if (s(fl) == 0) $display("ok fext_zero_on_unlock");
+    else $display("FAIL fext_zero_on_unlock: fl = %0d", s(fl));
+    // no aggressor transition next to the sample: no update
+    al_lock = 1; al = 16'h0000; alp = 1'b0;
+    for (int i = 0; i < 40; i++) word();
+    if (s(fl) == 0) $display("ok fext_no_edge_no_update");
+    else $display("FAIL fext_no_edge_no_update: fl = %0d", s(fl));
+    en_f = 0; al_lock = 0;
+
+    // reach: fr at the rail with every update outward for 1,024 updates
+    fr_ld = 5'd15; do_load();
+    ar_lock = 1; ar = 16'h2222; arp = 1'b0; ex = 8'b1010_1010; en_f = 1;   // every product +1
+    for (int i = 0; i < 140; i++) word();                           // 8 updates a word
+    if (reach_r && s(fr) == 15) $display("ok reach_flag");
+    else $display("FAIL reach_flag: reach_r = %0d, fr = %0d", reach_r, s(fr));
+    // 5 of 8 outward (62.5%): not beyond reach; 6 of 8 (75%, the bound): beyond
+    fr_ld = 5'd15; do_load();
+    ex = 8'b1011_1111;                                              // m = 0, 2, 4 pull inward
+    for (int i = 0; i < 300; i++) word();
+    n = reach_r;
+    fr_ld = 5'd15; do_load();
+    ex = 8'b1010_1111;                                              // m = 0, 2 pull inward
+    for (int i = 0; i < 300; i++) word();
+    if (n == 0 && reach_r == 1 && s(fr) == 15) $display("ok reach_bound (62.5%% no, 75%% yes)");
+    else $display("FAIL reach_bound: %0d at 62.5%%, %0d at 75%% (0, 1 expected), fr = %0d", n, reach_r, s(fr));
+    en_f = 0; ar_lock = 0;
+
+    // dLev: c held at 10 (< 12) over a 256-word window moves t up; at 15 moves it down
+    c_ld = 5'd10; t_ld = 5'd16; do_load();
+    en_t = 1;
+    for (int i = 0; i < 256; i++) word();
+    en_t = 0; word(); en_t = 1;    // t reaches the output one word after the ladder code moves
+    n = t;
+    c_ld = 5'd15; t_ld = 5'd16; do_load();
+    for (int i = 0; i < 256; i++) word();
+    en_t = 0; word(); en_t = 1;
+    if (n == 17 && t == 15) $display("ok dlev_direction (10 -> up, 15 -> down)");
+    else $display("FAIL dlev_direction: t = %0d after c = 10, %0d after c = 15 (17, 15 expected)", n, t);
+    c_ld = 5'd13; t_ld = 5'd16; do_load();
+    for (int i = 0; i < 512; i++) word();
+    if (t == 16 && t_rest) $display("ok dlev_rests_in_band (c = 13)");
+    else $display("FAIL dlev_rests_in_band: t = %0d, t_rest = %0d", t, t_rest);
+    en_t = 0;
+
+    // the '0' test: '0's below -dLev (e = 1) -> raise y -> lower vref -> vr down (VR_SIGN = +1)
+    vr_ld = 4'd8; do_load();
+    x = 16'h0000; xp = 1'b0; ex = 8'hff; en_vr = 1;
+    for (int i = 0; i < 8; i++) word();
+    n = vr;
+    ex = 8'h00;
+    for (int i = 0; i < 16; i++) word();
+    if (n == 6 && vr == 10) $display("ok vr_direction (8 -> 6 -> 10)");
+    else $display("FAIL vr_direction: vr = %0d then %0d (6, 10 expected)", n, vr);
+    en_vr = 0;
+
+    // load search's tail count: '1's with e = 0 counted, t lowered by t_off
+    x = 16'h5555; xp = 1'b0; ex = 8'b0010_0110; t_off = 3'd2; t_ld = 5'd16; do_load();
+    word(); word();
+    if (miss == 4'd5 && t == 14) $display("ok miss_count_and_t_off (5, t = 14)");
+    else $display("FAIL miss_count_and_t_off: miss = %0d, t = %0d (5, 14 expected)", miss, t);
+    $finish;
+  end
+endmodule
