@@ -9,10 +9,12 @@
 // left out of the bundle's AND and flagged (excl, DR8); cd_window centres the widest run of the
 // AND of the others (DR4). With no eye the walker returns cd to mid-range.
 // ld: for each code 0..15, all lanes together, the cursor and post loops adapt LD_ADAPT words
-// (ld_adapt), then, frozen, each lane counts its '1' samples at or below the threshold lowered by
-// 1, 2, 3 and 4 ladder codes (LD_SUB words each, the first LD_BLANK words skipped): a weighted
-// count of the '1's' lower tail, which the post tap leaves smallest where the delay line makes
-// one UI. Each lane keeps the widest run of codes at its least count, streaming, and takes the
+// (ld_adapt), then, frozen, each lane counts its '1' samples below the threshold lowered by one
+// ladder code, above it raised by one, below it lowered by two and above it raised by two (LD_SUB
+// words each, the first LD_BLANK words skipped): both tails of the '1' level, the spread that
+// the post tap leaves smallest where the delay line makes one UI. Both tails, so that where the
+// frozen cursor's dither left the level (a code either side of dLev) moves counts from one tail
+// to the other rather than into the sum. Each lane keeps the widest run of codes at its least count, streaming, and takes the
 // run's centre (lower middle).
 // tscale shortens the load search's adapt and count windows by 2^tscale (tests only); the cd
 // dwell is not scaled, as a shorter one would judge codes on fewer bits.
@@ -45,7 +47,7 @@ module dsearch #(
   output logic [5:0]      win_width,
   output logic            ld_done,      // one cycle
   output logic            ld_adapt,     // the loops adapt (load search)
-  output logic [2:0]      t_off         // threshold lowered for the tail count
+  output logic signed [2:0] t_off       // threshold moved for the tail counts
 );
   // ---------------------------------------------------------------- cd walker
   logic [4:0] cd_q, tgt_q;
@@ -244,5 +246,13 @@ module dsearch #(
     for (int i = 0; i < NL; i++) ld[4*i +: 4] = ld_q[i];
   assign ld_done  = lddone_q;
   assign ld_adapt = (ls_q == LD_ADAPTING);
-  assign t_off    = (ls_q == LD_COUNTING) ? {1'b0, sub_q} + 3'd1 : 3'd0;
+  // tail windows: the threshold 1 code below, 1 above, 2 below, 2 above the '1's' level
+  always_comb
+    case ({ls_q == LD_COUNTING, sub_q})
+      3'b100:  t_off = -3'sd1;
+      3'b101:  t_off =  3'sd1;
+      3'b110:  t_off = -3'sd2;
+      3'b111:  t_off =  3'sd2;
+      default: t_off =  3'sd0;
+    endcase
 endmodule

@@ -52,7 +52,7 @@ module gwafir_ctrl #(parameter int NL = 16) (
 
   // ---- per-lane signals
   logic [15:0]     x      [NL];
-  logic [NL-1:0]   xp, locked, bad, t_rest, vr_rest, reach_l, reach_r;
+  logic [NL-1:0]   xp, locked, bad, t_rest, vr_rest, pinned, reach_l, reach_r;
   logic [NL*16-1:0] errcnt;
   logic [NL*4-1:0] miss;
 
@@ -61,7 +61,7 @@ module gwafir_ctrl #(parameter int NL = 16) (
   logic [4:0]      c_init;
   logic            sweep_done, sweep_no_eye, ld_done, ld_adapt;
   logic [NL-1:0]   excl;
-  logic [2:0]      t_off;
+  logic signed [2:0] t_off;
   logic [4:0]      win_centre;
   logic [5:0]      win_width;
 
@@ -90,7 +90,7 @@ module gwafir_ctrl #(parameter int NL = 16) (
       .en_c(en_c), .en_p(en_p), .en_f(en_f), .en_t(en_t), .en_vr(en_vr), .t_off(t_off),
       .c(c[5*i +: 5]), .p(p[5*i +: 5]), .fl(fl[5*i +: 5]), .fr(fr[5*i +: 5]), .t(t[5*i +: 5]),
       .vr(vr[4*i +: 4]), .miss(miss[4*i +: 4]),
-      .t_rest(t_rest[i]), .vr_rest(vr_rest[i]), .reach_l(reach_l[i]), .reach_r(reach_r[i]));
+      .t_rest(t_rest[i]), .vr_rest(vr_rest[i]), .pinned(pinned[i]), .reach_l(reach_l[i]), .reach_r(reach_r[i]));
   end
 
   dsearch #(.NL(NL)) u_search (
@@ -104,7 +104,7 @@ module gwafir_ctrl #(parameter int NL = 16) (
 
   seq #(.NL(NL)) u_seq (
     .clk(clk125), .rst_n(rst125_n), .restart(restart), .hold(hold), .manual(manual),
-    .tscale(tscale), .locked(locked), .bad(bad), .t_rest(t_rest), .vr_rest(vr_rest),
+    .tscale(tscale), .locked(locked), .bad(bad), .t_rest(t_rest), .vr_rest(vr_rest), .pinned(pinned),
     .reach(|{reach_l, reach_r}), .sweep_done(sweep_done), .sweep_no_eye(sweep_no_eye),
     .excl(excl), .ld_done(ld_done), .ld_adapt(ld_adapt),
     .sweep_start(sweep_start), .ld_start(ld_start), .load(seq_load), .c_init(c_init),

@@ -30,12 +30,13 @@ module lane_ctrl #(
   input  logic [4:0]  c_ld, p_ld, fl_ld, fr_ld, t_ld,
   input  logic [3:0]  vr_ld,
   input  logic        en_c, en_p, en_f, en_t, en_vr,
-  input  logic [2:0]  t_off,
+  input  logic signed [2:0] t_off,
   output logic [4:0]  c, p, fl, fr, t,
   output logic [3:0]  vr,
   output logic [3:0]  miss,
   output logic        t_rest,
   output logic        vr_rest,
+  output logic        pinned,
   output logic        reach_l,
   output logic        reach_r
 );
@@ -67,5 +68,5 @@ module lane_ctrl #(
     .load(load), .c_ld(c_ld), .p_ld(p_ld), .fl_ld(fl_ld), .fr_ld(fr_ld), .t_ld(t_ld), .vr_ld(vr_ld),
     .en_c(en_c), .en_p(en_p), .en_f(en_f), .en_t(en_t), .en_vr(en_vr), .t_off(t_off),
     .c(c), .p(p), .fl(fl), .fr(fr), .t(t), .vr(vr), .miss(miss),
-    .t_rest(t_rest), .vr_rest(vr_rest), .reach_l(reach_l), .reach_r(reach_r));
+    .t_rest(t_rest), .vr_rest(vr_rest), .pinned(pinned), .reach_l(reach_l), .reach_r(reach_r));
 endmodule

@@ -7,11 +7,14 @@
 //               (c and the mean of c that moves t) and the '0' test (vr), the first ES_BLANK words
 //               of each half skipped while the error bits of the other test drain from the demux.
 //               Ends, at the end of a '0' half, once LEVEL_MIN words have passed and every lane in
-//               the window has t and vr at rest; not by T_LEVEL -> time-out.
+//               the window has t and vr at rest and neither pinned at a rail; at T_LEVEL it goes
+//               on if no lane in the window is pinned (medians wander a code where the levels
+//               leave gaps), else FAIL with time-out: the level or the offset is out of range.
 //   LOAD_SEARCH dsearch tries ld = 0..15 (16 x 6,144 words), c and p adapting in its windows.
-//   FEXT        c, p, fl, fr adapt for T_FEXT words at the sampling phase the sweep chose.
+//   FEXT        c, p, fl, fr adapt for T_FEXT words at the sampling phase the sweep chose; dLev
+//               keeps following c, so that c stays in its band as p and the FEXT taps move it.
 //   FINAL       a second sweep on the trained codes re-centres cd (8,192 words), then c, p, fl, fr
-//               adapt T_FINAL words at that final phase; fext_reach is taken at its end.
+//               and dLev adapt T_FINAL words at that final phase; fext_reach is taken at its end.
 //   CHECK       codes frozen: T_CHECK consecutive words with no lane in the window unlocked or in
 //               error; then DONE, or FAIL if a lane is unlocked; not within T_CHECK + CHECK_SLACK
 //               -> time-out.
@@ -44,6 +47,7 @@ module seq #(
   input  logic [NL-1:0] bad,
   input  logic [NL-1:0] t_rest,
   input  logic [NL-1:0] vr_rest,
+  input  logic [NL-1:0] pinned,       // a lane's t or vr loop held at a rail
   input  logic          reach,        // any FEXT tap beyond its reach
   input  logic          sweep_done,
   input  logic          sweep_no_eye,
@@ -94,7 +98,7 @@ module seq #(
   assign t_check   = sc(17'(T_CHECK), tscale);
 
   logic settled, clean, blank, half_end;
-  assign settled  = &((t_rest & vr_rest) | excl);
+  assign settled  = &((t_rest & vr_rest & ~pinned) | excl);
   assign clean    = ~|(bad & ~excl);
   assign blank    = (cnt_q < 17'(ES_BLANK));
   assign half_end = (ph_q == 6'(ES_HALF - 1));
@@ -141,7 +145,10 @@ module seq #(
           if (half_end && es_q && settled && cnt_q >= level_min) begin
             st_q <= LOAD_SEARCH; cnt_q <= '0; es_q <= 1'b0;
           end else if (cnt_q >= t_level - 17'd1) begin
-            to_q <= 1'b1; st_q <= FAIL; es_q <= 1'b0;
+            // out of time: wandering loops go on to the load search; a pinned one cannot train
+            cnt_q <= '0; es_q <= 1'b0;
+            if (|(pinned & ~excl)) begin to_q <= 1'b1; st_q <= FAIL; end
+            else st_q <= LOAD_SEARCH;
           end
         end
         LOAD_SEARCH: begin
@@ -198,8 +205,8 @@ module seq #(
         en_vr =  es_q && (ph_q >= 6'(ES_BLANK));
       end
       LOAD_SEARCH: begin en_c = ld_adapt; en_p = ld_adapt; end
-      FEXT:  begin en_c = !blank; en_p = !blank; en_f = !blank; end
-      FINAL: begin en_c = sub_q && !blank; en_p = en_c; en_f = en_c; end
+      FEXT:  begin en_c = !blank; en_p = !blank; en_f = !blank; en_t = !blank; end
+      FINAL: begin en_c = sub_q && !blank; en_p = en_c; en_f = en_c; en_t = en_c; end
       default: ;
     endcase
   end

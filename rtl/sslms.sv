@@ -12,7 +12,11 @@
 //       r_a = a[n+1] - a[n-1]: the aggressor's transition at the bit boundaries either side of the
 //       sample; used when exactly one of them switches (DR12, DR23). The CR-fed tap adds
 //       fa * (derivative of the aggressor) at the summing node, so its sign at the sample is
-//       sgn(r_a) whichever boundary the skew puts next to it.
+//       sgn(r_a) whichever boundary the skew puts next to it. Only samples whose victim bit does
+//       not change across those boundaries (d[n-1] = d[n] = d[n+1] = '1') are used: the
+//       victim's own ISI is then the same in every one of them, and a neighbour's PRBS7, a
+//       shifted copy of the victim's, cannot bias the tap through it (the transition pattern
+//       of one m-sequence phase is another phase of it, which may sit next to the victim's own).
 //   es = 1, d0 = '0':  e = 1 when y < -dLev: the '0's sit too low, the offset must rise.
 //     vref trim vr moves so that the '0's sit at -dLev while the '1's sit at +dLev; the error
 //     slicer's own offset os enters both tests with the same sign (y1 = dLev - os and
@@ -28,6 +32,11 @@
 // cursor to 0 and close the data slicers' eye before dLev could rise.
 // A FEXT tap adapts only while its aggressor's checker is locked, else it holds 0 (DR8); the edge
 // lanes' outer taps hold 0 (HAS_L, HAS_R).
+// Rest and range, for the sequencer: the SS-LMS equilibrium is a median, which wanders a code or
+// two where the sampled levels leave a gap (ISI not yet cancelled), so t is at rest when it moved
+// at most once over the last two mean windows and vr when it is within one code of where it stood
+// a window before; a loop that pushes its code against a rail (t at 0 or 31, vr at 0 or 15) is
+// pinned: the level or the offset lies outside the code's range.
 // Reach: a FEXT tap at +/-15 for REACH_UPD updates of which at least 3/4 push outward means the
 // coupling is beyond the tap's reach.
 module sslms #(
@@ -64,13 +73,15 @@ module sslms #(
   input  logic        en_f,
   input  logic        en_t,
   input  logic        en_vr,      // the es = 1 test
-  input  logic [2:0]  t_off,      // threshold lowered by t_off codes (load search's tail count)
+  input  logic signed [2:0] t_off, // threshold moved by t_off codes (load search's tail count)
   output logic [4:0]  c, p, fl, fr,  // sign-magnitude, bit 4 = sign
   output logic [4:0]  t,
   output logic [3:0]  vr,
-  output logic [3:0]  miss,       // '1' samples of this word at or below the threshold (e = 0)
-  output logic        t_rest,     // the last two mean windows were in the band
-  output logic        vr_rest,    // vr dithers about its point, or has not moved for two windows
+  output logic [3:0]  miss,       // '1' samples of this word beyond the moved threshold: at or
+                                  // below it when t_off < 0 (e = 0), above it when t_off > 0
+  output logic        t_rest,     // t moved at most once over the last two mean windows
+  output logic        vr_rest,    // vr within one code of where it stood a mean window before
+  output logic        pinned,     // t or vr held at a rail by its loop: out of range
   output logic        reach_l,
   output logic        reach_r
 );
@@ -87,13 +98,14 @@ module sslms #(
 
   // ---- this word's sign products
   logic signed [4:0] s_c, s_p, s_fl, s_fr, s_vr;
-  logic [3:0]        n_miss, u_fl, u_fr, op_fl, on_fl, op_fr, on_fr;
+  logic [3:0]        n_lo, n_hi, u_fl, u_fr, op_fl, on_fl, op_fr, on_fr;
   always_comb begin
     s_c = '0; s_p = '0; s_fl = '0; s_fr = '0; s_vr = '0;
-    n_miss = '0; u_fl = '0; u_fr = '0; op_fl = '0; on_fl = '0; op_fr = '0; on_fr = '0;
+    n_lo = '0; n_hi = '0; u_fl = '0; u_fr = '0; op_fl = '0; on_fl = '0; op_fr = '0; on_fr = '0;
     for (int m = 0; m < 8; m++) begin
-      logic d0, dm1, em, lp, ln, rp, rn;
+      logic d0, dm1, dp1, em, lp, ln, rp, rn;
       d0  = x[2*m];
+      dp1 = x[2*m+1];
       dm1 = (m == 0) ? xp  : x[2*m-1];
       lp  = (m == 0) ? alp : al[2*m-1];
       rp  = (m == 0) ? arp : ar[2*m-1];
@@ -103,13 +115,14 @@ module sslms #(
       if (d0) begin
         s_c = em ? s_c - 5'sd1 : s_c + 5'sd1;
         s_p = (em == dm1) ? s_p - 5'sd1 : s_p + 5'sd1;
-        if (!em) n_miss = n_miss + 4'd1;
-        if (lp != ln) begin
+        if (em) n_hi = n_hi + 4'd1;
+        else    n_lo = n_lo + 4'd1;
+        if (dm1 && dp1 && lp != ln) begin
           u_fl = u_fl + 4'd1;
           if (em == ln) begin s_fl = s_fl - 5'sd1; on_fl = on_fl + 4'd1; end
           else          begin s_fl = s_fl + 5'sd1; op_fl = op_fl + 4'd1; end
         end
-        if (rp != rn) begin
+        if (dm1 && dp1 && rp != rn) begin
           u_fr = u_fr + 4'd1;
           if (em == rn) begin s_fr = s_fr - 5'sd1; on_fr = on_fr + 4'd1; end
           else          begin s_fr = s_fr + 5'sd1; op_fr = op_fr + 4'd1; end
@@ -152,13 +165,19 @@ module sslms #(
   logic signed [AW-1:0] ac_q, ap_q, afl_q, afr_q, avr_q;
   logic [MEAN_LOG2-1:0] mcnt_q;
   logic [MEAN_LOG2+4:0] msum_q;   // sum of c (>= 0 while adapting) over the window
-  logic [1:0]  tq_q;              // mean windows in the band, saturating at 2
-  logic [1:0]  vlast_q;           // last vr move: 00 none, 01 up, 10 down
-  logic        vdith_q, vmoved_q;
-  logic [1:0]  vidle_q;           // mean windows without a vr move, saturating at 2
+  logic [1:0]  tmv_q;             // t moved in the last window ([0]) and the one before ([1])
+  logic        tpin_q, vpin_q;    // the loop pushed t / vr against a rail
+  logic [3:0]  vmark_q;           // vr at the end of the last mean window
+  logic        vrest_q;           // vr moved by at most one code over the last window
   logic [10:0] nl_q, ol_q, nr_q, or_q;
   logic        rl_q, rr_q;
   logic [3:0]  miss_q;
+
+  // the ladder code with the load search's offset, held in 0..31
+  logic signed [6:0] t_sum;
+  logic [4:0]        t_moved;
+  assign t_sum   = $signed({2'b00, t_q}) + 7'(t_off);
+  assign t_moved = (t_sum < 0) ? 5'd0 : (t_sum > 7'sd31) ? 5'd31 : t_sum[4:0];
 
   logic use_l, use_r;
   assign use_l = HAS_L && al_lock;
@@ -196,8 +215,8 @@ module sslms #(
     if (!rst_n) begin
       c_q <= '0; p_q <= '0; fl_q <= '0; fr_q <= '0; t_q <= 5'd16; tout_q <= 5'd16; vr_q <= 4'd8;
       ac_q <= '0; ap_q <= '0; afl_q <= '0; afr_q <= '0; avr_q <= '0;
-      mcnt_q <= '0; msum_q <= '0; tq_q <= '0;
-      vlast_q <= '0; vdith_q <= 1'b0; vmoved_q <= 1'b0; vidle_q <= '0;
+      mcnt_q <= '0; msum_q <= '0; tmv_q <= 2'b11; tpin_q <= 1'b0; vpin_q <= 1'b0;
+      vmark_q <= 4'd8; vrest_q <= 1'b0;
       nl_q <= '0; ol_q <= '0; nr_q <= '0; or_q <= '0; rl_q <= 1'b0; rr_q <= 1'b0;
       miss_q <= '0;
     end else if (load) begin
@@ -206,13 +225,13 @@ module sslms #(
       fr_q <= HAS_R ? fr_ld : 5'd0;
       tout_q <= t_ld;
       ac_q <= '0; ap_q <= '0; afl_q <= '0; afr_q <= '0; avr_q <= '0;
-      mcnt_q <= '0; msum_q <= '0; tq_q <= '0;
-      vlast_q <= '0; vdith_q <= 1'b0; vmoved_q <= 1'b0; vidle_q <= '0;
+      mcnt_q <= '0; msum_q <= '0; tmv_q <= 2'b11; tpin_q <= 1'b0; vpin_q <= 1'b0;
+      vmark_q <= vr_ld; vrest_q <= 1'b0;
       nl_q <= '0; ol_q <= '0; nr_q <= '0; or_q <= '0; rl_q <= 1'b0; rr_q <= 1'b0;
       miss_q <= '0;
     end else begin
-      miss_q <= n_miss;
-      tout_q <= (t_q > {2'b00, t_off}) ? t_q - {2'b00, t_off} : 5'd0;
+      miss_q <= (t_off > 0) ? n_hi : n_lo;
+      tout_q <= t_moved;
 
       // cursor and post
       if (en_c) begin
@@ -257,12 +276,9 @@ module sslms #(
       // vref trim: the '0' test
       if (en_vr) begin
         avr_q <= acc_next(avr_q, s_vr, AW'(K_VR));
-        if (st_vr != 2'sd0) begin
-          vr_q <= 4'(mv($signed({2'b00, vr_q}), st_vr, 6'sd0, 6'sd15));
-          vmoved_q <= 1'b1;
-          vlast_q  <= (st_vr > 0) ? 2'b01 : 2'b10;
-          vdith_q  <= (vlast_q != 2'b00) && (vlast_q != ((st_vr > 0) ? 2'b01 : 2'b10));
-        end
+        vr_q  <= 4'(mv($signed({2'b00, vr_q}), st_vr, 6'sd0, 6'sd15));
+        if (st_vr != 2'sd0)
+          vpin_q <= (st_vr > 0) ? (vr_q == 4'd15) : (vr_q == 4'd0);
       end
 
       // dLev: the mean of c over the window
@@ -270,12 +286,14 @@ module sslms #(
         mcnt_q <= mcnt_q + 1'b1;
         msum_q <= mend ? '0 : msum_d;
         if (mend) begin
-          if (t_up && t_q != 5'd31)     begin t_q <= t_q + 5'd1; tq_q <= '0; end
-          else if (t_dn && t_q != 5'd0) begin t_q <= t_q - 5'd1; tq_q <= '0; end
-          else if (!t_up && !t_dn)      tq_q <= (tq_q == 2'd2) ? 2'd2 : tq_q + 2'd1;
-          else                          tq_q <= '0;    // pushed against a rail: not at rest
-          vidle_q  <= vmoved_q ? 2'd0 : ((vidle_q == 2'd2) ? 2'd2 : vidle_q + 2'd1);
-          if (!(en_vr && st_vr != 2'sd0)) vmoved_q <= 1'b0;
+          if (t_up && t_q != 5'd31)      t_q <= t_q + 5'd1;
+          else if (t_dn && t_q != 5'd0)  t_q <= t_q - 5'd1;
+          tmv_q  <= {tmv_q[0], (t_up && t_q != 5'd31) || (t_dn && t_q != 5'd0)};
+          tpin_q <= (t_up && t_q == 5'd31) || (t_dn && t_q == 5'd0);
+          // vr at rest: within one code of where it stood a window ago (it dithers about its
+          // point, a code or two wide when the '0' levels are few and far between)
+          vrest_q <= (vr_q <= vmark_q + 4'd1) && (vmark_q <= vr_q + 4'd1);
+          vmark_q <= vr_q;
         end
       end
     end
@@ -283,8 +301,9 @@ module sslms #(
   assign c = c_q;  assign p = p_q;  assign fl = fl_q;  assign fr = fr_q;
   assign t = tout_q; assign vr = vr_q;
   assign miss = miss_q;
-  assign t_rest  = (tq_q == 2'd2);
-  assign vr_rest = vdith_q || (vidle_q == 2'd2);
+  assign t_rest  = !(&tmv_q);
+  assign pinned  = tpin_q || vpin_q;
+  assign vr_rest = vrest_q;
   assign reach_l = rl_q;
   assign reach_r = rr_q;
 endmodule

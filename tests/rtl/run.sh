@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Unit benches of the logic (rtl/), no analog model needed: runs every tests/rtl/tb_*.sv in
-# Icarus against rtl/*.sv, then the checks of the logic's own measurements: the reset bench
+# Icarus against rtl/*.sv, the bundle smoke bench (bundle_smoke.sv, too slow for Icarus) in
+# Verilator, then the checks of the logic's own measurements: the reset bench
 # (benches/reset.sh) on a copy of the logic with one reset left out must count unknown outputs,
 # and must fail when iverilog is missing or there is no logic; the synthesis latch check
 # (rtl/Makefile, synth) must fail on a latch and pass a flop.
@@ -49,6 +50,22 @@ for tb in "$HERE"/tb_*.sv; do
     count "$out" "$name"
     if [ $rc -ne 0 ]; then echo "FAIL $name: vvp exited with $rc"; failed=$((failed + 1)); fi
 done
+
+echo "== bundle_smoke (Verilator)"
+# the whole gwafir_ctrl on a crude behavioural bundle (tests/rtl/bundle_smoke.sv): four trainings
+if command -v verilator >/dev/null 2>&1; then
+    if verilator --binary --timing -O2 -Wno-fatal -Wno-lint -Wno-style --top-module bundle_smoke \
+            -Mdir "$WORK/bundle" "$HERE/bundle_smoke.sv" "$ROOT"/rtl/*.sv > "$WORK/bundle.build.log" 2>&1; then
+        out=$(timeout 900 "$WORK/bundle/Vbundle_smoke" 2>&1); rc=$?
+        printf '%s\n' "$out" > "$WORK/bundle.log"
+        count "$out" bundle_smoke
+        if [ $rc -ne 0 ]; then echo "FAIL bundle_smoke: exited with $rc"; failed=$((failed + 1)); fi
+    else
+        echo "FAIL bundle_smoke: Verilator build failed ($WORK/bundle.build.log)"; failed=$((failed + 1))
+    fi
+else
+    echo "FAIL bundle_smoke: verilator not found"; failed=$((failed + 1))
+fi
 
 echo "== reset bench"
 # the bench itself on the logic as it is

@@ -46,7 +46,7 @@ module tb_search;
   logic [NL-1:0]   excl;
   logic [4:0]      wc;
   logic [5:0]      ww;
-  logic [2:0]      t_off;
+  logic signed [2:0] t_off;
   dsearch #(.NL(NL)) u_s (.clk(clk), .rst_n(rst_n), .tscale(3'd0), .bad(bad), .miss(miss),
     .sweep_start(sweep_start), .ld_start(ld_start), .manual(manual), .cd_man(cd_man),
     .ld_load(ld_load), .ld_in('0), .cd(cd), .ld(ld), .sweep_done(sweep_done), .no_eye(s_no_eye),

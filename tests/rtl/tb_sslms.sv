@@ -11,10 +11,10 @@ module tb_sslms;
   logic [4:0]  c_ld = 5'd13, p_ld = '0, fl_ld = '0, fr_ld = '0, t_ld = 5'd16;
   logic [3:0]  vr_ld = 4'd8;
   logic        en_c = 0, en_p = 0, en_f = 0, en_t = 0, en_vr = 0;
-  logic [2:0]  t_off = '0;
+  logic signed [2:0] t_off = '0;
   logic [4:0]  c, p, fl, fr, t;
   logic [3:0]  vr, miss;
-  logic        t_rest, vr_rest, reach_l, reach_r;
+  logic        t_rest, vr_rest, pinned, reach_l, reach_r;
   sslms dut (.*);
 
   function automatic int s(input logic [4:0] v);   // sign-magnitude to int
@@ -138,11 +138,14 @@ module tb_sslms;
     else $display("FAIL vr_direction: vr = %0d then %0d (6, 10 expected)", n, vr);
     en_vr = 0;
 
-    // load search's tail count: '1's with e = 0 counted, t lowered by t_off
-    x = 16'h5555; xp = 1'b0; ex = 8'b0010_0110; t_off = 3'd2; t_ld = 5'd16; do_load();
+    // load search's tail counts: t lowered by 2 counts the '1's with e = 0; raised by 1 those with
+    // e = 1 (three of the eight even samples here)
+    x = 16'h5555; xp = 1'b0; ex = 8'b0010_0110; t_off = -3'sd2; t_ld = 5'd16; do_load();
     word(); word();
-    if (miss == 4'd5 && t == 14) $display("ok miss_count_and_t_off (5, t = 14)");
-    else $display("FAIL miss_count_and_t_off: miss = %0d, t = %0d (5, 14 expected)", miss, t);
+    n = miss;
+    t_off = 3'sd1; word(); word();
+    if (n == 5 && miss == 4'd3 && t == 17) $display("ok tail_counts_and_t_off (5 below, 3 above, t = 17)");
+    else $display("FAIL tail_counts_and_t_off: %0d below, %0d above, t = %0d (5, 3, 17 expected)", n, miss, t);
     $finish;
   end
 endmodule
