@@ -54,7 +54,11 @@ module reset_tb;
   logic [15:0] cx = '0;
   logic        clocked, cbad;
   logic [4:0]  cnerr;
-  prbs7_chk chk (.clk(cclk), .rst_n(crst_n), .x(cx), .locked(clocked), .nerr(cnerr), .bad(cbad));
+  logic [15:0] cexp;
+  logic        cload;
+  prbs7_gen gen (.clk(cclk), .rst_n(crst_n), .load(cload), .seed(cx[15:9]), .nxt(cexp));
+  prbs7_chk chk (.clk(cclk), .rst_n(crst_n), .x(cx), .exp_w(cexp), .gen_load(cload),
+                 .locked(clocked), .nerr(cnerr), .bad(cbad));
   int zeros_lock = 0, prbs_lock = 0;
   logic [6:0] lfsr;
 

@@ -50,8 +50,13 @@ module lane_ctrl #(
     else        xp_q <= x[15];
   assign xp = xp_q;
 
-  logic [4:0] nerr;
-  prbs7_chk u_chk (.clk(clk125), .rst_n(rst_n), .x(x), .locked(locked), .nerr(nerr), .bad(bad));
+  // the checker, and its reference generator loaded with the received bits at lock
+  logic [4:0]  nerr;
+  logic [15:0] exp_w;
+  logic        gen_load;
+  prbs7_gen u_gen (.clk(clk125), .rst_n(rst_n), .load(gen_load), .seed(x[15:9]), .nxt(exp_w));
+  prbs7_chk u_chk (.clk(clk125), .rst_n(rst_n), .x(x), .exp_w(exp_w), .gen_load(gen_load),
+                   .locked(locked), .nerr(nerr), .bad(bad));
 
   logic [15:0] errcnt_q;
   logic [16:0] errsum;

@@ -6,8 +6,9 @@
 // weight, at least LOCK_ONES ones and LOCK_TRANS transitions over LOCK_WORDS error-free words
 // (8 words = 128 bits: a PRBS7 has 64 ones and 64 transitions in a period of 127 bits). An
 // all-ones stream mispredicts every bit and never locks either; nor does the inverted PRBS7.
-// Locked: the received bits are compared with prbs7_gen, loaded with the last seven bits at lock,
-// so one flipped bit is one error. Lock is lost when UNLOCK_ERRS errors fall within one window of
+// Locked: the received bits are compared with the reference word exp of prbs7_gen, which the
+// checker loads (gen_load) with the last seven received bits when it declares lock, so one
+// flipped bit is one error. Lock is lost when UNLOCK_ERRS errors fall within one window of
 // LOCK_WORDS words (6% of bits): a slip (half the bits wrong) unlocks within one word, while a
 // rare error at an eye's edge is counted and kept locked.
 module prbs7_chk #(
@@ -19,6 +20,8 @@ module prbs7_chk #(
   input  logic        clk,
   input  logic        rst_n,
   input  logic [15:0] x,          // received word, x[0] oldest
+  input  logic [15:0] exp_w,      // prbs7_gen's word for this one (used while locked)
+  output logic        gen_load,   // load prbs7_gen with x[15:9] (lock declared on this word)
   output logic        locked,     // checker locked (registered)
   output logic [4:0]  nerr,       // bit errors in the last word checked while locked
   output logic        bad         // last word: not locked, or one error or more
@@ -48,9 +51,6 @@ module prbs7_chk #(
     for (int k = 0; k < 16; k++) err_ss[k] = h[7+k] ^ h[k] ^ h[k+1];
   end
 
-  logic [15:0] exp_w;
-  logic        gen_load;
-  prbs7_gen u_gen (.clk(clk), .rst_n(rst_n), .load(gen_load), .seed(x[15:9]), .nxt(exp_w));
 
   logic [4:0]  n_ones, n_trans, n_err;
   logic [15:0] tr;
