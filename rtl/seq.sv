@@ -3,9 +3,12 @@
 //   RESET       T_RESET words: codes at their start values (c = C_INIT, p = fl = fr = 0,
 //               t = t_init, vr = vr_init, ld = LD_INIT, es = 0); the checkers acquire.
 //   CLK_SWEEP   dsearch sweeps cd over 32 codes x 256 words and centres it; no eye -> FAIL.
-//   LEVEL       c, dLev (t) and vr: es alternates every ES_HALF words between the '1' test
-//               (c and the mean of c that moves t) and the '0' test (vr), the first ES_BLANK words
-//               of each half skipped while the error bits of the other test drain from the demux.
+//   LEVEL       c, dLev (t) and vr, with p: es alternates every ES_HALF words between the '1' test
+//               (c, p and the mean of c that moves t) and the '0' test (vr), the first ES_BLANK
+//               words of each half skipped while the error bits of the other test drain from the
+//               demux. p adapts here too (at ld's mid-range code): with the post-cursor left in,
+//               the '1' level splits by +/- h1 into levels a gap apart, the SS-LMS median wanders
+//               across that gap and dLev, a ladder step of up to 1.9 cursor codes, cycles (DR21).
 //               Ends, at the end of a '0' half, once LEVEL_MIN words have passed and every lane in
 //               the window has t and vr at rest and neither pinned at a rail; at T_LEVEL it goes
 //               on if no lane in the window is pinned (medians wander a code where the levels
@@ -201,6 +204,7 @@ module seq #(
     if (run) case (st_q)
       LEVEL: begin
         en_c  = !es_q && (ph_q >= 6'(ES_BLANK));
+        en_p  = en_c;
         en_t  = en_c;
         en_vr =  es_q && (ph_q >= 6'(ES_BLANK));
       end

@@ -44,6 +44,7 @@ module bundle_smoke;
   int  KX = 15;                     // FEXT at the summing node, mV per aggressor edge
   int  KXL = 15;                    // the left aggressor's (the reach case raises it alone)
   int  OFF0 = 24;                   // summing-node offset at vr = 8 (vref error), mV
+  int  LAD = 10;                    // ladder step, mV a code of t
   int  dead = -1;                   // a lane whose TX is stuck at '0'
   logic [6:0] tx [NL];              // PRBS7 state a lane, tx[i][0] newest
   int  hs [NL][4];                  // s[n+1], s[n], s[n-1], s[n-2] as +/-1
@@ -96,7 +97,7 @@ module bundle_smoke;
           garb = {garb[14:0], garb[15] ^ garb[13] ^ garb[12] ^ garb[10]};
           d = garb[0];
         end
-        dl = 10 * int'(t[5*i +: 5]);
+        dl = LAD * int'(t[5*i +: 5]);
         os = (i % 2) ? 8 : -8;
         ee = es[i] ? (-y - dl + os > 0) : (y - dl + os > 0);
         wn[8*i + k] = d;
@@ -119,8 +120,8 @@ module bundle_smoke;
     words++;
   end
 
-  // trace of the steps (information, not a case)
   logic [3:0] st_prev = 4'd0;
+  // trace of the steps (information, not a case)
   always @(posedge clk125) begin
     if (state != st_prev)
       $display("   step %0d -> %0d at word %0d (cd %0d; t_rest %h vr_rest %h; lane 7 c %0d p %0d t %0d vr %0d)",
@@ -134,13 +135,17 @@ module bundle_smoke;
     @(negedge clk125) reg_we = 1'b0;
   endtask
 
-  task automatic train(input int tscale, output int n);
+  int level_end;                    // word at which LEVEL ended
+  always @(posedge clk125) if (state == 4'd3 && st_prev == 4'd2) level_end = words;
+
+  task automatic train(input int tscale, output int n, input int t0 = 16);
     bundle_reset();
     #1 rst_n = 1'b0;
     #20 rst_n = 1'b1;
     repeat (4) @(posedge clk125);                 // the register port leaves reset
     max_step = 0;
     if (tscale != 0) wr(8'h00, 16'(tscale << 4));
+    if (t0 != 16) wr(8'h01, 16'h0800 | 16'(t0));     // INIT: vr 8, t at t0 (still in RESET)
     words = 0;
     while (!done && !fail && words < 300000) @(posedge clk125);
     n = words;
@@ -211,7 +216,26 @@ module bundle_smoke;
     if (fext_reach) $display("ok bundle_reach (%0d words, done %0d)", n, done);
     else $display("FAIL bundle_reach: fext_reach 0, state %0d, lane 7 fl %0d", state, sm(fl[39:35]));
 
-    // 4. an offset beyond the vref trim (it needs vr = 8 + 70/8 > 15; FEXT 5 mV keeps the first
+    // 4, 5. dLev from the ends of the ladder (DR7): the cursor ends in 12..14 all the same
+    for (int k = 0; k < 2; k++) begin
+      train(0, n, k ? 31 : 0);
+      codes_report(-1);
+      if (done && bad_c == 0) $display("ok bundle_dlev_from_t%0d (%0d words)", k ? 31 : 0, n);
+      else $display("FAIL bundle_dlev_from_t%0d: done %0d, %0d lanes with c off 12..14; lane 7 c %0d t %0d",
+                    k ? 31 : 0, done, bad_c, sm(c[39:35]), t[39:35]);
+    end
+
+    // 6. a ladder step of 1.9 cursor codes (DR21): t settles, LEVEL ends before its time-out
+    LAD = 19;
+    train(0, n);
+    codes_report(-1);
+    if (done && bad_c == 0 && level_end - 8300 < 32768)
+      $display("ok bundle_dr21_ratio_1p9 (LEVEL ended at word %0d)", level_end);
+    else $display("FAIL bundle_dr21_ratio_1p9: done %0d, %0d lanes with c off, LEVEL ended at word %0d",
+                  done, bad_c, level_end);
+    LAD = 10;
+
+    // 7. an offset beyond the vref trim (it needs vr = 8 + 70/8 > 15; FEXT 5 mV keeps the first
     //    eye open): vr pinned, LEVEL times out; time-outs scaled by 2^2 to shorten the run
     KX = 5; KXL = 5; dead = -1; OFF0 = 70;
     train(2, n);
