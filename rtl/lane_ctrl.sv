@@ -29,7 +29,7 @@ module lane_ctrl #(
   input  logic        load,
   input  logic [4:0]  c_ld, p_ld, fl_ld, fr_ld, t_ld,
   input  logic [3:0]  vr_ld,
-  input  logic        en_c, en_p, en_f, en_t, en_vr,
+  input  logic        en_c, en_p, en_f, en_t, en_vr, f_hold,
   input  logic signed [2:0] t_off,
   output logic [4:0]  c, p, fl, fr, t,
   output logic [3:0]  vr,
@@ -71,7 +71,7 @@ module lane_ctrl #(
     .clk(clk125), .rst_n(rst_n), .x(x), .xp(xp_q), .ex(ex),
     .al(al), .alp(alp), .al_lock(al_lock), .ar(ar), .arp(arp), .ar_lock(ar_lock),
     .load(load), .c_ld(c_ld), .p_ld(p_ld), .fl_ld(fl_ld), .fr_ld(fr_ld), .t_ld(t_ld), .vr_ld(vr_ld),
-    .en_c(en_c), .en_p(en_p), .en_f(en_f), .en_t(en_t), .en_vr(en_vr), .t_off(t_off),
+    .en_c(en_c), .en_p(en_p), .en_f(en_f), .en_t(en_t), .en_vr(en_vr), .f_hold(f_hold), .t_off(t_off),
     .c(c), .p(p), .fl(fl), .fr(fr), .t(t), .vr(vr), .miss(miss),
     .t_rest(t_rest), .vr_rest(vr_rest), .pinned(pinned), .reach_l(reach_l), .reach_r(reach_r));
 endmodule

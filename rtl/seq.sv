@@ -62,6 +62,7 @@ module seq #(
   output logic          load,         // lanes take their start codes
   output logic [4:0]    c_init,
   output logic          en_c, en_p, en_f, en_t, en_vr,
+  output logic          f_hold,       // FEXT taps frozen through a sweep
   output logic          es,
   output logic          clr,          // clears the lanes' error counters (CHECK)
   output logic [3:0]    state,
@@ -195,6 +196,8 @@ module seq #(
         default: st_q <= FAIL;
       endcase
     end
+
+  assign f_hold = (st_q == CLK_SWEEP) || (st_q == FINAL && !sub_q);
 
   // loop enables: combinational from the step's registers, so they change with the step
   logic run;

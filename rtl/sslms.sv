@@ -31,7 +31,9 @@
 // c never adapts below C_MIN: with dLev far too low (t = 0) the loop would otherwise pull the
 // cursor to 0 and close the data slicers' eye before dLev could rise.
 // A FEXT tap adapts only while its aggressor's checker is locked, else it holds 0 (DR8); the edge
-// lanes' outer taps hold 0 (HAS_L, HAS_R).
+// lanes' outer taps hold 0 (HAS_L, HAS_R). During a clock sweep (f_hold) nothing adapts and the
+// taps keep their codes: the sweep walks every lane out of its eye, and zeroing the taps there
+// would judge the final window without the cancellation CHECK runs with, and lose their training.
 // Rest and range, for the sequencer: the SS-LMS equilibrium is a median, which wanders a code or
 // two where the sampled levels leave a gap (ISI not yet cancelled), so t is at rest when it moved
 // at most once over the last two mean windows and vr when it is within one code of where it stood
@@ -73,6 +75,7 @@ module sslms #(
   input  logic        en_f,
   input  logic        en_t,
   input  logic        en_vr,      // the es = 1 test
+  input  logic        f_hold,     // FEXT taps frozen, not zeroed by an unlocked aggressor (sweeps)
   input  logic signed [2:0] t_off, // threshold moved by t_off codes (load search's tail count)
   output logic [4:0]  c, p, fl, fr,  // sign-magnitude, bit 4 = sign
   output logic [4:0]  t,
@@ -244,7 +247,9 @@ module sslms #(
       end
 
       // FEXT taps: adapt while the aggressor is locked, else hold 0
-      if (!use_l) begin
+      if (f_hold) begin
+        // a sweep: the taps keep their codes whatever the aggressors' locks do meanwhile
+      end else if (!use_l) begin
         fl_q <= '0; afl_q <= '0; nl_q <= '0; ol_q <= '0; rl_q <= 1'b0;
       end else if (en_f) begin
         afl_q <= acc_next(afl_q, s_fl, AW'(K_F));
@@ -258,7 +263,8 @@ module sslms #(
           nl_q <= nl_d; ol_q <= ol_d;
         end
       end
-      if (!use_r) begin
+      if (f_hold) begin
+      end else if (!use_r) begin
         fr_q <= '0; afr_q <= '0; nr_q <= '0; or_q <= '0; rr_q <= 1'b0;
       end else if (en_f) begin
         afr_q <= acc_next(afr_q, s_fr, AW'(K_F));

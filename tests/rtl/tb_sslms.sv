@@ -10,7 +10,7 @@ module tb_sslms;
   logic        load = 1'b0;
   logic [4:0]  c_ld = 5'd13, p_ld = '0, fl_ld = '0, fr_ld = '0, t_ld = 5'd16;
   logic [3:0]  vr_ld = 4'd8;
-  logic        en_c = 0, en_p = 0, en_f = 0, en_t = 0, en_vr = 0;
+  logic        en_c = 0, en_p = 0, en_f = 0, en_t = 0, en_vr = 0, f_hold = 0;
   logic signed [2:0] t_off = '0;
   logic [4:0]  c, p, fl, fr, t;
   logic [3:0]  vr, miss;
@@ -82,9 +82,11 @@ module tb_sslms;
     // 8 products a word against K_F = 64: one code every 8 words
     if (n == 0 && s(fl) == -2) $display("ok fext_hold_and_sign (0 unlocked, -2 locked)");
     else $display("FAIL fext_hold_and_sign: fl = %0d unlocked, %0d locked (0, -2 expected)", n, s(fl));
-    al_lock = 0; word();
-    if (s(fl) == 0) $display("ok fext_zero_on_unlock");
-    else $display("FAIL fext_zero_on_unlock: fl = %0d", s(fl));
+    al_lock = 0; f_hold = 1; word(); word();
+    n = s(fl);
+    f_hold = 0; word();
+    if (n == -2 && s(fl) == 0) $display("ok fext_zero_on_unlock (kept through a sweep)");
+    else $display("FAIL fext_zero_on_unlock: fl = %0d in a sweep (-2), %0d after (0)", n, s(fl));
     // no aggressor transition next to the sample: no update
     al_lock = 1; al = 16'h0000; alp = 1'b0;
     for (int i = 0; i < 40; i++) word();
