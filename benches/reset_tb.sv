@@ -56,8 +56,9 @@ module reset_tb;
   logic [4:0]  cnerr;
   logic [15:0] cexp;
   logic        cload;
-  prbs7_gen gen (.clk(cclk), .rst_n(crst_n), .load(cload), .seed(cx[15:9]), .nxt(cexp));
-  prbs7_chk chk (.clk(cclk), .rst_n(crst_n), .x(cx), .exp_w(cexp), .gen_load(cload),
+  logic [6:0]  cseed;
+  prbs7_gen gen (.clk(cclk), .rst_n(crst_n), .load(cload), .seed(cseed), .nxt(cexp));
+  prbs7_chk chk (.clk(cclk), .rst_n(crst_n), .x(cx), .exp_w(cexp), .gen_load(cload), .seed(cseed),
                  .locked(clocked), .nerr(cnerr), .bad(cbad));
   int zeros_lock = 0, prbs_lock = 0;
   logic [6:0] lfsr;

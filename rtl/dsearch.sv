@@ -151,7 +151,7 @@ module dsearch #(
   assign win_width  = w_width;
 
   // ---------------------------------------------------------------- load search
-  typedef enum logic [1:0] {LD_IDLE, LD_ADAPTING, LD_COUNTING} ls_t;
+  typedef enum logic [1:0] {LD_IDLE, LD_ADAPTING, LD_COUNTING, LD_COMMIT} ls_t;
   ls_t ls_q;
   logic [3:0]  lk_q;
   logic [12:0] lc_q;
@@ -166,10 +166,17 @@ module dsearch #(
   logic        inrun_q[NL];
   logic        lddone_q;
 
-  logic [12:0] adapt_len, sub_len;
-  assign adapt_len = 13'(LD_ADAPT >> tscale);
-  assign sub_len   = ((13'(LD_SUB) >> tscale) < 13'(2 * LD_BLANK)) ? 13'(2 * LD_BLANK)
-                                                                  : (13'(LD_SUB) >> tscale);
+  // the windows' last word, from tscale, in registers (no shift in the counting paths)
+  logic [12:0] adapt_end_q, sub_end_q, sub_s;
+  assign sub_s = 13'(LD_SUB) >> tscale;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      adapt_end_q <= 13'(LD_ADAPT - 1);
+      sub_end_q   <= 13'(LD_SUB - 1);
+    end else begin
+      adapt_end_q <= (13'(LD_ADAPT) >> tscale) - 13'd1;
+      sub_end_q   <= ((sub_s < 13'(2 * LD_BLANK)) ? 13'(2 * LD_BLANK) : sub_s) - 13'd1;
+    end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -192,47 +199,48 @@ module dsearch #(
             end
           end
           LD_ADAPTING: begin
-            if (lc_q >= adapt_len - 13'd1) begin
+            if (lc_q >= adapt_end_q) begin
               lc_q <= '0; sub_q <= '0; ls_q <= LD_COUNTING;
               for (int i = 0; i < NL; i++) ms_q[i] <= '0;
             end else lc_q <= lc_q + 13'd1;
           end
           LD_COUNTING: begin
             for (int i = 0; i < NL; i++) begin
-              logic [16:0] s;
-              logic [15:0] m;
-              logic [4:0]  rl;
-              logic [3:0]  rs;
-              s = {1'b0, ms_q[i]} + ((lc_q >= 13'(LD_BLANK)) ? {13'd0, miss[4*i +: 4]} : 17'd0);
-              m = s[16] ? 16'hffff : s[15:0];
-              ms_q[i] <= m;
-              if (lc_q >= sub_len - 13'd1 && sub_q == 2'd3) begin
-                // this code's count is final: keep the widest run at the least count
-                if (lk_q == '0 || m < best_q[i]) begin
-                  best_q[i] <= m; bs_q[i] <= lk_q; bl_q[i] <= 5'd1;
-                  rs_q[i] <= lk_q; rl_q[i] <= 5'd1; inrun_q[i] <= 1'b1;
-                end else if (m == best_q[i]) begin
-                  rs = inrun_q[i] ? rs_q[i] : lk_q;
-                  rl = inrun_q[i] ? rl_q[i] + 5'd1 : 5'd1;
-                  rs_q[i] <= rs; rl_q[i] <= rl; inrun_q[i] <= 1'b1;
-                  if (rl > bl_q[i]) begin bs_q[i] <= rs; bl_q[i] <= rl; end
-                end else begin
-                  inrun_q[i] <= 1'b0;
-                end
-              end
+              logic [16:0] sum;
+              sum = {1'b0, ms_q[i]} + ((lc_q >= 13'(LD_BLANK)) ? {13'd0, miss[4*i +: 4]} : 17'd0);
+              ms_q[i] <= sum[16] ? 16'hffff : sum[15:0];
             end
-            if (lc_q >= sub_len - 13'd1) begin
+            if (lc_q >= sub_end_q) begin
               lc_q <= '0;
               if (sub_q != 2'd3) sub_q <= sub_q + 2'd1;
-              else if (lk_q != 4'd15) begin
-                lk_q <= lk_q + 4'd1;
-                for (int i = 0; i < NL; i++) ld_q[i] <= lk_q + 4'd1;
-                ls_q <= LD_ADAPTING;
-              end else begin
-                ls_q <= LD_IDLE;
-                lddone_q <= 1'b1;
-              end
+              else ls_q <= LD_COMMIT;
             end else lc_q <= lc_q + 13'd1;
+          end
+          LD_COMMIT: begin
+            // this code's counts are final: each lane keeps the widest run at its least count
+            for (int i = 0; i < NL; i++) begin
+              logic [4:0]  rl;
+              logic [3:0]  rs;
+              if (lk_q == '0 || ms_q[i] < best_q[i]) begin
+                best_q[i] <= ms_q[i]; bs_q[i] <= lk_q; bl_q[i] <= 5'd1;
+                rs_q[i] <= lk_q; rl_q[i] <= 5'd1; inrun_q[i] <= 1'b1;
+              end else if (ms_q[i] == best_q[i]) begin
+                rs = inrun_q[i] ? rs_q[i] : lk_q;
+                rl = inrun_q[i] ? rl_q[i] + 5'd1 : 5'd1;
+                rs_q[i] <= rs; rl_q[i] <= rl; inrun_q[i] <= 1'b1;
+                if (rl > bl_q[i]) begin bs_q[i] <= rs; bl_q[i] <= rl; end
+              end else begin
+                inrun_q[i] <= 1'b0;
+              end
+            end
+            if (lk_q != 4'd15) begin
+              lk_q <= lk_q + 4'd1;
+              for (int i = 0; i < NL; i++) ld_q[i] <= lk_q + 4'd1;
+              ls_q <= LD_ADAPTING;
+            end else begin
+              ls_q <= LD_IDLE;
+              lddone_q <= 1'b1;
+            end
           end
           default: ls_q <= LD_IDLE;
         endcase

@@ -54,8 +54,9 @@ module lane_ctrl #(
   logic [4:0]  nerr;
   logic [15:0] exp_w;
   logic        gen_load;
-  prbs7_gen u_gen (.clk(clk125), .rst_n(rst_n), .load(gen_load), .seed(x[15:9]), .nxt(exp_w));
-  prbs7_chk u_chk (.clk(clk125), .rst_n(rst_n), .x(x), .exp_w(exp_w), .gen_load(gen_load),
+  logic [6:0]  seed;
+  prbs7_gen u_gen (.clk(clk125), .rst_n(rst_n), .load(gen_load), .seed(seed), .nxt(exp_w));
+  prbs7_chk u_chk (.clk(clk125), .rst_n(rst_n), .x(x), .exp_w(exp_w), .gen_load(gen_load), .seed(seed),
                    .locked(locked), .nerr(nerr), .bad(bad));
 
   logic [15:0] errcnt_q;

@@ -8,7 +8,9 @@
 // all-ones stream mispredicts every bit and never locks either; nor does the inverted PRBS7.
 // Locked: the received bits are compared with the reference word exp of prbs7_gen, which the
 // checker loads (gen_load) with the last seven received bits when it declares lock, so one
-// flipped bit is one error. Lock is lost when UNLOCK_ERRS errors fall within one window of
+// flipped bit is one error. Two stages: a word's counts are registered, and the lock decided
+// on them a word later (the word after the one that locked is judged by the self-synchronising
+// count, the generator taking over from the next). Lock is lost when UNLOCK_ERRS errors fall within one window of
 // LOCK_WORDS words (6% of bits): a slip (half the bits wrong) unlocks within one word, while a
 // rare error at an eye's edge is counted and kept locked.
 module prbs7_chk #(
@@ -21,21 +23,49 @@ module prbs7_chk #(
   input  logic        rst_n,
   input  logic [15:0] x,          // received word, x[0] oldest
   input  logic [15:0] exp_w,      // prbs7_gen's word for this one (used while locked)
-  output logic        gen_load,   // load prbs7_gen with x[15:9] (lock declared on this word)
+  output logic        gen_load,   // load prbs7_gen with seed (lock declared)
+  output logic [6:0]  seed,       // the last seven bits of the word that locked
   output logic        locked,     // checker locked (registered)
   output logic [4:0]  nerr,       // bit errors in the last word checked while locked
   output logic        bad         // last word: not locked, or one error or more
 );
-  // popcount of a 16-bit word
+  // popcount of a 16-bit word, as an adder tree
   function automatic logic [4:0] pop16(input logic [15:0] v);
-    logic [4:0] n;
-    n = '0;
-    for (int k = 0; k < 16; k++) n = n + {4'd0, v[k]};
-    return n;
+    logic [2:0] a [4];
+    for (int j = 0; j < 4; j++)
+      a[j] = ({2'b00, v[4*j]} + {2'b00, v[4*j+1]}) + ({2'b00, v[4*j+2]} + {2'b00, v[4*j+3]});
+    return ({2'b00, a[0]} + {2'b00, a[1]}) + ({2'b00, a[2]} + {2'b00, a[3]});
   endfunction
 
+  // ---- stage A: the word's counts
   logic [6:0]  prev_q;            // last seven bits of the previous word, prev_q[6] newest
-  logic        lock_q;
+  logic [22:0] h;
+  logic [15:0] err_ss, tr;
+  always_comb begin
+    h = {x, prev_q};
+    for (int k = 0; k < 16; k++) err_ss[k] = h[7+k] ^ h[k] ^ h[k+1];
+  end
+  assign tr = x ^ {x[14:0], prev_q[6]};
+
+  logic        ess_a;             // a self-synchronising error in the word
+  logic [4:0]  nss_a, ones_a, trans_a, ngen_a;
+  logic [6:0]  seed_a;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      prev_q <= '0; ess_a <= 1'b1; nss_a <= '0; ones_a <= '0; trans_a <= '0; ngen_a <= '0;
+      seed_a <= '0;
+    end else begin
+      prev_q  <= x[15:9];
+      ess_a   <= (err_ss != '0);
+      nss_a   <= pop16(err_ss);
+      ones_a  <= pop16(x);
+      trans_a <= pop16(tr);
+      ngen_a  <= pop16(x ^ exp_w);
+      seed_a  <= x[15:9];
+    end
+
+  // ---- stage B: lock
+  logic        lock_q, first_q;   // first_q: the first word judged after lock
   logic [3:0]  run_q;             // error-free words in the acquire window
   logic [7:0]  ones_q, trans_q;   // weight of those words (at most 128 each)
   logic [3:0]  wcnt_q;            // words in the locked error window
@@ -43,47 +73,33 @@ module prbs7_chk #(
   logic [4:0]  nerr_q;
   logic        bad_q;
 
-  // self-synchronising prediction over the previous seven bits and this word
-  logic [22:0] h;
-  logic [15:0] err_ss;
-  always_comb begin
-    h = {x, prev_q};
-    for (int k = 0; k < 16; k++) err_ss[k] = h[7+k] ^ h[k] ^ h[k+1];
-  end
-
-
-  logic [4:0]  n_ones, n_trans, n_err;
-  logic [15:0] tr;
-  assign tr     = x ^ {x[14:0], prev_q[6]};
-  assign n_ones  = pop16(x);
-  assign n_trans = pop16(tr);
-  assign n_err   = pop16(x ^ exp_w);
-
-  // acquire window's sums after this word
   logic [7:0] ones_d, trans_d;
-  assign ones_d  = ones_q + {3'd0, n_ones};
-  assign trans_d = trans_q + {3'd0, n_trans};
+  assign ones_d  = ones_q + {3'd0, ones_a};
+  assign trans_d = trans_q + {3'd0, trans_a};
 
   logic        win_full, weight_ok;
   assign win_full  = (run_q == 4'(LOCK_WORDS - 1));
   assign weight_ok = (ones_d >= 8'(LOCK_ONES)) && (trans_d >= 8'(LOCK_TRANS));
-  assign gen_load  = !lock_q && (err_ss == '0) && win_full && weight_ok;
+  assign gen_load  = !lock_q && !ess_a && win_full && weight_ok;
+  assign seed      = seed_a;
 
+  logic [4:0] n_err;
   logic [5:0] werr_sum;
+  assign n_err    = first_q ? nss_a : ngen_a;
   assign werr_sum = {1'b0, werr_q} + {1'b0, n_err};
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      prev_q <= '0; lock_q <= 1'b0; run_q <= '0; ones_q <= '0; trans_q <= '0;
+      lock_q <= 1'b0; first_q <= 1'b0; run_q <= '0; ones_q <= '0; trans_q <= '0;
       wcnt_q <= '0; werr_q <= '0; nerr_q <= '0; bad_q <= 1'b1;
     end else begin
-      prev_q <= x[15:9];
+      first_q <= gen_load;
       if (!lock_q) begin
         nerr_q <= '0;
         bad_q  <= 1'b1;
         wcnt_q <= '0;
         werr_q <= '0;
-        if (err_ss != '0 || win_full) begin
+        if (ess_a || win_full) begin
           // a prediction error restarts the window; so does a full window without the weight
           run_q <= '0; ones_q <= '0; trans_q <= '0;
           lock_q <= gen_load;

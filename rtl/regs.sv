@@ -1,5 +1,7 @@
-// regs: the controller's register port (clk125; a write takes effect at the clock edge with
-// reg_we; read data is registered: reg_rdata holds the register addressed one cycle before).
+// regs: the controller's register port (clk125). The port's inputs are registered first, so the
+// block's own logic sees no path from outside: a write (reg_we with reg_addr and reg_wdata at a
+// clock edge) takes effect at the next edge; reg_rdata holds the register addressed two edges
+// before (address registered, then the read data).
 //
 // Register map (16-bit registers, 8-bit address; reserved bits read 0, writes to read-only
 // registers and unused addresses are ignored, unused addresses read 0):
@@ -31,9 +33,7 @@ module regs #(parameter int NL = 16) (
   input  logic            rst_n,
   input  logic            we,
   input  logic [7:0]      addr,
-  /* verilator lint_off UNUSEDSIGNAL */
-  input  logic [15:0]     wdata,     // bits 15:14 are written by no register
-  /* verilator lint_on UNUSEDSIGNAL */
+  input  logic [15:0]     wdata,
   output logic [15:0]     rdata,
   // controls
   output logic            restart,
@@ -69,15 +69,28 @@ module regs #(parameter int NL = 16) (
   logic [NL-1:0]   oes_q;
   logic [15:0] rdata_q;
 
+  // the port, registered
+  logic        we_q;
+  logic [7:0]  addr_q;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [15:0] wdata_q;             // bits 15:14 are written by no register
+  /* verilator lint_on UNUSEDSIGNAL */
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      we_q <= 1'b0; addr_q <= '0; wdata_q <= '0;
+    end else begin
+      we_q <= we; addr_q <= addr; wdata_q <= wdata;
+    end
+
   logic        lane_a;
   logic [3:0]  lane_i;              // lane of a lane register (NL <= 16)
   logic [1:0]  lane_r;
-  assign lane_a = (addr[7:6] == 2'b01);
-  assign lane_i = addr[5:2];
-  assign lane_r = addr[1:0];
+  assign lane_a = (addr_q[7:6] == 2'b01);
+  assign lane_i = addr_q[5:2];
+  assign lane_r = addr_q[1:0];
 
   logic enter_manual;
-  assign enter_manual = we && (addr == 8'h00) && wdata[2] && !manual_q;
+  assign enter_manual = we_q && (addr_q == 8'h00) && wdata_q[2] && !manual_q;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -86,26 +99,26 @@ module regs #(parameter int NL = 16) (
       oc_q <= '0; op_q <= '0; ofl_q <= '0; ofr_q <= '0; ot_q <= {NL{5'd16}};
       old_q <= '0; ovr_q <= {NL{4'd8}}; oes_q <= '0;
     end else begin
-      restart_q <= we && (addr == 8'h00) && wdata[0];
-      if (we && addr == 8'h00) begin
-        hold_q <= wdata[1]; manual_q <= wdata[2]; tscale_q <= wdata[6:4];
+      restart_q <= we_q && (addr_q == 8'h00) && wdata_q[0];
+      if (we_q && addr_q == 8'h00) begin
+        hold_q <= wdata_q[1]; manual_q <= wdata_q[2]; tscale_q <= wdata_q[6:4];
       end
-      if (we && addr == 8'h01) begin
-        t_init_q <= wdata[4:0]; vr_init_q <= wdata[11:8];
+      if (we_q && addr_q == 8'h01) begin
+        t_init_q <= wdata_q[4:0]; vr_init_q <= wdata_q[11:8];
       end
-      if (we && addr == 8'h05) cd_man_q <= wdata[4:0];
+      if (we_q && addr_q == 8'h05) cd_man_q <= wdata_q[4:0];
       if (enter_manual) begin
         oc_q <= c; op_q <= p; ofl_q <= fl; ofr_q <= fr; ot_q <= t;
         old_q <= ld; ovr_q <= vr; oes_q <= es; cd_man_q <= cd;
-      end else if (we && lane_a && int'(lane_i) < NL) begin
+      end else if (we_q && lane_a && int'(lane_i) < NL) begin
         case (lane_r)
-          2'd0: begin oc_q[5*lane_i +: 5] <= wdata[4:0]; op_q[5*lane_i +: 5] <= wdata[9:5]; end
-          2'd1: begin ofl_q[5*lane_i +: 5] <= wdata[4:0]; ofr_q[5*lane_i +: 5] <= wdata[9:5]; end
+          2'd0: begin oc_q[5*lane_i +: 5] <= wdata_q[4:0]; op_q[5*lane_i +: 5] <= wdata_q[9:5]; end
+          2'd1: begin ofl_q[5*lane_i +: 5] <= wdata_q[4:0]; ofr_q[5*lane_i +: 5] <= wdata_q[9:5]; end
           2'd2: begin
-            old_q[4*lane_i +: 4] <= wdata[3:0];
-            ot_q[5*lane_i +: 5]  <= wdata[8:4];
-            ovr_q[4*lane_i +: 4] <= wdata[12:9];
-            oes_q[lane_i]        <= wdata[13];
+            old_q[4*lane_i +: 4] <= wdata_q[3:0];
+            ot_q[5*lane_i +: 5]  <= wdata_q[8:4];
+            ovr_q[4*lane_i +: 4] <= wdata_q[12:9];
+            oes_q[lane_i]        <= wdata_q[13];
           end
           default: ;
         endcase
@@ -123,7 +136,7 @@ module regs #(parameter int NL = 16) (
         2'd2: rd = {2'd0, es[lane_i], vr[4*lane_i +: 4], t[5*lane_i +: 5], ld[4*lane_i +: 4]};
         default: rd = errcnt[16*lane_i +: 16];
       endcase
-    end else case (addr)
+    end else case (addr_q)
       8'h00: rd = {9'd0, tscale_q, 1'b0, manual_q, hold_q, 1'b0};
       8'h01: rd = {4'd0, vr_init_q, 3'd0, t_init_q};
       8'h02: rd = {cd, 2'd0, fext_reach, no_eye, timeout, fail, done, state};

@@ -93,13 +93,22 @@ module seq #(
     return (v < 17'd16) ? 17'd16 : v;
   endfunction
 
-  logic [16:0] t_reset, t_level, level_min, t_fext, t_final, t_check;
-  assign t_reset   = sc(17'(T_RESET), tscale);
-  assign t_level   = sc(17'(T_LEVEL), tscale);
-  assign level_min = sc(17'(LEVEL_MIN), tscale);
-  assign t_fext    = sc(17'(T_FEXT), tscale);
-  assign t_final   = sc(17'(T_FINAL), tscale);
-  assign t_check   = sc(17'(T_CHECK), tscale);
+  // each step's last word (and CHECK's), from tscale, in registers: no shifter in the counting
+  logic [16:0] t_reset, t_level, level_min, t_fext, t_final, t_check, t_check_to;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      t_reset <= 17'(T_RESET - 1); t_level <= 17'(T_LEVEL - 1); level_min <= 17'(LEVEL_MIN);
+      t_fext <= 17'(T_FEXT - 1); t_final <= 17'(T_FINAL - 1); t_check <= 17'(T_CHECK - 1);
+      t_check_to <= 17'(T_CHECK + CHECK_SLACK - 1);
+    end else begin
+      t_reset    <= sc(17'(T_RESET), tscale) - 17'd1;
+      t_level    <= sc(17'(T_LEVEL), tscale) - 17'd1;
+      level_min  <= sc(17'(LEVEL_MIN), tscale);
+      t_fext     <= sc(17'(T_FEXT), tscale) - 17'd1;
+      t_final    <= sc(17'(T_FINAL), tscale) - 17'd1;
+      t_check    <= sc(17'(T_CHECK), tscale) - 17'd1;
+      t_check_to <= sc(17'(T_CHECK), tscale) + 17'(CHECK_SLACK) - 17'd1;
+    end
 
   logic settled, clean, blank, half_end;
   assign settled  = &((t_rest & vr_rest & ~pinned) | excl);
@@ -130,7 +139,7 @@ module seq #(
         RESET: begin
           es_q <= 1'b0;
           if (hold) cnt_q <= '0;
-          else if (cnt_q >= t_reset - 17'd1) begin
+          else if (cnt_q >= t_reset) begin
             st_q <= CLK_SWEEP; cnt_q <= '0; swst_q <= 1'b1;
           end
         end
@@ -148,7 +157,7 @@ module seq #(
           if (half_end) es_q <= ~es_q;
           if (half_end && es_q && settled && cnt_q >= level_min) begin
             st_q <= LOAD_SEARCH; cnt_q <= '0; es_q <= 1'b0;
-          end else if (cnt_q >= t_level - 17'd1) begin
+          end else if (cnt_q >= t_level) begin
             // out of time: wandering loops go on to the load search; a pinned one cannot train
             cnt_q <= '0; es_q <= 1'b0;
             if (|(pinned & ~excl)) begin to_q <= 1'b1; st_q <= FAIL; end
@@ -164,7 +173,7 @@ module seq #(
           end
         end
         FEXT: begin
-          if (cnt_q >= t_fext - 17'd1) begin
+          if (cnt_q >= t_fext) begin
             st_q <= FINAL; cnt_q <= '0; sub_q <= 1'b0; swst_q <= 1'b1;
           end
         end
@@ -177,17 +186,17 @@ module seq #(
             end else if (cnt_q >= 17'(T_SWEEP)) begin
               to_q <= 1'b1; st_q <= FAIL;
             end
-          end else if (cnt_q >= t_final - 17'd1) begin
+          end else if (cnt_q >= t_final) begin
             fr_q <= reach;
             st_q <= CHECK; cnt_q <= '0; ok_q <= '0; clr_q <= 1'b1;
           end
         end
         CHECK: begin
           ok_q <= clean ? ok_q + 17'd1 : 17'd0;
-          if (clean && ok_q >= t_check - 17'd1) begin
+          if (clean && ok_q >= t_check) begin
             if (locked == '1) st_q <= DONE;
             else              st_q <= FAIL;
-          end else if (cnt_q >= t_check + 17'(CHECK_SLACK) - 17'd1) begin
+          end else if (cnt_q >= t_check_to) begin
             to_q <= 1'b1; st_q <= FAIL;
           end
         end

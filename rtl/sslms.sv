@@ -89,7 +89,23 @@ module sslms #(
   output logic        reach_r
 );
   localparam int AW = 10;         // accumulator width: holds +/-(K + 8) for K <= 500
+  // Three pipeline stages a word, so that no path holds more than one adder at 125 MHz:
+  //   A  the word's sign products, counted (popcounts of 8-bit masks), and the enables
+  //   B  accumulate and dump: the step (-1, 0, +1) of each loop
+  //   C  the codes move by their steps
+  // A loop thus answers its word two words later; its time constants are hundreds of words.
 
+  function automatic logic [3:0] pop8(input logic [7:0] v);          // adder tree
+    logic [1:0] a0, a1, a2, a3;
+    logic [2:0] b0, b1;
+    a0 = {1'b0, v[0]} + {1'b0, v[1]};  a1 = {1'b0, v[2]} + {1'b0, v[3]};
+    a2 = {1'b0, v[4]} + {1'b0, v[5]};  a3 = {1'b0, v[6]} + {1'b0, v[7]};
+    b0 = {1'b0, a0} + {1'b0, a1};      b1 = {1'b0, a2} + {1'b0, a3};
+    return {1'b0, b0} + {1'b0, b1};
+  endfunction
+  function automatic logic signed [4:0] diff(input logic [7:0] up, input logic [7:0] dn);
+    return $signed({1'b0, pop8(up)}) - $signed({1'b0, pop8(dn)});
+  endfunction
   function automatic logic signed [5:0] sm2s(input logic [4:0] v);
     return v[4] ? -$signed({2'b00, v[3:0]}) : $signed({2'b00, v[3:0]});
   endfunction
@@ -98,15 +114,21 @@ module sslms #(
     a = (v < 0) ? 4'(-v) : 4'(v);
     return {(v < 0), a};
   endfunction
+  // a sign-magnitude code moved by one step, held in [lo, hi]
+  function automatic logic [4:0] smv(input logic [4:0] v, input logic signed [1:0] st,
+                                     input logic signed [5:0] lo, input logic signed [5:0] hi);
+    logic signed [5:0] d;
+    d = sm2s(v) + 6'(st);
+    if (d > hi) d = hi;
+    if (d < lo) d = lo;
+    return s2sm(d);
+  endfunction
 
-  // ---- this word's sign products
-  logic signed [4:0] s_c, s_p, s_fl, s_fr, s_vr;
-  logic [3:0]        n_lo, n_hi, u_fl, u_fr, op_fl, on_fl, op_fr, on_fr;
-  always_comb begin
-    s_c = '0; s_p = '0; s_fl = '0; s_fr = '0; s_vr = '0;
-    n_lo = '0; n_hi = '0; u_fl = '0; u_fr = '0; op_fl = '0; on_fl = '0; op_fr = '0; on_fr = '0;
+  // ---------------------------------------------------------------- stage A: products
+  logic [7:0] c_up, c_dn, p_up, p_dn, fl_up, fl_dn, fr_up, fr_dn, vr_up, vr_dn;
+  always_comb
     for (int m = 0; m < 8; m++) begin
-      logic d0, dm1, dp1, em, lp, ln, rp, rn;
+      logic d0, dm1, dp1, em, lp, ln, rp, rn, yl, yr;
       d0  = x[2*m];
       dp1 = x[2*m+1];
       dm1 = (m == 0) ? xp  : x[2*m-1];
@@ -115,66 +137,99 @@ module sslms #(
       ln  = al[2*m+1];
       rn  = ar[2*m+1];
       em  = ex[m];
-      if (d0) begin
-        s_c = em ? s_c - 5'sd1 : s_c + 5'sd1;
-        s_p = (em == dm1) ? s_p - 5'sd1 : s_p + 5'sd1;
-        if (em) n_hi = n_hi + 4'd1;
-        else    n_lo = n_lo + 4'd1;
-        if (dm1 && dp1 && lp != ln) begin
-          u_fl = u_fl + 4'd1;
-          if (em == ln) begin s_fl = s_fl - 5'sd1; on_fl = on_fl + 4'd1; end
-          else          begin s_fl = s_fl + 5'sd1; op_fl = op_fl + 4'd1; end
-        end
-        if (dm1 && dp1 && rp != rn) begin
-          u_fr = u_fr + 4'd1;
-          if (em == rn) begin s_fr = s_fr - 5'sd1; on_fr = on_fr + 4'd1; end
-          else          begin s_fr = s_fr + 5'sd1; op_fr = op_fr + 4'd1; end
-        end
-      end else begin
-        // '0' sample, read only in the es = 1 test: e = 1 asks for a higher y
-        s_vr = ((em ? 1 : -1) * VR_SIGN > 0) ? s_vr - 5'sd1 : s_vr + 5'sd1;
-      end
+      yl  = d0 && dm1 && dp1 && (lp != ln);   // victim holds, one left edge beside the sample
+      yr  = d0 && dm1 && dp1 && (rp != rn);
+      c_up[m]  = d0 && !em;          c_dn[m]  = d0 && em;
+      p_up[m]  = d0 && (em != dm1);  p_dn[m]  = d0 && (em == dm1);
+      fl_up[m] = yl && (em != ln);   fl_dn[m] = yl && (em == ln);
+      fr_up[m] = yr && (em != rn);   fr_dn[m] = yr && (em == rn);
+      // '0' sample, read only in the es = 1 test: e = 1 asks for a higher y
+      vr_up[m] = !d0 && ((VR_SIGN > 0) ? !em : em);
+      vr_dn[m] = !d0 && ((VR_SIGN > 0) ? em : !em);
     end
-  end
 
-  // ---- accumulate and dump: returns the step (-1, 0, +1) and the next accumulator
-  function automatic logic signed [AW-1:0] acc_next(input logic signed [AW-1:0] a,
-                                                    input logic signed [4:0] s, input logic signed [AW-1:0] k);
-    logic signed [AW-1:0] d;
-    d = a + AW'(s);
-    if (d >= k || d <= -k) return '0;
-    return d;
-  endfunction
-  function automatic logic signed [1:0] acc_step(input logic signed [AW-1:0] a,
-                                                 input logic signed [4:0] s, input logic signed [AW-1:0] k);
-    logic signed [AW-1:0] d;
-    d = a + AW'(s);
-    if (d >= k)  return 2'sd1;
-    if (d <= -k) return -2'sd1;
-    return 2'sd0;
-  endfunction
-  // a signed code moved by one step and held in [lo, hi]
-  function automatic logic signed [5:0] mv(input logic signed [5:0] v, input logic signed [1:0] st,
-                                           input logic signed [5:0] lo, input logic signed [5:0] hi);
-    logic signed [5:0] d;
-    d = v + 6'(st);
-    if (d > hi) return hi;
-    if (d < lo) return lo;
-    return d;
+  logic signed [4:0] sc_a, sp_a, sfl_a, sfr_a, svr_a;
+  logic signed [5:0] rlp_a, rln_a, rrp_a, rrn_a;   // reach scores: outward - 3 x inward
+  logic [3:0]        ufl_a, ufr_a, miss_a;
+  logic              enc_a, enp_a, enf_a, ent_a, envr_a;
+
+  function automatic logic signed [5:0] score(input logic [7:0] o, input logic [7:0] i);
+    logic [3:0] ni;
+    ni = pop8(i);
+    return $signed({2'b00, pop8(o)}) - $signed({2'b00, ni}) - $signed({1'b0, ni, 1'b0});
   endfunction
 
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      sc_a <= '0; sp_a <= '0; sfl_a <= '0; sfr_a <= '0; svr_a <= '0;
+      rlp_a <= '0; rln_a <= '0; rrp_a <= '0; rrn_a <= '0; ufl_a <= '0; ufr_a <= '0; miss_a <= '0;
+      enc_a <= 1'b0; enp_a <= 1'b0; enf_a <= 1'b0; ent_a <= 1'b0; envr_a <= 1'b0;
+    end else begin
+      sc_a  <= diff(c_up, c_dn);
+      sp_a  <= diff(p_up, p_dn);
+      sfl_a <= diff(fl_up, fl_dn);
+      sfr_a <= diff(fr_up, fr_dn);
+      svr_a <= diff(vr_up, vr_dn);
+      rlp_a <= score(fl_up, fl_dn);   // fl > 0: pushing up is outward
+      rln_a <= score(fl_dn, fl_up);
+      rrp_a <= score(fr_up, fr_dn);
+      rrn_a <= score(fr_dn, fr_up);
+      ufl_a <= pop8(fl_up | fl_dn);
+      ufr_a <= pop8(fr_up | fr_dn);
+      miss_a <= (t_off > 0) ? pop8(c_dn) : pop8(c_up);
+      enc_a <= en_c && !load; enp_a <= en_p && !load; enf_a <= en_f && !load;
+      ent_a <= en_t && !load; envr_a <= en_vr && !load;
+    end
+
+  // ---------------------------------------------------------------- stage B: accumulate, dump
+  logic signed [AW-1:0] ac_q, ap_q, afl_q, afr_q, avr_q;
+  logic signed [1:0]    stc_q, stp_q, stfl_q, stfr_q, stvr_q;
+
+  logic use_l, use_r;
+  assign use_l = HAS_L && al_lock;
+  assign use_r = HAS_R && ar_lock;
+
+  // next accumulator and step of one loop
+  function automatic logic [AW+1:0] dump(input logic signed [AW-1:0] a,
+                                          input logic signed [4:0] s, input logic signed [AW-1:0] k);
+    logic signed [AW-1:0] d;
+    d = a + AW'(s);
+    if (d >= k)  return {2'b01, {AW{1'b0}}};
+    if (d <= -k) return {2'b11, {AW{1'b0}}};
+    return {2'b00, d};
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      ac_q <= '0; ap_q <= '0; afl_q <= '0; afr_q <= '0; avr_q <= '0;
+      stc_q <= '0; stp_q <= '0; stfl_q <= '0; stfr_q <= '0; stvr_q <= '0;
+    end else if (load) begin
+      ac_q <= '0; ap_q <= '0; afl_q <= '0; afr_q <= '0; avr_q <= '0;
+      stc_q <= '0; stp_q <= '0; stfl_q <= '0; stfr_q <= '0; stvr_q <= '0;
+    end else begin
+      stc_q <= '0; stp_q <= '0; stfl_q <= '0; stfr_q <= '0; stvr_q <= '0;
+      if (enc_a) {stc_q, ac_q} <= dump(ac_q, sc_a, AW'(K_C));
+      if (enp_a) {stp_q, ap_q} <= dump(ap_q, sp_a, AW'(K_P));
+      if (!use_l || f_hold)  afl_q <= '0;
+      else if (enf_a)        {stfl_q, afl_q} <= dump(afl_q, sfl_a, AW'(K_F));
+      if (!use_r || f_hold)  afr_q <= '0;
+      else if (enf_a)        {stfr_q, afr_q} <= dump(afr_q, sfr_a, AW'(K_F));
+      if (envr_a) {stvr_q, avr_q} <= dump(avr_q, svr_a, AW'(K_VR));
+    end
+
+  // ---------------------------------------------------------------- stage C: codes
   logic [4:0]  c_q, p_q, fl_q, fr_q, t_q, tout_q;
   logic [3:0]  vr_q;
-  logic signed [AW-1:0] ac_q, ap_q, afl_q, afr_q, avr_q;
   logic [MEAN_LOG2-1:0] mcnt_q;
-  logic [MEAN_LOG2+4:0] msum_q;   // sum of c (>= 0 while adapting) over the window
+  logic [MEAN_LOG2+4:0] msum_q, mfin_q;   // sum of c over the window (c > 0 counted)
+  logic        mend_q, mdec_q, tup_q, tdn_q;
   logic [1:0]  tmv_q;             // t moved in the last window ([0]) and the one before ([1])
   logic        tpin_q, vpin_q;    // the loop pushed t / vr against a rail
   logic [3:0]  vmark_q;           // vr at the end of the last mean window
   logic        vrest_q;           // vr moved by at most one code over the last window
-  logic [10:0] nl_q, ol_q, nr_q, or_q;
+  logic [10:0] nl_q, nr_q;        // reach monitor: updates at the rail, and the score
+  logic signed [12:0] scl_q, scr_q;
   logic        rl_q, rr_q;
-  logic [3:0]  miss_q;
 
   // the ladder code with the load search's offset, held in 0..31
   logic signed [6:0] t_sum;
@@ -182,134 +237,102 @@ module sslms #(
   assign t_sum   = $signed({2'b00, t_q}) + 7'(t_off);
   assign t_moved = (t_sum < 0) ? 5'd0 : (t_sum > 7'sd31) ? 5'd31 : t_sum[4:0];
 
-  logic use_l, use_r;
-  assign use_l = HAS_L && al_lock;
-  assign use_r = HAS_R && ar_lock;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [4:0] vr_next;            // vr as a positive sign-magnitude code moved by its step
+  /* verilator lint_on UNUSEDSIGNAL */
+  assign vr_next = smv({1'b0, vr_q}, stvr_q, 6'sd0, 6'sd15);
 
-  logic signed [1:0] st_c, st_p, st_fl, st_fr, st_vr;
-  assign st_c  = en_c ? acc_step(ac_q, s_c, AW'(K_C)) : 2'sd0;
-  assign st_p  = en_p ? acc_step(ap_q, s_p, AW'(K_P)) : 2'sd0;
-  assign st_fl = (en_f && use_l) ? acc_step(afl_q, s_fl, AW'(K_F)) : 2'sd0;
-  assign st_fr = (en_f && use_r) ? acc_step(afr_q, s_fr, AW'(K_F)) : 2'sd0;
-  assign st_vr = en_vr ? acc_step(avr_q, s_vr, AW'(K_VR)) : 2'sd0;
-
-  logic signed [5:0] cs, fls, frs;
-  assign cs  = sm2s(c_q);
-  assign fls = sm2s(fl_q);
-  assign frs = sm2s(fr_q);
-
-  // mean-of-c window, closes when mcnt wraps
-  logic                 mend;
-  logic [MEAN_LOG2+4:0] msum_d;
-  assign mend   = en_t && (mcnt_q == '1);
-  assign msum_d = msum_q + ((cs > 0) ? (MEAN_LOG2+5)'(cs) : '0);
-  logic t_up, t_dn;
-  assign t_up = mend && (msum_d < (MEAN_LOG2+5)'(BAND_LO << MEAN_LOG2));
-  assign t_dn = mend && (msum_d > (MEAN_LOG2+5)'(BAND_HI << MEAN_LOG2));
-
-  // reach monitor sums for this word (outward: the push away from zero at the rail)
-  logic [10:0] nl_d, ol_d, nr_d, or_d;
-  assign nl_d = nl_q + {7'd0, u_fl};
-  assign ol_d = ol_q + {7'd0, (fls > 0) ? op_fl : on_fl};
-  assign nr_d = nr_q + {7'd0, u_fr};
-  assign or_d = or_q + {7'd0, (frs > 0) ? op_fr : on_fr};
+  logic mend;
+  assign mend = ent_a && (mcnt_q == '1);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       c_q <= '0; p_q <= '0; fl_q <= '0; fr_q <= '0; t_q <= 5'd16; tout_q <= 5'd16; vr_q <= 4'd8;
-      ac_q <= '0; ap_q <= '0; afl_q <= '0; afr_q <= '0; avr_q <= '0;
-      mcnt_q <= '0; msum_q <= '0; tmv_q <= 2'b11; tpin_q <= 1'b0; vpin_q <= 1'b0;
+      mcnt_q <= '0; msum_q <= '0; mfin_q <= '0; mend_q <= 1'b0; mdec_q <= 1'b0;
+      tup_q <= 1'b0; tdn_q <= 1'b0; tmv_q <= 2'b11; tpin_q <= 1'b0; vpin_q <= 1'b0;
       vmark_q <= 4'd8; vrest_q <= 1'b0;
-      nl_q <= '0; ol_q <= '0; nr_q <= '0; or_q <= '0; rl_q <= 1'b0; rr_q <= 1'b0;
-      miss_q <= '0;
+      nl_q <= '0; nr_q <= '0; scl_q <= '0; scr_q <= '0; rl_q <= 1'b0; rr_q <= 1'b0;
     end else if (load) begin
-      c_q <= c_ld; p_q <= p_ld; t_q <= t_ld; vr_q <= vr_ld;
+      c_q <= c_ld; p_q <= p_ld; t_q <= t_ld; vr_q <= vr_ld; tout_q <= t_ld;
       fl_q <= HAS_L ? fl_ld : 5'd0;
       fr_q <= HAS_R ? fr_ld : 5'd0;
-      tout_q <= t_ld;
-      ac_q <= '0; ap_q <= '0; afl_q <= '0; afr_q <= '0; avr_q <= '0;
-      mcnt_q <= '0; msum_q <= '0; tmv_q <= 2'b11; tpin_q <= 1'b0; vpin_q <= 1'b0;
+      mcnt_q <= '0; msum_q <= '0; mfin_q <= '0; mend_q <= 1'b0; mdec_q <= 1'b0;
+      tup_q <= 1'b0; tdn_q <= 1'b0; tmv_q <= 2'b11; tpin_q <= 1'b0; vpin_q <= 1'b0;
       vmark_q <= vr_ld; vrest_q <= 1'b0;
-      nl_q <= '0; ol_q <= '0; nr_q <= '0; or_q <= '0; rl_q <= 1'b0; rr_q <= 1'b0;
-      miss_q <= '0;
+      nl_q <= '0; nr_q <= '0; scl_q <= '0; scr_q <= '0; rl_q <= 1'b0; rr_q <= 1'b0;
     end else begin
-      miss_q <= (t_off > 0) ? n_hi : n_lo;
       tout_q <= t_moved;
+      c_q <= smv(c_q, stc_q, 6'(C_MIN), 6'sd15);
+      p_q <= smv(p_q, stp_q, -6'sd15, 6'sd15);
 
-      // cursor and post
-      if (en_c) begin
-        ac_q <= acc_next(ac_q, s_c, AW'(K_C));
-        c_q  <= s2sm(mv(cs, st_c, 6'(C_MIN), 6'sd15));
-      end
-      if (en_p) begin
-        ap_q <= acc_next(ap_q, s_p, AW'(K_P));
-        p_q  <= s2sm(mv(sm2s(p_q), st_p, -6'sd15, 6'sd15));
-      end
-
-      // FEXT taps: adapt while the aggressor is locked, else hold 0
+      // FEXT taps: adapt while the aggressor is locked, else hold 0; kept through a sweep
       if (f_hold) begin
-        // a sweep: the taps keep their codes whatever the aggressors' locks do meanwhile
       end else if (!use_l) begin
-        fl_q <= '0; afl_q <= '0; nl_q <= '0; ol_q <= '0; rl_q <= 1'b0;
-      end else if (en_f) begin
-        afl_q <= acc_next(afl_q, s_fl, AW'(K_F));
-        fl_q  <= s2sm(mv(fls, st_fl, -6'sd15, 6'sd15));
+        fl_q <= '0; nl_q <= '0; scl_q <= '0; rl_q <= 1'b0;
+      end else begin
+        fl_q <= smv(fl_q, stfl_q, -6'sd15, 6'sd15);
         if (fl_q[3:0] != 4'd15) begin
-          nl_q <= '0; ol_q <= '0; rl_q <= 1'b0;
-        end else if (nl_d >= 11'(REACH_UPD)) begin
-          rl_q <= ({ol_d, 2'b00} >= ({1'b0, nl_d, 1'b0} + {2'b00, nl_d}));
-          nl_q <= '0; ol_q <= '0;
-        end else begin
-          nl_q <= nl_d; ol_q <= ol_d;
+          nl_q <= '0; scl_q <= '0; rl_q <= 1'b0;
+        end else if (nl_q >= 11'(REACH_UPD)) begin
+          rl_q <= !scl_q[12];                  // outward - 3 x inward >= 0: >= 3/4 outward
+          nl_q <= '0; scl_q <= '0;
+        end else if (enf_a) begin
+          nl_q  <= nl_q + {7'd0, ufl_a};
+          scl_q <= scl_q + 13'(fl_q[4] ? rln_a : rlp_a);
         end
       end
       if (f_hold) begin
       end else if (!use_r) begin
-        fr_q <= '0; afr_q <= '0; nr_q <= '0; or_q <= '0; rr_q <= 1'b0;
-      end else if (en_f) begin
-        afr_q <= acc_next(afr_q, s_fr, AW'(K_F));
-        fr_q  <= s2sm(mv(frs, st_fr, -6'sd15, 6'sd15));
+        fr_q <= '0; nr_q <= '0; scr_q <= '0; rr_q <= 1'b0;
+      end else begin
+        fr_q <= smv(fr_q, stfr_q, -6'sd15, 6'sd15);
         if (fr_q[3:0] != 4'd15) begin
-          nr_q <= '0; or_q <= '0; rr_q <= 1'b0;
-        end else if (nr_d >= 11'(REACH_UPD)) begin
-          rr_q <= ({or_d, 2'b00} >= ({1'b0, nr_d, 1'b0} + {2'b00, nr_d}));
-          nr_q <= '0; or_q <= '0;
-        end else begin
-          nr_q <= nr_d; or_q <= or_d;
+          nr_q <= '0; scr_q <= '0; rr_q <= 1'b0;
+        end else if (nr_q >= 11'(REACH_UPD)) begin
+          rr_q <= !scr_q[12];
+          nr_q <= '0; scr_q <= '0;
+        end else if (enf_a) begin
+          nr_q  <= nr_q + {7'd0, ufr_a};
+          scr_q <= scr_q + 13'(fr_q[4] ? rrn_a : rrp_a);
         end
       end
 
       // vref trim: the '0' test
-      if (en_vr) begin
-        avr_q <= acc_next(avr_q, s_vr, AW'(K_VR));
-        vr_q  <= 4'(mv($signed({2'b00, vr_q}), st_vr, 6'sd0, 6'sd15));
-        if (st_vr != 2'sd0)
-          vpin_q <= (st_vr > 0) ? (vr_q == 4'd15) : (vr_q == 4'd0);
+      if (stvr_q != 2'sd0) begin
+        vr_q   <= vr_next[3:0];
+        vpin_q <= (stvr_q > 0) ? (vr_q == 4'd15) : (vr_q == 4'd0);
       end
 
-      // dLev: the mean of c over the window
-      if (en_t) begin
+      // dLev: the mean of c over the window; decided a word after it closes, applied the next
+      if (ent_a) begin
         mcnt_q <= mcnt_q + 1'b1;
-        msum_q <= mend ? '0 : msum_d;
-        if (mend) begin
-          if (t_up && t_q != 5'd31)      t_q <= t_q + 5'd1;
-          else if (t_dn && t_q != 5'd0)  t_q <= t_q - 5'd1;
-          tmv_q  <= {tmv_q[0], (t_up && t_q != 5'd31) || (t_dn && t_q != 5'd0)};
-          tpin_q <= (t_up && t_q == 5'd31) || (t_dn && t_q == 5'd0);
-          // vr at rest: within one code of where it stood a window ago (it dithers about its
-          // point, a code or two wide when the '0' levels are few and far between)
-          vrest_q <= (vr_q <= vmark_q + 4'd1) && (vmark_q <= vr_q + 4'd1);
-          vmark_q <= vr_q;
-        end
+        msum_q <= mend ? '0 : msum_q + ((c_q[4] == 1'b0) ? (MEAN_LOG2+5)'(c_q[3:0]) : '0);
+        if (mend) mfin_q <= msum_q + ((c_q[4] == 1'b0) ? (MEAN_LOG2+5)'(c_q[3:0]) : '0);
+      end
+      mend_q <= mend;
+      mdec_q <= mend_q;
+      if (mend_q) begin
+        tup_q <= (mfin_q < (MEAN_LOG2+5)'(BAND_LO << MEAN_LOG2));
+        tdn_q <= (mfin_q > (MEAN_LOG2+5)'(BAND_HI << MEAN_LOG2));
+      end
+      if (mdec_q) begin
+        if (tup_q && t_q != 5'd31)      t_q <= t_q + 5'd1;
+        else if (tdn_q && t_q != 5'd0)  t_q <= t_q - 5'd1;
+        tmv_q  <= {tmv_q[0], (tup_q && t_q != 5'd31) || (tdn_q && t_q != 5'd0)};
+        tpin_q <= (tup_q && t_q == 5'd31) || (tdn_q && t_q == 5'd0);
+        // vr at rest: within one code of where it stood a window ago (it dithers about its
+        // point, a code or two wide when the '0' levels are few and far between)
+        vrest_q <= (vr_q <= vmark_q + 4'd1) && (vmark_q <= vr_q + 4'd1);
+        vmark_q <= vr_q;
       end
     end
 
   assign c = c_q;  assign p = p_q;  assign fl = fl_q;  assign fr = fr_q;
   assign t = tout_q; assign vr = vr_q;
-  assign miss = miss_q;
+  assign miss = miss_a;
   assign t_rest  = !(&tmv_q);
-  assign pinned  = tpin_q || vpin_q;
   assign vr_rest = vrest_q;
+  assign pinned  = tpin_q || vpin_q;
   assign reach_l = rl_q;
   assign reach_r = rr_q;
 endmodule

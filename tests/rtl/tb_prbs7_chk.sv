@@ -8,8 +8,9 @@ module tb_prbs7_chk;
   logic [4:0]  nerr;
   logic [15:0] exp_w;
   logic        gen_load;
-  prbs7_gen gen (.clk(clk), .rst_n(rst_n), .load(gen_load), .seed(x[15:9]), .nxt(exp_w));
-  prbs7_chk dut (.clk(clk), .rst_n(rst_n), .x(x), .exp_w(exp_w), .gen_load(gen_load),
+  logic [6:0]  seed;
+  prbs7_gen gen (.clk(clk), .rst_n(rst_n), .load(gen_load), .seed(seed), .nxt(exp_w));
+  prbs7_chk dut (.clk(clk), .rst_n(rst_n), .x(x), .exp_w(exp_w), .gen_load(gen_load), .seed(seed),
                  .locked(locked), .nerr(nerr), .bad(bad));
 
   logic [6:0] lfsr;                 // lfsr[0] newest bit, lfsr[6] = b[n-7]

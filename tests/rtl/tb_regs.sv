@@ -28,7 +28,8 @@ module tb_regs;
   endtask
   task automatic rd(input logic [7:0] a, output logic [15:0] d);
     @(negedge clk125) reg_addr = a;
-    @(negedge clk125) d = reg_rdata;    // registered: the word after the address
+    @(negedge clk125);
+    @(negedge clk125) d = reg_rdata;    // address registered, then the data: two words
   endtask
   task automatic check(input string name, input bit ok, input string why);
     if (ok) $display("ok %s", name);

@@ -28,6 +28,8 @@ module tb_sslms;
     load = 1'b1; word(); load = 1'b0;
   endtask
 
+  // sslms answers a word two words later (products, then the dump, then the code)
+  localparam int LAT = 2;
   int n, moved_at;
   initial begin
     #1 rst_n = 1'b0; #1 rst_n = 1'b1;
@@ -36,16 +38,19 @@ module tb_sslms;
     c_ld = 5'd10; do_load();
     x = 16'hffff; xp = 1'b1; ex = 8'h00; en_c = 1;
     moved_at = -1;
-    for (int i = 0; i < 12; i++) begin word(); if (moved_at < 0 && s(c) == 11) moved_at = i; end
-    if (moved_at == 3 && s(c) == 13) $display("ok acc_dump_rate (first move after 4 words, 13 after 12)");
-    else $display("FAIL acc_dump_rate: first move after %0d words, c = %0d after 12 (4 and 13 expected)", moved_at + 1, s(c));
+    for (int i = 0; i < 12 + LAT; i++) begin word(); if (moved_at < 0 && s(c) == 11) moved_at = i; end
+    if (moved_at == 3 + LAT && s(c) == 13) $display("ok acc_dump_rate (first move after 4 + %0d words, 13 after 12 + %0d)", LAT, LAT);
+    else $display("FAIL acc_dump_rate: first move after %0d words, c = %0d after %0d (%0d and 13 expected)", moved_at + 1, s(c), 12 + LAT, 4 + LAT);
     // saturation at +15 and no wind-up: 100 more words up, then the first move down after 4
     for (int i = 0; i < 100; i++) word();
     n = s(c);
     ex = 8'hff; moved_at = -1;
-    for (int i = 0; i < 8; i++) begin word(); if (moved_at < 0 && s(c) == 14) moved_at = i; end
-    if (n == 15 && moved_at == 3) $display("ok acc_saturates_no_windup (15, down after 4 words)");
-    else $display("FAIL acc_saturates_no_windup: c = %0d at the rail, first move down after %0d words", n, moved_at + 1);
+    // the first move down comes 4 words after the last push up has left the pipeline, that is
+    // after 4 + LAT to 4 + 2 LAT words (where the accumulator stood); a wound-up one takes ~100
+    for (int i = 0; i < 12 + LAT; i++) begin word(); if (moved_at < 0 && s(c) == 14) moved_at = i; end
+    if (n == 15 && moved_at + 1 >= 4 + LAT && moved_at + 1 <= 4 + 2 * LAT)
+      $display("ok acc_saturates_no_windup (15, down after %0d words)", moved_at + 1);
+    else $display("FAIL acc_saturates_no_windup: c = %0d at the rail, first move down after %0d words (%0d..%0d)", n, moved_at + 1, 4 + LAT, 4 + 2 * LAT);
     // lower clamp C_MIN = 8
     for (int i = 0; i < 100; i++) word();
     if (s(c) == 8) $display("ok cursor_floor (8)");
@@ -55,13 +60,13 @@ module tb_sslms;
     // post tap: previous bit '1', '1's above dLev -> p falls; previous bit '0' -> p rises
     p_ld = 5'd0; do_load();
     x = 16'hffff; xp = 1'b1; ex = 8'hff; en_p = 1;
-    for (int i = 0; i < 8; i++) word();
+    for (int i = 0; i < 8 + LAT; i++) word();
     n = s(p);
     for (int i = 0; i < 100; i++) word();
     if (n == -2 && s(p) == -15) $display("ok post_sign_prev1 (-2 after 8 words, -15 at the rail)");
     else $display("FAIL post_sign_prev1: p = %0d after 8 words, %0d after 108 (-2, -15 expected)", n, s(p));
     x = 16'h5555; xp = 1'b0;     // even samples '1', every previous bit '0'
-    for (int i = 0; i < 8; i++) word();
+    for (int i = 0; i < 8 + 2 * LAT; i++) word();    // the old pushes leave the pipeline first
     if (s(p) == -13) $display("ok post_sign_prev0 (-15 -> -13 in 8 words)");
     else $display("FAIL post_sign_prev0: p = %0d (-13 expected)", s(p));
     en_p = 0;
@@ -77,7 +82,7 @@ module tb_sslms;
     for (int i = 0; i < 40; i++) word();
     n = s(fl);
     al_lock = 1;
-    for (int i = 0; i < 16; i++) word();
+    for (int i = 0; i < 16 + LAT; i++) word();
     // e = 1 ('1' above dLev) with a rising aggressor: the tap's output was too high -> fl falls,
     // 8 products a word against K_F = 64: one code every 8 words
     if (n == 0 && s(fl) == -2) $display("ok fext_hold_and_sign (0 unlocked, -2 locked)");
@@ -115,12 +120,12 @@ module tb_sslms;
     // dLev: c held at 10 (< 12) over a 256-word window moves t up; at 15 moves it down
     c_ld = 5'd10; t_ld = 5'd16; do_load();
     en_t = 1;
-    for (int i = 0; i < 256; i++) word();
-    en_t = 0; word(); en_t = 1;    // t reaches the output one word after the ladder code moves
+    for (int i = 0; i < 256 + 1; i++) word();     // en_t reaches the window a word late
+    en_t = 0; repeat (4) word(); en_t = 1;        // decided, applied, then at the output
     n = t;
     c_ld = 5'd15; t_ld = 5'd16; do_load();
-    for (int i = 0; i < 256; i++) word();
-    en_t = 0; word(); en_t = 1;
+    for (int i = 0; i < 256 + 1; i++) word();
+    en_t = 0; repeat (4) word(); en_t = 1;
     if (n == 17 && t == 15) $display("ok dlev_direction (10 -> up, 15 -> down)");
     else $display("FAIL dlev_direction: t = %0d after c = 10, %0d after c = 15 (17, 15 expected)", n, t);
     c_ld = 5'd13; t_ld = 5'd16; do_load();
@@ -132,10 +137,10 @@ module tb_sslms;
     // the '0' test: '0's below -dLev (e = 1) -> raise y -> lower vref -> vr down (VR_SIGN = +1)
     vr_ld = 4'd8; do_load();
     x = 16'h0000; xp = 1'b0; ex = 8'hff; en_vr = 1;
-    for (int i = 0; i < 8; i++) word();
+    for (int i = 0; i < 8 + LAT; i++) word();
     n = vr;
     ex = 8'h00;
-    for (int i = 0; i < 16; i++) word();
+    for (int i = 0; i < 16 + 2 * LAT; i++) word();
     if (n == 6 && vr == 10) $display("ok vr_direction (8 -> 6 -> 10)");
     else $display("FAIL vr_direction: vr = %0d then %0d (6, 10 expected)", n, vr);
     en_vr = 0;
