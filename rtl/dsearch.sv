@@ -165,6 +165,7 @@ module dsearch #(
   logic [4:0]  rl_q   [NL];
   logic        inrun_q[NL];
   logic        lddone_q;
+  logic        cnt_on_q;      // past the blank words of a count window
 
   // the windows' last word, from tscale, in registers (no shift in the counting paths)
   logic [12:0] adapt_end_q, sub_end_q, sub_s;
@@ -180,7 +181,7 @@ module dsearch #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      ls_q <= LD_IDLE; lk_q <= '0; lc_q <= '0; sub_q <= '0; lddone_q <= 1'b0;
+      ls_q <= LD_IDLE; lk_q <= '0; lc_q <= '0; sub_q <= '0; lddone_q <= 1'b0; cnt_on_q <= 1'b0;
       for (int i = 0; i < NL; i++) begin
         ld_q[i] <= '0; ms_q[i] <= '0; best_q[i] <= '0; bs_q[i] <= '0; bl_q[i] <= '0;
         rs_q[i] <= '0; rl_q[i] <= '0; inrun_q[i] <= 1'b0;
@@ -200,18 +201,20 @@ module dsearch #(
           end
           LD_ADAPTING: begin
             if (lc_q >= adapt_end_q) begin
-              lc_q <= '0; sub_q <= '0; ls_q <= LD_COUNTING;
+              lc_q <= '0; sub_q <= '0; ls_q <= LD_COUNTING; cnt_on_q <= 1'b0;
               for (int i = 0; i < NL; i++) ms_q[i] <= '0;
             end else lc_q <= lc_q + 13'd1;
           end
           LD_COUNTING: begin
             for (int i = 0; i < NL; i++) begin
               logic [16:0] sum;
-              sum = {1'b0, ms_q[i]} + ((lc_q >= 13'(LD_BLANK)) ? {13'd0, miss[4*i +: 4]} : 17'd0);
+              sum = {1'b0, ms_q[i]} + (cnt_on_q ? {13'd0, miss[4*i +: 4]} : 17'd0);
               ms_q[i] <= sum[16] ? 16'hffff : sum[15:0];
             end
+            if (lc_q == 13'(LD_BLANK - 1)) cnt_on_q <= 1'b1;
             if (lc_q >= sub_end_q) begin
               lc_q <= '0;
+              cnt_on_q <= 1'b0;
               if (sub_q != 2'd3) sub_q <= sub_q + 2'd1;
               else ls_q <= LD_COMMIT;
             end else lc_q <= lc_q + 13'd1;

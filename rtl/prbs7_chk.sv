@@ -29,12 +29,17 @@ module prbs7_chk #(
   output logic [4:0]  nerr,       // bit errors in the last word checked while locked
   output logic        bad         // last word: not locked, or one error or more
 );
-  // popcount of a 16-bit word, as an adder tree
-  function automatic logic [4:0] pop16(input logic [15:0] v);
-    logic [2:0] a [4];
-    for (int j = 0; j < 4; j++)
-      a[j] = ({2'b00, v[4*j]} + {2'b00, v[4*j+1]}) + ({2'b00, v[4*j+2]} + {2'b00, v[4*j+3]});
-    return ({2'b00, a[0]} + {2'b00, a[1]}) + ({2'b00, a[2]} + {2'b00, a[3]});
+  // popcount of each half of a 16-bit word, {high, low}, as adder trees (the halves are added in
+  // stage B, so stage A holds the XORs and one 8-bit tree)
+  function automatic logic [7:0] pop2x8(input logic [15:0] v);
+    logic [3:0] r [2];
+    for (int j = 0; j < 2; j++)
+      r[j] = ({2'b00, v[8*j]}   + {2'b00, v[8*j+1]}) + ({2'b00, v[8*j+2]} + {2'b00, v[8*j+3]})
+           + ({2'b00, v[8*j+4]} + {2'b00, v[8*j+5]}) + ({2'b00, v[8*j+6]} + {2'b00, v[8*j+7]});
+    return {r[1], r[0]};
+  endfunction
+  function automatic logic [4:0] add2(input logic [7:0] hl);
+    return {1'b0, hl[7:4]} + {1'b0, hl[3:0]};
   endfunction
 
   // ---- stage A: the word's counts
@@ -48,7 +53,7 @@ module prbs7_chk #(
   assign tr = x ^ {x[14:0], prev_q[6]};
 
   logic        ess_a;             // a self-synchronising error in the word
-  logic [4:0]  nss_a, ones_a, trans_a, ngen_a;
+  logic [7:0]  nss_a, ones_a, trans_a, ngen_a;   // half-word counts {high, low}
   logic [6:0]  seed_a;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -57,10 +62,10 @@ module prbs7_chk #(
     end else begin
       prev_q  <= x[15:9];
       ess_a   <= (err_ss != '0);
-      nss_a   <= pop16(err_ss);
-      ones_a  <= pop16(x);
-      trans_a <= pop16(tr);
-      ngen_a  <= pop16(x ^ exp_w);
+      nss_a   <= pop2x8(err_ss);
+      ones_a  <= pop2x8(x);
+      trans_a <= pop2x8(tr);
+      ngen_a  <= pop2x8(x ^ exp_w);
       seed_a  <= x[15:9];
     end
 
@@ -74,8 +79,8 @@ module prbs7_chk #(
   logic        bad_q;
 
   logic [7:0] ones_d, trans_d;
-  assign ones_d  = ones_q + {3'd0, ones_a};
-  assign trans_d = trans_q + {3'd0, trans_a};
+  assign ones_d  = ones_q + {3'd0, add2(ones_a)};
+  assign trans_d = trans_q + {3'd0, add2(trans_a)};
 
   logic        win_full, weight_ok;
   assign win_full  = (run_q == 4'(LOCK_WORDS - 1));
@@ -85,7 +90,7 @@ module prbs7_chk #(
 
   logic [4:0] n_err;
   logic [5:0] werr_sum;
-  assign n_err    = first_q ? nss_a : ngen_a;
+  assign n_err    = add2(first_q ? nss_a : ngen_a);
   assign werr_sum = {1'b0, werr_q} + {1'b0, n_err};
 
   always_ff @(posedge clk or negedge rst_n)

@@ -149,20 +149,14 @@ module sslms #(
     end
 
   logic signed [4:0] sc_a, sp_a, sfl_a, sfr_a, svr_a;
-  logic signed [5:0] rlp_a, rln_a, rrp_a, rrn_a;   // reach scores: outward - 3 x inward
-  logic [3:0]        ufl_a, ufr_a, miss_a;
+  logic [3:0]        nflu_a, nfld_a, nfru_a, nfrd_a;  // FEXT updates up and down (reach)
+  logic [3:0]        miss_a;
   logic              enc_a, enp_a, enf_a, ent_a, envr_a;
-
-  function automatic logic signed [5:0] score(input logic [7:0] o, input logic [7:0] i);
-    logic [3:0] ni;
-    ni = pop8(i);
-    return $signed({2'b00, pop8(o)}) - $signed({2'b00, ni}) - $signed({1'b0, ni, 1'b0});
-  endfunction
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       sc_a <= '0; sp_a <= '0; sfl_a <= '0; sfr_a <= '0; svr_a <= '0;
-      rlp_a <= '0; rln_a <= '0; rrp_a <= '0; rrn_a <= '0; ufl_a <= '0; ufr_a <= '0; miss_a <= '0;
+      nflu_a <= '0; nfld_a <= '0; nfru_a <= '0; nfrd_a <= '0; miss_a <= '0;
       enc_a <= 1'b0; enp_a <= 1'b0; enf_a <= 1'b0; ent_a <= 1'b0; envr_a <= 1'b0;
     end else begin
       sc_a  <= diff(c_up, c_dn);
@@ -170,12 +164,10 @@ module sslms #(
       sfl_a <= diff(fl_up, fl_dn);
       sfr_a <= diff(fr_up, fr_dn);
       svr_a <= diff(vr_up, vr_dn);
-      rlp_a <= score(fl_up, fl_dn);   // fl > 0: pushing up is outward
-      rln_a <= score(fl_dn, fl_up);
-      rrp_a <= score(fr_up, fr_dn);
-      rrn_a <= score(fr_dn, fr_up);
-      ufl_a <= pop8(fl_up | fl_dn);
-      ufr_a <= pop8(fr_up | fr_dn);
+      nflu_a <= pop8(fl_up);
+      nfld_a <= pop8(fl_dn);
+      nfru_a <= pop8(fr_up);
+      nfrd_a <= pop8(fr_dn);
       miss_a <= (t_off > 0) ? pop8(c_dn) : pop8(c_up);
       enc_a <= en_c && !load; enp_a <= en_p && !load; enf_a <= en_f && !load;
       ent_a <= en_t && !load; envr_a <= en_vr && !load;
@@ -227,8 +219,9 @@ module sslms #(
   logic        tpin_q, vpin_q;    // the loop pushed t / vr against a rail
   logic [3:0]  vmark_q;           // vr at the end of the last mean window
   logic        vrest_q;           // vr moved by at most one code over the last window
-  logic [10:0] nl_q, nr_q;        // reach monitor: updates at the rail, and the score
-  logic signed [12:0] scl_q, scr_q;
+  logic [10:0] nl_q, nr_q;        // reach monitor: updates at the rail, and of them outward
+  logic [10:0] ol_q, or_q;
+  logic        evl_q, evr_q;      // a window of REACH_UPD updates is full: judge it
   logic        rl_q, rr_q;
 
   // the ladder code with the load search's offset, held in 0..31
@@ -251,7 +244,8 @@ module sslms #(
       mcnt_q <= '0; msum_q <= '0; mfin_q <= '0; mend_q <= 1'b0; mdec_q <= 1'b0;
       tup_q <= 1'b0; tdn_q <= 1'b0; tmv_q <= 2'b11; tpin_q <= 1'b0; vpin_q <= 1'b0;
       vmark_q <= 4'd8; vrest_q <= 1'b0;
-      nl_q <= '0; nr_q <= '0; scl_q <= '0; scr_q <= '0; rl_q <= 1'b0; rr_q <= 1'b0;
+      nl_q <= '0; nr_q <= '0; ol_q <= '0; or_q <= '0; evl_q <= 1'b0; evr_q <= 1'b0;
+      rl_q <= 1'b0; rr_q <= 1'b0;
     end else if (load) begin
       c_q <= c_ld; p_q <= p_ld; t_q <= t_ld; vr_q <= vr_ld; tout_q <= t_ld;
       fl_q <= HAS_L ? fl_ld : 5'd0;
@@ -259,7 +253,8 @@ module sslms #(
       mcnt_q <= '0; msum_q <= '0; mfin_q <= '0; mend_q <= 1'b0; mdec_q <= 1'b0;
       tup_q <= 1'b0; tdn_q <= 1'b0; tmv_q <= 2'b11; tpin_q <= 1'b0; vpin_q <= 1'b0;
       vmark_q <= vr_ld; vrest_q <= 1'b0;
-      nl_q <= '0; nr_q <= '0; scl_q <= '0; scr_q <= '0; rl_q <= 1'b0; rr_q <= 1'b0;
+      nl_q <= '0; nr_q <= '0; ol_q <= '0; or_q <= '0; evl_q <= 1'b0; evr_q <= 1'b0;
+      rl_q <= 1'b0; rr_q <= 1'b0;
     end else begin
       tout_q <= t_moved;
       c_q <= smv(c_q, stc_q, 6'(C_MIN), 6'sd15);
@@ -268,32 +263,38 @@ module sslms #(
       // FEXT taps: adapt while the aggressor is locked, else hold 0; kept through a sweep
       if (f_hold) begin
       end else if (!use_l) begin
-        fl_q <= '0; nl_q <= '0; scl_q <= '0; rl_q <= 1'b0;
+        fl_q <= '0; nl_q <= '0; ol_q <= '0; evl_q <= 1'b0; rl_q <= 1'b0;
       end else begin
-        fl_q <= smv(fl_q, stfl_q, -6'sd15, 6'sd15);
+        fl_q  <= smv(fl_q, stfl_q, -6'sd15, 6'sd15);
+        evl_q <= 1'b0;
         if (fl_q[3:0] != 4'd15) begin
-          nl_q <= '0; scl_q <= '0; rl_q <= 1'b0;
+          nl_q <= '0; ol_q <= '0; rl_q <= 1'b0;
+        end else if (evl_q) begin
+          rl_q <= ({ol_q, 2'b00} >= ({1'b0, nl_q, 1'b0} + {2'b00, nl_q}));   // >= 3/4 outward
+          nl_q <= '0; ol_q <= '0;
         end else if (nl_q >= 11'(REACH_UPD)) begin
-          rl_q <= !scl_q[12];                  // outward - 3 x inward >= 0: >= 3/4 outward
-          nl_q <= '0; scl_q <= '0;
+          evl_q <= 1'b1;
         end else if (enf_a) begin
-          nl_q  <= nl_q + {7'd0, ufl_a};
-          scl_q <= scl_q + 13'(fl_q[4] ? rln_a : rlp_a);
+          nl_q <= nl_q + {7'd0, nflu_a} + {7'd0, nfld_a};
+          ol_q <= ol_q + {7'd0, fl_q[4] ? nfld_a : nflu_a};                  // away from 0
         end
       end
       if (f_hold) begin
       end else if (!use_r) begin
-        fr_q <= '0; nr_q <= '0; scr_q <= '0; rr_q <= 1'b0;
+        fr_q <= '0; nr_q <= '0; or_q <= '0; evr_q <= 1'b0; rr_q <= 1'b0;
       end else begin
-        fr_q <= smv(fr_q, stfr_q, -6'sd15, 6'sd15);
+        fr_q  <= smv(fr_q, stfr_q, -6'sd15, 6'sd15);
+        evr_q <= 1'b0;
         if (fr_q[3:0] != 4'd15) begin
-          nr_q <= '0; scr_q <= '0; rr_q <= 1'b0;
+          nr_q <= '0; or_q <= '0; rr_q <= 1'b0;
+        end else if (evr_q) begin
+          rr_q <= ({or_q, 2'b00} >= ({1'b0, nr_q, 1'b0} + {2'b00, nr_q}));
+          nr_q <= '0; or_q <= '0;
         end else if (nr_q >= 11'(REACH_UPD)) begin
-          rr_q <= !scr_q[12];
-          nr_q <= '0; scr_q <= '0;
+          evr_q <= 1'b1;
         end else if (enf_a) begin
-          nr_q  <= nr_q + {7'd0, ufr_a};
-          scr_q <= scr_q + 13'(fr_q[4] ? rrn_a : rrp_a);
+          nr_q <= nr_q + {7'd0, nfru_a} + {7'd0, nfrd_a};
+          or_q <= or_q + {7'd0, fr_q[4] ? nfrd_a : nfru_a};
         end
       end
 
