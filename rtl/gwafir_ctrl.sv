@@ -29,17 +29,26 @@ module gwafir_ctrl #(parameter int NL = 16) (
 );
   localparam logic [3:0] LD_INIT = 4'd8;   // mid-range until the load search
 
-  // ---- resets: asynchronous assert, release synchronised in each clock's domain
-  logic [1:0] r125_q, r250_q;
+  // ---- resets: asynchronous assert, release synchronised in each clock's domain, by one
+  // synchroniser a lane and one for the shared blocks (clk250 serves the lanes alone), so that no reset net spans the whole
+  // controller (they release on the same clk125 edge, or a lane one word later; RESET's 64
+  // words of start codes come after either)
+  logic [1:0] r125_q;
   always_ff @(posedge clk125 or negedge rst_n)
     if (!rst_n) r125_q <= 2'b00;
     else        r125_q <= {r125_q[0], 1'b1};
-  always_ff @(posedge clk250 or negedge rst_n)
-    if (!rst_n) r250_q <= 2'b00;
-    else        r250_q <= {r250_q[0], 1'b1};
-  logic rst125_n, rst250_n;
+  logic rst125_n;
   assign rst125_n = r125_q[1];
-  assign rst250_n = r250_q[1];
+  logic [1:0] rl125_q [NL];
+  logic [1:0] rl250_q [NL];
+  for (genvar i = 0; i < NL; i++) begin : g_rst
+    always_ff @(posedge clk125 or negedge rst_n)
+      if (!rst_n) rl125_q[i] <= 2'b00;
+      else        rl125_q[i] <= {rl125_q[i][0], 1'b1};
+    always_ff @(posedge clk250 or negedge rst_n)
+      if (!rst_n) rl250_q[i] <= 2'b00;
+      else        rl250_q[i] <= {rl250_q[i][0], 1'b1};
+  end
 
   // ---- registers
   logic            restart, hold, manual;
@@ -74,7 +83,7 @@ module gwafir_ctrl #(parameter int NL = 16) (
     localparam int IL = (i > 0) ? i - 1 : i;
     localparam int IR = (i < NL - 1) ? i + 1 : i;
     lane_ctrl #(.HAS_L(HL), .HAS_R(HR)) u_lane (
-      .clk250(clk250), .rst250_n(rst250_n), .clk125(clk125), .rst_n(rst125_n),
+      .clk250(clk250), .rst250_n(rl250_q[i][1]), .clk125(clk125), .rst_n(rl125_q[i][1]),
       .w8(w[8*i +: 8]), .e4(e[4*i +: 4]),
       .x(x[i]), .xp(xp[i]), .locked(locked[i]), .bad(bad[i]),
       .errcnt(errcnt[16*i +: 16]), .clr(clr),

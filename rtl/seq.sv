@@ -206,30 +206,43 @@ module seq #(
       endcase
     end
 
-  assign f_hold = (st_q == CLK_SWEEP) || (st_q == FINAL && !sub_q);
-
-  // loop enables: combinational from the step's registers, so they change with the step
-  logic run;
+  // loop enables, from the step's registers; registered once more, as they fan out to every
+  // lane (a word later than the step's counters: the blanks cover it)
+  logic run, e_c, e_p, e_f, e_t, e_vr;
   assign run = !manual && !restart;
   always_comb begin
-    en_c = 1'b0; en_p = 1'b0; en_f = 1'b0; en_t = 1'b0; en_vr = 1'b0;
+    e_c = 1'b0; e_p = 1'b0; e_f = 1'b0; e_t = 1'b0; e_vr = 1'b0;
     if (run) case (st_q)
       LEVEL: begin
-        en_c  = !es_q && (ph_q >= 6'(ES_BLANK));
-        en_p  = en_c;
-        en_t  = en_c;
-        en_vr =  es_q && (ph_q >= 6'(ES_BLANK));
+        e_c  = !es_q && (ph_q >= 6'(ES_BLANK));
+        e_p  = e_c;
+        e_t  = e_c;
+        e_vr =  es_q && (ph_q >= 6'(ES_BLANK));
       end
-      LOAD_SEARCH: begin en_c = ld_adapt; en_p = ld_adapt; end
-      FEXT:  begin en_c = !blank; en_p = !blank; en_f = !blank; en_t = !blank; end
-      FINAL: begin en_c = sub_q && !blank; en_p = en_c; en_f = en_c; en_t = en_c; end
+      LOAD_SEARCH: begin e_c = ld_adapt; e_p = ld_adapt; end
+      FEXT:  begin e_c = !blank; e_p = !blank; e_f = !blank; e_t = !blank; end
+      FINAL: begin e_c = sub_q && !blank; e_p = e_c; e_f = e_c; e_t = e_c; end
       default: ;
     endcase
   end
 
+  logic en_c_q, en_p_q, en_f_q, en_t_q, en_vr_q, f_hold_q, load_q;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      en_c_q <= 1'b0; en_p_q <= 1'b0; en_f_q <= 1'b0; en_t_q <= 1'b0; en_vr_q <= 1'b0;
+      f_hold_q <= 1'b0; load_q <= 1'b0;
+    end else begin
+      en_c_q <= e_c; en_p_q <= e_p; en_f_q <= e_f; en_t_q <= e_t; en_vr_q <= e_vr;
+      f_hold_q <= (st_q == CLK_SWEEP) || (st_q == FINAL && !sub_q);
+      load_q   <= (st_q == RESET) && !manual && !restart;
+    end
+  assign en_c = en_c_q;  assign en_p = en_p_q;  assign en_f = en_f_q;
+  assign en_t = en_t_q;  assign en_vr = en_vr_q;
+  assign f_hold = f_hold_q;
+
   assign sweep_start = swst_q;
   assign ld_start    = ldst_q;
-  assign load        = (st_q == RESET) && !manual;
+  assign load        = load_q;
   assign c_init      = 5'(C_INIT);
   assign es          = es_q;
   assign clr         = clr_q;
