@@ -1,0 +1,125 @@
+fext: the left neighbour's far-end crosstalk at the summing node and the left FEXT tap's answer to it (schematic)
+* One 0 -> VDD step of the left aggressor's 50 ohm bench driver, its 50% crossing at the TX pad at
+* t = 1 ns (40 ps 20-80% edge at the source), through the coupled 25 mm channel, the pads and the
+* lane's front end, with the victim's SST driver and the right aggressor held at '0':
+*   run 1 (fext_x.txt): cursor +15, p = fl = fr = 0: the FEXT through the victim's pad, rx_in and
+*                       cursor multiplier (the model's s_xl);
+*   run 2 (fext_f.txt): fl = +15, c = p = fr = 0: the left neighbour's rx_in, cr_diff and left FEXT
+*                       multiplier (the model's s_fl).
+* Each file holds time and v(sump) - v(sumn); build/tools/fext_fit subtracts the level before the
+* step and prints fext_peak_mv, fext_rms_mv, tap_reach, tap_lag_ps and fext_left_pct.
+* The front end is the lane's (cells/lane.spice): the same cells, instanced and loaded as there, with
+* the lane's wire loads (Cw_lp/ln/rp/rn and Cw_cvp/cvn copied from it); the clock path and the demux
+* are left out, and the three slicers' clocks are held at VDD (evaluation: their input pairs' largest
+* gate load, as benches/summer.sp holds them), so that no clock kickback lands in the responses.
+.include ../cells/sst_drv.spice
+.include ../cells/rx_term.spice
+.include ../cells/vref_gen.spice
+.include ../cells/bias_gen.spice
+.include ../cells/rx_in.spice
+.include ../cells/cr_diff.spice
+.include ../cells/dly_cell.spice
+.include ../cells/dly_line.spice
+.include ../cells/mult.spice
+.include ../cells/summer.spice
+.include ../cells/slicer.spice
+.include ../channel/ch_25mm.spice
+
+* --- supplies as the lane's: vdd_tx (driver), vdd_rx (this lane), vdd_nb (the neighbours' stages)
+Vtx vdd_tx 0 {vdd}
+Vrx vdd_rx 0 {vdd}
+Vnb vdd_nb 0 {vdd}
+
+* --- TX: the victim's SST driver held at '0' (its input through the 100 ohm of a pre-driver); the
+* right aggressor's and the clock trace's 50 ohm bench drivers held at 0 V; the left aggressor's
+* 50 ohm bench driver steps 0 -> VDD (67 ps 0-100%, 40 ps 20-80%), 50% at 1 ns
+Vdin dsrc 0 0
+Rdin dsrc din 100
+Xdrv_v din tv vdd_tx 0 sst_drv
+Vaggl asl 0 pwl(0 0 0.9665n 0 1.0335n {vdd})
+Rsl asl tl 50
+Rsr 0 tr 50
+Rsc 0 tc 50
+
+* --- the channel: three coupled 25 mm microstrips and the clock trace, pads at both ends
+Xch tl tv tr tc pad_l pad_v pad_r pad_ck 0 ch_25mm
+
+* --- RX: terminations, vref (this lane's at vr = 8, the neighbours' own), bias
+Xterm_v pad_v vdd_rx 0 rx_term
+Xterm_ck pad_ck vdd_rx 0 rx_term
+Xterm_l pad_l vdd_nb 0 rx_term
+Xterm_r pad_r vdd_nb 0 rx_term
+Xvref vref vdd_rx 0 0 0 vdd_rx 0 vref_gen
+Xvref_nb vref_nb vdd_nb 0 0 0 vdd_nb 0 vref_gen
+Xbias vbn vcas vcm vcms vdd_rx 0 bias_gen
+
+* --- input stages (as in cells/lane.spice)
+Xin_v pad_v vref cvp cvn vbn vdd_rx 0 rx_in
+Xin_l pad_l vref_nb lp ln vbn vdd_nb 0 rx_in
+Xin_r pad_r vref_nb rp rn vbn vdd_nb 0 rx_in
+Cw_lp lp 0 105f
+Cw_ln ln 0 105f
+Cw_rp rp 0 105f
+Cw_rn rn 0 105f
+Cw_cvp cvp 0 15f
+Cw_cvn cvn 0 15f
+
+* --- FEXT paths, delay line, summer (as in cells/lane.spice); delay line at its tt 1 UI code 7
+Xcr_l lp ln flp fln vcm 0 cr_diff
+Xcr_r rp rn frp frn vcm 0 cr_diff
+Xdly cvp cvn dp dn 0 vdd_rx vdd_rx vdd_rx vbn vdd_rx 0 dly_line
+Xsum cvp cvn dp dn flp fln frp frn sump sumn c4 c3 c2 c1 c0 p4 p3 p2 p1 p0
++ fl4 fl3 fl2 fl1 fl0 fr4 fr3 fr2 fr1 fr0 vcas vcms vdd_rx 0 summer
+
+* --- the three slicers on the summing node, clocks held at VDD
+Xsle sump sumn vcms vcms 0 vdd_rx qe qeb vdd_rx 0 slicer
+Xslo sump sumn vcms vcms 0 vdd_rx qo qob vdd_rx 0 slicer
+Xslx sump sumn vcms vcms 0 vdd_rx qx qxb vdd_rx 0 slicer
+
+* --- codes (static CMOS levels): kc = 1 sets c = +15 (run 1), kf = 1 sets fl = +15 (run 2)
+.param kc=1 kf=0
+Vc4 c4 0 0
+Vc3 c3 0 {vdd*kc}
+Vc2 c2 0 {vdd*kc}
+Vc1 c1 0 {vdd*kc}
+Vc0 c0 0 {vdd*kc}
+Vp4 p4 0 0
+Vp3 p3 0 0
+Vp2 p2 0 0
+Vp1 p1 0 0
+Vp0 p0 0 0
+Vfl4 fl4 0 0
+Vfl3 fl3 0 {vdd*kf}
+Vfl2 fl2 0 {vdd*kf}
+Vfl1 fl1 0 {vdd*kf}
+Vfl0 fl0 0 {vdd*kf}
+Vfr4 fr4 0 0
+Vfr3 fr3 0 0
+Vfr2 fr2 0 0
+Vfr1 fr1 0 0
+Vfr0 fr0 0 0
+
+.options reltol=1e-3
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+* run 1: FEXT through the victim's path (cursor +15)
+tran 1p 3.5n 0 2p
+let x = v(sump) - v(sumn)
+wrdata fext_x.txt x
+let dpl = v(pad_l)
+let dpv = v(pad_v)
+let dlin = v(lp) - v(ln)
+let dvin = v(cvp) - v(cvn)
+let dfl = v(flp) - v(fln)
+wrdata fext_nodes.txt dpl dpv dlin dvin dfl
+* run 2: the left FEXT tap at +15 alone (cursor 0)
+alterparam kc=0
+alterparam kf=1
+reset
+tran 1p 3.5n 0 2p
+let f = v(sump) - v(sumn)
+wrdata fext_f.txt f
+.endc
+.end
