@@ -1,4 +1,4 @@
-cr_diff: time constant and 1 GHz gain of the CR differentiator into a FEXT multiplier input (schematic)
+cr_diff: derivative constants, lead, time constant and input load of the differentiator into a FEXT multiplier (schematic)
 .include ../cells/cr_diff.spice
 .include ../cells/bias_gen.spice
 .include ../cells/mult.spice
@@ -6,12 +6,15 @@ Vddb vddb 0 {vdd}
 Xbias vbn vcas vcm vcms vddb 0 bias_gen
 * Driven as a neighbour's rx_in drives it: differential, at vcm, through rx_in's ~280 ohm loads
 * (plain resistors here: they stand for the driving stage's output, not for part of the block).
-* The figures are ratios to the block's own input pins, so the source impedance does not enter them.
+* The transfer is taken between the block's own pins, so the source impedance does not enter it.
+* The input pins are reached through 0 V sense sources, whose currents give the input load.
 Ecm cmx 0 vcm 0 1
 Vdp sp cmx dc 0 ac 0.5
 Vdn sn cmx dc 0 ac -0.5
-Rop sp inp 282
-Ron sn inn 282
+Rop sp ip 282
+Ron sn in 282
+Vsip ip inp dc 0
+Vsin in inn dc 0
 Xdut inp inn outp outn vcm 0 cr_diff
 * Load: the FEXT multiplier (cells/mult.spice) at code +15, its summing node held at 0.75*VDD by
 * a source standing for the summer's load and CMFB.
@@ -21,20 +24,34 @@ Xmf outp outn sumx sumx 0 vddb vddb vddb vddb vcas vddb 0 mult
 op
 let vo = (v(outp) + v(outn))/2
 echo "cr_out_cm_v = $&vo"
+* --- transfer, 100 points a decade from 10 MHz: index 0 = 10 MHz, 200 = 1 GHz, 230 = 2 GHz,
+* 248 = 3 GHz
 ac dec 100 1e7 1e11
 let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
 let ph = 180/pi*cph(h)
-* H = s*R*C / (1 + s*tau): the phase falls from +90 to 0 deg and is 45 deg at 1/(2*pi*tau)
+* in-band derivative constant |H|/omega at 10 MHz: C0*Ra*R3/(Ra+R1+R3) for the lead-lag network
+let rc = mag(h[0])/(2*pi*frequency[0])*1e12
+echo "cr_rc_ps = $&rc"
+* derivative constant at 2 GHz, above the lead's zero: the lead's gain shows as cr_rc_2g_ps / cr_rc_ps
+let rc2 = mag(h[230])/(2*pi*frequency[230])*1e12
+echo "cr_rc_2g_ps = $&rc2"
+let g1 = mag(h[200])
+echo "cr_gain = $&g1"
+* phase at 1 and 2 GHz: +90 deg is a pure derivative; above 90 the lead, below it the output pole
+let p1 = ph[200]
+let p2 = ph[230]
+echo "cr_phase_1g_deg = $&p1"
+echo "cr_phase_2g_deg = $&p2"
+let ghf = vecmax(mag(h))
+echo "cr_hf_gain = $&ghf"
+* input load a side at 1 GHz: Im(Y)/omega of one input pin (the pair is driven +-0.5 V)
+let yin = i(vsip)/v(inp)
+let cin = imag(yin[200])/(2*pi*frequency[200])*1e15
+echo "cr_cin_ff = $&cin"
+* --- time constant, as first defined for this row: H's phase falls from +90 deg (a derivative; the
+* lead section lifts it above 90 in band) towards 0, and 1/(2*pi*tau) is where it passes 45 deg
 meas ac f45 when ph=45 fall=1
 let tau = 1e12/(2*pi*f45)
 echo "cr_tau_ps = $&tau"
-* index 200 = 1 GHz (100 points a decade from 10 MHz)
-let g1 = mag(h[200])
-echo "cr_gain = $&g1"
-* in-band differentiator constant |H|/omega at 10 MHz (= R*C of the series cap and shunt R)
-let rc = mag(h[0])/(2*pi*frequency[0])*1e12
-echo "cr_rc_ps = $&rc"
-let ghf = vecmax(mag(h))
-echo "cr_hf_gain = $&ghf"
 .endc
 .end

@@ -12,6 +12,12 @@ fext: the left neighbour's far-end crosstalk at the summing node and the left FE
 * the lane's wire loads (Cw_lp/ln/rp/rn and Cw_cvp/cvn copied from it); the clock path and the demux
 * are left out, and the three slicers' clocks are held at VDD (evaluation: their input pairs' largest
 * gate load, as benches/summer.sp holds them), so that no clock kickback lands in the responses.
+* One load more than cells/lane.spice carries: in the bundle the victim's rx_in also feeds the
+* cr_diff of the lanes on either side (each differentiates this lane for its own FEXT tap), as the
+* neighbours' stages here feed theirs; without them the victim's path is faster than the neighbours'
+* (tt: 93 ps of tap lag with them, 104 without, first-built cr_diff). They are instanced here, each
+* into a FEXT multiplier whose summing node (in the other lane) is held at 0.75*VDD by a source, as
+* benches/rx_in.sp loads rx_in.
 .include ../cells/sst_drv.spice
 .include ../cells/rx_term.spice
 .include ../cells/vref_gen.spice
@@ -67,6 +73,12 @@ Cw_cvn cvn 0 15f
 * --- FEXT paths, delay line, summer (as in cells/lane.spice); delay line at its tt 1 UI code 7
 Xcr_l lp ln flp fln vcm 0 cr_diff
 Xcr_r rp rn frp frn vcm 0 cr_diff
+* the victim's signal differentiated by the lanes on either side, into their FEXT multipliers (+15)
+Xcr_vl cvp cvn vlp vln vcm 0 cr_diff
+Xcr_vr cvp cvn vrp vrn vcm 0 cr_diff
+Vsumx sumx 0 {0.75*vdd}
+Xmf_vl vlp vln sumx sumx 0 vdd_rx vdd_rx vdd_rx vdd_rx vcas vdd_rx 0 mult
+Xmf_vr vrp vrn sumx sumx 0 vdd_rx vdd_rx vdd_rx vdd_rx vcas vdd_rx 0 mult
 Xdly cvp cvn dp dn 0 vdd_rx vdd_rx vdd_rx vbn vdd_rx 0 dly_line
 Xsum cvp cvn dp dn flp fln frp frn sump sumn c4 c3 c2 c1 c0 p4 p3 p2 p1 p0
 + fl4 fl3 fl2 fl1 fl0 fr4 fr3 fr2 fr1 fr0 vcas vcms vdd_rx 0 summer

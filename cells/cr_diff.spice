@@ -1,24 +1,53 @@
-* cr_diff: CR differentiator of a neighbour's rx_in output, feeding that neighbour's FEXT multiplier.
-* Driven by the neighbour's rx_in (differential CML, CM ~1.4 V, 0.3-0.6 V pp); drives one FEXT
-* multiplier input (PMOS swap switch into NMOS unit gates). vcm is bias_gen's replica of rx_in's output CM, so
-* the output sits at the same CM as the cursor and post taps' inputs (no DC path from rx_in).
-* Budget (architecture sect. 3): time constant R*(C + C_load) ~20-40 ps; the microstrip FEXT is the
-*   aggressor's derivative, and this gives it: H(s) = s*R*C / (1 + s*R*(C + C_load)).
-* Sizing (per side), for the multiplier's real input (PMOS swap switch, ~0.5 kohm, in series with
-* its unit gates, so the load seen here at GHz is only ~10 fF: in-band gain C/(C+C_load) ~ 0.83):
-*   C = 45 fF MIM (w=l=4.6): small, because each rx_in output drives two of these (DR6 bandwidth).
-*   R = ~620 ohm res_high_po (w=2.85: head ~115 ohm + body ~505 ohm at l=4.2) to vcm:
-*     R*C ~ 28 ps and tau ~ 28 ps at tt (corner ~5.6 GHz); |H| at 1 GHz ~ 0.16.
-*   Kit spread: R x0.83..x1.19 and MIM x0.86..x1.15 (area and edge) give tau x0.71..x1.41, which
-*   fills the 20-40 ps window: benches/cr_diff.sp (schematic) 28.5 ps tt, 40.1 ss_hot, 20.1 ff_cold.
+* cr_diff: differentiator of a neighbour's rx_in output, feeding that neighbour's FEXT multiplier.
+* Driven by the neighbour's rx_in (differential CML, CM ~1.4 V, 0.3-0.6 V pp, ~280 ohm a side); drives
+* one FEXT multiplier input (PMOS swap switch into NMOS unit gates). vcm is bias_gen's replica of
+* rx_in's output CM, so the output sits at the cursor and post taps' input CM (no DC path from rx_in).
+*
+* What it must match (DR23; benches/fext.sp, tt, schematic, AC from the aggressor's source): the FEXT
+* at the victim's pad is not the derivative of the aggressor's received edge. Against the aggressor's
+* pad it rises faster than s (|X/A|/w = 6.2 ps at 0.5 GHz, 7.2 at 1, 10.7 at 2, 15.0 at 5 GHz) with
+* a near-flat phase of -60 deg (-90 for -s): a derivative with ~30 deg of extra lead over 1-6 GHz.
+* A plain CR (series C, shunt R) cannot follow it: even an ideal one (tau = 0) behind the same rx_in
+* and multiplier leaves 66% of the FEXT's rms after the best code, the tap 61 ps late (fext_fit on
+* the tap filtered in the frequency domain). As first built (45 fF, 620 ohm) it also ran slower in
+* band than its 28.9 ps suggested: the multiplier's input is ~43 fF behind ~1 kohm of swap switch
+* (39.5 fF at 1 GHz, 23.6 at 3, 15.9 at 5 GHz), so the 45-degree point (5.5 GHz) hid a ~50 ps time
+* constant at 1-2 GHz; the tap lagged the FEXT by 104 ps and the best code removed 15% (tt).
+*
+* Topology: a differentiator with a lead section (per side):
+*   in --C0-- a ;  a --Ra-- vcm ;  a --(R1 || C1)-- out ;  out --R3-- vcm ;  out -- multiplier.
+* C0 feeds a current s*C0*v_in (its impedance dominates in band) that Ra and the branch R1||C1 + R3
+* share; C1 bypasses R1 above 1/(2*pi*R1*C1), moving current into R3. So, with Cl the load:
+*   H(s) ~ s*C0*Ra*R3/(Ra+R1+R3) * (1 + s*R1*C1) / (1 + s*C1*(R1 || (Ra+R3))) / (1 + s*tau_out)
+*   tau_out ~ (Ra || R3) * (C0 + Cl)         (the output node with C1 closing R1; Cl ~ 40 fF in band)
+* Values (tt): C0 45 fF, Ra = R3 = 750 ohm, R1 4.4 kohm, C1 56 fF:
+*   low-frequency derivative constant C0*Ra*R3/(Ra+R1+R3) = 4.3 ps; above the lead 16.9 ps (x3.9);
+*   zero R1*C1 = 246 ps (0.65 GHz), pole C1*(R1 || 1500) = 63 ps (2.5 GHz).
+* C0 is the rx_in's load (each rx_in drives two of these, DR6) and stays at the first build's 45 fF:
+* 60 fF (R's scaled to the same time constants) cancelled a little more (37% left against 42%, tt)
+* but took rx_in's bandwidth at ss_hot from above 3 GHz to 2.38 GHz (benches/rx_in.sp).
+* The price of the shape is gain: the lead attenuates below 0.65 GHz by 3.9, so at full scale the
+* tap reaches only ~0.75x the FEXT's peak at tt through the present multiplier (tap_reach row).
+* Corners: all five parts are kit R and C, so the shape scales in time with the R x MIM corner
+* (x0.71..x1.41); the FEXT (channel) does not.
 .subckt cr_diff inp inn outp outn vcm vss
-* series capacitors: MIM w=l=4.6 um (~45 fF with the kit's edge growth); the kit model carries no
-* bottom-plate capacitance (met3 plate ~21 um^2, well under 1 fF to substrate)
-XCp inp outp sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-XCn inn outn sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-* shunt resistors to vcm: w=2.85 keeps the head share (~1/5) and the body's substrate capacitance small
-XRp outp vcm vss sky130_fd_pr__res_high_po w=2.85 l=4.2
-XRn outn vcm vss sky130_fd_pr__res_high_po w=2.85 l=4.2
+* series capacitors C0: MIM w=l=4.6 um (~45 fF with the kit's edge growth); the kit model carries no
+* bottom-plate capacitance (met3 plate ~21 um^2, under 1 fF to substrate)
+XC0p inp ap sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XC0n inn an sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+* Ra: res_high_po w=2.85 l=5.32 (~143 ohm of heads + 114 ohm/um, tt) ~750 ohm; wide, so the heads'
+* share and the body's substrate capacitance stay small
+XRap ap vcm vss sky130_fd_pr__res_high_po w=2.85 l=5.32
+XRan an vcm vss sky130_fd_pr__res_high_po w=2.85 l=5.32
+* lead section R1 || C1: res_high_po w=1.41 l=18 (~289 ohm of heads + 228 ohm/um) ~4.4 kohm;
+* MIM w=l=5.14 um (~56 fF)
+XR1p ap outp vss sky130_fd_pr__res_high_po w=1.41 l=18.0
+XR1n an outn vss sky130_fd_pr__res_high_po w=1.41 l=18.0
+XC1p ap outp sky130_fd_pr__cap_mim_m3_1 w=5.14 l=5.14
+XC1n an outn sky130_fd_pr__cap_mim_m3_1 w=5.14 l=5.14
+* R3: the output's shunt to vcm, as Ra
+XR3p outp vcm vss sky130_fd_pr__res_high_po w=2.85 l=5.32
+XR3n outn vcm vss sky130_fd_pr__res_high_po w=2.85 l=5.32
 * wire loads (estimates): the block sits beside the summer; ~20 um of met2 to the FEXT multiplier
 Cw_outp outp vss 2f
 Cw_outn outn vss 2f
