@@ -7,7 +7,16 @@ fext: the left neighbour's far-end crosstalk at the summing node and the left FE
 *   run 2 (fext_f.txt): fl = +15, c = p = fr = 0: the left neighbour's rx_in, cr_diff and left FEXT
 *                       multiplier (the model's s_fl).
 * Each file holds time and v(sump) - v(sumn); build/tools/fext_fit subtracts the level before the
-* step and prints fext_peak_mv, fext_rms_mv, tap_reach, tap_lag_ps and fext_left_pct.
+* step and prints fext_peak_mv, fext_rms_mv, tap_reach, tap_lag_ps and fext_left_pct (rms over the
+* 2 ns after the step; see tools/fext_fit.cpp).
+* Figures (this bench, schematic, one aggressor step a run; fext_left_pct / tap_lag_ps / tap_reach):
+*   first-built cr_diff (45 fF, 620 ohm):  tt 76.9% / 93 ps / 2.58   ss_hot 97.2% / 142 ps / 4.60
+*                                          ff_cold 51.0% / 62 ps / 1.72
+*   lead-lag cr_diff (cells/cr_diff.spice): tt 42.0% / 38 ps / 0.75   ss_hot 69.6% / 64 ps / 1.46
+*                                          ff_cold 64.6% / 19 ps / 0.44 (the code clips at +15; the
+*                                          unclipped best, code ~30, would leave ~30%)
+* The FEXT response also ends 0.26 / 0.17 / -0.11 mV (tt / ss_hot / ff_cold) from where it started,
+* a step that no differentiated tap can cancel (its path is not traced yet); it stays in the residual.
 * The front end is the lane's (cells/lane.spice): the same cells, instanced and loaded as there, with
 * the lane's wire loads (Cw_lp/ln/rp/rn and Cw_cvp/cvn copied from it); the clock path and the demux
 * are left out, and the three slicers' clocks are held at VDD (evaluation: their input pairs' largest

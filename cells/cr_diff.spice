@@ -29,7 +29,15 @@
 * The price of the shape is gain: the lead attenuates below 0.65 GHz by 3.9, so at full scale the
 * tap reaches only ~0.75x the FEXT's peak at tt through the present multiplier (tap_reach row).
 * Corners: all five parts are kit R and C, so the shape scales in time with the R x MIM corner
-* (x0.71..x1.41); the FEXT (channel) does not.
+* (x0.71..x1.41); the FEXT (channel) does not. benches/fext.sp (schematic), rms left after the best
+* code / tap lag / reach: tt 42.0% / 38 ps / 0.75; ss_hot 69.6% / 64 ps / 1.46; ff_cold 64.6% / 19 ps
+* / 0.44 with the code clipped at +15 (first build: 76.9 / 93 / 2.58, 97.2 / 142 / 4.60, 51.0 / 62 /
+* 1.72). Scaling the R's x0.7 at ss_hot gives 63.5%, x1.4 at ff_cold 44.6%: a trim of R would centre
+* the corners; at ss_hot the FEXT also carries the near-end crosstalk reflected from the victim's
+* driver (Rout +20%), a broad lobe no derivative follows (69.6% falls to 57.1% with a 50 ohm resistor
+* in place of the victim's driver, a development run).
+* cr_tau_ps as benches/cr_diff.sp defines it (H's phase through 45 deg) reads 12.1 / 16.6 / 8.7 ps:
+* the lead lifts the phase in band, so the 20-40 ps window of a plain CR no longer describes it.
 .subckt cr_diff inp inn outp outn vcm vss
 * series capacitors C0: MIM w=l=4.6 um (~45 fF with the kit's edge growth); the kit model carries no
 * bottom-plate capacitance (met3 plate ~21 um^2, under 1 fF to substrate)
