@@ -10,13 +10,10 @@ fext: the left neighbour's far-end crosstalk at the summing node and the left FE
 * step and prints fext_peak_mv, fext_rms_mv, tap_reach, tap_lag_ps and fext_left_pct (rms over the
 * 2 ns after the step; see tools/fext_fit.cpp).
 * Figures (this bench, schematic, one aggressor step a run; fext_left_pct / tap_lag_ps / tap_reach):
-*   first-built cr_diff (45 fF, 620 ohm):  tt 76.9% / 93 ps / 2.58   ss_hot 97.2% / 142 ps / 4.60
-*                                          ff_cold 51.0% / 62 ps / 1.72
-*   lead-lag cr_diff (cells/cr_diff.spice): tt 42.0% / 38 ps / 0.75   ss_hot 69.6% / 64 ps / 1.46
-*                                          ff_cold 64.6% / 19 ps / 0.44 (the code clips at +15; the
-*                                          unclipped best, code ~30, would leave ~30%)
-* The FEXT response also ends 0.26 / 0.17 / -0.11 mV (tt / ss_hot / ff_cold) from where it started,
-* a step that no differentiated tap can cancel (its path is not traced yet); it stays in the residual.
+*   first-built cr_diff (45 fF, 620 ohm):  tt 68.6% / 86 ps / 2.54   ss_hot 94.0% / 135 ps / 4.59
+*                                          ff_cold 47.7% / 57 ps / 1.67
+*   lead-lag cr_diff (cells/cr_diff.spice): tt 39.7% / 34 ps / 0.74   ss_hot 63.4% / 61 ps / 1.45
+*                                          ff_cold 67.3% / 16 ps / 0.44 (the code clips at +15)
 * The front end is the lane's (cells/lane.spice): the same cells, instanced and loaded as there, with
 * the lane's wire loads (Cw_lp/ln/rp/rn and Cw_cvp/cvn copied from it); the clock path and the demux
 * are left out, and the three slicers' clocks are held at VDD (evaluation: their input pairs' largest
@@ -59,7 +56,8 @@ Rsc 0 tc 50
 * --- the channel: three coupled 25 mm microstrips and the clock trace, pads at both ends
 Xch tl tv tr tc pad_l pad_v pad_r pad_ck 0 ch_25mm
 
-* --- RX: terminations, vref (this lane's at vr = 8, the neighbours' own), bias
+* --- RX: terminations, vref (this lane's at vr = 8, the neighbours' own), bias (this lane's; the
+* neighbours' stages have their own lanes' bias_gen, Xbias_nb below, as in cells/lane.spice)
 Xterm_v pad_v vdd_rx 0 rx_term
 Xterm_ck pad_ck vdd_rx 0 rx_term
 Xterm_l pad_l vdd_nb 0 rx_term
@@ -70,8 +68,9 @@ Xbias vbn vcas vcm vcms vdd_rx 0 bias_gen
 
 * --- input stages (as in cells/lane.spice)
 Xin_v pad_v vref cvp cvn vbn vdd_rx 0 rx_in
-Xin_l pad_l vref_nb lp ln vbn vdd_nb 0 rx_in
-Xin_r pad_r vref_nb rp rn vbn vdd_nb 0 rx_in
+Xbias_nb vbn_nb vcas_nb vcm_nb vcms_nb vdd_nb 0 bias_gen
+Xin_l pad_l vref_nb lp ln vbn_nb vdd_nb 0 rx_in
+Xin_r pad_r vref_nb rp rn vbn_nb vdd_nb 0 rx_in
 Cw_lp lp 0 105f
 Cw_ln ln 0 105f
 Cw_rp rp 0 105f

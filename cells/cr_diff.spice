@@ -12,7 +12,8 @@
 * the tap filtered in the frequency domain). As first built (45 fF, 620 ohm) it also ran slower in
 * band than its 28.9 ps suggested: the multiplier's input is ~43 fF behind ~1 kohm of swap switch
 * (39.5 fF at 1 GHz, 23.6 at 3, 15.9 at 5 GHz), so the 45-degree point (5.5 GHz) hid a ~50 ps time
-* constant at 1-2 GHz; the tap lagged the FEXT by 104 ps and the best code removed 15% (tt).
+* constant at 1-2 GHz; the tap lagged the FEXT by 104 ps and the best code removed 15% (tt, on the
+* lane's front end as it then stood).
 *
 * Topology: a differentiator with a lead section (per side):
 *   in --C0-- a ;  a --Ra-- vcm ;  a --(R1 || C1)-- out ;  out --R3-- vcm ;  out -- multiplier.
@@ -24,18 +25,20 @@
 *   low-frequency derivative constant C0*Ra*R3/(Ra+R1+R3) = 4.3 ps; above the lead 16.9 ps (x3.9);
 *   zero R1*C1 = 246 ps (0.65 GHz), pole C1*(R1 || 1500) = 63 ps (2.5 GHz).
 * C0 is the rx_in's load (each rx_in drives two of these, DR6) and stays at the first build's 45 fF:
-* 60 fF (R's scaled to the same time constants) cancelled a little more (37% left against 42%, tt)
+* 60 fF (R's scaled to the same time constants) cancelled a little more (37% left against 42%, tt,
+* development runs)
 * but took rx_in's bandwidth at ss_hot from above 3 GHz to 2.38 GHz (benches/rx_in.sp).
 * The price of the shape is gain: the lead attenuates below 0.65 GHz by 3.9, so at full scale the
-* tap reaches only ~0.75x the FEXT's peak at tt through the present multiplier (tap_reach row).
+* tap reaches only ~0.74x the FEXT's peak at tt through the present multiplier (tap_reach row).
 * Corners: all five parts are kit R and C, so the shape scales in time with the R x MIM corner
 * (x0.71..x1.41); the FEXT (channel) does not. benches/fext.sp (schematic), rms left after the best
-* code / tap lag / reach: tt 42.0% / 38 ps / 0.75; ss_hot 69.6% / 64 ps / 1.46; ff_cold 64.6% / 19 ps
-* / 0.44 with the code clipped at +15 (first build: 76.9 / 93 / 2.58, 97.2 / 142 / 4.60, 51.0 / 62 /
-* 1.72). Scaling the R's x0.7 at ss_hot gives 63.5%, x1.4 at ff_cold 44.6%: a trim of R would centre
-* the corners; at ss_hot the FEXT also carries the near-end crosstalk reflected from the victim's
-* driver (Rout +20%), a broad lobe no derivative follows (69.6% falls to 57.1% with a 50 ohm resistor
-* in place of the victim's driver, a development run).
+* code / tap lag / reach: tt 39.7% / 34 ps / 0.74; ss_hot 63.4% / 61 ps / 1.45; ff_cold 67.3% / 16 ps
+* / 0.44 with the code clipped at +15 (first build: 68.6 / 86 / 2.54, 94.0 / 135 / 4.59, 47.7 / 57 /
+* 1.67). Scaling the R's x0.7 at ss_hot gives 55.1%, x1.4 at ff_cold 47.7% (development runs): a
+* trim of R would centre the corners. At ss_hot the FEXT also carries the near-end crosstalk
+* reflected from the victim's driver (Rout +20%), a broad lobe after the pulse that no derivative
+* follows (with a 50 ohm resistor in place of that driver, 69.6% fell to 57.1%, before the
+* neighbours had their own bias).
 * cr_tau_ps as benches/cr_diff.sp defines it (H's phase through 45 deg) reads 12.1 / 16.6 / 8.7 ps:
 * the lead lifts the phase in band, so the 20-40 ps window of a plain CR no longer describes it.
 .subckt cr_diff inp inn outp outn vcm vss

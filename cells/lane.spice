@@ -29,8 +29,12 @@ Xbias vbn vcas vcm vcms vdd_rx vss bias_gen
 
 * --- input stages: the victim, and each neighbour (its lane's stage, on the neighbours' supply)
 Xin_v pad_v vref cvp cvn vbn vdd_rx vss rx_in
-Xin_l pad_l vref_nb lp ln vbn vdd_nb vss rx_in
-Xin_r pad_r vref_nb rp rn vbn vdd_nb vss rx_in
+* the neighbours' stages take their tail bias from their own lanes' bias_gen (one here, on vdd_nb):
+* sharing this lane's vbn coupled each neighbour's edge into the victim's tail currents, a slow step
+* of ~0.8 mV at the victim's rx_in output that no FEXT tap can cancel (benches/fext.sp, tt)
+Xbias_nb vbn_nb vcas_nb vcm_nb vcms_nb vdd_nb vss bias_gen
+Xin_l pad_l vref_nb lp ln vbn_nb vdd_nb vss rx_in
+Xin_r pad_r vref_nb rp rn vbn_nb vdd_nb vss rx_in
 * bundle loads of the neighbours' stages in their own lanes (estimates, until the bundle is built):
 * own cursor multiplier input, own delay line input and the other neighbour's CR differentiator,
 * ~45 + 20 + 40 fF a side (rx_in carries its own 300 um of output wire)
