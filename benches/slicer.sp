@@ -1,16 +1,21 @@
 slicer: three slicers on one summing node (even on ck, odd on ckb, error on ck against the ladder)
 * Device under test: the even slicer Xe (its own supply Vdut). The odd and error slicers are there
 * because the lane hangs all three on sump/sumn: their input load and kickback are counted.
-* Summing node: not yet in cells/; each side is modelled as its Thevenin source behind 480 ohm of
-* kit poly (res_high_po w=2 l=1.8, the high end of the summer's 250-500 ohm) and 206 fF of MIM.
-* vcms from bias_gen (cells/bias_gen.spice), as in the lane. Data slicers tie thp = thn = vcms.
+* Summing node: each side is modelled as its Thevenin source behind 480 ohm of kit poly
+* (res_high_po w=2 l=1.8, the high end of the summer's 250-500 ohm) and 206 fF of MIM.
+* vcms from bias_gen (cells/bias_gen.spice), as in the lane. Data slicers tie thp = thn = vcms and
+* es = vss; the error slicer's es comes from a static source (Ves), 0 in the first run and VDD in
+* the second (its '0' test, DR20: e = 1 when -(sump-sumn) > thp-thn).
 * Clock: 40 ps edge sources into kit inverters (nfet 6 / pfet 12, a clk_buf-like output stage).
 * Loads: q and qb of each slicer drive one sky130_fd_sc_hd__dfxtp_1 D pin (its CLK held low).
 * Input sequence (differential mV, value k sampled by ck at t_k = 1 ns + k ns, changed 250 ps
 * after each ck sample, as the 2 Gb/s data changes between the even and odd samples):
-*   k:  0   1   2   3    4    5    6   7  8  9 10 11  12
-*      -20 +5 +20  -5 -100 +100 -100  -5 +5 +5 +5 +50 +20
+*   k:  0   1   2   3    4    5    6   7  8  9 10 11  12  13  14
+*      -20 +5 +20  -5 -100 +100 -100  -5 +5 +5 +5 +50 +20 -50 -20
 * Ladder code 3 (thp - thn ~ 32-37 mV over the corners) for the error slicer.
+* First run (es = 0): clk-to-q, kickback, the decisions of all three slicers (slicer_ok).
+* Second run (es = 1): the error slicer's decisions with its inputs reversed, the even slicer's
+* again (es_ok = 1 when all are right), and the kickback in that state (kickback_es1_mv).
 .include ../cells/slicer.spice
 .include ../cells/ladder.spice
 .include ../cells/bias_gen.spice
@@ -24,12 +29,12 @@ Vsp srcp vcms AC 0.5 PWL(
 + 0p -10m 1250p -10m 1280p 2.5m 2250p 2.5m 2280p 10m 3250p 10m 3280p -2.5m 4250p -2.5m
 + 4280p -50m 5250p -50m 5280p 50m 6250p 50m 6280p -50m 7250p -50m 7280p -2.5m 8250p -2.5m
 + 8280p 2.5m 9250p 2.5m 9280p 2.5m 10250p 2.5m 10280p 2.5m 11250p 2.5m 11280p 25m 12250p 25m
-+ 12280p 10m)
++ 12280p 10m 13250p 10m 13280p -25m 14250p -25m 14280p -10m)
 Vsn srcn vcms AC -0.5 PWL(
 + 0p 10m 1250p 10m 1280p -2.5m 2250p -2.5m 2280p -10m 3250p -10m 3280p 2.5m 4250p 2.5m
 + 4280p 50m 5250p 50m 5280p -50m 6250p -50m 6280p 50m 7250p 50m 7280p 2.5m 8250p 2.5m
 + 8280p -2.5m 9250p -2.5m 9280p -2.5m 10250p -2.5m 10280p -2.5m 11250p -2.5m 11280p -25m
-+ 12250p -25m 12280p -10m)
++ 12250p -25m 12280p -10m 13250p -10m 13280p 25m 14250p 25m 14280p 10m)
 XRp srcp sump vss sky130_fd_pr__res_high_po w=2 l=1.8
 XRn srcn sumn vss sky130_fd_pr__res_high_po w=2 l=1.8
 XCp sump vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -47,7 +52,9 @@ XL vss vss vss vdd vdd thp thn vcms vdd vss ladder
 Vie sump inpe 0
 Xe inpe sumn vcms vcms vss ck qe qeb vddut vss slicer
 Xo sump sumn vcms vcms vss ckb qo qob vdd vss slicer
-Xx sump sumn thp thn vss ck qx qxb vdd vss slicer
+* the error slicer's input reversal, static (altered between the two runs)
+Ves esx 0 0
+Xx sump sumn thp thn esx ck qx qxb vdd vss slicer
 * demux first-flop D loads
 XF1 vss qe  vss vss vdd vdd f1 sky130_fd_sc_hd__dfxtp_1
 XF2 vss qeb vss vss vdd vdd f2 sky130_fd_sc_hd__dfxtp_1
@@ -56,7 +63,7 @@ XF4 vss qob vss vss vdd vdd f4 sky130_fd_sc_hd__dfxtp_1
 XF5 vss qx  vss vss vdd vdd f5 sky130_fd_sc_hd__dfxtp_1
 XF6 vss qxb vss vss vdd vdd f6 sky130_fd_sc_hd__dfxtp_1
 .control
-tran 1p 14n
+tran 1p 16n
 meas tran vddv find v(vdd) at=0.5n
 let vh = vddv/2
 * clk (DUT pin) rising to q at VDD/2: 5 mV inputs at k = 1 (after -20), 3 (after +20), 8 (after -5)
@@ -74,11 +81,11 @@ let slicer_cq_min_ps = 1e12*(cqfa + cqfb - abs(cqfa - cqfb))/2
 meas tran tper trig v(ck) val=$&vh rise=1 td=5.8n targ v(ck) val=$&vh rise=2 td=5.8n
 let slicer_q_valid_ps = 1e12*tper + slicer_cq_min_ps - slicer_clk_q_ps
 * decisions: even and error read just before the next ck rise, odd 400 ps after its ckb rise
-compose expe values 0 1 1 0 0 1 0 0 1 1 1 1 1
-compose expx values 0 0 0 0 0 1 0 0 0 0 0 1 0
+compose expe values 0 1 1 0 0 1 0 0 1 1 1 1 1 0 0
+compose expx values 0 0 0 0 0 1 0 0 0 0 0 1 0 0 0
 let nerr = 0
 let k = 0
-while k < 13
+while k < 15
   let ta = 1.9e-9 + k*1e-9
   meas tran qe$&k find v(qe) at=$&ta
   meas tran qx$&k find v(qx) at=$&ta
@@ -136,8 +143,40 @@ print slicer_clk_q_ps slicer_cq_min_ps slicer_q_valid_ps slicer_ma
 print slicer_ok slicer_pm5mv_ok slicer_th_ok slicer_th_mv
 print slicer_vin_k1_mv slicer_vin_k3_mv slicer_vin_k8_mv
 print kickback_mv kickback_diff_mv kick_th_mv th_settle_err_mv
+* ---- second run: the error slicer's inputs reversed (es = 1)
+set vdds = "$&vddv"
+alter ves dc = $vdds
+tran 1p 16n
+meas tran vddw find v(vdd) at=0.5n
+let vw = vddw/2
+meas tran esxv find v(esx) at=1n
+* e = 1 when -(sump-sumn) > thp-thn (~32-37 mV): only k = 4, 6 (-100 mV) and 13 (-50 mV)
+compose expe2 values 0 1 1 0 0 1 0 0 1 1 1 1 1 0 0
+compose expx2 values 0 0 0 0 1 0 1 0 0 0 0 0 0 1 0
+let nerr2 = 0
+let k = 0
+while k < 15
+  let ta = 1.9e-9 + k*1e-9
+  meas tran qer$&k find v(qe) at=$&ta
+  meas tran qxr$&k find v(qx) at=$&ta
+  let nerr2 = nerr2 + abs((qer$&k gt vw) - expe2[k]) + abs((qxr$&k gt vw) - expx2[k])
+  let k = k + 1
+end
+* es must be high in this run, or the run proves nothing
+let es_ok = (nerr2 eq 0) * (esxv gt vw)
+let es_errors = nerr2
+let kp2 = v(sump) - v(srcp)
+let kn2 = v(sumn) - v(srcn)
+meas tran kp2max max kp2 from=9n to=11.2n
+meas tran kp2min min kp2 from=9n to=11.2n
+meas tran kn2max max kn2 from=9n to=11.2n
+meas tran kn2min min kn2 from=9n to=11.2n
+let kpw2 = (abs(kp2max) + abs(kp2min) + abs(abs(kp2max) - abs(kp2min)))/2
+let knw2 = (abs(kn2max) + abs(kn2min) + abs(abs(kn2max) - abs(kn2min)))/2
+let kickback_es1_mv = 1000*(kpw2 + knw2 + abs(kpw2 - knw2))/2
+print es_ok es_errors kickback_es1_mv
 * input capacitance of the DUT at 1 GHz, inp side, at the DC point (cki = 0, so clk = VDD:
-* evaluate phase, input pair in triode, the larger of the two phases' gate capacitance)
+* evaluate phase; the summing node sees the swap switches and the static preamp in both phases)
 ac lin 1 1e9 1e9
 let slicer_cin_ff = 1e15*imag(vie#branch/v(inpe))/6.2832e9
 print slicer_cin_ff

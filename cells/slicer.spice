@@ -1,35 +1,79 @@
-* slicer: StrongARM comparator with a second (threshold) input pair and an SR output latch.
-* Decides sign( (inp-inn) - (thp-thn) ) on the rising edge of clk: q = 1 when (inp-inn) > (thp-thn).
-* StrongARM outputs om/op -> inverters -> push-pull SR latch with keeper -> q/qb.
+* slicer: input swap, static preamplifier, StrongARM comparator and SR output latch.
+* Decides sign( s - (thp-thn) ) on the rising edge of clk, with s = (inp-inn) when es = 0 and
+* s = -(inp-inn) when es = 1: q = 1 when s > (thp-thn).
+* Path: inp/inn -> PMOS swap (es) -> gp/gn -> preamp (signal pair gp/gn and threshold pair
+* thp/thn into shared resistor loads) -> xp/xn -> StrongARM -> om/op -> inverters -> push-pull SR
+* latch with keeper -> q/qb.
 * Driven by the summing node sump/sumn (CM vcms = 0.75 VDD, ~250-500 ohm and ~200 fF a side) and,
-* for the error slicer, by the ladder (thp/thn about vcms); data slicers tie thp = thn = vcms.
-* clk is CMOS 0/VDD at 1 GHz (ck: even and error slicers, ckb: odd). q/qb drive one demux flop D.
-* Budget (architecture, sect. 3): offset sigma <= 8 mV untrimmed; 5 mV resolved in <= 250 ps
-* (clk rising to q) at ss_hot; kickback <= 10 mV at the summing node; ~15-25 fF input per side.
-* Offset estimate (Pelgrom, kit matching constant for nfet_01v8: 3.356 mV.um per device, times the
-* kit's geometry factor (0.064/L+0.992)(0.245/W+0.965)(0.056/WL+0.999) = 1.23 at W=8 L=0.3):
-*   one device 3.356*1.23/sqrt(8*0.3) = 2.66 mV; a pair sqrt(2)*2.66 = 3.8 mV;
-*   input pair and threshold pair (equal gm, both referred 1:1) sqrt(2)*3.8 = 5.3 mV;
-*   latch devices add after the input pair's integration gain; no mismatch run has been made yet.
+* for the error slicer, by the ladder (thp/thn about vcms); data slicers tie thp = thn = vcms and
+* es = vss (their swap switches sit in the straight position, so all three slicers load the
+* summing node alike). clk is CMOS 0/VDD at 1 GHz (ck: even and error slicers, ckb: odd).
+* q/qb drive one demux flop D.
+* Budget (architecture, sect. 3): offset sigma <= 8 mV untrimmed (DR18); 5 mV resolved in
+* <= 250 ps (clk rising to q) at ss_hot; kickback <= 10 mV at the summing node; es reverses the
+* signal inputs ahead of every device that carries current, so the error slicer's own offset
+* changes sign with es and cancels between the '1' and '0' tests of the offset loop (DR20).
+*
+* Why a swap switch and not a second, crossed pair with a steered tail: a second pair has its own
+* mismatch, so the two tests would see different offsets and only their difference's half would
+* cancel (sigma/sqrt(2) left); the switches carry no DC current, so their mismatch adds no offset.
+* Why a preamplifier: the StrongARM's input pair swings from cut-off (reset) into deep triode
+* (decision) every cycle; its channel charge, ~W*L*Cox*(Vgs-Vt) ~ 15 fC a device, was the kick on
+* the summing node (28-50 mV single-ended with the pairs on the node). The preamp's pairs stay in
+* saturation at a constant current, so the summing node sees only their Cgd to the preamp's
+* outputs, which the StrongARM kicks. Its gain also gives the latch a larger start (clk-to-q).
+*
+* Swap switches sized against the summing node: W=2 keeps the input capacitance at ~22 fF (the
+* StrongARM that sat on the node before had 21 fF); the switch's ~4 kohm into the preamp's gate
+* puts a pole at ~2 GHz inside the slicer at ss_hot (W=4: ~3.5 GHz but 32 fF, which the summer's
+* bandwidth cannot afford). Preamp: gain ~1.3-1.5, ~0.2 mA a pair.
 * Schematic figures (benches/slicer.sp, three slicers on a 480 ohm / 206 fF node): clk-to-q at 5 mV
-*   208 ps tt, 276 ps ss_hot (budget 250: a miss), 160 ps ff_cold; 0.24 mA at 1 GHz.
+*   181 ps tt, 239 ps ss_hot; kickback 0.9 / 0.76 mV single-ended (tt / ss_hot, was 38 / 28 mV
+*   with the StrongARM's pairs on the node); input 23.2 / 22.1 fF; 0.65 / 0.55 mA a slicer.
 * Junction areas: diffusion 0.29 um beyond the gate; nf=1: ad=as=0.29*W, pd=ps=2*(W+0.29);
 * nf fingers: ad=as=0.29*W, pd=ps=W+0.58*nf (shared inner diffusions, gate edges not counted).
 .subckt slicer inp inn thp thn es clk q qb vdd vss
-* es: reverses the signal inputs (the error slicer's '0' test, DR20); not wired yet: the input swap is still to be built
 
-* clocked tail: W=16 so the common source falls to ~0 within the clk edge (two pairs of W=8 above);
-* L minimum for speed
+* ---- input swap (es). PMOS switches: the inputs sit at vcms = 0.75 VDD (1.28-1.42 V), where a
+* pmos with its gate at 0 has ~1.3 V of drive and an nmos with its gate at VDD only ~0.45 V.
+* W=2 L=0.15: ~1 kohm into the preamp's ~20 fF gate load (~20 ps); junctions ~1.5 fF a side on
+* the summing node. esb = not es (minimum inverter; es is static).
+XMsi1 esb es vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsi2 esb es vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* straight (on when es = 0)
+XMw1 gp es  inp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMw2 gn es  inn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* crossed (on when es = 1)
+XMw3 gn esb inp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMw4 gp esb inn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- preamp: two NMOS pairs into one pair of res_high_po loads.
+* signal pair: W*L = 2.4 um^2 for 2.66 mV Vt sigma a device (Pelgrom, kit matching constant
+* for nfet_01v8 3.356 mV.um times the kit's geometry factor 1.23 at W=8 L=0.3); L=0.3 keeps the
+* short-channel mismatch factor at 1.2 instead of 1.42 at L=0.15.
+* threshold pair: same size, current and CM as the signal pair, so its gm is equal and thp-thn
+* subtracts 1:1; thp pulls the xp side down like gn does.
+* Offset estimate: signal pair sqrt(2)*2.66 = 3.8 mV, threshold pair the same, loads and the
+* StrongARM behind the preamp's gain: ~5.5-6 mV (benches/slicer_os.sp measures it in mismatch).
+XM1 xn gp spa vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
+XM2 xp gn spa vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
+XM3 xp thp spb vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
+XM4 xn thn spb vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
+* tails: one res_high_po per pair (no bias port: the current is (vcms - Vgs)/RT, and the loads'
+* drop RL*I = (vcms - Vgs)*RL/RT follows a resistor ratio at every corner)
+XRTa spa vss vss sky130_fd_pr__res_high_po w=2 l=10
+XRTb spb vss vss sky130_fd_pr__res_high_po w=2 l=10
+* loads: res_high_po; each carries half of both pairs' currents
+XRLp vdd xp vss sky130_fd_pr__res_high_po w=2 l=7
+XRLn vdd xn vss sky130_fd_pr__res_high_po w=2 l=7
+
+* ---- StrongARM
+* clocked tail: W=16 so the common source falls to ~0 within the clk edge; L minimum for speed
 XMt  tail clk vss  vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=20.64 ps=20.64
-
-* signal pair: W*L = 2.4 um^2 for 2.66 mV Vt sigma a device (header); L=0.3 keeps the kit's
-* short-channel mismatch factor at 1.2 instead of 1.42 at L=0.15; Cgs ~ 15 fF a side
-XM1  dip inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
-XM2  din inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
-* threshold pair: same size and CM as the signal pair so its gm is equal and thp-thn subtracts 1:1;
-* thp pulls the inn side, thn the inp side
-XM3  din thp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
-XM4  dip thn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
+* input pair: behind the preamp's gain its mismatch counts ~1/1.4; W=8 L=0.15 for speed (W=4 with
+* a W=8 tail gave 290 ps clk-to-q at ss_hot)
+XM5i dip xp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
+XM6i din xn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
 
 * regenerative latch: nmos lvt W=4 (lower Vt turns them on earlier as om/op sag together, and more
 * gm for a short regeneration time constant at ss_hot); pmos W=4 (lvt pfets need L >= 0.35)
@@ -48,17 +92,18 @@ XM12 din clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XMe1 om  clk op  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMe2 dip clk din vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* output inverters: s = not om, r = not op (nmos 1 / pmos 2, small: they load om/op); sb, rb
-* one more inversion for the pull-ups. om and op each see one inverter input, the same whatever
+* output inverters: s = not om, r = not op (nmos 1 / pmos 3: small, they load om/op; the pmos
+* the stronger so s rises as soon as om falls below ~0.8 V, above which om and op sag together
+* before they part); sb, rb one more inversion for the pull-ups (nmos 2 / pmos 2: sb falls fast). om and op each see one inverter input, the same whatever
 * the last decision was: an SR gate or driver on om/op directly gives a state-dependent load and
-* Miller feedback from q while om/op sag together, which showed as hysteresis (docs/failures.md)
+* Miller feedback from q while om/op sag together, which showed as hysteresis
 XMi1 s   om  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMi2 s   om  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMi2 s   om  vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMi3 r   op  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMi4 r   op  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMi5 sb  s   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMi4 r   op  vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMi5 sb  s   vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMi6 sb  s   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMi7 rb  r   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMi7 rb  r   vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMi8 rb  r   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SR latch, push-pull form: q up through a pmos on sb (om fell), down through an nmos on r
@@ -78,6 +123,10 @@ XMk4 qb  q   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1
 * wire loads (estimates, removed once drawn; met1/met2 ~0.15 fF/um)
 * internal nodes ~8 um of met1 each; clk ~20 um of met1 inside the cell; q/qb ~70 um of met2 to
 * the demux flop
+Cw_gp  gp  vss 1.2f
+Cw_gn  gn  vss 1.2f
+Cw_xp  xp  vss 1.2f
+Cw_xn  xn  vss 1.2f
 Cw_dip dip vss 1.2f
 Cw_din din vss 1.2f
 Cw_om  om  vss 1.2f
