@@ -25,19 +25,25 @@
 *
 * Swap switches sized against the summing node: W=2 keeps the input capacitance at ~22 fF (the
 * StrongARM that sat on the node before had 21 fF); the switch's ~4 kohm into the preamp's gate
-* puts a pole at ~2 GHz inside the slicer at ss_hot (W=4: ~3.5 GHz but 32 fF, which the summer's
-* bandwidth cannot afford). Preamp: gain ~1.3-1.5, ~0.2 mA a pair.
-* Schematic figures (benches/slicer.sp, three slicers on a 480 ohm / 206 fF node): clk-to-q at 5 mV
-*   181 ps tt, 239 ps ss_hot; kickback 0.9 / 0.76 mV single-ended (tt / ss_hot, was 38 / 28 mV
-*   with the StrongARM's pairs on the node); input 23.2 / 22.1 fF; 0.65 / 0.55 mA a slicer.
+* puts a pole at ~1.9 GHz inside the slicer at ss_hot (W=4: ~3.5 GHz but 32 fF, which the summer's
+* bandwidth cannot afford). With the preamp's output pole, the path from an ideal source to xp/xn
+* has 1.60 GHz at ss_hot and 1.83 GHz at tt (scratch AC runs, clk low as before a decision): a
+* pole after the summing node that the summing-node eye figures do not see, and a delay the
+* slicer's aperture must carry. Preamp: gain 1.74 tt, 1.51 ss_hot; ~0.2 mA a pair.
+* Schematic figures (benches/slicer.sp, three slicers on a 480 ohm / 206 fF node), tt / ss_hot /
+*   ff_cold: clk-to-q at 5 mV 182 / 243 / 137 ps; kickback 0.79 / 0.70 / 1.05 mV single-ended
+*   (38 / 28 mV at tt / ss_hot with the StrongARM's pairs on the node); input 23.2 / 22.0 / 24.8 fF;
+*   0.69 / 0.59 / 0.83 mA a slicer (was 0.24 mA, dynamic only).
+* Offset (benches/slicer_os.sp, tt, 20 mismatch samples, schematic): sigma 7.24 mV, mean -3.0 mV;
+*   with es = 1 it reverses to the last 0.02 mV (DR20).
 * Junction areas: diffusion 0.29 um beyond the gate; nf=1: ad=as=0.29*W, pd=ps=2*(W+0.29);
 * nf fingers: ad=as=0.29*W, pd=ps=W+0.58*nf (shared inner diffusions, gate edges not counted).
 .subckt slicer inp inn thp thn es clk q qb vdd vss
 
 * ---- input swap (es). PMOS switches: the inputs sit at vcms = 0.75 VDD (1.28-1.42 V), where a
 * pmos with its gate at 0 has ~1.3 V of drive and an nmos with its gate at VDD only ~0.45 V.
-* W=2 L=0.15: ~1 kohm into the preamp's ~20 fF gate load (~20 ps); junctions ~1.5 fF a side on
-* the summing node. esb = not es (minimum inverter; es is static).
+* W=2 L=0.15: ~4 kohm into the preamp's ~20 fF gate load (see the header); junctions ~1.5 fF a
+* side on the summing node. esb = not es (minimum inverter; es is static).
 XMsi1 esb es vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsi2 esb es vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * straight (on when es = 0)
@@ -48,37 +54,50 @@ XMw3 gn esb inp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XMw4 gp esb inn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- preamp: two NMOS pairs into one pair of res_high_po loads.
-* signal pair: W*L = 2.4 um^2 for 2.66 mV Vt sigma a device (Pelgrom, kit matching constant
-* for nfet_01v8 3.356 mV.um times the kit's geometry factor 1.23 at W=8 L=0.3); L=0.3 keeps the
-* short-channel mismatch factor at 1.2 instead of 1.42 at L=0.15.
-* threshold pair: same size, current and CM as the signal pair, so its gm is equal and thp-thn
-* subtracts 1:1; thp pulls the xp side down like gn does.
-* Offset estimate: signal pair sqrt(2)*2.66 = 3.8 mV, threshold pair the same, loads and the
-* StrongARM behind the preamp's gain: ~5.5-6 mV (benches/slicer_os.sp measures it in mismatch).
+* signal pair: W*L = 2.4 um^2 for 2.66 mV Vt sigma a device (kit mismatch model: 3.356 mV.um
+* over sqrt(W*L) times its geometry factor, 1.23 at W=8 L=0.3); L=0.3 keeps that factor at 1.2
+* instead of 1.42 at L=0.15. Its gate area is what the summing node can carry (see the header).
+* threshold pair: the signal pair's W/L (15/0.6 against 8/0.3) at the same current and CM, so the
+* same gm: thp-thn subtracts 1:1 (scratch bisection: 5 mV on a threshold gate moves the decision
+* by 5.04 mV at tt, 5.03 at ss_hot); four times the area (1.2 mV a device) because it does not
+* load the summing node. thp pulls the xp side down like gn does.
+* Offset, input-referred (tt): the sensitivity of the decision to a Vt step on each device
+* (scratch bisections) times that device's kit mismatch sigma, pairs counted twice:
+*   signal pair 1.00 x 2.66 mV -> 3.8 mV; threshold pair 1.0 x 1.2 -> 1.7; StrongARM pair
+*   0.53 x 4.5 -> 3.4; latch nmos (lvt W=8) 0.23 x 7.4 -> 2.4; loads 1.97 mV per % x 0.59% -> 1.2;
+*   latch pmos 0.014 (nothing): sum of squares 6.0 mV (benches/slicer_os.sp measures it in
+*   mismatch). The first build (latch W=4, StrongARM behind a gain of 1.3, threshold pair as the
+*   signal pair) came to 8.8 by this count and 9.2 mV in the 20-sample run.
 XM1 xn gp spa vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
 XM2 xp gn spa vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
-XM3 xp thp spb vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
-XM4 xn thn spb vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
-* tails: one res_high_po per pair (no bias port: the current is (vcms - Vgs)/RT, and the loads'
-* drop RL*I = (vcms - Vgs)*RL/RT follows a resistor ratio at every corner)
+XM3 xp thp spb vss sky130_fd_pr__nfet_01v8 w=15 l=0.6 nf=4 ad=4.35 as=4.35 pd=17.32 ps=17.32
+XM4 xn thn spb vss sky130_fd_pr__nfet_01v8 w=15 l=0.6 nf=4 ad=4.35 as=4.35 pd=17.32 ps=17.32
+* tails: one res_high_po per pair, w=2 l=10 (~1.9 kohm, ~0.2 mA at tt). No bias port: the current
+* is (vcms - Vgs)/RT, and the loads' drop RL*I = (vcms - Vgs)*RL/RT follows a resistor ratio at
+* every corner
 XRTa spa vss vss sky130_fd_pr__res_high_po w=2 l=10
 XRTb spb vss vss sky130_fd_pr__res_high_po w=2 l=10
-* loads: res_high_po; each carries half of both pairs' currents
-XRLp vdd xp vss sky130_fd_pr__res_high_po w=2 l=7
-XRLn vdd xn vss sky130_fd_pr__res_high_po w=2 l=7
+* loads: res_high_po w=2 l=8 (~1.5 kohm), each carries half of both pairs' currents: xp/xn sit
+* ~0.35-0.4 V below VDD, the StrongARM's input CM (1.36 V at ss_hot). Gain 1.74 tt, 1.51 ss_hot;
+* l=9 gave 1.66 at ss_hot but 1.42 GHz, l=7 1.34 and more of the StrongARM's offset
+XRLp vdd xp vss sky130_fd_pr__res_high_po w=2 l=8
+XRLn vdd xn vss sky130_fd_pr__res_high_po w=2 l=8
 
 * ---- StrongARM
 * clocked tail: W=16 so the common source falls to ~0 within the clk edge; L minimum for speed
 XMt  tail clk vss  vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=20.64 ps=20.64
-* input pair: behind the preamp's gain its mismatch counts ~1/1.4; W=8 L=0.15 for speed (W=4 with
-* a W=8 tail gave 290 ps clk-to-q at ss_hot)
+* input pair: behind the preamp's gain its mismatch counts ~0.53; W=8 L=0.15 for speed (W=4 with
+* a W=8 tail gave 290 ps clk-to-q at ss_hot; W=16 loads the preamp's outputs with twice the gate
+* and cut its bandwidth to 1.24 GHz at ss_hot, for no less offset: its share is set by the gain)
 XM5i dip xp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
 XM6i din xn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
 
-* regenerative latch: nmos lvt W=4 (lower Vt turns them on earlier as om/op sag together, and more
-* gm for a short regeneration time constant at ss_hot); pmos W=4 (lvt pfets need L >= 0.35)
-XM5  om  op dip vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16
-XM6  op  om din vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16
+* regenerative latch: nmos lvt (lower Vt turns them on earlier as om/op sag together, and more
+* gm for a short regeneration time constant at ss_hot) W=8: the lvt's mismatch (5.456 mV.um) at
+* W=4 was the largest share of the offset (5.5 mV); pmos W=4 (lvt pfets need L >= 0.35; their
+* offset share is nil)
+XM5  om  op dip vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
+XM6  op  om din vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
 XM7  om  op vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16
 XM8  op  om vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16
 
