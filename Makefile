@@ -4,14 +4,13 @@
 #   make lane CORNER=tt   the transistor lane at one corner (signoff sim; prints every lane figure)
 #   make bench B=NAME CORNER=tt   any bench of signoff/gwafir.toml at one corner
 #   make check         test, then `signoff run` on each configuration in signoff/, then the pending list
-#   make cells         regenerate the generated cells (ladder, clk_dly, mult) from cells/gen/*.cpp
 #   make channel       the channel model's bench (S21, FEXT, Rdc, pulse response) in build/channel
 #   make plots         the committed PNG plots in doc/ (gnuplot scripts in doc/plots/), from a channel
 #                      run and a lane run
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tools test lane bench check signoff plots clean cells gencheck channel
+.PHONY: all tools test lane bench check signoff plots clean channel
 all: tools
 
 tools:
@@ -20,11 +19,7 @@ tools:
 test: tools
 	$(MAKE) -C tools test
 
-cells:
-	$(MAKE) -C cells/gen cells
 
-gencheck:
-	$(MAKE) -C cells/gen check
 
 lane: tools
 	signoff sim signoff/gwafir.toml lane --corner $(CORNER)
