@@ -53,3 +53,37 @@ plots: channel
 
 clean:
 	rm -rf build
+
+# ---- Outside CI: the crosstalk record at tt (DR12, DR23) -------------------------------------------
+# The transistor lane at tt three times at the model's worst neighbour skew: first the `lane` bench
+# itself (it runs the model steps: switching neighbours, the trained FEXT codes), then on that run's
+# codes.txt and params.txt with fl = fr = 0, then with the neighbours quiet (held at '1'). Prints the
+# three eye heights and widths (and margins and bit errors) and writes build/xtalk_tt/record.txt,
+# failures too. About 30 CPU-minutes (three lane transients and one model run), one core.
+XTALK_DIR := build/xtalk_tt
+LANE_TT := build/signoff/gwafir.sim.lane/spec/lane/tt
+# xtalk_case NAME ENV: one lane run at tt with the environment ENV; its figures into NAME.txt
+define xtalk_case
+	@echo "== lane at tt: $(1)"
+	@rc=0; $(2) signoff sim signoff/gwafir.toml lane --corner tt > $(XTALK_DIR)/$(1).log 2>&1 || rc=$$?; \
+	  { echo "signoff_sim_exit = $$rc"; grep -E '^[a-z_0-9]+ = ' $(LANE_TT)/command.log; } > $(XTALK_DIR)/$(1).txt || true; \
+	  grep '^lane: ' $(LANE_TT)/command.log > $(XTALK_DIR)/$(1).notes || true
+endef
+xtalk_tt: tools
+	rm -rf $(XTALK_DIR) && mkdir -p $(XTALK_DIR)
+	$(call xtalk_case,cancelled,)
+	@test -f $(LANE_TT)/model/codes.txt && cp $(LANE_TT)/model/codes.txt $(LANE_TT)/model/params.txt $(XTALK_DIR)/ \
+	  || { echo "xtalk_tt: the lane bench left no model/codes.txt; see $(XTALK_DIR)/cancelled.log"; exit 1; }
+	$(call xtalk_case,uncancelled,GWAFIR_LANE_CODES=$(abspath $(XTALK_DIR)/codes.txt) GWAFIR_LANE_PARAMS=$(abspath $(XTALK_DIR)/params.txt) GWAFIR_LANE_FEXT=zero)
+	$(call xtalk_case,quiet,GWAFIR_LANE_CODES=$(abspath $(XTALK_DIR)/codes.txt) GWAFIR_LANE_PARAMS=$(abspath $(XTALK_DIR)/params.txt) GWAFIR_LANE_NEIGHBOURS=quiet)
+	@{ echo "# gwafir crosstalk record at tt (make xtalk_tt): the transistor lane (schematic) at the model's"; \
+	   echo "# worst neighbour skew, $$(date -u +%Y-%m-%dT%H:%MZ), $$(git rev-parse --short HEAD 2>/dev/null || echo 'no git')$$(git diff --quiet 2>/dev/null || echo ' (uncommitted changes)')"; \
+	   echo "# codes (model, tt):"; grep -v '^#' $(XTALK_DIR)/codes.txt | sed 's/^/#   /'; \
+	   printf '%-12s %8s %14s %13s %14s %11s %14s\n' case exit eye_height_mv eye_width_ui eye_margin_mv bit_errors bits_compared; \
+	   for c in quiet uncancelled cancelled; do \
+	     f=$(XTALK_DIR)/$$c.txt; g() { awk -v n=$$1 '$$1 == n { v = $$3 } END { print (v == "" ? "none" : v) }' $$f; }; \
+	     printf '%-12s %8s %14s %13s %14s %11s %14s\n' $$c $$(g signoff_sim_exit) $$(g eye_height_mv) $$(g eye_width_ui) \
+	       $$(g eye_margin_mv) $$(g bit_errors) $$(g bits_compared); \
+	   done; } > $(XTALK_DIR)/record.txt
+	@cat $(XTALK_DIR)/record.txt
+.PHONY: xtalk_tt

@@ -1,67 +1,280 @@
 #!/usr/bin/env bash
-# The `lane` bench (a signoff command bench): PRBS7 at 2 Gb/s on the transistor lane at the corner that
-# signoff gives, with the codes of benches/lane_codes.txt, then the project's measurement programs on
-# its waveforms. Prints the lane figures (architecture sect. 6) as `name = value` lines.
-# Environment (from signoff): SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST.
+# The `lane` bench (a signoff command bench, architecture sect. 6): the `model` bench's steps, then
+# PRBS7 at 2 Gb/s on the transistor lane at the corner that signoff gives, on the codes that the
+# logic found on the model there and at the model's worst neighbour skew; then the project's
+# measurement programs on the lane's waveforms. Prints the lane figures as `name = value` lines.
+#   1. model steps: benches/model.sh characterises the blocks at this corner into params.txt and
+#      trains the logic on the model into codes.txt (run folder model/; its output in model/model.log);
+#   2. codes.txt is read strictly (every key once, in range; anything else fails the bench);
+#   3. a short transient of the TX side (driver, channel, terminations) measures the victim driver's
+#      delay and the neighbours' bench sources' delay, source to TX pad, at this corner, so that the
+#      neighbours' edges leave the TX pads with the victim's and then skew_l_ui / skew_r_ui later
+#      (DR12: the pre-driver delay is not an accidental skew);
+#   4. the lane transient (benches/lane.sp), then: PRBS compare at the demux outputs, the summing-node
+#      eye, the data slicers' sampling margin about 0 V (DR14), energy and supply shares, DC levels
+#      (vref against the loaded mid-level, DR2), and the model's eye against the transistor eye.
+# Environment (from signoff): SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD.
 # Run by hand:  make lane CORNER=tt   (signoff sim signoff/gwafir.toml lane --corner tt)
+# Outside CI (make xtalk_tt) the same bench runs with:
+#   GWAFIR_LANE_CODES=FILE GWAFIR_LANE_PARAMS=FILE  codes and parameters of an earlier model run at
+#                                 this corner instead of running the model steps again (read as strictly)
+#   GWAFIR_LANE_NEIGHBOURS=quiet  the neighbours' sources held at '1' (default: switching)
+#   GWAFIR_LANE_FEXT=zero         fl = fr = 0 instead of the trained FEXT codes (default: trained)
+# Each of these is named on stderr when used, and a run that uses any of them prints no
+# model_eye_error_pct (it compares the model's eye made in the same bench run, on the switching
+# lane with the trained codes, with the transistor eye).
+#   bash benches/lane.sh --check-codes FILE   reads a codes file as the bench does and prints what it
+#                                 read, with no simulation (the reader's tests use it)
 set -euo pipefail
 
 root=$(pwd)
+ui=500e-12          # 2 Gb/s
+ui_ps=500
+
+die() { echo "lane: $*" >&2; exit 2; }
+
+# --- codes.txt, the victim lane's trained codes (interface: `key = value` lines, '#' comments):
+# c p fl fr (signed -15..15), ld (0..15), cd (0..31), t (0..31), vr (0..15), es (0..1), skew_l_ui
+# and skew_r_ui (the neighbours' edges after the victim's at the TX pads, in UI, -1..1), model_eye_mv
+# (the model's summing-node eye on these codes and skews), model_bits (the bits it was taken over).
+# Every key exactly once; an unknown key, a repeated or missing one, a value out of range or a line
+# that is not `key = value` fails. Prints the 13 values in that order on one line.
+read_codes() {
+  local f=$1
+  [ -f "$f" ] || { echo "lane: codes file $f is missing" >&2; return 2; }
+  awk -v file="$f" '
+    function bad(msg) { printf "lane: %s:%d: %s\n", file, NR, msg > "/dev/stderr"; err = 1; exit 2 }
+    function isint(v) { return v ~ /^[+-]?[0-9]+$/ }
+    function isnum(v) { return v ~ /^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$/ }
+    function intin(k, v, lo, hi) {
+      if (!isint(v)) bad(k " = " v ": not an integer")
+      if (v + 0 < lo || v + 0 > hi) bad(k " = " v ": out of " lo ".." hi)
+    }
+    BEGIN {
+      n = split("c p fl fr ld cd t vr es skew_l_ui skew_r_ui model_eye_mv model_bits", order, " ")
+      for (i = 1; i <= n; i++) known[order[i]] = 1
+    }
+    {
+      line = $0; sub(/#.*/, "", line)
+      if (line ~ /^[ \t\r]*$/) next
+      if (line !~ /^[ \t]*[a-z_]+[ \t]*=[ \t]*[^ \t=]+[ \t\r]*$/) bad("not a `key = value` line: " $0)
+      split(line, kv, "="); k = kv[1]; v = kv[2]
+      gsub(/[ \t\r]/, "", k); gsub(/[ \t\r]/, "", v)
+      if (!(k in known)) bad("unknown key " k)
+      if (k in val) bad("key " k " given twice")
+      if (k == "c" || k == "p" || k == "fl" || k == "fr") intin(k, v, -15, 15)
+      else if (k == "ld" || k == "vr") intin(k, v, 0, 15)
+      else if (k == "cd" || k == "t") intin(k, v, 0, 31)
+      else if (k == "es") intin(k, v, 0, 1)
+      else if (k == "model_bits") intin(k, v, 1, 100000000)
+      else if (k == "skew_l_ui" || k == "skew_r_ui") {
+        if (!isnum(v)) bad(k " = " v ": not a number")
+        if (v + 0 < -1 || v + 0 > 1) bad(k " = " v ": out of -1..1 UI")
+      } else if (!isnum(v)) bad(k " = " v ": not a number")
+      if (isint(v)) val[k] = v + 0; else { sub(/^\+/, "", v); val[k] = v }   # reals kept as written
+    }
+    END {
+      if (err) exit 2
+      miss = ""
+      for (i = 1; i <= n; i++) if (!(order[i] in val)) miss = miss " " order[i]
+      if (miss != "") { printf "lane: %s: missing key(s):%s\n", file, miss > "/dev/stderr"; exit 2 }
+      for (i = 1; i <= n; i++) printf "%s%s", (i > 1 ? " " : ""), val[order[i]]
+      print ""
+    }' "$f"
+}
+
+# --- one key of the model's parameter file (interface: `key = value`, '#' comments); it must be there
+# once, with a plain number
+read_param() {
+  local f=$1 key=$2
+  [ -f "$f" ] || { echo "lane: parameter file $f is missing" >&2; return 2; }
+  awk -v file="$f" -v key="$key" '
+    { line = $0; sub(/#.*/, "", line)
+      if (line !~ /=/) next
+      split(line, kv, "="); k = kv[1]; gsub(/[ \t\r]/, "", k)
+      if (k != key) next
+      v = substr(line, index(line, "=") + 1); gsub(/^[ \t]+|[ \t\r]+$/, "", v)
+      if (++seen > 1) { printf "lane: %s:%d: %s given twice\n", file, NR, key > "/dev/stderr"; exit 2 }
+      if (v !~ /^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$/ && key != "corner") {
+        printf "lane: %s:%d: %s = %s is not a number\n", file, NR, key, v > "/dev/stderr"; exit 2 }
+      got = v }
+    END { if (seen != 1) { if (!seen) printf "lane: %s: no %s\n", file, key > "/dev/stderr"; exit 2 }
+          print got }' "$f"
+}
+
+if [ "${1:-}" = "--check-codes" ]; then
+  [ $# -eq 2 ] || die "usage: bash benches/lane.sh --check-codes FILE"
+  vals=$(read_codes "$2") || exit 2
+  read -r c p fl fr ld cd t vr es skl skr meye mbits <<<"$vals"
+  echo "c $c p $p fl $fl fr $fr ld $ld cd $cd t $t vr $vr es $es skew_l_ui $skl skew_r_ui $skr model_eye_mv $meye model_bits $mbits"
+  exit 0
+fi
+[ $# -eq 0 ] || die "unexpected argument '$1' (the bench takes none; see the header of benches/lane.sh)"
+
 dir=${SIGNOFF_DIR:?lane: SIGNOFF_DIR is not set (run through signoff)}
 corner=${SIGNOFF_CORNER:?lane: SIGNOFF_CORNER is not set}
 header=${SIGNOFF_HEADER:?lane: SIGNOFF_HEADER is not set}
 netlist=${SIGNOFF_NETLIST:?lane: SIGNOFF_NETLIST is not set}
 vdd=${SIGNOFF_VDD:?lane: SIGNOFF_VDD is not set}
 tools=$root/build/tools
-for t in prbs_pwl prbs_compare eye energy levels; do
-  [ -x "$tools/$t" ] || { echo "lane: $tools/$t is not built; run make first" >&2; exit 2; }
+for t in prbs_pwl prbs_compare eye margin energy levels; do
+  [ -x "$tools/$t" ] || die "$tools/$t is not built; run make first"
 done
+neighbours=${GWAFIR_LANE_NEIGHBOURS:-switching}
+fext=${GWAFIR_LANE_FEXT:-trained}
+case $neighbours in switching|quiet) ;; *) die "GWAFIR_LANE_NEIGHBOURS='$neighbours': switching or quiet" ;; esac
+case $fext in trained|zero) ;; *) die "GWAFIR_LANE_FEXT='$fext': trained or zero" ;; esac
 
 # --- timing of the run (counts, not seconds of wall time)
-ui=500e-12          # 2 Gb/s
 nbits=170           # bits sent: 85 ns
 tstop=84e-9
 trst=3e-9           # reset of the clock dividers released at 3 ns
 skip_words=2        # demux words skipped while the lane settles (those loaded before ~13 ns)
-t0=14e-9            # eye, energy and level window: 127 UI from 14 ns (one whole PRBS7 period)
+t0=14e-9            # eye, margin, energy and level window: 127 UI from 14 ns (one whole PRBS7 period)
 t1=77.5e-9
-tdelay=0            # the first bit starts at t = 0 at the TX
+eye_bits=127
 wedge=fall          # the demux's words are sampled on this edge of ck250 ...
 wdelay=0            # ... this long after it (cells/demux.spice: w and e change just after ck250
                     # rises and hold for 4 ns)
-
-# --- codes for this corner (see the file for the reasons)
-line=$(awk -v c="$corner" '$1 == c {print; exit}' "$root/benches/lane_codes.txt")
-[ -n "$line" ] || { echo "lane: benches/lane_codes.txt has no codes for corner $corner" >&2; exit 2; }
-read -r _ c p fl fr ld cd t <<<"$line"
-for v in "$c" "$p" "$fl" "$fr" "$ld" "$cd" "$t"; do
-  [[ $v =~ ^-?[0-9]+$ ]] || { echo "lane: bad code '$v' for corner $corner" >&2; exit 2; }
-done
-# sign-magnitude code -> five nodes (bit 4 = sign, 1 = negative), MSB first
-sm() { local v=$1 s=0; [ "$v" -lt 0 ] && { s=1; v=$(( -v )); }
-       [ "$v" -le 15 ] || { echo "lane: tap code $1 out of -15..15" >&2; exit 2; }
-       bits 1 $s; bits 4 "$v"; }
-# unsigned code -> n nodes, MSB first; 1 = vdd_rx, 0 = ground (static CMOS levels of the registers)
-bits() { local n=$1 v=$2 i; [ "$v" -ge 0 ] && [ "$v" -lt $(( 1 << n )) ] || { echo "lane: code $v out of range" >&2; exit 2; }
-         for (( i = n - 1; i >= 0; i-- )); do if (( (v >> i) & 1 )); then printf ' vdd_rx'; else printf ' 0'; fi; done; }
+phase_l=42          # PRBS7 phases: victim 0, neighbours 42 and 85, so that the three streams are
+phase_r=85          # not aligned (the model's eye in codes.txt is taken with the same phases)
 
 cd "$dir"
+
+# --- 1. the model steps (or an earlier run's files, named on stderr)
+if [ -n "${GWAFIR_LANE_CODES:-}" ]; then
+  codes=$GWAFIR_LANE_CODES
+  params=${GWAFIR_LANE_PARAMS:?lane: GWAFIR_LANE_CODES needs GWAFIR_LANE_PARAMS (params.txt of the same model run)}
+  echo "lane: codes from $codes and parameters from $params (GWAFIR_LANE_CODES), not from a model run here" >&2
+else
+  [ -f "$root/benches/model.sh" ] || die "benches/model.sh (the model steps) is missing"
+  rm -rf model && mkdir model
+  if ! SIGNOFF_DIR="$dir/model" bash "$root/benches/model.sh" --codes-only > model/model.log 2>&1; then
+    echo "lane: the model steps (benches/model.sh --codes-only) failed at $corner; see $dir/model/model.log:" >&2
+    tail -15 model/model.log >&2
+    exit 1
+  fi
+  codes=$dir/model/codes.txt
+  params=$dir/model/params.txt
+fi
+pcorner=$(read_param "$params" corner) || exit 2
+[ "$pcorner" = "$corner" ] || die "$params is for corner '$pcorner', the bench runs at '$corner'"
+pui=$(read_param "$params" ui_ps) || exit 2
+awk -v a="$pui" -v b="$ui_ps" 'BEGIN { exit !(a == b) }' || die "$params has ui_ps = $pui, the bench runs at $ui_ps"
+aperture_ps=$(read_param "$params" slicer_aperture_ps) || exit 2
+awk -v a="$aperture_ps" 'BEGIN { exit !(a > -500 && a < 500) }' || die "slicer_aperture_ps = $aperture_ps is not within one UI"
+
+# --- 2. the codes
+vals=$(read_codes "$codes") || exit 2
+read -r c p fl fr ld cd t vr es skew_l skew_r model_eye_mv model_bits <<<"$vals"
+if [ "$fext" = zero ]; then
+  echo "lane: FEXT taps at 0 (GWAFIR_LANE_FEXT=zero), trained fl = $fl, fr = $fr not used" >&2
+  fl=0; fr=0
+fi
+[ "$neighbours" = quiet ] && echo "lane: neighbours quiet, held at '1' (GWAFIR_LANE_NEIGHBOURS=quiet)" >&2
+# sign-magnitude code -> five nodes (bit 4 = sign, 1 = negative), MSB first
+sm() { local v=$1 s=0; [ "$v" -lt 0 ] && { s=1; v=$(( -v )); }; bits 1 $s; bits 4 "$v"; }
+# unsigned code -> n nodes, MSB first; 1 = vdd_rx, 0 = ground (static CMOS levels of the registers)
+bits() { local n=$1 v=$2 i; for (( i = n - 1; i >= 0; i-- )); do
+           if (( (v >> i) & 1 )); then printf ' vdd_rx'; else printf ' 0'; fi; done; }
+
+# --- 3. the TX side's delays at this corner (DR12). Each source alone switches once up and once down
+# (the others hold '0'), with the lane bench's 67 ps 0-100% ramps and source impedances, into the
+# channel and the four terminations (the receiver's input stages are left out: their ~0.1 pF a pad
+# reaches the TX pad only after the line's round trip, ~320 ps). The delay of each source is from its
+# ramp's midpoint to its TX pad crossing the middle of its incident step (the pad's level before the
+# edge and 250 ps after it, before the far end's reflection returns), mean of up and down.
+mkdir -p tx
+cat > tx/tx.sp <<EOF
+* gwafir lane bench: delay from each TX source to its TX pad at $corner (written by benches/lane.sh)
+.include $header
+.include $netlist
+.include $root/channel/ch_25mm.spice
+Vtx vdd_tx 0 {vdd}
+Vck vdd_ck 0 {vdd}
+Vrx vdd_rx 0 {vdd}
+* the victim's data: 1 ns up, 3 ns down; left neighbour 5 / 7 ns; right neighbour 9 / 11 ns
+Vdata dsrc 0 PWL(0 0 1n 0 1.067n {vdd} 3n {vdd} 3.067n 0)
+Vaggl asl 0 PWL(0 0 5n 0 5.067n {vdd} 7n {vdd} 7.067n 0)
+Vaggr asr 0 PWL(0 0 9n 0 9.067n {vdd} 11n {vdd} 11.067n 0)
+Rdin dsrc din 100
+Xdrv_v din tv vdd_tx 0 sst_drv
+Rsl asl tl 50
+Rsr asr tr 50
+Rckin 0 ckin 100
+Xdrv_ck ckin tc vdd_ck 0 sst_drv
+Xch tl tv tr tc pad_l pad_v pad_r pad_ck 0 ch_25mm
+Xterm_v pad_v vdd_rx 0 rx_term
+Xterm_l pad_l vdd_rx 0 rx_term
+Xterm_r pad_r vdd_rx 0 rx_term
+Xterm_ck pad_ck vdd_ck 0 rx_term
+.options reltol=1e-4
+.tran 1p 12n 0 2p
+.control
+run
+* tx_delay NAME NODE T50: crossing of the incident step's middle after the source's midpoint T50
+let vb = 0
+let va = 0
+let mid = 0
+EOF
+for e in "dvr tv 1.0335e-9 rise" "dvf tv 3.0335e-9 fall" "dlr tl 5.0335e-9 rise" "dlf tl 7.0335e-9 fall" \
+         "drr tr 9.0335e-9 rise" "drf tr 11.0335e-9 fall"; do
+  read -r nm node tm dir_ <<<"$e"
+  cat >> tx/tx.sp <<EOF
+meas tran ${nm}_b find v($node) at=$(awk -v t="$tm" 'BEGIN { printf "%.6g", t - 100e-12 }')
+meas tran ${nm}_a find v($node) at=$(awk -v t="$tm" 'BEGIN { printf "%.6g", t + 250e-12 }')
+let mid = (${nm}_b + ${nm}_a) / 2
+meas tran ${nm}_x when v($node)=\$&mid $dir_=1 from=$(awk -v t="$tm" 'BEGIN { printf "%.6g", t - 100e-12 }')
+let ${nm}_ps = (${nm}_x - $tm) * 1e12
+print ${nm}_ps
+EOF
+done
+echo ".endc" >> tx/tx.sp
+echo ".end" >> tx/tx.sp
+(cd tx && ngspice -b tx.sp > tx.log 2>&1) || { echo "lane: the TX delay run failed at $corner; see $dir/tx/tx.log" >&2; tail -20 tx/tx.log >&2; exit 1; }
+txd() { awk -v n="$1_ps" '$1 == n && $2 == "=" { v = $3 } END { if (v == "") exit 1; print v }' tx/tx.log \
+        || { echo "lane: the TX delay run printed no $1_ps; see $dir/tx/tx.log" >&2; exit 1; }; }
+dvr=$(txd dvr); dvf=$(txd dvf); dlr=$(txd dlr); dlf=$(txd dlf); drr=$(txd drr); drf=$(txd drf)
+for v in "$dvr" "$dvf" "$dlr" "$dlf" "$drr" "$drf"; do
+  awk -v d="$v" 'BEGIN { exit !(d > 0 && d < 500) }' || { echo "lane: a TX delay of $v ps is not within one UI; see $dir/tx/tx.log" >&2; exit 1; }
+done
+# the neighbour's source delay: (victim's delay - its own) + its skew, brought into [0, UI) by moving
+# its PRBS7 phase by whole bits (its bit k then leaves at the same instant as before)
+nb_timing() {  # nb_timing DV_RISE DV_FALL DN_RISE DN_FALL SKEW_UI PHASE -> "DELAY_S PHASE"
+  awk -v vr="$1" -v vf="$2" -v nr="$3" -v nf="$4" -v s="$5" -v ph="$6" -v ui="$ui_ps" 'BEGIN {
+    d = (vr + vf) / 2 - (nr + nf) / 2 + s * ui
+    m = (d >= 0) ? int(d / ui) : -int((-d + ui - 1e-9) / ui)
+    d -= m * ui; ph = (ph - m) % 127; if (ph < 0) ph += 127
+    printf "%.6e %d\n", d * 1e-12, ph }'
+}
+read -r dl_s ph_l <<<"$(nb_timing "$dvr" "$dvf" "$dlr" "$dlf" "$skew_l" "$phase_l")"
+read -r dr_s ph_r <<<"$(nb_timing "$dvr" "$dvf" "$drr" "$drf" "$skew_r" "$phase_r")"
+
+# --- 4. the lane
 {
-  echo "* lane instance at $corner: c=$c p=$p fl=$fl fr=$fr ld=$ld cd=$cd t=$t"
+  echo "* lane instance at $corner: c=$c p=$p fl=$fl fr=$fr ld=$ld cd=$cd t=$t vr=$vr es=$es (codes: $codes)"
   printf 'Xlane pad_v pad_l pad_r pad_ck'
-  printf '%s' "$(sm "$c")" "$(sm "$p")" "$(sm "$fl")" "$(sm "$fr")" "$(bits 4 "$ld")" "$(bits 5 "$cd")" "$(bits 5 "$t")" "$(bits 4 8)" "$(bits 1 0)"
+  printf '%s' "$(sm "$c")" "$(sm "$p")" "$(sm "$fl")" "$(sm "$fr")" "$(bits 4 "$ld")" "$(bits 5 "$cd")" \
+    "$(bits 5 "$t")" "$(bits 4 "$vr")" "$(bits 1 "$es")"
   printf ' rstb w7 w6 w5 w4 w3 w2 w1 w0 e3 e2 e1 e0 ck125 sump sumn vref_lane vdd_rx vdd_ck vdd_nb 0 lane\n'
   echo ".param tstop=$tstop trst=$trst"
 } > dut.spice
 
-# --- sources: the victim at PRBS7 phase 0, the neighbours at other phases so that the three streams
-# are not aligned; the forwarded clock edge-aligned with the data at the TX
+# sources: the victim at PRBS7 phase 0 from t = 0, the forwarded clock edge-aligned with it at the TX
+# (both through sst_drv: same delay); the neighbours timed at the TX pads as above
 {
-  "$tools/prbs_pwl" --name Vdata --nodes "dsrc 0" --ui "$ui" --bits "$nbits" --phase 0 --lo 0 --hi "$vdd" --edge 67e-12 --delay "$tdelay"
-  "$tools/prbs_pwl" --name Vaggl --nodes "asl 0" --ui "$ui" --bits "$nbits" --phase 42 --lo 0 --hi "$vdd" --edge 67e-12 --delay "$tdelay"
-  "$tools/prbs_pwl" --name Vaggr --nodes "asr 0" --ui "$ui" --bits "$nbits" --phase 85 --lo 0 --hi "$vdd" --edge 67e-12 --delay "$tdelay"
+  echo "* victim TX delay (source to pad) rise/fall $dvr/$dvf ps; left $dlr/$dlf, right $drr/$drf ps"
+  echo "* skews at the TX pads (codes): left $skew_l UI, right $skew_r UI; neighbours: $neighbours"
+  "$tools/prbs_pwl" --name Vdata --nodes "dsrc 0" --ui "$ui" --bits "$nbits" --phase 0 --lo 0 --hi "$vdd" --edge 67e-12 --delay 0
+  if [ "$neighbours" = switching ]; then
+    "$tools/prbs_pwl" --name Vaggl --nodes "asl 0" --ui "$ui" --bits "$nbits" --phase "$ph_l" --lo 0 --hi "$vdd" --edge 67e-12 --delay "$dl_s"
+    "$tools/prbs_pwl" --name Vaggr --nodes "asr 0" --ui "$ui" --bits "$nbits" --phase "$ph_r" --lo 0 --hi "$vdd" --edge 67e-12 --delay "$dr_s"
+  else
+    echo "Vaggl asl 0 {vdd}"
+    echo "Vaggr asr 0 {vdd}"
+  fi
   # 1 GHz clock, 40 ps 20-80% edges (PULSE takes 0-100% times: 40/0.6 = 67 ps), rising with bit 0
-  echo "Vclk cksrc 0 PULSE(0 $vdd $tdelay 67p 67p 433p 1n)"
+  echo "Vclk cksrc 0 PULSE(0 $vdd 0 67p 67p 433p 1n)"
 } > sources.spice
 
 cat > deck.sp <<EOF
@@ -89,7 +302,38 @@ if ! "$tools/prbs_compare" --wave lane.wave --clock "v(xlane.ck250)" --edge "$we
   echo "lane: no PRBS figures at $corner: $(cat prbs.err)" >&2
 fi
 cat prbs.txt
-"$tools/eye" --wave lane.wave --p "v(sump)" --n "v(sumn)" --ui "$ui" --t0 "$t0" --t1 "$t1" --phase 0 --step 2e-12
+"$tools/eye" --wave lane.wave --p "v(sump)" --n "v(sumn)" --ui "$ui" --t0 "$t0" --t1 "$t1" --phase 0 --step 2e-12 > eye.txt
+cat eye.txt
+"$tools/margin" --wave lane.wave --p "v(sump)" --n "v(sumn)" --ck "v(xlane.ck)" --ckb "v(xlane.ckb)" \
+  --clock-threshold "$(echo "$vdd / 2" | bc -l)" --aperture "${aperture_ps}e-12" --ui "$ui" --t0 "$t0" --t1 "$t1" --phase 0
 "$tools/energy" --wave lane.wave --t0 "$t0" --t1 "$t1" --rate 2e9 \
   --supply "vdd_tx=i(vtx):$vdd" --supply "vdd_rx=i(vrx):$vdd" --supply "vdd_ck=i(vck):$vdd"
 "$tools/levels" --wave lane.wave --pad "v(pad_v)" --vref "v(vref_lane)" --p "v(sump)" --n "v(sumn)" --t0 "$t0" --t1 "$t1"
+# the TX side's timing as applied
+echo "tx_delay_victim_ps = $(awk -v a="$dvr" -v b="$dvf" 'BEGIN { printf "%.2f", (a + b) / 2 }')"
+echo "tx_delay_left_ps = $(awk -v a="$dlr" -v b="$dlf" 'BEGIN { printf "%.2f", (a + b) / 2 }')"
+echo "tx_delay_right_ps = $(awk -v a="$drr" -v b="$drf" 'BEGIN { printf "%.2f", (a + b) / 2 }')"
+echo "skew_l_ui = $skew_l"
+echo "skew_r_ui = $skew_r"
+
+# the model against the transistors on the eye height (same codes, skews, PRBS7 phases). The lane's
+# eye folds one whole PRBS7 period (127 bits); the model's is over the same bit patterns when its
+# count is a whole number of periods.
+eye_mv=$(awk '$1 == "eye_height_mv" && $2 == "=" { print $3 }' eye.txt)
+echo "eye_bits = $eye_bits"
+echo "model_eye_mv = $model_eye_mv"
+echo "model_bits = $model_bits"
+if [ -n "${GWAFIR_LANE_CODES:-}" ]; then
+  echo "lane: no model_eye_error_pct: the codes were not made by a model run in this bench (GWAFIR_LANE_CODES)" >&2
+elif [ "$neighbours" != switching ] || [ "$fext" != trained ]; then
+  echo "lane: no model_eye_error_pct: the lane ran with neighbours $neighbours and FEXT taps $fext, the model's eye is for switching and trained" >&2
+elif (( model_bits % 127 != 0 )); then
+  echo "lane: no model_eye_error_pct: the model's eye is over $model_bits bits, not whole PRBS7 periods like the lane's $eye_bits" >&2
+elif ! awk -v e="$eye_mv" 'BEGIN { exit !(e > 0) }'; then
+  echo "lane: no model_eye_error_pct: the transistor eye is closed ($eye_mv mV)" >&2
+else
+  awk -v m="$model_eye_mv" -v e="$eye_mv" 'BEGIN { d = m - e; if (d < 0) d = -d; printf "model_eye_error_pct = %.2f\n", 100 * d / e }'
+fi
+# CPU time of the bench (model steps and simulations included), for its budget (12 CPU-minutes)
+echo "lane: CPU time of the bench at $corner (user, system; then its children's):" >&2
+times >&2

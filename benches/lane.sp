@@ -1,8 +1,10 @@
 * gwafir lane: PRBS7 at 2 Gb/s through the SST driver, the coupled 25 mm package channel and the pads
 * into the transistor lane (cells/lane.spice), both neighbours switching, forwarded 1 GHz clock.
 * This deck is the body of the `lane` bench: benches/lane.sh writes, in the run folder, the kit header
-* and the cells (from signoff), sources.spice (the PRBS7 and clock PWL sources, from build/tools/prbs_pwl)
-* and dut.spice (the lane instance with the codes of benches/lane_codes.txt), then includes this file.
+* and the cells (from signoff), sources.spice (the PRBS7 and clock PWL sources, from build/tools/prbs_pwl,
+* the neighbours' timed so that their edges leave the TX pads with the victim's, then skewed by the
+* model's worst skew) and dut.spice (the lane instance on the codes that the logic trained on the
+* model at this corner, codes.txt), then includes this file.
 * Sources: every bit stream is a PWL voltage with real edges (40 ps 20-80%) behind a real source
 * impedance: the victim's data and the clock through the project's SST driver (50 ohm, on vdd_tx and
 * vdd_ck), each neighbour through 50 ohm (bench drivers of the neighbouring lanes, as the specification
@@ -43,7 +45,7 @@ Rrst rsrc rstb 1k
 * its CPU budget; only the nodes that the measurements read are kept. The run folder gets the
 * waveforms that the project's measurement programs read.
 .options klu reltol=2e-3 abstol=1e-10 vntol=1e-5
-.save v(pad_v) v(sump) v(sumn) v(vref_lane) v(xlane.ck250) v(xlane.ck) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
+.save v(pad_v) v(sump) v(sumn) v(vref_lane) v(xlane.ck250) v(xlane.ck) v(xlane.ckb) v(tv) v(tl) v(tr) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
 + v(e0) v(e1) v(e2) v(e3) i(Vtx) i(Vrx) i(Vck)
 .tran 2p {tstop} 0 20p
 .control
@@ -51,5 +53,5 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-wrdata lane.wave v(pad_v) v(sump) v(sumn) v(vref_lane) v(xlane.ck250) v(xlane.ck) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(e0) v(e1) v(e2) v(e3) i(Vtx) i(Vrx) i(Vck)
+wrdata lane.wave v(pad_v) v(sump) v(sumn) v(vref_lane) v(xlane.ck250) v(xlane.ck) v(xlane.ckb) v(tv) v(tl) v(tr) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(e0) v(e1) v(e2) v(e3) i(Vtx) i(Vrx) i(Vck)
 .endc

@@ -4,6 +4,9 @@
 #   gnuplot -e "datafile='RUN/lane.wave'; runname='lane, tt, schematic'" docs/plots/eye.gp
 # The fold starts at the eye window's start (t0 = 14 ns, as in benches/lane.sh) and shows the
 # 127 bits of that window; columns are found by name (ngspice wrdata with wr_vecnames).
+# Optional: even_ps and odd_ps, the data slicers' sampling instants in this fold of two UI that
+# the lane bench prints (sample_fold_even_ps, sample_fold_odd_ps, from tools/margin), drawn as
+# vertical lines. The 0 V line is the data slicers' threshold.
 if (!exists("datafile")) {
     print "eye.gp: set datafile (gnuplot -e \"datafile='.../lane.wave'\")"
     exit status 1
@@ -22,6 +25,11 @@ set xrange [0:1000]
 set grid
 unset key
 set datafile columnheaders
+set arrow from 0,0 to 1000,0 nohead lc rgb "#808080" dt 2
+if (exists("even_ps")) set arrow from even_ps, graph 0 to even_ps, graph 1 nohead lc rgb "#c03020"; \
+    set label "ck" at even_ps, graph 0.95 offset 0.5,0 tc rgb "#c03020"
+if (exists("odd_ps")) set arrow from odd_ps, graph 0 to odd_ps, graph 1 nohead lc rgb "#c03020"; \
+    set label "ckb" at odd_ps, graph 0.95 offset 0.5,0 tc rgb "#c03020"
 # one point a row, in time order; a new segment where the fold wraps
 fold(t) = (t >= t0 && t <= t1) ? 1e12*(t - t0 - 1e-9*floor((t - t0)/1e-9)) : NaN
 plot datafile using (fold(column("time"))):(1e3*(column("v(sump)") - column("v(sumn)"))) with dots lc rgb "#1f4e9a"

@@ -1,0 +1,176 @@
+// margin: the data slicers' sampling margin about their threshold (DR14, `eye_margin_mv`).
+//
+// The data slicers compare y(t) = p(t) - n(t) with 0 V (thp = thn) and decide an aperture after
+// their clock's rising edge: the even slicer on each rising edge of ck, the odd slicer on each
+// rising edge of ckb. So the samples are
+//   s_k = y(t_k),  t_k = (k-th rising crossing of ck or ckb, in time order) + aperture,
+// over the instants t_k in [t0, t1). Sample k is labelled with the bit sent,
+// b[(P + L + k) mod 127] (PRBS7 of wave.hpp at the transmitter's phase P), for every lag
+// L = 0..126 (the lane's delay in bits is not known here):
+//   m1(L) = min over '1' samples of s_k          (how far the lowest '1' lies above 0)
+//   m0(L) = -(max over '0' samples of s_k)      (how far the highest '0' lies below 0)
+//   m(L)  = min(m1, m0)
+// The lag kept is the one with the largest m(L) (no inversion is searched). eye_margin_mv =
+// m there, in mV; negative when a bit lies on the wrong side of the threshold. Also printed:
+// margin_one_mv = m1, margin_zero_mv = m0, margin_even_mv and margin_odd_mv (m over the ck and
+// the ckb samples alone, same lag), margin_samples = the count of samples, margin_lag_bits = L,
+// sample_phase_even_ps / sample_phase_odd_ps: where the instants fall in the UI, counted from
+// t0 as tools/eye counts its phases (circular mean of (t_k - t0) mod UI), and
+// sample_fold_even_ps / sample_fold_odd_ps: the same modulo 2 UI (a fold of two UI from t0, as
+// docs/plots/eye.gp draws it).
+// The two clocks must alternate, ck, ckb, ck, ..., each instant 0.5 to 1.5 UI after the one
+// before: anything else (a missing clock, a runt, a clock at another rate) is an error.
+#include "wave.hpp"
+
+#include <cstdio>
+#include <limits>
+
+static const char* kUsage =
+    "usage: margin --wave FILE (--diff COL | --p COL --n COL) --ck COL --ckb COL\n"
+    "              --clock-threshold V --aperture T --ui T --t0 T --t1 T [--phase P]\n"
+    "  FILE: ngspice wrdata (set wr_singlescale, set wr_vecnames), volts; columns by name,\n"
+    "  v(x) or x, any case. y = p - n, sliced against 0 V. Samples at each rising crossing\n"
+    "  of --clock-threshold by ck (even bits) and ckb (odd bits), plus --aperture (s,\n"
+    "  SPICE suffixes allowed), whose instants lie in [t0, t1); at least 127 of them.\n"
+    "  --phase: PRBS7 phase the transmitter started at (as prbs_pwl); every lag is searched.\n"
+    "  Prints eye_margin_mv, margin_one_mv, margin_zero_mv, margin_even_mv, margin_odd_mv,\n"
+    "  margin_samples, margin_lag_bits, sample_phase_even_ps, sample_phase_odd_ps,\n"
+    "  sample_fold_even_ps, sample_fold_odd_ps.\n";
+
+namespace {
+
+// Rising crossings of th by column c, interpolated between rows.
+std::vector<double> rising(const wave::Table& tb, size_t c, double th) {
+    const auto& T = tb.t();
+    const auto& V = tb.col[c];
+    std::vector<double> out;
+    for (size_t i = 1; i < T.size(); ++i)
+        if (V[i - 1] < th && V[i] >= th) {
+            double f = (th - V[i - 1]) / (V[i] - V[i - 1]);
+            out.push_back(T[i - 1] + f * (T[i] - T[i - 1]));
+        }
+    return out;
+}
+
+struct Sample {
+    double t;
+    int odd;  // 0: ck (even bit), 1: ckb (odd bit)
+};
+
+// Circular mean of (t - t0) mod ui over the samples of one clock, in [0, ui).
+double phase_of(const std::vector<Sample>& s, int odd, double t0, double ui) {
+    // (ui is the period of the fold: UI, or 2 UI)
+    const double two_pi = 2.0 * std::acos(-1.0);
+    double cx = 0, cy = 0;
+    for (const auto& x : s)
+        if (x.odd == odd) {
+            double a = two_pi * std::fmod(x.t - t0, ui) / ui;
+            cx += std::cos(a);
+            cy += std::sin(a);
+        }
+    double a = std::atan2(cy, cx);
+    if (a < 0) a += two_pi;
+    double p = a / two_pi * ui;
+    return p >= ui ? p - ui : p;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    return wave::run_main("margin", [&]() -> int {
+        wave::Args a(argc, argv,
+                     {"wave", "diff", "p", "n", "ck", "ckb", "clock-threshold", "aperture", "ui",
+                      "t0", "t1", "phase"},
+                     {"help"});
+        if (a.flag("help")) {
+            std::fputs(kUsage, stdout);
+            return 0;
+        }
+        const bool diff = a.has("diff");
+        if (diff && (a.has("p") || a.has("n")))
+            throw wave::Error("give either --diff or --p and --n, not both");
+        if (!diff && !(a.has("p") && a.has("n")))
+            throw wave::Error("give --diff COL, or both --p COL and --n COL");
+        const double ui = a.num("ui"), t0 = a.num("t0"), t1 = a.num("t1");
+        const double th = a.num("clock-threshold"), ap = a.num("aperture");
+        const long phase = a.integer("phase", 0);
+        if (phase < 0) throw wave::Error("--phase must be >= 0");
+        if (!(ui > 0)) throw wave::Error("--ui must be > 0");
+        if (!(t1 > t0)) throw wave::Error("--t1 must be after --t0");
+        if (!(std::fabs(ap) < ui)) throw wave::Error("--aperture must lie within one UI");
+
+        wave::Table tb = wave::read_table(a.str("wave"));
+        const size_t cp = tb.column(diff ? a.str("diff") : a.str("p"));
+        const size_t cn = diff ? 0 : tb.column(a.str("n"));
+        const size_t cck = tb.column(a.str("ck")), cckb = tb.column(a.str("ckb"));
+        if (cck == cckb) throw wave::Error("--ck and --ckb name the same column");
+        tb.need_time(t0, "window start --t0");
+        tb.need_time(t1, "window end --t1");
+
+        std::vector<Sample> s;
+        for (double t : rising(tb, cck, th))
+            if (t + ap >= t0 && t + ap < t1) s.push_back({t + ap, 0});
+        for (double t : rising(tb, cckb, th))
+            if (t + ap >= t0 && t + ap < t1) s.push_back({t + ap, 1});
+        std::sort(s.begin(), s.end(), [](const Sample& x, const Sample& y) { return x.t < y.t; });
+        const long K = static_cast<long>(s.size());
+        if (K < 127)
+            throw wave::Error(std::to_string(K) + " sampling instants in the window; at least 127 "
+                              "are needed to find the lag (is the clock running?)");
+        for (long k = 1; k < K; ++k) {
+            double d = s[k].t - s[k - 1].t;
+            if (s[k].odd == s[k - 1].odd || d < 0.5 * ui || d > 1.5 * ui) {
+                char b[240];
+                std::snprintf(b, sizeof b,
+                              "the clocks do not alternate one UI apart: a %s instant at %.6g s "
+                              "follows a %s instant %.4g UI earlier",
+                              s[k].odd ? "ckb" : "ck", s[k].t, s[k - 1].odd ? "ckb" : "ck",
+                              d / ui);
+                throw wave::Error(b);
+            }
+        }
+        std::vector<double> y(static_cast<size_t>(K));
+        for (long k = 0; k < K; ++k)
+            y[k] = tb.at(cp, s[k].t) - (diff ? 0.0 : tb.at(cn, s[k].t));
+
+        constexpr double inf = std::numeric_limits<double>::infinity();
+        struct M {
+            double one = inf, zero = inf, even = inf, odd = inf;
+            double m() const { return std::min(one, zero); }
+        };
+        auto at_lag = [&](long L) {
+            M r;
+            for (long k = 0; k < K; ++k) {
+                // distance on the right side of 0: +y for a '1', -y for a '0'
+                const bool one = wave::prbs7_bit(phase + L + k) != 0;
+                const double d = one ? y[k] : -y[k];
+                if (one) r.one = std::min(r.one, d);
+                else r.zero = std::min(r.zero, d);
+                if (s[k].odd) r.odd = std::min(r.odd, d);
+                else r.even = std::min(r.even, d);
+            }
+            return r;
+        };
+        long bL = 0;
+        M best = at_lag(0);
+        for (long L = 1; L < 127; ++L) {
+            M r = at_lag(L);
+            if (r.m() > best.m()) {
+                best = r;
+                bL = L;
+            }
+        }
+        std::printf("eye_margin_mv = %.3f\n", best.m() * 1e3);
+        std::printf("margin_one_mv = %.3f\n", best.one * 1e3);
+        std::printf("margin_zero_mv = %.3f\n", best.zero * 1e3);
+        std::printf("margin_even_mv = %.3f\n", best.even * 1e3);
+        std::printf("margin_odd_mv = %.3f\n", best.odd * 1e3);
+        std::printf("margin_samples = %ld\n", K);
+        std::printf("margin_lag_bits = %ld\n", bL);
+        std::printf("sample_phase_even_ps = %.2f\n", phase_of(s, 0, t0, ui) * 1e12);
+        std::printf("sample_phase_odd_ps = %.2f\n", phase_of(s, 1, t0, ui) * 1e12);
+        std::printf("sample_fold_even_ps = %.2f\n", phase_of(s, 0, t0, 2 * ui) * 1e12);
+        std::printf("sample_fold_odd_ps = %.2f\n", phase_of(s, 1, t0, 2 * ui) * 1e12);
+        return 0;
+    });
+}
