@@ -84,6 +84,11 @@ xtalk_tt: tools
 	     f=$(XTALK_DIR)/$$c.txt; g() { awk -v n=$$1 '$$1 == n { v = $$3 } END { print (v == "" ? "none" : v) }' $$f; }; \
 	     printf '%-12s %8s %14s %13s %14s %11s %14s\n' $$c $$(g signoff_sim_exit) $$(g eye_height_mv) $$(g eye_width_ui) \
 	       $$(g eye_margin_mv) $$(g bit_errors) $$(g bits_compared); \
-	   done; } > $(XTALK_DIR)/record.txt
+	   done; \
+	   awk '$$1 == "eye_height_mv" { h[FILENAME] = $$3 } END { q = h["$(XTALK_DIR)/quiet.txt"]; \
+	     u = h["$(XTALK_DIR)/uncancelled.txt"]; c = h["$(XTALK_DIR)/cancelled.txt"]; \
+	     if (q > 0 && u != "" && c != "") printf "# eye height against the quiet eye: uncancelled %.1f %%, cancelled %.1f %%\n", 100 * u / q, 100 * c / q; \
+	     else print "# eye height against the quiet eye: not computed (a run gave no eye, or the quiet eye is closed)" }' \
+	     $(XTALK_DIR)/quiet.txt $(XTALK_DIR)/uncancelled.txt $(XTALK_DIR)/cancelled.txt; } > $(XTALK_DIR)/record.txt
 	@cat $(XTALK_DIR)/record.txt
 .PHONY: xtalk_tt

@@ -126,12 +126,15 @@ case $neighbours in switching|quiet) ;; *) die "GWAFIR_LANE_NEIGHBOURS='$neighbo
 case $fext in trained|zero) ;; *) die "GWAFIR_LANE_FEXT='$fext': trained or zero" ;; esac
 
 # --- timing of the run (counts, not seconds of wall time)
-nbits=170           # bits sent: 85 ns
-tstop=84e-9
+nbits=154           # bits sent: 77 ns
+tstop=76e-9
 trst=3e-9           # reset of the clock dividers released at 3 ns
-skip_words=2        # demux words skipped while the lane settles (those loaded before ~13 ns)
-t0=14e-9            # eye, margin, energy and level window: 127 UI from 14 ns (one whole PRBS7 period)
-t1=77.5e-9
+skip_words=1        # the first demux word is skipped (loaded before ~9 ns, while the dividers start);
+                    # the next 16 (128 bits) end at ~73 ns at tt, and ck250 may move ~2 ns later with
+                    # cd and the corner before a word is lost
+t0=10e-9            # eye, margin, energy and level window: 127 UI from 10 ns (one whole PRBS7 period);
+t1=73.5e-9          # the summing node has settled by 6 ns at tt (the eye from 6, 10 and 14 ns agrees
+                    # within 0.7 mV, lane bench, tt, schematic)
 eye_bits=127
 wedge=fall          # the demux's words are sampled on this edge of ck250 ...
 wdelay=0            # ... this long after it (cells/demux.spice: w and e change just after ck250
@@ -149,8 +152,8 @@ if [ -n "${GWAFIR_LANE_CODES:-}" ]; then
 else
   [ -f "$root/benches/model.sh" ] || die "benches/model.sh (the model steps) is missing"
   rm -rf model && mkdir model
-  if ! SIGNOFF_DIR="$dir/model" bash "$root/benches/model.sh" --codes-only > model/model.log 2>&1; then
-    echo "lane: the model steps (benches/model.sh --codes-only) failed at $corner; see $dir/model/model.log:" >&2
+  if ! SIGNOFF_DIR="$dir/model" bash "$root/benches/model.sh" > model/model.log 2>&1; then
+    echo "lane: the model steps (benches/model.sh) failed at $corner; see $dir/model/model.log:" >&2
     tail -15 model/model.log >&2
     exit 1
   fi
