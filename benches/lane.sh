@@ -23,8 +23,9 @@
 # Each of these is named on stderr when used, and a run that uses any of them prints no
 # model_eye_error_pct (it compares the model's eye made in the same bench run, on the switching
 # lane with the trained codes, with the transistor eye).
-#   bash benches/lane.sh --check-codes FILE   reads a codes file as the bench does and prints what it
-#                                 read, with no simulation (the reader's tests use it)
+#   bash benches/lane.sh --check-codes FILE    reads a codes file as the bench does and prints what
+#   bash benches/lane.sh --check-params FILE   it read (or the parameters it takes), with no
+#                                 simulation (the readers' tests use them)
 set -euo pipefail
 
 root=$(pwd)
@@ -102,6 +103,38 @@ read_param() {
           print got }' "$f"
 }
 
+# --- an optional key of the parameter file: its number, or nothing when absent (twice or garbled fails)
+read_param_opt() {
+  local f=$1 key=$2
+  if grep -qE "^[[:space:]]*$key[[:space:]]*=" "$f"; then read_param "$f" "$key"; fi
+}
+
+# --- what the bench takes from the model's parameter file: pcorner, aperture_ps (slicer_aperture_ps),
+# and the TX delays mtx_v, mtx_n (tx_delay_v_ps, tx_delay_n_ps: both or neither; model_tx = 1 when
+# given); ui_ps must be the bench's. Fails (exit 2, a message) on anything missing, repeated or garbled.
+read_params() {
+  local f=$1
+  pcorner=$(read_param "$f" corner) || exit 2
+  [[ $pcorner =~ ^[a-z_0-9]+$ ]] || die "$f: corner = '$pcorner' is not a corner's name"
+  local pui
+  pui=$(read_param "$f" ui_ps) || exit 2
+  awk -v a="$pui" -v b="$ui_ps" 'BEGIN { exit !(a == b) }' || die "$f has ui_ps = $pui, the bench runs at $ui_ps"
+  aperture_ps=$(read_param "$f" slicer_aperture_ps) || exit 2
+  awk -v a="$aperture_ps" 'BEGIN { exit !(a > -500 && a < 500) }' || die "$f: slicer_aperture_ps = $aperture_ps is not within one UI"
+  mtx_v=$(read_param_opt "$f" tx_delay_v_ps) || exit 2
+  mtx_n=$(read_param_opt "$f" tx_delay_n_ps) || exit 2
+  if [ -n "$mtx_v" ] && [ -n "$mtx_n" ]; then model_tx=1
+  elif [ -z "$mtx_v" ] && [ -z "$mtx_n" ]; then model_tx=0
+  else die "$f gives one of tx_delay_v_ps and tx_delay_n_ps without the other"; fi
+}
+
+if [ "${1:-}" = "--check-params" ]; then
+  [ $# -eq 2 ] || die "usage: bash benches/lane.sh --check-params FILE"
+  [ -f "$2" ] || die "parameter file $2 is missing"
+  read_params "$2"
+  echo "corner $pcorner slicer_aperture_ps $aperture_ps tx_delays $model_tx ${mtx_v:-none} ${mtx_n:-none}"
+  exit 0
+fi
 if [ "${1:-}" = "--check-codes" ]; then
   [ $# -eq 2 ] || die "usage: bash benches/lane.sh --check-codes FILE"
   vals=$(read_codes "$2") || exit 2
@@ -160,12 +193,8 @@ else
   codes=$dir/model/codes.txt
   params=$dir/model/params.txt
 fi
-pcorner=$(read_param "$params" corner) || exit 2
+read_params "$params"
 [ "$pcorner" = "$corner" ] || die "$params is for corner '$pcorner', the bench runs at '$corner'"
-pui=$(read_param "$params" ui_ps) || exit 2
-awk -v a="$pui" -v b="$ui_ps" 'BEGIN { exit !(a == b) }' || die "$params has ui_ps = $pui, the bench runs at $ui_ps"
-aperture_ps=$(read_param "$params" slicer_aperture_ps) || exit 2
-awk -v a="$aperture_ps" 'BEGIN { exit !(a > -500 && a < 500) }' || die "slicer_aperture_ps = $aperture_ps is not within one UI"
 
 # --- 2. the codes
 vals=$(read_codes "$codes") || exit 2
@@ -250,6 +279,9 @@ nb_timing() {  # nb_timing DV_RISE DV_FALL DN_RISE DN_FALL SKEW_UI PHASE -> "DEL
     d -= m * ui; ph = (ph - m) % 127; if (ph < 0) ph += 127
     printf "%.6e %d\n", d * 1e-12, ph }'
 }
+# The model times the neighbours' responses the same way only when the parameter file gives the TX
+# delays (tx_delay_v_ps, tx_delay_n_ps, both or neither); without them its skews are taken at the
+# sources, and its eye is not the one of this timing.
 read -r dl_s ph_l <<<"$(nb_timing "$dvr" "$dvf" "$dlr" "$dlf" "$skew_l" "$phase_l")"
 read -r dr_s ph_r <<<"$(nb_timing "$dvr" "$dvf" "$drr" "$drf" "$skew_r" "$phase_r")"
 
@@ -316,6 +348,13 @@ cat eye.txt
 echo "tx_delay_victim_ps = $(awk -v a="$dvr" -v b="$dvf" 'BEGIN { printf "%.2f", (a + b) / 2 }')"
 echo "tx_delay_left_ps = $(awk -v a="$dlr" -v b="$dlf" 'BEGIN { printf "%.2f", (a + b) / 2 }')"
 echo "tx_delay_right_ps = $(awk -v a="$drr" -v b="$drf" 'BEGIN { printf "%.2f", (a + b) / 2 }')"
+if [ "$model_tx" = 1 ]; then
+  echo "model_tx_delay_victim_ps = $mtx_v"
+  echo "model_tx_delay_nb_ps = $mtx_n"
+  awk -v a="$dvr" -v b="$dvf" -v l1="$dlr" -v l2="$dlf" -v r1="$drr" -v r2="$drf" -v mv="$mtx_v" -v mn="$mtx_n" 'BEGIN {
+    d = ((a + b) / 2 - (l1 + l2 + r1 + r2) / 4) - (mv - mn); if (d < 0) d = -d
+    if (d > 10) printf "lane: the model times the neighbours %.1f ps from this bench (TX delays of params.txt against the run here)\n", d > "/dev/stderr" }'
+fi
 echo "skew_l_ui = $skew_l"
 echo "skew_r_ui = $skew_r"
 
@@ -330,6 +369,8 @@ if [ -n "${GWAFIR_LANE_CODES:-}" ]; then
   echo "lane: no model_eye_error_pct: the codes were not made by a model run in this bench (GWAFIR_LANE_CODES)" >&2
 elif [ "$neighbours" != switching ] || [ "$fext" != trained ]; then
   echo "lane: no model_eye_error_pct: the lane ran with neighbours $neighbours and FEXT taps $fext, the model's eye is for switching and trained" >&2
+elif [ "$model_tx" != 1 ]; then
+  echo "lane: no model_eye_error_pct: params.txt gives no TX delays (tx_delay_v_ps, tx_delay_n_ps), so the model's skews are at the sources, not at the TX pads as here" >&2
 elif (( model_bits % 127 != 0 )); then
   echo "lane: no model_eye_error_pct: the model's eye is over $model_bits bits, not whole PRBS7 periods like the lane's $eye_bits" >&2
 elif ! awk -v e="$eye_mv" 'BEGIN { exit !(e > 0) }'; then

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Tests of the lane bench's reader of the model's codes file (benches/lane.sh --check-codes FILE):
+# Tests of the lane bench's readers of the model's codes file (benches/lane.sh --check-codes FILE) and
+# parameter file (--check-params FILE, the keys the bench takes):
 # a whole file is read back value by value, in any key order, with comments and blank lines; a
 # missing, unknown or repeated key, a code out of range, a number that is not one, a line that is
 # not `key = value`, and a missing file are refused (exit 2, a message, nothing on stdout).
@@ -65,3 +66,30 @@ good | sed 's/^ld = 7/ld = 7 8/' > "$TMP/twoval.txt";                  cr twoval
 good | sed 's/^ld = 7/ld =/' > "$TMP/noval.txt";                       cr noval;     refused2 "no_value"
 cr none;                                                               refused2 "missing_file"
 : > "$TMP/empty.txt"; cr empty;                                        refused2 "empty_file"
+
+# --- the keys the bench takes from the model's parameter file (--check-params FILE)
+params() {
+    cat <<'EOF2'
+# a parameter file's head (test input written here; the bench reads only these keys)
+corner = ss_hot
+vdd_v = 1.71
+ui_ps = 500
+slicer_aperture_ps = 31.5   # after ck's 50% rising edge
+ladder_mv = 0 9.5 19
+EOF2
+}
+cp_() { run bash "$LANE" --check-params "$TMP/$1.txt"; }
+params > "$TMP/p_good.txt"; cp_ p_good
+if [ "$RC" -eq 0 ] && [ "$OUT" = "corner ss_hot slicer_aperture_ps 31.5 tx_delays 0 none none" ]; then ok "params_read"
+else fail "params_read" "exit $RC: '$OUT' ($ERR)"; fi
+{ params; echo "tx_delay_v_ps = 185.8"; echo "tx_delay_n_ps = 12.0"; } > "$TMP/p_tx.txt"; cp_ p_tx
+if [ "$RC" -eq 0 ] && [ "$OUT" = "corner ss_hot slicer_aperture_ps 31.5 tx_delays 1 185.8 12.0" ]; then ok "params_tx_delays"
+else fail "params_tx_delays" "exit $RC: '$OUT' ($ERR)"; fi
+{ params; echo "tx_delay_v_ps = 185.8"; } > "$TMP/p_tx1.txt";                  cp_ p_tx1;   refused2 "params_one_tx_delay"
+params | grep -v aperture > "$TMP/p_noap.txt";                                 cp_ p_noap;  refused2 "params_no_aperture"
+{ params; echo "slicer_aperture_ps = 30"; } > "$TMP/p_ap2.txt";                cp_ p_ap2;   refused2 "params_aperture_twice"
+params | sed 's/^slicer_aperture_ps = 31.5/slicer_aperture_ps = 3x1/' > "$TMP/p_apg.txt"; cp_ p_apg; refused2 "params_aperture_garbled"
+params | sed 's/^slicer_aperture_ps = 31.5/slicer_aperture_ps = 600/' > "$TMP/p_apu.txt"; cp_ p_apu; refused2 "params_aperture_beyond_ui"
+params | sed 's/^ui_ps = 500/ui_ps = 400/' > "$TMP/p_ui.txt";                 cp_ p_ui;    refused2 "params_other_ui"
+params | grep -v '^corner' > "$TMP/p_nocorner.txt";                            cp_ p_nocorner; refused2 "params_no_corner"
+cp_ p_none;                                                                    refused2 "params_missing_file"
