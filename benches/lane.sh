@@ -128,96 +128,99 @@ read_params() {
   else die "$f gives one of tx_delay_v_ps and tx_delay_n_ps without the other"; fi
 }
 
-if [ "${1:-}" = "--check-params" ]; then
-  [ $# -eq 2 ] || die "usage: bash benches/lane.sh --check-params FILE"
-  [ -f "$2" ] || die "parameter file $2 is missing"
-  read_params "$2"
-  echo "corner $pcorner slicer_aperture_ps $aperture_ps tx_delays $model_tx ${mtx_v:-none} ${mtx_n:-none}"
-  exit 0
-fi
-if [ "${1:-}" = "--check-codes" ]; then
-  [ $# -eq 2 ] || die "usage: bash benches/lane.sh --check-codes FILE"
-  vals=$(read_codes "$2") || exit 2
-  read -r c p fl fr ld cd t vr es skl skr meye mbits <<<"$vals"
-  echo "c $c p $p fl $fl fr $fr ld $ld cd $cd t $t vr $vr es $es skew_l_ui $skl skew_r_ui $skr model_eye_mv $meye model_bits $mbits"
-  exit 0
-fi
-[ $# -eq 0 ] || die "unexpected argument '$1' (the bench takes none; see the header of benches/lane.sh)"
-
-dir=${SIGNOFF_DIR:?lane: SIGNOFF_DIR is not set (run through signoff)}
-corner=${SIGNOFF_CORNER:?lane: SIGNOFF_CORNER is not set}
-header=${SIGNOFF_HEADER:?lane: SIGNOFF_HEADER is not set}
-netlist=${SIGNOFF_NETLIST:?lane: SIGNOFF_NETLIST is not set}
-vdd=${SIGNOFF_VDD:?lane: SIGNOFF_VDD is not set}
-tools=$root/build/tools
-for t in prbs_pwl prbs_compare eye margin energy levels; do
-  [ -x "$tools/$t" ] || die "$tools/$t is not built; run make first"
-done
-neighbours=${GWAFIR_LANE_NEIGHBOURS:-switching}
-fext=${GWAFIR_LANE_FEXT:-trained}
-case $neighbours in switching|quiet) ;; *) die "GWAFIR_LANE_NEIGHBOURS='$neighbours': switching or quiet" ;; esac
-case $fext in trained|zero) ;; *) die "GWAFIR_LANE_FEXT='$fext': trained or zero" ;; esac
-
-# --- timing of the run (counts, not seconds of wall time)
-nbits=154           # bits sent: 77 ns
-tstop=76e-9
-trst=3e-9           # reset of the clock dividers released at 3 ns
-skip_words=1        # the first demux word is skipped (loaded before ~9 ns, while the dividers start);
-                    # the next 16 (128 bits) end at ~73 ns at tt, and ck250 may move ~2 ns later with
-                    # cd and the corner before a word is lost
-t0=10e-9            # eye, margin, energy and level window: 127 UI from 10 ns (one whole PRBS7 period);
-t1=73.5e-9          # the summing node has settled by 6 ns at tt (the eye from 6, 10 and 14 ns agrees
-                    # within 0.7 mV, lane bench, tt, schematic)
-eye_bits=127
-wedge=fall          # the demux's words are sampled on this edge of ck250 ...
-wdelay=0            # ... this long after it (cells/demux.spice: w and e change just after ck250
-                    # rises and hold for 4 ns)
-phase_l=42          # PRBS7 phases: victim 0, neighbours 42 and 85, so that the three streams are
-phase_r=85          # not aligned (the model's eye in codes.txt is taken with the same phases)
-
-cd "$dir"
-
-# --- 1. the model steps (or an earlier run's files, named on stderr)
-if [ -n "${GWAFIR_LANE_CODES:-}" ]; then
-  codes=$GWAFIR_LANE_CODES
-  params=${GWAFIR_LANE_PARAMS:?lane: GWAFIR_LANE_CODES needs GWAFIR_LANE_PARAMS (params.txt of the same model run)}
-  echo "lane: codes from $codes and parameters from $params (GWAFIR_LANE_CODES), not from a model run here" >&2
-else
-  [ -f "$root/benches/model.sh" ] || die "benches/model.sh (the model steps) is missing"
-  rm -rf model && mkdir model
-  if ! SIGNOFF_DIR="$dir/model" bash "$root/benches/model.sh" > model/model.log 2>&1; then
-    echo "lane: the model steps (benches/model.sh) failed at $corner; see $dir/model/model.log:" >&2
-    tail -15 model/model.log >&2
-    exit 1
+# The whole bench is one function, read by bash before it runs, so that an edit of this file during
+# a run cannot change the run.
+main() {
+  if [ "${1:-}" = "--check-params" ]; then
+    [ $# -eq 2 ] || die "usage: bash benches/lane.sh --check-params FILE"
+    [ -f "$2" ] || die "parameter file $2 is missing"
+    read_params "$2"
+    echo "corner $pcorner slicer_aperture_ps $aperture_ps tx_delays $model_tx ${mtx_v:-none} ${mtx_n:-none}"
+    exit 0
   fi
-  codes=$dir/model/codes.txt
-  params=$dir/model/params.txt
-fi
-read_params "$params"
-[ "$pcorner" = "$corner" ] || die "$params is for corner '$pcorner', the bench runs at '$corner'"
+  if [ "${1:-}" = "--check-codes" ]; then
+    [ $# -eq 2 ] || die "usage: bash benches/lane.sh --check-codes FILE"
+    vals=$(read_codes "$2") || exit 2
+    read -r c p fl fr ld cd t vr es skl skr meye mbits <<<"$vals"
+    echo "c $c p $p fl $fl fr $fr ld $ld cd $cd t $t vr $vr es $es skew_l_ui $skl skew_r_ui $skr model_eye_mv $meye model_bits $mbits"
+    exit 0
+  fi
+  [ $# -eq 0 ] || die "unexpected argument '$1' (the bench takes none; see the header of benches/lane.sh)"
 
-# --- 2. the codes
-vals=$(read_codes "$codes") || exit 2
-read -r c p fl fr ld cd t vr es skew_l skew_r model_eye_mv model_bits <<<"$vals"
-if [ "$fext" = zero ]; then
-  echo "lane: FEXT taps at 0 (GWAFIR_LANE_FEXT=zero), trained fl = $fl, fr = $fr not used" >&2
-  fl=0; fr=0
-fi
-[ "$neighbours" = quiet ] && echo "lane: neighbours quiet, held at '1' (GWAFIR_LANE_NEIGHBOURS=quiet)" >&2
-# sign-magnitude code -> five nodes (bit 4 = sign, 1 = negative), MSB first
-sm() { local v=$1 s=0; [ "$v" -lt 0 ] && { s=1; v=$(( -v )); }; bits 1 $s; bits 4 "$v"; }
-# unsigned code -> n nodes, MSB first; 1 = vdd_rx, 0 = ground (static CMOS levels of the registers)
-bits() { local n=$1 v=$2 i; for (( i = n - 1; i >= 0; i-- )); do
-           if (( (v >> i) & 1 )); then printf ' vdd_rx'; else printf ' 0'; fi; done; }
+  dir=${SIGNOFF_DIR:?lane: SIGNOFF_DIR is not set (run through signoff)}
+  corner=${SIGNOFF_CORNER:?lane: SIGNOFF_CORNER is not set}
+  header=${SIGNOFF_HEADER:?lane: SIGNOFF_HEADER is not set}
+  netlist=${SIGNOFF_NETLIST:?lane: SIGNOFF_NETLIST is not set}
+  vdd=${SIGNOFF_VDD:?lane: SIGNOFF_VDD is not set}
+  tools=$root/build/tools
+  for t in prbs_pwl prbs_compare eye margin energy levels; do
+    [ -x "$tools/$t" ] || die "$tools/$t is not built; run make first"
+  done
+  neighbours=${GWAFIR_LANE_NEIGHBOURS:-switching}
+  fext=${GWAFIR_LANE_FEXT:-trained}
+  case $neighbours in switching|quiet) ;; *) die "GWAFIR_LANE_NEIGHBOURS='$neighbours': switching or quiet" ;; esac
+  case $fext in trained|zero) ;; *) die "GWAFIR_LANE_FEXT='$fext': trained or zero" ;; esac
 
-# --- 3. the TX side's delays at this corner (DR12). Each source alone switches once up and once down
-# (the others hold '0'), with the lane bench's 67 ps 0-100% ramps and source impedances, into the
-# channel and the four terminations (the receiver's input stages are left out: their ~0.1 pF a pad
-# reaches the TX pad only after the line's round trip, ~320 ps). The delay of each source is from its
-# ramp's midpoint to its TX pad crossing the middle of its incident step (the pad's level before the
-# edge and 250 ps after it, before the far end's reflection returns), mean of up and down.
-mkdir -p tx
-cat > tx/tx.sp <<EOF
+  # --- timing of the run (counts, not seconds of wall time)
+  nbits=154           # bits sent: 77 ns
+  tstop=76e-9
+  trst=3e-9           # reset of the clock dividers released at 3 ns
+  skip_words=1        # the first demux word is skipped (loaded before ~9 ns, while the dividers start);
+                      # the next 16 (128 bits) end at ~73 ns at tt, and ck250 may move ~2 ns later with
+                      # cd and the corner before a word is lost
+  t0=10e-9            # eye, margin, energy and level window: 127 UI from 10 ns (one whole PRBS7 period);
+  t1=73.5e-9          # the summing node has settled by 6 ns at tt (the eye from 6, 10 and 14 ns agrees
+                      # within 0.7 mV, lane bench, tt, schematic)
+  eye_bits=127
+  wedge=fall          # the demux's words are sampled on this edge of ck250 ...
+  wdelay=0            # ... this long after it (cells/demux.spice: w and e change just after ck250
+                      # rises and hold for 4 ns)
+  phase_l=42          # PRBS7 phases: victim 0, neighbours 42 and 85, so that the three streams are
+  phase_r=85          # not aligned (the model's eye in codes.txt is taken with the same phases)
+
+  cd "$dir"
+
+  # --- 1. the model steps (or an earlier run's files, named on stderr)
+  if [ -n "${GWAFIR_LANE_CODES:-}" ]; then
+    codes=$GWAFIR_LANE_CODES
+    params=${GWAFIR_LANE_PARAMS:?lane: GWAFIR_LANE_CODES needs GWAFIR_LANE_PARAMS (params.txt of the same model run)}
+    echo "lane: codes from $codes and parameters from $params (GWAFIR_LANE_CODES), not from a model run here" >&2
+  else
+    [ -f "$root/benches/model.sh" ] || die "benches/model.sh (the model steps) is missing"
+    rm -rf model && mkdir model
+    if ! SIGNOFF_DIR="$dir/model" bash "$root/benches/model.sh" > model/model.log 2>&1; then
+      echo "lane: the model steps (benches/model.sh) failed at $corner; see $dir/model/model.log:" >&2
+      tail -15 model/model.log >&2
+      exit 1
+    fi
+    codes=$dir/model/codes.txt
+    params=$dir/model/params.txt
+  fi
+  read_params "$params"
+  [ "$pcorner" = "$corner" ] || die "$params is for corner '$pcorner', the bench runs at '$corner'"
+
+  # --- 2. the codes
+  vals=$(read_codes "$codes") || exit 2
+  read -r c p fl fr ld cd t vr es skew_l skew_r model_eye_mv model_bits <<<"$vals"
+  if [ "$fext" = zero ]; then
+    echo "lane: FEXT taps at 0 (GWAFIR_LANE_FEXT=zero), trained fl = $fl, fr = $fr not used" >&2
+    fl=0; fr=0
+  fi
+  [ "$neighbours" = quiet ] && echo "lane: neighbours quiet, held at '1' (GWAFIR_LANE_NEIGHBOURS=quiet)" >&2
+  # sign-magnitude code -> five nodes (bit 4 = sign, 1 = negative), MSB first
+  sm() { local v=$1 s=0; [ "$v" -lt 0 ] && { s=1; v=$(( -v )); }; bits 1 $s; bits 4 "$v"; }
+  # unsigned code -> n nodes, MSB first; 1 = vdd_rx, 0 = ground (static CMOS levels of the registers)
+  bits() { local n=$1 v=$2 i; for (( i = n - 1; i >= 0; i-- )); do
+             if (( (v >> i) & 1 )); then printf ' vdd_rx'; else printf ' 0'; fi; done; }
+
+  # --- 3. the TX side's delays at this corner (DR12). Each source alone switches once up and once down
+  # (the others hold '0'), with the lane bench's 67 ps 0-100% ramps and source impedances, into the
+  # channel and the four terminations (the receiver's input stages are left out: their ~0.1 pF a pad
+  # reaches the TX pad only after the line's round trip, ~320 ps). The delay of each source is from its
+  # ramp's midpoint to its TX pad crossing the middle of its incident step (the pad's level before the
+  # edge and 250 ps after it, before the far end's reflection returns), mean of up and down.
+  mkdir -p tx
+  cat > tx/tx.sp <<EOF
 * gwafir lane bench: delay from each TX source to its TX pad at $corner (written by benches/lane.sh)
 .include $header
 .include $netlist
@@ -244,15 +247,13 @@ Xterm_ck pad_ck vdd_ck 0 rx_term
 .tran 1p 12n 0 2p
 .control
 run
-* tx_delay NAME NODE T50: crossing of the incident step's middle after the source's midpoint T50
-let vb = 0
-let va = 0
+* each delay: the pad crossing the middle of its incident step, after the source's midpoint
 let mid = 0
 EOF
-for e in "dvr tv 1.0335e-9 rise" "dvf tv 3.0335e-9 fall" "dlr tl 5.0335e-9 rise" "dlf tl 7.0335e-9 fall" \
-         "drr tr 9.0335e-9 rise" "drf tr 11.0335e-9 fall"; do
-  read -r nm node tm dir_ <<<"$e"
-  cat >> tx/tx.sp <<EOF
+  for e in "dvr tv 1.0335e-9 rise" "dvf tv 3.0335e-9 fall" "dlr tl 5.0335e-9 rise" "dlf tl 7.0335e-9 fall" \
+           "drr tr 9.0335e-9 rise" "drf tr 11.0335e-9 fall"; do
+    read -r nm node tm dir_ <<<"$e"
+    cat >> tx/tx.sp <<EOF
 meas tran ${nm}_b find v($node) at=$(awk -v t="$tm" 'BEGIN { printf "%.6g", t - 100e-12 }')
 meas tran ${nm}_a find v($node) at=$(awk -v t="$tm" 'BEGIN { printf "%.6g", t + 250e-12 }')
 let mid = (${nm}_b + ${nm}_a) / 2
@@ -260,59 +261,59 @@ meas tran ${nm}_x when v($node)=\$&mid $dir_=1 from=$(awk -v t="$tm" 'BEGIN { pr
 let ${nm}_ps = (${nm}_x - $tm) * 1e12
 print ${nm}_ps
 EOF
-done
-echo ".endc" >> tx/tx.sp
-echo ".end" >> tx/tx.sp
-(cd tx && ngspice -b tx.sp > tx.log 2>&1) || { echo "lane: the TX delay run failed at $corner; see $dir/tx/tx.log" >&2; tail -20 tx/tx.log >&2; exit 1; }
-txd() { awk -v n="$1_ps" '$1 == n && $2 == "=" { v = $3 } END { if (v == "") exit 1; print v }' tx/tx.log \
-        || { echo "lane: the TX delay run printed no $1_ps; see $dir/tx/tx.log" >&2; exit 1; }; }
-dvr=$(txd dvr); dvf=$(txd dvf); dlr=$(txd dlr); dlf=$(txd dlf); drr=$(txd drr); drf=$(txd drf)
-for v in "$dvr" "$dvf" "$dlr" "$dlf" "$drr" "$drf"; do
-  awk -v d="$v" 'BEGIN { exit !(d > 0 && d < 500) }' || { echo "lane: a TX delay of $v ps is not within one UI; see $dir/tx/tx.log" >&2; exit 1; }
-done
-# the neighbour's source delay: (victim's delay - its own) + its skew, brought into [0, UI) by moving
-# its PRBS7 phase by whole bits (its bit k then leaves at the same instant as before)
-nb_timing() {  # nb_timing DV_RISE DV_FALL DN_RISE DN_FALL SKEW_UI PHASE -> "DELAY_S PHASE"
-  awk -v vr="$1" -v vf="$2" -v nr="$3" -v nf="$4" -v s="$5" -v ph="$6" -v ui="$ui_ps" 'BEGIN {
-    d = (vr + vf) / 2 - (nr + nf) / 2 + s * ui
-    m = (d >= 0) ? int(d / ui) : -int((-d + ui - 1e-9) / ui)
-    d -= m * ui; ph = (ph - m) % 127; if (ph < 0) ph += 127
-    printf "%.6e %d\n", d * 1e-12, ph }'
-}
-# The model times the neighbours' responses the same way only when the parameter file gives the TX
-# delays (tx_delay_v_ps, tx_delay_n_ps, both or neither); without them its skews are taken at the
-# sources, and its eye is not the one of this timing.
-read -r dl_s ph_l <<<"$(nb_timing "$dvr" "$dvf" "$dlr" "$dlf" "$skew_l" "$phase_l")"
-read -r dr_s ph_r <<<"$(nb_timing "$dvr" "$dvf" "$drr" "$drf" "$skew_r" "$phase_r")"
+  done
+  echo ".endc" >> tx/tx.sp
+  echo ".end" >> tx/tx.sp
+  (cd tx && ngspice -b tx.sp > tx.log 2>&1) || { echo "lane: the TX delay run failed at $corner; see $dir/tx/tx.log" >&2; tail -20 tx/tx.log >&2; exit 1; }
+  txd() { awk -v n="$1_ps" '$1 == n && $2 == "=" { v = $3 } END { if (v == "") exit 1; print v }' tx/tx.log \
+          || { echo "lane: the TX delay run printed no $1_ps; see $dir/tx/tx.log" >&2; exit 1; }; }
+  dvr=$(txd dvr); dvf=$(txd dvf); dlr=$(txd dlr); dlf=$(txd dlf); drr=$(txd drr); drf=$(txd drf)
+  for v in "$dvr" "$dvf" "$dlr" "$dlf" "$drr" "$drf"; do
+    awk -v d="$v" 'BEGIN { exit !(d > 0 && d < 500) }' || { echo "lane: a TX delay of $v ps is not within one UI; see $dir/tx/tx.log" >&2; exit 1; }
+  done
+  # the neighbour's source delay: (victim's delay - its own) + its skew, brought into [0, UI) by moving
+  # its PRBS7 phase by whole bits (its bit k then leaves at the same instant as before)
+  nb_timing() {  # nb_timing DV_RISE DV_FALL DN_RISE DN_FALL SKEW_UI PHASE -> "DELAY_S PHASE"
+    awk -v vr="$1" -v vf="$2" -v nr="$3" -v nf="$4" -v s="$5" -v ph="$6" -v ui="$ui_ps" 'BEGIN {
+      d = (vr + vf) / 2 - (nr + nf) / 2 + s * ui
+      m = (d >= 0) ? int(d / ui) : -int((-d + ui - 1e-9) / ui)
+      d -= m * ui; ph = (ph - m) % 127; if (ph < 0) ph += 127
+      printf "%.6e %d\n", d * 1e-12, ph }'
+  }
+  # The model times the neighbours' responses the same way only when the parameter file gives the TX
+  # delays (tx_delay_v_ps, tx_delay_n_ps, both or neither); without them its skews are taken at the
+  # sources, and its eye is not the one of this timing.
+  read -r dl_s ph_l <<<"$(nb_timing "$dvr" "$dvf" "$dlr" "$dlf" "$skew_l" "$phase_l")"
+  read -r dr_s ph_r <<<"$(nb_timing "$dvr" "$dvf" "$drr" "$drf" "$skew_r" "$phase_r")"
 
-# --- 4. the lane
-{
-  echo "* lane instance at $corner: c=$c p=$p fl=$fl fr=$fr ld=$ld cd=$cd t=$t vr=$vr es=$es (codes: $codes)"
-  printf 'Xlane pad_v pad_l pad_r pad_ck'
-  printf '%s' "$(sm "$c")" "$(sm "$p")" "$(sm "$fl")" "$(sm "$fr")" "$(bits 4 "$ld")" "$(bits 5 "$cd")" \
-    "$(bits 5 "$t")" "$(bits 4 "$vr")" "$(bits 1 "$es")"
-  printf ' rstb w7 w6 w5 w4 w3 w2 w1 w0 e3 e2 e1 e0 ck125 sump sumn vref_lane vdd_rx vdd_ck vdd_nb 0 lane\n'
-  echo ".param tstop=$tstop trst=$trst"
-} > dut.spice
+  # --- 4. the lane
+  {
+    echo "* lane instance at $corner: c=$c p=$p fl=$fl fr=$fr ld=$ld cd=$cd t=$t vr=$vr es=$es (codes: $codes)"
+    printf 'Xlane pad_v pad_l pad_r pad_ck'
+    printf '%s' "$(sm "$c")" "$(sm "$p")" "$(sm "$fl")" "$(sm "$fr")" "$(bits 4 "$ld")" "$(bits 5 "$cd")" \
+      "$(bits 5 "$t")" "$(bits 4 "$vr")" "$(bits 1 "$es")"
+    printf ' rstb w7 w6 w5 w4 w3 w2 w1 w0 e3 e2 e1 e0 ck125 sump sumn vref_lane vdd_rx vdd_ck vdd_nb 0 lane\n'
+    echo ".param tstop=$tstop trst=$trst"
+  } > dut.spice
 
-# sources: the victim at PRBS7 phase 0 from t = 0, the forwarded clock edge-aligned with it at the TX
-# (both through sst_drv: same delay); the neighbours timed at the TX pads as above
-{
-  echo "* victim TX delay (source to pad) rise/fall $dvr/$dvf ps; left $dlr/$dlf, right $drr/$drf ps"
-  echo "* skews at the TX pads (codes): left $skew_l UI, right $skew_r UI; neighbours: $neighbours"
-  "$tools/prbs_pwl" --name Vdata --nodes "dsrc 0" --ui "$ui" --bits "$nbits" --phase 0 --lo 0 --hi "$vdd" --edge 67e-12 --delay 0
-  if [ "$neighbours" = switching ]; then
-    "$tools/prbs_pwl" --name Vaggl --nodes "asl 0" --ui "$ui" --bits "$nbits" --phase "$ph_l" --lo 0 --hi "$vdd" --edge 67e-12 --delay "$dl_s"
-    "$tools/prbs_pwl" --name Vaggr --nodes "asr 0" --ui "$ui" --bits "$nbits" --phase "$ph_r" --lo 0 --hi "$vdd" --edge 67e-12 --delay "$dr_s"
-  else
-    echo "Vaggl asl 0 {vdd}"
-    echo "Vaggr asr 0 {vdd}"
-  fi
-  # 1 GHz clock, 40 ps 20-80% edges (PULSE takes 0-100% times: 40/0.6 = 67 ps), rising with bit 0
-  echo "Vclk cksrc 0 PULSE(0 $vdd 0 67p 67p 433p 1n)"
-} > sources.spice
+  # sources: the victim at PRBS7 phase 0 from t = 0, the forwarded clock edge-aligned with it at the TX
+  # (both through sst_drv: same delay); the neighbours timed at the TX pads as above
+  {
+    echo "* victim TX delay (source to pad) rise/fall $dvr/$dvf ps; left $dlr/$dlf, right $drr/$drf ps"
+    echo "* skews at the TX pads (codes): left $skew_l UI, right $skew_r UI; neighbours: $neighbours"
+    "$tools/prbs_pwl" --name Vdata --nodes "dsrc 0" --ui "$ui" --bits "$nbits" --phase 0 --lo 0 --hi "$vdd" --edge 67e-12 --delay 0
+    if [ "$neighbours" = switching ]; then
+      "$tools/prbs_pwl" --name Vaggl --nodes "asl 0" --ui "$ui" --bits "$nbits" --phase "$ph_l" --lo 0 --hi "$vdd" --edge 67e-12 --delay "$dl_s"
+      "$tools/prbs_pwl" --name Vaggr --nodes "asr 0" --ui "$ui" --bits "$nbits" --phase "$ph_r" --lo 0 --hi "$vdd" --edge 67e-12 --delay "$dr_s"
+    else
+      echo "Vaggl asl 0 {vdd}"
+      echo "Vaggr asr 0 {vdd}"
+    fi
+    # 1 GHz clock, 40 ps 20-80% edges (PULSE takes 0-100% times: 40/0.6 = 67 ps), rising with bit 0
+    echo "Vclk cksrc 0 PULSE(0 $vdd 0 67p 67p 433p 1n)"
+  } > sources.spice
 
-cat > deck.sp <<EOF
+  cat > deck.sp <<EOF
 * gwafir lane at $corner
 .include $header
 .include $netlist
@@ -324,60 +325,63 @@ cat > deck.sp <<EOF
 .end
 EOF
 
-ngspice -b deck.sp > ngspice.log 2>&1 || { echo "lane: ngspice failed at $corner; see $dir/ngspice.log" >&2; tail -20 ngspice.log >&2; exit 1; }
-grep -qiE '^(error|.*timestep too small)' ngspice.log && { echo "lane: ngspice reported an error; see $dir/ngspice.log" >&2; exit 1; }
-[ -s lane.wave ] || { echo "lane: no waveform written" >&2; exit 1; }
+  ngspice -b deck.sp > ngspice.log 2>&1 || { echo "lane: ngspice failed at $corner; see $dir/ngspice.log" >&2; tail -20 ngspice.log >&2; exit 1; }
+  grep -qiE '^(error|.*timestep too small)' ngspice.log && { echo "lane: ngspice reported an error; see $dir/ngspice.log" >&2; exit 1; }
+  [ -s lane.wave ] || { echo "lane: no waveform written" >&2; exit 1; }
 
-# --- figures
-# The PRBS comparison fails when nothing aligns (the lane does not carry the data): it then prints
-# no bit figures, so the PRBS rows fail at this corner, and the other figures are still measured.
-if ! "$tools/prbs_compare" --wave lane.wave --clock "v(xlane.ck250)" --edge "$wedge" --threshold "$(echo "$vdd / 2" | bc -l)" \
-  --delay "$wdelay" --words "v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)" --skip "$skip_words" --phase 0 \
-  > prbs.txt 2> prbs.err; then
-  echo "lane: no PRBS figures at $corner: $(cat prbs.err)" >&2
-fi
-cat prbs.txt
-"$tools/eye" --wave lane.wave --p "v(sump)" --n "v(sumn)" --ui "$ui" --t0 "$t0" --t1 "$t1" --phase 0 --step 2e-12 > eye.txt
-cat eye.txt
-"$tools/margin" --wave lane.wave --p "v(sump)" --n "v(sumn)" --ck "v(xlane.ck)" --ckb "v(xlane.ckb)" \
-  --clock-threshold "$(echo "$vdd / 2" | bc -l)" --aperture "${aperture_ps}e-12" --ui "$ui" --t0 "$t0" --t1 "$t1" --phase 0
-"$tools/energy" --wave lane.wave --t0 "$t0" --t1 "$t1" --rate 2e9 \
-  --supply "vdd_tx=i(vtx):$vdd" --supply "vdd_rx=i(vrx):$vdd" --supply "vdd_ck=i(vck):$vdd"
-"$tools/levels" --wave lane.wave --pad "v(pad_v)" --vref "v(vref_lane)" --p "v(sump)" --n "v(sumn)" --t0 "$t0" --t1 "$t1"
-# the TX side's timing as applied
-echo "tx_delay_victim_ps = $(awk -v a="$dvr" -v b="$dvf" 'BEGIN { printf "%.2f", (a + b) / 2 }')"
-echo "tx_delay_left_ps = $(awk -v a="$dlr" -v b="$dlf" 'BEGIN { printf "%.2f", (a + b) / 2 }')"
-echo "tx_delay_right_ps = $(awk -v a="$drr" -v b="$drf" 'BEGIN { printf "%.2f", (a + b) / 2 }')"
-if [ "$model_tx" = 1 ]; then
-  echo "model_tx_delay_victim_ps = $mtx_v"
-  echo "model_tx_delay_nb_ps = $mtx_n"
-  awk -v a="$dvr" -v b="$dvf" -v l1="$dlr" -v l2="$dlf" -v r1="$drr" -v r2="$drf" -v mv="$mtx_v" -v mn="$mtx_n" 'BEGIN {
-    d = ((a + b) / 2 - (l1 + l2 + r1 + r2) / 4) - (mv - mn); if (d < 0) d = -d
-    if (d > 10) printf "lane: the model times the neighbours %.1f ps from this bench (TX delays of params.txt against the run here)\n", d > "/dev/stderr" }'
-fi
-echo "skew_l_ui = $skew_l"
-echo "skew_r_ui = $skew_r"
+  # --- figures
+  # The PRBS comparison fails when nothing aligns (the lane does not carry the data): it then prints
+  # no bit figures, so the PRBS rows fail at this corner, and the other figures are still measured.
+  if ! "$tools/prbs_compare" --wave lane.wave --clock "v(xlane.ck250)" --edge "$wedge" --threshold "$(echo "$vdd / 2" | bc -l)" \
+    --delay "$wdelay" --words "v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)" --skip "$skip_words" --phase 0 \
+    > prbs.txt 2> prbs.err; then
+    echo "lane: no PRBS figures at $corner: $(cat prbs.err)" >&2
+  fi
+  cat prbs.txt
+  "$tools/eye" --wave lane.wave --p "v(sump)" --n "v(sumn)" --ui "$ui" --t0 "$t0" --t1 "$t1" --phase 0 --step 2e-12 > eye.txt
+  cat eye.txt
+  "$tools/margin" --wave lane.wave --p "v(sump)" --n "v(sumn)" --ck "v(xlane.ck)" --ckb "v(xlane.ckb)" \
+    --clock-threshold "$(echo "$vdd / 2" | bc -l)" --aperture "${aperture_ps}e-12" --ui "$ui" --t0 "$t0" --t1 "$t1" --phase 0
+  "$tools/energy" --wave lane.wave --t0 "$t0" --t1 "$t1" --rate 2e9 \
+    --supply "vdd_tx=i(vtx):$vdd" --supply "vdd_rx=i(vrx):$vdd" --supply "vdd_ck=i(vck):$vdd"
+  "$tools/levels" --wave lane.wave --pad "v(pad_v)" --vref "v(vref_lane)" --p "v(sump)" --n "v(sumn)" --t0 "$t0" --t1 "$t1"
+  # the TX side's timing as applied
+  echo "tx_delay_victim_ps = $(awk -v a="$dvr" -v b="$dvf" 'BEGIN { printf "%.2f", (a + b) / 2 }')"
+  echo "tx_delay_left_ps = $(awk -v a="$dlr" -v b="$dlf" 'BEGIN { printf "%.2f", (a + b) / 2 }')"
+  echo "tx_delay_right_ps = $(awk -v a="$drr" -v b="$drf" 'BEGIN { printf "%.2f", (a + b) / 2 }')"
+  if [ "$model_tx" = 1 ]; then
+    echo "model_tx_delay_victim_ps = $mtx_v"
+    echo "model_tx_delay_nb_ps = $mtx_n"
+    awk -v a="$dvr" -v b="$dvf" -v l1="$dlr" -v l2="$dlf" -v r1="$drr" -v r2="$drf" -v mv="$mtx_v" -v mn="$mtx_n" 'BEGIN {
+      d = ((a + b) / 2 - (l1 + l2 + r1 + r2) / 4) - (mv - mn); if (d < 0) d = -d
+      if (d > 10) printf "lane: the model times the neighbours %.1f ps from this bench (TX delays of params.txt against the run here)\n", d > "/dev/stderr" }'
+  fi
+  echo "skew_l_ui = $skew_l"
+  echo "skew_r_ui = $skew_r"
 
-# the model against the transistors on the eye height (same codes, skews, PRBS7 phases). The lane's
-# eye folds one whole PRBS7 period (127 bits); the model's is over the same bit patterns when its
-# count is a whole number of periods.
-eye_mv=$(awk '$1 == "eye_height_mv" && $2 == "=" { print $3 }' eye.txt)
-echo "eye_bits = $eye_bits"
-echo "model_eye_mv = $model_eye_mv"
-echo "model_bits = $model_bits"
-if [ -n "${GWAFIR_LANE_CODES:-}" ]; then
-  echo "lane: no model_eye_error_pct: the codes were not made by a model run in this bench (GWAFIR_LANE_CODES)" >&2
-elif [ "$neighbours" != switching ] || [ "$fext" != trained ]; then
-  echo "lane: no model_eye_error_pct: the lane ran with neighbours $neighbours and FEXT taps $fext, the model's eye is for switching and trained" >&2
-elif [ "$model_tx" != 1 ]; then
-  echo "lane: no model_eye_error_pct: params.txt gives no TX delays (tx_delay_v_ps, tx_delay_n_ps), so the model's skews are at the sources, not at the TX pads as here" >&2
-elif (( model_bits % 127 != 0 )); then
-  echo "lane: no model_eye_error_pct: the model's eye is over $model_bits bits, not whole PRBS7 periods like the lane's $eye_bits" >&2
-elif ! awk -v e="$eye_mv" 'BEGIN { exit !(e > 0) }'; then
-  echo "lane: no model_eye_error_pct: the transistor eye is closed ($eye_mv mV)" >&2
-else
-  awk -v m="$model_eye_mv" -v e="$eye_mv" 'BEGIN { d = m - e; if (d < 0) d = -d; printf "model_eye_error_pct = %.2f\n", 100 * d / e }'
-fi
-# CPU time of the bench (model steps and simulations included), for its budget (12 CPU-minutes)
-echo "lane: CPU time of the bench at $corner (user, system; then its children's):" >&2
-times >&2
+  # the model against the transistors on the eye height (same codes, skews, PRBS7 phases). The lane's
+  # eye folds one whole PRBS7 period (127 bits); the model's is over the same bit patterns when its
+  # count is a whole number of periods.
+  eye_mv=$(awk '$1 == "eye_height_mv" && $2 == "=" { print $3 }' eye.txt)
+  echo "eye_bits = $eye_bits"
+  echo "model_eye_mv = $model_eye_mv"
+  echo "model_bits = $model_bits"
+  if [ -n "${GWAFIR_LANE_CODES:-}" ]; then
+    echo "lane: no model_eye_error_pct: the codes were not made by a model run in this bench (GWAFIR_LANE_CODES)" >&2
+  elif [ "$neighbours" != switching ] || [ "$fext" != trained ]; then
+    echo "lane: no model_eye_error_pct: the lane ran with neighbours $neighbours and FEXT taps $fext, the model's eye is for switching and trained" >&2
+  elif [ "$model_tx" != 1 ]; then
+    echo "lane: no model_eye_error_pct: params.txt gives no TX delays (tx_delay_v_ps, tx_delay_n_ps), so the model's skews are at the sources, not at the TX pads as here" >&2
+  elif (( model_bits % 127 != 0 )); then
+    echo "lane: no model_eye_error_pct: the model's eye is over $model_bits bits, not whole PRBS7 periods like the lane's $eye_bits" >&2
+  elif ! awk -v e="$eye_mv" 'BEGIN { exit !(e > 0) }'; then
+    echo "lane: no model_eye_error_pct: the transistor eye is closed ($eye_mv mV)" >&2
+  else
+    awk -v m="$model_eye_mv" -v e="$eye_mv" 'BEGIN { d = m - e; if (d < 0) d = -d; printf "model_eye_error_pct = %.2f\n", 100 * d / e }'
+  fi
+  # CPU time of the bench (model steps and simulations included), for its budget (12 CPU-minutes)
+  echo "lane: CPU time of the bench at $corner (user, system; then its children's):" >&2
+  times >&2
+}
+main "$@"
+exit
