@@ -188,7 +188,8 @@ main() {
   else
     [ -f "$root/benches/model.sh" ] || die "benches/model.sh (the model steps) is missing"
     rm -rf model && mkdir model
-    if ! SIGNOFF_DIR="$dir/model" bash "$root/benches/model.sh" > model/model.log 2>&1; then
+    # from the project root, as signoff starts a bench, with the run folder model/ as its own
+    if ! (cd "$root" && SIGNOFF_DIR="$dir/model" bash benches/model.sh) > model/model.log 2>&1; then
       echo "lane: the model steps (benches/model.sh) failed at $corner; see $dir/model/model.log:" >&2
       tail -15 model/model.log >&2
       exit 1
