@@ -1,6 +1,7 @@
 # gwafir: build, test and sign off.
-#   make               build the measurement programs (and, as they land, the model and the logic)
-#   make test          the measurement programs' own tests
+#   make               build the measurement programs (tools/), the bit-by-bit model around the
+#                      Verilated logic (model/, rtl/), and lint and synthesise the logic (no latch)
+#   make test          the tests of the measurement programs, of the model and of the logic
 #   make lane CORNER=tt   the transistor lane at one corner (signoff sim; prints every lane figure)
 #   make bench B=NAME CORNER=tt   any bench of signoff/gwafir.toml at one corner
 #   make check         test, then `signoff run` on each configuration in signoff/, then the pending list
@@ -10,14 +11,23 @@
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tools test lane bench check signoff plots clean channel
-all: tools
+.PHONY: all tools model logic test lane bench check signoff plots clean channel
+all: tools model logic
 
 tools:
 	$(MAKE) -C tools
 
-test: tools
+model:
+	$(MAKE) -C model
+
+# the logic: Verilator -Wall lint, Icarus elaboration, Yosys (read_slang) synthesis with no latch
+logic:
+	$(MAKE) -C rtl lint synth
+
+test: tools model
 	$(MAKE) -C tools test
+	bash tests/model/run.sh
+	bash tests/rtl/run.sh
 
 
 
