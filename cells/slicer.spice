@@ -1,87 +1,102 @@
-* slicer: input swap, static preamplifier, StrongARM comparator and SR output latch.
+* slicer: static preamplifier with a steered pair of signal pairs (es), StrongARM comparator and
+* SR output latch.
 * Decides sign( s - (thp-thn) ) on the rising edge of clk, with s = (inp-inn) when es = 0 and
 * s = -(inp-inn) when es = 1: q = 1 when s > (thp-thn).
-* Path: inp/inn -> PMOS swap (es) -> gp/gn -> preamp (signal pair gp/gn and threshold pair
-* thp/thn into shared resistor loads) -> xp/xn -> StrongARM -> om/op -> inverters -> push-pull SR
-* latch with keeper -> q/qb.
+* Path: inp/inn -> preamp (signal pair A straight or pair B crossed, chosen by es through their
+* tails, and the threshold pair thp/thn, all under cascodes into shared resistor loads) -> xp/xn
+* -> StrongARM -> om/op -> inverters -> push-pull SR latch with keeper -> q/qb.
 * Driven by the summing node sump/sumn (CM vcms = 0.75 VDD, ~250-500 ohm and ~200 fF a side) and,
 * for the error slicer, by the ladder (thp/thn about vcms); data slicers tie thp = thn = vcms and
-* es = vss (their swap switches sit in the straight position, so all three slicers load the
-* summing node alike). clk is CMOS 0/VDD at 1 GHz (ck: even and error slicers, ckb: odd).
-* q/qb drive one demux flop D.
+* es = vss. Every slicer carries both signal pairs on the summing node, so all three load it
+* alike. clk is CMOS 0/VDD at 1 GHz (ck: even and error slicers, ckb: odd). q/qb drive one
+* demux flop D.
 * Budget (architecture, sect. 3): offset sigma <= 8 mV untrimmed (DR18); 5 mV resolved in
 * <= 250 ps (clk rising to q) at ss_hot; kickback <= 10 mV at the summing node; es reverses the
-* signal inputs ahead of every device that carries current, so the error slicer's own offset
-* changes sign with es and cancels between the '1' and '0' tests of the offset loop (DR20).
+* signal inputs so that the error slicer's own offset cancels between the offset loop's '1' and
+* '0' tests (DR20).
 *
-* Why a swap switch and not a second, crossed pair with a steered tail: a second pair has its own
-* mismatch, so the two tests would see different offsets and only their difference's half would
-* cancel (sigma/sqrt(2) left); the switches carry no DC current, so their mismatch adds no offset.
 * Why a preamplifier: the StrongARM's input pair swings from cut-off (reset) into deep triode
 * (decision) every cycle; its channel charge, ~W*L*Cox*(Vgs-Vt) ~ 15 fC a device, was the kick on
 * the summing node (28-50 mV single-ended with the pairs on the node). The preamp's pairs stay in
-* saturation at a constant current, so the summing node sees only their Cgd to the preamp's
-* outputs, which the StrongARM kicks. Its gain also gives the latch a larger start (clk-to-q).
+* saturation at a constant current under cascodes, so the summing node sees neither the
+* StrongARM's charge nor its kick on xp/xn. Its gain also shrinks the StrongARM's share of the
+* offset and gives the latch a larger start (clk-to-q).
+* Why a steered second pair and not a swap switch ahead of one pair: a PMOS swap (the only switch
+* that conducts at 0.75 VDD) of W=2 put ~4 kohm in series with the pair's ~20 fF; that series RC
+* is a lossy load on the summing node near its corner frequency and cut the summer's bandwidth at
+* ss_hot from 1.45 to 1.24 GHz (benches/summer.sp), and it put a 1.9 GHz pole inside the slicer;
+* a wider switch adds its junctions to the node instead. The price of the steered pair: pairs A
+* and B have their own mismatch, so between the two tests the signal pairs' offsets cancel only
+* to (Vos_A - Vos_B)/2 (sigma 3.8/sqrt(2) = 2.7 mV), while the threshold pair, loads, StrongARM
+* and latch (the rest) cancel exactly; the switch version left 0.02 mV (benches/slicer_os.sp).
 *
-* Swap switches sized against the summing node: W=2 keeps the input capacitance at ~22 fF (the
-* StrongARM that sat on the node before had 21 fF); the switch's ~4 kohm into the preamp's gate
-* puts a pole at ~1.9 GHz inside the slicer at ss_hot (W=4: ~3.5 GHz but 32 fF, which the summer's
-* bandwidth cannot afford). With the preamp's output pole, the path from an ideal source to xp/xn
-* has 1.60 GHz at ss_hot and 1.83 GHz at tt (scratch AC runs, clk low as before a decision): a
-* pole after the summing node that the summing-node eye figures do not see, and a delay the
-* slicer's aperture must carry. Preamp: gain 1.74 tt, 1.51 ss_hot; ~0.2 mA a pair.
+* Preamp: gain 1.95 tt, 1.63 ss_hot; path from an ideal source to xp/xn 3.3 GHz tt, 2.5 GHz
+* ss_hot (scratch AC runs, clk low as before a decision); ~0.2 mA a pair, two pairs on.
 * Schematic figures (benches/slicer.sp, three slicers on a 480 ohm / 206 fF node), tt / ss_hot /
-*   ff_cold: clk-to-q at 5 mV 182 / 243 / 137 ps; kickback 0.79 / 0.70 / 1.05 mV single-ended
-*   (38 / 28 mV at tt / ss_hot with the StrongARM's pairs on the node); input 23.2 / 22.0 / 24.8 fF;
-*   0.69 / 0.59 / 0.83 mA a slicer (was 0.24 mA, dynamic only).
-* Offset (benches/slicer_os.sp, tt, 20 mismatch samples, schematic): sigma 7.24 mV, mean -3.0 mV;
-*   with es = 1 it reverses to the last 0.02 mV (DR20).
+*   ff_cold: clk-to-q at 5 mV 182 / 242 / 137 ps; kickback 0.56 / 0.42 / 0.70 mV single-ended,
+*   the same with es = 1 (38 / 28 mV at tt / ss_hot with the StrongARM's pairs on the node);
+*   input 25.7 / 26.2 / 25.9 fF at 1 GHz (imaginary part; the summer's bandwidth, above, is the
+*   figure that counts); 0.64 / 0.54 / 0.77 mA a slicer (was 0.24 mA, dynamic only).
+* Offset (benches/slicer_os.sp, tt, 20 mismatch samples, schematic): sigma 7.53 mV (mean -1.4);
+*   what the error slicer's two tests leave (DR20): sigma 2.22 mV.
 * Junction areas: diffusion 0.29 um beyond the gate; nf=1: ad=as=0.29*W, pd=ps=2*(W+0.29);
 * nf fingers: ad=as=0.29*W, pd=ps=W+0.58*nf (shared inner diffusions, gate edges not counted).
 .subckt slicer inp inn thp thn es clk q qb vdd vss
 
-* ---- input swap (es). PMOS switches: the inputs sit at vcms = 0.75 VDD (1.28-1.42 V), where a
-* pmos with its gate at 0 has ~1.3 V of drive and an nmos with its gate at VDD only ~0.45 V.
-* W=2 L=0.15: ~4 kohm into the preamp's ~20 fF gate load (see the header); junctions ~1.5 fF a
-* side on the summing node. esb = not es (minimum inverter; es is static).
+* ---- es: esb = not es (minimum inverter; es is static)
 XMsi1 esb es vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsi2 esb es vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* straight (on when es = 0)
-XMw1 gp es  inp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMw2 gn es  inn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* crossed (on when es = 1)
-XMw3 gn esb inp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMw4 gp esb inn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- preamp: two NMOS pairs into one pair of res_high_po loads.
-* signal pair: W*L = 2.4 um^2 for 2.66 mV Vt sigma a device (kit mismatch model: 3.356 mV.um
+* ---- preamp: signal pairs A and B (one conducts) and the threshold pair, under cascodes, into
+* one pair of res_high_po loads.
+* signal pairs: W*L = 2.4 um^2 for 2.66 mV Vt sigma a device (kit mismatch model: 3.356 mV.um
 * over sqrt(W*L) times its geometry factor, 1.23 at W=8 L=0.3); L=0.3 keeps that factor at 1.2
-* instead of 1.42 at L=0.15. Its gate area is what the summing node can carry (see the header).
-* threshold pair: the signal pair's W/L (15/0.6 against 8/0.3) at the same current and CM, so the
-* same gm: thp-thn subtracts 1:1 (scratch bisection: 5 mV on a threshold gate moves the decision
-* by 5.04 mV at tt, 5.03 at ss_hot); four times the area (1.2 mV a device) because it does not
-* load the summing node. thp pulls the xp side down like gn does.
-* Offset, input-referred (tt): the sensitivity of the decision to a Vt step on each device
-* (scratch bisections) times that device's kit mismatch sigma, pairs counted twice:
-*   signal pair 1.00 x 2.66 mV -> 3.8 mV; threshold pair 1.0 x 1.2 -> 1.7; StrongARM pair
-*   0.53 x 4.5 -> 3.4; latch nmos (lvt W=8) 0.23 x 7.4 -> 2.4; loads 1.97 mV per % x 0.59% -> 1.2;
-*   latch pmos 0.014 (nothing): sum of squares 6.0 mV (benches/slicer_os.sp measures it in
-*   mismatch). The first build (latch W=4, StrongARM behind a gain of 1.3, threshold pair as the
-*   signal pair) came to 8.8 by this count and 9.2 mV in the 20-sample run.
-XM1 xn gp spa vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
-XM2 xp gn spa vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
+* instead of 1.42 at L=0.15. Their gate area is what the summing node can carry. The pair whose
+* tail is off has its source float up to its gates' level less a Vt: its channel is off and the
+* summing node sees its overlaps only.
+* signal pair A, straight: conducts when es = 0 (its tail switch on esb)
+XM1 cn inp spa vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
+XM2 cp inn spa vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
+* signal pair B, crossed onto the loads: conducts when es = 1 (its tail switch on es)
+XM1b cp inp spc vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
+XM2b cn inn spc vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
+* threshold pair: the signal pairs' W/L (15/0.6 against 8/0.3) at the same current and CM, so the
+* same gm: thp-thn subtracts 1:1 (scratch bisection, switch version: 5 mV on a threshold gate
+* moved the decision by 5.04 mV at tt, 5.03 at ss_hot); four times the area (1.2 mV a device)
+* because it does not load the summing node. thp pulls the xp side down like inn does in pair A.
 XM3 xp thp spb vss sky130_fd_pr__nfet_01v8 w=15 l=0.6 nf=4 ad=4.35 as=4.35 pd=17.32 ps=17.32
 XM4 xn thn spb vss sky130_fd_pr__nfet_01v8 w=15 l=0.6 nf=4 ad=4.35 as=4.35 pd=17.32 ps=17.32
+* cascodes: one a side, gate at VDD, shared by pairs A and B (their drains meet at cp/cn). They
+* hold the signal pairs' drains still, so the summing node sees their Cgd without the preamp's
+* gain (Miller), and the off pair's drains sit on a quiet node: the summer's bandwidth at ss_hot
+* is 1.446 GHz with them, 1.416 without (benches/summer.sp; 1.454 with the StrongARM on the node).
+* W=8 L=0.15, source ~0.9 V at tt, ~0.8 V at ss_hot (the signal pairs keep >= 0.3 V of Vds)
+XMcp xp vdd cp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
+XMcn xn vdd cn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
 * tails: one res_high_po per pair, w=2 l=10 (~1.9 kohm, ~0.2 mA at tt). No bias port: the current
 * is (vcms - Vgs)/RT, and the loads' drop RL*I = (vcms - Vgs)*RL/RT follows a resistor ratio at
 * every corner
-XRTa spa vss vss sky130_fd_pr__res_high_po w=2 l=10
-XRTb spb vss vss sky130_fd_pr__res_high_po w=2 l=10
-* loads: res_high_po w=2 l=8 (~1.5 kohm), each carries half of both pairs' currents: xp/xn sit
-* ~0.35-0.4 V below VDD, the StrongARM's input CM (1.36 V at ss_hot). Gain 1.74 tt, 1.51 ss_hot;
-* l=9 gave 1.66 at ss_hot but 1.42 GHz, l=7 1.34 and more of the StrongARM's offset
-XRLp vdd xp vss sky130_fd_pr__res_high_po w=2 l=8
-XRLn vdd xn vss sky130_fd_pr__res_high_po w=2 l=8
+XRTa spa ta vss sky130_fd_pr__res_high_po w=2 l=10
+XRTc spc tc vss sky130_fd_pr__res_high_po w=2 l=10
+XRTb spb tb vss sky130_fd_pr__res_high_po w=2 l=10
+* tail switches: nmos W=4, ~0.15 kohm at VDD on the gate (~30 mV, 1.5% of the tail's drop); the
+* threshold pair's is always on, so the tails match
+XMta ta esb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16
+XMtc tc es  vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16
+XMtb tb vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16
+* loads: res_high_po w=2 l=10 (~1.9 kohm), each carries half of the two conducting pairs'
+* currents: xp/xn sit ~0.4 V below VDD, the StrongARM's input CM (1.34 V at ss_hot). l=10 for
+* gain (the StrongARM's share of the offset falls with it); l=8 gave 1.35 at ss_hot
+XRLp vdd xp vss sky130_fd_pr__res_high_po w=2 l=10
+XRLn vdd xn vss sky130_fd_pr__res_high_po w=2 l=10
+* Offset, input-referred (tt), estimated on the switch version (same devices but the cascodes, gain
+* 1.74): the sensitivity of the decision to a Vt step on each device (scratch bisections) times
+* that device's kit mismatch sigma, pairs counted twice: signal pair 1.00 x 2.66 mV -> 3.8 mV;
+* threshold pair 1.0 x 1.2 -> 1.7; StrongARM pair 0.53 x 4.5 -> 3.4; latch nmos (lvt W=8)
+* 0.23 x 7.4 -> 2.4; loads 1.97 mV per % x 0.59% -> 1.2; latch pmos 0.014 (nothing): sum of
+* squares 6.0 mV; the 20-sample run measured 7.24 (benches/slicer_os.sp). The first build (lvt
+* latch W=4, gain 1.3-1.5, threshold pair the signal pair's size) came to 8.8 by this count and
+* 9.22 mV in its 20-sample run.
 
 * ---- StrongARM
 * clocked tail: W=16 so the common source falls to ~0 within the clk edge; L minimum for speed
@@ -142,8 +157,6 @@ XMk4 qb  q   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1
 * wire loads (estimates, removed once drawn; met1/met2 ~0.15 fF/um)
 * internal nodes ~8 um of met1 each; clk ~20 um of met1 inside the cell; q/qb ~70 um of met2 to
 * the demux flop
-Cw_gp  gp  vss 1.2f
-Cw_gn  gn  vss 1.2f
 Cw_xp  xp  vss 1.2f
 Cw_xn  xn  vss 1.2f
 Cw_dip dip vss 1.2f
