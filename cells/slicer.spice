@@ -101,9 +101,10 @@ XRLn vdd xn vss sky130_fd_pr__res_high_po w=2 l=10
 * ---- StrongARM
 * clocked tail: W=16 so the common source falls to ~0 within the clk edge; L minimum for speed
 XMt  tail clk vss  vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=20.64 ps=20.64
-* input pair: behind the preamp's gain its mismatch counts ~0.53; W=8 L=0.15 for speed (W=4 with
-* a W=8 tail gave 290 ps clk-to-q at ss_hot; W=16 loads the preamp's outputs with twice the gate
-* and cut its bandwidth to 1.24 GHz at ss_hot, for no less offset: its share is set by the gain)
+* input pair: behind the preamp's gain its mismatch counts ~0.5 (0.53 at a gain of 1.74); W=8
+* L=0.15 for speed (W=4 with a W=8 tail gave 290 ps clk-to-q at ss_hot; W=16, tried on the
+* switch version, loaded the preamp's outputs with twice the gate and cut that path to 1.24 GHz
+* at ss_hot for no less offset: its share is set by the gain)
 XM5i dip xp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
 XM6i din xn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
 
