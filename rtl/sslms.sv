@@ -27,7 +27,9 @@
 // loop's push is dumped, so nothing winds up.
 // dLev (ladder code t) follows the cursor: over MEAN_WORDS words of the cursor loop the mean of c
 // below BAND_LO moves t up, above BAND_HI moves it down; the band (two codes) is wider than the
-// cursor's change for one ladder step (1.3-1.9 codes on 25 mm), so the pair rests (DR7, DR21).
+// cursor's change for one ladder step (1.3-1.9 codes on 25 mm), so the pair rests (DR7, DR21);
+// a move against t's last move needs the mean half a code beyond the band (hysteresis), as two
+// t codes can sit either side of a band edge within the mean's dither.
 // c never adapts below C_MIN: with dLev far too low (t = 0) the loop would otherwise pull the
 // cursor to 0 and close the data slicers' eye before dLev could rise.
 // A FEXT tap adapts only while its aggressor's checker is locked, else it holds 0 (DR8); the edge
@@ -215,6 +217,7 @@ module sslms #(
   logic [MEAN_LOG2-1:0] mcnt_q;
   logic [MEAN_LOG2+4:0] msum_q, mfin_q;   // sum of c over the window (c > 0 counted)
   logic        mend_q, mdec_q, tup_q, tdn_q;
+  logic        tlup_q, tldn_q;    // t's last move was up / down (the reversal's hysteresis)
   logic [1:0]  tmv_q;             // t moved in the last window ([0]) and the one before ([1])
   logic        tpin_q, vpin_q;    // the loop pushed t / vr against a rail
   logic [3:0]  vmark_q;           // vr at the end of the last mean window
@@ -225,6 +228,14 @@ module sslms #(
   logic        rl_q, rr_q;
 
   // the ladder code with the load search's offset, held in 0..31
+  // the band's edges on the window's sum of c; a move against t's last one needs the mean half a
+  // code further out (hysteresis): with a ladder step of up to 1.9 cursor codes in a band of two,
+  // the two t codes either side of a band edge can both leave the mean within a dither of that
+  // edge, and t would cycle between them
+  localparam logic [MEAN_LOG2+4:0] BLO     = (MEAN_LOG2+5)'(BAND_LO << MEAN_LOG2);
+  localparam logic [MEAN_LOG2+4:0] BHI     = (MEAN_LOG2+5)'(BAND_HI << MEAN_LOG2);
+  localparam logic [MEAN_LOG2+4:0] BLO_REV = BLO - (MEAN_LOG2+5)'(1 << (MEAN_LOG2 - 1));
+  localparam logic [MEAN_LOG2+4:0] BHI_REV = BHI + (MEAN_LOG2+5)'(1 << (MEAN_LOG2 - 1));
   logic signed [6:0] t_sum;
   logic [4:0]        t_moved;
   assign t_sum   = $signed({2'b00, t_q}) + 7'(t_off);
@@ -243,6 +254,7 @@ module sslms #(
       c_q <= '0; p_q <= '0; fl_q <= '0; fr_q <= '0; t_q <= 5'd16; tout_q <= 5'd16; vr_q <= 4'd8;
       mcnt_q <= '0; msum_q <= '0; mfin_q <= '0; mend_q <= 1'b0; mdec_q <= 1'b0;
       tup_q <= 1'b0; tdn_q <= 1'b0; tmv_q <= 2'b11; tpin_q <= 1'b0; vpin_q <= 1'b0;
+      tlup_q <= 1'b0; tldn_q <= 1'b0;
       vmark_q <= 4'd8; vrest_q <= 1'b0;
       nl_q <= '0; nr_q <= '0; ol_q <= '0; or_q <= '0; evl_q <= 1'b0; evr_q <= 1'b0;
       rl_q <= 1'b0; rr_q <= 1'b0;
@@ -252,6 +264,7 @@ module sslms #(
       fr_q <= HAS_R ? fr_ld : 5'd0;
       mcnt_q <= '0; msum_q <= '0; mfin_q <= '0; mend_q <= 1'b0; mdec_q <= 1'b0;
       tup_q <= 1'b0; tdn_q <= 1'b0; tmv_q <= 2'b11; tpin_q <= 1'b0; vpin_q <= 1'b0;
+      tlup_q <= 1'b0; tldn_q <= 1'b0;
       vmark_q <= vr_ld; vrest_q <= 1'b0;
       nl_q <= '0; nr_q <= '0; ol_q <= '0; or_q <= '0; evl_q <= 1'b0; evr_q <= 1'b0;
       rl_q <= 1'b0; rr_q <= 1'b0;
@@ -313,12 +326,15 @@ module sslms #(
       mend_q <= mend;
       mdec_q <= mend_q;
       if (mend_q) begin
-        tup_q <= (mfin_q < (MEAN_LOG2+5)'(BAND_LO << MEAN_LOG2));
-        tdn_q <= (mfin_q > (MEAN_LOG2+5)'(BAND_HI << MEAN_LOG2));
+        tup_q <= (mfin_q < (tldn_q ? BLO_REV : BLO));
+        tdn_q <= (mfin_q > (tlup_q ? BHI_REV : BHI));
       end
       if (mdec_q) begin
-        if (tup_q && t_q != 5'd31)      t_q <= t_q + 5'd1;
-        else if (tdn_q && t_q != 5'd0)  t_q <= t_q - 5'd1;
+        if (tup_q && t_q != 5'd31) begin
+          t_q <= t_q + 5'd1; tlup_q <= 1'b1; tldn_q <= 1'b0;
+        end else if (tdn_q && t_q != 5'd0) begin
+          t_q <= t_q - 5'd1; tlup_q <= 1'b0; tldn_q <= 1'b1;
+        end
         tmv_q  <= {tmv_q[0], (tup_q && t_q != 5'd31) || (tdn_q && t_q != 5'd0)};
         tpin_q <= (tup_q && t_q == 5'd31) || (tdn_q && t_q == 5'd0);
         // vr at rest: within one code of where it stood a window ago (it dithers about its

@@ -10,7 +10,10 @@
 #   clk16_tt.txt     clk_ps stretched about its code 0 to span 1.6 UI (DR4)
 #   clk24_tt.txt     clk_ps stretched likewise to span 2.4 UI (DR4)
 #   ladder19_tt.txt  ladder_mv scaled so that one ladder step is 1.9 cursor codes at c = 13 (DR21);
-#                    a cursor code = peak of h_c x (g_c(14) - g_c(12)) / 2
+#                    a cursor code = peak of h_c x (g_c(14) - g_c(12)) / 2 / 2: dLev is the '1'
+#                    level about the eye's centre, half the pulse's swing from '0' to '1' (the
+#                    pulse h_c is that swing), so a code moves the level the loop sets by half of
+#                    the pulse's change
 #   ladderlow_tt.txt ladder_mv scaled by 0.2: dLev's top below the cursor's level at any c the
 #                    loop allows, so LEVEL cannot settle (time-out case)
 # While vref_gen has no trim (the characterised vref_mv holds 16 equal values), every set gets, as
@@ -80,7 +83,7 @@ code_mv=$(awk -v ui="$ui" -v dt="$dt" '
     /^[ \t]*g_c[ \t]*=/ { sub(/^[^=]*=/, ""); split($0, g, " ") }
     END { L = int(ui / dt + 0.5); pk = 0
           for (i = 1; i <= n; i++) { h = s[i] - (i > L ? s[i - L] : 0); if (h > pk) pk = h }
-          print pk * (g[15 + 15] - g[15 + 13]) / 2 }' "$base")
+          print pk * (g[15 + 15] - g[15 + 13]) / 2 / 2 }' "$base")
 step_mv=$(awk '/^[ \t]*ladder_mv[ \t]*=/ { sub(/^[^=]*=/, ""); n = split($0, v, " "); print (v[n] - v[1]) / (n - 1) }' "$base")
 scale=$(awk -v c="$code_mv" -v s="$step_mv" 'BEGIN { print 1.9 * c / s }')
 edit ladder19_tt.txt "ladder_mv x $scale: one step ($step_mv mV) becomes 1.9 cursor codes ($code_mv mV a code at c = 13)" \
