@@ -66,7 +66,7 @@ module gwafir_ctrl #(parameter int NL = 16) (
   logic [NL*4-1:0] miss;
 
   // ---- sequencer and searches
-  logic            sweep_start, ld_start, seq_load, en_c, en_p, en_f, en_t, en_vr, f_hold, seq_es, clr;
+  logic            sweep_start, ld_start, seq_load, en_c, en_p, en_f, en_t, en_vr, f_hold, vr_fix, seq_es, clr;
   logic [4:0]      c_init;
   logic            sweep_done, sweep_no_eye, ld_done, ld_adapt;
   logic [NL-1:0]   excl;
@@ -96,7 +96,7 @@ module gwafir_ctrl #(parameter int NL = 16) (
       .fr_ld(manual ? ov_fr[5*i +: 5] : 5'd0),
       .t_ld (manual ? ov_t[5*i +: 5]  : t_init),
       .vr_ld(manual ? ov_vr[4*i +: 4] : vr_init),
-      .en_c(en_c), .en_p(en_p), .en_f(en_f), .en_t(en_t), .en_vr(en_vr), .f_hold(f_hold), .t_off(t_off),
+      .en_c(en_c), .en_p(en_p), .en_f(en_f), .en_t(en_t), .en_vr(en_vr), .f_hold(f_hold), .vr_fix(vr_fix), .t_off(t_off),
       .c(c[5*i +: 5]), .p(p[5*i +: 5]), .fl(fl[5*i +: 5]), .fr(fr[5*i +: 5]), .t(t[5*i +: 5]),
       .vr(vr[4*i +: 4]), .miss(miss[4*i +: 4]),
       .t_rest(t_rest[i]), .vr_rest(vr_rest[i]), .pinned(pinned[i]), .reach_l(reach_l[i]), .reach_r(reach_r[i]));
@@ -117,7 +117,7 @@ module gwafir_ctrl #(parameter int NL = 16) (
     .reach(|{reach_l, reach_r}), .sweep_done(sweep_done), .sweep_no_eye(sweep_no_eye),
     .excl(excl), .ld_done(ld_done), .ld_adapt(ld_adapt),
     .sweep_start(sweep_start), .ld_start(ld_start), .load(seq_load), .c_init(c_init),
-    .en_c(en_c), .en_p(en_p), .en_f(en_f), .en_t(en_t), .en_vr(en_vr), .f_hold(f_hold),
+    .en_c(en_c), .en_p(en_p), .en_f(en_f), .en_t(en_t), .en_vr(en_vr), .f_hold(f_hold), .vr_fix(vr_fix),
     .es(seq_es), .clr(clr),
     .state(state), .done(done), .fail(fail), .timeout(timeout), .no_eye(no_eye),
     .fext_reach(fext_reach), .unlocked(unlocked));

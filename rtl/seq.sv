@@ -13,6 +13,8 @@
 //               the window has t and vr at rest and neither pinned at a rail; at T_LEVEL it goes
 //               on if no lane in the window is pinned (medians wander a code where the levels
 //               leave gaps), else FAIL with time-out: the level or the offset is out of range.
+//               In LOAD_SEARCH, once the blank has drained LEVEL's last steps, vr takes its mean
+//               over the last mean window (vr_fix).
 //   LOAD_SEARCH dsearch tries ld = 0..15 (16 x 6,144 words), c and p adapting in its windows.
 //   FEXT        c, p, fl, fr adapt for T_FEXT words at the sampling phase the sweep chose; dLev
 //               keeps following c, so that c stays in its band as p and the FEXT taps move it.
@@ -63,6 +65,7 @@ module seq #(
   output logic [4:0]    c_init,
   output logic          en_c, en_p, en_f, en_t, en_vr,
   output logic          f_hold,       // FEXT taps frozen through a sweep
+  output logic          vr_fix,       // one word at LEVEL's end: vr takes its window mean
   output logic          es,
   output logic          clr,          // clears the lanes' error counters (CHECK)
   output logic [3:0]    state,
@@ -82,7 +85,7 @@ module seq #(
   logic        sub_q;               // FINAL: 0 sweeping, 1 adapting
   logic        es_q;
   logic [5:0]  ph_q;                // words into this es half
-  logic        swst_q, ldst_q, clr_q;
+  logic        swst_q, ldst_q, clr_q, vfix_q;
   logic        to_q, ne_q, fr_q;
   logic [NL-1:0] unl_q;
   logic        done_q, fail_q;     // the state's flags, a word after it, from registers
@@ -119,12 +122,12 @@ module seq #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       st_q <= RESET; cnt_q <= '0; ok_q <= '0; sub_q <= 1'b0; es_q <= 1'b0; ph_q <= '0;
-      swst_q <= 1'b0; ldst_q <= 1'b0; clr_q <= 1'b0;
+      swst_q <= 1'b0; ldst_q <= 1'b0; clr_q <= 1'b0; vfix_q <= 1'b0;
       to_q <= 1'b0; ne_q <= 1'b0; fr_q <= 1'b0; unl_q <= '1;
       done_q <= 1'b0; fail_q <= 1'b0;
     end else if (restart) begin
       st_q <= RESET; cnt_q <= '0; ok_q <= '0; sub_q <= 1'b0; es_q <= 1'b0; ph_q <= '0;
-      swst_q <= 1'b0; ldst_q <= 1'b0; clr_q <= 1'b0;
+      swst_q <= 1'b0; ldst_q <= 1'b0; clr_q <= 1'b0; vfix_q <= 1'b0;
       to_q <= 1'b0; ne_q <= 1'b0; fr_q <= 1'b0; unl_q <= '1;
       done_q <= 1'b0; fail_q <= 1'b0;
     end else if (!manual) begin
@@ -133,6 +136,7 @@ module seq #(
       swst_q <= 1'b0;
       ldst_q <= 1'b0;
       clr_q  <= 1'b0;
+      vfix_q <= 1'b0;
       if (st_q != FAIL) unl_q <= ~locked;      // FAIL keeps the lanes that caused it
       cnt_q <= cnt_q + 17'd1;
       case (st_q)
@@ -165,7 +169,8 @@ module seq #(
           end
         end
         LOAD_SEARCH: begin
-          if (cnt_q == 17'(ES_BLANK)) ldst_q <= 1'b1;
+          // after the blank the '0' test's last steps have drained: vr takes its window mean
+          if (cnt_q == 17'(ES_BLANK)) begin ldst_q <= 1'b1; vfix_q <= 1'b1; end
           if (ld_done) begin
             st_q <= FEXT; cnt_q <= '0;
           end else if (cnt_q >= 17'(T_LOAD)) begin
@@ -246,6 +251,7 @@ module seq #(
   assign c_init      = 5'(C_INIT);
   assign es          = es_q;
   assign clr         = clr_q;
+  assign vr_fix      = vfix_q;
   assign state       = st_q;
   assign done        = done_q;
   assign fail        = fail_q;

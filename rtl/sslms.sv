@@ -36,6 +36,10 @@
 // lanes' outer taps hold 0 (HAS_L, HAS_R). During a clock sweep (f_hold) nothing adapts and the
 // taps keep their codes: the sweep walks every lane out of its eye, and zeroing the taps there
 // would judge the final window without the cancellation CHECK runs with, and lose their training.
+// vr's SS-LMS equilibrium likewise wanders where the '0' levels leave a gap, and the cursor,
+// adapted in the other half of each es period, follows it (one vr code moves both levels): at
+// LEVEL's end (vr_fix) vr takes its mean over the last mean window (sampled on the '1'-test
+// words, while it holds), the middle of its wander, rather than wherever the wander stood.
 // Rest and range, for the sequencer: the SS-LMS equilibrium is a median, which wanders a code or
 // two where the sampled levels leave a gap (ISI not yet cancelled), so t is at rest when it moved
 // at most once over the last two mean windows and vr when it is within one code of where it stood
@@ -78,6 +82,7 @@ module sslms #(
   input  logic        en_t,
   input  logic        en_vr,      // the es = 1 test
   input  logic        f_hold,     // FEXT taps frozen, not zeroed by an unlocked aggressor (sweeps)
+  input  logic        vr_fix,     // vr takes its mean over the last mean window (LEVEL's end)
   input  logic signed [2:0] t_off, // threshold moved by t_off codes (load search's tail count)
   output logic [4:0]  c, p, fl, fr,  // sign-magnitude, bit 4 = sign
   output logic [4:0]  t,
@@ -221,6 +226,9 @@ module sslms #(
   logic [1:0]  tmv_q;             // t moved in the last window ([0]) and the one before ([1])
   logic        tpin_q, vpin_q;    // the loop pushed t / vr against a rail
   logic [3:0]  vmark_q;           // vr at the end of the last mean window
+  logic [MEAN_LOG2+3:0] vsum_q, vfin_q;  // sum of vr over the mean window
+  logic [3:0]  vavg_q;            // vr's mean over the last window, rounded
+  logic        vavg_ok_q;         // a window has closed since the load
   logic        vrest_q;           // vr moved by at most one code over the last window
   logic [10:0] nl_q, nr_q;        // reach monitor: updates at the rail, and of them outward
   logic [10:0] ol_q, or_q;
@@ -236,6 +244,12 @@ module sslms #(
   localparam logic [MEAN_LOG2+4:0] BHI     = (MEAN_LOG2+5)'(BAND_HI << MEAN_LOG2);
   localparam logic [MEAN_LOG2+4:0] BLO_REV = BLO - (MEAN_LOG2+5)'(1 << (MEAN_LOG2 - 1));
   localparam logic [MEAN_LOG2+4:0] BHI_REV = BHI + (MEAN_LOG2+5)'(1 << (MEAN_LOG2 - 1));
+  // vr's window mean, rounded to the nearest code
+  function automatic logic [3:0] vround(input logic [MEAN_LOG2+3:0] v);
+    logic [MEAN_LOG2+4:0] r;
+    r = {1'b0, v} + (MEAN_LOG2+5)'(1 << (MEAN_LOG2 - 1));
+    return r[MEAN_LOG2+3:MEAN_LOG2];
+  endfunction
   logic signed [6:0] t_sum;
   logic [4:0]        t_moved;
   assign t_sum   = $signed({2'b00, t_q}) + 7'(t_off);
@@ -256,6 +270,7 @@ module sslms #(
       tup_q <= 1'b0; tdn_q <= 1'b0; tmv_q <= 2'b11; tpin_q <= 1'b0; vpin_q <= 1'b0;
       tlup_q <= 1'b0; tldn_q <= 1'b0;
       vmark_q <= 4'd8; vrest_q <= 1'b0;
+      vsum_q <= '0; vfin_q <= '0; vavg_q <= 4'd8; vavg_ok_q <= 1'b0;
       nl_q <= '0; nr_q <= '0; ol_q <= '0; or_q <= '0; evl_q <= 1'b0; evr_q <= 1'b0;
       rl_q <= 1'b0; rr_q <= 1'b0;
     end else if (load) begin
@@ -266,6 +281,7 @@ module sslms #(
       tup_q <= 1'b0; tdn_q <= 1'b0; tmv_q <= 2'b11; tpin_q <= 1'b0; vpin_q <= 1'b0;
       tlup_q <= 1'b0; tldn_q <= 1'b0;
       vmark_q <= vr_ld; vrest_q <= 1'b0;
+      vsum_q <= '0; vfin_q <= '0; vavg_q <= vr_ld; vavg_ok_q <= 1'b0;
       nl_q <= '0; nr_q <= '0; ol_q <= '0; or_q <= '0; evl_q <= 1'b0; evr_q <= 1'b0;
       rl_q <= 1'b0; rr_q <= 1'b0;
     end else begin
@@ -311,8 +327,10 @@ module sslms #(
         end
       end
 
-      // vref trim: the '0' test
-      if (stvr_q != 2'sd0) begin
+      // vref trim: the '0' test; at LEVEL's end vr takes its mean over the last window
+      if (vr_fix && vavg_ok_q) begin
+        vr_q <= vavg_q;
+      end else if (stvr_q != 2'sd0) begin
         vr_q   <= vr_next[3:0];
         vpin_q <= (stvr_q > 0) ? (vr_q == 4'd15) : (vr_q == 4'd0);
       end
@@ -322,10 +340,14 @@ module sslms #(
         mcnt_q <= mcnt_q + 1'b1;
         msum_q <= mend ? '0 : msum_q + ((c_q[4] == 1'b0) ? (MEAN_LOG2+5)'(c_q[3:0]) : '0);
         if (mend) mfin_q <= msum_q + ((c_q[4] == 1'b0) ? (MEAN_LOG2+5)'(c_q[3:0]) : '0);
+        vsum_q <= mend ? '0 : vsum_q + (MEAN_LOG2+4)'(vr_q);
+        if (mend) vfin_q <= vsum_q + (MEAN_LOG2+4)'(vr_q);
       end
       mend_q <= mend;
       mdec_q <= mend_q;
       if (mend_q) begin
+        vavg_q    <= vround(vfin_q);
+        vavg_ok_q <= 1'b1;
         tup_q <= (mfin_q < (tldn_q ? BLO_REV : BLO));
         tdn_q <= (mfin_q > (tlup_q ? BHI_REV : BHI));
       end

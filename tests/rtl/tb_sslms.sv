@@ -10,7 +10,7 @@ module tb_sslms;
   logic        load = 1'b0;
   logic [4:0]  c_ld = 5'd13, p_ld = '0, fl_ld = '0, fr_ld = '0, t_ld = 5'd16;
   logic [3:0]  vr_ld = 4'd8;
-  logic        en_c = 0, en_p = 0, en_f = 0, en_t = 0, en_vr = 0, f_hold = 0;
+  logic        en_c = 0, en_p = 0, en_f = 0, en_t = 0, en_vr = 0, f_hold = 0, vr_fix = 0;
   logic signed [2:0] t_off = '0;
   logic [4:0]  c, p, fl, fr, t;
   logic [3:0]  vr, miss;
