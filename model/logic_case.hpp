@@ -9,6 +9,7 @@
 //   dead = LANE LEVEL        optional: that lane's TX stuck at LEVEL (0 or 1)
 //   es_offset_mv = X         optional: added to every error slicer's drawn offset
 //   cap_words = N            optional: words before the run is stopped (default 524,288)
+//   fext_tol_mv = X          the FEXT-left tolerance of fext_best (required with it), mV rms
 //   reg = ADDR DATA          optional, repeatable: register writes right after the reset
 //                            (rtl/regs.sv has the map), decimal or 0x hex
 //   expect = CHECK ...       the checks, from:
@@ -27,8 +28,12 @@
 //                    other 15 are error-free on the model (DR8, DR24)
 //     vr_nominal     every live lane's vr within one code of the code that centres its eye about
 //                    the data threshold (mean of its '1' and '0' levels nearest 0; DR20)
-//     fext_best      the victim's fl and fr within two codes of the model's best at the sampling
-//                    phase (DR12)
+//     fext_best      the victim's fl and fr against the model's best at the sampling phase (DR12):
+//                    where the tap's whole range removes more than fext_tol_mv rms of FEXT at the
+//                    samples (rms at code 0 - rms at the best), the reference tells codes apart
+//                    and the code must be within two codes of the best; where it removes less,
+//                    codes differ by less than the tolerance, and the FEXT left at the trained
+//                    code must be within fext_tol_mv of the best's (fext_judge)
 #pragma once
 
 #include "bundle.hpp"
@@ -50,7 +55,7 @@ constexpr int kStateLevel = 2;  // the sequencer's LEVEL state (rtl/seq.sv's enc
 
 struct LogicCase {
     std::string path, name, params;
-    double skew_ui = 0, es_offset_mv = 0;
+    double skew_ui = 0, es_offset_mv = 0, fext_tol_mv = -1;
     uint32_t seed = 1;
     int dead_lane = -1, dead_level = 0;
     long cap = 524288;
@@ -68,7 +73,7 @@ inline LogicCase read_case(const std::string& path) {
     std::string base = slash == std::string::npos ? path : path.substr(slash + 1);
     c.name = base.substr(0, base.find('.'));
     const std::set<std::string> keys = {"params", "skew_ui", "seed", "dead", "es_offset_mv",
-                                        "cap_words", "reg", "expect"};
+                                        "cap_words", "reg", "expect", "fext_tol_mv"};
     const std::set<std::string> checks = {"done", "fail", "fext_reach", "no_fext_reach", "timeout",
                                           "cd_step", "cd_centre", "c_band", "t_settled",
                                           "dead_flagged", "vr_nominal", "fext_best"};
@@ -112,6 +117,10 @@ inline LogicCase read_case(const std::string& path) {
         else if (key == "skew_ui") c.skew_ui = num(one(), where);
         else if (key == "seed") c.seed = uint_(one(), where);
         else if (key == "es_offset_mv") c.es_offset_mv = num(one(), where);
+        else if (key == "fext_tol_mv") {
+            c.fext_tol_mv = num(one(), where);
+            if (!(c.fext_tol_mv > 0)) throw Error(where + "fext_tol_mv must be > 0");
+        }
         else if (key == "cap_words") {
             c.cap = static_cast<long>(uint_(one(), where));
             if (c.cap < 1) throw Error(where + "cap_words must be >= 1");
@@ -135,6 +144,9 @@ inline LogicCase read_case(const std::string& path) {
     }
     if (!seen.count("params")) throw Error(path + ": missing key 'params'");
     if (!seen.count("expect")) throw Error(path + ": missing key 'expect'");
+    for (const auto& x : c.expect)
+        if (x == "fext_best" && c.fext_tol_mv < 0)
+            throw Error(path + ": check fext_best needs its tolerance (key 'fext_tol_mv')");
     for (const auto& x : c.expect)
         if (x == "dead_flagged" && c.dead_lane < 0)
             throw Error(path + ": check dead_flagged needs a dead lane (key 'dead')");
@@ -195,6 +207,21 @@ inline int nominal_vr(Bundle& B, int i) {
         if (std::fabs(centre) < bestv) { bestv = std::fabs(centre); best = vr; }
     }
     return best;
+}
+
+// fext_best's judgement of one tap: rms[code + 15] the FEXT left at the samples at each code,
+// best the code of the least. Decisive (the reference tells codes apart): rms at 0 exceeds the
+// best's by more than tol; then |code - best| <= 2. Otherwise rms at the code <= best's + tol.
+struct FextJudge {
+    bool ok, decisive;
+};
+inline FextJudge fext_judge(int code, int best, const std::vector<double>& rms, double tol) {
+    if (rms.size() != 31 || code < -15 || code > 15 || best < -15 || best > 15 || !(tol > 0))
+        throw Error("fext_judge: bad input");
+    const double rb = rms[static_cast<size_t>(best + 15)];
+    const bool decisive = rms[15] - rb > tol;
+    if (decisive) return {std::abs(code - best) <= 2, true};
+    return {rms[static_cast<size_t>(code + 15)] <= rb + tol, false};
 }
 
 inline int cmd_logic(int argc, char** argv) {
@@ -336,13 +363,16 @@ inline int cmd_logic(int argc, char** argv) {
             std::vector<double> rl, rr;
             int bl = best_sampled_code(B.lm, k, s, 0, 0, 127, &rl);
             int br = best_sampled_code(B.lm, k, s, 1, 0, 127, &rr);
-            bool ok = std::abs(k.fl - bl) <= 2 && std::abs(k.fr - br) <= 2;
-            char d[256];
+            FextJudge jl = fext_judge(k.fl, bl, rl, lc.fext_tol_mv);
+            FextJudge jr = fext_judge(k.fr, br, rr, lc.fext_tol_mv);
+            bool ok = jl.ok && jr.ok;
+            char d[400];
             std::snprintf(d, sizeof d,
-                          "fl %d (best %d; FEXT left at the samples %.2f mV rms, %.2f at best, %.2f at 0), "
-                          "fr %d (best %d; %.2f, %.2f, %.2f mV)",
-                          k.fl, bl, rl[k.fl + 15], rl[bl + 15], rl[15], k.fr, br, rr[k.fr + 15],
-                          rr[br + 15], rr[15]);
+                          "fl %d (best %d; FEXT left at the samples %.2f mV rms, %.2f at best, %.2f at 0; "
+                          "judged by %s), fr %d (best %d; %.2f, %.2f, %.2f mV; judged by %s); tolerance %.2f mV",
+                          k.fl, bl, rl[k.fl + 15], rl[bl + 15], rl[15], jl.decisive ? "code" : "rms left",
+                          k.fr, br, rr[k.fr + 15], rr[br + 15], rr[15], jr.decisive ? "code" : "rms left",
+                          lc.fext_tol_mv);
             result(x, ok, d);
         }
     }

@@ -12,9 +12,10 @@
 //       the FEXT tap's reach, lag and the FEXT it leaves (xtalk.hpp), at cursor code C (15).
 //   sweep --params P --codes F
 //       the victim's eye height at each 1/16-UI skew of its neighbours, FEXT taps at 0; the worst.
-//   refs --params P --codes F
+//   refs --params P --codes F [--fext-tol-mv X]
 //       the logic bench's references on given codes (every lane): eye-centre cd, nominal vr, best
-//       FEXT codes at the sampling phase.
+//       FEXT codes at the sampling phase, the FEXT left at the codes' fl, fr; with X, the logic
+//       bench's fext_best judgement of fl, fr (logic_case.hpp).
 //   ber --params P --codes F [--seed N] [--noise-mv 2] [--jitter-ps 8]
 //       the statistical eye's error rate on given codes (ber.hpp), an estimate.
 // Every fault in the input is an error on stderr with exit status 1; nothing is printed as a
@@ -416,7 +417,12 @@ int cmd_sweep(int argc, char** argv) {
 // the references the logic bench's checks hold the logic to (logic_case.hpp), every lane of the
 // bundle on the given codes and skew: the eye's centre cd, lane 7's nominal vr and best FEXT codes
 int cmd_refs(int argc, char** argv) {
-    Opts o(argc, argv, 2, {"params", "codes"});
+    Opts o(argc, argv, 2, {"params", "codes", "fext-tol-mv"});
+    double tol = -1;
+    if (o.has("fext-tol-mv")) {
+        if (!detail::parse_number(o.str("fext-tol-mv"), tol) || !(tol > 0))
+            throw Error("--fext-tol-mv must be a number > 0, got '" + o.str("fext-tol-mv") + "'");
+    }
     Params P = read_params(o.str("params"));
     CodesFile cf = read_codes(o.str("codes"));
     if (cf.skew_l_ui != cf.skew_r_ui)
@@ -433,8 +439,22 @@ int cmd_refs(int argc, char** argv) {
     Surround s = B.surround(kVictim);
     figure("eye_centre_cd", centre, "%.0f");
     figure("nominal_vr", nominal_vr(B, kVictim), "%.0f");
-    figure("best_sampled_code_l", best_sampled_code(B.lm, cf.k, s, 0, 0, 127), "%.0f");
-    figure("best_sampled_code_r", best_sampled_code(B.lm, cf.k, s, 1, 0, 127), "%.0f");
+    std::vector<double> rl, rr;
+    const int bl = best_sampled_code(B.lm, cf.k, s, 0, 0, 127, &rl);
+    const int br = best_sampled_code(B.lm, cf.k, s, 1, 0, 127, &rr);
+    figure("best_sampled_code_l", bl, "%.0f");
+    figure("best_sampled_code_r", br, "%.0f");
+    // the FEXT left at the samples (mV rms) at the codes' fl, fr, and the logic bench's
+    // fext_best judgement of them with the tolerance given (logic_case.hpp, fext_judge)
+    figure("fext_left_mv_l", rl[static_cast<size_t>(cf.k.fl + 15)], "%.4f");
+    figure("fext_left_mv_r", rr[static_cast<size_t>(cf.k.fr + 15)], "%.4f");
+    if (tol > 0) {
+        FextJudge jl = fext_judge(cf.k.fl, bl, rl, tol), jr = fext_judge(cf.k.fr, br, rr, tol);
+        figure("fext_decisive_l", jl.decisive, "%.0f");
+        figure("fext_best_ok_l", jl.ok, "%.0f");
+        figure("fext_decisive_r", jr.decisive, "%.0f");
+        figure("fext_best_ok_r", jr.ok, "%.0f");
+    }
     return 0;
 }
 
@@ -489,7 +509,7 @@ int main(int argc, char** argv) {
         "       gwafir_model logic --case F\n"
         "       gwafir_model fext --params P [--c C]\n"
         "       gwafir_model sweep --params P --codes F\n"
-        "       gwafir_model refs --params P --codes F\n"
+        "       gwafir_model refs --params P --codes F [--fext-tol-mv X]\n"
         "       gwafir_model ber --params P --codes F [--seed N] [--noise-mv X] [--jitter-ps X]\n";
     try {
         if (argc < 2) throw gw::Error(std::string("no sub-command\n") + usage);

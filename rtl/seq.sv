@@ -20,6 +20,10 @@
 //               keeps following c, so that c stays in its band as p and the FEXT taps move it.
 //   FINAL       a second sweep on the trained codes re-centres cd (8,192 words), then c, p, fl, fr
 //               and dLev adapt T_FINAL words at that final phase; fext_reach is taken at its end.
+//               The FEXT taps stay held (f_hold) for T_RELOCK words after the sweep: its walks
+//               take the lanes through closed phases and their checkers re-lock a few words after
+//               it, and a tap whose aggressor is unlocked and not held is zeroed (DR8), which
+//               would throw away the FEXT step's training (a dead lane's taps are 0 throughout).
 //   CHECK       codes frozen: T_CHECK consecutive words with no lane in the window unlocked or in
 //               error; then DONE, or FAIL if a lane is unlocked; not within T_CHECK + CHECK_SLACK
 //               -> time-out.
@@ -40,6 +44,7 @@ module seq #(
   parameter int CHECK_SLACK = 64,
   parameter int ES_HALF     = 32,
   parameter int ES_BLANK    = 8,
+  parameter int T_RELOCK    = 64,             // FEXT taps held this long after FINAL's sweep
   parameter int C_INIT      = 13
 ) (
   input  logic          clk,
@@ -238,7 +243,7 @@ module seq #(
       f_hold_q <= 1'b0; load_q <= 1'b0;
     end else begin
       en_c_q <= e_c; en_p_q <= e_p; en_f_q <= e_f; en_t_q <= e_t; en_vr_q <= e_vr;
-      f_hold_q <= (st_q == CLK_SWEEP) || (st_q == FINAL && !sub_q);
+      f_hold_q <= (st_q == CLK_SWEEP) || (st_q == FINAL && (!sub_q || cnt_q < 17'(T_RELOCK)));
       load_q   <= (st_q == RESET) && !manual && !restart;
     end
   assign en_c = en_c_q;  assign en_p = en_p_q;  assign en_f = en_f_q;

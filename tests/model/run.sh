@@ -217,6 +217,25 @@ check refs_nominal_vr nominal_vr 13 0
 # best code +7 or +8 (g 0.467 or 0.533 against 0.5); a swapped sign would give -7 or -8
 run "$M" refs --params "$TMP/xf.txt" --codes "$TMP/xf.c"
 check refs_best_code best_sampled_code_l 7.5 0.5 best_sampled_code_r 7.5 0.5
+# the logic bench's fext_best judgement (tolerance 0.25 mV rms). The -25 mV bumps: the tap's range
+# removes far more than 0.25 mV, the reference tells codes apart (decisive) and the code is judged:
+# fl 8 passes (best 7 or 8); 4 is four codes off and -8 has the wrong sign: both fail
+run "$M" refs --params "$TMP/xf.txt" --codes "$TMP/xf.c" --fext-tol-mv 0.25
+check refs_fext_judge_code fext_decisive_l 1 0 fext_best_ok_l 1 0
+gen_codes "$TMP/xf4.c" 15 0 4 -8 8 10 0.5
+run "$M" refs --params "$TMP/xf.txt" --codes "$TMP/xf4.c" --fext-tol-mv 0.25
+check refs_fext_judge_code_off fext_decisive_l 1 0 fext_best_ok_l 0 0 fext_decisive_r 1 0 fext_best_ok_r 0 0
+# bumps of -0.05 mV: at most ~0.05 mV to remove (not decisive) and the rms left is judged: fl 0
+# leaves the bump alone (within 0.25 of the best), fl 5 adds 5/15 of the +50 mV tap (fails), and
+# the same two codes the other way round on fr
+gen_params "$TMP/xs.txt" -v XA=-0.05
+gen_codes "$TMP/xs.c" 15 0 0 5 8 10 0.5
+run "$M" refs --params "$TMP/xs.txt" --codes "$TMP/xs.c" --fext-tol-mv 0.25
+check refs_fext_judge_rms fext_decisive_l 0 0 fext_best_ok_l 1 0 fext_decisive_r 0 0 fext_best_ok_r 0 0
+gen_codes "$TMP/xs2.c" 15 0 5 0 8 10 0.5
+run "$M" refs --params "$TMP/xs.txt" --codes "$TMP/xs2.c" --fext-tol-mv 0.25
+check refs_fext_judge_rms_swapped fext_best_ok_l 0 0 fext_best_ok_r 1 0
+run "$M" refs --params "$TMP/xs.txt" --codes "$TMP/xs.c" --fext-tol-mv zero;        refused refs_fext_tol_garbled
 
 # --- FEXT reach, lag and what the best code leaves
 # bumps -25 (FEXT) and +50 (tap) of the same shape: reach 2.00; lag 0; best code +7 or +8
@@ -277,6 +296,8 @@ printf 'params = p.txt\nexpect = done finished\n' > "$TMP/bad.case"
 run "$M" logic --case "$TMP/bad.case";                                               refused case_unknown_check
 printf 'params = none.txt\nexpect = done\n' > "$TMP/nop.case"
 run "$M" logic --case "$TMP/nop.case";                                               refused case_missing_params
+printf 'params = p.txt\nexpect = fext_best\n' > "$TMP/notol.case"
+run "$M" logic --case "$TMP/notol.case";                                             refused case_fext_best_without_tolerance
 
 echo "$pass passed, $failed failed"
 [ "$failed" -eq 0 ] && [ "$pass" -gt 0 ]
