@@ -46,11 +46,7 @@
 // a window before; a loop that pushes its code against a rail (t at 0 or 31, vr at 0 or 15) is
 // pinned: the level or the offset lies outside the code's range.
 // Reach: a FEXT tap at +/-15 for REACH_UPD updates of which at least 3/4 push outward means the
-// coupling is beyond the tap's reach. The updates are counted apart by where the aggressor's edge
-// sits, at the boundary before the sample or after it, each with its own window: the skew puts
-// the FEXT at the sample from one of them only, and the other's updates carry no residue and push
-// outward half the time (reach_tt.txt at 0.75 UI: about 81% outward from the edges before, 49%
-// from those after; counted together, 64%, never 3/4).
+// coupling is beyond the tap's reach.
 module sslms #(
   parameter int  K_C       = 32,     // dump thresholds (sign products)
   parameter int  K_P       = 32,
@@ -137,7 +133,6 @@ module sslms #(
 
   // ---------------------------------------------------------------- stage A: products
   logic [7:0] c_up, c_dn, p_up, p_dn, fl_up, fl_dn, fr_up, fr_dn, vr_up, vr_dn;
-  logic [7:0] bl, br;             // the aggressor's edge at the boundary before the sample (reach)
   always_comb
     for (int m = 0; m < 8; m++) begin
       logic d0, dm1, dp1, em, lp, ln, rp, rn, yl, yr;
@@ -158,23 +153,17 @@ module sslms #(
       // '0' sample, read only in the es = 1 test: e = 1 asks for a higher y
       vr_up[m] = !d0 && ((VR_SIGN > 0) ? !em : em);
       vr_dn[m] = !d0 && ((VR_SIGN > 0) ? em : !em);
-      bl[m]    = (lp != al[2*m]);     // else the edge is at the boundary after it
-      br[m]    = (rp != ar[2*m]);
     end
 
   logic signed [4:0] sc_a, sp_a, sfl_a, sfr_a, svr_a;
-  logic [3:0]        nflu_a [2], nfld_a [2], nfru_a [2], nfrd_a [2];  // FEXT updates up and down
-                                  // (reach), [0] with the edge before the sample, [1] after it
+  logic [3:0]        nflu_a, nfld_a, nfru_a, nfrd_a;  // FEXT updates up and down (reach)
   logic [3:0]        miss_a;
   logic              enc_a, enp_a, enf_a, ent_a, envr_a;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       sc_a <= '0; sp_a <= '0; sfl_a <= '0; sfr_a <= '0; svr_a <= '0;
-      for (int j = 0; j < 2; j++) begin
-        nflu_a[j] <= '0; nfld_a[j] <= '0; nfru_a[j] <= '0; nfrd_a[j] <= '0;
-      end
-      miss_a <= '0;
+      nflu_a <= '0; nfld_a <= '0; nfru_a <= '0; nfrd_a <= '0; miss_a <= '0;
       enc_a <= 1'b0; enp_a <= 1'b0; enf_a <= 1'b0; ent_a <= 1'b0; envr_a <= 1'b0;
     end else begin
       sc_a  <= diff(c_up, c_dn);
@@ -182,10 +171,10 @@ module sslms #(
       sfl_a <= diff(fl_up, fl_dn);
       sfr_a <= diff(fr_up, fr_dn);
       svr_a <= diff(vr_up, vr_dn);
-      nflu_a[0] <= pop8(fl_up & bl);   nflu_a[1] <= pop8(fl_up & ~bl);
-      nfld_a[0] <= pop8(fl_dn & bl);   nfld_a[1] <= pop8(fl_dn & ~bl);
-      nfru_a[0] <= pop8(fr_up & br);   nfru_a[1] <= pop8(fr_up & ~br);
-      nfrd_a[0] <= pop8(fr_dn & br);   nfrd_a[1] <= pop8(fr_dn & ~br);
+      nflu_a <= pop8(fl_up);
+      nfld_a <= pop8(fl_dn);
+      nfru_a <= pop8(fr_up);
+      nfrd_a <= pop8(fr_dn);
       miss_a <= (t_off > 0) ? pop8(c_dn) : pop8(c_up);
       enc_a <= en_c && !load; enp_a <= en_p && !load; enf_a <= en_f && !load;
       ent_a <= en_t && !load; envr_a <= en_vr && !load;
@@ -241,10 +230,10 @@ module sslms #(
   logic [3:0]  vavg_q;            // vr's mean over the last window, rounded
   logic        vavg_ok_q;         // a window has closed since the load
   logic        vrest_q;           // vr moved by at most one code over the last window
-  logic [10:0] nl_q [2], nr_q [2]; // reach monitors, one for each boundary of the aggressor's
-  logic [10:0] ol_q [2], or_q [2]; // edge: updates at the rail, and of them outward
-  logic        evl_q [2], evr_q [2]; // a window of REACH_UPD updates is full: judge it
-  logic        rl_q [2], rr_q [2];
+  logic [10:0] nl_q, nr_q;        // reach monitor: updates at the rail, and of them outward
+  logic [10:0] ol_q, or_q;
+  logic        evl_q, evr_q;      // a window of REACH_UPD updates is full: judge it
+  logic        rl_q, rr_q;
 
   // the ladder code with the load search's offset, held in 0..31
   // the band's edges on the window's sum of c; a move against t's last one needs the mean half a
@@ -284,10 +273,8 @@ module sslms #(
       tlup_q <= 1'b0; tldn_q <= 1'b0;
       vmark_q <= 4'd8; vrest_q <= 1'b0;
       vsum_q <= '0; vfin_q <= '0; vavg_q <= 4'd8; vavg_ok_q <= 1'b0;
-      for (int j = 0; j < 2; j++) begin
-        nl_q[j] <= '0; nr_q[j] <= '0; ol_q[j] <= '0; or_q[j] <= '0; evl_q[j] <= 1'b0;
-        evr_q[j] <= 1'b0; rl_q[j] <= 1'b0; rr_q[j] <= 1'b0;
-      end
+      nl_q <= '0; nr_q <= '0; ol_q <= '0; or_q <= '0; evl_q <= 1'b0; evr_q <= 1'b0;
+      rl_q <= 1'b0; rr_q <= 1'b0;
     end else if (load) begin
       c_q <= c_ld; p_q <= p_ld; t_q <= t_ld; vr_q <= vr_ld; tout_q <= t_ld;
       fl_q <= HAS_L ? fl_ld : 5'd0;
@@ -297,10 +284,8 @@ module sslms #(
       tlup_q <= 1'b0; tldn_q <= 1'b0;
       vmark_q <= vr_ld; vrest_q <= 1'b0;
       vsum_q <= '0; vfin_q <= '0; vavg_q <= vr_ld; vavg_ok_q <= 1'b0;
-      for (int j = 0; j < 2; j++) begin
-        nl_q[j] <= '0; nr_q[j] <= '0; ol_q[j] <= '0; or_q[j] <= '0; evl_q[j] <= 1'b0;
-        evr_q[j] <= 1'b0; rl_q[j] <= 1'b0; rr_q[j] <= 1'b0;
-      end
+      nl_q <= '0; nr_q <= '0; ol_q <= '0; or_q <= '0; evl_q <= 1'b0; evr_q <= 1'b0;
+      rl_q <= 1'b0; rr_q <= 1'b0;
     end else begin
       tout_q <= t_moved;
       c_q <= smv(c_q, stc_q, 6'(C_MIN), 6'sd15);
@@ -309,48 +294,38 @@ module sslms #(
       // FEXT taps: adapt while the aggressor is locked, else hold 0; kept through a sweep
       if (f_hold) begin
       end else if (!use_l) begin
-        fl_q <= '0;
-        for (int j = 0; j < 2; j++) begin
-          nl_q[j] <= '0; ol_q[j] <= '0; evl_q[j] <= 1'b0; rl_q[j] <= 1'b0;
-        end
+        fl_q <= '0; nl_q <= '0; ol_q <= '0; evl_q <= 1'b0; rl_q <= 1'b0;
       end else begin
         fl_q  <= smv(fl_q, stfl_q, -6'sd15, 6'sd15);
-        for (int j = 0; j < 2; j++) begin
-          evl_q[j] <= 1'b0;
-          if (fl_q[3:0] != 4'd15) begin
-            nl_q[j] <= '0; ol_q[j] <= '0; rl_q[j] <= 1'b0;
-          end else if (evl_q[j]) begin
-            rl_q[j] <= ({ol_q[j], 2'b00} >= ({1'b0, nl_q[j], 1'b0} + {2'b00, nl_q[j]}));  // >= 3/4 out
-            nl_q[j] <= '0; ol_q[j] <= '0;
-          end else if (nl_q[j] >= 11'(REACH_UPD)) begin
-            evl_q[j] <= 1'b1;
-          end else if (enf_a) begin
-            nl_q[j] <= nl_q[j] + {7'd0, nflu_a[j]} + {7'd0, nfld_a[j]};
-            ol_q[j] <= ol_q[j] + {7'd0, fl_q[4] ? nfld_a[j] : nflu_a[j]};     // away from 0
-          end
+        evl_q <= 1'b0;
+        if (fl_q[3:0] != 4'd15) begin
+          nl_q <= '0; ol_q <= '0; rl_q <= 1'b0;
+        end else if (evl_q) begin
+          rl_q <= ({ol_q, 2'b00} >= ({1'b0, nl_q, 1'b0} + {2'b00, nl_q}));   // >= 3/4 outward
+          nl_q <= '0; ol_q <= '0;
+        end else if (nl_q >= 11'(REACH_UPD)) begin
+          evl_q <= 1'b1;
+        end else if (enf_a) begin
+          nl_q <= nl_q + {7'd0, nflu_a} + {7'd0, nfld_a};
+          ol_q <= ol_q + {7'd0, fl_q[4] ? nfld_a : nflu_a};                  // away from 0
         end
       end
       if (f_hold) begin
       end else if (!use_r) begin
-        fr_q <= '0;
-        for (int j = 0; j < 2; j++) begin
-          nr_q[j] <= '0; or_q[j] <= '0; evr_q[j] <= 1'b0; rr_q[j] <= 1'b0;
-        end
+        fr_q <= '0; nr_q <= '0; or_q <= '0; evr_q <= 1'b0; rr_q <= 1'b0;
       end else begin
         fr_q  <= smv(fr_q, stfr_q, -6'sd15, 6'sd15);
-        for (int j = 0; j < 2; j++) begin
-          evr_q[j] <= 1'b0;
-          if (fr_q[3:0] != 4'd15) begin
-            nr_q[j] <= '0; or_q[j] <= '0; rr_q[j] <= 1'b0;
-          end else if (evr_q[j]) begin
-            rr_q[j] <= ({or_q[j], 2'b00} >= ({1'b0, nr_q[j], 1'b0} + {2'b00, nr_q[j]}));
-            nr_q[j] <= '0; or_q[j] <= '0;
-          end else if (nr_q[j] >= 11'(REACH_UPD)) begin
-            evr_q[j] <= 1'b1;
-          end else if (enf_a) begin
-            nr_q[j] <= nr_q[j] + {7'd0, nfru_a[j]} + {7'd0, nfrd_a[j]};
-            or_q[j] <= or_q[j] + {7'd0, fr_q[4] ? nfrd_a[j] : nfru_a[j]};
-          end
+        evr_q <= 1'b0;
+        if (fr_q[3:0] != 4'd15) begin
+          nr_q <= '0; or_q <= '0; rr_q <= 1'b0;
+        end else if (evr_q) begin
+          rr_q <= ({or_q, 2'b00} >= ({1'b0, nr_q, 1'b0} + {2'b00, nr_q}));
+          nr_q <= '0; or_q <= '0;
+        end else if (nr_q >= 11'(REACH_UPD)) begin
+          evr_q <= 1'b1;
+        end else if (enf_a) begin
+          nr_q <= nr_q + {7'd0, nfru_a} + {7'd0, nfrd_a};
+          or_q <= or_q + {7'd0, fr_q[4] ? nfrd_a : nfru_a};
         end
       end
 
@@ -399,6 +374,6 @@ module sslms #(
   assign t_rest  = !(&tmv_q);
   assign vr_rest = vrest_q;
   assign pinned  = tpin_q || vpin_q;
-  assign reach_l = rl_q[0] || rl_q[1];
-  assign reach_r = rr_q[0] || rr_q[1];
+  assign reach_l = rl_q;
+  assign reach_r = rr_q;
 endmodule

@@ -99,29 +99,12 @@ module tb_sslms;
     else $display("FAIL fext_no_edge_no_update: fl = %0d", s(fl));
     en_f = 0; al_lock = 0;
 
-    // reach: fr at the rail with every update outward for 1,024 updates. The monitor counts the
-    // updates apart by the boundary the aggressor's edge sits at: 0x3333 (arp 0) puts every edge
-    // at the boundary before its sample, 0x9999 (arp 1) after it; rn is 1,0,1,0.. and 0,1,0,1..
+    // reach: fr at the rail with every update outward for 1,024 updates
     fr_ld = 5'd15; do_load();
-    ar_lock = 1; ar = 16'h3333; arp = 1'b0; ex = 8'b1010_1010; en_f = 1;   // every product +1
+    ar_lock = 1; ar = 16'h2222; arp = 1'b0; ex = 8'b1010_1010; en_f = 1;   // every product +1
     for (int i = 0; i < 140; i++) word();                           // 8 updates a word
     if (reach_r && s(fr) == 15) $display("ok reach_flag");
     else $display("FAIL reach_flag: reach_r = %0d, fr = %0d", reach_r, s(fr));
-    fr_ld = 5'd15; do_load();
-    ar = 16'h9999; arp = 1'b1; ex = 8'b0101_0101;                   // edges after, outward
-    for (int i = 0; i < 140; i++) word();
-    if (reach_r && s(fr) == 15) $display("ok reach_flag_edge_after");
-    else $display("FAIL reach_flag_edge_after: reach_r = %0d, fr = %0d", reach_r, s(fr));
-    // half of each word's edges before their samples, half after (0x2222), all outward: each
-    // monitor gets 4 updates a word and fills its 1,024 in 256 words, not 140
-    fr_ld = 5'd15; do_load();
-    ar = 16'h2222; arp = 1'b0; ex = 8'b1010_1010;
-    for (int i = 0; i < 140; i++) word();
-    n = reach_r;
-    for (int i = 0; i < 160; i++) word();
-    if (n == 0 && reach_r) $display("ok reach_split_window");
-    else $display("FAIL reach_split_window: %0d after 140 words, %0d after 300 (0, 1 expected)", n, reach_r);
-    ar = 16'h3333; arp = 1'b0;
     // 5 of 8 outward (62.5%): not beyond reach; 6 of 8 (75%, the bound): beyond
     fr_ld = 5'd15; do_load();
     ex = 8'b1011_1111;                                              // m = 0, 2, 4 pull inward
