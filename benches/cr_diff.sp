@@ -1,5 +1,6 @@
 cr_diff: derivative constants, lead, time constant and input load of the differentiator into a FEXT multiplier (schematic)
 .include ../cells/cr_diff.spice
+.include ../cells/fext_amp.spice
 .include ../cells/bias_gen.spice
 .include ../cells/mult.spice
 Vddb vddb 0 {vdd}
@@ -16,10 +17,11 @@ Ron sn in 282
 Vsip ip inp dc 0
 Vsin in inn dc 0
 Xdut inp inn outp outn vcm 0 cr_diff
-* Load: the FEXT multiplier (cells/mult.spice) at code +15, its summing node held at 0.75*VDD by
-* a source standing for the summer's load and CMFB.
+* Load: the FEXT path's gain stage (cells/fext_amp.spice) into the FEXT multiplier (cells/mult.spice)
+* at code +15, its summing node held at 0.75*VDD by a source standing for the summer's load and CMFB.
+Xamp outp outn ap an vbn vddb 0 fext_amp
 Vsum sumx 0 {0.75*vdd}
-Xmf outp outn sumx sumx 0 vddb vddb vddb vddb vcas vddb 0 mult
+Xmf ap an sumx sumx 0 vddb vddb vddb vddb vcas vddb 0 mult
 .control
 op
 let vo = (v(outp) + v(outn))/2

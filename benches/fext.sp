@@ -30,6 +30,7 @@ fext: the left neighbour's far-end crosstalk at the summing node and the left FE
 .include ../cells/bias_gen.spice
 .include ../cells/rx_in.spice
 .include ../cells/cr_diff.spice
+.include ../cells/fext_amp.spice
 .include ../cells/dly_cell.spice
 .include ../cells/dly_line.spice
 .include ../cells/mult.spice
@@ -79,14 +80,18 @@ Cw_cvp cvp 0 15f
 Cw_cvn cvn 0 15f
 
 * --- FEXT paths, delay line, summer (as in cells/lane.spice); delay line at its tt 1 UI code 7
-Xcr_l lp ln flp fln vcm 0 cr_diff
-Xcr_r rp rn frp frn vcm 0 cr_diff
-* the victim's signal differentiated by the lanes on either side, into their FEXT multipliers (+15)
-Xcr_vl cvp cvn vlp vln vcm 0 cr_diff
-Xcr_vr cvp cvn vrp vrn vcm 0 cr_diff
-Vsumx sumx 0 {0.75*vdd}
-Xmf_vl vlp vln sumx sumx 0 vdd_rx vdd_rx vdd_rx vdd_rx vcas vdd_rx 0 mult
-Xmf_vr vrp vrn sumx sumx 0 vdd_rx vdd_rx vdd_rx vdd_rx vcas vdd_rx 0 mult
+Xcr_l lp ln alp aln vcm 0 cr_diff
+Xcr_r rp rn arp arn vcm 0 cr_diff
+Xa_l alp aln flp fln vbn vdd_rx 0 fext_amp
+Xa_r arp arn frp frn vbn vdd_rx 0 fext_amp
+* the victim's signal differentiated by the lanes on either side, into their FEXT paths at +15
+* (their bias and vdd_nb; each multiplier's summing node, in the other lane, tied to vdd_nb)
+Xcr_vl cvp cvn valp valn vcm_nb 0 cr_diff
+Xcr_vr cvp cvn varp varn vcm_nb 0 cr_diff
+Xa_vl valp valn vlp vln vbn_nb vdd_nb 0 fext_amp
+Xa_vr varp varn vrp vrn vbn_nb vdd_nb 0 fext_amp
+Xmf_vl vlp vln vdd_nb vdd_nb 0 vdd_nb vdd_nb vdd_nb vdd_nb vcas_nb vdd_nb 0 mult
+Xmf_vr vrp vrn vdd_nb vdd_nb 0 vdd_nb vdd_nb vdd_nb vdd_nb vcas_nb vdd_nb 0 mult
 Xdly cvp cvn dp dn 0 vdd_rx vdd_rx vdd_rx vbn vdd_rx 0 dly_line
 Xsum cvp cvn dp dn flp fln frp frn sump sumn c4 c3 c2 c1 c0 p4 p3 p2 p1 p0
 + fl4 fl3 fl2 fl1 fl0 fr4 fr3 fr2 fr1 fr0 vcas vcms vdd_rx 0 summer
@@ -132,8 +137,9 @@ let dpl = v(pad_l)
 let dpv = v(pad_v)
 let dlin = v(lp) - v(ln)
 let dvin = v(cvp) - v(cvn)
+let dal = v(alp) - v(aln)
 let dfl = v(flp) - v(fln)
-wrdata fext_nodes.txt dpl dpv dlin dvin dfl
+wrdata fext_nodes.txt dpl dpv dlin dvin dal dfl
 * run 2: the left FEXT tap at +15 alone (cursor 0)
 alterparam kc=0
 alterparam kf=1

@@ -3,6 +3,7 @@ rx_in: bandwidth, gain, current, output CM and compression of the input stage in
 .include ../cells/rx_term.spice
 .include ../cells/vref_gen.spice
 .include ../cells/cr_diff.spice
+.include ../cells/fext_amp.spice
 .include ../cells/bias_gen.spice
 .include ../cells/mult.spice
 * Supplies: the stage alone on vdd (its current is rx_in_ma); bias, vref, termination on vddb.
@@ -31,15 +32,17 @@ Xdut in ref outp outn vbn vdd 0 rx_in
 * Loads: the cursor multiplier (cells/mult.spice, code +15: every unit's cascode on), the delay
 * line's input (cells/dly_line.spice not yet written: a kit NMOS gate of ~20 fF a side, nfet W=4.8
 * L=0.5 in inversion; 16.8 fF at W=4 in a 1 GHz AC check, scaled), and two neighbours' cr_diff as
-* they are used, each into its FEXT multiplier at code +15. The multipliers' summing node is held
+* they are used, each into its FEXT gain stage (fext_amp) and FEXT multiplier at code +15. The multipliers' summing node is held
 * at 0.75*VDD by a source standing for the summer's load and CMFB; they run from vddb, so their
 * current is not in rx_in_ma.
 Vsum sumx 0 {0.75*vdd}
 Xmc outp outn sumx sumx 0 vddb vddb vddb vddb vcas vddb 0 mult
 XMd1 0 outp 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=0.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
 XMd2 0 outn 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=0.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
-Xcr1 outp outn f1p f1n vcm 0 cr_diff
-Xcr2 outp outn f2p f2n vcm 0 cr_diff
+Xcr1 outp outn a1p a1n vcm 0 cr_diff
+Xcr2 outp outn a2p a2n vcm 0 cr_diff
+Xa1 a1p a1n f1p f1n vbn vddb 0 fext_amp
+Xa2 a2p a2n f2p f2n vbn vddb 0 fext_amp
 Xmf1 f1p f1n sumx sumx 0 vddb vddb vddb vddb vcas vddb 0 mult
 Xmf2 f2p f2n sumx sumx 0 vddb vddb vddb vddb vcas vddb 0 mult
 .control

@@ -43,9 +43,21 @@ Cw_ln ln vss 105f
 Cw_rp rp vss 105f
 Cw_rn rn vss 105f
 
-* --- FEXT paths: CR differentiators of the neighbours' signals
-Xcr_l lp ln flp fln vcm vss cr_diff
-Xcr_r rp rn frp frn vcm vss cr_diff
+* --- FEXT paths: CR differentiators of the neighbours' signals, each into its gain stage (the
+* stage restores the reach that cr_diff's lead section costs; its current is this lane's, vdd_rx)
+Xcr_l lp ln alp aln vcm vss cr_diff
+Xcr_r rp rn arp arn vcm vss cr_diff
+Xa_l alp aln flp fln vbn vdd_rx vss fext_amp
+Xa_r arp arn frp frn vbn vdd_rx vss fext_amp
+* this lane's signal differentiated by the lanes on either side for their own FEXT taps: loads of
+* the victim's rx_in (cvp/cvn), in the neighbours' lanes (their bias and vdd_nb, not counted); each
+* path ends in a FEXT multiplier at +15 whose summing node (in the other lane) is tied to vdd_nb
+Xcr_vl cvp cvn valp valn vcm_nb vss cr_diff
+Xcr_vr cvp cvn varp varn vcm_nb vss cr_diff
+Xa_vl valp valn vlp vln vbn_nb vdd_nb vss fext_amp
+Xa_vr varp varn vrp vrn vbn_nb vdd_nb vss fext_amp
+Xmf_vl vlp vln vdd_nb vdd_nb vss vdd_nb vdd_nb vdd_nb vdd_nb vcas_nb vdd_nb vss mult
+Xmf_vr vrp vrn vdd_nb vdd_nb vss vdd_nb vdd_nb vdd_nb vdd_nb vcas_nb vdd_nb vss mult
 
 * --- one-UI delay line for the post-cursor tap
 Xdly cvp cvn dp dn ld3 ld2 ld1 ld0 vbn vdd_rx vss dly_line

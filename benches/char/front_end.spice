@@ -40,15 +40,26 @@ Xvref vref vr3 vr2 vr1 vr0 vdd_rx 0 vref_gen
 Xvref_nb vref_nb vdd_nb 0 0 0 vdd_nb 0 vref_gen
 Xbias vbn vcas vcm vcms vdd_rx 0 bias_gen
 Xin_v pad_v vref cvp cvn vbn vdd_rx 0 rx_in
-Xin_l pad_l vref_nb lp ln vbn vdd_nb 0 rx_in
-Xin_r pad_r vref_nb rp rn vbn vdd_nb 0 rx_in
+* the neighbours' stages on their own lanes' bias (cells/lane.spice)
+Xbias_nb vbn_nb vcas_nb vcm_nb vcms_nb vdd_nb 0 bias_gen
+Xin_l pad_l vref_nb lp ln vbn_nb vdd_nb 0 rx_in
+Xin_r pad_r vref_nb rp rn vbn_nb vdd_nb 0 rx_in
 * bundle loads of the neighbours' stages in their own lanes (cells/lane.spice)
 Cw_lp lp 0 105f
 Cw_ln ln 0 105f
 Cw_rp rp 0 105f
 Cw_rn rn 0 105f
-Xcr_l lp ln flp fln vcm 0 cr_diff
-Xcr_r rp rn frp frn vcm 0 cr_diff
+Xcr_l lp ln alp aln vcm 0 cr_diff
+Xcr_r rp rn arp arn vcm 0 cr_diff
+Xa_l alp aln flp fln vbn vdd_rx 0 fext_amp
+Xa_r arp arn frp frn vbn vdd_rx 0 fext_amp
+* the victim's signal differentiated by the lanes on either side (cells/lane.spice): rx_in's loads
+Xcr_vl cvp cvn valp valn vcm_nb 0 cr_diff
+Xcr_vr cvp cvn varp varn vcm_nb 0 cr_diff
+Xa_vl valp valn vlp vln vbn_nb vdd_nb 0 fext_amp
+Xa_vr varp varn vrp vrn vbn_nb vdd_nb 0 fext_amp
+Xmf_vl vlp vln vdd_nb vdd_nb 0 vdd_nb vdd_nb vdd_nb vdd_nb vcas_nb vdd_nb 0 mult
+Xmf_vr vrp vrn vdd_nb vdd_nb 0 vdd_nb vdd_nb vdd_nb vdd_nb vcas_nb vdd_nb 0 mult
 Xdly cvp cvn dp dn ld3 ld2 ld1 ld0 vbn vdd_rx 0 dly_line
 Xsum cvp cvn dp dn flp fln frp frn sump sumn c4 c3 c2 c1 c0 p4 p3 p2 p1 p0
 + fl4 fl3 fl2 fl1 fl0 fr4 fr3 fr2 fr1 fr0 vcas vcms vdd_rx 0 summer
