@@ -32,8 +32,9 @@ Xdut in ref outp outn vbn vdd 0 rx_in
 * Loads: the cursor multiplier (cells/mult.spice, code +15: every unit's cascode on), the delay
 * line's input (cells/dly_line.spice not yet written: a kit NMOS gate of ~20 fF a side, nfet W=4.8
 * L=0.5 in inversion; 16.8 fF at W=4 in a 1 GHz AC check, scaled), and two neighbours' cr_diff as
-* they are used, each into its FEXT gain stage (fext_amp) and FEXT multiplier at code +15. The multipliers' summing node is held
-* at 0.75*VDD by a source standing for the summer's load and CMFB; they run from vddb, so their
+* they are used, each into its FEXT gain stage (fext_amp) and FEXT multiplier at code +15. The
+* multipliers' summing node is held at 0.75*VDD by a source standing for the summer's load and
+* CMFB; they and the gain stages run from vddb, so their
 * current is not in rx_in_ma.
 Vsum sumx 0 {0.75*vdd}
 Xmc outp outn sumx sumx 0 vddb vddb vddb vddb vcas vddb 0 mult
