@@ -12,18 +12,24 @@ fext: the left neighbour's far-end crosstalk at the summing node and the left FE
 * Figures (this bench, schematic, one aggressor step a run; fext_left_pct / tap_lag_ps / tap_reach):
 *   first-built cr_diff (45 fF, 620 ohm):  tt 68.6% / 86 ps / 2.54   ss_hot 94.0% / 135 ps / 4.59
 *                                          ff_cold 47.7% / 57 ps / 1.67
-*   lead-lag cr_diff (cells/cr_diff.spice): tt 39.7% / 34 ps / 0.74   ss_hot 63.4% / 61 ps / 1.45
-*                                          ff_cold 67.3% / 16 ps / 0.44 (the code clips at +15)
+*   lead-lag cr_diff (R1 4.4 kohm) into the multiplier: tt 45.1% / 36 ps / 0.73 (code clips at +15)
+*                                          ss_hot 63.4% / 61 ps / 1.45   ff_cold 67.3% / 16 ps / 0.44
+*   lead-lag cr_diff (R1 2.2 kohm) and fext_amp (two degenerated stages), as in cells/lane.spice:
+*                                          tt 59.4% / 54 ps / 3.50 (best code 3.3)
+*                                          ss_hot 83.6% / 88 ps / 5.47 (best code 1.4)
+*                                          ff_cold 45.9% / 33 ps / 2.12 (best code 6.7)
+*   The full-scale tap now reaches 2x the FEXT's peak at every corner; the rms left after the best
+*   code misses 50% at tt and ss_hot because the tap comes late (advanced by its lag it would leave
+*   14% / 29% / 28%): the R x MIM network's delay moves with the corner while the channel does not.
 * The front end is the lane's (cells/lane.spice): the same cells, instanced and loaded as there, with
 * the lane's wire loads (Cw_lp/ln/rp/rn and Cw_cvp/cvn copied from it); the clock path and the demux
 * are left out, and the three slicers' clocks are held at VDD (evaluation: their input pairs' largest
 * gate load, as benches/summer.sp holds them), so that no clock kickback lands in the responses.
-* One load more than cells/lane.spice carries: in the bundle the victim's rx_in also feeds the
-* cr_diff of the lanes on either side (each differentiates this lane for its own FEXT tap), as the
-* neighbours' stages here feed theirs; without them the victim's path is faster than the neighbours'
-* (tt: 93 ps of tap lag with them, 104 without, first-built cr_diff). They are instanced here, each
-* into a FEXT multiplier whose summing node (in the other lane) is held at 0.75*VDD by a source, as
-* benches/rx_in.sp loads rx_in.
+* The victim's rx_in also feeds the FEXT paths of the lanes on either side (each differentiates this
+* lane for its own FEXT tap), as in cells/lane.spice; without them the victim's path is faster than
+* the neighbours' (tt: 93 ps of tap lag with them, 104 without, first-built cr_diff). Those paths'
+* multipliers have their summing node (in the other lane) tied to vdd_nb, as in the lane.
+*   run 2 passes through cr_diff and fext_amp as well (nodes: alp/aln between them, flp/fln after).
 .include ../cells/sst_drv.spice
 .include ../cells/rx_term.spice
 .include ../cells/vref_gen.spice
