@@ -45,8 +45,10 @@
 * crosstalk reflected from the victim's driver (Rout +20%), a broad lobe after the pulse that no
 * derivative follows (with a 50 ohm resistor in place of that driver, 69.6% fell to 57.1%, before
 * the neighbours had their own bias).
-* cr_tau_ps as benches/cr_diff.sp defines it (H's phase through 45 deg): the lead lifts the phase in
-* band, so the 20-40 ps window of a plain CR no longer describes it (figures in benches/cr_diff.sp).
+* cr_tau_ps as benches/cr_diff.sp defines it (H's phase through 45 deg) reads 22.6 / 29.1 / 17.4 ps
+* (tt / ss_hot / ff_cold, into fext_amp; 12.1 / 16.6 / 8.7 with R1 4.4 kohm into the multiplier):
+* the lead lifts the phase in band, so the 20-40 ps window of a plain CR does not describe it well.
+* Same bench: derivative constant 6.8 / 9.4 / 4.9 ps at 10 MHz, input load 43 / 48 / 38 fF a side.
 .subckt cr_diff inp inn outp outn vcm vss
 * series capacitors C0: MIM w=l=4.6 um (~45 fF with the kit's edge growth); the kit model carries no
 * bottom-plate capacitance (met3 plate ~21 um^2, under 1 fF to substrate)

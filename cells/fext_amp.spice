@@ -9,7 +9,8 @@
 * later at tt and 31 ps later at ss_hot (fext bench: 61% / 85% of the FEXT's rms left, from 45% /
 * 63%); the RC degeneration puts a zero on each stage's own output pole, so a stage adds gain with
 * little delay (one such stage: tap lag 37 ps against 36 without it, tt), and its lead tracks the
-* resistor x MIM corner in the same direction as cr_diff's lag. Two stages: one gave 1.9x.
+* resistor x MIM corner in the same direction as cr_diff's lag (too little to offset it: the figures
+* below). Two stages, since one gave 1.9x of reach and ff_cold needs 4.5x.
 * Unit stage (per side): input nfet_01v8_lvt W=24 L=0.15 on its own tail (vbn, the rx_in convention:
 *   L=0.5, ~50 uA per um of W at tt: W=14 -> ~0.7 mA), Rdeg between the two sources with a MIM
 *   across it, res_high_po load RL ~565 ohm to vdd.
@@ -18,10 +19,16 @@
 *   Output CM = VDD - RL*Itail: Itail from vbn ((VDD - Vgs)/Rref in bias_gen) times the res_high_po
 *   RL follows the resistor corner as in rx_in (drop ~0.40 V), so each stage's output sits at the
 *   next gate's 1.30-1.50 V (the second stage and the multiplier see the same CM as the first).
-*   Signal: cr_diff's output peaks at ~25 mV diff for a full aggressor edge (tt); ~0.15 V at the
-*   multiplier's input, inside both stages' linear range (Rdeg x Itail ~0.25 V).
-* Cost: 2 x 1.4 mA on vdd_rx a FEXT path, two paths a lane (left and right): ~5.6 mA, ~5 pJ/bit at
-*   1.8 V and 2 Gb/s (benches/fext_amp.sp prints the current per corner).
+*   Signal: for a full aggressor edge cr_diff's output peaks at 18 mV diff and the stage's output
+*   at 67 mV (benches/fext.sp, ff_cold), inside both stages' linear range (Rdeg x Itail ~0.19 V).
+* Cost: 2 x ~1.4 mA on vdd_rx a FEXT path, two paths a lane (left and right): 5.5 mA at tt, 9.8 mW,
+*   4.9 pJ/bit at 2 Gb/s (the lane was at 36.0 pJ/bit without it; limit 55).
+* benches/fext_amp.sp (schematic, driven through cr_diff, into the FEXT multiplier at +15;
+*   tt / ss_hot / ff_cold): gain at 10 MHz 2.94 / 2.70 / 2.78, at 1 GHz 3.48 / 3.43 / 3.06, peaking
+*   4.4 / 4.1 / 4.3 dB, current 2.73 / 2.06 / 3.57 mA, output CM 1.41 / 1.36 / 1.46 V, input load
+*   31 / 32 / 30 fF a side at 1 GHz.
+* benches/fext.sp with cr_diff (schematic; rms left after the best code / tap lag / reach):
+*   tt 59.4% / 54 ps / 3.50, ss_hot 83.6% / 88 ps / 5.47, ff_cold 45.9% / 33 ps / 2.12.
 
 * --- unit stage: one degenerated CML stage; ip/in input, op/on output (op - on = +A*(ip - in))
 .subckt fext_amp_stage ip in op on vbn vdd vss
