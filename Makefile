@@ -60,7 +60,8 @@ clean:
 # itself (it runs the model steps: switching neighbours, the trained FEXT codes), then on that run's
 # codes.txt and params.txt with fl = fr = 0, then with the neighbours quiet (held at '1'). Prints the
 # three eye heights and widths (and margins and bit errors) and writes build/xtalk_tt/record.txt,
-# failures too. About 30 CPU-minutes (three lane transients and one model run), one core.
+# failures too. About 40 CPU-minutes (three lane transients and one model run), one core; it needs what
+# `make` builds (the measurement programs and the model).
 XTALK_DIR := build/xtalk_tt
 LANE_TT := build/signoff/gwafir.sim.lane/spec/lane/tt
 # xtalk_case NAME ENV: one lane run at tt with the environment ENV; its figures into NAME.txt
@@ -70,7 +71,7 @@ define xtalk_case
 	  { echo "signoff_sim_exit = $$rc"; grep -E '^[a-z_0-9]+ = ' $(LANE_TT)/command.log; } > $(XTALK_DIR)/$(1).txt || true; \
 	  grep '^lane: ' $(LANE_TT)/command.log > $(XTALK_DIR)/$(1).notes || true
 endef
-xtalk_tt: tools
+xtalk_tt: all
 	rm -rf $(XTALK_DIR) && mkdir -p $(XTALK_DIR)
 	$(call xtalk_case,cancelled,)
 	@test -f $(LANE_TT)/model/codes.txt && cp $(LANE_TT)/model/codes.txt $(LANE_TT)/model/params.txt $(XTALK_DIR)/ \
