@@ -13,6 +13,10 @@
 #   4. the lane transient (benches/lane.sp), then: PRBS compare at the demux outputs, the summing-node
 #      eye, the data slicers' sampling margin about 0 V (DR14), energy and supply shares, DC levels
 #      (vref against the loaded mid-level, DR2), and the model's eye against the transistor eye.
+# Cost: 76 ns of lane transient (154 bits sent, 128 compared at the demux, 127 in the eye). Whole bench,
+# model steps included, on the schematic with the model's codes: 14.7 / 11.8 / 16.5 CPU-minutes at
+# tt / ss_hot / ff_cold (the characterisation 2.9-3.5 of them), measured on a shared 8-core machine
+# at a load of 12-18; the budget is 12.
 # Environment (from signoff): SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD.
 # Run by hand:  make lane CORNER=tt   (signoff sim signoff/gwafir.toml lane --corner tt)
 # Outside CI (make xtalk_tt) the same bench runs with:
