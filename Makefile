@@ -56,7 +56,9 @@ clean:
 # codes.txt and params.txt with fl = fr = 0, then with the neighbours quiet (held at '1'). Prints the
 # three eye heights and widths (and margins and bit errors) and writes build/xtalk_tt/record.txt,
 # failures too. About 40 CPU-minutes (three lane transients and one model run), one core; it needs what
-# `make` builds (the measurement programs and the model).
+# `make` builds (the measurement programs and the model). The record's `exit` is signoff sim's: the
+# two runs on earlier codes print no model_eye_error_pct (it is for the bench's own model run), so
+# their model_agreement row is unmeasured and signoff sim exits 1; their figures are still recorded.
 XTALK_DIR := build/xtalk_tt
 LANE_TT := build/signoff/gwafir.sim.lane/spec/lane/tt
 # xtalk_case NAME ENV: one lane run at tt with the environment ENV; its figures into NAME.txt
