@@ -39,3 +39,34 @@ schematic (ngspice on the kit's models) unless a note says otherwise. An open it
 | 2026-12-20 | demux | 19 of 36 bits wrong at ss_hot | The word register's load strobe gated straight from ck500/ck250 into 12 mux selects (~70 fF): ~90 ps left before the register sampled | The strobe registered (nor2, then a flop on ck, then buf_4): 0 errors in 108 checks |
 | 2026-12-20 | lane bench | No clock for the first 16 ns of the lane's transient | clk_rx's self-reference (a 52 ns low-pass of its pad) started at the DC point of a stopped clock, the pad's '0' | The bench starts it at the pad's running mean with .ic (0.795 VDD) |
 | 2026-12-20 | lane, ss_hot | 30 of 136 bits wrong with the tt clock-delay code (cd = 16) while the summing-node eye was open (152 mV, 0.92 UI) | The clock path's delay differs by corner: the sampling instant fell on the crossings | cd chosen for ss_hot (benches/lane_codes.txt); training will set it |
+| 2026-12-20 | mult | Narrow shared cascodes (0.25 um a unit) cut the cursor gain at ss_hot from 0.46 to 0.35 with no bandwidth gained | The cascode's higher Vgs dropped its source node 80 mV and pushed the input device towards triode | Shared cascode of 1 um a unit, in fingers |
+| 2026-12-20 | mult, summer | Shared cascodes with the floorplan's wire loads gave only 1.53 GHz at ss_hot (summer bench) | The input pole: ~250 ohm driver plus ~1.28 kohm swap switch into ~42 fF at the gates sat at 2.5-3 GHz | Input devices W=0.75 L=0.15 and a W=6 swap switch: the pole moves to ~4.8 GHz; 1.93 GHz at ss_hot |
+| 2026-12-20 | mult | Input devices W=0.5 L=0.15 gave a cursor gain of 0.40 at ss_hot | Short-channel threshold at minimum width | W=0.75 |
+| 2026-12-20 | mult_msb7 fault | Dropping one unit of the MSB stage was no longer caught by mult_monotonic (the 7-to-8 step still rose 5.9% of the mean step) | The 8-unit shared cascode runs at lower current density, ~0.8% more gain a unit | The planted stage of 7 has its cascode sized for 7, as a designer copying a 7-unit stage would draw it; the patch says so |
+| 2026-12-20 | slicer | Threshold pair starved (its source at 1.0 V instead of 0.49 V) | The preamp's tail node was named sb, like the SR latch's sb | Nets renamed spa/spb/spc |
+| 2026-12-20 | slicer | A PMOS input swap (es) cut the summer's bandwidth at ss_hot from 1.454 to 1.24 GHz, though the slicer's input capacitance at 1 GHz read 22 fF against 21 | ~4 kohm of switch in series with ~20 fF of gate: a lossy load near the summer's corner | es steers the preamp between a straight and a crossed pair under shared cascodes; nothing switches on the summing node. Judge slicer loading by the summer bench |
+| 2026-12-20 | slicer | Offset sigma 9.22 mV in 20 samples against 8 (slicer_os, tt) | The LVT latch NMOS at W=4 (~11 mV a device) and a preamp gain of only 1.3-1.5 | Latch W=8, threshold pair at four times the area, preamp gain 1.6-1.95: 7.53 mV |
+| 2026-12-20 | slicer | Clock to q 290 ps at ss_hot after shrinking the StrongARM | 170 ps of it was the output inverter chain | Pair W=8, tail W=16, stronger first-inverter PMOS and second-inverter NMOS: 242 ps |
+| 2026-12-20 | cr_diff | The FEXT tap lagged the FEXT by 104 ps and removed 15% of its rms while the CR's time constant (28.9 ps) sat in its window | The multiplier's input (~43 fF behind ~1 kohm of swap switch) hid an in-band time constant of ~50 ps behind a 45-degree point at 5.5 GHz; the FEXT leads a derivative by ~30 degrees | A lead section in cr_diff (fext bench: 39.7% left at tt), then a gain stage (below) |
+| 2026-12-20 | cr_diff | A 60 fF series capacitor cut rx_in's bandwidth at ss_hot to 2.38 GHz | Its load on rx_in | 45 fF kept, resistors scaled |
+| 2026-12-20 | lane | A slow ~0.8 mV step in the FEXT at the summing node | The neighbours' input stages shared the victim's vbn | The neighbours' stages on their own bias_gen on vdd_nb, as in the bundle |
+| 2026-12-20 | fext bench, lane | The victim's path was faster than the neighbours' | The victim's rx_in lacked the two neighbouring lanes' FEXT paths as loads | Added in the lane, the front end and the fext bench |
+| 2026-12-20 | cr_diff, fext_amp | With the lead section the FEXT tap's reach fell to 0.74 / 1.45 / 0.44 (tt / ss_hot / ff_cold) against 2, and at ff_cold the best code clipped at +15 | The passive lead section costs the gain the reach needs; the multiplier is budgeted at 2 mA | fext_amp: two RC-degenerated CML stages between cr_diff and the FEXT multiplier (reach 3.5 / 5.5 / 2.1); a plain CML stage made the tap 22-31 ps later (its 565 ohm into ~60 fF) |
+| 2026-12-20 | fext_amp | A wider pair (W=48) made the tap later (lag 63 ps) | Its 100 fF input slowed cr_diff's output node | W=24 kept |
+| 2026-12-20 | fext_amp | A cascoded stage's gain fell to 2.28 at ss_hot | No headroom under vcas | Cascode dropped |
+| 2026-12-20 | fext path | rms of the FEXT left after the best code 59.4% / 83.6% at tt / ss_hot against 50 (45.9% at ff_cold) | The path's delay follows the R x MIM corner (lag 33 / 54 / 88 ps) while the channel does not; advanced by its lag it would leave 14 / 29 / 28% | Open (pending): a 2-bit corner trim of cr_diff's R set by the logic |
+| 2026-12-20 | model bench (steps) | s_p came out with a -166 mV swing before its rise | A second tran in one ngspice session after altering the codes starts from the last run's end state | One process a code set, codes as deck parameters |
+| 2026-12-20 | model bench (clk) | The clock table had +56 and +9 ps steps around cd 8, 16, 24 | The code was stepped inside one transient; clk_dly's code nets had not settled | One run a code |
+| 2026-12-20 | model bench (dc) | 53 CPU-s at ff_cold for the DC levels | KLU, and solving from another code set's solution | A fresh operating point a code set, on the sparse solver |
+| 2026-12-20 | model | A 2.4 UI clock-delay table showed cd 11-31 closed on a 0.96 UI eye | The sampling lag search started at -2 bits, so clock delays past 2 UI never looked back to their bit | Search from -floor(phi/T); tests with a clock 3 UI longer |
+| 2026-12-20 | model, logic | Training timed out in LEVEL at 41,100 words with vr pinned at 0 | A flat vref table (the trim not yet built): the offset loop had nothing to move | The vref trim (vref_gen vr) characterised into the model |
+| 2026-12-20 | logic | LEVEL ran to its time-out (behavioural bundle) | All 16 lanes' t and vr had to rest at once, and with the post-cursor uncancelled the SS-LMS median wandered across the gap between '1' levels | p trained in LEVEL; only a loop pinned at a rail fails at the time-out |
+| 2026-12-20 | logic | False fext_reach: some FEXT taps ran to +/-15 | Every lane sends a phase of the same PRBS7 and a transition sequence is itself another phase (b[n+1]^b[n] = b[n+7]), so some neighbours handed the regressor the victim's own bits | FEXT taps update only where the victim bit holds across both boundaries; lane phases 37 bits apart |
+| 2026-12-20 | logic | The load search landed 2-4 codes off | A one-sided tail count depended on where the frozen cursor's dither had left the '1' level | Both tails counted |
+| 2026-12-20 | logic | Paths of 18 ns against 8 ns (Yosys and OpenROAD estimate at the slow corner) | Chained 8-sample sums, popcounts and high-fanout controls | Pipeline stages, registered controls, a reset synchroniser a lane |
+| 2026-12-20 | logic | t cycled between two codes and c ended at 10-15 (logic bench, ladder step of 1.9 cursor codes) | The case's cursor code was 2x too big (3.8 codes a ladder step), then no hysteresis at a 1.9-code step | Case mended in make_params.sh; a reversal of t needs the mean of c half a code beyond the band |
+| 2026-12-20 | logic | vr ended 2 codes off nominal with -8 mV on the error slicer | vr and c swing together and LEVEL froze vr mid-swing | vr takes its window mean at the end of LEVEL |
+| 2026-12-20 | logic | FEXT taps zeroed after FINAL's clock sweep | The neighbours' checkers re-lock a few words after the sweep, and an unlocked aggressor zeroes the tap | Taps held 64 words after the sweep |
+| 2026-12-20 | logic | fext_reach never raised with coupling 2x beyond the tap's reach | The architecture's rule (>= 75% outward over 1,024 updates) sees 51-72%; counting the two boundaries apart raised a false flag at skew 0 from the PRBS7 phases' pattern bias | Open (pending): a flag rule on the residue's size |
+| 2026-12-20 | lane bench | The neighbours' edges left the TX pads 174 / 206 / 134 ps ahead of the victim's (tt / ss_hot / ff_cold) | Their sources were aligned with the victim driver's input, so its delay skewed them (DR12) | Neighbours timed at the TX pads from a short TX transient, then skewed by the model's worst skew |
+| 2026-12-20 | lane bench | "command not found" partway through a run | The script was edited while bash read it | The body is one function, read whole before it runs |
