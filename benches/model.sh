@@ -2,7 +2,8 @@
 # The `model` bench (a signoff command bench): characterises the lane's blocks on the schematic at
 # the corner signoff gives, writes the model's parameter file params.txt in the run folder, checks
 # the model's responses against one transistor front-end transient, then trains on the model
-# (build/model/gwafir_model train --params params.txt --codes-out codes.txt).
+# (build/model/gwafir_model train --params params.txt --codes-out codes.txt; its training trace and
+# the quiet, uncancelled and cancelled eyes go to training.dat and xtalk_eye.dat for doc/plots/).
 # Prints the measured figures and the model's as `name = value` lines; exits non-zero when a
 # simulation, a measurement, the front-end check or the model fails.
 # Environment (from signoff): SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST,
@@ -327,7 +328,7 @@ if [ ! -x "$model" ]; then
   echo "model: $model is not built (the bit-by-bit model, model/); params.txt is written, training did not run" >&2
   exit 1
 fi
-if ! "$model" train --params params.txt --codes-out codes.txt > model.log 2> model.err; then
+if ! "$model" train --params params.txt --codes-out codes.txt --trace training.dat --eyes xtalk_eye.dat > model.log 2> model.err; then
   echo "model: gwafir_model train failed at $corner:" >&2; tail -5 model.err >&2; exit 1
 fi
 [ -s codes.txt ] || fail "gwafir_model wrote no codes.txt"
