@@ -8,6 +8,9 @@
 #   make channel       the channel model's bench (S21, FEXT, Rdc, pulse response) in build/channel
 #   make plots         the committed PNG plots in doc/ (gnuplot scripts in doc/plots/), from a channel
 #                      run and a lane run
+#   make crossed       each block's bench at the crossed corners, recorded in doc/crossed.md (outside CI)
+#   make sweep         summer, mult and lane at sf, fs, ss cold and ff hot, and the CR slip (DR9),
+#                      recorded in doc/sweep.md (outside CI; LANE=0 leaves the lane out)
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -51,6 +54,17 @@ LANE_RUN ?= build/signoff/gwafir.sim.lane/spec/lane/tt
 plots: channel
 	gnuplot -e "datafile='build/channel/benches/channel_s21.txt'" doc/plots/channel_loss.gp
 	gnuplot -e "datafile='$(LANE_RUN)/lane.wave'; runname='lane bench, tt, schematic'" doc/plots/eye.gp
+
+# ---- crossed corners and the corner sweep (architecture sect. 8, DR19): records, outside CI.
+# Corners in benches/corners.toml (outside signoff/, so CI's signoff run does not take them); at most
+# two simulations at once. A run that fails is recorded as a failure and the target then fails.
+.PHONY: crossed sweep
+crossed: tools
+	bash benches/crossed.sh
+
+LANE ?= 1
+sweep: tools
+	LANE=$(LANE) bash benches/sweep.sh
 
 clean:
 	rm -rf build

@@ -1,0 +1,149 @@
+#!/usr/bin/env bash
+# The corner sweep of DR19 (architecture sect. 8), outside CI (make sweep), recorded in doc/sweep.md:
+#  1. the summer's blocks: the `summer` and `mult` benches (one sample) at the skewed MOS corners sf
+#     and fs, hot (125 C, 1.71 V) and cold (-40 C, 1.89 V), and at ss cold and ff hot with the
+#     resistors and capacitors at the MOS corner's side (corners in benches/corners.toml);
+#  2. the `lane` bench at the same corners (it takes the codes that the logic trained on the model at
+#     that corner; LANE=0 leaves it out, and the record says so);
+#  3. the CR slip of DR9 as a sweep case: in a scratch copy of the tree under build/sweep/, the
+#     cr_diff series capacitors ten times too small (w and l each / sqrt(10)); the `cr_diff` bench,
+#     and the `model` bench where the configuration has one, on the copy and on the tree at tt, and
+#     what moved.
+# Usage: benches/sweep.sh [--no-run]   (from the project's root; `make` first)
+# Environment: LANE=0|1 (default 1), JOBS=1|2 (default 2), SLIP_CORNER (default tt).
+# Exit status: 0 when every run made gave its figures, 1 when one failed, 2 on bad usage.
+set -uo pipefail
+
+root=$(pwd)
+corners="s_sf_hot s_sf_cold s_fs_hot s_fs_cold s_ss_cold s_ff_hot"
+config=benches/corners.toml
+record=doc/sweep.md
+out=$root/build/sweep
+lane=${LANE:-1}
+jobs=${JOBS:-2}
+slip_corner=${SLIP_CORNER:-tt}
+do_run=1
+case ${1:-} in
+  --no-run) do_run=0 ;;
+  "") ;;
+  *) echo "sweep: unknown argument '$1' (usage: benches/sweep.sh [--no-run])" >&2; exit 2 ;;
+esac
+[[ $lane =~ ^[01]$ ]] || { echo "sweep: LANE takes 0 or 1, not '$lane'" >&2; exit 2; }
+[ -x benches/crossed.sh ] && [ -f "$config" ] || { echo "sweep: run from the project's root" >&2; exit 2; }
+noflag=(); [ "$do_run" = 0 ] && noflag=(--no-run)
+failed=0
+mkdir -p "$out"
+
+# ---- 1. summer and mult at the sweep corners
+benches/crossed.sh --config "$config" --corners "$corners" --benches "summer mult" --jobs "$jobs" \
+  --runs "$out/blocks" --record "$out/blocks.md" --table-only "${noflag[@]}" || failed=1
+
+# ---- 2. the lane at the sweep corners
+if [ "$lane" = 1 ]; then
+  benches/crossed.sh --config "$config" --corners "$corners" --benches lane --jobs 1 \
+    --runs "$out/lane" --record "$out/lane.md" --table-only "${noflag[@]}" || failed=1
+else
+  {
+    echo "Not made (LANE=0): the \`lane\` bench at $(echo $corners | sed 's/ /, /g')."
+  } > "$out/lane.md"
+fi
+
+# ---- 3. the CR slip (DR9): the cr_diff capacitors ten times too small, in a scratch copy
+slip=$out/crslip
+has_model=0
+grep -Eq '^name *= *"model"' signoff/gwafir.toml && has_model=1
+slip_benches="cr_diff"; [ "$has_model" = 1 ] && slip_benches="cr_diff model"
+if [ "$do_run" = 1 ]; then
+  rm -rf "$slip" && mkdir -p "$slip/tree"
+  # the working tree without its build/ and .git, then its own build of the tools (and the model)
+  tar -C "$root" --exclude=./build --exclude=./.git -cf - . | tar -C "$slip/tree" -xf -
+  f=$slip/tree/cells/cr_diff.spice
+  # every MIM of the block: w and l each divided by sqrt(10), so the area is a tenth
+  awk '{ if (tolower($0) ~ /^x[^ ]* .*sky130_fd_pr__cap_mim_m3_[12]/) {
+           for (i = 1; i <= NF; i++) if ($i ~ /^[wl]=[0-9.]+$/) { split($i, kv, "=")
+             $i = sprintf("%s=%.3f", kv[1], kv[2] / sqrt(10)); n++ } }
+         print }
+       END { if (n < 2) exit 1 }' "$root/cells/cr_diff.spice" > "$f" ||
+    { echo "sweep: found no MIM's w and l in cells/cr_diff.spice to shrink" >&2; exit 1; }
+  diff "$root/cells/cr_diff.spice" "$f" > "$slip/slip.diff"
+  make -C "$slip/tree" > "$slip/make.log" 2>&1 || { echo "sweep: make failed in the scratch copy; see $slip/make.log" >&2; exit 1; }
+fi
+# the same benches on the tree and on the copy
+benches/crossed.sh --config "$config" --corners "$slip_corner" --benches "$slip_benches" --jobs "$jobs" \
+  --runs "$slip/base" --record "$slip/base.md" --table-only "${noflag[@]}" || failed=1
+[ -d "$slip/tree" ] || { echo "sweep: no scratch copy in $slip/tree (run without --no-run)" >&2; exit 1; }
+( cd "$slip/tree" && benches/crossed.sh --config "$config" --corners "$slip_corner" --benches "$slip_benches" \
+    --jobs "$jobs" --runs "$slip/slipped" --record "$slip/slipped.md" --table-only "${noflag[@]}" ) || failed=1
+
+# figures of one run: every 'name = number' line its bench printed (first of each name), from its log
+figures() { local log=$1/spec/$2/$slip_corner/run.log
+            [ -f "$log" ] || return 0
+            grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+]?[0-9.]+([eE][-+]?[0-9]+)?$' "$log" |
+              awk '!($1 in s) { s[$1] = 1; print $1, $NF }'; }
+moved() {
+  local b=$1 base_dir=$slip/base/$1/$slip_corner slip_dir=$slip/slipped/$1/$slip_corner
+  echo "| figure | tree | CR capacitors / 10 | ratio |"
+  echo "|---|---|---|---|"
+  join -a1 -a2 -e none -o 0,1.2,2.2 <(figures "$base_dir" "$b" | sort) <(figures "$slip_dir" "$b" | sort) |
+    awk '{ r = ($2 != "none" && $3 != "none" && $2 + 0 != 0) ? sprintf("%.3g", $3 / $2) : "-"
+           printf "| %s | %s | %s | %s |\n", $1, $2, $3, r }'
+}
+
+{
+  echo "# Corner sweep (DR19): the summer's skewed MOS corners, and the CR slip"
+  echo
+  echo "Written by \`benches/sweep.sh\` (\`make sweep\`) from the runs it made; regenerate it, do not edit it."
+  echo "Each run is \`signoff sim $config BENCH --corner CORNER --samples 0\` on the schematics (ngspice, the"
+  echo "kit's models at the corner), one sample, no mismatch. Run names are \`BENCH/CORNER\`, kept in"
+  echo "\`build/sweep/\` (blocks/, lane/, crslip/)."
+  echo
+  echo "Corners (from \`$config\`):"
+  echo
+  for c in $corners; do
+    awk -v c="$c" '/^\[\[corner\]\]/ {inb=0} $0 ~ "^name *= *\"" c "\"" {inb=1; next}
+                   inb && /^(process|vdd|temp|res|cap) *=/ {gsub(/[" ]/, ""); s = s " " $0}
+                   END {print "- `" c "`:" s (s ~ /res=/ ? "" : " res=typical cap=typical")}' "$config"
+  done
+  echo
+  echo "## The summer and its multipliers"
+  echo
+  cat "$out/blocks.md"
+  echo
+  echo "## The lane"
+  echo
+  cat "$out/lane.md"
+  echo
+  echo "## The CR slip (DR9): the cr_diff series capacitors ten times too small"
+  echo
+  echo "A scratch copy of the tree (\`build/sweep/crslip/tree\`) with each MIM of \`cells/cr_diff.spice\`"
+  echo "at w/sqrt(10) by l/sqrt(10) (its diff against the tree is below); the benches at \`$slip_corner\`."
+  echo
+  echo '```'
+  cat "$slip/slip.diff" 2>/dev/null || echo "(no diff: the copy was not made)"
+  echo '```'
+  echo
+  for b in $slip_benches; do
+    echo "\`$b\` at \`$slip_corner\`, the tree against the copy (figures as the bench prints them):"
+    echo
+    moved "$b"
+    echo
+  done
+  if [ "$has_model" = 0 ]; then
+    echo "Not made: the \`model\` bench on the copy; this tree's configuration has no \`model\` bench yet."
+    echo
+  fi
+  echo "Row lines of the same runs, the tree:"
+  echo
+  cat "$slip/base.md"
+  echo
+  echo "and the copy:"
+  echo
+  cat "$slip/slipped.md"
+  # the hand-written findings below the tables are kept from the last record
+  if [ -f "$record" ] && grep -q '^## Findings' "$record"; then
+    echo
+    sed -n '/^## Findings/,$p' "$record"
+  fi
+} > "$record.tmp" && mv "$record.tmp" "$record"
+echo "sweep: wrote $record"
+exit $failed
