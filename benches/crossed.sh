@@ -15,6 +15,7 @@
 #   --title TEXT      the record's first line
 #   --table-only      write the tables alone (for a record that another script assembles)
 #   --no-run          write the record from the runs already in --runs
+#   --also "b.n ..."  figures of bench b that no row judges, shown as well (each run's log, first value)
 # Two runs of one bench never overlap (signoff sim keeps one folder a bench): each job takes a bench
 # through every corner in turn, and at most --jobs benches run at once.
 # Exit status: 0 when every run gave its rows (met or missed), 1 when a run failed, 2 on bad usage.
@@ -29,6 +30,7 @@ record=doc/crossed.md
 title="Crossed corners: each block's bench at the crossings of the specification's ranges"
 table_only=0
 do_run=1
+also=""
 
 die() { echo "crossed: $*" >&2; exit 2; }
 while [ $# -gt 0 ]; do
@@ -42,6 +44,7 @@ while [ $# -gt 0 ]; do
     --title) title=${2:?}; shift 2 ;;
     --table-only) table_only=1; shift ;;
     --no-run) do_run=0; shift ;;
+    --also) also=${2:?}; shift 2 ;;
     -h|--help) sed -n '2,20p' "$0"; exit 0 ;;
     *) die "unknown argument '$1' (see --help)" ;;
   esac
@@ -154,6 +157,13 @@ for b in $benches; do
         } else if (word == "missed") word = "**missed**"
         printf "%s\t%s\t%s\t%s\t%s, %s%s\t%s\n", b, name, lim, c, val, word, note, from
       }' >> "$cells"
+    # figures that no row judges, asked for by name: a name the run did not print is shown as such
+    for bn in $also; do
+      [ "${bn%%.*}" = "$b" ] || continue
+      n=${bn#*.}
+      v=$(grep -E "^$n *= *[-+]?[0-9.]+([eE][-+]?[0-9]+)?$" "$out/spec/$b/$c/run.log" 2>/dev/null | head -1 | awk '{print $NF}')
+      printf '%s\t%s\tno row\t%s\t%s\tschematic\n' "$b" "$n" "$c" "$(if [ -n "$v" ]; then printf '%.5g, no row' "$v"; else echo "not printed"; fi)" >> "$cells"
+    done
   done
 done
 

@@ -35,8 +35,11 @@ failed=0
 mkdir -p "$out"
 
 # ---- 1. summer and mult at the sweep corners
+# (with the summer's figures that no row judges: its cursor gain, the sum CM at all +15 and all 0 (DR1),
+# and its supply at all +15)
 benches/crossed.sh --config "$config" --corners "$corners" --benches "summer mult" --jobs "$jobs" \
-  --runs "$out/blocks" --record "$out/blocks.md" --table-only "${noflag[@]}" || failed=1
+  --runs "$out/blocks" --record "$out/blocks.md" --table-only "${noflag[@]}" \
+  --also "summer.cursor_gain_15 summer.sum_cm_all15_v summer.sum_cm_all0_v summer.summer_supply_all15_ma" || failed=1
 
 # ---- 2. the lane at the sweep corners
 if [ "$lane" = 1 ]; then
