@@ -41,6 +41,12 @@ benches/crossed.sh --config "$config" --corners "$corners" --benches "summer mul
   --runs "$out/blocks" --record "$out/blocks.md" --table-only "${noflag[@]}" \
   --also "summer.cursor_gain_15 summer.sum_cm_all15_v summer.sum_cm_all0_v summer.summer_supply_all15_ma" || failed=1
 
+# ---- 1b. the summer at hot, low supply: each MOS corner against typical, low and high passives
+hmat=""; for m in tt ss ff sf fs; do for r in typ low high; do hmat="$hmat h_${m}_$r"; done; done
+benches/crossed.sh --config "$config" --corners "${hmat# }" --benches summer --jobs 1 \
+  --runs "$out/hot" --record "$out/hot.md" --table-only "${noflag[@]}" \
+  --also "summer.cursor_gain_15 summer.sum_cm_all15_v" || failed=1
+
 # ---- 2. the lane at the sweep corners
 if [ "$lane" = 1 ]; then
   benches/crossed.sh --config "$config" --corners "$corners" --benches lane --jobs 1 \
@@ -112,6 +118,29 @@ moved() {
   echo
   cat "$out/blocks.md"
   echo
+  echo "## The summer at hot, low supply: MOS corner against passives"
+  echo
+  echo "125 C and 1.71 V at every corner below; \`h_M_R\` is MOS corner M with resistors and capacitors R"
+  echo "(typ: typical). Below the tables, the same figures as a matrix."
+  echo
+  cat "$out/hot.md"
+  echo
+  for fig in summer_bw:bw_ghz cursor_gain_15:cursor_gain_15; do
+    echo "\`${fig%%:*}\` (summer, 125 C, 1.71 V; rows MOS corner, columns passives):"
+    echo
+    echo "| MOS | typ | low | high |"
+    echo "|---|---|---|---|"
+    for m in tt ss ff sf fs; do
+      printf '| %s |' "$m"
+      for r in typ low high; do
+        log=$out/hot/summer/h_${m}_$r/spec/summer/h_${m}_$r/run.log
+        v=$(grep -E "^${fig#*:} *= *[-+]?[0-9.]" "$log" 2>/dev/null | awk '{print $NF}' | sort -g | head -1)
+        printf ' %s |' "${v:-no figure}"
+      done
+      echo
+    done
+    echo
+  done
   echo "## The lane"
   echo
   cat "$out/lane.md"
