@@ -8,7 +8,8 @@
 # Usage: benches/crossed.sh [options]            (from the project's root; `make` first)
 #   --config FILE     configuration with the corners     (default benches/corners.toml)
 #   --corners "A B"   corners, in the record's column order (default: the four crossings)
-#   --benches "a b"   benches                             (default: each block's bench)
+#   --benches "a b"   benches                             (default: each block's bench, and the
+#                                                         FEXT canceller's `fext` where configured)
 #   --jobs N          simulations at once, 1 or 2         (default 2)
 #   --runs DIR        where each run's output is kept     (default build/crossed)
 #   --record FILE     the record written                  (default doc/crossed.md)
@@ -29,6 +30,7 @@ runs=build/crossed
 record=doc/crossed.md
 title="Crossed corners: each block's bench at the crossings of the specification's ranges"
 table_only=0
+benches_given=0
 do_run=1
 also=""
 
@@ -37,7 +39,7 @@ while [ $# -gt 0 ]; do
   case $1 in
     --config) config=${2:?}; shift 2 ;;
     --corners) corners=${2:?}; shift 2 ;;
-    --benches) benches=${2:?}; shift 2 ;;
+    --benches) benches=${2:?}; benches_given=1; shift 2 ;;
     --jobs) jobs=${2:?}; shift 2 ;;
     --runs) runs=${2:?}; shift 2 ;;
     --record) record=${2:?}; shift 2 ;;
@@ -53,6 +55,7 @@ done
 [ -f "$config" ] || die "no configuration $config (run from the project's root)"
 [ -n "${corners// }" ] || die "no corners"
 [ -n "${benches// }" ] || die "no benches"
+[ "$benches_given" = 0 ] && grep -Eq '^name *= *"fext"' signoff/gwafir.toml 2>/dev/null && benches="$benches fext"
 # the corners of the configuration and of the files it includes
 config_files() { local f=$1 inc; echo "$f"
                  for inc in $(sed -n 's/^include *= *"\(.*\)".*/\1/p' "$f"); do
@@ -95,7 +98,7 @@ export config corners runs
 if [ "$do_run" = 1 ]; then
   mkdir -p "$runs"
   # the longest benches start first, so that the two jobs end together; the record keeps --benches' order
-  slow="mult slicer demux clk_buf clk_dly lane model"
+  slow="mult slicer demux clk_buf clk_dly fext lane model"
   { for b in $slow; do [[ " $benches " == *" $b "* ]] && echo "$b"; done
     for b in $benches; do [[ " $slow " == *" $b "* ]] || echo "$b"; done; } |
     xargs -P "$jobs" -I{} bash -c 'run_bench "$@"' _ {}
@@ -120,10 +123,11 @@ for b in $benches; do
     if [ "$nrows" = 0 ]; then
       # a bench that no row judges (bias_gen): its printed figures, each as a row without a limit;
       # with no 'name = number' line at all it is a failure
-      log=$out/spec/$b/$c/run.log
-      if [ -n "$summary" ] && [ -f "$log" ] && grep -Eq '^[A-Za-z_][A-Za-z0-9_]* *= *[-+]?[0-9.]+([eE][-+]?[0-9]+)?$' "$log" \
+      # (the deck's log, then its post step's)
+      logs=$(ls "$out/spec/$b/$c/run.log" "$out/spec/$b/$c/post.log" 2>/dev/null)
+      if [ -n "$summary" ] && [ -n "$logs" ] && cat $logs | grep -Eq '^[A-Za-z_][A-Za-z0-9_]* *= *[-+]?[0-9.]+([eE][-+]?[0-9]+)?$' \
          && ! grep -q 'failed\|no line' <<< "$summary"; then
-        grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+]?[0-9.]+([eE][-+]?[0-9]+)?$' "$log" |
+        cat $logs | grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+]?[0-9.]+([eE][-+]?[0-9]+)?$' |
           awk -v b="$b" -v c="$c" '{ n = $1; v = $NF; if (!(n in seen)) { seen[n] = 1
                                        printf "%s\t%s\t%s\t%s\t%.5g, no row\t%s\n", b, n, "no row", c, v, "schematic" } }' >> "$cells"
       else
@@ -161,7 +165,8 @@ for b in $benches; do
     for bn in $also; do
       [ "${bn%%.*}" = "$b" ] || continue
       n=${bn#*.}
-      v=$(grep -E "^$n *= *[-+]?[0-9.]+([eE][-+]?[0-9]+)?$" "$out/spec/$b/$c/run.log" 2>/dev/null | head -1 | awk '{print $NF}')
+      v=$(cat "$out/spec/$b/$c/run.log" "$out/spec/$b/$c/post.log" 2>/dev/null |
+          grep -E "^$n *= *[-+]?[0-9.]+([eE][-+]?[0-9]+)?$" | head -1 | awk '{print $NF}')
       printf '%s\t%s\tno row\t%s\t%s\tschematic\n' "$b" "$n" "$c" "$(if [ -n "$v" ]; then printf '%.5g, no row' "$v"; else echo "not printed"; fi)" >> "$cells"
     done
   done

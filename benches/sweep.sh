@@ -59,9 +59,13 @@ fi
 
 # ---- 3. the CR slip (DR9): the cr_diff capacitors ten times too small, in a scratch copy
 slip=$out/crslip
-has_model=0
+# cr_diff's own bench; the FEXT canceller's bench (DR23) and the model's where the configuration has them
+has_model=0; has_fext=0
 grep -Eq '^name *= *"model"' signoff/gwafir.toml && has_model=1
-slip_benches="cr_diff"; [ "$has_model" = 1 ] && slip_benches="cr_diff model"
+grep -Eq '^name *= *"fext"' signoff/gwafir.toml && has_fext=1
+slip_benches="cr_diff"
+[ "$has_fext" = 1 ] && slip_benches="$slip_benches fext"
+[ "$has_model" = 1 ] && slip_benches="$slip_benches model"
 if [ "$do_run" = 1 ]; then
   rm -rf "$slip" && mkdir -p "$slip/tree"
   # the working tree without its build/ and .git, then its own build of the tools (and the model)
@@ -85,9 +89,10 @@ benches/crossed.sh --config "$config" --corners "$slip_corner" --benches "$slip_
     --jobs "$jobs" --runs "$slip/slipped" --record "$slip/slipped.md" --table-only "${noflag[@]}" ) || failed=1
 
 # figures of one run: every 'name = number' line its bench printed (first of each name), from its log
-figures() { local log=$1/spec/$2/$slip_corner/run.log
-            [ -f "$log" ] || return 0
-            grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+]?[0-9.]+([eE][-+]?[0-9]+)?$' "$log" |
+# (the deck's log, then its post step's)
+figures() { local d=$1/spec/$2/$slip_corner
+            cat "$d/run.log" "$d/post.log" 2>/dev/null |
+              grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+]?[0-9.]+([eE][-+]?[0-9]+)?$' |
               awk '!($1 in s) { s[$1] = 1; print $1, $NF }'; }
 moved() {
   local b=$1 base_dir=$slip/base/$1/$slip_corner slip_dir=$slip/slipped/$1/$slip_corner
@@ -160,6 +165,10 @@ moved() {
     moved "$b"
     echo
   done
+  if [ "$has_fext" = 0 ]; then
+    echo "Not made: the \`fext\` bench on the copy; this tree's configuration has no \`fext\` bench."
+    echo
+  fi
   if [ "$has_model" = 0 ]; then
     echo "Not made: the \`model\` bench on the copy; this tree's configuration has no \`model\` bench yet."
     echo

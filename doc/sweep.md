@@ -105,6 +105,8 @@ at w/sqrt(10) by l/sqrt(10) (its diff against the tree is below); the benches at
 | cr_tau_ps | 28.8863 | 6.2141 | 0.215 |
 | f45 | 5.509706e+09 | 2.561191e+10 | 4.65 |
 
+Not made: the `fext` bench on the copy; this tree's configuration has no `fext` bench.
+
 Not made: the `model` bench on the copy; this tree's configuration has no `model` bench yet.
 
 Row lines of the same runs, the tree:
@@ -152,7 +154,7 @@ Written by hand from the runs above (2026-12-20, this tree before the afternoon'
 - The cursor gain at +15 is lowest at the hot low-supply corners: 0.421 at `s_fs_hot`, 0.452 at
   `s_ff_hot`, 0.481 at `s_sf_hot`, against 0.46 at ss_hot and 0.54 at tt. The hot matrix above
   (summer alone, 125 C, 1.71 V) separates the causes. Passives: low resistors cost 5-6% of gain and
-  high ones add 4-5% (with gm.Rdeg near 1, RL/(Rdeg + 1/gm) falls with R), while the bandwidth moves
+  high ones add 4-5% (fs: -4.9%, +3.8%) (with gm.Rdeg near 1, RL/(Rdeg + 1/gm) falls with R), while the bandwidth moves
   the other way by 6-8%. MOS: the PMOS sets the gain more than the NMOS does: fs (slow PMOS) is
   lowest and sf highest, 0.421 against 0.481 at typical passives; a fast NMOS lowers it a little
   (fs below ss, ff below sf), which suggests that the load's PMOS (bleeds, CMFB) rather than the
