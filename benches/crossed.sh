@@ -125,7 +125,7 @@ for b in $benches; do
       # with no 'name = number' line at all it is a failure
       # (the deck's log, then its post step's)
       logs=$(ls "$out/spec/$b/$c/run.log" "$out/spec/$b/$c/post.log" 2>/dev/null)
-      if [ -n "$summary" ] && [ -n "$logs" ] && cat $logs | grep -Eq '^[A-Za-z_][A-Za-z0-9_]* *= *[-+]?[0-9.]+([eE][-+]?[0-9]+)?$' \
+      if [ -n "$summary" ] && [ -n "$logs" ] && grep -Eqh '^[A-Za-z_][A-Za-z0-9_]* *= *[-+]?[0-9.]+([eE][-+]?[0-9]+)?$' $logs \
          && ! grep -q 'failed\|no line' <<< "$summary"; then
         cat $logs | grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+]?[0-9.]+([eE][-+]?[0-9]+)?$' |
           awk -v b="$b" -v c="$c" '{ n = $1; v = $NF; if (!(n in seen)) { seen[n] = 1
