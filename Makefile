@@ -4,7 +4,6 @@
 #   make lane CORNER=tt   the transistor lane at one corner (signoff sim; prints every lane figure)
 #   make bench B=NAME CORNER=tt   any bench of signoff/gwafir.toml at one corner
 #   make check         test, then `signoff run` on each configuration in signoff/, then the pending list
-#   make cells         regenerate the generated cells (ladder, clk_dly, mult) from cells/gen/*.cpp
 #   make channel       the channel model's bench (S21, FEXT, Rdc, pulse response) in build/channel
 #   make plots         the committed PNG plots in doc/ (gnuplot scripts in doc/plots/), from a channel
 #                      run and a lane run
@@ -14,7 +13,7 @@
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tools test lane bench check signoff plots clean cells gencheck channel
+.PHONY: all tools test lane bench check signoff plots clean channel
 all: tools
 
 tools:
@@ -23,11 +22,7 @@ tools:
 test: tools
 	$(MAKE) -C tools test
 
-cells:
-	$(MAKE) -C cells/gen cells
 
-gencheck:
-	$(MAKE) -C cells/gen check
 
 lane: tools
 	signoff sim signoff/gwafir.toml lane --corner $(CORNER)
@@ -68,3 +63,42 @@ sweep: tools
 
 clean:
 	rm -rf build
+
+# ---- Outside CI: the crosstalk record at tt (DR12, DR23) -------------------------------------------
+# The transistor lane at tt three times at the model's worst neighbour skew: first the `lane` bench
+# itself (it runs the model steps: switching neighbours, the trained FEXT codes), then on that run's
+# codes.txt and params.txt with fl = fr = 0, then with the neighbours quiet (held at '1'). Prints the
+# three eye heights and widths (and margins and bit errors) and writes build/xtalk_tt/record.txt,
+# failures too. About 30 CPU-minutes (three lane transients and one model run), one core.
+XTALK_DIR := build/xtalk_tt
+LANE_TT := build/signoff/gwafir.sim.lane/spec/lane/tt
+# xtalk_case NAME ENV: one lane run at tt with the environment ENV; its figures into NAME.txt
+define xtalk_case
+	@echo "== lane at tt: $(1)"
+	@rc=0; $(2) signoff sim signoff/gwafir.toml lane --corner tt > $(XTALK_DIR)/$(1).log 2>&1 || rc=$$?; \
+	  { echo "signoff_sim_exit = $$rc"; grep -E '^[a-z_0-9]+ = ' $(LANE_TT)/command.log; } > $(XTALK_DIR)/$(1).txt || true; \
+	  grep '^lane: ' $(LANE_TT)/command.log > $(XTALK_DIR)/$(1).notes || true
+endef
+xtalk_tt: tools
+	rm -rf $(XTALK_DIR) && mkdir -p $(XTALK_DIR)
+	$(call xtalk_case,cancelled,)
+	@test -f $(LANE_TT)/model/codes.txt && cp $(LANE_TT)/model/codes.txt $(LANE_TT)/model/params.txt $(XTALK_DIR)/ \
+	  || { echo "xtalk_tt: the lane bench left no model/codes.txt; see $(XTALK_DIR)/cancelled.log"; exit 1; }
+	$(call xtalk_case,uncancelled,GWAFIR_LANE_CODES=$(abspath $(XTALK_DIR)/codes.txt) GWAFIR_LANE_PARAMS=$(abspath $(XTALK_DIR)/params.txt) GWAFIR_LANE_FEXT=zero)
+	$(call xtalk_case,quiet,GWAFIR_LANE_CODES=$(abspath $(XTALK_DIR)/codes.txt) GWAFIR_LANE_PARAMS=$(abspath $(XTALK_DIR)/params.txt) GWAFIR_LANE_NEIGHBOURS=quiet)
+	@{ echo "# gwafir crosstalk record at tt (make xtalk_tt): the transistor lane (schematic) at the model's"; \
+	   echo "# worst neighbour skew, $$(date -u +%Y-%m-%dT%H:%MZ), $$(git rev-parse --short HEAD 2>/dev/null || echo 'no git')$$(git diff --quiet 2>/dev/null || echo ' (uncommitted changes)')"; \
+	   echo "# codes (model, tt):"; grep -v '^#' $(XTALK_DIR)/codes.txt | sed 's/^/#   /'; \
+	   printf '%-12s %8s %14s %13s %14s %11s %14s\n' case exit eye_height_mv eye_width_ui eye_margin_mv bit_errors bits_compared; \
+	   for c in quiet uncancelled cancelled; do \
+	     f=$(XTALK_DIR)/$$c.txt; g() { awk -v n=$$1 '$$1 == n { v = $$3 } END { print (v == "" ? "none" : v) }' $$f; }; \
+	     printf '%-12s %8s %14s %13s %14s %11s %14s\n' $$c $$(g signoff_sim_exit) $$(g eye_height_mv) $$(g eye_width_ui) \
+	       $$(g eye_margin_mv) $$(g bit_errors) $$(g bits_compared); \
+	   done; \
+	   awk '$$1 == "eye_height_mv" { h[FILENAME] = $$3 } END { q = h["$(XTALK_DIR)/quiet.txt"]; \
+	     u = h["$(XTALK_DIR)/uncancelled.txt"]; c = h["$(XTALK_DIR)/cancelled.txt"]; \
+	     if (q > 0 && u != "" && c != "") printf "# eye height against the quiet eye: uncancelled %.1f %%, cancelled %.1f %%\n", 100 * u / q, 100 * c / q; \
+	     else print "# eye height against the quiet eye: not computed (a run gave no eye, or the quiet eye is closed)" }' \
+	     $(XTALK_DIR)/quiet.txt $(XTALK_DIR)/uncancelled.txt $(XTALK_DIR)/cancelled.txt; } > $(XTALK_DIR)/record.txt
+	@cat $(XTALK_DIR)/record.txt
+.PHONY: xtalk_tt
