@@ -86,6 +86,12 @@ run_bench() {
     signoff sim "$config" "$b" --corner "$c" --samples 0 > "$out/stdout" 2>&1
     rc=$?
     echo "$rc $(( $(date +%s) - t0 ))" > "$out/status"
+    # the tree the run was made on: its commit, and whether cells/ or benches/ differed from it
+    if [ -d .git ] || [ -f .git ]; then
+      echo "$(git rev-parse --short HEAD)$(git diff --quiet HEAD -- cells benches || echo '+changes')" > "$out/tree"
+    else
+      echo "no git (a copy)" > "$out/tree"
+    fi
     # signoff sim empties its folder on the next run of this bench: keep this run's files
     local name=$(basename "$config" .toml)
     [ -d "build/signoff/$name.sim.$b/spec" ] && cp -r "build/signoff/$name.sim.$b/spec" "$out/spec"
@@ -116,7 +122,7 @@ for b in $benches; do
       echo "$b	$c	not run (no output in $out)" >> "$fails"; failed=1; continue
     fi
     read -r rc secs < "$out/status"
-    echo "$b	$c	$rc	$secs" >> "$timing"
+    echo "$b	$c	$rc	$secs	$(cat "$out/tree" 2>/dev/null || echo 'tree not kept')" >> "$timing"
     nrows=$(grep -c '^row ' "$out/stdout")
     # (the log that signoff names is overwritten by the bench's next run: name the kept copy)
     summary=$(grep -m1 "^$b $c" "$out/stdout" | cut -c1-300 | sed "s|build/signoff/[^ ]*\.sim\.$b/spec|$out/spec|g")
@@ -211,13 +217,14 @@ done
     echo "Every run gave its figures."
   fi
   echo
-  echo "Runs: bench, corner, exit status of \`signoff sim\` (1 when a row is missed), wall seconds (information only)."
+  echo "Runs: bench, corner, exit status of \`signoff sim\` (1 when a row is missed), wall seconds (information"
+  echo "only), and the tree the run was made on (commit; +changes: cells/ or benches/ differed from it)."
   echo
   echo "| bench | $(echo $corners | sed 's/ / | /g') |"
   echo "|---|$(for c in $corners; do printf -- '---|'; done)"
   awk -F'\t' -v corners="$corners" -v benches="$benches" '
     BEGIN { nc = split(corners, C, " "); nb = split(benches, B, " ") }
-    { t[$1, $2] = "exit " $3 ", " $4 " s" }
+    { t[$1, $2] = "exit " $3 ", " $4 " s, " $5 }
     END { for (i = 1; i <= nb; i++) { printf "| %s |", B[i]
             for (j = 1; j <= nc; j++) printf " %s |", ((B[i], C[j]) in t) ? t[B[i], C[j]] : "not run"
             printf "\n" } }' "$timing"

@@ -81,6 +81,13 @@ if [ "$do_run" = 1 ]; then
   diff "$root/cells/cr_diff.spice" "$f" > "$slip/slip.diff"
   make -C "$slip/tree" > "$slip/make.log" 2>&1 || { echo "sweep: make failed in the scratch copy; see $slip/make.log" >&2; exit 1; }
 fi
+# the model bench needs the bit-by-bit model built, on the tree and in the copy
+if [ "$has_model" = 1 ] && [ "$do_run" = 1 ] && [ -f model/Makefile ]; then
+  for t in "$root" "$slip/tree"; do
+    make -C "$t/model" > "$slip/model_make.$(basename "$t").log" 2>&1 ||
+      { echo "sweep: the model did not build in $t; see $slip/model_make.$(basename "$t").log" >&2; exit 1; }
+  done
+fi
 # the same benches on the tree and on the copy
 benches/crossed.sh --config "$config" --corners "$slip_corner" --benches "$slip_benches" --jobs "$jobs" \
   --runs "$slip/base" --record "$slip/base.md" --table-only "${noflag[@]}" || failed=1
