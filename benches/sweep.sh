@@ -10,7 +10,9 @@
 #     and the `model` bench where the configuration has one, on the copy and on the tree at tt, and
 #     what moved.
 # Usage: benches/sweep.sh [--no-run]   (from the project's root; `make` first)
-# Environment: LANE=0|1 (default 1), JOBS=1|2 (default 2), SLIP_CORNER (default tt).
+# Environment: LANE=0|1 (default 1), JOBS=1|2 (default 2), SLIP_CORNER (default tt),
+#   PARTS="blocks hot lane slip" (default all): the parts that run; the others' tables are written
+#   from the runs already under build/sweep/ (as --no-run does for all).
 # Exit status: 0 when every run made gave its figures, 1 when one failed, 2 on bad usage.
 set -uo pipefail
 
@@ -30,7 +32,10 @@ case ${1:-} in
 esac
 [[ $lane =~ ^[01]$ ]] || { echo "sweep: LANE takes 0 or 1, not '$lane'" >&2; exit 2; }
 [ -x benches/crossed.sh ] && [ -f "$config" ] || { echo "sweep: run from the project's root" >&2; exit 2; }
-noflag=(); [ "$do_run" = 0 ] && noflag=(--no-run)
+parts=${PARTS:-blocks hot lane slip}
+for p in $parts; do [[ " blocks hot lane slip " == *" $p "* ]] || { echo "sweep: unknown part '$p' in PARTS" >&2; exit 2; }; done
+# the flags of one part: --no-run when the whole sweep or this part does not run
+flags() { if [ "$do_run" = 0 ] || [[ " $parts " != *" $1 "* ]]; then echo --no-run; fi; }
 failed=0
 mkdir -p "$out"
 
@@ -38,22 +43,23 @@ mkdir -p "$out"
 # (with the summer's figures that no row judges: its cursor gain, the sum CM at all +15 and all 0 (DR1),
 # and its supply at all +15)
 benches/crossed.sh --config "$config" --corners "$corners" --benches "summer mult" --jobs "$jobs" \
-  --runs "$out/blocks" --record "$out/blocks.md" --table-only "${noflag[@]}" \
+  --runs "$out/blocks" --record "$out/blocks.md" --table-only $(flags blocks) \
   --also "summer.cursor_gain_15 summer.sum_cm_all15_v summer.sum_cm_all0_v summer.summer_supply_all15_ma" || failed=1
 
 # ---- 1b. the summer at hot, low supply: each MOS corner against typical, low and high passives
 hmat=""; for m in tt ss ff sf fs; do for r in typ low high; do hmat="$hmat h_${m}_$r"; done; done
 benches/crossed.sh --config "$config" --corners "${hmat# }" --benches summer --jobs 1 \
-  --runs "$out/hot" --record "$out/hot.md" --table-only "${noflag[@]}" \
+  --runs "$out/hot" --record "$out/hot.md" --table-only $(flags hot) \
   --also "summer.cursor_gain_15 summer.sum_cm_all15_v" || failed=1
 
 # ---- 2. the lane at the sweep corners
 if [ "$lane" = 1 ]; then
   benches/crossed.sh --config "$config" --corners "$corners" --benches lane --jobs 1 \
-    --runs "$out/lane" --record "$out/lane.md" --table-only "${noflag[@]}" || failed=1
+    --runs "$out/lane" --record "$out/lane.md" --table-only $(flags lane) || failed=1
 else
   {
-    echo "Not made (LANE=0): the \`lane\` bench at $(echo $corners | sed 's/ /, /g')."
+    echo "Not made (this record was made with LANE=0; the findings say why): the \`lane\` bench at"
+    echo "$(echo $corners | sed 's/ /, /g')."
   } > "$out/lane.md"
 fi
 
@@ -66,7 +72,7 @@ grep -Eq '^name *= *"fext"' signoff/gwafir.toml && has_fext=1
 slip_benches="cr_diff"
 [ "$has_fext" = 1 ] && slip_benches="$slip_benches fext"
 [ "$has_model" = 1 ] && slip_benches="$slip_benches model"
-if [ "$do_run" = 1 ]; then
+if [ -z "$(flags slip)" ]; then
   rm -rf "$slip" && mkdir -p "$slip/tree"
   # the working tree without its build/ and .git, then its own build of the tools (and the model)
   tar -C "$root" --exclude=./build --exclude=./.git -cf - . | tar -C "$slip/tree" -xf -
@@ -79,10 +85,10 @@ if [ "$do_run" = 1 ]; then
        END { if (n < 2) exit 1 }' "$root/cells/cr_diff.spice" > "$f" ||
     { echo "sweep: found no MIM's w and l in cells/cr_diff.spice to shrink" >&2; exit 1; }
   diff "$root/cells/cr_diff.spice" "$f" > "$slip/slip.diff"
-  make -C "$slip/tree" > "$slip/make.log" 2>&1 || { echo "sweep: make failed in the scratch copy; see $slip/make.log" >&2; exit 1; }
+  make -C "$slip/tree" tools > "$slip/make.log" 2>&1 || { echo "sweep: make failed in the scratch copy; see $slip/make.log" >&2; exit 1; }
 fi
 # the model bench needs the bit-by-bit model built, on the tree and in the copy
-if [ "$has_model" = 1 ] && [ "$do_run" = 1 ] && [ -f model/Makefile ]; then
+if [ "$has_model" = 1 ] && [ -z "$(flags slip)" ] && [ -f model/Makefile ]; then
   for t in "$root" "$slip/tree"; do
     make -C "$t/model" > "$slip/model_make.$(basename "$t").log" 2>&1 ||
       { echo "sweep: the model did not build in $t; see $slip/model_make.$(basename "$t").log" >&2; exit 1; }
@@ -90,10 +96,10 @@ if [ "$has_model" = 1 ] && [ "$do_run" = 1 ] && [ -f model/Makefile ]; then
 fi
 # the same benches on the tree and on the copy
 benches/crossed.sh --config "$config" --corners "$slip_corner" --benches "$slip_benches" --jobs "$jobs" \
-  --runs "$slip/base" --record "$slip/base.md" --table-only "${noflag[@]}" || failed=1
+  --runs "$slip/base" --record "$slip/base.md" --table-only $(flags slip) || failed=1
 [ -d "$slip/tree" ] || { echo "sweep: no scratch copy in $slip/tree (run without --no-run)" >&2; exit 1; }
 ( cd "$slip/tree" && benches/crossed.sh --config "$config" --corners "$slip_corner" --benches "$slip_benches" \
-    --jobs "$jobs" --runs "$slip/slipped" --record "$slip/slipped.md" --table-only "${noflag[@]}" ) || failed=1
+    --jobs "$jobs" --runs "$slip/slipped" --record "$slip/slipped.md" --table-only $(flags slip) ) || failed=1
 
 # figures of one run: every 'name = number' line its bench printed (first of each name), from its log
 # (the deck's log, then its post step's)

@@ -20,17 +20,22 @@ Corners (from `benches/corners.toml`):
 | sst_drv | tx_edge | at most 80 | 67.911 ps, met | 50.143 ps, met | 53.212 ps, met | 62.463 ps, met | schematic |
 | rx_term | dr10_rt_lo | at least 41 | 55.3604 ohm, met | 45.0136 ohm, met | 44.842 ohm, met | 55.5723 ohm, met | schematic |
 | rx_term | dr10_rt_hi | at most 60.5 | 55.3604 ohm, met | 45.0136 ohm, met | 44.842 ohm, met | 55.5723 ohm, met | schematic |
-| vref_gen | vref_settle | at most 1000 | 185.973 ns, met | 122.925 ns, met | 121.85 ns, met | 193.733 ns, met | schematic |
-| rx_in | dr6_rx_in_bw | at least 2.5 | 27.7806 GHz, met | 4.01604 GHz, met | 4.48397 GHz, met | 3.79728 GHz, met | schematic |
-| rx_in | rx_in_current | at most 3 | 2.42714 mA, met (row bound at tt only) | 2.6734 mA, met (row bound at tt only) | 2.56111 mA, met (row bound at tt only) | 3.00381 mA, over the bound (row bound at tt only) | schematic |
-| cr_diff | cr_tau_lo | at least 20 | 36.82 ps, met | 21.9335 ps, met | 21.853 ps, met | 40.3801 ps, met | schematic |
-| cr_diff | cr_tau_hi | at most 40 | 36.82 ps, met | 21.9335 ps, met | 21.853 ps, met | 40.3801 ps, **missed** | schematic |
+| vref_gen | vref_settle | at most 1000 | 652.763 ns, met | 354.611 ns, met | 385.995 ns, met | 537.808 ns, met | schematic |
+| vref_gen | dr15_vref_trim_step | at most 12 | 10.68 mV, met | 10.68 mV, met | 10.68 mV, met | 11.8 mV, met | schematic |
+| vref_gen | dr15_vref_trim_lo | at most -75 | -85.42 mV, met | -85.41 mV, met | -85.41 mV, met | -94.4 mV, met | schematic |
+| vref_gen | dr15_vref_trim_hi | at least 65 | 74.74 mV, met | 74.73 mV, met | 74.73 mV, met | 82.6 mV, met | schematic |
+| vref_gen | dr15_vref_trim_monotonic | at most 0 | 0 steps, met | 0 steps, met | 0 steps, met | 0 steps, met | schematic |
+| rx_in | dr6_rx_in_bw | at least 2.5 | 19.0903 GHz, met | 4.13148 GHz, met | 4.3884 GHz, met | 4.45935 GHz, met | schematic |
+| rx_in | rx_in_current | at most 3 | 2.42786 mA, met (row bound at tt only) | 2.6742 mA, met (row bound at tt only) | 2.56229 mA, met (row bound at tt only) | 3.00441 mA, over the bound (row bound at tt only) | schematic |
+| cr_diff | cr_tau_lo | at least 20 | 17.404 ps, **missed** | 10.3522 ps, **missed** | 10.6121 ps, **missed** | 17.6682 ps, **missed** | schematic |
+| cr_diff | cr_tau_hi | at most 40 | 17.404 ps, met | 10.3522 ps, met | 10.6121 ps, met | 17.6682 ps, met | schematic |
 | dly_line | dly_code0 | at most 470 | 406.077 ps, met (row bound at ss_hot only) | 340.95 ps, met (row bound at ss_hot only) | 339.753 ps, met (row bound at ss_hot only) | 399.297 ps, met (row bound at ss_hot only) | schematic |
 | dly_line | dly_code15 | at least 530 | 729.43 ps, met (row bound at ff_cold only) | 599.81 ps, met (row bound at ff_cold only) | 601.66 ps, met (row bound at ff_cold only) | 723.355 ps, met (row bound at ff_cold only) | schematic |
 | dly_line | dly_current | at most 4 | 2.31599 mA, met | 2.70093 mA, met | 2.52737 mA, met | 2.94625 mA, met | schematic |
-| slicer | slicer_clk_q | at most 250 | 275.455 ps, **missed** | 205.1604 ps, met | 275.978 ps, **missed** | 164.6036 ps, met | schematic |
-| slicer | slicer_kickback | at most 10 | 31.09781 mV, **missed** | 35.69637 mV, **missed** | 28.86137 mV, **missed** | 45.71517 mV, **missed** | schematic |
+| slicer | slicer_clk_q | at most 250 | 246.8148 ps, met | 174.5419 ps, met | 239.9864 ps, met | 138.2189 ps, met | schematic |
+| slicer | slicer_kickback | at most 10 | 0.411134 mV, met | 0.584212 mV, met | 0.4670397 mV, met | 0.604761 mV, met | schematic |
 | slicer | slicer_function | at least 1 | 1 checks, met | 1 checks, met | 1 checks, met | 1 checks, met | schematic |
+| slicer | dr20_es_swap | at least 1 | 1 checks, met | 1 checks, met | 1 checks, met | 1 checks, met | schematic |
 | ladder | ladder_range | at least 300 | 344.156 mV, met | 332.223 mV, met | 337.707 mV, met | 374.548 mV, met | schematic |
 | ladder | ladder_monotonic | at most 0 | 0 steps, met | 0 steps, met | 0 steps, met | 0 steps, met | schematic |
 | clk_rx | dr3_clk_rx_duty | at most 3 | 0.0483502 %, met | 0.108001 %, met | 0.0895512 %, met | 0.0839003 %, met | schematic |
@@ -52,38 +57,53 @@ Corners (from `benches/corners.toml`):
 | bias_gen | isup | no row | -0.000592, no row | -0.00066394, no row | -0.00064789, no row | -0.00071646, no row | schematic |
 | bias_gen | bias_tail20_ua | no row | 859.59, no row | 915.6, no row | 903.65, no row | 1023.9, no row | schematic |
 | bias_gen | bias_ma | no row | 0.592, no row | 0.66394, no row | 0.64789, no row | 0.71646, no row | schematic |
-| summer | summer_bw | at least 1.4 | 1.47309 GHz, met | 1.88864 GHz, met | 1.63578 GHz, met | 1.70622 GHz, met | schematic |
-| summer | dr1_sum_cm | at most 50 | 13.5368 mV, met | 21.6158 mV, met | 35.3267 mV, met | 5.4782 mV, met | schematic |
+| summer | summer_bw | at least 1.4 | 1.99157 GHz, met | 2.506 GHz, met | 2.29941 GHz, met | 2.13502 GHz, met | schematic |
+| summer | dr1_sum_cm | at most 50 | 13.5372 mV, met | 21.6164 mV, met | 35.3267 mV, met | 5.51902 mV, met | schematic |
+| summer | dr13_summer_bw_sch | at least 1.71 | 1.99157 GHz, met (row bound at ss_hot only) | 2.506 GHz, met (row bound at ss_hot only) | 2.29941 GHz, met (row bound at ss_hot only) | 2.13502 GHz, met (row bound at ss_hot only) | schematic |
 | mult | mult_monotonic | at most 0 | 0 steps, met | 0 steps, met | 0 steps, met | 0 steps, met | schematic |
-| mult | mult_linearity | at most 5 | 0.058 %, met | 0.09 %, met | 0.053 %, met | 0.092 %, met | schematic |
+| mult | mult_linearity | at most 5 | 0.087 %, met | 0.144 %, met | 0.088 %, met | 0.15 %, met | schematic |
+| fext | dr23_tap_reach | at least 2 | 0.9488 x, **missed** | 0.5049 x, **missed** | 0.513 x, **missed** | 1.235 x, **missed** | schematic |
+| fext | dr23_fext_left | at most 50 | 60.75 %, **missed** | 55.65 %, **missed** | 54.91 %, **missed** | 61.8 %, **missed** | schematic |
 
 Every run gave its figures.
 
-Runs: bench, corner, exit status of `signoff sim` (1 when a row is missed), wall seconds (information only).
+Runs: bench, corner, exit status of `signoff sim` (1 when a row is missed), wall seconds (information
+only), and the tree the run was made on (commit; +changes: cells/ or benches/ differed from it).
 
 | bench | x_ss_cold | x_ff_hot | x_ss_rclo | x_ff_rchi |
 |---|---|---|---|---|
-| sst_drv | exit 0, 19 s | exit 0, 19 s | exit 0, 16 s | exit 0, 12 s |
-| rx_term | exit 0, 2 s | exit 0, 1 s | exit 0, 2 s | exit 0, 1 s |
-| vref_gen | exit 0, 2 s | exit 0, 2 s | exit 0, 2 s | exit 0, 2 s |
-| rx_in | exit 0, 73 s | exit 0, 79 s | exit 0, 92 s | exit 1, 67 s |
-| cr_diff | exit 0, 3 s | exit 0, 2 s | exit 0, 3 s | exit 1, 4 s |
-| dly_line | exit 0, 25 s | exit 0, 21 s | exit 0, 23 s | exit 0, 19 s |
-| slicer | exit 1, 110 s | exit 1, 125 s | exit 1, 103 s | exit 1, 104 s |
-| ladder | exit 0, 11 s | exit 0, 18 s | exit 0, 22 s | exit 0, 16 s |
-| clk_rx | exit 0, 61 s | exit 0, 31 s | exit 0, 26 s | exit 0, 41 s |
-| clk_dly | exit 1, 302 s | exit 1, 303 s | exit 1, 268 s | exit 1, 385 s |
-| clk_buf | exit 1, 22 s | exit 0, 16 s | exit 0, 17 s | exit 0, 18 s |
-| demux | exit 1, 349 s | exit 0, 428 s | exit 0, 331 s | exit 0, 609 s |
-| bias_gen | exit 0, 2 s | exit 0, 1 s | exit 0, 1 s | exit 0, 2 s |
-| summer | exit 0, 3 s | exit 0, 4 s | exit 0, 5 s | exit 0, 8 s |
-| mult | exit 0, 63 s | exit 0, 32 s | exit 0, 30 s | exit 0, 240 s |
+| sst_drv | exit 0, 19 s, 1715f0c | exit 0, 19 s, 1715f0c | exit 0, 16 s, 1715f0c | exit 0, 12 s, 1715f0c |
+| rx_term | exit 0, 2 s, 1715f0c | exit 0, 1 s, 1715f0c | exit 0, 2 s, 1715f0c | exit 0, 1 s, 1715f0c |
+| vref_gen | exit 0, 7 s, dee30d6+changes | exit 0, 9 s, dee30d6+changes | exit 0, 7 s, dee30d6+changes | exit 0, 11 s, dee30d6+changes |
+| rx_in | exit 0, 50 s, f43859b (integration trial; its devices as here) | exit 0, 59 s, f43859b (integration trial; its devices as here) | exit 0, 50 s, f43859b (integration trial; its devices as here) | exit 1, 66 s, f43859b (integration trial; its devices as here) |
+| cr_diff | exit 1, 2 s, f43859b (integration trial; its devices as here) | exit 1, 1 s, f43859b (integration trial; its devices as here) | exit 1, 2 s, f43859b (integration trial; its devices as here) | exit 1, 1 s, f43859b (integration trial; its devices as here) |
+| dly_line | exit 0, 25 s, 1715f0c | exit 0, 21 s, 1715f0c | exit 0, 23 s, 1715f0c | exit 0, 19 s, 1715f0c |
+| slicer | exit 0, 258 s, dee30d6+changes | exit 0, 273 s, dee30d6+changes | exit 0, 240 s, dee30d6+changes | exit 0, 217 s, dee30d6+changes |
+| ladder | exit 0, 11 s, f43859b (integration trial; its devices as here) | exit 0, 14 s, f43859b (integration trial; its devices as here) | exit 0, 10 s, f43859b (integration trial; its devices as here) | exit 0, 12 s, f43859b (integration trial; its devices as here) |
+| clk_rx | exit 0, 61 s, 1715f0c | exit 0, 31 s, 1715f0c | exit 0, 26 s, 1715f0c | exit 0, 41 s, 1715f0c |
+| clk_dly | exit 1, 307 s, f43859b (integration trial; its devices as here) | exit 1, 217 s, f43859b (integration trial; its devices as here) | exit 1, 255 s, f43859b (integration trial; its devices as here) | exit 1, 226 s, f43859b (integration trial; its devices as here) |
+| clk_buf | exit 1, 25 s, 8fe875d | exit 0, 22 s, 8fe875d | exit 0, 24 s, 8fe875d | exit 0, 25 s, 8fe875d |
+| demux | exit 1, 367 s, 8fe875d | exit 0, 529 s, 8fe875d | exit 0, 343 s, dee30d6+changes | exit 0, 609 s, 1715f0c |
+| bias_gen | exit 0, 2 s, 1715f0c | exit 0, 1 s, 1715f0c | exit 0, 1 s, 1715f0c | exit 0, 2 s, 1715f0c |
+| summer | exit 0, 4 s, dee30d6+changes | exit 0, 4 s, dee30d6+changes | exit 0, 4 s, dee30d6+changes | exit 0, 6 s, dee30d6+changes |
+| mult | exit 0, 79 s, dee30d6+changes | exit 0, 33 s, dee30d6+changes | exit 0, 41 s, dee30d6+changes | exit 0, 319 s, dee30d6+changes |
+| fext | exit 1, 70 s, dee30d6+changes | exit 1, 77 s, dee30d6+changes | exit 1, 75 s, dee30d6+changes | exit 1, 84 s, dee30d6+changes |
 
 ## Findings
 
-Written by hand from the runs above (2026-12-20, this tree before the afternoon's merge); kept by
-`benches/crossed.sh` when it rewrites the tables. Figures are schematic figures from the runs named.
-Scratch runs were made on copies of the tree under `build/scratch/` and are not part of the design.
+Written by hand from the runs above (2026-12-20); kept by `benches/crossed.sh` when it rewrites the
+tables. Figures are schematic figures from the runs named. Scratch runs were made on copies of the
+tree under `build/scratch/` and are not part of the design.
+
+Which tree each run is from (the runs table names the commit). The benches of cells that changed in
+the afternoon's merges (slicer, summer, mult, fext, vref_gen) were run on the merged tree (dee30d6;
+"+changes" there is `benches/sweep.sh` alone, no cell or deck). rx_in, cr_diff, vref_gen's old rows,
+ladder and clk_dly were run on the integration trial f43859b, whose cells in those benches are this
+tree's device for device (compared line by line without comments). sst_drv, rx_term, bias_gen,
+dly_line, clk_buf and demux were run on 1715f0c; their cells and decks have the same devices here.
+clk_rx was run on 1715f0c, whose clk_dly was a generator's output and is hand-written here (DR17):
+the two differ in text, and the `clk_dly` bench gives the same figures to the printed digit on both;
+clk_rx was not rerun.
 
 New misses at the crossings (each met at tt, ss_hot and ff_cold):
 
@@ -91,11 +111,12 @@ New misses at the crossings (each met at tt, ss_hot and ff_cold):
   the bench's first read, 1 ns after the word register loads (ck250 rising); the reads at ck250
   falling and 1 ns after it are right, and the setup/hold margins of the sampling flops are met
   (250 / 262.5 ps). The outputs settle slowly: a rising `w6` reads 0.80 V, 1.53 V and 1.69 V at
-  1, 2 and 3 ns after the load, a falling `w2` 64 mV at 1 ns (log of that run). Cause: the output buffers, `sky130_fd_sc_hd__buf_2`,
-  pull up through HVT PMOS (W = 2 x 1 um) into the 150 fF wire estimate to `gwafir_ctrl`; at slow
-  MOS, -40 C and 1.71 V that pull-up is at its weakest (slow MOS hot, ss_hot and `x_ss_rclo`,
-  passes: HVT devices lose more to the colder threshold than they gain in mobility). Fix: a larger output buffer. Scratch run, `buf_8` on the twelve outputs, `demux` at
-  `x_ss_cold`: 0 bits wrong, the early read at 1.69 V, margins unchanged (250 / 262.5 ps).
+  1, 2 and 3 ns after the load, a falling `w2` 64 mV at 1 ns (log of that run). Cause: the output
+  buffers, `sky130_fd_sc_hd__buf_2`, pull up through HVT PMOS (2 x W=1 um) into the 150 fF wire
+  estimate to `gwafir_ctrl`; at slow MOS, -40 C and 1.71 V that pull-up is at its weakest (slow MOS
+  hot, ss_hot and `x_ss_rclo`, passes). Fix: a larger output buffer. Scratch run, `buf_8` on the
+  twelve outputs, `demux` at `x_ss_cold`: 0 bits wrong, the early read at 1.69 V, margins unchanged
+  (250 / 262.5 ps). The lane itself samples the words on ck250 falling, where they are right.
 - **clk_buf, `ck_skew`, 15.9 ps at `x_ss_cold`** (run `clk_buf/x_ss_cold`; 4.65 ps at `x_ss_rclo`).
   ck rises 15.9 ps before ckb falls, and ckb rises 15.9 ps before ck falls: both outputs are high
   1.58% too long, so the rising-edge spacing ck -> ckb, which sets the even/odd sampling instants,
@@ -107,31 +128,36 @@ New misses at the crossings (each met at tt, ss_hot and ff_cold):
   `x_ss_cold`, 4.20 ps at `x_ff_rchi`, 0.19 / 2.02 / 3.02 ps at tt / ss_hot / ff_cold, duty <= 0.85%,
   shortest pulse >= 462 ps; supply current 1.29 -> 1.38 mA at tt.
 
-Misses that stand in `signoff/pending` at the locked corners, and hold here too:
+Misses at every corner, locked ones too (owned by the FEXT canceller's work, DR23):
 
-- slicer `slicer_clk_q` 275.5 ps at `x_ss_cold` and 276.0 ps at `x_ss_rclo` (276 at ss_hot): slow MOS
-  at 1.71 V sets it; temperature and the passives hardly move it.
-- slicer `slicer_kickback` 28.9-45.7 mV at every crossing (28-50 mV at the locked corners).
-- cr_diff `cr_tau_hi` 40.38 ps at `x_ff_rchi` (41.1 at ss_hot): the resistor and MIM at their high
-  corner set the time constant, whatever the MOS corner (`x_ss_cold`, also high: 36.8 ps, the
-  colder resistor). The kit's R x C spread fills the 20-40 ps window.
+- fext `dr23_tap_reach` 0.50-1.24 (>= 2) and `dr23_fext_left` 55-62% (<= 50) at the crossings; the
+  cell's own figures at the locked corners are 0.44-1.45 and 40-67%. The crossings span the same
+  range: the reach is least with low passives (`x_ff_hot` 0.50, `x_ss_rclo` 0.51, the code clipped
+  at +15), as at ff_cold, so the spread is the R x MIM corner's, not the MOS corner's.
+- cr_diff `cr_tau_lo` 10.4-17.7 ps (>= 20) at every crossing: the redesigned differentiator's lead
+  lifts the phase that the bench reads (the cell's own note), so the 20-40 ps window no longer
+  describes it; the fext rows above are the figures that bear on it.
+
+Fixed by the merged cells (they missed at the crossings before the merge, runs at 1715f0c):
+slicer `slicer_kickback` (28.9-45.7 mV before; 0.41-0.60 mV now, the preamplifier) and
+`slicer_clk_q` at the slow crossings (275.5 / 276.0 ps before; 246.8 ps at `x_ss_cold` and
+240.0 ps at `x_ss_rclo` now, the slow cold crossing the slicer's slowest, 3.2 ps inside the limit;
+an intermediate slicer of the integration trial read 251.7 ps there). The summer's bandwidth now
+reads 1.99 GHz at `x_ss_cold` (1.47 before, with the old slicers' load).
 
 A figure that the bench cannot give at one crossing:
 
-- rx_in `dr6_rx_in_bw` reads 27.8 GHz at `x_ss_cold` against 3.8-4.5 GHz at the other crossings
-  (run `rx_in/x_ss_cold`). The response (a scratch AC run of that deck, 10 points a decade) falls to
-  -1.03 dB at 1.1 GHz and -2.69 dB at 4.6 GHz, then rises again (the degeneration MIM's zero) to
-  -1.73 dB at 15 GHz and crosses -3 dB only near 28 GHz. The block does not miss its purpose there
-  (-1 dB at the 1 GHz Nyquist), but a bandwidth taken at the first -3 dB crossing jumps by x7 as the
-  shelf's floor passes -3 dB, so the row reads best exactly where the shelf is deepest short of it.
-  A fix belongs to the block: a response that falls monotonically past -3 dB (the zero moved up or the
-  shelf removed), or a bench figure that also reads the gain at 1 GHz and the shelf's depth.
+- rx_in `dr6_rx_in_bw` reads 19.1 GHz at `x_ss_cold` against 4.1-4.5 GHz at the other crossings
+  (27.8 GHz at 1715f0c). The response (a scratch AC run of that deck at 1715f0c, 10 points a
+  decade) falls to -1.03 dB at 1.1 GHz and -2.69 dB at 4.6 GHz, then rises again (the degeneration
+  MIM's zero) to -1.73 dB at 15 GHz and crosses -3 dB only near 28 GHz. The block does not miss its
+  purpose there (-1 dB at the 1 GHz Nyquist), but a bandwidth taken at the first -3 dB crossing
+  jumps x5-7 as the shelf's floor passes -3 dB. A fix belongs to the block: a response that falls
+  monotonically past -3 dB (the zero moved up or the shelf removed), or a bench figure that also
+  reads the gain at 1 GHz and the shelf's depth.
 
 Close to a limit:
 
-- summer `summer_bw` 1.473 GHz at `x_ss_cold` (1.45 at ss_hot): met against 1.4, but the slow cold
-  crossing is as slow as ss_hot, so DR22's schematic target (>= 1.71 GHz before extraction) applies
-  here as well.
 - summer `dr1_sum_cm` 35.3 mV at `x_ss_rclo` against 50 (16.9 at ss_hot): slow MOS with low
   resistors moves the CM furthest from vcms.
 - rx_in supply 3.00 mA at `x_ff_rchi` (the row binds at tt alone).
@@ -139,4 +165,8 @@ Close to a limit:
 Rows bound at one locked corner, shown here for reference: `clkdly_step` is 30.7-34.4 ps at the
 crossings (it binds at ff_cold, the fastest corner, where the range is shortest; the range is
 923-1044 ps here, >= 800); `dly_code0` (<= 470 ps) and `dly_code15` (>= 530 ps) hold at every
-crossing, so the delay line reaches 1 UI at each.
+crossing, so the delay line reaches 1 UI at each; `dr13_summer_bw_sch` (>= 1.71 GHz, bound at ss_hot)
+reads 1.99-2.51 GHz.
+
+Not run at the crossings: `slicer_os` (a mismatch bench: its rows need samples, and these are
+one-sample runs), `lane`, `model`, `logic`, `reset` (not block benches).
