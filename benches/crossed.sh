@@ -129,8 +129,8 @@ for b in $benches; do
     if [ "$nrows" = 0 ]; then
       # a bench that no row judges (bias_gen): its printed figures, each as a row without a limit;
       # with no 'name = number' line at all it is a failure
-      # (the deck's log, then its post step's)
-      logs=$(ls "$out/spec/$b/$c/run.log" "$out/spec/$b/$c/post.log" 2>/dev/null)
+      # (the deck's log, then its post step's; a command bench's log)
+      logs=$(ls "$out/spec/$b/$c/run.log" "$out/spec/$b/$c/post.log" "$out/spec/$b/$c/command.log" 2>/dev/null)
       if [ -n "$summary" ] && [ -n "$logs" ] && grep -Eqh '^[A-Za-z_][A-Za-z0-9_]* *= *[-+]?[0-9.]+([eE][-+]?[0-9]+)?$' $logs \
          && ! grep -q 'failed\|no line' <<< "$summary"; then
         cat $logs | grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+]?[0-9.]+([eE][-+]?[0-9]+)?$' |
@@ -171,7 +171,7 @@ for b in $benches; do
     for bn in $also; do
       [ "${bn%%.*}" = "$b" ] || continue
       n=${bn#*.}
-      v=$(cat "$out/spec/$b/$c/run.log" "$out/spec/$b/$c/post.log" 2>/dev/null |
+      v=$(cat "$out/spec/$b/$c/run.log" "$out/spec/$b/$c/post.log" "$out/spec/$b/$c/command.log" 2>/dev/null |
           grep -E "^$n *= *[-+]?[0-9.]+([eE][-+]?[0-9]+)?$" | head -1 | awk '{print $NF}')
       printf '%s\t%s\tno row\t%s\t%s\tschematic\n' "$b" "$n" "$c" "$(if [ -n "$v" ]; then printf '%.5g, no row' "$v"; else echo "not printed"; fi)" >> "$cells"
     done

@@ -104,7 +104,7 @@ benches/crossed.sh --config "$config" --corners "$slip_corner" --benches "$slip_
 # figures of one run: every 'name = number' line its bench printed (first of each name), from its log
 # (the deck's log, then its post step's)
 figures() { local d=$1/spec/$2/$slip_corner
-            cat "$d/run.log" "$d/post.log" 2>/dev/null |
+            cat "$d/run.log" "$d/post.log" "$d/command.log" 2>/dev/null |
               grep -E '^[A-Za-z_][A-Za-z0-9_]* *= *[-+]?[0-9.]+([eE][-+]?[0-9]+)?$' |
               awk '!($1 in s) { s[$1] = 1; print $1, $NF }'; }
 moved() {

@@ -80,7 +80,7 @@ only), and the tree the run was made on (commit; +changes: cells/ or benches/ di
 | dly_line | exit 0, 25 s, 1715f0c | exit 0, 21 s, 1715f0c | exit 0, 23 s, 1715f0c | exit 0, 19 s, 1715f0c |
 | slicer | exit 0, 258 s, dee30d6+changes | exit 0, 273 s, dee30d6+changes | exit 0, 240 s, dee30d6+changes | exit 0, 217 s, dee30d6+changes |
 | ladder | exit 0, 11 s, f43859b (integration trial; its devices as here) | exit 0, 14 s, f43859b (integration trial; its devices as here) | exit 0, 10 s, f43859b (integration trial; its devices as here) | exit 0, 12 s, f43859b (integration trial; its devices as here) |
-| clk_rx | exit 0, 61 s, 1715f0c | exit 0, 31 s, 1715f0c | exit 0, 26 s, 1715f0c | exit 0, 41 s, 1715f0c |
+| clk_rx | exit 0, 37 s, 628f770 | exit 0, 36 s, 628f770 | exit 0, 40 s, 628f770 | exit 0, 53 s, 628f770 |
 | clk_dly | exit 1, 307 s, f43859b (integration trial; its devices as here) | exit 1, 217 s, f43859b (integration trial; its devices as here) | exit 1, 255 s, f43859b (integration trial; its devices as here) | exit 1, 226 s, f43859b (integration trial; its devices as here) |
 | clk_buf | exit 1, 25 s, 8fe875d | exit 0, 22 s, 8fe875d | exit 0, 24 s, 8fe875d | exit 0, 25 s, 8fe875d |
 | demux | exit 1, 367 s, 8fe875d | exit 0, 529 s, 8fe875d | exit 0, 343 s, dee30d6+changes | exit 0, 609 s, 1715f0c |
