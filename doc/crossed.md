@@ -97,13 +97,12 @@ tree under `build/scratch/` and are not part of the design.
 
 Which tree each run is from (the runs table names the commit). The benches of cells that changed in
 the afternoon's merges (slicer, summer, mult, fext, vref_gen) were run on the merged tree (dee30d6;
-"+changes" there is `benches/sweep.sh` alone, no cell or deck). rx_in, cr_diff, vref_gen's old rows,
+"+changes" there is `benches/sweep.sh` alone, no cell or deck), clk_rx on 628f770. rx_in, cr_diff,
 ladder and clk_dly were run on the integration trial f43859b, whose cells in those benches are this
 tree's device for device (compared line by line without comments). sst_drv, rx_term, bias_gen,
 dly_line, clk_buf and demux were run on 1715f0c; their cells and decks have the same devices here.
-clk_rx was run on 1715f0c, whose clk_dly was a generator's output and is hand-written here (DR17):
-the two differ in text, and the `clk_dly` bench gives the same figures to the printed digit on both;
-clk_rx was not rerun.
+clk_rx gives the same figures to the printed digit on 1715f0c (clk_dly then a generator's output)
+and on 628f770 (clk_dly hand-written, DR17).
 
 New misses at the crossings (each met at tt, ss_hot and ff_cold):
 
