@@ -111,7 +111,9 @@ moved() {
   local b=$1 base_dir=$slip/base/$1/$slip_corner slip_dir=$slip/slipped/$1/$slip_corner
   echo "| figure | tree | CR capacitors / 10 | ratio |"
   echo "|---|---|---|---|"
-  join -a1 -a2 -e none -o 0,1.2,2.2 <(figures "$base_dir" "$b" | sort) <(figures "$slip_dir" "$b" | sort) |
+  # (one collation for sort and join, or join drops names)
+  LC_ALL=C join -a1 -a2 -e none -o 0,1.2,2.2 <(figures "$base_dir" "$b" | LC_ALL=C sort) \
+    <(figures "$slip_dir" "$b" | LC_ALL=C sort) |
     awk '{ r = ($2 != "none" && $3 != "none" && $2 + 0 != 0) ? sprintf("%.3g", $3 / $2) : "-"
            printf "| %s | %s | %s | %s |\n", $1, $2, $3, r }'
 }
