@@ -273,8 +273,8 @@ only), and the tree the run was made on (commit; +changes: cells/ or benches/ di
 
 ## Findings
 
-Written by hand from the runs above (2026-12-20, on the tree after the afternoon's merges: the blocks
-and the hot matrix at 628f770, the CR slip's runs on the same cells); kept by `benches/sweep.sh` when
+Written by hand from the runs above (2026-12-20, on the tree after the afternoon's merges; the runs
+tables name each run's commit); kept by `benches/sweep.sh` when
 it rewrites the tables. Figures are schematic figures from the runs named.
 
 - The summer and its multipliers hold every row at the six sweep corners: monotonic, linearity
@@ -286,7 +286,7 @@ it rewrites the tables. Figures are schematic figures from the runs named.
 - The cursor gain at +15 is lowest with fs MOS: 0.433 at `s_fs_hot` (12% under ss_hot's 0.494) and
   0.417 at `h_fs_low`, the lowest of every run. In the hot matrix the PMOS sets it more than the
   NMOS (fs lowest, sf highest: 0.433 against 0.506 at typical passives), and low resistors take
-  5-6% (with gm.Rdeg near 1, RL/(Rdeg + 1/gm) falls with R) while they raise the bandwidth 9-12%.
+  4-6% (with gm.Rdeg near 1, RL/(Rdeg + 1/gm) falls with R) while they raise the bandwidth 9-12%.
   No run here has separated the load's PMOS (bleeds, CMFB) from the swap switches. The summing-node
   eye scales with this gain, so the lane's smallest eye may be at fs hot rather than at ss_hot.
 - The lane was not run at the sweep corners (this record was made with LANE=0). Each `lane` run
@@ -301,5 +301,5 @@ it rewrites the tables. Figures are schematic figures from the runs named.
   171.5 mV), its FEXT reach from 0.87 to 0.058 and the FEXT left from 48% to 92%, and the estimated
   log10 error rate from -323.9 to -273.2 (2 mV rms noise, 8 ps rms jitter, an estimate); training
   takes 184,566 words on both, with both FEXT codes at +15 on both. The slip is caught by
-  `dr23_tap_reach` and `dr23_fext_left` (fext) and `cr_tau_lo` (cr_diff), which the tree already
-  misses at tt (0.73, 44.8% is met, 13.5 ps), and by no locked row.
+  `dr23_fext_left` (fext: 44.8% met on the tree, 95.6% with the slip) and by no locked row;
+  `dr23_tap_reach` (0.73) and `cr_tau_lo` (13.5 ps) are missed at tt on the tree already.
