@@ -274,7 +274,8 @@ only), and the tree the run was made on (commit; +changes: cells/ or benches/ di
 ## Findings
 
 Written by hand from the runs above (2026-12-20, on the tree after the afternoon's merges; the runs
-tables name each run's commit); kept by `benches/sweep.sh` when
+tables name each run's commit; "+changes" at dee30d6 is the sweep and crossed scripts alone, no cell
+or deck); kept by `benches/sweep.sh` when
 it rewrites the tables. Figures are schematic figures from the runs named.
 
 - The summer and its multipliers hold every row at the six sweep corners: monotonic, linearity
