@@ -12,24 +12,31 @@ fext: the left neighbour's far-end crosstalk at the summing node and the left FE
 * Figures (this bench, schematic, one aggressor step a run; fext_left_pct / tap_lag_ps / tap_reach):
 *   first-built cr_diff (45 fF, 620 ohm):  tt 68.6% / 86 ps / 2.54   ss_hot 94.0% / 135 ps / 4.59
 *                                          ff_cold 47.7% / 57 ps / 1.67
-*   lead-lag cr_diff (cells/cr_diff.spice): tt 39.7% / 34 ps / 0.74   ss_hot 63.4% / 61 ps / 1.45
-*                                          ff_cold 67.3% / 16 ps / 0.44 (the code clips at +15)
+*   lead-lag cr_diff (R1 4.4 kohm) into the multiplier: tt 45.1% / 36 ps / 0.73 (code clips at +15)
+*                                          ss_hot 63.4% / 61 ps / 1.45   ff_cold 67.3% / 16 ps / 0.44
+*   lead-lag cr_diff (R1 2.2 kohm) and fext_amp (two degenerated stages), as in cells/lane.spice:
+*                                          tt 59.4% / 54 ps / 3.50 (best code 3.3)
+*                                          ss_hot 83.6% / 88 ps / 5.47 (best code 1.4)
+*                                          ff_cold 45.9% / 33 ps / 2.12 (best code 6.7)
+*   The full-scale tap now reaches 2x the FEXT's peak at every corner; the rms left after the best
+*   code misses 50% at tt and ss_hot because the tap comes late (advanced by its lag it would leave
+*   14% / 29% / 28%): the R x MIM network's delay moves with the corner while the channel does not.
 * The front end is the lane's (cells/lane.spice): the same cells, instanced and loaded as there, with
 * the lane's wire loads (Cw_lp/ln/rp/rn and Cw_cvp/cvn copied from it); the clock path and the demux
 * are left out, and the three slicers' clocks are held at VDD (evaluation: their input pairs' largest
 * gate load, as benches/summer.sp holds them), so that no clock kickback lands in the responses.
-* One load more than cells/lane.spice carries: in the bundle the victim's rx_in also feeds the
-* cr_diff of the lanes on either side (each differentiates this lane for its own FEXT tap), as the
-* neighbours' stages here feed theirs; without them the victim's path is faster than the neighbours'
-* (tt: 93 ps of tap lag with them, 104 without, first-built cr_diff). They are instanced here, each
-* into a FEXT multiplier whose summing node (in the other lane) is held at 0.75*VDD by a source, as
-* benches/rx_in.sp loads rx_in.
+* The victim's rx_in also feeds the FEXT paths of the lanes on either side (each differentiates this
+* lane for its own FEXT tap), as in cells/lane.spice; without them the victim's path is faster than
+* the neighbours' (tt: 93 ps of tap lag with them, 104 without, first-built cr_diff). Those paths'
+* multipliers have their summing node (in the other lane) tied to vdd_nb, as in the lane.
+*   run 2 passes through cr_diff and fext_amp as well (nodes: alp/aln between them, flp/fln after).
 .include ../cells/sst_drv.spice
 .include ../cells/rx_term.spice
 .include ../cells/vref_gen.spice
 .include ../cells/bias_gen.spice
 .include ../cells/rx_in.spice
 .include ../cells/cr_diff.spice
+.include ../cells/fext_amp.spice
 .include ../cells/dly_cell.spice
 .include ../cells/dly_line.spice
 .include ../cells/mult.spice
@@ -79,14 +86,18 @@ Cw_cvp cvp 0 15f
 Cw_cvn cvn 0 15f
 
 * --- FEXT paths, delay line, summer (as in cells/lane.spice); delay line at its tt 1 UI code 7
-Xcr_l lp ln flp fln vcm 0 cr_diff
-Xcr_r rp rn frp frn vcm 0 cr_diff
-* the victim's signal differentiated by the lanes on either side, into their FEXT multipliers (+15)
-Xcr_vl cvp cvn vlp vln vcm 0 cr_diff
-Xcr_vr cvp cvn vrp vrn vcm 0 cr_diff
-Vsumx sumx 0 {0.75*vdd}
-Xmf_vl vlp vln sumx sumx 0 vdd_rx vdd_rx vdd_rx vdd_rx vcas vdd_rx 0 mult
-Xmf_vr vrp vrn sumx sumx 0 vdd_rx vdd_rx vdd_rx vdd_rx vcas vdd_rx 0 mult
+Xcr_l lp ln alp aln vcm 0 cr_diff
+Xcr_r rp rn arp arn vcm 0 cr_diff
+Xa_l alp aln flp fln vbn vdd_rx 0 fext_amp
+Xa_r arp arn frp frn vbn vdd_rx 0 fext_amp
+* the victim's signal differentiated by the lanes on either side, into their FEXT paths at +15
+* (their bias and vdd_nb; each multiplier's summing node, in the other lane, tied to vdd_nb)
+Xcr_vl cvp cvn valp valn vcm_nb 0 cr_diff
+Xcr_vr cvp cvn varp varn vcm_nb 0 cr_diff
+Xa_vl valp valn vlp vln vbn_nb vdd_nb 0 fext_amp
+Xa_vr varp varn vrp vrn vbn_nb vdd_nb 0 fext_amp
+Xmf_vl vlp vln vdd_nb vdd_nb 0 vdd_nb vdd_nb vdd_nb vdd_nb vcas_nb vdd_nb 0 mult
+Xmf_vr vrp vrn vdd_nb vdd_nb 0 vdd_nb vdd_nb vdd_nb vdd_nb vcas_nb vdd_nb 0 mult
 Xdly cvp cvn dp dn 0 vdd_rx vdd_rx vdd_rx vbn vdd_rx 0 dly_line
 Xsum cvp cvn dp dn flp fln frp frn sump sumn c4 c3 c2 c1 c0 p4 p3 p2 p1 p0
 + fl4 fl3 fl2 fl1 fl0 fr4 fr3 fr2 fr1 fr0 vcas vcms vdd_rx 0 summer
@@ -132,8 +143,9 @@ let dpl = v(pad_l)
 let dpv = v(pad_v)
 let dlin = v(lp) - v(ln)
 let dvin = v(cvp) - v(cvn)
+let dal = v(alp) - v(aln)
 let dfl = v(flp) - v(fln)
-wrdata fext_nodes.txt dpl dpv dlin dvin dfl
+wrdata fext_nodes.txt dpl dpv dlin dvin dal dfl
 * run 2: the left FEXT tap at +15 alone (cursor 0)
 alterparam kc=0
 alterparam kf=1
