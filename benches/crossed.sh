@@ -9,7 +9,7 @@
 #   --config FILE     configuration with the corners     (default benches/corners.toml)
 #   --corners "A B"   corners, in the record's column order (default: the four crossings)
 #   --benches "a b"   benches                             (default: each block's bench, and the
-#                                                         FEXT canceller's `fext` where configured)
+#                                                         FEXT path's `fext_amp` and `fext` where configured)
 #   --jobs N          simulations at once, 1 or 2         (default 2)
 #   --runs DIR        where each run's output is kept     (default build/crossed)
 #   --record FILE     the record written                  (default doc/crossed.md)
@@ -55,7 +55,9 @@ done
 [ -f "$config" ] || die "no configuration $config (run from the project's root)"
 [ -n "${corners// }" ] || die "no corners"
 [ -n "${benches// }" ] || die "no benches"
-[ "$benches_given" = 0 ] && grep -Eq '^name *= *"fext"' signoff/gwafir.toml 2>/dev/null && benches="$benches fext"
+if [ "$benches_given" = 0 ]; then
+  for b in fext_amp fext; do grep -Eq "^name *= *\"$b\"" signoff/gwafir.toml 2>/dev/null && benches="$benches $b"; done
+fi
 # the corners of the configuration and of the files it includes
 config_files() { local f=$1 inc; echo "$f"
                  for inc in $(sed -n 's/^include *= *"\(.*\)".*/\1/p' "$f"); do

@@ -25,10 +25,10 @@ Corners (from `benches/corners.toml`):
 | vref_gen | dr15_vref_trim_lo | at most -75 | -85.42 mV, met | -85.41 mV, met | -85.41 mV, met | -94.4 mV, met | schematic |
 | vref_gen | dr15_vref_trim_hi | at least 65 | 74.74 mV, met | 74.73 mV, met | 74.73 mV, met | 82.6 mV, met | schematic |
 | vref_gen | dr15_vref_trim_monotonic | at most 0 | 0 steps, met | 0 steps, met | 0 steps, met | 0 steps, met | schematic |
-| rx_in | dr6_rx_in_bw | at least 2.5 | 19.0903 GHz, met | 4.13148 GHz, met | 4.3884 GHz, met | 4.45935 GHz, met | schematic |
+| rx_in | dr6_rx_in_bw | at least 2.5 | 18.2338 GHz, met | 4.04639 GHz, met | 4.28649 GHz, met | 4.83872 GHz, met | schematic |
 | rx_in | rx_in_current | at most 3 | 2.42786 mA, met (row bound at tt only) | 2.6742 mA, met (row bound at tt only) | 2.56229 mA, met (row bound at tt only) | 3.00441 mA, over the bound (row bound at tt only) | schematic |
-| cr_diff | cr_tau_lo | at least 20 | 17.404 ps, **missed** | 10.3522 ps, **missed** | 10.6121 ps, **missed** | 17.6682 ps, **missed** | schematic |
-| cr_diff | cr_tau_hi | at most 40 | 17.404 ps, met | 10.3522 ps, met | 10.6121 ps, met | 17.6682 ps, met | schematic |
+| cr_diff | cr_tau_lo | at least 20 | 27.6676 ps, met | 18.144 ps, **missed** | 17.6026 ps, **missed** | 28.9219 ps, met | schematic |
+| cr_diff | cr_tau_hi | at most 40 | 27.6676 ps, met | 18.144 ps, met | 17.6026 ps, met | 28.9219 ps, met | schematic |
 | dly_line | dly_code0 | at most 470 | 406.077 ps, met (row bound at ss_hot only) | 340.95 ps, met (row bound at ss_hot only) | 339.753 ps, met (row bound at ss_hot only) | 399.297 ps, met (row bound at ss_hot only) | schematic |
 | dly_line | dly_code15 | at least 530 | 729.43 ps, met (row bound at ff_cold only) | 599.81 ps, met (row bound at ff_cold only) | 601.66 ps, met (row bound at ff_cold only) | 723.355 ps, met (row bound at ff_cold only) | schematic |
 | dly_line | dly_current | at most 4 | 2.31599 mA, met | 2.70093 mA, met | 2.52737 mA, met | 2.94625 mA, met | schematic |
@@ -62,8 +62,17 @@ Corners (from `benches/corners.toml`):
 | summer | dr13_summer_bw_sch | at least 1.71 | 1.99157 GHz, met (row bound at ss_hot only) | 2.506 GHz, met (row bound at ss_hot only) | 2.29941 GHz, met (row bound at ss_hot only) | 2.13502 GHz, met (row bound at ss_hot only) | schematic |
 | mult | mult_monotonic | at most 0 | 0 steps, met | 0 steps, met | 0 steps, met | 0 steps, met | schematic |
 | mult | mult_linearity | at most 5 | 0.087 %, met | 0.144 %, met | 0.088 %, met | 0.15 %, met | schematic |
-| fext | dr23_tap_reach | at least 2 | 0.9488 x, **missed** | 0.5049 x, **missed** | 0.513 x, **missed** | 1.235 x, **missed** | schematic |
-| fext | dr23_fext_left | at most 50 | 60.75 %, **missed** | 55.65 %, **missed** | 54.91 %, **missed** | 61.8 %, **missed** | schematic |
+| fext_amp | fext_amp_ma | no row | 2.3238, no row | 2.5968, no row | 2.4814, no row | 2.8804, no row | schematic |
+| fext_amp | fext_amp_out_cm_v | no row | 1.3469, no row | 1.3769, no row | 1.3958, no row | 1.4338, no row | schematic |
+| fext_amp | fext_amp_in_cm_v | no row | 1.3039, no row | 1.3429, no row | 1.3577, no row | 1.3886, no row | schematic |
+| fext_amp | fext_amp_gain | no row | 3.4165, no row | 2.0498, no row | 2.2302, no row | 3.2014, no row | schematic |
+| fext_amp | fext_amp_gain_1g | no row | 4.4381, no row | 2.233, no row | 2.4229, no row | 4.1748, no row | schematic |
+| fext_amp | fext_amp_bw | no row | 1.6248e+10, no row | 1.5043e+10, no row | 1.3257e+10, no row | 2.0208e+10, no row | schematic |
+| fext_amp | fext_amp_bw_ghz | no row | 16.248, no row | 15.043, no row | 13.257, no row | 20.208, no row | schematic |
+| fext_amp | fext_amp_peaking_db | no row | 5.5809, no row | 2.749, no row | 2.5335, no row | 5.9411, no row | schematic |
+| fext_amp | fext_amp_cin_ff | no row | 32.314, no row | 30.076, no row | 30.139, no row | 31.848, no row | schematic |
+| fext | dr23_tap_reach | at least 2 | 5.656 x, met | 1.535 x, **missed** | 1.687 x, **missed** | 6.96 x, met | schematic |
+| fext | dr23_fext_left | at most 50 | 69.01 %, **missed** | 53.36 %, **missed** | 52.24 %, **missed** | 69.7 %, **missed** | schematic |
 
 Every run gave its figures.
 
@@ -75,8 +84,8 @@ only), and the tree the run was made on (commit; +changes: cells/ or benches/ di
 | sst_drv | exit 0, 19 s, 1715f0c | exit 0, 19 s, 1715f0c | exit 0, 16 s, 1715f0c | exit 0, 12 s, 1715f0c |
 | rx_term | exit 0, 2 s, 1715f0c | exit 0, 1 s, 1715f0c | exit 0, 2 s, 1715f0c | exit 0, 1 s, 1715f0c |
 | vref_gen | exit 0, 7 s, dee30d6+changes | exit 0, 9 s, dee30d6+changes | exit 0, 7 s, dee30d6+changes | exit 0, 11 s, dee30d6+changes |
-| rx_in | exit 0, 50 s, f43859b (integration trial; its devices as here) | exit 0, 59 s, f43859b (integration trial; its devices as here) | exit 0, 50 s, f43859b (integration trial; its devices as here) | exit 1, 66 s, f43859b (integration trial; its devices as here) |
-| cr_diff | exit 1, 2 s, f43859b (integration trial; its devices as here) | exit 1, 1 s, f43859b (integration trial; its devices as here) | exit 1, 2 s, f43859b (integration trial; its devices as here) | exit 1, 1 s, f43859b (integration trial; its devices as here) |
+| rx_in | exit 0, 53 s, d581399+changes | exit 0, 48 s, d581399+changes | exit 0, 62 s, d581399+changes | exit 1, 52 s, d581399+changes |
+| cr_diff | exit 0, 1 s, d581399+changes | exit 1, 2 s, d581399+changes | exit 1, 1 s, d581399+changes | exit 0, 2 s, d581399+changes |
 | dly_line | exit 0, 25 s, 1715f0c | exit 0, 21 s, 1715f0c | exit 0, 23 s, 1715f0c | exit 0, 19 s, 1715f0c |
 | slicer | exit 0, 258 s, dee30d6+changes | exit 0, 273 s, dee30d6+changes | exit 0, 240 s, dee30d6+changes | exit 0, 217 s, dee30d6+changes |
 | ladder | exit 0, 11 s, f43859b (integration trial; its devices as here) | exit 0, 14 s, f43859b (integration trial; its devices as here) | exit 0, 10 s, f43859b (integration trial; its devices as here) | exit 0, 12 s, f43859b (integration trial; its devices as here) |
@@ -87,7 +96,8 @@ only), and the tree the run was made on (commit; +changes: cells/ or benches/ di
 | bias_gen | exit 0, 2 s, 1715f0c | exit 0, 1 s, 1715f0c | exit 0, 1 s, 1715f0c | exit 0, 2 s, 1715f0c |
 | summer | exit 0, 4 s, dee30d6+changes | exit 0, 4 s, dee30d6+changes | exit 0, 4 s, dee30d6+changes | exit 0, 6 s, dee30d6+changes |
 | mult | exit 0, 79 s, dee30d6+changes | exit 0, 33 s, dee30d6+changes | exit 0, 41 s, dee30d6+changes | exit 0, 319 s, dee30d6+changes |
-| fext | exit 1, 70 s, dee30d6+changes | exit 1, 77 s, dee30d6+changes | exit 1, 75 s, dee30d6+changes | exit 1, 84 s, dee30d6+changes |
+| fext_amp | exit 0, 2 s, d581399+changes | exit 0, 1 s, d581399+changes | exit 0, 2 s, d581399+changes | exit 0, 1 s, d581399+changes |
+| fext | exit 1, 77 s, d581399+changes | exit 1, 76 s, d581399+changes | exit 1, 68 s, d581399+changes | exit 1, 78 s, d581399+changes |
 
 ## Findings
 
@@ -96,9 +106,10 @@ tables. Figures are schematic figures from the runs named. Scratch runs were mad
 tree under `build/scratch/` and are not part of the design.
 
 Which tree each run is from (the runs table names the commit). The benches of cells that changed in
-the afternoon's merges (slicer, summer, mult, fext, vref_gen) were run on the merged tree (dee30d6;
-"+changes" there is `benches/sweep.sh` alone, no cell or deck), clk_rx on 628f770. rx_in, cr_diff,
-ladder and clk_dly were run on the integration trial f43859b, whose cells in those benches are this
+the afternoon's merges (slicer, summer, mult, vref_gen) were run on the merged tree (dee30d6;
+"+changes" there is `benches/sweep.sh` alone, no cell or deck), clk_rx on 628f770; fext, fext_amp,
+rx_in and cr_diff after the last merge of the canceller (the runs table's commit). Ladder and clk_dly
+were run on the integration trial f43859b, whose cells in those benches are this
 tree's device for device (compared line by line without comments). sst_drv, rx_term, bias_gen,
 dly_line, clk_buf and demux were run on 1715f0c; their cells and decks have the same devices here.
 clk_rx gives the same figures to the printed digit on 1715f0c (clk_dly then a generator's output)
@@ -127,15 +138,16 @@ New misses at the crossings (each met at tt, ss_hot and ff_cold):
   `x_ss_cold`, 4.20 ps at `x_ff_rchi`, 0.19 / 2.02 / 3.02 ps at tt / ss_hot / ff_cold, duty <= 0.85%,
   shortest pulse >= 462 ps; supply current 1.29 -> 1.38 mA at tt.
 
-Misses at every corner, locked ones too (owned by the FEXT canceller's work, DR23):
+Misses of the FEXT canceller's work (DR23), rerun after its last merge (commit in the runs table;
+cr_diff with the new `fext_amp` gain stage):
 
-- fext `dr23_tap_reach` 0.50-1.24 (>= 2) and `dr23_fext_left` 55-62% (<= 50) at the crossings; the
-  cell's own figures at the locked corners are 0.44-1.45 and 40-67%. The crossings span the same
-  range: the reach is least with low passives (`x_ff_hot` 0.50, `x_ss_rclo` 0.51, the code clipped
-  at +15), as at ff_cold, so the spread is the R x MIM corner's, not the MOS corner's.
-- cr_diff `cr_tau_lo` 10.4-17.7 ps (>= 20) at every crossing: the redesigned differentiator's lead
-  lifts the phase that the bench reads (the cell's own note), so the 20-40 ps window no longer
-  describes it; the fext rows above are the figures that bear on it.
+- fext `dr23_tap_reach` 1.54 / 1.69 at `x_ff_hot` / `x_ss_rclo` (>= 2; 5.66 / 6.96 at `x_ss_cold` /
+  `x_ff_rchi`) and `dr23_fext_left` 52-70% (<= 50) at every crossing. The reach follows the passives:
+  least with low resistors and capacitors (as at ff_cold), four times more with high ones, so a
+  fixed R x C cannot hold both ends; the FEXT left is worst at the cold crossings (69-70%).
+- cr_diff `cr_tau_lo` 18.1 / 17.6 ps at `x_ff_hot` / `x_ss_rclo` (>= 20); 27.7 / 28.9 ps with high
+  passives.
+- fext_amp has no row; its figures at each crossing are in the table.
 
 Fixed by the merged cells (they missed at the crossings before the merge, runs at 1715f0c):
 slicer `slicer_kickback` (28.9-45.7 mV before; 0.41-0.60 mV now, the preamplifier) and
@@ -146,7 +158,7 @@ reads 1.99 GHz at `x_ss_cold` (1.47 before, with the old slicers' load).
 
 A figure that the bench cannot give at one crossing:
 
-- rx_in `dr6_rx_in_bw` reads 19.1 GHz at `x_ss_cold` against 4.1-4.5 GHz at the other crossings
+- rx_in `dr6_rx_in_bw` reads 18.2 GHz at `x_ss_cold` against 4.0-4.8 GHz at the other crossings
   (27.8 GHz at 1715f0c). The response (a scratch AC run of that deck at 1715f0c, 10 points a
   decade) falls to -1.03 dB at 1.1 GHz and -2.69 dB at 4.6 GHz, then rises again (the degeneration
   MIM's zero) to -1.73 dB at 15 GHz and crosses -3 dB only near 28 GHz. The block does not miss its
