@@ -304,3 +304,5 @@ it rewrites the tables. Figures are schematic figures from the runs named.
   takes 184,566 words on both, with both FEXT codes at +15 on both. The slip is caught by
   `dr23_fext_left` (fext: 44.8% met on the tree, 95.6% with the slip) and by no locked row;
   `dr23_tap_reach` (0.73) and `cr_tau_lo` (13.5 ps) are missed at tt on the tree already.
+  These slip runs predate the canceller's last merge (cr_diff followed by the new `fext_amp`
+  stage, 14:16 UTC); the slip was not rerun on it for lack of time (`make sweep` does).
