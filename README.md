@@ -6,14 +6,37 @@ single-ended die-to-die link between chiplets on an organic package, in SKY130 a
 multipliers share one resistive summing node: the cursor, a post-cursor tap behind a one-UI CML
 delay line, and left and right far-end-crosstalk (FEXT) taps. The FEXT taps are fed from the
 neighbouring lanes through CR differentiators, because microstrip FEXT is the derivative of the
-aggressor's edge. The multipliers port the low-voltage signed CT-FIR multiplier of "A Low Voltage
+aggressor's edge, and then through a two-stage degenerated CML gain stage (`fext_amp`) that gives
+the tap its reach. The multipliers port the low-voltage signed CT-FIR multiplier of "A Low Voltage
 CMOS Multiplier for High Frequency Equalization" (Abbott, Plett and Rogers, sect. II–III) from
 1.2 V 0.13 µm CMOS. Each is four binary-weighted degenerated cascode stages under a 5-bit
-sign-magnitude word, with a swap switch for the sign.
+sign-magnitude word, with a swap switch for the sign. A controller in SystemVerilog
+(`gwafir_ctrl`, 16 lanes at 125 MHz) trains every code of the bundle on PRBS7 from the far die.
 
-Status: the whole lane runs as transistors (schematics) and carries PRBS7 error-free at the
-typical, slow and fast corners on hand-chosen codes. The logic (training), the bit-by-bit model
-and the drawn summer are not built yet; each stands in `signoff/pending`.
+**Status.** The lane trains itself and runs on its trained codes. At each corner the `model` bench
+characterises the block schematics in ngspice, and the Verilated `gwafir_ctrl` trains a 16-lane
+bit-by-bit model built from them: DONE at tt, ss_hot and ff_cold in 184,548–184,565 words of the
+262,144 allowed. The `lane` bench then carries PRBS7 through the driver, the coupled 25 mm
+channel and the pads into the whole receive lane as transistors (schematics), on the victim's
+trained codes at the model's worst neighbour skew. It is error-free at all three corners (128
+bits compared at each; a short run proves no low error rate). All figures below are from the
+signoff run in CI on commit fa145f7 unless a row says otherwise. Still open, each in
+`signoff/pending`:
+
+- **the flow**: the logic's stock OpenROAD flow script (`flow/`) is not built, so the slack and
+  routing rows are unmeasured;
+- **the drawn summer**: there is no layout or extraction yet, so the rows that ask for the summer
+  extracted are met on its schematic only;
+- **the reach flag**: `fext_reach` never rises in the logic bench's `reach` case (coupling twice
+  beyond the FEXT tap's reach), so `logic_bench` fails 1 of 14 cases;
+- **the canceller's corner timing**: the FEXT path's delay follows the resistor × MIM corner while
+  the channel's does not. After the best code, 59.4% of the FEXT's rms is left at tt and 83.6% at
+  ss_hot, against 50% (`dr23_fext_left`), and cr_diff's time constant is 17.4 ps at ff_cold,
+  against 20 (`cr_tau_lo`).
+
+Also open: the driver's edge at ss_hot (`tx_edge`, 85.1 ps against 80), the stretch row on 50 mm
+traces (the model has no 50 mm responses yet) and several block budgets (`signoff/pending`). The
+CI run ends SIGNOFF OPEN.
 
 ## Block diagram
 
@@ -23,48 +46,121 @@ and the drawn summer are not built yet; each stands in `signoff/pending`.
  neighbour L 50 ohm+== coupled: FEXT ~10% of swing ===+-- pad_l  -[rx_term]
  neighbour R 50 ohm+==================================+-- pad_r  -[rx_term]
  1 GHz -[sst_drv]--+========= clock, matched ========+-- pad_ck -[rx_term]
-                                                        [vref_gen]  [bias_gen]: vbn vcas vcm vcms
- pad_v  -[rx_in]-+------------------------------[mult c ]-+
-                 +-[dly_line 1 UI, load code ld]-[mult p ]-+ summing node sump/sumn
- pad_l  -[rx_in]---[cr_diff]--------------------[mult fl]-+ (summer: RL, CMFB to vcms)
- pad_r  -[rx_in]---[cr_diff]--------------------[mult fr]-+
-                                                          |-[slicer even, ck ]--+
-                                                          |-[slicer odd,  ckb]--+-[demux 1:8]- w[7:0], e[3:0] @ 250 MHz
-                                                          |-[slicer error, ck ]--+
-                                                              ^ threshold [ladder, code t]
+                                                  [vref_gen, trim code vr]  [bias_gen]: vbn vcas vcm vcms
+ pad_v  -[rx_in]-+---------------------------------------[mult c ]-+
+                 +-[dly_line 1 UI, load code ld]----------[mult p ]-+ summing node sump/sumn
+ pad_l  -[rx_in]---[cr_diff]-[fext_amp, 2 stages]---------[mult fl]-+ (summer: RL, two-way CMFB to vcms)
+ pad_r  -[rx_in]---[cr_diff]-[fext_amp, 2 stages]---------[mult fr]-+
+                                                                    |-[slicer even,  ck ]--+
+                                                                    |-[slicer odd,   ckb]--+-[demux 1:8]- w[7:0], e[3:0] @ 250 MHz
+                                                                    |-[slicer error, ck, es]+
+                                                                        ^ threshold [ladder, code t]; es reverses the
+                                                                          error slicer's inputs (the '0' test)
  pad_ck -[clk_rx, self-referenced]-[clk_dly, 5-bit code cd]-[clk_buf]- ck/ckb 1 GHz, ck500, ck250, ck125
+
+ gwafir_ctrl (rtl/, SystemVerilog, ck125 = 125 MHz, 16 lanes): 8:16 demux, PRBS7 generator and checker,
+   SS-LMS on c, p, fl, fr; level and offset loops (t, vr with es); delay search (cd, ld); sequencer;
+   registers.  w, e in  ->  c p fl fr ld t vr es (per lane), cd (shared), flags out
 ```
+
+The neighbours' input stages sit on their own supply (`vdd_nb`, not counted in this lane's
+energy); the two FEXT paths (`cr_diff` and `fext_amp`) are this lane's, on `vdd_rx`.
 
 ## Results
 
-Figures from the transistor schematics (ngspice on the kit's models; no block is drawn yet).
-"Run" names the bench and corner; each is made by `make bench B=NAME CORNER=tt` or
-`make lane CORNER=tt`. The lane figures come from one transient of 80 ns (162 bits sent; bits
-compared after the lane has settled), with both neighbours switching. A short run proves no low
-error rate: the count of bits simulated is given with each PRBS figure.
+Every figure below is from the **signoff run in CI** on commit fa145f7 (`make check` in a clean
+clone: `signoff run signoff/gwafir.toml`, tt, ss_hot and ff_cold), **schematic** (ngspice 45 on the
+kit's models, estimated wire loads) or **model** (the bit-by-bit C++ model around the Verilated
+logic, characterised at the same corner). No figure is from an extracted layout: there is none
+yet. The lane is one transient of 76 ns a corner (154 bits sent, 128 compared at the demux
+outputs after settling, 127 in the eye), with both neighbours switching at the model's worst skew,
+on the codes trained on the model. A short transient proves no low error rate.
 
-| figure | limit | value | corner | run | from |
+| row (figure) | limit | tt | ss_hot | ff_cold | run | from |
+|---|---|---|---|---|---|---|
+| prbs_tt, prbs: bit errors / bits compared | 0 / ≥ 127 | 0 / 128 | 0 / 128 | 0 / 128 | lane | schematic, trained codes |
+| eye_height (summing node, neighbours switching) | ≥ 120 mV, summer extracted | 192.9 mV | 159.3 mV | @FF_EH mV | lane | schematic (not extracted) |
+| eye_width | ≥ 0.55 UI, summer extracted | 0.992 UI | 0.932 UI | @FF_EW UI | lane | schematic (not extracted) |
+| energy (driver + receiver + clock path) | ≤ 55 pJ/bit at tt | 42.97 pJ/bit | 33.87 | @FF_EN | lane | schematic |
+| model_agreement (model_eye_error_pct) | ≤ 20% | 2.02% | 0.15% | @FF_MA% | lane | model against schematic |
+| mult_monotonic (steps that do not rise, each tap) | 0 | 0 | 0 | 0 | mult | schematic |
+| mult_linearity | ≤ 5%, summer extracted | @MLtt% | @MLss% | @MLff% | mult | schematic (not extracted) |
+| mult_monotonic_mismatch, mult_linearity_mismatch (20 samples, tt) | 0; ≤ 5% | 0; @MLmm% worst | | | mult | schematic |
+| summer_bw (all codes +15) | ≥ 1.4 GHz, summer extracted | 2.25 GHz | 1.93 GHz | 2.57 GHz | summer | schematic (not extracted) |
+| xtalk_eye (cancelled eye over quiet, worst skew) | ≥ 80% | 98.66% | 96.55% | 97.65% | model | model, 127 bits |
+| training (train_words) | ≤ 262,144 | 184,565 | 184,548 | 184,555 | model | model |
+| ber_estimate (log10_ber; stretch) | ≤ −12 | −337 | −154 | −506 | model | model, an estimate: 2 mV rms noise, 8 ps rms jitter |
+| long_trace (errors_50mm; stretch) | 0 | not printed | not printed | not printed | model | the model has no 50 mm responses |
+| logic_bench, logic_cases | 0 failed; ≥ 3 cases | **1** of 14 (`reach`) | | | logic | model around the Verilated RTL |
+| reset_unknown, reset_checked | 0; ≥ 1 | 0 of 590 outputs | | | reset | Icarus |
+| slack_setup, slack_hold, route_violations | ≥ 0 ns; ≥ 0 ns; 0 | not run (no flow) | | | flow | — |
+| dr1_sum_cm (summing-node CM from vcms) | ≤ 50 mV | 10.7 mV | 16.9 mV | 7.4 mV | summer | schematic |
+| dr2_vref_offset (vref against the loaded mid-level, trained vr) | ±25 mV | −9.9 mV | −9.1 mV | @FF_VO mV | lane | schematic |
+| dr3_clk_rx_duty (pad moved 75 mV), dr3_ck_duty | ≤ 3%; ≤ 3% | 0.08%; @CKtt% | 0.02%; @CKss% | 0.13%; @CKff% | clk_rx, clk_buf | schematic |
+| dr5_min_pulse (ck on a 26 ps phase step) | ≥ 400 ps | @MPtt ps | @MPss ps | @MPff ps | clk_buf | schematic |
+| dr6_rx_in_bw, rx_in_current | ≥ 2.5 GHz; ≤ 3 mA at tt | 4.15 GHz; 2.84 mA | 3.92 GHz | 4.59 GHz | rx_in | schematic |
+| dr10 (Rout pull-down / pull-up, Rt) | 41.0–60.5 ohm | 49.95 / 49.96 / 49.98 | 60.06 / 59.23 / 59.47 | 41.33 / 41.95 / 41.93 | sst_drv, rx_term | schematic |
+| dr13_summer_bw_sch (floorplan loads, before drawing) | ≥ 1.71 GHz at ss_hot | | 1.93 GHz | | summer | schematic |
+| dr14_eye_margin (about the data slicers' threshold at their sampling instants) | ≥ 60 mV | 93.5 mV | 69.2 mV | @FF_EM mV | lane | schematic |
+| dr15_vref_trim (step; below / above vr = 8; non-monotonic) | ≤ 12; ≤ −75; ≥ 65 mV; 0 | 11.24; −89.9; +78.7; 0 | 10.68; −85.4; +74.7; 0 | 11.80; −94.4; +82.6; 0 | vref_gen | schematic |
+| dr18_slicer_offset (sigma, 20 samples, untrimmed) | ≤ 8 mV at tt | @OS mV | | | slicer_os | schematic |
+| dr20_es_swap (slicer decides on the reversed input) | 1 | @ES | @ES | @ES | slicer | schematic |
+| dr23_tap_reach (full-scale tap over the FEXT's peak) | ≥ 2 | @RCtt | @RCss | @RCff | fext | schematic |
+| dr23_fext_left (FEXT rms left after the best code) | ≤ 50% | **@FLtt%** | **@FLss%** | @FLff% | fext | schematic |
+| dr24_zeros_lock (127 zeros lock a checker) | 0 | 0 | | | reset | Icarus |
+| model_front_end_fit (model against the transistor front end, PRBS7) | ≤ 10% | 3.64% | 4.70% | 2.98% | model | model against schematic |
+
+Bold: a row missed. Rows that run once (logic, reset, the mismatch rows) fill the tt column.
+The block budgets (driver edge, cr_diff's time constant, slicer, ladder, clock path, demux) and
+their figures stand in the datasheet.
+
+### Crosstalk and the canceller (DR12, DR23)
+
+The model sweeps both neighbours' skew in 1/16 UI on the victim's codes trained at skew 0, with
+its FEXT taps at 0, takes the skew of the lowest eye as the worst, trains the bundle again there,
+and prints three eyes of the victim at that skew over 127 bits: neighbours quiet, switching with
+the FEXT taps at 0, switching with the trained taps. The `fext` bench measures the FEXT tap's
+answer to one aggressor step against the FEXT itself, on transistors.
+
+| figure | tt | ss_hot | ff_cold | run | from |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, at the demux outputs (prbs_tt, prbs) | 0 | 0 of 136 bits at each corner | tt, ss_hot, ff_cold | lane | schematic |
-| PRBS7 bits compared, after settling (prbs_tt_bits, prbs_bits) | ≥ 127 | 136 | tt, ss_hot, ff_cold | lane | schematic |
-| summing-node eye height, neighbours switching | ≥ 120 mV (summer extracted) | 175.3 / 153.2 / 206.3 mV | tt / ss_hot / ff_cold | lane | schematic |
-| summing-node eye width | ≥ 0.55 UI | 0.936 / 0.924 / 0.936 UI | tt / ss_hot / ff_cold | lane | schematic |
-| energy, driver + receiver + clock path | ≤ 55 pJ/bit | 36.0 pJ/bit | tt | lane | schematic |
-| vref against the loaded mid-level (DR2) | ±25 mV | −2.6 mV | tt | lane | schematic |
-| multiplier steps that do not rise, each tap | 0 | 0 | tt, ss_hot, ff_cold | mult | schematic |
-| multiplier linearity error | ≤ 5% | 0.08% worst | tt, ss_hot, ff_cold | mult | schematic |
-| multiplier linearity in mismatch, 20 samples | ≤ 5% | 0.35% worst | tt | mult | schematic |
-| summer bandwidth at maximum codes | ≥ 1.4 GHz (ss_hot, extracted) | 1.45 GHz | ss_hot | summer | schematic |
-| training, crosstalk eye, model agreement | see the specification | not built | | | |
+| worst neighbour skew (both sides) | 0.6875 UI | 0.75 UI | 0.625 UI | model | model |
+| eye height, quiet / uncancelled / cancelled | 199.5 / 181.3 / 196.8 mV | 165.2 / 151.2 / 159.5 mV | 237.7 / 218.1 / 232.1 mV | model | model, 127 bits |
+| cancelled, uncancelled over quiet | 98.7%, 90.9% | 96.6%, 91.6% | 97.7%, 91.8% | model | model |
+| eye width, quiet / uncancelled / cancelled | 0.990 / 0.990 / 0.990 UI | 0.980 / 0.980 / 0.910 UI | 0.990 / 0.990 / 0.980 UI | model | model |
+| trained FEXT codes fl, fr; best code at the sampling phase | +6, +6; 7 | +6, +6; 5 | +7, +7; 8 | model | model |
+| FEXT tap's reach (model's h_f against h_x, left / right) | 4.82 / 4.79 | 7.38 / 7.43 | 2.38 / 2.39 | model | model (responses from the schematic) |
+| FEXT tap's lag behind the FEXT | 50 ps | 85–90 ps | 25 ps | model | model (responses from the schematic) |
+| FEXT rms left after the best rms code (left / right) | 52.3 / 52.5% | 76.7 / 76.0% | 41.6 / 41.7% | model | model (responses from the schematic) |
+| FEXT at the summing node, peak / rms | @FXtt | @FXss | @FXff | fext | schematic |
+| FEXT tap's reach; lag; rms left after the best code | @FBtt | @FBss | @FBff | fext | schematic |
 
-The lane runs on hand-chosen codes (`benches/lane_codes.txt`) until the logic trains them; the
-rows that ask for the summer extracted are met here on its schematic only. Every row and part
-still open stands in `signoff/pending`.
+**One transistor run at tt** (the cases of `make xtalk_tt`: the `lane` bench on its own trained
+codes and worst skew 0.6875 UI, then the same codes with fl = fr = 0, then the neighbours held
+quiet at '1'; schematic, 128 bits compared each, run by hand outside CI):
 
-The datasheet ([doc/datasheet.md](doc/datasheet.md)) has every figure per corner, the pins, and
-what changed from the 1.2 V design. Every design-review finding, with its severity, its fix and the
-run that shows it, stands in one table, [doc/design_review.rst](doc/design_review.rst); design
-failures and their fixes are in [doc/failures.md](doc/failures.md).
+| case | bit errors | eye height | eye width | margin about the threshold |
+|---|---|---|---|---|
+| neighbours quiet | 0 of 128 | 203.6 mV | 0.992 UI | 95.5 mV |
+| switching, FEXT taps 0 (uncancelled) | 0 of 128 | 188.1 mV (92.4% of quiet) | 0.992 UI | 82.5 mV |
+| switching, trained taps fl = fr = +6 (cancelled) | 0 of 128 | 192.9 mV (94.8% of quiet) | 0.992 UI | 93.5 mV |
+
+The trained taps recover 4.8 of the 15.5 mV of eye height that FEXT costs at tt on transistors
+(31%; 85% in the model), and 11.0 of the 13.0 mV of margin at the data slicers' sampling
+instants (85%), the phase where they train.
+
+Plots: [doc/xtalk_eye_tt.png](doc/xtalk_eye_tt.png) (the three model eyes at tt, worst skew),
+[doc/training_tt.png](doc/training_tt.png) (the victim lane's codes through training at tt, model),
+[doc/eye_tt.png](doc/eye_tt.png) (the summing-node eye of the tt lane run, schematic, trained
+codes, the data slicers' sampling instants marked). The two model plots come from one
+`gwafir_model train` run on the parameters that the tt `lane` run characterised (the same figures
+as the CI's tt model bench: 184,550 words at the worst skew, eyes 199.5 / 181.3 / 196.8 mV).
+
+The datasheet ([doc/datasheet.md](doc/datasheet.md)) has every figure per corner, the trained
+codes, the blocks, the training sequence and the registers, the pins, and what changed from the
+1.2 V design. Every design-review finding, with its severity, its fix and the run that shows it,
+stands in one table, [doc/design_review.rst](doc/design_review.rst); design failures and their
+fixes are in [doc/failures.md](doc/failures.md).
 
 ## Sign-off
 
@@ -74,49 +170,65 @@ line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed 
 `signoff/pending`, which CI prints on every run.
 
 - `signoff/gwafir.limits.toml`: the locked rows of the specification (a copy of the lock).
-- `signoff/gwafir.toml`: the leaf blocks, the benches and the project's own rows (design-review
-  findings and block budgets).
+- `signoff/gwafir.toml`: the leaf blocks, the benches, the project's own rows (design-review
+  findings and block budgets) and the planted faults (`tests/faults/`).
 - `signoff/pending`: every row not yet met, and every part not yet built, each with its reason.
 
 ## Use
 
 ```
-make                 # build the measurement programs (tools/)
-make test            # their tests
-make lane CORNER=tt  # the transistor lane at one corner (about 7 CPU-minutes)
-make bench B=summer CORNER=ss_hot
-make check           # the tests, then `signoff run` on each configuration in signoff/, then the pending list
-make cells           # regenerate the generated cells (ladder, clk_dly, mult) from cells/gen/*.cpp
+make                 # all: the measurement programs (tools/), the model around the Verilated logic
+                     # (build/model/gwafir_model), and the logic's Verilator lint and Yosys synthesis
+make test            # tests of the measurement programs, of the model and of the logic (Icarus, Verilator)
+make lane CORNER=tt  # the lane bench at one corner: characterise, train on the model, then the
+                     # transistor lane on the trained codes (~15 CPU-minutes)
+make bench B=model CORNER=ss_hot   # any bench of signoff/gwafir.toml at one corner (signoff sim)
+make check           # test, then `signoff run` on each configuration in signoff/, then the pending list
+make channel         # the channel model's bench (S21, FEXT, Rdc, pulse response) in build/channel
 make plots           # doc/channel_loss.png and doc/eye_tt.png from a channel run and a lane run
+                     # (LANE_RUN=folder of a lane run; default the last `make lane CORNER=tt`)
+make xtalk_tt        # the crosstalk record at tt: three transistor lane runs (~40 CPU-minutes)
+make crossed         # each block's bench at the crossed corners, recorded (outside CI)
+make sweep           # summer, mult and lane at sf, fs, ss cold, ff hot, and the CR slip (DR9), recorded
 bash .ci/run         # what CI runs: installs what the project uses, then make and make check
 ```
 
-Tools used: ngspice 45, g++ (C++17), GNU make, bc, gnuplot (plots), and `signoff`. The kit is
-SKY130 under `$PDK_ROOT`.
+The model plots come from a model run: `build/model/gwafir_model train --params P --codes-out
+codes.txt --trace training.dat --eyes xtalk_eye.dat`, with P the `params.txt` that a `model` or
+`lane` run wrote at the corner, then `gnuplot` with `doc/plots/training.gp` and
+`doc/plots/xtalk_eye.gp` (their headers give the command lines).
+
+Tools used: ngspice 45, g++ (C++17), GNU make, Verilator 5 (the model around the logic, and lint),
+Icarus Verilog (the logic's unit benches and the reset test), Yosys with its built-in `read_slang`
+(synthesis, latch check), bc, gnuplot (plots), and `signoff`. The kit is SKY130 under `$PDK_ROOT`.
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
-| `cells/` | the blocks, one SPICE subcircuit a file (`lane.spice` is the lane's top level). The ladder, the clock delay and the multiplier repeat one structure and are still written by C++17 programs in `cells/gen/` (`make cells`); the rest are hand-written |
+| `cells/` | the blocks, one hand-written SPICE subcircuit a file, with the reasons for the sizes beside the devices (`lane.spice` is the lane's top level); a repeated structure (multiplier, ladder, clock delay, fext_amp) is a unit subcircuit instanced by hand |
 | `channel/` | the package channel models (coupled 25 mm microstrip, RLGC) |
-| `benches/` | ngspice decks of the blocks and the lane's command bench (`lane.sh`, `lane.sp`); `benches/standin/` holds the behavioural stand-ins that first closed the lane |
-| `tools/` | C++17 measurements (eye, PRBS compare, energy, levels, linearity, pulse check) |
-| `tests/` | the measurements' tests (`tests/tools/`), own inputs (`tests/cases/`), outside files (`tests/fixtures/`, none yet), planted bugs (`tests/faults/`) |
+| `benches/` | ngspice decks of the blocks; the command benches `model.sh` (characterise and train), `lane.sh` with `lane.sp` (the transistor lane), `logic.sh` and `reset.sh` (with `reset_tb.sv`); `benches/char/` the model's characterisation decks; `benches/standin/` the behavioural stand-ins that first closed the lane |
+| `rtl/` | the controller `gwafir_ctrl`, SystemVerilog: lanes, PRBS7, SS-LMS, searches, sequencer (`seq.sv`), registers (`regs.sv`, the map in its header) |
+| `model/` | the bit-by-bit C++17 model of the 16-lane bundle around the Verilated controller |
+| `tools/` | C++17 measurements (eye, margin, PRBS compare, energy, levels, linearity, FEXT fit, step responses, characterisation tables) |
+| `tests/` | `tests/tools/` (the measurements' tests), `tests/model/`, `tests/rtl/` (the logic's unit benches), `tests/cases/` (own inputs; `tests/cases/logic/` the logic bench's cases and parameter sets), `tests/faults/` (planted bugs) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | every document of the project (below) |
 
 In `doc/`:
 
-- [datasheet.md](doc/datasheet.md): pins of the lane and of the controller, training, figures per
-  corner with their runs, energy per block, what changed from the 1.2 V design.
+- [datasheet.md](doc/datasheet.md): pins of the lane and of the controller, training and
+  registers, trained codes and figures per corner with their runs, energy per supply and block,
+  what changed from the 1.2 V design.
 - [design_review.rst](doc/design_review.rst): the one table of every design-review finding
   (failing case, severity, fix, the run that shows it, status).
 - [failures.md](doc/failures.md): each design failure, with its cause and fix.
-- [channel_loss.png](doc/channel_loss.png) (the channel bench, `make channel`) and
-  [eye_tt.png](doc/eye_tt.png) (the lane bench at tt, schematic), made by `make plots` with the
-  gnuplot scripts in `doc/plots/`.
+- Plots, each named with its run in its title: [channel_loss.png](doc/channel_loss.png) (the
+  channel bench, `make channel`), [eye_tt.png](doc/eye_tt.png) (the lane bench at tt, schematic,
+  trained codes), [training_tt.png](doc/training_tt.png) and
+  [xtalk_eye_tt.png](doc/xtalk_eye_tt.png) (a model run on the tt parameters); the gnuplot
+  scripts are in `doc/plots/`.
 
-The architecture adds, as they land: `rtl/` (the controller `gwafir_ctrl`, SystemVerilog),
-`model/` (the bit-by-bit C++17 model around the Verilated controller), `flow/` (the controller's
-OpenROAD flow script) and `layout/summer.py` (the drawn summer, klayout.db).
+Not built yet: `flow/` (the controller's OpenROAD flow script) and `layout/summer.py` (the drawn
+summer, klayout.db).

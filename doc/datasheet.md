@@ -5,15 +5,20 @@ Receive-side CT-FIR crosstalk canceller, one lane of a 16-lane single-ended die-
 125 °C. Corners (signoff/gwafir.limits.toml): tt (tt, 1.8 V, 27 °C), ss_hot (ss, 1.71 V,
 125 °C, resistors and capacitors high), ff_cold (ff, 1.89 V, −40 °C, low).
 
-**How to read the figures.** Every figure names its run: the bench (`signoff sim
-signoff/gwafir.toml BENCH --corner C`, or `make bench B=BENCH CORNER=C`; the lane: `make lane
-CORNER=C`) and its source: *schematic* (ngspice 45 on the kit's models, the transistor
-schematics with estimated wire loads), *model* (the bit-by-bit C++ model, an estimate) or
-*extracted* (the drawn summer's extracted netlist in the lane). Today every figure is from the
-schematic: no block is drawn or extracted, and the model and the logic are not built. **—**
-marks a figure that no run has made yet. Lane figures give the bits simulated: a short transient
-proves no low error rate. The lane runs on hand-chosen codes until the logic trains them (see
-"Trained codes").
+**How to read the figures.** Unless a table says otherwise, every figure here comes from one run:
+the **signoff run in CI** on commit fa145f7 (`make check` in a clean clone, which runs `signoff
+run signoff/gwafir.toml` at tt, ss_hot and ff_cold; each bench's run is named in the table). Each
+figure also says what it comes from. *Schematic* means ngspice 45 on the kit's models, the
+transistor schematics with estimated wire loads. *Model* means the bit-by-bit C++ model of the
+16-lane bundle around the Verilated `gwafir_ctrl`, characterised from the schematics at the same
+corner; an error rate from the model is an estimate. No figure is from an extracted layout: no
+block is drawn yet. Every lane figure is on codes trained on the model at that corner, with both
+neighbours switching at the model's worst neighbour skew. The lane transient is 76 ns a corner:
+154 bits sent, 128 compared at the demux outputs after settling, 127 in the eye. A short
+transient proves no low error rate. To rerun one bench at one corner: `make bench B=BENCH
+CORNER=C` (`signoff sim signoff/gwafir.toml BENCH --corner C`); the lane: `make lane CORNER=C`.
+**Bold** marks a missed limit or budget (`doc/failures.md`, `signoff/pending`); — marks a figure
+that no run has made.
 
 ## Pins of the lane (cells/lane.spice)
 
@@ -22,32 +27,36 @@ proves no low error rate. The lane runs on hand-chosen codes until the logic tra
 | pad_v, pad_l, pad_r, pad_ck | in | this lane's data pad, the left and right neighbours' pads, the forwarded clock's pad; each ends in a 50 ohm res_high_po termination to the supply of the lane that owns it |
 | c4..c0, p4..p0, fl4..fl0, fr4..fr0 | in | tap codes, sign-magnitude (bit 4 = sign, 1 = negative): cursor, post-cursor, left FEXT, right FEXT; static CMOS from the registers |
 | ld3..ld0 | in | delay-line load code (one UI after training) |
-| cd4..cd0 | in | clock-delay code, shared by the bundle (largest step 26-39 ps over the corners, `clk_dly` bench) |
+| cd4..cd0 | in | clock-delay code, shared by the bundle (largest step 26–39 ps over the corners, `clk_dly` bench) |
 | t4..t0 | in | error-slicer threshold code, thp − thn = dLev (11.5 mV a step at tt, `ladder` bench) |
-| vr3..vr0 | in | vref trim; 8 = the divider's own point (the trim itself is not built: every code gives the vr = 8 point) |
-| es | in | 1 reverses the error slicer's signal inputs (the '0' test of the offset loop, DR20; the swap is not built: es is carried to the slicer's port) |
+| vr3..vr0 | in | vref trim: vref moves by 10.7–11.8 mV a code, monotonic; 8 = the divider's own point (`vref_gen` bench) |
+| es | in | 1 reverses the error slicer's signal inputs (the '0' test of the offset loop, DR20): the slicer's preamp steers between a straight and a crossed signal pair |
 | rstb | in | reset of the clock dividers and the demux, active low |
 | w7..w0 | out | data word at 250 MHz, w0 oldest, w(2m) even samples (ck), w(2m+1) odd (ckb); w and e change just after ck250 rises |
 | e3..e0 | out | error-slicer decisions, e(m) taken with w(2m) |
 | ck125 | out | 125 MHz word clock for the controller |
 | sump, sumn, vref | out | summing node and data reference (observation) |
-| vdd_rx, vdd_ck, vdd_nb, vss | supply | receiver; clock path; the neighbours' terminations, stages and vref (not counted in this lane's energy, DR11); ground |
+| vdd_rx, vdd_ck, vdd_nb, vss | supply | receiver (with this lane's two FEXT paths, cr_diff and fext_amp); clock path; the neighbours' terminations, input stages and vref (not counted in this lane's energy, DR11); ground |
 
 ## Pins of the controller gwafir_ctrl (rtl/gwafir_ctrl.sv, 16 lanes)
 
-Synthesisable SystemVerilog at 125 MHz (architecture sect. 4). **Not built**: the ports are fixed
-as below; lane i's left neighbour is lane i−1, its right lane i+1 (lane 0 has no left, lane 15 no
-right; their outer FEXT taps hold 0).
+Synthesisable SystemVerilog at 125 MHz (architecture sect. 4): 16 × `lane_ctrl` { `demux8to16`,
+`prbs7_gen`, `prbs7_chk`, `sslms` } + `dsearch` + `seq` + `regs`. Lane i's left neighbour is lane
+i−1, its right lane i+1; lane 0 has no left and lane 15 no right, and their outer FEXT taps hold 0.
+Every output comes straight from a register. It passes Verilator's `-Wall` lint and synthesises in
+Yosys (`read_slang`) with no latch (`make logic`, run in CI). Its OpenROAD flow (routing, slack at
+the slow and fast corners) is not built: the `slack_setup`, `slack_hold` and `route_violations`
+rows are unmeasured (`signoff/pending`).
 
 | pin | dir | width | what |
 |---|---|---|---|
 | clk125 | in | 1 | word clock (`clk_buf`'s ck125) |
-| clk250 | in | 1 | the demux's word clock; only the 8:16 input register uses it |
-| rst_n | in | 1 | reset, asynchronous assert, synchronous release in each domain |
+| clk250 | in | 1 | the demux's word clock; only the 8:16 input registers use it |
+| rst_n | in | 1 | reset, asynchronous assert, synchronous release in each domain (one synchroniser a lane) |
 | w | in | NL×8 | lane i: w[8i+7:8i], w[8i] oldest (the analog demux, 250 MHz) |
 | e | in | NL×4 | lane i: e[4i+3:4i], e[4i+m] taken with w[8i+2m] |
-| reg_we, reg_addr, reg_wdata | in | 1, 8, 16 | register port (clk125) |
-| reg_rdata | out | 16 | register read-back |
+| reg_we, reg_addr, reg_wdata | in | 1, 8, 16 | register port (clk125), registered on entry |
+| reg_rdata | out | 16 | register read-back, two clk125 edges after the address |
 | c, p, fl, fr | out | NL×5 each | lane i: [5i+4:5i], sign-magnitude, bit 4 = sign (1 = negative) |
 | ld | out | NL×4 | delay-line load code |
 | t | out | NL×5 | ladder (dLev) code |
@@ -56,204 +65,329 @@ right; their outer FEXT taps hold 0).
 | cd | out | 5 | clock delay, shared by the bundle; moves at most one code a word (DR5) |
 | unlocked | out | NL | lanes whose PRBS7 checker is not locked, flagged by number (DR8, DR24) |
 | fext_reach, no_eye, timeout, done, fail | out | 1 each | flags (below) |
-| state | out | 4 | sequencer state |
+| state | out | 4 | sequencer state: 0 RESET, 1 CLK_SWEEP, 2 LEVEL, 3 LOAD_SEARCH, 4 FEXT, 5 FINAL, 6 CHECK, 7 DONE, 8 FAIL |
 
-## Training (architecture sect. 4; not built)
+After reset: c, p, fl, fr, ld = 0, t = 16, vr = 8, cd = 16, es = 0, every lane unlocked, flags 0,
+state RESET; training then starts by itself (CTRL.hold keeps it waiting). The `reset` bench
+(Icarus, CI) checks 590 output bits after reset: 0 unknown, 0 safe codes wrong.
+
+## Training (rtl/seq.sv, rtl/sslms.sv, rtl/dsearch.sv)
 
 The sequencer trains every lane on PRBS7 from the far die, each step with a time-out in 125 MHz
-words. The training row asks for error-free PRBS on all 16 lanes within 262,144 words at every
+words. The `training` row asks for error-free PRBS on all 16 lanes within 262,144 words at every
 corner (model).
 
-| step | what it sets | time-out (words) | words used: tt / ss_hot / ff_cold (model) |
+| step | what it sets | words (time-out) | words used at tt (model) |
 |---|---|---|---|
-| RESET | codes to safe values | 64 | — / — / — |
-| CLK_SWEEP | per-lane pass masks over cd; cd to the centre of the widest passing run in the AND of locked lanes' masks, both ends of the range counting as failures, no wrap (DR4); one LSB a word (DR5) | 32 × 256 | — / — / — |
-| LEVEL | c (SS-LMS on even '1' samples against +dLev), t (dLev on a 256-update mean of c, up below 12, down above 14, DR7, DR21), vr (the offset loop: '0's tested with es = 1 at −dLev, DR15, DR20) | 32,768 | — / — / — |
-| LOAD_SEARCH | ld per lane | 16 × 6,144 | — / — / — |
-| FEXT | fl, fr: SS-LMS at the final sampling phase on the aggressor's transitions either side of the sample; a tap adapts only while its aggressor is locked (DR8, DR12, DR23) | 16,384 | — / — / — |
-| FINAL | c, p, then a sweep | 16,384 + 8,192 | — / — / — |
-| CHECK | error-free PRBS7 | 4,096 | — / — / — |
-| DONE / FAIL | FAIL keeps its cause | | |
-| all steps | planned ≈ 185,000 | limit 262,144 | `model.train_words`: — / — / — |
+| RESET | start codes: c = 13, p = fl = fr = 0, t = INIT.t (16), vr = INIT.vr (8), ld = 8, es = 0; the checkers acquire | 64 | 128 (with the start of the sweep's walk) |
+| CLK_SWEEP | cd walks to 0, then dwells 256 words at each of 32 codes; a lane passes a code when none of its words after a 32-word blank is unlocked or in error; cd goes to the centre of the widest passing run in the AND of the locked lanes' masks, both ends of the range counting as failures, no wrap (DR4), one code a word (DR5); a lane with no passing code is left out and flagged; no run → FAIL (`no_eye`) | 32 × 256 + 128 | 8,256 |
+| LEVEL | c and p (SS-LMS on even '1' samples against +dLev), t (dLev on a 256-update mean of c: up below 12, down above 14, with half a code of hysteresis, DR7, DR21), vr (the offset loop: '0's tested with es = 1 against −dLev, DR15, DR20); es alternates every 32 words, the first 8 of each half skipped; at the end vr takes its mean over the last window | 32,768 (min 4,096) | 32,768 |
+| LOAD_SEARCH | ld: for each of the 16 codes, c and p adapt 4,096 words, then each lane counts both tails of its '1' level (4 × 512 words); the centre of the widest run at the least count | 16 × 6,144 + 64 | 98,304 |
+| FEXT | fl, fr: SS-LMS at the sampling phase the sweep chose, the regressor the aggressor's transition at the boundaries either side of the sample, only where the victim's bit holds (DR12, DR23); a tap adapts only while its aggressor is locked (DR8); c, p and dLev keep adapting | 16,384 | 16,384 |
+| FINAL | a second clock sweep on the trained codes (FEXT taps held through it and 64 words after), then c, p, fl, fr and dLev adapt at that phase; `fext_reach` is taken at its end | 8,192 + 16,384 | 24,640 |
+| CHECK | codes frozen: 4,096 consecutive words with no lane in the window unlocked or in error | 4,096 (+ 64) | 4,070 |
+| DONE / FAIL | rest there until a restart; FAIL keeps its cause | | DONE at 184,550 |
 
-Flags: `fext_reach` (a FEXT tap at ±15 over the last 1,024 updates, 75% or more of them outward:
-coupling beyond the tap's reach), `no_eye` (no passing clock-delay run), `timeout` (a step ran out
-of words), `unlocked[15:0]` (lanes whose checker never locked; a lock needs PRBS7 weight, at least 64
-ones and 32 transitions in 127 bits, so a lane stuck at '0' stays unlocked, DR24), `done`, `fail`.
-State encoding: not built.
+Words to DONE (`model.train_words`, the larger of the bundle's two trainings, at skew 0 and at
+the worst skew; model, `model` bench in CI): **184,565 at tt, 184,548 at ss_hot, 184,555 at ff_cold**,
+against 262,144; every one ends DONE with 0 errors in 1,024 bits a lane on the final codes, and
+0 errors in CHECK's 32,768 bits of the victim. The words of each step at tt are from the training
+trace of a `gwafir_model train` run on the parameters of the tt lane run (the same training as
+the CI's, 184,550 words at the worst skew); [training_tt.png](training_tt.png) plots it.
 
-**Registers (not built).** The map is the logic's to define, in the header of rtl/regs.sv. It is to
-hold at least: a start/restart bit, read-back of every lane's codes and of the flags, a manual-code
-override, and a time-out scale for tests.
+Loops (rtl/sslms.sv): sign-sign LMS with accumulate and dump (|acc| ≥ 32 moves c, p or vr one
+code; ≥ 64 for the FEXT taps); codes saturate at ±15 and a saturated loop's push is dumped.
+
+Flags: `fext_reach` (a FEXT tap at ±15 over the last 1,024 updates, 75% or more of them pushing
+outward: coupling beyond the tap's reach), `no_eye` (no passing clock-delay run), `timeout` (a
+step ran out of words, or LEVEL ended with a loop pinned at a rail), `unlocked[15:0]` (lanes
+whose checker never locked; a lock needs PRBS7 weight, at least 64 ones and 32 transitions in
+127 bits, so a lane stuck at '0' stays unlocked, DR24), `done`, `fail`.
+
+**Open: the reach flag.** In the logic bench's `reach` case (coupling twice beyond the tap's
+reach) the taps sit at ±15 but only 51–72% of their updates push outward (median 64%), so
+`fext_reach` never rises; `logic_bench` fails that case (1 of 14, `logic` bench in CI). The flag
+needs a rule on the residue's size (`signoff/pending`).
+
+## Registers (rtl/regs.sv)
+
+16-bit registers, 8-bit address on the clk125 port. A write takes effect at the next edge after
+it is registered; `reg_rdata` returns the register addressed two edges before. Reserved bits read
+0; writes to read-only registers and to unused addresses are ignored, and unused addresses read 0.
+
+| address | name | access | bits |
+|---|---|---|---|
+| 0x00 | CTRL | RW | [0] restart: 1 restarts training from RESET (reads 0); [1] hold: the sequencer waits in RESET while set (reset 0); [2] manual: the codes come from the override registers and every loop and the sequencer stop (setting it first copies the live codes into the overrides); [6:4] tscale: every step's words divided by 2^tscale, the sweep's dwell excepted (tests only) |
+| 0x01 | INIT | RW | [4:0] t at the start of training (reset 16); [11:8] vr at the start (reset 8) |
+| 0x02 | STATUS | R | [3:0] state; [4] done; [5] fail; [6] timeout; [7] no_eye; [8] fext_reach; [15:11] cd |
+| 0x03 | UNLOCKED | R | [15:0] lanes whose checker is not locked (frozen in FAIL) |
+| 0x04 | WINDOW | R | last clock sweep: [4:0] centre; [10:5] width in codes |
+| 0x05 | CD_MAN | RW | [4:0] cd in manual mode (cd walks there one code a word; reset 16) |
+| 0x06 | EXCL | R | [15:0] lanes left out of the last clock sweep (no passing code) |
+| 0x40 + 4i | LANE_i_TAPS | RW | [4:0] c, [9:5] p (sign-magnitude); reads [15] the lane's lock; a write sets the manual override |
+| 0x41 + 4i | LANE_i_FEXT | RW | [4:0] fl, [9:5] fr (the edge lanes' outer taps read 0) |
+| 0x42 + 4i | LANE_i_LEVEL | RW | [3:0] ld, [8:4] t, [12:9] vr, [13] es |
+| 0x43 + 4i | LANE_i_ERRORS | R | bit errors counted while locked since CHECK began (saturating) |
+
+Reads of lane registers return the live codes (the outputs of `gwafir_ctrl`). The unit bench
+`tests/rtl/tb_regs.sv` (Icarus, `make test`, run in CI) checks the map.
 
 ## Trained codes (victim lane 7; model, then the transistor lane)
 
-Written by the model (`gwafir_model train`, the `codes.txt` that the lane bench reads). None
-trained yet; the lane runs today on the hand-chosen codes of `benches/lane_codes.txt` (its
-comments give the reasons), shown for the runs below.
+Written by the model at each corner (`gwafir_model train`, the `codes.txt` of the `lane` run that
+the transistor lane reads; `lane` bench in CI). The model characterises the corner, trains the
+bundle at skew 0, sweeps the neighbours' skew in 1/16 UI on those codes with the FEXT taps at 0,
+and trains again at the skew of the lowest eye (the worst); these are that training's codes.
 
-| code | tt | ss_hot | ff_cold | source |
-|---|---|---|---|---|
-| c, p, fl, fr (trained) | — | — | — | model |
-| ld, cd, t, vr, es (trained) | — | — | — | model |
-| neighbours' skew at the worst case, skew_l_ui / skew_r_ui | — | — | — | model |
-| hand-chosen c, p, fl, fr | +14, −3, 0, 0 | +14, −3, 0, 0 | +14, −3, 0, 0 | benches/lane_codes.txt |
-| hand-chosen ld, cd, t | 7, 22, 16 | 3, 10, 16 | 12, 14, 16 | benches/lane_codes.txt |
-| vr, es (fixed until trained: the untrimmed divider, es low) | 8, 0 | 8, 0 | 8, 0 | benches/lane.sh |
+| code | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| c (cursor) | +13 | +13 | +14 |
+| p (post-cursor) | −1 | −1 | −1 |
+| fl, fr (FEXT taps) | +6, +6 | +6, +6 | +7, +7 |
+| ld (delay-line load) | 1 | 0 | 3 |
+| cd (clock delay) | 22 | 24 | 17 |
+| t (threshold, dLev) | 8 | 7 | 9 |
+| vr (vref trim) | 7 | 6 | 8 |
+| es (at rest) | 0 | 0 | 0 |
+| worst neighbour skew, left / right | 0.6875 / 0.6875 UI | 0.75 / 0.75 UI | 0.625 / 0.625 UI |
+| training at that skew | DONE, 184,550 words | DONE, 184,548 words | DONE, 184,555 words |
+
 
 ## Figures of the specification's rows, per corner
 
 | row (figure) | limit | tt | ss_hot | ff_cold | run | source |
 |---|---|---|---|---|---|---|
-| prbs_tt, prbs (bit errors / bits compared) | 0 / ≥ 127 | 0 / 136 | 0 / 136 | 0 / 136 | lane | schematic, hand-chosen codes |
-| prbs, summer extracted | 0 / ≥ 127 | — | — | — | lane | extracted |
-| eye_height (summing-node eye, both phases, 127 bits) | ≥ 120 mV, extracted | 175.3 mV | 153.2 mV | 206.3 mV | lane | schematic, hand-chosen codes |
-| eye_height, summer extracted | ≥ 120 mV | — | — | — | lane | extracted |
-| eye_width | ≥ 0.55 UI, extracted | 0.936 UI | 0.924 UI | 0.936 UI | lane | schematic, hand-chosen codes |
-| eye_width, summer extracted | ≥ 0.55 UI | — | — | — | lane | extracted |
-| energy (driver + receiver + clock path) | ≤ 55 pJ/bit, tt | 36.0 pJ/bit | 28.9 pJ/bit | 45.1 pJ/bit | lane | schematic |
-| model_agreement (model_eye_error_pct) | ≤ 20% | — | — | — | lane | model against schematic |
+| prbs_tt, prbs (bit errors / bits compared) | 0 / ≥ 127 | 0 / 128 | 0 / 128 | 0 / 128 | lane | schematic, trained codes |
+| prbs, summer extracted | 0 / ≥ 127 | — | — | — | lane | extracted (no layout yet) |
+| eye_height (summing-node eye, both phases, 127 bits) | ≥ 120 mV, extracted | 192.9 mV | 159.3 mV | @FF_EH mV | lane | schematic |
+| eye_width | ≥ 0.55 UI, extracted | 0.992 UI | 0.932 UI | @FF_EW UI | lane | schematic |
+| eye rows, summer extracted | as above | — | — | — | lane | extracted (no layout yet) |
+| energy (driver + receiver + clock path) | ≤ 55 pJ/bit, tt | 42.97 pJ/bit | 33.87 pJ/bit | @FF_EN pJ/bit | lane | schematic |
+| model_agreement (model_eye_error_pct: the model's eye on the same codes, skew and bits against the transistor eye) | ≤ 20% | 2.02% (196.8 mV) | 0.15% (159.5 mV) | @FF_MA% (@FF_ME mV) | lane | model against schematic |
 | mult_monotonic (nonmonotonic_steps, each tap, others at 0 and +15) | 0 | 0 | 0 | 0 | mult | schematic |
-| mult_linearity (linearity_error_pct) | ≤ 5%, extracted | 0.06% | 0.06% | 0.08% | mult | schematic |
-| mult_monotonic_mismatch, mult_linearity_mismatch (20 samples) | 0; ≤ 5% | 0; 0.35% worst | | | mult | schematic |
-| mult rows, summer extracted | as above | — | — | — | mult | extracted |
-| summer_bw (bw_ghz, all codes +15) | ≥ 1.4 GHz, extracted | 1.69 GHz | 1.45 GHz | 1.94 GHz | summer | schematic |
-| summer_bw, extracted | ≥ 1.4 GHz | — | — | — | summer | extracted |
-| xtalk_eye (xtalk_eye_pct) | ≥ 80% | — | — | — | model | model |
-| training (train_words) | ≤ 262,144 | — | — | — | model | model |
-| ber_estimate (log10_ber; 2 mV rms noise, 8 ps rms jitter) | ≤ −12 (stretch) | — | — | — | model | model, an estimate |
-| long_trace (errors_50mm) | 0 (stretch) | — | — | — | model | model |
-| logic_bench, logic_cases (failures, cases) | 0; ≥ 3 | — | | | logic | model around the RTL |
-| reset_unknown, reset_checked | 0; ≥ 1 | — | | | reset | Icarus |
-| slack_setup, slack_hold (ns), route_violations | ≥ 0; ≥ 0; 0 | — | | | flow | OpenROAD, slow and fast |
+| mult_linearity (linearity_error_pct) | ≤ 5%, extracted | @MLtt% | @MLss% | @MLff% | mult | schematic |
+| mult_monotonic_mismatch, mult_linearity_mismatch (20 samples) | 0; ≤ 5% | 0; @MLmm% worst | | | mult | schematic |
+| mult rows, summer extracted | as above | — | — | — | mult | extracted (no layout yet) |
+| summer_bw (bw_ghz, all codes +15) | ≥ 1.4 GHz, extracted | 2.25 GHz | 1.93 GHz | 2.57 GHz | summer | schematic |
+| summer_bw, extracted | ≥ 1.4 GHz | — | — | — | summer | extracted (no layout yet) |
+| xtalk_eye (xtalk_eye_pct) | ≥ 80% | 98.66% | 96.55% | 97.65% | model | model, 127 bits |
+| training (train_words) | ≤ 262,144 | 184,565 | 184,548 | 184,555 | model | model |
+| ber_estimate (log10_ber) | ≤ −12 (stretch) | −337.4 | −153.8 | −506.4 | model | model, an estimate (below) |
+| long_trace (errors_50mm) | 0 (stretch) | not printed | not printed | not printed | model | the parameter file has no 50 mm responses |
+| logic_bench, logic_cases (failures, cases) | 0; ≥ 3 | **1**; 14 | | | logic | model around the Verilated RTL |
+| reset_unknown, reset_checked | 0; ≥ 1 | 0; 590 | | | reset | Icarus |
+| slack_setup, slack_hold (ns), route_violations | ≥ 0; ≥ 0; 0 | not run | | | flow | no flow script yet |
 
 Rows that run once (logic, reset, flow; the mismatch rows at tt) fill the tt column only.
 
+**The error-rate estimate.** `log10_ber` is the model's statistical eye of the victim on its
+trained codes at the worst skew, with Gaussian noise of 2 mV rms at the summing node and Gaussian
+jitter of 8 ps rms on the sampling instant, the slicer offsets of the model's fixed-seed draw (σ =
+8 mV a slicer, untrimmed) and its threshold table. With a margin of 70–113 mV against 2 mV of
+noise, the Gaussian tails give rates far below 1e−12 at every corner; the figure says only that
+these two terms do not close the eye. It is an estimate: it holds no supply noise, no
+deterministic jitter beyond the model's clock table, and no other lanes' noise.
+
 ## The lane (bench `lane`, benches/lane.sh)
 
-PRBS7 through the SST driver, the coupled 25 mm channel (3.0 dB at 1 GHz, FEXT 9.9%, Rdc 22 ohm;
-`make channel`) and the pads, both neighbours switching (PRBS7 at other phases, 50 ohm, 40 ps
-edges), forwarded clock, 84 ns transient; bits compared at the demux outputs after a lag search,
-eye, energy and levels over one PRBS7 period (127 UI). Codes: the hand-chosen ones above. The
-neighbours' sources are edge-aligned with the victim driver's input, not yet timed at the TX
-pads (DR12). Its rows' figures (bit errors, eye, energy) stand in the table above; its other
-figures:
+PRBS7 through the SST driver, the coupled 25 mm channel (3.0 dB at 1 GHz, FEXT 9.9%, Rdc
+22 ohm; `make channel`) and the pads; both neighbours switching (PRBS7 at other phases, 50 ohm,
+40 ps edges), their edges timed at the TX pads with the victim's and then skewed by the model's
+worst skew (DR12); forwarded clock; the trained codes above. Bits are compared at the demux
+outputs after a lag search; the eye, the margin, the energy and the levels are taken over one
+PRBS7 period (127 UI). Schematic, `lane` bench in CI.
 
-| figure | limit | tt | ss_hot | ff_cold | source |
-|---|---|---|---|---|---|
-| eye margin about the data slicers' threshold at their sampling instants (DR14) | ≥ 60 mV (own row, to be entered) | — | — | — | schematic |
-| vref against the pad's loaded mid-level (DR2) | ±25 mV | −2.6 mV | +8.7 mV | −15.8 mV | schematic |
-| summing-node CM at the lane's codes (DR1) | vcms ±50 mV | 1.349 V (vcms 1.350) | 1.290 V (1.283) | 1.411 V (1.418) | schematic |
-| model's eye on the same codes, skew and bits | | — | — | — | model |
-| eye, neighbours quiet / switching, FEXT taps 0 / trained taps, worst skew (`make xtalk_tt`) | | — / — / — | | | schematic |
+| figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| eye margin about the data slicers' threshold at their sampling instants, smaller side (DR14) | ≥ 60 mV | 93.5 mV | 69.2 mV | @FF_EM mV |
+| margin of '1's / '0's; of even / odd samples | | 95.7 / 93.5; 94.5 / 93.5 mV | 69.2 / 74.2; 75.4 / 69.2 mV | @FF_M1 |
+| sampling instant in the two-UI fold, even / odd (ps) | | 259 / 749 | 824 / 296 | @FF_SP |
+| eye's best phase (ps) | | 280 | 356 | @FF_PH |
+| vref against the pad's loaded mid-level, trained vr (DR2) | ±25 mV | −9.9 mV | −9.1 mV | @FF_VO mV |
+| pad levels '1' / '0' / mid (V) | | 1.948 / 0.919 / 1.428 | 1.858 / 0.847 / 1.345 | @FF_PAD |
+| summing-node CM at the trained codes (DR1) | vcms ±50 mV | 1.348 V | 1.287 V | @FF_CM V |
+| victim's TX delay, bench / the model's | | 185.8 / 194.4 ps | 218.5 / 239.4 ps | @FF_TX |
+| model's eye on the same codes and skew, 127 bits | | 196.8 mV | 159.5 mV | @FF_ME mV |
+| CPU time of the bench (characterisation, training, lane transient) | ≤ 12 min (architecture) | **@CPU_tt** | **@CPU_ss** | @CPU_ff |
 
-The eye (doc/eye_tt.png, from the tt run) opens with both FEXT taps at 0: at the eye centre FEXT
-is small, and it narrows the crossings. A trial of the lane bench at tt with fl = fr = +6 in place of
-the file's codes gave 177.8 mV and 0.916 UI, and with −6 gave 174.3 mV and 0.892 UI (schematic,
-136 bits error-free each; runs of a working copy, codes not committed): the best FEXT codes are for
-the training to find (the logic is not built). The summer is the schematic at every corner here:
-the rows ask for it extracted, which waits for its layout.
+The summing-node eye at tt is plotted in [eye_tt.png](eye_tt.png) (this run's waveform of the tt
+lane run with the same codes, the data slicers' sampling instants marked). The summer is the
+schematic at every corner here: the rows ask for it extracted, which waits for its layout.
+
+## The model (bench `model`)
+
+At each corner the bench characterises the lane's blocks on the schematic (delay line, the six
+step responses, DC levels, vref trim, the four multipliers' 31-code tables, ladder, clock-delay
+table, slicer aperture), checks the model's responses against one transistor front-end transient
+of a PRBS7 pattern, and trains on the model. Figures: model, `model` bench in CI.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| front-end fit: rms error over rms signal (row ≤ 10%); peak error | 3.64%; 9.4 mV | 4.70%; 11.4 mV | 2.98%; 10.6 mV |
+| train_words (DONE) | 184,565 | 184,548 | 184,555 |
+| CHECK on the victim: errors / bits | 0 / 32,768 | 0 / 32,768 | 0 / 32,768 |
+| worst neighbour skew | 0.6875 UI | 0.75 UI | 0.625 UI |
+| eye height over the skew sweep (FEXT taps 0, codes of skew 0): best / worst | 182.8 / 166.6 mV | 152.7 / 139.1 mV | 199.8 / 185.0 mV |
+| eye at the worst skew, quiet / uncancelled / cancelled (127 bits) | 199.5 / 181.3 / 196.8 mV | 165.2 / 151.2 / 159.5 mV | 237.7 / 218.1 / 232.1 mV |
+| widths, quiet / uncancelled / cancelled | 0.990 / 0.990 / 0.990 UI | 0.980 / 0.980 / 0.910 UI | 0.990 / 0.990 / 0.980 UI |
+| xtalk_eye_pct (cancelled over quiet); uncancelled over quiet | 98.66%; 90.89% | 96.55%; 91.55% | 97.65%; 91.76% |
+| margin about the data slicers' threshold at the trained phase | 94.9 mV | 71.6 mV | 113.2 mV |
+| log10_ber (estimate: 2 mV rms noise, 8 ps rms jitter) | −337.4 | −153.8 | −506.4 |
+| characterisation CPU time (architecture ≤ 150 s) | @CH_tt s | @CH_ss s | @CH_ff s |
+
+The eyes at tt are plotted in [xtalk_eye_tt.png](xtalk_eye_tt.png) (a `gwafir_model train` run
+on the parameters of the tt lane run: the same figures as above).
 
 ## Crosstalk and the canceller (DR12, DR23)
 
+Two measurements of the FEXT tap against the FEXT. The `fext` bench (schematic) steps the left
+aggressor once and compares the FEXT at the summing node (cursor +15) with the left tap's answer
+(fl = +15) through the neighbour's rx_in, cr_diff and fext_amp. The model compares its
+responses h_f and h_x, characterised from the same schematics, at the trained cursor code.
+
 | figure | goal | tt | ss_hot | ff_cold | run | source |
 |---|---|---|---|---|---|---|
-| FEXT at the summing node, peak / rms (mV) | | — | — | — | fext | schematic |
-| FEXT tap's reach (full-scale tap peak over FEXT peak) | ≥ 2 | — | — | — | fext | schematic |
-| FEXT tap's lag against the FEXT (ps) | | — | — | — | fext | schematic |
-| FEXT rms left after the best code (%) | ≤ 50 | — | — | — | fext | schematic |
-| worst neighbour skew (UI) | | — | — | — | model | model |
-| eye at the worst skew: quiet / uncancelled / cancelled (mV) | cancelled ≥ 80% of quiet | — | — | — | model | model |
+| FEXT at the summing node, peak / rms (mV) | | @FXtt | @FXss | @FXff | fext | schematic |
+| FEXT tap's reach (full-scale tap peak over FEXT peak) | ≥ 2 | @RCtt | @RCss | @RCff | fext | schematic |
+| FEXT tap's lag behind the FEXT (ps) | | @LGtt | @LGss | @LGff | fext | schematic |
+| FEXT rms left after the best code (%); its best code | ≤ 50 | **@FLtt** | **@FLss** | @FLff | fext | schematic |
+| rms left if the tap were advanced by its lag (%) | | @FAtt | @FAss | @FAff | fext | schematic |
+| reach, left / right | | 4.82 / 4.79 | 7.38 / 7.43 | 2.38 / 2.39 | model | model |
+| lag (ps) | | 50 | 90 / 85 | 25 | model | model |
+| FEXT rms (mV) left / right | | 2.23 / 2.26 | 1.64 / 1.67 | 3.30 / 3.31 | model | model |
+| rms left after the best rms code (%), that code | | 52.3 / 52.5, 2 | 76.7 / 76.0, 1 | 41.6 / 41.7, 5 | model | model |
+| best code at the sampling phase; trained fl, fr | | 7; +6, +6 | 5; +6, +6 | 8; +7, +7 | model | model |
+| worst neighbour skew (UI) | | 0.6875 | 0.75 | 0.625 | model | model |
+| eye at the worst skew: quiet / uncancelled / cancelled (mV) | cancelled ≥ 80% of quiet | 199.5 / 181.3 / 196.8 | 165.2 / 151.2 / 159.5 | 237.7 / 218.1 / 232.1 | model | model |
 
-## Blocks (schematic; tt / ss_hot / ff_cold)
+The rms left misses 50% at tt and ss_hot because the tap comes late: its delay follows the
+resistor × MIM corner while the channel's does not. Yet the training, which serves the sampled
+value, recovers 85% (tt), 59% (ss_hot) and 72% (ff_cold) of the eye height that FEXT costs at the
+worst skew (model). At ss_hot the cancelled eye is 0.07 UI narrower than the uncancelled one.
+
+**One transistor run at tt** (the three cases of `make xtalk_tt`, run by hand outside CI on the
+same commit's cells: the `lane` bench on its own trained codes at the worst skew 0.6875 UI, then
+the same codes and skew with fl = fr = 0, then the neighbours held at '1'; schematic, 128 bits
+compared each):
+
+| case | bit errors | eye height | eye width | margin about the threshold |
+|---|---|---|---|---|
+| neighbours quiet | 0 of 128 | 203.6 mV | 0.992 UI | 95.5 mV |
+| switching, FEXT taps 0 (uncancelled) | 0 of 128 | 188.1 mV (92.4% of quiet) | 0.992 UI | 82.5 mV |
+| switching, trained taps fl = fr = +6 (cancelled) | 0 of 128 | 192.9 mV (94.8% of quiet) | 0.992 UI | 93.5 mV |
+
+On transistors at tt the trained taps recover 4.8 of the 15.5 mV of eye height that FEXT costs
+(31%; the model: 85%), but 11.0 of the 13.0 mV of margin at the data slicers' sampling instants
+(85%). The eye height is taken at its best phase (328, 354 and 280 ps in the fold for the three
+cases), the margin at the sampling instants (259 and 749 ps), where the FEXT taps train. The
+model's quiet eye holds the neighbours at '0', the transistor run at '1'.
+
+## Blocks (schematic; tt / ss_hot / ff_cold; block benches in CI)
 
 | block | figure | tt | ss_hot | ff_cold | budget |
 |---|---|---|---|---|---|
-| sst_drv | Rout pull-down / pull-up (ohm) | 49.95 / 49.96 | 60.06 / 59.23 | 41.33 / 41.95 | 41.0-60.5 |
-| sst_drv | 20-80% edge at the TX pad (ps) | 55.9 | **85.1** | 38.1 | ≤ 80 |
+| sst_drv | Rout pull-down / pull-up (ohm) | 49.95 / 49.96 | 60.06 / 59.23 | 41.33 / 41.95 | 41.0–60.5 |
+| sst_drv | 20–80% edge at the TX pad (ps) | 55.9 | **85.1** | 38.1 | ≤ 80 |
 | sst_drv | supply current, 50% ones (mA) | 2.18 | 2.28 | 2.06 | |
-| rx_term | Rt (ohm) | 49.98 | 59.47 | 41.93 | 41.0-60.5 |
-| vref_gen | vref (V), error against the loaded mid-level (mV) | 1.418, −0.02 | 1.348, +9.7 | 1.487, −12.2 | ±25 mV |
-| vref_gen | settling from power-up (ns) | 154 | 201 | 117 | < 1000 |
-| vref_gen | trim range (mV), largest step (mV), steps that do not rise | — | — | — | ≥ ±90, ≤ 12, 0 |
-| rx_in | bandwidth into its loads (GHz) | 4.04 | 3.63 | 4.57 | ≥ 2.5 |
-| rx_in | gain, output CM (V) | 0.655, 1.398 | 0.657, 1.352 | 0.651, 1.447 | CM 1.30-1.50 |
+| rx_term | Rt (ohm) | 49.98 | 59.47 | 41.93 | 41.0–60.5 |
+| vref_gen | vref at vr = 8 (V); against the computed mid-level (mV) | 1.419; +3.7 | 1.350; +13.2 | 1.488; −8.2 | ±25 mV |
+| vref_gen | trim below / above vr = 8 (mV); largest step (mV); steps that do not rise | −89.9 / +78.7; 11.24; 0 | −85.4 / +74.7; 10.68; 0 | −94.4 / +82.6; 11.80; 0 | ≤ −75 / ≥ +65; ≤ 12; 0 |
+| vref_gen | settling from power-up, worst code (ns) | 459 | 584 | 351 | < 1000 |
+| rx_in | bandwidth into its loads (GHz) | 4.15 | 3.92 | 4.59 | ≥ 2.5 |
+| rx_in | gain, output CM (V) | 0.655, 1.398 | 0.657, 1.352 | 0.651, 1.447 | CM 1.30–1.50 |
 | rx_in | current (mA) | 2.84 | 2.14 | 3.72 | ≤ 3 (tt) |
-| cr_diff | time constant (ps) | 28.9 | **41.1** | 20.3 | 20-40 |
-| dly_line | delay at ld 0 / 15 (ps) | 369 / 664 | 442 / 787 | 305 / 550 | ld 0 ≤ 470 at ss_hot, ld 15 ≥ 530 at ff_cold |
-| dly_line | ld for 1 UI (delay) | 7 (507 ps) | 3 (511 ps) | 12 (501 ps) | ±15 ps |
-| dly_line | current (mA), swing (mV pp), CM (V) | 2.79, 459, 1.423 | 2.11, 429, 1.377 | 3.67, 456, 1.468 | ≤ 4 mA |
-| mult | nonmonotonic steps; linearity error (%) (each tap, others at 0 and +15) | 0; 0.06 | 0; 0.06 | 0; 0.08 | 0; ≤ 5 |
-| mult | mismatch, 20 samples at tt: steps; worst linearity (%) | 0; 0.35 | | | 0; ≤ 5 (goal 2.5) |
-| summer | bandwidth at all +15 (GHz) | 1.69 | 1.45 | 1.94 | ≥ 1.4 extracted; ≥ 1.71 on the schematic at ss_hot (DR22) |
-| summer | cursor gain at +15 | 0.54 | 0.46 | 0.58 | target ~0.8-1 |
+| cr_diff | time constant (ps) | 22.6 | 29.1 | **17.4** | 20–40 |
+| cr_diff | output CM (V); input (fF) | 1.371; 43.1 | 1.323; 48.2 | 1.421; 37.6 | |
+| fext_amp | gain at 10 MHz / 1 GHz; peaking (dB) | @FA1 | @FA2 | @FA3 | |
+| fext_amp | current (mA), output CM (V), input (fF a side) | @FA4 | @FA5 | @FA6 | |
+| dly_line | delay at ld 0 / 15 (ps) | @DLtt | 441.6 / @DL15ss | 305.3 / @DL15ff | ld 0 ≤ 470 at ss_hot, ld 15 ≥ 530 at ff_cold |
+| dly_line | current (mA), swing (mV pp) | @DLItt | @DLIss | @DLIff | ≤ 4 mA |
+| mult | nonmonotonic steps; linearity error (%) (each tap, others at 0 and +15) | 0; @MLtt | 0; @MLss | 0; @MLff | 0; ≤ 5 |
+| mult | mismatch, 20 samples at tt: steps; worst linearity (%) | 0; @MLmm | | | 0; ≤ 5 (goal 2.5) |
+| summer | bandwidth at all +15 (GHz) | 2.25 | 1.93 | 2.57 | ≥ 1.4 extracted; ≥ 1.71 on the schematic at ss_hot (DR22) |
+| summer | cursor gain at +15 | 0.548 | 0.494 | 0.568 | target ~0.8–1 |
 | summer | worst CM distance from vcms (mV) | 10.7 | 16.9 | 7.4 | ≤ 50 |
-| summer | supply current at all +15 (mA) | 8.18 | 6.78 | 9.93 | |
-| slicer | clock to q at 5 mV (ps) | 208 | **276** | 160 | ≤ 250 at ss_hot |
-| slicer | kickback at the summing node, single-ended (mV) | **38** | **28** | **50** | ≤ 10 |
-| slicer | input capacitance (fF a side), current (mA) | 21.3, 0.24 | 20.8, 0.24 | 21.6, 0.24 | |
-| slicer | offset sigma, 20 samples (mV) | — | | | ≤ 8 (DR18) |
-| slicer | both polarities of es decided right | — | — | — | (DR20) |
+| summer | supply current at all +15 / all 0 (mA) | 8.56 / 2.37 | 7.01 / 1.91 | 10.72 / 2.95 | |
+| slicer | clock to q at 5 mV (ps) | @SQtt | @SQss | @SQff | ≤ 250 |
+| slicer | kickback at the summing node, single-ended (mV) | @SKtt | @SKss | @SKff | ≤ 10 |
+| slicer | decides ±5 mV and thresholded inputs; with es = 1 on the reversed input | @SFtt | @SFss | @SFff | 1; 1 |
+| slicer | input (fF a side at 1 GHz), current (mA a slicer) | @SCtt | @SCss | @SCff | |
+| slicer | offset sigma, 20 samples, untrimmed (mV); left between the es tests (mV) | @OS | | | ≤ 8 (DR18) |
 | ladder | range (mV), step (mV), current (mA) | 357, 11.5, 0.20 | 333, 10.7, 0.16 | 380, 12.3, 0.25 | ≥ 300, monotonic |
 | clk_rx | duty error (%), with the pad moved 75 mV (%) | 0.08, 0.08 | 0.01, 0.02 | 0.13, 0.13 | ≤ 3 |
 | clk_rx | current (mA) | 0.48 | 0.35 | 0.63 | |
-| clk_dly | range (ps), largest step (ps) | 979, 32.1 | 1145, 38.9 | 800.8, 25.98 | ≥ 800; ≤ 26 at ff_cold |
-| clk_dly | current (mA) | 4.58 | 3.49 | 5.99 | |
-| clk_buf | ck duty error (%), ck/ckb skew (ps) | 0.04, 0.46 | 0.03, 0.32 | 0.37, 3.7 | ≤ 3; ≤ 10 |
-| clk_buf | shortest ck pulse on a 26 ps input phase step (ps) | 474 | 474 | 470 | ≥ 400 |
-| clk_buf | current (mA) | 1.29 | 1.15 | 1.47 | |
-| demux | bit order errors; setup / hold margin (ps) | 0; 250 / 437 | 0; 250 / 350 | 0; 250 / 437 | 0; ≥ 50 |
+| clk_dly | range (ps), largest step (ps) | @CDtt | @CDss | @CDff | ≥ 800; ≤ 26 at ff_cold |
+| clk_dly | current (mA) | @CDItt | @CDIss | @CDIff | |
+| clk_buf | ck duty error (%), ck/ckb skew (ps) | @CBtt | @CBss | @CBff | ≤ 3; ≤ 10 |
+| clk_buf | shortest ck pulse on a 26 ps input phase step (ps) | @MPtt | @MPss | @MPff | ≥ 400 |
+| demux | bit order errors; setup / hold margin (ps) | @DMtt | @DMss | @DMff | 0; ≥ 50 |
 
-Bold: a budget missed (doc/failures.md, signoff/pending).
+Changed since the lane ran on hand-chosen codes: the FEXT path (cr_diff with a lead section, and
+the new fext_amp), the vref trim, the slicer (a static preamplifier ahead of the StrongARM, with
+the es steering), and the summer's floorplan loads and shared cascodes.
 
-## Energy per block
+## Energy
 
-Measured on the lane (bench `lane`, schematic, hand-chosen codes, over the 127 UI of the eye
+Per supply, on the lane (bench `lane`, schematic, trained codes, over the 127 UI of the eye
 window): the mean power of each supply over 2 Gb/s.
 
 | share (pJ/bit) | budget (tt) | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| data driver (`vdd_tx`) | 8.5 | 2.0 | 2.0 | 2.0 |
-| receiver (`vdd_rx`: own termination, rx_in, vref, bias, delay line, summer, slicers, ladder, demux) | 16 | **17.3** | 13.2 | 22.6 |
-| clock path (`vdd_ck`: the clock's termination, clk_rx, clk_dly, clk_buf) | 15 | **16.7** | 13.7 | 20.4 |
-| total | 40 (limit 55 at tt) | 36.0 | 28.9 | 45.1 |
+| data driver (`vdd_tx`) | 8.5 | 2.02 | 1.98 | @E_TX |
+| receiver (`vdd_rx`: own termination, rx_in, vref, bias, delay line, the two FEXT paths (cr_diff, fext_amp), summer, slicers, ladder, demux) | 16 | **24.29** | 18.23 | @E_RX |
+| clock path (`vdd_ck`: the clock's termination, clk_rx, clk_dly, clk_buf) | 15 | **16.65** | 13.65 | @E_CK |
+| total (row `energy`) | 40 (limit 55 at tt) | 42.97 | 33.87 | @FF_EN |
 
 Each block alone, from its own bench's supply current I at the corner's supply: I × VDD ÷
-2 Gb/s (derived here from the block benches' currents, schematic; a block bench runs its block
-at its own codes, signals and loads, so these need not add up to the lane's shares above). The terminations, vref_gen, bias_gen and the demux have no current
-figure yet.
+2 Gb/s (derived here from the block benches' currents in CI, schematic). A block bench runs its
+block at its own codes, signals and loads, so these need not add up to the lane's shares above.
 
 | block | bench's operating point | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| sst_drv | 50% ones | 1.96 | 1.95 | 1.95 |
-| rx_in (victim) | its real loads | 2.56 | 1.83 | 3.52 |
-| dly_line | 8 cells | 2.51 | 1.80 | 3.47 |
-| summer | all codes +15 | 7.36 | 5.80 | 9.38 |
-| slicers (3 × 0.24 mA) | as the slicer bench clocks them | 0.65 | 0.62 | 0.68 |
+| sst_drv | 50% ones | 1.97 | 1.95 | 1.95 |
+| rx_in (victim) | its real loads | 2.56 | 1.83 | 3.51 |
+| fext_amp (two paths: left and right) | driven through cr_diff, into a FEXT multiplier | @EFA | | |
+| dly_line | 8 cells | @EDL | | |
+| summer | all codes +15 | 7.70 | 5.99 | 10.13 |
+| slicers (3) | as the slicer bench clocks them | @ESL | | |
 | ladder | | 0.18 | 0.14 | 0.24 |
-| clk_rx | | 0.43 | 0.30 | 0.60 |
-| clk_dly | | 4.12 | 2.98 | 5.66 |
-| clk_buf | | 1.16 | 0.98 | 1.39 |
+| clk_rx | | 0.43 | 0.30 | 0.59 |
+| clk_dly | | @ECD | | |
+| clk_buf | | @ECB | | |
 | rx_term (own and clock), vref_gen, bias_gen, demux | | — | — | — |
+
+The receiver's share is over its 16 pJ/bit sub-budget at tt: the two FEXT gain stages add about
+4.9 pJ/bit and the slicers' preamplifiers about 1.1; the total stays within the 55 pJ/bit limit
+(`signoff/pending`, `energy_shares`).
 
 ## What changed from the 1.2 V design
 
 The multiplier follows "A Low Voltage CMOS Multiplier for High Frequency Equalization" (Abbott,
 Plett and Rogers): binary stages of matched degenerated cascode units under a 5-bit
-sign-magnitude word, and a swap switch at the input for the sign (sect. II-III). For this lane:
+sign-magnitude word, and a swap switch at the input for the sign (sect. II–III). For this lane:
 
 - **DC-coupled input.** The 1.2 V design's 10 pF input capacitor and its bottom plate loaded the
   delay line (sect. IV). Here each multiplier takes its input straight from rx_in, the delay line
-  or a CR differentiator at their ~1.4 V common mode. The swap switch is PMOS, because an NMOS
-  pass device cannot conduct at that common mode.
+  or the FEXT path at their ~1.4 V common mode. The swap switch is PMOS, because an NMOS pass
+  device cannot conduct at that common mode.
 - **A one-UI delay of several trained cells.** One UI (500 ps) spans eight switched-load CML
-  cells whose load code ld is set per corner: 7, 3 and 12 at tt, ss_hot and ff_cold give 507,
-  511 and 501 ps (`dly_line` bench, schematic); the logic's load search is to train it.
-- **Aggressor taps.** Two of the four multipliers cancel the neighbours' far-end crosstalk,
-  fed through CR differentiators because microstrip FEXT is the aggressor's derivative.
+  cells whose load code ld is trained per lane by the load search: 1, 0 and 3 at tt, ss_hot and
+  ff_cold (model, `lane` bench in CI).
+- **Aggressor taps, with a gain stage in their path.** Two of the four multipliers cancel the
+  neighbours' far-end crosstalk. Each is fed through a CR differentiator with a lead section
+  (microstrip FEXT is the aggressor's derivative, with ~30° more lead) and then through
+  `fext_amp`, two RC-degenerated CML stages: the lead section costs the gain that the tap's reach
+  needs, and a degenerated stage adds gain with little delay. The reference's taps take one input
+  each and need none of this.
+- **A preamplifier ahead of the slicers.** The StrongARM's input pairs, straight on the summing
+  node, kicked it by 28–50 mV single-ended. A static preamplifier under cascodes keeps the node
+  away from the latch, lowers the StrongARM's share of the offset, and steers between a straight
+  and a crossed signal pair for the error slicer's `es` test with no switch on the summing node.
 - **1.8 V, and a summing node held at vcms.** Each unit carries a PMOS bleed that supplies 3/4 of
   its current. The summer's load carries a fixed drop, and degenerated NMOS sinks under a slow
   CMFB hold the node's common mode at 0.75 VDD for every code set.
+- **A trained vref.** A 4-bit trim of the resistor-divider vref, set by an offset loop that
+  tests the '0' level with the error slicer's inputs reversed, so the slicer's own offset cancels.
 - **Weights are not k/15.** gm·Rdeg is ~1.2, so a tap's gain tracks RL/Rdeg only loosely, and
-  the cursor gain at code 15 is 0.46-0.58 over the corners (`summer` bench, schematic). The model
+  the cursor gain at code 15 is 0.49–0.57 over the corners (`summer` bench, schematic). The model
   takes each multiplier's 31-code table from simulation at the corner.
