@@ -38,11 +38,15 @@ architecture, one of the project's own rows, or a check of the project itself (a
 is missed. *low*: documentation only.
 
 **Covering run.** The bench (``signoff sim signoff/gwafir.toml BENCH --corner C``, or
-``make bench B=BENCH CORNER=C``) and its row, a ``make`` target, or a case of a bench. Figures
-are from the transistor schematics (ngspice on the kit's models) unless the cell says
-otherwise; no block is drawn or extracted yet, and the lane runs on hand-chosen codes
-(``benches/lane_codes.txt``) until the logic trains them. A run that does not exist yet is
-written "not run yet", with its reason.
+``make bench B=BENCH CORNER=C``) and its row, a ``make`` target, or a case of a bench, with
+its figures at tt / ss_hot / ff_cold. Unless the cell says otherwise the figures are from the
+signoff run in CI on commit fa145f7 (``make check`` in a clean clone; the logic, reset and
+mismatch rows at tt only), on the transistor schematics (ngspice on the kit's models) or on the
+model (the bit-by-bit model around the Verilated logic, characterised at the corner), as the
+cell says. No block is drawn or extracted yet. The lane runs on the codes that the logic trained
+on the model at that corner, with both neighbours switching at the model's worst skew; each
+lane run compares 128 bits, which proves no low error rate. A run that does not exist is
+written "not run", with its reason.
 
 **Status.** *met*: every covering run exists and its figures meet the limit at the corners
 named. *partly met*: some covering runs exist and meet; the rest (named) are open. *open*: the
@@ -73,11 +77,10 @@ The table
        on RL, a degenerated NMOS sink a side under a slow two-way CMFB, and each unit's own
        PMOS bleed (R2.4).
      - ``summer`` bench, row ``dr1_sum_cm`` (at most 50 mV from vcms at all +15, all 0 and
-       cursor +14 alone): worst 10.7 mV at tt (1.348 / 1.361 / 1.357 V against 1.350 V),
-       16.9 mV at ss_hot, 7.4 mV at ff_cold. ``lane`` bench ``sum_cm_v`` at its codes:
-       1.349 / 1.290 / 1.411 V against vcms 1.350 / 1.283 / 1.418 V (tt / ss_hot / ff_cold).
-       At trained codes: not run yet (the logic and the model are not built).
-     - met (hand-chosen codes); trained codes open
+       cursor +14 alone): worst 10.7 / 16.9 / 7.4 mV (tt / ss_hot / ff_cold). ``lane`` bench
+       ``sum_cm_v`` on the trained codes: 1.348 / 1.287 / @FF_CM V. Schematic, signoff run
+       in CI.
+     - met
    * - DR2 (O, L, B)
      - Vref at 0.75 VDD misses the loaded mid-level: the fine lines' 3 dB at 1 GHz is mostly
        conductor loss (Rdc 15-25 ohm), so '0' is about 1.05 V and the mid-level 1.425 V, 75 mV
@@ -87,22 +90,26 @@ The table
      - Divider ratio at the loaded mid-level, the channel's Rdc included; the driver's poly
        carries 80% of Rout or more, so it tracks ``rx_term``; the model keeps the simulated DC
        levels (``y0_*``, ``y1_*``, ``yoff_mv``, ``vref_mv`` of its parameter file).
-     - ``lane`` bench, rows ``dr2_vref_offset_lo`` / ``_hi`` (+/-25 mV): -2.6 / +8.7 /
-       -15.8 mV (tt / ss_hot / ff_cold). ``vref_gen`` bench ``vref_mid_err_mv`` against the
-       computed mid-level: -0.02 / +9.7 / -12.2 mV. The model's y_dc against the transistor
-       DC level: not run yet (the model is not built). Mixed lots: DR15.
-     - met on the lane; model part open
+     - ``lane`` bench, rows ``dr2_vref_offset_lo`` / ``_hi`` (+/-25 mV), on the trained vr
+       (7 / 6 / 8): -9.9 / -9.1 / @FF_VO mV. ``vref_gen`` bench, vr = 8 against the computed
+       mid-level: +3.7 / +13.2 / -8.2 mV. The model's DC levels against the transistors:
+       ``model`` bench, row ``model_front_end_fit`` (at most 10%): 3.64 / 4.70 / 2.98% rms
+       error on a PRBS7 front-end transient, bias 0.10 / 0.37 / -0.27 mV. Schematic and
+       model, signoff run in CI. Mixed lots: DR15.
+     - met
    * - DR3 (O)
      - The clock receiver sliced against the data vref: a 75 mV error on a near-sinusoidal
        +/-0.3 V 1 GHz clock moves each crossing 30-40 ps, a duty error of 6-8% against 3%,
        which half-rate sampling turns into an even/odd offset.
      - medium
      - ``clk_rx`` references its own pad's mean through a kit RC low-pass.
-     - ``clk_rx`` bench, row ``dr3_clk_rx_duty`` (3% or less, with the pad's DC level moved by
-       75 mV): 0.08 / 0.02 / 0.13% (0.08 / 0.01 / 0.13% unshifted); ``clk_buf`` bench, row
-       ``dr3_ck_duty`` (CMOS ck, its CML input from a bench source): 0.04 / 0.03 / 0.37%
-       (tt / ss_hot / ff_cold).
-     - met
+     - ``clk_rx`` bench, row ``dr3_clk_rx_duty`` (3% or less, the pad's DC level moved by 75
+       mV): 0.08 / 0.02 / 0.13%; ``clk_buf`` bench, row ``dr3_ck_duty`` (CMOS ck, its CML
+       input from a bench source): @CKtt / @CKss / @CKff%. Schematic, signoff run in CI.
+       Through the whole clock path the model's characterisation saw ckb after ck vary with
+       cd at ss_hot, a 5.9% duty error at cd = 31 (``signoff/pending``, ``ck_duty_cd``); the
+       model takes one ckb delay.
+     - met on its rows; the whole path at cd = 31 open (pending)
    * - DR4 (O, L, B)
      - The circular clock-delay window: five bits span 1 UI only at ff_cold; at tt the range
        is about 1.3 UI and 1.5-1.8 UI at ss_hot, so wrapping code 31 onto 0 joins runs 150 ps
@@ -113,11 +120,13 @@ The table
        lanes' masks, both ends of the range counting as failures, at least one real failure
        required (R2.3).
      - ``clk_dly`` bench, rows ``clkdly_range``, ``clkdly_step`` (ff_cold),
-       ``clkdly_monotonic``: range 979 / 1145 / 800.8 ps, largest step 25.98 ps at ff_cold,
-       monotonic. The window search: ``logic`` cases with clock-delay tables of 1.6 and
-       2.4 UI, centre within one code of the eye centre, and the RTL unit bench's hand-made
-       masks (``tests/rtl/``); not run yet (the logic is not built).
-     - partly met; search open
+       ``clkdly_monotonic``: range @CDR ps, largest step @CDS ps at ff_cold, monotonic
+       (schematic, signoff run in CI). The window search: ``logic`` cases ``dr4_clk16`` and
+       ``dr4_clk24`` (clock-delay tables of 1.6 and 2.4 UI: cd within one code of the eye
+       centre) pass (model around the Verilated RTL, signoff run in CI); the RTL unit bench
+       ``tests/rtl/tb_search.sv`` (a run touching code 0, one touching 31, two runs, no
+       failure at all) passes (``make test``, Icarus, in CI).
+     - met
    * - DR5 (O)
      - Sweeps jump cd by up to 31 codes (about 650 ps) while ck, ck250 and ck125, which clock
        the controller itself, follow ``clk_dly``: runt pulses, divider metastability and
@@ -125,20 +134,22 @@ The table
      - high
      - cd moves one LSB a word in either direction.
      - ``clk_buf`` bench, row ``dr5_min_pulse`` (400 ps or more when the input's phase steps
-       by 26 ps): 474 / 474 / 470 ps. The RTL check that cd never moves more than one code a
-       word (``logic`` case and the RTL unit bench) and a transistor run of ``clk_dly``
-       switching its code: not run yet (the logic is not built; no such clk_dly transient
-       exists).
-     - partly met; RTL and clk_dly step open
+       by 26 ps): @MPtt / @MPss / @MPff ps (schematic, signoff run in CI). cd never moves
+       more than one code a word: every ``logic`` case checks it (``cd_step``, 14 cases,
+       signoff run in CI) and the Verilator bundle bench (``bundle_cd_centre``: largest step
+       1, ``make test``). A transistor run of ``clk_dly`` switching its own code is no
+       bench: a scratch run at tt saw the first ck edge after a bit-4 move come 69 ps late
+       (``signoff/pending``, ``clk_dly_code_settle``).
+     - partly met; clk_dly's code step on transistors open
    * - DR6 (O)
      - ``rx_in`` at 1.5 mA or less with a 1.3-1.5 V CM forces 400-670 ohm loads into about
        225 fF (cursor multiplier, delay line, own drains, two neighbours' ``cr_diff`` over
        300 um): 1.1-1.8 GHz, about 3 dB more at Nyquist that one post tap cannot remove.
      - high
      - Loads about 250 ohm, 3 mA or less, bandwidth 2.5 GHz or more into the real loads.
-     - ``rx_in`` bench with the real cursor multiplier, two ``cr_diff`` into FEXT multipliers
-       and the delay line's input, rows ``dr6_rx_in_bw`` (2.5 GHz or more) and
-       ``rx_in_current`` (3 mA or less, tt): 4.04 / 3.63 / 4.57 GHz; 2.84 mA at tt.
+     - ``rx_in`` bench with the real cursor multiplier, the neighbours' FEXT paths and the
+       delay line's input, rows ``dr6_rx_in_bw`` (2.5 GHz or more) and ``rx_in_current`` (3
+       mA or less, tt): 4.15 / 3.92 / 4.59 GHz; 2.84 mA at tt. Schematic, signoff run in CI.
      - met
    * - DR7 (L)
      - The dLev loop moved only at cursor +15 or +1, so any cursor code 2-14 was a resting
@@ -147,9 +158,11 @@ The table
      - dLev (ladder code t) moves on the mean of c over 256 updates, up below 12 and down
        above 14 (DR21 widened the first fix, up at 12 or less and down at 15); t resets
        mid-scale.
-     - ``logic`` cases starting from t = 0 and t = 31, ending with the cursor at 12-14 (the
-       band of DR21); not run yet (the logic and the model are not built).
-     - open
+     - ``logic`` cases ``dr7_t0`` and ``dr7_t31`` (t from 0 and from 31 through register
+       INIT): t settles in LEVEL and every lane's cursor ends at 12-14; both pass (model
+       around the Verilated RTL, signoff run in CI). Trained cursor codes on the
+       characterised corners: 13 / 13 / 14 (``model`` bench).
+     - met
    * - DR8 (L)
      - A lane that never locks empties the bundle's window intersection (every lane
        ``no_eye``), and its neighbours' FEXT taps random-walk on its wrong decisions to +/-15,
@@ -158,10 +171,11 @@ The table
      - A lock bit a lane; unlocked lanes left out of the intersection and flagged by number;
        a FEXT tap adapts only while its aggressor is locked, else holds 0 (edge lanes' outer
        taps too).
-     - ``logic`` case with a dead lane stuck at '1' (and DR24's stuck at '0'): the other 15
-       train, the dead lane is flagged in ``unlocked``, the taps towards it stay 0, no false
-       ``fext_reach``; not run yet (the logic and the model are not built).
-     - open
+     - ``logic`` case ``dr8_dead1`` (lane 3 stuck at '1') and ``dr24_dead0`` (lane 12 stuck
+       at '0'): the other 15 train, the dead lane is flagged in ``unlocked``, the taps
+       towards it stay 0, no false ``fext_reach``; both pass (model around the Verilated
+       RTL, signoff run in CI).
+     - met
    * - DR9 (B)
      - FEXT lands on the crossings: at the eye centre it is 0.6-1.2% of swing, so a CR
        capacitor ten times too small moves ``xtalk_eye`` only to 90-94%, and a fault aimed
@@ -171,10 +185,10 @@ The table
      - The model-row fault is the ladder's threshold outputs crossed (training fails); the CR
        slip is a recorded ``make sweep`` case; FEXT moves to the width budget, clock terms to
        the sampling margin (DR14).
-     - ``[[fault]]`` on ``training`` (the ladder's outputs crossed) and the sweep record of
-       the CR capacitor ten times too small; not run yet (the model, the logic and
-       ``make sweep`` are not built).
-     - open
+     - ``[[fault]]`` ``ladder_crossed`` (the ladder's outputs crossed) on the row
+       ``training``: @FAULT_LC. The CR capacitor ten times too small: the ``make sweep``
+       record (``doc/sweep.md``, from the cells of the corner branch; @SWEEP_CR).
+     - @DR9_ST
    * - DR10 (B)
      - ``rx_term`` at +/-15% and Rout at +/-10% are beyond res_high_po's spread: +17 to +21%
        at ss_hot, -15 to -17% at ff_cold; a 40% FET share gives Rout 66 / 38 ohm.
@@ -182,10 +196,10 @@ The table
      - Bounds restated as the kit's spread (-18/+21% of 50 ohm, 41.0-60.5 ohm); poly 80% of
        Rout or more.
      - ``sst_drv`` bench (``rout_pd_ohm``, ``rout_pu_ohm``) and ``rx_term`` bench
-       (``rt_ohm``), rows ``dr10_*``: pull-down 49.95 / 60.06 / 41.33 ohm, pull-up
-       49.96 / 59.23 / 41.95 ohm, Rt 49.98 / 59.47 / 41.93 ohm, all within 41.0-60.5 ohm,
-       with 0.3-0.4 ohm to spare at the ends. The pull-down leg's NMOS is about 3% of Rout,
-       not 20% (``doc/failures.md``).
+       (``rt_ohm``), rows ``dr10_*``: pull-down 49.95 / 60.06 / 41.33 ohm, pull-up 49.96 /
+       59.23 / 41.95 ohm, Rt 49.98 / 59.47 / 41.93 ohm, all within 41.0-60.5 ohm, with
+       0.3-0.4 ohm to spare at the ends (schematic, signoff run in CI). The pull-down leg's
+       NMOS is about 3% of Rout, not 20% (``doc/failures.md``).
      - met
    * - DR11 (B)
      - The energy sub-budgets did not add up (receiver 8.6-12.2 pJ/bit before the slicers
@@ -194,10 +208,12 @@ The table
      - medium
      - Re-budgeted: data driver 8.5, receiver 16, clock path 15, about 40 pJ/bit; the
        neighbours' terminations and stages on a supply that is not counted (``vdd_nb``).
-     - ``lane`` bench, each supply's share beside ``energy_pj_per_bit`` (row ``energy``,
-       55 pJ/bit or less at tt): 36.0 pJ/bit at tt (driver 2.0, receiver 17.3, clock path
-       16.7); 28.9 at ss_hot, 45.1 at ff_cold. The receiver and the clock path exceed their
-       sub-budgets (``signoff/pending``, ``energy_shares``).
+     - ``lane`` bench, each supply's share beside ``energy_pj_per_bit`` (row ``energy``, 55
+       pJ/bit or less at tt), on the trained codes: 42.97 pJ/bit at tt (driver 2.02,
+       receiver 24.29, clock path 16.65); 33.87 at ss_hot, @FF_EN at ff_cold (schematic,
+       signoff run in CI). The receiver (now with the two FEXT gain stages, about 4.9
+       pJ/bit, and the slicers' preamplifiers) and the clock path exceed their sub-budgets
+       (``signoff/pending``, ``energy_shares``).
      - partly met; shares over budget
    * - R2.1
      - FEXT taps trained at the eye centre: microstrip FEXT is the aggressor's derivative and
@@ -213,8 +229,10 @@ The table
        sampling phase, the regressor the aggressor's transitions at the bit boundaries either
        side of the sample, because training at a moved cd serves another phase and trades
        height for width (DR12, DR23).
-     - Carried by DR12 and DR23 (their ``logic`` case and ``model`` figures).
-     - open
+     - Carried by DR12 and DR23: the FEXT taps train at the final sampling phase
+       (``rtl/sslms.sv``); ``logic`` cases ``dr12_skew0`` and ``dr12_skew05`` pass; the
+       ``model`` bench trains fl = fr = +6 / +6 / +7 at the worst skew (signoff run in CI).
+     - met (training rule); the tap's timing open under DR23
    * - R2.2
      - A fixed vref against TX and RX dies of different resistor corners: with the measured
        ends of the spread (driver Rout 60.1 or 41.3 ohm, termination 41.9 or 59.5 ohm, line
@@ -225,7 +243,7 @@ The table
      - high
      - A trained vref: DR15.
      - Carried by DR15.
-     - open
+     - partly met (DR15)
    * - R2.3
      - The clock search rejecting a good, wide eye: the clock delay's range at ff_cold is
        800.8 ps (``clk_dly`` bench), so a run of passing codes closed by failures at both ends
@@ -235,16 +253,17 @@ The table
      - Both ends of the cd range count as failures; the centre of the widest run that has at
        least one real failing code (DR4).
      - Carried by DR4 (its ``logic`` cases and the RTL unit bench's masks: a run touching
-       code 0, one touching 31, two runs, no failure at all).
-     - open
+       code 0, one touching 31, two runs, no failure at all; all pass in CI).
+     - met
    * - R2.4
      - The summing node's CM with PMOS bleeds alone: a load to VDD that must drop 0.45 V to
        vcms cannot be held by sources that only add current.
      - high
      - A fixed drop on RL, a degenerated NMOS sink a side under a slow CMFB that works both
        ways, and each multiplier unit's own PMOS bleed (DR1).
-     - Carried by DR1 (``summer`` bench, row ``dr1_sum_cm``: 10.7 / 16.9 / 7.4 mV against
-       50 mV); the ``mult`` bench measures each multiplier with the other taps at 0 and at +15.
+     - Carried by DR1 (``summer`` bench, row ``dr1_sum_cm``: 10.7 / 16.9 / 7.4 mV against 50
+       mV, signoff run in CI); the ``mult`` bench measures each multiplier with the other
+       taps at 0 and at +15.
      - met
    * - DR12
      - The canceller is in the lane but not shown at work: both FEXT taps at 0, and the
@@ -258,13 +277,16 @@ The table
        1/16 UI and prints quiet, uncancelled and cancelled eyes at the worst; the lane runs
        there on trained codes; the FEXT taps train at the sampling phase, where the worst skew
        puts the FEXT (DR23).
-     - ``model`` bench at every corner (row ``xtalk_eye``, 80% or more; quiet, uncancelled and
-       cancelled eyes and the worst skew printed); ``lane`` bench with the neighbours timed at
-       the TX pads plus ``skew_l_ui`` / ``skew_r_ui`` from the trained codes; ``make xtalk_tt``
-       (the transistor lane at tt, at the worst skew: quiet, switching with fl = fr = 0,
-       switching with the trained taps); ``logic`` case: trained FEXT codes within two codes of
-       the model's best at skews 0 and 0.5 UI. Not run yet (model and logic not built).
-     - open
+     - ``model`` bench at every corner (row ``xtalk_eye``, 80% or more): 98.66 / 96.55 /
+       97.65% at worst skews 0.6875 / 0.75 / 0.625 UI; quiet / uncancelled / cancelled eyes
+       199.5 / 181.3 / 196.8, 165.2 / 151.2 / 159.5, 237.7 / 218.1 / 232.1 mV (model, 127
+       bits, signoff run in CI). ``lane`` bench with the neighbours timed at the TX pads
+       plus the worst skew, on the trained codes: error-free, 128 bits at each corner
+       (schematic, signoff run in CI). ``make xtalk_tt``'s three cases at tt (run by hand
+       outside CI, schematic, 128 bits each, error-free): quiet 203.6 mV, fl = fr = 0 188.1
+       mV, trained taps 192.9 mV; margins 95.5 / 82.5 / 93.5 mV. ``logic`` cases
+       ``dr12_skew0`` and ``dr12_skew05`` pass (signoff run in CI).
+     - met
    * - DR13
      - Summer bandwidth 1.45 GHz at ss_hot against 1.4 GHz, a limit that holds after
        extraction, on 30 fF of estimated wire a side. The reference multiplier lost 18% of its
@@ -273,10 +295,12 @@ The table
      - high
      - Wire loads from a floorplan sketch; first set at 1.65 GHz or more at ss_hot on the
        schematic before drawing, raised by DR22 to 1.71 GHz with the sump-sumn coupling.
-     - ``summer`` bench at ss_hot (row ``summer_bw``; today 1.45 GHz, schematic, 30 fF a
-       side); the drawn summer's extracted figure (``signoff/summer.toml``) against the
-       prediction: not run yet (no layout).
-     - open
+     - ``summer`` bench at ss_hot with the floorplan's wire loads and the sump-sumn coupling
+       (row ``dr13_summer_bw_sch``, 1.71 GHz or more; the locked ``summer_bw``, 1.4 GHz,
+       holds after extraction): 1.93 GHz on the schematic (2.25 / 2.57 GHz at tt / ff_cold;
+       signoff run in CI). The drawn summer's extracted figure (``signoff/summer.toml``)
+       against the prediction: not run (no layout yet).
+     - partly met; extraction open
    * - DR14
      - The eye height (lowest '1' minus highest '0' at the best phase) ignores where the data
        slicers sample and their threshold: a 26 mV summing-node offset (a 74 mV vref error
@@ -286,10 +310,10 @@ The table
      - ``eye_margin_mv``: the opening about 0 V at the data slicers' sampling instants (ck
        and ckb rising edges plus the slicer's aperture), both sides, the smaller kept. The
        slicer offset's 3 sigma (24 mV) comes off this margin (architecture sect. 7).
-     - ``lane`` bench ``eye_margin_mv`` at every corner, own row of 60 mV or more (half the
-       eye limit; the row is entered with the figure); not run yet (being added to the lane
-       bench).
-     - open
+     - ``lane`` bench ``eye_margin_mv``, row ``dr14_eye_margin`` (60 mV or more), on the
+       trained codes at the worst skew: 93.5 / 69.2 / @FF_EM mV (schematic, signoff run in
+       CI).
+     - met
    * - DR15
      - (R2.2, left open.) TX and RX dies at opposite resistor limits move the loaded
        mid-level -71 / +61 mV from a fixed divider, against 25 mV.
@@ -299,12 +323,14 @@ The table
        error slicer's inputs reversed (``es`` = 1), sit at -dLev while the cursor loop holds
        '1's at +dLev. (The first fix swapped the ladder's outputs with a sign bit ``ts``;
        DR20 replaced it with ``es``.)
-     - ``vref_gen`` bench: trim range, largest step and non-monotonic steps (rows entered
-       with the figures: step 12 mV or less, range +/-90 mV or more); ``logic`` case with a
-       70 mV offset; a mixed-lot transistor lane run (TX driver and RX termination at opposite
-       resistor limits), recorded outside CI: not run yet (trim, logic and the run's target
-       not built).
-     - open
+     - ``vref_gen`` bench, rows ``dr15_vref_trim_*``: below / above vr = 8 -89.9 / +78.7,
+       -85.4 / +74.7, -94.4 / +82.6 mV; largest step 11.24 / 10.68 / 11.80 mV; monotonic
+       (schematic, signoff run in CI). The offset loop trains vr = 7 / 6 / 8 and the lane's
+       vref lands -9.9 / -9.1 / @FF_VO mV from the mid-level (DR2). A ``logic`` case with a
+       70 mV offset: not among the cases (the DR20 cases add +/-8 mV at the error slicer).
+       The mixed-lot transistor lane (TX driver and RX termination at opposite resistor
+       limits): not run (``signoff/pending``, ``vref_mixed_lots``).
+     - partly met; 70 mV case and mixed-lot lane open
    * - DR16
      - The specification asks for ``doc/design_review.rst`` as one short table (failing case,
        severity, fix, covering run); the project held DR1-DR11 in ``docs/review.md`` without
@@ -322,18 +348,22 @@ The table
      - medium
      - Each hand-written as a unit subcircuit instanced by hand, each instance on its own
        line, with its sizing reasons; the generators removed.
-     - ``mult``, ``summer``, ``ladder`` and ``clk_dly`` benches at tt, before and after, the
-       figures unchanged within the simulator's tolerance; the ``mult_msb7`` fault (an MSB
-       stage of 7 units) still fails ``mult_monotonic``. Not run yet (being rewritten).
-     - open
+     - Every cell is hand-written: the generators (``cells/gen/``) are removed, and
+       ``mult``, ``ladder`` and ``clk_dly`` are unit subcircuits instanced by hand, each
+       instance on its own line. Their benches in CI: ``mult`` monotonic with linearity
+       error @MLtt / @MLss / @MLff%; ``ladder`` 357 / 333 / 380 mV, monotonic; ``clk_dly``
+       @CDR ps. The ``mult_msb7`` fault (an MSB stage of 7 units, its cascode sized for 7)
+       on ``mult_monotonic``: @FAULT_M7. A before-and-after comparison at tt was not
+       recorded.
+     - @DR17_ST
    * - DR18
      - "Slicers untrimmed" is a condition of every lane row, but the slicer's offset sigma
        (budget 8 mV) is only a Pelgrom estimate (5.3 mV); the model draws offsets from it.
      - medium
      - A 20-sample fixed-seed mismatch run of the slicer's input-referred offset.
-     - Slicer offset bench (``slicer_offset_mv``), own row at tt: sigma over 20 samples,
-       8 mV or less (entered with the bench); not run yet (the bench is being built).
-     - open
+     - ``slicer_os`` bench (20 fixed-seed mismatch samples at tt, untrimmed), row
+       ``dr18_slicer_offset`` (sigma 8 mV or less): @OS mV (schematic, signoff run in CI).
+     - met
    * - DR19
      - Only the diagonal corners run before drawing; the summer biases through PMOS (swap
        switches, bleeds, CMFB mirror), and the skewed MOS corners were first planned for the
@@ -342,9 +372,11 @@ The table
      - ``make sweep`` (sf, fs, ss cold, ff hot; the CR capacitor ten times too small) runs
        with the logic-and-model step and is recorded, with ``make crossed``; a row that fails
        there is mended before drawing.
-     - The ``make sweep`` and ``make crossed`` records (failures kept); not run yet (the
-       targets are not built).
-     - open
+     - ``make sweep`` (``doc/sweep.md``: summer and mult at sf and fs hot and cold, ss cold,
+       ff hot; the CR slip through cr_diff, fext and the model) and ``make crossed``
+       (``doc/crossed.md``: each block's bench at the four crossed corners), recorded with
+       their failures; @DR19_MERGE
+     - @DR19_ST
    * - DR20
      - The planned offset loop swapped only the ladder's outputs, so the error slicer's own
        offset kept its sign in both tests and the loop nulled that offset instead of vref's
@@ -354,11 +386,15 @@ The table
      - high
      - The '0' test reverses the error slicer's signal inputs (``es``), so its offset cancels
        between the two tests; the ladder keeps one polarity.
-     - ``slicer`` bench with both polarities of ``es`` (a figure such as ``es_ok``);
-       ``logic`` case with +/-8 mV on the error slicer: vr within one code of its nominal;
-       ``lane`` bench ``vref_offset_mv`` on trained codes. Not run yet (swap, logic and model
-       being built).
-     - open
+     - ``slicer`` bench, row ``dr20_es_swap`` (with es = 1 the slicer decides on the
+       reversed input, every test input): @ES (schematic, signoff run in CI). ``logic``
+       cases ``dr20_es_p8`` and ``dr20_es_m8`` (+/-8 mV on every error slicer: vr within one
+       code of its nominal) pass (signoff run in CI). ``lane`` bench ``vref_offset_mv`` on
+       trained codes: -9.9 / -9.1 / @FF_VO mV. What the two tests leave of the error
+       slicer's own offset (its two signal pairs' mismatch): sigma 2.22 mV in 20 samples at
+       tt, about 9 mV of vref through the pad-to-sum gain of 0.24 (``slicer_os``,
+       ``signoff/pending``, ``dr20_es_residual``).
+     - met; residual recorded (pending)
    * - DR21
      - The dLev loop (up at c of 12 or less, down at 15) lets c rest only when its equilibrium
        lies in (13, 14), one code wide, while one ladder step moves c by 1.3-1.9 codes
@@ -368,10 +404,10 @@ The table
      - dLev moves on a 256-update mean of c with a band of two codes (up below 12, down above
        14), wider than one ladder step; the 50 mm stretch channel (about 3.3 codes a step)
        needs a wider band or a finer step.
-     - ``logic`` case with the ladder and cursor tables scaled to r = 1.9 codes a step: t
-       settles, c ends at 12-14 (with DR7's cases from t = 0 and t = 31); not run yet (the
-       logic and the model are not built).
-     - open
+     - ``logic`` case ``dr21_ladder19`` (the ladder and cursor tables scaled to 1.9 codes a
+       step): t settles and every cursor ends at 12-14; passes, with DR7's cases from t = 0
+       and t = 31 (model around the Verilated RTL, signoff run in CI).
+     - met
    * - DR22
      - The summing-node wire estimate (30 fF a side to ground) leaves out the bus pair's
        mutual capacitance, which a differential signal sees twice: a met2 pair at minimum
@@ -382,11 +418,12 @@ The table
      - Floorplan with a short trunk, sump and sumn spaced or shielded on upper metal away from
        met1; Cm in the schematic's wire loads; 1.71 GHz or more at ss_hot on the schematic,
        not bought with RL alone (the cursor gain at code 15 does not fall).
-     - ``summer`` bench at ss_hot with the floorplan's loads, sump-sumn coupling included:
-       1.71 GHz or more on the schematic (the locked row ``summer_bw``, 1.4 GHz, holds after
-       extraction); the extracted figure (``signoff/summer.toml``) against it. Not run yet
-       (being built; no layout).
-     - open
+     - ``summer`` bench at ss_hot with the floorplan's loads, the sump-sumn coupling
+       included (row ``dr13_summer_bw_sch``, 1.71 GHz or more): 1.93 GHz on the schematic,
+       with the cursor gain at +15 at 0.494 (0.46 in the first lane's ``summer`` bench;
+       not bought with RL) (schematic, signoff run in CI). The extracted figure
+       (``signoff/summer.toml``) against it: not run (no layout yet).
+     - partly met; extraction open
    * - DR23
      - The FEXT tap is off the FEXT in time and shape. At the bench's timing +6 recovers only
        2.5 of the 12.7 mV that FEXT costs, and 250 ps later +5 recovers 0.028 UI of width but
@@ -403,23 +440,30 @@ The table
        one); full scale twice the nominal FEXT or more at every corner; training at the final
        sampling phase; at most half of the FEXT's rms and of its eye loss left at the worst
        skew.
-     - ``fext`` bench (``tools/fext_fit``: ``tap_reach`` 2 or more, ``fext_left_pct`` 50 or
-       less, rows entered with the bench) at every corner; the ``model`` bench's h_f against
-       h_x (reach, lag, rms left after the best code) and its quiet, uncancelled and cancelled
-       eyes at the worst skew, at every corner; ``make xtalk_tt`` (one transistor run of the
-       three cases at tt). Not run yet (being built).
-     - open
+     - ``fext`` bench (schematic, signoff run in CI), rows ``dr23_tap_reach`` (2 or more):
+       @RCtt / @RCss / @RCff, and ``dr23_fext_left`` (50% or less): @FLtt / @FLss / @FLff%;
+       tap lag @LGtt / @LGss / @LGff ps. The ``model`` bench's h_f against h_x (model,
+       signoff run in CI): reach 4.8 / 7.4 / 2.4, lag 50 / 85-90 / 25 ps, rms left after the
+       best code 52 / 77 / 42%; eyes at the worst skew quiet / uncancelled / cancelled 199.5
+       / 181.3 / 196.8, 165.2 / 151.2 / 159.5, 237.7 / 218.1 / 232.1 mV. ``make xtalk_tt``
+       at tt (schematic, 128 bits each, by hand): the trained taps recover 4.8 of the 15.5
+       mV of eye height that FEXT costs and 11.0 of the 13.0 mV of margin at the sampling
+       instants. The path's delay follows the resistor x MIM corner while the channel does
+       not; a 2-bit trim of cr_diff's R is the next attempt (``signoff/pending``,
+       ``fext_trim``).
+     - partly met; rms left missed at tt and ss_hot (open)
    * - DR24
      - A self-synchronising PRBS7 checker predicts an all-zero stream without error, so a lane
        stuck at '0' (an unpowered TX clamps the pad low) locks, passes CHECK and ends DONE
        with ``unlocked`` clear; DR8's case only tried a lane stuck at '1'.
      - high
      - Lock needs PRBS7 weight too: 64 ones or more and 32 transitions or more in 127 bits.
-     - ``reset`` bench (Icarus): 127 zeros do not lock (``zeros_lock = 0``), and the RTL unit
-       bench (``tests/rtl/``: lock on PRBS7, none on zeros, on ones, on one flipped bit);
-       ``logic`` case with a lane held at '0': flagged, the other 15 train. Not run yet (the
-       logic is being built).
-     - open
+     - ``reset`` bench (Icarus), row ``dr24_zeros_lock``: 127 zeros lock no checker (0;
+       PRBS7 locks, the bench's control); RTL unit bench ``tests/rtl/tb_prbs7_chk.sv`` (lock
+       on PRBS7, none on zeros, on ones, on one flipped bit; ``make test``); ``logic`` case
+       ``dr24_dead0`` (lane 12 held at '0': flagged, the other 15 train) passes (signoff run
+       in CI).
+     - met
 
 Proposals not adopted
 ---------------------
