@@ -105,7 +105,7 @@ The table
      - ``clk_rx`` references its own pad's mean through a kit RC low-pass.
      - ``clk_rx`` bench, row ``dr3_clk_rx_duty`` (3% or less, the pad's DC level moved by 75
        mV): 0.08 / 0.02 / 0.13%; ``clk_buf`` bench, row ``dr3_ck_duty`` (CMOS ck, its CML
-       input from a bench source): @CKtt / @CKss / @CKff%. Schematic, signoff run in CI.
+       input from a bench source): 0.04 / 0.03 / 0.37%. Schematic, signoff run in CI.
        Through the whole clock path the model's characterisation saw ckb after ck vary with
        cd at ss_hot, a 5.9% duty error at cd = 31 (``signoff/pending``, ``ck_duty_cd``); the
        model takes one ckb delay.
@@ -134,7 +134,7 @@ The table
      - high
      - cd moves one LSB a word in either direction.
      - ``clk_buf`` bench, row ``dr5_min_pulse`` (400 ps or more when the input's phase steps
-       by 26 ps): @MPtt / @MPss / @MPff ps (schematic, signoff run in CI). cd never moves
+       by 26 ps): 474 / 474 / 470 ps (schematic, signoff run in CI). cd never moves
        more than one code a word: every ``logic`` case checks it (``cd_step``, 14 cases,
        signoff run in CI) and the Verilator bundle bench (``bundle_cd_centre``: largest step
        1, ``make test``). A transistor run of ``clk_dly`` switching its own code is no
@@ -387,7 +387,7 @@ The table
      - The '0' test reverses the error slicer's signal inputs (``es``), so its offset cancels
        between the two tests; the ladder keeps one polarity.
      - ``slicer`` bench, row ``dr20_es_swap`` (with es = 1 the slicer decides on the
-       reversed input, every test input): @ES (schematic, signoff run in CI). ``logic``
+       reversed input, every test input): 1 / 1 / 1 (schematic, signoff run in CI). ``logic``
        cases ``dr20_es_p8`` and ``dr20_es_m8`` (+/-8 mV on every error slicer: vr within one
        code of its nominal) pass (signoff run in CI). ``lane`` bench ``vref_offset_mv`` on
        trained codes: -9.9 / -9.1 / @FF_VO mV. What the two tests leave of the error

@@ -96,15 +96,15 @@ on the codes trained on the model. A short transient proves no low error rate.
 | slack_setup, slack_hold, route_violations | ≥ 0 ns; ≥ 0 ns; 0 | not run (no flow) | | | flow | — |
 | dr1_sum_cm (summing-node CM from vcms) | ≤ 50 mV | 10.7 mV | 16.9 mV | 7.4 mV | summer | schematic |
 | dr2_vref_offset (vref against the loaded mid-level, trained vr) | ±25 mV | −9.9 mV | −9.1 mV | @FF_VO mV | lane | schematic |
-| dr3_clk_rx_duty (pad moved 75 mV), dr3_ck_duty | ≤ 3%; ≤ 3% | 0.08%; @CKtt% | 0.02%; @CKss% | 0.13%; @CKff% | clk_rx, clk_buf | schematic |
-| dr5_min_pulse (ck on a 26 ps phase step) | ≥ 400 ps | @MPtt ps | @MPss ps | @MPff ps | clk_buf | schematic |
+| dr3_clk_rx_duty (pad moved 75 mV), dr3_ck_duty | ≤ 3%; ≤ 3% | 0.08%; 0.04% | 0.02%; 0.03% | 0.13%; 0.37% | clk_rx, clk_buf | schematic |
+| dr5_min_pulse (ck on a 26 ps phase step) | ≥ 400 ps | 474 ps | 474 ps | 470 ps | clk_buf | schematic |
 | dr6_rx_in_bw, rx_in_current | ≥ 2.5 GHz; ≤ 3 mA at tt | 4.15 GHz; 2.84 mA | 3.92 GHz | 4.59 GHz | rx_in | schematic |
 | dr10 (Rout pull-down / pull-up, Rt) | 41.0–60.5 ohm | 49.95 / 49.96 / 49.98 | 60.06 / 59.23 / 59.47 | 41.33 / 41.95 / 41.93 | sst_drv, rx_term | schematic |
 | dr13_summer_bw_sch (floorplan loads, before drawing) | ≥ 1.71 GHz at ss_hot | | 1.93 GHz | | summer | schematic |
 | dr14_eye_margin (about the data slicers' threshold at their sampling instants) | ≥ 60 mV | 93.5 mV | 69.2 mV | @FF_EM mV | lane | schematic |
 | dr15_vref_trim (step; below / above vr = 8; non-monotonic) | ≤ 12; ≤ −75; ≥ 65 mV; 0 | 11.24; −89.9; +78.7; 0 | 10.68; −85.4; +74.7; 0 | 11.80; −94.4; +82.6; 0 | vref_gen | schematic |
 | dr18_slicer_offset (sigma, 20 samples, untrimmed) | ≤ 8 mV at tt | @OS mV | | | slicer_os | schematic |
-| dr20_es_swap (slicer decides on the reversed input) | 1 | @ES | @ES | @ES | slicer | schematic |
+| dr20_es_swap (slicer decides on the reversed input) | 1 | 1 | 1 | 1 | slicer | schematic |
 | dr23_tap_reach (full-scale tap over the FEXT's peak) | ≥ 2 | @RCtt | @RCss | @RCff | fext | schematic |
 | dr23_fext_left (FEXT rms left after the best code) | ≤ 50% | **@FLtt%** | **@FLss%** | @FLff% | fext | schematic |
 | dr24_zeros_lock (127 zeros lock a checker) | 0 | 0 | | | reset | Icarus |

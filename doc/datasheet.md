@@ -233,7 +233,7 @@ of a PRBS7 pattern, and trains on the model. Figures: model, `model` bench in CI
 | xtalk_eye_pct (cancelled over quiet); uncancelled over quiet | 98.66%; 90.89% | 96.55%; 91.55% | 97.65%; 91.76% |
 | margin about the data slicers' threshold at the trained phase | 94.9 mV | 71.6 mV | 113.2 mV |
 | log10_ber (estimate: 2 mV rms noise, 8 ps rms jitter) | −337.4 | −153.8 | −506.4 |
-| characterisation CPU time (architecture ≤ 150 s) | @CH_tt s | @CH_ss s | @CH_ff s |
+| characterisation CPU time (architecture ≤ 150 s; CI shares the machine) | **247.6 s** | **221.4 s** | **334.5 s** |
 
 The eyes at tt are plotted in [xtalk_eye_tt.png](xtalk_eye_tt.png) (a `gwafir_model train` run
 on the parameters of the tt lane run: the same figures as above).
@@ -300,26 +300,26 @@ model's quiet eye holds the neighbours at '0', the transistor run at '1'.
 | cr_diff | output CM (V); input (fF) | 1.371; 43.1 | 1.323; 48.2 | 1.421; 37.6 | |
 | fext_amp | gain at 10 MHz / 1 GHz; peaking (dB) | @FA1 | @FA2 | @FA3 | |
 | fext_amp | current (mA), output CM (V), input (fF a side) | @FA4 | @FA5 | @FA6 | |
-| dly_line | delay at ld 0 / 15 (ps) | @DLtt | 441.6 / @DL15ss | 305.3 / @DL15ff | ld 0 ≤ 470 at ss_hot, ld 15 ≥ 530 at ff_cold |
-| dly_line | current (mA), swing (mV pp) | @DLItt | @DLIss | @DLIff | ≤ 4 mA |
+| dly_line | delay at ld 0 / 15 (ps) | 369.4 / 663.6 | 441.6 / 786.8 | 305.3 / 550.1 | ld 0 ≤ 470 at ss_hot, ld 15 ≥ 530 at ff_cold |
+| dly_line | current (mA), swing (mV pp) | 2.79, 459 | 2.11, 429 | 3.67, 456 | ≤ 4 mA |
 | mult | nonmonotonic steps; linearity error (%) (each tap, others at 0 and +15) | 0; @MLtt | 0; @MLss | 0; @MLff | 0; ≤ 5 |
 | mult | mismatch, 20 samples at tt: steps; worst linearity (%) | 0; @MLmm | | | 0; ≤ 5 (goal 2.5) |
 | summer | bandwidth at all +15 (GHz) | 2.25 | 1.93 | 2.57 | ≥ 1.4 extracted; ≥ 1.71 on the schematic at ss_hot (DR22) |
 | summer | cursor gain at +15 | 0.548 | 0.494 | 0.568 | target ~0.8–1 |
 | summer | worst CM distance from vcms (mV) | 10.7 | 16.9 | 7.4 | ≤ 50 |
 | summer | supply current at all +15 / all 0 (mA) | 8.56 / 2.37 | 7.01 / 1.91 | 10.72 / 2.95 | |
-| slicer | clock to q at 5 mV (ps) | @SQtt | @SQss | @SQff | ≤ 250 |
-| slicer | kickback at the summing node, single-ended (mV) | @SKtt | @SKss | @SKff | ≤ 10 |
-| slicer | decides ±5 mV and thresholded inputs; with es = 1 on the reversed input | @SFtt | @SFss | @SFff | 1; 1 |
-| slicer | input (fF a side at 1 GHz), current (mA a slicer) | @SCtt | @SCss | @SCff | |
+| slicer | clock to q at 5 mV (ps) | 182 | 242 | 137 | ≤ 250 |
+| slicer | kickback at the summing node, single-ended (mV) | 0.56 | 0.42 | 0.70 | ≤ 10 |
+| slicer | decides ±5 mV and thresholded inputs; with es = 1 on the reversed input | 1; 1 | 1; 1 | 1; 1 | 1; 1 |
+| slicer | input (fF a side at 1 GHz), current (mA a slicer) | 25.7, 0.64 | 26.2, 0.54 | 25.9, 0.77 | |
 | slicer | offset sigma, 20 samples, untrimmed (mV); left between the es tests (mV) | @OS | | | ≤ 8 (DR18) |
 | ladder | range (mV), step (mV), current (mA) | 357, 11.5, 0.20 | 333, 10.7, 0.16 | 380, 12.3, 0.25 | ≥ 300, monotonic |
 | clk_rx | duty error (%), with the pad moved 75 mV (%) | 0.08, 0.08 | 0.01, 0.02 | 0.13, 0.13 | ≤ 3 |
 | clk_rx | current (mA) | 0.48 | 0.35 | 0.63 | |
-| clk_dly | range (ps), largest step (ps) | @CDtt | @CDss | @CDff | ≥ 800; ≤ 26 at ff_cold |
-| clk_dly | current (mA) | @CDItt | @CDIss | @CDIff | |
-| clk_buf | ck duty error (%), ck/ckb skew (ps) | @CBtt | @CBss | @CBff | ≤ 3; ≤ 10 |
-| clk_buf | shortest ck pulse on a 26 ps input phase step (ps) | @MPtt | @MPss | @MPff | ≥ 400 |
+| clk_dly | range (ps), largest step (ps) | 979, 32.1 | 1145, 38.9 | @CDff | ≥ 800; ≤ 26 at ff_cold |
+| clk_dly | current (mA) | 4.58 | 3.49 | @CDIff | |
+| clk_buf | ck duty error (%), ck/ckb skew (ps) | 0.04, 0.46 | 0.03, 0.32 | 0.37, 3.68 | ≤ 3; ≤ 10 |
+| clk_buf | shortest ck pulse on a 26 ps input phase step (ps) | 474 | 474 | 470 | ≥ 400 |
 | demux | bit order errors; setup / hold margin (ps) | @DMtt | @DMss | @DMff | 0; ≥ 50 |
 
 Changed since the lane ran on hand-chosen codes: the FEXT path (cr_diff with a lead section, and
@@ -347,13 +347,13 @@ block at its own codes, signals and loads, so these need not add up to the lane'
 | sst_drv | 50% ones | 1.97 | 1.95 | 1.95 |
 | rx_in (victim) | its real loads | 2.56 | 1.83 | 3.51 |
 | fext_amp (two paths: left and right) | driven through cr_diff, into a FEXT multiplier | @EFA | | |
-| dly_line | 8 cells | @EDL | | |
+| dly_line | 8 cells | 2.51 | 1.80 | 3.47 |
 | summer | all codes +15 | 7.70 | 5.99 | 10.13 |
-| slicers (3) | as the slicer bench clocks them | @ESL | | |
+| slicers (3) | as the slicer bench clocks them | 1.73 | 1.39 | 2.20 |
 | ladder | | 0.18 | 0.14 | 0.24 |
 | clk_rx | | 0.43 | 0.30 | 0.59 |
-| clk_dly | | @ECD | | |
-| clk_buf | | @ECB | | |
+| clk_dly | | 4.12 | 2.98 | @ECDff |
+| clk_buf | | 1.16 | 0.98 | 1.39 |
 | rx_term (own and clock), vref_gen, bias_gen, demux | | — | — | — |
 
 The receiver's share is over its 16 pJ/bit sub-budget at tt: the two FEXT gain stages add about
