@@ -187,7 +187,12 @@ The table
        the sampling margin (DR14).
      - ``[[fault]]`` ``ladder_crossed`` (the ladder's outputs crossed) on the row
        ``training``: @FAULT_LC. The CR capacitor ten times too small: the ``make sweep``
-       record (``doc/sweep.md``, from the cells of the corner branch; @SWEEP_CR).
+       record (``doc/sweep.md``, tt, schematic and model, run by hand outside CI): on the
+       FEXT path as it stood before its gain stage, ``cr_diff``'s in-band R*C fell to 0.11
+       of the tree's, ``fext_left_pct`` rose from 44.8 to 95.6% (caught by
+       ``dr23_fext_left``), and the model's ``xtalk_eye_pct`` moved from 99.1 to 94.8% (the
+       locked row still met, as DR9 expects); not rerun on the present path
+       (``signoff/pending``, ``sweep_cr_slip``).
      - @DR9_ST
    * - DR10 (B)
      - ``rx_term`` at +/-15% and Rout at +/-10% are beyond res_high_po's spread: +17 to +21%
@@ -373,10 +378,16 @@ The table
        with the logic-and-model step and is recorded, with ``make crossed``; a row that fails
        there is mended before drawing.
      - ``make sweep`` (``doc/sweep.md``: summer and mult at sf and fs hot and cold, ss cold,
-       ff hot; the CR slip through cr_diff, fext and the model) and ``make crossed``
-       (``doc/crossed.md``: each block's bench at the four crossed corners), recorded with
-       their failures; @DR19_MERGE
-     - @DR19_ST
+       ff hot; the CR slip) and ``make crossed`` (``doc/crossed.md``: each block's bench at
+       the four crossed corners), recorded with their failures (schematic, run by hand
+       outside CI). The sweep: summer and mult meet every row at the six sweep corners; the
+       summer's slowest corner is fs hot with high passives (1.769 GHz, cursor gain 0.433),
+       not ss_hot; the lane was not run at the sweep corners. The crossings: ``demux_order``
+       (11 bits wrong) and ``ck_skew`` (15.9 ps) at ss / 1.71 V / -40 C, ``rx_in``'s
+       bandwidth unreadable there, and the canceller (``dr23_tap_reach`` 1.54 / 1.69,
+       ``dr23_fext_left`` 52-70%, ``cr_tau_lo`` 17.6-18.1 ps) missed; each stands in
+       ``signoff/pending``.
+     - partly met; crossed misses and the lane at the sweep corners open
    * - DR20
      - The planned offset loop swapped only the ladder's outputs, so the error slicer's own
        offset kept its sign in both tests and the loop nulled that offset instead of vref's

@@ -151,8 +151,9 @@ instants (85%), the phase where they train.
 
 Plots: [doc/xtalk_eye_tt.png](doc/xtalk_eye_tt.png) (the three model eyes at tt, worst skew),
 [doc/training_tt.png](doc/training_tt.png) (the victim lane's codes through training at tt, model),
-[doc/eye_tt.png](doc/eye_tt.png) (the summing-node eye of the tt lane run, schematic, trained
-codes, the data slicers' sampling instants marked). The two model plots come from one
+[doc/eye_tt.png](doc/eye_tt.png) (the summing-node eye of a `make lane CORNER=tt` run by hand on
+the same cells, whose figures equal the CI's tt run; schematic, trained codes, the data slicers'
+sampling instants marked). The two model plots come from one
 `gwafir_model train` run on the parameters that the tt `lane` run characterised (the same figures
 as the CI's tt model bench: 184,550 words at the worst skew, eyes 199.5 / 181.3 / 196.8 mV).
 

@@ -208,10 +208,11 @@ PRBS7 period (127 UI). Schematic, `lane` bench in CI.
 | summing-node CM at the trained codes (DR1) | vcms ±50 mV | 1.348 V | 1.287 V | @FF_CM V |
 | victim's TX delay, bench / the model's | | 185.8 / 194.4 ps | 218.5 / 239.4 ps | @FF_TX |
 | model's eye on the same codes and skew, 127 bits | | 196.8 mV | 159.5 mV | @FF_ME mV |
-| CPU time of the bench (characterisation, training, lane transient) | ≤ 12 min (architecture) | **@CPU_tt** | **@CPU_ss** | @CPU_ff |
+| CPU time of the bench (characterisation, training, lane transient) | ≤ 12 min (architecture) | **16.0 min** | **14.7 min** | @CPU_ff |
 
-The summing-node eye at tt is plotted in [eye_tt.png](eye_tt.png) (this run's waveform of the tt
-lane run with the same codes, the data slicers' sampling instants marked). The summer is the
+The summing-node eye at tt is plotted in [eye_tt.png](eye_tt.png), with the data slicers' sampling
+instants marked: the waveform of a `make lane CORNER=tt` run on the same cells by hand, whose
+printed figures equal the CI's tt run to the last digit (the same training, codes and eye). The summer is the
 schematic at every corner here: the rows ask for it extracted, which waits for its layout.
 
 ## The model (bench `model`)
