@@ -78,7 +78,7 @@ The table
        PMOS bleed (R2.4).
      - ``summer`` bench, row ``dr1_sum_cm`` (at most 50 mV from vcms at all +15, all 0 and
        cursor +14 alone): worst 10.7 / 16.9 / 7.4 mV (tt / ss_hot / ff_cold). ``lane`` bench
-       ``sum_cm_v`` on the trained codes: 1.348 / 1.287 / @FF_CM V. Schematic, signoff run
+       ``sum_cm_v`` on the trained codes: 1.348 / 1.287 / 1.409 V. Schematic, signoff run
        in CI.
      - met
    * - DR2 (O, L, B)
@@ -91,7 +91,7 @@ The table
        carries 80% of Rout or more, so it tracks ``rx_term``; the model keeps the simulated DC
        levels (``y0_*``, ``y1_*``, ``yoff_mv``, ``vref_mv`` of its parameter file).
      - ``lane`` bench, rows ``dr2_vref_offset_lo`` / ``_hi`` (+/-25 mV), on the trained vr
-       (7 / 6 / 8): -9.9 / -9.1 / @FF_VO mV. ``vref_gen`` bench, vr = 8 against the computed
+       (7 / 6 / 8): -9.9 / -9.1 / -11.7 mV. ``vref_gen`` bench, vr = 8 against the computed
        mid-level: +3.7 / +13.2 / -8.2 mV. The model's DC levels against the transistors:
        ``model`` bench, row ``model_front_end_fit`` (at most 10%): 3.64 / 4.70 / 2.98% rms
        error on a PRBS7 front-end transient, bias 0.10 / 0.37 / -0.27 mV. Schematic and
@@ -120,7 +120,7 @@ The table
        lanes' masks, both ends of the range counting as failures, at least one real failure
        required (R2.3).
      - ``clk_dly`` bench, rows ``clkdly_range``, ``clkdly_step`` (ff_cold),
-       ``clkdly_monotonic``: range @CDR ps, largest step @CDS ps at ff_cold, monotonic
+       ``clkdly_monotonic``: range 979 / 1145 / 800.8 ps, largest step 25.98 ps at ff_cold, monotonic
        (schematic, signoff run in CI). The window search: ``logic`` cases ``dr4_clk16`` and
        ``dr4_clk24`` (clock-delay tables of 1.6 and 2.4 UI: cd within one code of the eye
        centre) pass (model around the Verilated RTL, signoff run in CI); the RTL unit bench
@@ -215,7 +215,7 @@ The table
        neighbours' terminations and stages on a supply that is not counted (``vdd_nb``).
      - ``lane`` bench, each supply's share beside ``energy_pj_per_bit`` (row ``energy``, 55
        pJ/bit or less at tt), on the trained codes: 42.97 pJ/bit at tt (driver 2.02,
-       receiver 24.29, clock path 16.65); 33.87 at ss_hot, @FF_EN at ff_cold (schematic,
+       receiver 24.29, clock path 16.65); 33.87 at ss_hot, 55.17 at ff_cold (schematic,
        signoff run in CI). The receiver (now with the two FEXT gain stages, about 4.9
        pJ/bit, and the slicers' preamplifiers) and the clock path exceed their sub-budgets
        (``signoff/pending``, ``energy_shares``).
@@ -316,7 +316,7 @@ The table
        and ckb rising edges plus the slicer's aperture), both sides, the smaller kept. The
        slicer offset's 3 sigma (24 mV) comes off this margin (architecture sect. 7).
      - ``lane`` bench ``eye_margin_mv``, row ``dr14_eye_margin`` (60 mV or more), on the
-       trained codes at the worst skew: 93.5 / 69.2 / @FF_EM mV (schematic, signoff run in
+       trained codes at the worst skew: 93.5 / 69.2 / 107.4 mV (schematic, signoff run in
        CI).
      - met
    * - DR15
@@ -331,7 +331,7 @@ The table
      - ``vref_gen`` bench, rows ``dr15_vref_trim_*``: below / above vr = 8 -89.9 / +78.7,
        -85.4 / +74.7, -94.4 / +82.6 mV; largest step 11.24 / 10.68 / 11.80 mV; monotonic
        (schematic, signoff run in CI). The offset loop trains vr = 7 / 6 / 8 and the lane's
-       vref lands -9.9 / -9.1 / @FF_VO mV from the mid-level (DR2). A ``logic`` case with a
+       vref lands -9.9 / -9.1 / -11.7 mV from the mid-level (DR2). A ``logic`` case with a
        70 mV offset: not among the cases (the DR20 cases add +/-8 mV at the error slicer).
        The mixed-lot transistor lane (TX driver and RX termination at opposite resistor
        limits): not run (``signoff/pending``, ``vref_mixed_lots``).
@@ -357,7 +357,7 @@ The table
        ``mult``, ``ladder`` and ``clk_dly`` are unit subcircuits instanced by hand, each
        instance on its own line. Their benches in CI: ``mult`` monotonic with linearity
        error @MLtt / @MLss / @MLff%; ``ladder`` 357 / 333 / 380 mV, monotonic; ``clk_dly``
-       @CDR ps. The ``mult_msb7`` fault (an MSB stage of 7 units, its cascode sized for 7)
+       979 / 1145 / 800.8 ps. The ``mult_msb7`` fault (an MSB stage of 7 units, its cascode sized for 7)
        on ``mult_monotonic``: @FAULT_M7. A before-and-after comparison at tt was not
        recorded.
      - @DR17_ST
@@ -401,7 +401,7 @@ The table
        reversed input, every test input): 1 / 1 / 1 (schematic, signoff run in CI). ``logic``
        cases ``dr20_es_p8`` and ``dr20_es_m8`` (+/-8 mV on every error slicer: vr within one
        code of its nominal) pass (signoff run in CI). ``lane`` bench ``vref_offset_mv`` on
-       trained codes: -9.9 / -9.1 / @FF_VO mV. What the two tests leave of the error
+       trained codes: -9.9 / -9.1 / -11.7 mV. What the two tests leave of the error
        slicer's own offset (its two signal pairs' mismatch): sigma 2.22 mV in 20 samples at
        tt, about 9 mV of vref through the pad-to-sum gain of 0.24 (``slicer_os``,
        ``signoff/pending``, ``dr20_es_residual``).

@@ -79,10 +79,10 @@ on the codes trained on the model. A short transient proves no low error rate.
 | row (figure) | limit | tt | ss_hot | ff_cold | run | from |
 |---|---|---|---|---|---|---|
 | prbs_tt, prbs: bit errors / bits compared | 0 / ≥ 127 | 0 / 128 | 0 / 128 | 0 / 128 | lane | schematic, trained codes |
-| eye_height (summing node, neighbours switching) | ≥ 120 mV, summer extracted | 192.9 mV | 159.3 mV | @FF_EH mV | lane | schematic (not extracted) |
-| eye_width | ≥ 0.55 UI, summer extracted | 0.992 UI | 0.932 UI | @FF_EW UI | lane | schematic (not extracted) |
-| energy (driver + receiver + clock path) | ≤ 55 pJ/bit at tt | 42.97 pJ/bit | 33.87 | @FF_EN | lane | schematic |
-| model_agreement (model_eye_error_pct) | ≤ 20% | 2.02% | 0.15% | @FF_MA% | lane | model against schematic |
+| eye_height (summing node, neighbours switching) | ≥ 120 mV, summer extracted | 192.9 mV | 159.3 mV | 228.2 mV | lane | schematic (not extracted) |
+| eye_width | ≥ 0.55 UI, summer extracted | 0.992 UI | 0.932 UI | 0.988 UI | lane | schematic (not extracted) |
+| energy (driver + receiver + clock path) | ≤ 55 pJ/bit at tt | 42.97 pJ/bit | 33.87 (not bound) | 55.17 (not bound) | lane | schematic |
+| model_agreement (model_eye_error_pct) | ≤ 20% | 2.02% | 0.15% | 1.72% | lane | model against schematic |
 | mult_monotonic (steps that do not rise, each tap) | 0 | 0 | 0 | 0 | mult | schematic |
 | mult_linearity | ≤ 5%, summer extracted | @MLtt% | @MLss% | @MLff% | mult | schematic (not extracted) |
 | mult_monotonic_mismatch, mult_linearity_mismatch (20 samples, tt) | 0; ≤ 5% | 0; @MLmm% worst | | | mult | schematic |
@@ -95,13 +95,13 @@ on the codes trained on the model. A short transient proves no low error rate.
 | reset_unknown, reset_checked | 0; ≥ 1 | 0 of 590 outputs | | | reset | Icarus |
 | slack_setup, slack_hold, route_violations | ≥ 0 ns; ≥ 0 ns; 0 | not run (no flow) | | | flow | — |
 | dr1_sum_cm (summing-node CM from vcms) | ≤ 50 mV | 10.7 mV | 16.9 mV | 7.4 mV | summer | schematic |
-| dr2_vref_offset (vref against the loaded mid-level, trained vr) | ±25 mV | −9.9 mV | −9.1 mV | @FF_VO mV | lane | schematic |
+| dr2_vref_offset (vref against the loaded mid-level, trained vr) | ±25 mV | −9.9 mV | −9.1 mV | −11.7 mV | lane | schematic |
 | dr3_clk_rx_duty (pad moved 75 mV), dr3_ck_duty | ≤ 3%; ≤ 3% | 0.08%; 0.04% | 0.02%; 0.03% | 0.13%; 0.37% | clk_rx, clk_buf | schematic |
 | dr5_min_pulse (ck on a 26 ps phase step) | ≥ 400 ps | 474 ps | 474 ps | 470 ps | clk_buf | schematic |
 | dr6_rx_in_bw, rx_in_current | ≥ 2.5 GHz; ≤ 3 mA at tt | 4.15 GHz; 2.84 mA | 3.92 GHz | 4.59 GHz | rx_in | schematic |
 | dr10 (Rout pull-down / pull-up, Rt) | 41.0–60.5 ohm | 49.95 / 49.96 / 49.98 | 60.06 / 59.23 / 59.47 | 41.33 / 41.95 / 41.93 | sst_drv, rx_term | schematic |
 | dr13_summer_bw_sch (floorplan loads, before drawing) | ≥ 1.71 GHz at ss_hot | | 1.93 GHz | | summer | schematic |
-| dr14_eye_margin (about the data slicers' threshold at their sampling instants) | ≥ 60 mV | 93.5 mV | 69.2 mV | @FF_EM mV | lane | schematic |
+| dr14_eye_margin (about the data slicers' threshold at their sampling instants) | ≥ 60 mV | 93.5 mV | 69.2 mV | 107.4 mV | lane | schematic |
 | dr15_vref_trim (step; below / above vr = 8; non-monotonic) | ≤ 12; ≤ −75; ≥ 65 mV; 0 | 11.24; −89.9; +78.7; 0 | 10.68; −85.4; +74.7; 0 | 11.80; −94.4; +82.6; 0 | vref_gen | schematic |
 | dr18_slicer_offset (sigma, 20 samples, untrimmed) | ≤ 8 mV at tt | @OS mV | | | slicer_os | schematic |
 | dr20_es_swap (slicer decides on the reversed input) | 1 | 1 | 1 | 1 | slicer | schematic |

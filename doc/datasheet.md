@@ -159,11 +159,11 @@ and trains again at the skew of the lowest eye (the worst); these are that train
 |---|---|---|---|---|---|---|
 | prbs_tt, prbs (bit errors / bits compared) | 0 / ≥ 127 | 0 / 128 | 0 / 128 | 0 / 128 | lane | schematic, trained codes |
 | prbs, summer extracted | 0 / ≥ 127 | — | — | — | lane | extracted (no layout yet) |
-| eye_height (summing-node eye, both phases, 127 bits) | ≥ 120 mV, extracted | 192.9 mV | 159.3 mV | @FF_EH mV | lane | schematic |
-| eye_width | ≥ 0.55 UI, extracted | 0.992 UI | 0.932 UI | @FF_EW UI | lane | schematic |
+| eye_height (summing-node eye, both phases, 127 bits) | ≥ 120 mV, extracted | 192.9 mV | 159.3 mV | 228.2 mV | lane | schematic |
+| eye_width | ≥ 0.55 UI, extracted | 0.992 UI | 0.932 UI | 0.988 UI | lane | schematic |
 | eye rows, summer extracted | as above | — | — | — | lane | extracted (no layout yet) |
-| energy (driver + receiver + clock path) | ≤ 55 pJ/bit, tt | 42.97 pJ/bit | 33.87 pJ/bit | @FF_EN pJ/bit | lane | schematic |
-| model_agreement (model_eye_error_pct: the model's eye on the same codes, skew and bits against the transistor eye) | ≤ 20% | 2.02% (196.8 mV) | 0.15% (159.5 mV) | @FF_MA% (@FF_ME mV) | lane | model against schematic |
+| energy (driver + receiver + clock path) | ≤ 55 pJ/bit, tt | 42.97 pJ/bit | 33.87 pJ/bit | 55.17 pJ/bit | lane | schematic |
+| model_agreement (model_eye_error_pct: the model's eye on the same codes, skew and bits against the transistor eye) | ≤ 20% | 2.02% (196.8 mV) | 0.15% (159.5 mV) | 1.72% (232.1 mV) | lane | model against schematic |
 | mult_monotonic (nonmonotonic_steps, each tap, others at 0 and +15) | 0 | 0 | 0 | 0 | mult | schematic |
 | mult_linearity (linearity_error_pct) | ≤ 5%, extracted | @MLtt% | @MLss% | @MLff% | mult | schematic |
 | mult_monotonic_mismatch, mult_linearity_mismatch (20 samples) | 0; ≤ 5% | 0; @MLmm% worst | | | mult | schematic |
@@ -199,16 +199,16 @@ PRBS7 period (127 UI). Schematic, `lane` bench in CI.
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| eye margin about the data slicers' threshold at their sampling instants, smaller side (DR14) | ≥ 60 mV | 93.5 mV | 69.2 mV | @FF_EM mV |
-| margin of '1's / '0's; of even / odd samples | | 95.7 / 93.5; 94.5 / 93.5 mV | 69.2 / 74.2; 75.4 / 69.2 mV | @FF_M1 |
-| sampling instant in the two-UI fold, even / odd (ps) | | 259 / 749 | 824 / 296 | @FF_SP |
-| eye's best phase (ps) | | 280 | 356 | @FF_PH |
-| vref against the pad's loaded mid-level, trained vr (DR2) | ±25 mV | −9.9 mV | −9.1 mV | @FF_VO mV |
-| pad levels '1' / '0' / mid (V) | | 1.948 / 0.919 / 1.428 | 1.858 / 0.847 / 1.345 | @FF_PAD |
-| summing-node CM at the trained codes (DR1) | vcms ±50 mV | 1.348 V | 1.287 V | @FF_CM V |
-| victim's TX delay, bench / the model's | | 185.8 / 194.4 ps | 218.5 / 239.4 ps | @FF_TX |
-| model's eye on the same codes and skew, 127 bits | | 196.8 mV | 159.5 mV | @FF_ME mV |
-| CPU time of the bench (characterisation, training, lane transient) | ≤ 12 min (architecture) | **16.0 min** | **14.7 min** | @CPU_ff |
+| eye margin about the data slicers' threshold at their sampling instants, smaller side (DR14) | ≥ 60 mV | 93.5 mV | 69.2 mV | 107.4 mV |
+| margin of '1's / '0's; of even / odd samples | | 95.7 / 93.5; 94.5 / 93.5 mV | 69.2 / 74.2; 75.4 / 69.2 mV | 113.2 / 107.4; 110.6 / 107.4 mV |
+| sampling instant in the two-UI fold, even / odd (ps) | | 259 / 749 | 824 / 296 | 695 / 192 |
+| eye's best phase (ps) | | 280 | 356 | 218 |
+| vref against the pad's loaded mid-level, trained vr (DR2) | ±25 mV | −9.9 mV | −9.1 mV | −11.7 mV |
+| pad levels '1' / '0' / mid (V) | | 1.948 / 0.919 / 1.428 | 1.858 / 0.847 / 1.345 | 2.034 / 0.994 / 1.512 |
+| summing-node CM at the trained codes (DR1) | vcms ±50 mV | 1.348 V | 1.287 V | 1.409 V |
+| victim's TX delay, bench / the model's | | 185.8 / 194.4 ps | 218.5 / 239.4 ps | 146.0 / 147.6 ps |
+| model's eye on the same codes and skew, 127 bits | | 196.8 mV | 159.5 mV | 232.1 mV |
+| CPU time of the bench (characterisation, training, lane transient) | ≤ 12 min (architecture) | **16.0 min** | **14.7 min** | 20.9 min |
 
 The summing-node eye at tt is plotted in [eye_tt.png](eye_tt.png), with the data slicers' sampling
 instants marked: the waveform of a `make lane CORNER=tt` run on the same cells by hand, whose
@@ -317,8 +317,8 @@ model's quiet eye holds the neighbours at '0', the transistor run at '1'.
 | ladder | range (mV), step (mV), current (mA) | 357, 11.5, 0.20 | 333, 10.7, 0.16 | 380, 12.3, 0.25 | ≥ 300, monotonic |
 | clk_rx | duty error (%), with the pad moved 75 mV (%) | 0.08, 0.08 | 0.01, 0.02 | 0.13, 0.13 | ≤ 3 |
 | clk_rx | current (mA) | 0.48 | 0.35 | 0.63 | |
-| clk_dly | range (ps), largest step (ps) | 979, 32.1 | 1145, 38.9 | @CDff | ≥ 800; ≤ 26 at ff_cold |
-| clk_dly | current (mA) | 4.58 | 3.49 | @CDIff | |
+| clk_dly | range (ps), largest step (ps) | 979, 32.1 | 1145, 38.9 | 800.8, 25.98 | ≥ 800; ≤ 26 at ff_cold |
+| clk_dly | current (mA) | 4.58 | 3.49 | 5.99 | |
 | clk_buf | ck duty error (%), ck/ckb skew (ps) | 0.04, 0.46 | 0.03, 0.32 | 0.37, 3.68 | ≤ 3; ≤ 10 |
 | clk_buf | shortest ck pulse on a 26 ps input phase step (ps) | 474 | 474 | 470 | ≥ 400 |
 | demux | bit order errors; setup / hold margin (ps) | @DMtt | @DMss | @DMff | 0; ≥ 50 |
@@ -334,10 +334,10 @@ window): the mean power of each supply over 2 Gb/s.
 
 | share (pJ/bit) | budget (tt) | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| data driver (`vdd_tx`) | 8.5 | 2.02 | 1.98 | @E_TX |
-| receiver (`vdd_rx`: own termination, rx_in, vref, bias, delay line, the two FEXT paths (cr_diff, fext_amp), summer, slicers, ladder, demux) | 16 | **24.29** | 18.23 | @E_RX |
-| clock path (`vdd_ck`: the clock's termination, clk_rx, clk_dly, clk_buf) | 15 | **16.65** | 13.65 | @E_CK |
-| total (row `energy`) | 40 (limit 55 at tt) | 42.97 | 33.87 | @FF_EN |
+| data driver (`vdd_tx`) | 8.5 | 2.02 | 1.98 | 2.03 |
+| receiver (`vdd_rx`: own termination, rx_in, vref, bias, delay line, the two FEXT paths (cr_diff, fext_amp), summer, slicers, ladder, demux) | 16 | **24.29** | 18.23 | 32.70 |
+| clock path (`vdd_ck`: the clock's termination, clk_rx, clk_dly, clk_buf) | 15 | **16.65** | 13.65 | 20.44 |
+| total (row `energy`) | 40 (limit 55 at tt) | 42.97 | 33.87 | 55.17 |
 
 Each block alone, from its own bench's supply current I at the corner's supply: I × VDD ÷
 2 Gb/s (derived here from the block benches' currents in CI, schematic). A block bench runs its
@@ -353,13 +353,15 @@ block at its own codes, signals and loads, so these need not add up to the lane'
 | slicers (3) | as the slicer bench clocks them | 1.73 | 1.39 | 2.20 |
 | ladder | | 0.18 | 0.14 | 0.24 |
 | clk_rx | | 0.43 | 0.30 | 0.59 |
-| clk_dly | | 4.12 | 2.98 | @ECDff |
+| clk_dly | | 4.12 | 2.98 | 5.66 |
 | clk_buf | | 1.16 | 0.98 | 1.39 |
 | rx_term (own and clock), vref_gen, bias_gen, demux | | — | — | — |
 
 The receiver's share is over its 16 pJ/bit sub-budget at tt: the two FEXT gain stages add about
 4.9 pJ/bit and the slicers' preamplifiers about 1.1; the total stays within the 55 pJ/bit limit
-(`signoff/pending`, `energy_shares`).
+(`signoff/pending`, `energy_shares`). At ff_cold the lane draws 55.17 pJ/bit, above the 55 that
+the `energy` row holds at tt (the specification binds it at the typical corner only); the
+receiver's share grows most (32.70 pJ/bit), with the tails that follow the resistor corner.
 
 ## What changed from the 1.2 V design
 
