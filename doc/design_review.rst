@@ -356,7 +356,7 @@ The table
      - Every cell is hand-written: the generators (``cells/gen/``) are removed, and
        ``mult``, ``ladder`` and ``clk_dly`` are unit subcircuits instanced by hand, each
        instance on its own line. Their benches in CI: ``mult`` monotonic with linearity
-       error @MLtt / @MLss / @MLff%; ``ladder`` 357 / 333 / 380 mV, monotonic; ``clk_dly``
+       error 0.081 / 0.096 / 0.131%; ``ladder`` 357 / 333 / 380 mV, monotonic; ``clk_dly``
        979 / 1145 / 800.8 ps. The ``mult_msb7`` fault (an MSB stage of 7 units, its cascode sized for 7)
        on ``mult_monotonic``: @FAULT_M7. A before-and-after comparison at tt was not
        recorded.
@@ -367,7 +367,7 @@ The table
      - medium
      - A 20-sample fixed-seed mismatch run of the slicer's input-referred offset.
      - ``slicer_os`` bench (20 fixed-seed mismatch samples at tt, untrimmed), row
-       ``dr18_slicer_offset`` (sigma 8 mV or less): @OS mV (schematic, signoff run in CI).
+       ``dr18_slicer_offset`` (sigma 8 mV or less): 7.53 mV (mean -1.4 mV) (schematic, signoff run in CI).
      - met
    * - DR19
      - Only the diagonal corners run before drawing; the summer biases through PMOS (swap
@@ -452,8 +452,8 @@ The table
        sampling phase; at most half of the FEXT's rms and of its eye loss left at the worst
        skew.
      - ``fext`` bench (schematic, signoff run in CI), rows ``dr23_tap_reach`` (2 or more):
-       @RCtt / @RCss / @RCff, and ``dr23_fext_left`` (50% or less): @FLtt / @FLss / @FLff%;
-       tap lag @LGtt / @LGss / @LGff ps. The ``model`` bench's h_f against h_x (model,
+       3.52 / 5.50 / 2.07, and ``dr23_fext_left`` (50% or less): 58.8 / 83.4 / 47.4%;
+       tap lag 54 / 89 / 32 ps. The ``model`` bench's h_f against h_x (model,
        signoff run in CI): reach 4.8 / 7.4 / 2.4, lag 50 / 85-90 / 25 ps, rms left after the
        best code 52 / 77 / 42%; eyes at the worst skew quiet / uncancelled / cancelled 199.5
        / 181.3 / 196.8, 165.2 / 151.2 / 159.5, 237.7 / 218.1 / 232.1 mV. ``make xtalk_tt``

@@ -84,8 +84,8 @@ on the codes trained on the model. A short transient proves no low error rate.
 | energy (driver + receiver + clock path) | ≤ 55 pJ/bit at tt | 42.97 pJ/bit | 33.87 (not bound) | 55.17 (not bound) | lane | schematic |
 | model_agreement (model_eye_error_pct) | ≤ 20% | 2.02% | 0.15% | 1.72% | lane | model against schematic |
 | mult_monotonic (steps that do not rise, each tap) | 0 | 0 | 0 | 0 | mult | schematic |
-| mult_linearity | ≤ 5%, summer extracted | @MLtt% | @MLss% | @MLff% | mult | schematic (not extracted) |
-| mult_monotonic_mismatch, mult_linearity_mismatch (20 samples, tt) | 0; ≤ 5% | 0; @MLmm% worst | | | mult | schematic |
+| mult_linearity | ≤ 5%, summer extracted | 0.081% | 0.096% | 0.131% | mult | schematic (not extracted) |
+| mult_monotonic_mismatch, mult_linearity_mismatch (20 samples, tt) | 0; ≤ 5% | 0; 1.11% worst | | | mult | schematic |
 | summer_bw (all codes +15) | ≥ 1.4 GHz, summer extracted | 2.25 GHz | 1.93 GHz | 2.57 GHz | summer | schematic (not extracted) |
 | xtalk_eye (cancelled eye over quiet, worst skew) | ≥ 80% | 98.66% | 96.55% | 97.65% | model | model, 127 bits |
 | training (train_words) | ≤ 262,144 | 184,565 | 184,548 | 184,555 | model | model |
@@ -103,10 +103,10 @@ on the codes trained on the model. A short transient proves no low error rate.
 | dr13_summer_bw_sch (floorplan loads, before drawing) | ≥ 1.71 GHz at ss_hot | | 1.93 GHz | | summer | schematic |
 | dr14_eye_margin (about the data slicers' threshold at their sampling instants) | ≥ 60 mV | 93.5 mV | 69.2 mV | 107.4 mV | lane | schematic |
 | dr15_vref_trim (step; below / above vr = 8; non-monotonic) | ≤ 12; ≤ −75; ≥ 65 mV; 0 | 11.24; −89.9; +78.7; 0 | 10.68; −85.4; +74.7; 0 | 11.80; −94.4; +82.6; 0 | vref_gen | schematic |
-| dr18_slicer_offset (sigma, 20 samples, untrimmed) | ≤ 8 mV at tt | @OS mV | | | slicer_os | schematic |
+| dr18_slicer_offset (sigma, 20 samples, untrimmed) | ≤ 8 mV at tt | 7.53 mV | | | slicer_os | schematic |
 | dr20_es_swap (slicer decides on the reversed input) | 1 | 1 | 1 | 1 | slicer | schematic |
-| dr23_tap_reach (full-scale tap over the FEXT's peak) | ≥ 2 | @RCtt | @RCss | @RCff | fext | schematic |
-| dr23_fext_left (FEXT rms left after the best code) | ≤ 50% | **@FLtt%** | **@FLss%** | @FLff% | fext | schematic |
+| dr23_tap_reach (full-scale tap over the FEXT's peak) | ≥ 2 | 3.52 | 5.50 | 2.07 | fext | schematic |
+| dr23_fext_left (FEXT rms left after the best code) | ≤ 50% | **58.8%** | **83.4%** | 47.4% | fext | schematic |
 | dr24_zeros_lock (127 zeros lock a checker) | 0 | 0 | | | reset | Icarus |
 | model_front_end_fit (model against the transistor front end, PRBS7) | ≤ 10% | 3.64% | 4.70% | 2.98% | model | model against schematic |
 
@@ -132,8 +132,8 @@ answer to one aggressor step against the FEXT itself, on transistors.
 | FEXT tap's reach (model's h_f against h_x, left / right) | 4.82 / 4.79 | 7.38 / 7.43 | 2.38 / 2.39 | model | model (responses from the schematic) |
 | FEXT tap's lag behind the FEXT | 50 ps | 85–90 ps | 25 ps | model | model (responses from the schematic) |
 | FEXT rms left after the best rms code (left / right) | 52.3 / 52.5% | 76.7 / 76.0% | 41.6 / 41.7% | model | model (responses from the schematic) |
-| FEXT at the summing node, peak / rms | @FXtt | @FXss | @FXff | fext | schematic |
-| FEXT tap's reach; lag; rms left after the best code | @FBtt | @FBss | @FBff | fext | schematic |
+| FEXT at the summing node, peak / rms | 11.25 / 2.59 mV | 7.93 / 1.92 mV | 13.24 / 3.20 mV | fext | schematic |
+| FEXT tap's reach; lag; rms left after the best code | 3.52; 54 ps; **58.8%** | 5.50; 89 ps; **83.4%** | 2.07; 32 ps; 47.4% | fext | schematic |
 
 **One transistor run at tt** (the cases of `make xtalk_tt`: the `lane` bench on its own trained
 codes and worst skew 0.6875 UI, then the same codes with fl = fr = 0, then the neighbours held

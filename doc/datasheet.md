@@ -165,8 +165,8 @@ and trains again at the skew of the lowest eye (the worst); these are that train
 | energy (driver + receiver + clock path) | ≤ 55 pJ/bit, tt | 42.97 pJ/bit | 33.87 pJ/bit | 55.17 pJ/bit | lane | schematic |
 | model_agreement (model_eye_error_pct: the model's eye on the same codes, skew and bits against the transistor eye) | ≤ 20% | 2.02% (196.8 mV) | 0.15% (159.5 mV) | 1.72% (232.1 mV) | lane | model against schematic |
 | mult_monotonic (nonmonotonic_steps, each tap, others at 0 and +15) | 0 | 0 | 0 | 0 | mult | schematic |
-| mult_linearity (linearity_error_pct) | ≤ 5%, extracted | @MLtt% | @MLss% | @MLff% | mult | schematic |
-| mult_monotonic_mismatch, mult_linearity_mismatch (20 samples) | 0; ≤ 5% | 0; @MLmm% worst | | | mult | schematic |
+| mult_linearity (linearity_error_pct) | ≤ 5%, extracted | 0.081% | 0.096% | 0.131% | mult | schematic |
+| mult_monotonic_mismatch, mult_linearity_mismatch (20 samples) | 0; ≤ 5% | 0; 1.11% worst | | | mult | schematic |
 | mult rows, summer extracted | as above | — | — | — | mult | extracted (no layout yet) |
 | summer_bw (bw_ghz, all codes +15) | ≥ 1.4 GHz, extracted | 2.25 GHz | 1.93 GHz | 2.57 GHz | summer | schematic |
 | summer_bw, extracted | ≥ 1.4 GHz | — | — | — | summer | extracted (no layout yet) |
@@ -248,11 +248,11 @@ responses h_f and h_x, characterised from the same schematics, at the trained cu
 
 | figure | goal | tt | ss_hot | ff_cold | run | source |
 |---|---|---|---|---|---|---|
-| FEXT at the summing node, peak / rms (mV) | | @FXtt | @FXss | @FXff | fext | schematic |
-| FEXT tap's reach (full-scale tap peak over FEXT peak) | ≥ 2 | @RCtt | @RCss | @RCff | fext | schematic |
-| FEXT tap's lag behind the FEXT (ps) | | @LGtt | @LGss | @LGff | fext | schematic |
-| FEXT rms left after the best code (%); its best code | ≤ 50 | **@FLtt** | **@FLss** | @FLff | fext | schematic |
-| rms left if the tap were advanced by its lag (%) | | @FAtt | @FAss | @FAff | fext | schematic |
+| FEXT at the summing node, peak / rms (mV) | | 11.25 / 2.59 mV | 7.93 / 1.92 mV | 13.24 / 3.20 mV | fext | schematic |
+| FEXT tap's reach (full-scale tap peak over FEXT peak) | ≥ 2 | 3.52 | 5.50 | 2.07 | fext | schematic |
+| FEXT tap's lag behind the FEXT (ps) | | 54.4 | 89.2 | 32.2 | fext | schematic |
+| FEXT rms left after the best code (%); its best code | ≤ 50 | **58.8**; 3.3 | **83.4**; 1.4 | 47.4; 7.0 | fext | schematic |
+| rms left if the tap were advanced by its lag (%) | | 14.1 | 29.2 | 31.9 | fext | schematic |
 | reach, left / right | | 4.82 / 4.79 | 7.38 / 7.43 | 2.38 / 2.39 | model | model |
 | lag (ps) | | 50 | 90 / 85 | 25 | model | model |
 | FEXT rms (mV) left / right | | 2.23 / 2.26 | 1.64 / 1.67 | 3.30 / 3.31 | model | model |
@@ -299,12 +299,12 @@ model's quiet eye holds the neighbours at '0', the transistor run at '1'.
 | rx_in | current (mA) | 2.84 | 2.14 | 3.72 | ≤ 3 (tt) |
 | cr_diff | time constant (ps) | 22.6 | 29.1 | **17.4** | 20–40 |
 | cr_diff | output CM (V); input (fF) | 1.371; 43.1 | 1.323; 48.2 | 1.421; 37.6 | |
-| fext_amp | gain at 10 MHz / 1 GHz; peaking (dB) | @FA1 | @FA2 | @FA3 | |
-| fext_amp | current (mA), output CM (V), input (fF a side) | @FA4 | @FA5 | @FA6 | |
+| fext_amp | gain at 10 MHz / 1 GHz; peaking (dB) (`fext_amp` bench by hand, recorded in cells/fext_amp.spice: CI does not run it, no row reads it) | 2.94 / 3.48; 4.4 | 2.70 / 3.43; 4.1 | 2.78 / 3.06; 4.3 | |
+| fext_amp | current (mA, one path of two stages), output CM (V), input (fF a side) (the same runs) | 2.73, 1.41, 31 | 2.06, 1.36, 32 | 3.57, 1.46, 30 | |
 | dly_line | delay at ld 0 / 15 (ps) | 369.4 / 663.6 | 441.6 / 786.8 | 305.3 / 550.1 | ld 0 ≤ 470 at ss_hot, ld 15 ≥ 530 at ff_cold |
 | dly_line | current (mA), swing (mV pp) | 2.79, 459 | 2.11, 429 | 3.67, 456 | ≤ 4 mA |
-| mult | nonmonotonic steps; linearity error (%) (each tap, others at 0 and +15) | 0; @MLtt | 0; @MLss | 0; @MLff | 0; ≤ 5 |
-| mult | mismatch, 20 samples at tt: steps; worst linearity (%) | 0; @MLmm | | | 0; ≤ 5 (goal 2.5) |
+| mult | nonmonotonic steps; linearity error (%) (each tap, others at 0 and +15) | 0; 0.081 | 0; 0.096 | 0; 0.131 | 0; ≤ 5 |
+| mult | mismatch, 20 samples at tt: steps; worst linearity (%) | 0; 1.11 | | | 0; ≤ 5 (goal 2.5) |
 | summer | bandwidth at all +15 (GHz) | 2.25 | 1.93 | 2.57 | ≥ 1.4 extracted; ≥ 1.71 on the schematic at ss_hot (DR22) |
 | summer | cursor gain at +15 | 0.548 | 0.494 | 0.568 | target ~0.8–1 |
 | summer | worst CM distance from vcms (mV) | 10.7 | 16.9 | 7.4 | ≤ 50 |
@@ -313,7 +313,7 @@ model's quiet eye holds the neighbours at '0', the transistor run at '1'.
 | slicer | kickback at the summing node, single-ended (mV) | 0.56 | 0.42 | 0.70 | ≤ 10 |
 | slicer | decides ±5 mV and thresholded inputs; with es = 1 on the reversed input | 1; 1 | 1; 1 | 1; 1 | 1; 1 |
 | slicer | input (fF a side at 1 GHz), current (mA a slicer) | 25.7, 0.64 | 26.2, 0.54 | 25.9, 0.77 | |
-| slicer | offset sigma, 20 samples, untrimmed (mV); left between the es tests (mV) | @OS | | | ≤ 8 (DR18) |
+| slicer | offset sigma, 20 samples, untrimmed (mV); left between the es tests (mV) | 7.53 (mean −1.4); 2.22 | | | ≤ 8 (DR18) |
 | ladder | range (mV), step (mV), current (mA) | 357, 11.5, 0.20 | 333, 10.7, 0.16 | 380, 12.3, 0.25 | ≥ 300, monotonic |
 | clk_rx | duty error (%), with the pad moved 75 mV (%) | 0.08, 0.08 | 0.01, 0.02 | 0.13, 0.13 | ≤ 3 |
 | clk_rx | current (mA) | 0.48 | 0.35 | 0.63 | |
@@ -321,7 +321,7 @@ model's quiet eye holds the neighbours at '0', the transistor run at '1'.
 | clk_dly | current (mA) | 4.58 | 3.49 | 5.99 | |
 | clk_buf | ck duty error (%), ck/ckb skew (ps) | 0.04, 0.46 | 0.03, 0.32 | 0.37, 3.68 | ≤ 3; ≤ 10 |
 | clk_buf | shortest ck pulse on a 26 ps input phase step (ps) | 474 | 474 | 470 | ≥ 400 |
-| demux | bit order errors; setup / hold margin (ps) | @DMtt | @DMss | @DMff | 0; ≥ 50 |
+| demux | bit order errors; setup / hold margin (ps) | 0; 250 / 438 | 0; 250 / 350 | 0; 250 / 438 | 0; ≥ 50 |
 
 Changed since the lane ran on hand-chosen codes: the FEXT path (cr_diff with a lead section, and
 the new fext_amp), the vref trim, the slicer (a static preamplifier ahead of the StrongARM, with
@@ -347,7 +347,7 @@ block at its own codes, signals and loads, so these need not add up to the lane'
 |---|---|---|---|---|
 | sst_drv | 50% ones | 1.97 | 1.95 | 1.95 |
 | rx_in (victim) | its real loads | 2.56 | 1.83 | 3.51 |
-| fext_amp (two paths: left and right) | driven through cr_diff, into a FEXT multiplier | @EFA | | |
+| fext_amp (two paths: left and right; `fext_amp` bench by hand, see above) | driven through cr_diff, into a FEXT multiplier | 4.91 | 3.52 | 6.75 |
 | dly_line | 8 cells | 2.51 | 1.80 | 3.47 |
 | summer | all codes +15 | 7.70 | 5.99 | 10.13 |
 | slicers (3) | as the slicer bench clocks them | 1.73 | 1.39 | 2.20 |
