@@ -30,7 +30,7 @@ signoff run in CI on commit fa145f7 unless a row says otherwise. Still open, eac
 - **the reach flag**: `fext_reach` never rises in the logic bench's `reach` case (coupling twice
   beyond the FEXT tap's reach), so `logic_bench` fails 1 of 14 cases;
 - **the canceller's corner timing**: the FEXT path's delay follows the resistor × MIM corner while
-  the channel's does not. After the best code, 59.4% of the FEXT's rms is left at tt and 83.6% at
+  the channel's does not. After the best code, 58.8% of the FEXT's rms is left at tt and 83.4% at
   ss_hot, against 50% (`dr23_fext_left`), and cr_diff's time constant is 17.4 ps at ff_cold,
   against 20 (`cr_tau_lo`).
 
@@ -161,7 +161,10 @@ The datasheet ([doc/datasheet.md](doc/datasheet.md)) has every figure per corner
 codes, the blocks, the training sequence and the registers, the pins, and what changed from the
 1.2 V design. Every design-review finding, with its severity, its fix and the run that shows it,
 stands in one table, [doc/design_review.rst](doc/design_review.rst); design failures and their
-fixes are in [doc/failures.md](doc/failures.md).
+fixes are in [doc/failures.md](doc/failures.md). Outside CI, each block's bench at the four
+crossed corners is recorded in [doc/crossed.md](doc/crossed.md) (`make crossed`), and the summer,
+the multipliers and the CR slip of DR9 at the skewed MOS corners in [doc/sweep.md](doc/sweep.md)
+(`make sweep`), failures kept; their misses stand in `signoff/pending`.
 
 ## Sign-off
 
@@ -225,6 +228,10 @@ In `doc/`:
 - [design_review.rst](doc/design_review.rst): the one table of every design-review finding
   (failing case, severity, fix, the run that shows it, status).
 - [failures.md](doc/failures.md): each design failure, with its cause and fix.
+- [crossed.md](doc/crossed.md) and [sweep.md](doc/sweep.md): the records of `make crossed` (each
+  block's bench at ss / 1.71 V / −40 °C, ff / 1.71 V / 125 °C and the two MOS corners with the
+  opposite passives) and `make sweep` (sf, fs, ss cold, ff hot; the CR capacitor ten times too
+  small), schematic, run outside CI.
 - Plots, each named with its run in its title: [channel_loss.png](doc/channel_loss.png) (the
   channel bench, `make channel`), [eye_tt.png](doc/eye_tt.png) (the lane bench at tt, schematic,
   trained codes), [training_tt.png](doc/training_tt.png) and
