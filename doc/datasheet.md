@@ -208,7 +208,7 @@ PRBS7 period (127 UI). Schematic, `lane` bench in CI.
 | summing-node CM at the trained codes (DR1) | vcms ±50 mV | 1.348 V | 1.287 V | 1.409 V |
 | victim's TX delay, bench / the model's | | 185.8 / 194.4 ps | 218.5 / 239.4 ps | 146.0 / 147.6 ps |
 | model's eye on the same codes and skew, 127 bits | | 196.8 mV | 159.5 mV | 232.1 mV |
-| CPU time of the bench (characterisation, training, lane transient) | ≤ 12 min (architecture) | **16.0 min** | **14.7 min** | 20.9 min |
+| CPU time of the bench (characterisation, training, lane transient) | ≤ 12 min (architecture) | **16.0 min** | **14.7 min** | **20.9 min** |
 
 The summing-node eye at tt is plotted in [eye_tt.png](eye_tt.png), with the data slicers' sampling
 instants marked: the waveform of a `make lane CORNER=tt` run on the same cells by hand, whose
@@ -248,7 +248,7 @@ responses h_f and h_x, characterised from the same schematics, at the trained cu
 
 | figure | goal | tt | ss_hot | ff_cold | run | source |
 |---|---|---|---|---|---|---|
-| FEXT at the summing node, peak / rms (mV) | | 11.25 / 2.59 mV | 7.93 / 1.92 mV | 13.24 / 3.20 mV | fext | schematic |
+| FEXT at the summing node, peak / rms (mV) | | 11.25 / 2.59 | 7.93 / 1.92 | 13.24 / 3.20 | fext | schematic |
 | FEXT tap's reach (full-scale tap peak over FEXT peak) | ≥ 2 | 3.52 | 5.50 | 2.07 | fext | schematic |
 | FEXT tap's lag behind the FEXT (ps) | | 54.4 | 89.2 | 32.2 | fext | schematic |
 | FEXT rms left after the best code (%); its best code | ≤ 50 | **58.8**; 3.3 | **83.4**; 1.4 | 47.4; 7.0 | fext | schematic |
