@@ -93,7 +93,10 @@ the worst skew; model, `model` bench in CI): **184,565 at tt, 184,548 at ss_hot,
 against 262,144; every one ends DONE with 0 errors in 1,024 bits a lane on the final codes, and
 0 errors in CHECK's 32,768 bits of the victim. The words of each step at tt are from the training
 trace of a `gwafir_model train` run on the parameters of the tt lane run (the same training as
-the CI's, 184,550 words at the worst skew); [training_tt.png](training_tt.png) plots it.
+the CI's, 184,550 words at the worst skew); [training_tt.png](training_tt.png) plots it. LEVEL
+ran its whole 32,768 words there: it ends early once every lane's t and vr are at rest, and at its
+time-out goes on when no lane is pinned at a rail (the SS-LMS medians wander a code where the
+levels leave gaps; `rtl/seq.sv`).
 
 Loops (rtl/sslms.sv): sign-sign LMS with accumulate and dump (|acc| ≥ 32 moves c, p or vr one
 code; ≥ 64 for the FEXT taps); codes saturate at ±15 and a saturated loop's push is dumped.
