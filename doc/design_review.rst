@@ -186,14 +186,14 @@ The table
        slip is a recorded ``make sweep`` case; FEXT moves to the width budget, clock terms to
        the sampling margin (DR14).
      - ``[[fault]]`` ``ladder_crossed`` (the ladder's outputs crossed) on the row
-       ``training``: @FAULT_LC. The CR capacitor ten times too small: the ``make sweep``
+       ``training``: caught at every corner in CI (the training times out in LEVEL at 41,092 words with t at 31 and vr at 0, FAIL, so no ``train_words`` is printed; model). The CR capacitor ten times too small: the ``make sweep``
        record (``doc/sweep.md``, tt, schematic and model, run by hand outside CI): on the
        FEXT path as it stood before its gain stage, ``cr_diff``'s in-band R*C fell to 0.11
        of the tree's, ``fext_left_pct`` rose from 44.8 to 95.6% (caught by
        ``dr23_fext_left``), and the model's ``xtalk_eye_pct`` moved from 99.1 to 94.8% (the
        locked row still met, as DR9 expects); not rerun on the present path
        (``signoff/pending``, ``sweep_cr_slip``).
-     - @DR9_ST
+     - met (fault); the CR slip on the present FEXT path not rerun
    * - DR10 (B)
      - ``rx_term`` at +/-15% and Rout at +/-10% are beyond res_high_po's spread: +17 to +21%
        at ss_hot, -15 to -17% at ff_cold; a 40% FET share gives Rout 66 / 38 ohm.
@@ -358,9 +358,9 @@ The table
        instance on its own line. Their benches in CI: ``mult`` monotonic with linearity
        error 0.081 / 0.096 / 0.131%; ``ladder`` 357 / 333 / 380 mV, monotonic; ``clk_dly``
        979 / 1145 / 800.8 ps. The ``mult_msb7`` fault (an MSB stage of 7 units, its cascode sized for 7)
-       on ``mult_monotonic``: @FAULT_M7. A before-and-after comparison at tt was not
+       on ``mult_monotonic``: caught in CI (2 steps that do not rise, at each corner). A before-and-after comparison at tt was not
        recorded.
-     - @DR17_ST
+     - partly met; the before-and-after comparison not recorded
    * - DR18
      - "Slicers untrimmed" is a condition of every lane row, but the slicer's offset sigma
        (budget 8 mV) is only a Pelgrom estimate (5.3 mV); the model draws offsets from it.
