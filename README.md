@@ -190,7 +190,7 @@ make                 # all: the measurement programs (tools/), the model around 
                      # (build/model/gwafir_model), and the logic's Verilator lint and Yosys synthesis
 make test            # tests of the measurement programs, of the model and of the logic (Icarus, Verilator)
 make lane CORNER=tt  # the lane bench at one corner: characterise, train on the model, then the
-                     # transistor lane on the trained codes (~15 CPU-minutes)
+                     # transistor lane on the trained codes (15-21 CPU-minutes a corner in CI)
 make bench B=model CORNER=ss_hot   # any bench of signoff/gwafir.toml at one corner (signoff sim)
 make check           # test, then `signoff run` on each configuration in signoff/, then the pending list
 make channel         # the channel model's bench (S21, FEXT, Rdc, pulse response) in build/channel
