@@ -11,7 +11,7 @@ clk_buf bench: ck/ckb duty and skew, current, input capacitance, dividers after 
 * over both edges of 6 cycles), clkbuf_ma (mean over 8 ns), clkbuf_cin_ff (inp, 1 GHz AC at the
 * balanced operating point), ck500/ck250/ck125 periods and delays from ck, div_ok, and
 * min_pulse_ps (shortest high or low pulse of ck, ckb, ck500, ck250, ck125 across both steps).
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* the kit's standard cells (sky130_fd_sc_hd) are supplied by signoff, which reads the cells instanced here
 .include ../cells/clk_buf.spice
 .param cm=1.42 amp=0.1
 

@@ -23,7 +23,7 @@ demux bench: bit order of w[7:0] and e[3:0], and the slicer-output timing window
 * demux_setup_ps = latest passing tq - 250 ps; demux_hold_ps = 150 ps - earliest passing tq;
 * resolution 62 and 88 ps, rounded toward the smaller margin; no passing step leaves 0.
 * Run 0 (3 ns) finds clk_buf's delay dck so that tq is counted from the real ck edge.
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* the kit's standard cells (sky130_fd_sc_hd) are supplied by signoff, which reads the cells instanced here
 .include ../cells/clk_buf.spice
 .include ../cells/demux.spice
 .param cm=1.42 amp=0.1
