@@ -38,10 +38,7 @@ Also open: the driver's edge at ss_hot (`tx_edge`, 85.1 ps against 80), the stre
 traces (the model has no 50 mm responses yet) and several block budgets (`signoff/pending`). Of
 the planted faults, `mult_msb7` and `ladder_crossed` are caught at every corner; `lms_sign_post`
 takes the logic bench from 1 to 13 failed checks, but it cannot turn a passing row into a failing one
-until `reach` is mended; the fourth, a missing contact on the summer's load, comes with the layout. The CI run (exit 2) ends **SIGNOFF FAIL**, not OPEN: every row that
-failed stands in `signoff/pending`, but the pending list also holds the stretch row `long_trace`,
-which is unmeasured and gates nothing, and `signoff` fails a pending row under which nothing
-fails.
+until `reach` is mended; the fourth, a missing contact on the summer's load, comes with the layout. `.ci/run` on a clean clone (the figures' commit with the pending list mended: the stretch row `long_trace` gates nothing and is no longer listed) ends **SIGNOFF OPEN**, exit 0: every row and fault that failed stands in `signoff/pending`; 32 minutes on 8 cores.
 
 ## Block diagram
 
