@@ -1,11 +1,14 @@
-// fext_fit: how well a FEXT tap's response cancels the FEXT it is meant for (DR23).
+// fext_fit: how well a FEXT tap's response cancels the FEXT it is meant for (DR23), at each
+// setting of the FEXT path's corner trim ft (DR23), and at the setting that cancels best.
 //
-// Inputs (benches/fext.sp): two step responses at the summing node to one aggressor step at
-// t_step (its 50% crossing at the TX pad):
-//   x(t): the FEXT through the victim's path (cursor at +15, the FEXT tap at 0);
-//   f(t): the FEXT tap's response at full scale (+15), the cursor at 0.
+// Inputs (benches/fext.sp): step responses at the summing node to one aggressor step at t_step
+// (its 50% crossing at the TX pad):
+//   x(t):    the FEXT through the victim's path (cursor at +15, the FEXT tap at 0);
+//   f_k(t):  the FEXT tap's response at full scale (+15), the cursor at 0, with the trim at
+//            ft = k (k = 0, 1, ... in the order the --f options are given; one --f is one setting).
 // Each is taken less its level before the step (mean over [t_step - pre, t_step]) and sampled
-// every dt on the fit window W = [t_step, t_step + window]. With <a, b> = sum over W of a*b:
+// every dt on the fit window W = [t_step, t_step + window]. With <a, b> = sum over W of a*b, for
+// each tap f = f_k:
 //   fext_peak_mv  = max |x| on W
 //   fext_rms_mv   = sqrt(<x, x> / N)                      (rms over W, N samples)
 //   tap_reach     = max |f| / max |x|                      (full-scale tap over the FEXT)
@@ -16,19 +19,24 @@
 //                   the multiplier's linearity row holds that to a few tenths of a percent)
 //   fext_left_pct = 100 * rms(x + g f) / rms(x), at zero lag (what a code alone can do)
 //   fext_left_at_lag_pct = the same with f advanced by tap_lag_ps (what alignment would buy)
-// A missing, short or garbled file, a window outside the data, or a response that is flat on the
-// window is an error (exit 1, no figure).
+// Printed: each setting's figures as ftK_NAME (K = 0, 1, ...), then best_ft = the K with the least
+// fext_left_pct (the first of equals), and that setting's figures under their plain names, which
+// the rows read. A missing, short or garbled file, a window outside the data, or a response that
+// is flat on the window is an error (exit 1, no figure), whichever setting it belongs to.
 #include "wave.hpp"
 
 #include <cstdio>
 
 static const char* kUsage =
-    "usage: fext_fit --x FILE --f FILE --t-step T [--window 2n] [--pre 500p] [--max-lag 300p]\n"
-    "                [--dt 1p] [--xcol x] [--fcol f]\n"
+    "usage: fext_fit --x FILE --f FILE [--f FILE ...] --t-step T [--window 2n] [--pre 500p]\n"
+    "                [--max-lag 300p] [--dt 1p] [--xcol x] [--fcol f]\n"
     "  x: the FEXT at the summing node (cursor +15); f: the FEXT tap's response (code +15) to the\n"
-    "  same aggressor step at t-step. Files as ngspice's wrdata writes them (header line 'time NAME').\n"
-    "  Prints fext_peak_mv, fext_rms_mv, tap_reach, tap_lag_ps (positive = tap late), best_code,\n"
-    "  fext_left_pct (rms left after the best code at zero lag) and fext_left_at_lag_pct.\n";
+    "  same aggressor step at t-step, one file for each setting of the trim ft (ft = 0, 1, ... in\n"
+    "  the order given). Files as ngspice's wrdata writes them (header line 'time NAME').\n"
+    "  Prints for each setting K: ftK_tap_reach, ftK_tap_lag_ps (positive = tap late), ftK_best_code,\n"
+    "  ftK_fext_left_pct (rms left after the best code at zero lag), ftK_fext_left_at_lag_pct; then\n"
+    "  best_ft (the least fext_left_pct), fext_peak_mv, fext_rms_mv, and the best setting's tap_reach,\n"
+    "  tap_lag_ps, best_code, fext_left_pct and fext_left_at_lag_pct.\n";
 
 namespace {
 
@@ -71,12 +79,55 @@ double best_gain(const std::vector<double>& x, const std::vector<double>& f, siz
     return std::max(-1.0, std::min(1.0, g));
 }
 
+// one setting's fit: the tap's peak, its lag (s), the best gain at zero lag and at the lag, and
+// the rms left (%) after each
+struct Fit {
+    double fpk, lag, g0, left0, left_lag;
+};
+
+Fit fit_tap(const std::vector<double>& x, const std::vector<double>& f, size_t n, size_t m, double dt,
+            const std::string& fname, const std::string& max_lag_text) {
+    const double xpk = peak_abs(x);
+    std::vector<double> f0(f.begin() + static_cast<long>(m), f.begin() + static_cast<long>(m + n));
+    const double fpk = peak_abs(f0);
+    // flat on the window: below a microvolt, or below 1e-6 of the other response's peak
+    if (!(xpk > 1e-6 * fpk)) throw wave::Error("the FEXT response is flat on the fit window beside " + fname);
+    if (!(fpk > 1e-6) || !(fpk > 1e-6 * xpk))
+        throw wave::Error(fname + ": the tap's response is flat on the fit window");
+
+    // cross-correlation over lags -m..m; the largest magnitude, then a parabola on |c|
+    std::vector<double> c(2 * m + 1);
+    size_t best = 0;
+    for (size_t k = 0; k < c.size(); ++k) {
+        c[k] = dot(x, f, k);
+        if (std::fabs(c[k]) > std::fabs(c[best])) best = k;
+    }
+    double lag = static_cast<double>(best) - static_cast<double>(m);
+    if (best == 0 || best == c.size() - 1)
+        throw wave::Error(fname + ": the correlation's peak lies at the end of the lag range (--max-lag " +
+                          max_lag_text + "): widen it");
+    {
+        double y0 = std::fabs(c[best - 1]), y1 = std::fabs(c[best]), y2 = std::fabs(c[best + 1]);
+        double den = y0 - 2.0 * y1 + y2;
+        if (den < 0) lag += 0.5 * (y0 - y2) / den;
+    }
+    Fit r;
+    r.fpk = fpk;
+    r.lag = lag * dt;
+    r.g0 = best_gain(x, f, m);
+    r.left0 = left_pct(x, f, m, r.g0);
+    const double gl = best_gain(x, f, best);
+    r.left_lag = left_pct(x, f, best, gl);
+    return r;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
     return wave::run_main("fext_fit", [&]() -> int {
         wave::Args a(argc, argv,
-                     {"x", "f", "t-step", "window", "pre", "max-lag", "dt", "xcol", "fcol"}, {"help"});
+                     {"x", "f", "t-step", "window", "pre", "max-lag", "dt", "xcol", "fcol"}, {"help"},
+                     {"f"});
         if (a.flag("help")) {
             std::fputs(kUsage, stdout);
             return 0;
@@ -93,56 +144,51 @@ int main(int argc, char** argv) {
         if (!(max_lag < window)) throw wave::Error("--max-lag must be shorter than --window");
 
         wave::Table tx = wave::read_table(a.str("x"), 10);
-        wave::Table tf = wave::read_table(a.str("f"), 10);
         size_t cx = tx.column(a.str("xcol", "x"));
-        size_t cf = tf.column(a.str("fcol", "f"));
+        const std::vector<std::string>& fnames = a.v.count("f") ? a.v.at("f") : std::vector<std::string>{};
+        if (fnames.empty()) throw wave::Error("option --f is required (see --help)");
+        if (fnames.size() > 16) throw wave::Error("at most 16 --f files (one a setting of ft)");
 
         const size_t n = static_cast<size_t>(std::llround(window / dt)) + 1;
         const size_t m = static_cast<size_t>(std::llround(max_lag / dt));
-        // x on the window; f on the window widened by the largest lag on both sides, so that
-        // f[i + m + L] is f at (t_step + i*dt + L*dt)
+        // x on the window
         std::vector<double> x = sampled(tx, cx, t_step, pre, t_step, dt, n);
-        std::vector<double> f = sampled(tf, cf, t_step, pre, t_step - static_cast<double>(m) * dt,
-                                        dt, n + 2 * m);
-
         const double xpk = peak_abs(x);
-        std::vector<double> f0(f.begin() + static_cast<long>(m), f.begin() + static_cast<long>(m + n));
-        const double fpk = peak_abs(f0);
-        // flat on the window: below a microvolt, or below 1e-6 of the other response's peak
-        if (!(xpk > 1e-6) || !(xpk > 1e-6 * fpk))
-            throw wave::Error(a.str("x") + ": the FEXT response is flat on the fit window");
-        if (!(fpk > 1e-6) || !(fpk > 1e-6 * xpk))
-            throw wave::Error(a.str("f") + ": the tap's response is flat on the fit window");
+        if (!(xpk > 1e-6)) throw wave::Error(a.str("x") + ": the FEXT response is flat on the fit window");
 
-        // cross-correlation over lags -m..m; the largest magnitude, then a parabola on |c|
-        std::vector<double> c(2 * m + 1);
+        // every setting is read and fitted before anything is printed
+        std::vector<Fit> fits;
+        for (const std::string& fname : fnames) {
+            wave::Table tf = wave::read_table(fname, 10);
+            size_t cf = tf.column(a.str("fcol", "f"));
+            // f on the window widened by the largest lag on both sides, so that f[i + m + L] is f
+            // at (t_step + i*dt + L*dt)
+            std::vector<double> f = sampled(tf, cf, t_step, pre, t_step - static_cast<double>(m) * dt,
+                                            dt, n + 2 * m);
+            fits.push_back(fit_tap(x, f, n, m, dt, fname, a.str("max-lag", "300p")));
+        }
+
         size_t best = 0;
-        for (size_t k = 0; k < c.size(); ++k) {
-            c[k] = dot(x, f, k);
-            if (std::fabs(c[k]) > std::fabs(c[best])) best = k;
-        }
-        double lag = static_cast<double>(best) - static_cast<double>(m);
-        if (best == 0 || best == c.size() - 1)
-            throw wave::Error("the correlation's peak lies at the end of the lag range (--max-lag " +
-                              a.str("max-lag", "300p") + "): widen it");
-        {
-            double y0 = std::fabs(c[best - 1]), y1 = std::fabs(c[best]), y2 = std::fabs(c[best + 1]);
-            double den = y0 - 2.0 * y1 + y2;
-            if (den < 0) lag += 0.5 * (y0 - y2) / den;
-        }
+        for (size_t k = 1; k < fits.size(); ++k)
+            if (fits[k].left0 < fits[best].left0) best = k;
 
-        const double g0 = best_gain(x, f, m);
-        const double left0 = left_pct(x, f, m, g0);
-        const double gl = best_gain(x, f, best);
-        const double left_lag = left_pct(x, f, best, gl);
-
+        for (size_t k = 0; k < fits.size(); ++k) {
+            const Fit& r = fits[k];
+            std::printf("ft%zu_tap_reach = %.4g\n", k, r.fpk / xpk);
+            std::printf("ft%zu_tap_lag_ps = %.4g\n", k, 1e12 * r.lag);
+            std::printf("ft%zu_best_code = %.4g\n", k, 15.0 * r.g0);
+            std::printf("ft%zu_fext_left_pct = %.4g\n", k, r.left0);
+            std::printf("ft%zu_fext_left_at_lag_pct = %.4g\n", k, r.left_lag);
+        }
+        const Fit& b = fits[best];
+        std::printf("best_ft = %zu\n", best);
         std::printf("fext_peak_mv = %.4g\n", 1e3 * xpk);
         std::printf("fext_rms_mv = %.4g\n", 1e3 * std::sqrt(dot(x, x) / static_cast<double>(n)));
-        std::printf("tap_reach = %.4g\n", fpk / xpk);
-        std::printf("tap_lag_ps = %.4g\n", 1e12 * lag * dt);
-        std::printf("best_code = %.4g\n", 15.0 * g0);
-        std::printf("fext_left_pct = %.4g\n", left0);
-        std::printf("fext_left_at_lag_pct = %.4g\n", left_lag);
+        std::printf("tap_reach = %.4g\n", b.fpk / xpk);
+        std::printf("tap_lag_ps = %.4g\n", 1e12 * b.lag);
+        std::printf("best_code = %.4g\n", 15.0 * b.g0);
+        std::printf("fext_left_pct = %.4g\n", b.left0);
+        std::printf("fext_left_at_lag_pct = %.4g\n", b.left_lag);
         return 0;
     });
 }
