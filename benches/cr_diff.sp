@@ -19,7 +19,13 @@ Vsin in inn dc 0
 Xdut inp inn outp outn vcm 0 cr_diff
 * Load: the FEXT path's gain stage (cells/fext_amp.spice) into the FEXT multiplier (cells/mult.spice)
 * at code +15, its summing node held at 0.75*VDD by a source standing for the summer's load and CMFB.
-Xamp outp outn ap an vbn vddb 0 fext_amp
+* The stage's trim ft (DR23) sits in fext_amp, not here; it changes this block's load only through
+* the stage's input (Miller) capacitance. The row's cr_tau_ps is taken at ft = 0; the same figures
+* at ft = 3 (the fastest, most current) follow as cr_tau_ft3_ps and cr_cin_ft3_ff.
+.param k1=0 k0=0
+Vft1 ft1 0 {vdd*k1}
+Vft0 ft0 0 {vdd*k0}
+Xamp outp outn ap an ft1 ft0 vbn vddb 0 fext_amp
 Vsum sumx 0 {0.75*vdd}
 Xmf ap an sumx sumx 0 vddb vddb vddb vddb vcas vddb 0 mult
 .control
@@ -55,5 +61,18 @@ echo "cr_cin_ff = $&cin"
 meas ac f45 when ph=45 fall=1
 let tau = 1e12/(2*pi*f45)
 echo "cr_tau_ps = $&tau"
+* --- the same time constant and input load with the stage at ft = 3
+alterparam k1=1
+alterparam k0=1
+reset
+ac dec 100 1e7 1e11
+let h3 = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let ph3 = 180/pi*cph(h3)
+meas ac f45_ft3 when ph3=45 fall=1
+let tau3 = 1e12/(2*pi*f45_ft3)
+echo "cr_tau_ft3_ps = $&tau3"
+let yin3 = i(vsip)/v(inp)
+let cin3 = imag(yin3[200])/(2*pi*frequency[200])*1e15
+echo "cr_cin_ft3_ff = $&cin3"
 .endc
 .end

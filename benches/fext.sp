@@ -88,14 +88,14 @@ Cw_cvn cvn 0 15f
 * --- FEXT paths, delay line, summer (as in cells/lane.spice); delay line at its tt 1 UI code 7
 Xcr_l lp ln alp aln vcm 0 cr_diff
 Xcr_r rp rn arp arn vcm 0 cr_diff
-Xa_l alp aln flp fln vbn vdd_rx 0 fext_amp
-Xa_r arp arn frp frn vbn vdd_rx 0 fext_amp
+Xa_l alp aln flp fln ft1 ft0 vbn vdd_rx 0 fext_amp
+Xa_r arp arn frp frn ft1 ft0 vbn vdd_rx 0 fext_amp
 * the victim's signal differentiated by the lanes on either side, into their FEXT paths at +15
 * (their bias and vdd_nb; each multiplier's summing node, in the other lane, tied to vdd_nb)
 Xcr_vl cvp cvn valp valn vcm_nb 0 cr_diff
 Xcr_vr cvp cvn varp varn vcm_nb 0 cr_diff
-Xa_vl valp valn vlp vln vbn_nb vdd_nb 0 fext_amp
-Xa_vr varp varn vrp vrn vbn_nb vdd_nb 0 fext_amp
+Xa_vl valp valn vlp vln ft1 ft0 vbn_nb vdd_nb 0 fext_amp
+Xa_vr varp varn vrp vrn ft1 ft0 vbn_nb vdd_nb 0 fext_amp
 Xmf_vl vlp vln vdd_nb vdd_nb 0 vdd_nb vdd_nb vdd_nb vdd_nb vcas_nb vdd_nb 0 mult
 Xmf_vr vrp vrn vdd_nb vdd_nb 0 vdd_nb vdd_nb vdd_nb vdd_nb vcas_nb vdd_nb 0 mult
 Xdly cvp cvn dp dn 0 vdd_rx vdd_rx vdd_rx vbn vdd_rx 0 dly_line
@@ -107,8 +107,11 @@ Xsle sump sumn vcms vcms 0 vdd_rx qe qeb vdd_rx 0 slicer
 Xslo sump sumn vcms vcms 0 vdd_rx qo qob vdd_rx 0 slicer
 Xslx sump sumn vcms vcms 0 vdd_rx qx qxb vdd_rx 0 slicer
 
-* --- codes (static CMOS levels): kc = 1 sets c = +15 (run 1), kf = 1 sets fl = +15 (run 2)
-.param kc=1 kf=0
+* --- codes (static CMOS levels): kc = 1 sets c = +15 (run 1), kf = 1 sets fl = +15 (runs 2-5);
+* the FEXT trim ft = 2*k1 + k0, the same for every FEXT path (one code for the bundle)
+.param kc=1 kf=0 k1=0 k0=0
+Vft1 ft1 0 {vdd*k1}
+Vft0 ft0 0 {vdd*k0}
 Vc4 c4 0 0
 Vc3 c3 0 {vdd*kc}
 Vc2 c2 0 {vdd*kc}
@@ -146,12 +149,28 @@ let dvin = v(cvp) - v(cvn)
 let dal = v(alp) - v(aln)
 let dfl = v(flp) - v(fln)
 wrdata fext_nodes.txt dpl dpv dlin dvin dal dfl
-* run 2: the left FEXT tap at +15 alone (cursor 0)
+* runs 2-5: the left FEXT tap at +15 alone (cursor 0), at ft = 0, 1, 2, 3
 alterparam kc=0
 alterparam kf=1
 reset
 tran 1p 3.5n 0 2p
 let f = v(sump) - v(sumn)
-wrdata fext_f.txt f
+wrdata fext_f0.txt f
+alterparam k0=1
+reset
+tran 1p 3.5n 0 2p
+let f = v(sump) - v(sumn)
+wrdata fext_f1.txt f
+alterparam k1=1
+alterparam k0=0
+reset
+tran 1p 3.5n 0 2p
+let f = v(sump) - v(sumn)
+wrdata fext_f2.txt f
+alterparam k0=1
+reset
+tran 1p 3.5n 0 2p
+let f = v(sump) - v(sumn)
+wrdata fext_f3.txt f
 .endc
 .end

@@ -41,9 +41,10 @@ die() { echo "lane: $*" >&2; exit 2; }
 # --- codes.txt, the victim lane's trained codes (interface: `key = value` lines, '#' comments):
 # c p fl fr (signed -15..15), ld (0..15), cd (0..31), t (0..31), vr (0..15), es (0..1), skew_l_ui
 # and skew_r_ui (the neighbours' edges after the victim's at the TX pads, in UI, -1..1), model_eye_mv
-# (the model's summing-node eye on these codes and skews), model_bits (the bits it was taken over).
+# (the model's summing-node eye on these codes and skews), model_bits (the bits it was taken over),
+# ft (0..3, the FEXT paths' corner trim, DR23, one code for the bundle).
 # Every key exactly once; an unknown key, a repeated or missing one, a value out of range or a line
-# that is not `key = value` fails. Prints the 13 values in that order on one line.
+# that is not `key = value` fails. Prints the 14 values in that order on one line.
 read_codes() {
   local f=$1
   [ -f "$f" ] || { echo "lane: codes file $f is missing" >&2; return 2; }
@@ -56,7 +57,7 @@ read_codes() {
       if (v + 0 < lo || v + 0 > hi) bad(k " = " v ": out of " lo ".." hi)
     }
     BEGIN {
-      n = split("c p fl fr ld cd t vr es skew_l_ui skew_r_ui model_eye_mv model_bits", order, " ")
+      n = split("c p fl fr ld cd t vr es skew_l_ui skew_r_ui model_eye_mv model_bits ft", order, " ")
       for (i = 1; i <= n; i++) known[order[i]] = 1
     }
     {
@@ -71,6 +72,7 @@ read_codes() {
       else if (k == "ld" || k == "vr") intin(k, v, 0, 15)
       else if (k == "cd" || k == "t") intin(k, v, 0, 31)
       else if (k == "es") intin(k, v, 0, 1)
+      else if (k == "ft") intin(k, v, 0, 3)
       else if (k == "model_bits") intin(k, v, 1, 100000000)
       else if (k == "skew_l_ui" || k == "skew_r_ui") {
         if (!isnum(v)) bad(k " = " v ": not a number")
@@ -145,8 +147,8 @@ main() {
   if [ "${1:-}" = "--check-codes" ]; then
     [ $# -eq 2 ] || die "usage: bash benches/lane.sh --check-codes FILE"
     vals=$(read_codes "$2") || exit 2
-    read -r c p fl fr ld cd t vr es skl skr meye mbits <<<"$vals"
-    echo "c $c p $p fl $fl fr $fr ld $ld cd $cd t $t vr $vr es $es skew_l_ui $skl skew_r_ui $skr model_eye_mv $meye model_bits $mbits"
+    read -r c p fl fr ld cd t vr es skl skr meye mbits ft <<<"$vals"
+    echo "c $c p $p fl $fl fr $fr ld $ld cd $cd t $t vr $vr es $es skew_l_ui $skl skew_r_ui $skr model_eye_mv $meye model_bits $mbits ft $ft"
     exit 0
   fi
   [ $# -eq 0 ] || die "unexpected argument '$1' (the bench takes none; see the header of benches/lane.sh)"
@@ -206,7 +208,7 @@ main() {
 
   # --- 2. the codes
   vals=$(read_codes "$codes") || exit 2
-  read -r c p fl fr ld cd t vr es skew_l skew_r model_eye_mv model_bits <<<"$vals"
+  read -r c p fl fr ld cd t vr es skew_l skew_r model_eye_mv model_bits ft <<<"$vals"
   if [ "$fext" = zero ]; then
     echo "lane: FEXT taps at 0 (GWAFIR_LANE_FEXT=zero), trained fl = $fl, fr = $fr not used" >&2
     fl=0; fr=0
@@ -293,11 +295,12 @@ EOF
 
   # --- 4. the lane
   {
-    echo "* lane instance at $corner: c=$c p=$p fl=$fl fr=$fr ld=$ld cd=$cd t=$t vr=$vr es=$es (codes: $codes)"
+    echo "* lane instance at $corner: c=$c p=$p fl=$fl fr=$fr ld=$ld cd=$cd t=$t vr=$vr es=$es ft=$ft (codes: $codes)"
     printf 'Xlane pad_v pad_l pad_r pad_ck'
     printf '%s' "$(sm "$c")" "$(sm "$p")" "$(sm "$fl")" "$(sm "$fr")" "$(bits 4 "$ld")" "$(bits 5 "$cd")" \
       "$(bits 5 "$t")" "$(bits 4 "$vr")" "$(bits 1 "$es")"
-    printf ' rstb w7 w6 w5 w4 w3 w2 w1 w0 e3 e2 e1 e0 ck125 sump sumn vref_lane vdd_rx vdd_ck vdd_nb 0 lane\n'
+    printf ' rstb w7 w6 w5 w4 w3 w2 w1 w0 e3 e2 e1 e0 ck125 sump sumn vref_lane vdd_rx vdd_ck vdd_nb 0'
+    printf '%s lane\n' "$(bits 2 "$ft")"
     echo ".param tstop=$tstop trst=$trst"
   } > dut.spice
 

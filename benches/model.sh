@@ -13,7 +13,7 @@
 #
 # Decks (benches/char/, one a measurement; this script writes only the run's lines around them):
 #   dly.sp    delay line table dly_ps (ld 0..15), and ld_ref = the code nearest one UI
-#   steps.sp  the six step responses, three runs (a: cursor, b: post, c: FEXT taps)
+#   steps.sp  the step responses: runs a (cursor), b (post), and c0..c3 (the FEXT taps at ft = 0..3)
 #   dc.sp     DC levels: y0/y1 for cursor and post, yoff, pad levels
 #   vref.sp   vref for vr = 0..15
 #   gains.sp  the four multipliers' 31-code tables, in place on the summer
@@ -110,10 +110,14 @@ cpu() { cat "char/$1/cpu"; }
 calc() { awk "BEGIN { printf \"%.9g\", $1 }"; }
 
 # code lines for the front end: codes NAME=VALUE ... (the rest at their defaults)
+# (ft: the FEXT paths' corner trim, DR23, 0..3; 0 is every trim leg off)
 codes() {
-  local c=0 p=0 fl=0 fr=0 ld=${ld_ref:-8} t=16 vr=8 es=0 kv
-  for kv in "$@"; do eval "${kv%%=*}=${kv#*=}"; done
-  echo ".param c_code=$c p_code=$p fl_code=$fl fr_code=$fr ld_code=$ld t_code=$t vr_code=$vr es_code=$es"
+  local c=0 p=0 fl=0 fr=0 ld=${ld_ref:-8} t=16 vr=8 es=0 ft=0 kv
+  for kv in "$@"; do
+    case ${kv%%=*} in c|p|fl|fr|ld|t|vr|es|ft) ;; *) echo "model: codes: unknown code '$kv'" >&2; exit 2 ;; esac
+    eval "${kv%%=*}=${kv#*=}"
+  done
+  echo ".param c_code=$c p_code=$p fl_code=$fl fr_code=$fr ld_code=$ld t_code=$t vr_code=$vr es_code=$es ft_code=$ft"
 }
 
 # ---------------------------------------------------------------- 1. the delay line (ld_ref)
@@ -139,7 +143,12 @@ clk_codes="0 16 31"
 # move < 0.5 mV at tt, schematic: the delay line limits the cursor's creep)
 deck steps_a steps front_end -- "$(codes c=15)" ".param tsv=0.5n tsl=11n tsr=16.5n tstop=21.6n"
 deck steps_b steps front_end -- "$(codes p=15)" ".param tsv=0.5n tsl=40n tsr=40n tstop=5.6n"
-deck steps_c steps front_end -- "$(codes fl=15 fr=15)" ".param tsv=40n tsl=0.5n tsr=6n tstop=11.1n"
+# the FEXT taps' responses at each setting of the trim ft (s_fl_K, s_fr_K): one run a setting,
+# ~11 CPU-s each at tt before the trim (doc/sweep.md), so the trim adds three such runs
+ft_codes="0 1 2 3"
+for k in $ft_codes; do
+  deck "steps_c$k" steps front_end -- "$(codes fl=15 fr=15 ft=$k)" ".param tsv=40n tsl=0.5n tsr=6n tstop=11.1n"
+done
 deck dc dc front_end -- "$(codes c=15)"
 deck vref vref
 deck ladder ladder
@@ -148,7 +157,9 @@ deck aperture aperture
 # the front end's check: a short PRBS7 on all three sources, every tap non-zero, neighbours skewed;
 # the victim from phase 36, whose first 16 bits (0100010110011101) carry 10 transitions, single
 # bits and a run of three (phase 0 starts with seven 1s and six 0s); the neighbours 42 and 85 after
-chk_c=14 chk_p=-4 chk_fl=6 chk_fr=-6
+# The check runs before training, so it takes a fixed trim code, chk_ft (the middle code 1; the
+# model reads s_fl_1 / s_fr_1 for it, through a view of params.txt, char/prbs/params_check.txt)
+chk_c=14 chk_p=-4 chk_fl=6 chk_fr=-6 chk_ft=1
 chk_pv=36 chk_pl=78 chk_pr=121
 chk_bits=16 chk_t0=0.5e-9 chk_dl=0.625e-9 chk_dr=0.75e-9 chk_stop=8.5e-9
 mkdir -p char/prbs
@@ -157,9 +168,9 @@ mkdir -p char/prbs
   "$tools/prbs_pwl" --name Vaggl --nodes "asl 0" --ui "${ui_ps}e-12" --bits "$chk_bits" --phase "$chk_pl" --lo 0 --hi "$vdd" --edge 67e-12 --delay "$chk_dl"
   "$tools/prbs_pwl" --name Vaggr --nodes "asr 0" --ui "${ui_ps}e-12" --bits "$chk_bits" --phase "$chk_pr" --lo 0 --hi "$vdd" --edge 67e-12 --delay "$chk_dr"
 } > char/prbs/sources.spice || { echo "model: prbs_pwl failed" >&2; exit 1; }
-deck prbs prbs front_end -- "$(codes c=$chk_c p=$chk_p fl=$chk_fl fr=$chk_fr)" ".param tstop=$chk_stop" \
+deck prbs prbs front_end -- "$(codes c=$chk_c p=$chk_p fl=$chk_fl fr=$chk_fr ft=$chk_ft)" ".param tstop=$chk_stop" \
   ".include $dir/char/prbs/sources.spice"
-runs2="steps_a steps_b steps_c $(for k in $clk_codes; do printf 'clk_%s ' "$k"; done)prbs aperture dc vref ladder"
+runs2="steps_a steps_b $(for k in $ft_codes; do printf 'steps_c%s ' "$k"; done)$(for k in $clk_codes; do printf 'clk_%s ' "$k"; done)prbs aperture dc vref ladder"
 for r in $runs2; do spawn "$r"; done
 finished gains $runs2
 
@@ -178,8 +189,10 @@ resp() {
   resp s_p steps_b 0.5e-9 5e-9
   resp s_xl steps_a 11e-9 5e-9
   resp s_xr steps_a 16.5e-9 5e-9
-  resp s_fl steps_c 0.5e-9 5e-9
-  resp s_fr steps_c 6e-9 5e-9
+  for k in $ft_codes; do
+    resp "s_fl_$k" "steps_c$k" 0.5e-9 5e-9
+    resp "s_fr_$k" "steps_c$k" 6e-9 5e-9
+  done
 } > responses.txt || fail "a step response could not be read"
 # each TX source's delay to its TX pad: the pad's step reaching half its final value, from the
 # source's 50% crossing (victim through the SST driver, a neighbour through its 50 ohm)
@@ -235,7 +248,8 @@ clk_ps=$("$tools/char_tables" interp "$clk_codes" "$clk5" 32) || fail "the clock
   echo "dt_ps = $dt_ps"
   echo "n_resp = $n_resp"
   echo "# step responses, sump - sumn in mV, 0->1 step of one TX source, its 50% crossing at t = 0"
-  echo "# (benches/char/steps.sp; runs a, b, c; the delay line at ld_ref for s_p)"
+  echo "# (benches/char/steps.sp; runs a, b, c0..c3; the delay line at ld_ref for s_p; s_fl_K and"
+  echo "# s_fr_K with the FEXT trim at ft = K; g_fl and g_fr below are taken at ft = 0)"
   cat responses.txt
   echo "# DC levels (benches/char/dc.sp), mV; vr = 8"
   echo "y0_c_mv = $y0_c"
@@ -276,7 +290,11 @@ clk_ps=$("$tools/char_tables" interp "$clk_codes" "$clk5" 32) || fail "the clock
 } > params.txt
 
 # ---------------------------------------------------------------- 5. the model against its source
-"$tools/fe_fit" --params params.txt --wave char/prbs/prbs.txt --col ysum \
+# fe_fit reads s_fl and s_fr: the check's view of params.txt names the chk_ft responses so
+awk -v k="$chk_ft" '{print} $1 == "s_fl_"k && $2 == "=" {$1 = "s_fl"; print} $1 == "s_fr_"k && $2 == "=" {$1 = "s_fr"; print}' \
+  params.txt > char/prbs/params_check.txt || fail "the front-end check's parameter view could not be written"
+[ "$(grep -cE '^s_f[lr] = ' char/prbs/params_check.txt)" = 2 ] || fail "params.txt holds no s_fl_$chk_ft / s_fr_$chk_ft"
+"$tools/fe_fit" --params char/prbs/params_check.txt --wave char/prbs/prbs.txt --col ysum \
   --c "$chk_c" --p "$chk_p" --fl "$chk_fl" --fr "$chk_fr" --ui "${ui_ps}e-12" --bits "$chk_bits" --edge 67e-12 \
   --v "$chk_pv:$chk_t0" --l "$chk_pl:$chk_dl" --r "$chk_pr:$chk_dr" --base0 0.2e-9 --base1 0.5e-9 --t0 1e-9 --t1 "$chk_stop" \
   --out char/prbs/fit.txt > fit.txt || fail "the front-end check could not be computed"
@@ -284,7 +302,9 @@ clk_ps=$("$tools/char_tables" interp "$clk_codes" "$clk5" 32) || fail "the clock
 # ---------------------------------------------------------------- 6. figures
 pk() { awk -v n="$1" '$1 == "#" && $2 == n":" {for (i = 1; i <= NF; i++) if ($i == "pulse" && $(i+1) == "peak") {print $(i+2); exit}}' responses.txt; }
 echo "# characterisation of the lane's schematics at $corner (params.txt)"
-for r in s_c s_p s_xl s_xr s_fl s_fr; do echo "${r#s_}_pulse_peak_mv = $(pk "$r")"; done
+for r in s_c s_p s_xl s_xr $(for k in $ft_codes; do printf 's_fl_%s s_fr_%s ' "$k" "$k"; done); do
+  echo "${r#s_}_pulse_peak_mv = $(pk "$r")"
+done
 echo "ld_ref = $ld_ref"
 echo "dly_ps_ld0 = $(echo "$dly_ps" | awk '{print $1}')"
 echo "dly_ps_ld15 = $(echo "$dly_ps" | awk '{print $16}')"

@@ -45,6 +45,10 @@
 * crosstalk reflected from the victim's driver (Rout +20%), a broad lobe after the pulse that no
 * derivative follows (with a 50 ohm resistor in place of that driver, 69.6% fell to 57.1%, before
 * the neighbours had their own bias).
+* The corner trim ft (DR23) is not here but in fext_amp: scaling all three R's here by 0.5 moved
+* the tap's lag by 11 ps at tt and 17 ps at ss_hot for half the reach (54 -> 43 ps, 89 -> 72 ps;
+* fext bench, run 2, schematic, sizes scaled by a deck parameter), while the gain stages' loads and
+* tails move it two to three times as far for the same reach (cells/fext_amp.spice).
 * cr_tau_ps as benches/cr_diff.sp defines it (H's phase through 45 deg) reads 22.6 / 29.1 / 17.4 ps
 * (tt / ss_hot / ff_cold, into fext_amp; 12.1 / 16.6 / 8.7 with R1 4.4 kohm into the multiplier):
 * the lead lifts the phase in band, so the 20-40 ps window of a plain CR does not describe it well.

@@ -30,8 +30,41 @@
 * benches/fext.sp with cr_diff (schematic; rms left after the best code / tap lag / reach):
 *   tt 59.4% / 54 ps / 3.50, ss_hot 83.6% / 88 ps / 5.47, ff_cold 45.9% / 33 ps / 2.12.
 
+* --- the corner trim ft (DR23): ft1 ft0 (0..3, binary, one code for the bundle; higher = faster)
+* Why here: the FEXT leads the aggressor's received edge by ~24 ps at tt (the channel's, fixed),
+* while cr_diff adds ~14 ps and these two stages ~20 ps (benches/fext.sp, tt, peaks of the nodes);
+* at ss_hot the path is also wider (10%-to-peak 134 ps against the FEXT's 98). Scaling cr_diff's
+* three R's by 0.5 moved the tap's lag by only 11 ps at tt (54 -> 43 ps) for half the reach, while
+* these stages' loads at x0.7 moved it 17 ps for 0.62 of the reach (fext bench, run 2, schematic,
+* sizes scaled by a deck parameter). So the trim scales each stage's tail current up and its load
+* resistance down together (s = current scale, loads / s): the output CM (VDD - RL*Itail) stays
+* where it is, the output pole moves with 1/s, and the gain falls only as gm grows (~sqrt(s)).
+* At the two fast codes the degeneration R also rises x1.5 (more lead from the same MIM).
+*   ft = 0: s = 1    (the path as it was before the trim: every leg off)
+*   ft = 1: s = 1.5  (one leg)
+*   ft = 2: s = 2,   Rdeg x1.5 (two legs)
+*   ft = 3: s = 2.5, Rdeg x1.5 (three legs)
+* Legs: ft0 adds to each side of each stage half the stage's tail (one tail leg, fext_amp_tail:
+* W=7 L=0.5, ~0.35 mA at tt, behind an NMOS drain switch) and a load of ~1.13 kohm to vdd (half the
+* stage's: PMOS switch W=10 ~0.33 kohm at tt + res_high_po ~0.8 kohm); ft1 twice that (two tail legs,
+* a load of ~0.57 kohm: PMOS W=20 ~0.17 kohm + ~0.4 kohm). One load leg a bit, not one a unit: an
+* off leg hangs its switch's drain junction and overlap on the output through its resistor, and with
+* three unit legs of W=20 the path at ft = 0 came out 13 ps later than before the trim (tap lag
+* 67 ps against 54, tt, fext bench, schematic). The degeneration's parallel leg is on at ft1 = 0.
+
+* --- one tail leg of the trim (both sides of one stage): sa/sb the stage's sources; en the ft bit
+.subckt fext_amp_tail sa sb en vbn vss
+* W=7 L=0.5 (one 7 um finger, the stage's tail is two), ~0.35 mA each at tt, vbn as the stage's
+XMt1 ta vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMt2 tb vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* drain switches: NMOS W=8 L=0.15 nf=2, gate at VDD, source ~0.8 V with body effect: ~0.38 kohm
+* (tt) to 0.6 kohm (ss_hot), ~0.13 / 0.16 V at the leg's current; the tail keeps ~0.6 V of Vds
+XMs1 sa en ta vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+XMs2 sb en tb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+.ends fext_amp_tail
+
 * --- unit stage: one degenerated CML stage; ip/in input, op/on output (op - on = +A*(ip - in))
-.subckt fext_amp_stage ip in op on vbn vdd vss
+.subckt fext_amp_stage ip in op on ft1 ft0 ft1b ft0b vbn vdd vss
 * input pair: LVT W=24 L=0.15 (8 fingers of 3 um), ~0.7 mA a side: gm ~5.6 mS; LVT so the sources
 * sit ~0.85 V and the tails keep headroom at ss_hot. Drains crossed for a non-inverting stage.
 * Junctions: nf=8 -> drain 4 inner strips, source 3 inner + 2 outer (0.29 um, 3 um fingers)
@@ -40,10 +73,16 @@ XM2 op in sb vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd
 * tails: W=14 L=0.5 (2 fingers of 7 um), ~0.7 mA each at tt
 XM3 sa vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=0.58 ps=16.2
 XM4 sb vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=0.58 ps=16.2
-* degeneration: res_high_po w=2.85 l=1.1 (~143 ohm of heads + 114 ohm/um) ~270 ohm: gm*Rdeg/2
-* ~0.75, so the stage's lead spans ~1.75x (360 ohm, 2x, gave 12% less reach for 4 ps less lag, tt);
-* MIM w=l=13.2 um (~370 fF): Rdeg*Cdeg ~100 ps (zero ~1.6 GHz; 130 ps added reach but not lead)
-XRd sa sb vss sky130_fd_pr__res_high_po w=2.85 l=1.1
+* degeneration: ~270 ohm at ft = 0, 1 and ~405 ohm at ft = 2, 3: res_high_po w=2.85 l=2.3 (~143 ohm
+* of heads + 114 ohm/um) ~405 ohm, and in parallel, on while ft1 = 0, two res_high_po w=2.85 l=1.64
+* (~330 ohm each) about an LVT NMOS switch W=16 L=0.15 nf=4 (gate at VDD, sources ~0.85 V: ~0.15
+* kohm at tt, 0.07 ff_cold, 0.37 ss_hot), ~810 ohm: 405 || 810 = 270 ohm at tt. gm*Rdeg/2 ~0.75 (x1.5 at ft = 2, 3), so the stage's lead spans
+* ~1.75x (~2.1x) (360 ohm, 2x, gave 12% less reach for 4 ps less lag, tt, before the trim);
+* MIM w=l=13.2 um (~370 fF): Rdeg*Cdeg ~100 ps (zero ~1.6 GHz; ~150 ps at ft = 2, 3)
+XRd sa sb vss sky130_fd_pr__res_high_po w=2.85 l=2.3
+XRdp1 sa da vss sky130_fd_pr__res_high_po w=2.85 l=1.64
+XMd da ft1b db vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=10.32
+XRdp2 db sb vss sky130_fd_pr__res_high_po w=2.85 l=1.64
 XCd sa sb sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
 * loads: 2 x res_high_po w=1.41 l=3.7 (~1.13 kohm each with its head, rx_in's unit) -> ~565 ohm a
 * side; 565 ohm x 0.7 mA ~0.40 V drop -> CM ~1.40 V at tt
@@ -51,15 +90,37 @@ XRl1 vdd op vss sky130_fd_pr__res_high_po w=1.41 l=3.7
 XRl2 vdd op vss sky130_fd_pr__res_high_po w=1.41 l=3.7
 XRl3 vdd on vss sky130_fd_pr__res_high_po w=1.41 l=3.7
 XRl4 vdd on vss sky130_fd_pr__res_high_po w=1.41 l=3.7
+* the trim's tail legs: one on ft0, two on ft1 (each its own instance: mismatch is drawn per device)
+Xk0 sa sb ft0 vbn vss fext_amp_tail
+Xk1 sa sb ft1 vbn vss fext_amp_tail
+Xk2 sa sb ft1 vbn vss fext_amp_tail
+* the trim's load legs, PMOS switch at vdd (gate low = on, Vsg = VDD) and res_high_po w=1.41 to the
+* output; the switch's drain on the leg's inner node, behind the resistor:
+* ft0: PMOS W=10 L=0.15 nf=2 (~0.33 kohm tt, 0.4 ss_hot, 0.28 ff_cold) + l=2.3 (~0.81 kohm)
+XPl0p l0p ft0b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+XPl0n l0n ft0b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+XRl0p l0p op vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+XRl0n l0n on vss sky130_fd_pr__res_high_po w=1.41 l=2.3
+* ft1: PMOS W=20 L=0.15 nf=4 (~0.17 kohm tt) + res_high_po w=2.85 l=2.3 (~0.40 kohm)
+XPl1p l1p ft1b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
+XPl1n l1n ft1b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
+XRl1p l1p op vss sky130_fd_pr__res_high_po w=2.85 l=2.3
+XRl1n l1n on vss sky130_fd_pr__res_high_po w=2.85 l=2.3
 .ends fext_amp_stage
 
-.subckt fext_amp inp inn outp outn vbn vdd vss
+.subckt fext_amp inp inn outp outn ft1 ft0 vbn vdd vss
+* the trim's inverses for the load legs' PMOS and the degeneration's switch: minimum inverters
+* (static codes; each drives ~0.2 pF of switch gates)
+XIn1 ft1b ft1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIp1 ft1b ft1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIn0 ft0b ft0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIp0 ft0b ft0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * first stage: loaded by the second stage's gates (~30 fF a side) and ~10 um of met1
-Xs1 inp inn mp mn vbn vdd vss fext_amp_stage
+Xs1 inp inn mp mn ft1 ft0 ft1b ft0b vbn vdd vss fext_amp_stage
 Cw_mp mp vss 1f
 Cw_mn mn vss 1f
 * second stage: into the FEXT multiplier
-Xs2 mp mn outp outn vbn vdd vss fext_amp_stage
+Xs2 mp mn outp outn ft1 ft0 ft1b ft0b vbn vdd vss fext_amp_stage
 * wire loads (estimates): the block sits between cr_diff and the summer, ~20 um of met2 each way
 Cw_outp outp vss 2f
 Cw_outn outn vss 2f

@@ -8,12 +8,14 @@
 *           the neighbouring lanes, DR11).
 * Codes are static CMOS levels from the registers: c, p, fl, fr sign-magnitude (bit 4 = sign),
 * ld 4-bit delay-line load, cd 5-bit clock delay, t 5-bit error-slicer threshold, vr 4-bit vref
-* trim (8 = the divider's own point), es reverses the error slicer's inputs (the '0' test, DR20).
+* trim (8 = the divider's own point), es reverses the error slicer's inputs (the '0' test, DR20),
+* ft1 ft0 the FEXT paths' corner trim (DR23: 0..3, higher = faster; one code for the bundle, so
+* this lane's two FEXT paths and the neighbours' paths of this lane's signal all take it).
 .subckt lane pad_v pad_l pad_r pad_ck
 + c4 c3 c2 c1 c0 p4 p3 p2 p1 p0 fl4 fl3 fl2 fl1 fl0 fr4 fr3 fr2 fr1 fr0
 + ld3 ld2 ld1 ld0 cd4 cd3 cd2 cd1 cd0 t4 t3 t2 t1 t0 vr3 vr2 vr1 vr0 es rstb
 + w7 w6 w5 w4 w3 w2 w1 w0 e3 e2 e1 e0 ck125 sump sumn vref
-+ vdd_rx vdd_ck vdd_nb vss
++ vdd_rx vdd_ck vdd_nb vss ft1 ft0
 
 * --- pads: 50 ohm terminations to the supply of the lane that owns each line
 Xterm_v pad_v vdd_rx vss rx_term
@@ -47,15 +49,15 @@ Cw_rn rn vss 105f
 * stage restores the reach that cr_diff's lead section costs; its current is this lane's, vdd_rx)
 Xcr_l lp ln alp aln vcm vss cr_diff
 Xcr_r rp rn arp arn vcm vss cr_diff
-Xa_l alp aln flp fln vbn vdd_rx vss fext_amp
-Xa_r arp arn frp frn vbn vdd_rx vss fext_amp
+Xa_l alp aln flp fln ft1 ft0 vbn vdd_rx vss fext_amp
+Xa_r arp arn frp frn ft1 ft0 vbn vdd_rx vss fext_amp
 * this lane's signal differentiated by the lanes on either side for their own FEXT taps: loads of
 * the victim's rx_in (cvp/cvn), in the neighbours' lanes (their bias and vdd_nb, not counted); each
 * path ends in a FEXT multiplier at +15 whose summing node (in the other lane) is tied to vdd_nb
 Xcr_vl cvp cvn valp valn vcm_nb vss cr_diff
 Xcr_vr cvp cvn varp varn vcm_nb vss cr_diff
-Xa_vl valp valn vlp vln vbn_nb vdd_nb vss fext_amp
-Xa_vr varp varn vrp vrn vbn_nb vdd_nb vss fext_amp
+Xa_vl valp valn vlp vln ft1 ft0 vbn_nb vdd_nb vss fext_amp
+Xa_vr varp varn vrp vrn ft1 ft0 vbn_nb vdd_nb vss fext_amp
 Xmf_vl vlp vln vdd_nb vdd_nb vss vdd_nb vdd_nb vdd_nb vdd_nb vcas_nb vdd_nb vss mult
 Xmf_vr vrp vrn vdd_nb vdd_nb vss vdd_nb vdd_nb vdd_nb vdd_nb vcas_nb vdd_nb vss mult
 

@@ -51,13 +51,13 @@ Cw_rp rp 0 105f
 Cw_rn rn 0 105f
 Xcr_l lp ln alp aln vcm 0 cr_diff
 Xcr_r rp rn arp arn vcm 0 cr_diff
-Xa_l alp aln flp fln vbn vdd_rx 0 fext_amp
-Xa_r arp arn frp frn vbn vdd_rx 0 fext_amp
+Xa_l alp aln flp fln ft1 ft0 vbn vdd_rx 0 fext_amp
+Xa_r arp arn frp frn ft1 ft0 vbn vdd_rx 0 fext_amp
 * the victim's signal differentiated by the lanes on either side (cells/lane.spice): rx_in's loads
 Xcr_vl cvp cvn valp valn vcm_nb 0 cr_diff
 Xcr_vr cvp cvn varp varn vcm_nb 0 cr_diff
-Xa_vl valp valn vlp vln vbn_nb vdd_nb 0 fext_amp
-Xa_vr varp varn vrp vrn vbn_nb vdd_nb 0 fext_amp
+Xa_vl valp valn vlp vln ft1 ft0 vbn_nb vdd_nb 0 fext_amp
+Xa_vr varp varn vrp vrn ft1 ft0 vbn_nb vdd_nb 0 fext_amp
 Xmf_vl vlp vln vdd_nb vdd_nb 0 vdd_nb vdd_nb vdd_nb vdd_nb vcas_nb vdd_nb 0 mult
 Xmf_vr vrp vrn vdd_nb vdd_nb 0 vdd_nb vdd_nb vdd_nb vdd_nb vcas_nb vdd_nb 0 mult
 Xdly cvp cvn dp dn ld3 ld2 ld1 ld0 vbn vdd_rx 0 dly_line
@@ -83,7 +83,8 @@ Cw_ckb ckb 0 20f
 
 * --- code pins: static CMOS levels, as the registers give them (0 or VDD), from the deck's
 * parameters c_code p_code fl_code fr_code (-15..15, sign-magnitude: bit 4 = sign), ld_code (0..15),
-* t_code (0..31), vr_code (0..15) and es_code (0/1), which the run folder's lines set.
+* t_code (0..31), vr_code (0..15), es_code (0/1) and ft_code (0..3, the FEXT paths' corner trim,
+* DR23: every FEXT path takes the same ft, as in cells/lane.spice), which the run folder's lines set.
 .func sgnb(k) = k < 0 ? 1 : 0
 .func bitb(k, w) = floor(abs(k)/w) - 2*floor(abs(k)/(2*w))
 Vc4 c4 0 {vdd*sgnb(c_code)}
@@ -120,3 +121,5 @@ Vvr2 vr2 0 {vdd*bitb(vr_code, 4)}
 Vvr1 vr1 0 {vdd*bitb(vr_code, 2)}
 Vvr0 vr0 0 {vdd*bitb(vr_code, 1)}
 Ves es 0 {vdd*es_code}
+Vft1 ft1 0 {vdd*bitb(ft_code, 2)}
+Vft0 ft0 0 {vdd*bitb(ft_code, 1)}

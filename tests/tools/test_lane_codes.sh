@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Tests of the lane bench's readers of the model's codes file (benches/lane.sh --check-codes FILE) and
 # parameter file (--check-params FILE, the keys the bench takes):
-# a whole file is read back value by value, in any key order, with comments and blank lines; a
+# a whole file is read back value by value (the FEXT trim ft with the rest), in any key order, with comments and blank lines; a
 # missing, unknown or repeated key, a code out of range, a number that is not one, a line that is
 # not `key = value`, and a missing file are refused (exit 2, a message, nothing on stdout).
 # Prints one ok/FAIL line per case.
@@ -26,6 +26,7 @@ skew_l_ui = 0.4375
 skew_r_ui = -0.0625   # the right neighbour a sixteenth early
 model_eye_mv = 171.5
 model_bits = 127
+ft = 2
 EOF
 }
 # cr NAME: run the reader on $TMP/NAME.txt
@@ -34,7 +35,7 @@ refused2() {  # like lib.sh's refused, with the reader's exit status 2
     if [ "$RC" -eq 2 ] && [ -n "$ERR" ] && [ -z "$OUT" ]; then ok "$1"
     else fail "$1" "want exit 2, a message and no output; got exit $RC, stdout '$OUT', stderr '$ERR'"; fi
 }
-want="c 13 p -4 fl -2 fr 3 ld 7 cd 22 t 16 vr 9 es 0 skew_l_ui 0.4375 skew_r_ui -0.0625 model_eye_mv 171.5 model_bits 127"
+want="c 13 p -4 fl -2 fr 3 ld 7 cd 22 t 16 vr 9 es 0 skew_l_ui 0.4375 skew_r_ui -0.0625 model_eye_mv 171.5 model_bits 127 ft 2"
 
 good > "$TMP/good.txt"
 cr good
@@ -44,9 +45,12 @@ good | grep -v '^#' | grep . | tac | sed 's/^c = 13/c = +13/; s/$/\r/' > "$TMP/r
 cr reversed
 if [ "$RC" -eq 0 ] && [ "$OUT" = "$want" ]; then ok "any_order"; else fail "any_order" "exit $RC: '$OUT' ($ERR)"; fi
 # ends of the ranges are accepted
-good | sed 's/^c = 13/c = -15/; s/^fr = 3/fr = 15/; s/^ld = 7/ld = 0/; s/^cd = 22/cd = 31/; s/^vr = 9/vr = 15/; s/^es = 0/es = 1/' > "$TMP/ends.txt"
+good | sed 's/^c = 13/c = -15/; s/^fr = 3/fr = 15/; s/^ld = 7/ld = 0/; s/^cd = 22/cd = 31/; s/^vr = 9/vr = 15/; s/^es = 0/es = 1/; s/^ft = 2/ft = 3/' > "$TMP/ends.txt"
 cr ends
-case $OUT in "c -15 p -4 fl -2 fr 15 ld 0 cd 31 t 16 vr 15 es 1 "*) ok "range_ends" ;; *) fail "range_ends" "exit $RC: '$OUT' ($ERR)" ;; esac
+case $OUT in "c -15 p -4 fl -2 fr 15 ld 0 cd 31 t 16 vr 15 es 1 "*" ft 3") ok "range_ends" ;; *) fail "range_ends" "exit $RC: '$OUT' ($ERR)" ;; esac
+good | sed 's/^ft = 2/ft = 0/' > "$TMP/ft0.txt"
+cr ft0
+case $OUT in *" model_bits 127 ft 0") ok "ft_0" ;; *) fail "ft_0" "exit $RC: '$OUT' ($ERR)" ;; esac
 
 good | grep -v '^model_bits' > "$TMP/missing.txt";                   cr missing;   refused2 "missing_key"
 good | sed 's/^vr = 9/vr = 9\nvr = 8/' > "$TMP/twice.txt";             cr twice;     refused2 "key_twice"
@@ -57,6 +61,10 @@ good | sed 's/^ld = 7/ld = 16/' > "$TMP/ld16.txt";                     cr ld16; 
 good | sed 's/^cd = 22/cd = 32/' > "$TMP/cd32.txt";                    cr cd32;      refused2 "cd_above_31"
 good | sed 's/^t = 16/t = -1/' > "$TMP/tneg.txt";                      cr tneg;      refused2 "t_negative"
 good | sed 's/^es = 0/es = 2/' > "$TMP/es2.txt";                       cr es2;       refused2 "es_2"
+good | sed 's/^ft = 2/ft = 4/' > "$TMP/ft4.txt";                       cr ft4;       refused2 "ft_above_3"
+good | sed 's/^ft = 2/ft = -1/' > "$TMP/ftneg.txt";                    cr ftneg;     refused2 "ft_negative"
+good | grep -v '^ft' > "$TMP/noft.txt";                                cr noft;      refused2 "ft_missing"
+good | sed 's/^ft = 2/ft = 2\nft = 2/' > "$TMP/ft2x.txt";             cr ft2x;      refused2 "ft_twice"
 good | sed 's/^fl = -2/fl = -2.5/' > "$TMP/flfrac.txt";                cr flfrac;    refused2 "fl_not_integer"
 good | sed 's/^skew_l_ui = 0.4375/skew_l_ui = 1.5/' > "$TMP/skew.txt"; cr skew;      refused2 "skew_beyond_1_ui"
 good | sed 's/^model_eye_mv = 171.5/model_eye_mv = 17x1/' > "$TMP/eyeg.txt"; cr eyeg; refused2 "garbled_number"
