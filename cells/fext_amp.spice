@@ -45,12 +45,11 @@
 *   ft = 2: s = 2,   Rdeg x1.5 (two legs)
 *   ft = 3: s = 2.5, Rdeg x1.5 (three legs)
 * Legs: ft0 adds to each side of each stage half the stage's tail (one tail leg, fext_amp_tail:
-* W=7 L=0.5, ~0.35 mA at tt, behind an NMOS drain switch) and a load of ~1.13 kohm to vdd (half the
-* stage's: PMOS switch W=10 ~0.33 kohm at tt + res_high_po ~0.8 kohm); ft1 twice that (two tail legs,
-* a load of ~0.57 kohm: PMOS W=20 ~0.17 kohm + ~0.4 kohm). One load leg a bit, not one a unit: an
-* off leg hangs its switch's drain junction and overlap on the output through its resistor, and with
-* three unit legs of W=20 the path at ft = 0 came out 13 ps later than before the trim (tap lag
-* 67 ps against 54, tt, fext bench, schematic). The degeneration's parallel leg is on at ft1 = 0.
+* W=7 L=0.5, ~0.35 mA at tt, behind an NMOS drain switch) and a load of ~1 kohm to vdd (about half
+* the stage's); ft1 twice that (two tail legs, ~0.52 kohm). One load leg a bit, not one a unit: an
+* off leg loads the output, and with three unit legs (W=20 switches at vdd, resistors on the
+* output) the path at ft = 0 came out 13 ps later than before the trim (tap lag 67 ps against 54,
+* tt, fext bench, schematic). The degeneration's parallel leg is on at ft1 = 0.
 
 * --- one tail leg of the trim (both sides of one stage): sa/sb the stage's sources; en the ft bit
 .subckt fext_amp_tail sa sb en vbn vss
@@ -94,18 +93,21 @@ XRl4 vdd on vss sky130_fd_pr__res_high_po w=1.41 l=3.7
 Xk0 sa sb ft0 vbn vss fext_amp_tail
 Xk1 sa sb ft1 vbn vss fext_amp_tail
 Xk2 sa sb ft1 vbn vss fext_amp_tail
-* the trim's load legs, PMOS switch at vdd (gate low = on, Vsg = VDD) and res_high_po w=1.41 to the
-* output; the switch's drain on the leg's inner node, behind the resistor:
-* ft0: PMOS W=10 L=0.15 nf=2 (~0.33 kohm tt, 0.4 ss_hot, 0.28 ff_cold) + l=2.3 (~0.81 kohm)
-XPl0p l0p ft0b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
-XPl0n l0n ft0b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
-XRl0p l0p op vss sky130_fd_pr__res_high_po w=1.41 l=2.3
-XRl0n l0n on vss sky130_fd_pr__res_high_po w=1.41 l=2.3
-* ft1: PMOS W=20 L=0.15 nf=4 (~0.17 kohm tt) + res_high_po w=2.85 l=2.3 (~0.40 kohm)
-XPl1p l1p ft1b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
-XPl1n l1n ft1b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
-XRl1p l1p op vss sky130_fd_pr__res_high_po w=2.85 l=2.3
-XRl1n l1n on vss sky130_fd_pr__res_high_po w=2.85 l=2.3
+* the trim's load legs: a PMOS from vdd onto the output, in triode when on (gate at 0: Vsg = VDD,
+* Vsd ~0.4 V), off with its gate at VDD. The switch is the whole leg, with no resistor: an off leg
+* then hangs only the drain's junction and overlap on the output. With a resistor on the output
+* and the switch at vdd, the off legs' resistors and switch drains put ft = 0 ~7 degrees behind the
+* path before the trim at 2 GHz; a resistor at vdd and the switch on the output ran slower when on
+* (benches/fext_amp.sp and fext.sp, tt, development runs); this way ft = 0 is ~3.5 degrees behind.
+* The leg's resistance follows the PMOS corner (~1.04 kohm at tt for W=4, ~+25% ss_hot, -20%
+* ff_cold), which moves the output CM by under 40 mV across the codes (1.41 / 1.43 / 1.43 / 1.44 V
+* at ft = 0..3, tt; 1.36..1.40 ss_hot, 1.46..1.48 ff_cold; benches/fext_amp.sp).
+* ft0: W=4 L=0.15 (one finger), ~1.04 kohm: about the stage's own load unit (~1.13 kohm)
+XPl0p op ft0b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPl0n on ft0b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ft1: W=8 L=0.15 nf=2 (drain one inner strip on the output), ~0.52 kohm
+XPl1p op ft1b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+XPl1n on ft1b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 .ends fext_amp_stage
 
 .subckt fext_amp inp inn outp outn ft1 ft0 vbn vdd vss
