@@ -38,28 +38,32 @@
 * these stages' loads at x0.7 moved it 17 ps for 0.62 of the reach (fext bench, run 2, schematic,
 * sizes scaled by a deck parameter). So the trim scales each stage's tail current up and its load
 * resistance down together (s = current scale, loads / s): the output CM (VDD - RL*Itail) stays
-* where it is, the output pole moves with 1/s, and the gain falls only as gm grows (~sqrt(s)).
+* where it is, the output pole moves with 1/s; the gain falls, as the degeneration R stays.
 * At the two fast codes the degeneration R also rises x1.5 (more lead from the same MIM).
-*   ft = 0: s = 1    (the path as it was before the trim: every leg off)
-*   ft = 1: s = 1.5  (one leg)
-*   ft = 2: s = 2,   Rdeg x1.5 (two legs)
-*   ft = 3: s = 2.5, Rdeg x1.5 (three legs)
-* Legs: ft0 adds to each side of each stage half the stage's tail (one tail leg, fext_amp_tail:
-* W=7 L=0.5, ~0.35 mA at tt, behind an NMOS drain switch) and a load of ~1 kohm to vdd (about half
-* the stage's); ft1 twice that (two tail legs, ~0.52 kohm). One load leg a bit, not one a unit: an
-* off leg loads the output, and with three unit legs (W=20 switches at vdd, resistors on the
-* output) the path at ft = 0 came out 13 ps later than before the trim (tap lag 67 ps against 54,
-* tt, fext bench, schematic). The degeneration's parallel leg is on at ft1 = 0.
+*   ft = 0: s = 1     (the path as before the trim, every leg off; ~5 ps later with the off legs)
+*   ft = 1: s = 1.75  (three tail legs and the ft0 load leg): the typical corner's code
+*   ft = 2: s = 2,    Rdeg x1.5 (four tail legs and the ft1 load leg)
+*   ft = 3: s = 2.75, Rdeg x1.5 (seven tail legs and both load legs): the slow corner's code
+* Steps: at tt s = 1.5 left 51.9% (tap lag 44 ps, reach 2.56) and s = 1.75 49.8% (40 ps, 2.28);
+* s = 2 without the degeneration's step 41.8% at reach 1.47 (loads alone x0.55): reach sets the
+* top of ft = 1. At ss_hot s = 2.5 with Rdeg x1.5 left 52.9% (42 ps, 2.17) (fext bench, schematic).
+* Legs: a tail leg (fext_amp_tail: W=3.5 L=0.5, ~0.17 mA a side at tt, behind an NMOS drain switch)
+* adds a quarter of the stage's tail; ft0 switches three, ft1 four. The load legs are one a bit
+* (below), ~0.75 kohm (ft0) and ~0.52 kohm (ft1) a side. Not one load leg a unit: an off leg loads
+* the output, and with three unit legs (W=20 switches at vdd, resistors on the output) the path at
+* ft = 0 came out 13 ps later than before the trim (tap lag 67 ps against 54, tt, fext bench,
+* schematic). The degeneration's parallel leg is on at ft1 = 0.
 
 * --- one tail leg of the trim (both sides of one stage): sa/sb the stage's sources; en the ft bit
 .subckt fext_amp_tail sa sb en vbn vss
-* W=7 L=0.5 (one 7 um finger, the stage's tail is two), ~0.35 mA each at tt, vbn as the stage's
-XMt1 ta vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMt2 tb vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* drain switches: NMOS W=8 L=0.15 nf=2, gate at VDD, source ~0.8 V with body effect: ~0.38 kohm
-* (tt) to 0.6 kohm (ss_hot), ~0.13 / 0.16 V at the leg's current; the tail keeps ~0.6 V of Vds
-XMs1 sa en ta vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-XMs2 sb en tb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+* W=3.5 L=0.5 (a quarter of the stage's tail, two 7 um fingers), ~0.17 mA each at tt, vbn as the
+* stage's
+XMt1 ta vbn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMt2 tb vbn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* drain switches: NMOS W=4 L=0.15, gate at VDD, source ~0.8 V with body effect: ~0.76 kohm (tt)
+* to 1.2 kohm (ss_hot), ~0.13 / 0.15 V at the leg's current; the tail keeps ~0.6 V of Vds
+XMs1 sa en ta vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMs2 sb en tb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends fext_amp_tail
 
 * --- unit stage: one degenerated CML stage; ip/in input, op/on output (op - on = +A*(ip - in))
@@ -89,23 +93,28 @@ XRl1 vdd op vss sky130_fd_pr__res_high_po w=1.41 l=3.7
 XRl2 vdd op vss sky130_fd_pr__res_high_po w=1.41 l=3.7
 XRl3 vdd on vss sky130_fd_pr__res_high_po w=1.41 l=3.7
 XRl4 vdd on vss sky130_fd_pr__res_high_po w=1.41 l=3.7
-* the trim's tail legs: one on ft0, two on ft1 (each its own instance: mismatch is drawn per device)
+* the trim's tail legs: three on ft0, four on ft1 (each its own instance: mismatch is drawn per device)
 Xk0 sa sb ft0 vbn vss fext_amp_tail
-Xk1 sa sb ft1 vbn vss fext_amp_tail
-Xk2 sa sb ft1 vbn vss fext_amp_tail
+Xk1 sa sb ft0 vbn vss fext_amp_tail
+Xk2 sa sb ft0 vbn vss fext_amp_tail
+Xk3 sa sb ft1 vbn vss fext_amp_tail
+Xk4 sa sb ft1 vbn vss fext_amp_tail
+Xk5 sa sb ft1 vbn vss fext_amp_tail
+Xk6 sa sb ft1 vbn vss fext_amp_tail
 * the trim's load legs: a PMOS from vdd onto the output, in triode when on (gate at 0: Vsg = VDD,
 * Vsd ~0.4 V), off with its gate at VDD. The switch is the whole leg, with no resistor: an off leg
 * then hangs only the drain's junction and overlap on the output. With a resistor on the output
 * and the switch at vdd, the off legs' resistors and switch drains put ft = 0 ~7 degrees behind the
 * path before the trim at 2 GHz; a resistor at vdd and the switch on the output ran slower when on
 * (benches/fext_amp.sp and fext.sp, tt, development runs); this way ft = 0 is ~3.5 degrees behind.
-* The leg's resistance follows the PMOS corner (~1.04 kohm at tt for W=4, ~+25% ss_hot, -20%
-* ff_cold), which moves the output CM by under 40 mV across the codes (1.41 / 1.43 / 1.43 / 1.44 V
-* at ft = 0..3, tt; 1.36..1.40 ss_hot, 1.46..1.48 ff_cold; benches/fext_amp.sp).
-* ft0: W=4 L=0.15 (one finger), ~1.04 kohm: about the stage's own load unit (~1.13 kohm)
-XPl0p op ft0b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPl0n on ft0b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ft1: W=8 L=0.15 nf=2 (drain one inner strip on the output), ~0.52 kohm
+* The leg's resistance follows the PMOS corner (a W=4 one measured ~1.04 kohm at tt, 1.30 ss_hot,
+* 0.84 ff_cold, at 0.35 mA), which moves the output CM by under 40 mV across the codes (1.41 /
+* 1.43 / 1.44 / 1.45 V at ft = 0..3, tt; 1.36..1.40 ss_hot, 1.46..1.49 ff_cold; fext_amp's AC
+* deck, development runs).
+* ft0: W=5.5 L=0.15 (one finger), ~0.75 kohm: the stage's load (~565 ohm) / 0.75
+XPl0p op ft0b vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.6 as=1.6 pd=11.58 ps=11.58
+XPl0n on ft0b vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.6 as=1.6 pd=11.58 ps=11.58
+* ft1: W=8 L=0.15 nf=2 (drain one inner strip on the output), ~0.52 kohm: ~ the stage's load / 1
 XPl1p op ft1b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 XPl1n on ft1b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 .ends fext_amp_stage
