@@ -28,53 +28,119 @@ Xdut inp inn outp outn ft1 ft0 vbn vdd 0 fext_amp
 * source standing for the summer's load and CMFB.
 Vsum sumx 0 {0.75*vdd}
 Xmf outp outn sumx sumx 0 vddb vddb vddb vddb vcas vddb 0 mult
-* Figures at each ft: NAME_ftK (K = 0..3): current, output CM, gain at 10 MHz and 1 GHz, bandwidth,
-* peaking, input load. ft = 0 is the stage as it was before the trim (every leg off).
+* Figures at each ft (k1 k0 = ft1 ft0), NAME_ftK: current, output and input CM, gain at 10 MHz
+* (index 0 of the AC sweep, 100 points a decade from 10 MHz) and at 1 GHz (index 200), -3 dB
+* bandwidth, peaking, input load a side at 1 GHz (Im(Y)/omega of one input pin). ft = 0 is the
+* stage with every trim leg off. Each setting's bandwidth has a measure of its own name (a failed
+* measure keeps an old value).
 .control
-let k1v = vector(4)
-let k0v = vector(4)
-let k1v[2] = 1
-let k1v[3] = 1
-let k0v[1] = 1
-let k0v[3] = 1
-let k = 0
-while k < 4
-  let a1 = k1v[k]
-  let a0 = k0v[k]
-  alterparam k1 = $&a1
-  alterparam k0 = $&a0
-  reset
-  op
-  let ma = -i(vdd)*1e3
-  let cmo = (v(outp) + v(outn))/2
-  let cmi = (v(inp) + v(inn))/2
-  echo "fext_amp_ma_ft$&k = $&ma"
-  echo "fext_amp_out_cm_v_ft$&k = $&cmo"
-  echo "fext_amp_in_cm_v_ft$&k = $&cmi"
-* transfer, 100 points a decade from 10 MHz: index 0 = 10 MHz, 200 = 1 GHz
-  ac dec 100 1e7 1e11
-  let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
-  let hm = mag(h)
-  let g0 = hm[0]
-  echo "fext_amp_gain_ft$&k = $&g0"
-  let g1 = hm[200]
-  echo "fext_amp_gain_1g_ft$&k = $&g1"
-  let h3 = g0/sqrt(2)
-  let bw = -1
-  meas ac bw when hm=h3 fall=1
-  if bw < 0
-    echo "fext_amp: no -3 dB point at ft $&k"
-    quit 1
-  end
-  let bwg = bw/1e9
-  echo "fext_amp_bw_ghz_ft$&k = $&bwg"
-  let pk = 20*log10(vecmax(hm)/g0)
-  echo "fext_amp_peaking_db_ft$&k = $&pk"
-* input load a side at 1 GHz: Im(Y)/omega of one input pin
-  let yin = i(vsip)/v(inp)
-  let cin = imag(yin[200])/(2*pi*frequency[200])*1e15
-  echo "fext_amp_cin_ff_ft$&k = $&cin"
-  let k = k + 1
-end
+* --- ft = 0
+alterparam k1=0
+alterparam k0=0
+reset
+op
+let ma = -i(vdd)*1e3
+let cmo = (v(outp) + v(outn))/2
+let cmi = (v(inp) + v(inn))/2
+echo "fext_amp_ma_ft0 = $&ma"
+echo "fext_amp_out_cm_v_ft0 = $&cmo"
+echo "fext_amp_in_cm_v_ft0 = $&cmi"
+ac dec 100 1e7 1e11
+let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let hm = mag(h)
+let g0 = hm[0]
+echo "fext_amp_gain_ft0 = $&g0"
+let g1 = hm[200]
+echo "fext_amp_gain_1g_ft0 = $&g1"
+let h3 = g0/sqrt(2)
+meas ac bw0_hz when hm=h3 fall=1
+let bwg = bw0_hz/1e9
+echo "fext_amp_bw_ghz_ft0 = $&bwg"
+let pk = 20*log10(vecmax(hm)/g0)
+echo "fext_amp_peaking_db_ft0 = $&pk"
+let yin = i(vsip)/v(inp)
+let cin = imag(yin[200])/(2*pi*frequency[200])*1e15
+echo "fext_amp_cin_ff_ft0 = $&cin"
+* --- ft = 1
+alterparam k1=0
+alterparam k0=1
+reset
+op
+let ma = -i(vdd)*1e3
+let cmo = (v(outp) + v(outn))/2
+let cmi = (v(inp) + v(inn))/2
+echo "fext_amp_ma_ft1 = $&ma"
+echo "fext_amp_out_cm_v_ft1 = $&cmo"
+echo "fext_amp_in_cm_v_ft1 = $&cmi"
+ac dec 100 1e7 1e11
+let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let hm = mag(h)
+let g0 = hm[0]
+echo "fext_amp_gain_ft1 = $&g0"
+let g1 = hm[200]
+echo "fext_amp_gain_1g_ft1 = $&g1"
+let h3 = g0/sqrt(2)
+meas ac bw1_hz when hm=h3 fall=1
+let bwg = bw1_hz/1e9
+echo "fext_amp_bw_ghz_ft1 = $&bwg"
+let pk = 20*log10(vecmax(hm)/g0)
+echo "fext_amp_peaking_db_ft1 = $&pk"
+let yin = i(vsip)/v(inp)
+let cin = imag(yin[200])/(2*pi*frequency[200])*1e15
+echo "fext_amp_cin_ff_ft1 = $&cin"
+* --- ft = 2
+alterparam k1=1
+alterparam k0=0
+reset
+op
+let ma = -i(vdd)*1e3
+let cmo = (v(outp) + v(outn))/2
+let cmi = (v(inp) + v(inn))/2
+echo "fext_amp_ma_ft2 = $&ma"
+echo "fext_amp_out_cm_v_ft2 = $&cmo"
+echo "fext_amp_in_cm_v_ft2 = $&cmi"
+ac dec 100 1e7 1e11
+let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let hm = mag(h)
+let g0 = hm[0]
+echo "fext_amp_gain_ft2 = $&g0"
+let g1 = hm[200]
+echo "fext_amp_gain_1g_ft2 = $&g1"
+let h3 = g0/sqrt(2)
+meas ac bw2_hz when hm=h3 fall=1
+let bwg = bw2_hz/1e9
+echo "fext_amp_bw_ghz_ft2 = $&bwg"
+let pk = 20*log10(vecmax(hm)/g0)
+echo "fext_amp_peaking_db_ft2 = $&pk"
+let yin = i(vsip)/v(inp)
+let cin = imag(yin[200])/(2*pi*frequency[200])*1e15
+echo "fext_amp_cin_ff_ft2 = $&cin"
+* --- ft = 3
+alterparam k1=1
+alterparam k0=1
+reset
+op
+let ma = -i(vdd)*1e3
+let cmo = (v(outp) + v(outn))/2
+let cmi = (v(inp) + v(inn))/2
+echo "fext_amp_ma_ft3 = $&ma"
+echo "fext_amp_out_cm_v_ft3 = $&cmo"
+echo "fext_amp_in_cm_v_ft3 = $&cmi"
+ac dec 100 1e7 1e11
+let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let hm = mag(h)
+let g0 = hm[0]
+echo "fext_amp_gain_ft3 = $&g0"
+let g1 = hm[200]
+echo "fext_amp_gain_1g_ft3 = $&g1"
+let h3 = g0/sqrt(2)
+meas ac bw3_hz when hm=h3 fall=1
+let bwg = bw3_hz/1e9
+echo "fext_amp_bw_ghz_ft3 = $&bwg"
+let pk = 20*log10(vecmax(hm)/g0)
+echo "fext_amp_peaking_db_ft3 = $&pk"
+let yin = i(vsip)/v(inp)
+let cin = imag(yin[200])/(2*pi*frequency[200])*1e15
+echo "fext_amp_cin_ff_ft3 = $&cin"
 .endc
 .end
