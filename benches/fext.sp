@@ -4,11 +4,17 @@ fext: the left neighbour's far-end crosstalk at the summing node and the left FE
 * lane's front end, with the victim's SST driver and the right aggressor held at '0':
 *   run 1 (fext_x.txt): cursor +15, p = fl = fr = 0: the FEXT through the victim's pad, rx_in and
 *                       cursor multiplier (the model's s_xl);
-*   run 2 (fext_f.txt): fl = +15, c = p = fr = 0: the left neighbour's rx_in, cr_diff and left FEXT
-*                       multiplier (the model's s_fl).
+*   runs 2-5 (fext_f0.txt .. fext_f3.txt): fl = +15, c = p = fr = 0, with the FEXT paths' corner
+*                       trim at ft = 0, 1, 2, 3 (DR23): the left neighbour's rx_in, cr_diff, fext_amp
+*                       and left FEXT multiplier (the model's s_fl_0 .. s_fl_3).
+* Run 1 is taken once, at ft = 0: the trim sits in fext_amp, behind cr_diff, and changes the load
+* that the neighbours' paths put on the victim's rx_in only through fext_amp's input: cr_diff's
+* input load at 1 GHz reads 43.08 fF at ft = 0 and 43.10 fF at ft = 3 (benches/cr_diff.sp, tt).
 * Each file holds time and v(sump) - v(sumn); build/tools/fext_fit subtracts the level before the
-* step and prints fext_peak_mv, fext_rms_mv, tap_reach, tap_lag_ps and fext_left_pct (rms over the
-* 2 ns after the step; see tools/fext_fit.cpp).
+* step and prints, for each setting K, ftK_tap_reach, ftK_tap_lag_ps, ftK_best_code and
+* ftK_fext_left_pct (rms over the 2 ns after the step; see tools/fext_fit.cpp), then best_ft (the
+* setting that leaves the least, as the training would pick it on this FEXT) and that setting's
+* fext_peak_mv, fext_rms_mv, tap_reach, tap_lag_ps and fext_left_pct, which the rows read.
 * Figures (this bench, schematic, one aggressor step a run; fext_left_pct / tap_lag_ps / tap_reach):
 *   first-built cr_diff (45 fF, 620 ohm):  tt 68.6% / 86 ps / 2.54   ss_hot 94.0% / 135 ps / 4.59
 *                                          ff_cold 47.7% / 57 ps / 1.67
@@ -21,6 +27,14 @@ fext: the left neighbour's far-end crosstalk at the summing node and the left FE
 *   The full-scale tap now reaches 2x the FEXT's peak at every corner; the rms left after the best
 *   code misses 50% at tt and ss_hot because the tap comes late (advanced by its lag it would leave
 *   14% / 29% / 28%): the R x MIM network's delay moves with the corner while the channel does not.
+*   with the corner trim ft in fext_amp (cells/fext_amp.spice; this deck run by hand with the kit's
+*   corner files, the figures fext_fit prints; ft = 0 / 1 / 2 / 3, best marked *):
+*     tt      61.8% / 59 / 3.49   *49.8% / 40 / 2.28   52.8% / 25 / 1.74   52.2% / 18 / 1.21
+*     ss_hot  85.9% / 95 / 5.40    70.8% / 67 / 3.62   58.2% / 50 / 2.81  *51.6% / 41 / 1.97
+*     ff_cold 48.9% / 36 / 2.07   *45.3% / 22 / 1.33   59.3% / 9 / 1.01    64.9% / 3 / 0.70
+*   so tt meets both rows at ft = 1; ss_hot misses both narrowly at ft = 3 (s = 2.5 there left
+*   52.9% at reach 2.17); ff_cold's least rms is at ft = 1, where the full-scale tap reaches 1.33x
+*   (ft = 0 would meet both rows there, 48.9% at 2.07x).
 * The front end is the lane's (cells/lane.spice): the same cells, instanced and loaded as there, with
 * the lane's wire loads (Cw_lp/ln/rp/rn and Cw_cvp/cvn copied from it); the clock path and the demux
 * are left out, and the three slicers' clocks are held at VDD (evaluation: their input pairs' largest

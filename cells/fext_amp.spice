@@ -21,14 +21,23 @@
 *   next gate's 1.30-1.50 V (the second stage and the multiplier see the same CM as the first).
 *   Signal: for a full aggressor edge cr_diff's output peaks at 18 mV diff and the stage's output
 *   at 67 mV (benches/fext.sp, ff_cold), inside both stages' linear range (Rdeg x Itail ~0.19 V).
-* Cost: 2 x ~1.4 mA on vdd_rx a FEXT path, two paths a lane (left and right): 5.5 mA at tt, 9.8 mW,
-*   4.9 pJ/bit at 2 Gb/s (the lane was at 36.0 pJ/bit without it; limit 55).
+* Cost (before the trim): 2 x ~1.4 mA on vdd_rx a FEXT path, two paths a lane (left and right):
+*   5.5 mA at tt, 9.8 mW, 4.9 pJ/bit at 2 Gb/s (the lane was at 36.0 pJ/bit without it; limit 55).
+*   With the trim at tt's code (ft = 1) a path draws 4.61 mA: +3.75 mA on vdd_rx a lane, ~+3.4
+*   pJ/bit, so ~46.4 pJ/bit from the lane bench's 43.0 (an estimate from benches/fext_amp.sp's
+*   currents; the lane bench has not run with the trim).
 * benches/fext_amp.sp (schematic, driven through cr_diff, into the FEXT multiplier at +15;
-*   tt / ss_hot / ff_cold): gain at 10 MHz 2.94 / 2.70 / 2.78, at 1 GHz 3.48 / 3.43 / 3.06, peaking
-*   4.4 / 4.1 / 4.3 dB, current 2.73 / 2.06 / 3.57 mA, output CM 1.41 / 1.36 / 1.46 V, input load
-*   31 / 32 / 30 fF a side at 1 GHz.
-* benches/fext.sp with cr_diff (schematic; rms left after the best code / tap lag / reach):
-*   tt 59.4% / 54 ps / 3.50, ss_hot 83.6% / 88 ps / 5.47, ff_cold 45.9% / 33 ps / 2.12.
+*   tt / ss_hot / ff_cold), before the trim: gain at 10 MHz 2.94 / 2.70 / 2.78, at 1 GHz 3.48 /
+*   3.43 / 3.06, peaking 4.4 / 4.1 / 4.3 dB, current 2.73 / 2.06 / 3.57 mA, output CM 1.41 / 1.36 /
+*   1.46 V, input load 31 / 32 / 30 fF a side at 1 GHz.
+*   With the trim, at ft = 0 / 1 / 2 / 3: current tt 2.73 / 4.61 / 5.24 / 7.07 mA, ss_hot 2.06 /
+*   3.47 / 3.93 / 5.27, ff_cold 3.57 / 6.04 / 6.87 / 9.30; gain at 1 GHz tt 3.53 / 1.98 / 1.27 /
+*   0.83 (ss_hot 3.44 / 1.97 / 1.40 / 0.91); output CM tt 1.41 / 1.43 / 1.44 / 1.45 V, ss_hot 1.36
+*   / 1.38 / 1.40 / 1.40, ff_cold 1.46 / 1.47 / 1.49 / 1.49; input load tt 31 / 28 / 25 / 23 fF.
+* benches/fext.sp with cr_diff (schematic; rms left after the best code / tap lag / reach), before
+*   the trim: tt 59.4% / 54 ps / 3.50, ss_hot 83.6% / 88 ps / 5.47, ff_cold 45.9% / 33 ps / 2.12;
+*   with it, at each corner's best ft: tt 49.8% / 40 / 2.28 (ft = 1), ss_hot 51.6% / 41 / 1.97
+*   (ft = 3), ff_cold 45.3% / 22 / 1.33 (ft = 1); every setting in benches/fext.sp.
 
 * --- the corner trim ft (DR23): ft1 ft0 (0..3, binary, one code for the bundle; higher = faster)
 * Why here: the FEXT leads the aggressor's received edge by ~24 ps at tt (the channel's, fixed),
