@@ -143,8 +143,9 @@ clk_codes="0 16 31"
 # move < 0.5 mV at tt, schematic: the delay line limits the cursor's creep)
 deck steps_a steps front_end -- "$(codes c=15)" ".param tsv=0.5n tsl=11n tsr=16.5n tstop=21.6n"
 deck steps_b steps front_end -- "$(codes p=15)" ".param tsv=0.5n tsl=40n tsr=40n tstop=5.6n"
-# the FEXT taps' responses at each setting of the trim ft (s_fl_K, s_fr_K): one run a setting,
-# ~11 CPU-s each at tt before the trim (doc/sweep.md), so the trim adds three such runs
+# the FEXT taps' responses at each setting of the trim ft (s_fl_K, s_fr_K): one run a setting, so
+# the trim adds three runs of 27-30 CPU-s each at tt (this bench's char_cpu_s_steps_c1..3 on a busy
+# machine; steps_c alone took 11 CPU-s at tt before the trim, doc/sweep.md)
 ft_codes="0 1 2 3"
 for k in $ft_codes; do
   deck "steps_c$k" steps front_end -- "$(codes fl=15 fr=15 ft=$k)" ".param tsv=40n tsl=0.5n tsr=6n tstop=11.1n"
