@@ -35,6 +35,9 @@ fext: the left neighbour's far-end crosstalk at the summing node and the left FE
 *   so tt meets both rows at ft = 1; ss_hot misses both narrowly at ft = 3 (s = 2.5 there left
 *   52.9% at reach 2.17); ff_cold's least rms is at ft = 1, where the full-scale tap reaches 1.33x
 *   (ft = 0 would meet both rows there, 48.9% at 2.07x).
+*   crossed corners (benches/corners.toml, the same by-hand runs): x_ss_rclo best ft = 1, 46.9% /
+*   39 ps / 1.19 (ft = 0 55.1% / 1.66); x_ff_rchi best ft = 3, 51.7% / 20 ps / 2.04 (ft = 1 55.5% /
+*   4.17). x_ss_cold and x_ff_hot were not run with the trim.
 * The front end is the lane's (cells/lane.spice): the same cells, instanced and loaded as there, with
 * the lane's wire loads (Cw_lp/ln/rp/rn and Cw_cvp/cvn copied from it); the clock path and the demux
 * are left out, and the three slicers' clocks are held at VDD (evaluation: their input pairs' largest
