@@ -91,6 +91,12 @@ void Ctrl::write_reg(unsigned addr, unsigned data) {
     d->pending_data = data;
 }
 
+void Ctrl::select_reg(unsigned addr) {
+    d->pending_we = false;
+    d->pending_addr = addr;
+    d->pending_data = 0;
+}
+
 void Ctrl::word(const std::array<uint16_t, kLanes>& w16, const std::array<uint8_t, kLanes>& e8) {
     auto& t = d->top;
     // register write, if any, for this word's clk125 edge

@@ -36,6 +36,9 @@ public:
     void reset(int words);
     // queue a register write for the next word's clk125 edge (reg_we for that one cycle)
     void write_reg(unsigned addr, unsigned data);
+    // address a register for reading, from the next word's clk125 edge: reg_rdata holds it two
+    // words later (rtl/regs.sv registers the address, then the read data)
+    void select_reg(unsigned addr);
     // one word: w16[i] lane i's 16 bits (bit 0 oldest), e8[i] its 8 error bits (bit m with bit 2m)
     void word(const std::array<uint16_t, kLanes>& w16, const std::array<uint8_t, kLanes>& e8);
     // the outputs now (after the last word's clk125 edge)

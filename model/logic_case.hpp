@@ -5,6 +5,9 @@
 // A case file (tests/cases/logic/*.case): '#' comments, one `key = value` a line:
 //   params = FILE            the parameter file, relative to the case file
 //   skew_ui = S              the bundle's neighbour skew (lane 7 sees both neighbours S late)
+//   skews = N                optional, instead of skew_ui: the case runs at every skew k/N UI,
+//                            k = 0..N-1, and every check holds at each (a failed check at any skew
+//                            counts once for each skew it fails at)
 //   seed = N                 the slicer offsets' draw (default 1)
 //   dead = LANE LEVEL        optional: that lane's TX stuck at LEVEL (0 or 1)
 //   es_offset_mv = X         optional: added to every error slicer's drawn offset
@@ -56,6 +59,7 @@ constexpr int kStateLevel = 2;  // the sequencer's LEVEL state (rtl/seq.sv's enc
 struct LogicCase {
     std::string path, name, params;
     double skew_ui = 0, es_offset_mv = 0, fext_tol_mv = -1;
+    int skews = 0;                    // 0: the one skew skew_ui
     uint32_t seed = 1;
     int dead_lane = -1, dead_level = 0;
     long cap = 524288;
@@ -72,7 +76,7 @@ inline LogicCase read_case(const std::string& path) {
     std::string dir = slash == std::string::npos ? "." : path.substr(0, slash);
     std::string base = slash == std::string::npos ? path : path.substr(slash + 1);
     c.name = base.substr(0, base.find('.'));
-    const std::set<std::string> keys = {"params", "skew_ui", "seed", "dead", "es_offset_mv",
+    const std::set<std::string> keys = {"params", "skew_ui", "skews", "seed", "dead", "es_offset_mv",
                                         "cap_words", "reg", "expect", "fext_tol_mv"};
     const std::set<std::string> checks = {"done", "fail", "fext_reach", "no_fext_reach", "timeout",
                                           "cd_step", "cd_centre", "c_band", "t_settled",
@@ -116,6 +120,10 @@ inline LogicCase read_case(const std::string& path) {
         if (key == "params") c.params = dir + "/" + one();
         else if (key == "skew_ui") c.skew_ui = num(one(), where);
         else if (key == "seed") c.seed = uint_(one(), where);
+        else if (key == "skews") {
+            c.skews = static_cast<int>(uint_(one(), where));
+            if (c.skews < 2 || c.skews > 64) throw Error(where + "skews must be 2..64");
+        }
         else if (key == "es_offset_mv") c.es_offset_mv = num(one(), where);
         else if (key == "fext_tol_mv") {
             c.fext_tol_mv = num(one(), where);
@@ -144,6 +152,7 @@ inline LogicCase read_case(const std::string& path) {
     }
     if (!seen.count("params")) throw Error(path + ": missing key 'params'");
     if (!seen.count("expect")) throw Error(path + ": missing key 'expect'");
+    if (seen.count("skews") && seen.count("skew_ui")) throw Error(path + ": give skew_ui or skews, not both");
     for (const auto& x : c.expect)
         if (x == "fext_best" && c.fext_tol_mv < 0)
             throw Error(path + ": check fext_best needs its tolerance (key 'fext_tol_mv')");
@@ -230,10 +239,20 @@ inline int cmd_logic(int argc, char** argv) {
         throw Error("usage: gwafir_model logic --case FILE [--trace FILE]");
     LogicCase lc = read_case(argv[3]);
     const std::string trace_path = argc == 6 ? argv[5] : "";
+    if (lc.skews > 0 && !trace_path.empty()) throw Error("logic: --trace takes a case of one skew");
     Params P = read_params(lc.params);
     Responses R = responses_25mm(P);
+    std::vector<double> skews;
+    if (lc.skews > 0)
+        for (int q = 0; q < lc.skews; ++q) skews.push_back(static_cast<double>(q) / lc.skews);
+    else
+        skews.push_back(lc.skew_ui);
+    int failures = 0;
+    long words_max = 0;
+    for (double skew_ui : skews) {
+    const std::string at = lc.skews > 0 ? " at skew " + std::to_string(skew_ui).substr(0, 6) + " UI" : "";
     Bundle B(P, R, lc.seed);
-    B.set_skew(lc.skew_ui * P.ui_ps);
+    B.set_skew(skew_ui * P.ui_ps);
     B.es_extra_mv = lc.es_offset_mv;
     if (lc.dead_lane >= 0) B.tx[lc.dead_lane].stuck = lc.dead_level;
     TrainOptions opt;
@@ -260,13 +279,16 @@ inline int cmd_logic(int argc, char** argv) {
     long live_err = 0;
     for (int i = 0; i < kLanes; ++i)
         if (live(i)) live_err += r.check_errors[i];
-    std::fprintf(stderr, "case %s: %s after %ld words, state %d, unlocked 0x%04x, flags%s%s%s%s, "
+    std::fprintf(stderr, "case %s%s: %s after %ld words, state %d, unlocked 0x%04x, flags%s%s%s%s, "
                  "max cd step %d, %ld errors on live lanes\n",
-                 lc.name.c_str(), r.done ? "DONE" : r.fail ? "FAIL" : "stopped", r.words,
+                 lc.name.c_str(), at.c_str(), r.done ? "DONE" : r.fail ? "FAIL" : "stopped", r.words,
                  r.last.state, r.last.unlocked, r.last.fext_reach ? " fext_reach" : "",
                  r.last.no_eye ? " no_eye" : "", r.last.timeout ? " timeout" : "",
                  (r.last.fext_reach || r.last.no_eye || r.last.timeout) ? "" : " none",
                  r.max_cd_step, live_err);
+    std::fprintf(stderr, "  reach probe: taps biased outward at their rail: left 0x%04x, right 0x%04x "
+                 "(%d taps), unfinished 0x%04x\n", r.reach_l, r.reach_r,
+                 __builtin_popcount(r.reach_l) + __builtin_popcount(r.reach_r), r.reach_und);
     for (int i = 0; i < kLanes; ++i) {
         const Codes& k = B.codes[i];
         std::fprintf(stderr, "  lane %2d: c %3d p %3d fl %3d fr %3d ld %2d t %2d vr %2d es %d cd %2d, "
@@ -274,9 +296,9 @@ inline int cmd_logic(int argc, char** argv) {
                      i, k.c, k.p, k.fl, k.fr, k.ld, k.t, k.vr, k.es, k.cd, r.check_errors[i], r.check_bits);
     }
 
-    int failures = 0;
+    words_max = std::max(words_max, r.words);
     auto result = [&](const std::string& name, bool ok, const std::string& detail) {
-        std::fprintf(stderr, "%s %s: %s\n", ok ? "ok" : "FAIL", name.c_str(), detail.c_str());
+        std::fprintf(stderr, "%s %s%s: %s\n", ok ? "ok" : "FAIL", name.c_str(), at.c_str(), detail.c_str());
         if (!ok) ++failures;
     };
     for (const auto& x : lc.expect) {
@@ -376,10 +398,11 @@ inline int cmd_logic(int argc, char** argv) {
             result(x, ok, d);
         }
     }
+    }  // skews
     std::printf("case = %s\n", lc.name.c_str());
-    std::printf("case_checks = %zu\n", lc.expect.size());
+    std::printf("case_checks = %zu\n", lc.expect.size() * skews.size());
     std::printf("case_failures = %d\n", failures);
-    std::printf("case_words = %ld\n", r.words);
+    std::printf("case_words = %ld\n", words_max);
     return 0;
 }
 

@@ -39,6 +39,9 @@ struct TrainResult {
     bool fext_reach_seen = false, timeout_seen = false, no_eye_seen = false;
     std::array<long, kLanes> check_errors{};   // after the end, on the final codes
     long check_bits = 0;                       // per lane
+    // the reach probe's read-back at the end (rtl/regs.sv 0x07..0x09): lanes whose left / right
+    // FEXT tap was biased outward at its rail, lanes with a probe that did not finish
+    uint32_t reach_l = 0, reach_r = 0, reach_und = 0;
     std::vector<TraceRow> trace;               // the victim lane's codes
     std::vector<std::array<int, kLanes>> t_hist;  // every lane's t, every `trace_every` words
     std::vector<std::array<Codes, kLanes>> all;    // every lane's codes, likewise (if asked)
@@ -96,6 +99,21 @@ inline TrainResult run_training(Bundle& B, Ctrl& ctrl, const TrainOptions& opt) 
         if (o.done || o.fail) break;
     }
     r.words = k + 1 > opt.cap ? opt.cap : k + 1;
+    // read back the reach probe's registers, the last codes held (the logic rests in DONE or FAIL,
+    // or is stopped at the cap)
+    {
+        const unsigned addr[3] = {0x07, 0x08, 0x09};
+        uint32_t* dst[3] = {&r.reach_l, &r.reach_r, &r.reach_und};
+        for (int q = 0; q < 3; ++q) {
+            ctrl.select_reg(addr[q]);
+            for (int n = 0; n < 3; ++n) {
+                ++k;
+                for (int i = 0; i < kLanes; ++i) B.word_bits(i, k, w[i], e[i]);
+                ctrl.word(w, e);
+            }
+            *dst[q] = ctrl.reg_rdata() & 0xffffu;
+        }
+    }
     r.done = o.done;
     r.fail = o.fail;
     r.last = o;

@@ -6,7 +6,7 @@
 # The tools are the ones on PATH (Verilator 5, Icarus 12+, Yosys with read_slang).
 TOP   := gwafir_ctrl
 SRC   := gwafir_ctrl.sv lane_ctrl.sv demux8to16.sv prbs7_gen.sv prbs7_chk.sv sslms.sv \
-         cd_window.sv dsearch.sv seq.sv regs.sv
+         cd_window.sv dsearch.sv seq.sv regs.sv reach_probe.sv
 BUILD ?= ../build/rtl
 VERILATOR ?= verilator
 IVERILOG  ?= iverilog

@@ -7,7 +7,10 @@
 // flags from the sequencer's, es from its own register below. After reset: c, p, fl, fr, ld = 0,
 // t = 16, vr = 8, cd = 16, es = 0, every lane unlocked, flags 0, state RESET; training then starts
 // by itself (regs: CTRL.hold keeps it waiting). The register map is in regs.sv.
-module gwafir_ctrl #(parameter int NL = 16) (
+module gwafir_ctrl #(
+  parameter int NL         = 16,
+  parameter int REACH_TAPS = 7       // FEXT taps passing the reach probe that raise fext_reach (rtl/reach_probe.sv)
+) (
   input  logic            clk125,    // word clock (clk_buf's ck125)
   input  logic            clk250,    // the demux's word clock; only the 8:16 input register uses it
   input  logic            rst_n,     // asynchronous assert, synchronous release (per domain)
@@ -61,12 +64,13 @@ module gwafir_ctrl #(parameter int NL = 16) (
 
   // ---- per-lane signals
   logic [15:0]     x      [NL];
-  logic [NL-1:0]   xp, locked, bad, t_rest, vr_rest, pinned, reach_l, reach_r;
+  logic [NL-1:0]   xp, locked, bad, t_rest, vr_rest, pinned, reach_l, reach_r, rund_l, rund_r;
   logic [NL*16-1:0] errcnt;
   logic [NL*4-1:0] miss;
 
   // ---- sequencer and searches
   logic            sweep_start, ld_start, seq_load, en_c, en_p, en_f, en_t, en_vr, f_hold, vr_fix, seq_es, clr;
+  logic            probe;
   logic [4:0]      c_init;
   logic            sweep_done, sweep_no_eye, ld_done, ld_adapt;
   logic [NL-1:0]   excl;
@@ -96,10 +100,11 @@ module gwafir_ctrl #(parameter int NL = 16) (
       .fr_ld(manual ? ov_fr[5*i +: 5] : 5'd0),
       .t_ld (manual ? ov_t[5*i +: 5]  : t_init),
       .vr_ld(manual ? ov_vr[4*i +: 4] : vr_init),
-      .en_c(en_c), .en_p(en_p), .en_f(en_f), .en_t(en_t), .en_vr(en_vr), .f_hold(f_hold), .vr_fix(vr_fix), .t_off(t_off),
+      .en_c(en_c), .en_p(en_p), .en_f(en_f), .en_t(en_t), .en_vr(en_vr), .f_hold(f_hold), .vr_fix(vr_fix), .probe(probe), .t_off(t_off),
       .c(c[5*i +: 5]), .p(p[5*i +: 5]), .fl(fl[5*i +: 5]), .fr(fr[5*i +: 5]), .t(t[5*i +: 5]),
       .vr(vr[4*i +: 4]), .miss(miss[4*i +: 4]),
-      .t_rest(t_rest[i]), .vr_rest(vr_rest[i]), .pinned(pinned[i]), .reach_l(reach_l[i]), .reach_r(reach_r[i]));
+      .t_rest(t_rest[i]), .vr_rest(vr_rest[i]), .pinned(pinned[i]), .reach_l(reach_l[i]), .reach_r(reach_r[i]),
+      .reach_und_l(rund_l[i]), .reach_und_r(rund_r[i]));
   end
 
   dsearch #(.NL(NL)) u_search (
@@ -111,13 +116,45 @@ module gwafir_ctrl #(parameter int NL = 16) (
     .win_centre(win_centre), .win_width(win_width),
     .ld_done(ld_done), .ld_adapt(ld_adapt), .t_off(t_off));
 
+  // fext_reach: the bundle's count of FEXT taps that pass the reach probe (rtl/reach_probe.sv),
+  // registered, against REACH_TAPS: coupling beyond reach biases the taps of every lane whose
+  // skew puts the FEXT on its samples, the PRBS7 phases' pattern bias a lane pair here and there
+  // (two pipeline stages: bytes counted by an adder tree, then the bytes' counts summed)
+  localparam int NB = (2 * NL + 7) / 8;
+  function automatic logic [3:0] pop8(input logic [7:0] v);
+    logic [1:0] a0, a1, a2, a3;
+    logic [2:0] b0, b1;
+    a0 = {1'b0, v[0]} + {1'b0, v[1]};  a1 = {1'b0, v[2]} + {1'b0, v[3]};
+    a2 = {1'b0, v[4]} + {1'b0, v[5]};  a3 = {1'b0, v[6]} + {1'b0, v[7]};
+    b0 = {1'b0, a0} + {1'b0, a1};      b1 = {1'b0, a2} + {1'b0, a3};
+    return {1'b0, b0} + {1'b0, b1};
+  endfunction
+  logic [8*NB-1:0] biased;
+  assign biased = (8*NB)'({reach_r, reach_l});
+  logic [4*NB-1:0] nbyte_q;
+  logic [7:0] nbias_q, nsum;
+  always_comb begin
+    nsum = '0;
+    for (int b = 0; b < NB; b++) nsum = nsum + {4'd0, nbyte_q[4*b +: 4]};
+  end
+  logic       reach_q;
+  always_ff @(posedge clk125 or negedge rst125_n)
+    if (!rst125_n) begin
+      nbyte_q <= '0;
+      nbias_q <= '0; reach_q <= 1'b0;
+    end else begin
+      for (int b = 0; b < NB; b++) nbyte_q[4*b +: 4] <= pop8(biased[8*b +: 8]);
+      nbias_q <= nsum;
+      reach_q <= (nbias_q >= 8'(REACH_TAPS));
+    end
+
   seq #(.NL(NL)) u_seq (
     .clk(clk125), .rst_n(rst125_n), .restart(restart), .hold(hold), .manual(manual),
     .tscale(tscale), .locked(locked), .bad(bad), .t_rest(t_rest), .vr_rest(vr_rest), .pinned(pinned),
-    .reach(|{reach_l, reach_r}), .sweep_done(sweep_done), .sweep_no_eye(sweep_no_eye),
+    .reach(reach_q), .sweep_done(sweep_done), .sweep_no_eye(sweep_no_eye),
     .excl(excl), .ld_done(ld_done), .ld_adapt(ld_adapt),
     .sweep_start(sweep_start), .ld_start(ld_start), .load(seq_load), .c_init(c_init),
-    .en_c(en_c), .en_p(en_p), .en_f(en_f), .en_t(en_t), .en_vr(en_vr), .f_hold(f_hold), .vr_fix(vr_fix),
+    .en_c(en_c), .en_p(en_p), .en_f(en_f), .en_t(en_t), .en_vr(en_vr), .f_hold(f_hold), .probe(probe), .vr_fix(vr_fix),
     .es(seq_es), .clr(clr),
     .state(state), .done(done), .fail(fail), .timeout(timeout), .no_eye(no_eye),
     .fext_reach(fext_reach), .unlocked(unlocked));
@@ -139,5 +176,6 @@ module gwafir_ctrl #(parameter int NL = 16) (
     .c(c), .p(p), .fl(fl), .fr(fr), .t(t), .ld(ld), .vr(vr), .es(es), .locked(locked),
     .errcnt(errcnt), .cd(cd), .state(state), .done(done), .fail(fail), .timeout(timeout),
     .no_eye(no_eye), .fext_reach(fext_reach), .unlocked(unlocked), .excl(excl),
-    .win_centre(win_centre), .win_width(win_width));
+    .win_centre(win_centre), .win_width(win_width),
+    .reach_l(reach_l), .reach_r(reach_r), .reach_und(rund_l | rund_r));
 endmodule

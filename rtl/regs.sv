@@ -22,6 +22,10 @@
 //   0x04 WINDOW    R   last clock sweep: [4:0] centre, [10:5] width in codes
 //   0x05 CD_MAN    RW  [4:0] cd in manual mode (cd walks there one code a word; reset 16)
 //   0x06 EXCL      R   [NL-1:0] lanes left out of the last clock sweep (no passing code)
+//   0x07 REACH_L   R   [NL-1:0] lanes whose left FEXT tap the last reach probe found beyond reach
+//   0x08 REACH_R   R   [NL-1:0] the same for the right taps (fext_reach = any of them, at FINAL's end)
+//   0x09 REACH_UND R   [NL-1:0] lanes with a tap whose last reach probe did not finish (its
+//                      aggressor unlocked, or the probe's words ended first): nothing was raised
 //   0x40 + 4i      RW  lane i codes: [4:0] c, [9:5] p (sign-magnitude, bit 4 = sign); reads
 //                      [15] the lane's lock. A write sets the manual override.
 //   0x41 + 4i      RW  lane i FEXT codes: [4:0] fl, [9:5] fr (the edge lanes' outer taps read 0)
@@ -58,7 +62,8 @@ module regs #(parameter int NL = 16) (
   input  logic [NL-1:0]   unlocked,
   input  logic [NL-1:0]   excl,
   input  logic [4:0]      win_centre,
-  input  logic [5:0]      win_width
+  input  logic [5:0]      win_width,
+  input  logic [NL-1:0]   reach_l, reach_r, reach_und
 );
   logic        restart_q, hold_q, manual_q;
   logic [2:0]  tscale_q;
@@ -144,6 +149,9 @@ module regs #(parameter int NL = 16) (
       8'h04: rd = {5'd0, win_width, win_centre};
       8'h05: rd = {11'd0, cd_man_q};
       8'h06: rd = 16'(excl);
+      8'h07: rd = 16'(reach_l);
+      8'h08: rd = 16'(reach_r);
+      8'h09: rd = 16'(reach_und);
       default: rd = '0;
     endcase
   end

@@ -19,7 +19,9 @@
 //   FEXT        c, p, fl, fr adapt for T_FEXT words at the sampling phase the sweep chose; dLev
 //               keeps following c, so that c stays in its band as p and the FEXT taps move it.
 //   FINAL       a second sweep on the trained codes re-centres cd (8,192 words), then c, p, fl, fr
-//               and dLev adapt T_FINAL words at that final phase; fext_reach is taken at its end.
+//               and dLev adapt T_FINAL words at that final phase; then, every loop frozen, the
+//               reach probe (T_PROBE words, rtl/reach_probe.sv) counts each FEXT tap at its rail
+//               and at code 0 at that phase, and fext_reach is taken at its end.
 //               The FEXT taps stay held (f_hold) for T_RELOCK words after the sweep: its walks
 //               take the lanes through closed phases and their checkers re-lock a few words after
 //               it, and a tap whose aggressor is unlocked and not held is zeroed (DR8), which
@@ -40,6 +42,7 @@ module seq #(
   parameter int T_LOAD      = 16 * 6144 + 64,
   parameter int T_FEXT      = 16384,
   parameter int T_FINAL     = 16384,
+  parameter int T_PROBE     = 9216,           // two windows of 1,024 updates at ~0.25 a word, +12%
   parameter int T_CHECK     = 4096,
   parameter int CHECK_SLACK = 64,
   parameter int ES_HALF     = 32,
@@ -58,7 +61,7 @@ module seq #(
   input  logic [NL-1:0] t_rest,
   input  logic [NL-1:0] vr_rest,
   input  logic [NL-1:0] pinned,       // a lane's t or vr loop held at a rail
-  input  logic          reach,        // any FEXT tap beyond its reach
+  input  logic          reach,        // the bundle's count of biased FEXT taps (gwafir_ctrl)
   input  logic          sweep_done,
   input  logic          sweep_no_eye,
   input  logic [NL-1:0] excl,
@@ -70,6 +73,7 @@ module seq #(
   output logic [4:0]    c_init,
   output logic          en_c, en_p, en_f, en_t, en_vr,
   output logic          f_hold,       // FEXT taps frozen through a sweep
+  output logic          probe,        // the reach probe's words (loops frozen)
   output logic          vr_fix,       // one word at LEVEL's end: vr takes its window mean
   output logic          es,
   output logic          clr,          // clears the lanes' error counters (CHECK)
@@ -87,7 +91,7 @@ module seq #(
   st_t         st_q;
   logic [16:0] cnt_q;               // words in this step
   logic [16:0] ok_q;                // CHECK: consecutive clean words
-  logic        sub_q;               // FINAL: 0 sweeping, 1 adapting
+  logic [1:0]  sub_q;               // FINAL: 0 sweeping, 1 adapting, 2 the reach probe
   logic        es_q;
   logic [5:0]  ph_q;                // words into this es half
   logic        swst_q, ldst_q, clr_q, vfix_q;
@@ -102,11 +106,12 @@ module seq #(
   endfunction
 
   // each step's last word (and CHECK's), from tscale, in registers: no shifter in the counting
-  logic [16:0] t_reset, t_level, level_min, t_fext, t_final, t_check, t_check_to;
+  logic [16:0] t_reset, t_level, level_min, t_fext, t_final, t_probe, t_check, t_check_to;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       t_reset <= 17'(T_RESET - 1); t_level <= 17'(T_LEVEL - 1); level_min <= 17'(LEVEL_MIN);
-      t_fext <= 17'(T_FEXT - 1); t_final <= 17'(T_FINAL - 1); t_check <= 17'(T_CHECK - 1);
+      t_fext <= 17'(T_FEXT - 1); t_final <= 17'(T_FINAL - 1); t_probe <= 17'(T_PROBE - 1);
+      t_check <= 17'(T_CHECK - 1);
       t_check_to <= 17'(T_CHECK + CHECK_SLACK - 1);
     end else begin
       t_reset    <= sc(17'(T_RESET), tscale) - 17'd1;
@@ -114,6 +119,7 @@ module seq #(
       level_min  <= sc(17'(LEVEL_MIN), tscale);
       t_fext     <= sc(17'(T_FEXT), tscale) - 17'd1;
       t_final    <= sc(17'(T_FINAL), tscale) - 17'd1;
+      t_probe    <= sc(17'(T_PROBE), tscale) - 17'd1;
       t_check    <= sc(17'(T_CHECK), tscale) - 17'd1;
       t_check_to <= sc(17'(T_CHECK), tscale) + 17'(CHECK_SLACK) - 17'd1;
     end
@@ -126,12 +132,12 @@ module seq #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      st_q <= RESET; cnt_q <= '0; ok_q <= '0; sub_q <= 1'b0; es_q <= 1'b0; ph_q <= '0;
+      st_q <= RESET; cnt_q <= '0; ok_q <= '0; sub_q <= 2'd0; es_q <= 1'b0; ph_q <= '0;
       swst_q <= 1'b0; ldst_q <= 1'b0; clr_q <= 1'b0; vfix_q <= 1'b0;
       to_q <= 1'b0; ne_q <= 1'b0; fr_q <= 1'b0; unl_q <= '1;
       done_q <= 1'b0; fail_q <= 1'b0;
     end else if (restart) begin
-      st_q <= RESET; cnt_q <= '0; ok_q <= '0; sub_q <= 1'b0; es_q <= 1'b0; ph_q <= '0;
+      st_q <= RESET; cnt_q <= '0; ok_q <= '0; sub_q <= 2'd0; es_q <= 1'b0; ph_q <= '0;
       swst_q <= 1'b0; ldst_q <= 1'b0; clr_q <= 1'b0; vfix_q <= 1'b0;
       to_q <= 1'b0; ne_q <= 1'b0; fr_q <= 1'b0; unl_q <= '1;
       done_q <= 1'b0; fail_q <= 1'b0;
@@ -184,19 +190,21 @@ module seq #(
         end
         FEXT: begin
           if (cnt_q >= t_fext) begin
-            st_q <= FINAL; cnt_q <= '0; sub_q <= 1'b0; swst_q <= 1'b1;
+            st_q <= FINAL; cnt_q <= '0; sub_q <= 2'd0; swst_q <= 1'b1;
           end
         end
         FINAL: begin
-          if (!sub_q) begin
+          if (sub_q == 2'd0) begin
             if (sweep_done) begin
               cnt_q <= '0;
               if (sweep_no_eye) begin ne_q <= 1'b1; st_q <= FAIL; end
-              else sub_q <= 1'b1;
+              else sub_q <= 2'd1;
             end else if (cnt_q >= 17'(T_SWEEP)) begin
               to_q <= 1'b1; st_q <= FAIL;
             end
-          end else if (cnt_q >= t_final) begin
+          end else if (sub_q == 2'd1) begin
+            if (cnt_q >= t_final) begin cnt_q <= '0; sub_q <= 2'd2; end
+          end else if (cnt_q >= t_probe) begin
             fr_q <= reach;
             st_q <= CHECK; cnt_q <= '0; ok_q <= '0; clr_q <= 1'b1;
           end
@@ -231,24 +239,27 @@ module seq #(
       end
       LOAD_SEARCH: begin e_c = ld_adapt; e_p = ld_adapt; end
       FEXT:  begin e_c = !blank; e_p = !blank; e_f = !blank; e_t = !blank; end
-      FINAL: begin e_c = sub_q && !blank; e_p = e_c; e_f = e_c; e_t = e_c; end
+      FINAL: begin e_c = (sub_q == 2'd1) && !blank; e_p = e_c; e_f = e_c; e_t = e_c; end
       default: ;
     endcase
   end
 
-  logic en_c_q, en_p_q, en_f_q, en_t_q, en_vr_q, f_hold_q, load_q;
+  logic en_c_q, en_p_q, en_f_q, en_t_q, en_vr_q, f_hold_q, load_q, probe_q;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       en_c_q <= 1'b0; en_p_q <= 1'b0; en_f_q <= 1'b0; en_t_q <= 1'b0; en_vr_q <= 1'b0;
-      f_hold_q <= 1'b0; load_q <= 1'b0;
+      f_hold_q <= 1'b0; load_q <= 1'b0; probe_q <= 1'b0;
     end else begin
       en_c_q <= e_c; en_p_q <= e_p; en_f_q <= e_f; en_t_q <= e_t; en_vr_q <= e_vr;
-      f_hold_q <= (st_q == CLK_SWEEP) || (st_q == FINAL && (!sub_q || cnt_q < 17'(T_RELOCK)));
+      f_hold_q <= (st_q == CLK_SWEEP) ||
+                  (st_q == FINAL && (sub_q == 2'd0 || (sub_q == 2'd1 && cnt_q < 17'(T_RELOCK))));
+      probe_q  <= run && (st_q == FINAL) && (sub_q == 2'd2);
       load_q   <= (st_q == RESET) && !manual && !restart;
     end
   assign en_c = en_c_q;  assign en_p = en_p_q;  assign en_f = en_f_q;
   assign en_t = en_t_q;  assign en_vr = en_vr_q;
   assign f_hold = f_hold_q;
+  assign probe  = probe_q;
 
   assign sweep_start = swst_q;
   assign ld_start    = ldst_q;

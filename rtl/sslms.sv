@@ -45,8 +45,9 @@
 // at most once over the last two mean windows and vr when it is within one code of where it stood
 // a window before; a loop that pushes its code against a rail (t at 0 or 31, vr at 0 or 15) is
 // pinned: the level or the offset lies outside the code's range.
-// Reach: a FEXT tap at +/-15 for REACH_UPD updates of which at least 3/4 push outward means the
-// coupling is beyond the tap's reach.
+// Reach (rtl/reach_probe.sv, one a side): during the sequencer's probe words, every loop frozen,
+// a tap at +/-15 counts its outward updates there and at code 0; gwafir_ctrl raises
+// fext_reach from the bundle's count of the taps that pass (rtl/reach_probe.sv has the rule).
 module sslms #(
   parameter int  K_C       = 32,     // dump thresholds (sign products)
   parameter int  K_P       = 32,
@@ -57,7 +58,7 @@ module sslms #(
   parameter int  BAND_HI   = 14,
   parameter int  MEAN_LOG2 = 8,      // mean of c over 2^MEAN_LOG2 words
   parameter int  VR_SIGN   = 1,
-  parameter int  REACH_UPD = 1024,
+  parameter int  REACH_UPD = 1024,   // reach probe: updates in each of its windows
   parameter bit  HAS_L     = 1'b1,
   parameter bit  HAS_R     = 1'b1
 ) (
@@ -83,6 +84,7 @@ module sslms #(
   input  logic        en_vr,      // the es = 1 test
   input  logic        f_hold,     // FEXT taps frozen, not zeroed by an unlocked aggressor (sweeps)
   input  logic        vr_fix,     // vr takes its mean over the last mean window (LEVEL's end)
+  input  logic        probe,      // the reach probe's words (every loop frozen)
   input  logic signed [2:0] t_off, // threshold moved by t_off codes (load search's tail count)
   output logic [4:0]  c, p, fl, fr,  // sign-magnitude, bit 4 = sign
   output logic [4:0]  t,
@@ -92,8 +94,10 @@ module sslms #(
   output logic        t_rest,     // t moved at most once over the last two mean windows
   output logic        vr_rest,    // vr within one code of where it stood a mean window before
   output logic        pinned,     // t or vr held at a rail by its loop: out of range
-  output logic        reach_l,
-  output logic        reach_r
+  output logic        reach_l,    // the tap counts towards fext_reach (reach_probe)
+  output logic        reach_r,
+  output logic        reach_und_l, // the last probe of that tap did not finish
+  output logic        reach_und_r
 );
   localparam int AW = 10;         // accumulator width: holds +/-(K + 8) for K <= 500
   // Three pipeline stages a word, so that no path holds more than one adder at 125 MHz:
@@ -156,7 +160,7 @@ module sslms #(
     end
 
   logic signed [4:0] sc_a, sp_a, sfl_a, sfr_a, svr_a;
-  logic [3:0]        nflu_a, nfld_a, nfru_a, nfrd_a;  // FEXT updates up and down (reach)
+  logic [3:0]        nflu_a, nfld_a, nfru_a, nfrd_a;  // FEXT updates up and down (reach probe)
   logic [3:0]        miss_a;
   logic              enc_a, enp_a, enf_a, ent_a, envr_a;
 
@@ -219,6 +223,8 @@ module sslms #(
   // ---------------------------------------------------------------- stage C: codes
   logic [4:0]  c_q, p_q, fl_q, fr_q, t_q, tout_q;
   logic [3:0]  vr_q;
+  logic        pl_in, pl_out, pr_in, pr_out;  // reach probes: a tap goes to 0 / back
+  logic        pl_neg, pr_neg;                // the rail it goes back to is -15
   logic [MEAN_LOG2-1:0] mcnt_q;
   logic [MEAN_LOG2+4:0] msum_q, mfin_q;   // sum of c over the window (c > 0 counted)
   logic        mend_q, mdec_q, tup_q, tdn_q;
@@ -230,10 +236,6 @@ module sslms #(
   logic [3:0]  vavg_q;            // vr's mean over the last window, rounded
   logic        vavg_ok_q;         // a window has closed since the load
   logic        vrest_q;           // vr moved by at most one code over the last window
-  logic [10:0] nl_q, nr_q;        // reach monitor: updates at the rail, and of them outward
-  logic [10:0] ol_q, or_q;
-  logic        evl_q, evr_q;      // a window of REACH_UPD updates is full: judge it
-  logic        rl_q, rr_q;
 
   // the ladder code with the load search's offset, held in 0..31
   // the band's edges on the window's sum of c; a move against t's last one needs the mean half a
@@ -273,8 +275,6 @@ module sslms #(
       tlup_q <= 1'b0; tldn_q <= 1'b0;
       vmark_q <= 4'd8; vrest_q <= 1'b0;
       vsum_q <= '0; vfin_q <= '0; vavg_q <= 4'd8; vavg_ok_q <= 1'b0;
-      nl_q <= '0; nr_q <= '0; ol_q <= '0; or_q <= '0; evl_q <= 1'b0; evr_q <= 1'b0;
-      rl_q <= 1'b0; rr_q <= 1'b0;
     end else if (load) begin
       c_q <= c_ld; p_q <= p_ld; t_q <= t_ld; vr_q <= vr_ld; tout_q <= t_ld;
       fl_q <= HAS_L ? fl_ld : 5'd0;
@@ -284,49 +284,32 @@ module sslms #(
       tlup_q <= 1'b0; tldn_q <= 1'b0;
       vmark_q <= vr_ld; vrest_q <= 1'b0;
       vsum_q <= '0; vfin_q <= '0; vavg_q <= vr_ld; vavg_ok_q <= 1'b0;
-      nl_q <= '0; nr_q <= '0; ol_q <= '0; or_q <= '0; evl_q <= 1'b0; evr_q <= 1'b0;
-      rl_q <= 1'b0; rr_q <= 1'b0;
     end else begin
       tout_q <= t_moved;
       c_q <= smv(c_q, stc_q, 6'(C_MIN), 6'sd15);
       p_q <= smv(p_q, stp_q, -6'sd15, 6'sd15);
 
       // FEXT taps: adapt while the aggressor is locked, else hold 0; kept through a sweep
+      // (the reach probe moves a tap at its rail to 0 and back while the loops are frozen)
       if (f_hold) begin
       end else if (!use_l) begin
-        fl_q <= '0; nl_q <= '0; ol_q <= '0; evl_q <= 1'b0; rl_q <= 1'b0;
+        fl_q <= '0;
+      end else if (pl_in) begin
+        fl_q <= 5'd0;                       // to 0
+      end else if (pl_out) begin
+        fl_q <= {pl_neg, 4'd15};            // and back to its rail
       end else begin
-        fl_q  <= smv(fl_q, stfl_q, -6'sd15, 6'sd15);
-        evl_q <= 1'b0;
-        if (fl_q[3:0] != 4'd15) begin
-          nl_q <= '0; ol_q <= '0; rl_q <= 1'b0;
-        end else if (evl_q) begin
-          rl_q <= ({ol_q, 2'b00} >= ({1'b0, nl_q, 1'b0} + {2'b00, nl_q}));   // >= 3/4 outward
-          nl_q <= '0; ol_q <= '0;
-        end else if (nl_q >= 11'(REACH_UPD)) begin
-          evl_q <= 1'b1;
-        end else if (enf_a) begin
-          nl_q <= nl_q + {7'd0, nflu_a} + {7'd0, nfld_a};
-          ol_q <= ol_q + {7'd0, fl_q[4] ? nfld_a : nflu_a};                  // away from 0
-        end
+        fl_q <= smv(fl_q, stfl_q, -6'sd15, 6'sd15);
       end
       if (f_hold) begin
       end else if (!use_r) begin
-        fr_q <= '0; nr_q <= '0; or_q <= '0; evr_q <= 1'b0; rr_q <= 1'b0;
+        fr_q <= '0;
+      end else if (pr_in) begin
+        fr_q <= 5'd0;
+      end else if (pr_out) begin
+        fr_q <= {pr_neg, 4'd15};
       end else begin
-        fr_q  <= smv(fr_q, stfr_q, -6'sd15, 6'sd15);
-        evr_q <= 1'b0;
-        if (fr_q[3:0] != 4'd15) begin
-          nr_q <= '0; or_q <= '0; rr_q <= 1'b0;
-        end else if (evr_q) begin
-          rr_q <= ({or_q, 2'b00} >= ({1'b0, nr_q, 1'b0} + {2'b00, nr_q}));
-          nr_q <= '0; or_q <= '0;
-        end else if (nr_q >= 11'(REACH_UPD)) begin
-          evr_q <= 1'b1;
-        end else if (enf_a) begin
-          nr_q <= nr_q + {7'd0, nfru_a} + {7'd0, nfrd_a};
-          or_q <= or_q + {7'd0, fr_q[4] ? nfrd_a : nfru_a};
-        end
+        fr_q <= smv(fr_q, stfr_q, -6'sd15, 6'sd15);
       end
 
       // vref trim: the '0' test; at LEVEL's end vr takes its mean over the last window
@@ -374,6 +357,14 @@ module sslms #(
   assign t_rest  = !(&tmv_q);
   assign vr_rest = vrest_q;
   assign pinned  = tpin_q || vpin_q;
-  assign reach_l = rl_q;
-  assign reach_r = rr_q;
+
+  // ---------------------------------------------------------------- reach probes
+  reach_probe #(.N_UPD(REACH_UPD)) u_reach_l (
+    .clk(clk), .rst_n(rst_n), .load(load), .probe(probe), .use_a(use_l), .code(fl_q),
+    .nup(nflu_a), .ndn(nfld_a), .set_in(pl_in), .set_out(pl_out), .rail_neg(pl_neg), .flag(reach_l),
+    .undecided(reach_und_l));
+  reach_probe #(.N_UPD(REACH_UPD)) u_reach_r (
+    .clk(clk), .rst_n(rst_n), .load(load), .probe(probe), .use_a(use_r), .code(fr_q),
+    .nup(nfru_a), .ndn(nfrd_a), .set_in(pr_in), .set_out(pr_out), .rail_neg(pr_neg), .flag(reach_r),
+    .undecided(reach_und_r));
 endmodule

@@ -47,6 +47,13 @@ module tb_regs;
     check("reset_values", v0 == 16'h0000 && v1 == 16'h0810 && v2 == 16'd16,
           $sformatf("CTRL %h INIT %h CD_MAN %h (0000 0810 0010 expected)", v0, v1, v2));
 
+    // the reach probe's read-back (0x07 REACH_L, 0x08 REACH_R, 0x09 REACH_UND): 0 after reset,
+    // read-only (a write is ignored)
+    wr(8'h07, 16'hffff); wr(8'h09, 16'hffff);
+    rd(8'h07, v0); rd(8'h08, v1); rd(8'h09, v2);
+    check("reach_regs_reset_ro", v0 == 16'h0000 && v1 == 16'h0000 && v2 == 16'h0000,
+          $sformatf("REACH_L %h REACH_R %h REACH_UND %h (0000 0000 0000 expected)", v0, v1, v2));
+
     // hold: the sequencer waits in RESET
     wr(8'h00, 16'h0002);
     repeat (200) @(negedge clk125);

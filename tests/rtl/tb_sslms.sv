@@ -1,6 +1,7 @@
 // Unit bench of sslms (Icarus): the accumulate-and-dump's rate (K = 32 sign products a code),
 // its signs, saturation at +15 / -15 (c at C_MIN) with no wind-up, the dLev loop's direction,
-// the '0' test's direction for vr, and the FEXT taps held at 0 while their aggressor is unlocked.
+// the '0' test's direction for vr, the FEXT taps held at 0 while their aggressor is unlocked, and
+// the reach probe (rtl/reach_probe.sv): a tap at its rail counted there and at code 0.
 `timescale 1ns/1ps
 module tb_sslms;
   logic        clk = 1'b0, rst_n = 1'b1;
@@ -10,11 +11,11 @@ module tb_sslms;
   logic        load = 1'b0;
   logic [4:0]  c_ld = 5'd13, p_ld = '0, fl_ld = '0, fr_ld = '0, t_ld = 5'd16;
   logic [3:0]  vr_ld = 4'd8;
-  logic        en_c = 0, en_p = 0, en_f = 0, en_t = 0, en_vr = 0, f_hold = 0, vr_fix = 0;
+  logic        en_c = 0, en_p = 0, en_f = 0, en_t = 0, en_vr = 0, f_hold = 0, vr_fix = 0, probe = 0;
   logic signed [2:0] t_off = '0;
   logic [4:0]  c, p, fl, fr, t;
   logic [3:0]  vr, miss;
-  logic        t_rest, vr_rest, pinned, reach_l, reach_r;
+  logic        t_rest, vr_rest, pinned, reach_l, reach_r, reach_und_l, reach_und_r;
   sslms dut (.*);
 
   function automatic int s(input logic [4:0] v);   // sign-magnitude to int
@@ -26,6 +27,21 @@ module tb_sslms;
   endtask
   task automatic do_load();
     load = 1'b1; word(); load = 1'b0;
+  endtask
+
+  // one reach probe: load fr, probe 300 words, ex from ex_a at the loaded code and ex_b while the
+  // probe holds fr elsewhere; in_seen: the code it was held at (99 if never)
+  int in_seen;
+  task automatic run_probe(input logic [4:0] code, input logic [7:0] ex_a, input logic [7:0] ex_b);
+    fr_ld = code; do_load();
+    in_seen = 99;
+    probe = 1;
+    for (int i = 0; i < 300; i++) begin
+      ex = (s(fr) == s(code)) ? ex_a : ex_b;
+      if (s(fr) != s(code)) in_seen = s(fr);
+      word();
+    end
+    probe = 0; repeat (4) word();
   endtask
 
   // sslms answers a word two words later (products, then the dump, then the code)
@@ -99,23 +115,51 @@ module tb_sslms;
     else $display("FAIL fext_no_edge_no_update: fl = %0d", s(fl));
     en_f = 0; al_lock = 0;
 
-    // reach: fr at the rail with every update outward for 1,024 updates
-    fr_ld = 5'd15; do_load();
-    ar_lock = 1; ar = 16'h2222; arp = 1'b0; ex = 8'b1010_1010; en_f = 1;   // every product +1
-    for (int i = 0; i < 140; i++) word();                           // 8 updates a word
-    if (reach_r && s(fr) == 15) $display("ok reach_flag");
-    else $display("FAIL reach_flag: reach_r = %0d, fr = %0d", reach_r, s(fr));
-    // 5 of 8 outward (62.5%): not beyond reach; 6 of 8 (75%, the bound): beyond
-    fr_ld = 5'd15; do_load();
-    ex = 8'b1011_1111;                                              // m = 0, 2, 4 pull inward
-    for (int i = 0; i < 300; i++) word();
+    // reach probe: fr at its rail, the loops frozen (en_f = 0), 8 updates a word (ar = 2222 gives
+    // one right edge beside every even sample). ex_a feeds the words while fr is at its rail, ex_b
+    // while it is held at 0; each probe runs 300 words (two windows of 1,024 updates take ~270).
+    // Every update of ex = 1010_1010 pushes fr up (towards +15).
+    ar_lock = 1; ar = 16'h2222; arp = 1'b0; en_f = 0;
+    // every update towards +15, at +15 and at 0: passed; fr 0 while held there, 15 after
+    run_probe(5'd15, 8'b1010_1010, 8'b1010_1010);
+    if (reach_r && !reach_und_r && s(fr) == 15 && in_seen == 0) $display("ok reach_flag (fr 15 -> 0 -> 15)");
+    else $display("FAIL reach_flag: reach_r = %0d und %0d, fr = %0d, held at %0d (1, 0, 15, 0 expected)",
+                  reach_r, reach_und_r, s(fr), in_seen);
+    // the bound, 11/16 towards the rail: 5 of 8 (62.5%) no, 6 of 8 (75%) yes (the same at 0)
+    run_probe(5'd15, 8'b1011_1111, 8'b1011_1111);                  // m = 0, 2, 4 pull inward
     n = reach_r;
+    run_probe(5'd15, 8'b1010_1111, 8'b1010_1111);                  // m = 0, 2 pull inward
+    if (n == 0 && reach_r == 1) $display("ok reach_bound (62.5%% no, 75%% yes)");
+    else $display("FAIL reach_bound: %0d at 62.5%%, %0d at 75%% (0, 1 expected)", n, reach_r);
+    // a runaway: 75% towards the rail there, 62.5% from 0 (the tap drives its own error): not
+    // passed; the other order (62.5% at the rail, 75% from 0) fails the bound
+    run_probe(5'd15, 8'b1010_1111, 8'b1011_1111);
+    n = reach_r;
+    run_probe(5'd15, 8'b1011_1111, 8'b1010_1111);
+    if (n == 0 && reach_r == 0) $display("ok reach_runaway (75%% then 62.5%%: no; 62.5%% then 75%%: no)");
+    else $display("FAIL reach_runaway: %0d, %0d (0, 0 expected)", n, reach_r);
+    // the sign: the same pushes (up) on a tap at -15 are away from its rail: not passed; pushes
+    // down on it (ex = 0101_0101 gives every update down) pass, held at 0 meanwhile
+    run_probe(5'b11111, 8'b1010_1010, 8'b1010_1010);
+    n = reach_r;
+    run_probe(5'b11111, 8'b0101_0101, 8'b0101_0101);
+    if (reach_r && in_seen == 0 && s(fr) == -15) $display("ok reach_negative_rail (-15 -> 0 -> -15)");
+    else $display("FAIL reach_negative_rail: reach_r %0d, held at %0d, fr %0d (1, 0, -15 expected)", reach_r, in_seen, s(fr));
+    // off its rail (14): not tested, nothing raised, not unfinished
+    run_probe(5'd14, 8'b1010_1010, 8'b1010_1010);
+    if (n == 0 && reach_r == 0 && !reach_und_r) $display("ok reach_sign_and_rail (-15: no; 14: no)");
+    else $display("FAIL reach_sign_and_rail: %0d at -15, %0d at 14, und %0d (0, 0, 0 expected)", n, reach_r, reach_und_r);
+    // cut short: the probe ends inside the second window: unfinished, nothing raised, fr back at 15
     fr_ld = 5'd15; do_load();
-    ex = 8'b1010_1111;                                              // m = 0, 2 pull inward
-    for (int i = 0; i < 300; i++) word();
-    if (n == 0 && reach_r == 1 && s(fr) == 15) $display("ok reach_bound (62.5%% no, 75%% yes)");
-    else $display("FAIL reach_bound: %0d at 62.5%%, %0d at 75%% (0, 1 expected), fr = %0d", n, reach_r, s(fr));
-    en_f = 0; ar_lock = 0;
+    ex = 8'b1010_1010;
+    probe = 1;
+    for (int i = 0; i < 200; i++) word();
+    n = s(fr);
+    probe = 0; repeat (4) word();
+    if (n == 0 && !reach_r && reach_und_r && s(fr) == 15) $display("ok reach_cut_short");
+    else $display("FAIL reach_cut_short: fr %0d inside, %0d after; reach %0d und %0d (0, 15, 0, 1 expected)",
+                  n, s(fr), reach_r, reach_und_r);
+    ar_lock = 0;
 
     // dLev: c held at 10 (< 12) over a 256-word window moves t up; at 15 moves it down
     c_ld = 5'd10; t_ld = 5'd16; do_load();

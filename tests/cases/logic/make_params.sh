@@ -7,6 +7,9 @@
 #   base_tt.txt      the characterised file as it is
 #   reach_tt.txt     s_xl and s_xr (the FEXT through the victim's path) scaled by REACH_X times the
 #                    larger of the two FEXT taps' reach, so no code can cancel the coupling
+#   within_tt.txt    s_xl and s_xr scaled by WITHIN_X times the smaller of the two taps' reach: the
+#                    coupling just within what the taps' full scale cancels (fext_reach must stay
+#                    down at every skew)
 #   clk16_tt.txt     clk_ps stretched about its code 0 to span 1.6 UI (DR4)
 #   clk24_tt.txt     clk_ps stretched likewise to span 2.4 UI (DR4)
 #   ladder19_tt.txt  ladder_mv scaled so that one ladder step is 1.9 cursor codes at c = 13 (DR21);
@@ -29,11 +32,13 @@ here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../../.." && pwd)
 model=$root/build/model/gwafir_model
 REACH_X=2
+WITHIN_X=0.9
 [ -x "$model" ] || { echo "make_params: $model is not built" >&2; exit 1; }
 grep -q '^corner *= *tt *$' "$base" || { echo "make_params: $base is not a tt parameter file" >&2; exit 1; }
 # the file must read: the model refuses anything malformed
 "$model" fext --params "$base" > "$here/.reach.tmp"
 reach=$(awk '$1 ~ /^fext_reach_/ { if ($3 > m) m = $3 } END { print m }' "$here/.reach.tmp")
+reach_lo=$(awk '$1 ~ /^fext_reach_/ { if (m == "" || $3 < m) m = $3 } END { print m }' "$here/.reach.tmp")
 rm -f "$here/.reach.tmp"
 
 # UI and grid, for the clock stretch and the cursor code
@@ -58,7 +63,7 @@ header() {  # header OUT WHAT
 edit() {
     local out=$1 what=$2 prog=$3
     header "$out" "$what"
-    awk -v REACH="$reach" -v RX="$REACH_X" -v VFLAT="$vref_flat" -v V8="$vref8" '
+    awk -v REACH="$reach" -v RX="$REACH_X" -v REACH_LO="$reach_lo" -v WX="$WITHIN_X" -v VFLAT="$vref_flat" -v V8="$vref8" '
         function emit(   s, i) { s = k " ="; for (i = 1; i <= n; i++) s = s " " v[i]; print s }
         /^[ \t]*#/ || /^[ \t]*$/ { print; next }
         {
@@ -74,6 +79,8 @@ edit() {
 edit base_tt.txt "none" ''
 edit reach_tt.txt "s_xl and s_xr x $REACH_X x $reach (the taps' larger reach)" \
     'if (k == "s_xl" || k == "s_xr") for (i = 1; i <= n; i++) v[i] = sprintf("%.6g", v[i] * RX * REACH)'
+edit within_tt.txt "s_xl and s_xr x $WITHIN_X x $reach_lo (the taps' smaller reach)" \
+    'if (k == "s_xl" || k == "s_xr") for (i = 1; i <= n; i++) v[i] = sprintf("%.6g", v[i] * WX * REACH_LO)'
 for span in 16 24; do
     edit clk${span}_tt.txt "clk_ps stretched about code 0 to span $((span / 10)).$((span % 10)) UI" \
         'if (k == "clk_ps") { s = v[32] - v[1]; for (i = 2; i <= n; i++) v[i] = sprintf("%.6g", v[1] + (v[i] - v[1]) * ('"$span"' / 10.0) * '"$ui"' / s) }'
@@ -90,7 +97,7 @@ edit ladder19_tt.txt "ladder_mv x $scale: one step ($step_mv mV) becomes 1.9 cur
     'if (k == "ladder_mv") for (i = 1; i <= n; i++) v[i] = sprintf("%.6g", v[i] * '"$scale"')'
 edit ladderlow_tt.txt "ladder_mv x 0.2" \
     'if (k == "ladder_mv") for (i = 1; i <= n; i++) v[i] = sprintf("%.6g", v[i] * 0.2)'
-for f in base reach clk16 clk24 ladder19 ladderlow; do
+for f in base reach within clk16 clk24 ladder19 ladderlow; do
     "$model" fext --params "$here/${f}_tt.txt" > /dev/null || { echo "make_params: ${f}_tt.txt does not read" >&2; exit 1; }
 done
-echo "make_params: wrote base, reach, clk16, clk24, ladder19, ladderlow (_tt.txt) in $here (reach $reach, cursor code $code_mv mV, ladder step $step_mv mV)"
+echo "make_params: wrote base, reach, within, clk16, clk24, ladder19, ladderlow (_tt.txt) in $here (reach $reach, cursor code $code_mv mV, ladder step $step_mv mV)"
