@@ -1,6 +1,6 @@
 // reset_tb: Icarus bench of gwafir_ctrl's reset (the `reset` bench, benches/reset.sh).
 // Every output bit of gwafir_ctrl must be known (no x or z) while reset is held, with the safe
-// codes there (c, p, fl, fr, ld = 0, t = 16, vr = 8, cd = 16, es = 0, every lane unlocked, no
+// codes there (c, p, fl, fr, ld = 0, t = 16, vr = 8, cd = 16, ft = 2, es = 0, every lane unlocked, no
 // flag, state RESET), and stay known for RUN_WORDS clk125 words after its release with known
 // inputs. It prints
 //   outputs_checked = N   output bits of gwafir_ctrl checked (each at every check instant)
@@ -25,6 +25,7 @@ module reset_tb;
   logic [NL*4-1:0] ld, vr;
   logic [NL-1:0]   es, unlocked;
   logic [4:0]      cd;
+  logic [1:0]      ft;
   logic            fext_reach, no_eye, timeout, done, fail;
   logic [3:0]      state;
 
@@ -35,11 +36,11 @@ module reset_tb;
   always @(posedge clk250) clk125 <= ~clk125;
 
   // every output, one vector
-  wire [16+4*NL*5+NL*4+NL*5+NL+NL*4+5+NL+5+4-1:0] outs =
-    {reg_rdata, c, p, fl, fr, ld, t, es, vr, cd, unlocked, fext_reach, no_eye, timeout, done, fail, state};
+  wire [16+4*NL*5+NL*4+NL*5+NL+NL*4+5+2+NL+5+4-1:0] outs =
+    {reg_rdata, c, p, fl, fr, ld, t, es, vr, cd, ft, unlocked, fext_reach, no_eye, timeout, done, fail, state};
   wire [$bits(outs)-1:0] safe =
     {16'd0, {NL{5'd0}}, {NL{5'd0}}, {NL{5'd0}}, {NL{5'd0}}, {NL{4'd0}}, {NL{5'd16}}, {NL{1'b0}},
-     {NL{4'd8}}, 5'd16, {NL{1'b1}}, 5'd0, 4'd0};
+     {NL{4'd8}}, 5'd16, 2'd2, {NL{1'b1}}, 5'd0, 4'd0};
 
   logic [$bits(outs)-1:0] unk = '0;
   int safe_wrong = 0;

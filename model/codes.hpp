@@ -29,9 +29,10 @@ struct Codes {
     int t = 16;                        // ladder, 0..31
     int vr = 8;                        // vref trim, 0..15 (8 = untrimmed)
     int es = 0;                        // error slicer's inputs reversed
+    int ft = 2;                        // FEXT trim (shared by the bundle), 0..3 (higher: faster)
     bool operator==(const Codes& o) const {
         return c == o.c && p == o.p && fl == o.fl && fr == o.fr && ld == o.ld && cd == o.cd &&
-               t == o.t && vr == o.vr && es == o.es;
+               t == o.t && vr == o.vr && es == o.es && ft == o.ft;
     }
     bool operator!=(const Codes& o) const { return !(*this == o); }
 };
@@ -57,7 +58,7 @@ inline void check_codes(const Codes& k) {
     in(k.fl, -15, 15, "fl"); in(k.fr, -15, 15, "fr");
     in(k.ld, 0, 15, "ld");  in(k.cd, 0, 31, "cd");
     in(k.t, 0, 31, "t");    in(k.vr, 0, 15, "vr");
-    in(k.es, 0, 1, "es");
+    in(k.es, 0, 1, "es");   in(k.ft, 0, 3, "ft");
 }
 
 struct Tables {

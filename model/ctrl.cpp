@@ -127,6 +127,7 @@ CtrlOut Ctrl::out() const {
     const auto& t = d->top;
     CtrlOut o;
     const int cd = static_cast<int>(field(t.cd, 0, 5));
+    const int ft = static_cast<int>(field(t.ft, 0, 2));
     for (int i = 0; i < kLanes; ++i) {
         Codes& k = o.codes[static_cast<size_t>(i)];
         k.c = from_sign_magnitude(field(t.c, 5 * i, 5));
@@ -138,6 +139,7 @@ CtrlOut Ctrl::out() const {
         k.es = static_cast<int>(field(t.es, i, 1));
         k.vr = static_cast<int>(field(t.vr, 4 * i, 4));
         k.cd = cd;
+        k.ft = ft;
     }
     o.unlocked = field(t.unlocked, 0, kLanes);
     o.fext_reach = t.fext_reach;

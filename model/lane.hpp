@@ -57,7 +57,7 @@ struct LaneModel {
         const double sl = sur.left ? sur.s_l + dTX : 0.0, sr = sur.right ? sur.s_r + dTX : 0.0;
         const double lo = std::min({0.0, dD, sl, sr}), hi = std::max({0.0, dD, sl, sr});
         const double tend = std::max({R->c.t_end(), R->p.t_end(), R->xl.t_end(), R->xr.t_end(),
-                                      R->fl.t_end(), R->fr.t_end()});
+                                      R->fl(k.ft).t_end(), R->fr(k.ft).t_end()});
         Taps tp;
         tp.m_lo = static_cast<long>(std::floor((lo - phi) / T));
         long m_hi = static_cast<long>(std::ceil((tend + T + hi - phi) / T));
@@ -70,8 +70,8 @@ struct LaneModel {
         for (size_t i = 0; i < n; ++i) {
             const double t = static_cast<double>(tp.m_lo + static_cast<long>(i)) * T + phi;
             tp.A[i] = gc * R->c.h(t) + gp * R->p.h(t - dD);
-            if (sur.left) tp.Bl[i] = gc * R->xl.h(t - sl) + gfl * R->fl.h(t - sl);
-            if (sur.right) tp.Br[i] = gc * R->xr.h(t - sr) + gfr * R->fr.h(t - sr);
+            if (sur.left) tp.Bl[i] = gc * R->xl.h(t - sl) + gfl * R->fl(k.ft).h(t - sl);
+            if (sur.right) tp.Br[i] = gc * R->xr.h(t - sr) + gfr * R->fr(k.ft).h(t - sr);
         }
         tp.y_dc = tab->y_dc(k);
         return tp;

@@ -13,6 +13,7 @@
 //   es_offset_mv = X         optional: added to every error slicer's drawn offset
 //   cap_words = N            optional: words before the run is stopped (default 524,288)
 //   fext_tol_mv = X          the FEXT-left tolerance of fext_best (required with it), mV rms
+//   ft_tol_mv = X            the FEXT-left tolerance of ft_best (required with it), mV rms
 //   reg = ADDR DATA          optional, repeatable: register writes right after the reset
 //                            (rtl/regs.sv has the map), decimal or 0x hex
 //   expect = CHECK ...       the checks, from:
@@ -37,6 +38,12 @@
 //                    and the code must be within two codes of the best; where it removes less,
 //                    codes differ by less than the tolerance, and the FEXT left at the trained
 //                    code must be within fext_tol_mv of the best's (fext_judge)
+//     ft_best        the bundle's trained FEXT trim ft against the model's reference for the
+//                    bundle (xtalk.hpp, ft_refs_bundle: at each ft the FEXT left at the samples,
+//                    every live lane on its final codes with both taps at their best codes there,
+//                    rms over the lanes; ft is shared, so the bundle's is the reference): the
+//                    best ft, or one whose FEXT left is within ft_tol_mv of the best's. The
+//                    victim's own figures are printed beside it
 #pragma once
 
 #include "bundle.hpp"
@@ -58,7 +65,7 @@ constexpr int kStateLevel = 2;  // the sequencer's LEVEL state (rtl/seq.sv's enc
 
 struct LogicCase {
     std::string path, name, params;
-    double skew_ui = 0, es_offset_mv = 0, fext_tol_mv = -1;
+    double skew_ui = 0, es_offset_mv = 0, fext_tol_mv = -1, ft_tol_mv = -1;
     int skews = 0;                    // 0: the one skew skew_ui
     uint32_t seed = 1;
     int dead_lane = -1, dead_level = 0;
@@ -77,10 +84,10 @@ inline LogicCase read_case(const std::string& path) {
     std::string base = slash == std::string::npos ? path : path.substr(slash + 1);
     c.name = base.substr(0, base.find('.'));
     const std::set<std::string> keys = {"params", "skew_ui", "skews", "seed", "dead", "es_offset_mv",
-                                        "cap_words", "reg", "expect", "fext_tol_mv"};
+                                        "cap_words", "reg", "expect", "fext_tol_mv", "ft_tol_mv"};
     const std::set<std::string> checks = {"done", "fail", "fext_reach", "no_fext_reach", "timeout",
                                           "cd_step", "cd_centre", "c_band", "t_settled",
-                                          "dead_flagged", "vr_nominal", "fext_best"};
+                                          "dead_flagged", "vr_nominal", "fext_best", "ft_best"};
     std::set<std::string> seen;
     std::string line;
     int ln = 0;
@@ -129,6 +136,10 @@ inline LogicCase read_case(const std::string& path) {
             c.fext_tol_mv = num(one(), where);
             if (!(c.fext_tol_mv > 0)) throw Error(where + "fext_tol_mv must be > 0");
         }
+        else if (key == "ft_tol_mv") {
+            c.ft_tol_mv = num(one(), where);
+            if (!(c.ft_tol_mv > 0)) throw Error(where + "ft_tol_mv must be > 0");
+        }
         else if (key == "cap_words") {
             c.cap = static_cast<long>(uint_(one(), where));
             if (c.cap < 1) throw Error(where + "cap_words must be >= 1");
@@ -156,6 +167,9 @@ inline LogicCase read_case(const std::string& path) {
     for (const auto& x : c.expect)
         if (x == "fext_best" && c.fext_tol_mv < 0)
             throw Error(path + ": check fext_best needs its tolerance (key 'fext_tol_mv')");
+    for (const auto& x : c.expect)
+        if (x == "ft_best" && c.ft_tol_mv < 0)
+            throw Error(path + ": check ft_best needs its tolerance (key 'ft_tol_mv')");
     for (const auto& x : c.expect)
         if (x == "dead_flagged" && c.dead_lane < 0)
             throw Error(path + ": check dead_flagged needs a dead lane (key 'dead')");
@@ -265,12 +279,12 @@ inline int cmd_logic(int argc, char** argv) {
         std::FILE* f = std::fopen(trace_path.c_str(), "w");
         if (!f) throw Error(trace_path + ": cannot write");
         std::fprintf(f, "# case %s, every lane's codes every %ld words; written by gwafir_model logic\n"
-                        "# word state lane c p fl fr ld cd t vr es\n", lc.name.c_str(), opt.trace_every);
+                        "# word state lane c p fl fr ld cd t vr es ft\n", lc.name.c_str(), opt.trace_every);
         for (size_t q = 0; q < r.all.size(); ++q)
             for (int i = 0; i < kLanes; ++i) {
                 const Codes& k = r.all[q][i];
-                std::fprintf(f, "%ld %d %d %d %d %d %d %d %d %d %d %d\n", r.trace[q].word, r.trace[q].state,
-                             i, k.c, k.p, k.fl, k.fr, k.ld, k.cd, k.t, k.vr, k.es);
+                std::fprintf(f, "%ld %d %d %d %d %d %d %d %d %d %d %d %d\n", r.trace[q].word, r.trace[q].state,
+                             i, k.c, k.p, k.fl, k.fr, k.ld, k.cd, k.t, k.vr, k.es, k.ft);
             }
         std::fclose(f);
     }
@@ -291,9 +305,9 @@ inline int cmd_logic(int argc, char** argv) {
                  __builtin_popcount(r.reach_l) + __builtin_popcount(r.reach_r), r.reach_und);
     for (int i = 0; i < kLanes; ++i) {
         const Codes& k = B.codes[i];
-        std::fprintf(stderr, "  lane %2d: c %3d p %3d fl %3d fr %3d ld %2d t %2d vr %2d es %d cd %2d, "
+        std::fprintf(stderr, "  lane %2d: c %3d p %3d fl %3d fr %3d ld %2d t %2d vr %2d es %d cd %2d ft %d, "
                      "%ld errors in %ld bits\n",
-                     i, k.c, k.p, k.fl, k.fr, k.ld, k.t, k.vr, k.es, k.cd, r.check_errors[i], r.check_bits);
+                     i, k.c, k.p, k.fl, k.fr, k.ld, k.t, k.vr, k.es, k.cd, k.ft, r.check_errors[i], r.check_bits);
     }
 
     words_max = std::max(words_max, r.words);
@@ -379,6 +393,24 @@ inline int cmd_logic(int argc, char** argv) {
                 }
             }
             result(x, ok, ok ? "every live lane's vr within one code of its nominal" : d);
+        } else if (x == "ft_best") {
+            std::vector<Codes> lanes;
+            std::vector<Surround> surs;
+            for (int i = 0; i < kLanes; ++i)
+                if (live(i)) { lanes.push_back(B.codes[i]); surs.push_back(B.surround(i)); }
+            const int ft = B.codes[kVictim].ft;
+            FtRefs frf = ft_refs_bundle(B.lm, lanes, surs);
+            FtRefs frv = ft_refs(B.lm, B.codes[kVictim], B.surround(kVictim));
+            const bool ok = ft == frf.best || frf.left_mv[ft] <= frf.left_mv[frf.best] + lc.ft_tol_mv;
+            char d[500];
+            std::snprintf(d, sizeof d,
+                          "ft %d (bundle's best %d; FEXT left at the samples at each ft's best codes, "
+                          "rms over the live lanes %.2f %.2f %.2f %.2f mV; the victim's %.2f %.2f %.2f "
+                          "%.2f mV, best %d); tolerance %.2f mV",
+                          ft, frf.best, frf.left_mv[0], frf.left_mv[1], frf.left_mv[2], frf.left_mv[3],
+                          frv.left_mv[0], frv.left_mv[1], frv.left_mv[2], frv.left_mv[3], frv.best,
+                          lc.ft_tol_mv);
+            result(x, ok, d);
         } else if (x == "fext_best") {
             Surround s = B.surround(kVictim);
             const Codes& k = B.codes[kVictim];

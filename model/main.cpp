@@ -9,13 +9,16 @@
 //   logic --case F
 //       one case of the logic bench (tests/cases/logic/).
 //   fext --params P [--c C]
-//       the FEXT tap's reach, lag and the FEXT it leaves (xtalk.hpp), at cursor code C (15).
+//       the FEXT tap's reach, lag and the FEXT it leaves (xtalk.hpp), at cursor code C (15): at
+//       ft = 2 (the reset value) as fext_*_l / _r, and at each ft as fext_*_l_ftN / _r_ftN.
 //   sweep --params P --codes F
 //       the victim's eye height at each 1/16-UI skew of its neighbours, FEXT taps at 0; the worst.
 //   refs --params P --codes F [--fext-tol-mv X]
 //       the logic bench's references on given codes (every lane): eye-centre cd, nominal vr, best
 //       FEXT codes at the sampling phase, the FEXT left at the codes' fl, fr; with X, the logic
-//       bench's fext_best judgement of fl, fr (logic_case.hpp).
+//       bench's fext_best judgement of fl, fr (logic_case.hpp); at each ft the FEXT left at the
+//       samples at the best codes (both sides, rms), and the ft of the least (best_ft); the same
+//       over the bundle (every lane on the codes with its own neighbours; best_ft_bundle).
 //   ber --params P --codes F [--seed N] [--noise-mv 2] [--jitter-ps 8]
 //       the statistical eye's error rate on given codes (ber.hpp), an estimate.
 // Every fault in the input is an error on stderr with exit status 1; nothing is printed as a
@@ -93,8 +96,8 @@ void write_codes(const std::string& path, const Codes& k, double skew_ui, double
     f << "# victim lane's trained codes (lane 7 of the model's bundle, corner " << corner
       << "), written by build/model/gwafir_model train\n# training: " << how << "\n";
     f << "c = " << k.c << "\np = " << k.p << "\nfl = " << k.fl << "\nfr = " << k.fr
-      << "\nld = " << k.ld << "\ncd = " << k.cd << "\nt = " << k.t << "\nvr = " << k.vr
-      << "\nes = " << k.es << "\n";
+      << "\nld = " << k.ld << "\ncd = " << k.cd << "\nft = " << k.ft << "\nt = " << k.t
+      << "\nvr = " << k.vr << "\nes = " << k.es << "\n";
     char buf[64];
     std::snprintf(buf, sizeof buf, "%.6g", skew_ui);
     f << "skew_l_ui = " << buf << "\nskew_r_ui = " << buf << "\n";
@@ -106,7 +109,7 @@ void write_codes(const std::string& path, const Codes& k, double skew_ui, double
 CodesFile read_codes(const std::string& path) {
     std::ifstream in(path);
     if (!in) throw Error(path + ": cannot open the codes file");
-    const std::set<std::string> need = {"c", "p", "fl", "fr", "ld", "cd", "t", "vr", "es",
+    const std::set<std::string> need = {"c", "p", "fl", "fr", "ld", "cd", "ft", "t", "vr", "es",
                                         "skew_l_ui", "skew_r_ui"};
     const std::set<std::string> opt = {"model_eye_mv", "model_bits"};
     std::map<std::string, double> v;
@@ -139,6 +142,7 @@ CodesFile read_codes(const std::string& path) {
     cf.k.c = whole("c"); cf.k.p = whole("p"); cf.k.fl = whole("fl"); cf.k.fr = whole("fr");
     cf.k.ld = whole("ld"); cf.k.cd = whole("cd"); cf.k.t = whole("t"); cf.k.vr = whole("vr");
     cf.k.es = whole("es");
+    cf.k.ft = whole("ft");
     check_codes(cf.k);
     cf.skew_l_ui = v.at("skew_l_ui");
     cf.skew_r_ui = v.at("skew_r_ui");
@@ -218,6 +222,24 @@ int cmd_eye(int argc, char** argv) {
     return 0;
 }
 
+// the FEXT tap's reach, lag and rms left (xtalk.hpp, side_fext) at FEXT trim ft, both sides:
+// fext_reach_l_ftN, fext_lag_ps_l_ftN, fext_left_pct_l_ftN (and _r_)
+void print_side_fext_ft(const Responses& R, const Params& P, const Tables& tab, int c, int ft) {
+    SideFext l = side_fext(R.xl, R.fl(ft), P.g_fl, tab.g_c(c), P.dt_ps, P.ui_ps);
+    SideFext r = side_fext(R.xr, R.fr(ft), P.g_fr, tab.g_c(c), P.dt_ps, P.ui_ps);
+    char nm[64];
+    const SideFext* sd[2] = {&l, &r};
+    const char* side[2] = {"l", "r"};
+    for (int q = 0; q < 2; ++q) {
+        std::snprintf(nm, sizeof nm, "fext_reach_%s_ft%d", side[q], ft);
+        figure(nm, sd[q]->reach, "%.3f");
+        std::snprintf(nm, sizeof nm, "fext_lag_ps_%s_ft%d", side[q], ft);
+        figure(nm, sd[q]->lag_ps, "%.1f");
+        std::snprintf(nm, sizeof nm, "fext_left_pct_%s_ft%d", side[q], ft);
+        figure(nm, sd[q]->left_pct, "%.1f");
+    }
+}
+
 int cmd_train(int argc, char** argv) {
     Opts o(argc, argv, 2, {"params", "codes-out", "trace", "eyes", "seed"});
     Params P = read_params(o.str("params"));
@@ -288,8 +310,8 @@ int cmd_train(int argc, char** argv) {
     double margin = slicer_margin(lm, k1, vs.sur, vs.v, 0, 127);
 
     // 5. the canceller's reach, lag and what it leaves (DR23); the best codes at the sampling phase
-    SideFext fl = side_fext(R.xl, R.fl, P.g_fl, tab.g_c(k1.c), P.dt_ps, T);
-    SideFext fr = side_fext(R.xr, R.fr, P.g_fr, tab.g_c(k1.c), P.dt_ps, T);
+    SideFext fl = side_fext(R.xl, R.fl(k1.ft), P.g_fl, tab.g_c(k1.c), P.dt_ps, T);
+    SideFext fr = side_fext(R.xr, R.fr(k1.ft), P.g_fr, tab.g_c(k1.c), P.dt_ps, T);
     int best_l = best_sampled_code(lm, k1, vs.sur, 0, 0, 127);
     int best_r = best_sampled_code(lm, k1, vs.sur, 1, 0, 127);
 
@@ -372,12 +394,16 @@ int cmd_train(int argc, char** argv) {
     figure("fext_best_rms_code_r", fr.best_rms, "%.0f");
     figure("fext_best_sampled_code_l", best_l, "%.0f");
     figure("fext_best_sampled_code_r", best_r, "%.0f");
+    // the same at each ft (the trained one above), on the trained cursor code
+    for (int f = 0; f < Params::kFt; ++f) print_side_fext_ft(R, P, tab, k1.c, f);
+    figure("ft", k1.ft, "%.0f");
     figure("victim_c", k1.c, "%.0f");
     figure("victim_p", k1.p, "%.0f");
     figure("victim_fl", k1.fl, "%.0f");
     figure("victim_fr", k1.fr, "%.0f");
     figure("victim_ld", k1.ld, "%.0f");
     figure("victim_cd", k1.cd, "%.0f");
+    figure("victim_ft", k1.ft, "%.0f");
     figure("victim_t", k1.t, "%.0f");
     figure("victim_vr", k1.vr, "%.0f");
     if (ok1) figure("log10_ber", lber, "%.2f");  // an estimate: 2 mV rms noise, 8 ps rms jitter (ber.hpp)
@@ -448,6 +474,25 @@ int cmd_refs(int argc, char** argv) {
     // fext_best judgement of them with the tolerance given (logic_case.hpp, fext_judge)
     figure("fext_left_mv_l", rl[static_cast<size_t>(cf.k.fl + 15)], "%.4f");
     figure("fext_left_mv_r", rr[static_cast<size_t>(cf.k.fr + 15)], "%.4f");
+    // at each ft: the FEXT left at the samples with both taps at their best codes there
+    FtRefs frf = ft_refs(B.lm, cf.k, s);
+    for (int f = 0; f < Params::kFt; ++f) {
+        char nm[64];
+        std::snprintf(nm, sizeof nm, "ft%d_fext_left_mv", f);
+        figure(nm, frf.left_mv[f], "%.4f");
+    }
+    figure("best_ft", frf.best, "%.0f");
+    // the bundle's (ft is shared): every lane on these codes with its own neighbours
+    std::vector<Codes> lanes;
+    std::vector<Surround> surs;
+    for (int i = 0; i < kLanes; ++i) { lanes.push_back(cf.k); surs.push_back(B.surround(i)); }
+    FtRefs frb = ft_refs_bundle(B.lm, lanes, surs);
+    for (int f = 0; f < Params::kFt; ++f) {
+        char nm[64];
+        std::snprintf(nm, sizeof nm, "ft%d_bundle_fext_left_mv", f);
+        figure(nm, frb.left_mv[f], "%.4f");
+    }
+    figure("best_ft_bundle", frb.best, "%.0f");
     if (tol > 0) {
         FextJudge jl = fext_judge(cf.k.fl, bl, rl, tol), jr = fext_judge(cf.k.fr, br, rr, tol);
         figure("fext_decisive_l", jl.decisive, "%.0f");
@@ -464,8 +509,9 @@ int cmd_fext(int argc, char** argv) {
     const int c = static_cast<int>(o.integer("c", 15, -15, 15));
     Responses R = responses_25mm(P);
     Tables tab(P);
-    SideFext fl = side_fext(R.xl, R.fl, P.g_fl, tab.g_c(c), P.dt_ps, P.ui_ps);
-    SideFext fr = side_fext(R.xr, R.fr, P.g_fr, tab.g_c(c), P.dt_ps, P.ui_ps);
+    const int ft0 = Codes{}.ft;   // the reset value
+    SideFext fl = side_fext(R.xl, R.fl(ft0), P.g_fl, tab.g_c(c), P.dt_ps, P.ui_ps);
+    SideFext fr = side_fext(R.xr, R.fr(ft0), P.g_fr, tab.g_c(c), P.dt_ps, P.ui_ps);
     figure("fext_reach_l", fl.reach, "%.3f");
     figure("fext_reach_r", fr.reach, "%.3f");
     figure("fext_lag_ps_l", fl.lag_ps, "%.1f");
@@ -476,6 +522,7 @@ int cmd_fext(int argc, char** argv) {
     figure("fext_left_pct_r", fr.left_pct, "%.2f");
     figure("fext_best_rms_code_l", fl.best_rms, "%.0f");
     figure("fext_best_rms_code_r", fr.best_rms, "%.0f");
+    for (int f = 0; f < Params::kFt; ++f) print_side_fext_ft(R, P, tab, c, f);
     return 0;
 }
 

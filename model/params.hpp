@@ -8,6 +8,10 @@
 // 50 ohm bench source to its pad), which come together or not at all. An unknown, missing,
 // repeated or unparsable key, a list of the wrong length, or a value out of its range is an error
 // that names the file, the line and the key: the model never runs on a half-read corner.
+// The FEXT paths' responses come once for each code of the bundle's FEXT trim ft (DR23):
+// s_fl_0..s_fl_3 and s_fr_0..s_fr_3; a file with the single s_fl / s_fr of before is an error
+// that says so. The 50 mm stretch channel's s50_fl / s50_fr stay one each (taken at one ft; the
+// model uses them at every ft).
 #pragma once
 
 #include <cctype>
@@ -37,7 +41,9 @@ struct Params {
     int n_resp = 0;
     // step responses at the summing node (mV, differential), s[k] at t = k * dt_ps after the TX
     // source's 50% crossing, the level before the step subtracted
-    std::vector<double> s_c, s_p, s_xl, s_xr, s_fl, s_fr;
+    static constexpr int kFt = 4;                      // FEXT trim codes ft = 0..3
+    std::vector<double> s_c, s_p, s_xl, s_xr;
+    std::vector<double> s_fl[kFt], s_fr[kFt];           // at ft = 0..3
     bool has_50mm = false;
     std::vector<double> s50_c, s50_p, s50_xl, s50_xr, s50_fl, s50_fr;
     // DC levels at the summing node (mV): victim TX at '0' / '1', cursor or post at +15 alone
@@ -93,7 +99,9 @@ inline Params read_params(const std::string& path) {
     const std::map<std::string, int> count = {
         {"corner", 0},          {"vdd_v", 1},          {"ui_ps", 1},           {"dt_ps", 1},
         {"n_resp", 1},          {"s_c", -1},           {"s_p", -1},            {"s_xl", -1},
-        {"s_xr", -1},           {"s_fl", -1},          {"s_fr", -1},           {"y0_c_mv", 1},
+        {"s_xr", -1},           {"s_fl_0", -1},        {"s_fl_1", -1},         {"s_fl_2", -1},
+        {"s_fl_3", -1},         {"s_fr_0", -1},        {"s_fr_1", -1},         {"s_fr_2", -1},
+        {"s_fr_3", -1},         {"y0_c_mv", 1},
         {"y1_c_mv", 1},         {"y0_p_mv", 1},        {"y1_p_mv", 1},         {"yoff_mv", 1},
         {"pad_lo_mv", 1},       {"pad_hi_mv", 1},      {"vref_mv", 16},        {"g_c", 31},
         {"g_p", 31},            {"g_fl", 31},          {"g_fr", 31},           {"dly_ps", 16},
@@ -120,6 +128,9 @@ inline Params read_params(const std::string& path) {
         std::string key = detail::trim(line.substr(0, eq));
         std::string rest = detail::trim(line.substr(eq + 1));
         auto it = count.find(key);
+        if (key == "s_fl" || key == "s_fr")
+            throw Error(where + key + ": replaced by " + key + "_0.." + key + "_3 (the responses at "
+                        "each code of the FEXT trim ft)");
         if (it == count.end()) throw Error(where + "unknown key '" + key + "'");
         if (line_of.count(key))
             throw Error(where + "key '" + key + "' repeated (first on line " +
@@ -200,7 +211,10 @@ inline Params read_params(const std::string& path) {
                     " ps, less than 4 UI");
     P.s_c = list("s_c");   P.s_p = list("s_p");
     P.s_xl = list("s_xl"); P.s_xr = list("s_xr");
-    P.s_fl = list("s_fl"); P.s_fr = list("s_fr");
+    for (int f = 0; f < Params::kFt; ++f) {
+        P.s_fl[f] = list("s_fl_" + std::to_string(f));
+        P.s_fr[f] = list("s_fr_" + std::to_string(f));
+    }
     if (P.has_50mm) {
         P.s50_c = list("s50_c");   P.s50_p = list("s50_p");
         P.s50_xl = list("s50_xl"); P.s50_xr = list("s50_xr");

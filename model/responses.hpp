@@ -45,22 +45,42 @@ struct Step {
     double final_value() const { return s.back(); }
 };
 
-// The six responses of one channel (25 mm, or the 50 mm stretch channel).
+// The responses of one channel (25 mm, or the 50 mm stretch channel): the victim's cursor and
+// post paths, the FEXT through the victim's path, and the FEXT taps' paths at each code of the
+// FEXT trim ft (h_fl(ft), h_fr(ft)).
 struct Responses {
-    Step c, p, xl, xr, fl, fr;
+    Step c, p, xl, xr;
+    Step fl_ft[Params::kFt], fr_ft[Params::kFt];
+    const Step& fl(int ft) const { return fl_ft[ft_index(ft)]; }
+    const Step& fr(int ft) const { return fr_ft[ft_index(ft)]; }
+    static int ft_index(int ft) {
+        if (ft < 0 || ft >= Params::kFt) throw Error("FEXT trim ft = " + std::to_string(ft) + " out of 0..3");
+        return ft;
+    }
 };
 
 inline Responses responses_25mm(const Params& P) {
-    return {Step(P.s_c, P.dt_ps, P.ui_ps),  Step(P.s_p, P.dt_ps, P.ui_ps),
-            Step(P.s_xl, P.dt_ps, P.ui_ps), Step(P.s_xr, P.dt_ps, P.ui_ps),
-            Step(P.s_fl, P.dt_ps, P.ui_ps), Step(P.s_fr, P.dt_ps, P.ui_ps)};
+    Responses R;
+    R.c = Step(P.s_c, P.dt_ps, P.ui_ps);    R.p = Step(P.s_p, P.dt_ps, P.ui_ps);
+    R.xl = Step(P.s_xl, P.dt_ps, P.ui_ps);  R.xr = Step(P.s_xr, P.dt_ps, P.ui_ps);
+    for (int f = 0; f < Params::kFt; ++f) {
+        R.fl_ft[f] = Step(P.s_fl[f], P.dt_ps, P.ui_ps);
+        R.fr_ft[f] = Step(P.s_fr[f], P.dt_ps, P.ui_ps);
+    }
+    return R;
 }
 
+// the 50 mm channel's FEXT taps were taken at one ft: the same responses serve every ft
 inline Responses responses_50mm(const Params& P) {
     if (!P.has_50mm) throw Error(P.path + ": no 50 mm responses (s50_*) in this parameter file");
-    return {Step(P.s50_c, P.dt_ps, P.ui_ps),  Step(P.s50_p, P.dt_ps, P.ui_ps),
-            Step(P.s50_xl, P.dt_ps, P.ui_ps), Step(P.s50_xr, P.dt_ps, P.ui_ps),
-            Step(P.s50_fl, P.dt_ps, P.ui_ps), Step(P.s50_fr, P.dt_ps, P.ui_ps)};
+    Responses R;
+    R.c = Step(P.s50_c, P.dt_ps, P.ui_ps);    R.p = Step(P.s50_p, P.dt_ps, P.ui_ps);
+    R.xl = Step(P.s50_xl, P.dt_ps, P.ui_ps);  R.xr = Step(P.s50_xr, P.dt_ps, P.ui_ps);
+    for (int f = 0; f < Params::kFt; ++f) {
+        R.fl_ft[f] = Step(P.s50_fl, P.dt_ps, P.ui_ps);
+        R.fr_ft[f] = Step(P.s50_fr, P.dt_ps, P.ui_ps);
+    }
+    return R;
 }
 
 }  // namespace gw

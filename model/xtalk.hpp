@@ -131,6 +131,48 @@ inline int best_sampled_code(const LaneModel& lm, Codes k, const Surround& sur, 
     return bestc;
 }
 
+// The FEXT trim's reference (DR23): at each ft, both FEXT taps at their best codes at the
+// sampling phase (best_sampled_code), the FEXT left at the samples, rms over both sides:
+//     left(ft) = sqrt(rms_l(ft, best_l)^2 + rms_r(ft, best_r)^2)
+// and the ft of the least (the lower one on a tie).
+struct FtRefs {
+    double left_mv[Params::kFt] = {};
+    int best = 0;
+};
+
+inline FtRefs ft_refs(const LaneModel& lm, Codes k, const Surround& sur) {
+    FtRefs r;
+    for (int f = 0; f < Params::kFt; ++f) {
+        k.ft = f;
+        std::vector<double> rl, rr;
+        const int bl = best_sampled_code(lm, k, sur, 0, 0, 127, &rl);
+        const int br = best_sampled_code(lm, k, sur, 1, 0, 127, &rr);
+        const double a = sur.left ? rl[static_cast<size_t>(bl + 15)] : 0.0;
+        const double b = sur.right ? rr[static_cast<size_t>(br + 15)] : 0.0;
+        r.left_mv[f] = std::sqrt(a * a + b * b);
+        if (r.left_mv[f] < r.left_mv[r.best] - 1e-12) r.best = f;
+    }
+    return r;
+}
+
+// The bundle's: ft is shared, so its reference is the FEXT left at the samples over every lane,
+// each with its own codes and neighbours (lanes[i], surrounds[i]) and both taps at their best
+// codes at each ft: left(ft) = sqrt(mean over lanes of left_i(ft)^2).
+inline FtRefs ft_refs_bundle(const LaneModel& lm, const std::vector<Codes>& lanes,
+                             const std::vector<Surround>& surrounds) {
+    if (lanes.empty() || lanes.size() != surrounds.size()) throw Error("ft_refs_bundle: bad input");
+    FtRefs r;
+    for (size_t i = 0; i < lanes.size(); ++i) {
+        FtRefs li = ft_refs(lm, lanes[i], surrounds[i]);
+        for (int f = 0; f < Params::kFt; ++f) r.left_mv[f] += li.left_mv[f] * li.left_mv[f];
+    }
+    for (int f = 0; f < Params::kFt; ++f) {
+        r.left_mv[f] = std::sqrt(r.left_mv[f] / static_cast<double>(lanes.size()));
+        if (r.left_mv[f] < r.left_mv[r.best] - 1e-12) r.best = f;
+    }
+    return r;
+}
+
 struct SkewSweep {
     double worst_s_ps = 0;
     std::vector<double> s_ps, height_mv;

@@ -16,8 +16,19 @@
 // frozen cursor's dither left the level (a code either side of dLev) moves counts from one tail
 // to the other rather than into the sum. Each lane keeps the widest run of codes at its least count, streaming, and takes the
 // run's centre (lower middle).
-// tscale shortens the load search's adapt and count windows by 2^tscale (tests only); the cd
-// dwell is not scaled, as a shorter one would judge codes on fewer bits.
+// ft (the FEXT paths' corner trim, DR23, shared by the bundle; a higher ft is a faster path): one
+// walker moves it one code a word, as cd's. The FEXT trim search tries ft = 0..3 in turn: at each,
+// the cursor, post and FEXT loops (and dLev) adapt FT_ADAPT words (ft_adapt), so the FEXT taps
+// train on that ft's path, then, every loop frozen, the error slicer serves as an eye monitor: the
+// '1' samples beyond the threshold moved 1 ladder code below and above, then 2 below and above
+// (FT_SUB words each, the first LD_BLANK skipped: the load search's tail windows), summed over the
+// lanes that are locked and were not left out of the clock sweep. The tails' count is the '1'
+// level's mass outside +/-1 and +/-2 codes of dLev; the ft with the least (the tightest '1' level,
+// the FEXT best cancelled at the sampling phase) is kept (the lower ft on a tie), and ft walks
+// there; the FEXT step then retrains the taps on it.
+// tscale shortens the load search's and the FEXT trim search's adapt and count windows by
+// 2^tscale (tests only); the cd dwell is not scaled, as a shorter one would judge codes on fewer
+// bits.
 module dsearch #(
   parameter int NL       = 16,
   parameter int N_CD     = 32,
@@ -25,7 +36,10 @@ module dsearch #(
   parameter int BLANK    = 32,
   parameter int LD_ADAPT = 4096,
   parameter int LD_SUB   = 512,
-  parameter int LD_BLANK = 8
+  parameter int LD_BLANK = 8,
+  parameter int FT_ADAPT = 6144,
+  parameter int FT_SUB   = 512,
+  parameter logic [1:0] FT_INIT = 2'd2   // ft after reset and until the search
 ) (
   input  logic            clk,
   input  logic            rst_n,
@@ -38,6 +52,9 @@ module dsearch #(
   input  logic [4:0]      cd_man,
   input  logic            ld_load,
   input  logic [NL*4-1:0] ld_in,
+  input  logic [1:0]      ft_man,       // ft in manual mode (walked one code a word)
+  input  logic            ft_start,
+  input  logic [NL-1:0]   locked,       // lanes counted in the FEXT trim search (with ~excl)
   output logic [4:0]      cd,
   output logic [NL*4-1:0] ld,
   output logic            sweep_done,   // one cycle, cd at its new place
@@ -47,6 +64,9 @@ module dsearch #(
   output logic [5:0]      win_width,
   output logic            ld_done,      // one cycle
   output logic            ld_adapt,     // the loops adapt (load search)
+  output logic [1:0]      ft,
+  output logic            ft_done,      // one cycle, ft at the chosen code
+  output logic            ft_adapt,     // the loops adapt (FEXT trim search)
   output logic signed [2:0] t_off       // threshold moved for the tail counts
 );
   // ---------------------------------------------------------------- cd walker
@@ -257,13 +277,135 @@ module dsearch #(
     for (int i = 0; i < NL; i++) ld[4*i +: 4] = ld_q[i];
   assign ld_done  = lddone_q;
   assign ld_adapt = (ls_q == LD_ADAPTING);
-  // tail windows: the threshold 1 code below, 1 above, 2 below, 2 above the '1's' level
+
+  // ---------------------------------------------------------------- ft walker
+  logic [1:0] ft_q, ftgt_q;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)               ft_q <= FT_INIT;
+    else if (ftgt_q > ft_q)   ft_q <= ft_q + 2'd1;
+    else if (ftgt_q < ft_q)   ft_q <= ft_q - 2'd1;
+  assign ft = ft_q;
+
+  // ---------------------------------------------------------------- FEXT trim search
+  typedef enum logic [2:0] {FS_IDLE, FS_WALK, FS_ADAPTING, FS_COUNTING, FS_DRAIN, FS_COMMIT,
+                            FS_WALKB} fs_t;
+  fs_t         fs_q;
+  logic [1:0]  fk_q, fbest_q, fsub_q;
+  logic [12:0] fc_q;
+  logic        fcnt_on_q, ftdone_q;
+  logic [19:0] fsum_q, fbsum_q;             // this ft's tail count, the least so far
+  // the lanes' counts this word, summed in two registered stages (groups of four, then the
+  // groups), so that no path holds more than two adders
+  localparam int NG = (NL + 3) / 4;
+  logic [NL-1:0]   fuse;
+  logic [6*NG-1:0] fgrp_q;
+  logic [7:0]      fword_q;
+  assign fuse = locked & ~excl_q;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      fgrp_q <= '0; fword_q <= '0;
+    end else begin
+      for (int g = 0; g < NG; g++) begin
+        logic [5:0] acc;
+        acc = '0;
+        for (int q = 0; q < 4; q++)
+          if (4 * g + q < NL)
+            if (fuse[4*g+q] && fcnt_on_q) acc = acc + {2'b00, miss[4*(4*g+q) +: 4]};
+        fgrp_q[6*g +: 6] <= acc;
+      end
+      begin
+        logic [7:0] tot;
+        tot = '0;
+        for (int g = 0; g < NG; g++) tot = tot + {2'b00, fgrp_q[6*g +: 6]};
+        fword_q <= tot;
+      end
+    end
+
+  logic [12:0] fadapt_end_q, fsub_end_q, fsub_s;
+  assign fsub_s = 13'(FT_SUB) >> tscale;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      fadapt_end_q <= 13'(FT_ADAPT - 1);
+      fsub_end_q   <= 13'(FT_SUB - 1);
+    end else begin
+      fadapt_end_q <= (13'(FT_ADAPT) >> tscale) - 13'd1;
+      fsub_end_q   <= ((fsub_s < 13'(2 * LD_BLANK)) ? 13'(2 * LD_BLANK) : fsub_s) - 13'd1;
+    end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      fs_q <= FS_IDLE; fk_q <= '0; fbest_q <= FT_INIT; fsub_q <= '0; fc_q <= '0;
+      fcnt_on_q <= 1'b0; ftdone_q <= 1'b0; fsum_q <= '0; fbsum_q <= '0; ftgt_q <= FT_INIT;
+    end else begin
+      ftdone_q <= 1'b0;
+      if (manual) begin
+        fs_q <= FS_IDLE; fcnt_on_q <= 1'b0;
+        ftgt_q <= ft_man;
+      end else begin
+        case (fs_q)
+          FS_IDLE: if (ft_start) begin
+            fk_q <= '0; ftgt_q <= '0; fs_q <= FS_WALK;
+          end
+          FS_WALK: if (ft_q == fk_q) begin
+            fc_q <= '0; fs_q <= FS_ADAPTING;
+          end
+          FS_ADAPTING: begin
+            if (fc_q >= fadapt_end_q) begin
+              fc_q <= '0; fsub_q <= '0; fsum_q <= '0; fcnt_on_q <= 1'b0; fs_q <= FS_COUNTING;
+            end else fc_q <= fc_q + 13'd1;
+          end
+          FS_COUNTING: begin
+            fsum_q <= fsum_q + {12'd0, fword_q};
+            if (fc_q == 13'(LD_BLANK - 1)) fcnt_on_q <= 1'b1;
+            if (fc_q >= fsub_end_q) begin
+              fc_q <= '0;
+              fcnt_on_q <= 1'b0;
+              if (fsub_q != 2'd3) fsub_q <= fsub_q + 2'd1;
+              else fs_q <= FS_DRAIN;
+            end else fc_q <= fc_q + 13'd1;
+          end
+          FS_DRAIN: begin                   // the last words' counts leave the two stages
+            fsum_q <= fsum_q + {12'd0, fword_q};
+            fc_q <= fc_q + 13'd1;
+            if (fc_q == 13'd3) fs_q <= FS_COMMIT;
+          end
+          FS_COMMIT: begin
+            if (fk_q == '0 || fsum_q < fbsum_q) begin fbsum_q <= fsum_q; fbest_q <= fk_q; end
+            if (fk_q != 2'd3) begin
+              fk_q <= fk_q + 2'd1; ftgt_q <= fk_q + 2'd1; fs_q <= FS_WALK;
+            end else begin
+              fs_q <= FS_WALKB;
+            end
+          end
+          FS_WALKB: begin
+            ftgt_q <= fbest_q;
+            if (ft_q == fbest_q && ftgt_q == fbest_q) begin
+              ftdone_q <= 1'b1; fs_q <= FS_IDLE;
+            end
+          end
+          default: fs_q <= FS_IDLE;
+        endcase
+      end
+    end
+  assign ft_done  = ftdone_q;
+  assign ft_adapt = (fs_q == FS_ADAPTING);
+
+  // tail windows: the threshold 1 code below, 1 above, 2 below, 2 above the '1's' level (load
+  // search, FEXT trim search; never both at once)
   always_comb
-    case ({ls_q == LD_COUNTING, sub_q})
-      3'b100:  t_off = -3'sd1;
-      3'b101:  t_off =  3'sd1;
-      3'b110:  t_off = -3'sd2;
-      3'b111:  t_off =  3'sd2;
-      default: t_off =  3'sd0;
-    endcase
+    if (ls_q == LD_COUNTING)
+      case (sub_q)
+        2'd0:    t_off = -3'sd1;
+        2'd1:    t_off =  3'sd1;
+        2'd2:    t_off = -3'sd2;
+        default: t_off =  3'sd2;
+      endcase
+    else if (fs_q == FS_COUNTING)
+      case (fsub_q)
+        2'd0:    t_off = -3'sd1;
+        2'd1:    t_off =  3'sd1;
+        2'd2:    t_off = -3'sd2;
+        default: t_off =  3'sd2;
+      endcase
+    else t_off = 3'sd0;
 endmodule

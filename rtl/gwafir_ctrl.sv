@@ -5,11 +5,11 @@
 // bits and locks; lane 0 has no left neighbour and lane NL-1 no right (those taps hold 0, DR8).
 // Every output comes straight from a register: codes from the loops' and searches' registers,
 // flags from the sequencer's, es from its own register below. After reset: c, p, fl, fr, ld = 0,
-// t = 16, vr = 8, cd = 16, es = 0, every lane unlocked, flags 0, state RESET; training then starts
+// t = 16, vr = 8, cd = 16, ft = 2, es = 0, every lane unlocked, flags 0, state RESET; training then starts
 // by itself (regs: CTRL.hold keeps it waiting). The register map is in regs.sv.
 module gwafir_ctrl #(
   parameter int NL         = 16,
-  parameter int REACH_TAPS = 7       // FEXT taps passing the reach probe that raise fext_reach (rtl/reach_probe.sv)
+  parameter int REACH_TAPS = 4       // FEXT taps passing the reach probe that raise fext_reach (rtl/reach_probe.sv)
 ) (
   input  logic            clk125,    // word clock (clk_buf's ck125)
   input  logic            clk250,    // the demux's word clock; only the 8:16 input register uses it
@@ -26,6 +26,7 @@ module gwafir_ctrl #(
   output logic [NL-1:0]   es,        // error slicer's inputs reversed ('0' test)
   output logic [NL*4-1:0] vr,        // vref trim, 8 = untrimmed
   output logic [4:0]      cd,        // clock delay, shared by the bundle; moves at most one code a word
+  output logic [1:0]      ft,        // FEXT paths' corner trim, shared by the bundle (higher: faster); one code a word
   output logic [NL-1:0]   unlocked,  // lanes whose PRBS7 checker is not locked (flagged by number)
   output logic            fext_reach, no_eye, timeout, done, fail,
   output logic [3:0]      state      // sequencer state (RESET, CLK_SWEEP, LEVEL, LOAD_SEARCH, FEXT, FINAL, CHECK, DONE, FAIL)
@@ -57,6 +58,7 @@ module gwafir_ctrl #(
   logic            restart, hold, manual;
   logic [2:0]      tscale;
   logic [4:0]      t_init, cd_man;
+  logic [1:0]      ft_man;
   logic [3:0]      vr_init;
   logic [NL*5-1:0] ov_c, ov_p, ov_fl, ov_fr, ov_t;
   logic [NL*4-1:0] ov_ld, ov_vr;
@@ -73,6 +75,7 @@ module gwafir_ctrl #(
   logic            probe;
   logic [4:0]      c_init;
   logic            sweep_done, sweep_no_eye, ld_done, ld_adapt;
+  logic            ft_start, ft_done, ft_adapt;
   logic [NL-1:0]   excl;
   logic signed [2:0] t_off;
   logic [4:0]      win_centre;
@@ -112,9 +115,11 @@ module gwafir_ctrl #(
     .sweep_start(sweep_start), .ld_start(ld_start),
     .manual(manual), .cd_man(cd_man), .ld_load(lane_load),
     .ld_in(manual ? ov_ld : {NL{LD_INIT}}),
+    .ft_man(ft_man), .ft_start(ft_start), .locked(locked),
     .cd(cd), .ld(ld), .sweep_done(sweep_done), .no_eye(sweep_no_eye), .excl(excl),
     .win_centre(win_centre), .win_width(win_width),
-    .ld_done(ld_done), .ld_adapt(ld_adapt), .t_off(t_off));
+    .ld_done(ld_done), .ld_adapt(ld_adapt), .ft(ft), .ft_done(ft_done), .ft_adapt(ft_adapt),
+    .t_off(t_off));
 
   // fext_reach: the bundle's count of FEXT taps that pass the reach probe (rtl/reach_probe.sv),
   // registered, against REACH_TAPS: coupling beyond reach biases the taps of every lane whose
@@ -152,8 +157,8 @@ module gwafir_ctrl #(
     .clk(clk125), .rst_n(rst125_n), .restart(restart), .hold(hold), .manual(manual),
     .tscale(tscale), .locked(locked), .bad(bad), .t_rest(t_rest), .vr_rest(vr_rest), .pinned(pinned),
     .reach(reach_q), .sweep_done(sweep_done), .sweep_no_eye(sweep_no_eye),
-    .excl(excl), .ld_done(ld_done), .ld_adapt(ld_adapt),
-    .sweep_start(sweep_start), .ld_start(ld_start), .load(seq_load), .c_init(c_init),
+    .excl(excl), .ld_done(ld_done), .ld_adapt(ld_adapt), .ft_done(ft_done), .ft_adapt(ft_adapt),
+    .sweep_start(sweep_start), .ld_start(ld_start), .ft_start(ft_start), .load(seq_load), .c_init(c_init),
     .en_c(en_c), .en_p(en_p), .en_f(en_f), .en_t(en_t), .en_vr(en_vr), .f_hold(f_hold), .probe(probe), .vr_fix(vr_fix),
     .es(seq_es), .clr(clr),
     .state(state), .done(done), .fail(fail), .timeout(timeout), .no_eye(no_eye),
@@ -170,11 +175,11 @@ module gwafir_ctrl #(
     .clk(clk125), .rst_n(rst125_n), .we(reg_we), .addr(reg_addr), .wdata(reg_wdata),
     .rdata(reg_rdata),
     .restart(restart), .hold(hold), .manual(manual), .tscale(tscale), .t_init(t_init),
-    .vr_init(vr_init), .cd_man(cd_man),
+    .vr_init(vr_init), .cd_man(cd_man), .ft_man(ft_man),
     .ov_c(ov_c), .ov_p(ov_p), .ov_fl(ov_fl), .ov_fr(ov_fr), .ov_t(ov_t), .ov_ld(ov_ld),
     .ov_vr(ov_vr), .ov_es(ov_es),
     .c(c), .p(p), .fl(fl), .fr(fr), .t(t), .ld(ld), .vr(vr), .es(es), .locked(locked),
-    .errcnt(errcnt), .cd(cd), .state(state), .done(done), .fail(fail), .timeout(timeout),
+    .errcnt(errcnt), .cd(cd), .ft(ft), .state(state), .done(done), .fail(fail), .timeout(timeout),
     .no_eye(no_eye), .fext_reach(fext_reach), .unlocked(unlocked), .excl(excl),
     .win_centre(win_centre), .win_width(win_width),
     .reach_l(reach_l), .reach_r(reach_r), .reach_und(rund_l | rund_r));

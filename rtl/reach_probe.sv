@@ -57,6 +57,7 @@ module reach_probe #(
   parameter int N_UPD    = 1024,  // updates in each window
   parameter int BIAS_NUM = 11,    // biased: outward >= BIAS_NUM/BIAS_DEN of N_UPD at the rail
   parameter int BIAS_DEN = 16,
+  parameter int LEV_DIV  = 16,    // leverage: o_B >= o_A + N_UPD/LEV_DIV
   parameter int BLANK    = 4      // words skipped after the tap moves (pipeline: slicer, A, B)
 ) (
   input  logic       clk,
@@ -138,10 +139,10 @@ module reach_probe #(
             end
           end
           P_CMP: begin
-            // biased at the rail, and no fewer pushes towards it from code 0 (the windows'
-            // lengths differ by less than one word's updates, at most 8 of N_UPD)
+            // biased at the rail, and at least N_UPD/LEV_DIV more pushes towards it from code 0
+            // (the windows' lengths differ by less than one word's updates, at most 8 of N_UPD)
             flag_q <= ((QW'(o1_q) * QW'(BIAS_DEN)) >= (QW'(n1_q) * QW'(BIAS_NUM))) &&
-                      (o_q >= o1_q);
+                      (o_q >= o1_q + CW'(N_UPD / LEV_DIV));
             st_q <= P_END;
           end
           default: ;                    // P_IDLE, P_END: the result holds

@@ -17,10 +17,12 @@
 //                      [11:8] vr at the start of training (reset 8, the untrimmed divider)
 //   0x02 STATUS    R   [3:0] state (0 RESET, 1 CLK_SWEEP, 2 LEVEL, 3 LOAD_SEARCH, 4 FEXT, 5 FINAL,
 //                      6 CHECK, 7 DONE, 8 FAIL), [4] done, [5] fail, [6] timeout, [7] no_eye,
-//                      [8] fext_reach, [15:11] cd
+//                      [8] fext_reach, [10:9] ft, [15:11] cd
 //   0x03 UNLOCKED  R   [NL-1:0] lanes whose checker is not locked (frozen in FAIL)
 //   0x04 WINDOW    R   last clock sweep: [4:0] centre, [10:5] width in codes
 //   0x05 CD_MAN    RW  [4:0] cd in manual mode (cd walks there one code a word; reset 16)
+//                      [9:8] ft in manual mode (ft walks there one code a word; reset 2); setting
+//                      CTRL.manual copies the live cd and ft here
 //   0x06 EXCL      R   [NL-1:0] lanes left out of the last clock sweep (no passing code)
 //   0x07 REACH_L   R   [NL-1:0] lanes whose left FEXT tap the last reach probe found beyond reach
 //   0x08 REACH_R   R   [NL-1:0] the same for the right taps (fext_reach = any of them, at FINAL's end)
@@ -47,6 +49,7 @@ module regs #(parameter int NL = 16) (
   output logic [4:0]      t_init,
   output logic [3:0]      vr_init,
   output logic [4:0]      cd_man,
+  output logic [1:0]      ft_man,
   output logic [NL*5-1:0] ov_c, ov_p, ov_fl, ov_fr, ov_t,
   output logic [NL*4-1:0] ov_ld, ov_vr,
   output logic [NL-1:0]   ov_es,
@@ -57,6 +60,7 @@ module regs #(parameter int NL = 16) (
   input  logic [NL-1:0]   locked,
   input  logic [NL*16-1:0] errcnt,
   input  logic [4:0]      cd,
+  input  logic [1:0]      ft,
   input  logic [3:0]      state,
   input  logic            done, fail, timeout, no_eye, fext_reach,
   input  logic [NL-1:0]   unlocked,
@@ -68,6 +72,7 @@ module regs #(parameter int NL = 16) (
   logic        restart_q, hold_q, manual_q;
   logic [2:0]  tscale_q;
   logic [4:0]  t_init_q, cd_man_q;
+  logic [1:0]  ft_man_q;
   logic [3:0]  vr_init_q;
   logic [NL*5-1:0] oc_q, op_q, ofl_q, ofr_q, ot_q;
   logic [NL*4-1:0] old_q, ovr_q;
@@ -100,7 +105,7 @@ module regs #(parameter int NL = 16) (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       restart_q <= 1'b0; hold_q <= 1'b0; manual_q <= 1'b0; tscale_q <= '0;
-      t_init_q <= 5'd16; vr_init_q <= 4'd8; cd_man_q <= 5'd16;
+      t_init_q <= 5'd16; vr_init_q <= 4'd8; cd_man_q <= 5'd16; ft_man_q <= 2'd2;
       oc_q <= '0; op_q <= '0; ofl_q <= '0; ofr_q <= '0; ot_q <= {NL{5'd16}};
       old_q <= '0; ovr_q <= {NL{4'd8}}; oes_q <= '0;
     end else begin
@@ -111,10 +116,10 @@ module regs #(parameter int NL = 16) (
       if (we_q && addr_q == 8'h01) begin
         t_init_q <= wdata_q[4:0]; vr_init_q <= wdata_q[11:8];
       end
-      if (we_q && addr_q == 8'h05) cd_man_q <= wdata_q[4:0];
+      if (we_q && addr_q == 8'h05) begin cd_man_q <= wdata_q[4:0]; ft_man_q <= wdata_q[9:8]; end
       if (enter_manual) begin
         oc_q <= c; op_q <= p; ofl_q <= fl; ofr_q <= fr; ot_q <= t;
-        old_q <= ld; ovr_q <= vr; oes_q <= es; cd_man_q <= cd;
+        old_q <= ld; ovr_q <= vr; oes_q <= es; cd_man_q <= cd; ft_man_q <= ft;
       end else if (we_q && lane_a && int'(lane_i) < NL) begin
         case (lane_r)
           2'd0: begin oc_q[5*lane_i +: 5] <= wdata_q[4:0]; op_q[5*lane_i +: 5] <= wdata_q[9:5]; end
@@ -144,10 +149,10 @@ module regs #(parameter int NL = 16) (
     end else case (addr_q)
       8'h00: rd = {9'd0, tscale_q, 1'b0, manual_q, hold_q, 1'b0};
       8'h01: rd = {4'd0, vr_init_q, 3'd0, t_init_q};
-      8'h02: rd = {cd, 2'd0, fext_reach, no_eye, timeout, fail, done, state};
+      8'h02: rd = {cd, ft, fext_reach, no_eye, timeout, fail, done, state};
       8'h03: rd = 16'(unlocked);
       8'h04: rd = {5'd0, win_width, win_centre};
-      8'h05: rd = {11'd0, cd_man_q};
+      8'h05: rd = {6'd0, ft_man_q, 3'd0, cd_man_q};
       8'h06: rd = 16'(excl);
       8'h07: rd = 16'(reach_l);
       8'h08: rd = 16'(reach_r);
@@ -168,6 +173,7 @@ module regs #(parameter int NL = 16) (
   assign t_init  = t_init_q;
   assign vr_init = vr_init_q;
   assign cd_man  = cd_man_q;
+  assign ft_man  = ft_man_q;
   assign ov_c = oc_q;  assign ov_p = op_q;  assign ov_fl = ofl_q; assign ov_fr = ofr_q;
   assign ov_t = ot_q;  assign ov_ld = old_q; assign ov_vr = ovr_q; assign ov_es = oes_q;
 endmodule

@@ -1,5 +1,5 @@
 // seq: the training sequencer of the bundle (architecture sect. 4). Each step has a time-out in
-// clk125 words; the sum of them, about 185,000 words, stays inside the 262,144 allowed.
+// clk125 words; the sum of them, about 231,000 words, stays inside the 262,144 allowed.
 //   RESET       T_RESET words: codes at their start values (c = C_INIT, p = fl = fr = 0,
 //               t = t_init, vr = vr_init, ld = LD_INIT, es = 0); the checkers acquire.
 //   CLK_SWEEP   dsearch sweeps cd over 32 codes x 256 words and centres it; no eye -> FAIL.
@@ -16,8 +16,11 @@
 //               In LOAD_SEARCH, once the blank has drained LEVEL's last steps, vr takes its mean
 //               over the last mean window (vr_fix).
 //   LOAD_SEARCH dsearch tries ld = 0..15 (16 x 6,144 words), c and p adapting in its windows.
-//   FEXT        c, p, fl, fr adapt for T_FEXT words at the sampling phase the sweep chose; dLev
-//               keeps following c, so that c stays in its band as p and the FEXT taps move it.
+//   FEXT        first the FEXT trim search (dsearch: ft = 0..3, the loops adapting at each, then
+//               the '1' level's tails counted; T_FTS words at most, else FAIL with time-out), then
+//               c, p, fl, fr adapt for T_FEXT words at the sampling phase the sweep chose and the
+//               ft the search kept; dLev keeps following c, so that c stays in its band as p and
+//               the FEXT taps move it.
 //   FINAL       a second sweep on the trained codes re-centres cd (8,192 words), then c, p, fl, fr
 //               and dLev adapt T_FINAL words at that final phase; then, every loop frozen, the
 //               reach probe (T_PROBE words, rtl/reach_probe.sv) counts each FEXT tap at its rail
@@ -40,6 +43,7 @@ module seq #(
   parameter int T_LEVEL     = 32768,
   parameter int LEVEL_MIN   = 4096,
   parameter int T_LOAD      = 16 * 6144 + 64,
+  parameter int T_FTS       = 4 * (6144 + 4 * 512 + 8) + 64,  // the FEXT trim search and its walks
   parameter int T_FEXT      = 16384,
   parameter int T_FINAL     = 16384,
   parameter int T_PROBE     = 9216,           // two windows of 1,024 updates at ~0.25 a word, +12%
@@ -67,8 +71,11 @@ module seq #(
   input  logic [NL-1:0] excl,
   input  logic          ld_done,
   input  logic          ld_adapt,
+  input  logic          ft_done,
+  input  logic          ft_adapt,
   output logic          sweep_start,
   output logic          ld_start,
+  output logic          ft_start,
   output logic          load,         // lanes take their start codes
   output logic [4:0]    c_init,
   output logic          en_c, en_p, en_f, en_t, en_vr,
@@ -94,7 +101,8 @@ module seq #(
   logic [1:0]  sub_q;               // FINAL: 0 sweeping, 1 adapting, 2 the reach probe
   logic        es_q;
   logic [5:0]  ph_q;                // words into this es half
-  logic        swst_q, ldst_q, clr_q, vfix_q;
+  logic        swst_q, ldst_q, ftst_q, clr_q, vfix_q;
+  logic        fsub_q;              // FEXT: 0 the trim search, 1 adapting at the kept ft
   logic        to_q, ne_q, fr_q;
   logic [NL-1:0] unl_q;
   logic        done_q, fail_q;     // the state's flags, a word after it, from registers
@@ -133,12 +141,12 @@ module seq #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       st_q <= RESET; cnt_q <= '0; ok_q <= '0; sub_q <= 2'd0; es_q <= 1'b0; ph_q <= '0;
-      swst_q <= 1'b0; ldst_q <= 1'b0; clr_q <= 1'b0; vfix_q <= 1'b0;
+      swst_q <= 1'b0; ldst_q <= 1'b0; ftst_q <= 1'b0; fsub_q <= 1'b0; clr_q <= 1'b0; vfix_q <= 1'b0;
       to_q <= 1'b0; ne_q <= 1'b0; fr_q <= 1'b0; unl_q <= '1;
       done_q <= 1'b0; fail_q <= 1'b0;
     end else if (restart) begin
       st_q <= RESET; cnt_q <= '0; ok_q <= '0; sub_q <= 2'd0; es_q <= 1'b0; ph_q <= '0;
-      swst_q <= 1'b0; ldst_q <= 1'b0; clr_q <= 1'b0; vfix_q <= 1'b0;
+      swst_q <= 1'b0; ldst_q <= 1'b0; ftst_q <= 1'b0; fsub_q <= 1'b0; clr_q <= 1'b0; vfix_q <= 1'b0;
       to_q <= 1'b0; ne_q <= 1'b0; fr_q <= 1'b0; unl_q <= '1;
       done_q <= 1'b0; fail_q <= 1'b0;
     end else if (!manual) begin
@@ -146,6 +154,7 @@ module seq #(
       fail_q <= (st_q == FAIL);
       swst_q <= 1'b0;
       ldst_q <= 1'b0;
+      ftst_q <= 1'b0;
       clr_q  <= 1'b0;
       vfix_q <= 1'b0;
       if (st_q != FAIL) unl_q <= ~locked;      // FAIL keeps the lanes that caused it
@@ -183,13 +192,19 @@ module seq #(
           // after the blank the '0' test's last steps have drained: vr takes its window mean
           if (cnt_q == 17'(ES_BLANK)) begin ldst_q <= 1'b1; vfix_q <= 1'b1; end
           if (ld_done) begin
-            st_q <= FEXT; cnt_q <= '0;
+            st_q <= FEXT; cnt_q <= '0; fsub_q <= 1'b0; ftst_q <= 1'b1;
           end else if (cnt_q >= 17'(T_LOAD)) begin
             to_q <= 1'b1; st_q <= FAIL;
           end
         end
         FEXT: begin
-          if (cnt_q >= t_fext) begin
+          if (!fsub_q) begin
+            if (ft_done) begin
+              fsub_q <= 1'b1; cnt_q <= '0;
+            end else if (cnt_q >= 17'(T_FTS)) begin
+              to_q <= 1'b1; st_q <= FAIL;
+            end
+          end else if (cnt_q >= t_fext) begin
             st_q <= FINAL; cnt_q <= '0; sub_q <= 2'd0; swst_q <= 1'b1;
           end
         end
@@ -238,7 +253,10 @@ module seq #(
         e_vr =  es_q && (ph_q >= 6'(ES_BLANK));
       end
       LOAD_SEARCH: begin e_c = ld_adapt; e_p = ld_adapt; end
-      FEXT:  begin e_c = !blank; e_p = !blank; e_f = !blank; e_t = !blank; end
+      FEXT:  begin
+        e_c = fsub_q ? !blank : ft_adapt;
+        e_p = e_c; e_f = e_c; e_t = e_c;
+      end
       FINAL: begin e_c = (sub_q == 2'd1) && !blank; e_p = e_c; e_f = e_c; e_t = e_c; end
       default: ;
     endcase
@@ -263,6 +281,7 @@ module seq #(
 
   assign sweep_start = swst_q;
   assign ld_start    = ldst_q;
+  assign ft_start    = ftst_q;
   assign load        = load_q;
   assign c_init      = 5'(C_INIT);
   assign es          = es_q;

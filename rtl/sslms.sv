@@ -39,7 +39,11 @@
 // vr's SS-LMS equilibrium likewise wanders where the '0' levels leave a gap, and the cursor,
 // adapted in the other half of each es period, follows it (one vr code moves both levels): at
 // LEVEL's end (vr_fix) vr takes its mean over the last mean window (sampled on the '1'-test
-// words, while it holds), the middle of its wander, rather than wherever the wander stood.
+// words, while it holds), the middle of its wander, rather than wherever the wander stood. The
+// cursor likewise dithers a code about its median, and with a ladder step of 1.9 cursor codes the
+// dither can sit half a code outside the band while its mean is inside (hysteresis, below): at
+// FINAL's end (the reach probe's first word, every loop frozen from there on) c takes its mean
+// over the last mean window, so CHECK and the lane run on the middle of its dither.
 // Rest and range, for the sequencer: the SS-LMS equilibrium is a median, which wanders a code or
 // two where the sampled levels leave a gap (ISI not yet cancelled), so t is at rest when it moved
 // at most once over the last two mean windows and vr when it is within one code of where it stood
@@ -235,6 +239,8 @@ module sslms #(
   logic [MEAN_LOG2+3:0] vsum_q, vfin_q;  // sum of vr over the mean window
   logic [3:0]  vavg_q;            // vr's mean over the last window, rounded
   logic        vavg_ok_q;         // a window has closed since the load
+  logic [3:0]  cavg_q;            // c's mean over the last window, rounded (c >= C_MIN > 0)
+  logic        probe_d_q;         // probe a word ago: its first word takes c's mean
   logic        vrest_q;           // vr moved by at most one code over the last window
 
   // the ladder code with the load search's offset, held in 0..31
@@ -251,6 +257,13 @@ module sslms #(
   function automatic logic [3:0] vround(input logic [MEAN_LOG2+3:0] v);
     logic [MEAN_LOG2+4:0] r;           // the carry and the fraction are dropped
     r = {1'b0, v} + (MEAN_LOG2+5)'(1 << (MEAN_LOG2 - 1));
+    return r[MEAN_LOG2+3:MEAN_LOG2];
+  endfunction
+  /* verilator lint_on UNUSEDSIGNAL */
+  /* verilator lint_off UNUSEDSIGNAL */
+  function automatic logic [3:0] cround(input logic [MEAN_LOG2+4:0] v);
+    logic [MEAN_LOG2+5:0] r;           // the carry and the fraction are dropped
+    r = {1'b0, v} + (MEAN_LOG2+6)'(1 << (MEAN_LOG2 - 1));
     return r[MEAN_LOG2+3:MEAN_LOG2];
   endfunction
   /* verilator lint_on UNUSEDSIGNAL */
@@ -275,6 +288,7 @@ module sslms #(
       tlup_q <= 1'b0; tldn_q <= 1'b0;
       vmark_q <= 4'd8; vrest_q <= 1'b0;
       vsum_q <= '0; vfin_q <= '0; vavg_q <= 4'd8; vavg_ok_q <= 1'b0;
+      cavg_q <= 4'd13; probe_d_q <= 1'b0;
     end else if (load) begin
       c_q <= c_ld; p_q <= p_ld; t_q <= t_ld; vr_q <= vr_ld; tout_q <= t_ld;
       fl_q <= HAS_L ? fl_ld : 5'd0;
@@ -284,9 +298,12 @@ module sslms #(
       tlup_q <= 1'b0; tldn_q <= 1'b0;
       vmark_q <= vr_ld; vrest_q <= 1'b0;
       vsum_q <= '0; vfin_q <= '0; vavg_q <= vr_ld; vavg_ok_q <= 1'b0;
+      cavg_q <= c_ld[3:0]; probe_d_q <= 1'b0;
     end else begin
       tout_q <= t_moved;
-      c_q <= smv(c_q, stc_q, 6'(C_MIN), 6'sd15);
+      probe_d_q <= probe;
+      if (probe && !probe_d_q && vavg_ok_q) c_q <= {1'b0, cavg_q};   // FINAL's end: c's mean
+      else c_q <= smv(c_q, stc_q, 6'(C_MIN), 6'sd15);
       p_q <= smv(p_q, stp_q, -6'sd15, 6'sd15);
 
       // FEXT taps: adapt while the aggressor is locked, else hold 0; kept through a sweep
@@ -333,6 +350,7 @@ module sslms #(
       if (mend_q) begin
         vavg_q    <= vround(vfin_q);
         vavg_ok_q <= 1'b1;
+        cavg_q    <= cround(mfin_q);
         tup_q <= (mfin_q < (tldn_q ? BLO_REV : BLO));
         tdn_q <= (mfin_q > (tlup_q ? BHI_REV : BHI));
       end

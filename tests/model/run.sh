@@ -47,17 +47,19 @@ refused() {
 # gen_params FILE [VAR=VALUE ...]: a parameter file, 5 ps grid, 4 UI of response (400 points).
 #   s_c: A (mV) rising linearly over 100 ps from TD, plus POST more from TD + 500 (a post-cursor)
 #   s_p: PA rising over 100 ps from TD + 500 (taken at ld_ref = 8)
-#   s_x*: XA * exp(-((t - XT)/XW)^2) (FEXT bump, XW 60), s_f*: FA * exp(-((t - FT)/60)^2)
+#   s_x*: XA * exp(-((t - XT)/XW)^2) (FEXT bump, XW 60), s_f*_k: FA * exp(-((t - FT - FSH (k - 2))/60)^2)
+#   at FEXT trim ft = k (FSH 0: the four alike; ft 2, the reset value, at FT)
 #   levels: y0_c = -A/2 + YS, y1_c = +A/2 + YS (YS 0), yoff 0; vref 11 mV a trim code, rising; g tables linear (k/15); ladder 10 mV a code;
 #   clk(cd) = CLK0 + 25 cd (CLK0 300); ckb = CKB; aperture 0; sigma SIG
 gen_params() {
     local f=$1; shift
     awk -v A=200 -v TD=300 -v POST=0 -v PA=0 -v XA=-25 -v XT=300 -v FA=50 -v FT=300 -v CKB=500 \
-        -v SIG=0 -v D9=509 -v XW=60 -v CLK0=300 -v YS=0 "$@" 'BEGIN {
+        -v SIG=0 -v D9=509 -v XW=60 -v CLK0=300 -v YS=0 -v FSH=0 "$@" 'BEGIN {
         n = 400; dt = 5
         print "# test parameters written by tests/model/run.sh (ideal shapes, not a corner)"
         print "corner = tt"; print "vdd_v = 1.8"; print "ui_ps = 500"; print "dt_ps = 5"; print "n_resp = " n
-        line("s_c", 0); line("s_p", 1); line("s_xl", 2); line("s_xr", 2); line("s_fl", 3); line("s_fr", 3)
+        line("s_c", 0); line("s_p", 1); line("s_xl", 2); line("s_xr", 2)
+        for (f = 0; f < 4; f++) { line("s_fl_" f, 3, f); line("s_fr_" f, 3, f) }
         print "y0_c_mv = " (-A / 2 + YS); print "y1_c_mv = " (A / 2 + YS)
         print "y0_p_mv = -50"; print "y1_p_mv = 50"; print "yoff_mv = 0"
         print "pad_lo_mv = 1060"; print "pad_hi_mv = 1800"
@@ -72,23 +74,23 @@ gen_params() {
         print "slicer_aperture_ps = 0"; print "slicer_sigma_mv = " SIG
     }
     function ramp(t, t0) { x = (t - t0) / 100; return x < 0 ? 0 : (x > 1 ? 1 : x) }
-    function line(name, kind,   s, k, t, v) {
+    function line(name, kind, ft,   s, k, t, v) {
         s = name " ="
         for (k = 0; k < n; k++) {
             t = k * dt
             if (kind == 0) v = A * ramp(t, TD) + POST * ramp(t, TD + 500)
             else if (kind == 1) v = PA * ramp(t, TD + 500)
             else if (kind == 2) v = XA * exp(-((t - XT) / XW) ^ 2)
-            else v = FA * exp(-((t - FT) / 60) ^ 2)
+            else v = FA * exp(-((t - FT - FSH * (ft - 2)) / 60) ^ 2)
             s = s " " sprintf("%.6f", v)
         }
         print s
     }' > "$f"
 }
-# gen_codes FILE c p fl fr ld cd [skew_ui]
+# gen_codes FILE c p fl fr ld cd [skew_ui [ft]]
 gen_codes() {
-    printf 'c = %s\np = %s\nfl = %s\nfr = %s\nld = %s\ncd = %s\nt = 16\nvr = 8\nes = 0\nskew_l_ui = %s\nskew_r_ui = %s\n' \
-        "$2" "$3" "$4" "$5" "$6" "$7" "${8:-0}" "${8:-0}" > "$1"
+    printf 'c = %s\np = %s\nfl = %s\nfr = %s\nld = %s\ncd = %s\nft = %s\nt = 16\nvr = 8\nes = 0\nskew_l_ui = %s\nskew_r_ui = %s\n' \
+        "$2" "$3" "$4" "$5" "$6" "$7" "${9:-2}" "${8:-0}" "${8:-0}" > "$1"
 }
 
 P=$TMP/p.txt
@@ -236,6 +238,19 @@ gen_codes "$TMP/xs2.c" 15 0 5 0 8 10 0.5
 run "$M" refs --params "$TMP/xs.txt" --codes "$TMP/xs2.c" --fext-tol-mv 0.25
 check refs_fext_judge_rms_swapped fext_best_ok_l 0 0 fext_best_ok_r 1 0
 run "$M" refs --params "$TMP/xs.txt" --codes "$TMP/xs.c" --fext-tol-mv zero;        refused refs_fext_tol_garbled
+# the FEXT trim's reference (ft_refs): the FEXT's -25 mV bumps at 300 ps land on the samples
+# (skew 0.5, cd 10); the taps' +25 mV bumps, each ft's 50 ps from the next. Only the ft whose tap
+# is at 300 cancels them (code 15, nothing left); one 50 ps off reaches half (12.5 mV left at the
+# samples). With ft 1 at 300 (FT 350, FSH 50) the best ft is 1, with ft 3 at 300 (FT 250) it is
+# 3: unequal answers both ways round, whatever ft the codes carry
+gen_params "$TMP/ft1.txt" -v FT=350 -v FSH=50 -v FA=25
+gen_codes "$TMP/ft.c" 15 0 0 0 8 10 0.5 0
+run "$M" refs --params "$TMP/ft1.txt" --codes "$TMP/ft.c"
+check refs_best_ft_1 best_ft 1 0 ft1_fext_left_mv 0 0.05
+gen_params "$TMP/ft3.txt" -v FT=250 -v FSH=50 -v FA=25
+gen_codes "$TMP/ft.c" 15 0 0 0 8 10 0.5 3
+run "$M" refs --params "$TMP/ft3.txt" --codes "$TMP/ft.c"
+check refs_best_ft_3 best_ft 3 0
 
 # --- FEXT reach, lag and what the best code leaves
 # bumps -25 (FEXT) and +50 (tap) of the same shape: reach 2.00; lag 0; best code +7 or +8
@@ -249,6 +264,12 @@ check fext_tap_late fext_lag_ps_l 40 0.1 fext_lag_ps_r 40 0.1
 gen_params "$TMP/early.txt" -v FT=260
 run "$M" fext --params "$TMP/early.txt"
 check fext_tap_early fext_lag_ps_l -40 0.1
+# the FEXT trim: each ft's tap 50 ps later than the next (FSH -50: ft 3 at FT - 50 = 250 ps, ft 0
+# at 400 ps) against the FEXT at 300: lag +100, +50, 0, -50 at ft 0..3 (ft 2, the reset value, in
+# the plain lines); a swapped ft order shows as the lags reversed
+gen_params "$TMP/ft.txt" -v FSH=-50
+run "$M" fext --params "$TMP/ft.txt"
+check fext_per_ft fext_lag_ps_l_ft0 100 0.1 fext_lag_ps_l_ft1 50 0.1 fext_lag_ps_l_ft2 0 0.1 fext_lag_ps_r_ft3 -50 0.1 fext_lag_ps_l 0 0.1 fext_left_pct_l_ft2 6.67 0.1
 # a tap of half the FEXT's size: reach 0.5 (a factor of 2 either way shows)
 gen_params "$TMP/small.txt" -v FA=12.5
 run "$M" fext --params "$TMP/small.txt"
@@ -287,6 +308,17 @@ run "$M" eye --params "$TMP/nokey.txt" --codes "$TMP/c15.txt" --bits 127;       
 run "$M" eye --params "$TMP/tx1.txt" --codes "$TMP/c15.txt" --bits 127;              refused params_one_tx_delay
 grep -v '^cd' "$TMP/c15.txt" > "$TMP/cm.txt"
 run "$M" eye --params "$P" --codes "$TMP/cm.txt" --bits 127;                         refused codes_missing_key
+grep -v '^ft' "$TMP/c15.txt" > "$TMP/cmft.txt"
+run "$M" eye --params "$P" --codes "$TMP/cmft.txt" --bits 127;                       refused codes_missing_ft
+sed 's/^ft = 2/ft = 4/' "$TMP/c15.txt" > "$TMP/cft4.txt"
+run "$M" eye --params "$P" --codes "$TMP/cft4.txt" --bits 127;                       refused codes_ft_out_of_range
+# a parameter file of the first format (one s_fl, one s_fr) is refused with the reason
+sed -e 's/^s_fl_0 =/s_fl =/' -e '/^s_fl_[123] =/d' "$P" > "$TMP/oldft.txt"
+run "$M" eye --params "$TMP/oldft.txt" --codes "$TMP/c15.txt" --bits 127
+if [ "$RC" -ne 0 ] && printf '%s' "$ERR" | grep -q 's_fl: replaced by s_fl_0..s_fl_3' && [ -z "$OUT" ]; then ok params_old_fext_key
+else fail params_old_fext_key "exit $RC, stderr '$ERR', stdout '$OUT'"; fi
+grep -v '^s_fr_2' "$P" > "$TMP/m3.txt"
+run "$M" eye --params "$TMP/m3.txt" --codes "$TMP/c15.txt" --bits 127;               refused params_missing_ft_response
 sed 's/^c = 15/c = 16/' "$TMP/c15.txt" > "$TMP/cr.txt"
 run "$M" eye --params "$P" --codes "$TMP/cr.txt" --bits 127;                         refused codes_out_of_range
 run "$M" eye --params "$P" --codes "$TMP/c15.txt" --bits 100;                        refused eye_too_few_bits
@@ -298,6 +330,8 @@ printf 'params = none.txt\nexpect = done\n' > "$TMP/nop.case"
 run "$M" logic --case "$TMP/nop.case";                                               refused case_missing_params
 printf 'params = p.txt\nexpect = fext_best\n' > "$TMP/notol.case"
 run "$M" logic --case "$TMP/notol.case";                                             refused case_fext_best_without_tolerance
+printf 'params = p.txt\nexpect = ft_best\n' > "$TMP/noftol.case"
+run "$M" logic --case "$TMP/noftol.case";                                            refused case_ft_best_without_tolerance
 
 echo "$pass passed, $failed failed"
 [ "$failed" -eq 0 ] && [ "$pass" -gt 0 ]

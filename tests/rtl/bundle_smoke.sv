@@ -29,6 +29,7 @@ module bundle_smoke;
   logic [NL*4-1:0] ld, vr;
   logic [NL-1:0]   es, unlocked;
   logic [4:0]      cd;
+  logic [1:0]      ft;
   logic            fext_reach, no_eye, timeout, done, fail;
   logic [3:0]      state;
   gwafir_ctrl #(.NL(NL)) dut (.*);

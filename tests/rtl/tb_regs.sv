@@ -1,6 +1,7 @@
 // Unit bench of the register port on the whole gwafir_ctrl (Icarus): reset values, read-back,
 // hold, the manual override (entering it keeps the live codes; lane writes drive the outputs;
-// the edge lanes' outer taps stay 0; cd walks to its manual code one step a word), restart.
+// the edge lanes' outer taps stay 0; cd and ft walk to their manual codes one step a word, ft read
+// back in STATUS), the reach probe's read-only registers, restart.
 `timescale 1ns/1ps
 module tb_regs;
   localparam int NL = 16;
@@ -15,6 +16,7 @@ module tb_regs;
   logic [NL*4-1:0] ld, vr;
   logic [NL-1:0]   es, unlocked;
   logic [4:0]      cd;
+  logic [1:0]      ft;
   logic            fext_reach, no_eye, timeout, done, fail;
   logic [3:0]      state;
   gwafir_ctrl #(.NL(NL)) dut (.*);
@@ -44,8 +46,8 @@ module tb_regs;
     #20 rst_n = 1'b1;
     repeat (4) @(negedge clk125);
     rd(8'h00, v0); rd(8'h01, v1); rd(8'h05, v2);
-    check("reset_values", v0 == 16'h0000 && v1 == 16'h0810 && v2 == 16'd16,
-          $sformatf("CTRL %h INIT %h CD_MAN %h (0000 0810 0010 expected)", v0, v1, v2));
+    check("reset_values", v0 == 16'h0000 && v1 == 16'h0810 && v2 == 16'h0210 && ft == 2'd2,
+          $sformatf("CTRL %h INIT %h CD_MAN %h ft %0d (0000 0810 0210 2 expected)", v0, v1, v2, ft));
 
     // the reach probe's read-back (0x07 REACH_L, 0x08 REACH_R, 0x09 REACH_UND): 0 after reset,
     // read-only (a write is ignored)
@@ -89,7 +91,7 @@ module tb_regs;
     // cd in manual mode: walked one code a word
     maxstep = 0; steps = 0; cdp = cd;
     fork
-      begin wr(8'h05, 16'd28); end
+      begin wr(8'h05, 16'h021c); end       // cd 28, ft 2 (where it is)
       repeat (30) begin
         @(posedge clk125); #0.1;
         if (cd != cdp) begin
@@ -99,8 +101,28 @@ module tb_regs;
         cdp = cd;
       end
     join
-    check("manual_cd_walks", cd == 5'd28 && maxstep == 1 && steps == 12,
-          $sformatf("cd %0d, %0d steps, largest %0d", cd, steps, maxstep));
+    check("manual_cd_walks", cd == 5'd28 && maxstep == 1 && steps == 12 && ft == 2'd2,
+          $sformatf("cd %0d, %0d steps, largest %0d, ft %0d", cd, steps, maxstep, ft));
+    // ft in manual mode: 2 -> 0 one code a word; STATUS [10:9] reads it back, CD_MAN the write
+    maxstep = 0; steps = 0;
+    begin
+      logic [1:0] ftp;
+      ftp = ft;
+      fork
+        begin wr(8'h05, 16'h001c); end     // cd 28, ft 0
+        repeat (10) begin
+          @(posedge clk125); #0.1;
+          if (ft != ftp) begin
+            steps++;
+            if ((ft > ftp ? ft - ftp : ftp - ft) > maxstep) maxstep = (ft > ftp ? ft - ftp : ftp - ft);
+          end
+          ftp = ft;
+        end
+      join
+    end
+    rd(8'h02, v0); rd(8'h05, v1);
+    check("manual_ft_walks", ft == 2'd0 && maxstep == 1 && steps == 2 && v0[10:9] == 2'd0 && v1 == 16'h001c,
+          $sformatf("ft %0d, %0d steps, largest %0d, STATUS[10:9] %0d, CD_MAN %h", ft, steps, maxstep, v0[10:9], v1));
 
     // restart leaves manual mode and starts over from RESET's start codes
     wr(8'h00, 16'h0001);

@@ -1,7 +1,9 @@
 // Unit bench of the clock search (Icarus): cd_window on hand-made masks (a run touching code 0,
 // one touching 31, two runs in both orders, equal runs, runs that would join only by wrapping,
 // no failure at all, nothing passing), and dsearch's sweep on a 4-lane bundle: cd never moves
-// more than one code a word, the window of the locked lanes, a dead lane left out and flagged.
+// more than one code a word, the window of the locked lanes, a dead lane left out and flagged; the
+// load search; the FEXT trim search (ft: the least tail count over the lanes counted, in both
+// orders, a tie to the lower ft, an unlocked lane left out, ft moving one code a word).
 `timescale 1ns/1ps
 module tb_search;
   logic clk = 1'b0, rst_n = 1'b1;
@@ -47,11 +49,15 @@ module tb_search;
   logic [4:0]      wc;
   logic [5:0]      ww;
   logic signed [2:0] t_off;
+  logic [1:0]      ft_man = 2'd2, ft;
+  logic            ft_start = 1'b0, ft_done, ft_adapt;
+  logic [NL-1:0]   locked = '1;
   dsearch #(.NL(NL)) u_s (.clk(clk), .rst_n(rst_n), .tscale(3'd0), .bad(bad), .miss(miss),
     .sweep_start(sweep_start), .ld_start(ld_start), .manual(manual), .cd_man(cd_man),
     .ld_load(ld_load), .ld_in('0), .cd(cd), .ld(ld), .sweep_done(sweep_done), .no_eye(s_no_eye),
     .excl(excl), .win_centre(wc), .win_width(ww), .ld_done(ld_done), .ld_adapt(ld_adapt),
-    .t_off(t_off));
+    .ft_man(ft_man), .ft_start(ft_start), .locked(locked), .ft(ft), .ft_done(ft_done),
+    .ft_adapt(ft_adapt), .t_off(t_off));
 
   // lanes' eyes over cd (pass codes lo..hi); lane 3 dead unless alive3
   int lo [NL] = '{6, 9, 4, 0};
@@ -61,6 +67,9 @@ module tb_search;
     for (int i = 0; i < NL; i++)
       bad[i] = (i == 3) ? !alive3 : !(int'(cd) >= lo[i] && int'(cd) <= hi[i]);
 
+  // FEXT trim search's tail counts: lane i counts ftc[i][ft] a word while the threshold is moved
+  bit ft_mode = 1'b0;
+  int ftc [NL][4];
   // load search's tail counts
   bit ld_mode = 1'b0;
   function automatic int absd(input int a, input int b);
@@ -69,6 +78,8 @@ module tb_search;
   always @* begin
     int l1, l2;
     miss = '0;
+    if (ft_mode && t_off != 0)
+      for (int i = 0; i < NL; i++) miss[4*i +: 4] = 4'(ftc[i][ft]);
     if (ld_mode && t_off != 0) begin
       miss[3:0]   = 4'(absd(int'(ld[3:0]), 5) > 8 ? 8 : absd(int'(ld[3:0]), 5));
       l1 = int'(ld[7:4]);
@@ -78,6 +89,29 @@ module tb_search;
       miss[15:12] = 4'(15 - int'(ld[15:12]) > 8 ? 8 : 15 - int'(ld[15:12]));
     end
   end
+
+  // ft monitor: the largest change between words
+  logic [1:0] ft_prev;
+  int ft_max_step = 0;
+  always @(posedge clk) begin
+    int d;
+    d = int'(ft) - int'(ft_prev);
+    if (d < 0) d = -d;
+    if (rst_n && d > ft_max_step) ft_max_step = d;
+    ft_prev <= ft;
+  end
+  task automatic ft_search(input string name, input int e_ft);
+    int seen_adapt;
+    ft_max_step = 0; seen_adapt = 0;
+    @(negedge clk) ft_start = 1'b1;
+    @(negedge clk) ft_start = 1'b0;
+    while (!ft_done) begin @(negedge clk); if (ft_adapt) seen_adapt++; end
+    @(negedge clk);
+    if (int'(ft) == e_ft && ft_max_step <= 1 && seen_adapt == 4 * 6144 && t_off == 3'sd0 && !ft_adapt)
+      $display("ok %s (ft %0d, largest step %0d)", name, ft, ft_max_step);
+    else $display("FAIL %s: ft %0d (%0d expected), largest step %0d, %0d adapt words (%0d), t_off %0d",
+                  name, ft, e_ft, ft_max_step, seen_adapt, 4 * 6144, t_off);
+  endtask
 
   // cd monitor: the largest change between words
   logic [4:0] cd_prev;
@@ -107,6 +141,7 @@ module tb_search;
 
   initial begin
     cd_prev = 5'd16;
+    ft_prev = 2'd2;
     #1 rst_n = 1'b0; #1 rst_n = 1'b1;
     win("run_at_code_0",   run(0, 9),                      4, 10, 1'b0);
     win("run_at_code_31",  run(22, 31),                   26, 10, 1'b0);
@@ -145,6 +180,31 @@ module tb_search;
     if (ld == {4'd15, 4'd2, 4'd10, 4'd5} && t_off == 3'd0 && !ld_adapt)
       $display("ok load_search (lanes 5, 10, 2, 15)");
     else $display("FAIL load_search: ld %h (f2a5 expected), t_off %0d", ld, t_off);
+    ld_mode = 1'b0;
+
+    // FEXT trim search: the ft of the least tail count summed over the locked lanes kept in the
+    // last sweep; lane 3 unlocked, its counts (least at ft 0) left out
+    ft_mode = 1'b1;
+    if (ft == 2'd2) $display("ok ft_reset (2)");
+    else $display("FAIL ft_reset: ft %0d (2 expected)", ft);
+    locked = 4'b0111;
+    ftc = '{'{3, 1, 2, 3}, '{2, 0, 1, 2}, '{4, 2, 2, 4}, '{0, 8, 8, 8}};   // sums 9 3 5 9: ft 1
+    ft_search("ft_search_least_1", 1);
+    ftc = '{'{3, 2, 1, 0}, '{2, 2, 0, 1}, '{4, 2, 2, 2}, '{0, 8, 8, 8}};   // sums 9 6 3 3: ft 2 (tie 2, 3)
+    ft_search("ft_search_tie_lower", 2);
+    ftc = '{'{3, 2, 1, 0}, '{2, 2, 1, 0}, '{4, 2, 2, 2}, '{0, 8, 8, 8}};   // sums 9 6 4 2: ft 3
+    ft_search("ft_search_least_3", 3);
+    locked = 4'b1111;                                                      // lane 3 counted: ft 0
+    ftc = '{'{1, 1, 1, 1}, '{1, 1, 1, 1}, '{1, 1, 1, 1}, '{0, 8, 8, 8}};
+    ft_search("ft_search_counts_locked", 0);
+    ft_mode = 1'b0;
+    // manual: ft walks to its manual code one code a word
+    ft_max_step = 0;
+    @(negedge clk) begin manual = 1'b1; ft_man = 2'd3; end
+    repeat (6) @(negedge clk);
+    if (ft == 2'd3 && ft_max_step <= 1) $display("ok manual_ft_walks");
+    else $display("FAIL manual_ft_walks: ft %0d, largest step %0d", ft, ft_max_step);
+    manual = 1'b0;
     $finish;
   end
 endmodule

@@ -120,17 +120,25 @@ module tb_sslms;
     // while it is held at 0; each probe runs 300 words (two windows of 1,024 updates take ~270).
     // Every update of ex = 1010_1010 pushes fr up (towards +15).
     ar_lock = 1; ar = 16'h2222; arp = 1'b0; en_f = 0;
-    // every update towards +15, at +15 and at 0: passed; fr 0 while held there, 15 after
-    run_probe(5'd15, 8'b1010_1010, 8'b1010_1010);
+    // 6 of 8 updates towards +15 at +15 (75%), every one at 0: passed; fr 0 while held there, 15 after
+    run_probe(5'd15, 8'b1010_1111, 8'b1010_1010);
     if (reach_r && !reach_und_r && s(fr) == 15 && in_seen == 0) $display("ok reach_flag (fr 15 -> 0 -> 15)");
     else $display("FAIL reach_flag: reach_r = %0d und %0d, fr = %0d, held at %0d (1, 0, 15, 0 expected)",
                   reach_r, reach_und_r, s(fr), in_seen);
-    // the bound, 11/16 towards the rail: 5 of 8 (62.5%) no, 6 of 8 (75%) yes (the same at 0)
-    run_probe(5'd15, 8'b1011_1111, 8'b1011_1111);                  // m = 0, 2, 4 pull inward
+    // the bound, 11/16 towards the rail at the rail (every update towards it at 0): 5 of 8 (62.5%)
+    // no, 6 of 8 (75%) yes
+    run_probe(5'd15, 8'b1011_1111, 8'b1010_1010);                  // m = 0, 2, 4 pull inward
     n = reach_r;
-    run_probe(5'd15, 8'b1010_1111, 8'b1010_1111);                  // m = 0, 2 pull inward
+    run_probe(5'd15, 8'b1010_1111, 8'b1010_1010);                  // m = 0, 2 pull inward
     if (n == 0 && reach_r == 1) $display("ok reach_bound (62.5%% no, 75%% yes)");
     else $display("FAIL reach_bound: %0d at 62.5%%, %0d at 75%% (0, 1 expected)", n, reach_r);
+    // leverage: 75% at the rail and the same 75% at 0 (the tap acts on nothing): not passed;
+    // 75% then 87.5% (1/8 more, above the 1/16 needed): passed
+    run_probe(5'd15, 8'b1010_1111, 8'b1010_1111);
+    n = reach_r;
+    run_probe(5'd15, 8'b1010_1111, 8'b1010_1011);                  // m = 0 pulls inward at 0
+    if (n == 0 && reach_r == 1) $display("ok reach_leverage (75%% -> 75%% no, 75%% -> 87.5%% yes)");
+    else $display("FAIL reach_leverage: %0d, %0d (0, 1 expected)", n, reach_r);
     // a runaway: 75% towards the rail there, 62.5% from 0 (the tap drives its own error): not
     // passed; the other order (62.5% at the rail, 75% from 0) fails the bound
     run_probe(5'd15, 8'b1010_1111, 8'b1011_1111);
@@ -138,17 +146,32 @@ module tb_sslms;
     run_probe(5'd15, 8'b1011_1111, 8'b1010_1111);
     if (n == 0 && reach_r == 0) $display("ok reach_runaway (75%% then 62.5%%: no; 62.5%% then 75%%: no)");
     else $display("FAIL reach_runaway: %0d, %0d (0, 0 expected)", n, reach_r);
-    // the sign: the same pushes (up) on a tap at -15 are away from its rail: not passed; pushes
-    // down on it (ex = 0101_0101 gives every update down) pass, held at 0 meanwhile
-    run_probe(5'b11111, 8'b1010_1010, 8'b1010_1010);
+    // the sign: pushes up on a tap at -15 are away from its rail: not passed; pushes down on it
+    // (ex = 0101_0101 gives every update down; 0101_0000 six of eight) pass, held at 0 meanwhile
+    run_probe(5'b11111, 8'b1010_1111, 8'b1010_1010);
     n = reach_r;
-    run_probe(5'b11111, 8'b0101_0101, 8'b0101_0101);
+    run_probe(5'b11111, 8'b0101_0000, 8'b0101_0101);
     if (reach_r && in_seen == 0 && s(fr) == -15) $display("ok reach_negative_rail (-15 -> 0 -> -15)");
     else $display("FAIL reach_negative_rail: reach_r %0d, held at %0d, fr %0d (1, 0, -15 expected)", reach_r, in_seen, s(fr));
     // off its rail (14): not tested, nothing raised, not unfinished
     run_probe(5'd14, 8'b1010_1010, 8'b1010_1010);
     if (n == 0 && reach_r == 0 && !reach_und_r) $display("ok reach_sign_and_rail (-15: no; 14: no)");
     else $display("FAIL reach_sign_and_rail: %0d at -15, %0d at 14, und %0d (0, 0, 0 expected)", n, reach_r, reach_und_r);
+    // c's mean at the probe's first word: c held at 13 over the mean windows (balanced errors),
+    // then pulled to 11 in the last 8 words; the probe's first word puts it back at 13, its mean
+    ar_lock = 0; en_f = 0;
+    c_ld = 5'd13; t_ld = 5'd16; do_load();
+    x = 16'hffff; xp = 1'b1; ex = 8'h0f; en_c = 1; en_t = 1;          // 4 up, 4 down a word
+    for (int i = 0; i < 600; i++) word();
+    ex = 8'hff;
+    for (int i = 0; i < 8 + LAT; i++) word();
+    n = s(c);
+    en_c = 0; en_t = 0; repeat (LAT + 1) word();
+    probe = 1; repeat (3) word(); probe = 0; repeat (8) word();
+    if (n == 11 && s(c) == 13) $display("ok c_mean_at_final (11 -> 13)");
+    else $display("FAIL c_mean_at_final: c %0d before the probe, %0d after (11, 13 expected)", n, s(c));
+    ar_lock = 1; ar = 16'h2222; arp = 1'b0;
+
     // cut short: the probe ends inside the second window: unfinished, nothing raised, fr back at 15
     fr_ld = 5'd15; do_load();
     ex = 8'b1010_1010;

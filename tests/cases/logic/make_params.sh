@@ -3,13 +3,15 @@
 # parameter file, the params.txt that the `model` bench's characterisation step writes:
 #   bash tests/cases/logic/make_params.sh build/signoff/gwafir.sim.model/spec/model/tt/params.txt "RUN"
 # RUN names the run that made it (bench, corner, schematic or extracted), for the files' headers.
-# Each output is the characterised file with its header, plus at most one edit, named in its header:
+# Each output is the characterised file with its header, plus at most one edit, named in its header
+# (and the FEXT trim's stand-in responses below, where the characterised file has no per-ft ones):
 #   base_tt.txt      the characterised file as it is
 #   reach_tt.txt     s_xl and s_xr (the FEXT through the victim's path) scaled by REACH_X times the
-#                    larger of the two FEXT taps' reach, so no code can cancel the coupling
-#   within_tt.txt    s_xl and s_xr scaled by WITHIN_X times the smaller of the two taps' reach: the
-#                    coupling just within what the taps' full scale cancels (fext_reach must stay
-#                    down at every skew)
+#                    largest of the FEXT taps' reach (both sides, every ft), so no code at any ft
+#                    can cancel the coupling
+#   within_tt.txt    s_xl and s_xr scaled by WITHIN_X times the smallest of the taps' reach (both
+#                    sides, every ft): the coupling just within what the taps' full scale cancels
+#                    at any ft (fext_reach must stay down at every skew)
 #   clk16_tt.txt     clk_ps stretched about its code 0 to span 1.6 UI (DR4)
 #   clk24_tt.txt     clk_ps stretched likewise to span 2.4 UI (DR4)
 #   ladder19_tt.txt  ladder_mv scaled so that one ladder step is 1.9 cursor codes at c = 13 (DR21);
@@ -23,7 +25,15 @@
 # one more edit named in its header, the architecture's trim in its place: vref(vr) = vref(8) +
 # 11.25 mV x (vr - 8) (sect. 3: about +/-90 mV in steps of at most 12 mV; a higher vr raises vref,
 # as rtl/sslms.sv's VR_SIGN = +1 takes it), so that the offset loop has something to move.
-# The model binary (build/model/gwafir_model fext) gives the taps' reach.
+# The FEXT trim ft (DR23): a characterised file with s_fl_0..3 and s_fr_0..3 passes them as they
+# are. One with the single s_fl / s_fr of the first characterisation (taken at one ft) gets, as a
+# generated stand-in named in every file's header, four responses derived from it by a time
+# shift and a scale a code, the characterised one standing for ft = FT_CHAR:
+#     s_fl_k(t) = a_k s_fl(t + FT_STEP_PS (k - FT_CHAR)),   a_k = 1 - FT_GAIN (k - FT_CHAR)
+# (a higher ft a faster path: its R x MIM time constant smaller, so its response earlier and, a
+# CR differentiator's output scaling with its time constant, smaller), likewise s_fr_k. The real
+# per-ft responses come from the model bench's characterisation.
+# The model binary (build/model/gwafir_model fext) gives the taps' reach (every ft).
 set -euo pipefail
 trap 'echo "make_params: failed at line $LINENO" >&2' ERR
 base=${1:?usage: make_params.sh CHARACTERISED_TT_PARAMS "RUN"}
@@ -33,13 +43,16 @@ root=$(cd "$here/../../.." && pwd)
 model=$root/build/model/gwafir_model
 REACH_X=2
 WITHIN_X=0.9
+FT_CHAR=1
+FT_STEP_PS=25
+FT_GAIN=0.12
 [ -x "$model" ] || { echo "make_params: $model is not built" >&2; exit 1; }
 grep -q '^corner *= *tt *$' "$base" || { echo "make_params: $base is not a tt parameter file" >&2; exit 1; }
-# the file must read: the model refuses anything malformed
-"$model" fext --params "$base" > "$here/.reach.tmp"
-reach=$(awk '$1 ~ /^fext_reach_/ { if ($3 > m) m = $3 } END { print m }' "$here/.reach.tmp")
-reach_lo=$(awk '$1 ~ /^fext_reach_/ { if (m == "" || $3 < m) m = $3 } END { print m }' "$here/.reach.tmp")
-rm -f "$here/.reach.tmp"
+per_ft=$(grep -cE '^[ \t]*s_f[lr]_[0-3][ \t]*=' "$base" || true)
+single=$(grep -cE '^[ \t]*s_f[lr][ \t]*=' "$base" || true)
+if [ "$per_ft" = 8 ] && [ "$single" = 0 ]; then ft_derive=0
+elif [ "$per_ft" = 0 ] && [ "$single" = 2 ]; then ft_derive=1
+else echo "make_params: $base has neither s_fl_0..3 and s_fr_0..3 nor one s_fl and one s_fr" >&2; exit 1; fi
 
 # UI and grid, for the clock stretch and the cursor code
 ui=$(awk -F= '$1 ~ /^ui_ps[ \t]*$/ { gsub(/[ \t]/, "", $2); print $2 }' "$base")
@@ -53,6 +66,9 @@ header() {  # header OUT WHAT
         echo "# gwafir logic-bench parameter set ($1), written by tests/cases/logic/make_params.sh"
         echo "# from a characterised tt parameter file: $run"
         echo "# edit: $2"
+        if [ "$ft_derive" = 1 ]; then
+            echo "# generated stand-in: s_fl_0..3 and s_fr_0..3 derived from the characterised s_fl, s_fr (taken at one ft, standing for ft = $FT_CHAR): s_fl_k(t) = a_k s_fl(t + $FT_STEP_PS ps (k - $FT_CHAR)), a_k = 1 - $FT_GAIN (k - $FT_CHAR); not characterised per ft"
+        fi
         if [ "$vref_flat" = 1 ]; then
             echo "# edit: vref_mv, 16 equal values in the characterised file (vref_gen has no trim yet), replaced by the architecture's trim: vref(8) + 11.25 mV x (vr - 8)"
         fi
@@ -63,7 +79,8 @@ header() {  # header OUT WHAT
 edit() {
     local out=$1 what=$2 prog=$3
     header "$out" "$what"
-    awk -v REACH="$reach" -v RX="$REACH_X" -v REACH_LO="$reach_lo" -v WX="$WITHIN_X" -v VFLAT="$vref_flat" -v V8="$vref8" '
+    awk -v REACH="$reach" -v RX="$REACH_X" -v REACH_LO="$reach_lo" -v WX="$WITHIN_X" \
+        -v FTD="$ft_derive" -v FTC="$FT_CHAR" -v FTS="$FT_STEP_PS" -v FTG="$FT_GAIN" -v DT="$dt" -v VFLAT="$vref_flat" -v V8="$vref8" '
         function emit(   s, i) { s = k " ="; for (i = 1; i <= n; i++) s = s " " v[i]; print s }
         /^[ \t]*#/ || /^[ \t]*$/ { print; next }
         {
@@ -71,15 +88,33 @@ edit() {
             split(line, kv, "="); k = kv[1]; gsub(/[ \t]/, "", k)
             n = split(kv[2], v, " ")
             if (k == "vref_mv" && VFLAT == 1) for (i = 1; i <= n; i++) v[i] = sprintf("%.3f", V8 + 11.25 * (i - 9))
+            if (FTD == 1 && (k == "s_fl" || k == "s_fr")) {
+                # the stand-in responses at ft = 0..3: shifted by a whole number of samples
+                sh = FTS / DT
+                if (sh != int(sh)) { print "make_params: the ft step is not a whole number of dt" > "/dev/stderr"; exit 1 }
+                for (f = 0; f < 4; f++) {
+                    s = k "_" f " ="; a = 1 - FTG * (f - FTC); d = sh * (f - FTC)
+                    for (i = 1; i <= n; i++) { j = i + d; if (j < 1) j = 1; if (j > n) j = n; s = s " " sprintf("%.6g", a * v[j]) }
+                    print s
+                }
+                next
+            }
             '"$prog"'
             emit()
         }' "$base" >> "$here/$out"
 }
 
+reach=0; reach_lo=0    # not known before the base set is written (its edit uses neither)
 edit base_tt.txt "none" ''
-edit reach_tt.txt "s_xl and s_xr x $REACH_X x $reach (the taps' larger reach)" \
+# the taps' reach at every ft, from the base set as written (the model refuses anything malformed)
+"$model" fext --params "$here/base_tt.txt" > "$here/.reach.tmp"
+reach=$(awk '$1 ~ /^fext_reach_[lr]_ft[0-3]$/ { if ($3 > m) m = $3 } END { print m }' "$here/.reach.tmp")
+reach_lo=$(awk '$1 ~ /^fext_reach_[lr]_ft[0-3]$/ { if (m == "" || $3 < m) m = $3 } END { print m }' "$here/.reach.tmp")
+rm -f "$here/.reach.tmp"
+[ -n "$reach" ] && [ -n "$reach_lo" ] || { echo "make_params: no reach from the model" >&2; exit 1; }
+edit reach_tt.txt "s_xl and s_xr x $REACH_X x $reach (the taps' largest reach, every ft)" \
     'if (k == "s_xl" || k == "s_xr") for (i = 1; i <= n; i++) v[i] = sprintf("%.6g", v[i] * RX * REACH)'
-edit within_tt.txt "s_xl and s_xr x $WITHIN_X x $reach_lo (the taps' smaller reach)" \
+edit within_tt.txt "s_xl and s_xr x $WITHIN_X x $reach_lo (the taps' smallest reach, every ft)" \
     'if (k == "s_xl" || k == "s_xr") for (i = 1; i <= n; i++) v[i] = sprintf("%.6g", v[i] * WX * REACH_LO)'
 for span in 16 24; do
     edit clk${span}_tt.txt "clk_ps stretched about code 0 to span $((span / 10)).$((span % 10)) UI" \
