@@ -37,19 +37,27 @@
 //     its samples, while the pattern bias and the shape mismatch catch a lane pair here and there.
 // The rule: a tap at its rail (+/-15), frozen, counts N_UPD = 1,024 updates, o_A of them pushing
 // towards that rail; held at 0 it counts N_UPD more, o_B towards the same rail. It passes when
-// o_A >= 11/16 N_UPD and o_B >= o_A. fext_reach needs REACH_TAPS = 7 passing taps.
-// Margins (the model, each set at every skew of a 1/16-UI sweep; the taps' share curves over the
-// code taken from the model's bits on the final codes of each training): passing taps, 11 in
-// reach.case (read back from the logic, REACH_L/REACH_R); at most 2 within reach
-// (within_reach.case), 1 on the tt file, 4 on ss_hot (at 13/16 UI), 3 on ff_cold (their reach
-// 4.8, 7.4 and 2.4: far within). The bound of 7 sits 1.6x below the 11 it must raise and 1.75x
-// above the 4 that the others give at most. The logic itself, trained on the tt, ss_hot and
-// ff_cold files at all 16 skews (48 trainings), ended DONE without fext_reach in every one. With the second window 8 codes inward the others
-// reach 7 (ff_cold at skew 1/16: the share is flat over the top half of the code); at the
-// opposite rail they reach 4, but the tap there doubles the FEXT and closed the eye of the logic's
-// smoke bench (tests/rtl/bundle_smoke.sv). 11/16 sits one pattern (1/16) above the 5/8 that 6 to
-// 8 taps of the within set show at skews 4-6/16; on silicon it is 4 sigma above 5/8.
-// What it cannot do: flag one lane pair beyond reach alone (the bound needs seven taps), and
+// o_A >= 11/16 N_UPD (biased) and o_B >= o_A + N_UPD/16 (one pattern more: the tap has leverage
+// at the samples, of the sign that cancels). fext_reach needs REACH_TAPS = 4 passing taps.
+// Attempts, each run on the logic bench's cases (2 and 4-6 also as logic on the tt / ss_hot /
+// ff_cold files at every skew; 3 counted from the share curves of attempt 2's trainings): 1. the slope of the share between the rail and 8 codes inward,
+// extrapolated to the balance point (>= 22.5 codes): false flags at 6 of the 16 within-reach
+// skews. 2. one window, bound 11/16, 5 taps: false flag on the tt file at 1/16 UI (runaways). 3.
+// a second window 8 codes inward, no smaller: 7 taps on ff_cold at 1/16 UI.
+// 4. the second window at the opposite rail: separates (11 against 4), but the tap there doubles
+// the FEXT and closed the eye of the logic's smoke bench (tests/rtl/bundle_smoke.sv). 5. the
+// second window at 0, no smaller, 7 taps: 9 in reach.case, but 7 on a ss_hot file with per-ft
+// responses at 13/16 UI. 6. (this rule) at 0, one pattern more, 4 taps.
+// Its figures (the model; logic bench at tt, and the tt / ss_hot / ff_cold files of a model
+// bench's characterisation with the per-ft stand-in responses of make_params.sh, trained at all
+// 16 skews): passing taps 5 in reach.case, at most 1 in every other case (the within-reach sweep
+// included), 0 on tt and on ss_hot at every skew; on ff_cold 6 at 11/16 UI (fext_reach raised:
+// a false flag, listed), at most 3 at the other skews. The margins are thin: 5 against the bound
+// of 4 in reach.case, and the count moves with the state the probe starts from (with c rounded
+// towards the band's middle at FINAL's end instead of to the nearest code, reach.case gave 3). 11/16 sits one pattern (1/16) above the 5/8 that 6 to 8 taps of the within
+// set show at skews 4-6/16; on silicon, with noise, the share spreads by 1.6% (sigma) over N_UPD
+// and the leverage step of 1/16 is 2.8 sigma of the difference of two windows.
+// What it cannot do: flag one lane pair beyond reach alone (the bound needs four taps), and
 // judge the coupling at a skew where the FEXT misses the samples (there it costs no eye).
 // A tap off its rail is not tested. A probe that cannot finish (the aggressor unlocks, or the
 // probe's words end before both windows are full) raises nothing and sets undecided (read back).

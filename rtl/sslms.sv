@@ -43,7 +43,8 @@
 // cursor likewise dithers a code about its median, and with a ladder step of 1.9 cursor codes the
 // dither can sit half a code outside the band while its mean is inside (hysteresis, below): at
 // FINAL's end (the reach probe's first word, every loop frozen from there on) c takes its mean
-// over the last mean window, so CHECK and the lane run on the middle of its dither.
+// over the last mean window (rounded to the nearest code), so CHECK and the lane run on the middle
+// of its dither.
 // Rest and range, for the sequencer: the SS-LMS equilibrium is a median, which wanders a code or
 // two where the sampled levels leave a gap (ISI not yet cancelled), so t is at rest when it moved
 // at most once over the last two mean windows and vr when it is within one code of where it stood

@@ -167,7 +167,10 @@ module bundle_smoke;
     for (int i = 0; i < NL; i++) if (i != skip) begin
       int cc, pp, ff, vv, ll;
       cc = sm(c[5*i +: 5]); pp = sm(p[5*i +: 5]); vv = int'(vr[4*i +: 4]); ll = int'(ld[4*i +: 4]);
-      if (cc < 12 || cc > 14) bad_c++;
+      if (cc < 12 || cc > 14) begin
+        bad_c++;
+        $display("   lane %0d: c %0d outside 12..14 (t %0d)", i, cc, t[5*i +: 5]);
+      end
       if (pp < p_exp - 1 || pp > p_exp + 1) bad_p++;
       if (vv < vr_exp - 1 || vv > vr_exp + 1) bad_vr++;
       if (ll < LD0 - 2 || ll > LD0 + 2) bad_ld++;
