@@ -91,6 +91,12 @@ void Ctrl::write_reg(unsigned addr, unsigned data) {
     d->pending_data = data;
 }
 
+void Ctrl::select_reg(unsigned addr) {
+    d->pending_we = false;
+    d->pending_addr = addr;
+    d->pending_data = 0;
+}
+
 void Ctrl::word(const std::array<uint16_t, kLanes>& w16, const std::array<uint8_t, kLanes>& e8) {
     auto& t = d->top;
     // register write, if any, for this word's clk125 edge
@@ -121,6 +127,7 @@ CtrlOut Ctrl::out() const {
     const auto& t = d->top;
     CtrlOut o;
     const int cd = static_cast<int>(field(t.cd, 0, 5));
+    const int ft = static_cast<int>(field(t.ft, 0, 2));
     for (int i = 0; i < kLanes; ++i) {
         Codes& k = o.codes[static_cast<size_t>(i)];
         k.c = from_sign_magnitude(field(t.c, 5 * i, 5));
@@ -132,6 +139,7 @@ CtrlOut Ctrl::out() const {
         k.es = static_cast<int>(field(t.es, i, 1));
         k.vr = static_cast<int>(field(t.vr, 4 * i, 4));
         k.cd = cd;
+        k.ft = ft;
     }
     o.unlocked = field(t.unlocked, 0, kLanes);
     o.fext_reach = t.fext_reach;

@@ -5,11 +5,15 @@
 // A case file (tests/cases/logic/*.case): '#' comments, one `key = value` a line:
 //   params = FILE            the parameter file, relative to the case file
 //   skew_ui = S              the bundle's neighbour skew (lane 7 sees both neighbours S late)
+//   skews = N                optional, instead of skew_ui: the case runs at every skew k/N UI,
+//                            k = 0..N-1, and every check holds at each (a failed check at any skew
+//                            counts once for each skew it fails at)
 //   seed = N                 the slicer offsets' draw (default 1)
 //   dead = LANE LEVEL        optional: that lane's TX stuck at LEVEL (0 or 1)
 //   es_offset_mv = X         optional: added to every error slicer's drawn offset
 //   cap_words = N            optional: words before the run is stopped (default 524,288)
 //   fext_tol_mv = X          the FEXT-left tolerance of fext_best (required with it), mV rms
+//   ft_tol_mv = X            the FEXT-left tolerance of ft_best (required with it), mV rms
 //   reg = ADDR DATA          optional, repeatable: register writes right after the reset
 //                            (rtl/regs.sv has the map), decimal or 0x hex
 //   expect = CHECK ...       the checks, from:
@@ -34,6 +38,12 @@
 //                    and the code must be within two codes of the best; where it removes less,
 //                    codes differ by less than the tolerance, and the FEXT left at the trained
 //                    code must be within fext_tol_mv of the best's (fext_judge)
+//     ft_best        the bundle's trained FEXT trim ft against the model's reference for the
+//                    bundle (xtalk.hpp, ft_refs_bundle: at each ft the FEXT left at the samples,
+//                    every live lane on its final codes with both taps at their best codes there,
+//                    rms over the lanes; ft is shared, so the bundle's is the reference): the
+//                    best ft, or one whose FEXT left is within ft_tol_mv of the best's. The
+//                    victim's own figures are printed beside it
 #pragma once
 
 #include "bundle.hpp"
@@ -55,7 +65,8 @@ constexpr int kStateLevel = 2;  // the sequencer's LEVEL state (rtl/seq.sv's enc
 
 struct LogicCase {
     std::string path, name, params;
-    double skew_ui = 0, es_offset_mv = 0, fext_tol_mv = -1;
+    double skew_ui = 0, es_offset_mv = 0, fext_tol_mv = -1, ft_tol_mv = -1;
+    int skews = 0;                    // 0: the one skew skew_ui
     uint32_t seed = 1;
     int dead_lane = -1, dead_level = 0;
     long cap = 524288;
@@ -72,11 +83,11 @@ inline LogicCase read_case(const std::string& path) {
     std::string dir = slash == std::string::npos ? "." : path.substr(0, slash);
     std::string base = slash == std::string::npos ? path : path.substr(slash + 1);
     c.name = base.substr(0, base.find('.'));
-    const std::set<std::string> keys = {"params", "skew_ui", "seed", "dead", "es_offset_mv",
-                                        "cap_words", "reg", "expect", "fext_tol_mv"};
+    const std::set<std::string> keys = {"params", "skew_ui", "skews", "seed", "dead", "es_offset_mv",
+                                        "cap_words", "reg", "expect", "fext_tol_mv", "ft_tol_mv"};
     const std::set<std::string> checks = {"done", "fail", "fext_reach", "no_fext_reach", "timeout",
                                           "cd_step", "cd_centre", "c_band", "t_settled",
-                                          "dead_flagged", "vr_nominal", "fext_best"};
+                                          "dead_flagged", "vr_nominal", "fext_best", "ft_best"};
     std::set<std::string> seen;
     std::string line;
     int ln = 0;
@@ -116,10 +127,18 @@ inline LogicCase read_case(const std::string& path) {
         if (key == "params") c.params = dir + "/" + one();
         else if (key == "skew_ui") c.skew_ui = num(one(), where);
         else if (key == "seed") c.seed = uint_(one(), where);
+        else if (key == "skews") {
+            c.skews = static_cast<int>(uint_(one(), where));
+            if (c.skews < 2 || c.skews > 64) throw Error(where + "skews must be 2..64");
+        }
         else if (key == "es_offset_mv") c.es_offset_mv = num(one(), where);
         else if (key == "fext_tol_mv") {
             c.fext_tol_mv = num(one(), where);
             if (!(c.fext_tol_mv > 0)) throw Error(where + "fext_tol_mv must be > 0");
+        }
+        else if (key == "ft_tol_mv") {
+            c.ft_tol_mv = num(one(), where);
+            if (!(c.ft_tol_mv > 0)) throw Error(where + "ft_tol_mv must be > 0");
         }
         else if (key == "cap_words") {
             c.cap = static_cast<long>(uint_(one(), where));
@@ -144,9 +163,13 @@ inline LogicCase read_case(const std::string& path) {
     }
     if (!seen.count("params")) throw Error(path + ": missing key 'params'");
     if (!seen.count("expect")) throw Error(path + ": missing key 'expect'");
+    if (seen.count("skews") && seen.count("skew_ui")) throw Error(path + ": give skew_ui or skews, not both");
     for (const auto& x : c.expect)
         if (x == "fext_best" && c.fext_tol_mv < 0)
             throw Error(path + ": check fext_best needs its tolerance (key 'fext_tol_mv')");
+    for (const auto& x : c.expect)
+        if (x == "ft_best" && c.ft_tol_mv < 0)
+            throw Error(path + ": check ft_best needs its tolerance (key 'ft_tol_mv')");
     for (const auto& x : c.expect)
         if (x == "dead_flagged" && c.dead_lane < 0)
             throw Error(path + ": check dead_flagged needs a dead lane (key 'dead')");
@@ -230,10 +253,20 @@ inline int cmd_logic(int argc, char** argv) {
         throw Error("usage: gwafir_model logic --case FILE [--trace FILE]");
     LogicCase lc = read_case(argv[3]);
     const std::string trace_path = argc == 6 ? argv[5] : "";
+    if (lc.skews > 0 && !trace_path.empty()) throw Error("logic: --trace takes a case of one skew");
     Params P = read_params(lc.params);
     Responses R = responses_25mm(P);
+    std::vector<double> skews;
+    if (lc.skews > 0)
+        for (int q = 0; q < lc.skews; ++q) skews.push_back(static_cast<double>(q) / lc.skews);
+    else
+        skews.push_back(lc.skew_ui);
+    int failures = 0;
+    long words_max = 0;
+    for (double skew_ui : skews) {
+    const std::string at = lc.skews > 0 ? " at skew " + std::to_string(skew_ui).substr(0, 6) + " UI" : "";
     Bundle B(P, R, lc.seed);
-    B.set_skew(lc.skew_ui * P.ui_ps);
+    B.set_skew(skew_ui * P.ui_ps);
     B.es_extra_mv = lc.es_offset_mv;
     if (lc.dead_lane >= 0) B.tx[lc.dead_lane].stuck = lc.dead_level;
     TrainOptions opt;
@@ -246,12 +279,12 @@ inline int cmd_logic(int argc, char** argv) {
         std::FILE* f = std::fopen(trace_path.c_str(), "w");
         if (!f) throw Error(trace_path + ": cannot write");
         std::fprintf(f, "# case %s, every lane's codes every %ld words; written by gwafir_model logic\n"
-                        "# word state lane c p fl fr ld cd t vr es\n", lc.name.c_str(), opt.trace_every);
+                        "# word state lane c p fl fr ld cd t vr es ft\n", lc.name.c_str(), opt.trace_every);
         for (size_t q = 0; q < r.all.size(); ++q)
             for (int i = 0; i < kLanes; ++i) {
                 const Codes& k = r.all[q][i];
-                std::fprintf(f, "%ld %d %d %d %d %d %d %d %d %d %d %d\n", r.trace[q].word, r.trace[q].state,
-                             i, k.c, k.p, k.fl, k.fr, k.ld, k.cd, k.t, k.vr, k.es);
+                std::fprintf(f, "%ld %d %d %d %d %d %d %d %d %d %d %d %d\n", r.trace[q].word, r.trace[q].state,
+                             i, k.c, k.p, k.fl, k.fr, k.ld, k.cd, k.t, k.vr, k.es, k.ft);
             }
         std::fclose(f);
     }
@@ -260,23 +293,26 @@ inline int cmd_logic(int argc, char** argv) {
     long live_err = 0;
     for (int i = 0; i < kLanes; ++i)
         if (live(i)) live_err += r.check_errors[i];
-    std::fprintf(stderr, "case %s: %s after %ld words, state %d, unlocked 0x%04x, flags%s%s%s%s, "
+    std::fprintf(stderr, "case %s%s: %s after %ld words, state %d, unlocked 0x%04x, flags%s%s%s%s, "
                  "max cd step %d, %ld errors on live lanes\n",
-                 lc.name.c_str(), r.done ? "DONE" : r.fail ? "FAIL" : "stopped", r.words,
+                 lc.name.c_str(), at.c_str(), r.done ? "DONE" : r.fail ? "FAIL" : "stopped", r.words,
                  r.last.state, r.last.unlocked, r.last.fext_reach ? " fext_reach" : "",
                  r.last.no_eye ? " no_eye" : "", r.last.timeout ? " timeout" : "",
                  (r.last.fext_reach || r.last.no_eye || r.last.timeout) ? "" : " none",
                  r.max_cd_step, live_err);
+    std::fprintf(stderr, "  reach probe: taps biased outward at their rail: left 0x%04x, right 0x%04x "
+                 "(%d taps), unfinished 0x%04x\n", r.reach_l, r.reach_r,
+                 __builtin_popcount(r.reach_l) + __builtin_popcount(r.reach_r), r.reach_und);
     for (int i = 0; i < kLanes; ++i) {
         const Codes& k = B.codes[i];
-        std::fprintf(stderr, "  lane %2d: c %3d p %3d fl %3d fr %3d ld %2d t %2d vr %2d es %d cd %2d, "
+        std::fprintf(stderr, "  lane %2d: c %3d p %3d fl %3d fr %3d ld %2d t %2d vr %2d es %d cd %2d ft %d, "
                      "%ld errors in %ld bits\n",
-                     i, k.c, k.p, k.fl, k.fr, k.ld, k.t, k.vr, k.es, k.cd, r.check_errors[i], r.check_bits);
+                     i, k.c, k.p, k.fl, k.fr, k.ld, k.t, k.vr, k.es, k.cd, k.ft, r.check_errors[i], r.check_bits);
     }
 
-    int failures = 0;
+    words_max = std::max(words_max, r.words);
     auto result = [&](const std::string& name, bool ok, const std::string& detail) {
-        std::fprintf(stderr, "%s %s: %s\n", ok ? "ok" : "FAIL", name.c_str(), detail.c_str());
+        std::fprintf(stderr, "%s %s%s: %s\n", ok ? "ok" : "FAIL", name.c_str(), at.c_str(), detail.c_str());
         if (!ok) ++failures;
     };
     for (const auto& x : lc.expect) {
@@ -357,6 +393,24 @@ inline int cmd_logic(int argc, char** argv) {
                 }
             }
             result(x, ok, ok ? "every live lane's vr within one code of its nominal" : d);
+        } else if (x == "ft_best") {
+            std::vector<Codes> lanes;
+            std::vector<Surround> surs;
+            for (int i = 0; i < kLanes; ++i)
+                if (live(i)) { lanes.push_back(B.codes[i]); surs.push_back(B.surround(i)); }
+            const int ft = B.codes[kVictim].ft;
+            FtRefs frf = ft_refs_bundle(B.lm, lanes, surs);
+            FtRefs frv = ft_refs(B.lm, B.codes[kVictim], B.surround(kVictim));
+            const bool ok = ft == frf.best || frf.left_mv[ft] <= frf.left_mv[frf.best] + lc.ft_tol_mv;
+            char d[500];
+            std::snprintf(d, sizeof d,
+                          "ft %d (bundle's best %d; FEXT left at the samples at each ft's best codes, "
+                          "rms over the live lanes %.2f %.2f %.2f %.2f mV; the victim's %.2f %.2f %.2f "
+                          "%.2f mV, best %d); tolerance %.2f mV",
+                          ft, frf.best, frf.left_mv[0], frf.left_mv[1], frf.left_mv[2], frf.left_mv[3],
+                          frv.left_mv[0], frv.left_mv[1], frv.left_mv[2], frv.left_mv[3], frv.best,
+                          lc.ft_tol_mv);
+            result(x, ok, d);
         } else if (x == "fext_best") {
             Surround s = B.surround(kVictim);
             const Codes& k = B.codes[kVictim];
@@ -376,10 +430,11 @@ inline int cmd_logic(int argc, char** argv) {
             result(x, ok, d);
         }
     }
+    }  // skews
     std::printf("case = %s\n", lc.name.c_str());
-    std::printf("case_checks = %zu\n", lc.expect.size());
+    std::printf("case_checks = %zu\n", lc.expect.size() * skews.size());
     std::printf("case_failures = %d\n", failures);
-    std::printf("case_words = %ld\n", r.words);
+    std::printf("case_words = %ld\n", words_max);
     return 0;
 }
 

@@ -5,9 +5,12 @@
 // bits and locks; lane 0 has no left neighbour and lane NL-1 no right (those taps hold 0, DR8).
 // Every output comes straight from a register: codes from the loops' and searches' registers,
 // flags from the sequencer's, es from its own register below. After reset: c, p, fl, fr, ld = 0,
-// t = 16, vr = 8, cd = 16, es = 0, every lane unlocked, flags 0, state RESET; training then starts
+// t = 16, vr = 8, cd = 16, ft = 2, es = 0, every lane unlocked, flags 0, state RESET; training then starts
 // by itself (regs: CTRL.hold keeps it waiting). The register map is in regs.sv.
-module gwafir_ctrl #(parameter int NL = 16) (
+module gwafir_ctrl #(
+  parameter int NL         = 16,
+  parameter int REACH_TAPS = 4       // FEXT taps passing the reach probe that raise fext_reach (rtl/reach_probe.sv)
+) (
   input  logic            clk125,    // word clock (clk_buf's ck125)
   input  logic            clk250,    // the demux's word clock; only the 8:16 input register uses it
   input  logic            rst_n,     // asynchronous assert, synchronous release (per domain)
@@ -23,6 +26,7 @@ module gwafir_ctrl #(parameter int NL = 16) (
   output logic [NL-1:0]   es,        // error slicer's inputs reversed ('0' test)
   output logic [NL*4-1:0] vr,        // vref trim, 8 = untrimmed
   output logic [4:0]      cd,        // clock delay, shared by the bundle; moves at most one code a word
+  output logic [1:0]      ft,        // FEXT paths' corner trim, shared by the bundle (higher: faster); one code a word
   output logic [NL-1:0]   unlocked,  // lanes whose PRBS7 checker is not locked (flagged by number)
   output logic            fext_reach, no_eye, timeout, done, fail,
   output logic [3:0]      state      // sequencer state (RESET, CLK_SWEEP, LEVEL, LOAD_SEARCH, FEXT, FINAL, CHECK, DONE, FAIL)
@@ -54,6 +58,7 @@ module gwafir_ctrl #(parameter int NL = 16) (
   logic            restart, hold, manual;
   logic [2:0]      tscale;
   logic [4:0]      t_init, cd_man;
+  logic [1:0]      ft_man;
   logic [3:0]      vr_init;
   logic [NL*5-1:0] ov_c, ov_p, ov_fl, ov_fr, ov_t;
   logic [NL*4-1:0] ov_ld, ov_vr;
@@ -61,14 +66,16 @@ module gwafir_ctrl #(parameter int NL = 16) (
 
   // ---- per-lane signals
   logic [15:0]     x      [NL];
-  logic [NL-1:0]   xp, locked, bad, t_rest, vr_rest, pinned, reach_l, reach_r;
+  logic [NL-1:0]   xp, locked, bad, t_rest, vr_rest, pinned, reach_l, reach_r, rund_l, rund_r;
   logic [NL*16-1:0] errcnt;
   logic [NL*4-1:0] miss;
 
   // ---- sequencer and searches
   logic            sweep_start, ld_start, seq_load, en_c, en_p, en_f, en_t, en_vr, f_hold, vr_fix, seq_es, clr;
+  logic            probe;
   logic [4:0]      c_init;
   logic            sweep_done, sweep_no_eye, ld_done, ld_adapt;
+  logic            ft_start, ft_done, ft_adapt;
   logic [NL-1:0]   excl;
   logic signed [2:0] t_off;
   logic [4:0]      win_centre;
@@ -96,10 +103,11 @@ module gwafir_ctrl #(parameter int NL = 16) (
       .fr_ld(manual ? ov_fr[5*i +: 5] : 5'd0),
       .t_ld (manual ? ov_t[5*i +: 5]  : t_init),
       .vr_ld(manual ? ov_vr[4*i +: 4] : vr_init),
-      .en_c(en_c), .en_p(en_p), .en_f(en_f), .en_t(en_t), .en_vr(en_vr), .f_hold(f_hold), .vr_fix(vr_fix), .t_off(t_off),
+      .en_c(en_c), .en_p(en_p), .en_f(en_f), .en_t(en_t), .en_vr(en_vr), .f_hold(f_hold), .vr_fix(vr_fix), .probe(probe), .t_off(t_off),
       .c(c[5*i +: 5]), .p(p[5*i +: 5]), .fl(fl[5*i +: 5]), .fr(fr[5*i +: 5]), .t(t[5*i +: 5]),
       .vr(vr[4*i +: 4]), .miss(miss[4*i +: 4]),
-      .t_rest(t_rest[i]), .vr_rest(vr_rest[i]), .pinned(pinned[i]), .reach_l(reach_l[i]), .reach_r(reach_r[i]));
+      .t_rest(t_rest[i]), .vr_rest(vr_rest[i]), .pinned(pinned[i]), .reach_l(reach_l[i]), .reach_r(reach_r[i]),
+      .reach_und_l(rund_l[i]), .reach_und_r(rund_r[i]));
   end
 
   dsearch #(.NL(NL)) u_search (
@@ -107,17 +115,51 @@ module gwafir_ctrl #(parameter int NL = 16) (
     .sweep_start(sweep_start), .ld_start(ld_start),
     .manual(manual), .cd_man(cd_man), .ld_load(lane_load),
     .ld_in(manual ? ov_ld : {NL{LD_INIT}}),
+    .ft_man(ft_man), .ft_start(ft_start), .locked(locked),
     .cd(cd), .ld(ld), .sweep_done(sweep_done), .no_eye(sweep_no_eye), .excl(excl),
     .win_centre(win_centre), .win_width(win_width),
-    .ld_done(ld_done), .ld_adapt(ld_adapt), .t_off(t_off));
+    .ld_done(ld_done), .ld_adapt(ld_adapt), .ft(ft), .ft_done(ft_done), .ft_adapt(ft_adapt),
+    .t_off(t_off));
+
+  // fext_reach: the bundle's count of FEXT taps that pass the reach probe (rtl/reach_probe.sv),
+  // registered, against REACH_TAPS: coupling beyond reach biases the taps of every lane whose
+  // skew puts the FEXT on its samples, the PRBS7 phases' pattern bias a lane pair here and there
+  // (two pipeline stages: bytes counted by an adder tree, then the bytes' counts summed)
+  localparam int NB = (2 * NL + 7) / 8;
+  function automatic logic [3:0] pop8(input logic [7:0] v);
+    logic [1:0] a0, a1, a2, a3;
+    logic [2:0] b0, b1;
+    a0 = {1'b0, v[0]} + {1'b0, v[1]};  a1 = {1'b0, v[2]} + {1'b0, v[3]};
+    a2 = {1'b0, v[4]} + {1'b0, v[5]};  a3 = {1'b0, v[6]} + {1'b0, v[7]};
+    b0 = {1'b0, a0} + {1'b0, a1};      b1 = {1'b0, a2} + {1'b0, a3};
+    return {1'b0, b0} + {1'b0, b1};
+  endfunction
+  logic [8*NB-1:0] biased;
+  assign biased = (8*NB)'({reach_r, reach_l});
+  logic [4*NB-1:0] nbyte_q;
+  logic [7:0] nbias_q, nsum;
+  always_comb begin
+    nsum = '0;
+    for (int b = 0; b < NB; b++) nsum = nsum + {4'd0, nbyte_q[4*b +: 4]};
+  end
+  logic       reach_q;
+  always_ff @(posedge clk125 or negedge rst125_n)
+    if (!rst125_n) begin
+      nbyte_q <= '0;
+      nbias_q <= '0; reach_q <= 1'b0;
+    end else begin
+      for (int b = 0; b < NB; b++) nbyte_q[4*b +: 4] <= pop8(biased[8*b +: 8]);
+      nbias_q <= nsum;
+      reach_q <= (nbias_q >= 8'(REACH_TAPS));
+    end
 
   seq #(.NL(NL)) u_seq (
     .clk(clk125), .rst_n(rst125_n), .restart(restart), .hold(hold), .manual(manual),
     .tscale(tscale), .locked(locked), .bad(bad), .t_rest(t_rest), .vr_rest(vr_rest), .pinned(pinned),
-    .reach(|{reach_l, reach_r}), .sweep_done(sweep_done), .sweep_no_eye(sweep_no_eye),
-    .excl(excl), .ld_done(ld_done), .ld_adapt(ld_adapt),
-    .sweep_start(sweep_start), .ld_start(ld_start), .load(seq_load), .c_init(c_init),
-    .en_c(en_c), .en_p(en_p), .en_f(en_f), .en_t(en_t), .en_vr(en_vr), .f_hold(f_hold), .vr_fix(vr_fix),
+    .reach(reach_q), .sweep_done(sweep_done), .sweep_no_eye(sweep_no_eye),
+    .excl(excl), .ld_done(ld_done), .ld_adapt(ld_adapt), .ft_done(ft_done), .ft_adapt(ft_adapt),
+    .sweep_start(sweep_start), .ld_start(ld_start), .ft_start(ft_start), .load(seq_load), .c_init(c_init),
+    .en_c(en_c), .en_p(en_p), .en_f(en_f), .en_t(en_t), .en_vr(en_vr), .f_hold(f_hold), .probe(probe), .vr_fix(vr_fix),
     .es(seq_es), .clr(clr),
     .state(state), .done(done), .fail(fail), .timeout(timeout), .no_eye(no_eye),
     .fext_reach(fext_reach), .unlocked(unlocked));
@@ -133,11 +175,12 @@ module gwafir_ctrl #(parameter int NL = 16) (
     .clk(clk125), .rst_n(rst125_n), .we(reg_we), .addr(reg_addr), .wdata(reg_wdata),
     .rdata(reg_rdata),
     .restart(restart), .hold(hold), .manual(manual), .tscale(tscale), .t_init(t_init),
-    .vr_init(vr_init), .cd_man(cd_man),
+    .vr_init(vr_init), .cd_man(cd_man), .ft_man(ft_man),
     .ov_c(ov_c), .ov_p(ov_p), .ov_fl(ov_fl), .ov_fr(ov_fr), .ov_t(ov_t), .ov_ld(ov_ld),
     .ov_vr(ov_vr), .ov_es(ov_es),
     .c(c), .p(p), .fl(fl), .fr(fr), .t(t), .ld(ld), .vr(vr), .es(es), .locked(locked),
-    .errcnt(errcnt), .cd(cd), .state(state), .done(done), .fail(fail), .timeout(timeout),
+    .errcnt(errcnt), .cd(cd), .ft(ft), .state(state), .done(done), .fail(fail), .timeout(timeout),
     .no_eye(no_eye), .fext_reach(fext_reach), .unlocked(unlocked), .excl(excl),
-    .win_centre(win_centre), .win_width(win_width));
+    .win_centre(win_centre), .win_width(win_width),
+    .reach_l(reach_l), .reach_r(reach_r), .reach_und(rund_l | rund_r));
 endmodule

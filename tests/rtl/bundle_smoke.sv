@@ -29,6 +29,7 @@ module bundle_smoke;
   logic [NL*4-1:0] ld, vr;
   logic [NL-1:0]   es, unlocked;
   logic [4:0]      cd;
+  logic [1:0]      ft;
   logic            fext_reach, no_eye, timeout, done, fail;
   logic [3:0]      state;
   gwafir_ctrl #(.NL(NL)) dut (.*);
@@ -166,7 +167,10 @@ module bundle_smoke;
     for (int i = 0; i < NL; i++) if (i != skip) begin
       int cc, pp, ff, vv, ll;
       cc = sm(c[5*i +: 5]); pp = sm(p[5*i +: 5]); vv = int'(vr[4*i +: 4]); ll = int'(ld[4*i +: 4]);
-      if (cc < 12 || cc > 14) bad_c++;
+      if (cc < 12 || cc > 14) begin
+        bad_c++;
+        $display("   lane %0d: c %0d outside 12..14 (t %0d)", i, cc, t[5*i +: 5]);
+      end
       if (pp < p_exp - 1 || pp > p_exp + 1) bad_p++;
       if (vv < vr_exp - 1 || vv > vr_exp + 1) bad_vr++;
       if (ll < LD0 - 2 || ll > LD0 + 2) bad_ld++;
