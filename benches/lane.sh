@@ -3,8 +3,10 @@
 # PRBS7 at 2 Gb/s on the transistor lane at the corner that signoff gives, on the codes that the
 # logic found on the model there and at the model's worst neighbour skew; then the project's
 # measurement programs on the lane's waveforms. Prints the lane figures as `name = value` lines.
-#   1. model steps: benches/model.sh characterises the blocks at this corner into params.txt and
-#      trains the logic on the model into codes.txt (run folder model/; its output in model_steps.log);
+#   1. model steps: benches/model.sh --for-lane characterises the blocks at this corner into
+#      params.txt and trains the logic on the model into codes.txt (run folder model/; its output in
+#      model_steps.log); the front-end check (front_end_fit_pct), which nothing here reads, is the
+#      `model` bench's alone;
 #   2. codes.txt is read strictly (every key once, in range; anything else fails the bench);
 #   3. a short transient of the TX side (driver, channel, terminations) measures the victim driver's
 #      delay and the neighbours' bench sources' delay, source to TX pad, at this corner, so that the
@@ -193,7 +195,7 @@ main() {
     [ -f "$root/benches/model.sh" ] || die "benches/model.sh (the model steps) is missing"
     rm -rf model && mkdir model
     # from the project root, as signoff starts a bench, with the run folder model/ as its own
-    if ! (cd "$root" && SIGNOFF_DIR="$dir/model" bash benches/model.sh) > model_steps.log 2>&1; then
+    if ! (cd "$root" && SIGNOFF_DIR="$dir/model" bash benches/model.sh --for-lane) > model_steps.log 2>&1; then
       echo "lane: the model steps (benches/model.sh) failed at $corner; see $dir/model_steps.log:" >&2
       tail -15 model_steps.log >&2
       exit 1

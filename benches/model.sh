@@ -21,8 +21,22 @@
 #   clk.sp    the clock path's delay table clk_ps (cd 0..31) and ckb_ps
 #   aperture.sp  the slicer's aperture, by bisection on the timing of a small input step
 #   prbs.sp   one front-end transient of a short PRBS7 pattern, for the model's check
-# At most two ngspice runs at a time; each is one thread.
+# At most two ngspice runs at a time; each is one thread. They start longest first (the estimates
+# in est_cpu below), the DC runs that need no ld_ref beside the delay line's.
+#
+# Argument: --for-lane (the `lane` bench's model steps): the same characterisation and training
+# without the front-end check (the prbs run and front_end_fit_pct, step 5 and 7), which nothing
+# the lane bench reads depends on; the `model` bench (no argument) runs and gates it (row
+# model_front_end_fit). The run says so on stderr.
 set -euo pipefail
+
+for_lane=0
+case "${1:-}" in
+  --for-lane) for_lane=1; shift ;;
+  "") ;;
+  *) echo "model: unexpected argument '$1' (none, or --for-lane; see the header of benches/model.sh)" >&2; exit 2 ;;
+esac
+[ $# -eq 0 ] || { echo "model: unexpected argument '$1'" >&2; exit 2; }
 
 root=$(pwd)
 dir=${SIGNOFF_DIR:?model: SIGNOFF_DIR is not set (run through signoff)}
@@ -91,9 +105,13 @@ sim() {
   touch "char/$name/done"
 }
 
-# a pool of two: spawn NAME starts it in the background once fewer than two runs are going;
-# finished NAME... waits for those runs and fails unless each of them ran clean
+# a pool of two: spawn NAME starts it in the background once fewer than two runs are going (a run
+# already started is not started again); finished NAME... waits for those runs and fails unless
+# each of them ran clean
+declare -A spawned=()
 spawn() {
+  [ -z "${spawned[$1]:-}" ] || return 0
+  spawned[$1]=1
   while [ "$(jobs -rp | wc -l)" -ge 2 ]; do wait -n 2>/dev/null || true; done
   rm -f "char/$1/done"
   sim "$1" &
@@ -106,6 +124,20 @@ finished() {
   done
 }
 cpu() { cat "char/$1/cpu"; }
+# est_cpu NAME: a run's CPU seconds as measured at tt (lane bench, schematic, a shared machine at a
+# load of ~11 on 8 cores), for the order only; a run not listed counts as long, so it starts early
+est_cpu() {
+  case $1 in
+    steps_a) echo 47 ;; prbs) echo 46 ;; steps_c) echo 26 ;; dc) echo 24 ;; clk_31) echo 23 ;;
+    steps_b|clk_16|clk_0) echo 19 ;; dly) echo 17 ;; aperture|gains) echo 12 ;; vref|ladder) echo 3 ;;
+    *) echo 40 ;;
+  esac
+}
+# longest_first NAME...: the names, the longest run first (ties in the order given)
+longest_first() {
+  local r i=0
+  for r in "$@"; do printf '%s %d %s\n' "$(est_cpu "$r")" $((i++)) "$r"; done | sort -k1,1nr -k2,2n | awk '{print $3}'
+}
 # calc EXPR: a number from awk (bc takes no exponents)
 calc() { awk "BEGIN { printf \"%.9g\", $1 }"; }
 
@@ -119,8 +151,14 @@ codes() {
 # ---------------------------------------------------------------- 1. the delay line (ld_ref)
 deck dly dly
 deck gains gains
+deck vref vref
+deck ladder ladder
 spawn dly
+# the DC runs that need no ld_ref fill the other slot meanwhile (~12 + 3 + 3 CPU-s against the
+# delay line's ~17 at tt)
 spawn gains
+spawn vref
+spawn ladder
 finished dly
 [ -s char/dly/dly.txt ] || { echo "model: the delay-line run wrote no table" >&2; exit 1; }
 if grep -q '^dly_failed' char/dly/ngspice.log; then
@@ -141,8 +179,6 @@ deck steps_a steps front_end -- "$(codes c=15)" ".param tsv=0.5n tsl=11n tsr=16.
 deck steps_b steps front_end -- "$(codes p=15)" ".param tsv=0.5n tsl=40n tsr=40n tstop=5.6n"
 deck steps_c steps front_end -- "$(codes fl=15 fr=15)" ".param tsv=40n tsl=0.5n tsr=6n tstop=11.1n"
 deck dc dc front_end -- "$(codes c=15)"
-deck vref vref
-deck ladder ladder
 for k in $clk_codes; do deck "clk_$k" clk channel -- ".param cd_code=$k"; done
 deck aperture aperture
 # the front end's check: a short PRBS7 on all three sources, every tap non-zero, neighbours skewed;
@@ -151,6 +187,7 @@ deck aperture aperture
 chk_c=14 chk_p=-4 chk_fl=6 chk_fr=-6
 chk_pv=36 chk_pl=78 chk_pr=121
 chk_bits=16 chk_t0=0.5e-9 chk_dl=0.625e-9 chk_dr=0.75e-9 chk_stop=8.5e-9
+if [ $for_lane = 0 ]; then
 mkdir -p char/prbs
 {
   "$tools/prbs_pwl" --name Vdata --nodes "dsrc 0" --ui "${ui_ps}e-12" --bits "$chk_bits" --phase "$chk_pv" --lo 0 --hi "$vdd" --edge 67e-12 --delay "$chk_t0"
@@ -159,8 +196,13 @@ mkdir -p char/prbs
 } > char/prbs/sources.spice || { echo "model: prbs_pwl failed" >&2; exit 1; }
 deck prbs prbs front_end -- "$(codes c=$chk_c p=$chk_p fl=$chk_fl fr=$chk_fr)" ".param tstop=$chk_stop" \
   ".include $dir/char/prbs/sources.spice"
+fi
 runs2="steps_a steps_b steps_c $(for k in $clk_codes; do printf 'clk_%s ' "$k"; done)prbs aperture dc vref ladder"
-for r in $runs2; do spawn "$r"; done
+if [ $for_lane = 1 ]; then
+  runs2=$(printf '%s\n' $runs2 | grep -vx prbs | xargs)
+  echo "model: the lane bench's model steps (--for-lane): no front-end check (prbs run, front_end_fit_pct); the model bench runs it" >&2
+fi
+for r in $(longest_first $runs2); do spawn "$r"; done
 finished gains $runs2
 
 # ---------------------------------------------------------------- 3. reading the runs
@@ -276,10 +318,14 @@ clk_ps=$("$tools/char_tables" interp "$clk_codes" "$clk5" 32) || fail "the clock
 } > params.txt
 
 # ---------------------------------------------------------------- 5. the model against its source
+# (not in the lane bench's steps, --for-lane: fit.txt then stays empty and step 7 is not run)
+: > fit.txt
+if [ $for_lane = 0 ]; then
 "$tools/fe_fit" --params params.txt --wave char/prbs/prbs.txt --col ysum \
   --c "$chk_c" --p "$chk_p" --fl "$chk_fl" --fr "$chk_fr" --ui "${ui_ps}e-12" --bits "$chk_bits" --edge 67e-12 \
   --v "$chk_pv:$chk_t0" --l "$chk_pl:$chk_dl" --r "$chk_pr:$chk_dr" --base0 0.2e-9 --base1 0.5e-9 --t0 1e-9 --t1 "$chk_stop" \
   --out char/prbs/fit.txt > fit.txt || fail "the front-end check could not be computed"
+fi
 
 # ---------------------------------------------------------------- 6. figures
 pk() { awk -v n="$1" '$1 == "#" && $2 == n":" {for (i = 1; i <= NF; i++) if ($i == "pulse" && $(i+1) == "peak") {print $(i+2); exit}}' responses.txt; }
@@ -316,10 +362,12 @@ echo "char_cpu_s = $cpu_total"
 # line's limiting (in a first pattern the post tap's part lagged the step's prediction by ~70 ps
 # and was 11% smaller), so 10% keeps the eye well inside its 20%.
 fit_bound=10
-fit_pct=$(awk '$1 == "front_end_fit_pct" && $2 == "=" {print $3}' fit.txt)
-[ -n "$fit_pct" ] || fail "the front-end check printed no front_end_fit_pct"
-if ! awk -v f="$fit_pct" -v b="$fit_bound" 'BEGIN {exit !(f <= b)}'; then
-  fail "the model's responses disagree with the transistor front end at $corner: front_end_fit_pct = $fit_pct > $fit_bound (char/prbs/fit.txt holds both waveforms)"
+if [ $for_lane = 0 ]; then
+  fit_pct=$(awk '$1 == "front_end_fit_pct" && $2 == "=" {print $3}' fit.txt)
+  [ -n "$fit_pct" ] || fail "the front-end check printed no front_end_fit_pct"
+  if ! awk -v f="$fit_pct" -v b="$fit_bound" 'BEGIN {exit !(f <= b)}'; then
+    fail "the model's responses disagree with the transistor front end at $corner: front_end_fit_pct = $fit_pct > $fit_bound (char/prbs/fit.txt holds both waveforms)"
+  fi
 fi
 
 # ---------------------------------------------------------------- 8. training on the model
