@@ -23,6 +23,13 @@
 #   prbs.sp   one front-end transient of a short PRBS7 pattern, for the model's check
 # At most two ngspice runs at a time; each is one thread. They start longest first (the estimates
 # in est_cpu below), the DC runs that need no ld_ref beside the delay line's.
+# Cost (schematic, `signoff sim`, a shared 8-core machine at a load of 10-12): the `model` bench at
+# tt 286 CPU-s (characterisation 271 in 13 runs, the longest steps_a 49, prbs 49, steps_c 27;
+# training 16; 6.1 minutes of wall time with one run at a time); the lane bench's steps
+# (--for-lane, 12 runs) 210 CPU-s of characterisation at tt and 296 at ff_cold. At ff_cold run c of
+# steps.sp costs 76 CPU-s against 25 at tt: its operating point (fl = fr = +15) takes ~4,800
+# gmin-stepping iterations (source stepping takes ~140 and 24 CPU-s, but moved the responses by
+# up to 0.009 mV at tt, and the training on them then ended on other codes: not adopted).
 #
 # Argument: --for-lane (the `lane` bench's model steps): the same characterisation and training
 # without the front-end check (the prbs run and front_end_fit_pct, step 5 and 7), which nothing
