@@ -17,14 +17,15 @@
 #      (vref against the loaded mid-level, DR2), and the model's eye against the transistor eye.
 # Cost: 76 ns of lane transient (154 bits sent, 128 compared at the demux, 127 in the eye). Whole bench,
 # model steps included, on the schematic with the model's codes, `signoff sim ... lane` on a shared
-# 8-core machine at a load of 10-12: 18.3 CPU-minutes at tt (characterisation 3.5 of them, training
-# 0.3, the TX delay run 0.05, the lane transient ~14.5, the measurement programs < 0.01) and 24.5 at
-# ff_cold (characterisation 4.9, the lane transient ~19.2: 5.9 Newton iterations a time point
-# against tt's 4.3); ss_hot not run here. The budget is 12: the lane transient alone is over it.
-# Before the lane's model steps left out the front-end check and the operating points went straight
-# to gmin stepping, the same runs took 19.5 / 25.3 CPU-minutes at tt / ff_cold, with the same figures
-# and the same summing-node waveform to the last digit. In CI (clean clone, 8 cores, before): 16.0 /
-# 14.7 / 20.9 at tt / ss_hot / ff_cold. The transient's own cost is in benches/lane.sp.
+# 8-core machine at a load of 10-12, before the lane's model steps left out the front-end check:
+# 19.5 CPU-minutes at tt (characterisation 268.6 CPU-s in 13 runs, training ~16, the TX delay run
+# ~3, the lane transient ~885, the measurement programs < 1) and 25.3 at ff_cold (characterisation
+# 385.7, training ~22, the lane transient ~1,110: 5.9 Newton iterations a time point against tt's
+# 4.3); ss_hot not run here. Leaving out the prbs run takes 45.5 / 53.0 CPU-s from them (a run with
+# it left out and other deck options, since withdrawn, took 18.4 / 24.5 with the same lane figures
+# and summing-node waveform to the last digit). The budget is 12: the lane transient alone is over
+# it (benches/lane.sp says where its time goes). In CI (clean clone, 8 cores, before): 16.0 / 14.7
+# / 20.9 CPU-minutes at tt / ss_hot / ff_cold.
 # Environment (from signoff): SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD.
 # Run by hand:  make lane CORNER=tt   (signoff sim signoff/gwafir.toml lane --corner tt)
 # Outside CI (make xtalk_tt) the same bench runs with:

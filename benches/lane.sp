@@ -48,13 +48,15 @@ Rrst rsrc rstb 1k
 * load of ~11): 25-35 s of netlist expansion and parsing, then ~11,200 time points (9,626
 * accepted) and ~41,500 Newton iterations, three quarters of the transient's time in evaluating the
 * devices. The ~685 source breakpoints (every PWL and PULSE corner) each restart the step at a tenth
-* of the last one: 1,630 accepted steps are under 2 ps. noopiter: the operating point never converges by plain Newton iteration; straight to
-* the gmin stepping that finds it gives an identical waveform. Tried and not adopted, each on the
-* same codes against this deck's summing node (sump - sumn, 10-73.5 ns): device bypass (bypass=1,
-* 22% less CPU, moved it 5.2 mV at most, 1.25 mV rms), steps of at most 50 ps (4% fewer steps,
-* moved it 5.8 mV at most, 0.59 mV rms), no cap at all (ngspice then caps the step at tstep, 2 ps);
-* a looser trtol moved it 3.2 mV.
-.options klu reltol=2e-3 abstol=1e-10 vntol=1e-5 noopiter
+* of the last one: 1,630 accepted steps are under 2 ps. Tried and not adopted, each on the same
+* codes against this deck's summing node (sump - sumn, 10-73.5 ns): device bypass (bypass=1, 22%
+* less CPU, moved it 5.2 mV at most, 1.25 mV rms), steps of at most 50 ps (4% fewer steps, moved it
+* 5.8 mV at most, 0.59 mV rms), no cap at all (ngspice then caps the step at tstep, 2 ps: slower),
+* a looser trtol (moved it 3.2 mV), and noopiter (the operating point never converges by plain
+* Newton iteration here; going straight to gmin stepping gave an identical waveform at tt and
+* ff_cold but saves only ~100 iterations of ~42,000, and in the characterisation decks it moved
+* the operating point by up to 1 uV at ss_hot, which was enough to change the trained codes).
+.options klu reltol=2e-3 abstol=1e-10 vntol=1e-5
 .save v(pad_v) v(sump) v(sumn) v(vref_lane) v(xlane.ck250) v(xlane.ck) v(xlane.ckb) v(tv) v(tl) v(tr) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
 + v(e0) v(e1) v(e2) v(e3) i(Vtx) i(Vrx) i(Vck)
 .tran 2p {tstop} 0 20p

@@ -23,13 +23,17 @@
 #   prbs.sp   one front-end transient of a short PRBS7 pattern, for the model's check
 # At most two ngspice runs at a time; each is one thread. They start longest first (the estimates
 # in est_cpu below), the DC runs that need no ld_ref beside the delay line's.
-# Cost (schematic, `signoff sim`, a shared 8-core machine at a load of 10-12): the `model` bench at
-# tt 286 CPU-s (characterisation 271 in 13 runs, the longest steps_a 49, prbs 49, steps_c 27;
-# training 16; 6.1 minutes of wall time with one run at a time); the lane bench's steps
-# (--for-lane, 12 runs) 210 CPU-s of characterisation at tt and 296 at ff_cold. At ff_cold run c of
-# steps.sp costs 76 CPU-s against 25 at tt: its operating point (fl = fr = +15) takes ~4,800
-# gmin-stepping iterations (source stepping takes ~140 and 24 CPU-s, but moved the responses by
-# up to 0.009 mV at tt, and the training on them then ended on other codes: not adopted).
+# Cost (schematic, a shared 8-core machine at a load of 10-12): the `model` bench 286 CPU-s at tt
+# (characterisation 271 in 13 runs, the longest steps_a 49, prbs 49, steps_c 27; training 16) and
+# ~201 at ss_hot (load ~5); at ff_cold the characterisation took 386 CPU-s (steps_c 73, prbs 53,
+# steps_a 51, dc 47). The lane bench's steps (--for-lane) leave out prbs, 45-53 CPU-s a corner.
+# At ff_cold run c of steps.sp costs ~75 CPU-s against ~25 at tt for the same time points: its
+# operating point (fl = fr = +15) takes ~4,800 gmin-stepping iterations. Source stepping there
+# (noopiter gminsteps=0) takes ~140 (24 CPU-s), and noopiter alone saves 100 iterations on every
+# operating point of the front end; neither is adopted: each moved the operating point and the
+# responses by 0.001-0.009 mV, and the training on such responses ended on other codes (tt: fr 6 ->
+# 8, ld 1 -> 5; ss_hot: cd 24 -> 11, xtalk_eye_pct 96.55 -> 97.66). The characterisation is kept
+# bit for bit: these runs decide the codes of the lane bench.
 #
 # Argument: --for-lane (the `lane` bench's model steps): the same characterisation and training
 # without the front-end check (the prbs run and front_end_fit_pct, step 5 and 7), which nothing

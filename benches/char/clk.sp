@@ -63,11 +63,7 @@ Xbk ck 0 0 vdd_rx vdd_rx cki sky130_fd_sc_hd__clkbuf_4
 Xbkb ckb 0 0 vdd_rx vdd_rx ckbi sky130_fd_sc_hd__clkbuf_4
 Cki cki 0 60f
 Ckbi ckbi 0 10f
-* KLU, and noopiter (straight to the gmin stepping that finds the operating point; plain Newton
-* failed there at every corner): cd = 31 at tt gave the same clk_ps (2548.50 ps) and ckb_ps within
-* 0.01 ps, 26.2 -> 13.3 CPU-s (scratch runs at a load of ~11; the machine's load moves such figures
-* by up to ~30%)
-.options klu reltol=1e-3 abstol=1e-10 vntol=1e-5 noopiter
+.options reltol=1e-3 abstol=1e-10 vntol=1e-5
 .tran 1p 5.55n 0 10p
 .control
 set wr_singlescale

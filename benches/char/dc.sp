@@ -18,10 +18,7 @@ Vaggl asl 0 0
 Vaggr asr 0 0
 Vcks ck 0 {vdd}
 Vckbs ckb 0 0
-* noopiter: each operating point goes straight to the gmin stepping that finds it (plain Newton
-* failed on all five after 100 iterations); the same levels to every printed digit at tt, 22.4 ->
-* 20.2 CPU-s (a scratch run at a load of ~11)
-.options reltol=1e-4 noopiter
+.options reltol=1e-4
 .control
 * each code set and TX level from its own operating point (alterparam, reset): a DC sweep or an
 * alter from another solution took ~10 s a point here, a fresh operating point ~0.4-5 s. The

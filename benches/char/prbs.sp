@@ -14,8 +14,7 @@
 * (this machine at a load of 8-10 on its 8 cores; the bench prints each run's as char_cpu_s_<run>).
 Vcks ck 0 {vdd}
 Vckbs ckb 0 0
-* noopiter: straight to the gmin stepping that finds the operating point (as benches/char/steps.sp)
-.options klu reltol=1e-3 abstol=1e-10 vntol=1e-5 noopiter
+.options klu reltol=1e-3 abstol=1e-10 vntol=1e-5
 .tran 1p {tstop} 0 20p
 .control
 set wr_singlescale

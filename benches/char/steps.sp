@@ -32,10 +32,7 @@ Vaggr asr 0 PWL(0 0 {tsr} 0 {tsr+tedge} {vdd})
 Vcks ck 0 {vdd}
 Vckbs ckb 0 0
 
-* noopiter: the front end's operating point never converges by plain Newton iteration (100 iterations
-* wasted before the gmin stepping that finds it, every corner); going straight to gmin stepping gives
-* the same point (steps_a at tt: identical steps.txt, 101 iterations fewer).
-.options klu reltol=1e-3 abstol=1e-10 vntol=1e-5 noopiter
+.options klu reltol=1e-3 abstol=1e-10 vntol=1e-5
 .tran 1p {tstop} 0 20p
 .control
 set wr_singlescale
