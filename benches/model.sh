@@ -41,6 +41,10 @@
 # model_front_end_fit). The run says so on stderr.
 set -euo pipefail
 
+# The whole bench is one function, read by bash before it runs, so that an edit of this file during
+# a run cannot change the run (bash reads a plain script line by line as it goes).
+main() {
+
 for_lane=0
 case "${1:-}" in
   --for-lane) for_lane=1; shift ;;
@@ -392,3 +396,6 @@ if ! "$model" train --params params.txt --codes-out codes.txt --trace training.d
 fi
 [ -s codes.txt ] || fail "gwafir_model wrote no codes.txt"
 grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' model.log
+}
+main "$@"
+exit
