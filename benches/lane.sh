@@ -23,7 +23,10 @@
 # 385.7, training ~22, the lane transient ~1,110: 5.9 Newton iterations a time point against tt's
 # 4.3); ss_hot not run here. Leaving out the prbs run takes 45.5 / 53.0 CPU-s from them (a run with
 # it left out and other deck options, since withdrawn, took 18.4 / 24.5 with the same lane figures
-# and summing-node waveform to the last digit). The budget is 12: the lane transient alone is over
+# and summing-node waveform to the last digit). The model steps as they are now (--for-lane), by
+# hand at tt and ss_hot (load 5-8): characterisation 205 / 184 CPU-s, 134 / 115 s of wall time with
+# the training, params.txt and codes.txt identical bit for bit to the model bench's of the same
+# corner before (at tt ~215 s of wall time there). The budget is 12: the lane transient alone is over
 # it (benches/lane.sp says where its time goes). In CI (clean clone, 8 cores, before): 16.0 / 14.7
 # / 20.9 CPU-minutes at tt / ss_hot / ff_cold.
 # Environment (from signoff): SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD.
