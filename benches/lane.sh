@@ -3,8 +3,10 @@
 # PRBS7 at 2 Gb/s on the transistor lane at the corner that signoff gives, on the codes that the
 # logic found on the model there and at the model's worst neighbour skew; then the project's
 # measurement programs on the lane's waveforms. Prints the lane figures as `name = value` lines.
-#   1. model steps: benches/model.sh characterises the blocks at this corner into params.txt and
-#      trains the logic on the model into codes.txt (run folder model/; its output in model_steps.log);
+#   1. model steps: benches/model.sh --for-lane characterises the blocks at this corner into
+#      params.txt and trains the logic on the model into codes.txt (run folder model/; its output in
+#      model_steps.log); the front-end check (front_end_fit_pct), which nothing here reads, is the
+#      `model` bench's alone;
 #   2. codes.txt is read strictly (every key once, in range; anything else fails the bench);
 #   3. a short transient of the TX side (driver, channel, terminations) measures the victim driver's
 #      delay and the neighbours' bench sources' delay, source to TX pad, at this corner, so that the
@@ -14,9 +16,19 @@
 #      eye, the data slicers' sampling margin about 0 V (DR14), energy and supply shares, DC levels
 #      (vref against the loaded mid-level, DR2), and the model's eye against the transistor eye.
 # Cost: 76 ns of lane transient (154 bits sent, 128 compared at the demux, 127 in the eye). Whole bench,
-# model steps included, on the schematic with the model's codes: 14.7 / 11.8 / 16.5 CPU-minutes at
-# tt / ss_hot / ff_cold (the characterisation 2.9-3.5 of them), measured on a shared 8-core machine
-# at a load of 12-18; the budget is 12.
+# model steps included, on the schematic with the model's codes, `signoff sim ... lane` on a shared
+# 8-core machine at a load of 10-12, before the lane's model steps left out the front-end check:
+# 19.5 CPU-minutes at tt (characterisation 268.6 CPU-s in 13 runs, training ~16, the TX delay run
+# ~3, the lane transient ~885, the measurement programs < 1) and 25.3 at ff_cold (characterisation
+# 385.7, training ~22, the lane transient ~1,110: 5.9 Newton iterations a time point against tt's
+# 4.3); ss_hot not run here. Leaving out the prbs run takes 45.5 / 53.0 CPU-s from them (a run with
+# it left out and other deck options, since withdrawn, took 18.4 / 24.5 with the same lane figures
+# and summing-node waveform to the last digit). The model steps as they are now (--for-lane), by
+# hand at tt and ss_hot (load 5-8): characterisation 205 / 184 CPU-s, 134 / 115 s of wall time with
+# the training, params.txt and codes.txt identical bit for bit to the model bench's of the same
+# corner before (at tt ~215 s of wall time there). The budget is 12: the lane transient alone is over
+# it (benches/lane.sp says where its time goes). In CI (clean clone, 8 cores, before): 16.0 / 14.7
+# / 20.9 CPU-minutes at tt / ss_hot / ff_cold.
 # Environment (from signoff): SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD.
 # Run by hand:  make lane CORNER=tt   (signoff sim signoff/gwafir.toml lane --corner tt)
 # Outside CI (make xtalk_tt) the same bench runs with:
@@ -195,7 +207,7 @@ main() {
     [ -f "$root/benches/model.sh" ] || die "benches/model.sh (the model steps) is missing"
     rm -rf model && mkdir model
     # from the project root, as signoff starts a bench, with the run folder model/ as its own
-    if ! (cd "$root" && SIGNOFF_DIR="$dir/model" bash benches/model.sh) > model_steps.log 2>&1; then
+    if ! (cd "$root" && SIGNOFF_DIR="$dir/model" bash benches/model.sh --for-lane) > model_steps.log 2>&1; then
       echo "lane: the model steps (benches/model.sh) failed at $corner; see $dir/model_steps.log:" >&2
       tail -15 model_steps.log >&2
       exit 1

@@ -21,8 +21,37 @@
 #   clk.sp    the clock path's delay table clk_ps (cd 0..31) and ckb_ps
 #   aperture.sp  the slicer's aperture, by bisection on the timing of a small input step
 #   prbs.sp   one front-end transient of a short PRBS7 pattern, for the model's check
-# At most two ngspice runs at a time; each is one thread.
+# At most two ngspice runs at a time; each is one thread. They start longest first (the estimates
+# in est_cpu below), the DC runs that need no ld_ref beside the delay line's.
+# Cost (schematic, a shared 8-core machine at a load of 10-12): the `model` bench 286 CPU-s at tt
+# (characterisation 271 in 13 runs, the longest steps_a 49, prbs 49, steps_c 27; training 16) and
+# ~201 at ss_hot (load ~5); at ff_cold the characterisation took 386 CPU-s (steps_c 73, prbs 53,
+# steps_a 51, dc 47). The lane bench's steps (--for-lane) leave out prbs, 45-53 CPU-s a corner.
+# At ff_cold run c of steps.sp costs ~75 CPU-s against ~25 at tt for the same time points: its
+# operating point (fl = fr = +15) takes ~4,800 gmin-stepping iterations. Source stepping there
+# (noopiter gminsteps=0) takes ~140 (24 CPU-s), and noopiter alone saves 100 iterations on every
+# operating point of the front end; neither is adopted: each moved the operating point and the
+# responses by 0.001-0.009 mV, and the training on such responses ended on other codes (tt: fr 6 ->
+# 8, ld 1 -> 5; ss_hot: cd 24 -> 11, xtalk_eye_pct 96.55 -> 97.66). The characterisation is kept
+# bit for bit: these runs decide the codes of the lane bench.
+#
+# Argument: --for-lane (the `lane` bench's model steps): the same characterisation and training
+# without the front-end check (the prbs run and front_end_fit_pct, step 5 and 7), which nothing
+# the lane bench reads depends on; the `model` bench (no argument) runs and gates it (row
+# model_front_end_fit). The run says so on stderr.
 set -euo pipefail
+
+# The whole bench is one function, read by bash before it runs, so that an edit of this file during
+# a run cannot change the run (bash reads a plain script line by line as it goes).
+main() {
+
+for_lane=0
+case "${1:-}" in
+  --for-lane) for_lane=1; shift ;;
+  "") ;;
+  *) echo "model: unexpected argument '$1' (none, or --for-lane; see the header of benches/model.sh)" >&2; exit 2 ;;
+esac
+[ $# -eq 0 ] || { echo "model: unexpected argument '$1'" >&2; exit 2; }
 
 root=$(pwd)
 dir=${SIGNOFF_DIR:?model: SIGNOFF_DIR is not set (run through signoff)}
@@ -91,9 +120,13 @@ sim() {
   touch "char/$name/done"
 }
 
-# a pool of two: spawn NAME starts it in the background once fewer than two runs are going;
-# finished NAME... waits for those runs and fails unless each of them ran clean
+# a pool of two: spawn NAME starts it in the background once fewer than two runs are going (a run
+# already started is not started again); finished NAME... waits for those runs and fails unless
+# each of them ran clean
+declare -A spawned=()
 spawn() {
+  [ -z "${spawned[$1]:-}" ] || return 0
+  spawned[$1]=1
   while [ "$(jobs -rp | wc -l)" -ge 2 ]; do wait -n 2>/dev/null || true; done
   rm -f "char/$1/done"
   sim "$1" &
@@ -106,6 +139,20 @@ finished() {
   done
 }
 cpu() { cat "char/$1/cpu"; }
+# est_cpu NAME: a run's CPU seconds as measured at tt (lane bench, schematic, a shared machine at a
+# load of ~11 on 8 cores), for the order only; a run not listed counts as long, so it starts early
+est_cpu() {
+  case $1 in
+    steps_a) echo 47 ;; prbs) echo 46 ;; steps_c?) echo 26 ;; dc) echo 24 ;; clk_31) echo 23 ;;
+    steps_b|clk_16|clk_0) echo 19 ;; dly) echo 17 ;; aperture|gains) echo 12 ;; vref|ladder) echo 3 ;;
+    *) echo 40 ;;
+  esac
+}
+# longest_first NAME...: the names, the longest run first (ties in the order given)
+longest_first() {
+  local r i=0
+  for r in "$@"; do printf '%s %d %s\n' "$(est_cpu "$r")" $((i++)) "$r"; done | sort -k1,1nr -k2,2n | awk '{print $3}'
+}
 # calc EXPR: a number from awk (bc takes no exponents)
 calc() { awk "BEGIN { printf \"%.9g\", $1 }"; }
 
@@ -123,8 +170,14 @@ codes() {
 # ---------------------------------------------------------------- 1. the delay line (ld_ref)
 deck dly dly
 deck gains gains
+deck vref vref
+deck ladder ladder
 spawn dly
+# the DC runs that need no ld_ref fill the other slot meanwhile (~12 + 3 + 3 CPU-s against the
+# delay line's ~17 at tt)
 spawn gains
+spawn vref
+spawn ladder
 finished dly
 [ -s char/dly/dly.txt ] || { echo "model: the delay-line run wrote no table" >&2; exit 1; }
 if grep -q '^dly_failed' char/dly/ngspice.log; then
@@ -151,8 +204,6 @@ for k in $ft_codes; do
   deck "steps_c$k" steps front_end -- "$(codes fl=15 fr=15 ft=$k)" ".param tsv=40n tsl=0.5n tsr=6n tstop=11.1n"
 done
 deck dc dc front_end -- "$(codes c=15)"
-deck vref vref
-deck ladder ladder
 for k in $clk_codes; do deck "clk_$k" clk channel -- ".param cd_code=$k"; done
 deck aperture aperture
 # the front end's check: a short PRBS7 on all three sources, every tap non-zero, neighbours skewed;
@@ -163,6 +214,7 @@ deck aperture aperture
 chk_c=14 chk_p=-4 chk_fl=6 chk_fr=-6 chk_ft=1
 chk_pv=36 chk_pl=78 chk_pr=121
 chk_bits=16 chk_t0=0.5e-9 chk_dl=0.625e-9 chk_dr=0.75e-9 chk_stop=8.5e-9
+if [ $for_lane = 0 ]; then
 mkdir -p char/prbs
 {
   "$tools/prbs_pwl" --name Vdata --nodes "dsrc 0" --ui "${ui_ps}e-12" --bits "$chk_bits" --phase "$chk_pv" --lo 0 --hi "$vdd" --edge 67e-12 --delay "$chk_t0"
@@ -171,8 +223,13 @@ mkdir -p char/prbs
 } > char/prbs/sources.spice || { echo "model: prbs_pwl failed" >&2; exit 1; }
 deck prbs prbs front_end -- "$(codes c=$chk_c p=$chk_p fl=$chk_fl fr=$chk_fr ft=$chk_ft)" ".param tstop=$chk_stop" \
   ".include $dir/char/prbs/sources.spice"
+fi
 runs2="steps_a steps_b $(for k in $ft_codes; do printf 'steps_c%s ' "$k"; done)$(for k in $clk_codes; do printf 'clk_%s ' "$k"; done)prbs aperture dc vref ladder"
-for r in $runs2; do spawn "$r"; done
+if [ $for_lane = 1 ]; then
+  runs2=$(printf '%s\n' $runs2 | grep -vx prbs | xargs)
+  echo "model: the lane bench's model steps (--for-lane): no front-end check (prbs run, front_end_fit_pct); the model bench runs it" >&2
+fi
+for r in $(longest_first $runs2); do spawn "$r"; done
 finished gains $runs2
 
 # ---------------------------------------------------------------- 3. reading the runs
@@ -291,6 +348,9 @@ clk_ps=$("$tools/char_tables" interp "$clk_codes" "$clk5" 32) || fail "the clock
 } > params.txt
 
 # ---------------------------------------------------------------- 5. the model against its source
+# (not in the lane bench's steps, --for-lane: fit.txt then stays empty and step 7 is not run)
+: > fit.txt
+if [ $for_lane = 0 ]; then
 # fe_fit reads s_fl and s_fr: the check's view of params.txt names the chk_ft responses so
 awk -v k="$chk_ft" '{print} $1 == "s_fl_"k && $2 == "=" {$1 = "s_fl"; print} $1 == "s_fr_"k && $2 == "=" {$1 = "s_fr"; print}' \
   params.txt > char/prbs/params_check.txt || fail "the front-end check's parameter view could not be written"
@@ -299,6 +359,7 @@ awk -v k="$chk_ft" '{print} $1 == "s_fl_"k && $2 == "=" {$1 = "s_fl"; print} $1 
   --c "$chk_c" --p "$chk_p" --fl "$chk_fl" --fr "$chk_fr" --ui "${ui_ps}e-12" --bits "$chk_bits" --edge 67e-12 \
   --v "$chk_pv:$chk_t0" --l "$chk_pl:$chk_dl" --r "$chk_pr:$chk_dr" --base0 0.2e-9 --base1 0.5e-9 --t0 1e-9 --t1 "$chk_stop" \
   --out char/prbs/fit.txt > fit.txt || fail "the front-end check could not be computed"
+fi
 
 # ---------------------------------------------------------------- 6. figures
 pk() { awk -v n="$1" '$1 == "#" && $2 == n":" {for (i = 1; i <= NF; i++) if ($i == "pulse" && $(i+1) == "peak") {print $(i+2); exit}}' responses.txt; }
@@ -337,10 +398,12 @@ echo "char_cpu_s = $cpu_total"
 # line's limiting (in a first pattern the post tap's part lagged the step's prediction by ~70 ps
 # and was 11% smaller), so 10% keeps the eye well inside its 20%.
 fit_bound=10
-fit_pct=$(awk '$1 == "front_end_fit_pct" && $2 == "=" {print $3}' fit.txt)
-[ -n "$fit_pct" ] || fail "the front-end check printed no front_end_fit_pct"
-if ! awk -v f="$fit_pct" -v b="$fit_bound" 'BEGIN {exit !(f <= b)}'; then
-  fail "the model's responses disagree with the transistor front end at $corner: front_end_fit_pct = $fit_pct > $fit_bound (char/prbs/fit.txt holds both waveforms)"
+if [ $for_lane = 0 ]; then
+  fit_pct=$(awk '$1 == "front_end_fit_pct" && $2 == "=" {print $3}' fit.txt)
+  [ -n "$fit_pct" ] || fail "the front-end check printed no front_end_fit_pct"
+  if ! awk -v f="$fit_pct" -v b="$fit_bound" 'BEGIN {exit !(f <= b)}'; then
+    fail "the model's responses disagree with the transistor front end at $corner: front_end_fit_pct = $fit_pct > $fit_bound (char/prbs/fit.txt holds both waveforms)"
+  fi
 fi
 
 # ---------------------------------------------------------------- 8. training on the model
@@ -354,3 +417,6 @@ if ! "$model" train --params params.txt --codes-out codes.txt --trace training.d
 fi
 [ -s codes.txt ] || fail "gwafir_model wrote no codes.txt"
 grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' model.log
+}
+main "$@"
+exit
