@@ -53,9 +53,33 @@ benches/crossed.sh --config "$config" --corners "${hmat# }" --benches summer --j
   --also "summer.cursor_gain_15 summer.sum_cm_all15_v" || failed=1
 
 # ---- 2. the lane at the sweep corners
+# Two runs of one bench under one configuration share signoff's folder, so with JOBS=2 the second
+# half of the corners runs under a second configuration (build/sweep/corners_b.toml, written here: it
+# includes $config and adds nothing) whose runs keep a folder of their own; the record is then
+# written from all six runs under $config.
 if [ "$lane" = 1 ]; then
+  if [ -z "$(flags lane)" ] && [ "$jobs" = 2 ]; then
+    set -- $corners; half=$(( ($# + 1) / 2 ))
+    first=$(echo $corners | cut -d' ' -f1-$half); second=$(echo $corners | cut -d' ' -f$(( half + 1 ))-)
+    config_b=$out/corners_b.toml
+    { echo "# Written by benches/sweep.sh (generated; not committed): the sweep corners under a second"
+      echo "# name, so that a second lane run keeps a folder of its own (build/signoff/corners_b.sim.lane)."
+      echo "include = \"$config\""; } > "$config_b"
+    benches/crossed.sh --config "$config" --corners "$first" --benches lane --jobs 1 \
+      --runs "$out/lane" --record "$out/lane_a.md" --table-only > "$out/lane_a.log" 2>&1 &
+    pid_a=$!
+    benches/crossed.sh --config "$config_b" --corners "$second" --benches lane --jobs 1 \
+      --runs "$out/lane" --record "$out/lane_b.md" --table-only > "$out/lane_b.log" 2>&1 &
+    pid_b=$!
+    wait $pid_a || true; wait $pid_b || true
+    cat "$out/lane_a.log" "$out/lane_b.log"
+  elif [ -z "$(flags lane)" ]; then
+    benches/crossed.sh --config "$config" --corners "$corners" --benches lane --jobs 1 \
+      --runs "$out/lane" --record "$out/lane.md" --table-only || failed=1
+  fi
+  # the record of all the corners, from the runs kept in $out/lane
   benches/crossed.sh --config "$config" --corners "$corners" --benches lane --jobs 1 \
-    --runs "$out/lane" --record "$out/lane.md" --table-only $(flags lane) || failed=1
+    --runs "$out/lane" --record "$out/lane.md" --table-only --no-run || failed=1
 else
   {
     echo "Not made (this record was made with LANE=0; the findings say why): the \`lane\` bench at"
