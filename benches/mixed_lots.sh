@@ -100,8 +100,8 @@ cell_of() {  # cell_of CASE NAME: a lane figure of the case's run, from its benc
   echo
   echo "Written by \`benches/mixed_lots.sh\` (\`make mixed_lots\`) from the runs it made; regenerate it, do not"
   echo "edit it. Transistor lane on the schematics (ngspice, the kit's models), one sample, no mismatch;"
-  echo "the runs are kept in \`build/mixed_lots/\`. The tree the runs were made on: $(cat "$out/tree_commit" 2>/dev/null || echo 'not kept')"
-  echo "(commit; +changes: cells/ or benches/ differed from it)."
+  echo "the runs are kept in \`build/mixed_lots/\`; the table of each case names the tree it was made on."
+  echo "The driver's output resistance below is from the last tx_rout runs, on $(cat "$out/tree_commit" 2>/dev/null || echo 'a tree not kept')."
   echo
   echo "## How the mixed lot is made"
   echo
@@ -141,6 +141,8 @@ cell_of() {  # cell_of CASE NAME: a lane figure of the case's run, from its benc
   echo "|---|---|---|"
   printf '| corner |'; for k in $all_cases; do printf ' %s |' "$(corner_of "$k")"; done; echo
   printf '| TX die |'; for k in $all_cases; do printf ' %s.spice |' "$(die_of "$k")"; done; echo
+  printf '| tree (commit; +changes: cells/ or benches/ differed) |'
+  for k in $all_cases; do printf ' %s |' "$(cat "$out/$k/tree_commit" 2>/dev/null || echo 'not kept')"; done; echo
   printf '| run (exit of signoff sim, wall s) |'
   for k in $all_cases; do
     if [ -f "$out/$k/status" ]; then read -r rc s < "$out/$k/status"; printf ' exit %s, %s s |' "$rc" "$s"

@@ -12,7 +12,9 @@
 # Usage: benches/sweep.sh [--no-run]   (from the project's root; `make` first)
 # Environment: LANE=0|1 (default 1), JOBS=1|2 (default 2), SLIP_CORNER (default tt),
 #   PARTS="blocks hot lane slip" (default all): the parts that run; the others' tables are written
-#   from the runs already under build/sweep/ (as --no-run does for all).
+#   from the runs already under build/sweep/ (as --no-run does for all); LANE_CORNERS (default the
+#   six): the corners at which the lane part runs; PATIENCE (default 2): signoff's patience for the
+#   lane runs (a multiple of the bench's 30 minutes of wall time).
 # Exit status: 0 when every run made gave its figures, 1 when one failed, 2 on bad usage.
 set -uo pipefail
 
@@ -24,12 +26,16 @@ out=$root/build/sweep
 lane=${LANE:-1}
 jobs=${JOBS:-2}
 slip_corner=${SLIP_CORNER:-tt}
+lane_corners=${LANE_CORNERS:-$corners}
+patience=${PATIENCE:-2}
 do_run=1
 case ${1:-} in
   --no-run) do_run=0 ;;
   "") ;;
   *) echo "sweep: unknown argument '$1' (usage: benches/sweep.sh [--no-run])" >&2; exit 2 ;;
 esac
+for c in $lane_corners; do [[ " $corners " == *" $c "* ]] || { echo "sweep: '$c' in LANE_CORNERS is not a sweep corner" >&2; exit 2; }; done
+[[ $patience =~ ^[1-9]$ ]] || { echo "sweep: PATIENCE takes 1..9, not '$patience'" >&2; exit 2; }
 [[ $lane =~ ^[01]$ ]] || { echo "sweep: LANE takes 0 or 1, not '$lane'" >&2; exit 2; }
 [ -x benches/crossed.sh ] && [ -f "$config" ] || { echo "sweep: run from the project's root" >&2; exit 2; }
 parts=${PARTS:-blocks hot lane slip}
@@ -53,29 +59,34 @@ benches/crossed.sh --config "$config" --corners "${hmat# }" --benches summer --j
   --also "summer.cursor_gain_15 summer.sum_cm_all15_v" || failed=1
 
 # ---- 2. the lane at the sweep corners
-# Two runs of one bench under one configuration share signoff's folder, so with JOBS=2 the second
-# half of the corners runs under a second configuration (build/sweep/corners_b.toml, written here: it
-# includes $config and adds nothing) whose runs keep a folder of their own; the record is then
-# written from all six runs under $config.
+# Two runs of one bench under one configuration share signoff's folder, so with JOBS=2 the corners
+# are dealt in turn to two configurations written here (build/sweep/corners_a.toml, corners_b.toml:
+# each includes $config and sets patience = $patience, since on a shared machine a lane run at a cold
+# corner took more than the bench's 30 minutes of wall time: s_fs_cold, 1802 s, killed); each job's
+# runs keep a folder of their own, and the record is written from all six runs under $config.
+# LANE_CORNERS runs the lane at some of the corners only; the record still takes all six from the
+# runs kept in build/sweep/lane/.
 if [ "$lane" = 1 ]; then
-  if [ -z "$(flags lane)" ] && [ "$jobs" = 2 ]; then
-    set -- $corners; half=$(( ($# + 1) / 2 ))
-    first=$(echo $corners | cut -d' ' -f1-$half); second=$(echo $corners | cut -d' ' -f$(( half + 1 ))-)
-    config_b=$out/corners_b.toml
-    { echo "# Written by benches/sweep.sh (generated; not committed): the sweep corners under a second"
-      echo "# name, so that a second lane run keeps a folder of its own (build/signoff/corners_b.sim.lane)."
-      echo "include = \"$config\""; } > "$config_b"
-    benches/crossed.sh --config "$config" --corners "$first" --benches lane --jobs 1 \
+  if [ -z "$(flags lane)" ]; then
+    for n in a b; do
+      { echo "# Written by benches/sweep.sh (generated; not committed): the sweep corners under a name of"
+        echo "# their own, so that two lane runs keep apart folders (build/signoff/corners_$n.sim.lane)."
+        echo "include = \"$config\""
+        echo "patience = $patience"; } > "$out/corners_$n.toml"
+    done
+    rm -f "$out/lane_a.log" "$out/lane_b.log"
+    set -- $lane_corners; ca=""; cb=""; i=0
+    for c in "$@"; do if [ $(( i % jobs )) = 0 ]; then ca="$ca $c"; else cb="$cb $c"; fi; i=$(( i + 1 )); done
+    benches/crossed.sh --config "$out/corners_a.toml" --corners "${ca# }" --benches lane --jobs 1 \
       --runs "$out/lane" --record "$out/lane_a.md" --table-only > "$out/lane_a.log" 2>&1 &
-    pid_a=$!
-    benches/crossed.sh --config "$config_b" --corners "$second" --benches lane --jobs 1 \
-      --runs "$out/lane" --record "$out/lane_b.md" --table-only > "$out/lane_b.log" 2>&1 &
-    pid_b=$!
-    wait $pid_a || true; wait $pid_b || true
-    cat "$out/lane_a.log" "$out/lane_b.log"
-  elif [ -z "$(flags lane)" ]; then
-    benches/crossed.sh --config "$config" --corners "$corners" --benches lane --jobs 1 \
-      --runs "$out/lane" --record "$out/lane.md" --table-only || failed=1
+    pid_a=$!; pid_b=""
+    if [ -n "$cb" ]; then
+      benches/crossed.sh --config "$out/corners_b.toml" --corners "${cb# }" --benches lane --jobs 1 \
+        --runs "$out/lane" --record "$out/lane_b.md" --table-only > "$out/lane_b.log" 2>&1 &
+      pid_b=$!
+    fi
+    wait $pid_a; [ -n "$pid_b" ] && wait $pid_b
+    cat "$out/lane_a.log" "$out/lane_b.log" 2>/dev/null
   fi
   # the record of all the corners, from the runs kept in $out/lane
   benches/crossed.sh --config "$config" --corners "$corners" --benches lane --jobs 1 \

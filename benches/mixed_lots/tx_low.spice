@@ -7,7 +7,12 @@
 * stage adds its capacitance behind Rt. The trim is res_high_po, at the high limit too.
 .subckt tx_drv din dout vdd vss
 Xd1 din dout vdd vss sst_drv
-Xd2 din x vdd vss sst_drv
+* the second driver's own input branch, ~115 ohm at the high limit (~5 ps with its ~40 fF of input):
+* with the two drivers' inputs on one node, the lane bench's TX delay deck stopped at lot_rx_high
+* ("timestep too small", node ckin, the clock driver's input held at 0 through 100 ohm); with it the
+* victim's TX delay is 191.8 / 189.9 ps (rise / fall) against 190.8 / 188.6 ps before the stop
+XRi din din2 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+Xd2 din2 x vdd vss sst_drv
 * series trim of the second driver: 2 bodies w=5.73 in parallel (~5 mA share of the '0' current)
 XRt x dout vss sky130_fd_pr__res_high_po w=5.73 l=2.57 m=2
 .ends tx_drv
