@@ -90,6 +90,7 @@ fig() { [ -f "$1" ] && awk -v n="$2" '$1 == n && $2 == "=" && $3 ~ /^[-+]?[0-9.]
 # key FILE NAME: the value of 'NAME = v' in a codes or parameter file (all fields after '=')
 key() { [ -f "$1" ] && awk -v n="$2" '{ sub(/#.*/, "") } $1 == n && $2 == "=" { $1 = ""; $2 = ""; sub(/^ +/, ""); print; exit }' "$1"; }
 show() { [ -n "$1" ] && echo "$1" || echo "no figure"; }
+ohm() { [ -n "$1" ] && awk -v v="$1" 'BEGIN { printf "%.2f", v }' || echo "no figure"; }
 
 cell_of() {  # cell_of CASE NAME: a lane figure of the case's run, from its bench output
   fig "$out/$1/run/command.log" "$2"
@@ -125,10 +126,10 @@ cell_of() {  # cell_of CASE NAME: a lane figure of the case's run, from its benc
   for k in $all_cases; do
     c=$(corner_of "$k"); n=${k}; dn=$(die_of "$k"); tg=$(target_of "$k")
     r=$out/rout/$c/command.log; rt=$out/rout/$tg/command.log
-    echo "| $dn.spice ($k) | $c | $(show "$(fig "$r" "rout_pd_ohm_${dn#tx_}")") | $(show "$(fig "$r" "rout_pu_ohm_${dn#tx_}")") | $tg | $(show "$(fig "$rt" rout_pd_ohm_sst_drv)") | $(show "$(fig "$rt" rout_pu_ohm_sst_drv)") |"
+    echo "| $dn.spice ($k) | $c | $(ohm "$(fig "$r" "rout_pd_ohm_${dn#tx_}")") | $(ohm "$(fig "$r" "rout_pu_ohm_${dn#tx_}")") | $tg | $(ohm "$(fig "$rt" rout_pd_ohm_sst_drv)") | $(ohm "$(fig "$rt" rout_pu_ohm_sst_drv)") |"
   done
   r=$out/rout/tt/command.log
-  echo "| sst_drv (typical) | tt | $(show "$(fig "$r" rout_pd_ohm_sst_drv)") | $(show "$(fig "$r" rout_pu_ohm_sst_drv)") | - | - | - |"
+  echo "| sst_drv (typical) | tt | $(ohm "$(fig "$r" rout_pd_ohm_sst_drv)") | $(ohm "$(fig "$r" rout_pu_ohm_sst_drv)") | - | - | - |"
   echo
   echo "## The lane on the codes trained for each case"
   echo
@@ -160,7 +161,8 @@ cell_of() {  # cell_of CASE NAME: a lane figure of the case's run, from its benc
   echo "What a fixed vr = 8 would leave, and what the trained vr leaves, from the model's characterisation"
   echo "of the same case (DC, schematic: \`pad_lo_mv\`, \`pad_hi_mv\` and the loaded divider's \`vref_mv\` of"
   echo "its params.txt; offset = vref - (pad_lo + pad_hi) / 2, mV). The lane's \`vref_offset_mv\` above is"
-  echo "the same offset measured on the running lane (means over 127 UI of the transient):"
+  echo "the same offset measured on the running lane (\`build/tools/levels\`: pad_hi_v and pad_lo_v are the"
+  echo "pad's extremes over 127 UI, pad_mid_v its mean less (max - min)/254, the loaded mid-level):"
   echo
   echo "| case | pad_lo_mv | pad_hi_mv | mid-level | vref at vr = 8 | offset at vr = 8 | trained vr | vref at it | offset at it |"
   echo "|---|---|---|---|---|---|---|---|---|"
