@@ -132,9 +132,15 @@ fi
 # the same benches on the tree and on the copy
 benches/crossed.sh --config "$config" --corners "$slip_corner" --benches "$slip_benches" --jobs "$jobs" \
   --runs "$slip/base" --record "$slip/base.md" --table-only $(flags slip) || failed=1
-[ -d "$slip/tree" ] || { echo "sweep: no scratch copy in $slip/tree (run without --no-run)" >&2; exit 1; }
-( cd "$slip/tree" && benches/crossed.sh --config "$config" --corners "$slip_corner" --benches "$slip_benches" \
-    --jobs "$jobs" --runs "$slip/slipped" --record "$slip/slipped.md" --table-only $(flags slip) ) || failed=1
+# (with no copy, the record says so and the sweep fails: the other parts' tables are still written)
+if [ -d "$slip/tree" ]; then
+  ( cd "$slip/tree" && benches/crossed.sh --config "$config" --corners "$slip_corner" --benches "$slip_benches" \
+      --jobs "$jobs" --runs "$slip/slipped" --record "$slip/slipped.md" --table-only $(flags slip) ) || failed=1
+else
+  echo "sweep: no scratch copy in $slip/tree (the slip part has not run: PARTS with slip, without --no-run)" >&2
+  failed=1; mkdir -p "$slip"
+  echo "Not made: the CR slip's runs are not under build/sweep/crslip/ (the slip part has not run)." > "$slip/slipped.md"
+fi
 
 # figures of one run: every 'name = number' line its bench printed (first of each name), from its log
 # (the deck's log, then its post step's)
