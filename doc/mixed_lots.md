@@ -155,8 +155,9 @@ tree of either run); `txhi_rxlo` ran on 84a1382 with the mixed-lot bench files n
   mid-level, is matched within 0.06 ohm; the pull-up leg is 2.6 ohm high (TX high) and 2.6 ohm low
   (TX low), because the PMOS share of the real leg does not follow the resistor corner while a
   series or parallel trim moves both legs alike. The TX-low die is two drivers in parallel, so its
-  output carries a second driver's capacitance behind 129 ohm, and the second driver's input takes
-  a 115 ohm branch (without it the lane bench's TX delay deck stopped: "timestep too small" at the
+  output carries a second driver's capacitance behind its series trim (about 120 ohm at the high
+  limit, sized from the DC figures), and the second driver's input takes a branch of about 115 ohm
+  (estimated from the kit's head and sheet figures, not measured; without it the lane bench's TX delay deck stopped: "timestep too small" at the
   clock driver's input). The neighbours' bench drivers are scaled plain resistors (56.6 / 43.0 ohm),
   like the 50 ohm they stand for.
 - Not run: a fixed vr = 8 transient (the -53.7 / +48.2 mV are from the characterisation's DC
