@@ -7,7 +7,8 @@
 * stage adds its capacitance behind Rt. The trim is res_high_po, at the high limit too.
 .subckt tx_drv din dout vdd vss
 Xd1 din dout vdd vss sst_drv
-* the second driver's own input branch, ~115 ohm at the high limit (estimated, head and sheet) (~5 ps with its ~40 fF of input):
+* the second driver's own input branch, ~115 ohm at the high limit (estimated from the kit's head and
+* sheet figures; ~5 ps with its ~40 fF of input):
 * with the two drivers' inputs on one node, the lane bench's TX delay deck stopped at lot_rx_high
 * ("timestep too small", node ckin, the clock driver's input held at 0 through 100 ohm); with it the
 * victim's TX delay is 191.8 / 189.9 ps (rise / fall) against 190.8 / 188.6 ps before the stop
