@@ -194,7 +194,9 @@ cell_of() {  # cell_of CASE NAME: a lane figure of the case's run, from its benc
   if [ -f "$record" ] && grep -q '^## Findings' "$record"; then
     sed -n '/^## Findings/,$p' "$record"
   fi
-} > "$record.tmp" && mv "$record.tmp" "$record"
+} > "$record.tmp" &&
+  # the record names no path of this machine: the project's root goes
+  sed "s|$root/||g" "$record.tmp" > "$record" && rm -f "$record.tmp"
 
 # a case that did not give its figures is a failure
 for k in $all_cases; do

@@ -241,6 +241,8 @@ moved() {
     echo
     sed -n '/^## Findings/,$p' "$record"
   fi
-} > "$record.tmp" && mv "$record.tmp" "$record"
+} > "$record.tmp" &&
+  # the record names no path of this machine: the project's root goes
+  sed "s|$root/||g" "$record.tmp" > "$record" && rm -f "$record.tmp"
 echo "sweep: wrote $record"
 exit $failed
