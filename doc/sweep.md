@@ -161,36 +161,54 @@ Not made: the CR slip's runs are not under build/sweep/crslip/ (the slip part ha
 
 ## Findings
 
-Written by hand from the runs above (2026-12-20, on the tree after the afternoon's merges; the runs
-tables name each run's commit; "+changes" at dee30d6 is the sweep and crossed scripts alone, no cell
-or deck); kept by `benches/sweep.sh` when
-it rewrites the tables. Figures are schematic figures from the runs named.
+Written by hand from the runs above (2026-12-20); kept by `benches/sweep.sh` when it rewrites the
+tables. Figures are schematic figures (ngspice, the kit's models) from the runs named, one sample,
+no mismatch. Every run here is on the cells of commit 84a1382: the commits in the runs tables are
+later commits of the same branch that changed benches/sweep.sh, benches/corners.toml (new corners
+only) and the mixed-lot bench files, no cell and no bench deck that these runs use.
 
-- The summer and its multipliers hold every row at the six sweep corners: monotonic, linearity
-  error <= 0.168%, sum CM within 21.6 mV of vcms (DR1), bandwidth >= 1.958 GHz (`summer/s_fs_hot`).
-- The summer's slowest corner is fs hot with high passives, not ss_hot: 1.769 GHz at `h_fs_high`
-  against 1.933 GHz at `h_ss_high` (the ss_hot corner under another name), both at 125 C and 1.71 V.
-  DR22's schematic target (>= 1.71 GHz before extraction) holds there with 0.06 GHz to spare; the
-  row `dr13_summer_bw_sch` is bound at ss_hot alone and does not see it.
-- The cursor gain at +15 is lowest with fs MOS: 0.433 at `s_fs_hot` (12% under ss_hot's 0.494) and
-  0.417 at `h_fs_low`, the lowest of every run. In the hot matrix the PMOS sets it more than the
-  NMOS (fs lowest, sf highest: 0.433 against 0.506 at typical passives), and low resistors take
-  4-6% (with gm.Rdeg near 1, RL/(Rdeg + 1/gm) falls with R) while they raise the bandwidth 9-12%.
-  No run here has separated the load's PMOS (bleeds, CMFB) from the swap switches. The summing-node
-  eye scales with this gain, so the lane's smallest eye may be at fs hot rather than at ss_hot.
-- The lane was not run at the sweep corners (this record was made with LANE=0). Each `lane` run
-  trains the logic on the model at its corner and then runs the ~85 ns transistor transient, about
-  12 CPU-minutes or more a corner; six corners did not fit in the time left after the merges.
-  `make sweep` runs them (LANE=1, the default); fs hot is the one to look at first.
-- The CR slip (DR9) at tt, each MIM of cr_diff at a tenth of its area: `cr_diff` gives 0.114 of the
-  in-band R*C (0.48 against 4.21 ps) and 0.072 of the gain at 1 GHz; `fext` gives a reach of 0.044
-  (0.734 on the tree) and 95.6% of the FEXT's rms left (44.8%); the `model` bench, on the same cells,
-  moves `xtalk_eye_pct` from 99.13 to 94.77% (the locked row, >= 80%, still met, as DR9 expects:
-  FEXT lands on the crossings), the cancelled eye from 181.3 to 173.3 mV (the uncancelled eye is
-  171.5 mV), its FEXT reach from 0.87 to 0.058 and the FEXT left from 48% to 92%, and the estimated
-  log10 error rate from -323.9 to -273.2 (2 mV rms noise, 8 ps rms jitter, an estimate); training
-  takes 184,566 words on both, with both FEXT codes at +15 on both. The slip is caught by
-  `dr23_fext_left` (fext: 44.8% met on the tree, 95.6% with the slip) and by no locked row;
-  `dr23_tap_reach` (0.73) and `cr_tau_lo` (13.5 ps) are missed at tt on the tree already.
-  These slip runs predate the canceller's last merge (cr_diff followed by the new `fext_amp`
-  stage, 14:16 UTC); the slip was not rerun on it for lack of time (`make sweep` does).
+- The summer and its multipliers hold every row at the six sweep corners, with the same figures as
+  the record before (rerun here: the script writes these tables from the runs under build/sweep/,
+  which a fresh tree lacks): monotonic, linearity error <= 0.168%, sum CM within 21.6 mV of vcms
+  (DR1), bandwidth >= 1.958 GHz (`summer/s_fs_hot`).
+- The summer's slowest corner is fs hot with high passives: 1.769 GHz at `h_fs_high` against
+  1.933 GHz at `h_ss_high` (ss_hot under another name), both at 125 C and 1.71 V. DR22's schematic
+  target (>= 1.71 GHz before extraction) holds there by 0.06 GHz; the row `dr13_summer_bw_sch` is
+  bound at ss_hot alone and does not see it.
+- The cursor gain at +15 (1 MHz, input CM 1.42 V) is lowest with fs MOS: 0.433 at `s_fs_hot` and
+  0.417 at `h_fs_low`; the PMOS sets it more than the NMOS (fs lowest, sf highest: 0.433 against
+  0.506 at typical passives).
+- The lane at the sweep corners (`lane` bench: model steps, training on the model, then the
+  transistor lane on the trained codes at the model's worst skew; 128 bits compared, 127 in the
+  eye): error-free with every lane row met at five corners. Smallest eye 156.8 mV and margin
+  76.3 mV at `s_ff_hot` (ff, 1.71 V, 125 C, passives low); then 176.3 mV at `s_sf_hot` and 176.4 mV at
+  `s_fs_cold`. The vref offset after training is largest at `s_fs_cold`: -21.98 mV against 25.
+- `s_fs_hot` is a failure: the bench stopped in its model steps, whose front-end check found the
+  model's responses 10.15% (rms of the signal) from the transistor front end, over its 10% bound;
+  no lane row was measured. The front end's signal is small there: the pad-to-summing-node DC gain
+  (cursor +15, same pad levels 1006.7 / 1710 mV) is 0.221 against 0.333 at `s_sf_hot`, the cursor's
+  pulse peak 134.4 mV against 220.3, and the check's signal 57.1 mV rms against 89.1 with a peak error
+  of 16.1 mV against 5.4. rx_in keeps its gain there (`rx_in` bench at `s_fs_hot` / `s_sf_hot`, by
+  hand: 0.646 / 0.639, 0.475 / 0.462 V pp out, output CM 1.371 / 1.345 V), so the loss is in the
+  cursor multiplier and the summer: small-signal they lose 14% (0.433 / 0.506), while the DC levels
+  over rx_in's output at full swing (its bench gain times the pad swing) give 0.343 / 0.521 (-34%). About a fifth of the gain is
+  lost at fs hot at large signal beyond the summer bench's small-signal figure; no operating point
+  of the multiplier has been run there to say where (input pair, PMOS swap switches or the
+  summer's PMOS load).
+- The same corner outside the bench, as a diagnosis (not a sweep run): the logic trained by hand on
+  that run's params.txt (`build/model/gwafir_model train`, the characterisation that failed the
+  check), then the `lane` bench at `s_fs_hot` on those codes (GWAFIR_LANE_CODES, patience 2): 0
+  errors in 128 bits, eye 117.5 mV (row 120: missed) and 0.98 UI, margin 52.9 mV (DR14, 60:
+  missed), vref offset -25.79 mV (DR2, 25: missed), 36.5 pJ/bit; codes c 13, p -1, fl fr 4, ld 10,
+  cd 17, t 5, vr 5. The model on the same codes gave 108.4 mV and a 49.3 mV margin (7.7% under the
+  transistor eye; log10 error rate -72.6, 2 mV rms noise and 8 ps rms jitter, an estimate). fs hot
+  is the lane's smallest eye, as the summer's matrix suggested, and it misses two lane rows.
+- The vref miss at `s_fs_hot` comes from the offset loop centring the summing node, not the pad:
+  at vr = 8 vref sits 1.0 mV under the pad's mid-level (DC table) but the summing node is at -5.6 mV
+  ((y0 + y1)/2, cursor +15, characterisation); through the low pad-to-sum gain of 0.221 that takes
+  about 25 mV of vref, and the loop trained vr = 5 (33 mV down by the DC table). The same
+  mechanism is in the -21.98 mV at `s_fs_cold`. DR2's row measures vref at the pad while the loop
+  nulls the offset where the slicers see it; at a low-gain corner the two part.
+- Run time: the first `s_fs_cold` run was killed at the bench's 30 minutes of wall time (1802 s on
+  the shared machine at a load of ~10); the sweep's lane runs now take patience 2. The lane runs
+  took 1359 to 2268 s of wall time; `s_sf_hot` took 18.8 CPU-minutes (the bench's budget is 12).
