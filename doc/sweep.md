@@ -191,10 +191,10 @@ only) and the mixed-lot bench files, no cell and no bench deck that these runs u
   of 16.1 mV against 5.4. rx_in keeps its gain there (`rx_in` bench at `s_fs_hot` / `s_sf_hot`, by
   hand: 0.646 / 0.639, 0.475 / 0.462 V pp out, output CM 1.371 / 1.345 V), so the loss is in the
   cursor multiplier and the summer: small-signal they lose 14% (0.433 / 0.506), while the DC levels
-  over rx_in's output at full swing (its bench gain times the pad swing) give 0.343 / 0.521 (-34%). About a fifth of the gain is
-  lost at fs hot at large signal beyond the summer bench's small-signal figure; no operating point
-  of the multiplier has been run there to say where (input pair, PMOS swap switches or the
-  summer's PMOS load).
+  over rx_in's output at full swing (its bench gain times the pad swing) give 0.343 / 0.521 (-34%).
+  About a fifth of the gain is lost at fs hot at large signal, beyond the summer bench's
+  small-signal figure; no operating point of the multiplier has been run there to say where (input
+  pair, PMOS swap switches or the summer's PMOS load).
 - The same corner outside the bench, as a diagnosis (not a sweep run): the logic trained by hand on
   that run's params.txt (`build/model/gwafir_model train`, the characterisation that failed the
   check), then the `lane` bench at `s_fs_hot` on those codes (GWAFIR_LANE_CODES, patience 2): 0
