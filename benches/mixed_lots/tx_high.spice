@@ -6,7 +6,10 @@
 * limit too; its size is set for that corner only.
 .subckt tx_drv din dout vdd vss
 Xd din x vdd vss sst_drv
-* series trim: 8 bodies w=5.73 (the legs' width) in parallel, ~18 mA peak well under 0.4 mA/um
+* series trim: 8 bodies w=5.73 (the legs' width) in parallel, ~18 mA peak well under 0.4 mA/um;
+* l=0.94 adds the 13.5 ohm that the pull-down leg loses from the high to the low limit. tx_rout
+* (schematic): 56.57 / 57.62 ohm pull-down / pull-up at lot_rx_low, against sst_drv's 56.54 / 55.05
+* at lot_rx_high (the pull-up 2.6 ohm over: its PMOS share does not follow the resistor corner)
 XRt x dout vss sky130_fd_pr__res_high_po w=5.73 l=0.94 m=8
 .ends tx_drv
 * the neighbours' bench drivers (50 ohm at the typical corner) scaled as the SST driver's pull-down

@@ -14,7 +14,10 @@ Xd1 din dout vdd vss sst_drv
 * victim's TX delay is 191.8 / 189.9 ps (rise / fall) against 190.8 / 188.6 ps before the stop
 XRi din din2 vss sky130_fd_pr__res_high_po w=5.73 l=0.5
 Xd2 din2 x vdd vss sst_drv
-* series trim of the second driver: 2 bodies w=5.73 in parallel (~5 mA share of the '0' current)
+* series trim of the second driver: 2 bodies w=5.73 in parallel (~5 mA share of the '0' current);
+* l=2.57 for Rt ~ 123 ohm at the high limit (Rh 56.5, Rl 43.0). tx_rout (schematic): 43.05 / 42.03
+* ohm pull-down / pull-up at lot_rx_high, against sst_drv's 42.99 / 44.66 at lot_rx_low (the
+* pull-up 2.6 ohm under: its PMOS share does not follow the resistor corner)
 XRt x dout vss sky130_fd_pr__res_high_po w=5.73 l=2.57 m=2
 .ends tx_drv
 * the neighbours' bench drivers (50 ohm at the typical corner) scaled as the SST driver's pull-down
