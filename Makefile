@@ -11,6 +11,8 @@
 #   make crossed       each block's bench at the crossed corners, recorded in doc/crossed.md (outside CI)
 #   make sweep         summer, mult and lane at sf, fs, ss cold and ff hot, and the CR slip (DR9),
 #                      recorded in doc/sweep.md (outside CI; LANE=0 leaves the lane out)
+#   make mixed_lots    the lane with the TX and RX dies at opposite resistor limits, recorded in
+#                      doc/mixed_lots.md (outside CI)
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -31,6 +33,7 @@ test: tools model
 	$(MAKE) -C tools test
 	bash tests/model/run.sh
 	bash tests/rtl/run.sh
+	bash tests/mixed_lots/run.sh
 
 
 
@@ -63,7 +66,7 @@ plots: channel
 # ---- crossed corners and the corner sweep (architecture sect. 8, DR19): records, outside CI.
 # Corners in benches/corners.toml (outside signoff/, so CI's signoff run does not take them); at most
 # two simulations at once. A run that fails is recorded as a failure and the target then fails.
-.PHONY: crossed sweep
+.PHONY: crossed sweep mixed_lots
 crossed: tools
 	bash benches/crossed.sh
 
@@ -115,3 +118,8 @@ xtalk_tt: all
 	     $(XTALK_DIR)/quiet.txt $(XTALK_DIR)/uncancelled.txt $(XTALK_DIR)/cancelled.txt; } > $(XTALK_DIR)/record.txt
 	@cat $(XTALK_DIR)/record.txt
 .PHONY: xtalk_tt
+
+# the mixed-lot lane (DR15, DR20): TX and RX dies at opposite resistor limits, both ways, recorded in
+# doc/mixed_lots.md (outside CI)
+mixed_lots: tools model
+	bash benches/mixed_lots.sh
