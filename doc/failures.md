@@ -67,6 +67,18 @@ schematic (ngspice on the kit's models) unless a note says otherwise. An open it
 | 2026-12-20 | logic | t cycled between two codes and c ended at 10-15 (logic bench, ladder step of 1.9 cursor codes) | The case's cursor code was 2x too big (3.8 codes a ladder step), then no hysteresis at a 1.9-code step | Case mended in make_params.sh; a reversal of t needs the mean of c half a code beyond the band |
 | 2026-12-20 | logic | vr ended 2 codes off nominal with -8 mV on the error slicer | vr and c swing together and LEVEL froze vr mid-swing | vr takes its window mean at the end of LEVEL |
 | 2026-12-20 | logic | FEXT taps zeroed after FINAL's clock sweep | The neighbours' checkers re-lock a few words after the sweep, and an unlocked aggressor zeroes the tap | Taps held 64 words after the sweep |
-| 2026-12-20 | logic | fext_reach never raised with coupling 2x beyond the tap's reach | The architecture's rule (>= 75% outward over 1,024 updates) sees 51-72%; counting the two boundaries apart raised a false flag at skew 0 from the PRBS7 phases' pattern bias | Open (pending): a flag rule on the residue's size |
+| 2026-12-20 | logic | fext_reach never raised with coupling 2x beyond the tap's reach | The architecture's rule (>= 75% outward over 1,024 updates) sees 51-72%; counting the two boundaries apart raised a false flag at skew 0 from the PRBS7 phases' pattern bias | A reach probe at the end of FINAL (rtl/reach_probe.sv): a tap at its rail counts 1,024 updates there and 1,024 held at 0; it passes at >= 11/16 towards the rail and one pattern (1/16) more at 0; `fext_reach` needs 4 passing taps in the bundle (six rules tried, each on every logic case; the margins and a false flag on a ff_cold file stand in `signoff/pending`) |
 | 2026-12-20 | lane bench | The neighbours' edges left the TX pads 174 / 206 / 134 ps ahead of the victim's (tt / ss_hot / ff_cold) | Their sources were aligned with the victim driver's input, so its delay skewed them (DR12) | Neighbours timed at the TX pads from a short TX transient, then skewed by the model's worst skew |
 | 2026-12-20 | lane bench | "command not found" partway through a run | The script was edited while bash read it | The body is one function, read whole before it runs |
+| 2026-12-20 | cr_diff | As the place of the FEXT path's corner trim, its three R's at x0.5 moved the tap's lag only 54 -> 43 ps (tt) and 89 -> 72 ps (ss_hot), for half the reach (fext bench, schematic, by hand) | Most of the path's lag, and its spread over the corners, is in fext_amp's two stages | The trim `ft` in fext_amp's tails and loads (current up and load down together) and its degeneration |
+| 2026-12-20 | fext_amp | With the first trim legs the FEXT left went 58.8% -> 66.6% and the lag 54 -> 67 ps at ft = 0 (tt) | The off load legs (W=20 PMOS at vdd, resistor on the output) hung a resistor body and a switch drain on each output | Each load leg a PMOS alone, drain on the output (ft = 0: 61.8%, 59 ps) |
+| 2026-12-20 | fext_amp | With the resistor at vdd and the switch on the output the on-state ran slower (ss_hot ft = 3: 59.1% against 51.2%) | The switch's resistance and capacitance in series on the output | The PMOS-only leg |
+| 2026-12-20 | fext_amp bench | Every setting's figures came out as ft = 3 | ngspice's `vector(4)` holds 0..3, not zeros, so the loop's flags were wrong | Four unrolled blocks, a measure name a setting |
+| 2026-12-20 | logic | The reach probe at the opposite rail zeroed the taps of the logic's smoke bench | The tap at -15 doubled the FEXT, the eye closed and the aggressor unlocked | The probe's second window holds the tap at 0 |
+| 2026-12-20 | logic | dr21_ladder19: lane 6 ended at c = 11 once ft changed the training path | c was frozen at a dither extreme at FINAL's end | c takes its window mean at FINAL's end; the crude smoke bench's dr21 case now ends at 11 on one lane (listed in tests/rtl/known_misses) |
+| 2026-12-20 | logic | The FEXT trim search (tails of the '1' level at +/-1 and +/-2 ladder codes, summed over the bundle) trained ft = 0 at tt and ss_hot where ft = 1-3 leave less FEXT (model on the schematic's characterisation) | A ladder step is ~11.5 mV; the FEXT left differs between settings by under 1 mV rms at the samples, which the noiseless model's tail counts do not resolve | Open (pending, fext_trim) |
+| 2026-12-20 | model.sh | The ss_hot model steps stopped with "fr: unbound variable" | The file was edited while a run read it; bash reads a script line by line | The script's body is one function, read before it runs |
+| 2026-12-20 | characterisation decks | Going straight to gmin stepping (and KLU in the clock deck) kept tt and ff_cold bit for bit but changed the trained codes at ss_hot (cd 24 -> 11, fr 6 -> 9, ld 0 -> 4; quiet eye 165.2 -> 153.1 mV) | The training is discontinuous at the microvolt level of the front end's operating point | Reverted: the characterisation is kept bit for bit; the training's sensitivity stands in `signoff/pending` (training_sensitivity) |
+| 2026-12-20 | sweep (lane at s_fs_cold) | Killed at the 30-minute wall time-out (1,802 s) | An 18-20 CPU-minute bench on the shared machine at a load of ~10 | The sweep's lane runs at patience 2 |
+| 2026-12-20 | mixed-lot TX die | The TX delay deck stopped with "timestep too small" at node ckin at lot_rx_high | Two drivers' inputs on one node held at 0 through 100 ohm | The second driver has its own kit-resistor input branch (~115 ohm); the victim's TX delay moves ~1 ps |
+| 2026-12-20 | mult and summer at s_fs_hot | The model's front-end check read 10.15% (bound 10) and stopped the lane bench; on hand-trained codes the lane's eye read 117.5 mV, margin 52.9 mV, vref offset -25.8 mV | The pad-to-summing-node DC gain falls to 0.221 (0.333 at sf hot); rx_in holds its gain, so the cursor multiplier and summer lose 34% at full swing (14% small-signal) | Open (pending, sweep_lane) |
