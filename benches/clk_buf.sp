@@ -2,24 +2,24 @@ clk_buf bench: ck/ckb duty and skew, current, input capacitance, dividers after 
 * Input: 1 GHz differential clock as clk_dly gives it (CM 1.42 V, 0.4 V pp diff, 50 ps edges)
 * through 500 ohm per side. Its phase steps +26 ps (one cd LSB) at 18.5 ns and back at 24.5 ns,
 * one longer and one shorter cycle, each switch made in a flat part of both waveforms.
-* Loads: ck drives the even and error slicers' clock inputs, ckb the odd slicer's (kit-device
-* equivalents below until cells/slicer.spice exists), both drive the demux, whose ck and ckb pins
-* are one clkbuf_4 each (cells/demux.spice), so those two cells stand for it here, on their own
-* supply so clkbuf_ma counts clk_buf alone with the charging of its loads; the divider outputs'
-* wires are inside clk_buf, and the demux's nor2 strobe gate is one more gate on ck500/ck250.
+* Loads: as the lane hangs them (cells/lane.spice): ck drives the even and error slicers, ckb the
+* odd slicer (cells/slicer.spice instances, each with its own ~20 um clk wire inside), both drive
+* the demux, whose ck and ckb pins are one clkbuf_4 each (cells/demux.spice), so those two cells
+* stand for it here, plus the lane's ~200 um of met2 from clk_buf to the slicers and the demux
+* (20 fF each, as cells/lane.spice has it; clk_buf's own 30 fF is inside the cell). Slicers and demux
+* cells run on their own supply, so clkbuf_ma counts clk_buf alone with the charging of its loads;
+* the divider outputs' wires are inside clk_buf, and the demux's nor2 strobe gate is one more gate
+* on ck500/ck250. The slicers' inputs sit at the summing node's CM (0.75 VDD) with +10 mV of signal
+* through 250 ohm and 200 fF a side (the summing node), the data slicers' thresholds at 0 and the
+* error slicer's at +40 mV, so on every ck edge the even slicer decides 1 and the error slicer 0.
 * Prints: ck_duty_err_pct (worst of 6 cycles), ck_skew_ps (worst |ck crossing - ckb crossing|
 * over both edges of 6 cycles), clkbuf_ma (mean over 8 ns), clkbuf_cin_ff (inp, 1 GHz AC at the
 * balanced operating point), ck500/ck250/ck125 periods and delays from ck, div_ok, and
 * min_pulse_ps (shortest high or low pulse of ck, ckb, ck500, ck250, ck125 across both steps).
 * the kit's standard cells (sky130_fd_sc_hd) are supplied by signoff, which reads the cells instanced here
 .include ../cells/clk_buf.spice
+.include ../cells/slicer.spice
 .param cm=1.42 amp=0.1
-
-* slicer clock input stand-in: StrongARM tail nfet W=4 and four precharge pfets W=1, all L=0.15
-.subckt slicer_ck clk vdd vss
-XMn vss clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMp vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
-.ends slicer_ck
 
 Vdd vdd 0 {vdd}
 Vdd2 vdd2 0 {vdd}
@@ -40,9 +40,22 @@ Vr r0 0 pwl(0 0 3.3n 0 3.35n {vdd})
 Rr r0 rstb 1k
 
 X1 inp inn rstb ck ckb ck500 ck250 ck125 vdd 0 clk_buf
-Xse ck vdd 0 slicer_ck
-Xsx ck vdd 0 slicer_ck
-Xso ckb vdd 0 slicer_ck
+* the summing node's stand-in for the slicers' inputs: 0.75 VDD +-5 mV through 250 ohm, 200 fF a side
+Vsp sps 0 {0.75*vdd + 0.005}
+Vsn sns 0 {0.75*vdd - 0.005}
+Rsp sps sump 250
+Rsn sns sumn 250
+Csp sump 0 200f
+Csn sumn 0 200f
+Vcms vcms 0 {0.75*vdd}
+Vthp thp 0 {0.75*vdd + 0.02}
+Vthn thn 0 {0.75*vdd - 0.02}
+Xse sump sumn vcms vcms 0 ck qe qeb vdd2 0 slicer
+Xsx sump sumn thp thn 0 ck qx qxb vdd2 0 slicer
+Xso sump sumn vcms vcms 0 ckb qo qob vdd2 0 slicer
+* the lane's wire from clk_buf to the slicers and the demux
+Cw_ck ck 0 20f
+Cw_ckb ckb 0 20f
 * the demux's clock pins (its input cells) and its strobe gate on ck500/ck250
 Xdk ck 0 0 vdd2 vdd2 dcki sky130_fd_sc_hd__clkbuf_4
 Xdkb ckb 0 0 vdd2 vdd2 dckbi sky130_fd_sc_hd__clkbuf_4

@@ -15,7 +15,7 @@ demux bench: bit order of w[7:0] and e[3:0], and the slicer-output timing window
 *   w(2m) = qe bit kc-5+m, w(2m+1) = qo bit kc-5+m, e(m) = qx bit kc-5+m, m = 0..3 (w0 oldest).
 * Each word is read 1 ns before, at, and 1 ns after that ck250 falling edge and must match all
 * three times (the lane's sampling window). A measure that fails counts as an error.
-* Prints demux_errors, demux_words, qe_delay_ps (the data timing as measured), retime_slack_ps (the qe and qx samples' arrival at E0/X0 before the
+* Prints demux_ma (the demux's supply current over three words, on its own supply), demux_errors, demux_words, qe_delay_ps (the data timing as measured), retime_slack_ps (the qe and qx samples' arrival at E0/X0 before the
 * demux's ck edge, the half-cycle path; the flop's setup, ~60-80 ps at ss_hot, comes off it).
 * Margin runs: 3-step bisections of the latest tq that passes (start bracket 250..750 ps) and the
 * earliest (-550..150 ps), each a 9.8 ns run that reads the first shift stages E0, O0, X0
@@ -62,10 +62,13 @@ Rqe qes qe 1k
 Rqo qos qo 1k
 Rqx qxs qx 1k
 
-Xdm qe qo qx ck ckb ck500 ck250 rstb w7 w6 w5 w4 w3 w2 w1 w0 e3 e2 e1 e0 vdd 0 demux
+* the demux on its own supply (vddm): demux_ma is its current alone, the charging of its output wires
+* included
+Vddm vddm 0 {vdd}
+Xdm qe qo qx ck ckb ck500 ck250 rstb w7 w6 w5 w4 w3 w2 w1 w0 e3 e2 e1 e0 vddm 0 demux
 
 .control
-save v(vdd) v(ck) v(ck250) v(qe) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(e0) v(e1) v(e2) v(e3)
+save v(vdd) i(Vddm) v(ck) v(ck250) v(qe) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(e0) v(e1) v(e2) v(e3)
 save v(xdm.e0q) v(xdm.o0q) v(xdm.x0q) v(xdm.qe1) v(xdm.qx1) v(xdm.cki)
 * cross-run state lives in control variables (vectors belong to one run's plot)
 * (the pattern words are retyped after each run: a control variable keeps 6 digits)
@@ -154,6 +157,10 @@ if sl2 lt sl1
   let retime_slack_ps = sl2*1e12
 end
 print demux_errors demux_words qe_delay_ps retime_slack_ps
+* supply current over three words (12 ns, PRBS data on every input)
+meas tran idm avg i(Vddm) from=11n to=23n
+let demux_ma = -idm*1e3
+print demux_ma
 set demux_errors = $&demux_errors
 set demux_words = $&demux_words
 * --- margin runs: bisection, 3 steps a side

@@ -8,8 +8,17 @@
 * Structure: two NMOS-input mirror amplifiers with their inputs swapped (one per phase), so the
 * rising and falling edges of ck each come from the same kind of edge of one amplifier as ckb's;
 * three inverters per phase, with weak cross-coupled inverter pairs between the phases at the
-* first two inverter outputs, which pull the ck and ckb crossings together (skew, duty).
-* ckb carries a dummy equal to one slicer clock input, because ck drives two slicers and ckb one.
+* first two inverter outputs and on ck/ckb, which pull the ck and ckb crossings together (skew, duty).
+* ckb carries a dummy equal to one slicer's clock input, because ck drives two slicers and ckb one.
+* Why ck and ckb overlap: ck rises on amplifier B's falling output (the input pair pulls down) and
+* falls on its rising one (the mirror pulls up, behind the mirror's own pole), ckb likewise, so each
+* output's rising edge comes early and its falling edge late, most at slow MOS (the mirror's pole
+* slowest): with inverter 1 at Wp/Wn = 2 and the real slicers on ck/ckb the overlap was 16.5 ps at
+* ss / 1.71 V / -40 C against +1.2 ps the other way at ff_cold (benches/clk_buf.sp, scratch runs).
+* Inverter 1 is therefore balanced (Wp = Wn, its threshold low: a rising input crosses it early,
+* a falling one late), which takes back most of the overlap where the mirror is slowest; the output
+* drivers' P/N ratio centres what is left over the corners, and a cross-coupled pair on ck/ckb
+* halves the rest.
 * Dividers: synchronous counter of kit standard cells clocked by ckd (a copy of ck), so ck500, ck250 and ck125
 * all change a fixed clock-to-q after the same ck rising edge; rstb is released through a two-flop
 * synchroniser on ck, so a rstb edge near a ck edge cannot leave the counter metastable.
@@ -39,12 +48,14 @@ XM2b ob inp tb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 XM3b db db vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM4b ob db vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ---- inverter 1 (small, light load on the amplifier output): Wp/Wn = 2 balances rise and fall
-XM5an a1 oa vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM5ap a1 oa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM5bn b1 ob vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM5bp b1 ob vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* cross-coupled pair a1<->b1: about 1/2 of inverter 1, strong enough to align, weak enough
+* ---- inverter 1 (small, light load on the amplifier output): Wp = Wn = 1.5 puts its threshold low
+* in the amplifier's swing, so the mirror's late rising edge crosses it early and its early falling
+* edge late (see above: Wp/Wn = 2 left 16.5 ps of overlap at ss / 1.71 V / -40 C)
+XM5an a1 oa vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM5ap a1 oa vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM5bn b1 ob vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM5bp b1 ob vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* cross-coupled pair a1<->b1: about 1/2 of inverter 1's PMOS, strong enough to align, weak enough
 * that the amplifiers still flip it
 XM6an b1 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM6ap b1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -62,15 +73,23 @@ XM8ap b2 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XM8bn a2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM8bp a2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- output drivers: ~80 fF each (two slicer clocks ~40 fF, or one and the dummy; demux clock
-* buffer ~5 fF; ~200 um of met2 ~30 fF). nfet W=8 gives ~40 ps edges at ss_hot; pfet W=22
-* (2.75x, not 2x) because ck's crossing spacing is set by the sum of rise and fall delays down
-* the chain: at 16 the rising edges came 9.5 ps late at tt (ck and ckb both 49% high, 9.6 ps
-* crossing skew, doc/failures.md); 22 brings both to <= 4 ps at all three corners
+* ---- output drivers: ck ~140 fF (two slicers' clock inputs ~45 fF each, the demux's clock
+* buffer ~5 fF, ~200 um of met2 inside and ~130 um outside the cell, 30 + 20 fF), ckb alike (one
+* slicer and the dummy). nfet W=8 gives ~50 ps edges at ss_hot; pfet W=25 (3.1x, not 2x): the
+* ratio that centres the rise-against-fall balance over the corners with inverter 1 balanced
+* (W=22 left ck and ckb overlapping by up to 10 ps at ss / 1.71 V / 125 C with low passives;
+* W=16, with inverter 1 at Wp/Wn = 2, the rising edges 9.5 ps late at tt, doc/failures.md)
 XM9an ckb a2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.16
-XM9ap ckb a2 vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.15 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16
+XM9ap ckb a2 vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16
 XM9bn ck b2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.16
-XM9bp ck b2 vdd vdd sky130_fd_pr__pfet_01v8 w=22 l=0.15 nf=2 ad=3.19 as=6.38 pd=22.58 ps=45.16
+XM9bp ck b2 vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16
+* cross-coupled pair ck<->ckb: about 1/3 of the drivers (nfet W=3, pfet W=8); while one output is
+* early it fights it with the other, halving the skew left by the corners (with W=2 / 5.5 and
+* inverter 1 at Wp/Wn = 2: 15.9 -> 8.6 ps at ss / 1.71 V / -40 C); costs ~0.1 mA of crowbar at tt
+XMxan ckb ck vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMxap ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.16
+XMxbn ck ckb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMxbp ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.16
 
 * ---- divider clock ckd: its own inverter off b2, in phase with ck, so the five divider flops do
 * not load ck; the same inverter on a2 (output unused) keeps a2 and b2 loaded alike
@@ -80,9 +99,12 @@ XM10an ckdb a2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XM10ap ckdb a2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- dummy slicer clock input on ckb (ck drives the even and error slicers, ckb the odd one):
-* the same gates as one StrongARM clock input: tail nfet W=4 and four precharge pfets W=1
-XMdn vss ckb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdp vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
+* the gates of one slicer's clock input (cells/slicer.spice): clocked tail nfet W=16 nf=8, the
+* StrongARM's four reset pfets W=2 and two equalisers W=1 (here one pfet W=10 nf=5), and its
+* ~20 um clk wire
+XMdn vss ckb vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=20.64 ps=20.64
+XMdp vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=5 ad=1.74 as=2.32 pd=13.74 ps=18.32
+Cw_dum ckb vss 3f
 
 * ---- reset synchroniser: rstb asserts the dividers at once, releases them on a ck edge
 Xs1 ckd vdd rstb vss vss vdd vdd rs1 sky130_fd_sc_hd__dfrtp_1

@@ -78,20 +78,25 @@ XQ1 cki n1 rstb vss vss vdd vdd rx1 sky130_fd_sc_hd__dfrtp_1
 Xn0 rx0 x3q ld vss vss vdd vdd n0 sky130_fd_sc_hd__mux2_1
 XQ0 cki n0 rstb vss vss vdd vdd rx0 sky130_fd_sc_hd__dfrtp_1
 
-* ---- output buffers: buf_2 drives ~1 mm of met2 (~150 fF) in ~0.3 ns, well inside the 2 ns
-* before the ck250 falling edge on which the words are sampled
-Xbw7 r7 vss vss vdd vdd w7 sky130_fd_sc_hd__buf_2
-Xbw6 r6 vss vss vdd vdd w6 sky130_fd_sc_hd__buf_2
-Xbw5 r5 vss vss vdd vdd w5 sky130_fd_sc_hd__buf_2
-Xbw4 r4 vss vss vdd vdd w4 sky130_fd_sc_hd__buf_2
-Xbw3 r3 vss vss vdd vdd w3 sky130_fd_sc_hd__buf_2
-Xbw2 r2 vss vss vdd vdd w2 sky130_fd_sc_hd__buf_2
-Xbw1 r1 vss vss vdd vdd w1 sky130_fd_sc_hd__buf_2
-Xbw0 r0 vss vss vdd vdd w0 sky130_fd_sc_hd__buf_2
-Xbe3 rx3 vss vss vdd vdd e3 sky130_fd_sc_hd__buf_2
-Xbe2 rx2 vss vss vdd vdd e2 sky130_fd_sc_hd__buf_2
-Xbe1 rx1 vss vss vdd vdd e1 sky130_fd_sc_hd__buf_2
-Xbe0 rx0 vss vss vdd vdd e0 sky130_fd_sc_hd__buf_2
+* ---- output buffers: buf_8 on each of the twelve ~1 mm met2 runs (~150 fF). The words are read
+* from 1 ns after the loading ck edge (the lane samples them on ck250 falling, 2 ns after it, with
+* 1 ns of margin either side). buf_2 pulled up through two HVT PMOS of W=1 and reached only
+* 0.80 V 1 ns after the load at ss / 1.71 V / -40 C (11 bits wrong in the demux bench there,
+* doc/crossed.md); buf_8's eight HVT PMOS reach 1.69 V then. Cost a buffer: 15.0 um^2 against 5.0
+* (the kit's Liberty area), 7.0 fF on the register flop's Q against 1.7 fF; no load on ck or ckb
+* (the buffers hang on the register outputs, not on a clock)
+Xbw7 r7 vss vss vdd vdd w7 sky130_fd_sc_hd__buf_8
+Xbw6 r6 vss vss vdd vdd w6 sky130_fd_sc_hd__buf_8
+Xbw5 r5 vss vss vdd vdd w5 sky130_fd_sc_hd__buf_8
+Xbw4 r4 vss vss vdd vdd w4 sky130_fd_sc_hd__buf_8
+Xbw3 r3 vss vss vdd vdd w3 sky130_fd_sc_hd__buf_8
+Xbw2 r2 vss vss vdd vdd w2 sky130_fd_sc_hd__buf_8
+Xbw1 r1 vss vss vdd vdd w1 sky130_fd_sc_hd__buf_8
+Xbw0 r0 vss vss vdd vdd w0 sky130_fd_sc_hd__buf_8
+Xbe3 rx3 vss vss vdd vdd e3 sky130_fd_sc_hd__buf_8
+Xbe2 rx2 vss vss vdd vdd e2 sky130_fd_sc_hd__buf_8
+Xbe1 rx1 vss vss vdd vdd e1 sky130_fd_sc_hd__buf_8
+Xbe0 rx0 vss vss vdd vdd e0 sky130_fd_sc_hd__buf_8
 
 * ---- wire loads (estimates, met1/met2 ~0.15 fF/um)
 * slicer outputs: ~50 um of met2 from the slicers to the input flops
