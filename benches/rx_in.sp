@@ -46,6 +46,24 @@ Xa1 a1p a1n f1p f1n vbn vddb 0 fext_amp
 Xa2 a2p a2n f2p f2n vbn vddb 0 fext_amp
 Xmf1 f1p f1n sumx sumx 0 vddb vddb vddb vddb vcas vddb 0 mult
 Xmf2 f2p f2n sumx sumx 0 vddb vddb vddb vddb vcas vddb 0 mult
+* ---- measurement check (ideal networks, not part of any path), 1 V AC each in the same AC run:
+* k1: single pole, 1 kohm into 63.662 fF: -3 dB at 2.500 GHz, no peaking;
+* k2: series R-L-C low-pass, f0 = 3 GHz, Q = 1 (530.52 ohm, 28.145 nH, 100 fF): peaks +1.249 dB,
+*     -3 dB at 3.816 GHz, gains at 1 GHz (no loss there);
+* k3: shelf, 300 ohm into (1 kohm + 50 fF) and 5 fF: falls to -2.5 dB and stays above -3 dB to
+*     30 GHz; -0.279 dB at the sweep's 1.023 GHz point, so its single-pole equivalent is 3.971 GHz.
+Vk1 k1i 0 dc 0 ac 1
+Rk1 k1i k1o 1k
+Ck1 k1o 0 63.662f
+Vk2 k2i 0 dc 0 ac 1
+Rk2 k2i k2a 530.52
+Lk2 k2a k2o 28.145n
+Ck2 k2o 0 100f
+Vk3 k3i 0 dc 0 ac 1
+Rk3 k3i k3o 300
+Rk3b k3o k3m 1k
+Ck3 k3m 0 50f
+Ck3b k3o 0 5f
 .control
 op
 let ma = -i(vdd)*1e3
@@ -54,18 +72,108 @@ let padmid = v(pad)
 echo "rx_in_ma = $&ma"
 echo "out_cm_v = $&cm"
 echo "rx_in_pad_mid_v = $&padmid"
-* AC from the pad to outp - outn; gain at 10 MHz, -3 dB point, and peaking above the low-f gain
+* AC from the pad to outp - outn (10 MHz to 30 GHz, 50 points a decade; index 100 is ngspice's
+* point nearest 1 GHz, at 1.023 GHz).
+* Bandwidth (DR6: the loss at the 1 GHz Nyquist frequency that one post tap cannot remove): the
+* lower of (a) the first falling -3 dB crossing of |H| against its 10 MHz gain (30 GHz, the
+* sweep's top, when there is none below it) and (b) the single pole that loses as much at 1 GHz,
+* f_eq = f1 / sqrt((g0/|H(f1)|)^2 - 1), f1 the sweep's point at 1 GHz (none when |H(f1)| >= g0).
+* For one pole the two agree; a response that droops and then shelves just above -3 dB (the
+* degeneration zero, ss / 1.71 V / -40 C with high passives: its first crossing jumped from ~4 to
+* 18 GHz while it lost 0.82 dB at 1 GHz, more than a 2.5 GHz pole's 0.64 dB) is held to (b); a
+* flat, peaked or multi-pole one to (a), as before. The same lines measure the three networks
+* k1..k3 first; a check off by more than 1% (the peaking by more than 0.05 dB), a missing AC
+* result or a missing 1 GHz point prints rx_in_measurement_failed = 1 and no bandwidth.
 ac dec 50 1e7 3e10
 let h = mag((v(outp) - v(outn)) / v(pad))
-let g0 = h[0]
-let pk = 20*log10(vecmax(h)/g0)
-let h3 = g0/sqrt(2)
-meas ac rx_in_bw when h=h3 fall=1
-let bwg = rx_in_bw/1e9
-echo "rx_in_bw_ghz = $&bwg"
-echo "rx_in_gain = $&g0"
+let hk1 = mag(v(k1o) / v(k1i))
+let hk2 = mag(v(k2o) / v(k2i))
+let hk3 = mag(v(k3o) / v(k3i))
+let bad = 0
+* f1: the sweep's point at index 100 (1.023 GHz; its own frequency is used, within 5% of 1 GHz)
+let fn1 = -1
+let fn1 = real(frequency[100])
+if abs(fn1/1e9 - 1) gt 0.05
+  let bad = 1
+end
+foreach sig hk1 hk2 hk3 h
+  let g0t = -1
+  let hnt = -1
+  let pkt = -100
+  let hv = 0
+  let hv = $sig
+  let g0t = hv[0]
+  let hnt = hv[100]
+  let pkt = 20*log10(vecmax(hv)/g0t)
+  if g0t le 0
+    let bad = 1
+  end
+  if hnt le 0
+    let bad = 1
+  end
+  let h3t = g0t/sqrt(2)
+  let xct = 30e9
+  let xm_$sig = 30e9
+  meas ac xm_$sig when hv=$&h3t fall=1
+  let xct = xm_$sig
+  let fqt = 1e12
+  let rt = (g0t/hnt)^2 - 1
+  if rt gt 0
+    let fqt = fn1/sqrt(rt)
+  end
+  let bwt = xct
+  if fqt lt bwt
+    let bwt = fqt
+  end
+  let bw_$sig = bwt
+  let xc_$sig = xct
+  let fq_$sig = fqt
+  let pk_$sig = pkt
+  let g0_$sig = g0t
+  let hn_$sig = hnt
+end
+* known answers: k1 2.500 GHz / 0 dB, k2 3.816 GHz / 1.249 dB, k3 3.971 GHz / 0 dB
+if abs(bw_hk1/2.500e9 - 1) gt 0.01
+  let bad = 1
+end
+if abs(bw_hk2/3.816e9 - 1) gt 0.01
+  let bad = 1
+end
+if abs(bw_hk3/3.971e9 - 1) gt 0.01
+  let bad = 1
+end
+if abs(pk_hk1) gt 0.05
+  let bad = 1
+end
+if abs(pk_hk2 - 1.249) gt 0.05
+  let bad = 1
+end
+if abs(pk_hk3) gt 0.05
+  let bad = 1
+end
+let g0 = g0_h
+let pk = pk_h
+let bwg = bw_h/1e9
+let bw3 = xc_h/1e9
+let bwq = fq_h/1e9
+let lossn = 20*log10(hn_h/g0_h)
+let ck1 = bw_hk1/1e9
+let ck2 = bw_hk2/1e9
+let ck3 = bw_hk3/1e9
+let ckp = pk_hk2
+if bad gt 0.5
+  echo "rx_in_measurement_failed = 1"
+else
+  echo "rx_in_bw_check_ghz = $&ck1 $&ck2 $&ck3"
+  echo "rx_in_peaking_check_db = $&ckp"
+  echo "rx_in_bw_ghz = $&bwg"
+  echo "rx_in_bw_3db_ghz = $&bw3"
+  echo "rx_in_bw_nyq_ghz = $&bwq"
+  echo "rx_in_loss_1g_db = $&lossn"
+  echo "rx_in_gain = $&g0"
+  echo "rx_in_peaking_db = $&pk"
+end
 set gsmall = "$&g0"
-echo "rx_in_peaking_db = $&pk"
 * input capacitance of the in pin at 1 GHz (index 100 = 1 GHz at 50 points a decade from 10 MHz)
 let yin = i(vsin)/v(in)
 let cin = imag(yin[100])/(2*pi*frequency[100])*1e15
