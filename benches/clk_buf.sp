@@ -16,6 +16,11 @@ clk_buf bench: ck/ckb duty and skew, current, input capacitance, dividers after 
 * over both edges of 6 cycles), clkbuf_ma (mean over 8 ns), clkbuf_cin_ff (inp, 1 GHz AC at the
 * balanced operating point), ck500/ck250/ck125 periods and delays from ck, div_ok, and
 * min_pulse_ps (shortest high or low pulse of ck, ckb, ck500, ck250, ck125 across both steps).
+* Measurement check in the run: ideal pairs of known duty error (3.0%) and skew (13 ps, on either
+* edge pair) and ideal clocks with known shortest pulses (420 / 440 ps, high or low, in either
+* order) go through the same lines; unless all give their answers (duty 0.05%, skew 0.2 ps, pulse
+* 1 ps), or when a ck/ckb crossing is missing, the deck prints clk_buf_measurement_failed = 1 and
+* not ck_duty_err_pct, ck_skew_ps or min_pulse_ps (their rows then fail as not measured).
 * the kit's standard cells (sky130_fd_sc_hd) are supplied by signoff, which reads the cells instanced here
 .include ../cells/clk_buf.spice
 .include ../cells/slicer.spice
@@ -61,6 +66,26 @@ Xdk ck 0 0 vdd2 vdd2 dcki sky130_fd_sc_hd__clkbuf_4
 Xdkb ckb 0 0 vdd2 vdd2 dckbi sky130_fd_sc_hd__clkbuf_4
 Xdld ck500 ck250 0 0 vdd2 vdd2 dld sky130_fd_sc_hd__nor2_1
 
+* ---- measurement check (ideal sources, not part of any path), measured by the same lines:
+* duty and skew: ka1/ka2 high 470 ps of each 1 ns (50% crossings 0.31 and 0.78 ns + k ns, so a
+* duty error of 3.0%); kb1 falls 13 ps after ka1 rises and rises 6 ps before ka1 falls, kb2 the
+* other way round (6 ps, 13 ps): skew 13 ps from either edge pair.
+Vka1 ka1 0 pulse(0 {vdd} 0.3n 20p 20p 450p 1n)
+Vkb1 kb1 0 pulse({vdd} 0 0.313n 20p 20p 431p 1n)
+Vka2 ka2 0 pulse(0 {vdd} 0.3n 20p 20p 450p 1n)
+Vkb2 kb2 0 pulse({vdd} 0 0.306n 20p 20p 431p 1n)
+* shortest pulse: a 1 GHz clock (50% crossings at 0.21 and 0.71 ns + k ns) that switches to a copy
+* 80 or 60 ps later and back, each switch where both are high (km1, km3) or both low (km2, km4):
+* km1 high 420 ps at 24.3 ns, km2 low 440 ps at 24.8 ns, km3 high 440 ps, km4 low 420 ps; every
+* other pulse 500 ps or more.
+Vkp0 kp0 0 pulse(0 {vdd} 0.2n 20p 20p 480p 1n)
+Vkp6 kp6 0 pulse(0 {vdd} 0.26n 20p 20p 480p 1n)
+Vkp8 kp8 0 pulse(0 {vdd} 0.28n 20p 20p 480p 1n)
+Bkm1 km1 0 v = (time < 18.5n) ? v(kp0) : ((time < 24.5n) ? v(kp8) : v(kp0))
+Bkm2 km2 0 v = (time < 18.95n) ? v(kp0) : ((time < 24.95n) ? v(kp6) : v(kp0))
+Bkm3 km3 0 v = (time < 18.5n) ? v(kp0) : ((time < 24.5n) ? v(kp6) : v(kp0))
+Bkm4 km4 0 v = (time < 18.95n) ? v(kp0) : ((time < 24.95n) ? v(kp8) : v(kp0))
+
 .control
 op
 ac lin 1 1e9 1e9
@@ -69,46 +94,89 @@ let cin = abs(imag(yin)) / (2*pi*1e9) * 1e15
 let clkbuf_cin_ff = cin
 print clkbuf_cin_ff
 save v(vdd) v(ck) v(ckb) v(ck500) v(ck250) v(ck125) i(Vdd)
+save v(ka1) v(kb1) v(ka2) v(kb2) v(km1) v(km2) v(km3) v(km4)
 tran 5p 34n
 meas tran vsup avg v(vdd) from=1n to=2n
 let vh = vsup/2
-* --- duty and skew over 6 cycles from 6.9 ns (steady state, before the phase steps)
-let wduty = 0
-let wskew = 0
-foreach n 1 2 3 4 5 6
-  meas tran cr$n when v(ck)=$&vh rise=$n td=6.9n
-  meas tran cf$n when v(ck)=$&vh fall=$n td=6.9n
-  meas tran bf$n when v(ckb)=$&vh fall=$n td=6.9n
-  meas tran br$n when v(ckb)=$&vh rise=$n td=6.9n
+* --- duty and skew over 6 cycles from 6.9 ns (steady state, before the phase steps): ck/ckb
+* (p = 0) and the check pairs ka1/kb1, ka2/kb2 (p = 1, 2) by the same lines. A crossing that is
+* not found, or edges out of order, marks the pair bad (no figure).
+let bad = 0
+foreach p 0 1 2
+  if $p = 0
+    set sa = ck
+    set sb = ckb
+  end
+  if $p = 1
+    set sa = ka1
+    set sb = kb1
+  end
+  if $p = 2
+    set sa = ka2
+    set sb = kb2
+  end
+  let wduty = 0
+  let wskew = 0
+  foreach n 1 2 3 4 5 6 7
+    meas tran cr$p$n when v($sa)=$&vh rise=$n td=6.9n
+  end
+  foreach n 1 2 3 4 5 6
+    meas tran cf$p$n when v($sa)=$&vh fall=$n td=6.9n
+    meas tran bf$p$n when v($sb)=$&vh fall=$n td=6.9n
+    meas tran br$p$n when v($sb)=$&vh rise=$n td=6.9n
+  end
+  let per = -1
+  set k1 = 1
+  set k7 = 7
+  let per = (cr$p$k7 - cr$p$k1)/6
+  if per le 0
+    let bad = 1
+  end
+  foreach n 1 2 3 4 5 6
+    let okc = 0
+    let okc = (cr$p$n gt 0) * (cf$p$n gt 0) * (bf$p$n gt 0) * (br$p$n gt 0)
+    if okc lt 0.5
+      let bad = 1
+    end
+    let hi = cf$p$n - cr$p$n
+    if hi lt 0
+      let hi = hi + per
+    end
+    let de = abs(hi/per - 0.5) * 100
+    if de gt wduty
+      let wduty = de
+    end
+    let sk1 = abs(cr$p$n - bf$p$n) * 1e12
+    let sk2 = abs(cf$p$n - br$p$n) * 1e12
+    if sk1 gt wskew
+      let wskew = sk1
+    end
+    if sk2 gt wskew
+      let wskew = sk2
+    end
+  end
+  let duty$p = wduty
+  let skew$p = wskew
 end
-meas tran cr7 when v(ck)=$&vh rise=7 td=6.9n
-foreach n 1 2 3 4 5 6
-  let de = 100
-  let sk1 = 1000
-  let sk2 = 1000
-  let hi = cf$n - cr$n
-  if hi lt 0
-    let hi = hi + (cr7 - cr1)/6
-  end
-  let per = (cr7 - cr1)/6
-  let de = abs(hi/per - 0.5) * 100
-  if de gt wduty
-    let wduty = de
-  end
-  let sk1 = abs(cr$n - bf$n) * 1e12
-  let sk2 = abs(cf$n - br$n) * 1e12
-  if sk1 gt wskew
-    let wskew = sk1
-  end
-  if sk2 gt wskew
-    let wskew = sk2
-  end
+* the check pairs: ka high 470 ps of 1 ns (3.0%), skew 13 ps on the first edge pair (p = 1) and
+* on the second (p = 2), the other pair 6 ps
+if abs(duty1 - 3) gt 0.05
+  let bad = 1
 end
-* a measure that fails leaves its default (100 %, 1000 ps, 0 ps pulse, div_ok 0): the figure fails
-let ck_duty_err_pct = wduty
-let ck_skew_ps = wskew
-print ck_duty_err_pct ck_skew_ps
-print cr1 bf1 cf1 br1
+if abs(duty2 - 3) gt 0.05
+  let bad = 1
+end
+if abs(skew1 - 13) gt 0.2
+  let bad = 1
+end
+if abs(skew2 - 13) gt 0.2
+  let bad = 1
+end
+let ck_duty_check_pct = duty1
+let ck_skew_check_ps = skew2
+let dutyd = duty0
+let skewd = skew0
+print cr01 bf01 cf01 br01
 * --- current (8 ns = one ck125 period, before the first step)
 meas tran ivdd avg i(Vdd) from=6.5n to=14.5n
 let clkbuf_ma = -ivdd * 1e3
@@ -191,8 +259,8 @@ print div_ok
 * lesser of |r(n+1)-f(n)| and |f(n+1)-r(n)| (the greater spans a whole period). Counts fit 17 ns:
 * 15 cycles of ck and ckb, 7 of ck500, 3 of ck250, 1 of ck125; a failed measure leaves a 0 ps
 * pulse, which fails DR5.
-let minp = 1
-foreach sig ck ckb
+foreach sig ck ckb km1 km2 km3 km4
+  let mps = 1
   let tr1 = 0
   let tf1 = 0
   meas tran a$sig when v($sig)=$&vh rise=1 td=16n
@@ -213,15 +281,17 @@ foreach sig ck ckb
     if w3 lt w2
       let w2 = w3
     end
-    if w1 lt minp
-      let minp = w1
+    if w1 lt mps
+      let mps = w1
     end
-    if w2 lt minp
-      let minp = w2
+    if w2 lt mps
+      let mps = w2
     end
   end
+  let mp_$sig = mps
 end
 foreach sig ck500
+  let mps = 1
   let tr1 = 0
   let tf1 = 0
   meas tran a$sig when v($sig)=$&vh rise=1 td=16n
@@ -242,15 +312,17 @@ foreach sig ck500
     if w3 lt w2
       let w2 = w3
     end
-    if w1 lt minp
-      let minp = w1
+    if w1 lt mps
+      let mps = w1
     end
-    if w2 lt minp
-      let minp = w2
+    if w2 lt mps
+      let mps = w2
     end
   end
+  let mp_$sig = mps
 end
 foreach sig ck250
+  let mps = 1
   let tr1 = 0
   let tf1 = 0
   meas tran a$sig when v($sig)=$&vh rise=1 td=16n
@@ -271,15 +343,17 @@ foreach sig ck250
     if w3 lt w2
       let w2 = w3
     end
-    if w1 lt minp
-      let minp = w1
+    if w1 lt mps
+      let mps = w1
     end
-    if w2 lt minp
-      let minp = w2
+    if w2 lt mps
+      let mps = w2
     end
   end
+  let mp_$sig = mps
 end
 foreach sig ck125
+  let mps = 1
   let tr1 = 0
   let tf1 = 0
   meas tran a$sig when v($sig)=$&vh rise=1 td=16n
@@ -300,15 +374,59 @@ foreach sig ck125
     if w3 lt w2
       let w2 = w3
     end
-    if w1 lt minp
-      let minp = w1
+    if w1 lt mps
+      let mps = w1
     end
-    if w2 lt minp
-      let minp = w2
+    if w2 lt mps
+      let mps = w2
     end
   end
+  let mp_$sig = mps
+end
+let minp = mp_ck
+foreach sig ckb ck500 ck250 ck125
+  if mp_$sig lt minp
+    let minp = mp_$sig
+  end
+end
+* the check signals: shortest pulses 420 ps high (km1), 440 ps low (km2), 440 ps high (km3),
+* 420 ps low (km4); the pairs km1/km2 and km3/km4 hold their shorter pulse in either order
+let chka = mp_km1
+if mp_km2 lt chka
+  let chka = mp_km2
+end
+let chkb = mp_km3
+if mp_km4 lt chkb
+  let chkb = mp_km4
+end
+if abs(mp_km1*1e12 - 420) gt 1
+  let bad = 1
+end
+if abs(mp_km2*1e12 - 440) gt 1
+  let bad = 1
+end
+if abs(mp_km3*1e12 - 440) gt 1
+  let bad = 1
+end
+if abs(mp_km4*1e12 - 420) gt 1
+  let bad = 1
+end
+if abs(chka*1e12 - 420) gt 1
+  let bad = 1
+end
+if abs(chkb*1e12 - 420) gt 1
+  let bad = 1
 end
 let min_pulse_ps = minp*1e12
-print min_pulse_ps
+let min_pulse_check_ps = chkb*1e12
+* the figures that the checks cover are printed only when every check gave its known answer
+if bad gt 0.5
+  echo clk_buf_measurement_failed = 1
+else
+  let ck_duty_err_pct = dutyd
+  let ck_skew_ps = skewd
+  print ck_duty_check_pct ck_skew_check_ps min_pulse_check_ps
+  print ck_duty_err_pct ck_skew_ps min_pulse_ps
+end
 .endc
 .end
