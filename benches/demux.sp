@@ -1,9 +1,12 @@
 demux bench: bit order of w[7:0] and e[3:0], and the slicer-output timing window that passes
 * clk_buf (instantiated) makes ck, ckb, ck500, ck250 from a 1 GHz differential clock as clk_dly
 * gives it (CM 1.42 V, 0.4 V pp diff, 50 ps edges, 500 ohm per side); ck carries the even and
-* error slicers' clock inputs, ckb the odd one's (cells/slicer.spice instances on their own supply,
-* inputs held as in benches/clk_buf.sp, and the lane's 20 fF of wire on each). Their outputs are not
-* used: the slicer outputs below are sources with the slicers' timing. rstb is low until 2.3 ns.
+* error slicers' clock inputs, ckb the odd one's, each stood in for by the gates of one slicer's
+* clock input (cells/slicer.spice: tail nfet W=16, reset and equaliser pfets W=10 in all, 3 fF of
+* wire; the dummy in cells/clk_buf.spice is the same), and the lane's 20 fF of wire on ck and ckb.
+* (benches/clk_buf.sp, where ck/ckb timing is judged, hangs the real slicers there; here, with
+* the slicers' regeneration in every step, a demux run at tt passed 12 CPU-minutes unfinished.)
+* rstb is low until 2.3 ns.
 * Data: PRBS7 (x^7+x^6+1, all-ones seed) bits d[n]; qe carries d[2k+30] after ck edge k, qo
 * carries d[2k+31] after ckb edge k+1/2, qx carries d[150+k] after ck edge k (offsets chosen so
 * that each stream changes at least 3 times in bits 3..8, which the margin runs read), as the slicers' SR latches
@@ -27,7 +30,6 @@ demux bench: bit order of w[7:0] and e[3:0], and the slicer-output timing window
 * the kit's standard cells (sky130_fd_sc_hd) are supplied by signoff, which reads the cells instanced here
 .include ../cells/clk_buf.spice
 .include ../cells/demux.spice
-.include ../cells/slicer.spice
 .param cm=1.42 amp=0.1
 .param dck=300p tq=200p
 .param Pe=26160218628742 Po=257946561572715 Px=123962809143060
@@ -37,6 +39,13 @@ demux bench: bit order of w[7:0] and e[3:0], and the slicer-output timing window
 * a 40 ps ramp from the previous bit to bit floor(x), starting 20 ps before the 50% point
 .func ramp(P, x) {bit(P,floor(x)-1) + (bit(P,floor(x)) - bit(P,floor(x)-1))*min((x-floor(x))*25,1)}
 
+* one slicer's clock input (cells/slicer.spice): clocked tail nfet W=16 nf=8, reset and
+* equaliser pfets W=10 in all (here one pfet nf=5), its ~20 um clk wire
+.subckt slicer_ck clk vdd vss
+XMn vss clk vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=20.64 ps=20.64
+XMp vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=5 ad=1.74 as=2.32 pd=13.74 ps=18.32
+Cw clk vss 3f
+.ends slicer_ck
 
 Vdd vdd 0 {vdd}
 Vpa pa 0 pulse(-1 1 0.2n 50p 50p 450p 1n)
@@ -47,20 +56,10 @@ Rn sn inn 500
 Vr r0 0 pwl(0 0 2.3n 0 2.35n {vdd})
 Rr r0 rstb 1k
 Xcb inp inn rstb ck ckb ck500 ck250 ck125 vdd 0 clk_buf
-* the slicers on ck and ckb, their inputs at the summing node's CM +-5 mV through 250 ohm / 200 fF
-Vdds vdds 0 {vdd}
-Vsp sps 0 {0.75*vdd + 0.005}
-Vsn sns 0 {0.75*vdd - 0.005}
-Rsp sps sump 250
-Rsn sns sumn 250
-Csp sump 0 200f
-Csn sumn 0 200f
-Vcms vcms 0 {0.75*vdd}
-Vthp thp 0 {0.75*vdd + 0.02}
-Vthn thn 0 {0.75*vdd - 0.02}
-Xse sump sumn vcms vcms 0 ck sqe sqeb vdds 0 slicer
-Xsx sump sumn thp thn 0 ck sqx sqxb vdds 0 slicer
-Xso sump sumn vcms vcms 0 ckb sqo sqob vdds 0 slicer
+* the slicers' clock inputs
+Xse ck vdd 0 slicer_ck
+Xsx ck vdd 0 slicer_ck
+Xso ckb vdd 0 slicer_ck
 Cw_ck ck 0 20f
 Cw_ckb ckb 0 20f
 
