@@ -84,7 +84,10 @@ XQ0 cki n0 rstb vss vss vdd vdd rx0 sky130_fd_sc_hd__dfrtp_1
 * 0.80 V 1 ns after the load at ss / 1.71 V / -40 C (11 bits wrong in the demux bench there,
 * doc/crossed.md); buf_8's eight HVT PMOS reach 1.69 V then. Cost a buffer: 15.0 um^2 against 5.0
 * (the kit's Liberty area), 7.0 fF on the register flop's Q against 1.7 fF; no load on ck or ckb
-* (the buffers hang on the register outputs, not on a clock)
+* (the buffers hang on the register outputs, not on a clock); ~2.5 uA more a buffer at PRBS
+* activity (a scratch run at tt, one buf_2 and one buf_8 into 150 fF toggling every 8 ns: 17.7 and
+* 20.2 uA, 50% rising 585 and 189 ps; 926 and 283 ps at ss / 1.71 V / -40 C), ~0.03 mA for twelve.
+* The demux draws 0.88 mA at tt in benches/demux.sp (demux_ma, its own supply, PRBS on every input).
 Xbw7 r7 vss vss vdd vdd w7 sky130_fd_sc_hd__buf_8
 Xbw6 r6 vss vss vdd vdd w6 sky130_fd_sc_hd__buf_8
 Xbw5 r5 vss vss vdd vdd w5 sky130_fd_sc_hd__buf_8
