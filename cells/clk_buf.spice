@@ -10,11 +10,11 @@
 * three inverters per phase, with weak cross-coupled inverter pairs between the phases at the
 * first two inverter outputs and on ck/ckb, which pull the ck and ckb crossings together (skew, duty).
 * ckb carries a dummy equal to one slicer's clock input, because ck drives two slicers and ckb one.
-* Why ck and ckb overlap: ck rises on amplifier B's falling output (the input pair pulls down) and
-* falls on its rising one (the mirror pulls up, behind the mirror's own pole), ckb likewise, so each
-* output's rising edge comes early and its falling edge late, most at slow MOS (the mirror's pole
-* slowest): with inverter 1 at Wp/Wn = 2 and the real slicers on ck/ckb the overlap was 16.5 ps at
-* ss / 1.71 V / -40 C against +1.2 ps the other way at ff_cold (benches/clk_buf.sp, scratch runs).
+* Why ck and ckb overlap: ck rises on amplifier B's falling output (its input pair pulls down) and
+* falls on its rising one (its mirror pulls up), ckb likewise on amplifier A; the two kinds of edge
+* differ, so each output's rising edge came early and its falling edge late, most at slow MOS: with
+* inverter 1 at Wp/Wn = 2 and the real slicers on ck/ckb the overlap was 16.5 ps at ss / 1.71 V /
+* -40 C against +1.2 ps the other way at ff_cold (benches/clk_buf.sp, scratch runs).
 * Inverter 1 is therefore balanced (Wp = Wn, its threshold low: a rising input crosses it early,
 * a falling one late), which takes back most of the overlap where the mirror is slowest; the output
 * drivers' P/N ratio centres what is left over the corners, and a cross-coupled pair on ck/ckb
@@ -84,15 +84,16 @@ XM8bp a2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * buffer ~5 fF, ~200 um of met2 inside and ~130 um outside the cell, 30 + 20 fF), ckb alike (one
 * slicer and the dummy). nfet W=8 gives ~50 ps edges at ss_hot; pfet W=25 (3.1x, not 2x): the
 * ratio that centres the rise-against-fall balance over the corners with inverter 1 balanced
-* (W=22 left ck and ckb overlapping by up to 10 ps at ss / 1.71 V / 125 C with low passives;
-* W=16, with inverter 1 at Wp/Wn = 2, the rising edges 9.5 ps late at tt, doc/failures.md)
+* (W=22 with inverter 1 balanced and the pair below: 9.0 ps the other way at ff / 1.89 V / -40 C
+* with high passives, 0.6 ps at ss / 1.71 V / 125 C with low ones; W=16, with inverter 1 at
+* Wp/Wn = 2, the rising edges 9.5 ps late at tt, doc/failures.md)
 XM9an ckb a2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.16
 XM9ap ckb a2 vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16
 XM9bn ck b2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.16
 XM9bp ck b2 vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.15 nf=2 ad=3.625 as=7.25 pd=25.58 ps=51.16
 * cross-coupled pair ck<->ckb: about 1/3 of the drivers (nfet W=3, pfet W=8); while one output is
 * early it fights it with the other, halving the skew left by the corners (with W=2 / 5.5 and
-* inverter 1 at Wp/Wn = 2: 15.9 -> 8.6 ps at ss / 1.71 V / -40 C); costs ~0.1 mA of crowbar at tt
+* inverter 1 at Wp/Wn = 2: 15.9 -> 8.6 ps at ss / 1.71 V / -40 C); costs ~0.17 mA at tt
 XMxan ckb ck vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMxap ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.16
 XMxbn ck ckb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -107,11 +108,9 @@ XM10ap ckdb a2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 
 * ---- dummy slicer clock input on ckb (ck drives the even and error slicers, ckb the odd one):
 * the gates of one slicer's clock input (cells/slicer.spice): clocked tail nfet W=16 nf=8, the
-* StrongARM's four reset pfets W=2 and two equalisers W=1 (here one pfet W=10 nf=5), and its
-* ~20 um clk wire
+* StrongARM's four reset pfets W=2 and two equalisers W=1 (here one pfet W=10 nf=5)
 XMdn vss ckb vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=20.64 ps=20.64
 XMdp vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=5 ad=1.74 as=2.32 pd=13.74 ps=18.32
-Cw_dum ckb vss 3f
 
 * ---- reset synchroniser: rstb asserts the dividers at once, releases them on a ck edge
 Xs1 ckd vdd rstb vss vss vdd vdd rs1 sky130_fd_sc_hd__dfrtp_1
