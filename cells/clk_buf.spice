@@ -23,10 +23,10 @@
 * all change a fixed clock-to-q after the same ck rising edge; rstb is released through a two-flop
 * synchroniser on ck, so a rstb edge near a ck edge cannot leave the counter metastable.
 * Schematic figures, benches/clk_buf.sp with the lane's three slicers (cells/slicer.spice) and the
-* demux's clock buffers on ck/ckb, tt / ss_hot / ff_cold: skew 0.51 / 2.41 / 4.51 ps, duty error
-* 0.01 / 0.21 / 0.42%, shortest pulse on a one-LSB phase step 473.9 / 472.0 / 469.8 ps, 1.75 / 1.59 /
-* 1.96 mA; at the crossings (benches/corners.toml) x_ss_cold / x_ff_hot / x_ss_rclo / x_ff_rchi: skew
-* 1.31 / 3.17 / 4.66 / 5.40 ps, duty <= 0.51%, shortest pulse >= 468.9 ps. Before (inverter 1 at
+* demux's clock buffers on ck/ckb, tt / ss_hot / ff_cold: skew 0.62 / 2.21 / 4.62 ps, duty error
+* 0.01 / 0.21 / 0.41%, shortest pulse on a one-LSB phase step 473.9 / 472.2 / 469.9 ps, 1.74 / 1.59 /
+* 1.95 mA; at the crossings (benches/corners.toml) x_ss_cold / x_ff_hot / x_ss_rclo / x_ff_rchi: skew
+* 1.30 / 3.09 / 4.46 / 5.57 ps, duty <= 0.51%, shortest pulse >= 468.9 ps. Before (inverter 1 at
 * Wp/Wn = 2, output pfet W=22, no pair on ck/ckb, a W=4 dummy): 9.25 ps at tt with the real slicers
 * (0.46 with the bench's former W=4 stand-ins) and 15.9 ps at x_ss_cold; 1.51 mA at tt.
 * Kit standard cells (sky130_fd_sc_hd) are instantiated by name; the bench includes their netlists.
