@@ -80,13 +80,13 @@ XQ0 cki n0 rstb vss vss vdd vdd rx0 sky130_fd_sc_hd__dfrtp_1
 
 * ---- output buffers: buf_8 on each of the twelve ~1 mm met2 runs (~150 fF). The words are read
 * from 1 ns after the loading ck edge (the lane samples them on ck250 falling, 2 ns after it, with
-* 1 ns of margin either side). buf_2 pulled up through two HVT PMOS of W=1 and reached only
-* 0.80 V 1 ns after the load at ss / 1.71 V / -40 C (11 bits wrong in the demux bench there,
-* doc/crossed.md); buf_8's eight HVT PMOS reach 1.69 V then. Cost a buffer: 15.0 um^2 against 5.0
-* (the kit's Liberty area), 7.0 fF on the register flop's Q against 1.7 fF; no load on ck or ckb
-* (the buffers hang on the register outputs, not on a clock); ~2.5 uA more a buffer at PRBS
-* activity (a scratch run at tt, one buf_2 and one buf_8 into 150 fF toggling every 8 ns: 17.7 and
-* 20.2 uA, 50% rising 585 and 189 ps; 926 and 283 ps at ss / 1.71 V / -40 C), ~0.03 mA for twelve.
+* 1 ns of margin either side). buf_2 pulls up through two HVT PMOS of W=1: 0.80 V 1 ns after the
+* load at ss / 1.71 V / -40 C, 11 bits wrong in the demux bench there (doc/crossed.md); buf_8 has
+* eight: 0 bits wrong there (benches/demux.sp, corner x_ss_cold). Cost a buffer: 15.0 um^2 against
+* 5.0 (the kit's Liberty area), 7.0 fF on the register flop's Q against 1.7 fF, no load on ck or
+* ckb (the buffers hang on the register outputs); ~2.5 uA more a buffer at PRBS activity, ~0.03 mA
+* for twelve (scratch run at tt, one buffer into 150 fF toggling every 8 ns: buf_2 17.7 uA, buf_8
+* 20.2 uA; to 0.855 V in 585 and 189 ps, at ss / 1.71 V / -40 C in 926 and 283 ps).
 * The demux draws 0.88 mA at tt in benches/demux.sp (demux_ma, its own supply, PRBS on every input).
 Xbw7 r7 vss vss vdd vdd w7 sky130_fd_sc_hd__buf_8
 Xbw6 r6 vss vss vdd vdd w6 sky130_fd_sc_hd__buf_8
