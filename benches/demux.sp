@@ -1,8 +1,12 @@
 demux bench: bit order of w[7:0] and e[3:0], and the slicer-output timing window that passes
 * clk_buf (instantiated) makes ck, ckb, ck500, ck250 from a 1 GHz differential clock as clk_dly
 * gives it (CM 1.42 V, 0.4 V pp diff, 50 ps edges, 500 ohm per side); ck carries the even and
-* error slicers' clock inputs, ckb the odd one's (kit-device equivalents until cells/slicer.spice
-* exists). rstb is low until 2.3 ns.
+* error slicers' clock inputs, ckb the odd one's, each stood in for by the gates of one slicer's
+* clock input (cells/slicer.spice: tail nfet W=16, reset and equaliser pfets W=10 in all, 3 fF of
+* wire; the dummy in cells/clk_buf.spice is the same), and the lane's 20 fF of wire on ck and ckb.
+* (benches/clk_buf.sp, where ck/ckb timing is judged, hangs the real slicers there; here, with
+* the slicers' regeneration in every step, a demux run at tt passed 12 CPU-minutes unfinished.)
+* rstb is low until 2.3 ns.
 * Data: PRBS7 (x^7+x^6+1, all-ones seed) bits d[n]; qe carries d[2k+30] after ck edge k, qo
 * carries d[2k+31] after ckb edge k+1/2, qx carries d[150+k] after ck edge k (offsets chosen so
 * that each stream changes at least 3 times in bits 3..8, which the margin runs read), as the slicers' SR latches
@@ -15,7 +19,7 @@ demux bench: bit order of w[7:0] and e[3:0], and the slicer-output timing window
 *   w(2m) = qe bit kc-5+m, w(2m+1) = qo bit kc-5+m, e(m) = qx bit kc-5+m, m = 0..3 (w0 oldest).
 * Each word is read 1 ns before, at, and 1 ns after that ck250 falling edge and must match all
 * three times (the lane's sampling window). A measure that fails counts as an error.
-* Prints demux_errors, demux_words, qe_delay_ps (the data timing as measured), retime_slack_ps (the qe and qx samples' arrival at E0/X0 before the
+* Prints demux_ma (the demux's supply current over three words, on its own supply), demux_errors, demux_words, qe_delay_ps (the data timing as measured), retime_slack_ps (the qe and qx samples' arrival at E0/X0 before the
 * demux's ck edge, the half-cycle path; the flop's setup, ~60-80 ps at ss_hot, comes off it).
 * Margin runs: 3-step bisections of the latest tq that passes (start bracket 250..750 ps) and the
 * earliest (-550..150 ps), each a 9.8 ns run that reads the first shift stages E0, O0, X0
@@ -35,10 +39,12 @@ demux bench: bit order of w[7:0] and e[3:0], and the slicer-output timing window
 * a 40 ps ramp from the previous bit to bit floor(x), starting 20 ps before the 50% point
 .func ramp(P, x) {bit(P,floor(x)-1) + (bit(P,floor(x)) - bit(P,floor(x)-1))*min((x-floor(x))*25,1)}
 
-* slicer clock input stand-in: StrongARM tail nfet W=4 and four precharge pfets W=1, all L=0.15
+* one slicer's clock input (cells/slicer.spice): clocked tail nfet W=16 nf=8, reset and
+* equaliser pfets W=10 in all (here one pfet nf=5), its ~20 um clk wire
 .subckt slicer_ck clk vdd vss
-XMn vss clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMp vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=4 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XMn vss clk vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=20.64 ps=20.64
+XMp vdd clk vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=5 ad=1.74 as=2.32 pd=13.74 ps=18.32
+Cw clk vss 3f
 .ends slicer_ck
 
 Vdd vdd 0 {vdd}
@@ -50,9 +56,12 @@ Rn sn inn 500
 Vr r0 0 pwl(0 0 2.3n 0 2.35n {vdd})
 Rr r0 rstb 1k
 Xcb inp inn rstb ck ckb ck500 ck250 ck125 vdd 0 clk_buf
+* the slicers' clock inputs
 Xse ck vdd 0 slicer_ck
 Xsx ck vdd 0 slicer_ck
 Xso ckb vdd 0 slicer_ck
+Cw_ck ck 0 20f
+Cw_ckb ckb 0 20f
 
 * slicer outputs
 Be qes 0 v = {vdd} * ramp({Pe}, (time - {tck0} - {tq} + 20p)/1n)
@@ -62,10 +71,13 @@ Rqe qes qe 1k
 Rqo qos qo 1k
 Rqx qxs qx 1k
 
-Xdm qe qo qx ck ckb ck500 ck250 rstb w7 w6 w5 w4 w3 w2 w1 w0 e3 e2 e1 e0 vdd 0 demux
+* the demux on its own supply (vddm): demux_ma is its current alone, the charging of its output wires
+* included
+Vddm vddm 0 {vdd}
+Xdm qe qo qx ck ckb ck500 ck250 rstb w7 w6 w5 w4 w3 w2 w1 w0 e3 e2 e1 e0 vddm 0 demux
 
 .control
-save v(vdd) v(ck) v(ck250) v(qe) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(e0) v(e1) v(e2) v(e3)
+save v(vdd) i(Vddm) v(ck) v(ck250) v(qe) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(e0) v(e1) v(e2) v(e3)
 save v(xdm.e0q) v(xdm.o0q) v(xdm.x0q) v(xdm.qe1) v(xdm.qx1) v(xdm.cki)
 * cross-run state lives in control variables (vectors belong to one run's plot)
 * (the pattern words are retyped after each run: a control variable keeps 6 digits)
@@ -154,6 +166,10 @@ if sl2 lt sl1
   let retime_slack_ps = sl2*1e12
 end
 print demux_errors demux_words qe_delay_ps retime_slack_ps
+* supply current over three words (12 ns, PRBS data on every input)
+meas tran idm avg i(Vddm) from=11n to=23n
+let demux_ma = -idm*1e3
+print demux_ma
 set demux_errors = $&demux_errors
 set demux_words = $&demux_words
 * --- margin runs: bisection, 3 steps a side
