@@ -42,8 +42,8 @@ XMd1 0 outp 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=0.5 ad=1.39 as=1.39 pd=10.18 ps=
 XMd2 0 outn 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=0.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
 Xcr1 outp outn a1p a1n vcm 0 cr_diff
 Xcr2 outp outn a2p a2n vcm 0 cr_diff
-Xa1 a1p a1n f1p f1n vbn vddb 0 fext_amp
-Xa2 a2p a2n f2p f2n vbn vddb 0 fext_amp
+Xa1 a1p a1n f1p f1n 0 0 vbn vddb 0 fext_amp
+Xa2 a2p a2n f2p f2n 0 0 vbn vddb 0 fext_amp
 Xmf1 f1p f1n sumx sumx 0 vddb vddb vddb vddb vcas vddb 0 mult
 Xmf2 f2p f2n sumx sumx 0 vddb vddb vddb vddb vcas vddb 0 mult
 * ---- measurement check (ideal networks, not part of any path), 1 V AC each in the same AC run:

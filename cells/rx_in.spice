@@ -28,10 +28,14 @@ XM4 sb vbn vss vss sky130_fd_pr__nfet_01v8 w=29 l=0.5 nf=4 ad=4.2 as=6.3 pd=1.2 
 * degeneration: res_high_po w=1.41 l=1.6 ~ 221 (head) + 425 (body) ~ 646 ohm between the sources;
 * 646 ohm x 1.45 mA ~ 0.94 V of linear range against the pad's +/-0.375 V.
 XRdeg sa sb vss sky130_fd_pr__res_high_po w=1.41 l=1.6
-* zero: MIM w=l=4.5 (~43 fF): 1/(2*pi*646*43f) ~ 5.7 GHz. The output pole is ~2.1 GHz at ss_hot
-* (RL 336 ohm into ~230 fF); the zero lifts the response above it without peaking, so the -3 dB
-* point is ~3.3 GHz there (2.7 GHz with w=l=4, 6.9 GHz and a shelf at -3 dB with w=l=5).
-XCdeg sa sb sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+* zero: MIM w=l=6 (~75 fF): 1/(2*pi*646*75f) ~ 3.3 GHz, near the output pole (~2.1 GHz at ss_hot,
+* RL 336 ohm into ~230 fF), so the zero lifts the band without more than 0.36 dB of peaking at any
+* corner. With w=l=4.5 (~43 fF, zero ~5.7 GHz) the response lost 0.92 dB at 1 GHz at ss_hot and sat
+* on a shelf just above -3 dB: 2.10 GHz as benches/rx_in.sp measures it (the lower of the first
+* -3 dB crossing and the one-pole bandwidth that loses as much at 1 GHz), against 2.5; w=l=6 gave
+* 2.83-4.00 GHz over the locked and crossed corners, gain 0.62-0.67 and current unchanged (rx_in
+* bench, schematic, development runs).
+XCdeg sa sb sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 * loads: 4 x res_high_po w=1.41 l=3.7 (~1.13 kohm each with its head) -> 282 ohm a side;
 * 282 ohm x 1.42 mA ~ 0.40 V drop -> CM ~1.40 V at tt, centred in 1.30-1.50 V between ss_hot
 * (VDD 1.71) and ff_cold (VDD 1.89); bias_gen's vcm replica uses the same unit at 1/4 current.

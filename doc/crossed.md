@@ -181,3 +181,38 @@ reads 1.99-2.51 GHz.
 
 Not run at the crossings: `slicer_os` (a mismatch bench: its rows need samples, and these are
 one-sample runs), `lane`, `model`, `logic`, `reset` (not block benches).
+
+## After the mends (demux, clk_buf, rx_in)
+
+The three blocks that missed above were mended and their benches rerun, one sample each on the
+schematics: `signoff sim signoff/gwafir.toml BENCH --corner C` at the locked corners and
+`signoff sim benches/corners.toml BENCH --corner C` at the crossings. These runs were made by hand,
+not by `crossed.sh` (it writes the tables above from runs it makes itself), on the cells as committed
+with the FEXT trim (demux and clk_buf: the cells of this section; rx_in: the degeneration MIM at
+w=l=6 at the locked corners, and a scratch copy with the same MIM at the crossings).
+
+| figure | tt | ss_hot | ff_cold | x_ss_cold | x_ff_hot | x_ss_rclo | x_ff_rchi |
+|---|---|---|---|---|---|---|---|
+| demux bits out of order, buf_2 outputs (before) | 0 | 0 | 0 | **11** | 0 | 0 | 0 |
+| demux bits out of order, buf_8 outputs | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| demux setup / hold margin, buf_8 (ps) | 250 / 350 | 250 / 350 | 250 / 437.5 | 250 / 262.5 | 250 / 350 | 250 / 350 | 250 / 437.5 |
+| demux supply (mA) | 0.88 | 0.83 | 0.94 | 0.80 | 0.90 | 0.83 | 0.94 |
+| ck/ckb skew, old cell, stand-in slicer loads (ps) | 0.46 | 0.32 | 3.68 | **15.9** | 1.73 | 4.65 | 5.53 |
+| ck/ckb skew, mended cell, the real slicers (ps) | 0.62 | 2.21 | 4.62 | 1.30 | 3.09 | 4.46 | 5.57 |
+| rx_in bandwidth, first -3 dB crossing (GHz) | 4.15 | 3.92 | 4.59 | 18.2 | 4.05 | 4.29 | 4.84 |
+| rx_in bandwidth, present measure, MIM w=l=4.5 (GHz) | 2.61 | **2.10** | 3.27 | **2.24** | 3.01 | 2.99 | **2.27** |
+| rx_in bandwidth, present measure, MIM w=l=6 (GHz) | 3.35 | 2.83 | 4.00 | 3.09 | 3.60 | 3.58 | 3.13 |
+
+- demux: the twelve output buffers are buf_8 (15.0 against 5.0 um^2 each; 7.0 against 1.7 fF on the
+  register flop's output; ~2.5 uA more a buffer at PRBS activity, tt). The runs at tt and x_ss_cold
+  had a 3 fF capacitor beside clk_buf's dummy that the committed cell no longer has.
+- clk_buf: its bench now loads ck/ckb with the three real slicers and the lane's 20 fF of wire (the
+  old stand-ins were about a third of a slicer's clock input, and hid 9.25 ps of skew at tt in the old
+  cell); the cell has a full-size dummy, a balanced first inverter, output PMOS W=25 and a weak
+  cross-coupled pair on ck/ckb. Duty error at most 0.51% and shortest pulse at least 468.9 ps at
+  every corner above; current 1.74 mA at tt (1.51 before).
+- rx_in: the bandwidth is now the lower of the first -3 dB crossing and the one-pole bandwidth that
+  loses as much at 1 GHz (a response on a shelf just above -3 dB no longer reads 18 GHz). Under it
+  the block missed 2.5 GHz at ss_hot (2.10 GHz) and two crossings; the degeneration MIM at w=l=6
+  puts its zero near the output pole (peaking at most 0.36 dB, gain 0.62-0.67 and current unchanged).
+  The locked corners' figures of that row are from this commit's rx_in runs.
