@@ -34,6 +34,7 @@
 #include "training.hpp"
 #include "xtalk.hpp"
 
+#include <algorithm>
 #include <cstdio>
 #include <cstring>
 #include <fstream>
@@ -240,6 +241,13 @@ void print_side_fext_ft(const Responses& R, const Params& P, const Tables& tab, 
     }
 }
 
+// The two sides in one line each for a row: the worse of the FEXT left after the best code and
+// the smaller of the reaches (a row judges the lane by its weaker side).
+void print_fext_worst(const SideFext& l, const SideFext& r) {
+    figure("fext_left_pct", std::max(l.left_pct, r.left_pct), "%.2f");
+    figure("fext_reach", std::min(l.reach, r.reach), "%.3f");
+}
+
 int cmd_train(int argc, char** argv) {
     Opts o(argc, argv, 2, {"params", "codes-out", "trace", "eyes", "seed"});
     Params P = read_params(o.str("params"));
@@ -390,6 +398,7 @@ int cmd_train(int argc, char** argv) {
     figure("fext_rms_mv_r", fr.rms_mv, "%.3f");
     figure("fext_left_pct_l", fl.left_pct, "%.1f");
     figure("fext_left_pct_r", fr.left_pct, "%.1f");
+    print_fext_worst(fl, fr);      // at the trained ft (k1.ft)
     figure("fext_best_rms_code_l", fl.best_rms, "%.0f");
     figure("fext_best_rms_code_r", fr.best_rms, "%.0f");
     figure("fext_best_sampled_code_l", best_l, "%.0f");
@@ -522,6 +531,7 @@ int cmd_fext(int argc, char** argv) {
     figure("fext_left_pct_r", fr.left_pct, "%.2f");
     figure("fext_best_rms_code_l", fl.best_rms, "%.0f");
     figure("fext_best_rms_code_r", fr.best_rms, "%.0f");
+    print_fext_worst(fl, fr);      // at the reset ft
     for (int f = 0; f < Params::kFt; ++f) print_side_fext_ft(R, P, tab, c, f);
     return 0;
 }

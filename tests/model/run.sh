@@ -47,18 +47,18 @@ refused() {
 # gen_params FILE [VAR=VALUE ...]: a parameter file, 5 ps grid, 4 UI of response (400 points).
 #   s_c: A (mV) rising linearly over 100 ps from TD, plus POST more from TD + 500 (a post-cursor)
 #   s_p: PA rising over 100 ps from TD + 500 (taken at ld_ref = 8)
-#   s_x*: XA * exp(-((t - XT)/XW)^2) (FEXT bump, XW 60), s_f*_k: FA * exp(-((t - FT - FSH (k - 2))/60)^2)
+#   s_x*: XA * exp(-((t - XT)/XW)^2) (FEXT bump, XW 60; s_xr with XAR, XTR where given), s_f*_k: FA * exp(-((t - FT - FSH (k - 2))/60)^2)
 #   at FEXT trim ft = k (FSH 0: the four alike; ft 2, the reset value, at FT)
 #   levels: y0_c = -A/2 + YS, y1_c = +A/2 + YS (YS 0), yoff 0; vref 11 mV a trim code, rising; g tables linear (k/15); ladder 10 mV a code;
 #   clk(cd) = CLK0 + 25 cd (CLK0 300); ckb = CKB; aperture 0; sigma SIG
 gen_params() {
     local f=$1; shift
     awk -v A=200 -v TD=300 -v POST=0 -v PA=0 -v XA=-25 -v XT=300 -v FA=50 -v FT=300 -v CKB=500 \
-        -v SIG=0 -v D9=509 -v XW=60 -v CLK0=300 -v YS=0 -v FSH=0 "$@" 'BEGIN {
+        -v SIG=0 -v D9=509 -v XW=60 -v CLK0=300 -v YS=0 -v FSH=0 -v XAR= -v XTR= "$@" 'BEGIN {
         n = 400; dt = 5
         print "# test parameters written by tests/model/run.sh (ideal shapes, not a corner)"
         print "corner = tt"; print "vdd_v = 1.8"; print "ui_ps = 500"; print "dt_ps = 5"; print "n_resp = " n
-        line("s_c", 0); line("s_p", 1); line("s_xl", 2); line("s_xr", 2)
+        line("s_c", 0); line("s_p", 1); line("s_xl", 2); line("s_xr", 4)
         for (f = 0; f < 4; f++) { line("s_fl_" f, 3, f); line("s_fr_" f, 3, f) }
         print "y0_c_mv = " (-A / 2 + YS); print "y1_c_mv = " (A / 2 + YS)
         print "y0_p_mv = -50"; print "y1_p_mv = 50"; print "yoff_mv = 0"
@@ -81,6 +81,7 @@ gen_params() {
             if (kind == 0) v = A * ramp(t, TD) + POST * ramp(t, TD + 500)
             else if (kind == 1) v = PA * ramp(t, TD + 500)
             else if (kind == 2) v = XA * exp(-((t - XT) / XW) ^ 2)
+            else if (kind == 4) v = (XAR == "" ? XA : XAR) * exp(-((t - (XTR == "" ? XT : XTR)) / XW) ^ 2)
             else v = FA * exp(-((t - FT - FSH * (ft - 2)) / 60) ^ 2)
             s = s " " sprintf("%.6f", v)
         }
@@ -274,6 +275,19 @@ check fext_per_ft fext_lag_ps_l_ft0 100 0.1 fext_lag_ps_l_ft1 50 0.1 fext_lag_ps
 gen_params "$TMP/small.txt" -v FA=12.5
 run "$M" fext --params "$TMP/small.txt"
 check fext_reach_half fext_reach_l 0.5 0.01
+
+# the lane's weaker side in one line each (fext_left_pct the worse, fext_reach the smaller): the
+# right FEXT at half size (reach 4.00 against the left's 2.00) and 40 ps late (more left than the
+# left's 6.67%); then the sides swapped. Each answer must be the named side's own figure, and the
+# reach 2.00 (a mean would give 3.00, a max 4.00)
+gen_params "$TMP/xr.txt" -v XAR=-12.5 -v XTR=340
+run "$M" fext --params "$TMP/xr.txt"
+want=$(printf '%s\n' "$OUT" | awk '$1 == "fext_left_pct_r" { print $3 }')
+check fext_worst_right fext_reach 2 0.01 fext_reach_r 4 0.01 fext_left_pct "${want:-none}" 0.001 fext_left_pct_l 6.67 0.1
+gen_params "$TMP/xl.txt" -v XA=-12.5 -v XT=340 -v XAR=-25 -v XTR=300
+run "$M" fext --params "$TMP/xl.txt"
+want=$(printf '%s\n' "$OUT" | awk '$1 == "fext_left_pct_l" { print $3 }')
+check fext_worst_left fext_reach 2 0.01 fext_reach_l 4 0.01 fext_left_pct "${want:-none}" 0.001 fext_left_pct_r 6.67 0.1
 
 # --- statistical eye: levels +/-100 mV, sampled in the flat top, 2 mV noise: Q(50),
 # log10 Q(50) = -544.96; jitter (8 ps rms) stays within the flat top. Twice the noise: Q(25), -137.6
