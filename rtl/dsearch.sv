@@ -26,6 +26,37 @@
 // level's mass outside +/-1 and +/-2 codes of dLev; the ft with the least (the tightest '1' level,
 // the FEXT best cancelled at the sampling phase) is kept (the lower ft on a tie), and ft walks
 // there; the FEXT step then retrains the taps on it.
+// The trim search's rule does not yet pick the best ft on the characterised corners: a record of
+// the attempts. Judge: the model's reference on the trained codes (gwafir_model refs, the FEXT
+// left at the samples with both taps at their best codes at each ft, rms over the bundle), the
+// rule met where the trained ft's is within 5% of the least; the cancelled eye at the worst skew
+// against the quiet one (gwafir_model train). Parameter files: the tt, ss_hot and ff_cold
+// characterisations of one model bench run (schematic); noiseless model, 127-bit PRBS7 period,
+// 16 lanes, slicer offsets drawn with seed 1.
+//   * This rule (tail counts at +/-1 and +/-2 ladder codes, 4 x 512 words after 6,144 adapting):
+//     tt trains ft 0, bundle left 0.495 / 0.290 / 0.808 / 0.726 mV at ft 0..3 (best 1: missed,
+//     +71%), eye 191.3 against quiet 200.1 mV, 226,586 words; ss_hot ft 0, 0.862 / 0.848 /
+//     0.705 / 0.699 (best 3: missed, +23%), eye 151.95 / 153.29, 226,567 words; ff_cold ft 1,
+//     0.554 / 0.559 / 2.034 / 1.935 (best 0: met, +0.8%), eye 211.9 / 220.2, 226,575 words.
+//   * Why the counts cannot see it: at every corner and ft the '1' level's whole spread (even
+//     samples, every lane, each ft's best taps) is 1.5-2.7 mV rms with its lowest sample 2.9-7.9 mV
+//     below its median, inside one ladder code (10.7-11.5 mV): the tails beyond +/-1 code hold
+//     none of the level's spread, and the counts say only where the frozen cursor left the level
+//     against dLev (a cursor code moves it ~7-8 mV), which differs from one ft's window to the
+//     next. The FEXT left differs by 0.1-0.5 mV rms between ft codes.
+//   * Tried, not kept: 16 rounds a ft of 256 words re-adapting and 256 counting at 1 code below,
+//     then above (the cursor's frozen place averaged over 16 draws), dLev held through the
+//     search: tt ft 2 (0.538 / 0.529 / 0.326 / 0.373 on its codes: met), ss_hot ft 0 (missed,
+//     +23%), ff_cold ft 1 (0.633 / 0.586 / 2.211 / 2.370: met); 250,137 words at tt.
+//   * Tried, not kept (needs outputs of sslms, lane_ctrl and gwafir_ctrl this block does not
+//     have): the FEXT taps' sign products split by boundary (aggressor edge ahead of the sample
+//     or behind it), each lane side's difference summed over the last 4,096 of 8,192 adapting
+//     words, the least sum of |differences| over the bundle wins: tt ft 0 (missed), ss_hot ft 0
+//     (missed); 226,698 words at tt. The sign-sign counts scale with how densely the '1' level
+//     sits about dLev, which the cursor's place sets, not with the residue alone.
+//   * Eye cost of each ft, each forced in turn and trained (quiet - cancelled at the worst skew):
+//     tt 8.8 / 0.7 / 0.3 / 2.0 mV, ss_hot 1.3 / 2.5 / 1.4 / 0.4 mV: the reference and the eye
+//     agree at tt (ft 1-2), and at ss_hot on ft 3.
 // tscale shortens the load search's and the FEXT trim search's adapt and count windows by
 // 2^tscale (tests only); the cd dwell is not scaled, as a shorter one would judge codes on fewer
 // bits.
