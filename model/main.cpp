@@ -502,6 +502,22 @@ int cmd_refs(int argc, char** argv) {
         figure(nm, frb.left_mv[f], "%.4f");
     }
     figure("best_ft_bundle", frb.best, "%.0f");
+    // the victim's eye at the codes' skew at each ft, both taps at their best codes there and the
+    // other codes as given: what each ft costs the eye with the rest of the training held
+    int best_eye = 0;
+    double eyes[Params::kFt];
+    for (int f = 0; f < Params::kFt; ++f) {
+        Codes k = cf.k;
+        k.ft = f;
+        k.fl = best_sampled_code(B.lm, k, s, 0, 0, 127);
+        k.fr = best_sampled_code(B.lm, k, s, 1, 0, 127);
+        eyes[f] = eye(B.lm, k, s, B.tx[kVictim], 0, 127).height_mv;
+        if (eyes[f] > eyes[best_eye] + 1e-9) best_eye = f;
+        char nm[64];
+        std::snprintf(nm, sizeof nm, "ft%d_eye_mv", f);
+        figure(nm, eyes[f], "%.2f");
+    }
+    figure("best_ft_eye", best_eye, "%.0f");
     if (tol > 0) {
         FextJudge jl = fext_judge(cf.k.fl, bl, rl, tol), jr = fext_judge(cf.k.fr, br, rr, tol);
         figure("fext_decisive_l", jl.decisive, "%.0f");

@@ -52,11 +52,13 @@
 //     have): the FEXT taps' sign products split by boundary (aggressor edge ahead of the sample
 //     or behind it), each lane side's difference summed over the last 4,096 of 8,192 adapting
 //     words, the least sum of |differences| over the bundle wins: tt ft 0 (missed), ss_hot ft 0
-//     (missed); 226,698 words at tt. The sign-sign counts scale with how densely the '1' level
+//     (missed), ff_cold ft 0 (met); 226,698 words at tt. The sign-sign counts scale with how densely the '1' level
 //     sits about dLev, which the cursor's place sets, not with the residue alone.
 //   * Eye cost of each ft, each forced in turn and trained (quiet - cancelled at the worst skew):
-//     tt 8.8 / 0.7 / 0.3 / 2.0 mV, ss_hot 1.3 / 2.5 / 1.4 / 0.4 mV: the reference and the eye
-//     agree at tt (ft 1-2), and at ss_hot on ft 3.
+//     tt 8.8 / 0.7 / 0.3 / 2.0 mV, ss_hot 1.3 / 2.5 / 1.4 / 0.4 mV, ff_cold 9.0 / 8.3 / 1.8 /
+//     2.2 mV: the reference and the eye agree at tt (ft 1-2) and at ss_hot (ft 3), and disagree
+//     at ff_cold (reference ft 0-1, eye ft 2-3). Each forced run ends on other c, ld, cd and vr
+//     too (quiet eyes 183-200, 153, 202-238 mV), so these costs are of whole trainings.
 // tscale shortens the load search's and the FEXT trim search's adapt and count windows by
 // 2^tscale (tests only); the cd dwell is not scaled, as a shorter one would judge codes on fewer
 // bits.

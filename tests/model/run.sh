@@ -48,13 +48,13 @@ refused() {
 #   s_c: A (mV) rising linearly over 100 ps from TD, plus POST more from TD + 500 (a post-cursor)
 #   s_p: PA rising over 100 ps from TD + 500 (taken at ld_ref = 8)
 #   s_x*: XA * exp(-((t - XT)/XW)^2) (FEXT bump, XW 60; s_xr with XAR, XTR where given), s_f*_k: FA * exp(-((t - FT - FSH (k - 2))/60)^2)
-#   at FEXT trim ft = k (FSH 0: the four alike; ft 2, the reset value, at FT)
+#   at FEXT trim ft = k (FSH 0: the four alike; ft 2, the reset value, at FT; their width FW, 60)
 #   levels: y0_c = -A/2 + YS, y1_c = +A/2 + YS (YS 0), yoff 0; vref 11 mV a trim code, rising; g tables linear (k/15); ladder 10 mV a code;
 #   clk(cd) = CLK0 + 25 cd (CLK0 300); ckb = CKB; aperture 0; sigma SIG
 gen_params() {
     local f=$1; shift
     awk -v A=200 -v TD=300 -v POST=0 -v PA=0 -v XA=-25 -v XT=300 -v FA=50 -v FT=300 -v CKB=500 \
-        -v SIG=0 -v D9=509 -v XW=60 -v CLK0=300 -v YS=0 -v FSH=0 -v XAR= -v XTR= "$@" 'BEGIN {
+        -v SIG=0 -v D9=509 -v XW=60 -v CLK0=300 -v YS=0 -v FSH=0 -v XAR= -v XTR= -v FW=60 "$@" 'BEGIN {
         n = 400; dt = 5
         print "# test parameters written by tests/model/run.sh (ideal shapes, not a corner)"
         print "corner = tt"; print "vdd_v = 1.8"; print "ui_ps = 500"; print "dt_ps = 5"; print "n_resp = " n
@@ -82,7 +82,7 @@ gen_params() {
             else if (kind == 1) v = PA * ramp(t, TD + 500)
             else if (kind == 2) v = XA * exp(-((t - XT) / XW) ^ 2)
             else if (kind == 4) v = (XAR == "" ? XA : XAR) * exp(-((t - (XTR == "" ? XT : XTR)) / XW) ^ 2)
-            else v = FA * exp(-((t - FT - FSH * (ft - 2)) / 60) ^ 2)
+            else v = FA * exp(-((t - FT - FSH * (ft - 2)) / FW) ^ 2)
             s = s " " sprintf("%.6f", v)
         }
         print s
@@ -252,6 +252,21 @@ gen_params "$TMP/ft3.txt" -v FT=250 -v FSH=50 -v FA=25
 gen_codes "$TMP/ft.c" 15 0 0 0 8 10 0.5 3
 run "$M" refs --params "$TMP/ft3.txt" --codes "$TMP/ft.c"
 check refs_best_ft_3 best_ft 3 0
+# the victim's eye at each ft, the taps at their best codes there: with FEXT and taps of one wide
+# shape (width 400 ps) the aligned ft cancels it (200 mV, the quiet eye); 50 ps off leaves
+# d x (the bump's slope), linear in d while d << 400 ps, so two steps off lose twice one step's
+# loss. ft 1 aligned, then ft 3 (unequal answers both ways round; a swapped order or a loss
+# doubled shows)
+gen_params "$TMP/fte1.txt" -v FT=350 -v FSH=50 -v FA=25 -v XW=400 -v FW=400
+gen_codes "$TMP/ft.c" 15 0 0 0 8 10 0.5 0
+run "$M" refs --params "$TMP/fte1.txt" --codes "$TMP/ft.c"
+l1=$(printf '%s\n' "$OUT" | awk '$1 == "ft0_eye_mv" { print 200 - $3 }')
+check refs_eye_ft_1 best_ft_eye 1 0 ft1_eye_mv 200 0.05 ft3_eye_mv "$(awk -v l="${l1:-0}" 'BEGIN { print 200 - 2 * l }')" 0.3 ft2_eye_mv "$(awk -v l="${l1:-0}" 'BEGIN { print 200 - l }')" 0.1
+gen_params "$TMP/fte3.txt" -v FT=250 -v FSH=50 -v FA=25 -v XW=400 -v FW=400
+gen_codes "$TMP/ft.c" 15 0 0 0 8 10 0.5 3
+run "$M" refs --params "$TMP/fte3.txt" --codes "$TMP/ft.c"
+l1=$(printf '%s\n' "$OUT" | awk '$1 == "ft2_eye_mv" { print 200 - $3 }')
+check refs_eye_ft_3 best_ft_eye 3 0 ft3_eye_mv 200 0.05 ft1_eye_mv "$(awk -v l="${l1:-0}" 'BEGIN { print 200 - 2 * l }')" 0.3
 
 # --- FEXT reach, lag and what the best code leaves
 # bumps -25 (FEXT) and +50 (tap) of the same shape: reach 2.00; lag 0; best code +7 or +8
