@@ -58,7 +58,13 @@
 //     tt 8.8 / 0.7 / 0.3 / 2.0 mV, ss_hot 1.3 / 2.5 / 1.4 / 0.4 mV, ff_cold 9.0 / 8.3 / 1.8 /
 //     2.2 mV: the reference and the eye agree at tt (ft 1-2) and at ss_hot (ft 3), and disagree
 //     at ff_cold (reference ft 0-1, eye ft 2-3). Each forced run ends on other c, ld, cd and vr
-//     too (quiet eyes 183-200, 153, 202-238 mV), so these costs are of whole trainings.
+//     too (quiet eyes 183-200, 153, 202-238 mV), so these costs are of whole trainings. With the
+//     trained codes held and only ft and the taps' best codes there changed (gwafir_model refs,
+//     ft*_eye_mv): tt 192.0 / 191.7 / 191.9 / 194.1, ss_hot 152.1 / 152.4 / 152.4 / 152.2,
+//     ff_cold 213.9 / 213.7 / 217.7 / 218.8 mV: this rule's ft is within 0.2 mV of the
+//     bundle-best ft's eye at all three. Judged by the logic bench's ft_tol_mv (0.25 mV rms) it
+//     meets at all three (tt +0.205, ss_hot +0.163, ff_cold +0.004 mV over the best); by 5% it
+//     misses at tt and ss_hot.
 // tscale shortens the load search's and the FEXT trim search's adapt and count windows by
 // 2^tscale (tests only); the cd dwell is not scaled, as a shorter one would judge codes on fewer
 // bits.
