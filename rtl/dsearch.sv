@@ -43,7 +43,7 @@
 //     below its median, inside one ladder code (10.7-11.5 mV): the tails beyond +/-1 code hold
 //     none of the level's spread, and the counts say only where the frozen cursor left the level
 //     against dLev (a cursor code moves it ~7-8 mV), which differs from one ft's window to the
-//     next. The FEXT left differs by 0.1-0.5 mV rms between ft codes.
+//     next. The FEXT left differs by 0.004-1.5 mV rms between ft codes.
 //   * Tried, not kept: 16 rounds a ft of 256 words re-adapting and 256 counting at 1 code below,
 //     then above (the cursor's frozen place averaged over 16 draws), dLev held through the
 //     search: tt ft 2 (0.538 / 0.529 / 0.326 / 0.373 on its codes: met), ss_hot ft 0 (missed,
@@ -52,8 +52,9 @@
 //     have): the FEXT taps' sign products split by boundary (aggressor edge ahead of the sample
 //     or behind it), each lane side's difference summed over the last 4,096 of 8,192 adapting
 //     words, the least sum of |differences| over the bundle wins: tt ft 0 (missed), ss_hot ft 0
-//     (missed), ff_cold ft 0 (met); 226,698 words at tt. The sign-sign counts scale with how densely the '1' level
-//     sits about dLev, which the cursor's place sets, not with the residue alone.
+//     (missed), ff_cold ft 0 (met); 226,698 words at tt. The sign-sign counts scale with how
+//     densely the '1' level sits about dLev, which the cursor's place sets, not with the residue
+//     alone.
 //   * Eye cost of each ft, each forced in turn and trained (quiet - cancelled at the worst skew):
 //     tt 8.8 / 0.7 / 0.3 / 2.0 mV, ss_hot 1.3 / 2.5 / 1.4 / 0.4 mV, ff_cold 9.0 / 8.3 / 1.8 /
 //     2.2 mV: the reference and the eye agree at tt (ft 1-2) and at ss_hot (ft 3), and disagree
@@ -62,7 +63,8 @@
 //     trained codes held and only ft and the taps' best codes there changed (gwafir_model refs,
 //     ft*_eye_mv): tt 192.0 / 191.7 / 191.9 / 194.1, ss_hot 152.1 / 152.4 / 152.4 / 152.2,
 //     ff_cold 213.9 / 213.7 / 217.7 / 218.8 mV: this rule's ft is within 0.2 mV of the
-//     bundle-best ft's eye at all three. Judged by the logic bench's ft_tol_mv (0.25 mV rms) it
+//     bundle-best ft's eye at all three (the eye alone would take ft 3 at tt and ff_cold, 2.2 and
+//     4.9 mV above this rule's). Judged by the logic bench's ft_tol_mv (0.25 mV rms) it
 //     meets at all three (tt +0.205, ss_hot +0.163, ff_cold +0.004 mV over the best); by 5% it
 //     misses at tt and ss_hot.
 // tscale shortens the load search's and the FEXT trim search's adapt and count windows by
