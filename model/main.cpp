@@ -34,6 +34,7 @@
 #include "training.hpp"
 #include "xtalk.hpp"
 
+#include <algorithm>
 #include <cstdio>
 #include <cstring>
 #include <fstream>
@@ -240,6 +241,13 @@ void print_side_fext_ft(const Responses& R, const Params& P, const Tables& tab, 
     }
 }
 
+// The two sides in one line each for a row: the worse of the FEXT left after the best code and
+// the smaller of the reaches (a row judges the lane by its weaker side).
+void print_fext_worst(const SideFext& l, const SideFext& r) {
+    figure("fext_left_pct", std::max(l.left_pct, r.left_pct), "%.2f");
+    figure("fext_reach", std::min(l.reach, r.reach), "%.3f");
+}
+
 int cmd_train(int argc, char** argv) {
     Opts o(argc, argv, 2, {"params", "codes-out", "trace", "eyes", "seed"});
     Params P = read_params(o.str("params"));
@@ -390,6 +398,7 @@ int cmd_train(int argc, char** argv) {
     figure("fext_rms_mv_r", fr.rms_mv, "%.3f");
     figure("fext_left_pct_l", fl.left_pct, "%.1f");
     figure("fext_left_pct_r", fr.left_pct, "%.1f");
+    print_fext_worst(fl, fr);      // at the trained ft (k1.ft)
     figure("fext_best_rms_code_l", fl.best_rms, "%.0f");
     figure("fext_best_rms_code_r", fr.best_rms, "%.0f");
     figure("fext_best_sampled_code_l", best_l, "%.0f");
@@ -493,6 +502,22 @@ int cmd_refs(int argc, char** argv) {
         figure(nm, frb.left_mv[f], "%.4f");
     }
     figure("best_ft_bundle", frb.best, "%.0f");
+    // the victim's eye at the codes' skew at each ft, both taps at their best codes there and the
+    // other codes as given: what each ft costs the eye with the rest of the training held
+    int best_eye = 0;
+    double eyes[Params::kFt];
+    for (int f = 0; f < Params::kFt; ++f) {
+        Codes k = cf.k;
+        k.ft = f;
+        k.fl = best_sampled_code(B.lm, k, s, 0, 0, 127);
+        k.fr = best_sampled_code(B.lm, k, s, 1, 0, 127);
+        eyes[f] = eye(B.lm, k, s, B.tx[kVictim], 0, 127).height_mv;
+        if (eyes[f] > eyes[best_eye] + 1e-9) best_eye = f;
+        char nm[64];
+        std::snprintf(nm, sizeof nm, "ft%d_eye_mv", f);
+        figure(nm, eyes[f], "%.2f");
+    }
+    figure("best_ft_eye", best_eye, "%.0f");
     if (tol > 0) {
         FextJudge jl = fext_judge(cf.k.fl, bl, rl, tol), jr = fext_judge(cf.k.fr, br, rr, tol);
         figure("fext_decisive_l", jl.decisive, "%.0f");
@@ -522,6 +547,7 @@ int cmd_fext(int argc, char** argv) {
     figure("fext_left_pct_r", fr.left_pct, "%.2f");
     figure("fext_best_rms_code_l", fl.best_rms, "%.0f");
     figure("fext_best_rms_code_r", fr.best_rms, "%.0f");
+    print_fext_worst(fl, fr);      // at the reset ft
     for (int f = 0; f < Params::kFt; ++f) print_side_fext_ft(R, P, tab, c, f);
     return 0;
 }
