@@ -76,9 +76,16 @@ schematic (ngspice on the kit's models) unless a note says otherwise. An open it
 | 2026-12-20 | fext_amp bench | Every setting's figures came out as ft = 3 | ngspice's `vector(4)` holds 0..3, not zeros, so the loop's flags were wrong | Four unrolled blocks, a measure name a setting |
 | 2026-12-20 | logic | The reach probe at the opposite rail zeroed the taps of the logic's smoke bench | The tap at -15 doubled the FEXT, the eye closed and the aggressor unlocked | The probe's second window holds the tap at 0 |
 | 2026-12-20 | logic | dr21_ladder19: lane 6 ended at c = 11 once ft changed the training path | c was frozen at a dither extreme at FINAL's end | c takes its window mean at FINAL's end; the crude smoke bench's dr21 case now ends at 11 on one lane (listed in tests/rtl/known_misses) |
-| 2026-12-20 | logic | The FEXT trim search (tails of the '1' level at +/-1 and +/-2 ladder codes, summed over the bundle) trained ft = 0 at tt and ss_hot where ft = 1-3 leave less FEXT (model on the schematic's characterisation) | A ladder step is ~11.5 mV; the FEXT left differs between settings by under 1 mV rms at the samples, which the noiseless model's tail counts do not resolve | Open (pending, fext_trim) |
+| 2026-12-20 | logic | The FEXT trim search (tails of the '1' level at +/-1 and +/-2 ladder codes, summed over the bundle) trained ft = 0 at tt and ss_hot where ft = 1-3 leave less FEXT (model on the schematic's characterisation) | A ladder step is ~11.5 mV; the FEXT left differs between settings by under 1 mV rms at the samples, which the noiseless model's tail counts do not resolve | Open (pending, fext_trim): the whole '1' level (1.5-2.7 mV rms a lane) sits inside one ladder code, so the tail counts see only where the frozen cursor left the level; two other rules were tried (below) |
 | 2026-12-20 | model.sh | The ss_hot model steps stopped with "fr: unbound variable" | The file was edited while a run read it; bash reads a script line by line | The script's body is one function, read before it runs |
 | 2026-12-20 | characterisation decks | Going straight to gmin stepping (and KLU in the clock deck) kept tt and ff_cold bit for bit but changed the trained codes at ss_hot (cd 24 -> 11, fr 6 -> 9, ld 0 -> 4; quiet eye 165.2 -> 153.1 mV) | The training is discontinuous at the microvolt level of the front end's operating point | Reverted: the characterisation is kept bit for bit; the training's sensitivity stands in `signoff/pending` (training_sensitivity) |
 | 2026-12-20 | sweep (lane at s_fs_cold) | Killed at the 30-minute wall time-out (1,802 s) | An 18-20 CPU-minute bench on the shared machine at a load of ~10 | The sweep's lane runs at patience 2 |
 | 2026-12-20 | mixed-lot TX die | The TX delay deck stopped with "timestep too small" at node ckin at lot_rx_high | Two drivers' inputs on one node held at 0 through 100 ohm | The second driver has its own kit-resistor input branch (~115 ohm); the victim's TX delay moves ~1 ps |
 | 2026-12-20 | mult and summer at s_fs_hot | The model's front-end check read 10.15% (bound 10) and stopped the lane bench; on hand-trained codes the lane's eye read 117.5 mV, margin 52.9 mV, vref offset -25.8 mV | The pad-to-summing-node DC gain falls to 0.221 (0.333 at sf hot); rx_in holds its gain, so the cursor multiplier and summer lose 34% at full swing (14% small-signal) | Open (pending, sweep_lane) |
+| 2026-12-20 | logic, FEXT trim search (16 rounds of adapt and count, dLev held) | Picked ft 0 at ss_hot where ft 3 leaves 19% less FEXT at the samples (model, characterised files); 250,137 words at tt | The same: averaging the cursor's place adds no resolution below a ladder code | Not kept |
+| 2026-12-20 | logic, FEXT trim search (the FEXT taps' sign products split by the boundary before and after the sample; scratch prototype) | Picked ft 0 at tt and ss_hot | The sign-sign counts scale with how densely the '1' level sits about dLev, not with the residue | Not kept |
+| 2026-12-20 | rx_in | Under a bandwidth measure that also reads the loss at 1 GHz, 2.10 GHz at ss_hot (2.24 / 2.27 GHz at x_ss_cold / x_ff_rchi) against 2.5; the first -3 dB crossing had read 3.92 (and 18.2 GHz at x_ss_cold) | The response lost 0.92 dB at 1 GHz and sat on a shelf just above -3 dB, which the first crossing skipped | Degeneration MIM w=l=4.5 -> 6: its zero near the output pole, 2.83 GHz at ss_hot, peaking at most 0.36 dB |
+| 2026-12-20 | demux | 11 bits out of order at x_ss_cold on the read 1 ns after the word loads | The buf_2 outputs pull up through two weak PMOS into 150 fF and reach only 0.80 V by then | buf_8 outputs: 0 at the seven corners run |
+| 2026-12-20 | clk_buf | ck/ckb skew 15.9 ps at x_ss_cold, and 9.25 ps at tt once the real slicers loaded the bench | The bench's slicer stand-ins and the cell's dummy were about a third of a slicer's clock input; each phase rises and falls on different amplifier edges | Full-size dummy, balanced first inverter, output PMOS W=25, weak cross-coupled pair: at most 5.57 ps |
+| 2026-12-20 | clk_buf bench | A missing ck crossing in the duty loop reused the previous cycle's value | The loop did not check each cycle's crossings | Each cycle's crossings checked; a missing one gives no figure |
+| 2026-12-20 | demux bench | With the real slicers on ck/ckb a tt run passed 12 CPU-minutes unfinished | Three StrongARM slicers with their latches in a block bench | Stand-ins sized like a slicer's clock input; the real slicers stay in the clk_buf bench |
