@@ -70,76 +70,93 @@ energy); the two FEXT paths (`cr_diff` and `fext_amp`) are this lane's, on `vdd_
 
 ## Results
 
-Every figure below is from the **signoff run in CI** on commit fa145f7 (`make check` in a clean
-clone: `signoff run signoff/gwafir.toml`, tt, ss_hot and ff_cold), **schematic** (ngspice 45 on the
-kit's models, estimated wire loads) or **model** (the bit-by-bit C++ model around the Verilated
-logic, characterised at the same corner). No figure is from an extracted layout: there is none
-yet. The lane is one transient of 76 ns a corner (154 bits sent, 128 compared at the demux
-outputs after settling, 127 in the eye), with both neighbours switching at the model's worst skew,
-on the codes trained on the model. A short transient proves no low error rate.
+Every figure below is from `signoff run signoff/gwafir.toml` on a clean clone of commit e92c844
+(tt, ss_hot and ff_cold; the circuits, the logic and the model are those of this commit: the later
+commits changed documents, the pending list, the model's printed lines and the source of the two
+DR23 rows, which now read the model bench), **schematic** (ngspice 45 on the kit's models,
+estimated wire loads) or **model** (the bit-by-bit C++ model around the Verilated logic,
+characterised at the same corner). No figure is from an extracted layout: there is none yet. The
+lane is one transient of 76 ns a corner (154 bits sent, 128 compared at the demux outputs after
+settling, 127 in the eye), with both neighbours switching at the model's worst skew, on the codes
+(the FEXT trim ft among them) trained on the model. A short transient proves no low error rate.
 
 | row (figure) | limit | tt | ss_hot | ff_cold | run | from |
 |---|---|---|---|---|---|---|
 | prbs_tt, prbs: bit errors / bits compared | 0 / ≥ 127 | 0 / 128 | 0 / 128 | 0 / 128 | lane | schematic, trained codes |
-| eye_height (summing node, neighbours switching) | ≥ 120 mV, summer extracted | 192.9 mV | 159.3 mV | 228.2 mV | lane | schematic (not extracted) |
-| eye_width | ≥ 0.55 UI, summer extracted | 0.992 UI | 0.932 UI | 0.988 UI | lane | schematic (not extracted) |
-| energy (driver + receiver + clock path) | ≤ 55 pJ/bit at tt | 42.97 pJ/bit | 33.87 (not bound) | 55.17 (not bound) | lane | schematic |
-| model_agreement (model_eye_error_pct) | ≤ 20% | 2.02% | 0.15% | 1.72% | lane | model against schematic |
+| eye_height (summing node, neighbours switching) | ≥ 120 mV, summer extracted | 187.0 mV | 154.3 mV | 229.2 mV | lane | schematic (not extracted) |
+| eye_width | ≥ 0.55 UI, summer extracted | 0.992 UI | 0.976 UI | 0.980 UI | lane | schematic (not extracted) |
+| energy (driver + receiver + clock path) | ≤ 55 pJ/bit at tt | 44.13 pJ/bit | 36.23 (not bound) | 61.98 (not bound) | lane | schematic |
+| model_agreement (model_eye_error_pct) | ≤ 20% | 3.00% | 1.11% | 0.68% | lane | model against schematic |
 | mult_monotonic (steps that do not rise, each tap) | 0 | 0 | 0 | 0 | mult | schematic |
 | mult_linearity | ≤ 5%, summer extracted | 0.081% | 0.096% | 0.131% | mult | schematic (not extracted) |
 | mult_monotonic_mismatch, mult_linearity_mismatch (20 samples, tt) | 0; ≤ 5% | 0; 1.11% worst | | | mult | schematic |
 | summer_bw (all codes +15) | ≥ 1.4 GHz, summer extracted | 2.25 GHz | 1.93 GHz | 2.57 GHz | summer | schematic (not extracted) |
-| xtalk_eye (cancelled eye over quiet, worst skew) | ≥ 80% | 98.66% | 96.55% | 97.65% | model | model, 127 bits |
-| training (train_words) | ≤ 262,144 | 184,565 | 184,548 | 184,555 | model | model |
-| ber_estimate (log10_ber; stretch) | ≤ −12 | −337 | −154 | −506 | model | model, an estimate: 2 mV rms noise, 8 ps rms jitter |
+| xtalk_eye (cancelled eye over quiet, worst skew) | ≥ 80% | 96.20% | 99.28% | 96.83% | model | model, 127 bits |
+| training (train_words) | ≤ 262,144 | 226,584 | 226,577 | 214,284 | model | model |
+| ber_estimate (log10_ber; stretch) | ≤ −12 | −198 | −193 | −486 | model | model, an estimate: 2 mV rms noise, 8 ps rms jitter |
 | long_trace (errors_50mm; stretch) | 0 | not printed | not printed | not printed | model | the model has no 50 mm responses |
-| logic_bench, logic_cases | 0 failed; ≥ 3 cases | **1** of 14 (`reach`) | | | logic | model around the Verilated RTL |
-| reset_unknown, reset_checked | 0; ≥ 1 | 0 of 590 outputs | | | reset | Icarus |
+| logic_bench, logic_cases | 0 failed; ≥ 3 cases | 0 of 16 (19 cases since: the trim on the characterised files) | | | logic | model around the Verilated RTL |
+| reset_unknown, reset_checked | 0; ≥ 1 | 0 of 592 outputs | | | reset | Icarus |
 | slack_setup, slack_hold, route_violations | ≥ 0 ns; ≥ 0 ns; 0 | not run (no flow) | | | flow | — |
 | dr1_sum_cm (summing-node CM from vcms) | ≤ 50 mV | 10.7 mV | 16.9 mV | 7.4 mV | summer | schematic |
-| dr2_vref_offset (vref against the loaded mid-level, trained vr) | ±25 mV | −9.9 mV | −9.1 mV | −11.7 mV | lane | schematic |
-| dr3_clk_rx_duty (pad moved 75 mV), dr3_ck_duty | ≤ 3%; ≤ 3% | 0.08%; 0.04% | 0.02%; 0.03% | 0.13%; 0.37% | clk_rx, clk_buf | schematic |
-| dr5_min_pulse (ck on a 26 ps phase step) | ≥ 400 ps | 474 ps | 474 ps | 470 ps | clk_buf | schematic |
-| dr6_rx_in_bw, rx_in_current | ≥ 2.5 GHz; ≤ 3 mA at tt | 4.15 GHz; 2.84 mA | 3.92 GHz | 4.59 GHz | rx_in | schematic |
+| dr2_vref_offset (vref against the loaded mid-level, trained vr) | ±25 mV | −9.9 mV | −19.8 mV | −11.8 mV | lane | schematic |
+| dr3_clk_rx_duty (pad moved 75 mV), dr3_ck_duty | ≤ 3%; ≤ 3% | 0.08%; 0.01% | 0.02%; 0.21% | 0.13%; 0.41% | clk_rx, clk_buf | schematic |
+| ck_skew (ck against ckb, the real slicers as load) | ≤ 10 ps | 0.62 ps | 2.21 ps | 4.62 ps | clk_buf | schematic |
+| dr5_min_pulse (ck on a 26 ps phase step) | ≥ 400 ps | 474 ps | 472 ps | 470 ps | clk_buf | schematic |
+| dr6_rx_in_bw (lower of the first −3 dB and the one-pole equivalent of the loss at 1 GHz), rx_in_current | ≥ 2.5 GHz; ≤ 3 mA at tt | 3.35 GHz; 2.84 mA | 2.83 GHz | 4.00 GHz | rx_in | schematic |
 | dr10 (Rout pull-down / pull-up, Rt) | 41.0–60.5 ohm | 49.95 / 49.96 / 49.98 | 60.06 / 59.23 / 59.47 | 41.33 / 41.95 / 41.93 | sst_drv, rx_term | schematic |
 | dr13_summer_bw_sch (floorplan loads, before drawing) | ≥ 1.71 GHz at ss_hot | | 1.93 GHz | | summer | schematic |
-| dr14_eye_margin (about the data slicers' threshold at their sampling instants) | ≥ 60 mV | 93.5 mV | 69.2 mV | 107.4 mV | lane | schematic |
+| dr14_eye_margin (about the data slicers' threshold at their sampling instants) | ≥ 60 mV | 90.9 mV | 73.6 mV | 109.4 mV | lane | schematic |
 | dr15_vref_trim (step; below / above vr = 8; non-monotonic) | ≤ 12; ≤ −75; ≥ 65 mV; 0 | 11.24; −89.9; +78.7; 0 | 10.68; −85.4; +74.7; 0 | 11.80; −94.4; +82.6; 0 | vref_gen | schematic |
 | dr18_slicer_offset (sigma, 20 samples, untrimmed) | ≤ 8 mV at tt | 7.53 mV | | | slicer_os | schematic |
 | dr20_es_swap (slicer decides on the reversed input) | 1 | 1 | 1 | 1 | slicer | schematic |
-| dr23_tap_reach (full-scale tap over the FEXT's peak) | ≥ 2 | 3.52 | 5.50 | 2.07 | fext | schematic |
-| dr23_fext_left (FEXT rms left after the best code) | ≤ 50% | **58.8%** | **83.4%** | 47.4% | fext | schematic |
+| dr23_tap_reach (full-scale tap over the FEXT's peak, at the trained ft) | ≥ 2 | 4.57 (ft 0) | 4.57 (ft 1) | **1.47** (ft 1) | model | model (responses from the schematic) |
+| dr23_fext_left (FEXT rms left after the best code, at the trained ft) | ≤ 50% | **61.2%** | **72.1%** | 42.6% | model | model (responses from the schematic) |
 | dr24_zeros_lock (127 zeros lock a checker) | 0 | 0 | | | reset | Icarus |
-| model_front_end_fit (model against the transistor front end, PRBS7) | ≤ 10% | 3.64% | 4.70% | 2.98% | model | model against schematic |
+| model_front_end_fit (model against the transistor front end, PRBS7) | ≤ 10% | 3.43% | 4.48% | 2.89% | model | model against schematic |
 
-Bold: a row missed. Rows that run once (logic, reset, the mismatch rows) fill the tt column.
-The block budgets (driver edge, cr_diff's time constant, slicer, ladder, clock path, demux) and
-their figures stand in the datasheet.
+Bold: a row missed. Rows that run once (logic, reset, the mismatch rows) fill the tt column. The
+two DR23 rows were read from the `fext` bench in that run (the trim's best setting, below); the
+model's figures in the table are the same run's model bench lines (`fext_reach_l/_r`,
+`fext_left_pct_l/_r`), which the rows now read. The block budgets (driver edge, cr_diff's time
+constant, slicer, ladder, clock path, demux) and their figures stand in the datasheet.
 
 ### Crosstalk and the canceller (DR12, DR23)
 
 The model sweeps both neighbours' skew in 1/16 UI on the victim's codes trained at skew 0, with
 its FEXT taps at 0, takes the skew of the lowest eye as the worst, trains the bundle again there,
 and prints three eyes of the victim at that skew over 127 bits: neighbours quiet, switching with
-the FEXT taps at 0, switching with the trained taps. The `fext` bench measures the FEXT tap's
-answer to one aggressor step against the FEXT itself, on transistors.
+the FEXT taps at 0, switching with the trained taps. The FEXT path has a 2-bit corner trim `ft`
+(fext_amp's tails, loads and degeneration; a higher ft is a faster path), one code for the bundle,
+which the logic picks in its FEXT step. The `fext` bench measures the FEXT tap's answer to one
+aggressor step against the FEXT itself, on transistors, at each ft.
 
 | figure | tt | ss_hot | ff_cold | run | from |
 |---|---|---|---|---|---|
 | worst neighbour skew (both sides) | 0.6875 UI | 0.75 UI | 0.625 UI | model | model |
-| eye height, quiet / uncancelled / cancelled | 199.5 / 181.3 / 196.8 mV | 165.2 / 151.2 / 159.5 mV | 237.7 / 218.1 / 232.1 mV | model | model, 127 bits |
-| cancelled, uncancelled over quiet | 98.7%, 90.9% | 96.6%, 91.6% | 97.7%, 91.8% | model | model |
-| eye width, quiet / uncancelled / cancelled | 0.990 / 0.990 / 0.990 UI | 0.980 / 0.980 / 0.910 UI | 0.990 / 0.990 / 0.980 UI | model | model |
-| trained FEXT codes fl, fr; best code at the sampling phase | +6, +6; 7 | +6, +6; 5 | +7, +7; 8 | model | model |
-| FEXT tap's reach (model's h_f against h_x, left / right) | 4.82 / 4.79 | 7.38 / 7.43 | 2.38 / 2.39 | model | model (responses from the schematic) |
-| FEXT tap's lag behind the FEXT | 50 ps | 85–90 ps | 25 ps | model | model (responses from the schematic) |
-| FEXT rms left after the best rms code (left / right) | 52.3 / 52.5% | 76.7 / 76.0% | 41.6 / 41.7% | model | model (responses from the schematic) |
-| FEXT at the summing node, peak / rms | 11.25 / 2.59 mV | 7.93 / 1.92 mV | 13.24 / 3.20 mV | fext | schematic |
-| FEXT tap's reach; lag; rms left after the best code | 3.52; 54 ps; **58.8%** | 5.50; 89 ps; **83.4%** | 2.07; 32 ps; 47.4% | fext | schematic |
+| eye height, quiet / uncancelled / cancelled | 200.2 / 184.4 / 192.6 mV | 153.7 / 139.3 / 152.6 mV | 238.3 / 220.7 / 230.8 mV | model | model, 127 bits |
+| cancelled, uncancelled over quiet | 96.2%, 92.1% | 99.3%, 90.6% | 96.8%, 92.6% | model | model |
+| eye width, quiet / uncancelled / cancelled | 0.990 / 0.990 / 0.990 UI | 0.970 / 0.970 / 0.960 UI | 1.000 / 0.990 / 0.980 UI | model | model |
+| trained ft; FEXT codes fl, fr; best code at the sampling phase | 0; +7, +15; 9 | 1; +4, +5; 5 | 1; +14, +14; 14 | model | model |
+| FEXT tap's reach at the trained ft (left / right) | 4.65 / 4.57 | 4.57 / 4.57 | 1.47 / 1.51 | model | model (responses from the schematic) |
+| FEXT tap's lag behind the FEXT at the trained ft | 55 ps | 70 ps | 20 ps | model | model (responses from the schematic) |
+| FEXT rms left after the best rms code at the trained ft (left / right) | 61.1 / 61.2% | 72.1 / 71.4% | 42.4 / 42.6% | model | model (responses from the schematic) |
+| FEXT at the summing node, peak / rms | 12.07 / 2.68 mV | 8.44 / 1.99 mV | 14.25 / 3.29 mV | fext | schematic |
+| each ft 0 / 1 / 2 / 3: rms left after the best code | 63.4 / 51.9 / 55.1 / 54.5% | 86.0 / 70.9 / 59.7 / 53.4% | 51.1 / 47.1 / 60.3 / 64.5% | fext | schematic |
+| each ft 0 / 1 / 2 / 3: reach; lag | 3.59, 2.37, 1.82, 1.27; 57, 39, 25, 18 ps | 5.59, 3.80, 2.98, 2.09; 91, 64, 48, 39 ps | 2.09, 1.36, 1.04, 0.73; 36, 23, 10, 5 ps | fext | schematic |
 
-**One transistor run at tt** (the cases of `make xtalk_tt`: the `lane` bench on its own trained
-codes and worst skew 0.6875 UI, then the same codes with fl = fr = 0, then the neighbours held
-quiet at '1'; schematic, 128 bits compared each, run by hand outside CI):
+The trim's range covers the corners' spread of the path's delay (the lag falls from 57 to 18 ps at
+tt), but at no corner does a setting leave under half the FEXT's rms with twice its reach, and the
+logic's trim search (the '1' level's tails at ±1 and ±2 ladder codes) does not find the best
+setting at tt or ss_hot: the FEXT left differs between settings by under 1 mV rms at the samples,
+inside one ladder code. The eye moves little with it (model, trained codes held, each ft at its
+best taps: within 0.2 mV of the best setting's eye at the three corners). `signoff/pending` holds
+both DR23 rows, the trim search and the attempts.
+
+**One transistor run at tt, before the trim** (the cases of `make xtalk_tt` on commit 84a1382: the
+`lane` bench on its own trained codes and worst skew 0.6875 UI, then the same codes with fl = fr =
+0, then the neighbours held quiet at '1'; schematic, 128 bits compared each, run by hand outside
+CI; not rerun on the present cells):
 
 | case | bit errors | eye height | eye width | margin about the threshold |
 |---|---|---|---|---|
@@ -147,17 +164,15 @@ quiet at '1'; schematic, 128 bits compared each, run by hand outside CI):
 | switching, FEXT taps 0 (uncancelled) | 0 of 128 | 188.1 mV (92.4% of quiet) | 0.992 UI | 82.5 mV |
 | switching, trained taps fl = fr = +6 (cancelled) | 0 of 128 | 192.9 mV (94.8% of quiet) | 0.992 UI | 93.5 mV |
 
-The trained taps recover 4.8 of the 15.5 mV of eye height that FEXT costs at tt on transistors
-(31%; 85% in the model), and 11.0 of the 13.0 mV of margin at the data slicers' sampling
-instants (85%), the phase where they train.
+The trained taps then recovered 4.8 of the 15.5 mV of eye height that FEXT cost at tt on
+transistors (31%), and 11.0 of the 13.0 mV of margin at the data slicers' sampling instants (85%),
+the phase where they train.
 
 Plots: [doc/xtalk_eye_tt.png](doc/xtalk_eye_tt.png) (the three model eyes at tt, worst skew),
 [doc/training_tt.png](doc/training_tt.png) (the victim lane's codes through training at tt, model),
-[doc/eye_tt.png](doc/eye_tt.png) (the summing-node eye of a `make lane CORNER=tt` run by hand on
-the same cells, whose figures equal the CI's tt run; schematic, trained codes, the data slicers'
-sampling instants marked). The two model plots come from one
-`gwafir_model train` run on the parameters that the tt `lane` run characterised (the same figures
-as the CI's tt model bench: 184,550 words at the worst skew, eyes 199.5 / 181.3 / 196.8 mV).
+[doc/eye_tt.png](doc/eye_tt.png) (the summing-node eye of the tt `lane` run; schematic, trained
+codes, 127 bits), all three from the tt model and lane benches of the signoff run of e92c844 named
+above (`doc/plots/*.gp` on that run's training.dat, xtalk_eye.dat and lane.wave).
 
 The datasheet ([doc/datasheet.md](doc/datasheet.md)) has every figure per corner, the trained
 codes, the blocks, the training sequence and the registers, the pins, and what changed from the
