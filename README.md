@@ -15,30 +15,36 @@ sign-magnitude word, with a swap switch for the sign. A controller in SystemVeri
 
 **Status.** The lane trains itself and runs on its trained codes. At each corner the `model` bench
 characterises the block schematics in ngspice, and the Verilated `gwafir_ctrl` trains a 16-lane
-bit-by-bit model built from them: DONE at tt, ss_hot and ff_cold in 184,548–184,565 words of the
-262,144 allowed. The `lane` bench then carries PRBS7 through the driver, the coupled 25 mm
-channel and the pads into the whole receive lane as transistors (schematics), on the victim's
-trained codes at the model's worst neighbour skew. It is error-free at all three corners (128
-bits compared at each; a short run proves no low error rate). All figures below are from the
-signoff run in CI on commit fa145f7 unless a row says otherwise. Still open, each in
-`signoff/pending`:
+bit-by-bit model built from them: DONE at tt, ss_hot and ff_cold in 214,284–226,584 words of the
+262,144 allowed (the FEXT trim's search takes ~42,000 of them). The `lane` bench then carries PRBS7
+through the driver, the coupled 25 mm channel and the pads into the whole receive lane as
+transistors (schematics), on the victim's trained codes at the model's worst neighbour skew. It is
+error-free at all three corners (128 bits compared at each; a short run proves no low error rate).
+All figures below are from a signoff run on commit e92c844 unless a row says otherwise. Still open,
+each in `signoff/pending`:
 
 - **the flow**: the logic's stock OpenROAD flow script (`flow/`) is not built, so the slack and
   routing rows are unmeasured;
 - **the drawn summer**: there is no layout or extraction yet, so the rows that ask for the summer
   extracted are met on its schematic only;
-- **the reach flag**: `fext_reach` never rises in the logic bench's `reach` case (coupling twice
-  beyond the FEXT tap's reach), so `logic_bench` fails 1 of 14 cases;
-- **the canceller's corner timing**: the FEXT path's delay follows the resistor × MIM corner while
-  the channel's does not. After the best code, 58.8% of the FEXT's rms is left at tt and 83.4% at
-  ss_hot, against 50% (`dr23_fext_left`), and cr_diff's time constant is 17.4 ps at ff_cold,
-  against 20 (`cr_tau_lo`).
+- **the canceller at the corners (DR23)**: the FEXT path now has a 2-bit corner trim `ft` in its
+  gain stage, whose settings span the corners' delay spread, but no setting leaves under half the
+  FEXT's rms with twice its reach at ss_hot or ff_cold, and the logic's trim search, which sees the
+  '1' level through ladder steps of ~11 mV, does not find the best setting at tt or ss_hot. At the
+  trained setting 61.2% of the FEXT's rms is left at tt and 72.1% at ss_hot against 50%
+  (`dr23_fext_left`), and the tap reaches 1.47× the FEXT at ff_cold against 2 (`dr23_tap_reach`);
+  cr_diff's time constant is 17.2 ps at ff_cold against 20 (`cr_tau_lo`). The eye barely moves with
+  the choice (`xtalk_eye` 96–99%, limit 80%);
+- **the reach flag's margin**: `fext_reach` now rises in the logic bench's `reach` case from a
+  probe at the end of training (5 biased taps against a bound of 4), a change from the
+  architecture's rule; its margin is thin and it cannot flag one lane pair alone.
 
 Also open: the driver's edge at ss_hot (`tx_edge`, 85.1 ps against 80), the stretch row on 50 mm
-traces (the model has no 50 mm responses yet) and several block budgets (`signoff/pending`). Of
-the planted faults, `mult_msb7` and `ladder_crossed` are caught at every corner; `lms_sign_post`
-takes the logic bench from 1 to 13 failed checks, but it cannot turn a passing row into a failing one
-until `reach` is mended; the fourth, a missing contact on the summer's load, comes with the layout. `.ci/run` on a clean clone (the figures' commit with the pending list mended: the stretch row `long_trace` gates nothing and is no longer listed) ends **SIGNOFF OPEN**, exit 0: every row and fault that failed stands in `signoff/pending`; 32 minutes on 8 cores.
+traces (the model has no 50 mm responses yet), the lane at the skewed corner fs hot (its eye 117.5
+mV on hand-trained codes in `make sweep`) and several block budgets (`signoff/pending`). Of the
+planted faults, `mult_msb7`, `ladder_crossed` and `lms_sign_post` are caught; the fourth, a missing
+contact on the summer's load, comes with the layout. The CI verdict on a clean clone is stated
+under Sign-off.
 
 ## Block diagram
 
@@ -202,7 +208,7 @@ make                 # all: the measurement programs (tools/), the model around 
                      # (build/model/gwafir_model), and the logic's Verilator lint and Yosys synthesis
 make test            # tests of the measurement programs, of the model and of the logic (Icarus, Verilator)
 make lane CORNER=tt  # the lane bench at one corner: characterise, train on the model, then the
-                     # transistor lane on the trained codes (15-21 CPU-minutes a corner in CI)
+                     # transistor lane on the trained codes (~20-25 CPU-minutes a corner)
 make bench B=model CORNER=ss_hot   # any bench of signoff/gwafir.toml at one corner (signoff sim)
 make check           # test, then `signoff run` on each configuration in signoff/, then the pending list
 make channel         # the channel model's bench (S21, FEXT, Rdc, pulse response) in build/channel
