@@ -148,8 +148,12 @@ The table
      - high
      - Loads about 250 ohm, 3 mA or less, bandwidth 2.5 GHz or more into the real loads.
      - ``rx_in`` bench with the real cursor multiplier, the neighbours' FEXT paths and the
-       delay line's input, rows ``dr6_rx_in_bw`` (2.5 GHz or more) and ``rx_in_current`` (3
-       mA or less, tt): 4.15 / 3.92 / 4.59 GHz; 2.84 mA at tt. Schematic, signoff run in CI.
+       delay line's input, rows ``dr6_rx_in_bw`` (2.5 GHz or more; the lower of the first -3 dB
+       crossing and the one-pole bandwidth that loses as much at 1 GHz, so that a shelf just
+       above -3 dB cannot read as 18 GHz) and ``rx_in_current`` (3 mA or less, tt): 3.35 / 2.83
+       / 4.00 GHz; 2.84 mA at tt (schematic, signoff run of e92c844). Under that measure the
+       first build's degeneration MIM (w=l=4.5) gave 2.10 GHz at ss_hot; w=l=6 puts the zero
+       near the output pole (``doc/failures.md``).
      - met
    * - DR7 (L)
      - The dLev loop moved only at cursor +15 or +1, so any cursor code 2-14 was a resting
@@ -174,7 +178,9 @@ The table
      - ``logic`` case ``dr8_dead1`` (lane 3 stuck at '1') and ``dr24_dead0`` (lane 12 stuck
        at '0'): the other 15 train, the dead lane is flagged in ``unlocked``, the taps
        towards it stay 0, no false ``fext_reach``; both pass (model around the Verilated
-       RTL, signoff run in CI).
+       RTL, signoff run of e92c844). The flag now comes from a reach probe at the end of
+       FINAL (below, "Changes from the architecture"); a probe whose aggressor unlocks raises
+       nothing and reads back as undecided.
      - met
    * - DR9 (B)
      - FEXT lands on the crossings: at the eye centre it is 0.6-1.2% of swing, so a CR
@@ -451,18 +457,25 @@ The table
        one); full scale twice the nominal FEXT or more at every corner; training at the final
        sampling phase; at most half of the FEXT's rms and of its eye loss left at the worst
        skew.
-     - ``fext`` bench (schematic, signoff run in CI), rows ``dr23_tap_reach`` (2 or more):
-       3.52 / 5.50 / 2.07, and ``dr23_fext_left`` (50% or less): 58.8 / 83.4 / 47.4%;
-       tap lag 54 / 89 / 32 ps. The ``model`` bench's h_f against h_x (model,
-       signoff run in CI): reach 4.8 / 7.4 / 2.4, lag 50 / 85-90 / 25 ps, rms left after the
-       best code 52 / 77 / 42%; eyes at the worst skew quiet / uncancelled / cancelled 199.5
-       / 181.3 / 196.8, 165.2 / 151.2 / 159.5, 237.7 / 218.1 / 232.1 mV. ``make xtalk_tt``
-       at tt (schematic, 128 bits each, by hand): the trained taps recover 4.8 of the 15.5
-       mV of eye height that FEXT costs and 11.0 of the 13.0 mV of margin at the sampling
-       instants. The path's delay follows the resistor x MIM corner while the channel does
-       not; a 2-bit trim of cr_diff's R is the next attempt (``signoff/pending``,
-       ``fext_trim``).
-     - partly met; rms left missed at tt and ss_hot (open)
+     - ``model`` bench's h_f against h_x at the trim ``ft`` the logic trains (model on the
+       schematic's responses, signoff run of e92c844), rows ``dr23_tap_reach`` (2 or more)
+       and ``dr23_fext_left`` (50% or less): trained ft 0 / 1 / 1, reach 4.57 / 4.57 / 1.47,
+       lag 55 / 70 / 20 ps, rms left after the best code 61.2 / 72.1 / 42.6% (tt / ss_hot /
+       ff_cold). The ``fext`` bench (schematic, same run) measures the trim's range: at each
+       corner's best setting 51.9% (ft 1, reach 2.37) / 53.4% (ft 3, 2.09) / 47.1% (ft 1,
+       1.36); the lag at tt falls from 57 to 18 ps over the four settings. Eyes at the worst
+       skew, quiet / uncancelled / cancelled (model): 200.2 / 184.4 / 192.6, 153.7 / 139.3 /
+       152.6, 238.3 / 220.7 / 230.8 mV. Before the trim, ``make xtalk_tt`` at tt (schematic,
+       128 bits each, by hand, commit 84a1382): the trained taps recovered 4.8 of the 15.5 mV
+       of eye height that FEXT cost and 11.0 of the 13.0 mV of margin at the sampling instants;
+       not rerun on the trimmed path. Attempts without a trim: seven (``signoff/pending``);
+       the trim first in cr_diff's R's (x0.5 moved the lag 54 -> 43 ps for half the reach),
+       then in fext_amp's tails, loads and degeneration (built). The logic's search for ft
+       (the '1' level's tails at +/-1 and +/-2 ladder codes) does not find the best setting
+       at tt or ss_hot: the FEXT left differs by under 1 mV rms at the samples between
+       settings, inside one ladder code; two other search rules were tried and not kept.
+     - partly met; rms left missed at tt and ss_hot and reach at ff_cold at the trained
+       setting (open: ``dr23_fext_left``, ``dr23_tap_reach``, ``fext_trim``)
    * - DR24
      - A self-synchronising PRBS7 checker predicts an all-zero stream without error, so a lane
        stuck at '0' (an unpowered TX clamps the pad low) locks, passes CHECK and ends DONE
@@ -486,3 +499,25 @@ From the design review of the architecture, with the reasons:
 - A sixth clock-delay bit: the specification names five; the range grows instead (DR4).
 - Scaling the post and FEXT multipliers' units: left to the design of the blocks once DR1
   removed the headroom limit (the FEXT taps may use larger units for their reach, DR23).
+
+Changes from the architecture
+-----------------------------
+
+Made while building the lane, each with its reason; none eases a limit of the specification.
+
+- **The reach flag** (sect. 4: "a FEXT tap at +/-15 over the last 1,024 updates, >= 75%
+  outward"). On the model that rule saw 51-72% outward with the coupling twice beyond reach,
+  because the error slicer's sign carries every other error too; counting the two boundaries
+  apart raised a false flag at skew 0 from the PRBS7 phases' pattern bias. Now
+  (``rtl/reach_probe.sv``, its header holds the statistics and six attempts): at the end of
+  FINAL, with every loop frozen, each tap at its rail counts 1,024 updates there and 1,024 held
+  at 0; it passes when >= 11/16 push towards the rail and one pattern (1/16) more do so at 0 (a
+  residue is the aggressor's, so taking the tap away leaves it no smaller, while a tap held at
+  its rail by the pattern bias or its own runaway loses it); ``fext_reach`` needs 4 passing taps
+  in the bundle. The logic bench's ``reach`` case passes (5 taps), no other case raises it; the
+  margin is thin, a ff_cold file with stand-in responses raised it falsely at one skew, and one
+  lane pair beyond reach alone is not flagged (``signoff/pending``, ``reach_probe_margin``).
+- **The FEXT trim** (sect. 3 ``cr_diff``, DR23): a 2-bit code ``ft`` for the bundle in
+  ``fext_amp`` (switched tail legs with PMOS load legs, and a degeneration step), read back and
+  overridable in the registers (CD_MAN [9:8], STATUS [10:9]); the logic searches it in the FEXT
+  step (``rtl/dsearch.sv``), which lengthens training to 214,284-226,584 words of 262,144.
