@@ -6,14 +6,16 @@ Receive-side CT-FIR crosstalk canceller, one lane of a 16-lane single-ended die-
 125 °C, resistors and capacitors high), ff_cold (ff, 1.89 V, −40 °C, low).
 
 **How to read the figures.** Unless a table says otherwise, every figure here comes from one run:
-the **signoff run in CI** on commit fa145f7 (`make check` in a clean clone, which runs `signoff
-run signoff/gwafir.toml` at tt, ss_hot and ff_cold; each bench's run is named in the table). Each
+the **signoff run of e92c844** (`signoff run signoff/gwafir.toml` in a clean clone of commit
+e92c844, at tt, ss_hot and ff_cold; each bench's run is named in the table). Each
 figure also says what it comes from. *Schematic* means ngspice 45 on the kit's models, the
 transistor schematics with estimated wire loads. *Model* means the bit-by-bit C++ model of the
 16-lane bundle around the Verilated `gwafir_ctrl`, characterised from the schematics at the same
 corner; an error rate from the model is an estimate. No figure is from an extracted layout: no
 block is drawn yet. Every lane figure is on codes trained on the model at that corner, with both
-neighbours switching at the model's worst neighbour skew. The lane transient is 76 ns a corner:
+neighbours switching at the model's worst neighbour skew. A figure from another run (a hand run,
+`make xtalk_tt`, the mixed lots, the sweep, the crossed corners) names that run and the cells it
+was made on. The lane transient is 76 ns a corner:
 154 bits sent, 128 compared at the demux outputs after settling, 127 in the eye. A short
 transient proves no low error rate. To rerun one bench at one corner: `make bench B=BENCH
 CORNER=C` (`signoff sim signoff/gwafir.toml BENCH --corner C`); the lane: `make lane CORNER=C`.
@@ -30,6 +32,7 @@ that no run has made.
 | cd4..cd0 | in | clock-delay code, shared by the bundle (largest step 26–39 ps over the corners, `clk_dly` bench) |
 | t4..t0 | in | error-slicer threshold code, thp − thn = dLev (11.5 mV a step at tt, `ladder` bench) |
 | vr3..vr0 | in | vref trim: vref moves by 10.7–11.8 mV a code, monotonic; 8 = the divider's own point (`vref_gen` bench) |
+| ft1, ft0 | in | the FEXT paths' corner trim (DR23), 0..3, higher = faster: switched tail legs, PMOS load legs and, at ft 2 and 3, a degeneration step in every `fext_amp` (cells/fext_amp.spice); one code for the bundle, so this lane's two FEXT paths and the neighbours' paths of this lane's signal take it; the last two ports of `lane`, after vss |
 | es | in | 1 reverses the error slicer's signal inputs (the '0' test of the offset loop, DR20): the slicer's preamp steers between a straight and a crossed signal pair |
 | rstb | in | reset of the clock dividers and the demux, active low |
 | w7..w0 | out | data word at 250 MHz, w0 oldest, w(2m) even samples (ck), w(2m+1) odd (ckb); w and e change just after ck250 rises |
@@ -63,13 +66,14 @@ rows are unmeasured (`signoff/pending`).
 | es | out | NL | error slicer's inputs reversed (the '0' test) |
 | vr | out | NL×4 | vref trim, 8 = untrimmed |
 | cd | out | 5 | clock delay, shared by the bundle; moves at most one code a word (DR5) |
+| ft | out | 2 | the FEXT paths' corner trim, shared by the bundle; resets to 2, moves one code a word |
 | unlocked | out | NL | lanes whose PRBS7 checker is not locked, flagged by number (DR8, DR24) |
 | fext_reach, no_eye, timeout, done, fail | out | 1 each | flags (below) |
 | state | out | 4 | sequencer state: 0 RESET, 1 CLK_SWEEP, 2 LEVEL, 3 LOAD_SEARCH, 4 FEXT, 5 FINAL, 6 CHECK, 7 DONE, 8 FAIL |
 
-After reset: c, p, fl, fr, ld = 0, t = 16, vr = 8, cd = 16, es = 0, every lane unlocked, flags 0,
-state RESET; training then starts by itself (CTRL.hold keeps it waiting). The `reset` bench
-(Icarus, CI) checks 590 output bits after reset: 0 unknown, 0 safe codes wrong.
+After reset: c, p, fl, fr, ld = 0, t = 16, vr = 8, cd = 16, ft = 2, es = 0, every lane unlocked,
+flags 0, state RESET; training then starts by itself (CTRL.hold keeps it waiting). The `reset`
+bench (Icarus, signoff run of e92c844) checks 592 output bits after reset: 0 unknown.
 
 ## Training (rtl/seq.sv, rtl/sslms.sv, rtl/dsearch.sv)
 
