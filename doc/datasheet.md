@@ -75,7 +75,7 @@ After reset: c, p, fl, fr, ld = 0, t = 16, vr = 8, cd = 16, ft = 2, es = 0, ever
 flags 0, state RESET; training then starts by itself (CTRL.hold keeps it waiting). The `reset`
 bench (Icarus, signoff run of e92c844) checks 592 output bits after reset: 0 unknown.
 
-## Training (rtl/seq.sv, rtl/sslms.sv, rtl/dsearch.sv)
+## Training (rtl/seq.sv, rtl/sslms.sv, rtl/dsearch.sv, rtl/reach_probe.sv)
 
 The sequencer trains every lane on PRBS7 from the far die, each step with a time-out in 125 MHz
 words. The `training` row asks for error-free PRBS on all 16 lanes within 262,144 words at every
@@ -83,38 +83,55 @@ corner (model).
 
 | step | what it sets | words (time-out) | words used at tt (model) |
 |---|---|---|---|
-| RESET | start codes: c = 13, p = fl = fr = 0, t = INIT.t (16), vr = INIT.vr (8), ld = 8, es = 0; the checkers acquire | 64 | 128 (with the start of the sweep's walk) |
+| RESET | start codes: c = 13, p = fl = fr = 0, t = INIT.t (16), vr = INIT.vr (8), ld = 8, es = 0 (ft stays at its reset code 2 until the trim search); the checkers acquire | 64 | 128 (with the start of the sweep's walk) |
 | CLK_SWEEP | cd walks to 0, then dwells 256 words at each of 32 codes; a lane passes a code when none of its words after a 32-word blank is unlocked or in error; cd goes to the centre of the widest passing run in the AND of the locked lanes' masks, both ends of the range counting as failures, no wrap (DR4), one code a word (DR5); a lane with no passing code is left out and flagged; no run → FAIL (`no_eye`) | 32 × 256 + 128 | 8,256 |
-| LEVEL | c and p (SS-LMS on even '1' samples against +dLev), t (dLev on a 256-update mean of c: up below 12, down above 14, with half a code of hysteresis, DR7, DR21), vr (the offset loop: '0's tested with es = 1 against −dLev, DR15, DR20); es alternates every 32 words, the first 8 of each half skipped; at the end vr takes its mean over the last window | 32,768 (min 4,096) | 32,768 |
+| LEVEL | c and p (SS-LMS on even '1' samples against +dLev), t (dLev on a 256-update mean of c: up below 12, down above 14, with half a code of hysteresis, DR7, DR21), vr (the offset loop: '0's tested with es = 1 against −dLev, DR15, DR20); es alternates every 32 words, the first 8 of each half skipped; ends once every lane's t and vr are at rest (after 4,096 words at least); vr then takes its mean over the last window | 32,768 (min 4,096) | 26,624 (ended at rest) |
 | LOAD_SEARCH | ld: for each of the 16 codes, c and p adapt 4,096 words, then each lane counts both tails of its '1' level (4 × 512 words); the centre of the widest run at the least count | 16 × 6,144 + 64 | 98,304 |
-| FEXT | fl, fr: SS-LMS at the sampling phase the sweep chose, the regressor the aggressor's transition at the boundaries either side of the sample, only where the victim's bit holds (DR12, DR23); a tap adapts only while its aggressor is locked (DR8); c, p and dLev keep adapting | 16,384 | 16,384 |
-| FINAL | a second clock sweep on the trained codes (FEXT taps held through it and 64 words after), then c, p, fl, fr and dLev adapt at that phase; `fext_reach` is taken at its end | 8,192 + 16,384 | 24,640 |
-| CHECK | codes frozen: 4,096 consecutive words with no lane in the window unlocked or in error | 4,096 (+ 64) | 4,070 |
-| DONE / FAIL | rest there until a restart; FAIL keeps its cause | | DONE at 184,550 |
+| FEXT | first the trim search (rtl/dsearch.sv): ft = 0..3 in turn, one code a word; at each, c, p, fl, fr and dLev adapt 6,144 words, then, frozen, the error slicer counts the bundle's '1' samples beyond ±1 and ±2 ladder codes of dLev (4 × 512 words); the ft with the least count is kept (the lower on a tie). Then fl, fr: SS-LMS at the sampling phase the sweep chose, on the kept ft, the regressor the aggressor's transition at the boundaries either side of the sample, only where the victim's bit holds (DR12, DR23); a tap adapts only while its aggressor is locked (DR8); c, p and dLev keep adapting | 4 × (6,144 + 4 × 512 + 8) + 64, then 16,384 | 49,216 (search and taps) |
+| FINAL | a second clock sweep on the trained codes (FEXT taps held through it and 64 words after), then c, p, fl, fr and dLev adapt at that phase and c takes its window mean; then, every loop frozen, the reach probe (below) tests each FEXT tap at its rail, and `fext_reach` is taken at its end | 8,192 + 16,384 + 9,216 (probe) | 33,856 |
+| CHECK | codes frozen: 4,096 consecutive words with no lane in the window unlocked or in error | 4,096 (+ 64) | 4,058 |
+| DONE / FAIL | rest there until a restart; FAIL keeps its cause | | DONE at 220,442 |
 
 Words to DONE (`model.train_words`, the larger of the bundle's two trainings, at skew 0 and at
-the worst skew; model, `model` bench in CI): **184,565 at tt, 184,548 at ss_hot, 184,555 at ff_cold**,
-against 262,144; every one ends DONE with 0 errors in 1,024 bits a lane on the final codes, and
-0 errors in CHECK's 32,768 bits of the victim. The words of each step at tt are from the training
-trace of a `gwafir_model train` run on the parameters of the tt lane run (the same training as
-the CI's, 184,550 words at the worst skew); [training_tt.png](training_tt.png) plots it. LEVEL
-ran its whole 32,768 words there: it ends early once every lane's t and vr are at rest, and at its
-time-out goes on when no lane is pinned at a rail (the SS-LMS medians wander a code where the
-levels leave gaps; `rtl/seq.sv`).
+the worst skew; model, `model` bench of the signoff run of e92c844): **226,584 at tt, 226,577 at
+ss_hot, 214,284 at ff_cold**, against 262,144 (the training at skew 0 was the longer at every
+corner); every one ends DONE with 0 errors in 1,024 bits a lane on the final codes, and 0 errors in
+CHECK's 32,768 bits of the victim. The words of each step at tt are read from that bench's training
+trace (`training.dat`, the victim lane at the worst skew 0.6875 UI, DONE after 220,442 words; the
+trace is written every 64 words, so a step's words are to 64 words);
+[training_tt.png](training_tt.png) plots it. LEVEL ended at rest after 26,624 of its 32,768 words
+there; at its time-out it goes on when no lane is pinned at a rail (the SS-LMS medians wander a
+code where the levels leave gaps; `rtl/seq.sv`).
+
+The trim search does not find the best ft at every corner: it kept ft 0 at tt and ft 1 at ss_hot
+and ff_cold (model, same run), where the `fext` bench (schematic, same run) leaves the least FEXT
+at ft 1, 3 and 1 (the crosstalk section below). The whole '1' level (1.5–2.7 mV rms) sits inside
+one ladder code (10.7–11.5 mV), so the tail counts cannot resolve the spread between settings; the
+rule's attempts are recorded in `rtl/dsearch.sv` (`signoff/pending`, `fext_trim`).
 
 Loops (rtl/sslms.sv): sign-sign LMS with accumulate and dump (|acc| ≥ 32 moves c, p or vr one
 code; ≥ 64 for the FEXT taps); codes saturate at ±15 and a saturated loop's push is dumped.
 
-Flags: `fext_reach` (a FEXT tap at ±15 over the last 1,024 updates, 75% or more of them pushing
-outward: coupling beyond the tap's reach), `no_eye` (no passing clock-delay run), `timeout` (a
-step ran out of words, or LEVEL ended with a loop pinned at a rail), `unlocked[15:0]` (lanes
-whose checker never locked; a lock needs PRBS7 weight, at least 64 ones and 32 transitions in
-127 bits, so a lane stuck at '0' stays unlocked, DR24), `done`, `fail`.
+Flags: `fext_reach` (the reach probe's count, below), `no_eye` (no passing clock-delay run),
+`timeout` (a step ran out of words, or LEVEL ended with a loop pinned at a rail), `unlocked[15:0]`
+(lanes whose checker never locked; a lock needs PRBS7 weight, at least 64 ones and 32 transitions
+in 127 bits, so a lane stuck at '0' stays unlocked, DR24), `done`, `fail`.
 
-**Open: the reach flag.** In the logic bench's `reach` case (coupling twice beyond the tap's
-reach) the taps sit at ±15 but only 51–72% of their updates push outward (median 64%), so
-`fext_reach` never rises; `logic_bench` fails that case (1 of 14, `logic` bench in CI). The flag
-needs a rule on the residue's size (`signoff/pending`).
+**The reach probe** (rtl/reach_probe.sv; a change from the architecture's rule of a tap at ±15
+with 75% of its last 1,024 updates outward, which missed coupling twice beyond reach). At the end
+of FINAL, every loop frozen, each FEXT tap at its rail (±15) counts 1,024 updates, o_A of them
+pushing towards that rail; held at 0 it counts 1,024 more, o_B towards the same rail. It passes
+when o_A ≥ 11/16 of them and o_B ≥ o_A + 1/16 of them (the residue is the aggressor's, so taking
+the tap's cancellation away leaves the push no smaller). `fext_reach` rises when 4 or more taps of
+the bundle pass; REACH_L, REACH_R and REACH_UND (below) say which taps passed and which probes did
+not finish (a probe that cannot finish raises nothing). In the logic bench of the signoff run of
+e92c844 the `reach` case (coupling twice beyond the tap's reach) raises `fext_reach` and no other
+case does; 16 cases, 0 failures (model around the Verilated RTL). The margin is thin (5 passing
+taps in `reach` against the bound of 4), a ff_cold parameter file with stand-in per-ft responses
+raised a false flag at 11/16 UI skew (6 taps), and one lane pair beyond reach alone cannot raise
+it (`rtl/reach_probe.sv`; `signoff/pending`, `reach_probe_margin`). The present tree has 19 logic
+cases (three on the characterised tt, ss_hot and ff_cold files, added after e92c844); the three
+new ones were not in that run.
 
 ## Registers (rtl/regs.sv)
 
@@ -124,40 +141,51 @@ it is registered; `reg_rdata` returns the register addressed two edges before. R
 
 | address | name | access | bits |
 |---|---|---|---|
-| 0x00 | CTRL | RW | [0] restart: 1 restarts training from RESET (reads 0); [1] hold: the sequencer waits in RESET while set (reset 0); [2] manual: the codes come from the override registers and every loop and the sequencer stop (setting it first copies the live codes into the overrides); [6:4] tscale: every step's words divided by 2^tscale, the sweep's dwell excepted (tests only) |
+| 0x00 | CTRL | RW | [0] restart: 1 restarts training from RESET (reads 0); [1] hold: the sequencer waits in RESET while set (reset 0); [2] manual: the codes come from the override registers and every loop and the sequencer stop (setting it first copies the live codes into the overrides); [6:4] tscale: every step's words divided by 2^tscale (the load search's and the trim search's windows too), the sweep's dwell excepted (tests only) |
 | 0x01 | INIT | RW | [4:0] t at the start of training (reset 16); [11:8] vr at the start (reset 8) |
-| 0x02 | STATUS | R | [3:0] state; [4] done; [5] fail; [6] timeout; [7] no_eye; [8] fext_reach; [15:11] cd |
+| 0x02 | STATUS | R | [3:0] state; [4] done; [5] fail; [6] timeout; [7] no_eye; [8] fext_reach; [10:9] ft; [15:11] cd |
 | 0x03 | UNLOCKED | R | [15:0] lanes whose checker is not locked (frozen in FAIL) |
 | 0x04 | WINDOW | R | last clock sweep: [4:0] centre; [10:5] width in codes |
-| 0x05 | CD_MAN | RW | [4:0] cd in manual mode (cd walks there one code a word; reset 16) |
+| 0x05 | CD_MAN | RW | [4:0] cd in manual mode (cd walks there one code a word; reset 16); [9:8] ft in manual mode (ft walks there one code a word; reset 2); setting CTRL.manual copies the live cd and ft here |
 | 0x06 | EXCL | R | [15:0] lanes left out of the last clock sweep (no passing code) |
+| 0x07 | REACH_L | R | [15:0] lanes whose left FEXT tap the last reach probe found beyond reach |
+| 0x08 | REACH_R | R | [15:0] the same for the right taps (`fext_reach` counts both, at FINAL's end) |
+| 0x09 | REACH_UND | R | [15:0] lanes with a tap whose last reach probe did not finish (its aggressor unlocked, or the probe's words ended first): nothing was raised for it |
 | 0x40 + 4i | LANE_i_TAPS | RW | [4:0] c, [9:5] p (sign-magnitude); reads [15] the lane's lock; a write sets the manual override |
 | 0x41 + 4i | LANE_i_FEXT | RW | [4:0] fl, [9:5] fr (the edge lanes' outer taps read 0) |
 | 0x42 + 4i | LANE_i_LEVEL | RW | [3:0] ld, [8:4] t, [12:9] vr, [13] es |
 | 0x43 + 4i | LANE_i_ERRORS | R | bit errors counted while locked since CHECK began (saturating) |
 
 Reads of lane registers return the live codes (the outputs of `gwafir_ctrl`). The unit bench
-`tests/rtl/tb_regs.sv` (Icarus, `make test`, run in CI) checks the map.
+`tests/rtl/tb_regs.sv` (Icarus, `make test`) checks the map, the ft fields (reset 2, the manual
+walk, STATUS [10:9]) and the reach registers' read-back after reset among them (its source read
+here); it is not a bench of the signoff run of e92c844, and no run of it is quoted here.
 
 ## Trained codes (victim lane 7; model, then the transistor lane)
 
-Written by the model at each corner (`gwafir_model train`, the `codes.txt` of the `lane` run that
-the transistor lane reads; `lane` bench in CI). The model characterises the corner, trains the
-bundle at skew 0, sweeps the neighbours' skew in 1/16 UI on those codes with the FEXT taps at 0,
-and trains again at the skew of the lowest eye (the worst); these are that training's codes.
+Written by the model at each corner (`gwafir_model train`, the `codes.txt` of the `model` and
+`lane` runs that the transistor lane reads; signoff run of e92c844). The model characterises the
+corner, trains the bundle at skew 0, sweeps the neighbours' skew in 1/16 UI on those codes with
+the FEXT taps at 0, and trains again at the skew of the lowest eye (the worst); these are that
+training's codes.
 
 | code | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| c (cursor) | +13 | +13 | +14 |
+| c (cursor) | +13 | +12 | +14 |
 | p (post-cursor) | −1 | −1 | −1 |
-| fl, fr (FEXT taps) | +6, +6 | +6, +6 | +7, +7 |
-| ld (delay-line load) | 1 | 0 | 3 |
-| cd (clock delay) | 22 | 24 | 17 |
+| fl, fr (FEXT taps) | +7, +15 | +4, +5 | +14, +14 |
+| ld (delay-line load) | 2 | 7 | 3 |
+| cd (clock delay) | 6 | 12 | 16 |
+| ft (FEXT trim, the bundle's) | 0 | 1 | 1 |
 | t (threshold, dLev) | 8 | 7 | 9 |
-| vr (vref trim) | 7 | 6 | 8 |
+| vr (vref trim) | 7 | 5 | 8 |
 | es (at rest) | 0 | 0 | 0 |
 | worst neighbour skew, left / right | 0.6875 / 0.6875 UI | 0.75 / 0.75 UI | 0.625 / 0.625 UI |
-| training at that skew | DONE, 184,550 words | DONE, 184,548 words | DONE, 184,555 words |
+| training at that skew | DONE, 220,442 words | DONE, 204,755 words | DONE, 210,191 words |
+
+At tt the right tap sits at its rail (+15) and the left at +7; the reach probe raised no flag
+there. At ff_cold both taps train to +14, one code from the rail, where the tap's reach at the
+trained ft is 1.47 (model) against the 2 that DR23 asks (below).
 
 
 ## Figures of the specification's rows, per corner
