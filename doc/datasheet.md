@@ -183,8 +183,8 @@ training's codes.
 | worst neighbour skew, left / right | 0.6875 / 0.6875 UI | 0.75 / 0.75 UI | 0.625 / 0.625 UI |
 | training at that skew | DONE, 220,442 words | DONE, 204,755 words | DONE, 210,191 words |
 
-At tt the right tap sits at its rail (+15) and the left at +7; the reach probe raised no flag
-there. At ff_cold both taps train to +14, one code from the rail, where the tap's reach at the
+At tt the right tap sits at its rail (+15) and the left at +7 (the model does not print the
+bundle's flags, so whether the reach probe passed that tap is not read here). At ff_cold both taps train to +14, one code from the rail, where the tap's reach at the
 trained ft is 1.47 (model) against the 2 that DR23 asks (below).
 
 
@@ -194,23 +194,23 @@ trained ft is 1.47 (model) against the 2 that DR23 asks (below).
 |---|---|---|---|---|---|---|
 | prbs_tt, prbs (bit errors / bits compared) | 0 / ≥ 127 | 0 / 128 | 0 / 128 | 0 / 128 | lane | schematic, trained codes |
 | prbs, summer extracted | 0 / ≥ 127 | — | — | — | lane | extracted (no layout yet) |
-| eye_height (summing-node eye, both phases, 127 bits) | ≥ 120 mV, extracted | 192.9 mV | 159.3 mV | 228.2 mV | lane | schematic |
-| eye_width | ≥ 0.55 UI, extracted | 0.992 UI | 0.932 UI | 0.988 UI | lane | schematic |
+| eye_height (summing-node eye, both phases, 127 bits) | ≥ 120 mV, extracted | 187.0 mV | 154.3 mV | 229.2 mV | lane | schematic |
+| eye_width | ≥ 0.55 UI, extracted | 0.992 UI | 0.976 UI | 0.980 UI | lane | schematic |
 | eye rows, summer extracted | as above | — | — | — | lane | extracted (no layout yet) |
-| energy (driver + receiver + clock path) | ≤ 55 pJ/bit, tt | 42.97 pJ/bit | 33.87 pJ/bit | 55.17 pJ/bit | lane | schematic |
-| model_agreement (model_eye_error_pct: the model's eye on the same codes, skew and bits against the transistor eye) | ≤ 20% | 2.02% (196.8 mV) | 0.15% (159.5 mV) | 1.72% (232.1 mV) | lane | model against schematic |
+| energy (driver + receiver + clock path) | ≤ 55 pJ/bit, tt | 44.13 pJ/bit | 36.23 pJ/bit | 61.98 pJ/bit | lane | schematic |
+| model_agreement (model_eye_error_pct: the model's eye on the same codes, skew and bits against the transistor eye) | ≤ 20% | 3.00% (192.6 mV) | 1.11% (152.6 mV) | 0.68% (230.8 mV) | lane | model against schematic |
 | mult_monotonic (nonmonotonic_steps, each tap, others at 0 and +15) | 0 | 0 | 0 | 0 | mult | schematic |
 | mult_linearity (linearity_error_pct) | ≤ 5%, extracted | 0.081% | 0.096% | 0.131% | mult | schematic |
 | mult_monotonic_mismatch, mult_linearity_mismatch (20 samples) | 0; ≤ 5% | 0; 1.11% worst | | | mult | schematic |
 | mult rows, summer extracted | as above | — | — | — | mult | extracted (no layout yet) |
 | summer_bw (bw_ghz, all codes +15) | ≥ 1.4 GHz, extracted | 2.25 GHz | 1.93 GHz | 2.57 GHz | summer | schematic |
 | summer_bw, extracted | ≥ 1.4 GHz | — | — | — | summer | extracted (no layout yet) |
-| xtalk_eye (xtalk_eye_pct) | ≥ 80% | 98.66% | 96.55% | 97.65% | model | model, 127 bits |
-| training (train_words) | ≤ 262,144 | 184,565 | 184,548 | 184,555 | model | model |
-| ber_estimate (log10_ber) | ≤ −12 (stretch) | −337.4 | −153.8 | −506.4 | model | model, an estimate (below) |
+| xtalk_eye (xtalk_eye_pct) | ≥ 80% | 96.20% | 99.28% | 96.83% | model | model, 127 bits |
+| training (train_words) | ≤ 262,144 | 226,584 | 226,577 | 214,284 | model | model |
+| ber_estimate (log10_ber) | ≤ −12 (stretch) | −198.0 | −193.2 | −486.2 | model | model, an estimate (below) |
 | long_trace (errors_50mm) | 0 (stretch) | not printed | not printed | not printed | model | the parameter file has no 50 mm responses |
-| logic_bench, logic_cases (failures, cases) | 0; ≥ 3 | **1**; 14 | | | logic | model around the Verilated RTL |
-| reset_unknown, reset_checked | 0; ≥ 1 | 0; 590 | | | reset | Icarus |
+| logic_bench, logic_cases (failures, cases) | 0; ≥ 3 | 0; 16 | | | logic | model around the Verilated RTL |
+| reset_unknown, reset_checked | 0; ≥ 1 | 0; 592 | | | reset | Icarus |
 | slack_setup, slack_hold (ns), route_violations | ≥ 0; ≥ 0; 0 | not run | | | flow | no flow script yet |
 
 Rows that run once (logic, reset, flow; the mismatch rows at tt) fill the tt column only.
@@ -218,7 +218,7 @@ Rows that run once (logic, reset, flow; the mismatch rows at tt) fill the tt col
 **The error-rate estimate.** `log10_ber` is the model's statistical eye of the victim on its
 trained codes at the worst skew, with Gaussian noise of 2 mV rms at the summing node and Gaussian
 jitter of 8 ps rms on the sampling instant, the slicer offsets of the model's fixed-seed draw (σ =
-8 mV a slicer, untrimmed) and its threshold table. With a margin of 70–113 mV against 2 mV of
+8 mV a slicer, untrimmed) and its threshold table. With a margin of 74–114 mV (model) against 2 mV of
 noise, the Gaussian tails give rates far below 1e−12 at every corner; the figure says only that
 these two terms do not close the eye. It is an estimate: it holds no supply noise, no
 deterministic jitter beyond the model's clock table, and no other lanes' noise.
@@ -234,45 +234,51 @@ PRBS7 period (127 UI). Schematic, `lane` bench in CI.
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| eye margin about the data slicers' threshold at their sampling instants, smaller side (DR14) | ≥ 60 mV | 93.5 mV | 69.2 mV | 107.4 mV |
-| margin of '1's / '0's; of even / odd samples | | 95.7 / 93.5; 94.5 / 93.5 mV | 69.2 / 74.2; 75.4 / 69.2 mV | 113.2 / 107.4; 110.6 / 107.4 mV |
-| sampling instant in the two-UI fold, even / odd (ps) | | 259 / 749 | 824 / 296 | 695 / 192 |
-| eye's best phase (ps) | | 280 | 356 | 218 |
-| vref against the pad's loaded mid-level, trained vr (DR2) | ±25 mV | −9.9 mV | −9.1 mV | −11.7 mV |
-| pad levels '1' / '0' / mid (V) | | 1.948 / 0.919 / 1.428 | 1.858 / 0.847 / 1.345 | 2.034 / 0.994 / 1.512 |
-| summing-node CM at the trained codes (DR1) | vcms ±50 mV | 1.348 V | 1.287 V | 1.409 V |
+| eye margin about the data slicers' threshold at their sampling instants, smaller side (DR14) | ≥ 60 mV | 90.9 mV | 73.6 mV | 109.4 mV |
+| margin of '1's / '0's; of even / odd samples | | 90.9 / 93.3; 90.9 / 91.0 mV | 73.6 / 79.3; 73.6 / 75.0 mV | 111.6 / 109.4; 110.5 / 109.4 mV |
+| sampling instant in the two-UI fold, even / odd (ps) | | 744 / 240 | 372 / 860 | 672 / 174 |
+| eye's best phase (ps) | | 228 | 372 | 300 |
+| vref against the pad's loaded mid-level, trained vr (DR2) | ±25 mV | −9.9 mV | −19.8 mV | −11.8 mV |
+| pad levels '1' / '0' / mid (V) | | 1.948 / 0.919 / 1.428 | 1.858 / 0.847 / 1.345 | 2.038 / 0.997 / 1.512 |
+| summing-node CM at the trained codes (DR1) | vcms ±50 mV | 1.346 V | 1.288 V | 1.406 V |
 | victim's TX delay, bench / the model's | | 185.8 / 194.4 ps | 218.5 / 239.4 ps | 146.0 / 147.6 ps |
-| model's eye on the same codes and skew, 127 bits | | 196.8 mV | 159.5 mV | 232.1 mV |
-| CPU time of the bench (characterisation, training, lane transient) | ≤ 12 min (architecture) | **16.0 min** | **14.7 min** | **20.9 min** |
+| model's eye on the same codes and skew, 127 bits | | 192.6 mV | 152.6 mV | 230.8 mV |
+| CPU time of the bench (characterisation, training, lane transient; its children's user time) | ≤ 12 min (architecture) | **22.4 min** | **19.1 min** | **30.1 min** |
 
-The summing-node eye at tt is plotted in [eye_tt.png](eye_tt.png), with the data slicers' sampling
-instants marked: the waveform of a `make lane CORNER=tt` run on the same cells by hand, whose
-printed figures equal the CI's tt run to the last digit (the same training, codes and eye). The summer is the
-schematic at every corner here: the rows ask for it extracted, which waits for its layout.
+The channel's figures are from its own bench (`make channel`), not a bench of the signoff run of
+e92c844. At ss_hot the vref offset (−19.8 mV) is the corner's nearest to the ±25 mV of DR2; the
+model times the neighbours 19.6 ps from this bench there (the lane bench's own note).
+
+The summing-node eye at tt is plotted in [eye_tt.png](eye_tt.png): the tt `lane` run of the signoff
+run of e92c844 (its title names it), 127 bits; the sampling instants are not marked on it. The
+summer is the schematic at every corner here: the rows ask for it extracted, which waits for its
+layout.
 
 ## The model (bench `model`)
 
-At each corner the bench characterises the lane's blocks on the schematic (delay line, the six
-step responses, DC levels, vref trim, the four multipliers' 31-code tables, ladder, clock-delay
-table, slicer aperture), checks the model's responses against one transistor front-end transient
-of a PRBS7 pattern, and trains on the model. Figures: model, `model` bench in CI.
+At each corner the bench characterises the lane's blocks on the schematic (delay line, the step
+responses, the FEXT paths' at each of the four ft codes, DC levels, vref trim, the four
+multipliers' 31-code tables, ladder, clock-delay table, slicer aperture), checks the model's
+responses against one transistor front-end transient of a PRBS7 pattern, and trains on the model.
+Figures: model, `model` bench of the signoff run of e92c844.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| front-end fit: rms error over rms signal (row ≤ 10%); peak error | 3.64%; 9.4 mV | 4.70%; 11.4 mV | 2.98%; 10.6 mV |
-| train_words (DONE) | 184,565 | 184,548 | 184,555 |
+| front-end fit: rms error over rms signal (row ≤ 10%); peak error | 3.43%; 8.7 mV | 4.48%; 11.0 mV | 2.89%; 10.2 mV |
+| train_words (DONE; the larger of the trainings at skew 0 and at the worst skew) | 226,584 | 226,577 | 214,284 |
 | CHECK on the victim: errors / bits | 0 / 32,768 | 0 / 32,768 | 0 / 32,768 |
 | worst neighbour skew | 0.6875 UI | 0.75 UI | 0.625 UI |
-| eye height over the skew sweep (FEXT taps 0, codes of skew 0): best / worst | 182.8 / 166.6 mV | 152.7 / 139.1 mV | 199.8 / 185.0 mV |
-| eye at the worst skew, quiet / uncancelled / cancelled (127 bits) | 199.5 / 181.3 / 196.8 mV | 165.2 / 151.2 / 159.5 mV | 237.7 / 218.1 / 232.1 mV |
-| widths, quiet / uncancelled / cancelled | 0.990 / 0.990 / 0.990 UI | 0.980 / 0.980 / 0.910 UI | 0.990 / 0.990 / 0.980 UI |
-| xtalk_eye_pct (cancelled over quiet); uncancelled over quiet | 98.66%; 90.89% | 96.55%; 91.55% | 97.65%; 91.76% |
-| margin about the data slicers' threshold at the trained phase | 94.9 mV | 71.6 mV | 113.2 mV |
-| log10_ber (estimate: 2 mV rms noise, 8 ps rms jitter) | −337.4 | −153.8 | −506.4 |
-| characterisation CPU time (architecture ≤ 150 s; CI shares the machine) | **247.6 s** | **221.4 s** | **334.5 s** |
+| eye height over the skew sweep (FEXT taps 0, codes of skew 0): best / worst | 200.1 / 183.9 mV | 153.8 / 139.8 mV | 236.5 / 221.2 mV |
+| eye at the worst skew, quiet / uncancelled / cancelled (127 bits) | 200.2 / 184.4 / 192.6 mV | 153.7 / 139.3 / 152.6 mV | 238.3 / 220.7 / 230.8 mV |
+| widths, quiet / uncancelled / cancelled | 0.990 / 0.990 / 0.990 UI | 0.970 / 0.970 / 0.960 UI | 1.000 / 0.990 / 0.980 UI |
+| xtalk_eye_pct (cancelled over quiet); uncancelled over quiet | 96.20%; 92.11% | 99.28%; 90.61% | 96.83%; 92.59% |
+| margin about the data slicers' threshold at the trained phase | 95.0 mV | 73.9 mV | 113.8 mV |
+| log10_ber (estimate: 2 mV rms noise, 8 ps rms jitter) | −198.0 | −193.2 | −486.2 |
+| characterisation CPU time (architecture ≤ 150 s; the signoff run shares the machine) | **359.7 s** | **350.7 s** | **568.5 s** |
 
-The eyes at tt are plotted in [xtalk_eye_tt.png](xtalk_eye_tt.png) (a `gwafir_model train` run
-on the parameters of the tt lane run: the same figures as above).
+The eyes at tt are plotted in [xtalk_eye_tt.png](xtalk_eye_tt.png) (from the tt `model` run of
+the signoff run of e92c844, the figures above). The 50 mm trace (`long_trace`) is not printed: the
+parameter files hold no 50 mm responses.
 
 ## Crosstalk and the canceller (DR12, DR23)
 
