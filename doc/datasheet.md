@@ -282,35 +282,66 @@ parameter files hold no 50 mm responses.
 
 ## Crosstalk and the canceller (DR12, DR23)
 
-Two measurements of the FEXT tap against the FEXT. The `fext` bench (schematic) steps the left
-aggressor once and compares the FEXT at the summing node (cursor +15) with the left tap's answer
-(fl = +15) through the neighbour's rx_in, cr_diff and fext_amp. The model compares its
-responses h_f and h_x, characterised from the same schematics, at the trained cursor code.
+Two measurements of the FEXT tap against the FEXT, both from the signoff run of e92c844. The
+`fext` bench (schematic) steps the left aggressor once and compares the FEXT at the summing node
+(cursor +15) with the left tap's answer (fl = +15) through the neighbour's rx_in, cr_diff and
+fext_amp, at each trim code ft; the DR23 rows read it at the ft that leaves the least FEXT (the
+bench's `best_ft`). The model compares its responses h_f and h_x, characterised from the same
+schematics at each ft, at the trained cursor code, and reports them at the ft the logic trained
+(the worse side for the FEXT left, the smaller for the reach).
 
 | figure | goal | tt | ss_hot | ff_cold | run | source |
 |---|---|---|---|---|---|---|
-| FEXT at the summing node, peak / rms (mV) | | 11.25 / 2.59 | 7.93 / 1.92 | 13.24 / 3.20 | fext | schematic |
-| FEXT tap's reach (full-scale tap peak over FEXT peak) | ≥ 2 | 3.52 | 5.50 | 2.07 | fext | schematic |
-| FEXT tap's lag behind the FEXT (ps) | | 54.4 | 89.2 | 32.2 | fext | schematic |
-| FEXT rms left after the best code (%); its best code | ≤ 50 | **58.8**; 3.3 | **83.4**; 1.4 | 47.4; 7.0 | fext | schematic |
-| rms left if the tap were advanced by its lag (%) | | 14.1 | 29.2 | 31.9 | fext | schematic |
-| reach, left / right | | 4.82 / 4.79 | 7.38 / 7.43 | 2.38 / 2.39 | model | model |
-| lag (ps) | | 50 | 90 / 85 | 25 | model | model |
-| FEXT rms (mV) left / right | | 2.23 / 2.26 | 1.64 / 1.67 | 3.30 / 3.31 | model | model |
-| rms left after the best rms code (%), that code | | 52.3 / 52.5, 2 | 76.7 / 76.0, 1 | 41.6 / 41.7, 5 | model | model |
-| best code at the sampling phase; trained fl, fr | | 7; +6, +6 | 5; +6, +6 | 8; +7, +7 | model | model |
+| FEXT at the summing node, peak / rms (mV) | | 12.07 / 2.68 | 8.44 / 1.99 | 14.25 / 3.29 | fext | schematic |
+| dr23_tap_reach: full-scale tap peak over FEXT peak, at the bench's best ft | ≥ 2 | 2.37 (ft 1) | 2.09 (ft 3) | **1.36** (ft 1) | fext | schematic |
+| dr23_fext_left: FEXT rms left after the best code, at the bench's best ft (%) | ≤ 50 | **51.9** (ft 1) | **53.4** (ft 3) | 47.1 (ft 1) | fext | schematic |
+| trim ft the logic trained | | 0 | 1 | 1 | model | model |
+| reach at the trained ft, left / right | | 4.65 / 4.57 | 4.57 / 4.57 | 1.47 / 1.51 | model | model |
+| FEXT rms left at the trained ft, left / right (%) | | 61.1 / 61.2 | 72.1 / 71.4 | 42.4 / 42.6 | model | model |
+| tap's lag at the trained ft (ps) | | 55 | 70 | 20 | model | model |
+| FEXT rms (mV) left / right | | 2.40 / 2.43 | 1.68 / 1.71 | 3.45 / 3.45 | model | model |
+| best rms code; best code at the sampling phase; trained fl, fr | | 2; 9; +7, +15 | 2; 5; +4, +5 | 9; 14; +14, +14 | model | model |
 | worst neighbour skew (UI) | | 0.6875 | 0.75 | 0.625 | model | model |
-| eye at the worst skew: quiet / uncancelled / cancelled (mV) | cancelled ≥ 80% of quiet | 199.5 / 181.3 / 196.8 | 165.2 / 151.2 / 159.5 | 237.7 / 218.1 / 232.1 | model | model |
+| eye at the worst skew: quiet / uncancelled / cancelled (mV) | cancelled ≥ 80% of quiet | 200.2 / 184.4 / 192.6 | 153.7 / 139.3 / 152.6 | 238.3 / 220.7 / 230.8 | model | model |
 
-The rms left misses 50% at tt and ss_hot because the tap comes late: its delay follows the
-resistor × MIM corner while the channel's does not. Yet the training, which serves the sampled
-value, recovers 85% (tt), 59% (ss_hot) and 72% (ff_cold) of the eye height that FEXT costs at the
-worst skew (model). At ss_hot the cancelled eye is 0.07 UI narrower than the uncancelled one.
+Each trim code (`fext` bench, schematic: reach; tap lag in ps; FEXT rms left after the best code
+in %; left if the tap were advanced by its lag in %; the best code):
 
-**One transistor run at tt** (the three cases of `make xtalk_tt`, run by hand outside CI on the
-same commit's cells: the `lane` bench on its own trained codes at the worst skew 0.6875 UI, then
-the same codes and skew with fl = fr = 0, then the neighbours held at '1'; schematic, 128 bits
-compared each):
+| ft | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 0 | 3.59; 56.9; 63.4; 14.6; 3.1 | 5.59; 91.1; 86.0; 27.9; 1.3 | 2.09; 35.8; 51.1; 30.7; 6.6 |
+| 1 | 2.37; 38.7; **51.9**; 23.0; 5.5 | 3.80; 64.2; 70.9; 18.1; 2.7 | 1.36; 22.8; **47.1**; 38.0; 11.0 |
+| 2 | 1.82; 24.8; 55.1; 46.1; 6.9 | 2.98; 48.5; 59.7; 21.7; 3.9 | 1.04; 10.2; 60.3; 59.0; 13.3 |
+| 3 | 1.27; 18.0; 54.5; 49.7; 10.1 | 2.09; 39.3; **53.4**; 25.6; 6.0 | 0.73; 4.8; 64.5; 64.3; 15 |
+
+The same from the model (each ft: the smaller reach; lag in ps; the worse side's FEXT left in %):
+
+| ft | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 0 | 4.57; 55; 61.2 | 6.91; 95; 85.2 | 2.32; 30; 46.5 |
+| 1 | 2.98; 40; 50.7 | 4.57; 70; 72.1 | 1.47; 20; 42.6 |
+| 2 | 2.25; 25; 55.0 | 3.52; 50; 62.8 | 1.08; 5; 57.8 |
+| 3 | 1.56; 15; 54.3 | 2.46; 45; 57.0 | 0.74; 0; 60.6 |
+
+(The bold marks the least left at each corner in the `fext` bench, the figure its DR23 rows read.)
+No ft meets both DR23 goals at every corner: the FEXT left stays above 50% at tt and ss_hot at
+every ft, and at ff_cold only ft 0 reaches 2 (2.09), leaving 51.1%. The tap comes late at the slow
+codes: its delay follows the resistor × MIM corner while the channel's does not; the faster codes
+trade the stages' gain (so the reach) for speed. The trim search trained ft 0 at tt and ft 1 at
+ss_hot, where the model leaves 61.2% and 72.1% (the least: 50.7% at ft 1 and 57.0% at ft 3); at
+ff_cold it trained ft 1, the least (42.6%) but with reach 1.47 (`signoff/pending`: `dr23_fext_left`,
+`dr23_tap_reach`, `fext_trim`). In a later tree the DR23 rows read the model at the trained ft
+instead of the `fext` bench at its best; those figures are the model lines above.
+
+Yet the training, which serves the sampled value, recovers 52% (tt), 92% (ss_hot) and 57%
+(ff_cold) of the eye height that FEXT costs at the worst skew (model, same run). At ss_hot and
+ff_cold the cancelled eye is 0.01 UI narrower than the uncancelled one.
+
+**One transistor run at tt, on older cells** (the three cases of `make xtalk_tt`, run by hand
+outside the signoff run on the cells of fa145f7: before the FEXT trim, the rx_in MIM change, the
+demux's buf_8 outputs and the clk_buf changes; not rerun on e92c844. The `lane` bench on its own
+trained codes at the worst skew 0.6875 UI, then the same codes and skew with fl = fr = 0, then the
+neighbours held at '1'; schematic, 128 bits compared each):
 
 | case | bit errors | eye height | eye width | margin about the threshold |
 |---|---|---|---|---|
@@ -318,11 +349,12 @@ compared each):
 | switching, FEXT taps 0 (uncancelled) | 0 of 128 | 188.1 mV (92.4% of quiet) | 0.992 UI | 82.5 mV |
 | switching, trained taps fl = fr = +6 (cancelled) | 0 of 128 | 192.9 mV (94.8% of quiet) | 0.992 UI | 93.5 mV |
 
-On transistors at tt the trained taps recover 4.8 of the 15.5 mV of eye height that FEXT costs
-(31%; the model: 85%), but 11.0 of the 13.0 mV of margin at the data slicers' sampling instants
-(85%). The eye height is taken at its best phase (328, 354 and 280 ps in the fold for the three
-cases), the margin at the sampling instants (259 and 749 ps), where the FEXT taps train. The
-model's quiet eye holds the neighbours at '0', the transistor run at '1'.
+On those transistors at tt the trained taps recovered 4.8 of the 15.5 mV of eye height that FEXT
+cost (31%; the model then: 85%), but 11.0 of the 13.0 mV of margin at the data slicers' sampling
+instants (85%). The eye height is taken at its best phase (328, 354 and 280 ps in the fold for the
+three cases), the margin at the sampling instants (259 and 749 ps), where the FEXT taps train. The
+model's quiet eye holds the neighbours at '0', the transistor run at '1'. (`signoff/pending`,
+`dr23_eye_loss`.)
 
 ## Blocks (schematic; tt / ss_hot / ff_cold; block benches in CI)
 
