@@ -310,9 +310,9 @@ in %; left if the tap were advanced by its lag in %; the best code):
 | ft | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | 0 | 3.59; 56.9; 63.4; 14.6; 3.1 | 5.59; 91.1; 86.0; 27.9; 1.3 | 2.09; 35.8; 51.1; 30.7; 6.6 |
-| 1 | 2.37; 38.7; **51.9**; 23.0; 5.5 | 3.80; 64.2; 70.9; 18.1; 2.7 | 1.36; 22.8; **47.1**; 38.0; 11.0 |
+| 1 | 2.37; 38.7; 51.9; 23.0; 5.5 | 3.80; 64.2; 70.9; 18.1; 2.7 | 1.36; 22.8; 47.1; 38.0; 11.0 |
 | 2 | 1.82; 24.8; 55.1; 46.1; 6.9 | 2.98; 48.5; 59.7; 21.7; 3.9 | 1.04; 10.2; 60.3; 59.0; 13.3 |
-| 3 | 1.27; 18.0; 54.5; 49.7; 10.1 | 2.09; 39.3; **53.4**; 25.6; 6.0 | 0.73; 4.8; 64.5; 64.3; 15 |
+| 3 | 1.27; 18.0; 54.5; 49.7; 10.1 | 2.09; 39.3; 53.4; 25.6; 6.0 | 0.73; 4.8; 64.5; 64.3; 15 |
 
 The same from the model (each ft: the smaller reach; lag in ps; the worse side's FEXT left in %):
 
@@ -323,15 +323,15 @@ The same from the model (each ft: the smaller reach; lag in ps; the worse side's
 | 2 | 2.25; 25; 55.0 | 3.52; 50; 62.8 | 1.08; 5; 57.8 |
 | 3 | 1.56; 15; 54.3 | 2.46; 45; 57.0 | 0.74; 0; 60.6 |
 
-(The bold marks the least left at each corner in the `fext` bench, the figure its DR23 rows read.)
+The `fext` bench's best ft (the least left, which its DR23 rows read) is 1, 3 and 1.
 No ft meets both DR23 goals at every corner: the FEXT left stays above 50% at tt and ss_hot at
 every ft, and at ff_cold only ft 0 reaches 2 (2.09), leaving 51.1%. The tap comes late at the slow
 codes: its delay follows the resistor × MIM corner while the channel's does not; the faster codes
 trade the stages' gain (so the reach) for speed. The trim search trained ft 0 at tt and ft 1 at
 ss_hot, where the model leaves 61.2% and 72.1% (the least: 50.7% at ft 1 and 57.0% at ft 3); at
 ff_cold it trained ft 1, the least (42.6%) but with reach 1.47 (`signoff/pending`: `dr23_fext_left`,
-`dr23_tap_reach`, `fext_trim`). In a later tree the DR23 rows read the model at the trained ft
-instead of the `fext` bench at its best; those figures are the model lines above.
+`dr23_tap_reach`, `fext_trim`). After e92c844 (commit ddd98cd) the DR23 rows read the model at the trained ft instead of the
+`fext` bench at its best; those figures are the model lines above, of the same run.
 
 Yet the training, which serves the sampled value, recovers 52% (tt), 92% (ss_hot) and 57%
 (ff_cold) of the eye height that FEXT costs at the worst skew (model, same run). At ss_hot and
@@ -356,7 +356,7 @@ three cases), the margin at the sampling instants (259 and 749 ps), where the FE
 model's quiet eye holds the neighbours at '0', the transistor run at '1'. (`signoff/pending`,
 `dr23_eye_loss`.)
 
-## Blocks (schematic; tt / ss_hot / ff_cold; block benches in CI)
+## Blocks (schematic; tt / ss_hot / ff_cold; block benches of the signoff run of e92c844)
 
 | block | figure | tt | ss_hot | ff_cold | budget |
 |---|---|---|---|---|---|
@@ -367,13 +367,14 @@ model's quiet eye holds the neighbours at '0', the transistor run at '1'. (`sign
 | vref_gen | vref at vr = 8 (V); against the computed mid-level (mV) | 1.419; +3.7 | 1.350; +13.2 | 1.488; −8.2 | ±25 mV |
 | vref_gen | trim below / above vr = 8 (mV); largest step (mV); steps that do not rise | −89.9 / +78.7; 11.24; 0 | −85.4 / +74.7; 10.68; 0 | −94.4 / +82.6; 11.80; 0 | ≤ −75 / ≥ +65; ≤ 12; 0 |
 | vref_gen | settling from power-up, worst code (ns) | 459 | 584 | 351 | < 1000 |
-| rx_in | bandwidth into its loads (GHz) | 4.15 | 3.92 | 4.59 | ≥ 2.5 |
+| rx_in | bandwidth into its loads: the lower of the first −3 dB crossing and the one pole that loses as much at 1 GHz (GHz; DR6) | 3.35 | 2.83 | 4.00 | ≥ 2.5 |
 | rx_in | gain, output CM (V) | 0.655, 1.398 | 0.657, 1.352 | 0.651, 1.447 | CM 1.30–1.50 |
 | rx_in | current (mA) | 2.84 | 2.14 | 3.72 | ≤ 3 (tt) |
-| cr_diff | time constant (ps) | 22.6 | 29.1 | **17.4** | 20–40 |
+| cr_diff | time constant into fext_amp at ft 0; at ft 3 (ps) | 22.3; 24.8 | 28.8; 31.8 | **17.2**; 19.1 | 20–40 |
 | cr_diff | output CM (V); input (fF) | 1.371; 43.1 | 1.323; 48.2 | 1.421; 37.6 | |
-| fext_amp | gain at 10 MHz / 1 GHz; peaking (dB) (`fext_amp` bench by hand, recorded in cells/fext_amp.spice: CI does not run it, no row reads it) | 2.94 / 3.48; 4.4 | 2.70 / 3.43; 4.1 | 2.78 / 3.06; 4.3 | |
-| fext_amp | current (mA, one path of two stages), output CM (V), input (fF a side) (the same runs) | 2.73, 1.41, 31 | 2.06, 1.36, 32 | 3.57, 1.46, 30 | |
+| fext_amp | gain at 1 GHz at ft 0 / 1 / 2 / 3 (`fext_amp` bench by hand, recorded in cells/fext_amp.spice: not a bench of the signoff run, no row reads it) | 3.53 / 1.98 / 1.27 / 0.83 | 3.44 / 1.97 / 1.40 / 0.91 | not recorded | |
+| fext_amp | current, one path of two stages, at ft 0 / 1 / 2 / 3 (mA; the same hand runs) | 2.73 / 4.61 / 5.24 / 7.07 | 2.06 / 3.47 / 3.93 / 5.27 | 3.57 / 6.04 / 6.87 / 9.30 | |
+| fext_amp | output CM at ft 0 / 3 (V); input at ft 0 / 3 (fF a side) (the same hand runs) | 1.41 / 1.45; 31 / 23 | 1.36 / 1.40; 32 / — | 1.46 / 1.49; 30 / — | |
 | dly_line | delay at ld 0 / 15 (ps) | 369.4 / 663.6 | 441.6 / 786.8 | 305.3 / 550.1 | ld 0 ≤ 470 at ss_hot, ld 15 ≥ 530 at ff_cold |
 | dly_line | current (mA), swing (mV pp) | 2.79, 459 | 2.11, 429 | 3.67, 456 | ≤ 4 mA |
 | mult | nonmonotonic steps; linearity error (%) (each tap, others at 0 and +15) | 0; 0.081 | 0; 0.096 | 0; 0.131 | 0; ≤ 5 |
@@ -386,19 +387,26 @@ model's quiet eye holds the neighbours at '0', the transistor run at '1'. (`sign
 | slicer | kickback at the summing node, single-ended (mV) | 0.56 | 0.42 | 0.70 | ≤ 10 |
 | slicer | decides ±5 mV and thresholded inputs; with es = 1 on the reversed input | 1; 1 | 1; 1 | 1; 1 | 1; 1 |
 | slicer | input (fF a side at 1 GHz), current (mA a slicer) | 25.7, 0.64 | 26.2, 0.54 | 25.9, 0.77 | |
-| slicer | offset sigma, 20 samples, untrimmed (mV); left between the es tests (mV) | 7.53 (mean −1.4); 2.22 | | | ≤ 8 (DR18) |
+| slicer | offset sigma, 20 samples, untrimmed (mV); left between the es tests (mV, sigma) | 7.53 (mean −1.4); 2.22 | | | ≤ 8 (DR18) |
 | ladder | range (mV), step (mV), current (mA) | 357, 11.5, 0.20 | 333, 10.7, 0.16 | 380, 12.3, 0.25 | ≥ 300, monotonic |
 | clk_rx | duty error (%), with the pad moved 75 mV (%) | 0.08, 0.08 | 0.01, 0.02 | 0.13, 0.13 | ≤ 3 |
 | clk_rx | current (mA) | 0.48 | 0.35 | 0.63 | |
 | clk_dly | range (ps), largest step (ps) | 979, 32.1 | 1145, 38.9 | 800.8, 25.98 | ≥ 800; ≤ 26 at ff_cold |
 | clk_dly | current (mA) | 4.58 | 3.49 | 5.99 | |
-| clk_buf | ck duty error (%), ck/ckb skew (ps) | 0.04, 0.46 | 0.03, 0.32 | 0.37, 3.68 | ≤ 3; ≤ 10 |
-| clk_buf | shortest ck pulse on a 26 ps input phase step (ps) | 474 | 474 | 470 | ≥ 400 |
-| demux | bit order errors; setup / hold margin (ps) | 0; 250 / 438 | 0; 250 / 350 | 0; 250 / 438 | 0; ≥ 50 |
+| clk_buf | ck duty error (%), ck/ckb skew (ps) | 0.01, 0.62 | 0.21, 2.21 | 0.41, 4.62 | ≤ 3; ≤ 10 |
+| clk_buf | shortest ck pulse on a 26 ps input phase step (ps) | 474 | 472 | 470 | ≥ 400 |
+| clk_buf | current (mA) | 1.74 | 1.59 | 1.95 | |
+| demux | bit order errors; setup / hold margin (ps) | 0; 250 / 350 | 0; 250 / 350 | 0; 250 / 438 | 0; ≥ 50 |
+| demux | current (mA) | 0.88 | 0.83 | 0.94 | |
 
-Changed since the lane ran on hand-chosen codes: the FEXT path (cr_diff with a lead section, and
-the new fext_amp), the vref trim, the slicer (a static preamplifier ahead of the StrongARM, with
-the es steering), and the summer's floorplan loads and shared cascodes.
+Changed since the older run (fa145f7 / 84a1382) that this file held before: the FEXT trim ft in
+fext_amp (switched tail legs, PMOS load legs and a degeneration step); rx_in's degeneration MIM at
+w = l = 6 and its bandwidth taken under the one-pole-equivalent measure (DR6), so its figures are
+not comparable with the older 4.15 / 3.92 / 4.59 GHz; the demux's outputs on buf_8; clk_buf with a
+full-size dummy, a balanced first inverter, output PMOS W = 25 and a cross-coupled pair on ck/ckb.
+The fext_amp figures are not from the signoff run: its bench is run by hand and its record is the
+comment of cells/fext_amp.spice (tt and ss_hot gains, currents at every corner); ff_cold's gain
+at each ft and the input load at ss_hot and ff_cold are not recorded there.
 
 ## Energy
 
