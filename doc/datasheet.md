@@ -410,39 +410,47 @@ at each ft and the input load at ss_hot and ff_cold are not recorded there.
 
 ## Energy
 
-Per supply, on the lane (bench `lane`, schematic, trained codes, over the 127 UI of the eye
-window): the mean power of each supply over 2 Gb/s.
+Per supply, on the lane (bench `lane` of the signoff run of e92c844, schematic, trained codes, over
+the 127 UI of the eye window): the mean power of each supply over 2 Gb/s. The FEXT stages run at
+the trained trim: ft 0 at tt, ft 1 at ss_hot and ff_cold.
 
 | share (pJ/bit) | budget (tt) | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | data driver (`vdd_tx`) | 8.5 | 2.02 | 1.98 | 2.03 |
-| receiver (`vdd_rx`: own termination, rx_in, vref, bias, delay line, the two FEXT paths (cr_diff, fext_amp), summer, slicers, ladder, demux) | 16 | **24.29** | 18.23 | 32.70 |
-| clock path (`vdd_ck`: the clock's termination, clk_rx, clk_dly, clk_buf) | 15 | **16.65** | 13.65 | 20.44 |
-| total (row `energy`) | 40 (limit 55 at tt) | 42.97 | 33.87 | 55.17 |
+| receiver (`vdd_rx`: own termination, rx_in, vref, bias, delay line, the two FEXT paths (cr_diff, fext_amp), summer, slicers, ladder, demux) | 16 | **25.25** | 20.40 | 39.28 |
+| clock path (`vdd_ck`: the clock's termination, clk_rx, clk_dly, clk_buf) | 15 | **16.86** | 13.85 | 20.67 |
+| total (row `energy`) | 40 (limit 55 at tt) | 44.13 | 36.23 | 61.98 |
 
 Each block alone, from its own bench's supply current I at the corner's supply: I × VDD ÷
-2 Gb/s (derived here from the block benches' currents in CI, schematic). A block bench runs its
-block at its own codes, signals and loads, so these need not add up to the lane's shares above.
+2 Gb/s (derived here from the block benches' currents of the same run, schematic; sst_drv's is
+its bench's own figure). A block bench runs its block at its own codes, signals and loads, so these
+need not add up to the lane's shares above.
 
 | block | bench's operating point | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | sst_drv | 50% ones | 1.97 | 1.95 | 1.95 |
 | rx_in (victim) | its real loads | 2.56 | 1.83 | 3.51 |
-| fext_amp (two paths: left and right; `fext_amp` bench by hand, see above) | driven through cr_diff, into a FEXT multiplier | 4.91 | 3.52 | 6.75 |
+| fext_amp (two paths: left and right; `fext_amp` bench by hand, see above) | at the trained ft (0 / 1 / 1) | 4.91 | 5.93 | 11.42 |
 | dly_line | 8 cells | 2.51 | 1.80 | 3.47 |
 | summer | all codes +15 | 7.70 | 5.99 | 10.13 |
 | slicers (3) | as the slicer bench clocks them | 1.73 | 1.39 | 2.20 |
 | ladder | | 0.18 | 0.14 | 0.24 |
+| demux | its bench's words | 0.79 | 0.71 | 0.89 |
 | clk_rx | | 0.43 | 0.30 | 0.59 |
 | clk_dly | | 4.12 | 2.98 | 5.66 |
-| clk_buf | | 1.16 | 0.98 | 1.39 |
-| rx_term (own and clock), vref_gen, bias_gen, demux | | — | — | — |
+| clk_buf | | 1.57 | 1.36 | 1.84 |
+| rx_term (own and clock), vref_gen, bias_gen, cr_diff | | — | — | — |
 
-The receiver's share is over its 16 pJ/bit sub-budget at tt: the two FEXT gain stages add about
-4.9 pJ/bit and the slicers' preamplifiers about 1.1; the total stays within the 55 pJ/bit limit
-(`signoff/pending`, `energy_shares`). At ff_cold the lane draws 55.17 pJ/bit, above the 55 that
-the `energy` row holds at tt (the specification binds it at the typical corner only); the
-receiver's share grows most (32.70 pJ/bit), with the tails that follow the resistor corner.
+The receiver's share is over its 16 pJ/bit sub-budget at tt (25.25): the two FEXT gain stages add
+about 4.9 pJ/bit and the slicers' preamplifiers about 1.1; the clock path's is over its 15
+(16.86), clk_buf drawing 0.23 mA more with its cross-coupled pair. The total stays within the
+55 pJ/bit limit (`signoff/pending`, `energy_shares`). A faster trim code costs receiver energy: a
+FEXT path draws 2.73 mA at ft 0 and 4.61 / 5.24 / 7.07 mA at ft 1 / 2 / 3 at tt (fext_amp hand
+runs), so a lane trained to ft 1 at tt would draw about 3.4 pJ/bit more. At ff_cold, trained to
+ft 1, the lane draws 61.98 pJ/bit, above the 55 that the `energy` row holds at tt (the
+specification binds it at the typical corner only); the receiver's share grows most (39.28
+pJ/bit), with the tails that follow the resistor corner and the FEXT stages at ft 1 (about 11.4
+pJ/bit for the two paths).
 
 ## What changed from the 1.2 V design
 
