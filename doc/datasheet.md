@@ -44,10 +44,11 @@ that no run has made.
 ## Pins of the controller gwafir_ctrl (rtl/gwafir_ctrl.sv, 16 lanes)
 
 Synthesisable SystemVerilog at 125 MHz (architecture sect. 4): 16 × `lane_ctrl` { `demux8to16`,
-`prbs7_gen`, `prbs7_chk`, `sslms` } + `dsearch` + `seq` + `regs`. Lane i's left neighbour is lane
+`prbs7_gen`, `prbs7_chk`, `sslms` (with a `reach_probe` a side) } + `dsearch` + `seq` + `regs`. Lane i's left neighbour is lane
 i−1, its right lane i+1; lane 0 has no left and lane 15 no right, and their outer FEXT taps hold 0.
-Every output comes straight from a register. It passes Verilator's `-Wall` lint and synthesises in
-Yosys (`read_slang`) with no latch (`make logic`, run in CI). Its OpenROAD flow (routing, slack at
+Every output comes straight from a register. Its Verilator `-Wall` lint and Yosys (`read_slang`)
+synthesis (`make logic`) are not benches of the signoff run of e92c844 and no result of them on
+that commit is quoted here. Its OpenROAD flow (routing, slack at
 the slow and fast corners) is not built: the `slack_setup`, `slack_hold` and `route_violations`
 rows are unmeasured (`signoff/pending`).
 
@@ -463,14 +464,17 @@ sign-magnitude word, and a swap switch at the input for the sign (sect. II–III
   or the FEXT path at their ~1.4 V common mode. The swap switch is PMOS, because an NMOS pass
   device cannot conduct at that common mode.
 - **A one-UI delay of several trained cells.** One UI (500 ps) spans eight switched-load CML
-  cells whose load code ld is trained per lane by the load search: 1, 0 and 3 at tt, ss_hot and
-  ff_cold (model, `lane` bench in CI).
+  cells whose load code ld is trained per lane by the load search: 2, 7 and 3 at tt, ss_hot and
+  ff_cold (model, signoff run of e92c844).
 - **Aggressor taps, with a gain stage in their path.** Two of the four multipliers cancel the
   neighbours' far-end crosstalk. Each is fed through a CR differentiator with a lead section
   (microstrip FEXT is the aggressor's derivative, with ~30° more lead) and then through
   `fext_amp`, two RC-degenerated CML stages: the lead section costs the gain that the tap's reach
-  needs, and a degenerated stage adds gain with little delay. The reference's taps take one input
-  each and need none of this.
+  needs, and a degenerated stage adds gain with little delay. A 2-bit trim ft, one code for the
+  bundle and set by training, trades the stages' gain for speed (tail legs up, load legs down, and
+  at the two fast codes a degeneration step), because the tap's delay follows the resistor × MIM
+  corner while the channel's does not. The reference's taps take one input each and need none of
+  this.
 - **A preamplifier ahead of the slicers.** The StrongARM's input pairs, straight on the summing
   node, kicked it by 28–50 mV single-ended. A static preamplifier under cascodes keeps the node
   away from the latch, lowers the StrongARM's share of the offset, and steers between a straight
