@@ -453,6 +453,62 @@ specification binds it at the typical corner only); the receiver's share grows m
 pJ/bit), with the tails that follow the resistor corner and the FEXT stages at ft 1 (about 11.4
 pJ/bit for the two paths).
 
+## Beyond the three corners (other runs, not the signoff run of e92c844)
+
+These figures come from runs outside the signoff run, each recorded in its own document with the
+tree it was made on; none was rerun on e92c844. Schematic throughout, one sample, no mismatch.
+
+- **Mixed lots** (DR15, DR20; [mixed_lots.md](mixed_lots.md), `make mixed_lots`): TX and RX dies at
+  opposite resistor limits, the transistor lane on codes the model trained for the same lot, both
+  neighbours switching at 0.6875 UI, 128 bits compared each. On the cells of 84a1382 (before the
+  FEXT trim, the rx_in MIM change, the demux's buf_8 outputs and the clk_buf changes): TX high / RX
+  low 0 errors, eye 169.8 mV, 0.968 UI, margin 82.3 mV, vref offset −17.2 mV, 47.3 pJ/bit (trained
+  vr 11); TX low / RX high 0 errors, eye 226.5 mV, 0.988 UI, margin 102.4 mV, vref offset −3.4 mV,
+  47.0 pJ/bit (vr 3).
+- **The sweep** (DR19; [sweep.md](sweep.md), `make sweep`): the lane on the cells of 84a1382 (as
+  above) at s_sf_hot, s_sf_cold, s_fs_cold, s_ss_cold and s_ff_hot was error-free in 128 bits with
+  every lane row met, smallest eye 156.8 mV and margin 76.3 mV at s_ff_hot. **At s_fs_hot the
+  bench stopped**: the model's front-end check read 10.15% against its 10%, so no lane row was
+  measured; on codes trained by hand on that characterisation the lane there was error-free but
+  **missed the eye (117.5 mV against 120), the margin (52.9 mV against 60) and the vref offset
+  (−25.8 mV against 25)**, with the pad-to-summing-node gain down to 0.221. The summer's slowest
+  corner is fs hot with high passives (1.769 GHz at h_fs_high, DR22's 1.71 GHz held by 0.06 GHz).
+- **Crossed corners** ([crossed.md](crossed.md), `make crossed`, and its hand reruns after the
+  mends): the runs table there names each bench's tree. Still missed at the crossings: cr_diff's
+  **time constant 18.1 / 17.6 ps** at x_ff_hot / x_ss_rclo (≥ 20), and the FEXT canceller's DR23
+  figures (before the rx_in MIM change, by hand with the trim: at its best ft 46.9% left with
+  **reach 1.19** at x_ss_rclo, **51.7% left** with reach 2.04 at x_ff_rchi). Mended, by hand on the
+  present cells: the demux's bit order at x_ss_cold (11 bits with buf_2 outputs, 0 with buf_8),
+  clk_buf's ck/ckb skew at x_ss_cold (15.9 ps in the old cell, 1.30 ps in the mended one with the
+  real slicers), and rx_in's bandwidth under the present measure (3.09–3.60 GHz at the crossings
+  with the MIM at w = l = 6).
+
+## Open items (signoff/pending)
+
+Every row not met and every part not built, as `signoff/pending` lists them now (its own text
+holds the figures and attempts; `doc/failures.md` the design failures):
+
+- Not built: the logic's OpenROAD flow (`slack_setup`, `slack_hold`, `route_violations`: not
+  measured; an estimate without placement shows −2.6 ns at the slow corner); the summer's layout,
+  its extraction in the lane and its planted contact fault (`summer_layout`,
+  `fault_summer_contact`): every transistor row here is on the schematic.
+- Rows missed: `dr23_fext_left` and `dr23_tap_reach` (the canceller, above), `cr_tau_lo` (17.2 ps
+  at ff_cold), `tx_edge` (85.1 ps at ss_hot).
+- The trim and the reach probe: `fext_trim` (the search does not find the best ft),
+  `reach_probe_margin` (5 taps against the bound of 4; a false flag on a stand-in ff_cold file),
+  `training_sensitivity` (a ~1 µV move of the characterised operating point changes the trained
+  codes at ss_hot), `rtl_smoke_dr21` (a listed miss of the logic's smoke bench: one lane ends at
+  c = 11 once c takes its window mean at FINAL's end).
+- Goals and budgets short of the architecture: `dr23_eye_loss` (the transistor eye loss, older
+  cells), `summer_gain` (0.49–0.57 against ~0.8–1), `summer_bw_goal` (1.93 GHz against 2),
+  `summer_cmfb_step` (code changes glitch the summing node's CM), `mult_current_ff` (2.42 mA at
+  ff_cold against 2), `dly_line_compression` (7.0% at ss_hot against 5), `dr20_es_residual` (the
+  es tests leave 2.22 mV sigma), `ck_duty_cd` (5.3% at cd = 31, ss_hot, through the whole clock
+  path), `clk_dly_code_settle`, `energy_shares` (receiver and clock shares over their budgets),
+  `cpu_budget` (the lane and model benches over their CPU budgets), `bench_measure_tests`
+  (measurements inside some decks have no committed tests).
+- Crossed corners and the sweep: `crossed_canceller`, `sweep_lane` (above).
+
 ## What changed from the 1.2 V design
 
 The multiplier follows "A Low Voltage CMOS Multiplier for High Frequency Equalization" (Abbott,
