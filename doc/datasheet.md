@@ -214,7 +214,12 @@ trained ft is 1.47 (model) against the 2 that DR23 asks (below).
 | reset_unknown, reset_checked | 0; ≥ 1 | 0; 592 | | | reset | Icarus |
 | slack_setup, slack_hold (ns), route_violations | ≥ 0; ≥ 0; 0 | not run | | | flow | no flow script yet |
 
-Rows that run once (logic, reset, flow; the mismatch rows at tt) fill the tt column only.
+Rows that run once (logic, reset, flow; the mismatch rows at tt) fill the tt column only. The
+rows that ask for the summer extracted are read by signoff on the schematic (its table says "met
+on the schematic"); they are not met as the specification asks until the summer is drawn and
+extracted. The DR rows of that run are in the lane, crosstalk and block tables below: missed are
+`dr23_tap_reach` (1.36 at ff_cold), `dr23_fext_left` (51.9% at tt, 53.4% at ss_hot), `cr_tau_lo`
+(17.2 ps at ff_cold) and `tx_edge` (85.1 ps at ss_hot); every other row of the run is met.
 
 **The error-rate estimate.** `log10_ber` is the model's statistical eye of the victim on its
 trained codes at the worst skew, with Gaussian noise of 2 mV rms at the summing node and Gaussian
@@ -231,7 +236,7 @@ PRBS7 through the SST driver, the coupled 25 mm channel (3.0 dB at 1 GHz, FEXT 9
 40 ps edges), their edges timed at the TX pads with the victim's and then skewed by the model's
 worst skew (DR12); forwarded clock; the trained codes above. Bits are compared at the demux
 outputs after a lag search; the eye, the margin, the energy and the levels are taken over one
-PRBS7 period (127 UI). Schematic, `lane` bench in CI.
+PRBS7 period (127 UI). Schematic, `lane` bench of the signoff run of e92c844.
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -478,7 +483,8 @@ tree it was made on; none was rerun on e92c844. Schematic throughout, one sample
   **time constant 18.1 / 17.6 ps** at x_ff_hot / x_ss_rclo (≥ 20), and the FEXT canceller's DR23
   figures (before the rx_in MIM change, by hand with the trim: at its best ft 46.9% left with
   **reach 1.19** at x_ss_rclo, **51.7% left** with reach 2.04 at x_ff_rchi). Mended, by hand on the
-  present cells: the demux's bit order at x_ss_cold (11 bits with buf_2 outputs, 0 with buf_8),
+  cells as committed with the FEXT trim (rx_in at the crossings on a scratch copy with the same
+  MIM): the demux's bit order at x_ss_cold (11 bits with buf_2 outputs, 0 with buf_8),
   clk_buf's ck/ckb skew at x_ss_cold (15.9 ps in the old cell, 1.30 ps in the mended one with the
   real slicers), and rx_in's bandwidth under the present measure (3.09–3.60 GHz at the crossings
   with the MIM at w = l = 6).
