@@ -219,7 +219,8 @@ rows that ask for the summer extracted are read by signoff on the schematic (its
 on the schematic"); they are not met as the specification asks until the summer is drawn and
 extracted. The DR rows of that run are in the lane, crosstalk and block tables below: missed are
 `dr23_tap_reach` (1.36 at ff_cold), `dr23_fext_left` (51.9% at tt, 53.4% at ss_hot), `cr_tau_lo`
-(17.2 ps at ff_cold) and `tx_edge` (85.1 ps at ss_hot); every other row of the run is met.
+(17.2 ps at ff_cold) and `tx_edge` (85.1 ps at ss_hot); not measured are `long_trace`, `slack_setup`,
+`slack_hold` and `route_violations`; every other row of the run is met.
 
 **The error-rate estimate.** `log10_ber` is the model's statistical eye of the victim on its
 trained codes at the worst skew, with Gaussian noise of 2 mV rms at the summing node and Gaussian
