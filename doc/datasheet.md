@@ -94,8 +94,8 @@ corner (model).
 | DONE / FAIL | rest there until a restart; FAIL keeps its cause | | DONE at 220,442 |
 
 Words to DONE (`model.train_words`, the larger of the bundle's two trainings, at skew 0 and at
-the worst skew; model, `model` bench of the signoff run of e92c844): **226,584 at tt, 226,577 at
-ss_hot, 214,284 at ff_cold**, against 262,144 (the training at skew 0 was the longer at every
+the worst skew; model, `model` bench of the signoff run of e92c844): 226,584 at tt, 226,577 at
+ss_hot, 214,284 at ff_cold, against 262,144 (the training at skew 0 was the longer at every
 corner); every one ends DONE with 0 errors in 1,024 bits a lane on the final codes, and 0 errors in
 CHECK's 32,768 bits of the victim. The words of each step at tt are read from that bench's training
 trace (`training.dat`, the victim lane at the worst skew 0.6875 UI, DONE after 220,442 words; the
