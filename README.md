@@ -101,7 +101,7 @@ settling, 127 in the eye), with both neighbours switching at the model's worst s
 | training (train_words) | ≤ 262,144 | 226,584 | 226,577 | 214,284 | model | model |
 | ber_estimate (log10_ber; stretch) | ≤ −12 | −198 | −193 | −486 | model | model, an estimate: 2 mV rms noise, 8 ps rms jitter |
 | long_trace (errors_50mm; stretch) | 0 | not printed | not printed | not printed | model | the model has no 50 mm responses |
-| logic_bench, logic_cases | 0 failed; ≥ 3 cases | 0 of 16 (19 cases since: the trim on the characterised files) | | | logic | model around the Verilated RTL |
+| logic_bench, logic_cases | 0 failed; ≥ 3 cases | 0 of 16 (0 of 19 in the CI run of 860374e: the trim on the characterised files added) | | | logic | model around the Verilated RTL |
 | reset_unknown, reset_checked | 0; ≥ 1 | 0 of 592 outputs | | | reset | Icarus |
 | slack_setup, slack_hold, route_violations | ≥ 0 ns; ≥ 0 ns; 0 | not run (no flow) | | | flow | — |
 | dr1_sum_cm (summing-node CM from vcms) | ≤ 50 mV | 10.7 mV | 16.9 mV | 7.4 mV | summer | schematic |
@@ -195,6 +195,14 @@ The project needs the machine's sign-off command `signoff` (read `signoff help`)
 project's sign-off: the project writes no runner, parser or judge of what it checks. Only a last
 line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed stands in
 `signoff/pending`, which CI prints on every run.
+
+`.ci/run` on a clean clone of 860374e (with nothing beside it but the lock's copy, an empty HOME, 8
+cores) ends **SIGNOFF OPEN**, exit 0, in 41 minutes: the spec 61 of 68 items passed (the seven that
+failed stand in `signoff/pending`: the flow's three rows, `tx_edge`, `cr_tau_lo`, `dr23_tap_reach`,
+`dr23_fext_left`), the faults 3 of 3 caught; tests 267 + 67 + 76 + 5 passed, 0 failed (one listed
+miss of the logic's smoke bench). Its figures equal the run of e92c844 quoted above, but for the two
+DR23 rows, which it read from the model (1.47 at ff_cold; 61.2% at tt, 72.1% at ss_hot), and the 19
+logic cases.
 
 - `signoff/gwafir.limits.toml`: the locked rows of the specification (a copy of the lock).
 - `signoff/gwafir.toml`: the leaf blocks, the benches, the project's own rows (design-review

@@ -7,7 +7,10 @@ Receive-side CT-FIR crosstalk canceller, one lane of a 16-lane single-ended die-
 
 **How to read the figures.** Unless a table says otherwise, every figure here comes from one run:
 the **signoff run of e92c844** (`signoff run signoff/gwafir.toml` in a clean clone of commit
-e92c844, at tt, ss_hot and ff_cold; each bench's run is named in the table). Each
+e92c844, at tt, ss_hot and ff_cold; each bench's run is named in the table). `.ci/run` on a clean
+clone of 860374e (the same circuits, logic and model) printed the same figure for every row but
+three: the two DR23 rows, which it read from the model at the trained ft (below), and 19 logic
+cases against 16. Each
 figure also says what it comes from. *Schematic* means ngspice 45 on the kit's models, the
 transistor schematics with estimated wire loads. *Model* means the bit-by-bit C++ model of the
 16-lane bundle around the Verilated `gwafir_ctrl`, characterised from the schematics at the same
@@ -218,7 +221,9 @@ Rows that run once (logic, reset, flow; the mismatch rows at tt) fill the tt col
 rows that ask for the summer extracted are read by signoff on the schematic (its table says "met
 on the schematic"); they are not met as the specification asks until the summer is drawn and
 extracted. The DR rows of that run are in the lane, crosstalk and block tables below: missed are
-`dr23_tap_reach` (1.36 at ff_cold), `dr23_fext_left` (51.9% at tt, 53.4% at ss_hot), `cr_tau_lo`
+`dr23_tap_reach` (1.36 at ff_cold), `dr23_fext_left` (51.9% at tt, 53.4% at ss_hot) as that run read
+them from the `fext` bench (in the CI run of 860374e, from the model at the trained ft: 1.47 at ff_cold;
+61.2% at tt, 72.1% at ss_hot), `cr_tau_lo`
 (17.2 ps at ff_cold) and `tx_edge` (85.1 ps at ss_hot); not measured are `long_trace`, `slack_setup`,
 `slack_hold` and `route_violations`; every other row of the run is met.
 
