@@ -288,14 +288,14 @@ The table
        1/16 UI and prints quiet, uncancelled and cancelled eyes at the worst; the lane runs
        there on trained codes; the FEXT taps train at the sampling phase, where the worst skew
        puts the FEXT (DR23).
-     - ``model`` bench at every corner (row ``xtalk_eye``, 80% or more): 98.66 / 96.55 /
-       97.65% at worst skews 0.6875 / 0.75 / 0.625 UI; quiet / uncancelled / cancelled eyes
-       199.5 / 181.3 / 196.8, 165.2 / 151.2 / 159.5, 237.7 / 218.1 / 232.1 mV (model, 127
-       bits, signoff run in CI). ``lane`` bench with the neighbours timed at the TX pads
+     - ``model`` bench at every corner (row ``xtalk_eye``, 80% or more): 96.20 / 99.28 /
+       96.83% at worst skews 0.6875 / 0.75 / 0.625 UI; quiet / uncancelled / cancelled eyes
+       200.2 / 184.4 / 192.6, 153.7 / 139.3 / 152.6, 238.3 / 220.7 / 230.8 mV (model, 127
+       bits, signoff run of e92c844). ``lane`` bench with the neighbours timed at the TX pads
        plus the worst skew, on the trained codes: error-free, 128 bits at each corner
-       (schematic, signoff run in CI). ``make xtalk_tt``'s three cases at tt (run by hand
-       outside CI, schematic, 128 bits each, error-free): quiet 203.6 mV, fl = fr = 0 188.1
-       mV, trained taps 192.9 mV; margins 95.5 / 82.5 / 93.5 mV. ``logic`` cases
+       (schematic, CI run of 860374e). ``make xtalk_tt``'s three cases at tt (run by hand
+       outside CI on the cells of 0e3483f, schematic, 128 bits each, error-free): quiet 203.8
+       mV, fl = fr = 0 189.9 mV, trained taps 187.0 mV; margins 95.4 / 83.3 / 90.9 mV. ``logic`` cases
        ``dr12_skew0`` and ``dr12_skew05`` pass (signoff run in CI).
      - met
    * - DR13
@@ -465,10 +465,11 @@ The table
        corner's best setting 51.9% (ft 1, reach 2.37) / 53.4% (ft 3, 2.09) / 47.1% (ft 1,
        1.36); the lag at tt falls from 57 to 18 ps over the four settings. Eyes at the worst
        skew, quiet / uncancelled / cancelled (model): 200.2 / 184.4 / 192.6, 153.7 / 139.3 /
-       152.6, 238.3 / 220.7 / 230.8 mV. Before the trim, ``make xtalk_tt`` at tt (schematic,
-       128 bits each, by hand, commit 84a1382): the trained taps recovered 4.8 of the 15.5 mV
-       of eye height that FEXT cost and 11.0 of the 13.0 mV of margin at the sampling instants;
-       not rerun on the trimmed path. Attempts without a trim: seven (``signoff/pending``);
+       152.6, 238.3 / 220.7 / 230.8 mV. ``make xtalk_tt`` at tt on the trimmed path (schematic,
+       128 bits each, by hand, cells of 0e3483f, trained ft 0, fl +7, fr +15): the trained taps
+       recover 7.6 of the 12.1 mV of margin that FEXT costs at the sampling instants (37% left)
+       but none of the 13.9 mV of eye height at its best phase (cancelled 187.0 against
+       uncancelled 189.9 mV); before the trim (84a1382) 11.0 of 13.0 mV and 4.8 of 15.5 mV. Attempts without a trim: seven (``signoff/pending``);
        the trim first in cr_diff's R's (x0.5 moved the lag 54 -> 43 ps for half the reach),
        then in fext_amp's tails, loads and degeneration (built). The logic's search for ft
        (the '1' level's tails at +/-1 and +/-2 ladder codes) does not find the best setting

@@ -159,20 +159,24 @@ inside one ladder code. The eye moves little with it (model, trained codes held,
 best taps: within 0.2 mV of the best setting's eye at the three corners). `signoff/pending` holds
 both DR23 rows, the trim search and the attempts.
 
-**One transistor run at tt, before the trim** (the cases of `make xtalk_tt` on commit 84a1382: the
-`lane` bench on its own trained codes and worst skew 0.6875 UI, then the same codes with fl = fr =
-0, then the neighbours held quiet at '1'; schematic, 128 bits compared each, run by hand outside
-CI; not rerun on the present cells):
+**One transistor run at tt, on the present cells** (the three cases of `make xtalk_tt`, run by hand
+outside CI on the cells of 0e3483f, with the FEXT trim: the `lane` bench on its own trained codes
+(c +13, p −1, fl +7, fr +15, ft 0) at the worst skew 0.6875 UI, then the same codes and skew with
+fl = fr = 0, then the neighbours held quiet at '1'; schematic, 128 bits compared each):
 
-| case | bit errors | eye height | eye width | margin about the threshold |
+| case | bit errors | eye height (best phase) | eye width | margin about the threshold (sampling phase) |
 |---|---|---|---|---|
-| neighbours quiet | 0 of 128 | 203.6 mV | 0.992 UI | 95.5 mV |
-| switching, FEXT taps 0 (uncancelled) | 0 of 128 | 188.1 mV (92.4% of quiet) | 0.992 UI | 82.5 mV |
-| switching, trained taps fl = fr = +6 (cancelled) | 0 of 128 | 192.9 mV (94.8% of quiet) | 0.992 UI | 93.5 mV |
+| neighbours quiet | 0 of 128 | 203.8 mV (at 308 ps) | 0.992 UI | 95.4 mV |
+| switching, FEXT taps 0 (uncancelled) | 0 of 128 | 189.9 mV (93.2% of quiet, at 350 ps) | 0.988 UI | 83.3 mV |
+| switching, trained taps fl +7, fr +15 (cancelled) | 0 of 128 | 187.0 mV (91.7% of quiet, at 228 ps) | 0.992 UI | 90.9 mV |
 
-The trained taps then recovered 4.8 of the 15.5 mV of eye height that FEXT cost at tt on
-transistors (31%), and 11.0 of the 13.0 mV of margin at the data slicers' sampling instants (85%),
-the phase where they train.
+At the data slicers' sampling instants (244 / 240 ps in the fold), where the FEXT taps train, the
+trained taps recover 7.6 of the 12.1 mV of margin that FEXT costs: 37% of the loss is left, within
+DR23's half. The eye height at its best phase is not recovered: the cancelled eye is 2.9 mV lower
+than the uncancelled one (121% of the 13.9 mV loss left), because the taps' lagging response adds
+at phases away from the samples. The model at tt puts the cancelled eye at 192.6 mV (48% of the
+loss left on the eye height). The same three cases on the cells of 84a1382, before the trim, gave
+203.6 / 188.1 / 192.9 mV and 95.5 / 82.5 / 93.5 mV of margin. (`signoff/pending`, `dr23_eye_loss`.)
 
 Plots: [doc/xtalk_eye_tt.png](doc/xtalk_eye_tt.png) (the three model eyes at tt, worst skew),
 [doc/training_tt.png](doc/training_tt.png) (the victim lane's codes through training at tt, model),

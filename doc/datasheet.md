@@ -349,24 +349,27 @@ Yet the training, which serves the sampled value, recovers 52% (tt), 92% (ss_hot
 (ff_cold) of the eye height that FEXT costs at the worst skew (model, same run). At ss_hot and
 ff_cold the cancelled eye is 0.01 UI narrower than the uncancelled one.
 
-**One transistor run at tt, on older cells** (the three cases of `make xtalk_tt`, run by hand
-outside the signoff run on the cells of fa145f7: before the FEXT trim, the rx_in MIM change, the
-demux's buf_8 outputs and the clk_buf changes; not rerun on e92c844. The `lane` bench on its own
-trained codes at the worst skew 0.6875 UI, then the same codes and skew with fl = fr = 0, then the
-neighbours held at '1'; schematic, 128 bits compared each):
+**One transistor run at tt** (the three cases of `make xtalk_tt`, run by hand outside the signoff
+run on the cells of 0e3483f, the present cells with the FEXT trim. The `lane` bench on its own
+trained codes (c +13, p −1, fl +7, fr +15, ld 2, cd 6, ft 0, t 8, vr 7) at the worst skew 0.6875 UI,
+then the same codes and skew with fl = fr = 0, then the neighbours held at '1'; schematic, 128 bits
+compared each):
 
-| case | bit errors | eye height | eye width | margin about the threshold |
+| case | bit errors | eye height (best phase) | eye width | margin about the threshold |
 |---|---|---|---|---|
-| neighbours quiet | 0 of 128 | 203.6 mV | 0.992 UI | 95.5 mV |
-| switching, FEXT taps 0 (uncancelled) | 0 of 128 | 188.1 mV (92.4% of quiet) | 0.992 UI | 82.5 mV |
-| switching, trained taps fl = fr = +6 (cancelled) | 0 of 128 | 192.9 mV (94.8% of quiet) | 0.992 UI | 93.5 mV |
+| neighbours quiet | 0 of 128 | 203.8 mV | 0.992 UI | 95.4 mV |
+| switching, FEXT taps 0 (uncancelled) | 0 of 128 | 189.9 mV (93.2% of quiet) | 0.988 UI | 83.3 mV |
+| switching, trained taps fl +7, fr +15 (cancelled) | 0 of 128 | 187.0 mV (91.7% of quiet) | 0.992 UI | 90.9 mV |
 
-On those transistors at tt the trained taps recovered 4.8 of the 15.5 mV of eye height that FEXT
-cost (31%; the model then: 85%), but 11.0 of the 13.0 mV of margin at the data slicers' sampling
-instants (85%). The eye height is taken at its best phase (328, 354 and 280 ps in the fold for the
-three cases), the margin at the sampling instants (259 and 749 ps), where the FEXT taps train. The
-model's quiet eye holds the neighbours at '0', the transistor run at '1'. (`signoff/pending`,
-`dr23_eye_loss`.)
+At the data slicers' sampling instants (244 and 240 ps in the fold), where the FEXT taps train, the
+trained taps recover 7.6 of the 12.1 mV of margin that FEXT costs (37% of the loss left, within
+DR23's half). On the eye height at its best phase (308, 350 and 228 ps in the fold for the three
+cases) they recover nothing: the cancelled eye is 2.9 mV below the uncancelled one (121% of the
+13.9 mV loss left; the model at tt: 48% left). The taps' response lags the FEXT (55 ps at ft 0,
+model), so what they remove at the samples they add at other phases. Energy: 44.11 / 42.15 / 44.13
+pJ/bit (the FEXT multipliers at code 0 draw less). The model's quiet eye holds the neighbours at '0',
+the transistor run at '1'. Before the trim (cells of 84a1382) the same cases gave 203.6 / 188.1 /
+192.9 mV of eye height and 95.5 / 82.5 / 93.5 mV of margin. (`signoff/pending`, `dr23_eye_loss`.)
 
 ## Blocks (schematic; tt / ss_hot / ff_cold; block benches of the signoff run of e92c844)
 
