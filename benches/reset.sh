@@ -1,8 +1,10 @@
 #!/usr/bin/env bash
 # reset bench (signoff command bench, no corners): gwafir_ctrl's reset in Icarus.
-# Compiles benches/reset_tb.sv with every rtl/*.sv, runs it and prints its figures
+# Compiles benches/reset_tb.sv (with tests/rtl/ctrl_harness.svh, the controller's bench harness)
+# and the logic's files that rtl/files.f lists, in its order, runs it and prints its figures
 # (outputs_checked, unknown_outputs, safe_codes_wrong, zeros_lock, prbs_lock) as name = value.
-# Exits non-zero when iverilog or vvp is missing or fails, when a figure is missing or garbled,
+# Exits non-zero when iverilog or vvp is missing or fails, when files.f or a file it lists is
+# missing, when a figure is missing or garbled,
 # or when the bench's own control fails (a PRBS7 does not lock the checker: then a zero for
 # zeros_lock would prove nothing). The run folder is $SIGNOFF_DIR (else build/reset).
 # Optional: RTL_DIR (default rtl) to run the bench on another copy of the logic (its tests do).
@@ -15,11 +17,15 @@ mkdir -p "$RUN" || { echo "reset: cannot make the run folder $RUN" >&2; exit 2; 
 for tool in iverilog vvp; do
     command -v "$tool" >/dev/null 2>&1 || { echo "reset: $tool not found on PATH" >&2; exit 2; }
 done
-shopt -s nullglob
-src=("$RTL_DIR"/*.sv)
-[ ${#src[@]} -gt 0 ] || { echo "reset: no SystemVerilog in $RTL_DIR" >&2; exit 2; }
+[ -f "$RTL_DIR/files.f" ] || { echo "reset: no list of the logic's files ($RTL_DIR/files.f)" >&2; exit 2; }
+src=()
+while read -r f; do
+    [ -f "$RTL_DIR/$f" ] || { echo "reset: $RTL_DIR/files.f lists $f, which is not there" >&2; exit 2; }
+    src+=("$RTL_DIR/$f")
+done < <(grep -vE '^[[:space:]]*(#|$)' "$RTL_DIR/files.f")
+[ ${#src[@]} -gt 0 ] || { echo "reset: $RTL_DIR/files.f lists no SystemVerilog" >&2; exit 2; }
 
-if ! iverilog -g2012 -s reset_tb -o "$RUN/reset_tb.vvp" "$ROOT/benches/reset_tb.sv" "${src[@]}" \
+if ! iverilog -g2012 -s reset_tb -I "$ROOT/tests/rtl" -o "$RUN/reset_tb.vvp" "$ROOT/benches/reset_tb.sv" "${src[@]}" \
         > "$RUN/compile.log" 2>&1; then
     cat "$RUN/compile.log" >&2
     echo "reset: iverilog failed" >&2

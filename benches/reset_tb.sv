@@ -14,26 +14,9 @@ module reset_tb;
   localparam int NL = 16;
   localparam int RUN_WORDS = 400;
 
-  logic clk125 = 1'b0, clk250 = 1'b0, rst_n;
-  logic [NL*8-1:0] w = '0;
-  logic [NL*4-1:0] e = '0;
-  logic            reg_we = 1'b0;
-  logic [7:0]      reg_addr = '0;
-  logic [15:0]     reg_wdata = '0;
-  logic [15:0]     reg_rdata;
-  logic [NL*5-1:0] c, p, fl, fr, t;
-  logic [NL*4-1:0] ld, vr;
-  logic [NL-1:0]   es, unlocked;
-  logic [4:0]      cd;
-  logic [1:0]      ft;
-  logic            fext_reach, no_eye, timeout, done, fail;
-  logic [3:0]      state;
-
-  gwafir_ctrl #(.NL(NL)) dut (.*);
-
-  // clk250 4 ns; clk125 8 ns, rising with every second clk250 edge, as clk_buf divides it
-  always #2 clk250 = ~clk250;
-  always @(posedge clk250) clk125 <= ~clk125;
+  logic rst_n;                     // x until the bench asserts it
+  // the controller, its ports and clocks (tests/rtl/ctrl_harness.svh)
+  `include "ctrl_harness.svh"
 
   // every output, one vector
   wire [16+4*NL*5+NL*4+NL*5+NL+NL*4+5+2+NL+5+4-1:0] outs =

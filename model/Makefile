@@ -8,15 +8,15 @@ BIN      := $(BUILD)/model/gwafir_model
 VERILATOR ?= verilator
 SRCS     := main.cpp ctrl.cpp
 HDRS     := $(wildcard *.hpp)
-# the logic's files in the order rtl/files.f gives, if it is there, else every rtl/*.sv
-RTL_LIST := $(if $(wildcard $(RTL)/files.f),$(addprefix $(RTL)/,$(shell grep -v '^\s*#' $(RTL)/files.f)),$(wildcard $(RTL)/*.sv))
+# the logic's files in the order rtl/files.f gives (the package first, as the modules import it)
+RTL_LIST := $(if $(wildcard $(RTL)/files.f),$(addprefix $(RTL)/,$(shell grep -v '^[[:space:]]*\(#\|$$\)' $(RTL)/files.f)))
 
 all: $(BIN)
 
 # Verilator is always asked: it rebuilds only what changed (it keeps its own record of the RTL it
 # read), so an RTL file older than the binary (a checkout keeps commit times) is never missed
 $(BIN): $(SRCS) $(HDRS) $(RTL_LIST) FORCE
-	@test -n "$(RTL_LIST)" || { echo "model: no SystemVerilog in $(RTL)" >&2; exit 1; }
+	@test -n "$(RTL_LIST)" || { echo "model: no list of the logic's files ($(RTL)/files.f missing or empty)" >&2; exit 1; }
 	@mkdir -p $(OBJ)
 	$(VERILATOR) --cc --exe --build -j 2 --top-module gwafir_ctrl --Mdir $(OBJ) \
 	  -CFLAGS "-std=c++17 -O2 -I$(CURDIR)" -o gwafir_model \

@@ -5,8 +5,11 @@
 #   make test    the unit benches of tests/rtl (Icarus), "N passed, M failed"
 # The tools are the ones on PATH (Verilator 5, Icarus 12+, Yosys with read_slang).
 TOP   := gwafir_ctrl
-SRC   := gwafir_ctrl.sv lane_ctrl.sv demux8to16.sv prbs7_gen.sv prbs7_chk.sv sslms.sv \
-         cd_window.sv dsearch.sv seq.sv regs.sv reach_probe.sv
+# the logic's files in compile order (the package first): files.f, the one list every tool reads
+ifeq ($(wildcard files.f),)
+$(error rtl: files.f, the list of the logic's files, is missing)
+endif
+SRC   := $(shell grep -v '^[[:space:]]*\(#\|$$\)' files.f)
 BUILD ?= ../build/rtl
 VERILATOR ?= verilator
 IVERILOG  ?= iverilog

@@ -31,6 +31,7 @@ module gwafir_ctrl #(
   output logic            fext_reach, no_eye, timeout, done, fail,
   output logic [3:0]      state      // sequencer state (RESET, CLK_SWEEP, LEVEL, LOAD_SEARCH, FEXT, FINAL, CHECK, DONE, FAIL)
 );
+  import gwafir_pkg::pop8;
   localparam logic [3:0] LD_INIT = 4'd8;   // mid-range until the load search
 
   // ---- resets: asynchronous assert, release synchronised in each clock's domain, by one
@@ -124,16 +125,9 @@ module gwafir_ctrl #(
   // fext_reach: the bundle's count of FEXT taps that pass the reach probe (rtl/reach_probe.sv),
   // registered, against REACH_TAPS: coupling beyond reach biases the taps of every lane whose
   // skew puts the FEXT on its samples, the PRBS7 phases' pattern bias a lane pair here and there
-  // (two pipeline stages: bytes counted by an adder tree, then the bytes' counts summed)
+  // (two pipeline stages: bytes counted by an adder tree, gwafir_pkg::pop8, then the bytes'
+  // counts summed)
   localparam int NB = (2 * NL + 7) / 8;
-  function automatic logic [3:0] pop8(input logic [7:0] v);
-    logic [1:0] a0, a1, a2, a3;
-    logic [2:0] b0, b1;
-    a0 = {1'b0, v[0]} + {1'b0, v[1]};  a1 = {1'b0, v[2]} + {1'b0, v[3]};
-    a2 = {1'b0, v[4]} + {1'b0, v[5]};  a3 = {1'b0, v[6]} + {1'b0, v[7]};
-    b0 = {1'b0, a0} + {1'b0, a1};      b1 = {1'b0, a2} + {1'b0, a3};
-    return {1'b0, b0} + {1'b0, b1};
-  endfunction
   logic [8*NB-1:0] biased;
   assign biased = (8*NB)'({reach_r, reach_l});
   logic [4*NB-1:0] nbyte_q;

@@ -104,6 +104,7 @@ module sslms #(
   output logic        reach_und_l, // the last probe of that tap did not finish
   output logic        reach_und_r
 );
+  import gwafir_pkg::pop8;        // the adder tree that counts a byte's ones
   localparam int AW = 10;         // accumulator width: holds +/-(K + 8) for K <= 500
   // Three pipeline stages a word, so that no path holds more than one adder at 125 MHz:
   //   A  the word's sign products, counted (popcounts of 8-bit masks), and the enables
@@ -111,14 +112,6 @@ module sslms #(
   //   C  the codes move by their steps
   // A loop thus answers its word two words later; its time constants are hundreds of words.
 
-  function automatic logic [3:0] pop8(input logic [7:0] v);          // adder tree
-    logic [1:0] a0, a1, a2, a3;
-    logic [2:0] b0, b1;
-    a0 = {1'b0, v[0]} + {1'b0, v[1]};  a1 = {1'b0, v[2]} + {1'b0, v[3]};
-    a2 = {1'b0, v[4]} + {1'b0, v[5]};  a3 = {1'b0, v[6]} + {1'b0, v[7]};
-    b0 = {1'b0, a0} + {1'b0, a1};      b1 = {1'b0, a2} + {1'b0, a3};
-    return {1'b0, b0} + {1'b0, b1};
-  endfunction
   function automatic logic signed [4:0] diff(input logic [7:0] up, input logic [7:0] dn);
     return $signed({1'b0, pop8(up)}) - $signed({1'b0, pop8(dn)});
   endfunction

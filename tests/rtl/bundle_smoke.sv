@@ -18,24 +18,8 @@ module bundle_smoke;
   localparam int NL = 16;
   localparam int A = 150, H1 = 30, F = 60, VR_MV = 8, LD0 = 6;
 
-  logic clk125 = 1'b0, clk250 = 1'b0, rst_n = 1'b1;
-  logic [NL*8-1:0] w = '0;
-  logic [NL*4-1:0] e = '0;
-  logic            reg_we = 1'b0;
-  logic [7:0]      reg_addr = '0;
-  logic [15:0]     reg_wdata = '0;
-  logic [15:0]     reg_rdata;
-  logic [NL*5-1:0] c, p, fl, fr, t;
-  logic [NL*4-1:0] ld, vr;
-  logic [NL-1:0]   es, unlocked;
-  logic [4:0]      cd;
-  logic [1:0]      ft;
-  logic            fext_reach, no_eye, timeout, done, fail;
-  logic [3:0]      state;
-  gwafir_ctrl #(.NL(NL)) dut (.*);
-
-  always #2 clk250 = ~clk250;
-  always @(posedge clk250) clk125 <= ~clk125;
+  logic rst_n = 1'b1;
+  `include "ctrl_harness.svh"
 
   function automatic int sm(input logic [4:0] v);
     return v[4] ? -int'(v[3:0]) : int'(v[3:0]);

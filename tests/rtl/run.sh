@@ -1,7 +1,9 @@
 #!/usr/bin/env bash
 # Unit benches of the logic (rtl/), no analog model needed: runs every tests/rtl/tb_*.sv in
-# Icarus against rtl/*.sv, the bundle smoke bench (bundle_smoke.sv, too slow for Icarus) in
-# Verilator, then the checks of the logic's own measurements: the reset bench
+# Icarus against the logic's files as rtl/files.f lists them (in its order, the package first;
+# every rtl/*.sv must be listed there, and every listed file be there), the bundle smoke bench
+# (bundle_smoke.sv, too slow for Icarus) in Verilator, then the checks of the logic's own
+# measurements: the reset bench
 # (benches/reset.sh) on a copy of the logic with one reset left out must count unknown outputs,
 # and must fail when iverilog is missing or there is no logic; the synthesis latch check
 # (rtl/Makefile, synth) must fail on a latch and pass a flop.
@@ -39,10 +41,24 @@ count() {   # reads a bench's output, tallies its cases
 }
 
 shopt -s nullglob
+# the logic's files in compile order (rtl/files.f); the benches include ctrl_harness.svh from here
+[ -f "$ROOT/rtl/files.f" ] || { echo "FAIL setup: rtl/files.f not found"; echo "0 passed, 1 failed"; exit 2; }
+rtl=()
+while read -r f; do rtl+=("$ROOT/rtl/$f"); done < <(grep -vE '^[[:space:]]*(#|$)' "$ROOT/rtl/files.f")
+echo "== rtl/files.f"
+why=""
+for f in "${rtl[@]}"; do [ -f "$f" ] || why="$why listed but missing: ${f#$ROOT/};"; done
+for f in "$ROOT"/rtl/*.sv; do
+    printf '%s\n' "${rtl[@]}" | grep -qxF "$f" || why="$why not listed: ${f#$ROOT/};"
+done
+[ ${#rtl[@]} -gt 0 ] || why=" lists no file"
+if [ -z "$why" ]; then echo "ok rtl_files_listed (${#rtl[@]} files)"; pass=$((pass + 1))
+else echo "FAIL rtl_files_listed:$why"; failed=$((failed + 1)); fi
+
 for tb in "$HERE"/tb_*.sv; do
     name=$(basename "$tb" .sv)
     echo "== $name"
-    if ! iverilog -g2012 -s "$name" -o "$WORK/$name.vvp" "$tb" "$ROOT"/rtl/*.sv > "$WORK/$name.compile.log" 2>&1; then
+    if ! iverilog -g2012 -s "$name" -I "$HERE" -o "$WORK/$name.vvp" "$tb" "${rtl[@]}" > "$WORK/$name.compile.log" 2>&1; then
         echo "FAIL $name: does not compile ($(grep -m1 error "$WORK/$name.compile.log"))"
         failed=$((failed + 1)); continue
     fi
@@ -55,7 +71,7 @@ echo "== bundle_smoke (Verilator)"
 # the whole gwafir_ctrl on a crude behavioural bundle (tests/rtl/bundle_smoke.sv): four trainings
 if command -v verilator >/dev/null 2>&1; then
     if verilator --binary --timing -O2 -Wno-fatal -Wno-lint -Wno-style --top-module bundle_smoke \
-            -Mdir "$WORK/bundle" "$HERE/bundle_smoke.sv" "$ROOT"/rtl/*.sv > "$WORK/bundle.build.log" 2>&1; then
+            -I"$HERE" -Mdir "$WORK/bundle" "$HERE/bundle_smoke.sv" "${rtl[@]}" > "$WORK/bundle.build.log" 2>&1; then
         out=$(timeout 900 "$WORK/bundle/Vbundle_smoke" 2>&1); rc=$?
         printf '%s\n' "$out" > "$WORK/bundle.log"
         count "$out" bundle_smoke
@@ -74,7 +90,7 @@ if [ $rc -eq 0 ] && printf '%s\n' "$out" | grep -qx 'unknown_outputs = 0'; then
     echo "ok reset_bench_clean"; pass=$((pass + 1))
 else echo "FAIL reset_bench_clean: rc $rc, $(printf '%s' "$out" | tr '\n' ' ')"; failed=$((failed + 1)); fi
 # a copy of the logic whose es register has no reset value: es (16 bits) must count as unknown
-mkdir -p "$WORK/noreset" && cp "$ROOT"/rtl/*.sv "$WORK/noreset/"
+mkdir -p "$WORK/noreset" && cp "$ROOT"/rtl/*.sv "$ROOT/rtl/files.f" "$WORK/noreset/"
 sed -i "s/if (!rst125_n) es_q <= '0;/if (!rst125_n) es_q <= es_q;/" "$WORK/noreset/gwafir_ctrl.sv"
 if cmp -s "$ROOT/rtl/gwafir_ctrl.sv" "$WORK/noreset/gwafir_ctrl.sv"; then
     echo "FAIL reset_bench_sees_unknown: the reset of es_q was not found to remove"; failed=$((failed + 1))

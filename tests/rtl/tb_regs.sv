@@ -5,24 +5,8 @@
 `timescale 1ns/1ps
 module tb_regs;
   localparam int NL = 16;
-  logic clk125 = 1'b0, clk250 = 1'b0, rst_n = 1'b1;
-  logic [NL*8-1:0] w = '0;
-  logic [NL*4-1:0] e = '0;
-  logic            reg_we = 1'b0;
-  logic [7:0]      reg_addr = '0;
-  logic [15:0]     reg_wdata = '0;
-  logic [15:0]     reg_rdata;
-  logic [NL*5-1:0] c, p, fl, fr, t;
-  logic [NL*4-1:0] ld, vr;
-  logic [NL-1:0]   es, unlocked;
-  logic [4:0]      cd;
-  logic [1:0]      ft;
-  logic            fext_reach, no_eye, timeout, done, fail;
-  logic [3:0]      state;
-  gwafir_ctrl #(.NL(NL)) dut (.*);
-
-  always #2 clk250 = ~clk250;
-  always @(posedge clk250) clk125 <= ~clk125;
+  logic rst_n = 1'b1;
+  `include "ctrl_harness.svh"
 
   task automatic wr(input logic [7:0] a, input logic [15:0] d);
     @(negedge clk125) begin reg_we = 1'b1; reg_addr = a; reg_wdata = d; end
@@ -37,10 +21,30 @@ module tb_regs;
     if (ok) $display("ok %s", name);
     else    $display("FAIL %s: %s", name, why);
   endtask
+  // CD_MAN (0x05) written with v while cd (of_ft = 0) or ft (of_ft = 1) is watched for n words:
+  // the count of words it moved on and its largest move in one word
+  task automatic walk(input logic [15:0] v, input bit of_ft, input int n,
+                      output int steps, output int maxstep);
+    int prev, now, d;
+    steps = 0; maxstep = 0;
+    prev = of_ft ? int'(ft) : int'(cd);
+    fork
+      begin wr(8'h05, v); end
+      repeat (n) begin
+        @(posedge clk125); #0.1;
+        now = of_ft ? int'(ft) : int'(cd);
+        if (now != prev) begin
+          steps++;
+          d = (now > prev) ? now - prev : prev - now;
+          if (d > maxstep) maxstep = d;
+        end
+        prev = now;
+      end
+    join
+  endtask
 
   logic [15:0] v0, v1, v2;
   int maxstep, steps;
-  logic [4:0] cdp;
   initial begin
     #1 rst_n = 1'b0;
     #20 rst_n = 1'b1;
@@ -89,37 +93,11 @@ module tb_regs;
           $sformatf("lane 0 fl %0d fr %0d, lane 15 fl %0d fr %0d", fl[4:0], fr[4:0], fl[79:75], fr[79:75]));
 
     // cd in manual mode: walked one code a word
-    maxstep = 0; steps = 0; cdp = cd;
-    fork
-      begin wr(8'h05, 16'h021c); end       // cd 28, ft 2 (where it is)
-      repeat (30) begin
-        @(posedge clk125); #0.1;
-        if (cd != cdp) begin
-          steps++;
-          if ((cd > cdp ? cd - cdp : cdp - cd) > maxstep) maxstep = (cd > cdp ? cd - cdp : cdp - cd);
-        end
-        cdp = cd;
-      end
-    join
+    walk(16'h021c, 1'b0, 30, steps, maxstep);   // cd 28, ft 2 (where it is)
     check("manual_cd_walks", cd == 5'd28 && maxstep == 1 && steps == 12 && ft == 2'd2,
           $sformatf("cd %0d, %0d steps, largest %0d, ft %0d", cd, steps, maxstep, ft));
     // ft in manual mode: 2 -> 0 one code a word; STATUS [10:9] reads it back, CD_MAN the write
-    maxstep = 0; steps = 0;
-    begin
-      logic [1:0] ftp;
-      ftp = ft;
-      fork
-        begin wr(8'h05, 16'h001c); end     // cd 28, ft 0
-        repeat (10) begin
-          @(posedge clk125); #0.1;
-          if (ft != ftp) begin
-            steps++;
-            if ((ft > ftp ? ft - ftp : ftp - ft) > maxstep) maxstep = (ft > ftp ? ft - ftp : ftp - ft);
-          end
-          ftp = ft;
-        end
-      join
-    end
+    walk(16'h001c, 1'b1, 10, steps, maxstep);   // cd 28, ft 0
     rd(8'h02, v0); rd(8'h05, v1);
     check("manual_ft_walks", ft == 2'd0 && maxstep == 1 && steps == 2 && v0[10:9] == 2'd0 && v1 == 16'h001c,
           $sformatf("ft %0d, %0d steps, largest %0d, STATUS[10:9] %0d, CD_MAN %h", ft, steps, maxstep, v0[10:9], v1));
