@@ -84,7 +84,11 @@ module reach_probe #(
 );
   localparam int CW = $clog2(N_UPD + 16) + 1;
   localparam int QW = CW + $clog2(BIAS_DEN) + 1;
-  typedef enum logic [2:0] {P_IDLE, P_BLANK_A, P_A, P_BLANK_B, P_B, P_CMP, P_END} p_t;
+  // The two windows are one counting unit run twice: P_BLANK skips BLANK words, then P_COUNT
+  // counts until N_UPD updates; in_q tells which window it is (0: A, the tap at its rail; 1: B,
+  // the tap held at 0). At A's end its counts move to n1_q, o1_q and the tap goes to 0; at B's
+  // end the tap goes back to its rail and the counts are compared.
+  typedef enum logic [2:0] {P_IDLE, P_BLANK, P_COUNT, P_CMP, P_END} p_t;
   p_t            st_q;
   logic          probe_q, in_q, flag_q, und_q;
   logic          neg_q;                 // the rail the probe started at is -15
@@ -112,7 +116,7 @@ module reach_probe #(
         // the probe starts: only a tap at its rail is tested
         flag_q <= 1'b0; und_q <= 1'b0; n_q <= '0; o_q <= '0; bl_q <= '0; in_q <= 1'b0;
         neg_q  <= code[4];
-        if (use_a && code[3:0] == 4'd15) st_q <= P_BLANK_A;
+        if (use_a && code[3:0] == 4'd15) st_q <= P_BLANK;
         else                             st_q <= P_IDLE;
       end else if (st_q != P_IDLE && st_q != P_END && st_q != P_CMP && (!probe || !use_a)) begin
         // cut short: nothing raised; the tap goes back to its rail (a tap whose aggressor
@@ -123,27 +127,21 @@ module reach_probe #(
         st_q <= P_IDLE;
       end else begin
         case (st_q)
-          P_BLANK_A: begin
+          P_BLANK: begin
             bl_q <= bl_q + 4'd1;
-            if (bl_q == 4'(BLANK - 1)) st_q <= P_A;
+            if (bl_q == 4'(BLANK - 1)) st_q <= P_COUNT;
           end
-          P_A: begin
+          P_COUNT: begin
             n_q <= n_next; o_q <= o_next;
             if (n_next >= CW'(N_UPD)) begin
-              n1_q <= n_next; o1_q <= o_next; n_q <= '0; o_q <= '0; bl_q <= '0;
-              set_in <= 1'b1; in_q <= 1'b1;
-              st_q <= P_BLANK_B;
-            end
-          end
-          P_BLANK_B: begin
-            bl_q <= bl_q + 4'd1;
-            if (bl_q == 4'(BLANK - 1)) st_q <= P_B;
-          end
-          P_B: begin
-            n_q <= n_next; o_q <= o_next;
-            if (n_next >= CW'(N_UPD)) begin
-              set_out <= 1'b1; in_q <= 1'b0;
-              st_q <= P_CMP;
+              if (!in_q) begin            // window A full: keep it, the tap to 0, window B
+                n1_q <= n_next; o1_q <= o_next; n_q <= '0; o_q <= '0; bl_q <= '0;
+                set_in <= 1'b1; in_q <= 1'b1;
+                st_q <= P_BLANK;
+              end else begin              // window B full: the tap back to its rail, compare
+                set_out <= 1'b1; in_q <= 1'b0;
+                st_q <= P_CMP;
+              end
             end
           end
           P_CMP: begin
