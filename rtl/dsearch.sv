@@ -110,6 +110,52 @@ module dsearch #(
   output logic            ft_adapt,     // the loops adapt (FEXT trim search)
   output logic signed [2:0] t_off       // threshold moved for the tail counts
 );
+  // ---------------------------------------------------------------- tail windows
+  // The load search and the FEXT trim search count the '1' samples in the same four tail windows
+  // (never both at once), each search with its own counter, window index and counting flag:
+  // window k = 0..3 moves the threshold by tail_off(k) ladder codes; a window lasts tail_last + 1
+  // words (its length scaled by 2^-tscale, at least 2 x LD_BLANK), and counts from its
+  // LD_BLANK-th word (the tap and threshold pipeline settles first).
+  function automatic logic signed [2:0] tail_off(input logic [1:0] k);
+    case (k)
+      2'd0:    return -3'sd1;
+      2'd1:    return  3'sd1;
+      2'd2:    return -3'sd2;
+      default: return  3'sd2;
+    endcase
+  endfunction
+  // an adapting window's last word, and a tail window's, for windows of len words at tscale
+  function automatic logic [12:0] adapt_last(input logic [12:0] len, input logic [2:0] ts);
+    return (len >> ts) - 13'd1;
+  endfunction
+  function automatic logic [12:0] tail_last(input logic [12:0] len, input logic [2:0] ts);
+    logic [12:0] n;
+    n = len >> ts;
+    return ((n < 13'(2 * LD_BLANK)) ? 13'(2 * LD_BLANK) : n) - 13'd1;
+  endfunction
+  // one word of the tail windows: from this word's count wc in window wk (of four) and counting
+  // flag won, the next word's (cnt, win, on; on from the LD_BLANK-th word), and fin at the fourth
+  // window's last word
+  typedef struct packed {
+    logic [12:0] cnt;
+    logic [1:0]  win;
+    logic        on;
+    logic        fin;
+  } tw_t;
+  function automatic tw_t tail_step(input logic [12:0] wc, input logic [1:0] wk, input logic won,
+                                    input logic [12:0] last);
+    tw_t r;
+    r.cnt = wc + 13'd1; r.win = wk; r.on = won; r.fin = 1'b0;
+    if (wc == 13'(LD_BLANK - 1)) r.on = 1'b1;
+    if (wc >= last) begin
+      r.cnt = '0;
+      r.on  = 1'b0;
+      if (wk != 2'd3) r.win = wk + 2'd1;
+      else            r.fin = 1'b1;
+    end
+    return r;
+  endfunction
+
   // ---------------------------------------------------------------- cd walker
   logic [4:0] cd_q, tgt_q;
   always_ff @(posedge clk or negedge rst_n)
@@ -229,15 +275,14 @@ module dsearch #(
   logic        cnt_on_q;      // past the blank words of a count window
 
   // the windows' last word, from tscale, in registers (no shift in the counting paths)
-  logic [12:0] adapt_end_q, sub_end_q, sub_s;
-  assign sub_s = 13'(LD_SUB) >> tscale;
+  logic [12:0] adapt_end_q, sub_end_q;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       adapt_end_q <= 13'(LD_ADAPT - 1);
       sub_end_q   <= 13'(LD_SUB - 1);
     end else begin
-      adapt_end_q <= (13'(LD_ADAPT) >> tscale) - 13'd1;
-      sub_end_q   <= ((sub_s < 13'(2 * LD_BLANK)) ? 13'(2 * LD_BLANK) : sub_s) - 13'd1;
+      adapt_end_q <= adapt_last(13'(LD_ADAPT), tscale);
+      sub_end_q   <= tail_last(13'(LD_SUB), tscale);
     end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -267,18 +312,15 @@ module dsearch #(
             end else lc_q <= lc_q + 13'd1;
           end
           LD_COUNTING: begin
+            tw_t tw;
             for (int i = 0; i < NL; i++) begin
               logic [16:0] sum;
               sum = {1'b0, ms_q[i]} + (cnt_on_q ? {13'd0, miss[4*i +: 4]} : 17'd0);
               ms_q[i] <= sum[16] ? 16'hffff : sum[15:0];
             end
-            if (lc_q == 13'(LD_BLANK - 1)) cnt_on_q <= 1'b1;
-            if (lc_q >= sub_end_q) begin
-              lc_q <= '0;
-              cnt_on_q <= 1'b0;
-              if (sub_q != 2'd3) sub_q <= sub_q + 2'd1;
-              else ls_q <= LD_COMMIT;
-            end else lc_q <= lc_q + 13'd1;
+            tw = tail_step(lc_q, sub_q, cnt_on_q, sub_end_q);
+            lc_q <= tw.cnt; sub_q <= tw.win; cnt_on_q <= tw.on;
+            if (tw.fin) ls_q <= LD_COMMIT;
           end
           LD_COMMIT: begin
             // this code's counts are final: each lane keeps the widest run at its least count
@@ -362,15 +404,14 @@ module dsearch #(
       end
     end
 
-  logic [12:0] fadapt_end_q, fsub_end_q, fsub_s;
-  assign fsub_s = 13'(FT_SUB) >> tscale;
+  logic [12:0] fadapt_end_q, fsub_end_q;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       fadapt_end_q <= 13'(FT_ADAPT - 1);
       fsub_end_q   <= 13'(FT_SUB - 1);
     end else begin
-      fadapt_end_q <= (13'(FT_ADAPT) >> tscale) - 13'd1;
-      fsub_end_q   <= ((fsub_s < 13'(2 * LD_BLANK)) ? 13'(2 * LD_BLANK) : fsub_s) - 13'd1;
+      fadapt_end_q <= adapt_last(13'(FT_ADAPT), tscale);
+      fsub_end_q   <= tail_last(13'(FT_SUB), tscale);
     end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -396,14 +437,11 @@ module dsearch #(
             end else fc_q <= fc_q + 13'd1;
           end
           FS_COUNTING: begin
+            tw_t tw;
             fsum_q <= fsum_q + {12'd0, fword_q};
-            if (fc_q == 13'(LD_BLANK - 1)) fcnt_on_q <= 1'b1;
-            if (fc_q >= fsub_end_q) begin
-              fc_q <= '0;
-              fcnt_on_q <= 1'b0;
-              if (fsub_q != 2'd3) fsub_q <= fsub_q + 2'd1;
-              else fs_q <= FS_DRAIN;
-            end else fc_q <= fc_q + 13'd1;
+            tw = tail_step(fc_q, fsub_q, fcnt_on_q, fsub_end_q);
+            fc_q <= tw.cnt; fsub_q <= tw.win; fcnt_on_q <= tw.on;
+            if (tw.fin) fs_q <= FS_DRAIN;
           end
           FS_DRAIN: begin                   // the last words' counts leave the two stages
             fsum_q <= fsum_q + {12'd0, fword_q};
@@ -434,19 +472,7 @@ module dsearch #(
   // tail windows: the threshold 1 code below, 1 above, 2 below, 2 above the '1's' level (load
   // search, FEXT trim search; never both at once)
   always_comb
-    if (ls_q == LD_COUNTING)
-      case (sub_q)
-        2'd0:    t_off = -3'sd1;
-        2'd1:    t_off =  3'sd1;
-        2'd2:    t_off = -3'sd2;
-        default: t_off =  3'sd2;
-      endcase
-    else if (fs_q == FS_COUNTING)
-      case (fsub_q)
-        2'd0:    t_off = -3'sd1;
-        2'd1:    t_off =  3'sd1;
-        2'd2:    t_off = -3'sd2;
-        default: t_off =  3'sd2;
-      endcase
-    else t_off = 3'sd0;
+    if (ls_q == LD_COUNTING)      t_off = tail_off(sub_q);
+    else if (fs_q == FS_COUNTING) t_off = tail_off(fsub_q);
+    else                          t_off = 3'sd0;
 endmodule
