@@ -5,44 +5,14 @@
 # is written by this script (gen_params below): ideal ramps and Gaussian bumps, not a corner.
 # Prints one ok/FAIL line a case and "N passed, M failed"; exit non-zero if any failed.
 # MODEL=path overrides build/model/gwafir_model.
-set -u
-HERE=$(cd "$(dirname "$0")" && pwd)
-ROOT=$(cd "$HERE/../.." && pwd)
+# The case helpers (ok, fail, run, check, refused) and ROOT and TMP come from tests/tools/lib.sh.
+. "$(dirname "$0")/../tools/lib.sh"
 M=${MODEL:-$ROOT/build/model/gwafir_model}
-TMP=$(mktemp -d)
-trap 'rm -rf "$TMP"' EXIT
-pass=0
-failed=0
-ok()   { echo "ok $1"; pass=$((pass + 1)); }
-fail() { echo "FAIL $1: $2"; failed=$((failed + 1)); }
 if [ ! -x "$M" ]; then
     echo "FAIL setup: $M is not built (make -C model)"
     echo "0 passed, 1 failed"
     exit 1
 fi
-run() { OUT=$("$@" 2>"$TMP/stderr"); RC=$?; ERR=$(cat "$TMP/stderr"); }
-# check CASE NAME WANT TOL ...: exit 0 and each "NAME = v" within TOL of WANT
-check() {
-    local c=$1; shift
-    if [ "$RC" -ne 0 ]; then fail "$c" "exit $RC: $ERR"; return; fi
-    while [ $# -ge 3 ]; do
-        local got
-        got=$(printf '%s\n' "$OUT" | awk -v n="$1" '$1 == n && $2 == "=" && NF == 3 { print $3 }')
-        if ! printf '%s' "$got" | grep -Eq '^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$'; then
-            fail "$c" "no single '$1 = number' line in: $OUT"; return
-        fi
-        if ! awk -v g="$got" -v w="$2" -v t="$3" 'BEGIN { d = g - w; if (d < 0) d = -d; exit !(d <= t) }'; then
-            fail "$c" "$1 = $got, want $2 +/- $3"; return
-        fi
-        shift 3
-    done
-    ok "$c"
-}
-# refused CASE: exit 1, a message on stderr, no figure on stdout
-refused() {
-    if [ "$RC" -eq 1 ] && [ -n "$ERR" ] && ! printf '%s\n' "$OUT" | grep -q ' = '; then ok "$1"
-    else fail "$1" "want exit 1, a message and no figure; got exit $RC, stdout '$OUT'"; fi
-}
 
 # gen_params FILE [VAR=VALUE ...]: a parameter file, 5 ps grid, 4 UI of response (400 points).
 #   s_c: A (mV) rising linearly over 100 ps from TD, plus POST more from TD + 500 (a post-cursor)

@@ -1,6 +1,7 @@
-# Shared helpers of the tests of tools/: sourced by tests/tools/test_*.sh. Sets HERE, ROOT, BIN
-# (TOOLS_BIN or build/tools) and TMP (removed on exit), and gives the case helpers:
-#   ok CASE / fail CASE WHY      print a case's line
+# Shared helpers of the tests of tools/ and of the model: sourced by tests/tools/test_*.sh and
+# tests/model/run.sh. Sets HERE (tests/tools), ROOT, BIN (TOOLS_BIN or build/tools) and TMP
+# (removed on exit), and gives the case helpers:
+#   ok CASE / fail CASE WHY      print a case's line, counted in pass / failed
 #   run CMD...                   stdout in OUT, stderr in ERR, exit status in RC
 #   check CASE [NAME WANT TOL]   exit 0 and each "NAME = v" within TOL of WANT
 #   refused CASE                 exit 1 with a message on stderr and no figure on stdout
@@ -11,8 +12,10 @@ ROOT=$(cd "$HERE/../.." && pwd)
 BIN=${TOOLS_BIN:-$ROOT/build/tools}
 TMP=$(mktemp -d)
 trap 'rm -rf "$TMP"' EXIT
-ok()   { echo "ok $1"; }
-fail() { echo "FAIL $1: $2"; }
+pass=0
+failed=0
+ok()   { echo "ok $1"; pass=$((pass + 1)); }
+fail() { echo "FAIL $1: $2"; failed=$((failed + 1)); }
 # run CMD...: stdout in OUT, stderr in ERR, exit status in RC
 run() { OUT=$("$@" 2>"$TMP/stderr"); RC=$?; ERR=$(cat "$TMP/stderr"); }
 # check CASE [NAME WANT TOL]...: exit 0 and every "NAME = v" line within TOL of WANT
