@@ -16,7 +16,6 @@
 #include "wave.hpp"
 
 #include <cstdio>
-#include <limits>
 
 static const char* kUsage =
     "usage: eye --wave FILE (--diff COL | --p COL --n COL) --ui T --t0 T --t1 T\n"
@@ -35,11 +34,7 @@ int main(int argc, char** argv) {
             std::fputs(kUsage, stdout);
             return 0;
         }
-        const bool diff = a.has("diff");
-        if (diff && (a.has("p") || a.has("n")))
-            throw wave::Error("give either --diff or --p and --n, not both");
-        if (!diff && !(a.has("p") && a.has("n")))
-            throw wave::Error("give --diff COL, or both --p COL and --n COL");
+        const bool diff = wave::diff_option(a);
         double ui = a.num("ui"), t0 = a.num("t0"), t1 = a.num("t1"), step = a.num("step");
         long phase = a.integer("phase", 0);
         if (phase < 0) throw wave::Error("--phase must be >= 0");
@@ -54,9 +49,8 @@ int main(int argc, char** argv) {
             throw wave::Error("window holds " + std::to_string(K) +
                               " bits; at least 127 are needed to find the lag");
 
-        wave::Table tb = wave::read_table(a.str("wave"));
-        size_t cp = tb.column(diff ? a.str("diff") : a.str("p"));
-        size_t cn = diff ? 0 : tb.column(a.str("n"));
+        const wave::Table tb = wave::read_table(a.str("wave"));
+        const wave::Signal sig(tb, a, diff);
         tb.need_time(t0, "window start --t0");
         tb.need_time(t1, "window end --t1");
 
@@ -65,21 +59,16 @@ int main(int argc, char** argv) {
         for (long k = 0; k < K; ++k)
             for (long i = 0; i < n; ++i) {
                 double t = t0 + k * ui + i * step;
-                y[k * n + i] = tb.at(cp, t) - (diff ? 0.0 : tb.at(cn, t));
+                y[k * n + i] = sig.at(t);
             }
 
-        // h[L * n + i]
+        // h[L * n + i]: the eye fold's height (wave.hpp) of phase i at lag L
         std::vector<double> h(static_cast<size_t>(127 * n));
-        const double inf = std::numeric_limits<double>::infinity();
         for (long L = 0; L < 127; ++L)
             for (long i = 0; i < n; ++i) {
-                double lo1 = inf, hi0 = -inf;
-                for (long k = 0; k < K; ++k) {
-                    double v = y[k * n + i];
-                    if (wave::prbs7_bit(phase + L + k)) lo1 = std::min(lo1, v);
-                    else hi0 = std::max(hi0, v);
-                }
-                h[L * n + i] = lo1 - hi0;
+                wave::Fold f;
+                for (long k = 0; k < K; ++k) f.add(wave::prbs7_bit(phase + L + k), y[k * n + i]);
+                h[L * n + i] = f.height();
             }
 
         long bL = 0, bi = 0;

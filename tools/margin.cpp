@@ -23,7 +23,6 @@
 #include "wave.hpp"
 
 #include <cstdio>
-#include <limits>
 
 static const char* kUsage =
     "usage: margin --wave FILE (--diff COL | --p COL --n COL) --ck COL --ckb COL\n"
@@ -86,11 +85,7 @@ int main(int argc, char** argv) {
             std::fputs(kUsage, stdout);
             return 0;
         }
-        const bool diff = a.has("diff");
-        if (diff && (a.has("p") || a.has("n")))
-            throw wave::Error("give either --diff or --p and --n, not both");
-        if (!diff && !(a.has("p") && a.has("n")))
-            throw wave::Error("give --diff COL, or both --p COL and --n COL");
+        const bool diff = wave::diff_option(a);
         const double ui = a.num("ui"), t0 = a.num("t0"), t1 = a.num("t1");
         const double th = a.num("clock-threshold"), ap = a.num("aperture");
         const long phase = a.integer("phase", 0);
@@ -99,9 +94,8 @@ int main(int argc, char** argv) {
         if (!(t1 > t0)) throw wave::Error("--t1 must be after --t0");
         if (!(std::fabs(ap) < ui)) throw wave::Error("--aperture must lie within one UI");
 
-        wave::Table tb = wave::read_table(a.str("wave"));
-        const size_t cp = tb.column(diff ? a.str("diff") : a.str("p"));
-        const size_t cn = diff ? 0 : tb.column(a.str("n"));
+        const wave::Table tb = wave::read_table(a.str("wave"));
+        const wave::Signal sig(tb, a, diff);
         const size_t cck = tb.column(a.str("ck")), cckb = tb.column(a.str("ckb"));
         if (cck == cckb) throw wave::Error("--ck and --ckb name the same column");
         tb.need_time(t0, "window start --t0");
@@ -131,23 +125,18 @@ int main(int argc, char** argv) {
         }
         std::vector<double> y(static_cast<size_t>(K));
         for (long k = 0; k < K; ++k)
-            y[k] = tb.at(cp, s[k].t) - (diff ? 0.0 : tb.at(cn, s[k].t));
+            y[k] = sig.at(s[k].t);
 
-        constexpr double inf = std::numeric_limits<double>::infinity();
+        // the eye fold (wave.hpp) at one lag: every sample, and the ck and the ckb samples alone
         struct M {
-            double one = inf, zero = inf, even = inf, odd = inf;
-            double m() const { return std::min(one, zero); }
+            wave::Fold both, even, odd;
         };
         auto at_lag = [&](long L) {
             M r;
             for (long k = 0; k < K; ++k) {
-                // distance on the right side of 0: +y for a '1', -y for a '0'
-                const bool one = wave::prbs7_bit(phase + L + k) != 0;
-                const double d = one ? y[k] : -y[k];
-                if (one) r.one = std::min(r.one, d);
-                else r.zero = std::min(r.zero, d);
-                if (s[k].odd) r.odd = std::min(r.odd, d);
-                else r.even = std::min(r.even, d);
+                const int bit = wave::prbs7_bit(phase + L + k);
+                r.both.add(bit, y[k]);
+                (s[k].odd ? r.odd : r.even).add(bit, y[k]);
             }
             return r;
         };
@@ -155,16 +144,16 @@ int main(int argc, char** argv) {
         M best = at_lag(0);
         for (long L = 1; L < 127; ++L) {
             M r = at_lag(L);
-            if (r.m() > best.m()) {
+            if (r.both.margin() > best.both.margin()) {
                 best = r;
                 bL = L;
             }
         }
-        std::printf("eye_margin_mv = %.3f\n", best.m() * 1e3);
-        std::printf("margin_one_mv = %.3f\n", best.one * 1e3);
-        std::printf("margin_zero_mv = %.3f\n", best.zero * 1e3);
-        std::printf("margin_even_mv = %.3f\n", best.even * 1e3);
-        std::printf("margin_odd_mv = %.3f\n", best.odd * 1e3);
+        std::printf("eye_margin_mv = %.3f\n", best.both.margin() * 1e3);
+        std::printf("margin_one_mv = %.3f\n", best.both.one * 1e3);
+        std::printf("margin_zero_mv = %.3f\n", best.both.zero * 1e3);
+        std::printf("margin_even_mv = %.3f\n", best.even.all * 1e3);
+        std::printf("margin_odd_mv = %.3f\n", best.odd.all * 1e3);
         std::printf("margin_samples = %ld\n", K);
         std::printf("margin_lag_bits = %ld\n", bL);
         std::printf("sample_phase_even_ps = %.2f\n", phase_of(s, 0, t0, ui) * 1e12);

@@ -8,6 +8,8 @@
 // - Numbers on command lines, with SPICE scale suffixes (f p n u m k meg g t).
 // - PRBS7, the one definition shared by prbs_pwl, prbs_compare and eye (see prbs7_bit).
 // - A small option parser.
+// - The summing node's signal (--diff, or --p and --n) and the eye fold at one lag, shared by
+//   eye and margin.
 // Every problem throws wave::Error; run_main prints it on stderr and exits 1, so a program
 // prints its figures (all at the end) only when everything was read and measured.
 #pragma once
@@ -19,6 +21,7 @@
 #include <cstdlib>
 #include <fstream>
 #include <functional>
+#include <limits>
 #include <map>
 #include <set>
 #include <sstream>
@@ -304,6 +307,50 @@ struct Args {
     double num(const std::string& n, double def) const { return has(n) ? num(n) : def; }
     long integer(const std::string& n) const { return parse_int(str(n), "--" + n); }
     long integer(const std::string& n, long def) const { return has(n) ? integer(n) : def; }
+};
+
+// The summing node's signal y(t) as eye and margin take it: one differential column
+// (--diff COL), or y = p - n of two columns (--p COL --n COL), linear between rows.
+// diff_option checks that exactly one of the two ways is given, and says which.
+inline bool diff_option(const Args& a) {
+    const bool diff = a.has("diff");
+    if (diff && (a.has("p") || a.has("n")))
+        throw Error("give either --diff or --p and --n, not both");
+    if (!diff && !(a.has("p") && a.has("n")))
+        throw Error("give --diff COL, or both --p COL and --n COL");
+    return diff;
+}
+
+struct Signal {
+    const Table& tb;
+    bool diff;
+    size_t cp, cn;  // the columns (cn unused with --diff)
+
+    Signal(const Table& table, const Args& a, bool is_diff)
+        : tb(table), diff(is_diff), cp(tb.column(diff ? a.str("diff") : a.str("p"))),
+          cn(diff ? 0 : tb.column(a.str("n"))) {}
+    double at(double t) const { return tb.at(cp, t) - (diff ? 0.0 : tb.at(cn, t)); }
+};
+
+// The eye fold at one lag: each sample y is labelled with the bit sent (for the k-th compared
+// sample, prbs7_bit(P + L + k)), and its distance on the right side of 0 V is d = +y for a '1',
+// -y for a '0'. Kept: one = min d over the '1's (the lowest '1'), zero = min d over the '0's
+// (minus the highest '0'), all = min d over every sample. The eye height is one + zero (the
+// lowest '1' minus the highest '0'); the margin about a threshold of 0 V is min(one, zero).
+// A class with no sample stays at +infinity.
+struct Fold {
+    double one = std::numeric_limits<double>::infinity();
+    double zero = std::numeric_limits<double>::infinity();
+    double all = std::numeric_limits<double>::infinity();
+
+    void add(int bit, double y) {
+        const double d = bit ? y : -y;
+        if (bit) one = std::min(one, d);
+        else zero = std::min(zero, d);
+        all = std::min(all, d);
+    }
+    double height() const { return one + zero; }
+    double margin() const { return std::min(one, zero); }
 };
 
 // Runs body; a wave::Error or any other exception becomes "NAME: error: ..." and exit 1.
