@@ -114,8 +114,8 @@ module dsearch #(
   // The load search and the FEXT trim search count the '1' samples in the same four tail windows
   // (never both at once), each search with its own counter, window index and counting flag:
   // window k = 0..3 moves the threshold by tail_off(k) ladder codes; a window lasts tail_last + 1
-  // words (its length scaled by 2^-tscale, at least 2 x LD_BLANK), and counts from its
-  // LD_BLANK-th word (the tap and threshold pipeline settles first).
+  // words (its length scaled by 2^-tscale, at least 2 x LD_BLANK) and skips its first LD_BLANK
+  // words.
   function automatic logic signed [2:0] tail_off(input logic [1:0] k);
     case (k)
       2'd0:    return -3'sd1;
@@ -134,8 +134,8 @@ module dsearch #(
     return ((n < 13'(2 * LD_BLANK)) ? 13'(2 * LD_BLANK) : n) - 13'd1;
   endfunction
   // one word of the tail windows: from this word's count wc in window wk (of four) and counting
-  // flag won, the next word's (cnt, win, on; on from the LD_BLANK-th word), and fin at the fourth
-  // window's last word
+  // flag won, the next word's (cnt, win, on; on once the first LD_BLANK words are past), and fin
+  // at the fourth window's last word
   typedef struct packed {
     logic [12:0] cnt;
     logic [1:0]  win;
