@@ -21,6 +21,8 @@ clk_buf bench: ck/ckb duty and skew, current, input capacitance, dividers after 
 * order) go through the same lines; unless all give their answers (duty 0.05%, skew 0.2 ps, pulse
 * 1 ps), or when a ck/ckb crossing is missing, the deck prints clk_buf_measurement_failed = 1 and
 * not ck_duty_err_pct, ck_skew_ps or min_pulse_ps (their rows then fail as not measured).
+* The current and divider lines are checked likewise on an ideal counter built after the transient
+* (see there); a wrong answer prints clk_buf_measurement_failed = 1 and not clkbuf_ma or div_ok.
 * the kit's standard cells (sky130_fd_sc_hd) are supplied by signoff, which reads the cells instanced here
 .include ../cells/clk_buf.spice
 .include ../cells/slicer.spice
@@ -177,82 +179,163 @@ let ck_skew_check_ps = skew2
 let dutyd = duty0
 let skewd = skew0
 print cr01 bf01 cf01 br01
+* --- current and dividers, with their measurement check: after the transient, vectors built with
+* let on its time axis (no source in the circuit, so the bench's time steps are untouched) go
+* through the same lines first:
+*   set 1: a supply current of -1e5 A/s * t (mean 1.05 mA over 6.5..14.5 ns); an ideal 1 GHz
+*     clock (rising 50% at 0.3 + k ns, 40 ps ramps) and a 3-bit counter of its edges from
+*     k = 4, low before: bit 0 as ck500 230 ps after the edge, bit 1 as ck250 260 ps, bit 2 as
+*     ck125 290 ps. Answers: 1.05 mA, reset levels 0, periods 2, 4, 8 ns, delays 230, 260,
+*     290 ps (0.5 ps), div_ok = 1;
+*   set 2: the same with ck500 and ck250 exchanged: div_ok must be 0.
+* A wrong answer prints clk_buf_measurement_failed = 1 and not clkbuf_ma, div_ok or the delays.
+let ku = time - 1e-9*floor(time/1e-9)
+let xa = (ku - 0.28e-9)/40e-12
+let xb = (ku - 0.78e-9)/40e-12
+let kck = vsup*((abs(xa) - abs(xa - 1) + 1)/2 - (abs(xb) - abs(xb - 1) + 1)/2)
+foreach b 0 1 2
+  if $b eq 0
+    set kn = kd500
+    let kdl = 230e-12
+  end
+  if $b eq 1
+    set kn = kd250
+    let kdl = 260e-12
+  end
+  if $b eq 2
+    set kn = kd125
+    let kdl = 290e-12
+  end
+* x: the counter's ramps start at whole x (edge k = 4 at x = 0), their 50% 20 ps later; n the count
+* after the ramp, np before it, neither below 0
+  let x = (time - 4.3e-9 - kdl + 20e-12)/1e-9
+  let np = floor(x)
+  let n = np + 1
+  let n = (n + abs(n))/2
+  let np = (np + abs(np))/2
+  let bn = floor(n/2^$b) - 2*floor(n/2^($b+1))
+  let bp = floor(np/2^$b) - 2*floor(np/2^($b+1))
+  let xr = 25*(x - floor(x))
+  let $kn = vsup*(bp + (bn - bp)*(abs(xr) - abs(xr - 1) + 1)/2)
+end
+let kid = -1e5*time
+let dbad = 0
+* sets: 1 known, 2 known with ck500 and ck250 exchanged, 0 the bench; the same lines for each
+foreach set 1 2 0
+  if $set eq 1
+    set pf = k
+    set sid = kid
+    set sck = kck
+    set s5 = kd500
+    set s25 = kd250
+    set s125 = kd125
+  end
+  if $set eq 2
+    set pf = x
+    set sid = kid
+    set sck = kck
+    set s5 = kd250
+    set s25 = kd500
+    set s125 = kd125
+  end
+  if $set eq 0
+    set pf = ""
+    set sid = "i(Vdd)"
+    set sck = "v(ck)"
+    set s5 = "v(ck500)"
+    set s25 = "v(ck250)"
+    set s125 = "v(ck125)"
+  end
 * --- current (8 ns = one ck125 period, before the first step)
-meas tran ivdd avg i(Vdd) from=6.5n to=14.5n
-let clkbuf_ma = -ivdd * 1e3
-print clkbuf_ma
+  meas tran {$pf}ivdd avg $sid from=6.5n to=14.5n
+  let clkbuf_ma = -{$pf}ivdd * 1e3
 * --- dividers: held low in reset, then periods of 2, 4, 8 ns, and delay from the ck edge
-let r5 = vsup
-let r25 = vsup
-let r125 = vsup
-meas tran rst500 max v(ck500) from=1n to=3.3n
-meas tran rst250 max v(ck250) from=1n to=3.3n
-meas tran rst125 max v(ck125) from=1n to=3.3n
-let r5 = rst500
-let r25 = rst250
-let r125 = rst125
-meas tran per500 trig v(ck500) val=$&vh rise=1 td=4n targ v(ck500) val=$&vh rise=2 td=4n
-meas tran per250 trig v(ck250) val=$&vh rise=1 td=4n targ v(ck250) val=$&vh rise=2 td=4n
-meas tran per125 trig v(ck125) val=$&vh rise=1 td=4n targ v(ck125) val=$&vh rise=2 td=4n
+  let r5 = vsup
+  let r25 = vsup
+  let r125 = vsup
+  meas tran {$pf}rst500 max $s5 from=1n to=3.3n
+  meas tran {$pf}rst250 max $s25 from=1n to=3.3n
+  meas tran {$pf}rst125 max $s125 from=1n to=3.3n
+  let r5 = {$pf}rst500
+  let r25 = {$pf}rst250
+  let r125 = {$pf}rst125
+  meas tran {$pf}per500 trig $s5 val=$&vh rise=1 td=4n targ $s5 val=$&vh rise=2 td=4n
+  meas tran {$pf}per250 trig $s25 val=$&vh rise=1 td=4n targ $s25 val=$&vh rise=2 td=4n
+  meas tran {$pf}per125 trig $s125 val=$&vh rise=1 td=4n targ $s125 val=$&vh rise=2 td=4n
 * a synchronous counter: ck125 rises on the ck edge on which ck250 and ck500 fall; each delay is
 * from that ck rising edge (the last ck rise at least 0.2 ns before ck125's rise)
-meas tran t125 when v(ck125)=$&vh rise=1 td=4n
-let tw = t125 - 0.5n
-meas tran t250 when v(ck250)=$&vh fall=1 td=$&tw
-meas tran t500 when v(ck500)=$&vh fall=1 td=$&tw
-let tck = t125 - 1.2n
-meas tran tckr when v(ck)=$&vh rise=1 td=$&tck
-let d500_ps = -1
-let d250_ps = -1
-let d125_ps = -1
-let d500_ps = (t500 - tckr)*1e12
-let d250_ps = (t250 - tckr)*1e12
-let d125_ps = (t125 - tckr)*1e12
-print d500_ps d250_ps d125_ps
-let p5 = 0
-let p25 = 0
-let p125 = 0
-let p5 = per500
-let p25 = per250
-let p125 = per125
-let div_ok = 1
-if abs(p5 - 2n) gt 20p
-  let div_ok = 0
+  meas tran {$pf}t125 when $s125=$&vh rise=1 td=4n
+  let tw = {$pf}t125 - 0.5n
+  meas tran {$pf}t250 when $s25=$&vh fall=1 td=$&tw
+  meas tran {$pf}t500 when $s5=$&vh fall=1 td=$&tw
+  let tck = {$pf}t125 - 1.2n
+  meas tran {$pf}tckr when $sck=$&vh rise=1 td=$&tck
+  let d500_ps = -1
+  let d250_ps = -1
+  let d125_ps = -1
+  let d500_ps = ({$pf}t500 - {$pf}tckr)*1e12
+  let d250_ps = ({$pf}t250 - {$pf}tckr)*1e12
+  let d125_ps = ({$pf}t125 - {$pf}tckr)*1e12
+  let p5 = 0
+  let p25 = 0
+  let p125 = 0
+  let p5 = {$pf}per500
+  let p25 = {$pf}per250
+  let p125 = {$pf}per125
+  let div_ok = 1
+  if abs(p5 - 2n) gt 20p
+    let div_ok = 0
+  end
+  if abs(p25 - 4n) gt 20p
+    let div_ok = 0
+  end
+  if abs(p125 - 8n) gt 20p
+    let div_ok = 0
+  end
+  if r5 gt 0.1*vsup
+    let div_ok = 0
+  end
+  if r25 gt 0.1*vsup
+    let div_ok = 0
+  end
+  if r125 gt 0.1*vsup
+    let div_ok = 0
+  end
+  if d500_ps lt 0
+    let div_ok = 0
+  end
+  if d500_ps gt 1000
+    let div_ok = 0
+  end
+  if d250_ps lt 0
+    let div_ok = 0
+  end
+  if d250_ps gt 1000
+    let div_ok = 0
+  end
+  if d125_ps lt 0
+    let div_ok = 0
+  end
+  if d125_ps gt 1000
+    let div_ok = 0
+  end
+  if $set eq 1
+    let dbad = dbad + (abs(clkbuf_ma - 1.05) gt 0.001) + (abs(p5 - 2n) gt 0.5p)
+    let dbad = dbad + (abs(p25 - 4n) gt 0.5p) + (abs(p125 - 8n) gt 0.5p) + (r5 ne 0) + (r25 ne 0) + (r125 ne 0)
+    let dbad = dbad + (abs(d500_ps - 230) gt 0.5) + (abs(d250_ps - 260) gt 0.5) + (abs(d125_ps - 290) gt 0.5)
+    let dbad = dbad + (div_ok ne 1)
+  end
+  if $set eq 2
+    let dbad = dbad + (div_ok ne 0)
+  end
 end
-if abs(p25 - 4n) gt 20p
-  let div_ok = 0
+if dbad gt 0
+  echo clk_buf_measurement_failed = 1
+else
+  print clkbuf_ma
+  print d500_ps d250_ps d125_ps
+  print div_ok
 end
-if abs(p125 - 8n) gt 20p
-  let div_ok = 0
-end
-if r5 gt 0.1*vsup
-  let div_ok = 0
-end
-if r25 gt 0.1*vsup
-  let div_ok = 0
-end
-if r125 gt 0.1*vsup
-  let div_ok = 0
-end
-if d500_ps lt 0
-  let div_ok = 0
-end
-if d500_ps gt 1000
-  let div_ok = 0
-end
-if d250_ps lt 0
-  let div_ok = 0
-end
-if d250_ps gt 1000
-  let div_ok = 0
-end
-if d125_ps lt 0
-  let div_ok = 0
-end
-if d125_ps gt 1000
-  let div_ok = 0
-end
-print div_ok
 * --- DR5: shortest pulse of every clock output from 16 ns to 33 ns (both phase steps inside).
 * r(n), f(n): the n-th rising and falling crossings after 16 ns; q(n), g(n): the n-th after the
 * first rise and the first fall, i.e. r(n+1) and f(n+1). The pulses are |f(n)-r(n)| and the

@@ -7,6 +7,12 @@
 * summer_supply_all15_ma and summer_supply_all0_ma, cursor_gain_15 (1 MHz), and sum_cm_err_mv,
 * the largest |CM - vcms| over those three code sets (DR1).
 * vcas and vcms from bias_gen (the multipliers need vcas = 0.90 VDD, see cells/mult.spice).
+* Measurement check in every AC run: three ideal networks of known -3 dB frequency (below) go
+* through the same bandwidth lines as the summer's output; unless each gives its answer within 1%
+* (and its 1 MHz gain is 1 within 0.1%), the deck prints summer_measurement_failed = 1 and no
+* bw_ghz (the bandwidth rows then fail as not measured). The largest-distance lines of DR1 first
+* take three known sets of distances, the largest in each place in turn; a wrong answer prints
+* summer_measurement_failed = 1 and no sum_cm_err_mv.
 .include ../cells/mult.spice
 .include ../cells/summer.spice
 .include ../cells/bias_gen.spice
@@ -60,6 +66,25 @@ XDUT cp cn pp pn flp fln frp frn sump sumn c4 c3 c2 c1 c0 p4 p3 p2 p1 p0
 Xse sump sumn vcms vcms 0 vdd qe qeb vdd 0 slicer
 Xso sump sumn vcms vcms 0 vdd qo qob vdd 0 slicer
 Xsx sump sumn vcms vcms 0 vdd qx qxb vdd 0 slicer
+* ---- measurement check (ideal networks on their own nodes, not part of any path), 1 V AC each:
+* k1: single pole, 1 kohm into 63.662 fF: -3 dB at 2.500 GHz;
+* k2: series R-L-C low-pass, f0 = 3 GHz, Q = 1 (530.52 ohm, 28.145 nH, 100 fF): peaks +1.249 dB,
+*     then falls through -3 dB at 3.816 GHz;
+* k3: 1 kohm into 30 fF and a series 10 nH + 200 fF notch (3.56 GHz): falls through -3 dB at
+*     0.6705 GHz, rises back at 7.96 GHz and falls again at 12.59 GHz; the bandwidth is the first.
+* (Crossings of the exact responses, 400,000 points from 1 MHz to 20 GHz.)
+Vk1 k1i 0 dc 0 ac 1
+Rk1 k1i k1o 1k
+Ck1 k1o 0 63.662f
+Vk2 k2i 0 dc 0 ac 1
+Rk2 k2i k2a 530.52
+Lk2 k2a k2o 28.145n
+Ck2 k2o 0 100f
+Vk3 k3i 0 dc 0 ac 1
+Rk3 k3i k3o 1k
+Ck3 k3o 0 30f
+Lk3 k3o k3m 10n
+Ck3b k3m 0 200f
 .control
 * all codes +15
 op
@@ -69,30 +94,84 @@ set se15 = "$&e15"
 let i15 = -i(vds)*1000
 echo "sum_cm_all15_v = $&cm15"
 echo "summer_supply_all15_ma = $&i15"
-* the cursor first (its low-frequency gain is the cursor gain at +15), then the other three inputs
-alter vcp ac = 0.5
-alter vcn ac = -0.5
-ac dec 40 1e6 20e9
-let vdm = mag(v(sump) - v(sumn))
-let tgt = vdm[0]/sqrt(2)
-meas ac bw_c_hz when vdm = $&tgt fall = 1
-let bwg = bw_c_hz/1e9
-echo "bw_ghz = $&bwg"
-let g0 = vdm[0]
-echo "cursor_gain_15 = $&g0"
-alter vcp ac = 0
-alter vcn ac = 0
-foreach t p fl fr
+* the cursor first (its low-frequency gain is the cursor gain at +15), then the other three inputs.
+* Bandwidth: the first falling crossing of |H| through its 1 MHz value / sqrt(2); the same lines
+* measure k1..k3 in every run first (their figures: bwk<n>_<input>_hz).
+set kbad = 0
+foreach n 0 1 2 3
+  if $n eq 0
+    set t = c
+  end
+  if $n eq 1
+    set t = p
+  end
+  if $n eq 2
+    set t = fl
+  end
+  if $n eq 3
+    set t = fr
+  end
   alter v{$t}p ac = 0.5
   alter v{$t}n ac = -0.5
   ac dec 40 1e6 20e9
+  let hk1 = mag(v(k1o))
+  let hk2 = mag(v(k2o))
+  let hk3 = mag(v(k3o))
   let vdm = mag(v(sump) - v(sumn))
-  let tgt = vdm[0]/sqrt(2)
-  meas ac bw_{$t}_hz when vdm = $&tgt fall = 1
-  let bwg = bw_{$t}_hz/1e9
-  echo "bw_ghz = $&bwg"
+  foreach k 1 2 3 0
+    if $k eq 0
+      set sig = vdm
+      set mn = bw_{$t}_hz
+    else
+      set sig = hk$k
+      set mn = bwk{$k}_{$t}_hz
+    end
+    let hv = $sig
+    let g0t = hv[0]
+    let tgt = g0t/sqrt(2)
+    let $mn = -1
+    meas ac $mn when hv = $&tgt fall = 1
+    let bwt = $mn
+    if g0t le 0
+      set kbad = 1
+    end
+    if bwt le 0
+      set kbad = 1
+    end
+    let g0_$sig = g0t
+    let bw_$sig = bwt
+  end
+* known answers: 2.500, 3.816 and 0.6705 GHz within 1%, 1 MHz gains 1 within 0.1%
+  if abs(bw_hk1/2.500e9 - 1) gt 0.01
+    set kbad = 1
+  end
+  if abs(bw_hk2/3.816e9 - 1) gt 0.01
+    set kbad = 1
+  end
+  if abs(bw_hk3/0.6705e9 - 1) gt 0.01
+    set kbad = 1
+  end
+  foreach sig hk1 hk2 hk3
+    if abs(g0_$sig - 1) gt 0.001
+      set kbad = 1
+    end
+  end
+  let bwg = bw_vdm/1e9
+  set bwg_$t = "$&bwg"
+  if $n eq 0
+    let g0 = g0_vdm
+    echo "cursor_gain_15 = $&g0"
+  end
   alter v{$t}p ac = 0
   alter v{$t}n ac = 0
+end
+if $kbad gt 0
+  echo "summer_measurement_failed = 1"
+else
+  echo "bw_ghz = $bwg_c"
+  echo "bw_ghz = $bwg_p"
+  echo "bw_ghz = $bwg_fl"
+  echo "bw_ghz = $bwg_fr"
 end
 * all codes 0
 foreach t c p fl fr
@@ -117,15 +196,50 @@ let cm14 = (v(sump) + v(sumn))/2
 let e14 = abs(cm14 - v(vcms))*1000
 echo "sum_cm_c14_v = $&cm14"
 * DR1: the largest distance of the summing-node CM from vcms over the three code sets, in mV
-* (each op starts a new plot, so the earlier two travel as variables)
-let emax = $se15
-let e0b = $se0
-if e0b > emax
-  let emax = e0b
+* (each op starts a new plot, so the earlier two travel as variables). The same lines take the
+* known sets first (n = 1..3: 4 9 6, 9 6 4, 4 6 9 mV, largest 9 in each place), then the bench's
+* (n = 0).
+set dbad = 0
+foreach n 1 2 3 0
+  if $n eq 1
+    set ea = 4
+    set eb = 9
+    set ec = 6
+  end
+  if $n eq 2
+    set ea = 9
+    set eb = 6
+    set ec = 4
+  end
+  if $n eq 3
+    set ea = 4
+    set eb = 6
+    set ec = 9
+  end
+  if $n eq 0
+    set ea = "$se15"
+    set eb = "$se0"
+    set ec = e14
+  end
+  let emax = $ea
+  let e0b = $eb
+  let e14b = $ec
+  if e0b > emax
+    let emax = e0b
+  end
+  if e14b > emax
+    let emax = e14b
+  end
+  if $n gt 0
+    if emax ne 9
+      set dbad = 1
+    end
+  end
 end
-if e14 > emax
-  let emax = e14
+if $dbad gt 0
+  echo "summer_measurement_failed = 1"
+else
+  echo "sum_cm_err_mv = $&emax"
 end
-echo "sum_cm_err_mv = $&emax"
 .endc
 .end
