@@ -27,6 +27,10 @@ demux bench: bit order of w[7:0] and e[3:0], and the slicer-output timing window
 * demux_setup_ps = latest passing tq - 250 ps; demux_hold_ps = 150 ps - earliest passing tq;
 * resolution 62 and 88 ps, rounded toward the smaller margin; no passing step leaves 0.
 * Run 0 (3 ns) finds clk_buf's delay dck so that tq is counted from the real ck edge.
+* Measurement check: the word-reading lines and the bisection (with its reading lines) first take
+* known sets built with let on run 1's time axis (see there): words in order and reversed, and
+* stand-in first stages with a known setup and hold limit and with none. A wrong answer prints
+* demux_measurement_failed = 1 and not demux_errors, demux_setup_ps or demux_hold_ps.
 * the kit's standard cells (sky130_fd_sc_hd) are supplied by signoff, which reads the cells instanced here
 .include ../cells/clk_buf.spice
 .include ../cells/demux.spice
@@ -99,51 +103,108 @@ tran 5p 23.5n
 let Pev = 26160218628742
 let Pov = 257946561572715
 let Pxv = 123962809143060
-let nerr = 0
-let nwd = 0
-foreach j 1 2 3
-  meas tran ts$j when v(ck250)=$vh fall=$j td=11n
-  let tsj = ts$j
-  let kc = floor((tsj - 2n - $tck0)/1n)
-  foreach d 1 2 3
-    let tsd = tsj + ($d - 2)*1n
-    let m = 0
-    foreach i 0 2 4 6
-      meas tran w$j$d$i find v(w$i) at=$&tsd
-      let got = -1
-      let got = w$j$d$i gt $vh
-      let k = kc - 5 + m
-      let xb = floor(Pev/2^k) - 2*floor(Pev/2^(k+1))
-      if got ne xb
-        let nerr = nerr + 1
-      end
-      let m = m + 1
-    end
-    let m = 0
-    foreach i 1 3 5 7
-      meas tran w$j$d$i find v(w$i) at=$&tsd
-      let got = -1
-      let got = w$j$d$i gt $vh
-      let k = kc - 5 + m
-      let xb = floor(Pov/2^k) - 2*floor(Pov/2^(k+1))
-      if got ne xb
-        let nerr = nerr + 1
-      end
-      let m = m + 1
-    end
-    foreach i 0 1 2 3
-      meas tran e$j$d$i find v(e$i) at=$&tsd
-      let got = -1
-      let got = e$j$d$i gt $vh
-      let k = kc - 5 + $i
-      let xb = floor(Pxv/2^k) - 2*floor(Pxv/2^(k+1))
-      if got ne xb
-        let nerr = nerr + 1
-      end
-    end
-  end
-  let nwd = nwd + 1
+* the reading lines first take two known sets, vectors built with let on this run's time axis (no
+* source in the circuit, so the bench's time steps are untouched): a ck250 falling at
+* tck0 + 11.5 ns + 4j ns and words that hold, between its rising edges, the bits the lines expect
+* (kc = 9 + 4j): set 1, in order (0 errors); set 2, each word reversed (w0 newest, e0 last:
+* 54 errors); set 0 is the bench
+let kvd = 2*$vh
+let kf0 = $tck0 + 11.5e-9
+let kv = time - kf0 + 3e-9 - 4e-9*floor((time - kf0 + 3e-9)/4e-9)
+let xa = (kv - 1e-9 + 20e-12)/40e-12
+let xb = (kv - 3e-9 + 20e-12)/40e-12
+let kck250 = kvd*((abs(xa) - abs(xa - 1) + 1)/2 - (abs(xb) - abs(xb - 1) + 1)/2)
+let kw = 9 + 4*floor((time - kf0 + 2e-9)/4e-9)
+foreach m 0 1 2 3
+  let kb = kw - 5 + $m
+  let ev = 2*$m
+  let od = 2*$m + 1
+  let re = 7 - 2*$m
+  let ro = 6 - 2*$m
+  let rx = 3 - $m
+  let kaw$&ev = kvd*(floor(Pev/2^kb) - 2*floor(Pev/2^(kb+1)))
+  let kaw$&od = kvd*(floor(Pov/2^kb) - 2*floor(Pov/2^(kb+1)))
+  let kae$m = kvd*(floor(Pxv/2^kb) - 2*floor(Pxv/2^(kb+1)))
+  let kbw$&re = kaw$&ev
+  let kbw$&ro = kaw$&od
+  let kbe$&rx = kae$m
 end
+foreach i 0 1 2 3 4 5 6 7
+  let dw$i = v(w$i)
+end
+foreach i 0 1 2 3
+  let de$i = v(e$i)
+end
+let kbad = 0
+foreach set 1 2 0
+  if $set eq 0
+    set pf = ""
+    set sc = "v(ck250)"
+    set sw = dw
+    set se = de
+  else
+    if $set eq 1
+      set pf = a
+    else
+      set pf = b
+    end
+    set sc = kck250
+    set sw = k{$pf}w
+    set se = k{$pf}e
+  end
+  let nerr = 0
+  let nwd = 0
+  foreach j 1 2 3
+    meas tran {$pf}ts$j when $sc=$vh fall=$j td=11n
+    let tsj = {$pf}ts$j
+    let kc = floor((tsj - 2n - $tck0)/1n)
+    foreach d 1 2 3
+      let tsd = tsj + ($d - 2)*1n
+      let m = 0
+      foreach i 0 2 4 6
+        meas tran {$pf}w$j$d$i find {$sw}{$i} at=$&tsd
+        let got = -1
+        let got = {$pf}w$j$d$i gt $vh
+        let k = kc - 5 + m
+        let xb = floor(Pev/2^k) - 2*floor(Pev/2^(k+1))
+        if got ne xb
+          let nerr = nerr + 1
+        end
+        let m = m + 1
+      end
+      let m = 0
+      foreach i 1 3 5 7
+        meas tran {$pf}w$j$d$i find {$sw}{$i} at=$&tsd
+        let got = -1
+        let got = {$pf}w$j$d$i gt $vh
+        let k = kc - 5 + m
+        let xb = floor(Pov/2^k) - 2*floor(Pov/2^(k+1))
+        if got ne xb
+          let nerr = nerr + 1
+        end
+        let m = m + 1
+      end
+      foreach i 0 1 2 3
+        meas tran {$pf}e$j$d$i find {$se}{$i} at=$&tsd
+        let got = -1
+        let got = {$pf}e$j$d$i gt $vh
+        let k = kc - 5 + $i
+        let xb = floor(Pxv/2^k) - 2*floor(Pxv/2^(k+1))
+        if got ne xb
+          let nerr = nerr + 1
+        end
+      end
+    end
+    let nwd = nwd + 1
+  end
+  if $set eq 1
+    let kbad = kbad + (nerr ne 0) + (nwd ne 3)
+  end
+  if $set eq 2
+    let kbad = kbad + (nerr ne 54)
+  end
+end
+set kbadw = "$&kbad"
 let demux_errors = nerr
 let demux_words = nwd
 * data timing as measured: qe's first change after 11 ns against the ck edge before it
@@ -165,86 +226,139 @@ let retime_slack_ps = sl1*1e12
 if sl2 lt sl1
   let retime_slack_ps = sl2*1e12
 end
-print demux_errors demux_words qe_delay_ps retime_slack_ps
+if $kbadw gt 0
+  echo demux_measurement_failed = 1
+  print demux_words qe_delay_ps retime_slack_ps
+else
+  print demux_errors demux_words qe_delay_ps retime_slack_ps
+end
 * supply current over three words (12 ns, PRBS data on every input)
 meas tran idm avg i(Vddm) from=11n to=23n
 let demux_ma = -idm*1e3
 print demux_ma
 set demux_errors = $&demux_errors
 set demux_words = $&demux_words
-* --- margin runs: bisection, 3 steps a side
-set slo = 250e-12
-set shi = 750e-12
-set hlo = -550e-12
-set hhi = 150e-12
-set spass = 0
-set hpass = 0
-foreach r 1 2 3 4 5 6
-  if $r le 3
-    let tqv = ($slo + $shi)/2
-  else
-    let tqv = ($hlo + $hhi)/2
+* --- margin runs: bisection, 3 steps a side. The same lines first take two known sets without a
+* transient, on run 1's time axis: stand-ins for E0, O0, X0 that hold bit k-1 after ck edge k when
+* H <= tq <= S, bit k-2 (the previous, a setup miss) when tq > S and bit k (a hold miss) when
+* tq < H: set 1, S = 600 ps, H = -300 ps: setup 312.5 ps, hold 437.5 ps (steps 500 pass,
+* 625 fail, 562.5 pass; -200 pass, -375 fail, -287.5 pass); set 2, no tq passes: 0 and 0.
+* Set 0 is the bench.
+set kbadm = 0
+foreach set 1 2 0
+  set slo = 250e-12
+  set shi = 750e-12
+  set hlo = -550e-12
+  set hhi = 150e-12
+  set spass = 0
+  set hpass = 0
+  if $set eq 1
+    set ks = 600e-12
+    set kh = -300e-12
   end
-  set tqs = $&tqv
-  alterparam tq = $&tqv
-  reset
-  tran 5p 9.8n
-  let Pev = 26160218628742
-  let Pov = 257946561572715
-  let Pxv = 123962809143060
-  let nerr = 0
-  foreach k 3 4 5 6 7 8
-    let tsv = $tck0 + $k*1n + 0.85n
-    meas tran se$r$k find v(xdm.e0q) at=$&tsv
-    meas tran so$r$k find v(xdm.o0q) at=$&tsv
-    meas tran sx$r$k find v(xdm.x0q) at=$&tsv
-    let kb = $k - 1
-    let xe = floor(Pev/2^kb) - 2*floor(Pev/2^(kb+1))
-    let xo = floor(Pov/2^kb) - 2*floor(Pov/2^(kb+1))
-    let xx = floor(Pxv/2^kb) - 2*floor(Pxv/2^(kb+1))
-    let gve = -1
-    let gvo = -1
-    let gvx = -1
-    let gve = se$r$k gt $vh
-    let gvo = so$r$k gt $vh
-    let gvx = sx$r$k gt $vh
-    if gve ne xe
-      let nerr = nerr + 1
+  if $set eq 2
+    set ks = -1e-9
+    set kh = -1e-9
+  end
+  foreach r 1 2 3 4 5 6
+    if $r le 3
+      let tqv = ($slo + $shi)/2
+    else
+      let tqv = ($hlo + $hhi)/2
     end
-    if gvo ne xo
-      let nerr = nerr + 1
+    set tqs = $&tqv
+    if $set eq 0
+      alterparam tq = $&tqv
+      reset
+      tran 5p 9.8n
+      set pf = ""
+      set s0 = "v(xdm.e0q)"
+      set s1 = "v(xdm.o0q)"
+      set s2 = "v(xdm.x0q)"
+    else
+      set pf = k$set
+      let kl = floor((time - $tck0)/1n - 0.5) - 1 - (tqv gt $ks) + (tqv lt $kh)
+      let ke0q = 2*$vh*(floor(26160218628742/2^kl) - 2*floor(26160218628742/2^(kl+1)))
+      let ko0q = 2*$vh*(floor(257946561572715/2^kl) - 2*floor(257946561572715/2^(kl+1)))
+      let kx0q = 2*$vh*(floor(123962809143060/2^kl) - 2*floor(123962809143060/2^(kl+1)))
+      set s0 = ke0q
+      set s1 = ko0q
+      set s2 = kx0q
     end
-    if gvx ne xx
-      let nerr = nerr + 1
+    let Pev = 26160218628742
+    let Pov = 257946561572715
+    let Pxv = 123962809143060
+    let nerr = 0
+    foreach k 3 4 5 6 7 8
+      let tsv = $tck0 + $k*1n + 0.85n
+      meas tran {$pf}se$r$k find $s0 at=$&tsv
+      meas tran {$pf}so$r$k find $s1 at=$&tsv
+      meas tran {$pf}sx$r$k find $s2 at=$&tsv
+      let kb = $k - 1
+      let xe = floor(Pev/2^kb) - 2*floor(Pev/2^(kb+1))
+      let xo = floor(Pov/2^kb) - 2*floor(Pov/2^(kb+1))
+      let xx = floor(Pxv/2^kb) - 2*floor(Pxv/2^(kb+1))
+      let gve = -1
+      let gvo = -1
+      let gvx = -1
+      let gve = {$pf}se$r$k gt $vh
+      let gvo = {$pf}so$r$k gt $vh
+      let gvx = {$pf}sx$r$k gt $vh
+      if gve ne xe
+        let nerr = nerr + 1
+      end
+      if gvo ne xo
+        let nerr = nerr + 1
+      end
+      if gvx ne xx
+        let nerr = nerr + 1
+      end
+    end
+    if $set eq 0
+      echo margin run $r tq $tqs errors $&nerr
+    else
+      echo margin check $set run $r tq $tqs errors $&nerr
+    end
+    if $r le 3
+      if nerr = 0
+        set slo = $tqs
+        set spass = 1
+      else
+        set shi = $tqs
+      end
+    else
+      if nerr = 0
+        set hhi = $tqs
+        set hpass = 1
+      else
+        set hlo = $tqs
+      end
     end
   end
-  echo margin run $r tq $tqs errors $&nerr
-  if $r le 3
-    if nerr = 0
-      set slo = $tqs
-      set spass = 1
-    else
-      set shi = $tqs
-    end
-  else
-    if nerr = 0
-      set hhi = $tqs
-      set hpass = 1
-    else
-      set hlo = $tqs
-    end
+  let demux_setup_ps = 0
+  let demux_hold_ps = 0
+  if $spass gt 0
+    let demux_setup_ps = ($slo - 250e-12)*1e12
+  end
+  if $hpass gt 0
+    let demux_hold_ps = (150e-12 - $hhi)*1e12
+  end
+  if $set eq 1
+    let kbm = (abs(demux_setup_ps - 312.5) gt 0.01) + (abs(demux_hold_ps - 437.5) gt 0.01)
+    set kbadm = "$&kbm"
+  end
+  if $set eq 2
+    let kbm = $kbadm + (demux_setup_ps ne 0) + (demux_hold_ps ne 0) + $spass + $hpass
+    set kbadm = "$&kbm"
   end
 end
 let demux_errors = $demux_errors
 let demux_words = $demux_words
-let demux_setup_ps = 0
-let demux_hold_ps = 0
-if $spass gt 0
-  let demux_setup_ps = ($slo - 250e-12)*1e12
+if $kbadw + $kbadm gt 0
+  echo demux_measurement_failed = 1
+  print demux_words
+else
+  print demux_errors demux_words demux_setup_ps demux_hold_ps
 end
-if $hpass gt 0
-  let demux_hold_ps = (150e-12 - $hhi)*1e12
-end
-print demux_errors demux_words demux_setup_ps demux_hold_ps
 .endc
 .end
