@@ -7,8 +7,8 @@
 * summer_supply_all15_ma and summer_supply_all0_ma, cursor_gain_15 (1 MHz), and sum_cm_err_mv,
 * the largest |CM - vcms| over those three code sets (DR1).
 * vcas and vcms from bias_gen (the multipliers need vcas = 0.90 VDD, see cells/mult.spice).
-* Measurement check in every AC run: three ideal networks of known -3 dB frequency (below) go
-* through the same bandwidth lines as the summer's output; unless each gives its answer within 1%
+* Measurement check in the first AC run: three ideal networks of known -3 dB frequency (below) go
+* through the same bandwidth lines as the summer's output (the lines of every run); unless each gives its answer within 1%
 * (and its 1 MHz gain is 1 within 0.1%), the deck prints summer_measurement_failed = 1 and no
 * bw_ghz (the bandwidth rows then fail as not measured). The largest-distance lines of DR1 first
 * take three known sets of distances, the largest in each place in turn; a wrong answer prints
@@ -96,7 +96,7 @@ echo "sum_cm_all15_v = $&cm15"
 echo "summer_supply_all15_ma = $&i15"
 * the cursor first (its low-frequency gain is the cursor gain at +15), then the other three inputs.
 * Bandwidth: the first falling crossing of |H| through its 1 MHz value / sqrt(2); the same lines
-* measure k1..k3 in every run first (their figures: bwk<n>_<input>_hz).
+* measure k1..k3 first in the cursor's run (their figures: bwk<n>_c_hz).
 set kbad = 0
 foreach n 0 1 2 3
   if $n eq 0
@@ -114,11 +114,17 @@ foreach n 0 1 2 3
   alter v{$t}p ac = 0.5
   alter v{$t}n ac = -0.5
   ac dec 40 1e6 20e9
-  let hk1 = mag(v(k1o))
-  let hk2 = mag(v(k2o))
-  let hk3 = mag(v(k3o))
   let vdm = mag(v(sump) - v(sumn))
-  foreach k 1 2 3 0
+* the known networks' responses are the same in every run: measured in the first (the cursor's)
+  if $n eq 0
+    let hk1 = mag(v(k1o))
+    let hk2 = mag(v(k2o))
+    let hk3 = mag(v(k3o))
+    set ks = ( 1 2 3 0 )
+  else
+    set ks = ( 0 )
+  end
+  foreach k $ks
     if $k eq 0
       set sig = vdm
       set mn = bw_{$t}_hz
@@ -142,18 +148,20 @@ foreach n 0 1 2 3
     let bw_$sig = bwt
   end
 * known answers: 2.500, 3.816 and 0.6705 GHz within 1%, 1 MHz gains 1 within 0.1%
-  if abs(bw_hk1/2.500e9 - 1) gt 0.01
-    set kbad = 1
-  end
-  if abs(bw_hk2/3.816e9 - 1) gt 0.01
-    set kbad = 1
-  end
-  if abs(bw_hk3/0.6705e9 - 1) gt 0.01
-    set kbad = 1
-  end
-  foreach sig hk1 hk2 hk3
-    if abs(g0_$sig - 1) gt 0.001
+  if $n eq 0
+    if abs(bw_hk1/2.500e9 - 1) gt 0.01
       set kbad = 1
+    end
+    if abs(bw_hk2/3.816e9 - 1) gt 0.01
+      set kbad = 1
+    end
+    if abs(bw_hk3/0.6705e9 - 1) gt 0.01
+      set kbad = 1
+    end
+    foreach sig hk1 hk2 hk3
+      if abs(g0_$sig - 1) gt 0.001
+        set kbad = 1
+      end
     end
   end
   let bwg = bw_vdm/1e9
