@@ -16,6 +16,8 @@ slicer: three slicers on one summing node (even on ck, odd on ckb, error on ck a
 * First run (es = 0): clk-to-q, kickback, the decisions of all three slicers (slicer_ok).
 * Second run (es = 1): the error slicer's decisions with its inputs reversed, the even slicer's
 * again (es_ok = 1 when all are right), and the kickback in that state (kickback_es1_mv).
+* Measurement check in both runs: the clock-to-q, decision and kickback lines first take known sets
+* (see .control); a wrong answer prints slicer_measurement_failed = 1 and not the figures they cover.
 .include ../cells/slicer.spice
 .include ../cells/ladder.spice
 .include ../cells/bias_gen.spice
