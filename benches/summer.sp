@@ -7,8 +7,9 @@
 * summer_supply_all15_ma and summer_supply_all0_ma, cursor_gain_15 (1 MHz), and sum_cm_err_mv,
 * the largest |CM - vcms| over those three code sets (DR1).
 * vcas and vcms from bias_gen (the multipliers need vcas = 0.90 VDD, see cells/mult.spice).
-* Measurement check in the first AC run: three ideal networks of known -3 dB frequency (below) go
-* through the same bandwidth lines as the summer's output (the lines of every run); unless each gives its answer within 1%
+* Measurement check in the first AC run: the responses of three networks of known -3 dB frequency,
+* computed on its frequency points (see there), go through the same bandwidth lines as the
+* summer's output (the lines of every run); unless each gives its answer within 1%
 * (and its 1 MHz gain is 1 within 0.1%), the deck prints summer_measurement_failed = 1 and no
 * bw_ghz (the bandwidth rows then fail as not measured). The largest-distance lines of DR1 first
 * take three known sets of distances, the largest in each place in turn; a wrong answer prints
@@ -66,25 +67,6 @@ XDUT cp cn pp pn flp fln frp frn sump sumn c4 c3 c2 c1 c0 p4 p3 p2 p1 p0
 Xse sump sumn vcms vcms 0 vdd qe qeb vdd 0 slicer
 Xso sump sumn vcms vcms 0 vdd qo qob vdd 0 slicer
 Xsx sump sumn vcms vcms 0 vdd qx qxb vdd 0 slicer
-* ---- measurement check (ideal networks on their own nodes, not part of any path), 1 V AC each:
-* k1: single pole, 1 kohm into 63.662 fF: -3 dB at 2.500 GHz;
-* k2: series R-L-C low-pass, f0 = 3 GHz, Q = 1 (530.52 ohm, 28.145 nH, 100 fF): peaks +1.249 dB,
-*     then falls through -3 dB at 3.816 GHz;
-* k3: 1 kohm into 30 fF and a series 10 nH + 200 fF notch (3.56 GHz): falls through -3 dB at
-*     0.6705 GHz, rises back at 7.96 GHz and falls again at 12.59 GHz; the bandwidth is the first.
-* (Crossings of the exact responses, 400,000 points from 1 MHz to 20 GHz.)
-Vk1 k1i 0 dc 0 ac 1
-Rk1 k1i k1o 1k
-Ck1 k1o 0 63.662f
-Vk2 k2i 0 dc 0 ac 1
-Rk2 k2i k2a 530.52
-Lk2 k2a k2o 28.145n
-Ck2 k2o 0 100f
-Vk3 k3i 0 dc 0 ac 1
-Rk3 k3i k3o 1k
-Ck3 k3o 0 30f
-Lk3 k3o k3m 10n
-Ck3b k3m 0 200f
 .control
 * all codes +15
 op
@@ -115,11 +97,20 @@ foreach n 0 1 2 3
   alter v{$t}n ac = -0.5
   ac dec 40 1e6 20e9
   let vdm = mag(v(sump) - v(sumn))
-* the known networks' responses are the same in every run: measured in the first (the cursor's)
+* the known networks' responses, |H| on this run's frequency points (no element in the circuit),
+* measured in the first run (the cursor's):
+* k1: single pole, 1 kohm into 63.662 fF: -3 dB at 2.500 GHz;
+* k2: series R-L-C low-pass, f0 = 3 GHz, Q = 1 (530.52 ohm, 28.145 nH, 100 fF): peaks +1.249 dB,
+*     then falls through -3 dB at 3.816 GHz;
+* k3: 1 kohm into 30 fF and a series 10 nH + 200 fF notch (3.56 GHz): falls through -3 dB at
+*     0.6705 GHz, rises back at 7.96 GHz and falls again at 12.59 GHz; the bandwidth is the first.
+* (Crossings of these responses on 400,000 points from 1 MHz to 20 GHz.)
   if $n eq 0
-    let hk1 = mag(v(k1o))
-    let hk2 = mag(v(k2o))
-    let hk3 = mag(v(k3o))
+    let kw = 2*pi*real(frequency)
+    let hk1 = 1/sqrt(1 + (kw*1e3*63.662e-15)^2)
+    let hk2 = 1/sqrt((1 - kw^2*28.145e-9*100e-15)^2 + (kw*530.52*100e-15)^2)
+    let kx = kw*30e-15 - 1/(kw*10e-9 - 1/(kw*200e-15))
+    let hk3 = 1/sqrt(1 + (1e3*kx)^2)
     set ks = ( 1 2 3 0 )
   else
     set ks = ( 0 )
