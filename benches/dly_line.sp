@@ -11,11 +11,11 @@
 * so the bench's own waveforms and time steps are untouched): the same lines first measure
 *   set 1, a known line: in slot c the input's zero crossings at +1 and +3 ns (40 ps ramps), the
 *     output's 400 + 10c ps (rise) and 430 + 10c ps (fall) later, 14 ps less at c = 9 (one step
-*     that does not rise), swing 300 + 5c mV pp, 10-90% edge 80 + 4c ps; a supply current of
-*     1e5 A/s * t (mean 3.25 mA over 1..64 ns) and outputs 1.40 + 1e6 V/s * t and 1.30 V (CM
-*     1.36625 V). Answers: delay 415 + 10c ps (401 at c = 9), rise, fall, swing, edge, steps
+*     that does not rise), swing 300 + 5c mV pp (290 at c = 6, the smallest), 10-90% edge
+*     80 + 4c ps; a supply current of 1e5 A/s * t (mean 3.25 mA over 1..64 ns) and outputs
+*     1.40 + 1e6 V/s * t and 1.30 V (CM 1.36625 V). Answers: delay 415 + 10c ps (401 at c = 9), rise, fall, swing, edge, steps
 *     (1 that does not rise, largest 24 ps, smallest -4 ps), current and CM;
-*   set 2, the same line at a quarter of its swing (75..94 mV pp): every code must be refused.
+*   set 2, the same line at a quarter of its swing (72..94 mV pp): every code must be refused.
 * A wrong answer (0.5 ps, 0.5 mV, 1 uA, 0.1 mV) or a code of set 2 taken prints
 * dly_line_measurement_failed = 1 and no figure of the transient.
 .include ../cells/dly_cell.spice
@@ -60,7 +60,7 @@ let n9 = sl eq 9
 let kdr = 400e-12 + 10e-12*sl - 14e-12*n9
 let kdf = 430e-12 + 10e-12*sl - 14e-12*n9
 let ktr = 100e-12 + 5e-12*sl
-let ksw = 0.300 + 0.005*sl
+let ksw = 0.300 + 0.005*sl - 0.040*(sl eq 6)
 let xa = (u - 1e-9 - kdr)/ktr + 0.5
 let xb = (u - 3e-9 - kdf)/ktr + 0.5
 let ya = (u - 1e-9)/40e-12 + 0.5
@@ -137,7 +137,7 @@ foreach set 1 2 0
     if $set eq 1
       let xd = 400 + 10*$c - 14*($c eq 9)
       let kbad = kbad + (abs(dr - xd) gt 0.5) + (abs(df - xd - 30) gt 0.5) + (abs(dly - xd - 15) gt 0.5)
-      let kbad = kbad + (abs(sw - 300 - 5*$c) gt 0.5) + (abs(edge - 80 - 4*$c) gt 0.5)
+      let kbad = kbad + (abs(sw - 300 - 5*$c + 40*($c eq 6)) gt 0.5) + (abs(edge - 80 - 4*$c) gt 0.5)
     end
     if $set eq 0
       if kbad gt 0
@@ -170,7 +170,7 @@ foreach set 1 2 0
   if $set eq 1
     let kbad = kbad + (okall lt 0.5) + (nonmono ne 1) + (abs(stepmax - 24) gt 0.5) + (abs(stepmin + 4) gt 0.5)
     let kbad = kbad + (abs(ima - 3.25) gt 0.001) + (abs(cm - 1.36625) gt 1e-4)
-    let kbad = kbad + (abs(swmin - 300) gt 0.5) + (abs(swmax - 375) gt 0.5)
+    let kbad = kbad + (abs(swmin - 290) gt 0.5) + (abs(swmax - 375) gt 0.5)
   end
   if $set eq 2
     let kbad = kbad + (oknone lt 0.5)
