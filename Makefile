@@ -46,6 +46,7 @@ bench: tools
 signoff: tools
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
+# `make -j2 check` (as CI runs it) runs the tests and signoff side by side; either failing fails it
 check: test signoff
 	@echo "== signoff/pending (open items, printed on every run)"; cat signoff/pending
 

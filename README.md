@@ -222,14 +222,15 @@ make test            # tests of the measurement programs, of the model and of th
 make lane CORNER=tt  # the lane bench at one corner: characterise, train on the model, then the
                      # transistor lane on the trained codes (~20-25 CPU-minutes a corner)
 make bench B=model CORNER=ss_hot   # any bench of signoff/gwafir.toml at one corner (signoff sim)
-make check           # test, then `signoff run` on each configuration in signoff/, then the pending list
+make check           # test and `signoff run` on each configuration in signoff/ (side by side with -j2,
+                     # as CI runs it), then the pending list
 make channel         # the channel model's bench (S21, FEXT, Rdc, pulse response) in build/channel
 make plots           # doc/channel_loss.png and doc/eye_tt.png from a channel run and a lane run
                      # (LANE_RUN=folder of a lane run; default the last `make lane CORNER=tt`)
 make xtalk_tt        # the crosstalk record at tt: three transistor lane runs (~40 CPU-minutes)
 make crossed         # each block's bench at the crossed corners, recorded (outside CI)
 make sweep           # summer, mult and lane at sf, fs, ss cold, ff hot, and the CR slip (DR9), recorded
-bash .ci/run         # what CI runs: installs what the project uses, then make and make check
+bash .ci/run         # what CI runs: installs what the project uses, then make -j8 all and make -j2 check
 ```
 
 The model plots come from a model run: `build/model/gwafir_model train --params P --codes-out
