@@ -321,16 +321,20 @@ EOF
   {
     echo "* victim TX delay (source to pad) rise/fall $dvr/$dvf ps; left $dlr/$dlf, right $drr/$drf ps"
     echo "* skews at the TX pads (codes): left $skew_l UI, right $skew_r UI; neighbours: $neighbours"
-    "$tools/prbs_pwl" --name Vdata --nodes "dsrc 0" --ui "$ui" --bits "$nbits" --phase 0 --lo 0 --hi "$vdd" --edge 67e-12 --delay 0
+    # B sources (prbs_pwl --form bsrc): the same waveforms as PWL and PULSE sources, but without
+    # their ~685 breakpoints, each of which cut ngspice's step to a tenth (benches/lane.sp)
+    "$tools/prbs_pwl" --form bsrc --name Bdata --nodes "dsrc 0" --ui "$ui" --bits "$nbits" --phase 0 --lo 0 --hi "$vdd" --edge 67e-12 --delay 0
     if [ "$neighbours" = switching ]; then
-      "$tools/prbs_pwl" --name Vaggl --nodes "asl 0" --ui "$ui" --bits "$nbits" --phase "$ph_l" --lo 0 --hi "$vdd" --edge 67e-12 --delay "$dl_s"
-      "$tools/prbs_pwl" --name Vaggr --nodes "asr 0" --ui "$ui" --bits "$nbits" --phase "$ph_r" --lo 0 --hi "$vdd" --edge 67e-12 --delay "$dr_s"
+      "$tools/prbs_pwl" --form bsrc --name Baggl --nodes "asl 0" --ui "$ui" --bits "$nbits" --phase "$ph_l" --lo 0 --hi "$vdd" --edge 67e-12 --delay "$dl_s"
+      "$tools/prbs_pwl" --form bsrc --name Baggr --nodes "asr 0" --ui "$ui" --bits "$nbits" --phase "$ph_r" --lo 0 --hi "$vdd" --edge 67e-12 --delay "$dr_s"
     else
       echo "Vaggl asl 0 {vdd}"
       echo "Vaggr asr 0 {vdd}"
     fi
-    # 1 GHz clock, 40 ps 20-80% edges (PULSE takes 0-100% times: 40/0.6 = 67 ps), rising with bit 0
-    echo "Vclk cksrc 0 PULSE(0 $vdd 0 67p 67p 433p 1n)"
+    # 1 GHz clock, 40 ps 20-80% edges (67 ps 0-100%), rising with bit 0: up 0-67 ps, high to 500 ps,
+    # down 500-567 ps, low to 1 ns, each period folded onto the first by floor()
+    echo ".func ck_wave(x) = x < 67p ? x / 67p : (x < 500p ? 1 : (x < 567p ? (567p - x) / 67p : 0))"
+    echo "Bclk cksrc 0 V = $vdd * ck_wave(time - 1n * floor(time / 1n))"
   } > sources.spice
 
   cat > deck.sp <<EOF

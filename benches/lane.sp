@@ -1,11 +1,12 @@
 * gwafir lane: PRBS7 at 2 Gb/s through the SST driver, the coupled 25 mm package channel and the pads
 * into the transistor lane (cells/lane.spice), both neighbours switching, forwarded 1 GHz clock.
 * This deck is the body of the `lane` bench: benches/lane.sh writes, in the run folder, the kit header
-* and the cells (from signoff), sources.spice (the PRBS7 and clock PWL sources, from build/tools/prbs_pwl,
+* and the cells (from signoff), sources.spice (the PRBS7 and clock sources, from build/tools/prbs_pwl,
 * the neighbours' timed so that their edges leave the TX pads with the victim's, then skewed by the
 * model's worst skew) and dut.spice (the lane instance on the codes that the logic trained on the
 * model at this corner, codes.txt), then includes this file.
-* Sources: every bit stream is a PWL voltage with real edges (40 ps 20-80%) behind a real source
+* Sources: every bit stream is a piecewise-linear voltage (a B source, V = pwl(time, ...)) with real
+* edges (40 ps 20-80%) behind a real source
 * impedance: the victim's data and the clock through the project's SST driver (50 ohm, on vdd_tx and
 * vdd_ck), each neighbour through 50 ohm (bench drivers of the neighbouring lanes, as the specification
 * says). Every line ends in its own 50 ohm termination inside the lane.
@@ -41,22 +42,31 @@ Rrst rsrc rstb 1k
 .ic v(xlane.xckrx.ref)={0.795*vdd}
 
 * --- analysis: a DC operating point first (so references and decaps start settled), then the
-* transient. KLU and reltol 2e-3 with steps of at most 20 ps; only the nodes that the measurements
-* read are kept. The run folder gets the waveforms that the project's measurement programs read,
-* and ngspice.log the run's counts (rusage: time points, iterations, load and solve time).
-* Where the CPU goes (tt, schematic, this deck on the model's codes, a shared 8-core machine at a
-* load of ~11): 25-35 s of netlist expansion and parsing, then ~11,200 time points (9,626
-* accepted) and ~41,500 Newton iterations, three quarters of the transient's time in evaluating the
-* devices. The ~685 source breakpoints (every PWL and PULSE corner) each restart the step at a tenth
-* of the last one: 1,630 accepted steps are under 2 ps. Tried and not adopted, each on the same
-* codes against this deck's summing node (sump - sumn, 10-73.5 ns): device bypass (bypass=1, 22%
-* less CPU, moved it 5.2 mV at most, 1.25 mV rms), steps of at most 50 ps (4% fewer steps, moved it
-* 5.8 mV at most, 0.59 mV rms), no cap at all (ngspice then caps the step at tstep, 2 ps: slower),
-* a looser trtol (moved it 3.2 mV), and noopiter (the operating point never converges by plain
-* Newton iteration here; going straight to gmin stepping gave an identical waveform at tt and
-* ff_cold but saves only ~100 iterations of ~42,000, and in the characterisation decks it moved
-* the operating point by up to 1 uV at ss_hot, which was enough to change the trained codes).
-.options klu reltol=2e-3 abstol=1e-10 vntol=1e-5
+* transient. KLU and reltol 2e-3 with steps of at most 20 ps, device bypass on; only the nodes that
+* the measurements read are kept. The run folder gets the waveforms that the project's measurement
+* programs read, and ngspice.log the run's counts (rusage: time points, iterations, load and solve
+* time). The bench's sources are B sources (benches/lane.sh), so their ~685 corners set no
+* breakpoints: at each breakpoint ngspice cut the step to a tenth and restarted at first order.
+* How these settings were chosen (tt, schematic, this deck on the model's codes of a lane run of
+* 0e3483f, c +13 p -1 fl +7 fr +15 ld 2 cd 6 ft 0; hand runs, one thread each, machine load 6-14;
+* CPU-s of the transient): every setting is judged against a reference run with reltol 5e-4 and
+* steps of at most 10 ps (18,084 time points, 1,165 CPU-s), on the summing node at the data
+* slicers' 127 sampling instants and on the bench's figures:
+*   setting                         CPU-s  points  at the samples rms/max  eye     margin  phase
+*   reference                       1,165  18,084  -                       187.22  92.23   239.4
+*   PWL/PULSE sources, no bypass      880  11,174  0.87 / 2.29 mV          186.95  90.90   244.0
+*   device bypass                     690  11,169  0.98 / 2.81 mV          186.09  90.87   241.3
+*   B sources                         708   7,716  1.27 / 2.79 mV          186.44  90.10   245.4
+*   B sources and bypass (kept)       530   7,693  1.27 / 3.39 mV          187.13  90.95   244.4
+*   B sources, bypass, 50 ps cap      479   7,445  2.29 / 6.43 mV          187.03  83.12   254.8
+* (eye height and margin in mV, the even slicers' sampling phase in ps in the fold.) The kept
+* setting is as far from the reference on the figures as the settings before it (margin -1.28
+* against -1.33 mV, eye -0.09 against -0.27 mV, the sampling phase +5.0 against +4.6 ps) and 0.4 mV
+* rms further at the samples; the clock path's delay is what the step cap sets (a 50 ps cap moved
+* the samples 10 ps and the margin 9 mV). Tried before and not adopted: a looser trtol (moved the
+* summing node 3.2 mV), noopiter (the operating point never converges by plain Newton iteration
+* here). Netlist expansion and parsing take 25-35 s more.
+.options klu reltol=2e-3 abstol=1e-10 vntol=1e-5 bypass=1
 .save v(pad_v) v(sump) v(sumn) v(vref_lane) v(xlane.ck250) v(xlane.ck) v(xlane.ckb) v(tv) v(tl) v(tr) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
 + v(e0) v(e1) v(e2) v(e3) i(Vtx) i(Vrx) i(Vck)
 .tran 2p {tstop} 0 20p

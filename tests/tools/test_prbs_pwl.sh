@@ -67,6 +67,22 @@ run "$P" --ui 500p --bits 10 --lo 0.2 --hi 1.6 --edge 40p --delay 1n --name vtx 
 if [ "$RC" -eq 0 ] && [ -z "$OUT" ] && cmp -s "$TMP/o.txt" "$TMP/pwl.txt"; then ok "out_file"
 else fail "out_file" "file differs from stdout (exit $RC)"; fi
 
+# --form bsrc: the same corner points as the PWL form, written as an ngspice B source
+# "bname np nn V = pwl(time, t0, v0, ...)"; the values at the same instants as pwl_points.
+run "$P" --ui 500p --bits 10 --phase 0 --lo 0.2 --hi 1.6 --edge 40p --delay 1n --name bsig --nodes "a 0" --form bsrc
+printf '%s\n' "$OUT" > "$TMP/bsrc.txt"
+# the same points: strip the B-source syntax (name line, "time" and the commas) into the PWL shape
+sed -e 's/^bsig a 0 V = pwl(time$/vtx a 0 PWL(/' -e 's/,//g' -e 's/, as a B source$//' "$TMP/bsrc.txt" > "$TMP/bsrc_as_pwl.txt"
+got=$(pwl_eval "$TMP/bsrc_as_pwl.txt" 0.5e-9 1.02e-9 1.04e-9 1.25e-9 4.25e-9 4.5e-9 4.52e-9 4.75e-9 5.75e-9 9e-9)
+if [ "$RC" -eq 0 ] && [ "$got" = "$want" ] && head -2 "$TMP/bsrc.txt" | grep -q '^bsig a 0 V = pwl(time$' \
+   && grep -q '^+, 0, 0.2, 1e-09, 0.2,' "$TMP/bsrc.txt" && ! grep -q 'PWL' "$TMP/bsrc.txt" \
+   && [ "$(grep -v '^\*' "$TMP/bsrc.txt" | tr -cd ',' | wc -c)" -eq 12 ]; then ok "bsrc_points"
+else fail "bsrc_points" "got '$got', want '$want' (exit $RC)"; fi
+run "$P" --ui 500p --bits 10 --lo 0 --hi 1.8 --edge 40p --nodes "a 0" --form bsrc --name vsig; refused "bsrc_needs_b_name"
+run "$P" --ui 500p --bits 10 --lo 0 --hi 1.8 --edge 40p --nodes "a 0" --form spline;           refused "unknown_form"
+run "$P" --ui 500p --bits 10 --lo 0 --hi 1.8 --edge 40p --nodes "a 0" --name bsig;             refused "pwl_needs_v_name"
+run "$P" --bits 10 --text --form bsrc;                                                         refused "text_takes_no_form"
+
 run "$P" --help
 if [ "$RC" -eq 0 ] && printf '%s' "$OUT" | grep -q '^usage'; then ok "help"; else fail "help" "exit $RC"; fi
 
@@ -92,4 +108,15 @@ if (cd "$TMP" && timeout 120 ngspice -b line_load.sp > ngspice.log 2>&1) && [ -s
     check "ngspice_eye" eye_height_mv 900 0.5 eye_width_ui 0.996 0.002 eye_phase_ps 269 1 eye_lag_bits 2 0
 else
     fail "ngspice_eye" "ngspice run failed: $(tail -3 "$TMP/ngspice.log" 2>/dev/null)"
+fi
+
+# The B-source form in ngspice, same run as ngspice_eye: the same eye (the waveform is the same;
+# only the simulator's breakpoints differ).
+mkdir -p "$TMP/b" && cp "$ROOT/tests/cases/prbs_pwl/line_load.sp" "$TMP/b/"
+"$P" --ui 500p --bits 140 --phase 9 --lo 0 --hi 1.8 --edge 40p --delay 0.3n --name bdata --nodes "a 0" --form bsrc > "$TMP/b/prbs.inc"
+if (cd "$TMP/b" && timeout 120 ngspice -b line_load.sp > ngspice.log 2>&1) && [ -s "$TMP/b/line_load.txt" ]; then
+    run "$BIN/eye" --wave "$TMP/b/line_load.txt" --diff "v(rx)" --ui 500p --t0 1.3n --t1 66.3n --phase 9 --step 2p
+    check "ngspice_eye_bsrc" eye_height_mv 900 0.5 eye_width_ui 0.996 0.002 eye_phase_ps 269 1 eye_lag_bits 2 0
+else
+    fail "ngspice_eye_bsrc" "ngspice run failed: $(tail -3 "$TMP/b/ngspice.log" 2>/dev/null)"
 fi
