@@ -73,10 +73,10 @@ let yin = i(vac) / v(in1)
 let cin = abs(imag(yin)) / (2*pi*1e9) * 1e15
 echo clk_rx_cin_ff = $&cin
 * Steps of at most 2 ps (tstep, no tmax). Cost at tt (schematic, hand run of signoff's deck, a
-* shared 8-core machine at a load of 13-15): 40.4 CPU-s, 4,616 time points. Against a reference run
-* (reltol 1e-4, steps of at most 1 ps) this setting reads the duty errors within 0.0002 %; steps of
-* at most 10 ps took 10.4 CPU-s but moved clkdly_duty_err_pct by 0.005 % and clk_rx_cm_v by 0.44 mV
-* from it, and KLU took 39.9 CPU-s: kept as it is.
+* shared 8-core machine at a load of 13-15): 40.4 CPU-s, 4,616 time points (55.1 CPU-s at ff_cold).
+* Against a reference run (reltol 1e-4, steps of at most 1 ps) this setting reads the duty errors
+* within 0.0002 %; steps of at most 10 ps took 10.4 CPU-s but moved clkdly_duty_err_pct by 0.005 %
+* and clk_rx_cm_v by 0.44 mV from it, and KLU took 39.9 CPU-s: kept as it is.
 tran 2p 9n
 let dn = v(ckp1) - v(ckn1)
 let dsh = v(ckp2) - v(ckn2)

@@ -28,6 +28,8 @@ Vft0 ft0 0 {vdd*k0}
 Xamp outp outn ap an ft1 ft0 vbn vddb 0 fext_amp
 Vsum sumx 0 {0.75*vdd}
 Xmf ap an sumx sumx 0 vddb vddb vddb vddb vcas vddb 0 mult
+* Cost (schematic, hand run of signoff's deck, a shared 8-core machine at a load of 13-15):
+* 0.9 CPU-s at tt, 1.0 at ff_cold: operating points and AC only, no step to set.
 .control
 op
 let vo = (v(outp) + v(outn))/2

@@ -33,6 +33,8 @@ Xmf outp outn sumx sumx 0 vddb vddb vddb vddb vcas vddb 0 mult
 * bandwidth, peaking, input load a side at 1 GHz (Im(Y)/omega of one input pin). ft = 0 is the
 * stage with every trim leg off. Each setting's bandwidth has a measure of its own name (a failed
 * measure keeps an old value).
+* Cost (schematic, hand run of signoff's deck, a shared 8-core machine at a load of 13-15):
+* 1.8 CPU-s at tt, 2.2 at ff_cold: operating points and AC only, no step to set.
 .control
 * --- ft = 0
 alterparam k1=0

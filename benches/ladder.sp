@@ -17,6 +17,11 @@ Vt4 t4 0 PULSE(0 {vdd} 320n 100p 100p 319.9n 640n)
 Vdl vddl 0 {vdd}
 XL t4 t3 t2 t1 t0 thp thn vcms vddl vss ladder
 .control
+* Steps of at most 0.2 ns (tstep, no tmax). Cost at tt (schematic, hand run of signoff's deck, a
+* shared 8-core machine at a load of 13-15): 13.6 CPU-s, 3,480 time points (13.4 CPU-s at ff_cold).
+* Against a reference run (reltol 1e-4, steps of at most 0.1 ns: 16.9 CPU-s) this setting reads thp
+* and thn within 2 uV; steps of at most 1 ns (3.8 CPU-s) moved them by up to 22 uV, ladder_max_mv by
+* 0.002 mV and ladder_ma further from the reference: kept as it is.
 tran 0.2n 640n
 let thd = vector(32)
 let cme = vector(32)

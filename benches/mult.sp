@@ -90,7 +90,8 @@ foreach oth 0 15
     * Default DC-sweep settings. Cost (schematic, hand runs of signoff's deck, a shared 8-core
     * machine at a load of 13-15): 49.3 CPU-s at tt, where 24 of the 496 points fall back from
     * Newton iteration on the last point to dynamic gmin stepping, and 236 CPU-s at ff_cold, where
-    * 413 do. A reference run (reltol 1e-4, 58.5 CPU-s at tt) gives the same gains to 1e-12.
+    * 413 do. Reference runs (reltol 1e-4: 58.5 CPU-s at tt, 261 at ff_cold) give the same gains
+    * to 1e-12 at both corners.
     * Tried and not adopted: itl2=200 (the same 24 and 413 points fall back; 43.5 / 296 CPU-s, the
     * same figures), noopiter (every point then goes to gmin stepping: slower), gminsteps=0 (source
     * stepping; 52.2 / 199 CPU-s, but gains moved by up to 1.3e-4 at tt and 3.3e-4 at ff_cold) and

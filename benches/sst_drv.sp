@@ -71,9 +71,10 @@ alter vdinx dc = 0
 
 * 0.5 ps step, 1 ps ceiling: with a 2 ps ceiling ngspice stopped at a PWL corner ("timestep too small")
 * Cost at tt (schematic, hand run of signoff's deck, a shared 8-core machine at a load of 13-15):
-* 13.0 CPU-s. Against a reference run (reltol 1e-4, steps of at most 0.5 ps: 24.9 CPU-s) this
-* setting reads the edges within 0.014 ps and idd_clk_ma within 0.13 uA; a 5 ps ceiling (3.3 CPU-s)
-* moved edge_ps by 0.061 ps, edge_ref_fall_ps by 0.27 ps and idd_clk_ma by 2.2 uA: kept as it is.
+* 13.0 CPU-s (12.4 at ff_cold). Against a reference run (reltol 1e-4, steps of at most 0.5 ps: 24.9
+* CPU-s) this setting reads the edges within 0.014 ps and idd_clk_ma within 0.13 uA; a 5 ps ceiling
+* (3.3 CPU-s) moved edge_ps by 0.061 ps, edge_ref_fall_ps by 0.27 ps and idd_clk_ma by 2.2 uA: kept
+* as it is.
 tran 0.5p 24n 0 1p
 * levels: '1' at the end of the 8 '1's, '0' at the end of the 8 '0's (TX pad, then RX pad)
 meas tran v1_tx_v find v(tv) at=3.95n

@@ -129,10 +129,10 @@ else
 end
 * ---- power-up and the vr = 8 figures
 * Steps of at most 1 ns (tstep, no tmax). Cost at tt (schematic, hand run of signoff's deck, a
-* shared 8-core machine at a load of 13-15): 8.9 CPU-s, 1,511 time points. Against a reference run
-* (reltol 1e-4, steps of at most 0.5 ns: 15.6 CPU-s) this setting reads the settling times within
-* 0.053 ns; steps of at most 5 ns (4.3 CPU-s) moved settle_vr8_ns by 1.5 ns and vref_mid_err_mv
-* by 0.36 uV: kept as it is.
+* shared 8-core machine at a load of 13-15): 8.9 CPU-s, 1,511 time points (12.0 CPU-s at ff_cold).
+* Against a reference run (reltol 1e-4, steps of at most 0.5 ns: 15.6 CPU-s) this setting reads the
+* settling times within 0.053 ns; steps of at most 5 ns (4.3 CPU-s) moved settle_vr8_ns by 1.5 ns
+* and vref_mid_err_mv by 0.36 uV: kept as it is.
 tran 1n 1.5u
 let vfin = v(vref)[length(v(vref))-1]
 let vdfin = v(vdd)[length(v(vdd))-1]
