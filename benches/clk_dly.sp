@@ -102,10 +102,11 @@ while code < 32
   alter vc0 dc = $&a0
   * Steps of at most 2 ps (tstep, no tmax): the cap sets the delay's accuracy here. Cost at tt
   * (schematic, hand run of signoff's deck, a shared 8-core machine at a load of 13-15): 215 CPU-s,
-  * 75,648 time points, ~3 Newton iterations each, 68% of it in evaluating the devices. Against a
-  * reference run (reltol 1e-4, steps of at most 1 ps: 485 CPU-s) this setting reads the delays
-  * within 0.055 ps; steps of at most 5 ps (122 CPU-s) moved them by up to 0.42 ps and 10 ps (63
-  * CPU-s) by 1.6 ps, and trtol=1 left that run's 19,392 time points as they were: kept as it is.
+  * 75,648 time points, ~3 Newton iterations each, 68% of it in evaluating the devices (258 CPU-s at
+  * ff_cold). Against a reference run (reltol 1e-4, steps of at most 1 ps: 485 CPU-s) this setting
+  * reads the delays within 0.055 ps; steps of at most 5 ps (122 CPU-s) moved them by up to 0.42 ps
+  * and 10 ps (63 CPU-s) by 1.6 ps, and trtol=1 or chgtol=1e-16 left that run's 19,392 time points
+  * as they were: kept as it is.
   tran 2p 4.4n
   let ta = -1
   let tb = -1

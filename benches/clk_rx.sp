@@ -76,7 +76,9 @@ echo clk_rx_cin_ff = $&cin
 * shared 8-core machine at a load of 13-15): 40.4 CPU-s, 4,616 time points (55.1 CPU-s at ff_cold).
 * Against a reference run (reltol 1e-4, steps of at most 1 ps) this setting reads the duty errors
 * within 0.0002 %; steps of at most 10 ps took 10.4 CPU-s but moved clkdly_duty_err_pct by 0.005 %
-* and clk_rx_cm_v by 0.44 mV from it, and KLU took 39.9 CPU-s: kept as it is.
+* and clk_rx_cm_v by 0.44 mV from it; with trtol=0.01 that run took 1,965 time points (14.6 CPU-s)
+* and still moved clkdly_duty_err_pct by 0.002 %, chgtol=1e-16 and the newtrunc option left its
+* 1,018 points as they were, and KLU took 39.9 CPU-s: kept as it is.
 tran 2p 9n
 let dn = v(ckp1) - v(ckn1)
 let dsh = v(ckp2) - v(ckn2)

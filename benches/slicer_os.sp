@@ -84,12 +84,13 @@ while srch < 3
     let hn = -x/2
     alter vsp dc = $&hp
     alter vsn dc = $&hn
-    * Steps of at most 2 ps (tstep, no tmax). Cost at tt (schematic, hand runs of signoff's deck,
-    * a shared 8-core machine at a load of 13-15): 52.6 CPU-s nominal (84,000 time points, 42
-    * transients), 50.9 / 60.8 / 64.9 CPU-s for mismatch samples 1-3; 50.0 CPU-s at ff_cold.
-    * Steps of at most 10 ps took 14.0 / 15.0 / 13.6 / 14.9 CPU-s and 5 ps ~30, but moved the
-    * offsets of samples 1 and 2 by one bisection step (0.0195 mV) away from reference runs (reltol
-    * 1e-4, steps of at most 1 ps), which this setting matches to the printed digit: kept as it is.
+    * Steps of at most 2 ps (tstep, no tmax). Cost at tt (schematic, hand runs of signoff's deck, a
+    * shared 8-core machine at a load of 13-15): 52.6 CPU-s nominal (84,000 time points, 42
+    * transients), 50.9 / 60.8 / 64.9 CPU-s for mismatch samples 1-3; 50.0 CPU-s at ff_cold. Steps
+    * of at most 10 ps took 14.0 / 15.0 / 13.6 / 14.9 CPU-s and 5 ps ~30, but moved the offsets of
+    * samples 1 and 2 by one bisection step (0.0195 mV; sample 1 also with chgtol=1e-16) away from
+    * reference runs (reltol 1e-4, steps of at most 1 ps), which this setting matches to the printed
+    * digit: kept as it is.
     tran 2p 3.9n
     let qq = v(q)[length(v(q)) - 1]
     set qs = "$&qq"
