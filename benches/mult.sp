@@ -88,15 +88,18 @@ foreach oth 0 15
     end
     alter vs_$t dc = 1
     * Default DC-sweep settings. Cost (schematic, hand runs of signoff's deck, a shared 8-core
-    * machine at a load of 13-15): 49.3 CPU-s at tt, where 24 of the 496 points fall back from
+    * machine at a load of 10-15): 49.3 CPU-s at tt, where 24 of the 496 points fall back from
     * Newton iteration on the last point to dynamic gmin stepping, and 236 CPU-s at ff_cold, where
-    * 413 do. Reference runs (reltol 1e-4: 58.5 CPU-s at tt, 261 at ff_cold) give the same gains
-    * to 1e-12 at both corners.
+    * 413 do. Reference runs (reltol 1e-4: 58.5 CPU-s at tt, 261 at ff_cold) give the same gains to
+    * 1e-12 at both corners. The fall-backs come with the three slicer loads: in a diagnostic copy
+    * of one sweep at ff_cold without them (not a change: the loads stay) no point fell back and the
+    * sweep took 2.4 CPU-s against 26.4; with their clk at 0 in place of VDD, 60 points still did.
     * Tried and not adopted: itl2=200 (the same 24 and 413 points fall back; 43.5 / 296 CPU-s, the
     * same figures), noopiter (every point then goes to gmin stepping: slower), gminsteps=0 (source
-    * stepping; 52.2 / 199 CPU-s, but gains moved by up to 1.3e-4 at tt and 3.3e-4 at ff_cold) and
-    * gshunt=1e-12 (41.1 CPU-s at tt with the same 24 fall-backs; gains moved by 1e-6, a printed
-    * digit, from the reference).
+    * stepping; 52.2 / 199 CPU-s, but gains moved by up to 1.3e-4 at tt and 3.3e-4 at ff_cold),
+    * gshunt=1e-12 (at tt 41.1 CPU-s, the same 24 fall-backs and gains moved by 1e-6, a printed
+    * digit; at ff_cold fall-backs at the rate of the present setting, stopped part-way) and
+    * gshunt=1e-13 or 1e-14 (likewise at ff_cold).
     dc vk -15 15 1 vdif -0.1 0.1 0.2
     let vdd_ = v(sump) - v(sumn)
     let g = (vdd_[31,61] - vdd_[0,30]) / 0.2
