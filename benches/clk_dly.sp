@@ -106,7 +106,8 @@ while code < 32
   * ff_cold). Against a reference run (reltol 1e-4, steps of at most 1 ps: 485 CPU-s) this setting
   * reads the delays within 0.055 ps; steps of at most 5 ps (122 CPU-s) moved them by up to 0.42 ps
   * and 10 ps (63 CPU-s) by 1.6 ps, and trtol=1 or chgtol=1e-16 left that run's 19,392 time points
-  * as they were: kept as it is.
+  * as they were: kept as it is. At ff_cold (same run, this setting) clkdly_max_step_ps reads 25.979
+  * and clkdly_range_ps 800.76, against the DR4 rows' 26 and 800.
   tran 2p 4.4n
   let ta = -1
   let tb = -1
