@@ -72,14 +72,14 @@ ac lin 1 1e9 1e9
 let yin = i(vac) / v(in1)
 let cin = abs(imag(yin)) / (2*pi*1e9) * 1e15
 echo clk_rx_cin_ff = $&cin
-* Steps of at most 2 ps (tstep, no tmax). Cost at tt (schematic, hand run of signoff's deck, a
-* shared 8-core machine at a load of 13-15): 40.4 CPU-s, 4,616 time points (55.1 CPU-s at ff_cold).
-* Against a reference run (reltol 1e-4, steps of at most 1 ps) this setting reads the duty errors
-* within 0.0002 %; steps of at most 10 ps took 10.4 CPU-s but moved clkdly_duty_err_pct by 0.005 %
-* and clk_rx_cm_v by 0.44 mV from it; with trtol=0.01 that run took 1,965 time points (14.6 CPU-s)
-* and still moved clkdly_duty_err_pct by 0.002 %, chgtol=1e-16 and the newtrunc option left its
-* 1,018 points as they were, and KLU took 39.9 CPU-s: kept as it is.
-tran 2p 9n
+* Steps of at most 10 ps. Cost at tt (schematic, hand runs of signoff's deck, a shared 8-core
+* machine at a load of 13-15): with steps of at most 2 ps (tstep, no tmax) 40.4 CPU-s, 4,616 time
+* points (55.1 CPU-s at ff_cold); with at most 10 ps 10.4 CPU-s. Against a reference run (reltol
+* 1e-4, steps of at most 1 ps) the 2 ps setting read the duty errors within 0.0002 %, the 10 ps one
+* within 0.005 % (clkdly_duty_err_pct; the rows judge 3 %) and clk_rx_cm_v within 0.44 mV, so 10 ps
+* is kept (trtol=0.01 with it: 1,965 time points, 14.6 CPU-s, still 0.002 %; chgtol=1e-16 and the
+* newtrunc option left its 1,018 points as they were; KLU: 39.9 CPU-s at 2 ps).
+tran 2p 9n 0 10p
 let dn = v(ckp1) - v(ckn1)
 let dsh = v(ckp2) - v(ckn2)
 let dly = v(o1p) - v(o1n)

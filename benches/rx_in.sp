@@ -186,13 +186,15 @@ let yref = i(vsref)/v(ref)
 let cref = imag(yref[100])/(2*pi*frequency[100])*1e15
 echo "rx_in_cref_ff = $&cref"
 * transient: slow ramp for the large-signal gain, then 1010 at 2 Gb/s for the kickback on vref
-* Steps of at most 2 ps (tstep, no tmax). Cost at tt (schematic, hand run of signoff's deck, a
-* shared 8-core machine at a load of 13-15): 69.1 CPU-s, 13,601 time points, 2/3 of the transient's
-* time in evaluating the devices; 89.2 CPU-s at ff_cold. Against a reference run (reltol 1e-4, steps
-* of at most 1 ps) this setting reads within 4e-5 % (compression, INL) and 1 uV; steps of at most 10
-* ps took 18.5 CPU-s but moved rx_in_compression_pct by 0.0045 % and rx_in_inl_pct by 0.0025 % from
-* it (with chgtol=1e-16 too: 13.4 CPU-s, the same moves), and KLU took 87.3 CPU-s: kept as it is.
-tran 2p 27n
+* Steps of at most 10 ps. Cost at tt (schematic, hand runs of signoff's deck, a shared 8-core
+* machine at a load of 13-15): with steps of at most 2 ps (tstep, no tmax) 69.1 CPU-s, 13,601 time
+* points, 2/3 of the transient's time in evaluating the devices, 89.2 CPU-s at ff_cold; with at most
+* 10 ps 18.5 CPU-s. Against a reference run (reltol 1e-4, steps of at most 1 ps) the 2 ps setting
+* read within 4e-5 % (compression, INL) and 1 uV, the 10 ps one within 0.0045 % (rx_in_compression_pct)
+* and 0.0025 % (rx_in_inl_pct): a thousandth of the architecture's 5 % compression budget for the
+* block's output (no row reads them), so 10 ps is kept
+* (chgtol=1e-16 too: 13.4 CPU-s, the same moves; KLU: 87.3 CPU-s at 2 ps).
+tran 2p 27n 0 10p
 meas tran pad1 max v(pad) from=5n to=20n
 meas tran pad0 min v(pad) from=1n to=15n
 let od = v(outp) - v(outn)

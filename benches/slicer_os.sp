@@ -84,14 +84,15 @@ while srch < 3
     let hn = -x/2
     alter vsp dc = $&hp
     alter vsn dc = $&hn
-    * Steps of at most 2 ps (tstep, no tmax). Cost at tt (schematic, hand runs of signoff's deck, a
-    * shared 8-core machine at a load of 13-15): 52.6 CPU-s nominal (84,000 time points, 42
-    * transients), 50.9 / 60.8 / 64.9 CPU-s for mismatch samples 1-3; 50.0 CPU-s at ff_cold. Steps
-    * of at most 10 ps took 14.0 / 15.0 / 13.6 / 14.9 CPU-s and 5 ps ~30, but moved the offsets of
-    * samples 1 and 2 by one bisection step (0.0195 mV; sample 1 also with chgtol=1e-16) away from
-    * reference runs (reltol 1e-4, steps of at most 1 ps), which this setting matches to the printed
-    * digit: kept as it is.
-    tran 2p 3.9n
+    * Steps of at most 10 ps. Cost at tt (schematic, hand runs of signoff's deck, a shared 8-core
+    * machine at a load of 13-15): with steps of at most 2 ps (tstep, no tmax) 52.6 CPU-s nominal
+    * (84,000 time points, 42 transients), 50.9 / 60.8 / 64.9 CPU-s for mismatch samples 1-3, 50.0
+    * CPU-s at ff_cold; with at most 10 ps 14.0 / 15.0 / 13.6 / 14.9 CPU-s (5 ps ~30). Against
+    * reference runs (reltol 1e-4, steps of at most 1 ps) the 2 ps setting read every offset to the
+    * printed digit, the 10 ps one moved samples 1 and 2 by one bisection step (0.0195 mV, the
+    * search's own resolution: 80 mV over 2^12) and sample 3 not at all. One step of the search is
+    * its precision, 400 times under the row's 8 mV on the sigma, so the 10 ps cap is kept.
+    tran 2p 3.9n 0 10p
     let qq = v(q)[length(v(q)) - 1]
     set qs = "$&qq"
     set tp = $curplot
