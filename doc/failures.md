@@ -89,3 +89,7 @@ schematic (ngspice on the kit's models) unless a note says otherwise. An open it
 | 2026-12-20 | clk_buf | ck/ckb skew 15.9 ps at x_ss_cold, and 9.25 ps at tt once the real slicers loaded the bench | The bench's slicer stand-ins and the cell's dummy were about a third of a slicer's clock input; each phase rises and falls on different amplifier edges | Full-size dummy, balanced first inverter, output PMOS W=25, weak cross-coupled pair: at most 5.57 ps |
 | 2026-12-20 | clk_buf bench | A missing ck crossing in the duty loop reused the previous cycle's value | The loop did not check each cycle's crossings | Each cycle's crossings checked; a missing one gives no figure |
 | 2026-12-20 | demux bench | With the real slicers on ck/ckb a tt run passed 12 CPU-minutes unfinished | Three StrongARM slicers with their latches in a block bench | Stand-ins sized like a slicer's clock input; the real slicers stay in the clk_buf bench |
+| 2026-12-20 | demux bench (measurement check) | The first checked run printed `demux_measurement_failed` and no setup or hold figure | The known "never passes" stand-in had a hold limit of +1 ns, so every step was both late and early and the two shifts cancelled: every step passed | A hold limit of -1 ns, so the stand-in is only late; the check caught its own error and withheld the figures |
+| 2026-12-20 | block benches (clk_dly, sst_drv, vref_gen, ladder) | Raising the step cap from 2 ps to 5-10 ps cut CPU by 55-75% but moved the figures further from a tighter reference run (reltol 1e-4, half the cap) than today's settings are (clk_dly delays 0.42-1.6 ps against 0.055 ps) | In these decks the cap, not the truncation-error control, sets the accuracy | Caps kept there (each deck says why); kept at 10 ps in slicer_os, rx_in and clk_rx, where the move was one step of the offset search or a thousandth of the budget |
+| 2026-12-20 | mult bench | At ff_cold 413 of the 496 DC-sweep points fall back to gmin stepping (24 at tt): 236 CPU-s against ~50; itl2=200 did not help | The three slicer loads (without them no point fell back and the gains moved by at most 3e-6) | Open: the loads stay (a block is loaded with its next stage); the cost stands in `cpu_budget` |
+| 2026-12-20 | lane bench | ~685 breakpoints of the PWL and PULSE sources each cut ngspice's step to a tenth: 11,174 time points, 880 CPU-s of transient at tt | A breakpoint restarts the integration at first order with a step a tenth of the last | B sources with the same corners (no breakpoints) and device bypass: 7,693 points, 530 CPU-s, the figures as close to a reltol 5e-4 / 10 ps reference run as before |
