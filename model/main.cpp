@@ -1,9 +1,13 @@
 // gwafir_model: the bit-by-bit model of the 16-lane bundle around the Verilated gwafir_ctrl
 // (architecture sect. 5). Sub-commands:
 //   train --params P --codes-out F [--trace F] [--eyes F] [--seed N]
+//         [--perturb-noise-uv X] [--perturb-dc-uv Y] [--perturb-seed M]
 //       trains the bundle at neighbour skew 0, sweeps the skew in 1/16 UI with the FEXT taps at 0,
 //       trains again at the worst skew, and prints the `model` bench's figures as `name = value`;
-//       writes the victim lane's (lane 7) trained codes at the worst skew to F.
+//       writes the victim lane's (lane 7) trained codes at the worst skew to F. N draws the
+//       slicers' offsets (1; another N is another die). With X or Y (uV rms, and M, both or
+//       neither), the parameter file is perturbed first (perturb.hpp: X on every response
+//       sample, Y on every DC level and response baseline), the study of doc/training_spread.md.
 //   eye --params P --codes F --bits N [--phases 0,42,85] [--first N]
 //       the summing-node eye of one lane on given codes and skews (the lane bench's bits).
 //   logic --case F
@@ -30,6 +34,7 @@
 #include "eye.hpp"
 #include "logic_case.hpp"
 #include "params.hpp"
+#include "perturb.hpp"
 #include "responses.hpp"
 #include "training.hpp"
 #include "xtalk.hpp"
@@ -248,11 +253,42 @@ void print_fext_worst(const SideFext& l, const SideFext& r) {
     figure("fext_reach", std::min(l.reach, r.reach), "%.3f");
 }
 
+// the perturbation's options of `train` (perturb.hpp): an rms in uV, >= 0 and at most 1 mV (a
+// figure beyond that is not the simulator's tolerance but a typing slip of mV), and its seed;
+// a seed without an rms, or an rms without a seed, is an error
+Perturb perturb_opts(const Opts& o) {
+    Perturb q;
+    auto rms = [&](const char* n, double& x) {
+        if (!o.has(n)) return;
+        if (!detail::parse_number(o.str(n), x) || !(x >= 0 && x <= 1000))
+            throw Error(std::string("--") + n + " must be a number of uV in 0..1000, got '" + o.str(n) + "'");
+    };
+    rms("perturb-noise-uv", q.noise_uv);
+    rms("perturb-dc-uv", q.dc_uv);
+    const bool asked = o.has("perturb-noise-uv") || o.has("perturb-dc-uv");
+    if (asked && !o.has("perturb-seed"))
+        throw Error("--perturb-noise-uv / --perturb-dc-uv need --perturb-seed (the draws are seeded)");
+    if (!asked && o.has("perturb-seed"))
+        throw Error("--perturb-seed without --perturb-noise-uv or --perturb-dc-uv: nothing to draw");
+    q.seed = static_cast<uint32_t>(o.integer("perturb-seed", 0, 0, 2147483647));
+    return q;
+}
+
+std::string perturb_text(const Perturb& q) {
+    char b[160];
+    std::snprintf(b, sizeof b, "%.6g uV rms on every response sample, %.6g uV rms on every DC level "
+                  "and response baseline, perturbation seed %u", q.noise_uv, q.dc_uv, q.seed);
+    return b;
+}
+
 int cmd_train(int argc, char** argv) {
-    Opts o(argc, argv, 2, {"params", "codes-out", "trace", "eyes", "seed"});
+    Opts o(argc, argv, 2, {"params", "codes-out", "trace", "eyes", "seed", "perturb-noise-uv",
+                           "perturb-dc-uv", "perturb-seed"});
     Params P = read_params(o.str("params"));
     const std::string codes_out = o.str("codes-out");
     const uint32_t seed = static_cast<uint32_t>(o.integer("seed", 1, 0, 2147483647));
+    const Perturb pq = perturb_opts(o);
+    apply_perturb(P, pq);
     const double T = P.ui_ps;
     if (!P.has_tx_delay)
         std::fprintf(stderr, "model: the parameter file gives no TX delays (tx_delay_v_ps, "
@@ -325,9 +361,11 @@ int cmd_train(int argc, char** argv) {
 
     // 6. codes file on the worst skew's training, eye over the lane bench's bits (127)
     write_codes(codes_out, k1, worst_s / T, e_can.height_mv, 127, P.corner,
-                r1.done ? "DONE after " + std::to_string(r1.words) + " words"
-                        : std::string(r1.fail ? "FAIL" : "stopped") + " after " + std::to_string(r1.words) +
-                              " words: these are the codes it ended on, not trained ones");
+                (r1.done ? "DONE after " + std::to_string(r1.words) + " words"
+                         : std::string(r1.fail ? "FAIL" : "stopped") + " after " + std::to_string(r1.words) +
+                               " words: these are the codes it ended on, not trained ones") +
+                    (seed != 1 ? "; slicer offsets drawn with seed " + std::to_string(seed) : "") +
+                    (pq.any() ? "; on a perturbed parameter file (" + perturb_text(pq) + "), not the characterised one" : ""));
 
     if (o.has("trace")) {
         std::FILE* f = std::fopen(o.str("trace").c_str(), "w");
@@ -357,6 +395,11 @@ int cmd_train(int argc, char** argv) {
     double lber = log10_ber(lm, k1, vs.sur, vs.v, Bv.sl[kVictim], 2.0, 8.0);
 
     // --- figures
+    if (pq.any()) {
+        figure("perturb_noise_uv", pq.noise_uv, "%.6g");
+        figure("perturb_dc_uv", pq.dc_uv, "%.6g");
+        figure("perturb_seed", pq.seed, "%.0f");
+    }
     if (ok0 && ok1) figure("train_words", static_cast<double>(std::max(r0.words, r1.words)), "%.0f");
     else
         std::fprintf(stderr, "model: train_words not printed: training did not end DONE with "
@@ -578,6 +621,7 @@ int cmd_ber(int argc, char** argv) {
 int main(int argc, char** argv) {
     static const char* usage =
         "usage: gwafir_model train --params P --codes-out F [--trace F] [--eyes F] [--seed N]\n"
+        "         [--perturb-noise-uv X] [--perturb-dc-uv Y] [--perturb-seed M]\n"
         "       gwafir_model eye --params P --codes F --bits N [--phases V,L,R] [--first N]\n"
         "       gwafir_model logic --case F\n"
         "       gwafir_model fext --params P [--c C]\n"
