@@ -18,12 +18,17 @@
 #
 # usage: bash benches/training_spread.sh [--seeds N] [--uv U] [--jobs J] [--out DIR] PARAMS...
 #   defaults: 20 seeds, 1 uV, 2 trainings at a time, build/training_spread; PARAMS: params.txt
-#   files (the corner is read from each file's `corner` key).
+#   files (the corner is read from each file's `corner` key). --table-only: no training; the
+#   table from the runs already in OUT (a run not there counts as not run, never as a result).
 # Cost: a training ~16-25 CPU-s, refs ~1 CPU-s; 3 sets x 20 seeds x 3 corners = 180 trainings,
 # ~30 minutes at two at a time.
 set -euo pipefail
 
-seeds=20 uv=1 jobs=2 out=build/training_spread
+# The whole script is one function, read by bash before it runs, so that an edit of this file
+# during a run cannot change the run.
+main() {
+
+seeds=20 uv=1 jobs=2 out=build/training_spread table_only=0
 files=()
 while [ $# -gt 0 ]; do
   case $1 in
@@ -31,6 +36,7 @@ while [ $# -gt 0 ]; do
     --uv) uv=${2:?--uv needs a number}; shift 2 ;;
     --jobs) jobs=${2:?--jobs needs a number}; shift 2 ;;
     --out) out=${2:?--out needs a folder}; shift 2 ;;
+    --table-only) table_only=1; shift ;;
     --*) echo "training_spread: unknown option '$1'" >&2; exit 2 ;;
     *) files+=("$1"); shift ;;
   esac
@@ -73,22 +79,21 @@ one() {
   local d=$out/$c/$set/$s
   mkdir -p "$d"
   rm -f "$d/ok"
-  if "$M" train --params "$P_FILE" --codes-out "$d/codes.txt" "$@" > "$d/train.out" 2> "$d/train.err" &&
+  if "$M" train --params "$P_FILE" --codes-out "$d/codes.txt" --trace "$d/trace.dat" "$@" > "$d/train.out" 2> "$d/train.err" &&
      "$M" refs --params "$P_FILE" --codes "$d/codes.txt" > "$d/refs.out" 2> "$d/refs.err"; then
     touch "$d/ok"
   else
     echo "training_spread: $c $set seed $s failed; see $d/train.err, $d/refs.err" >&2
   fi
 }
-export -f one
-export M out
-pids=()
-while read -r c set s args; do
-  while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do wait -n 2>/dev/null || true; done
-  # shellcheck disable=SC2086
-  P_FILE=${seen[$c]} one "$c" "$set" "$s" $args &
-done < "$list"
-wait
+if [ $table_only = 0 ]; then
+  while read -r c set s args; do
+    while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do wait -n 2>/dev/null || true; done
+    # shellcheck disable=SC2086
+    P_FILE=${seen[$c]} one "$c" "$set" "$s" $args &
+  done < "$list"
+  wait
+fi
 
 # ---- the table
 runs=$out/runs.txt
@@ -96,10 +101,13 @@ keys="train_done train_check_errors train_words words_run_worst worst_skew_ui vi
 bad=0
 {
   echo "# training_spread runs ($M), written by benches/training_spread.sh: corner set seed, then the train figures and the refs eye_centre_cd; '-' where a figure was not printed"
-  echo "corner set seed $keys eye_centre_cd cd_open_run cd_off_centre"
+  echo "corner set seed $keys eye_centre_cd cd_open_run cd_off_centre cd_first_sweep ld_search"
   while read -r c set s args; do
     d=$out/$c/$set/$s
-    if [ ! -e "$d/ok" ]; then echo "$c $set $s CRASHED"; continue; fi
+    if [ ! -e "$d/ok" ]; then
+      if [ $table_only = 1 ] && [ ! -e "$d/train.out" ]; then echo "$c $set $s NOT_RUN"; else echo "$c $set $s CRASHED"; fi
+      continue
+    fi
     line="$c $set $s"
     for k in $keys; do
       v=$(awk -v n="$k" '$1 == n && $2 == "=" && NF == 3 {print $3}' "$d/train.out")
@@ -116,10 +124,17 @@ bad=0
       a = cd; while (a > 0 && substr(m, a, 1) == "1") a--
       b = cd; while (b < 31 && substr(m, b + 2, 1) == "1") b++
       printf "%d..%d %g\n", a, b, cd - (a + b) / 2 }')
-    echo "$line ${v:--} $run"
+    # the first steps' ends from the victim's trace (every 64 words, lane 7) of the worst skew's
+    # training: cd after the first clock sweep (first row in LOAD_SEARCH or later: cd rests
+    # through LEVEL), ld after the load search (first row in FEXT or later)
+    steps=$(awk '$1 !~ /^#/ && NF == 11 {
+        if (a == "" && $11 >= 3) a = $7; if (b == "" && $11 >= 4) b = $6 }
+        END { printf "%s %s\n", (a == "" ? "-" : a), (b == "" ? "-" : b) }' "$d/trace.dat" 2>/dev/null || echo "- -")
+    echo "$line ${v:--} $run $steps"
   done < "$list"
 } > "$runs"
 grep -q ' CRASHED$' "$runs" && bad=1
+grep -q ' NOT_RUN$' "$runs" && echo "training_spread: some runs are not in $out (--table-only): listed as NOT_RUN" >&2
 
 # the spread of each set: min and max of every column, the count of trainings DONE error-free, and
 # the count meeting each row's limit (model rows as the model bench prints them; the cancelled eye
@@ -128,6 +143,7 @@ awk -v uv="$uv" -v n="$seeds" -v model="$M" '
   NR == 1 { next }
   NR == 2 { for (i = 1; i <= NF; i++) col[$i] = i; next }
   $4 == "CRASHED" { crash[$1" "$2]++; next }
+  $4 == "NOT_RUN" { notrun[$1" "$2]++; next }
   {
     g = $1" "$2
     if (!(g in runs)) order[++ng] = g
@@ -165,14 +181,14 @@ awk -v uv="$uv" -v n="$seeds" -v model="$M" '
   END {
     print "Model (bit-by-bit, gwafir_model train), " n " seeds a set, " uv " uV perturbation; written by benches/training_spread.sh."
     print ""
-    print "| corner | set | runs | DONE error-free | c | p | fl | fr | ld | cd | ft | t | vr | cd off the middle of its open run (max; runs > 2; runs on a closed cd) | train_words |"
-    print "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    print "| corner | set | runs | DONE error-free | c | p | fl | fr | ld | cd | ft | t | vr | cd off the middle of its open run (max; runs > 2; runs on a closed cd) | cd after the first sweep | ld after the load search | train_words |"
+    print "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     for (q = 1; q <= ng; q++) {
       g = order[q]; split(g, a, " ")
-      printf "| %s | %s | %d%s | %d | %s | %s | %s | %s | %s | %s | %s | %s | %s | %g; %d; %d | %s |\n", a[1], a[2], runs[g],
-        (g in crash) ? " (+" crash[g] " crashed)" : "", clean[g], mm(g, "victim_c"), mm(g, "victim_p"),
+      printf "| %s | %s | %d%s | %d | %s | %s | %s | %s | %s | %s | %s | %s | %s | %g; %d; %d | %s | %s | %s |\n", a[1], a[2], runs[g],
+        ((g in crash) ? " (+" crash[g] " crashed)" : "") ((g in notrun) ? " (" notrun[g] " not run)" : ""), clean[g], mm(g, "victim_c"), mm(g, "victim_p"),
         mm(g, "victim_fl"), mm(g, "victim_fr"), mm(g, "victim_ld"), mm(g, "victim_cd"), mm(g, "ft"),
-        mm(g, "victim_t"), mm(g, "victim_vr"), maxdcd[g], offcentre[g], closedcd[g], mm(g, "train_words")
+        mm(g, "victim_t"), mm(g, "victim_vr"), maxdcd[g], offcentre[g], closedcd[g], mm(g, "cd_first_sweep"), mm(g, "ld_search"), mm(g, "train_words")
     }
     print ""
     print "| corner | set | quiet eye mV | uncancelled mV | cancelled mV (lane row >= 120: met) | xtalk_eye_pct (>= 80: met) | margin mV (lane row >= 60: met) | log10_ber (<= -12: met) | fext_left_pct (<= 50: met) | fext_reach (>= 2: met) | train_words (<= 262144: met) |"
@@ -189,3 +205,6 @@ awk -v uv="$uv" -v n="$seeds" -v model="$M" '
 cat "$out/table.md"
 echo "training_spread: runs in $runs, table in $out/table.md" >&2
 exit $bad
+}
+main "$@"
+exit

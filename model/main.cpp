@@ -8,6 +8,8 @@
 //       slicers' offsets (1; another N is another die). With X or Y (uV rms, and M, both or
 //       neither), the parameter file is perturbed first (perturb.hpp: X on every response
 //       sample, Y on every DC level and response baseline), the study of doc/training_spread.md.
+//   perturb --params P --out F [--perturb-noise-uv X] [--perturb-dc-uv Y] --perturb-seed M
+//       writes the parameter file as `train` perturbs it (perturb.hpp), for the other sub-commands.
 //   eye --params P --codes F --bits N [--phases 0,42,85] [--first N]
 //       the summing-node eye of one lane on given codes and skews (the lane bench's bits).
 //   logic --case F
@@ -478,6 +480,22 @@ int cmd_train(int argc, char** argv) {
     return 0;
 }
 
+int cmd_perturb(int argc, char** argv) {
+    Opts o(argc, argv, 2, {"params", "out", "perturb-noise-uv", "perturb-dc-uv", "perturb-seed"});
+    Params P = read_params(o.str("params"));
+    const std::string out = o.str("out");
+    const Perturb pq = perturb_opts(o);
+    if (!pq.any()) throw Error("perturb: give --perturb-noise-uv or --perturb-dc-uv above 0");
+    apply_perturb(P, pq);
+    write_params(P, out, {"gwafir model parameters, corner " + P.corner + ": " + P.path +
+                              " perturbed by build/model/gwafir_model perturb (model/perturb.hpp): " +
+                              perturb_text(pq) + "; not a characterised file"});
+    figure("perturb_noise_uv", pq.noise_uv, "%.6g");
+    figure("perturb_dc_uv", pq.dc_uv, "%.6g");
+    figure("perturb_seed", pq.seed, "%.0f");
+    return 0;
+}
+
 int cmd_sweep(int argc, char** argv) {
     Opts o(argc, argv, 2, {"params", "codes"});
     Params P = read_params(o.str("params"));
@@ -622,6 +640,7 @@ int main(int argc, char** argv) {
     static const char* usage =
         "usage: gwafir_model train --params P --codes-out F [--trace F] [--eyes F] [--seed N]\n"
         "         [--perturb-noise-uv X] [--perturb-dc-uv Y] [--perturb-seed M]\n"
+        "       gwafir_model perturb --params P --out F [--perturb-noise-uv X] [--perturb-dc-uv Y] --perturb-seed M\n"
         "       gwafir_model eye --params P --codes F --bits N [--phases V,L,R] [--first N]\n"
         "       gwafir_model logic --case F\n"
         "       gwafir_model fext --params P [--c C]\n"
@@ -633,6 +652,7 @@ int main(int argc, char** argv) {
         std::string cmd = argv[1];
         if (cmd == "train") return gw::cmd_train(argc, argv);
         if (cmd == "eye") return gw::cmd_eye(argc, argv);
+        if (cmd == "perturb") return gw::cmd_perturb(argc, argv);
         if (cmd == "logic") return gw::cmd_logic(argc, argv);
         if (cmd == "fext") return gw::cmd_fext(argc, argv);
         if (cmd == "sweep") return gw::cmd_sweep(argc, argv);

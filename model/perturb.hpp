@@ -21,6 +21,8 @@
 #include "slicer.hpp"
 
 #include <cstdint>
+#include <cstdio>
+#include <string>
 #include <vector>
 
 namespace gw {
@@ -67,6 +69,46 @@ inline void apply_perturb(Params& P, const Perturb& q) {
             for (double& x : *s) x += b;
         }
     }
+}
+
+// Writes a parameter file that read_params reads back to the same numbers (17 significant
+// digits), every key in the interface's order; `header` lines go first as '#' comments. The
+// `perturb` sub-command writes the perturbed file with it, so that any sub-command can take it.
+inline void write_params(const Params& P, const std::string& path, const std::vector<std::string>& header) {
+    std::FILE* f = std::fopen(path.c_str(), "w");
+    if (!f) throw Error(path + ": cannot write the parameter file");
+    for (const auto& h : header) std::fprintf(f, "# %s\n", h.c_str());
+    auto one = [&](const char* k, double v) { std::fprintf(f, "%s = %.17g\n", k, v); };
+    auto list = [&](const std::string& k, const std::vector<double>& v) {
+        std::fprintf(f, "%s =", k.c_str());
+        for (double x : v) std::fprintf(f, " %.17g", x);
+        std::fprintf(f, "\n");
+    };
+    std::fprintf(f, "corner = %s\n", P.corner.c_str());
+    one("vdd_v", P.vdd_v); one("ui_ps", P.ui_ps); one("dt_ps", P.dt_ps);
+    std::fprintf(f, "n_resp = %d\n", P.n_resp);
+    list("s_c", P.s_c); list("s_p", P.s_p); list("s_xl", P.s_xl); list("s_xr", P.s_xr);
+    for (int k = 0; k < Params::kFt; ++k) list("s_fl_" + std::to_string(k), P.s_fl[k]);
+    for (int k = 0; k < Params::kFt; ++k) list("s_fr_" + std::to_string(k), P.s_fr[k]);
+    if (P.has_50mm) {
+        list("s50_c", P.s50_c); list("s50_p", P.s50_p); list("s50_xl", P.s50_xl);
+        list("s50_xr", P.s50_xr); list("s50_fl", P.s50_fl); list("s50_fr", P.s50_fr);
+    }
+    one("y0_c_mv", P.y0_c_mv); one("y1_c_mv", P.y1_c_mv); one("y0_p_mv", P.y0_p_mv);
+    one("y1_p_mv", P.y1_p_mv); one("yoff_mv", P.yoff_mv);
+    one("pad_lo_mv", P.pad_lo_mv); one("pad_hi_mv", P.pad_hi_mv);
+    list("vref_mv", P.vref_mv);
+    list("g_c", P.g_c); list("g_p", P.g_p); list("g_fl", P.g_fl); list("g_fr", P.g_fr);
+    list("dly_ps", P.dly_ps);
+    std::fprintf(f, "ld_ref = %d\n", P.ld_ref);
+    list("clk_ps", P.clk_ps);
+    one("ckb_ps", P.ckb_ps);
+    list("ladder_mv", P.ladder_mv);
+    one("slicer_aperture_ps", P.slicer_aperture_ps);
+    one("slicer_sigma_mv", P.slicer_sigma_mv);
+    if (P.has_tx_delay) { one("tx_delay_v_ps", P.tx_delay_v_ps); one("tx_delay_n_ps", P.tx_delay_n_ps); }
+    const bool bad = std::ferror(f) != 0;
+    if (std::fclose(f) != 0 || bad) throw Error(path + ": write failed");
 }
 
 }  // namespace gw
