@@ -19,7 +19,8 @@
 # usage: bash benches/training_spread.sh [--seeds N] [--uv U] [--jobs J] [--out DIR] PARAMS...
 #   defaults: 20 seeds, 1 uV, 2 trainings at a time, build/training_spread; PARAMS: params.txt
 #   files (the corner is read from each file's `corner` key). --table-only: no training; the
-#   table from the runs already in OUT (a run not there counts as not run, never as a result).
+#   table from the trainings already in OUT, refs run again on their codes (a run not there
+#   counts as not run, never as a result).
 # Cost: a training ~16-25 CPU-s, refs ~1 CPU-s; 3 sets x 20 seeds x 3 corners = 180 trainings,
 # ~30 minutes at two at a time.
 set -euo pipefail
@@ -93,6 +94,15 @@ if [ $table_only = 0 ]; then
     P_FILE=${seen[$c]} one "$c" "$set" "$s" $args &
   done < "$list"
   wait
+else
+  # refs again on each training's codes (about a CPU-second a run), so that the table takes the
+  # present model's references
+  while read -r c set s args; do
+    d=$out/$c/$set/$s
+    [ -e "$d/ok" ] || continue
+    "$M" refs --params "${seen[$c]}" --codes "$d/codes.txt" > "$d/refs.out" 2> "$d/refs.err" \
+      || { echo "training_spread: refs failed on $d/codes.txt; see $d/refs.err" >&2; rm -f "$d/ok"; }
+  done < "$list"
 fi
 
 # ---- the table
@@ -101,7 +111,7 @@ keys="train_done train_check_errors train_words words_run_worst worst_skew_ui vi
 bad=0
 {
   echo "# training_spread runs ($M), written by benches/training_spread.sh: corner set seed, then the train figures and the refs eye_centre_cd; '-' where a figure was not printed"
-  echo "corner set seed $keys eye_centre_cd cd_open_run cd_off_centre cd_first_sweep ld_search"
+  echo "corner set seed $keys margin_at_cd_mv best_margin_mv eye_centre_cd cd_open_run cd_off_centre cd_first_sweep ld_search"
   while read -r c set s args; do
     d=$out/$c/$set/$s
     if [ ! -e "$d/ok" ]; then
@@ -114,6 +124,11 @@ bad=0
       line="$line ${v:--}"
     done
     v=$(awk '$1 == "eye_centre_cd" && $2 == "=" && NF == 3 {print $3}' "$d/refs.out")
+    # the victim's margin at its trained cd and the most over every cd, its other codes held (refs)
+    for k in margin_at_cd_mv best_margin_mv; do
+      m=$(awk -v n="$k" '$1 == n && $2 == "=" && NF == 3 {print $3}' "$d/refs.out")
+      line="$line ${m:--}"
+    done
     # the run of open cd codes (every live lane's margin > 0 on the final codes, refs) that holds
     # the trained cd, and the trained cd's distance from that run's middle (codes; '-' when the
     # trained cd itself is not open)
@@ -158,6 +173,10 @@ awk -v uv="$uv" -v n="$seeds" -v model="$M" '
     limit(g, "xtalk_eye_pct", ">=", 80); limit(g, "train_words", "<=", 262144)
     limit(g, "log10_ber", "<=", -12); limit(g, "fext_left_pct", "<=", 50); limit(g, "fext_reach", ">=", 2)
     limit(g, "cancelled_eye_mv", ">=", 120); limit(g, "model_margin_mv", ">=", 60)
+    if ($(col["margin_at_cd_mv"]) != "-" && $(col["best_margin_mv"]) != "-") {
+      ml = $(col["best_margin_mv"]) - $(col["margin_at_cd_mv"])
+      if (!(g in mloss) || ml > mloss[g]) mloss[g] = ml
+    }
     v = $(col["cd_off_centre"])
     if (v == "-") closedcd[g]++
     else {
@@ -181,14 +200,14 @@ awk -v uv="$uv" -v n="$seeds" -v model="$M" '
   END {
     print "Model (bit-by-bit, gwafir_model train), " n " seeds a set, " uv " uV perturbation; written by benches/training_spread.sh."
     print ""
-    print "| corner | set | runs | DONE error-free | c | p | fl | fr | ld | cd | ft | t | vr | cd off the middle of its open run (max; runs > 2; runs on a closed cd) | cd after the first sweep | ld after the load search | train_words |"
-    print "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    print "| corner | set | runs | DONE error-free | c | p | fl | fr | ld | cd | ft | t | vr | cd off the middle of its open run (max; runs > 2; runs on a closed cd) | margin lost to the cd chosen, mV (max) | cd after the first sweep | ld after the load search | train_words |"
+    print "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     for (q = 1; q <= ng; q++) {
       g = order[q]; split(g, a, " ")
-      printf "| %s | %s | %d%s | %d | %s | %s | %s | %s | %s | %s | %s | %s | %s | %g; %d; %d | %s | %s | %s |\n", a[1], a[2], runs[g],
+      printf "| %s | %s | %d%s | %d | %s | %s | %s | %s | %s | %s | %s | %s | %s | %g; %d; %d | %s | %s | %s | %s |\n", a[1], a[2], runs[g],
         ((g in crash) ? " (+" crash[g] " crashed)" : "") ((g in notrun) ? " (" notrun[g] " not run)" : ""), clean[g], mm(g, "victim_c"), mm(g, "victim_p"),
         mm(g, "victim_fl"), mm(g, "victim_fr"), mm(g, "victim_ld"), mm(g, "victim_cd"), mm(g, "ft"),
-        mm(g, "victim_t"), mm(g, "victim_vr"), maxdcd[g], offcentre[g], closedcd[g], mm(g, "cd_first_sweep"), mm(g, "ld_search"), mm(g, "train_words")
+        mm(g, "victim_t"), mm(g, "victim_vr"), maxdcd[g], offcentre[g], closedcd[g], (g in mloss) ? sprintf("%.2f", mloss[g]) : "-", mm(g, "cd_first_sweep"), mm(g, "ld_search"), mm(g, "train_words")
     }
     print ""
     print "| corner | set | quiet eye mV | uncancelled mV | cancelled mV (lane row >= 120: met) | xtalk_eye_pct (>= 80: met) | margin mV (lane row >= 60: met) | log10_ber (<= -12: met) | fext_left_pct (<= 50: met) | fext_reach (>= 2: met) | train_words (<= 262144: met) |"

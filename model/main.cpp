@@ -22,7 +22,8 @@
 //   refs --params P --codes F [--fext-tol-mv X]
 //       the logic bench's references on given codes (every lane): eye-centre cd, nominal vr, best
 //       FEXT codes at the sampling phase, the FEXT left at the codes' fl, fr; with X, the logic
-//       bench's fext_best judgement of fl, fr (logic_case.hpp); at each ft the FEXT left at the
+//       bench's fext_best judgement of fl, fr (logic_case.hpp); the victim's slicer margin at the
+//       codes' cd and the most over every cd (margin_at_cd_mv, best_margin_mv, best_margin_cd); at each ft the FEXT left at the
 //       samples at the best codes (both sides, rms), and the ft of the least (best_ft); the same
 //       over the bundle (every lane on the codes with its own neighbours; best_ft_bundle).
 //   ber --params P --codes F [--seed N] [--noise-mv 2] [--jitter-ps 8]
@@ -534,6 +535,24 @@ int cmd_refs(int argc, char** argv) {
     std::fprintf(stderr, "refs: open cd codes %s\n", m.c_str());
     Surround s = B.surround(kVictim);
     figure("eye_centre_cd", centre, "%.0f");
+    // the victim's slicer margin (eye.hpp, slicer_margin: its data slicers at their sampling
+    // instants, the smaller side) at each cd with its other codes held: at the codes' cd, and the
+    // most over cd = 0..31 (the lowest such cd on a tie); their difference is what the clock
+    // search's choice costs the margin on these codes
+    {
+        double m_at = 0, m_best = -1e300;
+        int cd_best = 0;
+        for (int cd = 0; cd < 32; ++cd) {
+            Codes k = cf.k;
+            k.cd = cd;
+            const double m = slicer_margin(B.lm, k, s, B.tx[kVictim], 0, 127);
+            if (cd == cf.k.cd) m_at = m;
+            if (m > m_best + 1e-9) { m_best = m; cd_best = cd; }
+        }
+        figure("margin_at_cd_mv", m_at, "%.2f");
+        figure("best_margin_mv", m_best, "%.2f");
+        figure("best_margin_cd", cd_best, "%.0f");
+    }
     figure("nominal_vr", nominal_vr(B, kVictim), "%.0f");
     std::vector<double> rl, rr;
     const int bl = best_sampled_code(B.lm, cf.k, s, 0, 0, 127, &rl);

@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # Tests of benches/training_spread.sh's tables on a stand-in model (a short script written here
 # that prints known figures for each set and seed, in place of build/model/gwafir_model): the
-# spread (min..max) of a code given high-then-low in one set and low-then-high in another, the
+# spread (min..max) of a code given high-then-low in one set and low-then-high in another (and the
+# largest margin lost to the cd chosen, likewise), the
 # count meeting a row at its bound and just past it, the trained cd's distance from the middle of
 # its open run of codes and a cd on a closed code, the first sweep's cd and the load search's ld
 # from the trace, a training that crashed (listed, exit 1) and one that did not train (its
@@ -31,13 +32,17 @@ while [ $# -gt 0 ]; do
     --perturb-dc-uv) set=dc ;;
     --perturb-seed) seed=$2 ;;
     --codes-out) codes=$2 ;;
+    --codes) codes_in=$2 ;;
     --trace) trace=$2 ;;
   esac
   shift 2
 done
 if [ "$cmd" = refs ]; then
+  # margin at the codes' cd 90 mV; the most over cd 4 / 1 / 6 mV more for cd 20 / 8 / 19
+  cd=$(awk '$1 == "cd" {print $3}' "$codes_in")
+  case $cd in 20) l=4 ;; 8) l=1 ;; 19) l=6 ;; *) l=0 ;; esac
   echo "refs: open cd codes 00000001111111111100111111111110" >&2
-  echo "eye_centre_cd = 12"; exit 0
+  echo "eye_centre_cd = 12"; echo "margin_at_cd_mv = 90"; echo "best_margin_mv = $((90 + l))"; exit 0
 fi
 # cd, xtalk_eye_pct, log10_ber by set and seed (the order reversed between slicer and noise)
 case $set$seed in
@@ -46,7 +51,7 @@ case $set$seed in
   dc1) echo "stand-in: a crash" >&2; exit 1 ;;
   dc2) cd=10 ;;
 esac
-echo "c = 13" > "$codes"
+printf 'c = 13\ncd = %s\n' "$cd" > "$codes"
 printf '# word c p fl fr ld cd t vr es state\n0 13 0 0 0 8 16 16 8 0 1\n64 13 0 0 0 8 14 16 8 0 2\n128 13 0 0 0 8 14 16 8 0 3\n192 13 0 0 0 5 14 16 8 0 4\n256 13 0 0 0 5 %s 16 8 0 7\n' "$cd" > "$trace"
 if [ "$set" = dc ]; then
   echo "train_done = 0"; echo "train_check_errors = 3"; echo "victim_cd = $cd"; echo "untrained_log10_ber = -3"; exit 0
@@ -61,7 +66,7 @@ OUT=$(MODEL="$TMP/model" bash "$S" --seeds 2 --jobs 1 --out "$TMP/o" "$TMP/p_tt.
 runs=$TMP/o/runs.txt
 row() { awk -F'|' -v s="$1" -v n="$2" '$3 ~ "^ " s " $" { c++; if (c == n) print }' "$TMP/o/table.md"; }
 col() { echo "$1" | awk -F'|' -v i="$2" '{ gsub(/^ +| +$/, "", $(i + 1)); print $(i + 1) }'; }
-# table 1 columns: corner set runs clean c p fl fr ld cd ft t vr cdoff first_cd ld_search words
+# table 1 columns: corner set runs clean c p fl fr ld cd ft t vr cdoff mloss first_cd ld_search words
 # table 2 columns: corner set quiet unc cancelled xtalk margin ber left reach words
 if [ "$RC" -ne 1 ]; then fail crash_exit "want exit 1 (a crashed run), got $RC: $(cat "$TMP/err")"
 elif ! grep -q '^tt dc 1 CRASHED$' "$runs"; then fail crash_exit "the crashed run is not listed in runs.txt"
@@ -77,8 +82,11 @@ s1=$(row slicer 1); n1=$(row noise 1); d1=$(row dc 1); s2=$(row slicer 2); n2=$(
 # slicer: cd 20 in run 20..30 (middle 25: off 5), cd 8 in 7..17 (middle 12: off 4); noise: cd 19 closed
 [ "$(col "$s1" 14)" = "5; 2; 0" ] && [ "$(col "$n1" 14)" = "4; 1; 1" ] && ok cd_off_centre \
   || fail cd_off_centre "slicer '$(col "$s1" 14)' (want 5; 2; 0), noise '$(col "$n1" 14)' (want 4; 1; 1)"
-[ "$(col "$s1" 15)" = "14" ] && [ "$(col "$s1" 16)" = "5" ] && ok first_steps \
-  || fail first_steps "cd after the first sweep '$(col "$s1" 15)' (want 14), ld '$(col "$s1" 16)' (want 5)"
+[ "$(col "$s1" 16)" = "14" ] && [ "$(col "$s1" 17)" = "5" ] && ok first_steps \
+  || fail first_steps "cd after the first sweep '$(col "$s1" 16)' (want 14), ld '$(col "$s1" 17)' (want 5)"
+# margin lost to the cd chosen: slicer 4 then 1, noise 1 then 6 (the larger, in both orders)
+[ "$(col "$s1" 15)" = "4.00" ] && [ "$(col "$n1" 15)" = "6.00" ] && ok margin_loss_both_orders \
+  || fail margin_loss_both_orders "slicer '$(col "$s1" 15)' (want 4.00), noise '$(col "$n1" 15)' (want 6.00)"
 # dc: seed 1 crashed, seed 2 did not train: one run, none clean, its rows unmet
 [ "$(col "$d1" 3)" = "1 (+1 crashed)" ] && [ "$(col "$d1" 4)" = "0" ] && [ "$(col "$d2" 6)" = "- (0/1)" ] \
   && [ "$(col "$d2" 8)" = "- (0/1)" ] && ok untrained_unmet \
