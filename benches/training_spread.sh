@@ -200,14 +200,14 @@ awk -v uv="$uv" -v n="$seeds" -v model="$M" '
   END {
     print "Model (bit-by-bit, gwafir_model train), " n " seeds a set, " uv " uV perturbation; written by benches/training_spread.sh."
     print ""
-    print "| corner | set | runs | DONE error-free | c | p | fl | fr | ld | cd | ft | t | vr | cd off the middle of its open run (max; runs > 2; runs on a closed cd) | margin lost to the cd chosen, mV (max) | cd after the first sweep | ld after the load search | train_words |"
-    print "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    print "| corner | set | runs | DONE error-free | c | p | fl | fr | ld | cd | ft | t | vr | cd off the middle of its open run (max; runs > 2; runs on a closed cd) | margin lost to the cd chosen, mV (max) | cd after the first sweep | ld after the load search | worst skew, UI | train_words |"
+    print "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     for (q = 1; q <= ng; q++) {
       g = order[q]; split(g, a, " ")
-      printf "| %s | %s | %d%s | %d | %s | %s | %s | %s | %s | %s | %s | %s | %s | %g; %d; %d | %s | %s | %s | %s |\n", a[1], a[2], runs[g],
+      printf "| %s | %s | %d%s | %d | %s | %s | %s | %s | %s | %s | %s | %s | %s | %g; %d; %d | %s | %s | %s | %s | %s |\n", a[1], a[2], runs[g],
         ((g in crash) ? " (+" crash[g] " crashed)" : "") ((g in notrun) ? " (" notrun[g] " not run)" : ""), clean[g], mm(g, "victim_c"), mm(g, "victim_p"),
         mm(g, "victim_fl"), mm(g, "victim_fr"), mm(g, "victim_ld"), mm(g, "victim_cd"), mm(g, "ft"),
-        mm(g, "victim_t"), mm(g, "victim_vr"), maxdcd[g], offcentre[g], closedcd[g], (g in mloss) ? sprintf("%.2f", mloss[g]) : "-", mm(g, "cd_first_sweep"), mm(g, "ld_search"), mm(g, "train_words")
+        mm(g, "victim_t"), mm(g, "victim_vr"), maxdcd[g], offcentre[g], closedcd[g], (g in mloss) ? sprintf("%.2f", mloss[g]) : "-", mm(g, "cd_first_sweep"), mm(g, "ld_search"), mm(g, "worst_skew_ui"), mm(g, "train_words")
     }
     print ""
     print "| corner | set | quiet eye mV | uncancelled mV | cancelled mV (lane row >= 120: met) | xtalk_eye_pct (>= 80: met) | margin mV (lane row >= 60: met) | log10_ber (<= -12: met) | fext_left_pct (<= 50: met) | fext_reach (>= 2: met) | train_words (<= 262144: met) |"
