@@ -103,14 +103,15 @@ one's; the first difference names the step where the paths part.
    runs are cd 6..17 and 19..30, twelve codes each; `rtl/cd_window.sv` keeps the widest run and
    the lower of two equal ones, so the tie is settled by edge codes whose margin is under 1 mV
    (the victim's 0.89 mV at cd 17, 0.45 mV at cd 31). Of the 40 perturbed trainings at ss_hot,
-   21 ended on cd 24-25 and 19 on cd 10-12; 14 of them first parted from the unperturbed trace at
-   word 175,104, in FINAL's sweep, with cd 12 -> 25 (6 never parted, 10 parted in LEVEL, 8 in the
-   FEXT step, 2 later in FINAL). The move costs little margin by itself
+   21 ended on cd 24-25 and 19 on cd 10-12; 14 of the 40 first parted from the unperturbed trace
+   at word 175,104, in FINAL's sweep, with cd 12 -> 25 (6 never parted, 10 parted in LEVEL, 8 in
+   the FEXT step, 2 later in FINAL). The move costs little margin by itself
    (0.5 mV at ss_hot; the most any draw lost against its best cd: 4.1 mV tt, 6.8 ss_hot, 8.6
    ff_cold), but every loop then re-adapts from another place and ends elsewhere (below). This is
    the cd 24 -> 11 seen before at ss_hot.
 2. **p, fl and fr freeze wherever their dither stands.** At FINAL's end c takes its mean over the
-   last 256-word window (`rtl/sslms.sv`); p, fl and fr keep the code they hold. ss_hot dc seed 1:
+   last 256-word window; p, fl and fr keep the code they hold (read in `rtl/sslms.sv`; shown here
+   for p). ss_hot dc seed 1:
    p sat at -1 on 62% of FINAL's trace rows and at 0 on 38%, and ended at 0; slicer seed 11: -1 on
    62%, -2 on 38%, ended at -2. One post code off costs the eye (eye sub-command, same codes, p
    set to its majority code): tt dc seed 1 180.88 -> 192.56 mV, margin 86.30 -> 95.04 mV; ss_hot
@@ -124,8 +125,8 @@ one's; the first difference names the step where the paths part.
    FINAL's rows, but its last 256-word window's mean rounded to 11: with p at -2 this is the draw
    whose margin reads 59.42 mV.
 4. **The searches on flat counts.** The load search (ld, the widest run at the least tail count)
-   ends on ld 0..11 at tt, 0..9 at ss_hot and 0..15 at ff_cold over the dies, and the eye hardly
-   follows it (the delay line's response is flat across these codes). The FEXT trim search (least
+   ends on ld 0..11 at tt, 0..9 at ss_hot and 0..15 at ff_cold over the dies; the eye follows c
+   rather than ld (tt slicer set: quiet eyes 200.3-216.9 mV on ld 5-11, 200.1-216.7 mV on ld 0-2). The FEXT trim search (least
    tail count, lower ft on a tie) ends on ft 0..3: at tt the 7 draws on ft 3 read a reach of 1.56,
    and at ff_cold every ft above 0 reads below 2 (the trim's faster settings trade gain for speed;
    pending rows fext_trim, dr23_tap_reach).
@@ -142,14 +143,16 @@ one's; the first difference names the step where the paths part.
 
 - **cd (rtl/cd_window.sv, rtl/seq.sv):** FINAL's re-centre keeps the run that holds the present cd
   (the first sweep's eye) unless another run is wider by two codes or more, so the bundle does not
-  jump a UI on a tie; the first sweep may keep its rule. This removes the split behind half of the
-  1 uV draws at ss_hot.
+  jump a UI on a tie; the first sweep may keep its rule. Expected (not run): the split at FINAL's
+  sweep, first on 14 of the 40 draws of 1 uV at ss_hot, goes.
 - **p, fl, fr (rtl/sslms.sv):** at FINAL's end each takes its window mean as c does, and the
-  window covers the dither (4,096 words of FINAL's 16,384 rather than 256): by item 2 that is worth
-  4-12 mV of eye and up to 8.7 mV of margin on the draws that froze off their majority, and lifts
-  ss_hot slicer seed 11 from 59.42 to 63.93 mV of margin.
+  window covers the dither (4,096 words of FINAL's 16,384 rather than 256). Expected from item 2
+  (the eye sub-command with p set to its majority code, not a training with the change): 4-12 mV
+  of eye and up to 8.7 mV of margin on the draws that froze off their majority, and ss_hot slicer
+  seed 11 at 63.93 mV of margin instead of 59.42.
 - **ft (rtl/dsearch.sv):** among trim settings whose tail counts lie within the counts' own spread,
-  keep the lowest ft (the most reach); the reach row at tt is missed only on ft 3.
+  keep the lowest ft (the most reach): the reach row is missed at tt only on ft 3, at ff_cold on
+  every ft but 0.
 
 ## Not run
 
