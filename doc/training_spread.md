@@ -39,18 +39,18 @@ three locked corners, and checks the rows over it.
 
 ## The spread (model, 20 draws a set, 60 trainings a corner, all DONE error-free)
 
-The two tables are `table.md` as benches/training_spread.sh wrote them (the three corners' runs
-put together; tt's traces were not kept in its run, so its first-sweep cd and load-search ld read
-'-'). "cd off the middle of its open run" is the trained cd's distance in codes from the middle
+The two tables are `table.md` as benches/training_spread.sh wrote it in one run on the three
+files (`--out build/training_spread`, what `make training_spread` runs; 180 trainings, 28 minutes
+of wall time two at a time); a first run a corner gave the same figures for every training. "cd off the middle of its open run" is the trained cd's distance in codes from the middle
 of the run of open cd codes (every live lane's margin > 0 on the final codes, refs) that holds it.
 
 Codes (lane 7, the worst skew's training) and where the steps ended:
 
 | corner | set | runs | DONE error-free | c | p | fl | fr | ld | cd | ft | t | vr | cd off the middle of its open run (max; runs > 2; runs on a closed cd) | margin lost to the cd chosen, mV (max) | cd after the first sweep | ld after the load search | worst skew, UI | train_words |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | slicer | 20 | 20 | 13..14 | -2..-1 | 5..15 | 8..15 | 0..11 | 6..21 | 0..3 | 8..10 | 6..7 | 2; 0; 0 | 4.08 | - | - | 0.6875 | 202009..226586 |
-| tt | noise | 20 | 20 | 13 | -2..-1 | 5..15 | 7..15 | 0..6 | 6..21 | 0..3 | 8 | 7 | 8; 6; 0 | 3.63 | - | - | 0.625..0.6875 | 220441..226586 |
-| tt | dc | 20 | 20 | 13 | -2..-1 | 5..13 | 8..15 | 0..2 | 6..21 | 0..2 | 8 | 7 | 8; 6; 0 | 3.30 | - | - | 0.625..0.6875 | 226570..226586 |
+| tt | slicer | 20 | 20 | 13..14 | -2..-1 | 5..15 | 8..15 | 0..11 | 6..21 | 0..3 | 8..10 | 6..7 | 2; 0; 0 | 4.08 | 6..22 | 0..11 | 0.6875 | 202009..226586 |
+| tt | noise | 20 | 20 | 13 | -2..-1 | 5..15 | 7..15 | 0..6 | 6..21 | 0..3 | 8 | 7 | 8; 6; 0 | 3.63 | 6 | 0..6 | 0.625..0.6875 | 220441..226586 |
+| tt | dc | 20 | 20 | 13 | -2..-1 | 5..13 | 8..15 | 0..2 | 6..21 | 0..2 | 8 | 7 | 8; 6; 0 | 3.30 | 6 | 0..2 | 0.625..0.6875 | 226570..226586 |
 | ss_hot | slicer | 20 | 20 | 11..14 | -2..0 | 2..8 | 1..11 | 0..9 | 10..26 | 0..3 | 7..9 | 5..6 | 4.5; 1; 0 | 4.96 | 11..25 | 0..9 | 0.6875..0.75 | 205445..226579 |
 | ss_hot | noise | 20 | 20 | 12..13 | -2..0 | 3..6 | 4..10 | 1..8 | 10..25 | 0..1 | 7 | 5 | 3.5; 1; 0 | 6.81 | 11 | 1..8 | 0.6875..0.75 | 204053..226577 |
 | ss_hot | dc | 20 | 20 | 12..13 | -2..0 | 4..6 | 5..10 | 7 | 10..25 | 0..1 | 7 | 5 | 1; 0; 0 | 6.81 | 11 | 7 | 0.75 | 204742..226577 |
@@ -130,7 +130,9 @@ one's; the first difference names the step where the paths part.
    tail count, lower ft on a tie) ends on ft 0..3: at tt the 7 draws on ft 3 read a reach of 1.56,
    and at ff_cold every ft above 0 reads below 2 (the trim's faster settings trade gain for speed;
    pending rows fext_trim, dr23_tap_reach).
-5. **vr's window mean, the worst skew and LEVEL's end.** At ff_cold the clock never moved (cd 16
+5. **vr's window mean, the worst skew and LEVEL's end.** At tt the paths part in LEVEL: of the 40
+   perturbed trainings, 14 first at word 11,200 (vr 15 -> 14), 12 at LEVEL's end (at word 18,624
+   against 35,008, with ld and es), 10 on p at word 13,504, 3 later and 1 never. At ff_cold the clock never moved (cd 16
    on all 60); there 18 of the 40 perturbed trainings first parted in LEVEL at word 13,312 with vr
    9 -> 8, and all 40 ended on vr 8 where the unperturbed one ended on 9: vr takes the rounded mean
    of its wander at LEVEL's end (`vr_fix`), and the unperturbed wander's mean sits on a rounding
@@ -152,12 +154,12 @@ one's; the first difference names the step where the paths part.
   seed 11 at 63.93 mV of margin instead of 59.42.
 - **ft (rtl/dsearch.sv):** among trim settings whose tail counts lie within the counts' own spread,
   keep the lowest ft (the most reach): the reach row is missed at tt only on ft 3, at ff_cold on
-  every ft but 0.
+  every ft but 0. It trades against the FEXT left (at tt 61.2% at ft 0, 50.7% at ft 1).
 
 ## Not run
 
 - No transistor lane ran on the spread's codes: the lane rows here are the model's figures.
 - The model is noiseless and its slicers have no metastability; a training on the chip adds the
   noise's own draw, which this study does not model. One perturbation size (1 uV) was run.
-- The tt trainings kept no traces in their first run; their "cd after the first sweep" and "ld
-  after the load search" come from the rerun of `make training_spread`.
+- The fixes proposed were not tried: their effects above are read off the trained codes, not
+  trained.
