@@ -16,7 +16,7 @@
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tools model logic test lane bench check signoff plots clean channel
+.PHONY: all tools model logic test lane bench check signoff plots clean channel training_spread
 all: tools model logic
 
 tools:
@@ -32,6 +32,9 @@ logic:
 test: tools model
 	$(MAKE) -C tools test
 	bash tests/model/run.sh
+	bash tests/model/perturb.sh
+	bash tests/model/refs_margin.sh
+	bash tests/model/training_spread.sh
 	bash tests/rtl/run.sh
 	bash tests/mixed_lots/run.sh
 
@@ -124,3 +127,15 @@ xtalk_tt: all
 # doc/mixed_lots.md (outside CI)
 mixed_lots: tools model
 	bash benches/mixed_lots.sh
+
+# how far the training's end spreads (doc/training_spread.md; outside CI): the model bench's
+# params.txt at each corner (run here when missing), then 60 trainings a corner on the model
+SPREAD_DIR ?= build/training_spread
+SPREAD_CORNERS ?= tt ss_hot ff_cold
+SPREAD_SEEDS ?= 20
+training_spread: tools model
+	@mkdir -p $(SPREAD_DIR)
+	@for c in $(SPREAD_CORNERS); do f=$(SPREAD_DIR)/sim_$$c/spec/model/$$c/params.txt; \
+	  test -s $$f || signoff sim signoff/gwafir.toml model --corner $$c --out $(SPREAD_DIR)/sim_$$c > $(SPREAD_DIR)/sim_$$c.log 2>&1; \
+	  test -s $$f || { echo "training_spread: the model bench left no params.txt at $$c (see $(SPREAD_DIR)/sim_$$c.log)"; exit 1; }; done
+	bash benches/training_spread.sh --seeds $(SPREAD_SEEDS) --out $(SPREAD_DIR) $(foreach c,$(SPREAD_CORNERS),$(SPREAD_DIR)/sim_$(c)/spec/model/$(c)/params.txt)
