@@ -42,7 +42,7 @@ Rrst rsrc rstb 1k
 .ic v(xlane.xckrx.ref)={0.795*vdd}
 
 * --- analysis: a DC operating point first (so references and decaps start settled), then the
-* transient. KLU and reltol 2e-3 with steps of at most 20 ps, device bypass on; only the nodes that
+* transient. KLU and reltol 2e-3 with steps of at most 15 ps, device bypass on; only the nodes that
 * the measurements read are kept. The run folder gets the waveforms that the project's measurement
 * programs read, and ngspice.log the run's counts (rusage: time points, iterations, load and solve
 * time). The bench's sources are B sources (benches/lane.sh), so their ~685 corners set no
@@ -57,19 +57,24 @@ Rrst rsrc rstb 1k
 *   PWL/PULSE sources, no bypass      880  11,174  0.87 / 2.29 mV          186.95  90.90   244.0
 *   device bypass                     690  11,169  0.98 / 2.81 mV          186.09  90.87   241.3
 *   B sources                         708   7,716  1.27 / 2.79 mV          186.44  90.10   245.4
-*   B sources and bypass (kept)       530   7,693  1.27 / 3.39 mV          187.13  90.95   244.4
+*   B sources and bypass              530   7,693  1.27 / 3.39 mV          187.13  90.95   244.4
+*   B sources, bypass, 15 ps (kept)   515   8,240  0.96 / 2.73 mV          187.90  90.89   240.2
+*   B sources, bypass, reltol 1.5e-3  542   8,957  1.05 / 2.86 mV          187.43  87.43   244.7
 *   B sources, bypass, 50 ps cap      479   7,445  2.29 / 6.43 mV          187.03  83.12   254.8
 * (eye height and margin in mV, the even slicers' sampling phase in ps in the fold.) The kept
-* setting is as far from the reference on the figures as the settings before it (margin -1.28
-* against -1.33 mV, eye -0.09 against -0.27 mV, the sampling phase +5.0 against +4.6 ps) and 0.4 mV
-* rms further at the samples; the clock path's delay is what the step cap sets (a 50 ps cap moved
-* the samples 10 ps and the margin 9 mV). Tried before and not adopted: a looser trtol (moved the
-* summing node 3.2 mV), noopiter (the operating point never converges by plain Newton iteration
-* here). Netlist expansion and parsing take 25-35 s more.
+* setting is about as near the reference as the settings before it on the summing node (at the
+* samples 0.96 against 0.87 mV rms, at most 2.73 against 2.29 mV; the margin -1.34 against -1.33 mV,
+* the eye +0.68 against -0.27 mV) and nearer on the clock (the sampling phase +0.8 against +4.6 ps,
+* the clock edges at most 2.7 against 6.6 ps apart), for 42% less CPU. The clock path's delay is
+* what the step cap sets (a 50 ps cap moved the sampling phase 15 ps and the margin 9 mV), and the
+* margin, the least of 127 samples, moves by +/-3 mV with the settings (reltol 1.5e-3 read 87.4 mV):
+* that is its own numerical spread. Tried before and not adopted: a looser trtol (moved the summing
+* node 3.2 mV), noopiter (the operating point never converges by plain Newton iteration here).
+* Netlist expansion and parsing take 25-35 s more.
 .options klu reltol=2e-3 abstol=1e-10 vntol=1e-5 bypass=1
 .save v(pad_v) v(sump) v(sumn) v(vref_lane) v(xlane.ck250) v(xlane.ck) v(xlane.ckb) v(tv) v(tl) v(tr) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
 + v(e0) v(e1) v(e2) v(e3) i(Vtx) i(Vrx) i(Vck)
-.tran 2p {tstop} 0 20p
+.tran 2p {tstop} 0 15p
 .control
 set wr_singlescale
 set wr_vecnames
