@@ -92,7 +92,7 @@ schematic (ngspice on the kit's models) unless a note says otherwise. An open it
 | 2026-12-20 | demux bench (measurement check) | The first checked run printed `demux_measurement_failed` and no setup or hold figure | The known "never passes" stand-in had a hold limit of +1 ns, so every step was both late and early and the two shifts cancelled: every step passed | A hold limit of -1 ns, so the stand-in is only late; the check caught its own error and withheld the figures |
 | 2026-12-20 | block benches (clk_dly, sst_drv, vref_gen, ladder) | Raising the step cap from 2 ps to 5-10 ps cut CPU by 55-75% but moved the figures further from a tighter reference run (reltol 1e-4, half the cap) than today's settings are (clk_dly delays 0.42-1.6 ps against 0.055 ps) | In these decks the cap, not the truncation-error control, sets the accuracy | Caps kept there (each deck says why); kept at 10 ps in slicer_os, rx_in and clk_rx, where the move was one step of the offset search or a thousandth of the budget |
 | 2026-12-20 | mult bench | At ff_cold 413 of the 496 DC-sweep points fall back to gmin stepping (24 at tt): 236 CPU-s against ~50; itl2=200 did not help | The three slicer loads (without them no point fell back and the gains moved by at most 3e-6) | Open: the loads stay (a block is loaded with its next stage); the cost stands in `cpu_budget` |
-| 2026-12-20 | lane bench | ~685 breakpoints of the PWL and PULSE sources each cut ngspice's step to a tenth: 11,174 time points, 880 CPU-s of transient at tt | A breakpoint restarts the integration at first order with a step a tenth of the last | B sources with the same corners (no breakpoints) and device bypass: 7,693 points, 530 CPU-s, the figures as close to a reltol 5e-4 / 10 ps reference run as before |
+| 2026-12-20 | lane bench | ~685 breakpoints of the PWL and PULSE sources each cut ngspice's step to a tenth: 11,174 time points, 880 CPU-s of transient at tt | A breakpoint restarts the integration at first order with a step a tenth of the last | B sources with the same corners (no breakpoints), device bypass and a 15 ps step cap: 8,240 points, 515 CPU-s, the figures about as close to a reltol 5e-4 / 10 ps reference run as before and the clock edges closer |
 | 2026-12-20 | training (rtl/cd_window.sv, FINAL) | A 1 uV move of the characterised responses sends the final cd a UI away at ss_hot (21 of 40 draws end on cd 24-25, 19 on 10-12), and every loop then ends elsewhere (model, doc/training_spread.md) | The re-centre chooses between two equally wide runs of open codes (the same eye a UI apart); codes with sub-mV margin settle the tie | Proposed: keep the present run unless another is wider by two codes or more |
 | 2026-12-20 | training (rtl/sslms.sv) | p ends one code off its FINAL majority: quiet eye 183 against 200 mV at tt, model margin 59.42 against 60 mV at ss_hot on one die | p, fl and fr freeze on their dither; only c takes a window mean (256 words) | Proposed: window means for p, fl and fr over ~4,096 words |
 | 2026-12-20 | model bench | At ff_cold signoff stopped the bench at its 10-minute time-out with 13 of 16 runs done (machine load ~24) | 468 CPU-s of characterisation, two runs at a time, on a loaded machine | Time-out 20 minutes |
