@@ -143,7 +143,7 @@ cpu() { cat "char/$1/cpu"; }
 # load of ~11 on 8 cores), for the order only; a run not listed counts as long, so it starts early
 est_cpu() {
   case $1 in
-    steps_a) echo 47 ;; prbs) echo 46 ;; steps_c?) echo 26 ;; dc) echo 24 ;; clk_31) echo 23 ;;
+    steps_c) echo 45 ;; prbs) echo 44 ;; steps_a) echo 33 ;; dc) echo 24 ;; clk_31) echo 23 ;;
     steps_b|clk_16|clk_0) echo 19 ;; dly) echo 17 ;; aperture|gains) echo 12 ;; vref|ladder) echo 3 ;;
     *) echo 40 ;;
   esac
@@ -194,15 +194,13 @@ clk_codes="0 16 31"
 # step runs (benches/char/steps.sp): the cursor's response is read for 10 ns (it creeps ~10 mV
 # from 1 to 10 ns at tt); the post tap's and the neighbours' for 5 ns, then held (after 5 ns they
 # move < 0.5 mV at tt, schematic: the delay line limits the cursor's creep)
-deck steps_a steps front_end -- "$(codes c=15)" ".param tsv=0.5n tsl=11n tsr=16.5n tstop=21.6n"
-deck steps_b steps front_end -- "$(codes p=15)" ".param tsv=0.5n tsl=40n tsr=40n tstop=5.6n"
-# the FEXT taps' responses at each setting of the trim ft (s_fl_K, s_fr_K): one run a setting, so
-# the trim adds three runs of 27-30 CPU-s each at tt (this bench's char_cpu_s_steps_c1..3 on a busy
-# machine; steps_c alone took 11 CPU-s at tt before the trim, doc/sweep.md)
+deck steps_a steps front_end -- "$(codes c=15)" ".param tsv=0.5n tsl=11n tsr=16.5n tstop=21.6n" ".csparam ft_more=0"
+deck steps_b steps front_end -- "$(codes p=15)" ".param tsv=0.5n tsl=40n tsr=40n tstop=5.6n" ".csparam ft_more=0"
+# the FEXT taps' responses at each setting of the trim ft (s_fl_K, s_fr_K): one run, ft = 0 first,
+# then ft = 1..3 in the same session (benches/char/steps.sp: steps.txt, steps_ft1..3.txt)
 ft_codes="0 1 2 3"
-for k in $ft_codes; do
-  deck "steps_c$k" steps front_end -- "$(codes fl=15 fr=15 ft=$k)" ".param tsv=40n tsl=0.5n tsr=6n tstop=11.1n"
-done
+deck steps_c steps front_end -- "$(codes fl=15 fr=15 ft=0)" ".param tsv=40n tsl=0.5n tsr=6n tstop=11.1n" \
+  ".csparam ft_more=$(echo $ft_codes | wc -w | awk '{print $1 - 1}')"
 deck dc dc front_end -- "$(codes c=15)"
 for k in $clk_codes; do deck "clk_$k" clk channel -- ".param cd_code=$k"; done
 deck aperture aperture
@@ -224,7 +222,7 @@ mkdir -p char/prbs
 deck prbs prbs front_end -- "$(codes c=$chk_c p=$chk_p fl=$chk_fl fr=$chk_fr ft=$chk_ft)" ".param tstop=$chk_stop" \
   ".include $dir/char/prbs/sources.spice"
 fi
-runs2="steps_a steps_b $(for k in $ft_codes; do printf 'steps_c%s ' "$k"; done)$(for k in $clk_codes; do printf 'clk_%s ' "$k"; done)prbs aperture dc vref ladder"
+runs2="steps_a steps_b steps_c $(for k in $clk_codes; do printf 'clk_%s ' "$k"; done)prbs aperture dc vref ladder"
 if [ $for_lane = 1 ]; then
   runs2=$(printf '%s\n' $runs2 | grep -vx prbs | xargs)
   echo "model: the lane bench's model steps (--for-lane): no front-end check (prbs run, front_end_fit_pct); the model bench runs it" >&2
@@ -234,22 +232,24 @@ finished gains $runs2
 
 # ---------------------------------------------------------------- 3. reading the runs
 fail() { echo "model: $*" >&2; exit 1; }
-# step_resp NAME RUN TS [HOLD]: the response of the source stepping at TS (its ramp starts there;
-# its 50% crossing, TS + 33.5 ps, is t = 0); the level before is the mean over the 300 ps before TS
+# step_resp NAME FILE TS [HOLD]: the response in waveform FILE of the source stepping at TS (its ramp
+# starts there; its 50% crossing, TS + 33.5 ps, is t = 0); the level before is the mean over the
+# 300 ps before TS
 resp() {
   local ts=$3 hold=()
   [ -n "${4:-}" ] && hold=(--hold "$4")
-  "$tools/step_resp" --wave "char/$2/steps.txt" --col ysum --t50 "$(calc "$ts + 33.5e-12")" \
+  "$tools/step_resp" --wave "$2" --col ysum --t50 "$(calc "$ts + 33.5e-12")" \
     --base0 "$(calc "$ts - 300e-12")" --base1 "$ts" --dt "${dt_ps}e-12" --n "$n_resp" --name "$1" "${hold[@]}"
 }
 {
-  resp s_c steps_a 0.5e-9
-  resp s_p steps_b 0.5e-9 5e-9
-  resp s_xl steps_a 11e-9 5e-9
-  resp s_xr steps_a 16.5e-9 5e-9
+  resp s_c char/steps_a/steps.txt 0.5e-9
+  resp s_p char/steps_b/steps.txt 0.5e-9 5e-9
+  resp s_xl char/steps_a/steps.txt 11e-9 5e-9
+  resp s_xr char/steps_a/steps.txt 16.5e-9 5e-9
   for k in $ft_codes; do
-    resp "s_fl_$k" "steps_c$k" 0.5e-9 5e-9
-    resp "s_fr_$k" "steps_c$k" 6e-9 5e-9
+    w=char/steps_c/steps_ft$k.txt; [ "$k" = 0 ] && w=char/steps_c/steps.txt
+    resp "s_fl_$k" "$w" 0.5e-9 5e-9
+    resp "s_fr_$k" "$w" 6e-9 5e-9
   done
 } > responses.txt || fail "a step response could not be read"
 # each TX source's delay to its TX pad: the pad's step reaching half its final value, from the
@@ -306,7 +306,7 @@ clk_ps=$("$tools/char_tables" interp "$clk_codes" "$clk5" 32) || fail "the clock
   echo "dt_ps = $dt_ps"
   echo "n_resp = $n_resp"
   echo "# step responses, sump - sumn in mV, 0->1 step of one TX source, its 50% crossing at t = 0"
-  echo "# (benches/char/steps.sp; runs a, b, c0..c3; the delay line at ld_ref for s_p; s_fl_K and"
+  echo "# (benches/char/steps.sp; runs a, b, c (ft = 0..3); the delay line at ld_ref for s_p; s_fl_K and"
   echo "# s_fr_K with the FEXT trim at ft = K; g_fl and g_fr below are taken at ft = 0)"
   cat responses.txt
   echo "# DC levels (benches/char/dc.sp), mV; vr = 8"

@@ -20,6 +20,7 @@ Vckbs ckb 0 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+save v(sump) v(sumn)
 run
 let ysum = v(sump) - v(sumn)
 wrdata prbs.txt ysum
