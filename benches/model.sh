@@ -23,17 +23,26 @@
 #   prbs.sp   one front-end transient of a short PRBS7 pattern, for the model's check
 # At most two ngspice runs at a time; each is one thread. They start longest first (the estimates
 # in est_cpu below), the DC runs that need no ld_ref beside the delay line's.
-# Cost (schematic, a shared 8-core machine at a load of 10-12): the `model` bench 286 CPU-s at tt
-# (characterisation 271 in 13 runs, the longest steps_a 49, prbs 49, steps_c 27; training 16) and
-# ~201 at ss_hot (load ~5); at ff_cold the characterisation took 386 CPU-s (steps_c 73, prbs 53,
-# steps_a 51, dc 47). The lane bench's steps (--for-lane) leave out prbs, 45-53 CPU-s a corner.
-# At ff_cold run c of steps.sp costs ~75 CPU-s against ~25 at tt for the same time points: its
-# operating point (fl = fr = +15) takes ~4,800 gmin-stepping iterations. Source stepping there
-# (noopiter gminsteps=0) takes ~140 (24 CPU-s), and noopiter alone saves 100 iterations on every
-# operating point of the front end; neither is adopted: each moved the operating point and the
-# responses by 0.001-0.009 mV, and the training on such responses ended on other codes (tt: fr 6 ->
-# 8, ld 1 -> 5; ss_hot: cd 24 -> 11, xtalk_eye_pct 96.55 -> 97.66). The characterisation is kept
-# bit for bit: these runs decide the codes of the lane bench.
+# Cost (schematic, one thread a run, the old and the new tree run side by side at a load of ~11 on
+# the shared 8 cores, each with one ngspice run at a time): characterisation 227 CPU-s at tt
+# (steps_a 33, steps_b 14, steps_c 42 for its four trim settings, prbs 38, dc 18, clk 11-18 each,
+# dly 13, aperture 11, gains 10) against 297 before; 290 at ff_cold (steps_c 54, prbs 57, dc 43,
+# steps_a 34) against 469. Training adds ~22 CPU-s (tt, same load): the `model` bench ~250 CPU-s at
+# tt against the 240 aimed at. The lane bench's steps (--for-lane) leave out prbs (38-57).
+# What changed (benches/char/steps.sp has the figures): the step runs' edges had been taken in 20 ps
+# steps, 1.5 mV (tt) and 3.0 mV (ff_cold) off a tight reference on s_c; trtol 1 and a 100 ps cap
+# put short steps on the edges and long ones in the tails (every response closer to the reference,
+# ~40% less CPU); their operating points go straight to source stepping (at ff_cold the fl = fr =
+# +15 point took ~4,900 gmin-stepping iterations, ~40 CPU-s a trim setting; ~140 now); run c holds
+# the four trim settings in one session (alterparam, reset; the same waveforms, bit for bit), which
+# reads and expands the kit and cells once (~6 CPU-s a run at tt). The trained codes moved with
+# the responses (tt: fr 15 -> 13, ld 2 -> 4, cd 6 -> 21; ff_cold: fl, fr 14 -> 15, ld 3 -> 5; ss_hot:
+# fr 5 -> 6, ld 7 -> 4, cd 12 -> 25); every model figure stayed on its side of its row's limit.
+# Tried and not kept: a larger step cap in clk.sp (25 or 50 ps: clk_ps 4.8-8 ps off the reference
+# against 1.6-2.2) and in dly.sp (trtol 1, 100 ps: 4 ps against 0.2); trtol 1 in prbs.sp (twice the
+# CPU); source stepping in dc.sp (at reltol 1e-4 its levels moved 0.001-0.002 mV off the reference,
+# at 1e-5 it cost more than it saved at tt); a second transient after `alter` in one session (it
+# started from the last run's state: the victim's TX pad at 0.21 V against 0.74).
 #
 # Argument: --for-lane (the `lane` bench's model steps): the same characterisation and training
 # without the front-end check (the prbs run and front_end_fit_pct, step 5 and 7), which nothing

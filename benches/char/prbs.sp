@@ -12,6 +12,11 @@
 * Run time (16 bits, 8.5 ns), CPU-s, one thread, schematic, tt / ss_hot / ff_cold:
 *   24.3 / 24.7 / 31.0
 * (this machine at a load of 8-10 on its 8 cores; the bench prints each run's as char_cpu_s_<run>).
+* Time step: the default truncation tolerance and a 20 ps cap, unlike the step runs (steps.sp,
+* trtol 1): a PRBS has an edge every UI, and trtol 1 doubled this run (77.8 CPU-s against 35-40 at
+* tt, a load of ~12) for a check whose bound (10%) is far above the transients' own error
+* (front_end_fit_pct 3.43 at tt; 3.53 with this run and the step runs at reltol 1e-4 and a 10 ps
+* cap). Only the two nodes of ysum are kept (save): the same run, bit for bit.
 Vcks ck 0 {vdd}
 Vckbs ckb 0 0
 .options klu reltol=1e-3 abstol=1e-10 vntol=1e-5

@@ -38,6 +38,10 @@
 * (ff_cold, run c at ft = 3); at tt within 10 uV of the direct point on the summing node's common
 * mode, its differential the same within 1e-11 V.
 * Only the waveforms read are kept (save): the run is the same, bit for bit, with less memory.
+* Run time, runs a, b, c (c: all four trim settings), CPU-s, one thread, schematic, tt / ss_hot /
+* ff_cold: 33.2, 14.4, 41.8 / 39.5, 14.4, 54.2 / 33.9, 11.9, 54.1 (this machine at a load of
+* 10-13 on its 8 cores); before, on the same load at tt and ff_cold: 37.1, 17.2, 96.0 (c0..c3) /
+* 42.9, 12.1, 80.8 (ss_hot, a load of ~12) / 50.2, 22.7, 195.8.
 .param tedge=67p
 Vdata dsrc 0 PWL(0 0 {tsv} 0 {tsv+tedge} {vdd})
 Vaggl asl 0 PWL(0 0 {tsl} 0 {tsl+tedge} {vdd})
