@@ -20,9 +20,12 @@ Vcks ck 0 {vdd}
 Vckbs ckb 0 0
 .options reltol=1e-4
 .control
-* each code set and TX level from its own operating point (alterparam, reset): a DC sweep or an
-* alter from another solution took ~10 s a point here, a fresh operating point ~0.4-5 s. The
-* default sparse solver: with KLU the five operating points took twice the CPU time at ff_cold.
+* each code set and TX level by an alter of the sources (front_end.spice's code sources Vc0..Vc3,
+* Vp0..Vp3 and this deck's Vdata), then its own operating point. Against alterparam and reset
+* (which re-load the circuit, ~1 CPU-s each at tt) this gave the same seven levels to every digit
+* printed at tt and ff_cold and took 17.5 against 21.6 CPU-s at tt (side by side, a load of ~11);
+* at ff_cold each point still goes through gmin stepping (~600 iterations) either way. The default
+* sparse solver: with KLU the five operating points took twice the CPU time at ff_cold.
 op
 let vh = v(vdd_rx)
 set vhs = "$&vh"
@@ -32,28 +35,33 @@ let pad = v(pad_v)*1e3
 echo "y0_c_mv = $&y"
 echo "pad_lo_mv = $&pad"
 * --- TX at '1'
-alterparam vtx = $vhs
-reset
+alter vdata dc = $vhs
 op
 let y = (v(sump) - v(sumn))*1e3
 let pad = v(pad_v)*1e3
 echo "y1_c_mv = $&y"
 echo "pad_hi_mv = $&pad"
-* --- post +15 alone, TX at '1' then '0'
-alterparam c_code = 0
-alterparam p_code = 15
-reset
+* --- post +15 alone (cursor bits 3..0 off, post bits 3..0 on, signs at '+'), TX at '1' then '0'
+alter vc3 dc = 0
+alter vc2 dc = 0
+alter vc1 dc = 0
+alter vc0 dc = 0
+alter vp3 dc = $vhs
+alter vp2 dc = $vhs
+alter vp1 dc = $vhs
+alter vp0 dc = $vhs
 op
 let y = (v(sump) - v(sumn))*1e3
 echo "y1_p_mv = $&y"
-alterparam vtx = 0
-reset
+alter vdata dc = 0
 op
 let y = (v(sump) - v(sumn))*1e3
 echo "y0_p_mv = $&y"
 * --- every tap at 0, TX at '0'
-alterparam p_code = 0
-reset
+alter vp3 dc = 0
+alter vp2 dc = 0
+alter vp1 dc = 0
+alter vp0 dc = 0
 op
 let y = (v(sump) - v(sumn))*1e3
 echo "yoff_mv = $&y"
