@@ -152,8 +152,8 @@ cpu() { cat "char/$1/cpu"; }
 # load of ~11 on 8 cores), for the order only; a run not listed counts as long, so it starts early
 est_cpu() {
   case $1 in
-    steps_c) echo 45 ;; prbs) echo 44 ;; steps_a) echo 33 ;; dc) echo 24 ;; clk_31) echo 23 ;;
-    steps_b|clk_16|clk_0) echo 19 ;; dly) echo 17 ;; aperture|gains) echo 12 ;; vref|ladder) echo 3 ;;
+    steps_c) echo 45 ;; prbs) echo 44 ;; clk) echo 34 ;; steps_a) echo 33 ;; dc) echo 18 ;;
+    steps_b) echo 15 ;; dly) echo 17 ;; aperture|gains) echo 12 ;; vref|ladder) echo 3 ;;
     *) echo 40 ;;
   esac
 }
@@ -198,7 +198,7 @@ dly_ps=$("$tools/char_tables" column char/dly/dly.txt 16 2) || { echo "model: ch
 ld_ref=$("$tools/char_tables" nearest char/dly/dly.txt "$ui_ps") || { echo "model: no ld_ref from char/dly/dly.txt" >&2; exit 1; }
 
 # ---------------------------------------------------------------- 2. everything else
-# the clock path's codes measured, a run each (0 and 31 required): each costs ~10 CPU-s
+# the clock path's codes measured (0 and 31 required): ~10 CPU-s a code at tt
 clk_codes="0 16 31"
 # step runs (benches/char/steps.sp): the cursor's response is read for 10 ns (it creeps ~10 mV
 # from 1 to 10 ns at tt); the post tap's and the neighbours' for 5 ns, then held (after 5 ns they
@@ -211,7 +211,15 @@ ft_codes="0 1 2 3"
 deck steps_c steps front_end -- "$(codes fl=15 fr=15 ft=0)" ".param tsv=40n tsl=0.5n tsr=6n tstop=11.1n" \
   ".csparam ft_more=$(echo $ft_codes | wc -w | awk '{print $1 - 1}')"
 deck dc dc front_end -- "$(codes c=15)"
-for k in $clk_codes; do deck "clk_$k" clk channel -- ".param cd_code=$k"; done
+# one run, the first code first and the others in the same session (benches/char/clk.sp: clk.txt,
+# clk_cd<code>.txt)
+clk_lines=(".csparam cd_more=$(($(echo $clk_codes | wc -w) - 1))")
+i=0
+for k in $clk_codes; do
+  [ $i -gt 0 ] && clk_lines+=(".csparam cd_next$i=$k")
+  i=$((i + 1))
+done
+deck clk clk channel -- ".param cd_code=${clk_codes%% *}" "${clk_lines[@]}"
 deck aperture aperture
 # the front end's check: a short PRBS7 on all three sources, every tap non-zero, neighbours skewed;
 # the victim from phase 36, whose first 16 bits (0100010110011101) carry 10 transitions, single
@@ -231,7 +239,7 @@ mkdir -p char/prbs
 deck prbs prbs front_end -- "$(codes c=$chk_c p=$chk_p fl=$chk_fl fr=$chk_fr ft=$chk_ft)" ".param tstop=$chk_stop" \
   ".include $dir/char/prbs/sources.spice"
 fi
-runs2="steps_a steps_b steps_c $(for k in $clk_codes; do printf 'clk_%s ' "$k"; done)prbs aperture dc vref ladder"
+runs2="steps_a steps_b steps_c clk prbs aperture dc vref ladder"
 if [ $for_lane = 1 ]; then
   runs2=$(printf '%s\n' $runs2 | grep -vx prbs | xargs)
   echo "model: the lane bench's model steps (--for-lane): no front-end check (prbs run, front_end_fit_pct); the model bench runs it" >&2
@@ -291,14 +299,15 @@ g_c=$(gtab c) && g_p=$(gtab p) && g_fl=$(gtab fl) && g_fr=$(gtab fr) || fail "a 
 gain15() { "$tools/char_tables" gain "char/gains/gains_$1.txt" | awk '$2 == "G(+15)" {print $4}'; }
 ladder_mv=$("$tools/char_tables" column char/ladder/ladder.txt 32 2) || fail "char/ladder/ladder.txt does not hold 32 codes"
 
-# clock path: the measured codes (a run each), the others by linear interpolation
+# clock path: the measured codes (one run, a transient each), the others by linear interpolation
 clk5="" ckb5=""
 for k in $clk_codes; do
-  "$tools/clk_table" --wave "char/clk_$k/clk.txt" --src "v(cksrc)" --ck "v(ck)" --ckb "v(ckb)" \
-    --vth "$(calc "$vdd / 2")" --slot0 0 --slot 5.5e-9 --launch 1.2335e-9 --codes 1 > "char/clk_$k/table.txt" \
-    || fail "the clock path's delay at cd = $k could not be read (char/clk_$k)"
-  clk5="$clk5 $(awk '$1 == "clk_ps" && $2 == "=" && NF == 3 {print $3}' "char/clk_$k/table.txt")"
-  ckb5="$ckb5 $(awk '$1 == "ckb_ps" && $2 == "=" && NF == 3 {print $3}' "char/clk_$k/table.txt")"
+  w=char/clk/clk_cd$k.txt; [ "$k" = "${clk_codes%% *}" ] && w=char/clk/clk.txt
+  "$tools/clk_table" --wave "$w" --src "v(cksrc)" --ck "v(ck)" --ckb "v(ckb)" \
+    --vth "$(calc "$vdd / 2")" --slot0 0 --slot 5.5e-9 --launch 1.2335e-9 --codes 1 > "char/clk/table_cd$k.txt" \
+    || fail "the clock path's delay at cd = $k could not be read (char/clk, $w)"
+  clk5="$clk5 $(awk '$1 == "clk_ps" && $2 == "=" && NF == 3 {print $3}' "char/clk/table_cd$k.txt")"
+  ckb5="$ckb5 $(awk '$1 == "ckb_ps" && $2 == "=" && NF == 3 {print $3}' "char/clk/table_cd$k.txt")"
 done
 ckb_ps=$(echo "$ckb5" | awk -v n="$(echo $clk_codes | wc -w)" '{if (NF != n) exit 1; for (i = 1; i <= NF; i++) m += $i; printf "%.2f", m / NF}') \
   || fail "the clock runs gave no ckb lag"

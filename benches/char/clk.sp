@@ -14,10 +14,16 @@
 * the demux's ckb buffer (2 flops: ~10 fF), with the lane's top-level wires. The slicers' inputs sit
 * ~50 mV apart (vcm against vcms), so they decide at once as on data, never metastable.
 * rstb is held low: the dividers rest in reset (ck and ckb do not depend on them).
-* Code: cd is static (register levels) from t = 0, one code a run, each run from its own DC
-* operating point. A code moved within a run needs > 2 ns to settle (its code nets are shared by
-* clk_dly's 24 stages: a move of bit 4 left the next edge 69 ps late and the one after 6 ps), so a
-* run of its own is cheaper than a settled slot. The source's first rising edge (0.2 ns) pairs
+* Code: cd is static (register levels) from t = 0, one code a transient, each from its own DC
+* operating point. A code moved within a transient needs > 2 ns to settle (its code nets are shared
+* by clk_dly's 24 stages: a move of bit 4 left the next edge 69 ps late and the one after 6 ps), so
+* a transient of its own is cheaper than a settled slot. The deck's lines give the first code
+* (.param cd_code) and the others (.csparam cd_more, cd_next1 .. cd_next<cd_more>); the others run
+* in the same session after alterparam and reset (a fresh circuit, so no state of the last
+* transient is carried), which reads and expands the kit and cells once: the waveforms are the
+* same, bit for bit, as from sessions of their own (tt, cd = 0, 16, 31), in 27.4 CPU-s against
+* 33-40 for three sessions at a load of ~11. clk.txt holds the first code, clk_cd<code>.txt each
+* other one. The source's first rising edge (0.2 ns) pairs
 * source and ck edges across whole periods; the second (1.2 ns) is measured, after the chain has
 * carried one edge (at ss_hot and cd = 31 the first edge from the DC point came 86 ps later than
 * the second). The run lasts 5.55 ns: the measured ck edge and the ckb edge after it (at ss_hot,
@@ -28,7 +34,8 @@
 * all 32 codes of the block alone).
 * Run time, cd = 0, 16, 31, CPU-s, one thread, schematic, tt / ss_hot / ff_cold:
 *   17.3, 15.8, 13.8 / 9.6, 10.6, 11.7 / 18.5, 17.0, 15.5
-* (this machine at a load of 8-10 on its 8 cores; the bench prints each run's as char_cpu_s_<run>).
+* (a session each; this machine at a load of 8-10 on its 8 cores; the bench prints the run's CPU
+* as char_cpu_s_clk).
 Vck vdd_ck 0 {vdd}
 Vrx vdd_rx 0 {vdd}
 Vcksrc cksrc 0 PULSE(0 {vdd} 0.2n 67p 67p 433p 1n)
@@ -69,6 +76,23 @@ Ckbi ckbi 0 10f
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+save v(cksrc) v(ck) v(ckb)
 run
 wrdata clk.txt v(cksrc) v(ck) v(ckb)
+* the other codes (.csparam cd_more, cd_next1 .. cd_next<cd_more>), each from a fresh circuit
+* (alterparam, reset) and its own operating point: clk_cd<code>.txt
+let nmore = cd_more
+set nm = "$&nmore"
+set kk = 1
+while $kk le $nm
+  let cn = cd_next$kk
+  set cc = "$&cn"
+  alterparam cd_code = $cc
+  reset
+  save v(cksrc) v(ck) v(ckb)
+  run
+  wrdata clk_cd{$cc}.txt v(cksrc) v(ck) v(ckb)
+  let kn = $kk + 1
+  set kk = "$&kn"
+end
 .endc
