@@ -23,19 +23,25 @@
 #   prbs.sp   one front-end transient of a short PRBS7 pattern, for the model's check
 # At most two ngspice runs at a time; each is one thread. They start longest first (the estimates
 # in est_cpu below), the DC runs that need no ld_ref beside the delay line's.
-# Cost (schematic, one thread a run, the old and the new tree run side by side at a load of ~11 on
-# the shared 8 cores, each with one ngspice run at a time): characterisation 227 CPU-s at tt
-# (steps_a 33, steps_b 14, steps_c 42 for its four trim settings, prbs 38, dc 18, clk 11-18 each,
-# dly 13, aperture 11, gains 10) against 297 before; 290 at ff_cold (steps_c 54, prbs 57, dc 43,
-# steps_a 34) against 469. Training adds ~22 CPU-s (tt, same load): the `model` bench ~250 CPU-s at
-# tt against the 240 aimed at. The lane bench's steps (--for-lane) leave out prbs (38-57).
+# Cost (schematic, one thread a run; the tree before the changes below and this one run side by
+# side, one ngspice run at a time each, on the shared 8 cores at a load of 9-12; user CPU of the
+# whole `signoff sim ... model`, training included): tt 256 CPU-s against 309 before
+# (characterisation 235 against 292: steps_a 34, steps_b 15, steps_c 51 for its four trim
+# settings against 98 for c0..c3, clk 46 for its three codes against 39 for three sessions, prbs
+# 41, dc 16 against 18); ff_cold 320 against 581 (characterisation 297 against 551: steps_c 52
+# against 234 for c0..c3, prbs 60, clk 52 against 74, dc 42 against 54). On a quieter
+# machine (load ~8) the characterisation took 189 / 191 / 235 CPU-s at tt / ss_hot / ff_cold. A
+# run's CPU-seconds move by +-20% with the machine's load. The lane bench's steps (--for-lane) leave
+# out prbs (36-60 CPU-s).
 # What changed (benches/char/steps.sp has the figures): the step runs' edges had been taken in 20 ps
 # steps, 1.5 mV (tt) and 3.0 mV (ff_cold) off a tight reference on s_c; trtol 1 and a 100 ps cap
 # put short steps on the edges and long ones in the tails (every response closer to the reference,
 # ~40% less CPU); their operating points go straight to source stepping (at ff_cold the fl = fr =
 # +15 point took ~4,900 gmin-stepping iterations, ~40 CPU-s a trim setting; ~140 now); run c holds
 # the four trim settings in one session (alterparam, reset; the same waveforms, bit for bit), which
-# reads and expands the kit and cells once (~6 CPU-s a run at tt). The trained codes moved with
+# reads and expands the kit and cells once (~6 CPU-s a run at tt); likewise the clock path's
+# three codes (clk.sp, ~2.6 CPU-s a read at tt), and dc.sp moves its codes by alter, not reset (the
+# same levels to every digit printed). The trained codes moved with
 # the responses (tt: fr 15 -> 13, ld 2 -> 4, cd 6 -> 21; ff_cold: fl, fr 14 -> 15, ld 3 -> 5; ss_hot:
 # fr 5 -> 6, ld 7 -> 4, cd 12 -> 25); every model figure stayed on its side of its row's limit.
 # Tried and not kept: a larger step cap in clk.sp (25 or 50 ps: clk_ps 4.8-8 ps off the reference

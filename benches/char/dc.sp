@@ -10,8 +10,9 @@
 * ckb = 0, as benches/char/steps.sp).
 * Prints name = value lines (mV).
 * Run time, CPU-s, one thread, schematic, tt / ss_hot / ff_cold:
-*   10.6 / 9.6 / 20.2
-* (this machine at a load of 8-10 on its 8 cores; the bench prints each run's as char_cpu_s_<run>).
+*   13.7 / 13.9 / 39.8 (this machine at a load of 8-12 on its 8 cores; the bench prints each run's
+* as char_cpu_s_<run>; before the alters, at a load of 8-10: 10.6 / 9.6 / 20.2, and 17.9 / 14.1 /
+* 40.1 at a load of ~11). At ff_cold every point's operating point goes through gmin stepping.
 .param vtx=0
 Vdata dsrc 0 {vtx}
 Vaggl asl 0 0
