@@ -23,17 +23,32 @@
 #   prbs.sp   one front-end transient of a short PRBS7 pattern, for the model's check
 # At most two ngspice runs at a time; each is one thread. They start longest first (the estimates
 # in est_cpu below), the DC runs that need no ld_ref beside the delay line's.
-# Cost (schematic, a shared 8-core machine at a load of 10-12): the `model` bench 286 CPU-s at tt
-# (characterisation 271 in 13 runs, the longest steps_a 49, prbs 49, steps_c 27; training 16) and
-# ~201 at ss_hot (load ~5); at ff_cold the characterisation took 386 CPU-s (steps_c 73, prbs 53,
-# steps_a 51, dc 47). The lane bench's steps (--for-lane) leave out prbs, 45-53 CPU-s a corner.
-# At ff_cold run c of steps.sp costs ~75 CPU-s against ~25 at tt for the same time points: its
-# operating point (fl = fr = +15) takes ~4,800 gmin-stepping iterations. Source stepping there
-# (noopiter gminsteps=0) takes ~140 (24 CPU-s), and noopiter alone saves 100 iterations on every
-# operating point of the front end; neither is adopted: each moved the operating point and the
-# responses by 0.001-0.009 mV, and the training on such responses ended on other codes (tt: fr 6 ->
-# 8, ld 1 -> 5; ss_hot: cd 24 -> 11, xtalk_eye_pct 96.55 -> 97.66). The characterisation is kept
-# bit for bit: these runs decide the codes of the lane bench.
+# Cost (schematic, one thread a run; the tree before the changes below and this one run side by
+# side, one ngspice run at a time each, on the shared 8 cores at a load of 9-12; user CPU of the
+# whole `signoff sim ... model`, training included): tt 256 CPU-s against 309 before
+# (characterisation 235 against 292: steps_a 34, steps_b 15, steps_c 51 for its four trim
+# settings against 98 for c0..c3, clk 46 for its three codes against 39 for three sessions, prbs
+# 41, dc 16 against 18); ff_cold 320 against 581 (characterisation 297 against 551: steps_c 52
+# against 234 for c0..c3, prbs 60, clk 52 against 74, dc 42 against 54). On a quieter
+# machine (load ~8) the characterisation took 189 / 191 / 235 CPU-s at tt / ss_hot / ff_cold. A
+# run's CPU-seconds move by +-20% with the machine's load. The lane bench's steps (--for-lane) leave
+# out prbs (36-60 CPU-s).
+# What changed (benches/char/steps.sp has the figures): the step runs' edges had been taken in 20 ps
+# steps, 1.5 mV (tt) and 3.0 mV (ff_cold) off a tight reference on s_c; trtol 1 and a 100 ps cap
+# put short steps on the edges and long ones in the tails (every response closer to the reference,
+# ~40% less CPU); their operating points go straight to source stepping (at ff_cold the fl = fr =
+# +15 point took ~4,900 gmin-stepping iterations, ~40 CPU-s a trim setting; ~140 now); run c holds
+# the four trim settings in one session (alterparam, reset; the same waveforms, bit for bit), which
+# reads and expands the kit and cells once (~6 CPU-s a run at tt); likewise the clock path's
+# three codes (clk.sp, ~2.6 CPU-s a read at tt), and dc.sp moves its codes by alter, not reset (the
+# same levels to every digit printed). The trained codes moved with
+# the responses (tt: fr 15 -> 13, ld 2 -> 4, cd 6 -> 21; ff_cold: fl, fr 14 -> 15, ld 3 -> 5; ss_hot:
+# fr 5 -> 6, ld 7 -> 4, cd 12 -> 25); every model figure stayed on its side of its row's limit.
+# Tried and not kept: a larger step cap in clk.sp (25 or 50 ps: clk_ps 4.8-8 ps off the reference
+# against 1.6-2.2) and in dly.sp (trtol 1, 100 ps: 4 ps against 0.2); trtol 1 in prbs.sp (twice the
+# CPU); source stepping in dc.sp (at reltol 1e-4 its levels moved 0.001-0.002 mV off the reference,
+# at 1e-5 it cost more than it saved at tt); a second transient after `alter` in one session (it
+# started from the last run's state: the victim's TX pad at 0.21 V against 0.74).
 #
 # Argument: --for-lane (the `lane` bench's model steps): the same characterisation and training
 # without the front-end check (the prbs run and front_end_fit_pct, step 5 and 7), which nothing
@@ -143,8 +158,8 @@ cpu() { cat "char/$1/cpu"; }
 # load of ~11 on 8 cores), for the order only; a run not listed counts as long, so it starts early
 est_cpu() {
   case $1 in
-    steps_a) echo 47 ;; prbs) echo 46 ;; steps_c?) echo 26 ;; dc) echo 24 ;; clk_31) echo 23 ;;
-    steps_b|clk_16|clk_0) echo 19 ;; dly) echo 17 ;; aperture|gains) echo 12 ;; vref|ladder) echo 3 ;;
+    steps_c) echo 45 ;; prbs) echo 44 ;; clk) echo 34 ;; steps_a) echo 33 ;; dc) echo 18 ;;
+    steps_b) echo 15 ;; dly) echo 17 ;; aperture|gains) echo 12 ;; vref|ladder) echo 3 ;;
     *) echo 40 ;;
   esac
 }
@@ -189,22 +204,28 @@ dly_ps=$("$tools/char_tables" column char/dly/dly.txt 16 2) || { echo "model: ch
 ld_ref=$("$tools/char_tables" nearest char/dly/dly.txt "$ui_ps") || { echo "model: no ld_ref from char/dly/dly.txt" >&2; exit 1; }
 
 # ---------------------------------------------------------------- 2. everything else
-# the clock path's codes measured, a run each (0 and 31 required): each costs ~10 CPU-s
+# the clock path's codes measured (0 and 31 required): ~10 CPU-s a code at tt
 clk_codes="0 16 31"
 # step runs (benches/char/steps.sp): the cursor's response is read for 10 ns (it creeps ~10 mV
 # from 1 to 10 ns at tt); the post tap's and the neighbours' for 5 ns, then held (after 5 ns they
 # move < 0.5 mV at tt, schematic: the delay line limits the cursor's creep)
-deck steps_a steps front_end -- "$(codes c=15)" ".param tsv=0.5n tsl=11n tsr=16.5n tstop=21.6n"
-deck steps_b steps front_end -- "$(codes p=15)" ".param tsv=0.5n tsl=40n tsr=40n tstop=5.6n"
-# the FEXT taps' responses at each setting of the trim ft (s_fl_K, s_fr_K): one run a setting, so
-# the trim adds three runs of 27-30 CPU-s each at tt (this bench's char_cpu_s_steps_c1..3 on a busy
-# machine; steps_c alone took 11 CPU-s at tt before the trim, doc/sweep.md)
+deck steps_a steps front_end -- "$(codes c=15)" ".param tsv=0.5n tsl=11n tsr=16.5n tstop=21.6n" ".csparam ft_more=0"
+deck steps_b steps front_end -- "$(codes p=15)" ".param tsv=0.5n tsl=40n tsr=40n tstop=5.6n" ".csparam ft_more=0"
+# the FEXT taps' responses at each setting of the trim ft (s_fl_K, s_fr_K): one run, ft = 0 first,
+# then ft = 1..3 in the same session (benches/char/steps.sp: steps.txt, steps_ft1..3.txt)
 ft_codes="0 1 2 3"
-for k in $ft_codes; do
-  deck "steps_c$k" steps front_end -- "$(codes fl=15 fr=15 ft=$k)" ".param tsv=40n tsl=0.5n tsr=6n tstop=11.1n"
-done
+deck steps_c steps front_end -- "$(codes fl=15 fr=15 ft=0)" ".param tsv=40n tsl=0.5n tsr=6n tstop=11.1n" \
+  ".csparam ft_more=$(echo $ft_codes | wc -w | awk '{print $1 - 1}')"
 deck dc dc front_end -- "$(codes c=15)"
-for k in $clk_codes; do deck "clk_$k" clk channel -- ".param cd_code=$k"; done
+# one run, the first code first and the others in the same session (benches/char/clk.sp: clk.txt,
+# clk_cd<code>.txt)
+clk_lines=(".csparam cd_more=$(($(echo $clk_codes | wc -w) - 1))")
+i=0
+for k in $clk_codes; do
+  [ $i -gt 0 ] && clk_lines+=(".csparam cd_next$i=$k")
+  i=$((i + 1))
+done
+deck clk clk channel -- ".param cd_code=${clk_codes%% *}" "${clk_lines[@]}"
 deck aperture aperture
 # the front end's check: a short PRBS7 on all three sources, every tap non-zero, neighbours skewed;
 # the victim from phase 36, whose first 16 bits (0100010110011101) carry 10 transitions, single
@@ -224,7 +245,7 @@ mkdir -p char/prbs
 deck prbs prbs front_end -- "$(codes c=$chk_c p=$chk_p fl=$chk_fl fr=$chk_fr ft=$chk_ft)" ".param tstop=$chk_stop" \
   ".include $dir/char/prbs/sources.spice"
 fi
-runs2="steps_a steps_b $(for k in $ft_codes; do printf 'steps_c%s ' "$k"; done)$(for k in $clk_codes; do printf 'clk_%s ' "$k"; done)prbs aperture dc vref ladder"
+runs2="steps_a steps_b steps_c clk prbs aperture dc vref ladder"
 if [ $for_lane = 1 ]; then
   runs2=$(printf '%s\n' $runs2 | grep -vx prbs | xargs)
   echo "model: the lane bench's model steps (--for-lane): no front-end check (prbs run, front_end_fit_pct); the model bench runs it" >&2
@@ -234,22 +255,24 @@ finished gains $runs2
 
 # ---------------------------------------------------------------- 3. reading the runs
 fail() { echo "model: $*" >&2; exit 1; }
-# step_resp NAME RUN TS [HOLD]: the response of the source stepping at TS (its ramp starts there;
-# its 50% crossing, TS + 33.5 ps, is t = 0); the level before is the mean over the 300 ps before TS
+# step_resp NAME FILE TS [HOLD]: the response in waveform FILE of the source stepping at TS (its ramp
+# starts there; its 50% crossing, TS + 33.5 ps, is t = 0); the level before is the mean over the
+# 300 ps before TS
 resp() {
   local ts=$3 hold=()
   [ -n "${4:-}" ] && hold=(--hold "$4")
-  "$tools/step_resp" --wave "char/$2/steps.txt" --col ysum --t50 "$(calc "$ts + 33.5e-12")" \
+  "$tools/step_resp" --wave "$2" --col ysum --t50 "$(calc "$ts + 33.5e-12")" \
     --base0 "$(calc "$ts - 300e-12")" --base1 "$ts" --dt "${dt_ps}e-12" --n "$n_resp" --name "$1" "${hold[@]}"
 }
 {
-  resp s_c steps_a 0.5e-9
-  resp s_p steps_b 0.5e-9 5e-9
-  resp s_xl steps_a 11e-9 5e-9
-  resp s_xr steps_a 16.5e-9 5e-9
+  resp s_c char/steps_a/steps.txt 0.5e-9
+  resp s_p char/steps_b/steps.txt 0.5e-9 5e-9
+  resp s_xl char/steps_a/steps.txt 11e-9 5e-9
+  resp s_xr char/steps_a/steps.txt 16.5e-9 5e-9
   for k in $ft_codes; do
-    resp "s_fl_$k" "steps_c$k" 0.5e-9 5e-9
-    resp "s_fr_$k" "steps_c$k" 6e-9 5e-9
+    w=char/steps_c/steps_ft$k.txt; [ "$k" = 0 ] && w=char/steps_c/steps.txt
+    resp "s_fl_$k" "$w" 0.5e-9 5e-9
+    resp "s_fr_$k" "$w" 6e-9 5e-9
   done
 } > responses.txt || fail "a step response could not be read"
 # each TX source's delay to its TX pad: the pad's step reaching half its final value, from the
@@ -282,14 +305,15 @@ g_c=$(gtab c) && g_p=$(gtab p) && g_fl=$(gtab fl) && g_fr=$(gtab fr) || fail "a 
 gain15() { "$tools/char_tables" gain "char/gains/gains_$1.txt" | awk '$2 == "G(+15)" {print $4}'; }
 ladder_mv=$("$tools/char_tables" column char/ladder/ladder.txt 32 2) || fail "char/ladder/ladder.txt does not hold 32 codes"
 
-# clock path: the measured codes (a run each), the others by linear interpolation
+# clock path: the measured codes (one run, a transient each), the others by linear interpolation
 clk5="" ckb5=""
 for k in $clk_codes; do
-  "$tools/clk_table" --wave "char/clk_$k/clk.txt" --src "v(cksrc)" --ck "v(ck)" --ckb "v(ckb)" \
-    --vth "$(calc "$vdd / 2")" --slot0 0 --slot 5.5e-9 --launch 1.2335e-9 --codes 1 > "char/clk_$k/table.txt" \
-    || fail "the clock path's delay at cd = $k could not be read (char/clk_$k)"
-  clk5="$clk5 $(awk '$1 == "clk_ps" && $2 == "=" && NF == 3 {print $3}' "char/clk_$k/table.txt")"
-  ckb5="$ckb5 $(awk '$1 == "ckb_ps" && $2 == "=" && NF == 3 {print $3}' "char/clk_$k/table.txt")"
+  w=char/clk/clk_cd$k.txt; [ "$k" = "${clk_codes%% *}" ] && w=char/clk/clk.txt
+  "$tools/clk_table" --wave "$w" --src "v(cksrc)" --ck "v(ck)" --ckb "v(ckb)" \
+    --vth "$(calc "$vdd / 2")" --slot0 0 --slot 5.5e-9 --launch 1.2335e-9 --codes 1 > "char/clk/table_cd$k.txt" \
+    || fail "the clock path's delay at cd = $k could not be read (char/clk, $w)"
+  clk5="$clk5 $(awk '$1 == "clk_ps" && $2 == "=" && NF == 3 {print $3}' "char/clk/table_cd$k.txt")"
+  ckb5="$ckb5 $(awk '$1 == "ckb_ps" && $2 == "=" && NF == 3 {print $3}' "char/clk/table_cd$k.txt")"
 done
 ckb_ps=$(echo "$ckb5" | awk -v n="$(echo $clk_codes | wc -w)" '{if (NF != n) exit 1; for (i = 1; i <= NF; i++) m += $i; printf "%.2f", m / NF}') \
   || fail "the clock runs gave no ckb lag"
@@ -306,7 +330,7 @@ clk_ps=$("$tools/char_tables" interp "$clk_codes" "$clk5" 32) || fail "the clock
   echo "dt_ps = $dt_ps"
   echo "n_resp = $n_resp"
   echo "# step responses, sump - sumn in mV, 0->1 step of one TX source, its 50% crossing at t = 0"
-  echo "# (benches/char/steps.sp; runs a, b, c0..c3; the delay line at ld_ref for s_p; s_fl_K and"
+  echo "# (benches/char/steps.sp; runs a, b, c (ft = 0..3); the delay line at ld_ref for s_p; s_fl_K and"
   echo "# s_fr_K with the FEXT trim at ft = K; g_fl and g_fr below are taken at ft = 0)"
   cat responses.txt
   echo "# DC levels (benches/char/dc.sp), mV; vr = 8"
