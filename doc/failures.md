@@ -96,3 +96,6 @@ schematic (ngspice on the kit's models) unless a note says otherwise. An open it
 | 2026-12-20 | training (rtl/cd_window.sv, FINAL) | A 1 uV move of the characterised responses sends the final cd a UI away at ss_hot (21 of 40 draws end on cd 24-25, 19 on 10-12), and every loop then ends elsewhere (model, doc/training_spread.md) | The re-centre chooses between two equally wide runs of open codes (the same eye a UI apart); codes with sub-mV margin settle the tie | Proposed: keep the present run unless another is wider by two codes or more |
 | 2026-12-20 | training (rtl/sslms.sv) | p ends one code off its FINAL majority: quiet eye 183 against 200 mV at tt, model margin 59.42 against 60 mV at ss_hot on one die | p, fl and fr freeze on their dither; only c takes a window mean (256 words) | Proposed: window means for p, fl and fr over ~4,096 words |
 | 2026-12-20 | model bench | At ff_cold signoff stopped the bench at its 10-minute time-out with 13 of 16 runs done (machine load ~24) | 468 CPU-s of characterisation, two runs at a time, on a loaded machine | Time-out 20 minutes |
+| 2026-12-20 | model characterisation (benches/char/steps.sp) | Step responses up to 1.51 mV (tt) and 3.05 mV (ff_cold) off a tight reference run (reltol 1e-4, caps halved), the FEXT responses 4-8% of their peak, all on the edges | The 20 ps cap with the default trtol 7 took the edges in 20 ps steps, read by linear interpolation every 5 ps | trtol 1 with a 100 ps cap: at most 0.23 / 0.34 mV (0.09 / 0.12%) off the reference, for less CPU |
+| 2026-12-20 | model characterisation (steps.sp at ff_cold) | The fl = fr = +15 operating point at ft 2 and 3 took ~4,900 gmin-stepping iterations (~40 CPU-s); plain Newton fails at ff_cold on every front-end operating point | Not found | Source stepping straight away (~140 iterations), within 0.2 uV of the old point |
+| 2026-12-20 | model characterisation (several transients in one ngspice session) | After an `alter` of a code source, the next transient started from the previous run's state: the victim's TX pad at 0.21 V at t = 0 instead of 0.74 V, responses 18-26 mV off | The transient's initial state came from the last run, not a new operating point | `alterparam` then `reset` (the circuit reloaded): identical bit for bit to separate sessions |
