@@ -85,8 +85,14 @@ save v(vdd) i(Vddm) v(ck) v(ck250) v(qe) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w
 save v(xdm.e0q) v(xdm.o0q) v(xdm.x0q) v(xdm.qe1) v(xdm.qx1) v(xdm.cki)
 * cross-run state lives in control variables (vectors belong to one run's plot)
 * (the pattern words are retyped after each run: a control variable keeps 6 digits)
+* Steps of at most 20 ps in every run (without a tmax ngspice caps the step at tstep, 5 ps). Cost
+* (schematic, hand runs of signoff's deck, a shared 8-core machine at a load of 8-10): 186 / 244
+* CPU-s at tt / ff_cold against ~370 at tt with 5 ps. Against the 5 ps runs (signoff run of the CI
+* of 860374e, same cells): errors 0 and demux_setup_ps / demux_hold_ps 250 / 350 (tt) and 250 / 437.5
+* (ff_cold) the same; clk_buf's delay dck 1.3 / 1.2 ps later, qe_delay_ps 0.2 / 0.3 ps, retime_slack_ps
+* 2.0 / 3.8 ps less: a fiftieth of the bisections' 62 / 88 ps resolution (ss_hot not run by hand).
 * --- run 0: clk_buf's delay from the input crossing to ck
-tran 5p 3n
+tran 5p 3n 0 20p
 meas tran vsup avg v(vdd) from=0.5n to=1n
 let vhv = vsup/2
 set vh = $&vhv
@@ -99,7 +105,7 @@ alterparam dck = $&dckv
 * --- run 1: nominal timing, words
 alterparam tq = 200p
 reset
-tran 5p 23.5n
+tran 5p 23.5n 0 20p
 let Pev = 26160218628742
 let Pov = 257946561572715
 let Pxv = 123962809143060
@@ -270,7 +276,7 @@ foreach set 1 2 0
     if $set eq 0
       alterparam tq = $&tqv
       reset
-      tran 5p 9.8n
+      tran 5p 9.8n 0 20p
       set pf = ""
       set s0 = "v(xdm.e0q)"
       set s1 = "v(xdm.o0q)"
