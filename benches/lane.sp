@@ -51,7 +51,10 @@ Rrst rsrc rstb 1k
 * 0e3483f, c +13 p -1 fl +7 fr +15 ld 2 cd 6 ft 0; hand runs, one thread each, machine load 6-14;
 * CPU-s of the transient): every setting is judged against a reference run with reltol 5e-4 and
 * steps of at most 10 ps (18,084 time points, 1,165 CPU-s), on the summing node at the data
-* slicers' 127 sampling instants and on the bench's figures:
+* slicers' 127 sampling instants and on the bench's figures. The reference itself is within 0.17 mV
+* rms (0.52 mV at most) at the samples and 1.25 ps on the clock edges of a run with reltol 2e-4 and
+* steps of at most 5 ps (25,860 time points, 1,786 CPU-s; there eye 187.05, margin 92.31 mV, phase
+* 238.5 ps), so it stands for the converged answer:
 *   setting                         CPU-s  points  at the samples rms/max  eye     margin  phase
 *   reference                       1,165  18,084  -                       187.22  92.23   239.4
 *   PWL/PULSE sources, no bypass      880  11,174  0.87 / 2.29 mV          186.95  90.90   244.0
