@@ -108,7 +108,12 @@ foreach r 1 2
     set nxs = 8272
     set nwr = 22
   end
-  tran 1p 16n
+  * Steps of at most 5 ps (without a tmax ngspice caps the step at tstep, 1 ps). Cost (schematic,
+  * hand runs of signoff's deck, a shared 8-core machine at a load of 4-9): 80 CPU-s at each of tt,
+  * ss_hot and ff_cold against 254 at tt with 1 ps. Against the 1 ps runs (the CI of 860374e, same
+  * cells): slicer_clk_q_ps -0.13 / -0.18 / -0.10 ps (181.49, 241.64, 137.28 at tt / ss_hot /
+  * ff_cold), kickback_mv -0.7 / -0.5 / -1.1%, every pass/fail figure the same.
+  tran 1p 16n 0 5p
   meas tran $vn find v(vdd) at=0.5n
   let vh = $vn/2
   if $r eq 1
