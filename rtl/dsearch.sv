@@ -7,7 +7,9 @@
 // N_CD - 1; after BLANK words (the checkers re-acquire after a step) a lane passes a code when
 // none of its remaining words is bad (unlocked or with an error). A lane with no passing code is
 // left out of the bundle's AND and flagged (excl, DR8); cd_window centres the widest run of the
-// AND of the others (DR4). With no eye the walker returns cd to mid-range.
+// AND of the others (DR4). With no eye the walker returns cd to mid-range. A sweep started with
+// sweep_keep (FINAL's re-centre) keeps the run that holds the cd it started from unless another
+// run is wider by two codes or more (rtl/cd_window.sv, keep).
 // ld: for each code 0..15, all lanes together, the cursor and post loops adapt LD_ADAPT words
 // (ld_adapt), then, frozen, each lane counts its '1' samples below the threshold lowered by one
 // ladder code, above it raised by one, below it lowered by two and above it raised by two (LD_SUB
@@ -88,6 +90,7 @@ module dsearch #(
   input  logic [NL-1:0]   bad,          // lanes' last word bad
   input  logic [NL*4-1:0] miss,         // lanes' tail samples this word
   input  logic            sweep_start,
+  input  logic            sweep_keep,   // with sweep_start: keep the run that holds the present cd
   input  logic            ld_start,
   input  logic            manual,       // cd follows cd_man (one code a word); ld loads ld_in
   input  logic [4:0]      cd_man,
@@ -172,6 +175,8 @@ module dsearch #(
   logic [NL-1:0]   pass_q, excl_q;
   logic [N_CD-1:0] mask_q [NL];
   logic            swdone_q, no_eye_q, wstart_q;
+  logic            keep_q;            // this sweep keeps the run that holds cd0_q
+  logic [4:0]      cd0_q;             // cd when the sweep started
 
   // AND of the masks of the lanes that passed somewhere; nothing when no lane did
   logic [N_CD-1:0] and_m;
@@ -190,7 +195,7 @@ module dsearch #(
   logic [5:0]    w_width;
   /* verilator lint_off PINCONNECTEMPTY */
   cd_window #(.N(N_CD), .CW(5)) u_win (.clk(clk), .rst_n(rst_n), .start(wstart_q), .mask(and_m),
-    .busy(), .done(w_done), .centre(w_centre), .width(w_width), .no_eye(w_no_eye));
+    .keep(keep_q), .cur(cd0_q), .busy(), .done(w_done), .centre(w_centre), .width(w_width), .no_eye(w_no_eye));
   /* verilator lint_on PINCONNECTEMPTY */
 
   logic [NL-1:0] pass_d;
@@ -199,7 +204,7 @@ module dsearch #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       sw_q <= SW_IDLE; k_q <= '0; dw_q <= '0; pass_q <= '1; excl_q <= '0; tgt_q <= 5'd16;
-      swdone_q <= 1'b0; no_eye_q <= 1'b0; wstart_q <= 1'b0;
+      swdone_q <= 1'b0; no_eye_q <= 1'b0; wstart_q <= 1'b0; keep_q <= 1'b0; cd0_q <= 5'd16;
       for (int i = 0; i < NL; i++) mask_q[i] <= '0;
     end else begin
       swdone_q <= 1'b0;
@@ -211,6 +216,7 @@ module dsearch #(
         case (sw_q)
           SW_IDLE: if (sweep_start) begin
             tgt_q <= '0;
+            keep_q <= sweep_keep; cd0_q <= cd_q;
             sw_q  <= SW_WALK0;
           end
           SW_WALK0: if (cd_q == '0) begin

@@ -72,8 +72,8 @@ module gwafir_ctrl #(
   logic [NL*4-1:0] miss;
 
   // ---- sequencer and searches
-  logic            sweep_start, ld_start, seq_load, en_c, en_p, en_f, en_t, en_vr, f_hold, vr_fix, seq_es, clr;
-  logic            probe;
+  logic            sweep_start, sweep_keep, ld_start, seq_load, en_c, en_p, en_f, en_t, en_vr, f_hold, vr_fix, seq_es, clr;
+  logic            probe, fwin;
   logic [4:0]      c_init;
   logic            sweep_done, sweep_no_eye, ld_done, ld_adapt;
   logic            ft_start, ft_done, ft_adapt;
@@ -104,7 +104,7 @@ module gwafir_ctrl #(
       .fr_ld(manual ? ov_fr[5*i +: 5] : 5'd0),
       .t_ld (manual ? ov_t[5*i +: 5]  : t_init),
       .vr_ld(manual ? ov_vr[4*i +: 4] : vr_init),
-      .en_c(en_c), .en_p(en_p), .en_f(en_f), .en_t(en_t), .en_vr(en_vr), .f_hold(f_hold), .vr_fix(vr_fix), .probe(probe), .t_off(t_off),
+      .en_c(en_c), .en_p(en_p), .en_f(en_f), .en_t(en_t), .en_vr(en_vr), .f_hold(f_hold), .vr_fix(vr_fix), .probe(probe), .fwin(fwin), .t_off(t_off),
       .c(c[5*i +: 5]), .p(p[5*i +: 5]), .fl(fl[5*i +: 5]), .fr(fr[5*i +: 5]), .t(t[5*i +: 5]),
       .vr(vr[4*i +: 4]), .miss(miss[4*i +: 4]),
       .t_rest(t_rest[i]), .vr_rest(vr_rest[i]), .pinned(pinned[i]), .reach_l(reach_l[i]), .reach_r(reach_r[i]),
@@ -113,7 +113,7 @@ module gwafir_ctrl #(
 
   dsearch #(.NL(NL)) u_search (
     .clk(clk125), .rst_n(rst125_n), .tscale(tscale), .bad(bad), .miss(miss),
-    .sweep_start(sweep_start), .ld_start(ld_start),
+    .sweep_start(sweep_start), .sweep_keep(sweep_keep), .ld_start(ld_start),
     .manual(manual), .cd_man(cd_man), .ld_load(lane_load),
     .ld_in(manual ? ov_ld : {NL{LD_INIT}}),
     .ft_man(ft_man), .ft_start(ft_start), .locked(locked),
@@ -152,8 +152,8 @@ module gwafir_ctrl #(
     .tscale(tscale), .locked(locked), .bad(bad), .t_rest(t_rest), .vr_rest(vr_rest), .pinned(pinned),
     .reach(reach_q), .sweep_done(sweep_done), .sweep_no_eye(sweep_no_eye),
     .excl(excl), .ld_done(ld_done), .ld_adapt(ld_adapt), .ft_done(ft_done), .ft_adapt(ft_adapt),
-    .sweep_start(sweep_start), .ld_start(ld_start), .ft_start(ft_start), .load(seq_load), .c_init(c_init),
-    .en_c(en_c), .en_p(en_p), .en_f(en_f), .en_t(en_t), .en_vr(en_vr), .f_hold(f_hold), .probe(probe), .vr_fix(vr_fix),
+    .sweep_start(sweep_start), .sweep_keep(sweep_keep), .ld_start(ld_start), .ft_start(ft_start), .load(seq_load), .c_init(c_init),
+    .en_c(en_c), .en_p(en_p), .en_f(en_f), .en_t(en_t), .en_vr(en_vr), .f_hold(f_hold), .probe(probe), .fwin(fwin), .vr_fix(vr_fix),
     .es(seq_es), .clr(clr),
     .state(state), .done(done), .fail(fail), .timeout(timeout), .no_eye(no_eye),
     .fext_reach(fext_reach), .unlocked(unlocked));

@@ -29,7 +29,7 @@ module lane_ctrl #(
   input  logic        load,
   input  logic [4:0]  c_ld, p_ld, fl_ld, fr_ld, t_ld,
   input  logic [3:0]  vr_ld,
-  input  logic        en_c, en_p, en_f, en_t, en_vr, f_hold, vr_fix, probe,
+  input  logic        en_c, en_p, en_f, en_t, en_vr, f_hold, vr_fix, probe, fwin,
   input  logic signed [2:0] t_off,
   output logic [4:0]  c, p, fl, fr, t,
   output logic [3:0]  vr,
@@ -54,19 +54,19 @@ module lane_ctrl #(
 
   // the controls, registered in the lane: they come from the shared blocks to all 16 lanes, and
   // fan out here to every loop register (a word later: the sequencer's blanks cover it)
-  logic              load_q, enc_q, enp_q, enf_q, ent_q, envr_q, fhold_q, clr_q, vrfix_q, probe_q;
+  logic              load_q, enc_q, enp_q, enf_q, ent_q, envr_q, fhold_q, clr_q, vrfix_q, probe_q, fwin_q;
   logic [4:0]        cld_q, pld_q, flld_q, frld_q, tld_q;
   logic [3:0]        vrld_q;
   logic signed [2:0] toff_q;
   always_ff @(posedge clk125 or negedge rst_n)
     if (!rst_n) begin
       load_q <= 1'b0; enc_q <= 1'b0; enp_q <= 1'b0; enf_q <= 1'b0; ent_q <= 1'b0; envr_q <= 1'b0;
-      fhold_q <= 1'b0; clr_q <= 1'b0; vrfix_q <= 1'b0; probe_q <= 1'b0;
+      fhold_q <= 1'b0; clr_q <= 1'b0; vrfix_q <= 1'b0; probe_q <= 1'b0; fwin_q <= 1'b0;
       cld_q <= '0; pld_q <= '0; flld_q <= '0; frld_q <= '0; tld_q <= 5'd16; vrld_q <= 4'd8;
       toff_q <= '0;
     end else begin
       load_q <= load; enc_q <= en_c; enp_q <= en_p; enf_q <= en_f; ent_q <= en_t; envr_q <= en_vr;
-      fhold_q <= f_hold; clr_q <= clr; vrfix_q <= vr_fix; probe_q <= probe;
+      fhold_q <= f_hold; clr_q <= clr; vrfix_q <= vr_fix; probe_q <= probe; fwin_q <= fwin;
       cld_q <= c_ld; pld_q <= p_ld; flld_q <= fl_ld; frld_q <= fr_ld; tld_q <= t_ld; vrld_q <= vr_ld;
       toff_q <= t_off;
     end
@@ -94,7 +94,7 @@ module lane_ctrl #(
     .al(al), .alp(alp), .al_lock(al_lock), .ar(ar), .arp(arp), .ar_lock(ar_lock),
     .load(load_q), .c_ld(cld_q), .p_ld(pld_q), .fl_ld(flld_q), .fr_ld(frld_q), .t_ld(tld_q),
     .vr_ld(vrld_q), .en_c(enc_q), .en_p(enp_q), .en_f(enf_q), .en_t(ent_q), .en_vr(envr_q),
-    .f_hold(fhold_q), .vr_fix(vrfix_q), .probe(probe_q), .t_off(toff_q),
+    .f_hold(fhold_q), .vr_fix(vrfix_q), .probe(probe_q), .fwin(fwin_q), .t_off(toff_q),
     .c(c), .p(p), .fl(fl), .fr(fr), .t(t), .vr(vr), .miss(miss),
     .t_rest(t_rest), .vr_rest(vr_rest), .pinned(pinned), .reach_l(reach_l), .reach_r(reach_r),
     .reach_und_l(reach_und_l), .reach_und_r(reach_und_r));

@@ -21,10 +21,15 @@
 //               c, p, fl, fr adapt for T_FEXT words at the sampling phase the sweep chose and the
 //               ft the search kept; dLev keeps following c, so that c stays in its band as p and
 //               the FEXT taps move it.
-//   FINAL       a second sweep on the trained codes re-centres cd (8,192 words), then c, p, fl, fr
+//   FINAL       a second sweep on the trained codes re-centres cd (8,192 words) within the run of
+//               open codes that holds the first sweep's cd, unless another run is wider by two
+//               codes or more (sweep_keep; rtl/cd_window.sv), then c, p, fl, fr
 //               and dLev adapt T_FINAL words at that final phase; then, every loop frozen, the
 //               reach probe (T_PROBE words, rtl/reach_probe.sv) counts each FEXT tap at its rail
 //               and at code 0 at that phase, and fext_reach is taken at its end.
+//               FWIN + FWIN_END words before FINAL's end, fwin starts the lanes' final mean
+//               window: at the probe's first word c, p, fl and fr take their means over it
+//               (rtl/sslms.sv; with steps shortened by tscale to less than the window, no fwin).
 //               The FEXT taps stay held (f_hold) for T_RELOCK words after the sweep: its walks
 //               take the lanes through closed phases and their checkers re-lock a few words after
 //               it, and a tap whose aggressor is unlocked and not held is zeroed (DR8), which
@@ -52,7 +57,9 @@ module seq #(
   parameter int ES_HALF     = 32,
   parameter int ES_BLANK    = 8,
   parameter int T_RELOCK    = 64,             // FEXT taps held this long after FINAL's sweep
-  parameter int C_INIT      = 13
+  parameter int C_INIT      = 13,
+  parameter int FWIN        = 4096,           // FINAL's mean window (sslms FMEAN_LOG2), words
+  parameter int FWIN_END    = 16              // words between the window's end and FINAL's end
 ) (
   input  logic          clk,
   input  logic          rst_n,
@@ -74,6 +81,7 @@ module seq #(
   input  logic          ft_done,
   input  logic          ft_adapt,
   output logic          sweep_start,
+  output logic          sweep_keep,   // with sweep_start: FINAL's re-centre keeps the eye it is in
   output logic          ld_start,
   output logic          ft_start,
   output logic          load,         // lanes take their start codes
@@ -81,6 +89,7 @@ module seq #(
   output logic          en_c, en_p, en_f, en_t, en_vr,
   output logic          f_hold,       // FEXT taps frozen through a sweep
   output logic          probe,        // the reach probe's words (loops frozen)
+  output logic          fwin,         // one word: FINAL's mean window starts (c, p, fl, fr)
   output logic          vr_fix,       // one word at LEVEL's end: vr takes its window mean
   output logic          es,
   output logic          clr,          // clears the lanes' error counters (CHECK)
@@ -262,24 +271,28 @@ module seq #(
     endcase
   end
 
-  logic en_c_q, en_p_q, en_f_q, en_t_q, en_vr_q, f_hold_q, load_q, probe_q;
+  logic en_c_q, en_p_q, en_f_q, en_t_q, en_vr_q, f_hold_q, load_q, probe_q, fwin_q;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       en_c_q <= 1'b0; en_p_q <= 1'b0; en_f_q <= 1'b0; en_t_q <= 1'b0; en_vr_q <= 1'b0;
-      f_hold_q <= 1'b0; load_q <= 1'b0; probe_q <= 1'b0;
+      f_hold_q <= 1'b0; load_q <= 1'b0; probe_q <= 1'b0; fwin_q <= 1'b0;
     end else begin
       en_c_q <= e_c; en_p_q <= e_p; en_f_q <= e_f; en_t_q <= e_t; en_vr_q <= e_vr;
       f_hold_q <= (st_q == CLK_SWEEP) ||
                   (st_q == FINAL && (sub_q == 2'd0 || (sub_q == 2'd1 && cnt_q < 17'(T_RELOCK))));
       probe_q  <= run && (st_q == FINAL) && (sub_q == 2'd2);
+      fwin_q   <= run && (st_q == FINAL) && (sub_q == 2'd1) && (t_final >= 17'(FWIN + FWIN_END)) &&
+                  (cnt_q == t_final - 17'(FWIN + FWIN_END));
       load_q   <= (st_q == RESET) && !manual && !restart;
     end
   assign en_c = en_c_q;  assign en_p = en_p_q;  assign en_f = en_f_q;
   assign en_t = en_t_q;  assign en_vr = en_vr_q;
   assign f_hold = f_hold_q;
   assign probe  = probe_q;
+  assign fwin   = fwin_q;
 
   assign sweep_start = swst_q;
+  assign sweep_keep  = (st_q == FINAL);
   assign ld_start    = ldst_q;
   assign ft_start    = ftst_q;
   assign load        = load_q;

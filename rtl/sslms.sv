@@ -41,10 +41,15 @@
 // LEVEL's end (vr_fix) vr takes its mean over the last mean window (sampled on the '1'-test
 // words, while it holds), the middle of its wander, rather than wherever the wander stood. The
 // cursor likewise dithers a code about its median, and with a ladder step of 1.9 cursor codes the
-// dither can sit half a code outside the band while its mean is inside (hysteresis, below): at
-// FINAL's end (the reach probe's first word, every loop frozen from there on) c takes its mean
-// over the last mean window (rounded to the nearest code), so CHECK and the lane run on the middle
-// of its dither.
+// dither can sit half a code outside the band while its mean is inside (hysteresis, below).
+// FINAL's end (the reach probe's first word, every loop frozen from there on): c, p, fl and fr
+// each take their mean over FINAL's last 2^FMEAN_LOG2 = 4,096 adapting words (fwin starts the
+// window; rounded to the nearest code), so CHECK and the lane run on the middle of each loop's
+// dither rather than where it stood: a post code off its majority costs 4-12 mV of eye, and a 256-
+// word mean of c can round a code off its majority (doc/training_spread.md). The window covers
+// the dither's slow swings, which the t loop's 256-word window does not. Without a full 4,096-
+// word window since the load (a test's shortened steps) c takes its last 256-word window's mean
+// and p, fl, fr hold. The reach probe starts a word later, on the taps' final codes.
 // Rest and range, for the sequencer: the SS-LMS equilibrium is a median, which wanders a code or
 // two where the sampled levels leave a gap (ISI not yet cancelled), so t is at rest when it moved
 // at most once over the last two mean windows and vr when it is within one code of where it stood
@@ -61,7 +66,8 @@ module sslms #(
   parameter int  C_MIN     = 8,
   parameter int  BAND_LO   = 12,
   parameter int  BAND_HI   = 14,
-  parameter int  MEAN_LOG2 = 8,      // mean of c over 2^MEAN_LOG2 words
+  parameter int  MEAN_LOG2 = 8,      // mean of c over 2^MEAN_LOG2 words (dLev)
+  parameter int  FMEAN_LOG2 = 12,    // FINAL's end: c, p, fl, fr take their mean over 2^FMEAN_LOG2 words
   parameter int  VR_SIGN   = 1,
   parameter int  REACH_UPD = 1024,   // reach probe: updates in each of its windows
   parameter bit  HAS_L     = 1'b1,
@@ -90,6 +96,7 @@ module sslms #(
   input  logic        f_hold,     // FEXT taps frozen, not zeroed by an unlocked aggressor (sweeps)
   input  logic        vr_fix,     // vr takes its mean over the last mean window (LEVEL's end)
   input  logic        probe,      // the reach probe's words (every loop frozen)
+  input  logic        fwin,       // one word: the final mean window starts (seq, FINAL)
   input  logic signed [2:0] t_off, // threshold moved by t_off codes (load search's tail count)
   output logic [4:0]  c, p, fl, fr,  // sign-magnitude, bit 4 = sign
   output logic [4:0]  t,
@@ -236,6 +243,13 @@ module sslms #(
   logic [3:0]  cavg_q;            // c's mean over the last window, rounded (c >= C_MIN > 0)
   logic        probe_d_q;         // probe a word ago: its first word takes c's mean
   logic        vrest_q;           // vr moved by at most one code over the last window
+  // FINAL's mean window: the sums of c, p, fl, fr over 2^FMEAN_LOG2 adapting words from fwin
+  localparam int FS = FMEAN_LOG2 + 6;   // holds 2^FMEAN_LOG2 x 15 with its sign and the rounding
+  logic [FMEAN_LOG2-1:0] fcnt_q;
+  logic                  fon_q, fend_q, fok_q;   // summing; the last word summed; means ready
+  logic signed [FS-1:0]  fsc_q, fsp_q, fsl_q, fsr_q;
+  logic [4:0]            fmc_q, fmp_q, fml_q, fmr_q;  // the means, sign-magnitude
+  logic                  fmean;   // FINAL's end: the codes take their means
 
   // the ladder code with the load search's offset, held in 0..31
   // the band's edges on the window's sum of c; a move against t's last one needs the mean half a
@@ -273,6 +287,17 @@ module sslms #(
 
   logic mend;
   assign mend = ent_a && (mcnt_q == '1);
+  // a window's sum, rounded to the nearest code (half up) and held in +/-15
+  /* verilator lint_off UNUSEDSIGNAL */
+  function automatic logic [4:0] fround(input logic signed [FS-1:0] v);
+    logic signed [FS-1:0] r;
+    r = (v + FS'(1 << (FMEAN_LOG2 - 1))) >>> FMEAN_LOG2;
+    if (r > 15)  r = 15;
+    if (r < -15) r = -15;
+    return s2sm(r[5:0]);
+  endfunction
+  /* verilator lint_on UNUSEDSIGNAL */
+  assign fmean = probe && !probe_d_q && fok_q;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -283,6 +308,9 @@ module sslms #(
       vmark_q <= 4'd8; vrest_q <= 1'b0;
       vsum_q <= '0; vfin_q <= '0; vavg_q <= 4'd8; vavg_ok_q <= 1'b0;
       cavg_q <= 4'd13; probe_d_q <= 1'b0;
+      fcnt_q <= '0; fon_q <= 1'b0; fend_q <= 1'b0; fok_q <= 1'b0;
+      fsc_q <= '0; fsp_q <= '0; fsl_q <= '0; fsr_q <= '0;
+      fmc_q <= 5'd13; fmp_q <= '0; fml_q <= '0; fmr_q <= '0;
     end else if (load) begin
       c_q <= c_ld; p_q <= p_ld; t_q <= t_ld; vr_q <= vr_ld; tout_q <= t_ld;
       fl_q <= HAS_L ? fl_ld : 5'd0;
@@ -293,18 +321,44 @@ module sslms #(
       vmark_q <= vr_ld; vrest_q <= 1'b0;
       vsum_q <= '0; vfin_q <= '0; vavg_q <= vr_ld; vavg_ok_q <= 1'b0;
       cavg_q <= c_ld[3:0]; probe_d_q <= 1'b0;
+      fcnt_q <= '0; fon_q <= 1'b0; fend_q <= 1'b0; fok_q <= 1'b0;
+      fsc_q <= '0; fsp_q <= '0; fsl_q <= '0; fsr_q <= '0;
     end else begin
       tout_q <= t_moved;
       probe_d_q <= probe;
-      if (probe && !probe_d_q && vavg_ok_q) c_q <= {1'b0, cavg_q};   // FINAL's end: c's mean
+
+      // FINAL's mean window: 2^FMEAN_LOG2 adapting words from fwin, then the means
+      fend_q <= 1'b0;
+      if (fwin) begin
+        fcnt_q <= '0; fon_q <= 1'b1; fok_q <= 1'b0;
+        fsc_q <= '0; fsp_q <= '0; fsl_q <= '0; fsr_q <= '0;
+      end else if (fon_q && enc_a) begin
+        fcnt_q <= fcnt_q + 1'b1;
+        fsc_q <= fsc_q + FS'(sm2s(c_q));
+        fsp_q <= fsp_q + FS'(sm2s(p_q));
+        fsl_q <= fsl_q + FS'(sm2s(fl_q));
+        fsr_q <= fsr_q + FS'(sm2s(fr_q));
+        if (fcnt_q == '1) begin fon_q <= 1'b0; fend_q <= 1'b1; end
+      end
+      if (fend_q) begin
+        fmc_q <= fround(fsc_q); fmp_q <= fround(fsp_q);
+        fml_q <= fround(fsl_q); fmr_q <= fround(fsr_q);
+        fok_q <= 1'b1;
+      end
+
+      if (fmean) c_q <= fmc_q;                                          // FINAL's end: means
+      else if (probe && !probe_d_q && vavg_ok_q) c_q <= {1'b0, cavg_q};   // (short steps)
       else c_q <= smv(c_q, stc_q, 6'(C_MIN), 6'sd15);
-      p_q <= smv(p_q, stp_q, -6'sd15, 6'sd15);
+      if (fmean) p_q <= fmp_q;
+      else       p_q <= smv(p_q, stp_q, -6'sd15, 6'sd15);
 
       // FEXT taps: adapt while the aggressor is locked, else hold 0; kept through a sweep
       // (the reach probe moves a tap at its rail to 0 and back while the loops are frozen)
       if (f_hold) begin
       end else if (!use_l) begin
         fl_q <= '0;
+      end else if (fmean) begin
+        fl_q <= fml_q;
       end else if (pl_in) begin
         fl_q <= 5'd0;                       // to 0
       end else if (pl_out) begin
@@ -315,6 +369,8 @@ module sslms #(
       if (f_hold) begin
       end else if (!use_r) begin
         fr_q <= '0;
+      end else if (fmean) begin
+        fr_q <= fmr_q;
       end else if (pr_in) begin
         fr_q <= 5'd0;
       end else if (pr_out) begin
@@ -372,11 +428,11 @@ module sslms #(
 
   // ---------------------------------------------------------------- reach probes
   reach_probe #(.N_UPD(REACH_UPD)) u_reach_l (
-    .clk(clk), .rst_n(rst_n), .load(load), .probe(probe), .use_a(use_l), .code(fl_q),
+    .clk(clk), .rst_n(rst_n), .load(load), .probe(probe_d_q), .use_a(use_l), .code(fl_q),
     .nup(nflu_a), .ndn(nfld_a), .set_in(pl_in), .set_out(pl_out), .rail_neg(pl_neg), .flag(reach_l),
     .undecided(reach_und_l));
   reach_probe #(.N_UPD(REACH_UPD)) u_reach_r (
-    .clk(clk), .rst_n(rst_n), .load(load), .probe(probe), .use_a(use_r), .code(fr_q),
+    .clk(clk), .rst_n(rst_n), .load(load), .probe(probe_d_q), .use_a(use_r), .code(fr_q),
     .nup(nfru_a), .ndn(nfrd_a), .set_in(pr_in), .set_out(pr_out), .rail_neg(pr_neg), .flag(reach_r),
     .undecided(reach_und_r));
 endmodule

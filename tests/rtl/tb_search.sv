@@ -10,11 +10,12 @@ module tb_search;
   always #5 clk = ~clk;
 
   // ---- cd_window
-  logic        start = 1'b0, busy, done, no_eye;
+  logic        start = 1'b0, busy, done, no_eye, keep = 1'b0;
   logic [31:0] mask = '0;
+  logic [4:0]  cur = '0;
   logic [4:0]  centre;
   logic [5:0]  width;
-  cd_window u_w (.clk(clk), .rst_n(rst_n), .start(start), .mask(mask), .busy(busy), .done(done),
+  cd_window u_w (.clk(clk), .rst_n(rst_n), .start(start), .mask(mask), .keep(keep), .cur(cur), .busy(busy), .done(done),
                  .centre(centre), .width(width), .no_eye(no_eye));
 
   function automatic logic [31:0] run(input int a, input int b);   // codes a..b pass
@@ -37,11 +38,19 @@ module tb_search;
                width, no_eye, e_centre, e_width, e_no_eye);
   endtask
 
+  // FINAL's re-centre: keep the run that holds cur unless another is wider by two codes or more
+  task automatic wink(input string name, input logic [31:0] m, input int c, input int e_centre,
+                      input int e_width);
+    keep = 1'b1; cur = 5'(c);
+    win(name, m, e_centre, e_width, 1'b0);
+    keep = 1'b0; cur = '0;
+  endtask
+
   // ---- dsearch, 4 lanes
   localparam int NL = 4;
   logic [NL-1:0]   bad;
   logic [NL*4-1:0] miss;
-  logic            sweep_start = 1'b0, ld_start = 1'b0, manual = 1'b0, ld_load = 1'b0;
+  logic            sweep_start = 1'b0, sweep_keep = 1'b0, ld_start = 1'b0, manual = 1'b0, ld_load = 1'b0;
   logic [4:0]      cd_man = 5'd16, cd;
   logic [NL*4-1:0] ld;
   logic            sweep_done, s_no_eye, ld_done, ld_adapt;
@@ -53,7 +62,7 @@ module tb_search;
   logic            ft_start = 1'b0, ft_done, ft_adapt;
   logic [NL-1:0]   locked = '1;
   dsearch #(.NL(NL)) u_s (.clk(clk), .rst_n(rst_n), .tscale(3'd0), .bad(bad), .miss(miss),
-    .sweep_start(sweep_start), .ld_start(ld_start), .manual(manual), .cd_man(cd_man),
+    .sweep_start(sweep_start), .sweep_keep(sweep_keep), .ld_start(ld_start), .manual(manual), .cd_man(cd_man),
     .ld_load(ld_load), .ld_in('0), .cd(cd), .ld(ld), .sweep_done(sweep_done), .no_eye(s_no_eye),
     .excl(excl), .win_centre(wc), .win_width(ww), .ld_done(ld_done), .ld_adapt(ld_adapt),
     .ft_man(ft_man), .ft_start(ft_start), .locked(locked), .ft(ft), .ft_done(ft_done),
@@ -63,9 +72,11 @@ module tb_search;
   int lo [NL] = '{6, 9, 4, 0};
   int hi [NL] = '{24, 21, 20, 31};
   bit alive3 = 1'b0;
+  bit two_eyes = 1'b0;     // every lane: the eye twice, cd 4..13 and 18..27 (the range spans 2 UI)
   always @*
     for (int i = 0; i < NL; i++)
-      bad[i] = (i == 3) ? !alive3 : !(int'(cd) >= lo[i] && int'(cd) <= hi[i]);
+      if (two_eyes) bad[i] = !((int'(cd) >= 4 && int'(cd) <= 13) || (int'(cd) >= 18 && int'(cd) <= 27));
+      else bad[i] = (i == 3) ? !alive3 : !(int'(cd) >= lo[i] && int'(cd) <= hi[i]);
 
   // FEXT trim search's tail counts: lane i counts ftc[i][ft] a word while the threshold is moved
   bit ft_mode = 1'b0;
@@ -153,6 +164,18 @@ module tb_search;
     win("one_code",         run(17, 17),                  17,  1, 1'b0);
     win("no_failure",       32'hffff_ffff,                  0,  0, 1'b1);
     win("nothing_passes",   32'h0000_0000,                  0,  0, 1'b1);
+    // keep (FINAL's re-centre), the ss_hot case: equal runs 6..17 and 19..30, cd at 25 keeps the
+    // upper, at 10 the lower; wider by one keeps, by two or more moves, in both orders; cd on a
+    // closed code, or keep off: the widest (lower on a tie)
+    wink("keep_equal_upper",  run(6, 17) | run(19, 30), 25, 24, 12);
+    wink("keep_equal_lower",  run(6, 17) | run(19, 30), 10, 11, 12);
+    wink("keep_one_wider",    run(5, 17) | run(19, 30), 25, 24, 12);
+    wink("keep_one_wider_up", run(6, 17) | run(19, 31), 10, 11, 12);
+    wink("keep_two_wider",    run(4, 17) | run(19, 30), 25, 10, 14);
+    wink("keep_two_wider_up", run(7, 16) | run(19, 30), 10, 24, 12);
+    wink("keep_on_closed",    run(6, 17) | run(20, 30), 19, 11, 12);
+    win("keep_off_equal",     run(6, 17) | run(19, 30),     11, 12, 1'b0);
+    wink("keep_holds_edge",   run(6, 17) | run(19, 30), 30, 24, 12);
 
     // lanes 0..2 pass 6..24, 9..21 and 4..20: AND 9..20, centre 14; lane 3 dead: left out
     sweep("sweep_dead_lane_out", 14, 1'b0, 4'b1000);
@@ -169,6 +192,20 @@ module tb_search;
     if (cd == 0 && max_step <= 1 && steps == 16) $display("ok manual_cd_walks (16 steps of one code)");
     else $display("FAIL manual_cd_walks: cd %0d, largest step %0d, %0d steps", cd, max_step, steps);
     manual = 1'b0;
+    // the eye twice (4..13, 18..27): the first sweep's rule takes the lower (centre 8); FINAL's
+    // (sweep_keep) from cd 22 keeps the upper eye (centre 22), from cd 8 the lower
+    two_eyes = 1'b1;
+    sweep("sweep_two_eyes_lower", 8, 1'b0, 4'b0000);
+    @(negedge clk) begin manual = 1'b1; cd_man = 5'd22; end
+    repeat (20) @(negedge clk);
+    manual = 1'b0;
+    sweep_keep = 1'b1;
+    sweep("sweep_keep_upper_eye", 22, 1'b0, 4'b0000);
+    @(negedge clk) begin manual = 1'b1; cd_man = 5'd8; end
+    repeat (20) @(negedge clk);
+    manual = 1'b0;
+    sweep("sweep_keep_lower_eye", 8, 1'b0, 4'b0000);
+    sweep_keep = 1'b0; two_eyes = 1'b0;
 
     // load search: each lane's tail count a word is |ld - its best code| (lane 1: flat 9..12,
     // lane 2: two equal single minima, lane 3: the minimum at the last code)

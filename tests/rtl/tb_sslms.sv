@@ -12,6 +12,7 @@ module tb_sslms;
   logic [4:0]  c_ld = 5'd13, p_ld = '0, fl_ld = '0, fr_ld = '0, t_ld = 5'd16;
   logic [3:0]  vr_ld = 4'd8;
   logic        en_c = 0, en_p = 0, en_f = 0, en_t = 0, en_vr = 0, f_hold = 0, vr_fix = 0, probe = 0;
+  logic        fwin = 0;
   logic signed [2:0] t_off = '0;
   logic [4:0]  c, p, fl, fr, t;
   logic [3:0]  vr, miss;
@@ -220,6 +221,42 @@ module tb_sslms;
     t_off = 3'sd1; word(); word();
     if (n == 5 && miss == 4'd3 && t == 17) $display("ok tail_counts_and_t_off (5 below, 3 above, t = 17)");
     else $display("FAIL tail_counts_and_t_off: %0d below, %0d above, t = %0d (5, 3, 17 expected)", n, miss, t);
+
+    // FINAL's means (FMEAN_LOG2 = 12): fwin, then 4,096 adapting words: c at 12 and p at -2 for
+    // about 3,000 of them, then one step up (c 13, p -1) for the rest; fl +5 and fr -3 held (their
+    // aggressors locked, en_f off). At the probe's first word each takes its window mean: c 12,
+    // p -2 (12.27 and -1.73 rounded), fl 5, fr -3, where the last codes were c 13, p -1.
+    final_window(1'b1);
+    if (n == 13 && moved_at == -1 && s(c) == 12 && s(p) == -2 && s(fl) == 5 && s(fr) == -3)
+      $display("ok final_means (c 13 -> 12, p -1 -> -2, fl 5, fr -3)");
+    else $display("FAIL final_means: before the probe c %0d p %0d; after c %0d p %0d fl %0d fr %0d (13 -1; 12 -2 5 -3 expected)",
+                  n, moved_at, s(c), s(p), s(fl), s(fr));
+    // the same words without fwin (steps shorter than the window): no mean; p, fl, fr hold, and
+    // c takes its 256-word window's mean only when the dLev loop ran (here it did not): 13, -1
+    final_window(1'b0);
+    if (s(c) == 13 && s(p) == -1 && s(fl) == 5 && s(fr) == -3)
+      $display("ok final_means_need_window (c 13, p -1 held)");
+    else $display("FAIL final_means_need_window: c %0d p %0d fl %0d fr %0d (13 -1 5 -3 expected)",
+                  s(c), s(p), s(fl), s(fr));
     $finish;
   end
+
+  // FINAL's last words for final_means: n, moved_at = c, p before the probe
+  task automatic final_window(input bit with_fwin);
+    int k;
+    x = 16'hffff; xp = 1'b1; al = '0; ar = '0; alp = 1'b0; arp = 1'b0; al_lock = 1; ar_lock = 1;
+    en_f = 0; en_t = 0; t_off = '0;
+    c_ld = 5'd12; p_ld = 5'b10010; fl_ld = 5'd5; fr_ld = 5'b10011; do_load();
+    fwin = with_fwin; word(); fwin = 0;
+    en_c = 1; en_p = 1;
+    for (int i = 0; i < 3000; i++) begin ex = i[0] ? 8'hff : 8'h00; word(); end   // +8, -8
+    k = 0;
+    ex = 8'h00;
+    while (s(c) != 13 && k < 20) begin word(); k++; end                         // one step up
+    for (int i = 0; i < 1200; i++) begin ex = i[0] ? 8'h00 : 8'hff; word(); end
+    n = s(c); moved_at = s(p);
+    en_c = 0; en_p = 0; repeat (LAT + 1) word();
+    probe = 1; repeat (3) word(); probe = 0; repeat (4) word();
+    al_lock = 0; ar_lock = 0;
+  endtask
 endmodule
