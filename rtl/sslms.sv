@@ -49,7 +49,9 @@
 // word mean of c can round a code off its majority (doc/training_spread.md). The window covers
 // the dither's slow swings, which the t loop's 256-word window does not. Without a full 4,096-
 // word window since the load (a test's shortened steps) c takes its last 256-word window's mean
-// and p, fl, fr hold. The reach probe starts a word later, on the taps' final codes.
+// and p, fl, fr hold. The reach probe starts a word later, on the taps' final codes; through the
+// probe no loop step lands (the last adapted words' steps are still in the pipeline at its start,
+// and one would move a code off its mean, or a tap off the rail the probe tests).
 // Rest and range, for the sequencer: the SS-LMS equilibrium is a median, which wanders a code or
 // two where the sampled levels leave a gap (ISI not yet cancelled), so t is at rest when it moved
 // at most once over the last two mean windows and vr when it is within one code of where it stood
@@ -346,11 +348,13 @@ module sslms #(
         fok_q <= 1'b1;
       end
 
-      if (fmean) c_q <= fmc_q;                                          // FINAL's end: means
+      // FINAL's end: the means; through the probe the loops' last steps, still in the pipeline
+      // (a word's step lands two words later), are dropped, so the codes stay at their means
+      if (fmean) c_q <= fmc_q;
       else if (probe && !probe_d_q && vavg_ok_q) c_q <= {1'b0, cavg_q};   // (short steps)
-      else c_q <= smv(c_q, stc_q, 6'(C_MIN), 6'sd15);
-      if (fmean) p_q <= fmp_q;
-      else       p_q <= smv(p_q, stp_q, -6'sd15, 6'sd15);
+      else if (!probe) c_q <= smv(c_q, stc_q, 6'(C_MIN), 6'sd15);
+      if (fmean)       p_q <= fmp_q;
+      else if (!probe) p_q <= smv(p_q, stp_q, -6'sd15, 6'sd15);
 
       // FEXT taps: adapt while the aggressor is locked, else hold 0; kept through a sweep
       // (the reach probe moves a tap at its rail to 0 and back while the loops are frozen)
@@ -363,7 +367,7 @@ module sslms #(
         fl_q <= 5'd0;                       // to 0
       end else if (pl_out) begin
         fl_q <= {pl_neg, 4'd15};            // and back to its rail
-      end else begin
+      end else if (!probe) begin
         fl_q <= smv(fl_q, stfl_q, -6'sd15, 6'sd15);
       end
       if (f_hold) begin
@@ -375,7 +379,7 @@ module sslms #(
         fr_q <= 5'd0;
       end else if (pr_out) begin
         fr_q <= {pr_neg, 4'd15};
-      end else begin
+      end else if (!probe) begin
         fr_q <= smv(fr_q, stfr_q, -6'sd15, 6'sd15);
       end
 

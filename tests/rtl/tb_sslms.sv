@@ -225,14 +225,16 @@ module tb_sslms;
     // FINAL's means (FMEAN_LOG2 = 12): fwin, then 4,096 adapting words: c at 12 and p at -2 for
     // about 3,000 of them, then one step up (c 13, p -1) for the rest; fl +5 and fr -3 held (their
     // aggressors locked, en_f off). At the probe's first word each takes its window mean: c 12,
-    // p -2 (12.27 and -1.73 rounded), fl 5, fr -3, where the last codes were c 13, p -1.
+    // p -2 (12.27 and -1.73 rounded), fl 5, fr -3, where the last codes were c 13, p -1, and a
+    // step up of both in the pipeline.
     final_window(1'b1);
     if (n == 13 && moved_at == -1 && s(c) == 12 && s(p) == -2 && s(fl) == 5 && s(fr) == -3)
       $display("ok final_means (c 13 -> 12, p -1 -> -2, fl 5, fr -3)");
     else $display("FAIL final_means: before the probe c %0d p %0d; after c %0d p %0d fl %0d fr %0d (13 -1; 12 -2 5 -3 expected)",
                   n, moved_at, s(c), s(p), s(fl), s(fr));
     // the same words without fwin (steps shorter than the window): no mean; p, fl, fr hold, and
-    // c takes its 256-word window's mean only when the dLev loop ran (here it did not): 13, -1
+    // c takes its 256-word window's mean only when the dLev loop ran (here it did not): 13, -1,
+    // the step in the pipeline dropped
     final_window(1'b0);
     if (s(c) == 13 && s(p) == -1 && s(fl) == 5 && s(fr) == -3)
       $display("ok final_means_need_window (c 13, p -1 held)");
@@ -254,9 +256,11 @@ module tb_sslms;
     ex = 8'h00;
     while (s(c) != 13 && k < 20) begin word(); k++; end                         // one step up
     for (int i = 0; i < 1200; i++) begin ex = i[0] ? 8'h00 : 8'hff; word(); end
+    // two words more push c and p up a step, which is still in the pipeline as the probe starts
+    // (the loops stop and the probe starts on the same word): dropped, not applied after the means
+    ex = 8'h00; repeat (2) word();
     n = s(c); moved_at = s(p);
-    en_c = 0; en_p = 0; repeat (LAT + 1) word();
-    probe = 1; repeat (3) word(); probe = 0; repeat (4) word();
+    en_c = 0; en_p = 0; probe = 1; repeat (3) word(); probe = 0; repeat (4) word();
     al_lock = 0; ar_lock = 0;
   endtask
 endmodule
