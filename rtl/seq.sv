@@ -28,7 +28,7 @@
 //               reach probe (T_PROBE words, rtl/reach_probe.sv) counts each FEXT tap at its rail
 //               and at code 0 at that phase, and fext_reach is taken at its end.
 //               FWIN + FWIN_END words before FINAL's end, fwin starts the lanes' final mean
-//               window: at the probe's first word c, p, fl and fr take their means over it
+//               window: at the probe's first word c and p take their means over it
 //               (rtl/sslms.sv; with steps shortened by tscale to less than the window, no fwin).
 //               The FEXT taps stay held (f_hold) for T_RELOCK words after the sweep: its walks
 //               take the lanes through closed phases and their checkers re-lock a few words after
@@ -89,7 +89,7 @@ module seq #(
   output logic          en_c, en_p, en_f, en_t, en_vr,
   output logic          f_hold,       // FEXT taps frozen through a sweep
   output logic          probe,        // the reach probe's words (loops frozen)
-  output logic          fwin,         // one word: FINAL's mean window starts (c, p, fl, fr)
+  output logic          fwin,         // one word: FINAL's mean window starts (c, p)
   output logic          vr_fix,       // one word at LEVEL's end: vr takes its window mean
   output logic          es,
   output logic          clr,          // clears the lanes' error counters (CHECK)

@@ -42,14 +42,16 @@
 // words, while it holds), the middle of its wander, rather than wherever the wander stood. The
 // cursor likewise dithers a code about its median, and with a ladder step of 1.9 cursor codes the
 // dither can sit half a code outside the band while its mean is inside (hysteresis, below).
-// FINAL's end (the reach probe's first word, every loop frozen from there on): c, p, fl and fr
-// each take their mean over FINAL's last 2^FMEAN_LOG2 = 4,096 adapting words (fwin starts the
-// window; rounded to the nearest code), so CHECK and the lane run on the middle of each loop's
-// dither rather than where it stood: a post code off its majority costs 4-12 mV of eye, and a 256-
-// word mean of c can round a code off its majority (doc/training_spread.md). The window covers
-// the dither's slow swings, which the t loop's 256-word window does not. Without a full 4,096-
-// word window since the load (a test's shortened steps) c takes its last 256-word window's mean
-// and p, fl, fr hold. The reach probe starts a word later, on the taps' final codes; through the
+// FINAL's end (the reach probe's first word, every loop frozen from there on): c and p each take
+// their mean over FINAL's last 2^FMEAN_LOG2 = 4,096 adapting words (fwin starts the window;
+// rounded to the nearest code), so CHECK and the lane run on the middle of each loop's dither
+// rather than where it stood: a post code off its majority costs 4-12 mV of eye, and a 256-word
+// mean of c can round a code off its majority (doc/training_spread.md). The window covers the
+// dither's slow swings, which the t loop's 256-word window does not. The FEXT taps keep their last
+// codes: with their means as well the logic bench's ft_tt case ended a victim tap at 5 where its
+// best is -1 (a tap retraining after FINAL's re-centre still moves in the window, and its mean
+// lags). Without a full 4,096-word window since the load (a test's shortened steps) c takes its
+// last 256-word window's mean and p holds. The reach probe starts a word later, on the taps' final codes; through the
 // probe no loop step lands (the last adapted words' steps are still in the pipeline at its start,
 // and one would move a code off its mean, or a tap off the rail the probe tests).
 // Rest and range, for the sequencer: the SS-LMS equilibrium is a median, which wanders a code or
@@ -69,7 +71,7 @@ module sslms #(
   parameter int  BAND_LO   = 12,
   parameter int  BAND_HI   = 14,
   parameter int  MEAN_LOG2 = 8,      // mean of c over 2^MEAN_LOG2 words (dLev)
-  parameter int  FMEAN_LOG2 = 12,    // FINAL's end: c, p, fl, fr take their mean over 2^FMEAN_LOG2 words
+  parameter int  FMEAN_LOG2 = 12,    // FINAL's end: c and p take their mean over 2^FMEAN_LOG2 words
   parameter int  VR_SIGN   = 1,
   parameter int  REACH_UPD = 1024,   // reach probe: updates in each of its windows
   parameter bit  HAS_L     = 1'b1,
@@ -245,12 +247,12 @@ module sslms #(
   logic [3:0]  cavg_q;            // c's mean over the last window, rounded (c >= C_MIN > 0)
   logic        probe_d_q;         // probe a word ago: its first word takes c's mean
   logic        vrest_q;           // vr moved by at most one code over the last window
-  // FINAL's mean window: the sums of c, p, fl, fr over 2^FMEAN_LOG2 adapting words from fwin
+  // FINAL's mean window: the sums of c and p over 2^FMEAN_LOG2 adapting words from fwin
   localparam int FS = FMEAN_LOG2 + 6;   // holds 2^FMEAN_LOG2 x 15 with its sign and the rounding
   logic [FMEAN_LOG2-1:0] fcnt_q;
   logic                  fon_q, fend_q, fok_q;   // summing; the last word summed; means ready
-  logic signed [FS-1:0]  fsc_q, fsp_q, fsl_q, fsr_q;
-  logic [4:0]            fmc_q, fmp_q, fml_q, fmr_q;  // the means, sign-magnitude
+  logic signed [FS-1:0]  fsc_q, fsp_q;
+  logic [4:0]            fmc_q, fmp_q;    // the means, sign-magnitude
   logic                  fmean;   // FINAL's end: the codes take their means
 
   // the ladder code with the load search's offset, held in 0..31
@@ -311,8 +313,8 @@ module sslms #(
       vsum_q <= '0; vfin_q <= '0; vavg_q <= 4'd8; vavg_ok_q <= 1'b0;
       cavg_q <= 4'd13; probe_d_q <= 1'b0;
       fcnt_q <= '0; fon_q <= 1'b0; fend_q <= 1'b0; fok_q <= 1'b0;
-      fsc_q <= '0; fsp_q <= '0; fsl_q <= '0; fsr_q <= '0;
-      fmc_q <= 5'd13; fmp_q <= '0; fml_q <= '0; fmr_q <= '0;
+      fsc_q <= '0; fsp_q <= '0;
+      fmc_q <= 5'd13; fmp_q <= '0;
     end else if (load) begin
       c_q <= c_ld; p_q <= p_ld; t_q <= t_ld; vr_q <= vr_ld; tout_q <= t_ld;
       fl_q <= HAS_L ? fl_ld : 5'd0;
@@ -324,7 +326,7 @@ module sslms #(
       vsum_q <= '0; vfin_q <= '0; vavg_q <= vr_ld; vavg_ok_q <= 1'b0;
       cavg_q <= c_ld[3:0]; probe_d_q <= 1'b0;
       fcnt_q <= '0; fon_q <= 1'b0; fend_q <= 1'b0; fok_q <= 1'b0;
-      fsc_q <= '0; fsp_q <= '0; fsl_q <= '0; fsr_q <= '0;
+      fsc_q <= '0; fsp_q <= '0;
     end else begin
       tout_q <= t_moved;
       probe_d_q <= probe;
@@ -333,18 +335,15 @@ module sslms #(
       fend_q <= 1'b0;
       if (fwin) begin
         fcnt_q <= '0; fon_q <= 1'b1; fok_q <= 1'b0;
-        fsc_q <= '0; fsp_q <= '0; fsl_q <= '0; fsr_q <= '0;
+        fsc_q <= '0; fsp_q <= '0;
       end else if (fon_q && enc_a) begin
         fcnt_q <= fcnt_q + 1'b1;
         fsc_q <= fsc_q + FS'(sm2s(c_q));
         fsp_q <= fsp_q + FS'(sm2s(p_q));
-        fsl_q <= fsl_q + FS'(sm2s(fl_q));
-        fsr_q <= fsr_q + FS'(sm2s(fr_q));
         if (fcnt_q == '1) begin fon_q <= 1'b0; fend_q <= 1'b1; end
       end
       if (fend_q) begin
         fmc_q <= fround(fsc_q); fmp_q <= fround(fsp_q);
-        fml_q <= fround(fsl_q); fmr_q <= fround(fsr_q);
         fok_q <= 1'b1;
       end
 
@@ -361,8 +360,6 @@ module sslms #(
       if (f_hold) begin
       end else if (!use_l) begin
         fl_q <= '0;
-      end else if (fmean) begin
-        fl_q <= fml_q;
       end else if (pl_in) begin
         fl_q <= 5'd0;                       // to 0
       end else if (pl_out) begin
@@ -373,8 +370,6 @@ module sslms #(
       if (f_hold) begin
       end else if (!use_r) begin
         fr_q <= '0;
-      end else if (fmean) begin
-        fr_q <= fmr_q;
       end else if (pr_in) begin
         fr_q <= 5'd0;
       end else if (pr_out) begin

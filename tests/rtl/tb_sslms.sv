@@ -224,15 +224,15 @@ module tb_sslms;
 
     // FINAL's means (FMEAN_LOG2 = 12): fwin, then 4,096 adapting words: c at 12 and p at -2 for
     // about 3,000 of them, then one step up (c 13, p -1) for the rest; fl +5 and fr -3 held (their
-    // aggressors locked, en_f off). At the probe's first word each takes its window mean: c 12,
-    // p -2 (12.27 and -1.73 rounded), fl 5, fr -3, where the last codes were c 13, p -1, and a
-    // step up of both in the pipeline.
+    // aggressors locked, en_f off). At the probe's first word c and p take their window means:
+    // c 12, p -2 (12.27 and -1.73 rounded), where the last codes were c 13, p -1, and a step up of
+    // both in the pipeline; the FEXT taps keep their codes (fl 5, fr -3).
     final_window(1'b1);
     if (n == 13 && moved_at == -1 && s(c) == 12 && s(p) == -2 && s(fl) == 5 && s(fr) == -3)
       $display("ok final_means (c 13 -> 12, p -1 -> -2, fl 5, fr -3)");
     else $display("FAIL final_means: before the probe c %0d p %0d; after c %0d p %0d fl %0d fr %0d (13 -1; 12 -2 5 -3 expected)",
                   n, moved_at, s(c), s(p), s(fl), s(fr));
-    // the same words without fwin (steps shorter than the window): no mean; p, fl, fr hold, and
+    // the same words without fwin (steps shorter than the window): no mean; p holds, and
     // c takes its 256-word window's mean only when the dLev loop ran (here it did not): 13, -1,
     // the step in the pipeline dropped
     final_window(1'b0);
