@@ -99,3 +99,6 @@ schematic (ngspice on the kit's models) unless a note says otherwise. An open it
 | 2026-12-20 | model characterisation (benches/char/steps.sp) | Step responses up to 1.51 mV (tt) and 3.05 mV (ff_cold) off a tight reference run (reltol 1e-4, caps halved), the FEXT responses 4-8% of their peak, all on the edges | The 20 ps cap with the default trtol 7 took the edges in 20 ps steps, read by linear interpolation every 5 ps | trtol 1 with a 100 ps cap: at most 0.23 / 0.34 mV (0.09 / 0.12%) off the reference, for less CPU |
 | 2026-12-20 | model characterisation (steps.sp at ff_cold) | The fl = fr = +15 operating point at ft 2 and 3 took ~4,900 gmin-stepping iterations (~40 CPU-s); plain Newton fails at ff_cold on every front-end operating point | Not found | Source stepping straight away (~140 iterations), within 0.2 uV of the old point |
 | 2026-12-20 | model characterisation (several transients in one ngspice session) | After an `alter` of a code source, the next transient started from the previous run's state: the victim's TX pad at 0.21 V at t = 0 instead of 0.74 V, responses 18-26 mV off | The transient's initial state came from the last run, not a new operating point | `alterparam` then `reset` (the circuit reloaded): identical bit for bit to separate sessions |
+| 2026-12-21 | logic (rtl/sslms.sv) | At tt slicer seed 10 p ended on 0 although its FINAL window's mean was -1 (model) | A loop applies its step two words after the word it reads, so steps still in the pipeline landed after the probe started | No code takes a loop step while the probe runs |
+| 2026-12-21 | logic (rtl/sslms.sv) | With fl and fr taking their window means, the logic case ft_tt failed fext_best (victim fl 5 against best -1; 0.77 against 0.52 mV rms) | A tap still retraining after FINAL's re-centre moves during the window, so its mean lags | fl and fr keep their last codes; c and p take their means |
+| 2026-12-21 | logic (rtl/dsearch.sv) | The ft rule "lowest ft within least + least/4 + 1,024" failed the logic case ft_tt (ft 0 chosen where ft 2 leaves 0.84 against 1.51 mV rms) | One ft's tail count spreads as widely as the differences between settings (0-3,142 over draws) | Not found; the rule was not kept (pending `fext_trim`) |
