@@ -15,12 +15,12 @@ sign-magnitude word, with a swap switch for the sign. A controller in SystemVeri
 
 **Status.** The lane trains itself and runs on its trained codes. At each corner the `model` bench
 characterises the block schematics in ngspice, and the Verilated `gwafir_ctrl` trains a 16-lane
-bit-by-bit model built from them: DONE at tt, ss_hot and ff_cold in 214,284–226,584 words of the
+bit-by-bit model built from them: DONE at tt, ss_hot and ff_cold in 226,567–226,581 words of the
 262,144 allowed (the FEXT trim's search takes ~42,000 of them). The `lane` bench then carries PRBS7
 through the driver, the coupled 25 mm channel and the pads into the whole receive lane as
 transistors (schematics), on the victim's trained codes at the model's worst neighbour skew. It is
 error-free at all three corners (128 bits compared at each; a short run proves no low error rate).
-All figures below are from a signoff run on commit e92c844 unless a row says otherwise. Still open,
+All figures below are from the CI run of commit 0f185fc unless a row says otherwise. Still open,
 each in `signoff/pending`:
 
 - **the flow**: the logic's stock OpenROAD flow script (`flow/`) is not built, so the slack and
@@ -31,17 +31,22 @@ each in `signoff/pending`:
   gain stage, whose settings span the corners' delay spread, but no setting leaves under half the
   FEXT's rms with twice its reach at ss_hot or ff_cold, and the logic's trim search, which sees the
   '1' level through ladder steps of ~11 mV, does not find the best setting at tt or ss_hot. At the
-  trained setting 61.2% of the FEXT's rms is left at tt and 72.1% at ss_hot against 50%
-  (`dr23_fext_left`), and the tap reaches 1.47× the FEXT at ff_cold against 2 (`dr23_tap_reach`);
+  trained setting 61.0% of the FEXT's rms is left at tt and 71.8% at ss_hot against 50%
+  (`dr23_fext_left`), and the tap reaches 1.50× the FEXT at ff_cold against 2 (`dr23_tap_reach`);
   cr_diff's time constant is 17.2 ps at ff_cold against 20 (`cr_tau_lo`). The eye barely moves with
-  the choice (`xtalk_eye` 96–99%, limit 80%);
+  the choice (`xtalk_eye` 97–100%, limit 80%);
 - **the reach flag's margin**: `fext_reach` now rises in the logic bench's `reach` case from a
   probe at the end of training (5 biased taps against a bound of 4), a change from the
   architecture's rule; its margin is thin and it cannot flag one lane pair alone.
 
 Also open: the driver's edge at ss_hot (`tx_edge`, 85.1 ps against 80), the stretch row on 50 mm
 traces (the model has no 50 mm responses yet), the lane at the skewed corner fs hot (its eye 117.5
-mV on hand-trained codes in `make sweep`) and several block budgets (`signoff/pending`). Of the
+mV on hand-trained codes in `make sweep`), the lane bench's CPU (13.6 / 12.2 / 15.7 CPU-minutes at
+tt / ss_hot / ff_cold against the architecture's 12; CI itself takes 22.6 minutes against 30) and
+several block budgets (`signoff/pending`). The training's end is a draw, not a point: over 30
+trainings a corner on the model (other dies' slicer offsets, 1 µV perturbations of the responses;
+`doc/training_spread.md`) every model row but the two DR23 rows holds on every draw, and the least
+model margin is 87.1 / 70.0 / 102.0 mV at tt / ss_hot / ff_cold. Of the
 planted faults, `mult_msb7`, `ladder_crossed` and `lms_sign_post` are caught; the fourth, a missing
 contact on the summer's load, comes with the layout. The CI verdict on a clean clone is stated
 under Sign-off.
@@ -76,10 +81,9 @@ energy); the two FEXT paths (`cr_diff` and `fext_amp`) are this lane's, on `vdd_
 
 ## Results
 
-Every figure below is from `signoff run signoff/gwafir.toml` on a clean clone of commit e92c844
-(tt, ss_hot and ff_cold; the circuits, the logic and the model are those of this commit: the later
-commits changed documents, the pending list, the model's printed lines and the source of the two
-DR23 rows, which now read the model bench), **schematic** (ngspice 45 on the kit's models,
+Every figure below is from the CI run of commit 0f185fc (`.ci/run` on a clean clone with nothing
+beside it, 8 cores: `signoff run signoff/gwafir.toml` at tt, ss_hot and ff_cold; the later commits
+change documents and plots only), **schematic** (ngspice 45 on the kit's models,
 estimated wire loads) or **model** (the bit-by-bit C++ model around the Verilated logic,
 characterised at the same corner). No figure is from an extracted layout: there is none yet. The
 lane is one transient of 76 ns a corner (154 bits sent, 128 compared at the demux outputs after
@@ -89,42 +93,41 @@ settling, 127 in the eye), with both neighbours switching at the model's worst s
 | row (figure) | limit | tt | ss_hot | ff_cold | run | from |
 |---|---|---|---|---|---|---|
 | prbs_tt, prbs: bit errors / bits compared | 0 / ≥ 127 | 0 / 128 | 0 / 128 | 0 / 128 | lane | schematic, trained codes |
-| eye_height (summing node, neighbours switching) | ≥ 120 mV, summer extracted | 187.0 mV | 154.3 mV | 229.2 mV | lane | schematic (not extracted) |
-| eye_width | ≥ 0.55 UI, summer extracted | 0.992 UI | 0.976 UI | 0.980 UI | lane | schematic (not extracted) |
-| energy (driver + receiver + clock path) | ≤ 55 pJ/bit at tt | 44.13 pJ/bit | 36.23 (not bound) | 61.98 (not bound) | lane | schematic |
-| model_agreement (model_eye_error_pct) | ≤ 20% | 3.00% | 1.11% | 0.68% | lane | model against schematic |
+| eye_height (summing node, neighbours switching) | ≥ 120 mV, summer extracted | 188.7 mV | 152.7 mV | 225.9 mV | lane | schematic (not extracted) |
+| eye_width | ≥ 0.55 UI, summer extracted | 0.984 UI | 0.976 UI | 0.976 UI | lane | schematic (not extracted) |
+| energy (driver + receiver + clock path) | ≤ 55 pJ/bit at tt | 44.10 pJ/bit | 36.31 (not bound) | 62.06 (not bound) | lane | schematic |
+| model_agreement (model_eye_error_pct) | ≤ 20% | 3.14% | 0.09% | 4.57% | lane | model against schematic |
 | mult_monotonic (steps that do not rise, each tap) | 0 | 0 | 0 | 0 | mult | schematic |
 | mult_linearity | ≤ 5%, summer extracted | 0.081% | 0.096% | 0.131% | mult | schematic (not extracted) |
 | mult_monotonic_mismatch, mult_linearity_mismatch (20 samples, tt) | 0; ≤ 5% | 0; 1.11% worst | | | mult | schematic |
 | summer_bw (all codes +15) | ≥ 1.4 GHz, summer extracted | 2.25 GHz | 1.93 GHz | 2.57 GHz | summer | schematic (not extracted) |
-| xtalk_eye (cancelled eye over quiet, worst skew) | ≥ 80% | 96.20% | 99.28% | 96.83% | model | model, 127 bits |
-| training (train_words) | ≤ 262,144 | 226,584 | 226,577 | 214,284 | model | model |
-| ber_estimate (log10_ber; stretch) | ≤ −12 | −198 | −193 | −486 | model | model, an estimate: 2 mV rms noise, 8 ps rms jitter |
+| xtalk_eye (cancelled eye over quiet, worst skew) | ≥ 80% | 97.22% | 99.57% | 99.01% | model | model, 127 bits |
+| training (train_words) | ≤ 262,144 | 226,567 | 226,581 | 226,575 | model | model |
+| ber_estimate (log10_ber; stretch) | ≤ −12 | −183 | −192 | −513 | model | model, an estimate: 2 mV rms noise, 8 ps rms jitter |
 | long_trace (errors_50mm; stretch) | 0 | not printed | not printed | not printed | model | the model has no 50 mm responses |
-| logic_bench, logic_cases | 0 failed; ≥ 3 cases | 0 of 16 (0 of 19 in the CI run of 860374e: the trim on the characterised files added) | | | logic | model around the Verilated RTL |
+| logic_bench, logic_cases | 0 failed; ≥ 3 cases | 0 of 19 | | | logic | model around the Verilated RTL |
 | reset_unknown, reset_checked | 0; ≥ 1 | 0 of 592 outputs | | | reset | Icarus |
 | slack_setup, slack_hold, route_violations | ≥ 0 ns; ≥ 0 ns; 0 | not run (no flow) | | | flow | — |
 | dr1_sum_cm (summing-node CM from vcms) | ≤ 50 mV | 10.7 mV | 16.9 mV | 7.4 mV | summer | schematic |
-| dr2_vref_offset (vref against the loaded mid-level, trained vr) | ±25 mV | −9.9 mV | −19.8 mV | −11.8 mV | lane | schematic |
+| dr2_vref_offset (vref against the loaded mid-level, trained vr) | ±25 mV | −9.9 mV | −19.5 mV | −11.3 mV | lane | schematic |
 | dr3_clk_rx_duty (pad moved 75 mV), dr3_ck_duty | ≤ 3%; ≤ 3% | 0.08%; 0.01% | 0.02%; 0.21% | 0.13%; 0.41% | clk_rx, clk_buf | schematic |
 | ck_skew (ck against ckb, the real slicers as load) | ≤ 10 ps | 0.62 ps | 2.21 ps | 4.62 ps | clk_buf | schematic |
 | dr5_min_pulse (ck on a 26 ps phase step) | ≥ 400 ps | 474 ps | 472 ps | 470 ps | clk_buf | schematic |
 | dr6_rx_in_bw (lower of the first −3 dB and the one-pole equivalent of the loss at 1 GHz), rx_in_current | ≥ 2.5 GHz; ≤ 3 mA at tt | 3.35 GHz; 2.84 mA | 2.83 GHz | 4.00 GHz | rx_in | schematic |
 | dr10 (Rout pull-down / pull-up, Rt) | 41.0–60.5 ohm | 49.95 / 49.96 / 49.98 | 60.06 / 59.23 / 59.47 | 41.33 / 41.95 / 41.93 | sst_drv, rx_term | schematic |
 | dr13_summer_bw_sch (floorplan loads, before drawing) | ≥ 1.71 GHz at ss_hot | | 1.93 GHz | | summer | schematic |
-| dr14_eye_margin (about the data slicers' threshold at their sampling instants) | ≥ 60 mV | 90.9 mV | 73.6 mV | 109.4 mV | lane | schematic |
+| dr14_eye_margin (about the data slicers' threshold at their sampling instants) | ≥ 60 mV | 91.1 mV | 74.4 mV | 106.1 mV | lane | schematic |
 | dr15_vref_trim (step; below / above vr = 8; non-monotonic) | ≤ 12; ≤ −75; ≥ 65 mV; 0 | 11.24; −89.9; +78.7; 0 | 10.68; −85.4; +74.7; 0 | 11.80; −94.4; +82.6; 0 | vref_gen | schematic |
-| dr18_slicer_offset (sigma, 20 samples, untrimmed) | ≤ 8 mV at tt | 7.53 mV | | | slicer_os | schematic |
+| dr18_slicer_offset (sigma, 20 samples, untrimmed) | ≤ 8 mV at tt | 7.52 mV | | | slicer_os | schematic |
 | dr20_es_swap (slicer decides on the reversed input) | 1 | 1 | 1 | 1 | slicer | schematic |
-| dr23_tap_reach (full-scale tap over the FEXT's peak, at the trained ft) | ≥ 2 | 4.57 (ft 0) | 4.57 (ft 1) | **1.47** (ft 1) | model | model (responses from the schematic) |
-| dr23_fext_left (FEXT rms left after the best code, at the trained ft) | ≤ 50% | **61.2%** | **72.1%** | 42.6% | model | model (responses from the schematic) |
+| dr23_tap_reach (full-scale tap over the FEXT's peak, at the trained ft) | ≥ 2 | 4.58 (ft 0) | 4.58 (ft 1) | **1.50** (ft 1) | model | model (responses from the schematic) |
+| dr23_fext_left (FEXT rms left after the best code, at the trained ft) | ≤ 50% | **61.0%** | **71.8%** | 42.3% | model | model (responses from the schematic) |
 | dr24_zeros_lock (127 zeros lock a checker) | 0 | 0 | | | reset | Icarus |
-| model_front_end_fit (model against the transistor front end, PRBS7) | ≤ 10% | 3.43% | 4.48% | 2.89% | model | model against schematic |
+| model_front_end_fit (model against the transistor front end, PRBS7) | ≤ 10% | 3.57% | 4.66% | 3.25% | model | model against schematic |
 
 Bold: a row missed. Rows that run once (logic, reset, the mismatch rows) fill the tt column. The
-two DR23 rows were read from the `fext` bench in that run (the trim's best setting, below); the
-model's figures in the table are the same run's model bench lines (`fext_reach_l/_r`,
-`fext_left_pct_l/_r`), which the rows now read. The block budgets (driver edge, cr_diff's time
+two DR23 rows read the model bench's lines (`fext_reach`, `fext_left_pct`: the smaller reach and
+the larger share left of the two sides, at the trim ft the logic trained). The block budgets (driver edge, cr_diff's time
 constant, slicer, ladder, clock path, demux) and their figures stand in the datasheet.
 
 ### Crosstalk and the canceller (DR12, DR23)
@@ -139,28 +142,33 @@ aggressor step against the FEXT itself, on transistors, at each ft.
 
 | figure | tt | ss_hot | ff_cold | run | from |
 |---|---|---|---|---|---|
-| worst neighbour skew (both sides) | 0.6875 UI | 0.75 UI | 0.625 UI | model | model |
-| eye height, quiet / uncancelled / cancelled | 200.2 / 184.4 / 192.6 mV | 153.7 / 139.3 / 152.6 mV | 238.3 / 220.7 / 230.8 mV | model | model, 127 bits |
-| cancelled, uncancelled over quiet | 96.2%, 92.1% | 99.3%, 90.6% | 96.8%, 92.6% | model | model |
-| eye width, quiet / uncancelled / cancelled | 0.990 / 0.990 / 0.990 UI | 0.970 / 0.970 / 0.960 UI | 1.000 / 0.990 / 0.980 UI | model | model |
-| trained ft; FEXT codes fl, fr; best code at the sampling phase | 0; +7, +15; 9 | 1; +4, +5; 5 | 1; +14, +14; 14 | model | model |
-| FEXT tap's reach at the trained ft (left / right) | 4.65 / 4.57 | 4.57 / 4.57 | 1.47 / 1.51 | model | model (responses from the schematic) |
-| FEXT tap's lag behind the FEXT at the trained ft | 55 ps | 70 ps | 20 ps | model | model (responses from the schematic) |
-| FEXT rms left after the best rms code at the trained ft (left / right) | 61.1 / 61.2% | 72.1 / 71.4% | 42.4 / 42.6% | model | model (responses from the schematic) |
-| FEXT at the summing node, peak / rms | 12.07 / 2.68 mV | 8.44 / 1.99 mV | 14.25 / 3.29 mV | fext | schematic |
-| each ft 0 / 1 / 2 / 3: rms left after the best code | 63.4 / 51.9 / 55.1 / 54.5% | 86.0 / 70.9 / 59.7 / 53.4% | 51.1 / 47.1 / 60.3 / 64.5% | fext | schematic |
-| each ft 0 / 1 / 2 / 3: reach; lag | 3.59, 2.37, 1.82, 1.27; 57, 39, 25, 18 ps | 5.59, 3.80, 2.98, 2.09; 91, 64, 48, 39 ps | 2.09, 1.36, 1.04, 0.73; 36, 23, 10, 5 ps | fext | schematic |
+| worst neighbour skew (both sides) | 0.6875 UI | 0.75 UI | 0.6875 UI | model | model |
+| eye height, quiet / uncancelled / cancelled | 200.2 / 185.1 / 194.6 mV | 153.5 / 139.7 / 152.8 mV | 238.6 / 221.3 / 236.2 mV | model | model, 127 bits |
+| cancelled, uncancelled over quiet | 97.2%, 92.5% | 99.6%, 91.0% | 99.0%, 92.8% | model | model |
+| eye width, quiet / uncancelled / cancelled | 0.990 / 0.990 / 0.990 UI | 0.970 / 0.970 / 0.970 UI | 0.990 / 0.990 / 0.970 UI | model | model |
+| trained ft; FEXT codes fl, fr; best code at the sampling phase | 0; +8, +14; 9, 9 | 1; +4, +5; 4, 5 | 1; +15, +15; 15, 15 | model | model |
+| FEXT tap's reach at the trained ft (left / right) | 4.63 / 4.58 | 4.58 / 4.60 | 1.50 / 1.52 | model | model (responses from the schematic) |
+| FEXT tap's lag behind the FEXT at the trained ft | 55 ps | 70 / 65 ps | 20 ps | model | model (responses from the schematic) |
+| FEXT rms left after the best rms code at the trained ft (left / right) | 60.9 / 61.0% | 71.8 / 71.0% | 42.2 / 42.3% | model | model (responses from the schematic) |
+| each ft 0 / 1 / 2 / 3 (left): reach; rms left | 4.63, 3.01, 2.29, 1.58; 60.9, 50.3, 54.5, 53.8% | 6.91, 4.58, 3.54, 2.48; 85.0, 71.8, 62.5, 56.5% | 2.35, 1.50, 1.11, 0.77; 46.2, 42.2, 57.6, 60.5% | model | model (responses from the schematic) |
+| FEXT at the summing node, peak / rms | 12.07 / 2.68 mV | 8.44 / 1.99 mV | 14.25 / 3.29 mV | fext (signoff run of e92c844) | schematic |
+| each ft 0 / 1 / 2 / 3: rms left after the best code | 63.4 / 51.9 / 55.1 / 54.5% | 86.0 / 70.9 / 59.7 / 53.4% | 51.1 / 47.1 / 60.3 / 64.5% | fext (signoff run of e92c844) | schematic |
+| each ft 0 / 1 / 2 / 3: reach; lag | 3.59, 2.37, 1.82, 1.27; 57, 39, 25, 18 ps | 5.59, 3.80, 2.98, 2.09; 91, 64, 48, 39 ps | 2.09, 1.36, 1.04, 0.73; 36, 23, 10, 5 ps | fext (signoff run of e92c844) | schematic |
 
 The trim's range covers the corners' spread of the path's delay (the lag falls from 57 to 18 ps at
 tt), but at no corner does a setting leave under half the FEXT's rms with twice its reach, and the
 logic's trim search (the '1' level's tails at ±1 and ±2 ladder codes) does not find the best
 setting at tt or ss_hot: the FEXT left differs between settings by under 1 mV rms at the samples,
-inside one ladder code. The eye moves little with it (model, trained codes held, each ft at its
-best taps: within 0.2 mV of the best setting's eye at the three corners). `signoff/pending` holds
-both DR23 rows, the trim search and the attempts.
+inside one ladder code. In the CI run of 0f185fc it trains ft 1 at ff_cold, where ft 0 would meet
+both DR23 rows on the model (reach 2.35, 46.2% left). The eye moves little with it (model,
+trained codes held, each ft at its best taps: within 0.2 mV of the best setting's eye at the three
+corners, signoff run of e92c844). The `fext` bench is not in CI (no row reads it): its rows above
+are from the signoff run of e92c844, on the same FEXT cells. `signoff/pending` holds both DR23
+rows, the trim search and the attempts.
 
 **One transistor run at tt, on the present cells** (the three cases of `make xtalk_tt`, run by hand
-outside CI on the cells of 0e3483f, with the FEXT trim: the `lane` bench on its own trained codes
+outside CI on the cells of 0e3483f, with the FEXT trim, and that commit's lane deck (PWL sources, 20
+ps steps): the `lane` bench on its own trained codes
 (c +13, p −1, fl +7, fr +15, ft 0) at the worst skew 0.6875 UI, then the same codes and skew with
 fl = fr = 0, then the neighbours held quiet at '1'; schematic, 128 bits compared each):
 
@@ -200,13 +208,14 @@ project's sign-off: the project writes no runner, parser or judge of what it che
 line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed stands in
 `signoff/pending`, which CI prints on every run.
 
-`.ci/run` on a clean clone of 860374e (with nothing beside it but the lock's copy, an empty HOME, 8
-cores) ends **SIGNOFF OPEN**, exit 0, in 41 minutes: the spec 61 of 68 items passed (the seven that
-failed stand in `signoff/pending`: the flow's three rows, `tx_edge`, `cr_tau_lo`, `dr23_tap_reach`,
-`dr23_fext_left`), the faults 3 of 3 caught; tests 267 + 67 + 76 + 5 passed, 0 failed (one listed
-miss of the logic's smoke bench). Its figures equal the run of e92c844 quoted above, but for the two
-DR23 rows, which it read from the model (1.47 at ff_cold; 61.2% at tt, 72.1% at ss_hot), and the 19
-logic cases.
+`.ci/run` on a clean clone of 0f185fc (with nothing beside it, an empty HOME, 8 cores) ends
+**SIGNOFF OPEN**, exit 0, in 22.6 minutes (1,358 s: the build and the tests beside the spec's
+1,029 s, then the faults' 244 s): the spec 61 of 68 items passed (the seven that failed stand in
+`signoff/pending`: the flow's three rows, `tx_edge`, `cr_tau_lo`, `dr23_tap_reach`,
+`dr23_fext_left`), the faults 3 of 3 caught; tests 273 + 67 + 16 + 3 + 16 + 92 + 5 passed, 0
+failed, no listed miss. The figures above are that run's. With nothing beside the clone signoff
+compares no lock (`N/A lock`); the run of 08764bd with the lock's copy beside it compared it and
+passed (2 of 2 items).
 
 - `signoff/gwafir.limits.toml`: the locked rows of the specification (a copy of the lock).
 - `signoff/gwafir.toml`: the leaf blocks, the benches, the project's own rows (design-review
@@ -220,14 +229,16 @@ make                 # all: the measurement programs (tools/), the model around 
                      # (build/model/gwafir_model), and the logic's Verilator lint and Yosys synthesis
 make test            # tests of the measurement programs, of the model and of the logic (Icarus, Verilator)
 make lane CORNER=tt  # the lane bench at one corner: characterise, train on the model, then the
-                     # transistor lane on the trained codes (~20-25 CPU-minutes a corner)
+                     # transistor lane on the trained codes (~12-16 CPU-minutes a corner)
 make bench B=model CORNER=ss_hot   # any bench of signoff/gwafir.toml at one corner (signoff sim)
 make check           # test and `signoff run` on each configuration in signoff/ (side by side with -j2,
                      # as CI runs it), then the pending list
 make channel         # the channel model's bench (S21, FEXT, Rdc, pulse response) in build/channel
 make plots           # doc/channel_loss.png and doc/eye_tt.png from a channel run and a lane run
                      # (LANE_RUN=folder of a lane run; default the last `make lane CORNER=tt`)
-make xtalk_tt        # the crosstalk record at tt: three transistor lane runs (~40 CPU-minutes)
+make xtalk_tt        # the crosstalk record at tt: three transistor lane runs (~30 CPU-minutes)
+make training_spread # how far the training's end spreads: 60 trainings a corner on the model
+                     # (doc/training_spread.md; runs the model bench at each corner when missing)
 make crossed         # each block's bench at the crossed corners, recorded (outside CI)
 make sweep           # summer, mult and lane at sf, fs, ss cold, ff hot, and the CR slip (DR9), recorded
 bash .ci/run         # what CI runs: installs what the project uses, then make -j8 all and make -j2 check
