@@ -189,7 +189,7 @@ loss left on the eye height). The same three cases on the cells of 84a1382, befo
 Plots: [doc/xtalk_eye_tt.png](doc/xtalk_eye_tt.png) (the three model eyes at tt, worst skew),
 [doc/training_tt.png](doc/training_tt.png) (the victim lane's codes through training at tt, model),
 [doc/eye_tt.png](doc/eye_tt.png) (the summing-node eye of the tt `lane` run; schematic, trained
-codes, 127 bits), all three from the tt model and lane benches of the signoff run of e92c844 named
+codes, 127 bits), all three from the tt model and lane benches of the CI run of 0f185fc named
 above (`doc/plots/*.gp` on that run's training.dat, xtalk_eye.dat and lane.wave).
 
 The datasheet ([doc/datasheet.md](doc/datasheet.md)) has every figure per corner, the trained
