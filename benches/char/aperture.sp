@@ -15,6 +15,8 @@
 * source's by the RC: measured once with the clock stopped (ckamp = 0), and added.
 * aperture = (source step 50% + that lag) - (ck rising through VDD/2 at the DUT pin), mean of the
 * rising and falling runs. Prints slicer_aperture_ps and the two runs' figures.
+* (A hand break of the aperture line, the lag left out, read 29.7 / 39.1 ps on the known decision and
+* withheld the figure: aperture_measurement_failed, aperture_failed, so the model bench fails.)
 * Run time, CPU-s, one thread, schematic, tt / ss_hot / ff_cold:
 *   7.1 / 8.0 / 9.0
 * (this machine at a load of 8-10 on its 8 cores; the bench prints each run's as char_cpu_s_<run>).
@@ -63,12 +65,31 @@ set bad = 0
 if tl < 0
   set bad = 1
 end
+* The bisection and the aperture arithmetic run twice through the same lines: first (mode 0) on a
+* known decision, with no simulation: the slicer "sees" the step when its 50% at the pins,
+* 1.5 ns + tsoff + 10 ps + lag, comes before the clock edge at 1.5123 ns plus an aperture of 35 ps
+* (rising run) or 45 ps (falling run), with a lag of 6 ps; each run must read its own aperture within
+* 2 ps (the search's resolution is 1.6 ps), in that order, or the bench prints no aperture. Then
+* (mode 1) on the slicers above.
+set kbad = 0
+foreach mode 0 1
+  if $mode > 0
+    set lagu = "$lag"
+  else
+    set lagu = 6e-12
+  end
 foreach s 1 -1
   set lo = -200e-12
   set hi = 200e-12
+  if $s > 0
+    set tkn = 35e-12
+  else
+    set tkn = 45e-12
+  end
   foreach n 1 2 3 4 5 6 7 8
     let midv = ($lo + $hi)/2
     set mid = "$&midv"
+    if $mode > 0
     alterparam ckamp = 1
     alterparam pol = $s
     alterparam tsoff = $mid
@@ -87,6 +108,10 @@ foreach s 1 -1
     if $s < 0
       let saw = 1 - saw
     end
+    else
+      set tckv = 1.5123e-9
+      let saw = (($mid + 1.5e-9 + 10e-12 + $lagu) lt ($tckv + $tkn))
+    end
     if saw > 0.5
       set lo = "$mid"
     else
@@ -96,15 +121,32 @@ foreach s 1 -1
 * a bracket that never left an end of [-200, +200] ps found no decision instant there
   let edge = abs(($lo + $hi)/2)
   if edge > 199e-12
-    set bad = 1
+    if $mode > 0
+      set bad = 1
+    else
+      set kbad = 1
+    end
   end
-  let apr = (($lo + $hi)/2 + 1.5e-9 + 10e-12 + $lag - $tckv)*1e12
-  echo "aperture_run_ps = $&apr"
+  let apr = (($lo + $hi)/2 + 1.5e-9 + 10e-12 + $lagu - $tckv)*1e12
+  if $mode > 0
+    echo "aperture_run_ps = $&apr"
+  else
+    echo "aperture_known_run_ps = $&apr"
+    let kerr = abs(apr - $tkn*1e12)
+    if kerr > 2
+      set kbad = 1
+    end
+  end
   if $s > 0
     set apr1 = "$&apr"
   else
     set apr2 = "$&apr"
   end
+end
+end
+if $kbad > 0
+  echo "aperture_measurement_failed = 1"
+  set bad = 1
 end
 if $bad > 0
   echo "aperture_failed = 1"
