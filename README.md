@@ -166,25 +166,25 @@ corners, signoff run of e92c844). The `fext` bench is not in CI (no row reads it
 are from the signoff run of e92c844, on the same FEXT cells. `signoff/pending` holds both DR23
 rows, the trim search and the attempts.
 
-**One transistor run at tt, on the present cells** (the three cases of `make xtalk_tt`, run by hand
-outside CI on the cells of 0e3483f, with the FEXT trim, and that commit's lane deck (PWL sources, 20
-ps steps): the `lane` bench on its own trained codes
-(c +13, p −1, fl +7, fr +15, ft 0) at the worst skew 0.6875 UI, then the same codes and skew with
-fl = fr = 0, then the neighbours held quiet at '1'; schematic, 128 bits compared each):
+**One transistor run at tt** (the three cases of `make xtalk_tt`: the `lane` bench of the CI run of
+0f185fc on its trained codes (c +13, p −1, fl +8, fr +14, ld 4, cd 6, ft 0) at the worst skew 0.6875
+UI, then, by hand on the same commit, codes and skew, fl = fr = 0, and the neighbours held quiet at
+'1'; schematic, 128 bits compared each):
 
 | case | bit errors | eye height (best phase) | eye width | margin about the threshold (sampling phase) |
 |---|---|---|---|---|
-| neighbours quiet | 0 of 128 | 203.8 mV (at 308 ps) | 0.992 UI | 95.4 mV |
-| switching, FEXT taps 0 (uncancelled) | 0 of 128 | 189.9 mV (93.2% of quiet, at 350 ps) | 0.988 UI | 83.3 mV |
-| switching, trained taps fl +7, fr +15 (cancelled) | 0 of 128 | 187.0 mV (91.7% of quiet, at 228 ps) | 0.992 UI | 90.9 mV |
+| neighbours quiet | 0 of 128 | 203.0 mV (at 310 ps) | 0.988 UI | 95.5 mV |
+| switching, FEXT taps 0 (uncancelled) | 0 of 128 | 190.3 mV (93.7% of quiet, at 346 ps) | 0.988 UI | 83.5 mV |
+| switching, trained taps fl +8, fr +14 (cancelled) | 0 of 128 | 188.7 mV (93.0% of quiet, at 230 ps) | 0.984 UI | 91.1 mV |
 
-At the data slicers' sampling instants (244 / 240 ps in the fold), where the FEXT taps train, the
-trained taps recover 7.6 of the 12.1 mV of margin that FEXT costs: 37% of the loss is left, within
-DR23's half. The eye height at its best phase is not recovered: the cancelled eye is 2.9 mV lower
-than the uncancelled one (121% of the 13.9 mV loss left), because the taps' lagging response adds
-at phases away from the samples. The model at tt puts the cancelled eye at 192.6 mV (48% of the
-loss left on the eye height). The same three cases on the cells of 84a1382, before the trim, gave
-203.6 / 188.1 / 192.9 mV and 95.5 / 82.5 / 93.5 mV of margin. (`signoff/pending`, `dr23_eye_loss`.)
+At the data slicers' sampling instants (240 / 236 ps in the fold), where the FEXT taps train, the
+trained taps recover 7.6 of the 12.0 mV of margin that FEXT costs: 37% of the loss is left, within
+DR23's half. The eye height at its best phase is not recovered: the cancelled eye is 1.6 mV lower
+than the uncancelled one (112% of the 12.7 mV loss left), because the taps' lagging response adds
+at phases away from the samples. The model at tt puts the cancelled eye at 194.6 mV (34% of the
+loss left on the eye height). The same three cases on the cells and lane deck of 0e3483f gave
+203.8 / 189.9 / 187.0 mV and 95.4 / 83.3 / 90.9 mV of margin; before the trim (84a1382) 203.6 /
+188.1 / 192.9 mV and 95.5 / 82.5 / 93.5 mV. (`signoff/pending`, `dr23_eye_loss`.)
 
 Plots: [doc/xtalk_eye_tt.png](doc/xtalk_eye_tt.png) (the three model eyes at tt, worst skew),
 [doc/training_tt.png](doc/training_tt.png) (the victim lane's codes through training at tt, model),
