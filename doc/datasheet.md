@@ -6,11 +6,17 @@ Receive-side CT-FIR crosstalk canceller, one lane of a 16-lane single-ended die-
 125 °C, resistors and capacitors high), ff_cold (ff, 1.89 V, −40 °C, low).
 
 **How to read the figures.** Unless a table says otherwise, every figure here comes from one run:
-the **signoff run of e92c844** (`signoff run signoff/gwafir.toml` in a clean clone of commit
-e92c844, at tt, ss_hot and ff_cold; each bench's run is named in the table). `.ci/run` on a clean
-clone of 860374e (the same circuits, logic and model) printed the same figure for every row but
-three: the two DR23 rows, which it read from the model at the trained ft (below), and 19 logic
-cases against 16. Each
+the **CI run of 0f185fc** (`.ci/run` in a clean clone of commit 0f185fc with nothing beside it, an
+empty HOME, on 8 cores: the build, the project's tests, `signoff run signoff/gwafir.toml` at tt,
+ss_hot and ff_cold, and the planted faults; each bench's run is named in the table). It ended
+SIGNOFF OPEN, exit 0, in 1,358 s (22.6 minutes: spec 1,029 s, faults 244 s): 61 of the 68 spec
+items passed, the 7 that failed (`slack_setup`, `slack_hold`, `route_violations`, `tx_edge`,
+`cr_tau_lo`, `dr23_tap_reach`, `dr23_fext_left`) all stand in `signoff/pending`; the 3 planted
+faults were caught; the tests passed 273 + 67 + 16 + 3 + 16 + 92 + 5, 0 failed, no listed miss.
+The `fext` and `fext_amp` benches feed no row, so that run did not run them: their figures here
+are from the older **signoff run of e92c844** (the same cells; since then the model
+characterisation's step runs, the training's FINAL step, the lane bench's sources and solver and
+some block benches' step caps changed) and say so. Each
 figure also says what it comes from. *Schematic* means ngspice 45 on the kit's models, the
 transistor schematics with estimated wire loads. *Model* means the bit-by-bit C++ model of the
 16-lane bundle around the Verilated `gwafir_ctrl`, characterised from the schematics at the same
@@ -50,8 +56,9 @@ Synthesisable SystemVerilog at 125 MHz (architecture sect. 4): 16 × `lane_ctrl`
 `prbs7_gen`, `prbs7_chk`, `sslms` (with a `reach_probe` a side) } + `dsearch` + `seq` + `regs`. Lane i's left neighbour is lane
 i−1, its right lane i+1; lane 0 has no left and lane 15 no right, and their outer FEXT taps hold 0.
 Every output comes straight from a register. Its Verilator `-Wall` lint and Yosys (`read_slang`)
-synthesis (`make logic`) are not benches of the signoff run of e92c844 and no result of them on
-that commit is quoted here. Its OpenROAD flow (routing, slack at
+synthesis ran in the build of the CI run of 0f185fc (`make -C rtl lint synth`): the lint printed
+nothing and the synthesis holds no latch (its own check); no cell count or timing of it is
+quoted here. Its OpenROAD flow (routing, slack at
 the slow and fast corners) is not built: the `slack_setup`, `slack_hold` and `route_violations`
 rows are unmeasured (`signoff/pending`).
 
@@ -77,7 +84,7 @@ rows are unmeasured (`signoff/pending`).
 
 After reset: c, p, fl, fr, ld = 0, t = 16, vr = 8, cd = 16, ft = 2, es = 0, every lane unlocked,
 flags 0, state RESET; training then starts by itself (CTRL.hold keeps it waiting). The `reset`
-bench (Icarus, signoff run of e92c844) checks 592 output bits after reset: 0 unknown.
+bench (Icarus, CI run of 0f185fc) checks 592 output bits after reset: 0 unknown.
 
 ## Training (rtl/seq.sv, rtl/sslms.sv, rtl/dsearch.sv, rtl/reach_probe.sv)
 
@@ -89,27 +96,29 @@ corner (model).
 |---|---|---|---|
 | RESET | start codes: c = 13, p = fl = fr = 0, t = INIT.t (16), vr = INIT.vr (8), ld = 8, es = 0 (ft stays at its reset code 2 until the trim search); the checkers acquire | 64 | 128 (with the start of the sweep's walk) |
 | CLK_SWEEP | cd walks to 0, then dwells 256 words at each of 32 codes; a lane passes a code when none of its words after a 32-word blank is unlocked or in error; cd goes to the centre of the widest passing run in the AND of the locked lanes' masks, both ends of the range counting as failures, no wrap (DR4), one code a word (DR5); a lane with no passing code is left out and flagged; no run → FAIL (`no_eye`) | 32 × 256 + 128 | 8,256 |
-| LEVEL | c and p (SS-LMS on even '1' samples against +dLev), t (dLev on a 256-update mean of c: up below 12, down above 14, with half a code of hysteresis, DR7, DR21), vr (the offset loop: '0's tested with es = 1 against −dLev, DR15, DR20); es alternates every 32 words, the first 8 of each half skipped; ends once every lane's t and vr are at rest (after 4,096 words at least); vr then takes its mean over the last window | 32,768 (min 4,096) | 26,624 (ended at rest) |
+| LEVEL | c and p (SS-LMS on even '1' samples against +dLev), t (dLev on a 256-update mean of c: up below 12, down above 14, with half a code of hysteresis, DR7, DR21), vr (the offset loop: '0's tested with es = 1 against −dLev, DR15, DR20); es alternates every 32 words, the first 8 of each half skipped; ends once every lane's t and vr are at rest (after 4,096 words at least); vr then takes its mean over the last window | 32,768 (min 4,096) | 10,240 (ended at rest) |
 | LOAD_SEARCH | ld: for each of the 16 codes, c and p adapt 4,096 words, then each lane counts both tails of its '1' level (4 × 512 words); the centre of the widest run at the least count | 16 × 6,144 + 64 | 98,304 |
 | FEXT | first the trim search (rtl/dsearch.sv): ft = 0..3 in turn, one code a word; at each, c, p, fl, fr and dLev adapt 6,144 words, then, frozen, the error slicer counts the bundle's '1' samples beyond ±1 and ±2 ladder codes of dLev (4 × 512 words); the ft with the least count is kept (the lower on a tie). Then fl, fr: SS-LMS at the sampling phase the sweep chose, on the kept ft, the regressor the aggressor's transition at the boundaries either side of the sample, only where the victim's bit holds (DR12, DR23); a tap adapts only while its aggressor is locked (DR8); c, p and dLev keep adapting | 4 × (6,144 + 4 × 512 + 8) + 64, then 16,384 | 49,216 (search and taps) |
 | FINAL | a second clock sweep on the trained codes (FEXT taps held through it and 64 words after) that keeps the run of open codes holding the present cd unless another is wider by two codes or more, then c, p, fl, fr and dLev adapt at that phase and c and p take their means over the last 4,096 adapting words (no loop step lands after them); then, every loop frozen, the reach probe (below) tests each FEXT tap at its rail, and `fext_reach` is taken at its end | 8,192 + 16,384 + 9,216 (probe) | 33,856 |
 | CHECK | codes frozen: 4,096 consecutive words with no lane in the window unlocked or in error | 4,096 (+ 64) | 4,058 |
-| DONE / FAIL | rest there until a restart; FAIL keeps its cause | | DONE at 220,442 |
+| DONE / FAIL | rest there until a restart; FAIL keeps its cause | | DONE at 204,058 |
 
 Words to DONE (`model.train_words`, the larger of the bundle's two trainings, at skew 0 and at
-the worst skew; model, `model` bench of the signoff run of e92c844): 226,584 at tt, 226,577 at
-ss_hot, 214,284 at ff_cold, against 262,144 (the training at skew 0 was the longer at every
-corner); every one ends DONE with 0 errors in 1,024 bits a lane on the final codes, and 0 errors in
-CHECK's 32,768 bits of the victim. The words of each step at tt are read from that bench's training
-trace (`training.dat`, the victim lane at the worst skew 0.6875 UI, DONE after 220,442 words; the
-trace is written every 64 words, so a step's words are to 64 words);
-[training_tt.png](training_tt.png) plots it. LEVEL ended at rest after 26,624 of its 32,768 words
+the worst skew; model, `model` bench of the CI run of 0f185fc): 226,567 at tt, 226,581 at
+ss_hot, 226,575 at ff_cold, against 262,144 (the training at skew 0 was the longer at tt and
+ss_hot, 204,058 and 202,707 words at the worst skew; at ff_cold the one at the worst skew, 214,284
+at skew 0); every one ends DONE with 0 errors in 1,024 bits a lane on the final codes, and 0 errors
+in CHECK's 32,768 bits of the victim. The words of each step at tt are read from that bench's
+training trace (`training.dat`, the victim lane at the worst skew 0.6875 UI, DONE after 204,058
+words; the trace is written every 64 words, so a step's words are to 64 words);
+[training_tt.png](training_tt.png) plots it. LEVEL ended at rest after 10,240 of its 32,768 words
 there; at its time-out it goes on when no lane is pinned at a rail (the SS-LMS medians wander a
 code where the levels leave gaps; `rtl/seq.sv`).
 
 The trim search does not find the best ft at every corner: it kept ft 0 at tt and ft 1 at ss_hot
-and ff_cold (model, same run), where the `fext` bench (schematic, same run) leaves the least FEXT
-at ft 1, 3 and 1 (the crosstalk section below). The whole '1' level (1.5–2.7 mV rms) sits inside
+and ff_cold (model, same run), where the model's responses of the same run leave the least FEXT
+at ft 1, 3 and 1, as the `fext` bench did in the signoff run of e92c844 (schematic; the crosstalk
+section below). The whole '1' level (1.5–2.7 mV rms) sits inside
 one ladder code (10.7–11.5 mV), so the tail counts cannot resolve the spread between settings; the
 rule's attempts are recorded in `rtl/dsearch.sv` (`signoff/pending`, `fext_trim`).
 
@@ -128,14 +137,14 @@ pushing towards that rail; held at 0 it counts 1,024 more, o_B towards the same 
 when o_A ≥ 11/16 of them and o_B ≥ o_A + 1/16 of them (the residue is the aggressor's, so taking
 the tap's cancellation away leaves the push no smaller). `fext_reach` rises when 4 or more taps of
 the bundle pass; REACH_L, REACH_R and REACH_UND (below) say which taps passed and which probes did
-not finish (a probe that cannot finish raises nothing). In the logic bench of the signoff run of
-e92c844 the `reach` case (coupling twice beyond the tap's reach) raises `fext_reach` and no other
-case does; 16 cases, 0 failures (model around the Verilated RTL). The margin is thin (5 passing
+not finish (a probe that cannot finish raises nothing). In the logic bench of the CI run of
+0f185fc the `reach` case (coupling twice beyond the tap's reach) raises `fext_reach` and no other
+case does; 19 cases, 0 failures (model around the Verilated RTL; the three `ft_real_*` cases on
+the characterised tt, ss_hot and ff_cold files among them). The margin is thin (5 passing
 taps in `reach` against the bound of 4), a ff_cold parameter file with stand-in per-ft responses
 raised a false flag at 11/16 UI skew (6 taps), and one lane pair beyond reach alone cannot raise
-it (`rtl/reach_probe.sv`; `signoff/pending`, `reach_probe_margin`). The present tree has 19 logic
-cases (three on the characterised tt, ss_hot and ff_cold files, added after e92c844); the three
-new ones were not in that run.
+it (`rtl/reach_probe.sv`; `signoff/pending`, `reach_probe_margin`). On the characterised ff_cold
+corner the bench's own training at the worst skew ended DONE with `fext_reach` raised (below).
 
 ## Registers (rtl/regs.sv)
 
@@ -163,12 +172,12 @@ it is registered; `reg_rdata` returns the register addressed two edges before. R
 Reads of lane registers return the live codes (the outputs of `gwafir_ctrl`). The unit bench
 `tests/rtl/tb_regs.sv` (Icarus, `make test`) checks the map, the ft fields (reset 2, the manual
 walk, STATUS [10:9]) and the reach registers' read-back after reset among them (its source read
-here); it is not a bench of the signoff run of e92c844, and no run of it is quoted here.
+here); it ran among the RTL unit benches of the CI run of 0f185fc (92 passed, 0 failed).
 
 ## Trained codes (victim lane 7; model, then the transistor lane)
 
 Written by the model at each corner (`gwafir_model train`, the `codes.txt` of the `model` and
-`lane` runs that the transistor lane reads; signoff run of e92c844). The model characterises the
+`lane` runs that the transistor lane reads, the same in both; CI run of 0f185fc). The model characterises the
 corner, trains the bundle at skew 0, sweeps the neighbours' skew in 1/16 UI on those codes with
 the FEXT taps at 0, and trains again at the skew of the lowest eye (the worst); these are that
 training's codes.
@@ -177,19 +186,24 @@ training's codes.
 |---|---|---|---|
 | c (cursor) | +13 | +12 | +14 |
 | p (post-cursor) | −1 | −1 | −1 |
-| fl, fr (FEXT taps) | +7, +15 | +4, +5 | +14, +14 |
-| ld (delay-line load) | 2 | 7 | 3 |
+| fl, fr (FEXT taps) | +8, +14 | +4, +5 | +15, +15 |
+| ld (delay-line load) | 4 | 4 | 5 |
 | cd (clock delay) | 6 | 12 | 16 |
 | ft (FEXT trim, the bundle's) | 0 | 1 | 1 |
 | t (threshold, dLev) | 8 | 7 | 9 |
 | vr (vref trim) | 7 | 5 | 8 |
 | es (at rest) | 0 | 0 | 0 |
-| worst neighbour skew, left / right | 0.6875 / 0.6875 UI | 0.75 / 0.75 UI | 0.625 / 0.625 UI |
-| training at that skew | DONE, 220,442 words | DONE, 204,755 words | DONE, 210,191 words |
+| worst neighbour skew, left / right | 0.6875 / 0.6875 UI | 0.75 / 0.75 UI | 0.6875 / 0.6875 UI |
+| training at that skew | DONE, 204,058 words | DONE, 202,707 words | DONE, 226,575 words, `fext_reach` raised |
 
-At tt the right tap sits at its rail (+15) and the left at +7 (the model does not print the
-bundle's flags, so whether the reach probe passed that tap is not read here). At ff_cold both taps train to +14, one code from the rail, where the tap's reach at the
-trained ft is 1.47 (model) against the 2 that DR23 asks (below).
+At tt the right tap trains to +14, one code from its rail, and the left to +8. At ff_cold both
+taps train to their rail (+15), where the tap's reach at the trained ft is 1.50 (model) against the
+2 that DR23 asks (below), and the bundle's training at the worst skew ended DONE with `fext_reach`
+raised (the bench's `model.err`): the reach probe flags the coupling beyond the taps' reach that
+the `dr23_tap_reach` row misses there. No other training of the three benches (skew 0 at every
+corner, the worst skew at tt and ss_hot) raised a flag. The training's end is a draw over slicer seeds and µV moves of the characterised
+responses ([training_spread.md](training_spread.md), model): these are the codes of the bench's own
+seed.
 
 
 ## Figures of the specification's rows, per corner
@@ -198,22 +212,22 @@ trained ft is 1.47 (model) against the 2 that DR23 asks (below).
 |---|---|---|---|---|---|---|
 | prbs_tt, prbs (bit errors / bits compared) | 0 / ≥ 127 | 0 / 128 | 0 / 128 | 0 / 128 | lane | schematic, trained codes |
 | prbs, summer extracted | 0 / ≥ 127 | — | — | — | lane | extracted (no layout yet) |
-| eye_height (summing-node eye, both phases, 127 bits) | ≥ 120 mV, extracted | 187.0 mV | 154.3 mV | 229.2 mV | lane | schematic |
-| eye_width | ≥ 0.55 UI, extracted | 0.992 UI | 0.976 UI | 0.980 UI | lane | schematic |
+| eye_height (summing-node eye, both phases, 127 bits) | ≥ 120 mV, extracted | 188.7 mV | 152.7 mV | 225.9 mV | lane | schematic |
+| eye_width | ≥ 0.55 UI, extracted | 0.984 UI | 0.976 UI | 0.976 UI | lane | schematic |
 | eye rows, summer extracted | as above | — | — | — | lane | extracted (no layout yet) |
-| energy (driver + receiver + clock path) | ≤ 55 pJ/bit, tt | 44.13 pJ/bit | 36.23 pJ/bit | 61.98 pJ/bit | lane | schematic |
-| model_agreement (model_eye_error_pct: the model's eye on the same codes, skew and bits against the transistor eye) | ≤ 20% | 3.00% (192.6 mV) | 1.11% (152.6 mV) | 0.68% (230.8 mV) | lane | model against schematic |
+| energy (driver + receiver + clock path) | ≤ 55 pJ/bit, tt | 44.10 pJ/bit | 36.31 pJ/bit | 62.06 pJ/bit | lane | schematic |
+| model_agreement (model_eye_error_pct: the model's eye on the same codes, skew and bits against the transistor eye) | ≤ 20% | 3.14% (194.6 mV) | 0.09% (152.8 mV) | 4.57% (236.2 mV) | lane | model against schematic |
 | mult_monotonic (nonmonotonic_steps, each tap, others at 0 and +15) | 0 | 0 | 0 | 0 | mult | schematic |
 | mult_linearity (linearity_error_pct) | ≤ 5%, extracted | 0.081% | 0.096% | 0.131% | mult | schematic |
 | mult_monotonic_mismatch, mult_linearity_mismatch (20 samples) | 0; ≤ 5% | 0; 1.11% worst | | | mult | schematic |
 | mult rows, summer extracted | as above | — | — | — | mult | extracted (no layout yet) |
 | summer_bw (bw_ghz, all codes +15) | ≥ 1.4 GHz, extracted | 2.25 GHz | 1.93 GHz | 2.57 GHz | summer | schematic |
 | summer_bw, extracted | ≥ 1.4 GHz | — | — | — | summer | extracted (no layout yet) |
-| xtalk_eye (xtalk_eye_pct) | ≥ 80% | 96.20% | 99.28% | 96.83% | model | model, 127 bits |
-| training (train_words) | ≤ 262,144 | 226,584 | 226,577 | 214,284 | model | model |
-| ber_estimate (log10_ber) | ≤ −12 (stretch) | −198.0 | −193.2 | −486.2 | model | model, an estimate (below) |
+| xtalk_eye (xtalk_eye_pct) | ≥ 80% | 97.22% | 99.57% | 99.01% | model | model, 127 bits |
+| training (train_words) | ≤ 262,144 | 226,567 | 226,581 | 226,575 | model | model |
+| ber_estimate (log10_ber) | ≤ −12 (stretch) | −183.2 | −191.7 | −513.0 | model | model, an estimate (below) |
 | long_trace (errors_50mm) | 0 (stretch) | not printed | not printed | not printed | model | the parameter file has no 50 mm responses |
-| logic_bench, logic_cases (failures, cases) | 0; ≥ 3 | 0; 16 | | | logic | model around the Verilated RTL |
+| logic_bench, logic_cases (failures, cases) | 0; ≥ 3 | 0; 19 | | | logic | model around the Verilated RTL |
 | reset_unknown, reset_checked | 0; ≥ 1 | 0; 592 | | | reset | Icarus |
 | slack_setup, slack_hold (ns), route_violations | ≥ 0; ≥ 0; 0 | not run | | | flow | no flow script yet |
 
@@ -221,16 +235,15 @@ Rows that run once (logic, reset, flow; the mismatch rows at tt) fill the tt col
 rows that ask for the summer extracted are read by signoff on the schematic (its table says "met
 on the schematic"); they are not met as the specification asks until the summer is drawn and
 extracted. The DR rows of that run are in the lane, crosstalk and block tables below: missed are
-`dr23_tap_reach` (1.36 at ff_cold), `dr23_fext_left` (51.9% at tt, 53.4% at ss_hot) as that run read
-them from the `fext` bench (in the CI run of 860374e, from the model at the trained ft: 1.47 at ff_cold;
-61.2% at tt, 72.1% at ss_hot), `cr_tau_lo`
-(17.2 ps at ff_cold) and `tx_edge` (85.1 ps at ss_hot); not measured are `long_trace`, `slack_setup`,
-`slack_hold` and `route_violations`; every other row of the run is met.
+`dr23_tap_reach` (1.50 at ff_cold) and `dr23_fext_left` (61.0% at tt, 71.8% at ss_hot), both read
+from the model at the trained ft, `cr_tau_lo` (17.2 ps at ff_cold) and `tx_edge` (85.1 ps at
+ss_hot); not measured are `long_trace`, `slack_setup`, `slack_hold` and `route_violations`; every
+other row of the run is met.
 
 **The error-rate estimate.** `log10_ber` is the model's statistical eye of the victim on its
 trained codes at the worst skew, with Gaussian noise of 2 mV rms at the summing node and Gaussian
 jitter of 8 ps rms on the sampling instant, the slicer offsets of the model's fixed-seed draw (σ =
-8 mV a slicer, untrimmed) and its threshold table. With a margin of 74–114 mV (model) against 2 mV of
+8 mV a slicer, untrimmed) and its threshold table. With a margin of 74–114 mV (model, same run) against 2 mV of
 noise, the Gaussian tails give rates far below 1e−12 at every corner; the figure says only that
 these two terms do not close the eye. It is an estimate: it holds no supply noise, no
 deterministic jitter beyond the model's clock table, and no other lanes' noise.
@@ -242,27 +255,30 @@ PRBS7 through the SST driver, the coupled 25 mm channel (3.0 dB at 1 GHz, FEXT 9
 40 ps edges), their edges timed at the TX pads with the victim's and then skewed by the model's
 worst skew (DR12); forwarded clock; the trained codes above. Bits are compared at the demux
 outputs after a lag search; the eye, the margin, the energy and the levels are taken over one
-PRBS7 period (127 UI). Schematic, `lane` bench of the signoff run of e92c844.
+PRBS7 period (127 UI). Schematic, `lane` bench of the CI run of 0f185fc (its sources are B
+sources with no breakpoints, the solver bypasses devices and caps the step at 15 ps, each judged
+against a tighter reference run: `benches/lane.sh`).
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| eye margin about the data slicers' threshold at their sampling instants, smaller side (DR14) | ≥ 60 mV | 90.9 mV | 73.6 mV | 109.4 mV |
-| margin of '1's / '0's; of even / odd samples | | 90.9 / 93.3; 90.9 / 91.0 mV | 73.6 / 79.3; 73.6 / 75.0 mV | 111.6 / 109.4; 110.5 / 109.4 mV |
-| sampling instant in the two-UI fold, even / odd (ps) | | 744 / 240 | 372 / 860 | 672 / 174 |
-| eye's best phase (ps) | | 228 | 372 | 300 |
-| vref against the pad's loaded mid-level, trained vr (DR2) | ±25 mV | −9.9 mV | −19.8 mV | −11.8 mV |
-| pad levels '1' / '0' / mid (V) | | 1.948 / 0.919 / 1.428 | 1.858 / 0.847 / 1.345 | 2.038 / 0.997 / 1.512 |
-| summing-node CM at the trained codes (DR1) | vcms ±50 mV | 1.346 V | 1.288 V | 1.406 V |
-| victim's TX delay, bench / the model's | | 185.8 / 194.4 ps | 218.5 / 239.4 ps | 146.0 / 147.6 ps |
-| model's eye on the same codes and skew, 127 bits | | 192.6 mV | 152.6 mV | 230.8 mV |
-| CPU time of the bench (characterisation, training, lane transient; its children's user time) | ≤ 12 min (architecture) | **22.4 min** | **19.1 min** | **30.1 min** |
+| eye margin about the data slicers' threshold at their sampling instants, smaller side (DR14) | ≥ 60 mV | 91.1 mV | 74.4 mV | 106.1 mV |
+| margin of '1's / '0's; of even / odd samples | | 91.1 / 94.9; 91.1 / 92.8 mV | 74.4 / 75.5; 74.4 / 74.4 mV | 111.7 / 106.1; 108.7 / 106.1 mV |
+| sampling instant in the two-UI fold, even / odd (ps) | | 740 / 236 | 353 / 838 | 670 / 172 |
+| eye's best phase (ps) | | 230 | 370 | 214 |
+| vref against the pad's loaded mid-level, trained vr (DR2) | ±25 mV | −9.9 mV | −19.5 mV | −11.3 mV |
+| pad levels '1' / '0' / mid (V) | | 1.945 / 0.919 / 1.428 | 1.856 / 0.845 / 1.345 | 2.036 / 0.995 / 1.512 |
+| summing-node CM at the trained codes (DR1) | vcms ±50 mV | 1.345 V | 1.288 V | 1.405 V |
+| victim's TX delay, bench / the model's | | 185.8 / 192.1 ps | 218.5 / 237.7 ps | 146.0 / 146.2 ps |
+| model's eye on the same codes and skew, 127 bits | | 194.6 mV | 152.8 mV | 236.2 mV |
+| CPU time of the whole bench (characterisation, training, lane transient; its children's user and system time) | ≤ 12 min (architecture) | **13.6 min** | **12.2 min** | **15.7 min** |
 
-The channel's figures are from its own bench (`make channel`), not a bench of the signoff run of
-e92c844. At ss_hot the vref offset (−19.8 mV) is the corner's nearest to the ±25 mV of DR2; the
-model times the neighbours 19.6 ps from this bench there (the lane bench's own note).
+The channel's figures are from its own bench (`make channel`), not a bench of the CI run of
+0f185fc. At ss_hot the vref offset (−19.5 mV) is the corner's nearest to the ±25 mV of DR2; the
+model times the neighbours 17.9 ps from this bench there (the lane bench's own note). The bench's
+CPU time was read on 8 cores shared by the whole CI run.
 
-The summing-node eye at tt is plotted in [eye_tt.png](eye_tt.png): the tt `lane` run of the signoff
-run of e92c844 (its title names it), 127 bits; the sampling instants are not marked on it. The
+The summing-node eye at tt is plotted in [eye_tt.png](eye_tt.png): the tt `lane` run of the CI
+run of 0f185fc, 127 bits; the sampling instants are not marked on it. The
 summer is the schematic at every corner here: the rows ask for it extracted, which waits for its
 layout.
 
@@ -272,51 +288,54 @@ At each corner the bench characterises the lane's blocks on the schematic (delay
 responses, the FEXT paths' at each of the four ft codes, DC levels, vref trim, the four
 multipliers' 31-code tables, ladder, clock-delay table, slicer aperture), checks the model's
 responses against one transistor front-end transient of a PRBS7 pattern, and trains on the model.
-Figures: model, `model` bench of the signoff run of e92c844.
+Figures: model, `model` bench of the CI run of 0f185fc (the characterisation's step runs with
+trtol 1, a 100 ps step cap and source-stepped operating points).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| front-end fit: rms error over rms signal (row ≤ 10%); peak error | 3.43%; 8.7 mV | 4.48%; 11.0 mV | 2.89%; 10.2 mV |
-| train_words (DONE; the larger of the trainings at skew 0 and at the worst skew) | 226,584 | 226,577 | 214,284 |
+| front-end fit: rms error over rms signal (row ≤ 10%); peak error | 3.57%; 9.0 mV | 4.66%; 11.2 mV | 3.25%; 13.1 mV |
+| train_words (DONE; the larger of the trainings at skew 0 and at the worst skew) | 226,567 | 226,581 | 226,575 |
 | CHECK on the victim: errors / bits | 0 / 32,768 | 0 / 32,768 | 0 / 32,768 |
-| worst neighbour skew | 0.6875 UI | 0.75 UI | 0.625 UI |
-| eye height over the skew sweep (FEXT taps 0, codes of skew 0): best / worst | 200.1 / 183.9 mV | 153.8 / 139.8 mV | 236.5 / 221.2 mV |
-| eye at the worst skew, quiet / uncancelled / cancelled (127 bits) | 200.2 / 184.4 / 192.6 mV | 153.7 / 139.3 / 152.6 mV | 238.3 / 220.7 / 230.8 mV |
-| widths, quiet / uncancelled / cancelled | 0.990 / 0.990 / 0.990 UI | 0.970 / 0.970 / 0.960 UI | 1.000 / 0.990 / 0.980 UI |
-| xtalk_eye_pct (cancelled over quiet); uncancelled over quiet | 96.20%; 92.11% | 99.28%; 90.61% | 96.83%; 92.59% |
-| margin about the data slicers' threshold at the trained phase | 95.0 mV | 73.9 mV | 113.8 mV |
-| log10_ber (estimate: 2 mV rms noise, 8 ps rms jitter) | −198.0 | −193.2 | −486.2 |
-| characterisation CPU time (architecture ≤ 150 s; the signoff run shares the machine) | **359.7 s** | **350.7 s** | **568.5 s** |
+| worst neighbour skew | 0.6875 UI | 0.75 UI | 0.6875 UI |
+| eye height over the skew sweep (FEXT taps 0, codes of skew 0): best / worst | 200.1 / 185.3 mV | 153.3 / 140.4 mV | 236.4 / 222.4 mV |
+| eye at the worst skew, quiet / uncancelled / cancelled (127 bits) | 200.2 / 185.1 / 194.6 mV | 153.5 / 139.7 / 152.8 mV | 238.6 / 221.3 / 236.2 mV |
+| widths, quiet / uncancelled / cancelled | 0.990 / 0.990 / 0.990 UI | 0.970 / 0.970 / 0.970 UI | 0.990 / 0.990 / 0.970 UI |
+| xtalk_eye_pct (cancelled over quiet); uncancelled over quiet | 97.22%; 92.46% | 99.57%; 91.01% | 99.01%; 92.75% |
+| margin about the data slicers' threshold at the trained phase | 96.0 mV | 74.1 mV | 113.5 mV |
+| log10_ber (estimate: 2 mV rms noise, 8 ps rms jitter) | −183.2 | −191.7 | −513.0 |
+| characterisation CPU time (architecture ≤ 150 s; the CI run shares the machine) | **209.6 s** | **213.0 s** | **275.6 s** |
 
 The eyes at tt are plotted in [xtalk_eye_tt.png](xtalk_eye_tt.png) (from the tt `model` run of
-the signoff run of e92c844, the figures above). The 50 mm trace (`long_trace`) is not printed: the
+the CI run of 0f185fc, the figures above). The 50 mm trace (`long_trace`) is not printed: the
 parameter files hold no 50 mm responses.
 
 ## Crosstalk and the canceller (DR12, DR23)
 
-Two measurements of the FEXT tap against the FEXT, both from the signoff run of e92c844. The
-`fext` bench (schematic) steps the left aggressor once and compares the FEXT at the summing node
-(cursor +15) with the left tap's answer (fl = +15) through the neighbour's rx_in, cr_diff and
-fext_amp, at each trim code ft; the DR23 rows read it at the ft that leaves the least FEXT (the
+Two measurements of the FEXT tap against the FEXT. The `fext` bench (schematic) steps the left
+aggressor once and compares the FEXT at the summing node (cursor +15) with the left tap's answer
+(fl = +15) through the neighbour's rx_in, cr_diff and fext_amp, at each trim code ft; no row reads
+it now, so the CI run of 0f185fc did not run it, and its figures below are from the signoff run of
+e92c844 (the same cells), whose DR23 rows read it at the ft that leaves the least FEXT (the
 bench's `best_ft`). The model compares its responses h_f and h_x, characterised from the same
 schematics at each ft, at the trained cursor code, and reports them at the ft the logic trained
-(the worse side for the FEXT left, the smaller for the reach).
+(the worse side for the FEXT left, the smaller for the reach); the DR23 rows read it there (since
+ddd98cd). Model figures: `model` bench of the CI run of 0f185fc.
 
 | figure | goal | tt | ss_hot | ff_cold | run | source |
 |---|---|---|---|---|---|---|
-| FEXT at the summing node, peak / rms (mV) | | 12.07 / 2.68 | 8.44 / 1.99 | 14.25 / 3.29 | fext | schematic |
-| dr23_tap_reach: full-scale tap peak over FEXT peak, at the bench's best ft | ≥ 2 | 2.37 (ft 1) | 2.09 (ft 3) | **1.36** (ft 1) | fext | schematic |
-| dr23_fext_left: FEXT rms left after the best code, at the bench's best ft (%) | ≤ 50 | **51.9** (ft 1) | **53.4** (ft 3) | 47.1 (ft 1) | fext | schematic |
+| FEXT at the summing node, peak / rms (mV) | | 12.07 / 2.68 | 8.44 / 1.99 | 14.25 / 3.29 | fext (e92c844) | schematic |
+| full-scale tap peak over FEXT peak, at the bench's best ft | ≥ 2 | 2.37 (ft 1) | 2.09 (ft 3) | **1.36** (ft 1) | fext (e92c844) | schematic |
+| FEXT rms left after the best code, at the bench's best ft (%) | ≤ 50 | **51.9** (ft 1) | **53.4** (ft 3) | 47.1 (ft 1) | fext (e92c844) | schematic |
 | trim ft the logic trained | | 0 | 1 | 1 | model | model |
-| reach at the trained ft, left / right | | 4.65 / 4.57 | 4.57 / 4.57 | 1.47 / 1.51 | model | model |
-| FEXT rms left at the trained ft, left / right (%) | | 61.1 / 61.2 | 72.1 / 71.4 | 42.4 / 42.6 | model | model |
-| tap's lag at the trained ft (ps) | | 55 | 70 | 20 | model | model |
-| FEXT rms (mV) left / right | | 2.40 / 2.43 | 1.68 / 1.71 | 3.45 / 3.45 | model | model |
-| best rms code; best code at the sampling phase; trained fl, fr | | 2; 9; +7, +15 | 2; 5; +4, +5 | 9; 14; +14, +14 | model | model |
-| worst neighbour skew (UI) | | 0.6875 | 0.75 | 0.625 | model | model |
-| eye at the worst skew: quiet / uncancelled / cancelled (mV) | cancelled ≥ 80% of quiet | 200.2 / 184.4 / 192.6 | 153.7 / 139.3 / 152.6 | 238.3 / 220.7 / 230.8 | model | model |
+| dr23_tap_reach: reach at the trained ft, left / right (the row: the smaller) | ≥ 2 | 4.63 / 4.58 | 4.58 / 4.60 | **1.50** / 1.52 | model | model |
+| dr23_fext_left: FEXT rms left at the trained ft, left / right (%; the row: the worse) | ≤ 50 | **60.9 / 61.0** | **71.8 / 71.0** | 42.2 / 42.3 | model | model |
+| tap's lag at the trained ft, left / right (ps) | | 55 / 55 | 70 / 65 | 20 / 20 | model | model |
+| FEXT rms (mV) left / right | | 2.40 / 2.43 | 1.68 / 1.71 | 3.44 / 3.45 | model | model |
+| best rms code; best code at the sampling phase (left, right); trained fl, fr | | 2; 9, 9; +8, +14 | 2; 4, 5; +4, +5 | 9; 15, 15; +15, +15 | model | model |
+| worst neighbour skew (UI) | | 0.6875 | 0.75 | 0.6875 | model | model |
+| eye at the worst skew: quiet / uncancelled / cancelled (mV) | cancelled ≥ 80% of quiet | 200.2 / 185.1 / 194.6 | 153.5 / 139.7 / 152.8 | 238.6 / 221.3 / 236.2 | model | model |
 
-Each trim code (`fext` bench, schematic: reach; tap lag in ps; FEXT rms left after the best code
+Each trim code (`fext` bench of the signoff run of e92c844, schematic: reach; tap lag in ps; FEXT rms left after the best code
 in %; left if the tap were advanced by its lag in %; the best code):
 
 | ft | tt | ss_hot | ff_cold |
@@ -326,32 +345,35 @@ in %; left if the tap were advanced by its lag in %; the best code):
 | 2 | 1.82; 24.8; 55.1; 46.1; 6.9 | 2.98; 48.5; 59.7; 21.7; 3.9 | 1.04; 10.2; 60.3; 59.0; 13.3 |
 | 3 | 1.27; 18.0; 54.5; 49.7; 10.1 | 2.09; 39.3; 53.4; 25.6; 6.0 | 0.73; 4.8; 64.5; 64.3; 15 |
 
-The same from the model (each ft: the smaller reach; lag in ps; the worse side's FEXT left in %):
+The same from the model (`model` bench of the CI run of 0f185fc; each ft: the smaller reach; lag
+in ps, left / right where they differ; the worse side's FEXT left in %):
 
 | ft | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 0 | 4.57; 55; 61.2 | 6.91; 95; 85.2 | 2.32; 30; 46.5 |
-| 1 | 2.98; 40; 50.7 | 4.57; 70; 72.1 | 1.47; 20; 42.6 |
-| 2 | 2.25; 25; 55.0 | 3.52; 50; 62.8 | 1.08; 5; 57.8 |
-| 3 | 1.56; 15; 54.3 | 2.46; 45; 57.0 | 0.74; 0; 60.6 |
+| 0 | 4.58; 55; 61.0 | 6.91; 95; 85.0 | 2.35; 30; 46.2 |
+| 1 | 3.00; 35; 50.3 | 4.58; 70 / 65; 71.8 | 1.50; 20; 42.3 |
+| 2 | 2.28; 25; 54.7 | 3.54; 50; 62.5 | 1.11; 5; 57.7 |
+| 3 | 1.58; 15; 54.0 | 2.48; 45; 56.5 | 0.77; 0; 60.5 |
 
-The `fext` bench's best ft (the least left, which its DR23 rows read) is 1, 3 and 1.
+The `fext` bench's best ft (the least left) was 1, 3 and 1; the model's of this run is the same.
 No ft meets both DR23 goals at every corner: the FEXT left stays above 50% at tt and ss_hot at
-every ft, and at ff_cold only ft 0 reaches 2 (2.09), leaving 51.1%. The tap comes late at the slow
-codes: its delay follows the resistor × MIM corner while the channel's does not; the faster codes
-trade the stages' gain (so the reach) for speed. The trim search trained ft 0 at tt and ft 1 at
-ss_hot, where the model leaves 61.2% and 72.1% (the least: 50.7% at ft 1 and 57.0% at ft 3); at
-ff_cold it trained ft 1, the least (42.6%) but with reach 1.47 (`signoff/pending`: `dr23_fext_left`,
-`dr23_tap_reach`, `fext_trim`). After e92c844 (commit ddd98cd) the DR23 rows read the model at the trained ft instead of the
-`fext` bench at its best; those figures are the model lines above, of the same run.
+every ft (both measurements); at ff_cold only ft 0 reaches 2, leaving 51.1% on the `fext` bench
+(reach 2.09) and 46.2% in the model (reach 2.35). The tap comes late at the slow codes: its delay
+follows the resistor × MIM corner while the channel's does not; the faster codes trade the stages'
+gain (so the reach) for speed. The trim search trained ft 0 at tt and ft 1 at ss_hot, where the
+model leaves 61.0% and 71.8% (the least: 50.3% at ft 1 and 56.5% at ft 3); at ff_cold it trained
+ft 1, the least (42.3%) but with reach 1.50 (`signoff/pending`: `dr23_fext_left`, `dr23_tap_reach`,
+`fext_trim`). The signoff run of e92c844 read the DR23 rows from the `fext` bench at its best ft
+(1.36 at ff_cold; 51.9% at tt, 53.4% at ss_hot: the rows of the `fext` lines above).
 
-Yet the training, which serves the sampled value, recovers 52% (tt), 92% (ss_hot) and 57%
-(ff_cold) of the eye height that FEXT costs at the worst skew (model, same run). At ss_hot and
-ff_cold the cancelled eye is 0.01 UI narrower than the uncancelled one.
+Yet the training, which serves the sampled value, recovers 63% (tt), 95% (ss_hot) and 86%
+(ff_cold) of the eye height that FEXT costs at the worst skew (model, same run). At ff_cold the
+cancelled eye is 0.02 UI narrower than the uncancelled one (0.970 against 0.990 UI).
 
-**One transistor run at tt** (the three cases of `make xtalk_tt`, run by hand outside the signoff
-run on the cells of 0e3483f, the present cells with the FEXT trim. The `lane` bench on its own
-trained codes (c +13, p −1, fl +7, fr +15, ld 2, cd 6, ft 0, t 8, vr 7) at the worst skew 0.6875 UI,
+**One transistor run at tt** (the three cases of `make xtalk_tt`, run by hand outside the CI run
+on the cells of 0e3483f, which are the cells of 0f185fc. The `lane` bench on the codes the older
+training of e92c844 gave (c +13, p −1, fl +7, fr +15, ld 2, cd 6, ft 0, t 8, vr 7; this run's
+training at tt gives fl +8, fr +14, ld 4, the rest the same) at the worst skew 0.6875 UI,
 then the same codes and skew with fl = fr = 0, then the neighbours held at '1'; schematic, 128 bits
 compared each):
 
@@ -365,13 +387,14 @@ At the data slicers' sampling instants (244 and 240 ps in the fold), where the F
 trained taps recover 7.6 of the 12.1 mV of margin that FEXT costs (37% of the loss left, within
 DR23's half). On the eye height at its best phase (308, 350 and 228 ps in the fold for the three
 cases) they recover nothing: the cancelled eye is 2.9 mV below the uncancelled one (121% of the
-13.9 mV loss left; the model at tt: 48% left). The taps' response lags the FEXT (55 ps at ft 0,
+13.9 mV loss left; the model at tt on the same codes, signoff run of e92c844: 48% left; on this
+run's codes 37%). The taps' response lags the FEXT (55 ps at ft 0,
 model), so what they remove at the samples they add at other phases. Energy: 44.11 / 42.15 / 44.13
 pJ/bit (the FEXT multipliers at code 0 draw less). The model's quiet eye holds the neighbours at '0',
 the transistor run at '1'. Before the trim (cells of 84a1382) the same cases gave 203.6 / 188.1 /
 192.9 mV of eye height and 95.5 / 82.5 / 93.5 mV of margin. (`signoff/pending`, `dr23_eye_loss`.)
 
-## Blocks (schematic; tt / ss_hot / ff_cold; block benches of the signoff run of e92c844)
+## Blocks (schematic; tt / ss_hot / ff_cold; block benches of the CI run of 0f185fc)
 
 | block | figure | tt | ss_hot | ff_cold | budget |
 |---|---|---|---|---|---|
@@ -387,7 +410,7 @@ the transistor run at '1'. Before the trim (cells of 84a1382) the same cases gav
 | rx_in | current (mA) | 2.84 | 2.14 | 3.72 | ≤ 3 (tt) |
 | cr_diff | time constant into fext_amp at ft 0; at ft 3 (ps) | 22.3; 24.8 | 28.8; 31.8 | **17.2**; 19.1 | 20–40 |
 | cr_diff | output CM (V); input (fF) | 1.371; 43.1 | 1.323; 48.2 | 1.421; 37.6 | |
-| fext_amp | gain at 1 GHz at ft 0 / 1 / 2 / 3 (`fext_amp` bench by hand, recorded in cells/fext_amp.spice: not a bench of the signoff run, no row reads it) | 3.53 / 1.98 / 1.27 / 0.83 | 3.44 / 1.97 / 1.40 / 0.91 | not recorded | |
+| fext_amp | gain at 1 GHz at ft 0 / 1 / 2 / 3 (`fext_amp` bench by hand, recorded in cells/fext_amp.spice: not run in the CI run, no row reads it) | 3.53 / 1.98 / 1.27 / 0.83 | 3.44 / 1.97 / 1.40 / 0.91 | not recorded | |
 | fext_amp | current, one path of two stages, at ft 0 / 1 / 2 / 3 (mA; the same hand runs) | 2.73 / 4.61 / 5.24 / 7.07 | 2.06 / 3.47 / 3.93 / 5.27 | 3.57 / 6.04 / 6.87 / 9.30 | |
 | fext_amp | output CM at ft 0 / 3 (V); input at ft 0 / 3 (fF a side) (the same hand runs) | 1.41 / 1.45; 31 / 23 | 1.36 / 1.40; 32 / — | 1.46 / 1.49; 30 / — | |
 | dly_line | delay at ld 0 / 15 (ps) | 369.4 / 663.6 | 441.6 / 786.8 | 305.3 / 550.1 | ld 0 ≤ 470 at ss_hot, ld 15 ≥ 530 at ff_cold |
@@ -398,8 +421,8 @@ the transistor run at '1'. Before the trim (cells of 84a1382) the same cases gav
 | summer | cursor gain at +15 | 0.548 | 0.494 | 0.568 | target ~0.8–1 |
 | summer | worst CM distance from vcms (mV) | 10.7 | 16.9 | 7.4 | ≤ 50 |
 | summer | supply current at all +15 / all 0 (mA) | 8.56 / 2.37 | 7.01 / 1.91 | 10.72 / 2.95 | |
-| slicer | clock to q at 5 mV (ps) | 182 | 242 | 137 | ≤ 250 |
-| slicer | kickback at the summing node, single-ended (mV) | 0.56 | 0.42 | 0.70 | ≤ 10 |
+| slicer | clock to q at 5 mV (ps) | 181 | 242 | 137 | ≤ 250 |
+| slicer | kickback at the summing node, single-ended (mV) | 0.55 | 0.42 | 0.69 | ≤ 10 |
 | slicer | decides ±5 mV and thresholded inputs; with es = 1 on the reversed input | 1; 1 | 1; 1 | 1; 1 | 1; 1 |
 | slicer | input (fF a side at 1 GHz), current (mA a slicer) | 25.7, 0.64 | 26.2, 0.54 | 25.9, 0.77 | |
 | slicer | offset sigma, 20 samples, untrimmed (mV); left between the es tests (mV, sigma) | 7.53 (mean −1.4); 2.22 | | | ≤ 8 (DR18) |
@@ -414,27 +437,32 @@ the transistor run at '1'. Before the trim (cells of 84a1382) the same cases gav
 | demux | bit order errors; setup / hold margin (ps) | 0; 250 / 350 | 0; 250 / 350 | 0; 250 / 438 | 0; ≥ 50 |
 | demux | current (mA) | 0.88 | 0.83 | 0.94 | |
 
-Changed since the older run (fa145f7 / 84a1382) that this file held before: the FEXT trim ft in
-fext_amp (switched tail legs, PMOS load legs and a degeneration step); rx_in's degeneration MIM at
-w = l = 6 and its bandwidth taken under the one-pole-equivalent measure (DR6), so its figures are
-not comparable with the older 4.15 / 3.92 / 4.59 GHz; the demux's outputs on buf_8; clk_buf with a
-full-size dummy, a balanced first inverter, output PMOS W = 25 and a cross-coupled pair on ck/ckb.
-The fext_amp figures are not from the signoff run: its bench is run by hand and its record is the
-comment of cells/fext_amp.spice (tt and ss_hot gains, currents at every corner); ff_cold's gain
-at each ft and the input load at ss_hot and ff_cold are not recorded there.
+The cells are those of the signoff run of e92c844; since then the demux (20 ps), slicer (5 ps),
+slicer_os, rx_in and clk_rx (10 ps) benches cap their steps, and the decks check their row
+measurements on known answers. Every figure of this table reads as that run's to the printed
+digit but the slicer's clock to q at tt (181 ps against 182) and its kickback at tt and ff_cold
+(0.55 / 0.69 mV against 0.56 / 0.70). Changed in the cells before that run, against the older
+runs of fa145f7 / 84a1382: the FEXT trim ft in fext_amp (switched tail legs, PMOS load legs and a
+degeneration step); rx_in's degeneration MIM at w = l = 6 and its bandwidth taken under the
+one-pole-equivalent measure (DR6), so its figures are not comparable with the older 4.15 / 3.92 /
+4.59 GHz; the demux's outputs on buf_8; clk_buf with a full-size dummy, a balanced first
+inverter, output PMOS W = 25 and a cross-coupled pair on ck/ckb. The fext_amp figures are not from
+the CI run: its bench is run by hand and its record is the comment of cells/fext_amp.spice (tt and
+ss_hot gains, currents at every corner); ff_cold's gain at each ft and the input load at ss_hot
+and ff_cold are not recorded there.
 
 ## Energy
 
-Per supply, on the lane (bench `lane` of the signoff run of e92c844, schematic, trained codes, over
+Per supply, on the lane (bench `lane` of the CI run of 0f185fc, schematic, trained codes, over
 the 127 UI of the eye window): the mean power of each supply over 2 Gb/s. The FEXT stages run at
 the trained trim: ft 0 at tt, ft 1 at ss_hot and ff_cold.
 
 | share (pJ/bit) | budget (tt) | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | data driver (`vdd_tx`) | 8.5 | 2.02 | 1.98 | 2.03 |
-| receiver (`vdd_rx`: own termination, rx_in, vref, bias, delay line, the two FEXT paths (cr_diff, fext_amp), summer, slicers, ladder, demux) | 16 | **25.25** | 20.40 | 39.28 |
-| clock path (`vdd_ck`: the clock's termination, clk_rx, clk_dly, clk_buf) | 15 | **16.86** | 13.85 | 20.67 |
-| total (row `energy`) | 40 (limit 55 at tt) | 44.13 | 36.23 | 61.98 |
+| receiver (`vdd_rx`: own termination, rx_in, vref, bias, delay line, the two FEXT paths (cr_diff, fext_amp), summer, slicers, ladder, demux) | 16 | **25.23** | 20.44 | 39.43 |
+| clock path (`vdd_ck`: the clock's termination, clk_rx, clk_dly, clk_buf) | 15 | **16.84** | 13.88 | 20.61 |
+| total (row `energy`) | 40 (limit 55 at tt) | 44.10 | 36.31 | 62.06 |
 
 Each block alone, from its own bench's supply current I at the corner's supply: I × VDD ÷
 2 Gb/s (derived here from the block benches' currents of the same run, schematic; sst_drv's is
@@ -456,21 +484,21 @@ need not add up to the lane's shares above.
 | clk_buf | | 1.57 | 1.36 | 1.84 |
 | rx_term (own and clock), vref_gen, bias_gen, cr_diff | | — | — | — |
 
-The receiver's share is over its 16 pJ/bit sub-budget at tt (25.25): the two FEXT gain stages add
+The receiver's share is over its 16 pJ/bit sub-budget at tt (25.23): the two FEXT gain stages add
 about 4.9 pJ/bit and the slicers' preamplifiers about 1.1; the clock path's is over its 15
-(16.86), clk_buf drawing 0.23 mA more with its cross-coupled pair. The total stays within the
+(16.84), clk_buf drawing 0.23 mA more with its cross-coupled pair. The total stays within the
 55 pJ/bit limit (`signoff/pending`, `energy_shares`). A faster trim code costs receiver energy: a
 FEXT path draws 2.73 mA at ft 0 and 4.61 / 5.24 / 7.07 mA at ft 1 / 2 / 3 at tt (fext_amp hand
 runs), so a lane trained to ft 1 at tt would draw about 3.4 pJ/bit more. At ff_cold, trained to
-ft 1, the lane draws 61.98 pJ/bit, above the 55 that the `energy` row holds at tt (the
-specification binds it at the typical corner only); the receiver's share grows most (39.28
+ft 1, the lane draws 62.06 pJ/bit, above the 55 that the `energy` row holds at tt (the
+specification binds it at the typical corner only); the receiver's share grows most (39.43
 pJ/bit), with the tails that follow the resistor corner and the FEXT stages at ft 1 (about 11.4
 pJ/bit for the two paths).
 
-## Beyond the three corners (other runs, not the signoff run of e92c844)
+## Beyond the three corners (other runs, not the CI run of 0f185fc)
 
-These figures come from runs outside the signoff run, each recorded in its own document with the
-tree it was made on; none was rerun on e92c844. Schematic throughout, one sample, no mismatch.
+These figures come from runs outside the CI run, each recorded in its own document with the
+tree it was made on; none was rerun on 0f185fc or on e92c844. Schematic throughout, one sample, no mismatch.
 
 - **Mixed lots** (DR15, DR20; [mixed_lots.md](mixed_lots.md), `make mixed_lots`): TX and RX dies at
   opposite resistor limits, the transistor lane on codes the model trained for the same lot, both
@@ -501,27 +529,38 @@ tree it was made on; none was rerun on e92c844. Schematic throughout, one sample
 ## Open items (signoff/pending)
 
 Every row not met and every part not built, as `signoff/pending` lists them now (its own text
-holds the figures and attempts; `doc/failures.md` the design failures):
+holds the figures and attempts; `doc/failures.md` the design failures). The CI run of 0f185fc
+failed on exactly its seven spec rows (`slack_setup`, `slack_hold`, `route_violations`, `tx_edge`,
+`cr_tau_lo`, `dr23_tap_reach`, `dr23_fext_left`); the rest are the project's own items:
 
-- Not built: the logic's OpenROAD flow (`slack_setup`, `slack_hold`, `route_violations`: not
-  measured; an estimate without placement shows −2.6 ns at the slow corner); the summer's layout,
-  its extraction in the lane and its planted contact fault (`summer_layout`,
-  `fault_summer_contact`): every transistor row here is on the schematic.
-- Rows missed: `dr23_fext_left` and `dr23_tap_reach` (the canceller, above), `cr_tau_lo` (17.2 ps
-  at ff_cold), `tx_edge` (85.1 ps at ss_hot).
-- The trim and the reach probe: `fext_trim` (the search does not find the best ft),
-  `reach_probe_margin` (5 taps against the bound of 4; a false flag on a stand-in ff_cold file),
-  `training_sensitivity` (a ~1 µV move of the characterised operating point changes the trained
-  codes at ss_hot), `rtl_smoke_dr21` (a listed miss of the logic's smoke bench: one lane ends at
-  c = 11 once c takes its window mean at FINAL's end).
-- Goals and budgets short of the architecture: `dr23_eye_loss` (the transistor eye loss, older
-  cells), `summer_gain` (0.49–0.57 against ~0.8–1), `summer_bw_goal` (1.93 GHz against 2),
-  `summer_cmfb_step` (code changes glitch the summing node's CM), `mult_current_ff` (2.42 mA at
-  ff_cold against 2), `dly_line_compression` (7.0% at ss_hot against 5), `dr20_es_residual` (the
-  es tests leave 2.22 mV sigma), `ck_duty_cd` (5.3% at cd = 31, ss_hot, through the whole clock
-  path), `clk_dly_code_settle`, `energy_shares` (receiver and clock shares over their budgets),
-  `cpu_budget` (the lane and model benches over their CPU budgets), `bench_measure_tests`
-  (measurements inside some decks have no committed tests).
+- Not built: the logic's OpenROAD flow (`flow`; rows `slack_setup`, `slack_hold`,
+  `route_violations`: not measured; an estimate without placement shows −2.6 ns at the slow
+  corner); the summer's layout, its extraction in the lane and its planted contact fault
+  (`summer_layout`, `fault_summer_contact`): every transistor row here is on the schematic.
+- Rows missed: `dr23_fext_left` (61.0% at tt, 71.8% at ss_hot) and `dr23_tap_reach` (1.50 at
+  ff_cold), both at the trained ft (the canceller, above), `cr_tau_lo` (17.2 ps at ff_cold),
+  `tx_edge` (85.1 ps at ss_hot).
+- The trim, the reach probe and the training's spread: `fext_trim` (the search does not find the
+  best ft), `reach_probe_margin` (5 taps against the bound of 4; a false flag on a stand-in ff_cold
+  file), `training_sensitivity` (the training's end is a draw over slicer seeds and µV moves of the
+  characterised responses, [training_spread.md](training_spread.md), model: with FINAL keeping the
+  first sweep's eye and c and p taking their 4,096-word means, the least margin over 30 trainings a
+  corner is 87.1 / 70.0 / 102.0 mV, but the least cancelled eye at tt fell 180.9 → 176.6 mV and the
+  least xtalk_eye_pct at ff_cold 94.36 → 93.83%; fl, fr, ld and ft still end on near-flat counts);
+  over those 30 trainings the reach row is met on 26 at tt (least 1.56, on ft 3) and on 10 at
+  ff_cold (least 0.74), and the FEXT left on none at tt or ss_hot (`dr23_tap_reach`,
+  `dr23_fext_left`).
+- Goals and budgets short of the architecture: `dr23_eye_loss` (the transistor eye loss at tt,
+  `make xtalk_tt` on the present cells: 121% of the eye-height loss left at the best phase, 37% of
+  the margin loss at the sampling instants), `summer_gain` (0.49–0.57 against ~0.8–1),
+  `summer_bw_goal` (1.93 GHz against 2), `summer_cmfb_step` (code changes glitch the summing
+  node's CM), `mult_current_ff` (2.42 mA at ff_cold against 2), `dly_line_compression` (7.0% at
+  ss_hot against 5), `dr20_es_residual` (the es tests leave 2.22 mV sigma), `ck_duty_cd` (5.3% at
+  cd = 31, ss_hot, through the whole clock path), `clk_dly_code_settle`, `energy_shares` (receiver
+  and clock shares over their budgets), `cpu_budget` (the lane bench over its 12 CPU-minutes: 13.6
+  / 12.2 / 15.7 at tt / ss_hot / ff_cold in the CI run of 0f185fc; the model characterisation 210 /
+  213 / 276 CPU-s; the whole CI 22.6 minutes on 8 cores), `bench_measure_tests` (the slicer's
+  aperture bisection has no known-answer check).
 - Crossed corners and the sweep: `crossed_canceller`, `sweep_lane` (above).
 
 ## What changed from the 1.2 V design
@@ -535,8 +574,8 @@ sign-magnitude word, and a swap switch at the input for the sign (sect. II–III
   or the FEXT path at their ~1.4 V common mode. The swap switch is PMOS, because an NMOS pass
   device cannot conduct at that common mode.
 - **A one-UI delay of several trained cells.** One UI (500 ps) spans eight switched-load CML
-  cells whose load code ld is trained per lane by the load search: 2, 7 and 3 at tt, ss_hot and
-  ff_cold (model, signoff run of e92c844).
+  cells whose load code ld is trained per lane by the load search: 4, 4 and 5 at tt, ss_hot and
+  ff_cold (model, CI run of 0f185fc).
 - **Aggressor taps, with a gain stage in their path.** Two of the four multipliers cancel the
   neighbours' far-end crosstalk. Each is fed through a CR differentiator with a lead section
   (microstrip FEXT is the aggressor's derivative, with ~30° more lead) and then through
