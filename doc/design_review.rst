@@ -40,8 +40,11 @@ is missed. *low*: documentation only.
 **Covering run.** The bench (``signoff sim signoff/gwafir.toml BENCH --corner C``, or
 ``make bench B=BENCH CORNER=C``) and its row, a ``make`` target, or a case of a bench, with
 its figures at tt / ss_hot / ff_cold. Unless the cell says otherwise the figures are from the
-signoff run in CI on commit fa145f7 (``make check`` in a clean clone; the logic, reset and
-mismatch rows at tt only), on the transistor schematics (ngspice on the kit's models) or on the
+CI run of 0f185fc (``.ci/run`` in a clean clone of commit 0f185fc with nothing beside it, on 8
+cores: ``signoff run`` at the three corners, the planted faults and the project's tests; it ended
+SIGNOFF OPEN in 22.6 minutes, 61 of 68 spec items passed, the 7 failures all in
+``signoff/pending``, 3 of 3 faults caught, every test passed; the logic, reset and mismatch rows
+at tt only), on the transistor schematics (ngspice on the kit's models) or on the
 model (the bit-by-bit model around the Verilated logic, characterised at the corner), as the
 cell says. No block is drawn or extracted yet. The lane runs on the codes that the logic trained
 on the model at that corner, with both neighbours switching at the model's worst skew; each
@@ -78,8 +81,8 @@ The table
        PMOS bleed (R2.4).
      - ``summer`` bench, row ``dr1_sum_cm`` (at most 50 mV from vcms at all +15, all 0 and
        cursor +14 alone): worst 10.7 / 16.9 / 7.4 mV (tt / ss_hot / ff_cold). ``lane`` bench
-       ``sum_cm_v`` on the trained codes: 1.348 / 1.287 / 1.409 V. Schematic, signoff run
-       in CI.
+       ``sum_cm_v`` on the trained codes: 1.345 / 1.288 / 1.405 V. Schematic, CI run of
+       0f185fc.
      - met
    * - DR2 (O, L, B)
      - Vref at 0.75 VDD misses the loaded mid-level: the fine lines' 3 dB at 1 GHz is mostly
@@ -91,11 +94,11 @@ The table
        carries 80% of Rout or more, so it tracks ``rx_term``; the model keeps the simulated DC
        levels (``y0_*``, ``y1_*``, ``yoff_mv``, ``vref_mv`` of its parameter file).
      - ``lane`` bench, rows ``dr2_vref_offset_lo`` / ``_hi`` (+/-25 mV), on the trained vr
-       (7 / 6 / 8): -9.9 / -9.1 / -11.7 mV. ``vref_gen`` bench, vr = 8 against the computed
+       (7 / 5 / 8): -9.9 / -19.5 / -11.3 mV. ``vref_gen`` bench, vr = 8 against the computed
        mid-level: +3.7 / +13.2 / -8.2 mV. The model's DC levels against the transistors:
-       ``model`` bench, row ``model_front_end_fit`` (at most 10%): 3.64 / 4.70 / 2.98% rms
-       error on a PRBS7 front-end transient, bias 0.10 / 0.37 / -0.27 mV. Schematic and
-       model, signoff run in CI. Mixed lots: DR15.
+       ``model`` bench, row ``model_front_end_fit`` (at most 10%): 3.57 / 4.66 / 3.25% rms
+       error on a PRBS7 front-end transient, bias 0.06 / 0.33 / -0.30 mV. Schematic and
+       model, CI run of 0f185fc. Mixed lots: DR15.
      - met
    * - DR3 (O)
      - The clock receiver sliced against the data vref: a 75 mV error on a near-sinusoidal
@@ -105,10 +108,11 @@ The table
      - ``clk_rx`` references its own pad's mean through a kit RC low-pass.
      - ``clk_rx`` bench, row ``dr3_clk_rx_duty`` (3% or less, the pad's DC level moved by 75
        mV): 0.08 / 0.02 / 0.13%; ``clk_buf`` bench, row ``dr3_ck_duty`` (CMOS ck, its CML
-       input from a bench source): 0.04 / 0.03 / 0.37%. Schematic, signoff run in CI.
-       Through the whole clock path the model's characterisation saw ckb after ck vary with
-       cd at ss_hot, a 5.9% duty error at cd = 31 (``signoff/pending``, ``ck_duty_cd``); the
-       model takes one ckb delay.
+       input from a bench source): 0.01 / 0.21 / 0.41%. Schematic, CI run of 0f185fc.
+       Through the whole clock path the model characterisation's clock deck saw ckb after ck
+       vary with cd at ss_hot, a 5.3% duty error at cd = 31 (a signoff run on the present
+       clk_buf before 0f185fc; that run prints one ckb delay, so the CI run holds no figure of
+       it; ``signoff/pending``, ``ck_duty_cd``); the model takes one ckb delay.
      - met on its rows; the whole path at cd = 31 open (pending)
    * - DR4 (O, L, B)
      - The circular clock-delay window: five bits span 1 UI only at ff_cold; at tt the range
@@ -121,11 +125,11 @@ The table
        required (R2.3).
      - ``clk_dly`` bench, rows ``clkdly_range``, ``clkdly_step`` (ff_cold),
        ``clkdly_monotonic``: range 979 / 1145 / 800.8 ps, largest step 25.98 ps at ff_cold, monotonic
-       (schematic, signoff run in CI). The window search: ``logic`` cases ``dr4_clk16`` and
+       (schematic, CI run of 0f185fc). The window search: ``logic`` cases ``dr4_clk16`` and
        ``dr4_clk24`` (clock-delay tables of 1.6 and 2.4 UI: cd within one code of the eye
-       centre) pass (model around the Verilated RTL, signoff run in CI); the RTL unit bench
+       centre) pass (model around the Verilated RTL, same run); the RTL unit bench
        ``tests/rtl/tb_search.sv`` (a run touching code 0, one touching 31, two runs, no
-       failure at all) passes (``make test``, Icarus, in CI).
+       failure at all) passes (``make test``, Icarus, same run).
      - met
    * - DR5 (O)
      - Sweeps jump cd by up to 31 codes (about 650 ps) while ck, ck250 and ck125, which clock
@@ -134,10 +138,10 @@ The table
      - high
      - cd moves one LSB a word in either direction.
      - ``clk_buf`` bench, row ``dr5_min_pulse`` (400 ps or more when the input's phase steps
-       by 26 ps): 474 / 474 / 470 ps (schematic, signoff run in CI). cd never moves
-       more than one code a word: every ``logic`` case checks it (``cd_step``, 14 cases,
-       signoff run in CI) and the Verilator bundle bench (``bundle_cd_centre``: largest step
-       1, ``make test``). A transistor run of ``clk_dly`` switching its own code is no
+       by 26 ps): 474 / 472 / 470 ps (schematic, CI run of 0f185fc). cd never moves
+       more than one code a word: every ``logic`` case checks it (largest step 1 in each of
+       the 19 cases, same run) and the Verilator bundle bench (``bundle_cd_centre``: largest
+       step 1, ``make test``, same run). A transistor run of ``clk_dly`` switching its own code is no
        bench: a scratch run at tt saw the first ck edge after a bit-4 move come 69 ps late
        (``signoff/pending``, ``clk_dly_code_settle``).
      - partly met; clk_dly's code step on transistors open
@@ -151,7 +155,7 @@ The table
        delay line's input, rows ``dr6_rx_in_bw`` (2.5 GHz or more; the lower of the first -3 dB
        crossing and the one-pole bandwidth that loses as much at 1 GHz, so that a shelf just
        above -3 dB cannot read as 18 GHz) and ``rx_in_current`` (3 mA or less, tt): 3.35 / 2.83
-       / 4.00 GHz; 2.84 mA at tt (schematic, signoff run of e92c844). Under that measure the
+       / 4.00 GHz; 2.84 mA at tt (schematic, CI run of 0f185fc). Under that measure the
        first build's degeneration MIM (w=l=4.5) gave 2.10 GHz at ss_hot; w=l=6 puts the zero
        near the output pole (``doc/failures.md``).
      - met
@@ -164,8 +168,8 @@ The table
        mid-scale.
      - ``logic`` cases ``dr7_t0`` and ``dr7_t31`` (t from 0 and from 31 through register
        INIT): t settles in LEVEL and every lane's cursor ends at 12-14; both pass (model
-       around the Verilated RTL, signoff run in CI). Trained cursor codes on the
-       characterised corners: 13 / 13 / 14 (``model`` bench).
+       around the Verilated RTL, CI run of 0f185fc). Trained cursor codes on the
+       characterised corners: 13 / 12 / 14 (``model`` bench, same run).
      - met
    * - DR8 (L)
      - A lane that never locks empties the bundle's window intersection (every lane
@@ -178,7 +182,7 @@ The table
      - ``logic`` case ``dr8_dead1`` (lane 3 stuck at '1') and ``dr24_dead0`` (lane 12 stuck
        at '0'): the other 15 train, the dead lane is flagged in ``unlocked``, the taps
        towards it stay 0, no false ``fext_reach``; both pass (model around the Verilated
-       RTL, signoff run of e92c844). The flag now comes from a reach probe at the end of
+       RTL, CI run of 0f185fc). The flag now comes from a reach probe at the end of
        FINAL (below, "Changes from the architecture"); a probe whose aggressor unlocks raises
        nothing and reads back as undecided.
      - met
@@ -192,13 +196,15 @@ The table
        slip is a recorded ``make sweep`` case; FEXT moves to the width budget, clock terms to
        the sampling margin (DR14).
      - ``[[fault]]`` ``ladder_crossed`` (the ladder's outputs crossed) on the row
-       ``training``: caught at every corner in CI (the training times out in LEVEL at 41,092 words with t at 31 and vr at 0, FAIL, so no ``train_words`` is printed; model). The CR capacitor ten times too small: the ``make sweep``
+       ``training``: caught at every corner in the CI run of 0f185fc (the training times out in
+       LEVEL after 41,093-41,108 words with t at 31 and vr at 0, FAIL, so no ``train_words`` is
+       printed; model). The CR capacitor ten times too small: the ``make sweep``
        record (``doc/sweep.md``, tt, schematic and model, run by hand outside CI): on the
        FEXT path as it stood before its gain stage, ``cr_diff``'s in-band R*C fell to 0.11
        of the tree's, ``fext_left_pct`` rose from 44.8 to 95.6% (caught by
        ``dr23_fext_left``), and the model's ``xtalk_eye_pct`` moved from 99.1 to 94.8% (the
-       locked row still met, as DR9 expects); not rerun on the present path
-       (``signoff/pending``, ``sweep_cr_slip``).
+       locked row still met, as DR9 expects); not rerun on the present path (no row of
+       ``signoff/pending`` holds it yet).
      - met (fault); the CR slip on the present FEXT path not rerun
    * - DR10 (B)
      - ``rx_term`` at +/-15% and Rout at +/-10% are beyond res_high_po's spread: +17 to +21%
@@ -209,7 +215,7 @@ The table
      - ``sst_drv`` bench (``rout_pd_ohm``, ``rout_pu_ohm``) and ``rx_term`` bench
        (``rt_ohm``), rows ``dr10_*``: pull-down 49.95 / 60.06 / 41.33 ohm, pull-up 49.96 /
        59.23 / 41.95 ohm, Rt 49.98 / 59.47 / 41.93 ohm, all within 41.0-60.5 ohm, with
-       0.3-0.4 ohm to spare at the ends (schematic, signoff run in CI). The pull-down leg's
+       0.3-0.4 ohm to spare at the ends (schematic, CI run of 0f185fc). The pull-down leg's
        NMOS is about 3% of Rout, not 20% (``doc/failures.md``).
      - met
    * - DR11 (B)
@@ -220,9 +226,9 @@ The table
      - Re-budgeted: data driver 8.5, receiver 16, clock path 15, about 40 pJ/bit; the
        neighbours' terminations and stages on a supply that is not counted (``vdd_nb``).
      - ``lane`` bench, each supply's share beside ``energy_pj_per_bit`` (row ``energy``, 55
-       pJ/bit or less at tt), on the trained codes: 42.97 pJ/bit at tt (driver 2.02,
-       receiver 24.29, clock path 16.65); 33.87 at ss_hot, 55.17 at ff_cold (schematic,
-       signoff run in CI). The receiver (now with the two FEXT gain stages, about 4.9
+       pJ/bit or less at tt), on the trained codes: 44.10 pJ/bit at tt (driver 2.02,
+       receiver 25.23, clock path 16.84); 36.31 at ss_hot, 62.06 at ff_cold (schematic,
+       CI run of 0f185fc). The receiver (now with the two FEXT gain stages, about 4.9
        pJ/bit, and the slicers' preamplifiers) and the clock path exceed their sub-budgets
        (``signoff/pending``, ``energy_shares``).
      - partly met; shares over budget
@@ -242,7 +248,8 @@ The table
        height for width (DR12, DR23).
      - Carried by DR12 and DR23: the FEXT taps train at the final sampling phase
        (``rtl/sslms.sv``); ``logic`` cases ``dr12_skew0`` and ``dr12_skew05`` pass; the
-       ``model`` bench trains fl = fr = +6 / +6 / +7 at the worst skew (signoff run in CI).
+       ``model`` bench trains fl, fr = +8, +14 / +4, +5 / +15, +15 at the worst skew (CI run
+       of 0f185fc).
      - met (training rule); the tap's timing open under DR23
    * - R2.2
      - A fixed vref against TX and RX dies of different resistor corners: with the measured
@@ -264,7 +271,7 @@ The table
      - Both ends of the cd range count as failures; the centre of the widest run that has at
        least one real failing code (DR4).
      - Carried by DR4 (its ``logic`` cases and the RTL unit bench's masks: a run touching
-       code 0, one touching 31, two runs, no failure at all; all pass in CI).
+       code 0, one touching 31, two runs, no failure at all; all pass in the CI run of 0f185fc).
      - met
    * - R2.4
      - The summing node's CM with PMOS bleeds alone: a load to VDD that must drop 0.45 V to
@@ -273,7 +280,7 @@ The table
      - A fixed drop on RL, a degenerated NMOS sink a side under a slow CMFB that works both
        ways, and each multiplier unit's own PMOS bleed (DR1).
      - Carried by DR1 (``summer`` bench, row ``dr1_sum_cm``: 10.7 / 16.9 / 7.4 mV against 50
-       mV, signoff run in CI); the ``mult`` bench measures each multiplier with the other
+       mV, CI run of 0f185fc); the ``mult`` bench measures each multiplier with the other
        taps at 0 and at +15.
      - met
    * - DR12
@@ -288,15 +295,16 @@ The table
        1/16 UI and prints quiet, uncancelled and cancelled eyes at the worst; the lane runs
        there on trained codes; the FEXT taps train at the sampling phase, where the worst skew
        puts the FEXT (DR23).
-     - ``model`` bench at every corner (row ``xtalk_eye``, 80% or more): 96.20 / 99.28 /
-       96.83% at worst skews 0.6875 / 0.75 / 0.625 UI; quiet / uncancelled / cancelled eyes
-       200.2 / 184.4 / 192.6, 153.7 / 139.3 / 152.6, 238.3 / 220.7 / 230.8 mV (model, 127
-       bits, signoff run of e92c844). ``lane`` bench with the neighbours timed at the TX pads
+     - ``model`` bench at every corner (row ``xtalk_eye``, 80% or more): 97.22 / 99.57 /
+       99.01% at worst skews 0.6875 / 0.75 / 0.6875 UI; quiet / uncancelled / cancelled eyes
+       200.2 / 185.1 / 194.6, 153.5 / 139.7 / 152.8, 238.6 / 221.3 / 236.2 mV (model, 127
+       bits, CI run of 0f185fc). ``lane`` bench with the neighbours timed at the TX pads
        plus the worst skew, on the trained codes: error-free, 128 bits at each corner
-       (schematic, CI run of 860374e). ``make xtalk_tt``'s three cases at tt (run by hand
-       outside CI on the cells of 0e3483f, schematic, 128 bits each, error-free): quiet 203.8
-       mV, fl = fr = 0 189.9 mV, trained taps 187.0 mV; margins 95.4 / 83.3 / 90.9 mV. ``logic`` cases
-       ``dr12_skew0`` and ``dr12_skew05`` pass (signoff run in CI).
+       (schematic, same run). ``make xtalk_tt``'s three cases at tt (run by hand outside CI
+       on the cells of 0e3483f, the cells of 0f185fc, on the codes the training of e92c844
+       gave: fl +7, fr +15, ld 2; schematic, 128 bits each, error-free): quiet 203.8 mV,
+       fl = fr = 0 189.9 mV, trained taps 187.0 mV; margins 95.4 / 83.3 / 90.9 mV.
+       ``logic`` cases ``dr12_skew0`` and ``dr12_skew05`` pass (CI run of 0f185fc).
      - met
    * - DR13
      - Summer bandwidth 1.45 GHz at ss_hot against 1.4 GHz, a limit that holds after
@@ -309,7 +317,7 @@ The table
      - ``summer`` bench at ss_hot with the floorplan's wire loads and the sump-sumn coupling
        (row ``dr13_summer_bw_sch``, 1.71 GHz or more; the locked ``summer_bw``, 1.4 GHz,
        holds after extraction): 1.93 GHz on the schematic (2.25 / 2.57 GHz at tt / ff_cold;
-       signoff run in CI). The drawn summer's extracted figure (``signoff/summer.toml``)
+       CI run of 0f185fc). The drawn summer's extracted figure (``signoff/summer.toml``)
        against the prediction: not run (no layout yet).
      - partly met; extraction open
    * - DR14
@@ -322,8 +330,8 @@ The table
        and ckb rising edges plus the slicer's aperture), both sides, the smaller kept. The
        slicer offset's 3 sigma (24 mV) comes off this margin (architecture sect. 7).
      - ``lane`` bench ``eye_margin_mv``, row ``dr14_eye_margin`` (60 mV or more), on the
-       trained codes at the worst skew: 93.5 / 69.2 / 107.4 mV (schematic, signoff run in
-       CI).
+       trained codes at the worst skew: 91.1 / 74.4 / 106.1 mV (schematic, CI run of
+       0f185fc).
      - met
    * - DR15
      - (R2.2, left open.) TX and RX dies at opposite resistor limits move the loaded
@@ -336,12 +344,17 @@ The table
        DR20 replaced it with ``es``.)
      - ``vref_gen`` bench, rows ``dr15_vref_trim_*``: below / above vr = 8 -89.9 / +78.7,
        -85.4 / +74.7, -94.4 / +82.6 mV; largest step 11.24 / 10.68 / 11.80 mV; monotonic
-       (schematic, signoff run in CI). The offset loop trains vr = 7 / 6 / 8 and the lane's
-       vref lands -9.9 / -9.1 / -11.7 mV from the mid-level (DR2). A ``logic`` case with a
+       (schematic, CI run of 0f185fc). The offset loop trains vr = 7 / 5 / 8 and the lane's
+       vref lands -9.9 / -19.5 / -11.3 mV from the mid-level (DR2). A ``logic`` case with a
        70 mV offset: not among the cases (the DR20 cases add +/-8 mV at the error slicer).
        The mixed-lot transistor lane (TX driver and RX termination at opposite resistor
-       limits): not run (``signoff/pending``, ``vref_mixed_lots``).
-     - partly met; 70 mV case and mixed-lot lane open
+       limits; ``make mixed_lots``, run by hand outside CI, ``doc/mixed_lots.md``, on the
+       cells of 84a1382, before the FEXT trim, the rx_in MIM change, the demux's buf_8
+       outputs and the clk_buf changes; schematic, 128 bits each): TX high / RX low error-free,
+       vref offset -17.2 mV (trained vr 11); TX low / RX high error-free, -3.4 mV (vr 3). Not
+       rerun on the present cells.
+     - partly met; the 70 mV logic case not built, the mixed lots not rerun on the present
+       cells
    * - DR16
      - The specification asks for ``doc/design_review.rst`` as one short table (failing case,
        severity, fix, covering run); the project held DR1-DR11 in ``docs/review.md`` without
@@ -361,10 +374,10 @@ The table
        line, with its sizing reasons; the generators removed.
      - Every cell is hand-written: the generators (``cells/gen/``) are removed, and
        ``mult``, ``ladder`` and ``clk_dly`` are unit subcircuits instanced by hand, each
-       instance on its own line. Their benches in CI: ``mult`` monotonic with linearity
+       instance on its own line. Their benches in the CI run of 0f185fc: ``mult`` monotonic with linearity
        error 0.081 / 0.096 / 0.131%; ``ladder`` 357 / 333 / 380 mV, monotonic; ``clk_dly``
        979 / 1145 / 800.8 ps. The ``mult_msb7`` fault (an MSB stage of 7 units, its cascode sized for 7)
-       on ``mult_monotonic``: caught in CI (2 steps that do not rise, at each corner). A before-and-after comparison at tt was not
+       on ``mult_monotonic``: caught in the same run (2 steps that do not rise, at each corner). A before-and-after comparison at tt was not
        recorded.
      - partly met; the before-and-after comparison not recorded
    * - DR18
@@ -373,7 +386,8 @@ The table
      - medium
      - A 20-sample fixed-seed mismatch run of the slicer's input-referred offset.
      - ``slicer_os`` bench (20 fixed-seed mismatch samples at tt, untrimmed), row
-       ``dr18_slicer_offset`` (sigma 8 mV or less): 7.53 mV (mean -1.4 mV) (schematic, signoff run in CI).
+       ``dr18_slicer_offset`` (sigma 8 mV or less): 7.53 mV (mean -1.4 mV) (schematic, CI run
+       of 0f185fc).
      - met
    * - DR19
      - Only the diagonal corners run before drawing; the summer biases through PMOS (swap
@@ -388,12 +402,21 @@ The table
        the four crossed corners), recorded with their failures (schematic, run by hand
        outside CI). The sweep: summer and mult meet every row at the six sweep corners; the
        summer's slowest corner is fs hot with high passives (1.769 GHz, cursor gain 0.433),
-       not ss_hot; the lane was not run at the sweep corners. The crossings: ``demux_order``
-       (11 bits wrong) and ``ck_skew`` (15.9 ps) at ss / 1.71 V / -40 C, ``rx_in``'s
-       bandwidth unreadable there, and the canceller (``dr23_tap_reach`` 1.54 / 1.69,
-       ``dr23_fext_left`` 52-70%, ``cr_tau_lo`` 17.6-18.1 ps) missed; each stands in
-       ``signoff/pending``.
-     - partly met; crossed misses and the lane at the sweep corners open
+       not ss_hot. The lane at the sweep corners, on the cells of 84a1382 (before the FEXT
+       trim, the rx_in, demux and clk_buf changes): every lane row met at s_sf_hot,
+       s_sf_cold, s_fs_cold, s_ss_cold and s_ff_hot (least eye 156.8 mV, margin 76.3 mV, at
+       s_ff_hot); at s_fs_hot the model's front-end check read 10.15% against 10 and stopped
+       the bench, and on hand-trained codes the lane there was error-free but missed the eye
+       (117.5 mV), the margin (52.9 mV) and the vref offset (-25.8 mV) (``signoff/pending``,
+       ``sweep_lane``). The crossings, first run: ``demux_order`` (11 bits wrong) and
+       ``ck_skew`` (15.9 ps) at ss / 1.71 V / -40 C and ``rx_in``'s bandwidth unreadable
+       there; mended by hand on the present cells (0 bits with buf_8 outputs, 1.30 ps, rx_in
+       3.09-3.60 GHz; ``doc/crossed.md``). Still missed at the crossings: the canceller
+       (before the rx_in MIM change, by hand with the trim: at its best ft 46.9% left with
+       reach 1.19 at x_ss_rclo, 51.7% with reach 2.04 at x_ff_rchi) and ``cr_tau_lo`` (17.6 /
+       18.1 ps) (``signoff/pending``, ``crossed_canceller``).
+     - partly met; the canceller at the crossings and the lane at s_fs_hot open; the sweep not
+       rerun on the present cells
    * - DR20
      - The planned offset loop swapped only the ladder's outputs, so the error slicer's own
        offset kept its sign in both tests and the loop nulled that offset instead of vref's
@@ -404,12 +427,12 @@ The table
      - The '0' test reverses the error slicer's signal inputs (``es``), so its offset cancels
        between the two tests; the ladder keeps one polarity.
      - ``slicer`` bench, row ``dr20_es_swap`` (with es = 1 the slicer decides on the
-       reversed input, every test input): 1 / 1 / 1 (schematic, signoff run in CI). ``logic``
+       reversed input, every test input): 1 / 1 / 1 (schematic, CI run of 0f185fc). ``logic``
        cases ``dr20_es_p8`` and ``dr20_es_m8`` (+/-8 mV on every error slicer: vr within one
-       code of its nominal) pass (signoff run in CI). ``lane`` bench ``vref_offset_mv`` on
-       trained codes: -9.9 / -9.1 / -11.7 mV. What the two tests leave of the error
+       code of its nominal) pass (same run). ``lane`` bench ``vref_offset_mv`` on
+       trained codes: -9.9 / -19.5 / -11.3 mV (same run). What the two tests leave of the error
        slicer's own offset (its two signal pairs' mismatch): sigma 2.22 mV in 20 samples at
-       tt, about 9 mV of vref through the pad-to-sum gain of 0.24 (``slicer_os``,
+       tt, about 9 mV of vref through the pad-to-sum gain of 0.24 (``slicer_os``, same run;
        ``signoff/pending``, ``dr20_es_residual``).
      - met; residual recorded (pending)
    * - DR21
@@ -423,7 +446,12 @@ The table
        needs a wider band or a finer step.
      - ``logic`` case ``dr21_ladder19`` (the ladder and cursor tables scaled to 1.9 codes a
        step): t settles and every cursor ends at 12-14; passes, with DR7's cases from t = 0
-       and t = 31 (model around the Verilated RTL, signoff run in CI).
+       and t = 31 (model around the Verilated RTL, CI run of 0f185fc). The logic's bundle
+       smoke bench (``tests/rtl/bundle_smoke.sv``, ``make test``) case
+       ``bundle_dr21_ratio_1p9`` (a ladder step of 1.9 cursor codes) passes in the same run
+       (LEVEL ended at word 17,224): it was a listed miss while c took its last 256-word mean
+       at FINAL's end and one lane ended on c = 11, and passes since c takes its 4,096-word
+       mean there.
      - met
    * - DR22
      - The summing-node wire estimate (30 fF a side to ground) leaves out the bus pair's
@@ -438,7 +466,7 @@ The table
      - ``summer`` bench at ss_hot with the floorplan's loads, the sump-sumn coupling
        included (row ``dr13_summer_bw_sch``, 1.71 GHz or more): 1.93 GHz on the schematic,
        with the cursor gain at +15 at 0.494 (0.46 in the first lane's ``summer`` bench;
-       not bought with RL) (schematic, signoff run in CI). The extracted figure
+       not bought with RL) (schematic, CI run of 0f185fc). The extracted figure
        (``signoff/summer.toml``) against it: not run (no layout yet).
      - partly met; extraction open
    * - DR23
@@ -458,25 +486,33 @@ The table
        sampling phase; at most half of the FEXT's rms and of its eye loss left at the worst
        skew.
      - ``model`` bench's h_f against h_x at the trim ``ft`` the logic trains (model on the
-       schematic's responses, signoff run of e92c844), rows ``dr23_tap_reach`` (2 or more)
-       and ``dr23_fext_left`` (50% or less): trained ft 0 / 1 / 1, reach 4.57 / 4.57 / 1.47,
-       lag 55 / 70 / 20 ps, rms left after the best code 61.2 / 72.1 / 42.6% (tt / ss_hot /
-       ff_cold). The ``fext`` bench (schematic, same run) measures the trim's range: at each
-       corner's best setting 51.9% (ft 1, reach 2.37) / 53.4% (ft 3, 2.09) / 47.1% (ft 1,
-       1.36); the lag at tt falls from 57 to 18 ps over the four settings. Eyes at the worst
-       skew, quiet / uncancelled / cancelled (model): 200.2 / 184.4 / 192.6, 153.7 / 139.3 /
-       152.6, 238.3 / 220.7 / 230.8 mV. ``make xtalk_tt`` at tt on the trimmed path (schematic,
-       128 bits each, by hand, cells of 0e3483f, trained ft 0, fl +7, fr +15): the trained taps
-       recover 7.6 of the 12.1 mV of margin that FEXT costs at the sampling instants (37% left)
-       but none of the 13.9 mV of eye height at its best phase (cancelled 187.0 against
-       uncancelled 189.9 mV); before the trim (84a1382) 11.0 of 13.0 mV and 4.8 of 15.5 mV. Attempts without a trim: seven (``signoff/pending``);
-       the trim first in cr_diff's R's (x0.5 moved the lag 54 -> 43 ps for half the reach),
-       then in fext_amp's tails, loads and degeneration (built). The logic's search for ft
-       (the '1' level's tails at +/-1 and +/-2 ladder codes) does not find the best setting
-       at tt or ss_hot: the FEXT left differs by under 1 mV rms at the samples between
-       settings, inside one ladder code; two other search rules were tried and not kept.
+       schematic's responses, CI run of 0f185fc), rows ``dr23_tap_reach`` (2 or more)
+       and ``dr23_fext_left`` (50% or less): trained ft 0 / 1 / 1, reach 4.58 / 4.58 / 1.50,
+       lag 55 / 70 / 20 ps, rms left after the best code 61.0 / 71.8 / 42.3% (tt / ss_hot /
+       ff_cold); at the model's best ft of each corner 50.3% (ft 1, reach 3.00) / 56.5% (ft 3,
+       2.48) / 42.3% (ft 1, 1.50). At ff_cold both taps train to +15 and the bundle's training
+       at the worst skew ends DONE with ``fext_reach`` raised (same run). The ``fext`` bench
+       (schematic, signoff run of e92c844; no row reads it now, so the CI run did not run it;
+       the same cells) measures the trim's range: at each corner's best setting 51.9% (ft 1,
+       reach 2.37) / 53.4% (ft 3, 2.09) / 47.1% (ft 1, 1.36); the lag at tt falls from 57 to
+       18 ps over the four settings. Eyes at the worst skew, quiet / uncancelled / cancelled
+       (model, CI run of 0f185fc, 127 bits): 200.2 / 185.1 / 194.6, 153.5 / 139.7 / 152.8,
+       238.6 / 221.3 / 236.2 mV. ``make xtalk_tt`` at tt on the trimmed path (schematic, 128
+       bits each, by hand, cells of 0e3483f, the cells of 0f185fc, on the codes the training of
+       e92c844 gave: ft 0, fl +7, fr +15): the trained taps recover 7.6 of the 12.1 mV of
+       margin that FEXT costs at the sampling instants (37% left) but none of the 13.9 mV of
+       eye height at its best phase (cancelled 187.0 against uncancelled 189.9 mV); before the
+       trim (84a1382) 11.0 of 13.0 mV and 4.8 of 15.5 mV. Over the training's spread
+       (``doc/training_spread.md``, model, 30 trainings a corner with FINAL as built) the reach
+       is met on 26 of 30 at tt (least 1.56, on ft 3) and 10 of 30 at ff_cold, the FEXT left on
+       none at tt or ss_hot. Attempts without a trim: seven (``signoff/pending``); the trim
+       first in cr_diff's R's (x0.5 moved the lag 54 -> 43 ps for half the reach), then in
+       fext_amp's tails, loads and degeneration (built). The logic's search for ft (the '1'
+       level's tails at +/-1 and +/-2 ladder codes) does not find the best setting at tt or
+       ss_hot: the FEXT left differs by under 1 mV rms at the samples between settings, inside
+       one ladder code; three other search rules were tried and not kept (``fext_trim``).
      - partly met; rms left missed at tt and ss_hot and reach at ff_cold at the trained
-       setting (open: ``dr23_fext_left``, ``dr23_tap_reach``, ``fext_trim``)
+       setting (open: ``dr23_fext_left``, ``dr23_tap_reach``, ``fext_trim``, ``dr23_eye_loss``)
    * - DR24
      - A self-synchronising PRBS7 checker predicts an all-zero stream without error, so a lane
        stuck at '0' (an unpowered TX clamps the pad low) locks, passes CHECK and ends DONE
@@ -486,8 +522,8 @@ The table
      - ``reset`` bench (Icarus), row ``dr24_zeros_lock``: 127 zeros lock no checker (0;
        PRBS7 locks, the bench's control); RTL unit bench ``tests/rtl/tb_prbs7_chk.sv`` (lock
        on PRBS7, none on zeros, on ones, on one flipped bit; ``make test``); ``logic`` case
-       ``dr24_dead0`` (lane 12 held at '0': flagged, the other 15 train) passes (signoff run
-       in CI).
+       ``dr24_dead0`` (lane 12 held at '0': flagged, the other 15 train) passes (CI run
+       of 0f185fc, with the reset bench and the unit bench).
      - met
 
 Proposals not adopted
@@ -515,10 +551,12 @@ Made while building the lane, each with its reason; none eases a limit of the sp
   at 0; it passes when >= 11/16 push towards the rail and one pattern (1/16) more do so at 0 (a
   residue is the aggressor's, so taking the tap away leaves it no smaller, while a tap held at
   its rail by the pattern bias or its own runaway loses it); ``fext_reach`` needs 4 passing taps
-  in the bundle. The logic bench's ``reach`` case passes (5 taps), no other case raises it; the
+  in the bundle. The logic bench's ``reach`` case passes (5 taps, as ``rtl/reach_probe.sv``
+  records) and no other of its 19 cases raises it (CI run of 0f185fc); the
   margin is thin, a ff_cold file with stand-in responses raised it falsely at one skew, and one
   lane pair beyond reach alone is not flagged (``signoff/pending``, ``reach_probe_margin``).
 - **The FEXT trim** (sect. 3 ``cr_diff``, DR23): a 2-bit code ``ft`` for the bundle in
   ``fext_amp`` (switched tail legs with PMOS load legs, and a degeneration step), read back and
   overridable in the registers (CD_MAN [9:8], STATUS [10:9]); the logic searches it in the FEXT
-  step (``rtl/dsearch.sv``), which lengthens training to 214,284-226,584 words of 262,144.
+  step (``rtl/dsearch.sv``), which lengthens training to 202,707-226,581 words of 262,144 (the
+  ``model`` bench's trainings at skew 0 and at the worst skew, CI run of 0f185fc).
