@@ -99,7 +99,7 @@ corner (model).
 | LEVEL | c and p (SS-LMS on even '1' samples against +dLev), t (dLev on a 256-update mean of c: up below 12, down above 14, with half a code of hysteresis, DR7, DR21), vr (the offset loop: '0's tested with es = 1 against −dLev, DR15, DR20); es alternates every 32 words, the first 8 of each half skipped; ends once every lane's t and vr are at rest (after 4,096 words at least); vr then takes its mean over the last window | 32,768 (min 4,096) | 10,240 (ended at rest) |
 | LOAD_SEARCH | ld: for each of the 16 codes, c and p adapt 4,096 words, then each lane counts both tails of its '1' level (4 × 512 words); the centre of the widest run at the least count | 16 × 6,144 + 64 | 98,304 |
 | FEXT | first the trim search (rtl/dsearch.sv): ft = 0..3 in turn, one code a word; at each, c, p, fl, fr and dLev adapt 6,144 words, then, frozen, the error slicer counts the bundle's '1' samples beyond ±1 and ±2 ladder codes of dLev (4 × 512 words); the ft with the least count is kept (the lower on a tie). Then fl, fr: SS-LMS at the sampling phase the sweep chose, on the kept ft, the regressor the aggressor's transition at the boundaries either side of the sample, only where the victim's bit holds (DR12, DR23); a tap adapts only while its aggressor is locked (DR8); c, p and dLev keep adapting | 4 × (6,144 + 4 × 512 + 8) + 64, then 16,384 | 49,216 (search and taps) |
-| FINAL | a second clock sweep on the trained codes (FEXT taps held through it and 64 words after) that keeps the run of open codes holding the present cd unless another is wider by two codes or more, then c, p, fl, fr and dLev adapt at that phase and c and p take their means over the last 4,096 adapting words (no loop step lands after them); then, every loop frozen, the reach probe (below) tests each FEXT tap at its rail, and `fext_reach` is taken at its end | 8,192 + 16,384 + 9,216 (probe) | 33,856 |
+| FINAL | a second clock sweep on the trained codes (FEXT taps held through it and 64 words after) that keeps cd in the run of open codes that holds the first sweep's cd unless another run is wider by two codes or more, then c, p, fl, fr and dLev adapt at that phase and c and p take their means over the last 4,096 adapting words (no loop step lands after them); then, every loop frozen, the reach probe (below) tests each FEXT tap at its rail, and `fext_reach` is taken at its end | 8,192 + 16,384 + 9,216 (probe) | 33,856 |
 | CHECK | codes frozen: 4,096 consecutive words with no lane in the window unlocked or in error | 4,096 (+ 64) | 4,058 |
 | DONE / FAIL | rest there until a restart; FAIL keeps its cause | | DONE at 204,058 |
 
@@ -257,7 +257,7 @@ worst skew (DR12); forwarded clock; the trained codes above. Bits are compared a
 outputs after a lag search; the eye, the margin, the energy and the levels are taken over one
 PRBS7 period (127 UI). Schematic, `lane` bench of the CI run of 0f185fc (its sources are B
 sources with no breakpoints, the solver bypasses devices and caps the step at 15 ps, each judged
-against a tighter reference run: `benches/lane.sh`).
+against a tighter reference run in `benches/lane.sp`).
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
