@@ -199,11 +199,12 @@ training's codes.
 At tt the right tap trains to +14, one code from its rail, and the left to +8. At ff_cold both
 taps train to their rail (+15), where the tap's reach at the trained ft is 1.50 (model) against the
 2 that DR23 asks (below), and the bundle's training at the worst skew ended DONE with `fext_reach`
-raised (the bench's `model.err`): the reach probe flags the coupling beyond the taps' reach that
-the `dr23_tap_reach` row misses there. No other training of the three benches (skew 0 at every
-corner, the worst skew at tt and ss_hot) raised a flag. The training's end is a draw over slicer seeds and µV moves of the characterised
-responses ([training_spread.md](training_spread.md), model): these are the codes of the bench's own
-seed.
+raised (the bench's `model.err`), as the reach that the `dr23_tap_reach` row misses there would
+raise it; this run does not tell that apart from the probe's thin margin (`reach_probe_margin`:
+a false flag on a stand-in ff_cold file). No other training of the three benches (skew 0 at
+every corner, the worst skew at tt and ss_hot) raised a flag. The training's end is a draw over
+slicer seeds and µV moves of the characterised responses
+([training_spread.md](training_spread.md), model): these are the codes of the bench's own seed.
 
 
 ## Figures of the specification's rows, per corner
