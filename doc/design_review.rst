@@ -560,3 +560,13 @@ Made while building the lane, each with its reason; none eases a limit of the sp
   overridable in the registers (CD_MAN [9:8], STATUS [10:9]); the logic searches it in the FEXT
   step (``rtl/dsearch.sv``), which lengthens training to 202,707-226,581 words of 262,144 (the
   ``model`` bench's trainings at skew 0 and at the worst skew, CI run of 0f185fc).
+- **FINAL's end** (sect. 4: FINAL adapts c and p after a second sweep of 8,192 words): the
+  sweep's re-centre keeps cd in the run of open codes that holds the first sweep's cd unless
+  another run is wider by two codes or more, and c and p take their means over a 4,096-word
+  window at FINAL's end, with no loop step landing after it (``rtl/seq.sv``,
+  ``rtl/cd_window.sv``, ``rtl/sslms.sv``). The training's end was a draw: the re-centre chose
+  between two equal eyes a UI apart and p froze on its dither, and the model's margin read 59.42
+  mV at ss_hot on one slicer seed against the lane's 60. Over 30 trainings a corner
+  (``doc/training_spread.md``, model) the least margin rose to 87.1 / 70.0 / 102.0 mV, while the
+  least cancelled eye at tt fell 180.9 -> 176.6 mV and the least ``xtalk_eye_pct`` at ff_cold
+  94.36 -> 93.83% (``signoff/pending``, ``training_sensitivity``).
