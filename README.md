@@ -181,7 +181,7 @@ At the data slicers' sampling instants (240 / 236 ps in the fold), where the FEX
 trained taps recover 7.6 of the 12.0 mV of margin that FEXT costs: 37% of the loss is left, within
 DR23's half. The eye height at its best phase is not recovered: the cancelled eye is 1.6 mV lower
 than the uncancelled one (112% of the 12.7 mV loss left), because the taps' lagging response adds
-at phases away from the samples. The model at tt puts the cancelled eye at 194.6 mV (34% of the
+at phases away from the samples. The model at tt puts the cancelled eye at 194.6 mV (37% of the
 loss left on the eye height). The same three cases on the cells and lane deck of 0e3483f gave
 203.8 / 189.9 / 187.0 mV and 95.4 / 83.3 / 90.9 mV of margin; before the trim (84a1382) 203.6 /
 188.1 / 192.9 mV and 95.5 / 82.5 / 93.5 mV. (`signoff/pending`, `dr23_eye_loss`.)

@@ -371,29 +371,28 @@ Yet the training, which serves the sampled value, recovers 63% (tt), 95% (ss_hot
 (ff_cold) of the eye height that FEXT costs at the worst skew (model, same run). At ff_cold the
 cancelled eye is 0.02 UI narrower than the uncancelled one (0.970 against 0.990 UI).
 
-**One transistor run at tt** (the three cases of `make xtalk_tt`, run by hand outside the CI run
-on the cells of 0e3483f, which are the cells of 0f185fc. The `lane` bench on the codes the older
-training of e92c844 gave (c +13, p −1, fl +7, fr +15, ld 2, cd 6, ft 0, t 8, vr 7; this run's
-training at tt gives fl +8, fr +14, ld 4, the rest the same) at the worst skew 0.6875 UI,
-then the same codes and skew with fl = fr = 0, then the neighbours held at '1'; schematic, 128 bits
-compared each):
+**One transistor run at tt** (the three cases of `make xtalk_tt`: the `lane` bench of the CI run of
+0f185fc on its trained codes (c +13, p −1, fl +8, fr +14, ld 4, cd 6, ft 0, t 8, vr 7) at the worst
+skew 0.6875 UI, then, run by hand on the same commit, codes and skew, fl = fr = 0, and the
+neighbours held at '1'; schematic, 128 bits compared each):
 
 | case | bit errors | eye height (best phase) | eye width | margin about the threshold |
 |---|---|---|---|---|
-| neighbours quiet | 0 of 128 | 203.8 mV | 0.992 UI | 95.4 mV |
-| switching, FEXT taps 0 (uncancelled) | 0 of 128 | 189.9 mV (93.2% of quiet) | 0.988 UI | 83.3 mV |
-| switching, trained taps fl +7, fr +15 (cancelled) | 0 of 128 | 187.0 mV (91.7% of quiet) | 0.992 UI | 90.9 mV |
+| neighbours quiet | 0 of 128 | 203.0 mV | 0.988 UI | 95.5 mV |
+| switching, FEXT taps 0 (uncancelled) | 0 of 128 | 190.3 mV (93.7% of quiet) | 0.988 UI | 83.5 mV |
+| switching, trained taps fl +8, fr +14 (cancelled) | 0 of 128 | 188.7 mV (93.0% of quiet) | 0.984 UI | 91.1 mV |
 
-At the data slicers' sampling instants (244 and 240 ps in the fold), where the FEXT taps train, the
-trained taps recover 7.6 of the 12.1 mV of margin that FEXT costs (37% of the loss left, within
-DR23's half). On the eye height at its best phase (308, 350 and 228 ps in the fold for the three
-cases) they recover nothing: the cancelled eye is 2.9 mV below the uncancelled one (121% of the
-13.9 mV loss left; the model at tt on the same codes, signoff run of e92c844: 48% left; on this
-run's codes 37%). The taps' response lags the FEXT (55 ps at ft 0,
-model), so what they remove at the samples they add at other phases. Energy: 44.11 / 42.15 / 44.13
-pJ/bit (the FEXT multipliers at code 0 draw less). The model's quiet eye holds the neighbours at '0',
-the transistor run at '1'. Before the trim (cells of 84a1382) the same cases gave 203.6 / 188.1 /
-192.9 mV of eye height and 95.5 / 82.5 / 93.5 mV of margin. (`signoff/pending`, `dr23_eye_loss`.)
+At the data slicers' sampling instants (240 and 236 ps in the fold), where the FEXT taps train, the
+trained taps recover 7.6 of the 12.0 mV of margin that FEXT costs (37% of the loss left, within
+DR23's half). On the eye height at its best phase (310, 346 and 230 ps in the fold for the three
+cases) they recover nothing: the cancelled eye is 1.6 mV below the uncancelled one (112% of the
+12.7 mV loss left; the model at tt on the same codes: 37% left). The taps' response lags the FEXT
+(55 ps at ft 0, model), so what they remove at the samples they add at other phases. Energy: 44.04
+/ 42.11 / 44.10 pJ/bit (the FEXT multipliers at code 0 draw less). The model's quiet eye holds the
+neighbours at '0', the transistor run at '1'. On the cells and lane deck of 0e3483f (PWL sources,
+20 ps steps; codes fl +7, fr +15, ld 2) the same cases gave 203.8 / 189.9 / 187.0 mV and 95.4 /
+83.3 / 90.9 mV; before the trim (cells of 84a1382) 203.6 / 188.1 / 192.9 mV and 95.5 / 82.5 / 93.5
+mV. (`signoff/pending`, `dr23_eye_loss`.)
 
 ## Blocks (schematic; tt / ss_hot / ff_cold; block benches of the CI run of 0f185fc)
 
