@@ -304,7 +304,7 @@ trtol 1, a 100 ps step cap and source-stepped operating points).
 | xtalk_eye_pct (cancelled over quiet); uncancelled over quiet | 97.22%; 92.46% | 99.57%; 91.01% | 99.01%; 92.75% |
 | margin about the data slicers' threshold at the trained phase | 96.0 mV | 74.1 mV | 113.5 mV |
 | log10_ber (estimate: 2 mV rms noise, 8 ps rms jitter) | −183.2 | −191.7 | −513.0 |
-| characterisation CPU time (architecture ≤ 150 s; the CI run shares the machine) | **209.6 s** | **213.0 s** | **275.6 s** |
+| characterisation CPU time (the architecture gives the whole model bench, training included, ≤ 240 s a corner; the CI run shares the machine) | 209.6 s | 213.0 s | **275.6 s** |
 
 The eyes at tt are plotted in [xtalk_eye_tt.png](xtalk_eye_tt.png) (from the tt `model` run of
 the CI run of 0f185fc, the figures above). The 50 mm trace (`long_trace`) is not printed: the
