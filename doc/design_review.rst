@@ -386,7 +386,7 @@ The table
      - medium
      - A 20-sample fixed-seed mismatch run of the slicer's input-referred offset.
      - ``slicer_os`` bench (20 fixed-seed mismatch samples at tt, untrimmed), row
-       ``dr18_slicer_offset`` (sigma 8 mV or less): 7.53 mV (mean -1.4 mV) (schematic, CI run
+       ``dr18_slicer_offset`` (sigma 8 mV or less): 7.52 mV (mean -1.4 mV) (schematic, CI run
        of 0f185fc).
      - met
    * - DR19
