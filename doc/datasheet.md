@@ -425,7 +425,7 @@ mV. (`signoff/pending`, `dr23_eye_loss`.)
 | slicer | kickback at the summing node, single-ended (mV) | 0.55 | 0.42 | 0.69 | ≤ 10 |
 | slicer | decides ±5 mV and thresholded inputs; with es = 1 on the reversed input | 1; 1 | 1; 1 | 1; 1 | 1; 1 |
 | slicer | input (fF a side at 1 GHz), current (mA a slicer) | 25.7, 0.64 | 26.2, 0.54 | 25.9, 0.77 | |
-| slicer | offset sigma, 20 samples, untrimmed (mV); left between the es tests (mV, sigma) | 7.53 (mean −1.4); 2.22 | | | ≤ 8 (DR18) |
+| slicer | offset sigma, 20 samples, untrimmed (mV); left between the es tests (mV, sigma) | 7.52 (mean −1.4); 2.22 | | | ≤ 8 (DR18) |
 | ladder | range (mV), step (mV), current (mA) | 357, 11.5, 0.20 | 333, 10.7, 0.16 | 380, 12.3, 0.25 | ≥ 300, monotonic |
 | clk_rx | duty error (%), with the pad moved 75 mV (%) | 0.08, 0.08 | 0.01, 0.02 | 0.13, 0.13 | ≤ 3 |
 | clk_rx | current (mA) | 0.48 | 0.35 | 0.63 | |
