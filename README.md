@@ -213,7 +213,11 @@ line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed 
 1,029 s, then the faults' 244 s): the spec 61 of 68 items passed (the seven that failed stand in
 `signoff/pending`: the flow's three rows, `tx_edge`, `cr_tau_lo`, `dr23_tap_reach`,
 `dr23_fext_left`), the faults 3 of 3 caught; tests 273 + 67 + 16 + 3 + 16 + 92 + 5 passed, 0
-failed, no listed miss. The figures above are that run's. With nothing beside the clone signoff
+failed, no listed miss. The figures above are that run's. `.ci/run` once more on a clean clone of
+eec59e7 (0f185fc with the aperture bisection's known-answer check; the later commits change
+documents and the pending list's text only) ended the same way in 21.7 minutes, with every row
+value of the spec equal (lane eye 188.7 / 152.7 / 225.9 mV, margin 91.1 / 74.4 / 106.1 mV; the lane
+bench's CPU 13.2 / 11.8 / 15.1 minutes there). With nothing beside the clone signoff
 compares no lock (`N/A lock`); the run of 08764bd with the lock's copy beside it compared it and
 passed (2 of 2 items).
 
