@@ -203,9 +203,11 @@ The table
        FEXT path as it stood before its gain stage, ``cr_diff``'s in-band R*C fell to 0.11
        of the tree's, ``fext_left_pct`` rose from 44.8 to 95.6% (caught by
        ``dr23_fext_left``), and the model's ``xtalk_eye_pct`` moved from 99.1 to 94.8% (the
-       locked row still met, as DR9 expects); not rerun on the present path (no row of
-       ``signoff/pending`` holds it yet).
-     - met (fault); the CR slip on the present FEXT path not rerun
+       locked row still met, as DR9 expects). On the present path (``PARTS=slip bash
+       benches/sweep.sh`` by hand on the code of eec59e7, tt): ``cr_tau_lo`` 22.27 -> 8.94 ps,
+       ``dr23_tap_reach`` 4.58 -> 0.249 and ``dr23_fext_left`` 61.0 -> 77.7% (all three
+       missed: caught), ``xtalk_eye`` 97.22 -> 99.41% (met, as DR9 expects).
+     - met (fault and CR slip)
    * - DR10 (B)
      - ``rx_term`` at +/-15% and Rout at +/-10% are beyond res_high_po's spread: +17 to +21%
        at ss_hot, -15 to -17% at ff_cold; a 40% FET share gives Rout 66 / 38 ohm.
@@ -348,13 +350,11 @@ The table
        vref lands -9.9 / -19.5 / -11.3 mV from the mid-level (DR2). A ``logic`` case with a
        70 mV offset: not among the cases (the DR20 cases add +/-8 mV at the error slicer).
        The mixed-lot transistor lane (TX driver and RX termination at opposite resistor
-       limits; ``make mixed_lots``, run by hand outside CI, ``doc/mixed_lots.md``, on the
-       cells of 84a1382, before the FEXT trim, the rx_in MIM change, the demux's buf_8
-       outputs and the clk_buf changes; schematic, 128 bits each): TX high / RX low error-free,
-       vref offset -17.2 mV (trained vr 11); TX low / RX high error-free, -3.4 mV (vr 3). Not
-       rerun on the present cells.
-     - partly met; the 70 mV logic case not built, the mixed lots not rerun on the present
-       cells
+       limits; ``make mixed_lots``, run by hand outside CI on the code of eec59e7,
+       ``doc/mixed_lots.md``; schematic, 128 bits each): TX high / RX low error-free, vref
+       offset -5.7 mV (trained vr 12); TX low / RX high error-free, -3.2 mV (vr 3); a fixed vr =
+       8 would leave -53.7 / +48.2 mV.
+     - partly met; the 70 mV logic case not built
    * - DR16
      - The specification asks for ``doc/design_review.rst`` as one short table (failing case,
        severity, fix, covering run); the project held DR1-DR11 in ``docs/review.md`` without

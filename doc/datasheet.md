@@ -498,15 +498,23 @@ pJ/bit for the two paths).
 ## Beyond the three corners (other runs, not the CI run of 0f185fc)
 
 These figures come from runs outside the CI run, each recorded in its own document with the
-tree it was made on; none was rerun on 0f185fc or on e92c844. Schematic throughout, one sample, no mismatch.
+tree it was made on; the mixed lots and the CR slip were rerun on the code of eec59e7, the others
+not. Schematic throughout, one sample, no mismatch.
 
-- **Mixed lots** (DR15, DR20; [mixed_lots.md](mixed_lots.md), `make mixed_lots`): TX and RX dies at
-  opposite resistor limits, the transistor lane on codes the model trained for the same lot, both
-  neighbours switching at 0.6875 UI, 128 bits compared each. On the cells of 84a1382 (before the
-  FEXT trim, the rx_in MIM change, the demux's buf_8 outputs and the clk_buf changes): TX high / RX
-  low 0 errors, eye 169.8 mV, 0.968 UI, margin 82.3 mV, vref offset −17.2 mV, 47.3 pJ/bit (trained
-  vr 11); TX low / RX high 0 errors, eye 226.5 mV, 0.988 UI, margin 102.4 mV, vref offset −3.4 mV,
-  47.0 pJ/bit (vr 3).
+- **Mixed lots** (DR15, DR20; [mixed_lots.md](mixed_lots.md), `make mixed_lots`, run by hand on the
+  code of eec59e7, the cells of 0f185fc): TX and RX dies at opposite resistor limits, the
+  transistor lane on codes the model trained for the same lot, both neighbours switching at 0.6875
+  UI, 128 bits compared each. TX high / RX low 0 errors, eye 174.4 mV, 0.992 UI, margin 83.7 mV,
+  vref offset −5.7 mV, 51.2 pJ/bit (trained vr 12); TX low / RX high 0 errors, eye 226.0 mV, 0.948
+  UI, margin 101.0 mV, vref offset −3.2 mV, 47.8 pJ/bit (vr 3). A fixed vr = 8 would leave −53.7 /
+  +48.2 mV (model characterisation of the same lots). On the cells of 84a1382 the same cases gave
+  −17.2 / −3.4 mV.
+- **The CR slip** (DR9; `PARTS=slip bash benches/sweep.sh` by hand on the code of eec59e7, tt; its
+  record stays in the run's scratch copy, and [sweep.md](sweep.md) keeps the slip of the older FEXT
+  path): cr_diff's series capacitors ten times too small move cr_tau_lo from 22.27 to 8.94 ps
+  (missed), the model's `dr23_tap_reach` from 4.58 to 0.249 and `dr23_fext_left` from 61.0 to
+  77.7% (both missed: caught), while `xtalk_eye` reads 99.41% (97.22% unslipped; the locked row
+  met, as DR9 expects). Schematic (cr_diff, fext) and model.
 - **The sweep** (DR19; [sweep.md](sweep.md), `make sweep`): the lane on the cells of 84a1382 (as
   above) at s_sf_hot, s_sf_cold, s_fs_cold, s_ss_cold and s_ff_hot was error-free in 128 bits with
   every lane row met, smallest eye 156.8 mV and margin 76.3 mV at s_ff_hot. **At s_fs_hot the

@@ -3,7 +3,7 @@
 Written by `benches/mixed_lots.sh` (`make mixed_lots`) from the runs it made; regenerate it, do not
 edit it. Transistor lane on the schematics (ngspice, the kit's models), one sample, no mismatch;
 the runs are kept in `build/mixed_lots/`; the table of each case names the tree it was made on.
-The driver's output resistance below is from the last tx_rout runs, on 0b11b56.
+The driver's output resistance below is from the last tx_rout runs, on eec59e7.
 
 ## How the mixed lot is made
 
@@ -39,34 +39,34 @@ demux outputs; the eye over one whole PRBS7 period at the summing node).
 |---|---|---|
 | corner | lot_rx_low | lot_rx_high |
 | TX die | tx_high.spice | tx_low.spice |
-| tree (commit; +changes: cells/ or benches/ differed) | 84a1382+changes | 0b11b56 |
-| run (exit of signoff sim, wall s) | exit 0, 1684 s | exit 0, 2049 s |
+| tree (commit; +changes: cells/ or benches/ differed) | eec59e7 | eec59e7 |
+| run (exit of signoff sim, wall s) | exit 0, 598 s | exit 0, 644 s |
 | bits_compared | 128 | 128 |
 | bit_errors | 0 | 0 |
-| eye_height_mv | 169.787 | 226.540 |
-| eye_width_ui | 0.9680 | 0.9880 |
-| eye_margin_mv | 82.269 | 102.351 |
-| margin_one_mv | 87.119 | 102.351 |
-| margin_zero_mv | 82.269 | 110.396 |
-| pad_lo_v | 1.04030 | 0.80107 |
-| pad_hi_v | 1.92719 | 1.96916 |
-| pad_mid_v | 1.47997 | 1.37629 |
-| vref_v | 1.46279 | 1.37286 |
-| vref_offset_mv | -17.18 | -3.43 |
-| sum_cm_v | 1.34386 | 1.34900 |
-| model_eye_mv | 171.48 | 217.31 |
-| model_eye_error_pct | 1.00 | 4.07 |
-| energy_pj_per_bit | 47.2957 | 46.9892 |
+| eye_height_mv | 174.370 | 226.035 |
+| eye_width_ui | 0.9920 | 0.9480 |
+| eye_margin_mv | 83.726 | 101.005 |
+| margin_one_mv | 86.526 | 101.005 |
+| margin_zero_mv | 83.726 | 110.122 |
+| pad_lo_v | 1.04107 | 0.79794 |
+| pad_hi_v | 1.92447 | 1.97011 |
+| pad_mid_v | 1.48005 | 1.37636 |
+| vref_v | 1.47432 | 1.37320 |
+| vref_offset_mv | -5.73 | -3.16 |
+| sum_cm_v | 1.34372 | 1.34793 |
+| model_eye_mv | 180.45 | 216.88 |
+| model_eye_error_pct | 3.49 | 4.05 |
+| energy_pj_per_bit | 51.1951 | 47.8085 |
 | skew_l_ui | 0.6875 | 0.6875 |
 | skew_r_ui | 0.6875 | 0.6875 |
-| trained vr | 11 | 3 |
+| trained vr | 12 | 3 |
 | trained es | 0 | 0 |
-| trained c | 14 | 13 |
-| trained p | -2 | -1 |
-| trained fl | 14 | 2 |
-| trained fr | 15 | 2 |
-| trained ld | 15 | 1 |
-| trained cd | 10 | 18 |
+| trained c | 14 | 14 |
+| trained p | -1 | -2 |
+| trained fl | 15 | 4 |
+| trained fr | 15 | 4 |
+| trained ld | 7 | 13 |
+| trained cd | 10 | 17 |
 | trained t | 7 | 10 |
 
 What a fixed vr = 8 would leave, and what the trained vr leaves, from the model's characterisation
@@ -77,7 +77,7 @@ pad's extremes over 127 UI, pad_mid_v its mean less (max - min)/254, the loaded 
 
 | case | pad_lo_mv | pad_hi_mv | mid-level | vref at vr = 8 | offset at vr = 8 | trained vr | vref at it | offset at it |
 |---|---|---|---|---|---|---|---|---|
-| txhi_rxlo | 1164.9 | 1800.0 | 1482.4 | 1428.8 | -53.7 | 11 | 1462.5 | -19.9 |
+| txhi_rxlo | 1164.9 | 1800.0 | 1482.4 | 1428.8 | -53.7 | 12 | 1473.8 | -8.7 |
 | txlo_rxhi | 961.0 | 1800.0 | 1380.5 | 1428.8 | +48.2 | 3 | 1372.5 | -8.0 |
 
 Row lines that `signoff sim` printed for each run (the lane's rows, judged at these corners
@@ -86,35 +86,35 @@ although the specification binds them at its own corners):
 `txhi_rxlo`:
 
 ```
-lane lot_rx_low: bits_compared=128, bit_errors=0, prbs_lag=10, eye_height_mv=169.79, eye_width_ui=0.968, eye_phase_ps=234, eye_lag_bits=19, eye_margin_mv=82.269
+lane lot_rx_low: bits_compared=128, bit_errors=0, prbs_lag=10, eye_height_mv=174.37, eye_width_ui=0.992, eye_phase_ps=264, eye_lag_bits=19, eye_margin_mv=83.726
 row prbs_tt, met on the schematic: 0 bits (at most 0) at lot_rx_low
 row prbs_tt_bits, met on the schematic: 128 bits (at least 127) at lot_rx_low
 row prbs, met on the schematic: 0 bits (at most 0) at lot_rx_low
 row prbs_bits, met on the schematic: 128 bits (at least 127) at lot_rx_low
-row eye_height, met on the schematic: 169.787 mV (at least 120) at lot_rx_low
-row eye_width, met on the schematic: 0.968 UI (at least 0.55) at lot_rx_low
-row energy, met on the schematic: 47.2957 pJ/bit (at most 55) at lot_rx_low
-row model_agreement, met on the schematic: 1 % (at most 20) at lot_rx_low
-row dr2_vref_offset_lo, met on the schematic: -17.18 mV (at least -25) at lot_rx_low
-row dr2_vref_offset_hi, met on the schematic: -17.18 mV (at most 25) at lot_rx_low
-row dr14_eye_margin, met on the schematic: 82.269 mV (at least 60) at lot_rx_low
+row eye_height, met on the schematic: 174.37 mV (at least 120) at lot_rx_low
+row eye_width, met on the schematic: 0.992 UI (at least 0.55) at lot_rx_low
+row energy, met on the schematic: 51.1951 pJ/bit (at most 55) at lot_rx_low
+row model_agreement, met on the schematic: 3.49 % (at most 20) at lot_rx_low
+row dr2_vref_offset_lo, met on the schematic: -5.73 mV (at least -25) at lot_rx_low
+row dr2_vref_offset_hi, met on the schematic: -5.73 mV (at most 25) at lot_rx_low
+row dr14_eye_margin, met on the schematic: 83.726 mV (at least 60) at lot_rx_low
 ```
 
 `txlo_rxhi`:
 
 ```
-lane lot_rx_high: bits_compared=128, bit_errors=0, prbs_lag=9, eye_height_mv=226.54, eye_width_ui=0.988, eye_phase_ps=332, eye_lag_bits=19, eye_margin_mv=102.35
+lane lot_rx_high: bits_compared=128, bit_errors=0, prbs_lag=9, eye_height_mv=226.03, eye_width_ui=0.948, eye_phase_ps=286, eye_lag_bits=19, eye_margin_mv=101, m
 row prbs_tt, met on the schematic: 0 bits (at most 0) at lot_rx_high
 row prbs_tt_bits, met on the schematic: 128 bits (at least 127) at lot_rx_high
 row prbs, met on the schematic: 0 bits (at most 0) at lot_rx_high
 row prbs_bits, met on the schematic: 128 bits (at least 127) at lot_rx_high
-row eye_height, met on the schematic: 226.54 mV (at least 120) at lot_rx_high
-row eye_width, met on the schematic: 0.988 UI (at least 0.55) at lot_rx_high
-row energy, met on the schematic: 46.9892 pJ/bit (at most 55) at lot_rx_high
-row model_agreement, met on the schematic: 4.07 % (at most 20) at lot_rx_high
-row dr2_vref_offset_lo, met on the schematic: -3.43 mV (at least -25) at lot_rx_high
-row dr2_vref_offset_hi, met on the schematic: -3.43 mV (at most 25) at lot_rx_high
-row dr14_eye_margin, met on the schematic: 102.351 mV (at least 60) at lot_rx_high
+row eye_height, met on the schematic: 226.035 mV (at least 120) at lot_rx_high
+row eye_width, met on the schematic: 0.948 UI (at least 0.55) at lot_rx_high
+row energy, met on the schematic: 47.8085 pJ/bit (at most 55) at lot_rx_high
+row model_agreement, met on the schematic: 4.05 % (at most 20) at lot_rx_high
+row dr2_vref_offset_lo, met on the schematic: -3.16 mV (at least -25) at lot_rx_high
+row dr2_vref_offset_hi, met on the schematic: -3.16 mV (at most 25) at lot_rx_high
+row dr14_eye_margin, met on the schematic: 101.005 mV (at least 60) at lot_rx_high
 ```
 
 ## Findings
