@@ -7,28 +7,15 @@
 # or garbled option or file fails. The input is the committed tt case tests/cases/logic/base_tt.txt.
 # Prints one ok/FAIL line a case and "N passed, M failed"; exit non-zero if any failed.
 # MODEL=path overrides build/model/gwafir_model.
-set -u
-HERE=$(cd "$(dirname "$0")" && pwd)
-ROOT=$(cd "$HERE/../.." && pwd)
+# The case helpers (ok, fail, run, refused) and ROOT and TMP come from tests/tools/lib.sh.
+. "$(dirname "$0")/../tools/lib.sh"
 M=${MODEL:-$ROOT/build/model/gwafir_model}
 P=$ROOT/tests/cases/logic/base_tt.txt
-TMP=$(mktemp -d)
-trap 'rm -rf "$TMP"' EXIT
-pass=0
-failed=0
-ok()   { echo "ok $1"; pass=$((pass + 1)); }
-fail() { echo "FAIL $1: $2"; failed=$((failed + 1)); }
 if [ ! -x "$M" ] || [ ! -s "$P" ]; then
     echo "FAIL setup: $M is not built (make model) or $P is missing"
     echo "0 passed, 1 failed"
     exit 1
 fi
-run() { OUT=$("$@" 2>"$TMP/stderr"); RC=$?; ERR=$(cat "$TMP/stderr"); }
-# refused CASE: exit 1, a message on stderr, no figure on stdout
-refused() {
-    if [ "$RC" -eq 1 ] && [ -n "$ERR" ] && ! printf '%s\n' "$OUT" | grep -q ' = '; then ok "$1"
-    else fail "$1" "want exit 1, a message and no figure; got exit $RC, stdout '$OUT'"; fi
-}
 # diffs A B: one line a key, "key n rms mean min max" of (B - A) in uV over the key's values
 diffs() {
     awk 'FNR == 1 { f++ } /^#/ { next }

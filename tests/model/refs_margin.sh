@@ -7,17 +7,10 @@
 # Input: the committed tt case tests/cases/logic/base_tt.txt and codes written here.
 # Prints one ok/FAIL line a case and "N passed, M failed"; exit non-zero if any failed.
 # MODEL=path overrides build/model/gwafir_model.
-set -u
-HERE=$(cd "$(dirname "$0")" && pwd)
-ROOT=$(cd "$HERE/../.." && pwd)
+# The case helpers (ok, fail, run, refused) and ROOT and TMP come from tests/tools/lib.sh.
+. "$(dirname "$0")/../tools/lib.sh"
 M=${MODEL:-$ROOT/build/model/gwafir_model}
 P=$ROOT/tests/cases/logic/base_tt.txt
-TMP=$(mktemp -d)
-trap 'rm -rf "$TMP"' EXIT
-pass=0
-failed=0
-ok()   { echo "ok $1"; pass=$((pass + 1)); }
-fail() { echo "FAIL $1: $2"; failed=$((failed + 1)); }
 if [ ! -x "$M" ] || [ ! -s "$P" ]; then
     echo "FAIL setup: $M is not built (make model) or $P is missing"
     echo "0 passed, 1 failed"

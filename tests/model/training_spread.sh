@@ -8,16 +8,9 @@
 # from the trace, a training that crashed (listed, exit 1) and one that did not train (its
 # figures not printed: unmet, never a pass). Bad arguments and files fail with exit 2.
 # Prints one ok/FAIL line a case and "N passed, M failed"; exit non-zero if any failed.
-set -u
-HERE=$(cd "$(dirname "$0")" && pwd)
-ROOT=$(cd "$HERE/../.." && pwd)
+# The case helpers (ok, fail, run, refused) and ROOT and TMP come from tests/tools/lib.sh.
+. "$(dirname "$0")/../tools/lib.sh"
 S=${SPREAD:-$ROOT/benches/training_spread.sh}
-TMP=$(mktemp -d)
-trap 'rm -rf "$TMP"' EXIT
-pass=0
-failed=0
-ok()   { echo "ok $1"; pass=$((pass + 1)); }
-fail() { echo "FAIL $1: $2"; failed=$((failed + 1)); }
 
 # the stand-in model: train prints figures by set (from its options) and seed; refs prints a mask
 # with codes 7..17 and 20..30 open
