@@ -16,7 +16,7 @@ sign-magnitude word, with a swap switch for the sign. A controller in SystemVeri
 **Status.** The lane trains itself and runs on its trained codes. At each corner the `model` bench
 characterises the block schematics in ngspice, and the Verilated `gwafir_ctrl` trains a 16-lane
 bit-by-bit model built from them: DONE at tt, ss_hot and ff_cold in 226,567–226,581 words of the
-262,144 allowed (the FEXT trim's search takes ~42,000 of them). The `lane` bench then carries PRBS7
+262,144 allowed (the FEXT trim's search takes 32,864 of them, by its word counts). The `lane` bench then carries PRBS7
 through the driver, the coupled 25 mm channel and the pads into the whole receive lane as
 transistors (schematics), on the victim's trained codes at the model's worst neighbour skew. It is
 error-free at all three corners (128 bits compared at each; a short run proves no low error rate).
