@@ -9,13 +9,15 @@
 * stages; degenerated "LNA" unit with cascode (sect. III, Fig. 4, eq. 1); stages built from
 * identical units, scaled by count (sect. III, last paragraph).
 * Changes for this lane: the input is DC-coupled (no 10 pF coupling capacitor, sect. IV), and
-* each unit carries a PMOS bleed at its cascode source that supplies 3/4 of the input device's
+* each unit carries a PMOS bleed at its cascode source that supplies ~3/4 of the input device's
 * current, mirrored from an in-cell replica unit biased at the input CM. Without it four taps at
 * code 15 would sink ~3.7 mA per side into the summing node, which a load held at
 * vcms = 0.75 VDD (0.45 V below VDD) can only supply through a PMOS of >100 um (its drain
-* would load the node by ~100 fF). With the bleed a unit puts ~1/6 of its current (~11 uA at tt,
-* ~8 uA at ss_hot: the replica's larger Vds raises the mirrored share above 3/4) into the summing
-* node while its full gm stays in the signal path (the bleed's rout is >200 kohm).
+* would load the node by ~100 fF). With the bleed a unit puts ~1/4 of its current (its standing
+* current) into the summing node while its full gm stays in the signal path. The standing current
+* must stay above the unit's signal current on the negative peaks, or the stage's cascode cuts off
+* (the fs hot compression, DR28): the summing node's DC budget, with the figures a unit, is in
+* summer.spice.
 * Unit: input nfet_01v8 W=0.75 L=0.15 at ~62 uA (tt, CM 1.42 V), Rdeg res_high_po w=0.5 l=6
 * (~4.7 kohm with heads) -> Vs ~0.29 V, gm ~0.28 mS, gm*Rdeg ~1.3, Gm_eff = gm/(1+gm*Rdeg)
 * ~0.12 mS per side (eq. 1 of the reference); the gain tracks RL/Rdeg across corners since
@@ -56,13 +58,18 @@
 * bg: the stage's bleed gate (vbp on, vdd off)
 .subckt mult_unit g x bg vdd vss
 * input device: nfet_01v8 W=0.75 L=0.15, ~62 uA at tt: short for a small gate on gp/gn (see above);
-* W for the cursor gain (0.55 at code 15, tt) inside 2 mA a multiplier
+* W for the cursor gain (0.55 at code 15, tt) inside 2 mA a multiplier. Its Vt mismatch is most of
+* what is left of the summing node's DC offset (DR30): see summer.spice
 XM x g r vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 * Rdeg: res_high_po w=0.5 l=6, ~4.7 kohm with heads: gm*Rdeg ~1.3 (eq. 1 of the reference)
 XR r vss vss sky130_fd_pr__res_high_po w=0.5 l=6
-* bleed: pfet_01v8_lvt 3 fingers of W=1 L=0.35, ~3/4 of the unit's current from the replica's
-* 4-finger diode (see mult); its rout >200 kohm keeps the unit's gm in the signal path
-XB x bg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bleed: pfet_01v8_lvt 3 fingers of W=1.5 L=0.5 on a ~2 kohm source resistor (res_high_po w=0.5
+* l=2, ~0.1 V), mirrored 3:4 from the replica's diode (see mult): ~3/4 of the unit's current at every
+* corner. L=0.5 and the source resistor cut the channel-length modulation that raised the old
+* L=0.35 bleed's share to 0.93 at fs hot (its Vsd 0.92 V against the diode's 0.54 V). Its rout keeps
+* the unit's gm in the signal path.
+XB x bg sb vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.5 nf=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRs vdd sb vss sky130_fd_pr__res_high_po w=0.5 l=2
 .ends mult_unit
 
 * --- bit: one magnitude bit's code inverter and its stage's gate switches (all static)
@@ -97,14 +104,21 @@ XSx2 gn sb inp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.
 * (differential signal cancels at gcm; 1.3 uA diff at 100 mV, negligible load on the driver)
 XRcp inp gcm vss sky130_fd_pr__res_high_po w=0.35 l=40
 XRcn inn gcm vss sky130_fd_pr__res_high_po w=0.35 l=40
-* replica: the same unit input device and Rdeg; its current flows through a 4-finger
-* pfet_01v8_lvt diode (W=1 L=0.35 a finger, Vsg ~0.7 V at ~15 uA a finger); each unit side
-* mirrors 3 fingers (bleed ~3/4 of the unit current; more at ss_hot, where the replica's larger
-* Vds raises its current). LVT pfet: the regular pfet needs Vsg ~1.2 V and would push the
-* replica's input device out of saturation.
-XMr xr gcm sr vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* replica: the same unit input device and Rdeg, under a replica cascode (nfet_01v8_lvt W=1, gate vcas,
+* the stage cascodes' density) so that its drain sits at the units' x (~0.72-0.90 V over the corners)
+* and not at vbp (0.88-1.07 V): the L=0.15 device's drain-induced current made the replica, and so the
+* bleeds, carry more than the units where vbp sits high (fs hot). Its current flows through a
+* 4-finger pfet_01v8_lvt diode (W=1.5 L=0.5 a finger) on a source resistor 4/3 as wide as a unit
+* bleed's (3/4 of its resistance); each unit side mirrors 3 fingers. LVT pfet: the regular pfet
+* needs Vsg ~1.2 V and would leave vbp below the units' x.
+* Bleed share (unit bleed / unit input current, all codes +15, summer op at DC, schematic):
+* 0.731 tt, 0.725 ss_hot, 0.727 ff_cold, 0.772 fs hot (s_fs_hot); with the old undegenerated L=0.35
+* bleed and no replica cascode 0.824 / 0.837 / 0.821 / 0.927.
+XMr xrr gcm sr vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XRr sr vss vss sky130_fd_pr__res_high_po w=0.5 l=6
-XMrd xr xr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+XMrc xr vcas xrr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrd xr xr srd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=4 ad=0.87 as=1.31 pd=7.16 ps=10.74
+XRsr vdd srd vss sky130_fd_pr__res_high_po w=0.667 l=2
 * vbp (= xr) decoupled to vdd (MIM 10x10 um, ~200 fF): keeps node-X coupling off the bleed gates
 XCbp vdd xr sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * --- magnitude bits: code inverter and gate switches of stage k (bit m(k))
@@ -160,18 +174,20 @@ Xb13 gn xb3 bg3 vdd vss mult_unit
 Xb14 gn xb3 bg3 vdd vss mult_unit
 Xb15 gn xb3 bg3 vdd vss mult_unit
 * wire loads (estimates, removed once drawn). The row, from the trunk end: cascodes, stage 0, 1,
-* 2, 3 (a units above b, ~3.5 um a unit column), then bits, replica, swap switches and MIM.
-* gp/gn: ~60 um of met1 along the 15 unit columns. x<side><k>: met2 (w=0.3, ~0.08 fF/um with
+* 2, 3 (a units above b), then bits, replica, swap switches and MIM. A unit column is ~4.5 um wide
+* with its bleed's 1.5 um fingers and its 2 kohm source resistor (w=0.5, ~3 um with heads) beside
+* it (~3.5 um with the first cut's 1 um bleed fingers).
+* gp/gn: ~77 um of met1 along the 15 unit columns. x<side><k>: met2 (w=0.3, ~0.08 fF/um with
 * its fringe, 0.1 fF/um with the crossings) from the cascodes to the stage's far unit: stage 0
-* ~5 um, stage 1 ~12 um, stage 2 ~25 um, stage 3 ~52 um.
-Cw_gp gp vss 8f
-Cw_gn gn vss 8f
-Cw_xa0 xa0 vss 0.5f
-Cw_xa1 xa1 vss 1.2f
-Cw_xa2 xa2 vss 2.5f
-Cw_xa3 xa3 vss 5.2f
-Cw_xb0 xb0 vss 0.5f
-Cw_xb1 xb1 vss 1.2f
-Cw_xb2 xb2 vss 2.5f
-Cw_xb3 xb3 vss 5.2f
+* ~6 um, stage 1 ~15 um, stage 2 ~32 um, stage 3 ~67 um.
+Cw_gp gp vss 10f
+Cw_gn gn vss 10f
+Cw_xa0 xa0 vss 0.6f
+Cw_xa1 xa1 vss 1.5f
+Cw_xa2 xa2 vss 3.2f
+Cw_xa3 xa3 vss 6.7f
+Cw_xb0 xb0 vss 0.6f
+Cw_xb1 xb1 vss 1.5f
+Cw_xb2 xb2 vss 3.2f
+Cw_xb3 xb3 vss 6.7f
 .ends mult
