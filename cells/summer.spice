@@ -5,36 +5,80 @@
 * Budget (architecture sect. 3, 7; DR1, DR13, DR22): sum CM at vcms (0.75 VDD) within +/-50 mV
 * for every code set; BW >= 1.4 GHz at ss_hot after extraction, so >= 1.71 GHz on the schematic
 * with the floorplan's wire loads below (goal 2 GHz), all codes +15, with slicer loads;
-* <= 0.6 V pp diff; cursor gain ~0.8-1 at code 15 (not met: ~0.55 at tt, see RL).
+* <= 0.6 V pp diff; cursor gain ~0.8-1 at code 15 (not met: 0.60 at tt, 0.55 at ss_hot, see RL).
 * Summing-node capacitance a side at ss_hot (summer bench deck, AC admittance, first cut with
 * 30 fF of wire): slicers 62 fF, 60 cascode drains 47 fF, wire 30 fF, RL/sinks/sense 10 fF:
 * ~150 fF. The multipliers now put 4 shared cascodes a side on the node (see mult) and the wire
 * comes from the floorplan below.
 * Common-mode scheme: RL from VDD to each side, held at vcms by a CMFB that steers an NMOS sink
 * on each side. RL drops VDD - vcms = 0.25 VDD whatever the codes, so it carries a fixed
-* (VDD - vcms)/RL ~1.05 mA a side; the multipliers add N_on x ~11 uA a side (their units' bleeds
-* supply the rest, see mult), and the sink takes the difference: ~1.05 mA at all codes 0, ~0.4 mA
-* at all +15. One actuator that always conducts, on a node whose CM impedance is RL/2, so the
-* loop has one slow pole and the summing node's pole (GHz) far above it; no PMOS at the
-* summing node (0.45 V of headroom would need a >100 um PMOS, ~100 fF of drain).
+* (VDD - vcms)/RL ~1.03 mA a side at tt; the multipliers add N_on x Is a side (Is, a unit's standing
+* current: its input device less its bleed, see mult), and the sink takes the difference. One
+* actuator that always conducts, on a node whose CM impedance is RL/2, so the loop has one slow pole
+* and the summing node's pole (GHz) far above it; no PMOS at the summing node (0.45 V of headroom
+* would need a >100 um PMOS, ~100 fF of drain).
+*
+* Summing node at DC (DR28, DR30; architecture sect. 7). Operating points of the summer bench's
+* circuit (summer, bias_gen, three slicers, inputs at 1.42 V through 250 ohm), schematic, one
+* sample; the peak is a cursor unit's current swing with its input at the negative peak of
+* 0.6 V pp diff (-0.15 V a side; in brackets 0.46 V pp, rx_in's least swing, scaled); 3 sigma is
+* the stage-0 cascode's current over 20 fixed-seed mismatch samples of the same circuit at all
+* codes +15 (signoff sim --samples 20; it holds the unit's input device, bleed and Rdeg, and the
+* replica's share, which moves all 30 bleeds of a multiplier together):
+*   corner            RL all 0   RL all +15   sink at all +15   Is     peak          3 sigma (stage 0)
+*   tt                1.03 mA    1.08 mA       88 uA            16.6   14.5 (11.1)   10.4 uA
+*   ss_hot            0.81       0.86          37               13.7   11.4 (8.7)     7.8
+*   ff_cold           1.31       1.38         102               21.2   17.9 (13.7)   12.6
+*   fs hot (s_fs_hot) 0.91       0.97         266               11.8   12.2 (9.3)     8.9
+*   (all codes 0: no unit conducts, the sink takes all of RL's current: 0.81-1.31 mA, inside its
+*   range; the sink's floor, where the CMFB still holds the CM within 16 mV, is ~40 uA at ss_hot.)
+* The rule, standing current at least twice the peak at -3 sigma, is not met at any corner:
+* tt stage 0 has 16.6 - 10.4 = 6.2 uA against 2 x 14.5 = 29 uA. It cannot be met at all codes +15
+* in this scheme: there 60 units a side share RL's room, so Is <= ((VDD - vcms) - I_floor*RL)/(60*RL)
+* while the peak is Gm*Vpk = G15*Vpk/(15*RL) (G15 the cursor gain at +15, Vpk the input's peak a
+* side), so Is/peak <= ((VDD - vcms) - I_floor*RL)/(4*G15*Vpk): 0.45 V/(4 x 0.60 x 0.15 V) = 1.25
+* at tt with no floor, whatever RL. Twice the peak at 0.6 V pp needs VDD - vcms >= 0.72 V
+* (vcms <= 1.08 V at 1.8 V), below the cascodes' x (0.71-0.90 V) plus their Vds and the node's own
+* 0.15 V swing. Counting the FEXT inputs at their real peak (~67 mV diff, fext_amp) does not help
+* while every unit takes one share. What would: standing current set per code count (a CMFB that
+* lowers the bleeds' share as N_on falls: Is = room/N_on, ~29 uA a unit at tt's trained codes,
+* N_on = 36, about twice the 0.6 V pp peak before mismatch), which needs a bleed-gate port on mult (the benches that
+* load a stage with a bare mult instance carry its port list); and a lower vcms, traced through the
+* slicers, ladder and bias_gen. What is done here: the bleed share is held at ~0.73-0.77 at every
+* corner (mult), which fills the room at all +15 (the sink is at its floor at ss_hot) and lifts the
+* fs hot standing current from 3.8 to 11.8 uA: the cursor's full-swing DC gain (+-0.3 V diff,
+* cursor +15 alone) at fs hot went 0.325 -> 0.507 against 0.437 -> 0.537 small-signal (tt: 0.506
+* -> 0.589 and 0.558 -> 0.602), a cursor stage-0 cascode at the negative peak keeps 0.7 uA at fs
+* hot, 2.7 uA at tt (0 before: cut off).
+* Offset (DR30), the summer's own circuit at one CM with no differential input, 20 fixed-seed
+* samples at tt (sigma at LEVEL's codes c +13 / at tt's trained codes c +13, p -1, fl +8, fr +14):
+* first cut 12.6 / 14.5 mV; the largest share was RL's heads (6.3%/sqrt(w) of ~190 ohm at w=2, times
+* RL's fixed 0.45 V): with the bleeds as ideal-matched resistors the sigma was still 12.7 / 11.5,
+* and RL and the sinks' resistors of large area then gave 5.8 / 7.7. This build (RL w=8 l=9.2,
+* sink resistors w=8 l=4, degenerated L=0.5 bleeds): 6.9 / 10.4 mV, 3 sigma 31 mV at the trained
+* codes against the 7.5 mV share of vref. What is left is the units' input devices (W=0.75 L=0.15):
+* with them 16 times larger in area (a diagnostic copy) 3.1 / 3.8 mV; their gate load on gp/gn
+* sets the multipliers' input pole, so they stay. Bleeds of twice the area (W=9 L=1) and wide source
+* and degeneration resistors moved nothing beyond the samples' spread; twice the sink resistance
+* took the CMFB out of range at ss_hot (CM 49 mV off at all 0).
 .subckt summer cp cn pp pn flp fln frp frn sump sumn c4 c3 c2 c1 c0 p4 p3 p2 p1 p0
 + fl4 fl3 fl2 fl1 fl0 fr4 fr3 fr2 fr1 fr0 vcas vcms vdd vss
 Xc  cp  cn  sump sumn c4  c3  c2  c1  c0  vcas vdd vss mult
 Xp  pp  pn  sump sumn p4  p3  p2  p1  p0  vcas vdd vss mult
 Xfl flp fln sump sumn fl4 fl3 fl2 fl1 fl0 vcas vdd vss mult
 Xfr frp frn sump sumn fr4 fr3 fr2 fr1 fr0 vcas vdd vss mult
-* RL: res_high_po w=2 l=1.35: body ~270 + head ~160 = ~430 ohm (tt). Set by the bandwidth and
-* the cursor gain: 505 ohm gave 1.33 GHz at ss_hot on the first cut's node (below 1.4), 430 ohm
-* 1.45 GHz. The node is now ~130 fF a side at ss_hot (AC admittance, summer bench deck: slicers
-* 62 fF, the four multipliers' 16 cascodes 37 fF, wire 16 + 2 x 2 fF, RL/sinks/sense 10 fF), its
-* pole ~2.6 GHz with ~470 ohm; the multipliers' input pole (250 ohm driver, swap switch, unit
-* gates) ~4.8 GHz: 1.95 GHz at ss_hot, cursor gain 0.49 at code 15 (0.55 at tt; summer bench,
-* schematic). (VDD - vcms)/RL = ~1.05 mA a side at tt, ~1.4 mA at ff_cold.
+* RL: res_high_po w=8 l=9.2, ~420 ohm (tt), the first cut's value in a larger area: its mismatch
+* (body 2.06%/sqrt(w*l), heads 6.3%/sqrt(w)) times its fixed 0.45 V drop was the largest part of
+* the node's offset (w=2 l=1.35: sigma ~2.1%, ~9 mV a side; now ~0.33%). Its value is set by the
+* bandwidth and the cursor gain: 505 ohm gave 1.33 GHz at ss_hot on the first cut's node (below 1.4),
+* 430 ohm 1.45 GHz. Summer bench, schematic: 1.78 GHz at ss_hot (1.93 with the w=2 body; the larger
+* body's own capacitance and the multipliers' longer rows took the rest), cursor gain 0.60 / 0.55 /
+* 0.61 at code 15 (tt / ss_hot / ff_cold). (VDD - vcms)/RL = ~1.03 mA a side at tt, ~1.31 mA at ff_cold.
 XRLp vdd sump vss sky130_fd_pr__res_high_po w=8 l=9.2
 XRLn vdd sumn vss sky130_fd_pr__res_high_po w=8 l=9.2
-* sinks: nfet_01v8 W=16 L=0.5 (4 fingers), degenerated by ~210 ohm (res_high_po w=4 l=1.3) so
-* that 0.2-1.2 mA maps to a ~0.75-1.3 V gate, inside the CMFB amplifier's output range; the
-* range covers (VDD-vcms)/RL at ff_cold (~1.4 mA, all codes 0); rout >> RL
+* sinks: nfet_01v8 W=16 L=0.5 (4 fingers), degenerated by ~210 ohm (res_high_po w=8 l=4: a large
+* area for the node's offset, as RL) so that 0.04-1.3 mA maps to a ~0.7-1.45 V gate, inside the
+* CMFB amplifier's output range; the range covers (VDD-vcms)/RL at ff_cold (~1.31 mA, all codes 0); rout >> RL
 XKp sump vsk kp vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=10.3 ps=15.5
 XKn sumn vsk kn vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=10.3 ps=15.5
 XRKp kp vss vss sky130_fd_pr__res_high_po w=8 l=4
@@ -69,8 +113,10 @@ XCc vsk vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 *     sump-sumn: 74/(4 + 0.4) = 16.8 aF/um x 120 um = 2.0 fF (Cw_sumpn), which a differential
 *     signal sees twice: 4 fF a side (a met2 pair at minimum space over 250 um, DR22, is ~42 fF)
 *   Margin for what the drawing adds: with these loads doubled (32 fF a side, 4 fF between) the
-*   summer bench deck gives 1.78 GHz at ss_hot (schematic, a copy of the deck with the loads as
-*   parameters); with 1.95 GHz here, the 1.4 GHz limit leaves a 28% bandwidth loss to extraction.
+*   summer bench deck gave 1.78 GHz at ss_hot on the first cut (1.95 GHz with them as drawn here;
+*   schematic, a copy of the deck with the loads as parameters; not rerun on this build). This
+*   build gives 1.78 GHz at ss_hot with the loads as here: the 1.4 GHz limit leaves a 21% bandwidth
+*   loss to extraction.
 *   The last 40 um (to the slicers) lies outside the drawn block: once the summer is extracted the
 *   lane keeps ~3.5 fF a side to ground and ~0.7 fF between the two as its own wire load.
 Cw_sump sump vss 16f
