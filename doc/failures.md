@@ -102,3 +102,9 @@ schematic (ngspice on the kit's models) unless a note says otherwise. An open it
 | 2026-12-21 | logic (rtl/sslms.sv) | At tt slicer seed 10 p ended on 0 although its FINAL window's mean was -1 (model) | A loop applies its step two words after the word it reads, so steps still in the pipeline landed after the probe started | No code takes a loop step while the probe runs |
 | 2026-12-21 | logic (rtl/sslms.sv) | With fl and fr taking their window means, the logic case ft_tt failed fext_best (victim fl 5 against best -1; 0.77 against 0.52 mV rms) | A tap still retraining after FINAL's re-centre moves during the window, so its mean lags | fl and fr keep their last codes; c and p take their means |
 | 2026-12-21 | logic (rtl/dsearch.sv) | The ft rule "lowest ft within least + least/4 + 1,024" failed the logic case ft_tt (ft 0 chosen where ft 2 leaves 0.84 against 1.51 mV rms) | One ft's tail count spreads as widely as the differences between settings (0-3,142 over draws) | Not found; the rule was not kept (pending `fext_trim`) |
+| 2026-12-21 | mult and summer at s_fs_hot (operating point) | At all codes +15 a cursor unit's standing current (input device less its bleed) was 3.8 uA against a 12.2 uA signal swing at 0.6 V pp; on the negative peak the stage cascodes carried 0.001 uA (cut off): full-swing DC gain 0.325 against 0.437 small-signal | The bleed carried 0.93 of the unit's current at fs hot (0.82-0.84 at tt, ss_hot, ff_cold): the undegenerated L=0.35 bleed at Vsd 0.92 V mirrored a diode at 0.54 V, and the replica's input device sat with its drain at vbp (1.17 V) above the units' x (0.79 V) | Bleeds L=0.5 on a 2 kohm source resistor, the replica's diode likewise, a replica cascode at vcas: share 0.73-0.77 at the four corners, standing current 11.8 uA at fs hot, full-swing gain 0.507; the lane at s_fs_hot on its trained codes meets every row |
+| 2026-12-21 | mult bleeds (first attempt) | A 4 kohm source resistor and a 5-finger diode: share still 0.84 at fs hot, and at tt vbp (0.73 V) fell below the units' x (0.81 V) | The replica's drain still at vbp; the larger drop left no room for a replica cascode | 2 kohm and the replica cascode |
+| 2026-12-21 | summer, DC budget (DR28) | Standing current at -3 sigma against twice the peak signal current: 6.2 against 29 uA at tt, 2.9 against 24.4 at s_fs_hot | At all +15, 60 units a side share RL's fixed (VDD - vcms)/RL; standing/peak <= (VDD - vcms - I_floor*RL)/(4*G15*Vpk) = 1.25 at tt whatever RL or the bleeds | Open (pending, dr28_standing_current): a bleed-gate port on mult for a CMFB that sets the standing current by code count, or a lower vcms |
+| 2026-12-21 | summer offset (DR30) | sigma 12.6 / 14.5 mV (LEVEL's / tt's trained codes), 3 sigma 44 mV against 7.5; taken to be mostly the bleeds | With the bleeds as ideal-matched resistors it stayed 12.7 / 11.5 mV: RL's heads (6.3%/sqrt(w) of ~190 ohm at w=2, times RL's fixed 0.45 V) were the largest part, then the units' input devices | RL and the sink resistors in a larger area: 6.9 / 10.4 mV; the rest is the units' input devices (open, pending dr30_sum_offset) |
+| 2026-12-21 | mult bleeds, W=9 L=1 (for the offset) | Summer bandwidth 1.70 GHz at ss_hot against 1.71; offset unchanged (7.0 / 10.5 mV) | The bleeds' drains at x; their Vt was not what was left of the offset | Not kept |
+| 2026-12-21 | summer sinks, twice the degeneration (for the offset) | The CM 49 mV off vcms at ss_hot, all codes 0 | The sink's gate needs more than the CMFB amplifier's range for RL's whole current | Not kept |
