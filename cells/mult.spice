@@ -29,9 +29,11 @@
 * cascodes sit at the trunk end of the multiplier's row, so the trunk need not run along the
 * units (floorplan in summer.spice). The input devices' gate load on gp/gn sets the other pole:
 * L=0.15 (W=0.75) has a quarter of the gate area of the first cut's W=1 L=0.3, and the swap switch
-* grew to W=6 with its shared strip on gp; the driver still sees ~39 fF a side at 1 GHz (first cut
+* grew to W=6 with its shared strip on gp; the driver saw ~39 fF a side at 1 GHz (first cut
 * 40 fF; AC admittance at the cursor input, a copy of the summer bench deck, tt, schematic), so
-* rx_in, dly_line and cr_diff keep their load. The smaller gate (0.11 against 0.3 um^2) raises the
+* rx_in, dly_line and cr_diff kept their load. The degenerated bleeds lengthened the row and its
+* gp/gn wire by ~2 fF a side: rx_in's bandwidth into this load (rx_in bench, schematic, cells of
+* 5b7fc00) 3.29 / 2.79 / 3.92 GHz at tt / ss_hot / ff_cold against 3.35 / 2.83 / 4.00 before. The smaller gate (0.11 against 0.3 um^2) raises the
 * units' Vt sigma ~1.6x (Pelgrom): mult bench, 20 mismatch samples at tt, worst linearity error
 * 1.11% (first cut 0.35%), no step that fails to rise.
 * Swap switches are PMOS: an NMOS pass device cannot conduct at a 1.42 V CM from a 1.8 V gate.
