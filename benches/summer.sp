@@ -5,7 +5,11 @@
 * input (c, p, fl, fr; -3 dB of v(sump)-v(sumn) from its 1 MHz value), sum_cm_all15_v,
 * sum_cm_all0_v, sum_cm_c14_v (CM of sump/sumn at all +15, all 0, cursor +14 alone),
 * summer_supply_all15_ma and summer_supply_all0_ma, cursor_gain_15 (1 MHz), and sum_cm_err_mv,
-* the largest |CM - vcms| over those three code sets (DR1).
+* the largest |CM - vcms| over those three code sets (DR1). At all +15 it also prints the cursor's
+* DC gain small-signal (cursor_gain_dc_15: +-50 mV diff on its input) and at full swing
+* (cursor_gain_fs_15: +-300 mV diff, 0.6 V pp), (Vd(+v) - Vd(-v))/(2v), Vd = v(sump) - v(sumn),
+* the other inputs at their CM: where the units' standing current runs short the full-swing gain
+* falls below the small-signal one (DR28).
 * vcas and vcms from bias_gen (the multipliers need vcas = 0.90 VDD, see cells/mult.spice).
 * Measurement check in the first AC run: the responses of three networks of known -3 dB frequency,
 * computed on its frequency points (see there), go through the same bandwidth lines as the
@@ -13,7 +17,9 @@
 * (and its 1 MHz gain is 1 within 0.1%), the deck prints summer_measurement_failed = 1 and no
 * bw_ghz (the bandwidth rows then fail as not measured). The largest-distance lines of DR1 first
 * take three known sets of distances, the largest in each place in turn; a wrong answer prints
-* summer_measurement_failed = 1 and no sum_cm_err_mv.
+* summer_measurement_failed = 1 and no sum_cm_err_mv. The DC gains' lines first take two known
+* pairs of outputs (+-0.12 V at +-0.3 V in: 0.4; the pair swapped: -0.4); a wrong answer prints
+* summer_measurement_failed = 1 and no DC gain.
 .include ../cells/mult.spice
 .include ../cells/summer.spice
 .include ../cells/bias_gen.spice
@@ -171,6 +177,69 @@ else
   echo "bw_ghz = $bwg_p"
   echo "bw_ghz = $bwg_fl"
   echo "bw_ghz = $bwg_fr"
+end
+* the cursor's DC gain at all +15: outputs at -v and +v diff on its input (v = 0.05, 0.3 V), each op
+* a plot of its own, so the outputs travel as strings; the same difference lines take the known
+* pairs first (n = 1, 2), then the bench's (n = 3: small-signal, n = 4: full swing)
+set gbad = 0
+foreach lv 1 2 3 4
+  if $lv eq 3
+    set hv = 0.05
+  end
+  if $lv eq 4
+    set hv = 0.3
+  end
+  if $lv ge 3
+    let hp = 1.42 + $hv/2
+    let hn = 1.42 - $hv/2
+    set shp = "$&hp"
+    set shn = "$&hn"
+    alter vcp dc = $shp
+    alter vcn dc = $shn
+    op
+    let od = v(sump) - v(sumn)
+    set dpos = "$&od"
+    alter vcp dc = $shn
+    alter vcn dc = $shp
+    op
+    let od = v(sump) - v(sumn)
+    set dneg = "$&od"
+  end
+  if $lv eq 1
+    set hv = 0.3
+    set dpos = 0.12
+    set dneg = -0.12
+  end
+  if $lv eq 2
+    set hv = 0.3
+    set dpos = -0.12
+    set dneg = 0.12
+  end
+  let gdc = ($dpos - $dneg)/(2*$hv)
+  if $lv eq 1
+    if abs(gdc - 0.4) gt 1e-9
+      set gbad = 1
+    end
+  end
+  if $lv eq 2
+    if abs(gdc + 0.4) gt 1e-9
+      set gbad = 1
+    end
+  end
+  if $lv eq 3
+    set gss = "$&gdc"
+  end
+  if $lv eq 4
+    set gfs = "$&gdc"
+  end
+end
+alter vcp dc = 1.42
+alter vcn dc = 1.42
+if $gbad gt 0
+  echo "summer_measurement_failed = 1"
+else
+  echo "cursor_gain_dc_15 = $gss"
+  echo "cursor_gain_fs_15 = $gfs"
 end
 * all codes 0
 foreach t c p fl fr
