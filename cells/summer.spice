@@ -46,10 +46,11 @@
 * load a stage with a bare mult instance carry its port list); and a lower vcms, traced through the
 * slicers, ladder and bias_gen. What is done here: the bleed share is held at ~0.73-0.77 at every
 * corner (mult), which fills the room at all +15 (the sink is at its floor at ss_hot) and lifts the
-* fs hot standing current from 3.8 to 11.8 uA: the cursor's full-swing DC gain (+-0.3 V diff,
-* cursor +15 alone) at fs hot went 0.325 -> 0.507 against 0.437 -> 0.537 small-signal (tt: 0.506
-* -> 0.589 and 0.558 -> 0.602), a cursor stage-0 cascode at the negative peak keeps 0.7 uA at fs
-* hot, 2.7 uA at tt (0 before: cut off).
+* fs hot standing current from 3.8 to 11.8 uA. Summer bench at all +15 (schematic, d9bfedb; the
+* first cut's cells on the same deck), cursor DC gain small-signal / full swing (+-0.3 V diff):
+* s_fs_hot 0.429 / 0.320 -> 0.532 / 0.501, tt 0.548 / 0.496 -> 0.596 / 0.583, ss_hot 0.547 / 0.525,
+* ff_cold 0.609 / 0.599. A cursor stage-0 cascode at the negative peak keeps 0.7 uA at fs hot and
+* 2.7 uA at tt (~0 before: cut off).
 * Offset (DR30), the summer's own circuit at one CM with no differential input, 20 fixed-seed
 * samples at tt (sigma at LEVEL's codes c +13 / at tt's trained codes c +13, p -1, fl +8, fr +14):
 * first cut 12.6 / 14.5 mV; the largest share was RL's heads (6.3%/sqrt(w) of ~190 ohm at w=2, times
