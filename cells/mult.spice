@@ -177,12 +177,13 @@ Xb13 gn xb3 bg3 vdd vss mult_unit
 Xb14 gn xb3 bg3 vdd vss mult_unit
 Xb15 gn xb3 bg3 vdd vss mult_unit
 * wire loads (estimates, removed once drawn). The row, from the trunk end: cascodes, stage 0, 1,
-* 2, 3 (a units above b), then bits, replica, swap switches and MIM. A unit column is ~4.5 um wide
-* with its bleed's 1.5 um fingers and its 2 kohm source resistor (w=0.5, ~3 um with heads) beside
-* it (~3.5 um with the first cut's 1 um bleed fingers).
-* gp/gn: ~77 um of met1 along the 15 unit columns. x<side><k>: met2 (w=0.3, ~0.08 fF/um with
+* 2, 3 (a units above b, ~3.5 um a unit column), then bits, replica, swap switches and MIM.
+* gp/gn: ~60 um of met1 along the 15 unit columns. x<side><k>: met2 (w=0.3, ~0.08 fF/um with
 * its fringe, 0.1 fF/um with the crossings) from the cascodes to the stage's far unit: stage 0
-* ~6 um, stage 1 ~15 um, stage 2 ~32 um, stage 3 ~67 um.
+* ~5 um, stage 1 ~12 um, stage 2 ~25 um, stage 3 ~52 um. Those were the first cut's lengths; with
+* the degenerated bleeds (1.5 um fingers, and a 2 kohm source resistor, w=0.5 and ~3 um long with
+* its heads, beside each bleed) a unit column is ~4.5 um: gp/gn ~77 um, x ~6 / 15 / 32 / 67 um,
+* entered below.
 Cw_gp gp vss 10f
 Cw_gn gn vss 10f
 Cw_xa0 xa0 vss 0.6f
