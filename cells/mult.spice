@@ -33,10 +33,11 @@
 * 40 fF; AC admittance at the cursor input, a copy of the summer bench deck, tt, schematic), so
 * rx_in, dly_line and cr_diff kept their load. The degenerated bleeds lengthened the row and its
 * gp/gn wire by ~2 fF a side: rx_in's bandwidth into this load (rx_in bench, schematic, cells of
-* 5b7fc00) 3.29 / 2.79 / 3.92 GHz at tt / ss_hot / ff_cold against 3.35 / 2.83 / 4.00 before. The smaller gate (0.11 against 0.3 um^2) raises the
-* units' Vt sigma ~1.6x (Pelgrom): mult bench, 20 mismatch samples at tt, worst linearity error
-* 1.11% (first cut 0.35%), no step that fails to rise; with the degenerated bleeds 0.231%, no step
-* that fails to rise (signoff sim, 20 samples at tt, schematic, the circuit of 5b7fc00).
+* 5b7fc00) 3.29 / 2.79 / 3.92 GHz at tt / ss_hot / ff_cold against 3.35 / 2.83 / 4.00 before.
+* The smaller gate (0.11 against 0.3 um^2) raises the units' Vt sigma ~1.6x (Pelgrom): mult
+* bench, 20 mismatch samples at tt, worst linearity error 1.11% (first cut 0.35%), no step that
+* fails to rise; with the degenerated bleeds 0.231%, no step that fails to rise (signoff sim, 20
+* samples at tt, schematic, the circuit of 5b7fc00).
 * Swap switches are PMOS: an NMOS pass device cannot conduct at a 1.42 V CM from a 1.8 V gate.
 * A magnitude bit switches its stage's cascode gates between vcas and vss and its bleed gates
 * between vbp and vdd, so an off stage draws no current and the summing node sees the same

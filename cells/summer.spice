@@ -19,8 +19,8 @@
 * would need a >100 um PMOS, ~100 fF of drain).
 *
 * Summing node at DC (DR28, DR30; architecture sect. 7). Operating points of the summer bench's
-* circuit (summer, bias_gen, three slicers, inputs at 1.42 V through 250 ohm), schematic, one
-* sample; the peak is a cursor unit's current swing with its input at the negative peak of
+* circuit (summer, bias_gen, three slicers, inputs at 1.42 V through 250 ohm), schematic, cells of
+* 5b7fc00, one sample; the peak is a cursor unit's current swing with its input at the negative peak of
 * 0.6 V pp diff (-0.15 V a side; in brackets 0.46 V pp, rx_in's least swing, scaled); 3 sigma is
 * the stage-0 cascode's current over 20 fixed-seed mismatch samples of the same circuit at all
 * codes +15 (signoff sim --samples 20; it holds the unit's input device, bleed and Rdeg, and the
@@ -31,7 +31,10 @@
 *   ff_cold           1.31       1.38         102               21.2   17.9 (13.7)   12.6
 *   fs hot (s_fs_hot) 0.91       0.97         266               11.8   12.2 (9.3)     8.9
 *   (all codes 0: no unit conducts, the sink takes all of RL's current: 0.81-1.31 mA, inside its
-*   range; the sink's floor, where the CMFB still holds the CM within 16 mV, is ~40 uA at ss_hot.)
+*   range; the sink's floor, where the CMFB still holds the CM within 16 mV, is ~40 uA at ss_hot.
+*   In the mismatch samples at all +15 the sink fell to 9.0 / 8.3 / 7.0 uA at tt / ss_hot / ff_cold
+*   in the worst sample: the replica's own mismatch moves a multiplier's 30 bleeds together. The CM
+*   distance (DR1) in mismatch was not run.)
 * The rule, standing current at least twice the peak at -3 sigma, is not met at any corner:
 * tt stage 0 has 16.6 - 10.4 = 6.2 uA against 2 x 14.5 = 29 uA. It cannot be met at all codes +15
 * in this scheme: there 60 units a side share RL's room, so Is <= ((VDD - vcms) - I_floor*RL)/(60*RL)
@@ -42,9 +45,9 @@
 * 0.15 V swing. Counting the FEXT inputs at their real peak (~67 mV diff, fext_amp) does not help
 * while every unit takes one share. What would: standing current set per code count (a CMFB that
 * lowers the bleeds' share as N_on falls: Is = room/N_on, ~29 uA a unit at tt's trained codes,
-* N_on = 36, about twice the 0.6 V pp peak before mismatch), which needs a bleed-gate port on mult (the benches that
-* load a stage with a bare mult instance carry its port list); and a lower vcms, traced through the
-* slicers, ladder and bias_gen. What is done here: the bleed share is held at ~0.73-0.77 at every
+* N_on = 36, about twice the 0.6 V pp peak before mismatch), which needs a bleed-gate port on mult
+* (the benches that load a stage with a bare mult instance carry its port list); and a lower vcms,
+* traced through the slicers, ladder and bias_gen. What is done here: the bleed share is held at ~0.73-0.77 at every
 * corner (mult), which fills the room at all +15 (the sink is at its floor at ss_hot) and lifts the
 * fs hot standing current from 3.8 to 11.8 uA. Summer bench at all +15 (schematic, d9bfedb; the
 * first cut's cells on the same deck), cursor DC gain small-signal / full swing (+-0.3 V diff):
@@ -54,8 +57,8 @@
 * Offset (DR30), the summer's own circuit at one CM with no differential input, 20 fixed-seed
 * samples at tt (sigma at LEVEL's codes c +13 / at tt's trained codes c +13, p -1, fl +8, fr +14):
 * first cut 12.6 / 14.5 mV; the largest share was RL's heads (6.3%/sqrt(w) of ~190 ohm at w=2, times
-* RL's fixed 0.45 V): with the bleeds as ideal-matched resistors the sigma was still 12.7 / 11.5,
-* and RL and the sinks' resistors of large area then gave 5.8 / 7.7. This build (RL w=8 l=9.2,
+* RL's fixed 0.45 V): with the bleeds replaced by large-area resistors (a diagnostic copy) the sigma
+* was still 12.7 / 11.5, and with RL also of very large area (w=20) 5.8 / 7.7. This build (RL w=8 l=9.2,
 * sink resistors w=8 l=4, degenerated L=0.5 bleeds): 6.9 / 10.4 mV, 3 sigma 31 mV at the trained
 * codes against the 7.5 mV share of vref. What is left is the units' input devices (W=0.75 L=0.15):
 * with them 16 times larger in area (a diagnostic copy) 3.1 / 3.8 mV; their gate load on gp/gn
