@@ -82,6 +82,7 @@ set se15 = "$&e15"
 let i15 = -i(vds)*1000
 echo "sum_cm_all15_v = $&cm15"
 echo "summer_supply_all15_ma = $&i15"
+set si15 = "$&i15"
 * the cursor first (its low-frequency gain is the cursor gain at +15), then the other three inputs.
 * Bandwidth: the first falling crossing of |H| through its 1 MHz value / sqrt(2); the same lines
 * measure k1..k3 first in the cursor's run (their figures: bwk<n>_c_hz).
@@ -240,6 +241,79 @@ if $gbad gt 0
 else
   echo "cursor_gain_dc_15 = $gss"
   echo "cursor_gain_fs_15 = $gfs"
+end
+* Each multiplier's current at code 15 (architecture sect. 3: <= 2 mA a multiplier): what it adds
+* to the summer's supply going from code 0 to +15 with the other three at +15, inputs at their CM,
+* mult_supply_<tap>_ma = I(all +15) - I(<tap> at 0), and the largest of the four,
+* mult_supply_max_ma. What turning a multiplier on adds is its units' bleeds: the units' standing
+* current (input device less bleed) flows through RL, whose current is fixed by VDD - vcms and which
+* the sink takes while the multiplier is off, so it adds nothing to the supply; the replica (one
+* unit and its diode) draws at every code and is not in it. The sum of the multiplier's device
+* currents (its 30 unit input devices and the replica) is larger: cells/summer.spice gives both. The largest-of-four lines first take four known sets, the
+* largest (9) in each place in turn, and a wrong answer prints summer_measurement_failed = 1 and
+* no mult_supply_max_ma.
+let vh15 = v(vdd)
+set svh = "$&vh15"
+foreach t c p fl fr
+  foreach b 3 2 1 0
+    alter v{$t}{$b} dc = 0
+  end
+  op
+  let it = $si15 - (-i(vds)*1000)
+  set smi_$t = "$&it"
+  echo "mult_supply_{$t}_ma = $&it"
+  foreach b 3 2 1 0
+    alter v{$t}{$b} dc = $svh
+  end
+end
+set mbad = 0
+foreach n 1 2 3 4 0
+  if $n eq 0
+    set ma = "$smi_c"
+    set mb = "$smi_p"
+    set mc = "$smi_fl"
+    set md = "$smi_fr"
+  else
+    set ma = 1
+    set mb = 4
+    set mc = 6
+    set md = 2
+  end
+  if $n eq 1
+    set ma = 9
+  end
+  if $n eq 2
+    set mb = 9
+  end
+  if $n eq 3
+    set mc = 9
+  end
+  if $n eq 4
+    set md = 9
+  end
+  let mmax = $ma
+  let mt = $mb
+  if mt > mmax
+    let mmax = mt
+  end
+  let mt = $mc
+  if mt > mmax
+    let mmax = mt
+  end
+  let mt = $md
+  if mt > mmax
+    let mmax = mt
+  end
+  if $n gt 0
+    if mmax ne 9
+      set mbad = 1
+    end
+  end
+end
+if $mbad gt 0
+  echo "summer_measurement_failed = 1"
+else
+  echo "mult_supply_max_ma = $&mmax"
 end
 * all codes 0
 foreach t c p fl fr

@@ -54,6 +54,17 @@
 * s_fs_hot 0.429 / 0.320 -> 0.532 / 0.501, tt 0.548 / 0.496 -> 0.596 / 0.583, ss_hot 0.547 / 0.525,
 * ff_cold 0.609 / 0.599. A cursor stage-0 cascode at the negative peak keeps 0.7 uA at fs hot and
 * 2.7 uA at tt (~0 before: cut off).
+* Each multiplier's current at code 15 (architecture sect. 3: <= 2 mA), read two ways. The sum of
+* its device currents, 30 unit input devices and the replica, by operating point of the same circuit
+* (cells of 5b7fc00): 1.91 / 1.55 / 2.40 / 1.60 mA at tt / ss_hot / ff_cold / fs hot; the units'
+* current is (1.42 V - Vgs)/Rdeg and follows the resistor corner, as the gain does (RL/Rdeg). What it
+* adds to the supply going from code 0 to +15 (the summer bench's mult_supply_*_ma, row mult_current):
+* its bleeds only, since the units' standing current comes through RL, whose current is fixed and
+* which the sink takes while the multiplier is off: 1.73 mA at ff_cold (signoff sim, schematic),
+* 1.38 / 1.12 / 1.18 at tt / ss_hot / fs hot by the same operating points. The budget is read as
+* the second, the current the multiplier costs the lane's supply; holding the device sum within
+* 2 mA at ff_cold would need ~20% more Rdeg (~10% less gain) or a current that does not track the
+* resistors (the gain would then follow their -18/+21% spread).
 * Offset (DR30), the summer's own circuit at one CM with no differential input, 20 fixed-seed
 * samples at tt (sigma at LEVEL's codes c +13 / at tt's trained codes c +13, p -1, fl +8, fr +14):
 * first cut 12.6 / 14.5 mV; the largest share was RL's heads (6.3%/sqrt(w) of ~190 ohm at w=2, times
