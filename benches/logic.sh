@@ -4,9 +4,20 @@
 # Verilated gwafir_ctrl (build/model/gwafir_model logic --case F) on a committed parameter set and
 # checks what the case names (model/logic_case.hpp lists the checks). A case with a failed check
 # stays in and counts as one failure.
+# Arguments: none (every case, the `logic` bench), or case names (tests/cases/logic/NAME.case), for
+# a bench of a few cases (`logic_post`: the cases that train the post tap on the characterised
+# files of the three corners, where a wrong LMS sign on p takes p to a rail and the lanes err). A
+# named case that does not exist fails the bench.
+# The cases run side by side, at most three at a time (GWAFIR_LOGIC_RUNS, 1..8), one model process
+# (one thread) each; their lines are printed in the cases' order whatever order they end in.
+# Cost (build of 8406bf3 by hand, a shared 8-core machine at a load of ~25): a case takes 6 s on one
+# core (within_reach, 16 skews, ~100 s); with the post tap's LMS sign inverted each case stops in
+# ~1.5 s (training ends FAIL on a time-out).
 # Prints: failures = N (cases with a failed check), cases = N (cases run), and each case's
-# case_NAME_failed = 0|1. Exits non-zero, printing no figure, when the model is not built, there is
-# no case, or a case cannot run (a bad file, a crash).
+# case_NAME_failed = 0|1; on stderr each case's first log line and its wall and CPU seconds, and
+# the bench's CPU seconds (logic_cpu_s, the cases' user and system time). Exits non-zero,
+# printing no figure, when the model is not built, there is no case, or a case cannot run (a bad
+# file, a crash).
 # Run by hand: make bench B=logic   (signoff sim signoff/gwafir.toml logic --corner tt)
 set -uo pipefail
 
@@ -15,23 +26,53 @@ dir=${SIGNOFF_DIR:-$root/build/logic}
 mkdir -p "$dir" || { echo "logic: cannot make $dir" >&2; exit 2; }
 model=$root/build/model/gwafir_model
 [ -x "$model" ] || { echo "logic: $model is not built; run make first" >&2; exit 2; }
+runs=${GWAFIR_LOGIC_RUNS:-3}
+[[ $runs =~ ^[1-8]$ ]] || { echo "logic: GWAFIR_LOGIC_RUNS='$runs' is not a count of 1..8" >&2; exit 2; }
 shopt -s nullglob
-cases=("$root"/tests/cases/logic/*.case)
+if [ $# -eq 0 ]; then
+    cases=("$root"/tests/cases/logic/*.case)
+else
+    cases=()
+    for n in "$@"; do
+        [[ $n =~ ^[A-Za-z0-9_]+$ ]] || { echo "logic: '$n' is not a case name" >&2; exit 2; }
+        [ -f "$root/tests/cases/logic/$n.case" ] || { echo "logic: no case tests/cases/logic/$n.case" >&2; exit 2; }
+        cases+=("$root/tests/cases/logic/$n.case")
+    done
+fi
 [ ${#cases[@]} -gt 0 ] || { echo "logic: no case in tests/cases/logic" >&2; exit 2; }
+
+# one case: its figures to NAME.out, its log to NAME.log, its exit status to NAME.rc and its wall
+# and CPU seconds to NAME.time (GNU time), written last
+one() {
+    local c=$1 name
+    name=$(basename "$c" .case)
+    rm -f "$dir/$name.rc" "$dir/$name.time"
+    /usr/bin/time -f '%e %U %S' -o "$dir/$name.time.tmp" "$model" logic --case "$c" > "$dir/$name.out" 2> "$dir/$name.log"
+    echo $? > "$dir/$name.rc"
+    mv "$dir/$name.time.tmp" "$dir/$name.time"
+}
+[ -x /usr/bin/time ] || { echo "logic: /usr/bin/time is not installed" >&2; exit 2; }
+for c in "${cases[@]}"; do
+    while [ "$(jobs -rp | wc -l)" -ge "$runs" ]; do wait -n 2>/dev/null || true; done
+    one "$c" &
+done
+wait
 
 failures=0
 n=0
 lines=()
 for c in "${cases[@]}"; do
     name=$(basename "$c" .case)
-    if ! "$model" logic --case "$c" > "$dir/$name.out" 2> "$dir/$name.log"; then
-        echo "logic: case $name could not run: $(tail -1 "$dir/$name.log")" >&2
+    rc=$(cat "$dir/$name.rc" 2>/dev/null)
+    if [ "$rc" != 0 ]; then
+        echo "logic: case $name could not run (exit ${rc:-none}): $(tail -1 "$dir/$name.log" 2>/dev/null)" >&2
         exit 1
     fi
     f=$(awk '$1 == "case_failures" && $2 == "=" && NF == 3 { print $3 }' "$dir/$name.out")
     [[ $f =~ ^[0-9]+$ ]] || { echo "logic: case $name printed no case_failures line" >&2; exit 1; }
     n=$((n + 1))
-    head -1 "$dir/$name.log" | sed 's/^/logic: /' >&2
+    read -r wall user sys < "$dir/$name.time" || { echo "logic: case $name left no time record" >&2; exit 1; }
+    echo "logic: $(head -1 "$dir/$name.log") [${wall} s wall, $(awk -v u="$user" -v s="$sys" 'BEGIN { print u + s }') CPU-s]" >&2
     if [ "$f" -gt 0 ]; then
         failures=$((failures + 1))
         grep -E '^(ok|FAIL) ' "$dir/$name.log" | sed "s/^/logic: $name: /" >&2
@@ -43,3 +84,6 @@ done
 printf '%s\n' "${lines[@]}"
 echo "failures = $failures"
 echo "cases = $n"
+# the bench's CPU time: the cases' model runs, user and system (GNU time's records above)
+for c in "${cases[@]}"; do cat "$dir/$(basename "$c" .case).time"; done |
+  awk '{ s += $2 + $3 } END { printf "logic: logic_cpu_s %.1f (the cases, user and system), %d cases\n", s, NR }' >&2
