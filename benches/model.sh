@@ -21,8 +21,9 @@
 #   clk.sp    the clock path's delay table clk_ps (cd 0..31) and ckb_ps
 #   aperture.sp  the slicer's aperture, by bisection on the timing of a small input step
 #   prbs.sp   one front-end transient of a short PRBS7 pattern, for the model's check
-# At most two ngspice runs at a time; each is one thread. They start longest first (the estimates
-# in est_cpu below), the DC runs that need no ld_ref beside the delay line's.
+# At most three ngspice runs at a time (GWAFIR_CHAR_RUNS, 1..8, default 3; 1 runs them one after
+# another); each is one thread. They start longest first (the estimates in est_cpu below); the runs
+# that need no ld_ref (the clock path, the aperture and the DC tables) beside the delay line's.
 # Cost (schematic, one thread a run; the tree before the changes below and this one run side by
 # side, one ngspice run at a time each, on the shared 8 cores at a load of 9-12; user CPU of the
 # whole `signoff sim ... model`, training included): tt 256 CPU-s against 309 before
@@ -33,6 +34,12 @@
 # machine (load ~8) the characterisation took 189 / 191 / 235 CPU-s at tt / ss_hot / ff_cold. A
 # run's CPU-seconds move by +-20% with the machine's load. The lane bench's steps (--for-lane) leave
 # out prbs (36-60 CPU-s).
+# Three runs at a time against one (tt, schematic, the cells of 8406bf3, `signoff sim ... model` by
+# hand, GWAFIR_CHAR_RUNS=1 and then 3, a shared 8-core machine at a load of 22-30 and short of memory):
+# params.txt and codes.txt the same bit for bit; the characterisation 375 -> 314 s of wall (221 ->
+# 237 CPU-s), the whole bench 446 -> 338 s. On that machine every run had ~30% of a core; with a
+# core a run the characterisation's ~220 CPU-s take ~80 s of wall (its longest run, steps_c, ~50 s,
+# starts after the delay line's ~15).
 # What changed (benches/char/steps.sp has the figures): the step runs' edges had been taken in 20 ps
 # steps, 1.5 mV (tt) and 3.0 mV (ff_cold) off a tight reference on s_c; trtol 1 and a 100 ps cap
 # put short steps on the edges and long ones in the tails (every response closer to the reference,
@@ -78,6 +85,10 @@ tools=$root/build/tools
 for t in step_resp fe_fit clk_table char_tables prbs_pwl; do
   [ -x "$tools/$t" ] || { echo "model: $tools/$t is not built; run make first" >&2; exit 2; }
 done
+# runs side by side (each one ngspice thread): a count, 1..8
+pool=${GWAFIR_CHAR_RUNS:-3}
+[[ $pool =~ ^[1-8]$ ]] || { echo "model: GWAFIR_CHAR_RUNS='$pool' is not a count of 1..8" >&2; exit 2; }
+[ "$pool" = 3 ] || echo "model: $pool characterisation runs at a time (GWAFIR_CHAR_RUNS)" >&2
 [ -s "$header" ] || { echo "model: kit header $header is missing or empty" >&2; exit 2; }
 [ -s "$netlist" ] || { echo "model: cell netlist $netlist is missing or empty" >&2; exit 2; }
 for f in dly steps dc vref gains ladder clk aperture prbs front_end; do
@@ -135,14 +146,16 @@ sim() {
   touch "char/$name/done"
 }
 
-# a pool of two: spawn NAME starts it in the background once fewer than two runs are going (a run
-# already started is not started again); finished NAME... waits for those runs and fails unless
-# each of them ran clean
+# a pool of $pool: spawn NAME starts it in the background once fewer than $pool runs are going (a
+# run already started is not started again); finished NAME... waits for those runs and fails unless
+# each of them ran clean. The runs are independent decks, one ngspice thread each: the pool's size
+# changes when they run, not what they write (params.txt at tt was the same bit for bit with one run
+# at a time and with three).
 declare -A spawned=()
 spawn() {
   [ -z "${spawned[$1]:-}" ] || return 0
   spawned[$1]=1
-  while [ "$(jobs -rp | wc -l)" -ge 2 ]; do wait -n 2>/dev/null || true; done
+  while [ "$(jobs -rp | wc -l)" -ge "$pool" ]; do wait -n 2>/dev/null || true; done
   rm -f "char/$1/done"
   sim "$1" &
 }
@@ -187,12 +200,22 @@ deck dly dly
 deck gains gains
 deck vref vref
 deck ladder ladder
+# the clock path's codes measured (0 and 31 required): ~10 CPU-s a code at tt
+clk_codes="0 16 31"
+# one run, the first code first and the others in the same session (benches/char/clk.sp: clk.txt,
+# clk_cd<code>.txt)
+clk_lines=(".csparam cd_more=$(($(echo $clk_codes | wc -w) - 1))")
+i=0
+for k in $clk_codes; do
+  [ $i -gt 0 ] && clk_lines+=(".csparam cd_next$i=$k")
+  i=$((i + 1))
+done
+deck clk clk channel -- ".param cd_code=${clk_codes%% *}" "${clk_lines[@]}"
+deck aperture aperture
 spawn dly
-# the DC runs that need no ld_ref fill the other slot meanwhile (~12 + 3 + 3 CPU-s against the
-# delay line's ~17 at tt)
-spawn gains
-spawn vref
-spawn ladder
+# the runs that need no ld_ref fill the other slots meanwhile, longest first (clk ~34, gains and
+# aperture ~12, vref and ladder ~3 CPU-s against the delay line's ~17 at tt)
+for r in $(longest_first clk gains aperture vref ladder); do spawn "$r"; done
 finished dly
 [ -s char/dly/dly.txt ] || { echo "model: the delay-line run wrote no table" >&2; exit 1; }
 if grep -q '^dly_failed' char/dly/ngspice.log; then
@@ -204,8 +227,6 @@ dly_ps=$("$tools/char_tables" column char/dly/dly.txt 16 2) || { echo "model: ch
 ld_ref=$("$tools/char_tables" nearest char/dly/dly.txt "$ui_ps") || { echo "model: no ld_ref from char/dly/dly.txt" >&2; exit 1; }
 
 # ---------------------------------------------------------------- 2. everything else
-# the clock path's codes measured (0 and 31 required): ~10 CPU-s a code at tt
-clk_codes="0 16 31"
 # step runs (benches/char/steps.sp): the cursor's response is read for 10 ns (it creeps ~10 mV
 # from 1 to 10 ns at tt); the post tap's and the neighbours' for 5 ns, then held (after 5 ns they
 # move < 0.5 mV at tt, schematic: the delay line limits the cursor's creep)
@@ -217,16 +238,6 @@ ft_codes="0 1 2 3"
 deck steps_c steps front_end -- "$(codes fl=15 fr=15 ft=0)" ".param tsv=40n tsl=0.5n tsr=6n tstop=11.1n" \
   ".csparam ft_more=$(echo $ft_codes | wc -w | awk '{print $1 - 1}')"
 deck dc dc front_end -- "$(codes c=15)"
-# one run, the first code first and the others in the same session (benches/char/clk.sp: clk.txt,
-# clk_cd<code>.txt)
-clk_lines=(".csparam cd_more=$(($(echo $clk_codes | wc -w) - 1))")
-i=0
-for k in $clk_codes; do
-  [ $i -gt 0 ] && clk_lines+=(".csparam cd_next$i=$k")
-  i=$((i + 1))
-done
-deck clk clk channel -- ".param cd_code=${clk_codes%% *}" "${clk_lines[@]}"
-deck aperture aperture
 # the front end's check: a short PRBS7 on all three sources, every tap non-zero, neighbours skewed;
 # the victim from phase 36, whose first 16 bits (0100010110011101) carry 10 transitions, single
 # bits and a run of three (phase 0 starts with seven 1s and six 0s); the neighbours 42 and 85 after
