@@ -1,8 +1,8 @@
 // ci_time: where a CI run's time goes, bench by bench (architecture sect. 7, the CI budget).
 //
 //   ci_time sample --root DIR --out FILE [--every-ms N]
-//       Every N ms (default 1000) reads /proc and keeps, for each process whose working folder or
-//       SIGNOFF_DIR lies under DIR, its user + system CPU seconds as last seen; rewrites FILE
+//       Every N ms (default 2000) reads /proc and keeps, for each process whose working folder
+//       lies under DIR, its user + system CPU seconds as last seen and its SIGNOFF_DIR; rewrites FILE
 //       (whole, through a temporary file) on every pass, and runs until it is stopped (SIGTERM,
 //       SIGINT). FILE's lines: pid, start tick, first and last time seen (Unix s), CPU s, command
 //       name, working folder, SIGNOFF_DIR ('-' when unset), tab-separated. A process that lives
@@ -84,7 +84,7 @@ std::string read_file(const std::string& p) {
 
 int sample(int argc, char** argv) {
     std::string root, out;
-    long every = 1000;
+    long every = 2000;
     for (int i = 2; i < argc; ++i) {
         std::string a = argv[i];
         if (a == "--root" && i + 1 < argc) root = argv[++i];
@@ -112,6 +112,9 @@ int sample(int argc, char** argv) {
             std::error_code ec2;
             std::string cwd = fs::read_symlink(base + "/cwd", ec2).string();
             if (ec2) continue;
+            // a process of the clone works in it (signoff starts every bench there); its
+            // SIGNOFF_DIR says which run a command bench's process belongs to
+            if (!under(cwd, root)) continue;
             std::string sdir = "-";
             const std::string env = read_file(base + "/environ");
             for (size_t p = 0; p < env.size();) {
@@ -120,7 +123,6 @@ int sample(int argc, char** argv) {
                 if (env.compare(p, 11, "SIGNOFF_DIR") == 0 && env[p + 11] == '=') sdir = env.substr(p + 12, q - p - 12);
                 p = q + 1;
             }
-            if (!under(cwd, root) && !(sdir != "-" && under(sdir, root))) continue;
             const std::string st = read_file(base + "/stat");
             const size_t rp = st.rfind(')');
             const size_t lp = st.find('(');
