@@ -9,10 +9,14 @@
 # files of the three corners, where a wrong LMS sign on p takes p to a rail and the lanes err). A
 # named case that does not exist fails the bench.
 # The cases run side by side, at most three at a time (GWAFIR_LOGIC_RUNS, 1..8), one model process
-# (one thread) each; their lines are printed in the cases' order whatever order they end in.
-# Cost (build of 8406bf3 by hand, a shared 8-core machine at a load of ~25): a case takes 6 s on one
-# core (within_reach, 16 skews, ~100 s); with the post tap's LMS sign inverted each case stops in
-# ~1.5 s (training ends FAIL on a time-out).
+# (one thread) each, a case over several skews first (the longest); their lines are printed in the
+# cases' order whatever order they end in.
+# Cost (the cases of 8406bf3, `signoff sim ... logic` by hand, three at a time in name order, a
+# shared 8-core machine at a load of 22-30): 310 CPU-s, 8.5 minutes of wall, of which within_reach
+# (16 skews, the last to start) 161 CPU-s and 380 s, the other 18 cases 8-14 CPU-s each; the CI
+# run of 8406bf3 on the same machine ran them one after another in 15.6 minutes (192 CPU-s). On a
+# quieter machine a case took 6 CPU-s (normal, dr7_t0); with the post tap's LMS sign inverted a
+# case stops in ~1.5 CPU-s (training ends FAIL on a time-out).
 # Prints: failures = N (cases with a failed check), cases = N (cases run), and each case's
 # case_NAME_failed = 0|1; on stderr each case's first log line and its wall and CPU seconds, and
 # the bench's CPU seconds (logic_cpu_s, the cases' user and system time). Exits non-zero,
@@ -52,7 +56,11 @@ one() {
     mv "$dir/$name.time.tmp" "$dir/$name.time"
 }
 [ -x /usr/bin/time ] || { echo "logic: /usr/bin/time is not installed" >&2; exit 2; }
-for c in "${cases[@]}"; do
+# longest first: a case over several skews (`skews = N`, N runs of training) before the others
+order=()
+for c in "${cases[@]}"; do grep -qE '^skews *=' "$c" && order+=("$c"); done
+for c in "${cases[@]}"; do grep -qE '^skews *=' "$c" || order+=("$c"); done
+for c in "${order[@]}"; do
     while [ "$(jobs -rp | wc -l)" -ge "$runs" ]; do wait -n 2>/dev/null || true; done
     one "$c" &
 done
