@@ -2,7 +2,8 @@
 //
 //   ci_time sample --root DIR --out FILE [--every-ms N]
 //       Every N ms (default 2000) reads /proc and keeps, for each process whose working folder
-//       lies under DIR, its user + system CPU seconds as last seen and its SIGNOFF_DIR; rewrites FILE
+//       lies under DIR and each of their descendants (signoff runs a fault in a copy elsewhere),
+//       its user + system CPU seconds as last seen and its SIGNOFF_DIR; rewrites FILE
 //       (whole, through a temporary file) on every pass, and runs until it is stopped (SIGTERM,
 //       SIGINT). FILE's lines: pid, start tick, first and last time seen (Unix s), CPU s, command
 //       name, working folder, SIGNOFF_DIR ('-' when unset), tab-separated. A process that lives
@@ -17,7 +18,9 @@
 //       holds it); otherwise what the run's log records of itself (the lane bench's `times` lines
 //       after "CPU time of the bench", the logic bench's "logic_cpu_s"), else none ('-').
 //       The part (spec, or faults/NAME), bench and run (corner or sample) come from the path:
-//       .../spec/BENCH/RUN/. Prints one line a run, then one a bench and part (runs, CPU s, the
+//       .../spec/BENCH/RUN/; a fault's folder faults/NAME/ (its run.log.cmd: the fault's signoff run)
+//       is a line of its own, bench "(fault)", from its patch to its run's end, holding the CPU of the
+//       fault's processes that are in none of its runs. Prints one line a run, then one a bench and part (runs, CPU s, the
 //       chain: first start to last end), then the processes outside every run (the build, the tests,
 //       signoff itself), and the whole run: with --time (GNU time -v records of CI's steps, one
 //       after another, summed) its wall and
@@ -38,6 +41,7 @@
 #include <filesystem>
 #include <fstream>
 #include <map>
+#include <set>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -103,45 +107,69 @@ int sample(int argc, char** argv) {
     std::signal(SIGINT, on_signal);
     const double hz = static_cast<double>(sysconf(_SC_CLK_TCK));
     std::map<std::string, Proc> seen;  // key: pid/start tick
+    std::set<std::string> ours;         // keys of the clone's processes seen so far
     while (true) {
         const double now = static_cast<double>(std::time(nullptr));
+        // every process's parent, start tick and working folder; the clone's processes are those
+        // that work in it and their descendants (signoff's faults run in copies elsewhere)
+        struct Cur { std::string key, cwd, st; long ppid; };
+        std::map<long, Cur> cur;
         for (const auto& e : fs::directory_iterator("/proc", ec)) {
             const std::string name = e.path().filename().string();
             if (name.empty() || name.find_first_not_of("0123456789") != std::string::npos) continue;
             const std::string base = "/proc/" + name;
+            const std::string st = read_file(base + "/stat");
+            const size_t rp = st.rfind(')');
+            if (rp == std::string::npos || rp + 2 > st.size()) continue;
+            std::istringstream f(st.substr(rp + 2));
+            std::vector<std::string> v;
+            std::string w;
+            while (f >> w) v.push_back(w);
+            if (v.size() < 20) continue;  // fields from 3 (state): ppid 4, utime 14, stime 15, start 22
             std::error_code ec2;
-            std::string cwd = fs::read_symlink(base + "/cwd", ec2).string();
+            const std::string cwd = fs::read_symlink(base + "/cwd", ec2).string();
             if (ec2) continue;
-            // a process of the clone works in it (signoff starts every bench there); its
-            // SIGNOFF_DIR says which run a command bench's process belongs to
-            if (!under(cwd, root)) continue;
+            cur[std::atol(name.c_str())] = {name + "/" + v[19], cwd, st, std::atol(v[1].c_str())};
+        }
+        std::set<long> mine;
+        for (const auto& [pid, c] : cur)
+            if (under(c.cwd, root) || ours.count(c.key)) mine.insert(pid);
+        for (bool grew = true; grew;) {
+            grew = false;
+            for (const auto& [pid, c] : cur)
+                if (!mine.count(pid) && mine.count(c.ppid)) { mine.insert(pid); grew = true; }
+        }
+        for (long pid : mine) {
+            const Cur& c = cur[pid];
+            ours.insert(c.key);
+            const std::string base = "/proc/" + std::to_string(pid);
+            // its SIGNOFF_DIR says which run a command bench's process belongs to
             std::string sdir = "-";
             const std::string env = read_file(base + "/environ");
             for (size_t p = 0; p < env.size();) {
                 size_t q = env.find('\0', p);
                 if (q == std::string::npos) q = env.size();
-                if (env.compare(p, 11, "SIGNOFF_DIR") == 0 && env[p + 11] == '=') sdir = env.substr(p + 12, q - p - 12);
+                if (env.compare(p, 11, "SIGNOFF_DIR") == 0 && p + 11 < env.size() && env[p + 11] == '=')
+                    sdir = env.substr(p + 12, q - p - 12);
                 p = q + 1;
             }
-            const std::string st = read_file(base + "/stat");
+            const std::string& st = c.st;
             const size_t rp = st.rfind(')');
             const size_t lp = st.find('(');
-            if (rp == std::string::npos || lp == std::string::npos) continue;
             std::istringstream f(st.substr(rp + 2));
             std::vector<std::string> v;
             std::string w;
             while (f >> w) v.push_back(w);
-            if (v.size() < 20) continue;  // fields from 3 (state): utime 14, stime 15, start 22
             const double cpu = (std::atof(v[11].c_str()) + std::atof(v[12].c_str())) / hz;
-            Proc& pr = seen[name + "/" + v[19]];
+            Proc& pr = seen[c.key];
             if (pr.pid == 0) {
-                pr.pid = std::atol(name.c_str());
+                pr.pid = pid;
                 pr.tick = v[19];
                 pr.first = now;
                 pr.comm = st.substr(lp + 1, rp - lp - 1);
-                for (char& c : pr.comm) if (c == '\t' || c == ' ') c = '_';
+                for (char& ch : pr.comm) if (ch == '\t' || ch == ' ') ch = '_';
             }
-            pr.cwd = cwd;
+            pr.cwd = c.cwd;
             pr.sdir = sdir;
             pr.last = now;
             pr.cpu = std::max(pr.cpu, cpu);
@@ -318,8 +346,18 @@ int table(int argc, char** argv) {
         const fs::path rel = fs::relative(d, root);
         std::vector<std::string> p;
         for (const auto& x : rel) p.push_back(x.string());
+        if (p.size() == 2 && p[0] == "faults") {
+            // a fault's own folder: its patch, build and signoff run, from the patch to the run's end
+            r.part = "faults/" + p[1];
+            r.bench = "(fault)";
+            r.where = "whole";
+            for (const char* f : {"patch.log.cmd", "build.log.cmd"})
+                if (fs::exists(d / f)) r.start = std::min(r.start, mtime(d / f));
+            runs.push_back(r);
+            continue;
+        }
         if (p.size() < 3 || p[p.size() - 3] != "spec")
-            die(d.string() + ": a run outside .../spec/BENCH/RUN/");
+            die(d.string() + ": a run outside .../spec/BENCH/RUN/ and faults/NAME/");
         r.bench = p[p.size() - 2];
         r.where = p[p.size() - 1];
         if (p.size() == 3) r.part = "spec";

@@ -3,7 +3,8 @@
 # by touch), a process record, GNU time's record and a load record: each run's wall and CPU, each
 # bench's sum and chain, the whole run's figures; runs that start in the other order; refused
 # inputs (a run with no log, a garbled process line, a garbled `times` line, a time record without
-# its lines, a folder with no run). And `sample` on this shell's own child. One ok/FAIL line a case.
+# its lines, a folder with no run). And `sample` on this shell's own child, on a descendant working
+# elsewhere, and not on a process outside. One ok/FAIL line a case.
 . "$(dirname "$0")/lib.sh"
 CT=$BIN/ci_time
 need "$CT"
@@ -23,8 +24,11 @@ at 1320 "$R/spec/lane/ff_cold/command.log"
 # mult: a deck with a post script: 0 .. 40 s (post.log at 45 s) and a sample 10 .. 70 s
 at 0 "$R/spec/mult/tt/run.log.cmd"; at 40 "$R/spec/mult/tt/run.log"; at 45 "$R/spec/mult/tt/post.log"
 at 10 "$R/spec/mult/tt_sample_1/run.log.cmd"; at 70 "$R/spec/mult/tt_sample_1/run.log"
-# a fault's rerun of mult at ff_cold, 1400 .. 2060 s
+# a fault's rerun of mult at ff_cold, 1400 .. 2060 s; the fault itself (patch at 1390, its signoff
+# run 1395 .. 2070 s)
 at 1400 "$R/faults/mult_msb7/run/spec/mult/ff_cold/run.log.cmd"; at 2060 "$R/faults/mult_msb7/run/spec/mult/ff_cold/run.log"
+at 1390 "$R/faults/mult_msb7/patch.log.cmd"; at 1390 "$R/faults/mult_msb7/patch.log"
+at 1395 "$R/faults/mult_msb7/run.log.cmd"; at 2070 "$R/faults/mult_msb7/run.log"
 
 # processes: two ngspice in mult/tt (30 + 5.5 s), one in its char-like subfolder of the sample
 # (50 s), one bash of the lane at ff_cold by its SIGNOFF_DIR (800 s), one make outside every run
@@ -57,11 +61,12 @@ if [ "$RC" -ne 0 ]; then fail table "exit $RC: $ERR"; else
     want cpu_signoff_dir "$(runfig spec lane ff_cold 6)" 800 0.01 && ok cpu_procs
   # the lane at tt has no process in the record: its log's `times` lines (670 s)
   want cpu_times_log "$(runfig spec lane tt 6)" 670 0.01 && ok cpu_times_log
-  want fault_run "$(runfig faults/mult_msb7 mult ff_cold 6)" 600 0.01 && want fault_wall "$(runfig faults/mult_msb7 mult ff_cold 5)" 660 0.5 && ok fault_run
+  want fault_run "$(runfig faults/mult_msb7 mult ff_cold 6)" 600 0.01 && want fault_wall "$(runfig faults/mult_msb7 mult ff_cold 5)" 660 0.5 &&
+    want fault_whole "$(runfig faults/mult_msb7 '(fault)' whole 5)" 680 0.5 && ok fault_run
   # bench sums and chains: mult 85.5 CPU-s over 0 .. 70 s; lane 1,470 CPU-s over 100 .. 1,320 s
   want bench_cpu "$(benchfig spec mult 4)" 85.5 0.6 && want bench_chain "$(benchfig spec mult 6)" 70 0.5 &&
     want bench_lane "$(benchfig spec lane 4)" 1470 0.6 && want bench_lane_chain "$(benchfig spec lane 6)" 1220 0.5 && ok bench_sums
-  check whole other_cpu_s 12 0.01 runs 5 0 runs_cpu_s 2155.5 0.1 spec_span_s 1320 0.5 all_runs_span_s 2060 0.5 \
+  check whole other_cpu_s 12 0.01 runs 6 0 runs_cpu_s 2155.5 0.1 spec_span_s 1320 0.5 all_runs_span_s 2070 0.5 \
     ci_wall_min 37.5 0.001 ci_cpu_min 51 0.01 load_mean 12 0.01 load_max 16 0.01 load_readings 2 0
 fi
 
@@ -106,18 +111,28 @@ mkdir -p "$TMP/empty/spec"
 run "$CT" table "$TMP/empty"
 refused no_run
 
-# sample: a child of this shell working in a folder under the root is recorded with its CPU
-mkdir -p "$TMP/sroot/w"
+# sample: a child of this shell working in a folder under the root is recorded with its CPU, and so
+# is a descendant of one working elsewhere (a fault's copy); a process elsewhere is not
+mkdir -p "$TMP/sroot/w" "$TMP/else"
 ( cd "$TMP/sroot/w" && exec awk 'BEGIN { for (i = 0; i < 3e7; i++) s += i }' ) &
 child=$!
+( cd "$TMP/sroot/w" && ( cd "$TMP/else" && exec awk 'BEGIN { for (i = 0; i < 3e7; i++) s += i; print s > "/dev/null" }' ); wait ) &
+parent=$!
+( cd "$TMP/else" && exec awk 'BEGIN { for (i = 0; i < 3e7; i++) s += i; printf "" }' ) &
+stranger=$!
+sleep 0.2
 "$CT" sample --root "$TMP/sroot" --out "$TMP/s.tsv" --every-ms 100 & smp=$!
-wait "$child"
+wait "$child" "$parent" "$stranger"
 sleep 0.3
 kill "$smp"; wait "$smp" 2>/dev/null
 line=$(awk -F'\t' -v p="$child" '$1 == p' "$TMP/s.tsv" 2>/dev/null)
 cpu=$(printf '%s\n' "$line" | awk -F'\t' '{ print $5 }')
 if [ -n "$line" ] && [ "$(printf '%s\n' "$line" | awk -F'\t' '{ print $7 }')" = "$TMP/sroot/w" ] &&
    awk -v c="$cpu" 'BEGIN { exit !(c > 0) }'; then ok sample; else fail sample "no line for pid $child with CPU > 0: '$line'"; fi
+if awk -F'\t' -v d="$TMP/else" '$7 == d && $5 > 0 { n++ } END { exit !(n == 1) }' "$TMP/s.tsv"; then ok sample_descendant
+else fail sample_descendant "want one process working in $TMP/else (the descendant), got: $(awk -F'\t' -v d="$TMP/else" '$7 == d' "$TMP/s.tsv")"; fi
+if awk -F'\t' -v p="$stranger" '$1 == p { f = 1 } END { exit f }' "$TMP/s.tsv"; then ok sample_stranger
+else fail sample_stranger "pid $stranger (outside the root, no parent in it) was recorded"; fi
 run "$CT" sample --out "$TMP/s2.tsv"
 refused sample_no_root
 
