@@ -80,6 +80,9 @@ Rqx qxs qx 1k
 Vddm vddm 0 {vdd}
 Xdm qe qo qx ck ckb ck500 ck250 rstb w7 w6 w5 w4 w3 w2 w1 w0 e3 e2 e1 e0 vddm 0 demux
 
+* KLU and device bypass (the runs' figures against the deck without them, below)
+.options klu bypass=1
+
 .control
 save v(vdd) i(Vddm) v(ck) v(ck250) v(qe) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(e0) v(e1) v(e2) v(e3)
 save v(xdm.e0q) v(xdm.o0q) v(xdm.x0q) v(xdm.qe1) v(xdm.qx1) v(xdm.cki)
@@ -91,6 +94,15 @@ save v(xdm.e0q) v(xdm.o0q) v(xdm.x0q) v(xdm.qe1) v(xdm.qx1) v(xdm.cki)
 * of 860374e, same cells): errors 0 and demux_setup_ps / demux_hold_ps 250 / 350 (tt) and 250 / 437.5
 * (ff_cold) the same; clk_buf's delay dck 1.3 / 1.2 ps later, qe_delay_ps 0.2 / 0.3 ps, retime_slack_ps
 * 2.0 / 3.8 ps less: a fiftieth of the bisections' 62 / 88 ps resolution (ss_hot not run by hand).
+* KLU and device bypass (.options above) against the same deck without them (cells of 8406bf3,
+* signoff's deck run by hand with its start-up file, one thread, a shared 8-core machine at a load of
+* 22-30): at tt 186 against 207 CPU-s (bypass alone 189; bypass with 40 ps steps 182), errors 0 and
+* demux_setup_ps / demux_hold_ps 250 / 350 at tt and ss_hot and 250 / 437.5 at ff_cold as without
+* them, dck within 0.03 ps, qe_delay_ps and retime_slack_ps within 0.05 ps, demux_ma within 0.01%
+* (at ss_hot 169 and at ff_cold 214 CPU-s; without them there only signoff sim runs at another
+* moment of the load, 229 and 319, not a like-for-like pair). 40 ps steps moved dck by 2.6 ps and
+* qe_delay_ps by 1.5 ps at tt for 4% less: not kept. Most of a run is the kit's cells of clk_buf and the demux (7,555 equations; a
+* 9.8 ns margin run ~630 time points, two thirds of its time in loading the devices).
 * --- run 0: clk_buf's delay from the input crossing to ck
 tran 5p 3n 0 20p
 meas tran vsup avg v(vdd) from=0.5n to=1n
