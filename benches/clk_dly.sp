@@ -100,15 +100,27 @@ while code < 32
   alter vc2 dc = $&a2
   alter vc1 dc = $&a1
   alter vc0 dc = $&a0
-  * Steps of at most 2 ps (tstep, no tmax): the cap sets the delay's accuracy here. Cost at tt
-  * (schematic, hand run of signoff's deck, a shared 8-core machine at a load of 13-15): 215 CPU-s,
-  * 75,648 time points, ~3 Newton iterations each, 68% of it in evaluating the devices (258 CPU-s at
-  * ff_cold). Against a reference run (reltol 1e-4, steps of at most 1 ps: 485 CPU-s) this setting
-  * reads the delays within 0.055 ps; steps of at most 5 ps (122 CPU-s) moved them by up to 0.42 ps
-  * and 10 ps (63 CPU-s) by 1.6 ps, and trtol=1 or chgtol=1e-16 left that run's 19,392 time points
-  * as they were: kept as it is. At ff_cold (same run, this setting) clkdly_max_step_ps reads 25.979
-  * and clkdly_range_ps 800.76, against the DR4 rows' 26 and 800.
-  tran 2p 4.4n
+  * Steps of at most 3 ps (tstep, no tmax): the cap sets the delay's accuracy here; ~2,360 time
+  * points a code at 2 ps, ~1,630 at 3, ~3 Newton iterations each, two thirds of the time in
+  * evaluating the devices. Judged at ff_cold, where both DR4 rows are tightest, against a reference
+  * run of the same deck with reltol 1e-4 and 1 ps steps (146,048 time points, 655 CPU-s): there
+  * clkdly_range_ps 800.825, clkdly_max_step_ps 25.979 (step 8 -> 9). 2 ps (the setting before):
+  * 800.76 and 25.979, delays within 0.115 ps and every step within 0.010 ps of the reference (75,648
+  * points, 329 CPU-s); 3 ps (kept): 800.693 and 25.982, delays within 0.26 ps, steps within 0.020
+  * ps (52,000 points, 240 CPU-s, 27% less); 4 ps (codes 0..9 only): steps within 0.041 ps, step 8
+  * 25.946. At tt and ss_hot, 3 ps against 2 ps: range 979.413 / 1145.32 against 979.471 /
+  * 1145.37, largest step 32.136 / 38.900 against 32.141 / 38.900, steps within 0.020 / 0.010 ps;
+  * swing, CM and current within 0.02 mV, 0.1 mV and 0.001 mA. (At tt the 2 ps setting read the
+  * delays within 0.055 ps of a reference of reltol 1e-4 and 1 ps steps, 485 CPU-s, in an earlier
+  * hand run, and within 0.01 ps of one of reltol 1e-4 at 2 ps now.) Hand runs of signoff's deck
+  * with its start-up file, one thread each, cells of 8406bf3, a shared 8-core machine at a load of
+  * 22-30; ss_hot's 2 ps figures from the CI run of 8406bf3. Tried and not kept:
+  * device bypass (28% less CPU; delays moved by up to 0.17 ps and steps by 0.21 ps at tt, codes
+  * 0..3), KLU with bypass (33% less; 0.27 ps), reltol 2e-3 or 5e-3 (no fewer iterations, the step
+  * cap sets the points), a shorter stop time (at ss_hot code 31's output crosses 2.22 ns after
+  * the input's second edge, which starts at 1.2 ns: past 3.4 ns, where the swing, CM and current
+  * window begins).
+  tran 3p 4.4n
   let ta = -1
   let tb = -1
   let dif = v(outp) - v(outn)
