@@ -13,7 +13,7 @@
 //       RUNDIR is a signoff run's folder (build/signoff/NAME): every folder under it holding a
 //       run.log.cmd (a deck run) or a command.log.cmd (a command bench) is one run. A run's start is
 //       its .cmd file's time, its end the latest of its run.log, command.log and post.log; wall =
-//       end - start. Its CPU seconds: with --procs (FILE from `sample`), the sum over the processes
+//       end - start ('-' for a run whose log is empty and has no post.log: it never ended). Its CPU seconds: with --procs (FILE from `sample`), the sum over the processes
 //       whose working folder or SIGNOFF_DIR lies in the run's folder (the deepest run folder that
 //       holds it); otherwise what the run's log records of itself (the lane bench's `times` lines
 //       after "CPU time of the bench", the logic bench's "logic_cpu_s"), else none ('-').
@@ -192,6 +192,7 @@ int sample(int argc, char** argv) {
 struct Run {
     std::string dir, part, bench, where;
     double start = 0, end = 0, cpu = -1;
+    bool ended = true;
     std::string cpu_from = "-";
 };
 
@@ -342,6 +343,8 @@ int table(int argc, char** argv) {
         r.dir = d.string();
         r.start = mtime(cmd);
         r.end = std::max(mtime(log), mtime(d / "post.log"));
+        // an empty log with no post.log: the run never ended (killed at its time-out, say)
+        r.ended = fs::file_size(log, ec) > 0 || fs::exists(d / "post.log");
         // .../[faults/NAME/...]spec/BENCH/RUN
         const fs::path rel = fs::relative(d, root);
         std::vector<std::string> p;
@@ -430,16 +433,19 @@ int table(int argc, char** argv) {
     for (const auto& r : runs) {
         char cpu[32];
         if (r.cpu >= 0) std::snprintf(cpu, sizeof cpu, "%.1f", r.cpu); else std::snprintf(cpu, sizeof cpu, "-");
-        std::printf("run %-22s %-12s %-14s %8.0f %8.0f %9s  %s\n", r.part.c_str(), r.bench.c_str(), r.where.c_str(),
-                    r.start - t0, r.end - r.start, cpu, r.cpu_from.c_str());
+        char wall[32];
+        if (r.ended) std::snprintf(wall, sizeof wall, "%.0f", r.end - r.start); else std::snprintf(wall, sizeof wall, "-");
+        std::printf("run %-22s %-12s %-14s %8.0f %8s %9s  %s%s\n", r.part.c_str(), r.bench.c_str(), r.where.c_str(),
+                    r.start - t0, wall, cpu, r.cpu_from.c_str(), r.ended ? "" : "; its log is empty: it never ended");
     }
-    struct Tot { int n = 0, known = 0; double cpu = 0, first = 1e300, last = -1e300, longest = 0; };
+    struct Tot { int n = 0, known = 0, unended = 0; double cpu = 0, first = 1e300, last = -1e300, longest = 0; };
     std::map<std::pair<std::string, std::string>, Tot> tot;
     for (const auto& r : runs) {
         Tot& t = tot[{r.part, r.bench}];
         ++t.n;
         if (r.cpu >= 0) { ++t.known; t.cpu += r.cpu; }
         t.first = std::min(t.first, r.start);
+        if (!r.ended) { ++t.unended; continue; }
         t.last = std::max(t.last, r.end);
         t.longest = std::max(t.longest, r.end - r.start);
     }
@@ -458,8 +464,8 @@ int table(int argc, char** argv) {
             std::snprintf(mins, sizeof mins, "-");
         }
         cpu_runs += t.cpu;
-        std::printf("bench %-22s %-12s %5d %9s %8s %8.0f %8.0f\n", k.first.c_str(), k.second.c_str(), t.n, cpu, mins,
-                    t.last - t.first, t.longest);
+        std::printf("bench %-22s %-12s %5d %9s %8s %8.0f %8.0f%s\n", k.first.c_str(), k.second.c_str(), t.n, cpu, mins,
+                    t.last - t.first, t.longest, t.unended ? "  (runs that never ended left out of the chain)" : "");
     }
     if (other_cpu >= 0) {
         std::printf("# processes in no run (build, tests, signoff), CPU s by command name\n");

@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # Tests of tools/ci_time (table): a made-up signoff run folder with known times (the files' times set
 # by touch), a process record, GNU time's record and a load record: each run's wall and CPU, each
-# bench's sum and chain, the whole run's figures; runs that start in the other order; refused
+# bench's sum and chain, the whole run's figures; runs that start in the other order; a run that
+# never ended; refused
 # inputs (a run with no log, a garbled process line, a garbled `times` line, a time record without
 # its lines, a folder with no run). And `sample` on this shell's own child, on a descendant working
 # elsewhere, and not on a process outside. One ok/FAIL line a case.
@@ -9,8 +10,9 @@
 CT=$BIN/ci_time
 need "$CT"
 
-# at TIME FILE: create FILE (and its folder) with its time set to 2026-01-01 00:00:00 + TIME s
-at() { mkdir -p "$(dirname "$2")"; touch "$2"; touch -d "@$((1767225600 + $1))" "$2"; }
+# at TIME FILE: create FILE (and its folder; a line in it unless it has one) with its time set to
+# 2026-01-01 00:00:00 + TIME s
+at() { mkdir -p "$(dirname "$2")"; [ -s "$2" ] || echo "line" >> "$2"; touch -d "@$((1767225600 + $1))" "$2"; }
 T0=1767225600
 R=$TMP/run/build/signoff/gw
 # lane at tt: command bench, 100 s .. 1000 s; its log records times (1m0.5s + 0m1.5s + 10m0s + 0m8s
@@ -84,6 +86,14 @@ run "$CT" table "$R"
 first=$(printf '%s\n' "$OUT" | awk '$1 == "run" && $3 == "lane" { print $4; exit }')
 [ "$RC" -eq 0 ] && [ "$first" = ff_cold ] && want order_wall "$(runfig spec lane ff_cold 5)" 1230 0.5 && ok order || fail order "first lane run '$first'"
 at 120 "$R/spec/lane/ff_cold/command.log.cmd"
+
+# a run whose log is empty (killed before it printed): no wall, and left out of its bench's chain
+cp -a "$TMP/run" "$TMP/r3"
+: > "$TMP/r3/build/signoff/gw/spec/lane/ff_cold/command.log"
+touch -d "@$((T0 + 120))" "$TMP/r3/build/signoff/gw/spec/lane/ff_cold/command.log"
+run "$CT" table "$TMP/r3/build/signoff/gw"
+if [ "$RC" -eq 0 ] && [ "$(runfig spec lane ff_cold 5)" = "-" ] && want unended_chain "$(benchfig spec lane 6)" 900 0.5; then ok unended
+else fail unended "exit $RC, lane ff_cold wall '$(runfig spec lane ff_cold 5)', lane chain '$(benchfig spec lane 6)'"; fi
 
 # refused inputs
 cp -r "$TMP/run" "$TMP/r2"
