@@ -40,9 +40,9 @@
 # 237 CPU-s), the whole bench 446 -> 338 s. On that machine every run had ~30% of a core; with a
 # core a run the characterisation's ~220 CPU-s take ~80 s of wall (its longest run, steps_c, ~50 s,
 # starts after the delay line's ~15; an estimate from the runs' CPU seconds, not a run). The lane's
-# steps (--for-lane) three at a time, by hand at tt with signoff's start-up file (load 6-9): params.txt and
-# codes.txt the same bit for bit as the model bench's; the characterisation 85 s of wall (232
-# CPU-s), 111 s with the training.
+# steps (--for-lane) three at a time, by hand at tt with signoff's start-up file (load 6-9):
+# params.txt and codes.txt the same bit for bit as the model bench's; the characterisation 85 s of
+# wall (232 CPU-s), 111 s with the training.
 # What changed (benches/char/steps.sp has the figures): the step runs' edges had been taken in 20 ps
 # steps, 1.5 mV (tt) and 3.0 mV (ff_cold) off a tight reference on s_c; trtol 1 and a 100 ps cap
 # put short steps on the edges and long ones in the tails (every response closer to the reference,
