@@ -11,12 +11,13 @@
 # The cases run side by side, at most three at a time (GWAFIR_LOGIC_RUNS, 1..8), one model process
 # (one thread) each, a case over several skews first (the longest); their lines are printed in the
 # cases' order whatever order they end in.
-# Cost (the cases of 8406bf3, `signoff sim ... logic` by hand, three at a time in name order, a
-# shared 8-core machine at a load of 22-30): 310 CPU-s, 8.5 minutes of wall, of which within_reach
-# (16 skews, the last to start) 161 CPU-s and 380 s, the other 18 cases 8-14 CPU-s each; the CI
-# run of 8406bf3 on the same machine ran them one after another in 15.6 minutes (192 CPU-s). On a
-# quieter machine a case took 6 CPU-s (normal, dr7_t0); with the post tap's LMS sign inverted a
-# case stops in ~1.5 CPU-s (training ends FAIL on a time-out).
+# Cost (the cases of 8406bf3, `signoff sim ... logic` by hand, a shared 8-core machine): with
+# within_reach first, at a load of 5-7, 326 CPU-s and 2.8 minutes of wall, the chain being
+# within_reach (16 skews: 165 CPU-s, 166 s) while the other 18 cases (6-10 CPU-s each) take the
+# other two slots; in name order (within_reach last) at a load of 22-30, 310 CPU-s and 8.5
+# minutes. The CI run of 8406bf3 ran them one after another at a load of ~20-30 and stopped at its
+# 20-minute time-out. With the post tap's LMS sign inverted a case stops in ~1.5 CPU-s (training
+# ends FAIL on a time-out).
 # Prints: failures = N (cases with a failed check), cases = N (cases run), and each case's
 # case_NAME_failed = 0|1; on stderr each case's first log line and its wall and CPU seconds, and
 # the bench's CPU seconds (logic_cpu_s, the cases' user and system time). Exits non-zero,
