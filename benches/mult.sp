@@ -10,6 +10,19 @@
 * gains_<tap>_others<0|15>.txt in the run folder ("code gain", -15..+15), for the post step
 * build/tools/linearity, which prints nonmonotonic_steps and linearity_error_pct.
 * Prints sum_cm_v (the summing-node CM at the tap's code +15, each sweep).
+* Summing-node DC offset (DR30): before the sweeps, every input at the one CM (1.42 V through the
+* 250 ohm sources, no differential input), an operating point at each of two code sets, and
+* v(sump) - v(sumn) in mV printed signed (the bench's as_printed lists both figures):
+*   sum_offset_level_mv     LEVEL's codes: c +13, p 0, fl 0, fr 0
+*   sum_offset_trained_mv   tt's trained codes: c +13, p -1, fl +8, fr +14 (the victim lane's codes
+*                           of the CI run of 0f185fc's lane bench at tt)
+* Without mismatch both are ~0 (the two sides are alike); a mismatch sample's offset is what the
+* units' and bleeds' mismatch leaves at the node, which the offset loop nulls through vref.
+* Measurement check in the same run: the offset lines read an ideal pair of known difference
+* (kop - kon = +3.70 mV, not part of any path) and must give +3.70 within 0.01 mV (a swapped sign,
+* a factor of 2 or a wrong scale fails it), and the code pins of both operating points are read
+* back (sign-magnitude, threshold VDD/2) and must be the code set named; the two figures are
+* printed only when every check holds (sum_offset_check_mv is printed in every run).
 * vcas and vcms from bias_gen (the multipliers need vcas = 0.90 VDD, see cells/mult.spice).
 .include ../cells/mult.spice
 .include ../cells/summer.spice
@@ -17,10 +30,15 @@
 .include ../cells/slicer.spice
 vd vdd 0 {vdd}
 Xbias vbn vcas vcm vcms vdd 0 bias_gen
-* stimulus: code k, input step, which tap is swept (vs_<tap> = 1), level of the other taps
+* stimulus: code k, input step, which tap is swept (vs_<tap> = 1), the code of each tap that is not
+* swept (vo_<tap>, -15..+15: the other taps at 0 or +15 in the sweeps, a code set in the offset's
+* operating points)
 vk kc 0 0
 vdif dif 0 0.1
-voth oth 0 0
+vo_c oc 0 0
+vo_p op 0 0
+vo_fl ofl 0 0
+vo_fr ofr 0 0
 vs_c s_c 0 1
 vs_p s_p 0 0
 vs_fl s_fl 0 0
@@ -36,38 +54,38 @@ Bcp cpi 0 V = 1.42 + v(s_c)*v(dif)/2
 Bcn cni 0 V = 1.42 - v(s_c)*v(dif)/2
 rcp cpi cp 250
 rcn cni cn 250
-Bc4 c4 0 V = v(s_c) > 0.5 ? (v(kc) < -0.5 ? {vdd} : 0) : 0
-Bc3 c3 0 V = v(s_c) > 0.5 ? {vdd}*kb3(v(kc)) : v(oth)
-Bc2 c2 0 V = v(s_c) > 0.5 ? {vdd}*kb2(v(kc)) : v(oth)
-Bc1 c1 0 V = v(s_c) > 0.5 ? {vdd}*kb1(v(kc)) : v(oth)
-Bc0 c0 0 V = v(s_c) > 0.5 ? {vdd}*kb0(v(kc)) : v(oth)
+Bc4 c4 0 V = v(s_c) > 0.5 ? (v(kc) < -0.5 ? {vdd} : 0) : (v(oc) < -0.5 ? {vdd} : 0)
+Bc3 c3 0 V = v(s_c) > 0.5 ? {vdd}*kb3(v(kc)) : {vdd}*kb3(v(oc))
+Bc2 c2 0 V = v(s_c) > 0.5 ? {vdd}*kb2(v(kc)) : {vdd}*kb2(v(oc))
+Bc1 c1 0 V = v(s_c) > 0.5 ? {vdd}*kb1(v(kc)) : {vdd}*kb1(v(oc))
+Bc0 c0 0 V = v(s_c) > 0.5 ? {vdd}*kb0(v(kc)) : {vdd}*kb0(v(oc))
 Bpp ppi 0 V = 1.42 + v(s_p)*v(dif)/2
 Bpn pni 0 V = 1.42 - v(s_p)*v(dif)/2
 rpp ppi pp 250
 rpn pni pn 250
-Bp4 p4 0 V = v(s_p) > 0.5 ? (v(kc) < -0.5 ? {vdd} : 0) : 0
-Bp3 p3 0 V = v(s_p) > 0.5 ? {vdd}*kb3(v(kc)) : v(oth)
-Bp2 p2 0 V = v(s_p) > 0.5 ? {vdd}*kb2(v(kc)) : v(oth)
-Bp1 p1 0 V = v(s_p) > 0.5 ? {vdd}*kb1(v(kc)) : v(oth)
-Bp0 p0 0 V = v(s_p) > 0.5 ? {vdd}*kb0(v(kc)) : v(oth)
+Bp4 p4 0 V = v(s_p) > 0.5 ? (v(kc) < -0.5 ? {vdd} : 0) : (v(op) < -0.5 ? {vdd} : 0)
+Bp3 p3 0 V = v(s_p) > 0.5 ? {vdd}*kb3(v(kc)) : {vdd}*kb3(v(op))
+Bp2 p2 0 V = v(s_p) > 0.5 ? {vdd}*kb2(v(kc)) : {vdd}*kb2(v(op))
+Bp1 p1 0 V = v(s_p) > 0.5 ? {vdd}*kb1(v(kc)) : {vdd}*kb1(v(op))
+Bp0 p0 0 V = v(s_p) > 0.5 ? {vdd}*kb0(v(kc)) : {vdd}*kb0(v(op))
 Bflp flpi 0 V = 1.42 + v(s_fl)*v(dif)/2
 Bfln flni 0 V = 1.42 - v(s_fl)*v(dif)/2
 rflp flpi flp 250
 rfln flni fln 250
-Bfl4 fl4 0 V = v(s_fl) > 0.5 ? (v(kc) < -0.5 ? {vdd} : 0) : 0
-Bfl3 fl3 0 V = v(s_fl) > 0.5 ? {vdd}*kb3(v(kc)) : v(oth)
-Bfl2 fl2 0 V = v(s_fl) > 0.5 ? {vdd}*kb2(v(kc)) : v(oth)
-Bfl1 fl1 0 V = v(s_fl) > 0.5 ? {vdd}*kb1(v(kc)) : v(oth)
-Bfl0 fl0 0 V = v(s_fl) > 0.5 ? {vdd}*kb0(v(kc)) : v(oth)
+Bfl4 fl4 0 V = v(s_fl) > 0.5 ? (v(kc) < -0.5 ? {vdd} : 0) : (v(ofl) < -0.5 ? {vdd} : 0)
+Bfl3 fl3 0 V = v(s_fl) > 0.5 ? {vdd}*kb3(v(kc)) : {vdd}*kb3(v(ofl))
+Bfl2 fl2 0 V = v(s_fl) > 0.5 ? {vdd}*kb2(v(kc)) : {vdd}*kb2(v(ofl))
+Bfl1 fl1 0 V = v(s_fl) > 0.5 ? {vdd}*kb1(v(kc)) : {vdd}*kb1(v(ofl))
+Bfl0 fl0 0 V = v(s_fl) > 0.5 ? {vdd}*kb0(v(kc)) : {vdd}*kb0(v(ofl))
 Bfrp frpi 0 V = 1.42 + v(s_fr)*v(dif)/2
 Bfrn frni 0 V = 1.42 - v(s_fr)*v(dif)/2
 rfrp frpi frp 250
 rfrn frni frn 250
-Bfr4 fr4 0 V = v(s_fr) > 0.5 ? (v(kc) < -0.5 ? {vdd} : 0) : 0
-Bfr3 fr3 0 V = v(s_fr) > 0.5 ? {vdd}*kb3(v(kc)) : v(oth)
-Bfr2 fr2 0 V = v(s_fr) > 0.5 ? {vdd}*kb2(v(kc)) : v(oth)
-Bfr1 fr1 0 V = v(s_fr) > 0.5 ? {vdd}*kb1(v(kc)) : v(oth)
-Bfr0 fr0 0 V = v(s_fr) > 0.5 ? {vdd}*kb0(v(kc)) : v(oth)
+Bfr4 fr4 0 V = v(s_fr) > 0.5 ? (v(kc) < -0.5 ? {vdd} : 0) : (v(ofr) < -0.5 ? {vdd} : 0)
+Bfr3 fr3 0 V = v(s_fr) > 0.5 ? {vdd}*kb3(v(kc)) : {vdd}*kb3(v(ofr))
+Bfr2 fr2 0 V = v(s_fr) > 0.5 ? {vdd}*kb2(v(kc)) : {vdd}*kb2(v(ofr))
+Bfr1 fr1 0 V = v(s_fr) > 0.5 ? {vdd}*kb1(v(kc)) : {vdd}*kb1(v(ofr))
+Bfr0 fr0 0 V = v(s_fr) > 0.5 ? {vdd}*kb0(v(kc)) : {vdd}*kb0(v(ofr))
 XDUT cp cn pp pn flp fln frp frn sump sumn c4 c3 c2 c1 c0 p4 p3 p2 p1 p0
 + fl4 fl3 fl2 fl1 fl0 fr4 fr3 fr2 fr1 fr0 vcas vcms vdd 0 summer
 * slicer loads: the three slicers (even, odd, error), thresholds at vcms, clk held at VDD
@@ -75,13 +93,67 @@ XDUT cp cn pp pn flp fln frp frn sump sumn c4 c3 c2 c1 c0 p4 p3 p2 p1 p0
 Xse sump sumn vcms vcms 0 vdd qe qeb vdd 0 slicer
 Xso sump sumn vcms vcms 0 vdd qo qob vdd 0 slicer
 Xsx sump sumn vcms vcms 0 vdd qx qxb vdd 0 slicer
+* measurement check of the offset lines (ideal, not part of any path): kop - kon = +3.70 mV
+vkop kop 0 1.3037
+vkon kon 0 1.3
 .control
 op
 let vh0 = v(vdd)
 set vh = "$&vh0"
+* --- summing-node DC offset (DR30): no tap swept, every input at the CM; at each code set an
+* operating point, the offset line dmv() on the summing node and on the check pair, and the code
+* pins read back (sign-magnitude, threshold VDD/2)
+define dmv(vp, vn) 1000*(vp - vn)
+foreach u c p fl fr
+  alter vs_$u dc = 0
+end
+set ofs_bad = 0
+* code sets (c p fl fr): 1 LEVEL's, 2 tt's trained
+foreach n 1 2
+  if $n eq 1
+    set ks = ( 13 0 0 0 )
+    set kname = level
+  else
+    set ks = ( 13 -1 8 14 )
+    set kname = trained
+  end
+  alter vo_c dc = $ks[1]
+  alter vo_p dc = $ks[2]
+  alter vo_fl dc = $ks[3]
+  alter vo_fr dc = $ks[4]
+  op
+  let ofs = dmv(v(sump), v(sumn))
+  let chk = dmv(v(kop), v(kon))
+  set ofs_$kname = "$&ofs"
+  echo "sum_offset_check_mv = $&chk"
+  if abs(chk - 3.70) gt 0.01
+    set ofs_bad = 1
+  end
+  let q = 1
+  foreach u c p fl fr
+    let rb = (1 - 2*(v({$u}4) gt $vh/2)) * (8*(v({$u}3) gt $vh/2) + 4*(v({$u}2) gt $vh/2) + 2*(v({$u}1) gt $vh/2) + (v({$u}0) gt $vh/2))
+    if rb ne $ks[$&q]
+      echo "sum offset, $kname codes: tap $u reads code $&rb, not $ks[$&q]"
+      set ofs_bad = 1
+    end
+    let q = q + 1
+  end
+end
+if $ofs_bad eq 0
+  echo "sum_offset_level_mv = $ofs_level"
+  echo "sum_offset_trained_mv = $ofs_trained"
+else
+  echo "sum offset: a check failed, the offset figures are not printed"
+end
+alter vo_c dc = 0
+alter vo_p dc = 0
+alter vo_fl dc = 0
+alter vo_fr dc = 0
+* --- the sweeps
 foreach oth 0 15
-  let ob = $vh * ($oth gt 0)
-  alter voth dc = $&ob
+  foreach u c p fl fr
+    alter vo_$u dc = $oth
+  end
   foreach t c p fl fr
     foreach u c p fl fr
       alter vs_$u dc = 0
