@@ -10,6 +10,14 @@
 // Phases: lane i starts at P_i = 42 (7 - i) mod 127, so the victim (lane 7) is at 0 and its left and
 // right neighbours at 42 and 85, as the lane bench sets them; the 16 phases differ.
 //
+// Summing-node DC offsets (DR30): lane i's node carries sum_os[i] (mV, differential), drawn once
+// per lane from N(0, sum_sigma_mv) with a fixed seed, as the slicers' offsets are, from a stream of
+// its own (seeded with seed + 2^30, so that the slicers' draws are those of a file without it), in
+// lane order 0..15. The victim (lane 7) draws too, but its offset is then set to 0: its trained
+// codes go on to the lane bench's transistor lane, a die without mismatch, whose summing node has
+// no offset; a vr trained against a drawn one would be off by it there. A logic case can set any
+// lane's offset (the victim's too) in place of its draw.
+//
 // Word k carries decisions j = 16k .. 16k+15 of every lane (bit 0 of the word is j = 16k, the
 // oldest); the error slicer decides with each even j. The codes the logic drives after a word
 // serve the next word.
@@ -43,6 +51,7 @@ struct Bundle {
     std::array<Tx, kLanes> tx{};
     std::array<double, kLanes> tau{};     // ps
     std::array<Slicers, kLanes> sl{};
+    std::array<double, kLanes> sum_os{};  // mV: each lane's summing-node DC offset (DR30)
     std::array<Codes, kLanes> codes{};
     double es_extra_mv = 0;               // a case's added error-slicer offset (every lane)
 
@@ -66,6 +75,19 @@ struct Bundle {
             tx[i].phase = lane_phase(i);
             sl[i] = Slicers::draw(nd, P.slicer_sigma_mv);
         }
+        sum_os = draw_sum_os(P.sum_sigma_mv, seed);
+    }
+
+    // the lanes' summing-node offsets for a sigma and seed (the victim's set to 0, see above)
+    static std::array<double, kLanes> draw_sum_os(double sigma_mv, uint32_t seed) {
+        std::array<double, kLanes> os{};
+        NormalDraw nd(seed + 0x40000000u);
+        for (int i = 0; i < kLanes; ++i) {
+            const double z = nd.next();
+            os[i] = sigma_mv > 0 ? sigma_mv * z : 0.0;  // no -0 from a sigma of 0
+        }
+        os[kVictim] = 0.0;
+        return os;
     }
 
     // the bundle's skew: odd lanes at 0, even lanes at s (ps), so the victim (lane 7) sees both
@@ -75,8 +97,15 @@ struct Bundle {
         for (auto& c : cache) c.valid = false;
     }
 
+    // a lane's summing-node offset set in place of its draw (a logic case's)
+    void set_sum_os(int i, double mv) {
+        sum_os[static_cast<size_t>(i)] = mv;
+        cache[static_cast<size_t>(i)].valid = false;
+    }
+
     Surround surround(int i) const {
         Surround s;
+        s.sum_os_mv = sum_os[i];
         if (i > 0) { s.left = &tx[i - 1]; s.s_l = tau[i - 1] - tau[i]; }
         if (i < kLanes - 1) { s.right = &tx[i + 1]; s.s_r = tau[i + 1] - tau[i]; }
         return s;

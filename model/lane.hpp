@@ -1,10 +1,11 @@
 // lane: one receive lane's summing node, sampled, bit by bit.
 //
 // Architecture sect. 5, in the step form (d in {0, 1}, y about the all-'0' level y_dc):
-//   y(t) = y_dc(c, p, vr) + sum_n [ g_c(c) h_c(t - nT) d_v[n] + g_p(p) h_p(t - nT - dD(ld)) d_v[n]
+//   y(t) = y_dc(c, p, vr) + y_os + sum_n [ g_c(c) h_c(t - nT) d_v[n] + g_p(p) h_p(t - nT - dD(ld)) d_v[n]
 //          + sum_{a = l, r} ( g_c(c) h_xa(t - nT - s_a) + g_fa(fa) h_fa(t - nT - s_a) ) d_a[n] ]
 // with h the ngspice pulse responses at the corner, s_a the neighbour a's skew (its edges s_a
-// after the victim's, at the TX pads), d_a its bits (0 for a missing neighbour: edge lanes have one).
+// after the victim's, at the TX pads), d_a its bits (0 for a missing neighbour: edge lanes have one),
+// y_os the lane's own summing-node DC offset (DR30: the units' and bleeds' mismatch; Surround).
 // The responses are timed from each TX source's 50% crossing: the victim's through sst_drv, the
 // neighbour's from a 50 ohm bench source. In the bundle every lane drives through sst_drv, so a
 // neighbour's FEXT arrives  dTX = tx_delay_v - tx_delay_n  later than its bench response says:
@@ -38,11 +39,12 @@ struct Taps {
     double y_dc = 0;
 };
 
-// The neighbours as one lane sees them.
+// The neighbours as one lane sees them, and the lane's own summing-node DC offset.
 struct Surround {
     const Tx* left = nullptr;   // nullptr: no neighbour (edge lane)
     const Tx* right = nullptr;
     double s_l = 0, s_r = 0;    // ps: the neighbour's edges after the victim's, at the TX
+    double sum_os_mv = 0;       // mV: the lane's summing-node DC offset (DR30), added to y_dc
 };
 
 struct LaneModel {
@@ -73,7 +75,7 @@ struct LaneModel {
             if (sur.left) tp.Bl[i] = gc * R->xl.h(t - sl) + gfl * R->fl(k.ft).h(t - sl);
             if (sur.right) tp.Br[i] = gc * R->xr.h(t - sr) + gfr * R->fr(k.ft).h(t - sr);
         }
-        tp.y_dc = tab->y_dc(k);
+        tp.y_dc = tab->y_dc(k) + sur.sum_os_mv;
         return tp;
     }
 

@@ -11,6 +11,11 @@
 //   seed = N                 the slicer offsets' draw (default 1)
 //   dead = LANE LEVEL        optional: that lane's TX stuck at LEVEL (0 or 1)
 //   es_offset_mv = X         optional: added to every error slicer's drawn offset
+//   sum_sigma_mv = X         optional: the summing-node offsets' sigma for this case's draw (mV,
+//                            DR30), in place of the parameter file's sum_sigma_mv (none: the
+//                            file's, or no offsets when the file has none)
+//   sum_os_mv = LANE X       optional, repeatable: lane LANE's summing-node offset set to X mV in
+//                            place of its draw (the victim, lane 7, too)
 //   cap_words = N            optional: words before the run is stopped (default 524,288)
 //   fext_tol_mv = X          the FEXT-left tolerance of fext_best (required with it), mV rms
 //   ft_tol_mv = X            the FEXT-left tolerance of ft_best (required with it), mV rms
@@ -31,7 +36,10 @@
 //     dead_flagged   the dead lane ends unlocked, its neighbours' taps towards it stayed 0, the
 //                    other 15 are error-free on the model (DR8, DR24)
 //     vr_nominal     every live lane's vr within one code of the code that centres its eye about
-//                    the data threshold (mean of its '1' and '0' levels nearest 0; DR20)
+//                    the data threshold (mean of its '1' and '0' levels nearest 0, the lane's
+//                    summing-node offset included; DR20, DR30)
+//     vr_inside      every live lane's vr inside its range, 1..14: the trim did not end on a
+//                    rail, where it would have run out of reach (DR30)
 //     fext_best      the victim's fl and fr against the model's best at the sampling phase (DR12):
 //                    where the tap's whole range removes more than fext_tol_mv rms of FEXT at the
 //                    samples (rms at code 0 - rms at the best), the reference tells codes apart
@@ -66,6 +74,8 @@ constexpr int kStateLevel = 2;  // the sequencer's LEVEL state (rtl/seq.sv's enc
 struct LogicCase {
     std::string path, name, params;
     double skew_ui = 0, es_offset_mv = 0, fext_tol_mv = -1, ft_tol_mv = -1;
+    double sum_sigma_mv = -1;         // -1: the parameter file's
+    std::vector<std::pair<int, double>> sum_os;  // (lane, mV) set in place of the draw
     int skews = 0;                    // 0: the one skew skew_ui
     uint32_t seed = 1;
     int dead_lane = -1, dead_level = 0;
@@ -84,10 +94,12 @@ inline LogicCase read_case(const std::string& path) {
     std::string base = slash == std::string::npos ? path : path.substr(slash + 1);
     c.name = base.substr(0, base.find('.'));
     const std::set<std::string> keys = {"params", "skew_ui", "skews", "seed", "dead", "es_offset_mv",
-                                        "cap_words", "reg", "expect", "fext_tol_mv", "ft_tol_mv"};
+                                        "cap_words", "reg", "expect", "fext_tol_mv", "ft_tol_mv",
+                                        "sum_sigma_mv", "sum_os_mv"};
     const std::set<std::string> checks = {"done", "fail", "fext_reach", "no_fext_reach", "timeout",
                                           "cd_step", "cd_centre", "c_band", "t_settled",
-                                          "dead_flagged", "vr_nominal", "fext_best", "ft_best"};
+                                          "dead_flagged", "vr_nominal", "vr_inside", "fext_best",
+                                          "ft_best"};
     std::set<std::string> seen;
     std::string line;
     int ln = 0;
@@ -113,7 +125,8 @@ inline LogicCase read_case(const std::string& path) {
         if (eq == std::string::npos) throw Error(where + "not a `key = value` line");
         std::string key = detail::trim(s.substr(0, eq)), val = detail::trim(s.substr(eq + 1));
         if (!keys.count(key)) throw Error(where + "unknown key '" + key + "'");
-        if (key != "reg" && seen.count(key)) throw Error(where + "key '" + key + "' repeated");
+        if (key != "reg" && key != "sum_os_mv" && seen.count(key))
+            throw Error(where + "key '" + key + "' repeated");
         seen.insert(key);
         if (val.empty()) throw Error(where + "key '" + key + "' has no value");
         std::istringstream ss(val);
@@ -132,6 +145,21 @@ inline LogicCase read_case(const std::string& path) {
             if (c.skews < 2 || c.skews > 64) throw Error(where + "skews must be 2..64");
         }
         else if (key == "es_offset_mv") c.es_offset_mv = num(one(), where);
+        else if (key == "sum_sigma_mv") {
+            c.sum_sigma_mv = num(one(), where);
+            if (!(c.sum_sigma_mv >= 0 && c.sum_sigma_mv <= 100))
+                throw Error(where + "sum_sigma_mv must be a sigma in 0..100 mV");
+        }
+        else if (key == "sum_os_mv") {
+            if (w.size() != 2) throw Error(where + "sum_os_mv takes LANE MV");
+            const int lane = static_cast<int>(uint_(w[0], where));
+            const double mv = num(w[1], where);
+            if (lane >= kLanes) throw Error(where + "sum_os_mv: lane 0..15");
+            if (!(std::fabs(mv) <= 500)) throw Error(where + "sum_os_mv: an offset within +/-500 mV");
+            for (const auto& q : c.sum_os)
+                if (q.first == lane) throw Error(where + "sum_os_mv: lane " + w[0] + " given twice");
+            c.sum_os.emplace_back(lane, mv);
+        }
         else if (key == "fext_tol_mv") {
             c.fext_tol_mv = num(one(), where);
             if (!(c.fext_tol_mv > 0)) throw Error(where + "fext_tol_mv must be > 0");
@@ -268,6 +296,8 @@ inline int cmd_logic(int argc, char** argv) {
     Bundle B(P, R, lc.seed);
     B.set_skew(skew_ui * P.ui_ps);
     B.es_extra_mv = lc.es_offset_mv;
+    if (lc.sum_sigma_mv >= 0) B.sum_os = Bundle::draw_sum_os(lc.sum_sigma_mv, lc.seed);
+    for (const auto& q : lc.sum_os) B.set_sum_os(q.first, q.second);
     if (lc.dead_lane >= 0) B.tx[lc.dead_lane].stuck = lc.dead_level;
     TrainOptions opt;
     opt.cap = lc.cap;
@@ -306,8 +336,9 @@ inline int cmd_logic(int argc, char** argv) {
     for (int i = 0; i < kLanes; ++i) {
         const Codes& k = B.codes[i];
         std::fprintf(stderr, "  lane %2d: c %3d p %3d fl %3d fr %3d ld %2d t %2d vr %2d es %d cd %2d ft %d, "
-                     "%ld errors in %ld bits\n",
-                     i, k.c, k.p, k.fl, k.fr, k.ld, k.t, k.vr, k.es, k.cd, k.ft, r.check_errors[i], r.check_bits);
+                     "summing-node offset %+.2f mV, %ld errors in %ld bits\n",
+                     i, k.c, k.p, k.fl, k.fr, k.ld, k.t, k.vr, k.es, k.cd, k.ft, B.sum_os[i],
+                     r.check_errors[i], r.check_bits);
     }
 
     words_max = std::max(words_max, r.words);
@@ -393,6 +424,17 @@ inline int cmd_logic(int argc, char** argv) {
                 }
             }
             result(x, ok, ok ? "every live lane's vr within one code of its nominal" : d);
+        } else if (x == "vr_inside") {
+            bool ok = true;
+            std::string d;
+            for (int i = 0; i < kLanes; ++i) {
+                if (!live(i)) continue;
+                if (B.codes[i].vr < 1 || B.codes[i].vr > 14) {
+                    ok = false;
+                    d += " lane " + std::to_string(i) + " vr " + std::to_string(B.codes[i].vr);
+                }
+            }
+            result(x, ok, ok ? "every live lane's vr in 1..14" : "on a rail:" + d);
         } else if (x == "ft_best") {
             std::vector<Codes> lanes;
             std::vector<Surround> surs;

@@ -10,8 +10,9 @@
 //       sample, Y on every DC level and response baseline), the study of doc/training_spread.md.
 //   perturb --params P --out F [--perturb-noise-uv X] [--perturb-dc-uv Y] --perturb-seed M
 //       writes the parameter file as `train` perturbs it (perturb.hpp), for the other sub-commands.
-//   eye --params P --codes F --bits N [--phases 0,42,85] [--first N]
-//       the summing-node eye of one lane on given codes and skews (the lane bench's bits).
+//   eye --params P --codes F --bits N [--phases 0,42,85] [--first N] [--sum-os-mv X]
+//       the summing-node eye of one lane on given codes and skews (the lane bench's bits); X, the
+//       lane's summing-node DC offset (mV, DR30; 0), moves the margin about the threshold.
 //   logic --case F
 //       one case of the logic bench (tests/cases/logic/).
 //   fext --params P [--c C]
@@ -19,15 +20,21 @@
 //       ft = 2 (the reset value) as fext_*_l / _r, and at each ft as fext_*_l_ftN / _r_ftN.
 //   sweep --params P --codes F
 //       the victim's eye height at each 1/16-UI skew of its neighbours, FEXT taps at 0; the worst.
-//   refs --params P --codes F [--fext-tol-mv X]
+//   refs --params P --codes F [--fext-tol-mv X] [--sum-os-mv Y]
 //       the logic bench's references on given codes (every lane): eye-centre cd, nominal vr, best
 //       FEXT codes at the sampling phase, the FEXT left at the codes' fl, fr; with X, the logic
 //       bench's fext_best judgement of fl, fr (logic_case.hpp); the victim's slicer margin at the
 //       codes' cd and the most over every cd (margin_at_cd_mv, best_margin_mv, best_margin_cd); at each ft the FEXT left at the
 //       samples at the best codes (both sides, rms), and the ft of the least (best_ft); the same
-//       over the bundle (every lane on the codes with its own neighbours; best_ft_bundle).
+//       over the bundle (every lane on the codes with its own neighbours; best_ft_bundle). Y sets
+//       the victim's summing-node DC offset (mV, DR30; 0, as bundle.hpp holds it), which moves its
+//       nominal vr.
 //   ber --params P --codes F [--seed N] [--noise-mv 2] [--jitter-ps 8]
 //       the statistical eye's error rate on given codes (ber.hpp), an estimate.
+//   offsets --params P [--seed N]
+//       the bundle's drawn offsets for seed N (1): each lane's summing-node DC offset
+//       (sum_os_mv_I, DR30; the victim's 0, bundle.hpp) and its three slicers' (slicer_os_mv_I_even,
+//       _odd, _err), mV.
 // Every fault in the input is an error on stderr with exit status 1; nothing is printed as a
 // figure unless all was read and run.
 #include "ber.hpp"
@@ -195,8 +202,17 @@ void write_traces(std::FILE* f, const LaneModel& lm, const Codes& k, const Surro
     std::fprintf(f, "\n");
 }
 
+// --sum-os-mv X: a lane's summing-node DC offset in mV (DR30), within +/-500; 0 when not given
+double sum_os_opt(const Opts& o) {
+    if (!o.has("sum-os-mv")) return 0.0;
+    double x;
+    if (!detail::parse_number(o.str("sum-os-mv"), x) || !(std::fabs(x) <= 500))
+        throw Error("--sum-os-mv must be a number of mV within +/-500, got '" + o.str("sum-os-mv") + "'");
+    return x;
+}
+
 int cmd_eye(int argc, char** argv) {
-    Opts o(argc, argv, 2, {"params", "codes", "bits", "phases", "first"});
+    Opts o(argc, argv, 2, {"params", "codes", "bits", "phases", "first", "sum-os-mv"});
     Params P = read_params(o.str("params"));
     CodesFile cf = read_codes(o.str("codes"));
     long bits = o.integer("bits", -1, 127, 1000000);
@@ -222,6 +238,7 @@ int cmd_eye(int argc, char** argv) {
     Tables tab(P);
     LaneModel lm{&R, &tab};
     VictimView vv(cf.skew_l_ui * P.ui_ps, cf.skew_r_ui * P.ui_ps, ph[0], ph[1], ph[2]);
+    vv.sur.sum_os_mv = sum_os_opt(o);
     Eye e = eye(lm, cf.k, vv.sur, vv.v, first, bits);
     double m = slicer_margin(lm, cf.k, vv.sur, vv.v, first, bits);
     figure("model_eye_mv", e.height_mv, "%.2f");
@@ -284,6 +301,21 @@ std::string perturb_text(const Perturb& q) {
     return b;
 }
 
+// the summing-node offsets a training draws (DR30), on stderr: a file without sum_sigma_mv draws
+// none, and the model says so
+void note_sum_os(const Params& P, uint32_t seed) {
+    if (!P.has_sum_sigma) {
+        std::fprintf(stderr, "model: the parameter file gives no sum_sigma_mv: no summing-node "
+                             "offsets are drawn (DR30)\n");
+        return;
+    }
+    const auto os = Bundle::draw_sum_os(P.sum_sigma_mv, seed);
+    std::fprintf(stderr, "model: summing-node offsets drawn (sigma %.3g mV, seed %u), lanes 0..15:",
+                 P.sum_sigma_mv, seed);
+    for (double x : os) std::fprintf(stderr, " %.2f", x);
+    std::fprintf(stderr, " mV (the victim, lane %d, at 0)\n", kVictim);
+}
+
 int cmd_train(int argc, char** argv) {
     Opts o(argc, argv, 2, {"params", "codes-out", "trace", "eyes", "seed", "perturb-noise-uv",
                            "perturb-dc-uv", "perturb-seed"});
@@ -296,6 +328,7 @@ int cmd_train(int argc, char** argv) {
     if (!P.has_tx_delay)
         std::fprintf(stderr, "model: the parameter file gives no TX delays (tx_delay_v_ps, "
                              "tx_delay_n_ps): skews are taken between the TX sources, not the pads\n");
+    note_sum_os(P, seed);
     Responses R = responses_25mm(P);
     Tables tab(P);
     LaneModel lm{&R, &tab};
@@ -344,14 +377,17 @@ int cmd_train(int argc, char** argv) {
 
     const bool ok0 = r0.done && err0 == 0, ok1 = r1.done && err1 == 0;
 
-    // 4. eyes at the worst skew: quiet, uncancelled, cancelled
+    // 4. eyes at the worst skew: quiet, uncancelled, cancelled (the victim's summing-node offset,
+    // 0 by bundle.hpp's rule, as the bundle holds it)
     VictimView vs(worst_s, worst_s);
+    vs.sur.sum_os_mv = B1.sum_os[kVictim];
     Codes ku = k1;
     ku.fl = 0;
     ku.fr = 0;
     Eye e_can = eye(lm, k1, vs.sur, vs.v, 0, 127);
     Eye e_unc = eye(lm, ku, vs.sur, vs.v, 0, 127);
     VictimView vq(worst_s, worst_s);
+    vq.sur.sum_os_mv = B1.sum_os[kVictim];
     vq.quiet();
     Eye e_q = eye(lm, k1, vq.sur, vq.v, 0, 127);
     double margin = slicer_margin(lm, k1, vs.sur, vs.v, 0, 127);
@@ -481,6 +517,30 @@ int cmd_train(int argc, char** argv) {
     return 0;
 }
 
+int cmd_offsets(int argc, char** argv) {
+    Opts o(argc, argv, 2, {"params", "seed"});
+    Params P = read_params(o.str("params"));
+    const uint32_t seed = static_cast<uint32_t>(o.integer("seed", 1, 0, 2147483647));
+    if (!P.has_sum_sigma)
+        throw Error(P.path + ": no sum_sigma_mv: the parameter file draws no summing-node offsets");
+    Responses R = responses_25mm(P);
+    Bundle B(P, R, seed);
+    char nm[64];
+    for (int i = 0; i < kLanes; ++i) {
+        std::snprintf(nm, sizeof nm, "sum_os_mv_%d", i);
+        figure(nm, B.sum_os[i], "%.6f");
+    }
+    for (int i = 0; i < kLanes; ++i) {
+        std::snprintf(nm, sizeof nm, "slicer_os_mv_%d_even", i);
+        figure(nm, B.sl[i].os_even, "%.6f");
+        std::snprintf(nm, sizeof nm, "slicer_os_mv_%d_odd", i);
+        figure(nm, B.sl[i].os_odd, "%.6f");
+        std::snprintf(nm, sizeof nm, "slicer_os_mv_%d_err", i);
+        figure(nm, B.sl[i].os_err, "%.6f");
+    }
+    return 0;
+}
+
 int cmd_perturb(int argc, char** argv) {
     Opts o(argc, argv, 2, {"params", "out", "perturb-noise-uv", "perturb-dc-uv", "perturb-seed"});
     Params P = read_params(o.str("params"));
@@ -514,7 +574,7 @@ int cmd_sweep(int argc, char** argv) {
 // the references the logic bench's checks hold the logic to (logic_case.hpp), every lane of the
 // bundle on the given codes and skew: the eye's centre cd, lane 7's nominal vr and best FEXT codes
 int cmd_refs(int argc, char** argv) {
-    Opts o(argc, argv, 2, {"params", "codes", "fext-tol-mv"});
+    Opts o(argc, argv, 2, {"params", "codes", "fext-tol-mv", "sum-os-mv"});
     double tol = -1;
     if (o.has("fext-tol-mv")) {
         if (!detail::parse_number(o.str("fext-tol-mv"), tol) || !(tol > 0))
@@ -528,6 +588,7 @@ int cmd_refs(int argc, char** argv) {
     Bundle B(P, R, 1);
     B.set_skew(cf.skew_l_ui * P.ui_ps);
     for (auto& k : B.codes) k = cf.k;
+    B.set_sum_os(kVictim, sum_os_opt(o));
     std::vector<int> mask;
     int centre = eye_centre_cd(B, -1, &mask);
     std::string m;
@@ -665,7 +726,8 @@ int main(int argc, char** argv) {
         "       gwafir_model fext --params P [--c C]\n"
         "       gwafir_model sweep --params P --codes F\n"
         "       gwafir_model refs --params P --codes F [--fext-tol-mv X]\n"
-        "       gwafir_model ber --params P --codes F [--seed N] [--noise-mv X] [--jitter-ps X]\n";
+        "       gwafir_model ber --params P --codes F [--seed N] [--noise-mv X] [--jitter-ps X]\n"
+        "       gwafir_model offsets --params P [--seed N]\n";
     try {
         if (argc < 2) throw gw::Error(std::string("no sub-command\n") + usage);
         std::string cmd = argv[1];
@@ -677,6 +739,7 @@ int main(int argc, char** argv) {
         if (cmd == "sweep") return gw::cmd_sweep(argc, argv);
         if (cmd == "refs") return gw::cmd_refs(argc, argv);
         if (cmd == "ber") return gw::cmd_ber(argc, argv);
+        if (cmd == "offsets") return gw::cmd_offsets(argc, argv);
         if (cmd == "--help" || cmd == "help") { std::fputs(usage, stdout); return 0; }
         throw gw::Error("unknown sub-command '" + cmd + "'\n" + usage);
     } catch (const std::exception& e) {

@@ -5,7 +5,9 @@
 // units that the key names (mV, ps). Every key below is required, except the 50 mm stretch
 // channel's six responses (s50_*), which come all together or not at all, and the TX delays
 // (tx_delay_v_ps, tx_delay_n_ps: the victim's source to its TX pad through sst_drv, a neighbour's
-// 50 ohm bench source to its pad), which come together or not at all. An unknown, missing,
+// 50 ohm bench source to its pad), which come together or not at all, and the summing node's
+// offset sigma (sum_sigma_mv, DR30: each lane's summing-node DC offset is drawn from it; a file
+// without it draws none, and the model says so on stderr). An unknown, missing,
 // repeated or unparsable key, a list of the wrong length, or a value out of its range is an error
 // that names the file, the line and the key: the model never runs on a half-read corner.
 // The FEXT paths' responses come once for each code of the bundle's FEXT trim ft (DR23):
@@ -57,6 +59,10 @@ struct Params {
     double ckb_ps = 0;
     std::vector<double> ladder_mv; // t = 0..31
     double slicer_aperture_ps = 0, slicer_sigma_mv = 0;
+    // optional: sigma of each lane's summing-node DC offset (mV, differential), the units' and
+    // bleeds' mismatch (DR30); drawn once per lane with a fixed seed (bundle.hpp)
+    bool has_sum_sigma = false;
+    double sum_sigma_mv = 0;
     // optional: each TX source's delay to its TX pad (victim through sst_drv, a neighbour's bench
     // source); the responses are timed from the sources, the skews from the pads (0 if not given)
     bool has_tx_delay = false;
@@ -108,9 +114,10 @@ inline Params read_params(const std::string& path) {
         {"ld_ref", 1},          {"clk_ps", 32},        {"ckb_ps", 1},          {"ladder_mv", 32},
         {"slicer_aperture_ps", 1}, {"slicer_sigma_mv", 1},
         {"s50_c", -1},          {"s50_p", -1},         {"s50_xl", -1},         {"s50_xr", -1},
-        {"s50_fl", -1},         {"s50_fr", -1},        {"tx_delay_v_ps", 1},   {"tx_delay_n_ps", 1}};
+        {"s50_fl", -1},         {"s50_fr", -1},        {"tx_delay_v_ps", 1},   {"tx_delay_n_ps", 1},
+        {"sum_sigma_mv", 1}};
     const std::set<std::string> optional = {"s50_c", "s50_p", "s50_xl", "s50_xr", "s50_fl", "s50_fr",
-                                            "tx_delay_v_ps", "tx_delay_n_ps"};
+                                            "tx_delay_v_ps", "tx_delay_n_ps", "sum_sigma_mv"};
 
     std::map<std::string, std::vector<double>> num;
     std::map<std::string, int> line_of;
@@ -249,6 +256,14 @@ inline Params read_params(const std::string& path) {
     P.slicer_aperture_ps = scalar("slicer_aperture_ps");
     P.slicer_sigma_mv = scalar("slicer_sigma_mv");
     if (P.slicer_sigma_mv < 0) throw Error(path + ": slicer_sigma_mv must be >= 0");
+    P.has_sum_sigma = line_of.count("sum_sigma_mv") > 0;
+    if (P.has_sum_sigma) {
+        P.sum_sigma_mv = scalar("sum_sigma_mv");
+        // a sigma, so >= 0; above 100 mV it is no summing-node offset but a slip of unit (V, uV)
+        if (!(P.sum_sigma_mv >= 0 && P.sum_sigma_mv <= 100))
+            throw Error(path + ":" + std::to_string(line_of["sum_sigma_mv"]) +
+                        ": key 'sum_sigma_mv' must be a sigma in 0..100 mV");
+    }
     if (P.has_tx_delay) {
         P.tx_delay_v_ps = scalar("tx_delay_v_ps");
         P.tx_delay_n_ps = scalar("tx_delay_n_ps");

@@ -106,6 +106,7 @@ inline void write_params(const Params& P, const std::string& path, const std::ve
     list("ladder_mv", P.ladder_mv);
     one("slicer_aperture_ps", P.slicer_aperture_ps);
     one("slicer_sigma_mv", P.slicer_sigma_mv);
+    if (P.has_sum_sigma) one("sum_sigma_mv", P.sum_sigma_mv);
     if (P.has_tx_delay) { one("tx_delay_v_ps", P.tx_delay_v_ps); one("tx_delay_n_ps", P.tx_delay_n_ps); }
     const bool bad = std::ferror(f) != 0;
     if (std::fclose(f) != 0 || bad) throw Error(path + ": write failed");

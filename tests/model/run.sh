@@ -285,6 +285,88 @@ check ber_double_noise log10_ber -137.6 0.2
 run "$M" ber --params "$TMP/q.txt" --codes "$TMP/c15cd2.txt"
 check ber_crossing log10_ber -0.6 0.1
 
+# --- the lanes' summing-node DC offsets (DR30): the draw and where it lands
+# the draw: sum_sigma_mv = 10 over 60 seeds, 15 lanes each (the victim, lane 7, is held at 0):
+# 900 draws, the sample sigma within 10 +/- 1.5 (its standard error is 0.24; 5 or 20 fail) and
+# the mean within +/- 1.5 (0.33 standard error)
+gen_params "$TMP/os.txt" -v XA=0 -v FA=0
+{ cat "$TMP/os.txt"; echo "sum_sigma_mv = 10"; } > "$TMP/os10.txt"
+{ cat "$TMP/os.txt"; echo "sum_sigma_mv = 20"; } > "$TMP/os20.txt"
+{ cat "$TMP/os.txt"; echo "sum_sigma_mv = 0"; } > "$TMP/os0.txt"
+: > "$TMP/draws.txt"
+drawn=1
+for sd in $(seq 1 60); do
+    "$M" offsets --params "$TMP/os10.txt" --seed "$sd" > "$TMP/d.out" 2>/dev/null || { drawn=0; break; }
+    awk '$1 ~ /^sum_os_mv_[0-9]+$/ && $1 != "sum_os_mv_7" { print $3 }' "$TMP/d.out" >> "$TMP/draws.txt"
+done
+if [ "$drawn" = 0 ]; then fail sum_os_sigma "offsets failed"
+else
+    st=$(awk '{ n++; s += $1; q += $1 * $1 } END { m = s / n; printf "%d %.4f %.4f", n, m, sqrt((q - n * m * m) / (n - 1)) }' "$TMP/draws.txt")
+    read -r dn dm dsd <<< "$st"
+    if [ "$dn" != 900 ]; then fail sum_os_sigma "$dn draws, want 900"
+    elif ! awk -v m="$dm" -v s="$dsd" 'BEGIN { exit !(s >= 8.5 && s <= 11.5 && m >= -1.5 && m <= 1.5) }'; then
+        fail sum_os_sigma "sigma $dsd mV, mean $dm mV over 900 draws; want 10 +/- 1.5 and 0 +/- 1.5"
+    else ok sum_os_sigma; fi
+fi
+# the victim's is 0; a draw scales with sigma (20 mV: twice the 10 mV draw of the same seed, lane
+# by lane); sigma 0 draws 0
+run "$M" offsets --params "$TMP/os10.txt" --seed 5; o10=$OUT
+run "$M" offsets --params "$TMP/os20.txt" --seed 5; o20=$OUT
+check sum_os_victim sum_os_mv_7 0 0
+if [ "$RC" -ne 0 ]; then fail sum_os_scale "exit $RC: $ERR"
+elif paste <(printf '%s\n' "$o10" | grep '^sum_os_mv_') <(printf '%s\n' "$o20" | grep '^sum_os_mv_') |
+     awk '{ d = $6 - 2 * $3; if (d < 0) d = -d; if (d > 2e-6) bad = 1; if ($3 != 0) nz++ } END { exit !(NR == 16 && !bad && nz == 15) }'
+then ok sum_os_scale
+else fail sum_os_scale "the 20 mV draws are not twice the 10 mV draws of seed 5"; fi
+run "$M" offsets --params "$TMP/os0.txt" --seed 5
+check sum_os_zero sum_os_mv_0 0 0 sum_os_mv_15 0 0
+# a seed repeats bit for bit; another seed draws every lane but the victim otherwise; the slicers'
+# draws are those of the same seed whatever the summing node's sigma (a stream of its own)
+run "$M" offsets --params "$TMP/os10.txt" --seed 5; o10b=$OUT
+run "$M" offsets --params "$TMP/os10.txt" --seed 6; o6=$OUT
+if [ "$o10" = "$o10b" ] && [ -n "$o10" ]; then ok sum_os_seed_repeats
+else fail sum_os_seed_repeats "seed 5 twice gave two draws"; fi
+if paste <(printf '%s\n' "$o10" | grep '^sum_os_mv_') <(printf '%s\n' "$o6" | grep '^sum_os_mv_') |
+   awk '$1 != "sum_os_mv_7" && $3 == $6 { same++ } END { exit !(NR == 16 && same == 0) }'
+then ok sum_os_seed_differs
+else fail sum_os_seed_differs "seeds 5 and 6 drew the same offset on some lane"; fi
+if [ "$(printf '%s\n' "$o10" | grep '^slicer_os_mv_')" = "$(printf '%s\n' "$o20" | grep '^slicer_os_mv_')" ] &&
+   [ "$(printf '%s\n' "$o10" | grep -c '^slicer_os_mv_')" = 48 ]
+then ok sum_os_slicers_apart
+else fail sum_os_slicers_apart "the slicers' draws moved with sum_sigma_mv"; fi
+# where it lands: the victim's summing node. Levels -100 / +100 mV about the threshold at vr 8; an
+# offset of +15 mV is undone by vref +55.5 mV (a code moves the node by -11 x 200/740 = -2.97 mV):
+# vr 13; -15 mV: vr 3 (a lost sign gives the other, a doubled offset 15 or 0, a halved 10 or 6)
+run "$M" refs --params "$TMP/q.txt" --codes "$TMP/c15.txt" --sum-os-mv 15
+check sum_os_nominal_vr_up nominal_vr 13 0
+run "$M" refs --params "$TMP/q.txt" --codes "$TMP/c15.txt" --sum-os-mv -15
+check sum_os_nominal_vr_down nominal_vr 3 0
+# the margin about the threshold (100 mV at cd 12) loses the offset on one side: 70 mV at +30
+# and at -30 (the '0' side, then the '1' side); the eye's height keeps its 200 mV
+run "$M" eye --params "$TMP/q.txt" --codes "$TMP/c15.txt" --bits 127 --sum-os-mv 30
+check sum_os_margin_up model_margin_mv 70 0.5 model_eye_mv 200 0.5
+run "$M" eye --params "$TMP/q.txt" --codes "$TMP/c15.txt" --bits 127 --sum-os-mv -30
+check sum_os_margin_down model_margin_mv 70 0.5 model_eye_mv 200 0.5
+# faults: a negative, garbled, out-of-range or two-valued sigma fails the file; so does a file
+# without it asked for its draws, and a garbled --sum-os-mv
+for bad in -1 10mV abc nan 1e9 "10 12"; do
+    { cat "$TMP/os.txt"; echo "sum_sigma_mv = $bad"; } > "$TMP/osbad.txt"
+    run "$M" offsets --params "$TMP/osbad.txt";                 refused "sum_sigma_bad_$(echo "$bad" | tr ' ' _)"
+done
+{ cat "$TMP/os10.txt"; echo "sum_sigma_mv = 10"; } > "$TMP/osrep.txt"
+run "$M" offsets --params "$TMP/osrep.txt";                     refused sum_sigma_repeated
+run "$M" offsets --params "$TMP/os.txt";                        refused sum_sigma_missing_for_offsets
+run "$M" train --params "$TMP/osbad.txt" --codes-out "$TMP/x.txt"; refused sum_sigma_bad_train
+run "$M" eye --params "$TMP/q.txt" --codes "$TMP/c15.txt" --bits 127 --sum-os-mv 3mV; refused sum_os_opt_garbled
+printf 'params = p.txt\nsum_os_mv = 3\nexpect = done\n' > "$TMP/osl.case"
+run "$M" logic --case "$TMP/osl.case";                          refused case_sum_os_no_lane
+printf 'params = p.txt\nsum_os_mv = 16 7.5\nexpect = done\n' > "$TMP/osl2.case"
+run "$M" logic --case "$TMP/osl2.case";                         refused case_sum_os_lane_range
+printf 'params = p.txt\nsum_os_mv = 3 7.5\nsum_os_mv = 3 -7.5\nexpect = done\n' > "$TMP/osl3.case"
+run "$M" logic --case "$TMP/osl3.case";                         refused case_sum_os_lane_twice
+printf 'params = p.txt\nsum_sigma_mv = -2\nexpect = done\n' > "$TMP/osl4.case"
+run "$M" logic --case "$TMP/osl4.case";                         refused case_sum_sigma_negative
+
 # --- faults in the input: each must fail with a message and no figure
 run "$M" eye --params "$TMP/none.txt" --codes "$TMP/c15.txt" --bits 127;            refused params_missing_file
 grep -v '^ckb_ps' "$P" > "$TMP/m.txt"
