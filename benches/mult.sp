@@ -24,10 +24,18 @@
 * back (sign-magnitude, threshold VDD/2) and must be the code set named; the two figures are
 * printed only when every check holds (sum_offset_check_mv is printed in every run).
 * vcas and vcms from bias_gen (the multipliers need vcas = 0.90 VDD, see cells/mult.spice).
+* Load: the three slicers' front ends (slicer_in below), not the whole slicers. At DC the summing
+* node reaches a slicer only through the gates of its preamplifier's signal pairs: a gate carries no
+* DC current (the kit's MOS models have no gate-tunnelling current: no igcmod or igbmod in them), so
+* nothing behind those gates, the StrongARM and the SR latch included, can draw from or feed the
+* node, and a DC gain cannot depend on them. With the latches on the node 411 of the sweeps' 496
+* points at ff_cold fell back to gmin stepping (74 with the front ends; cost below): a statically
+* clocked latch is a bistable circuit that carries no DC current, on which Newton's iteration from
+* the last point fails. The front end keeps the devices the node does see at DC (their gates, overlaps and
+* junctions) at the operating point the slicer holds them at.
 .include ../cells/mult.spice
 .include ../cells/summer.spice
 .include ../cells/bias_gen.spice
-.include ../cells/slicer.spice
 vd vdd 0 {vdd}
 Xbias vbn vcas vcm vcms vdd 0 bias_gen
 * stimulus: code k, input step, which tap is swept (vs_<tap> = 1), the code of each tap that is not
@@ -88,11 +96,39 @@ Bfr1 fr1 0 V = v(s_fr) > 0.5 ? {vdd}*kb1(v(kc)) : {vdd}*kb1(v(ofr))
 Bfr0 fr0 0 V = v(s_fr) > 0.5 ? {vdd}*kb0(v(kc)) : {vdd}*kb0(v(ofr))
 XDUT cp cn pp pn flp fln frp frn sump sumn c4 c3 c2 c1 c0 p4 p3 p2 p1 p0
 + fl4 fl3 fl2 fl1 fl0 fr4 fr3 fr2 fr1 fr0 vcas vcms vdd 0 summer
-* slicer loads: the three slicers (even, odd, error), thresholds at vcms, clk held at VDD
-* (evaluation: input pair in triode after the decision, its largest gate capacitance)
-Xse sump sumn vcms vcms 0 vdd qe qeb vdd 0 slicer
-Xso sump sumn vcms vcms 0 vdd qo qob vdd 0 slicer
-Xsx sump sumn vcms vcms 0 vdd qx qxb vdd 0 slicer
+* slicer_in: one slicer's front end as a DC load, the same devices, sizes, junction areas and
+* wire loads as cells/slicer.spice's preamplifier (its signal pairs A and B, the threshold pair,
+* cascodes, tail resistors and switches, loads and the es inverter), without the StrongARM and the SR
+* latch behind xp/xn. The signal pairs' sources (spa, spc) are held as in the slicer, in evaluation
+* and in reset alike: the preamplifier is static, each pair's tail a res_high_po to a switch on es or
+* esb. Kept equal to the slicer's preamplifier by hand: a change there is made here too.
+.subckt slicer_in inp inn thp thn es vdd vss
+XMsi1 esb es vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsi2 esb es vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XM1 cn inp spa vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
+XM2 cp inn spa vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
+XM1b cp inp spc vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
+XM2b cn inn spc vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
+XM3 xp thp spb vss sky130_fd_pr__nfet_01v8 w=15 l=0.6 nf=4 ad=4.35 as=4.35 pd=17.32 ps=17.32
+XM4 xn thn spb vss sky130_fd_pr__nfet_01v8 w=15 l=0.6 nf=4 ad=4.35 as=4.35 pd=17.32 ps=17.32
+XMcp xp vdd cp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
+XMcn xn vdd cn vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
+XRTa spa ta vss sky130_fd_pr__res_high_po w=2 l=10
+XRTc spc tc vss sky130_fd_pr__res_high_po w=2 l=10
+XRTb spb tb vss sky130_fd_pr__res_high_po w=2 l=10
+XMta ta esb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16
+XMtc tc es  vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16
+XMtb tb vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16
+XRLp vdd xp vss sky130_fd_pr__res_high_po w=2 l=10
+XRLn vdd xn vss sky130_fd_pr__res_high_po w=2 l=10
+Cw_xp  xp  vss 1.2f
+Cw_xn  xn  vss 1.2f
+.ends slicer_in
+* slicer loads: the three slicers' front ends (even, odd, error), thresholds at vcms, es = 0 (as
+* the data slicers, and the error slicer in its '1' test)
+Xse sump sumn vcms vcms 0 vdd 0 slicer_in
+Xso sump sumn vcms vcms 0 vdd 0 slicer_in
+Xsx sump sumn vcms vcms 0 vdd 0 slicer_in
 * measurement check of the offset lines (ideal, not part of any path): kop - kon = +3.70 mV
 vkop kop 0 1.3037
 vkon kon 0 1.3
@@ -159,15 +195,26 @@ foreach oth 0 15
       alter vs_$u dc = 0
     end
     alter vs_$t dc = 1
-    * Default DC-sweep settings. Cost (schematic, hand runs of signoff's deck, a shared 8-core
-    * machine at a load of 10-15): 49.3 CPU-s at tt, where 24 of the 496 points fall back from
-    * Newton iteration on the last point to dynamic gmin stepping, and 236 CPU-s at ff_cold, where
-    * 413 do. Reference runs (reltol 1e-4: 58.5 CPU-s at tt, 261 at ff_cold) give the same gains to
-    * 1e-12 at both corners. The fall-backs come with the three slicer loads: in a diagnostic copy
-    * of one sweep at ff_cold without them (not a change: the loads stay) no point fell back and the
-    * sweep took 2.4 CPU-s against 26.4; with their clk at 0 in place of VDD, 60 points still did.
-    * Tried and not adopted: itl2=200 (the same 24 and 413 points fall back; 43.5 / 296 CPU-s, the
-    * same figures), noopiter (every point then goes to gmin stepping: slower), gminsteps=0 (source
+    * Default DC-sweep settings. Cost (schematic, hand runs of signoff's deck on a shared 8-core
+    * machine at a load of 20-50, the two offset operating points included, user + system CPU):
+    * 35.1 CPU-s at tt and 58.9 at ff_cold with the slicers' front ends as loads, against 42.0 and
+    * 359 with the whole slicers (the deck before, same session; 236 at ff_cold at a load of 10-15
+    * in an earlier hand run); 20 of the sweeps' points fall back from Newton
+    * iteration on the last point to dynamic gmin stepping at tt, 74 at ff_cold (the whole slicers:
+    * 18 and 411). About half of the rest is signal pair B's source, which floats behind its off tail
+    * switch as in the slicer (a diagnostic copy without pair B: 40 fall-backs, 29.9 CPU-s at
+    * ff_cold; not a change, the load is the slicer's own devices). Equal figures: every gain table
+    * (gains_*.txt) and every printed figure (nonmonotonic_steps, linearity_error_pct 0.078 / 0.081
+    * at tt and 0.131 at ff_cold, sum_cm_v, the two offsets at ~1e-11 mV) equal with either load,
+    * but for code 0's ~1e-12 and one last printed digit (1e-6) at tt (fl, others +15, code -10) and
+    * at ff_cold (each tap, others +15, code 9), where the values sit on a rounding edge: fresh
+    * operating points there give -0.364635505964 / -0.364635505963 (tt) and 0.3404110981995 /
+    * 0.3404110981993 (ff_cold) with the whole slicers / the front ends, and 0.3404110982003 /
+    * 0.3404110982000 at reltol 1e-5, vntol 1e-9: the digit is the sweep's own convergence from
+    * the point before, not the load. Before the front ends, reference runs (reltol 1e-4: 58.5
+    * CPU-s at tt, 261 at ff_cold) gave the same gains to 1e-12 at both corners.
+    * Tried before and not adopted: itl2=200 (the same fall-backs; 43.5 / 296 CPU-s, the same
+    * figures), noopiter (every point then goes to gmin stepping: slower), gminsteps=0 (source
     * stepping; 52.2 / 199 CPU-s, but gains moved by up to 1.3e-4 at tt and 3.3e-4 at ff_cold),
     * gshunt=1e-12 (at tt 41.1 CPU-s, the same 24 fall-backs and gains moved by 1e-6, a printed
     * digit; at ff_cold fall-backs at the rate of the present setting, stopped part-way) and
