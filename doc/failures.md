@@ -102,5 +102,6 @@ schematic (ngspice on the kit's models) unless a note says otherwise. An open it
 | 2026-12-21 | logic (rtl/sslms.sv) | At tt slicer seed 10 p ended on 0 although its FINAL window's mean was -1 (model) | A loop applies its step two words after the word it reads, so steps still in the pipeline landed after the probe started | No code takes a loop step while the probe runs |
 | 2026-12-21 | logic (rtl/sslms.sv) | With fl and fr taking their window means, the logic case ft_tt failed fext_best (victim fl 5 against best -1; 0.77 against 0.52 mV rms) | A tap still retraining after FINAL's re-centre moves during the window, so its mean lags | fl and fr keep their last codes; c and p take their means |
 | 2026-12-21 | logic (rtl/dsearch.sv) | The ft rule "lowest ft within least + least/4 + 1,024" failed the logic case ft_tt (ft 0 chosen where ft 2 leaves 0.84 against 1.51 mV rms) | One ft's tail count spreads as widely as the differences between settings (0-3,142 over draws) | Not found; the rule was not kept (pending `fext_trim`) |
-| 2026-12-21 | summer (the multipliers' units and bleeds) | The summing node's DC offset, every input at one CM, at tt's trained codes: sigma 14.5 mV, 3 sigma 43.4 mV, worst -29.8 mV (at LEVEL's codes 12.6 / 37.9 / +24.0 mV) against the dr30_sum_offset row's 7.5 mV (mult bench, 20 mismatch samples at tt, schematic) | Each unit puts ~11 uA into the node, the difference of its input device's current and its PMOS bleed's (pfet_01v8_lvt W=3 L=0.35); their mismatch adds over every unit that is on | Open (pending dr30_sum_offset): the bleeds are being sized for it |
+| 2026-12-21 | summer (the multipliers' units and bleeds) | The summing node's DC offset, every input at one CM, at tt's trained codes: sigma 14.5 mV, 3 sigma 43.4 mV, worst -29.8 mV (at LEVEL's codes 12.6 / 37.9 / +24.0 mV) against the dr30_sum_offset row's 7.5 mV (mult bench, 20 mismatch samples at tt, schematic, signoff sim on ef80477 with the whole slicers as loads and on 7f9f8b2 with their front ends: the same figures) | Each unit puts ~11 uA into the node, the difference of its input device's current and its PMOS bleed's (pfet_01v8_lvt W=3 L=0.35); their mismatch adds over every unit that is on | Open (pending dr30_sum_offset): the bleeds are being sized for it |
 | 2026-12-21 | mult bench | 411 of the DC sweeps' 496 points at ff_cold fell back to gmin stepping: 236-264 CPU-s a run, ~66 CPU-minutes over the 20 mismatch samples in a review run | The three whole slicers on the node: their statically clocked latches are bistable and carry no DC current | The slicers' front ends (slicer_in in the deck: the preamplifier's devices, without the StrongARM and the SR latch) as the load: 74 fall-backs, 58.9 CPU-s at ff_cold, 35.1 at tt; the gain tables and figures unchanged (benches/mult.sp) |
+| 2026-12-21 | training (model around the RTL) | With each lane's summing-node offset drawn at today's sigma (14.5 mV, the victim's at 0) the training ended in FAIL, time-out in LEVEL, on 8 of 12 dies at tt (tests/cases/logic/real_tt.txt, seeds 1-12) | vr's reach at the summing node is ~+/-26 mV (+/-90 mV of vref through a pad-to-sum gain of ~0.29): a lane beyond it pins vr at a rail, and the sequencer fails a window with a pinned lane | Open (pending dr30_training_today): the bleeds are being sized to the dr30_sum_offset row; the model bench draws at its budget (2.5 mV), 12 of 12 dies DONE there |
