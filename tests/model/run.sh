@@ -347,6 +347,17 @@ run "$M" eye --params "$TMP/q.txt" --codes "$TMP/c15.txt" --bits 127 --sum-os-mv
 check sum_os_margin_up model_margin_mv 70 0.5 model_eye_mv 200 0.5
 run "$M" eye --params "$TMP/q.txt" --codes "$TMP/c15.txt" --bits 127 --sum-os-mv -30
 check sum_os_margin_down model_margin_mv 70 0.5 model_eye_mv 200 0.5
+# the logic bench's vr_inside on a training (the committed tt set, skew 0): +60 mV on lane 3 and
+# -60 mV on lane 12, beyond vr's ~+/-26 mV of reach at the summing node, pin lane 3's vr at 15
+# (a higher vref lowers the node) and lane 12's at 0, and the check names both, no other lane
+cp "$ROOT/tests/cases/logic/real_tt.txt" "$TMP/real_tt.txt"
+printf 'params = real_tt.txt\nskew_ui = 0\nsum_os_mv = 3 60\nsum_os_mv = 12 -60\nexpect = vr_inside\n' > "$TMP/far.case"
+run "$M" logic --case "$TMP/far.case"
+if [ "$RC" -ne 0 ]; then fail vr_inside_rails "exit $RC: $ERR"
+elif ! printf '%s\n' "$ERR" | grep -qx 'FAIL vr_inside: on a rail: lane 3 vr 15 lane 12 vr 0'; then
+    fail vr_inside_rails "no 'FAIL vr_inside: on a rail: lane 3 vr 15 lane 12 vr 0' in: $(printf '%s\n' "$ERR" | grep vr_inside)"
+elif ! printf '%s\n' "$OUT" | grep -qx 'case_failures = 1'; then fail vr_inside_rails "case_failures not 1: $OUT"
+else ok vr_inside_rails; fi
 # faults: a negative, garbled, out-of-range or two-valued sigma fails the file; so does a file
 # without it asked for its draws, and a garbled --sum-os-mv
 for bad in -1 10mV abc nan 1e9 "10 12"; do
