@@ -21,8 +21,11 @@
 * Measurement check in the same run: the offset lines read an ideal pair of known difference
 * (kop - kon = +3.70 mV, not part of any path) and must give +3.70 within 0.01 mV (a swapped sign,
 * a factor of 2 or a wrong scale fails it), and the code pins of both operating points are read
-* back (sign-magnitude, threshold VDD/2) and must be the code set named; the two figures are
-* printed only when every check holds (sum_offset_check_mv is printed in every run).
+* back (sign-magnitude, threshold VDD/2) and must be the code set named, and every tap's source
+* pair must differ by under 1 nV (no differential input); the two figures are printed only when
+* every check holds (sum_offset_check_mv is printed in every run). Tried by hand on copies of this
+* deck's offset part at tt: dmv's operands swapped (the check read -3.7), p's source at +1 (read back
+* as 1, not 0 / -1) and every tap left swept (100 mV of input, c read as 0) each withheld both figures.
 * vcas and vcms from bias_gen (the multipliers need vcas = 0.90 VDD, see cells/mult.spice).
 * Load: the three slicers' front ends (slicer_in below), not the whole slicers. At DC the summing
 * node reaches a slicer only through the gates of its preamplifier's signal pairs: a gate carries no
@@ -170,6 +173,11 @@ foreach n 1 2
     let rb = (1 - 2*(v({$u}4) gt $vh/2)) * (8*(v({$u}3) gt $vh/2) + 4*(v({$u}2) gt $vh/2) + 2*(v({$u}1) gt $vh/2) + (v({$u}0) gt $vh/2))
     if rb ne $ks[$&q]
       echo "sum offset, $kname codes: tap $u reads code $&rb, not $ks[$&q]"
+      set ofs_bad = 1
+    end
+    let vin = v({$u}pi) - v({$u}ni)
+    if abs(vin) gt 1e-9
+      echo "sum offset, $kname codes: tap $u has $&vin V of differential input"
       set ofs_bad = 1
     end
     let q = q + 1
