@@ -108,3 +108,6 @@ schematic (ngspice on the kit's models) unless a note says otherwise. An open it
 | 2026-12-21 | summer offset (DR30) | sigma 12.6 / 14.5 mV (LEVEL's / tt's trained codes), 3 sigma 44 mV against 7.5; taken to be mostly the bleeds | With the bleeds as ideal-matched resistors it stayed 12.7 / 11.5 mV: RL's heads (6.3%/sqrt(w) of ~190 ohm at w=2, times RL's fixed 0.45 V) were the largest part, then the units' input devices | RL and the sink resistors in a larger area: 6.9 / 10.4 mV; the rest is the units' input devices (open, pending dr30_sum_offset) |
 | 2026-12-21 | mult bleeds, W=9 L=1 (for the offset) | Summer bandwidth 1.70 GHz at ss_hot against 1.71; offset unchanged (7.0 / 10.5 mV) | The bleeds' drains at x; their Vt was not what was left of the offset | Not kept |
 | 2026-12-21 | summer sinks, twice the degeneration (for the offset) | The CM 49 mV off vcms at ss_hot, all codes 0 | The sink's gate needs more than the CMFB amplifier's range for RL's whole current | Not kept |
+| 2026-12-21 | summer (the multipliers' units and bleeds) | The summing node's DC offset, every input at one CM, at tt's trained codes: sigma 14.5 mV, 3 sigma 43.4 mV, worst -29.8 mV (at LEVEL's codes 12.6 / 37.9 / +24.0 mV) against the dr30_sum_offset row's 7.5 mV (mult bench, 20 mismatch samples at tt, schematic, signoff sim on ef80477 with the whole slicers as loads and on 7f9f8b2 with their front ends: the same figures) | Each unit puts ~11 uA into the node, the difference of its input device's current and its PMOS bleed's (pfet_01v8_lvt W=3 L=0.35); their mismatch adds over every unit that is on | Open (pending dr30_sum_offset): the bleeds are being sized for it |
+| 2026-12-21 | mult bench | 411 of the DC sweeps' 496 points at ff_cold fell back to gmin stepping: 236-264 CPU-s a run, ~66 CPU-minutes over the 20 mismatch samples in a review run | The three whole slicers on the node: their statically clocked latches are bistable and carry no DC current | The slicers' front ends (slicer_in in the deck: the preamplifier's devices, without the StrongARM and the SR latch) as the load: 74 fall-backs, 58.9 CPU-s at ff_cold, 35.1 at tt; the gain tables and figures unchanged (benches/mult.sp) |
+| 2026-12-21 | training (model around the RTL) | With each lane's summing-node offset drawn at today's sigma (14.5 mV, the victim's at 0) the training ended in FAIL, time-out in LEVEL, on 8 of 12 dies at tt (tests/cases/logic/real_tt.txt, seeds 1-12) | vr's reach at the summing node is ~+/-26 mV (+/-90 mV of vref through a pad-to-sum gain of ~0.29): a lane beyond it pins vr at a rail, and the sequencer fails a window with a pinned lane | Open (pending dr30_training_today): the bleeds are being sized to the dr30_sum_offset row; the model bench draws at its budget (2.5 mV), 12 of 12 dies DONE there |
