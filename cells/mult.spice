@@ -10,7 +10,7 @@
 * identical units, scaled by count (sect. III, last paragraph).
 * Changes for this lane: the input is DC-coupled (no 10 pF coupling capacitor, sect. IV), and
 * each unit carries a PMOS bleed at its cascode source that supplies ~3/4 of the input device's
-* current, mirrored from an in-cell replica unit biased at the input CM. Without it four taps at
+* current, biased from an in-cell replica unit at the input CM. Without it four taps at
 * code 15 would sink ~3.7 mA per side into the summing node, which a load held at
 * vcms = 0.75 VDD (0.45 V below VDD) can only supply through a PMOS of >100 um (its drain
 * would load the node by ~100 fF). With the bleed a unit puts ~1/4 of its current (its standing
@@ -67,13 +67,15 @@
 XM x g r vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 * Rdeg: res_high_po w=0.5 l=6, ~4.7 kohm with heads: gm*Rdeg ~1.3 (eq. 1 of the reference)
 XR r vss vss sky130_fd_pr__res_high_po w=0.5 l=6
-* bleed: pfet_01v8_lvt 3 fingers of W=1.5 L=0.5 on a ~2 kohm source resistor (res_high_po w=0.5
-* l=2, ~0.1 V), mirrored 3:4 from the replica's diode (see mult): ~3/4 of the unit's current at every
-* corner. L=0.5 and the source resistor cut the channel-length modulation that raised the old
-* L=0.35 bleed's share to 0.93 at fs hot (its Vsd 0.92 V against the diode's 0.54 V). Its rout keeps
-* the unit's gm in the signal path.
+* bleed: pfet_01v8_lvt 3 fingers of W=1.5 L=0.5 on a ~0.5 kohm source resistor (res_high_po w=1
+* l=1, ~25 mV), set by the replica unit's loop (see mult) to ~0.77 of the unit's current at every
+* corner. L=0.5 cuts the channel-length modulation that raised the old L=0.35 bleed's share to 0.93
+* at fs hot; the replica loop takes the rest of it. The source resistor is small so that vbp sits
+* above the units' x at sf hot (2 kohm left vbp 0.75 V against x 0.81 V there: the replica's
+* cascode went into triode and its drain ~0.15 V below the units'). Its rout keeps the unit's gm in
+* the signal path.
 XB x bg sb vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.5 nf=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XRs vdd sb vss sky130_fd_pr__res_high_po w=0.5 l=2
+XRs vdd sb vss sky130_fd_pr__res_high_po w=1 l=1
 .ends mult_unit
 
 * --- bit: one magnitude bit's code inverter and its stage's gate switches (all static)
@@ -108,21 +110,32 @@ XSx2 gn sb inp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.
 * (differential signal cancels at gcm; 1.3 uA diff at 100 mV, negligible load on the driver)
 XRcp inp gcm vss sky130_fd_pr__res_high_po w=0.35 l=40
 XRcn inn gcm vss sky130_fd_pr__res_high_po w=0.35 l=40
-* replica: the same unit input device and Rdeg, under a replica cascode (nfet_01v8_lvt W=1, gate vcas,
-* the stage cascodes' density) so that its drain sits at the units' x (~0.72-0.90 V over the corners)
-* and not at vbp (0.88-1.07 V): the L=0.15 device's drain-induced current made the replica, and so the
-* bleeds, carry more than the units where vbp sits high (fs hot). Its current flows through a
-* 4-finger pfet_01v8_lvt diode (W=1.5 L=0.5 a finger) on a source resistor 4/3 as wide as a unit
-* bleed's (3/4 of its resistance); each unit side mirrors 3 fingers. LVT pfet: the regular pfet
-* needs Vsg ~1.2 V and would leave vbp below the units' x.
-* Bleed share (unit bleed / unit input current, all codes +15, summer op at DC, schematic):
-* 0.731 tt, 0.725 ss_hot, 0.727 ff_cold, 0.772 fs hot (s_fs_hot); with the old undegenerated L=0.35
-* bleed and no replica cascode 0.824 / 0.837 / 0.821 / 0.927.
-XMr xrr gcm sr vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-XRr sr vss vss sky130_fd_pr__res_high_po w=0.5 l=6
-XMrc xr vcas xrr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMrd xr xr srd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=4 ad=0.87 as=1.31 pd=7.16 ps=10.74
-XRsr vdd srd vss sky130_fd_pr__res_high_po w=0.667 l=2
+* replica: a whole unit (mult_unit: input device, Rdeg and its own bleed, gate vbp) at its input
+* CM, on node xrr, under a replica cascode (nfet_01v8_lvt, gate vcas) that carries only what the
+* replica's bleed leaves: its standing current, as a stage cascode does. That current flows through
+* the diode Md (pfet_01v8_lvt, one finger of W=1.15 L=0.5 on 3 x ~0.5 kohm, about a third of a bleed
+* at the same Vsg), which sets vbp for the replica's bleed and every unit's. The loop settles where
+* the bleed carries ~3.4 times the diode's current, so share = 3.4/4.4 ~0.77, and a bleed/diode
+* mismatch (their Vsd differ by vbp - x: +0.42 V at fs hot, ~0 at sf hot) moves the share a quarter
+* as much as the old 3:4 mirror of a 4-finger diode, whose share spread 0.68 (sf hot) to 0.77 (fs
+* hot) over the corners. The diode finger is 1.15 um, not a bleed's 1.5, to set the share's level:
+* at all codes +15 the sf hot corners need ~0.755 (RL's room: (VDD - vcms)/RL less the sink's floor,
+* over 60 units) and fs hot keeps 11.5 uA a unit at 0.78. The replica cascode is W=0.5 (twice the
+* stage cascodes' density), its drain ~0.08 V below the units' x: W=1 put it at x except at sf hot,
+* where vbp - x leaves it no room, and the share's spread over the corners was then 0.03 against
+* 0.02. LVT pfet: the regular pfet needs Vsg ~1.2 V and would leave vbp below the units' x.
+* Bleed share (unit bleed / unit input current, all codes +15, summer bench circuit at DC,
+* schematic): 0.771 tt, 0.771 ss_hot, 0.768 ff_cold, 0.778 fs hot (s_fs_hot), 0.756 / 0.751 sf hot /
+* cold (s_sf_hot / s_sf_cold), 0.759 h_sf_high; the 4-finger diode under a W=1 replica cascode and
+* 2 kohm bleed resistors (1ffe21b): 0.731 / 0.725 / 0.727 / 0.772, 0.683 / 0.698, 0.688; the old
+* undegenerated L=0.35 bleed and no replica cascode 0.824 / 0.837 / 0.821 / 0.927 (tt / ss_hot /
+* ff_cold / fs hot).
+XRep gcm xrr xr vdd vss mult_unit
+XMrc xr vcas xrr vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMd xr xr sd vdd sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.5 ad=0.334 as=0.334 pd=2.88 ps=2.88
+XRd1 vdd sd1 vss sky130_fd_pr__res_high_po w=1 l=1
+XRd2 sd1 sd2 vss sky130_fd_pr__res_high_po w=1 l=1
+XRd3 sd2 sd vss sky130_fd_pr__res_high_po w=1 l=1
 * vbp (= xr) decoupled to vdd (MIM 10x10 um, ~200 fF): keeps node-X coupling off the bleed gates
 XCbp vdd xr sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * --- magnitude bits: code inverter and gate switches of stage k (bit m(k))
@@ -183,16 +196,17 @@ Xb15 gn xb3 bg3 vdd vss mult_unit
 * its fringe, 0.1 fF/um with the crossings) from the cascodes to the stage's far unit: stage 0
 * ~5 um, stage 1 ~12 um, stage 2 ~25 um, stage 3 ~52 um. Those were the first cut's lengths; with
 * the degenerated bleeds (1.5 um fingers, and a 2 kohm source resistor, w=0.5 and ~3 um long with
-* its heads, beside each bleed) a unit column is ~4.5 um: gp/gn ~77 um, x ~6 / 15 / 32 / 67 um,
-* entered below.
-Cw_gp gp vss 10f
-Cw_gn gn vss 10f
-Cw_xa0 xa0 vss 0.6f
-Cw_xa1 xa1 vss 1.5f
-Cw_xa2 xa2 vss 3.2f
-Cw_xa3 xa3 vss 6.7f
-Cw_xb0 xb0 vss 0.6f
-Cw_xb1 xb1 vss 1.5f
-Cw_xb2 xb2 vss 3.2f
-Cw_xb3 xb3 vss 6.7f
+* its heads, beside each bleed) a unit column was ~4.5 um: gp/gn ~77 um, x ~6 / 15 / 32 / 67 um;
+* the 0.5 kohm source resistor (w=1, ~2 um long with its heads) widens it to ~5 um: gp/gn ~85 um,
+* x ~7 / 17 / 35 / 74 um, entered below.
+Cw_gp gp vss 11f
+Cw_gn gn vss 11f
+Cw_xa0 xa0 vss 0.7f
+Cw_xa1 xa1 vss 1.7f
+Cw_xa2 xa2 vss 3.5f
+Cw_xa3 xa3 vss 7.4f
+Cw_xb0 xb0 vss 0.7f
+Cw_xb1 xb1 vss 1.7f
+Cw_xb2 xb2 vss 3.5f
+Cw_xb3 xb3 vss 7.4f
 .ends mult
