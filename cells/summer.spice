@@ -19,24 +19,43 @@
 * would need a >100 um PMOS, ~100 fF of drain).
 *
 * Summing node at DC (DR28, DR30; architecture sect. 7). Operating points of the summer bench's
-* circuit (summer, bias_gen, three slicers, inputs at 1.42 V through 250 ohm), schematic, cells of
-* 5b7fc00, one sample; the peak is a cursor unit's current swing with its input at the negative peak of
-* 0.6 V pp diff (-0.15 V a side; in brackets 0.46 V pp, rx_in's least swing, scaled); 3 sigma is
-* the stage-0 cascode's current over 20 fixed-seed mismatch samples of the same circuit at all
-* codes +15 (signoff sim --samples 20; it holds the unit's input device, bleed and Rdeg, and the
-* replica's share, which moves all 30 bleeds of a multiplier together):
+* circuit (summer, bias_gen, three slicers, inputs at 1.42 V through 250 ohm), schematic, one
+* sample, cells of 3d7d7cc (mult's replica loop, share ~0.77); the peak is a cursor unit's current
+* swing with its input at the negative peak of 0.6 V pp diff (-0.15 V a side); "casc at peak" is
+* the cursor's stage-0 cascode current on that side there (op with the input at +-0.15 V a side);
+* RL at all +15 is the sink's current plus the four multipliers' cascode currents:
+*   corner             RL all 0   RL all +15   sink at all +15   Is     peak   casc at peak
+*   tt                 1.03 mA    1.07 mA      241 uA            13.8   14.3   0.78 uA
+*   ss_hot             0.81       0.85         173               11.2   11.2   0.97
+*   ff_cold            1.31       1.35         298               17.8   17.6   1.42
+*   fs hot (s_fs_hot)  0.91       0.98         296               11.2   12.1   0.48
+*   sf hot (s_sf_hot)  0.91       1.01          46               16.3   13.2   4.07
+*   h_sf_high          0.81       0.91          33               14.9   12.2   3.61
+* The same on the cells of 5b7fc00 (replica diode of 4 fingers mirrored 3:4, share ~0.73; 3 sigma
+* the stage-0 cascode's current over 20 fixed-seed mismatch samples at all codes +15, signoff sim
+* --samples 20; not rerun on 3d7d7cc):
 *   corner            RL all 0   RL all +15   sink at all +15   Is     peak          3 sigma (stage 0)
 *   tt                1.03 mA    1.08 mA       88 uA            16.6   14.5 (11.1)   10.4 uA
 *   ss_hot            0.81       0.86          37               13.7   11.4 (8.7)     7.8
 *   ff_cold           1.31       1.38         102               21.2   17.9 (13.7)   12.6
 *   fs hot (s_fs_hot) 0.91       0.97         266               11.8   12.2 (9.3)     8.9
+*   (in brackets 0.46 V pp, rx_in's least swing, scaled; at sf hot, 1ffe21b, the sink was at its
+*   floor, 4.6 uA, and the CM 142 mV below vcms: the share there was 0.68)
 *   (all codes 0: no unit conducts, the sink takes all of RL's current: 0.81-1.31 mA, inside its
 *   range; the sink's floor, where the CMFB still holds the CM within 16 mV, is ~40 uA at ss_hot.
 *   In the mismatch samples at all +15 the sink fell to 9.0 / 8.3 / 7.0 uA at tt / ss_hot / ff_cold
-*   in the worst sample: the replica's own mismatch moves a multiplier's 30 bleeds together. The CM
-*   distance (DR1) in mismatch was not run.)
+*   in the worst sample (5b7fc00): the replica's own mismatch moves a multiplier's 30 bleeds
+*   together. The CM distance (DR1) in mismatch was not run, on either build.)
+* At all codes +15 the room the units share is RL's fixed current less the sink's floor; a share
+* that is the same at every corner gives Is = (1 - share) x the unit's current, which follows the
+* NMOS corner, while the room follows VDD/RL: the sf corners (the units' current highest against
+* RL's) set the share's least value (0.762 at h_sf_high leaves the CM 38 mV below vcms; the sink
+* there at 33 uA, below the ~40 uA where it holds 16 mV), and every other corner then leaves the
+* sink more than its floor (241 uA at tt): ~2.5 uA a unit of standing current at tt that a share
+* set by code count or by the sink (below) would give back.
 * The rule, standing current at least twice the peak at -3 sigma, is not met at any corner:
-* tt stage 0 has 16.6 - 10.4 = 6.2 uA against 2 x 14.5 = 29 uA. It cannot be met at all codes +15
+* tt stage 0 had 16.6 - 10.4 = 6.2 uA against 2 x 14.5 = 29 uA (5b7fc00; on 3d7d7cc Is is 13.8 uA
+* at tt and the mismatch samples were not rerun). It cannot be met at all codes +15
 * in this scheme: there 60 units a side share RL's room, so Is <= ((VDD - vcms) - I_floor*RL)/(60*RL)
 * while the peak is Gm*Vpk = G15*Vpk/(15*RL) (G15 the cursor gain at +15, Vpk the input's peak a
 * side), so Is/peak <= ((VDD - vcms) - I_floor*RL)/(4*G15*Vpk): 0.45 V/(4 x 0.60 x 0.15 V) = 1.25
@@ -47,13 +66,15 @@
 * lowers the bleeds' share as N_on falls: Is = room/N_on, ~29 uA a unit at tt's trained codes,
 * N_on = 36, about twice the 0.6 V pp peak before mismatch), which needs a bleed-gate port on mult
 * (the benches that load a stage with a bare mult instance carry its port list); and a lower vcms,
-* traced through the slicers, ladder and bias_gen. What is done here: the bleed share is held at ~0.73-0.77 at every
-* corner (mult), which fills the room at all +15 (the sink is at its floor at ss_hot) and lifts the
-* fs hot standing current from 3.8 to 11.8 uA. Summer bench at all +15 (schematic, d9bfedb; the
-* first cut's cells on the same deck), cursor DC gain small-signal / full swing (+-0.3 V diff):
-* s_fs_hot 0.429 / 0.320 -> 0.532 / 0.501, tt 0.548 / 0.496 -> 0.596 / 0.583, ss_hot 0.547 / 0.525,
-* ff_cold 0.609 / 0.599. A cursor stage-0 cascode at the negative peak keeps 0.7 uA at fs hot and
-* 2.7 uA at tt (~0 before: cut off).
+* traced through the slicers, ladder and bias_gen. What is done here: the bleed share is held at
+* 0.75-0.78 at every sweep and hot corner (mult's replica loop), which fills the room at all +15 at
+* the sf corners (the sink at 33-46 uA at sf hot) and keeps the fs hot standing current at 11.2 uA
+* (3.8 uA before the bleeds were mended, 11.8 on 1ffe21b, whose share spread 0.68-0.77 took the CM
+* 142 mV below vcms at s_sf_hot). Summer bench at all +15 (schematic), cursor DC gain small-signal /
+* full swing (+-0.3 V diff): s_fs_hot 0.429 / 0.320 (first cut, d9bfedb) -> 0.532 / 0.501 (1ffe21b)
+* -> 0.528 / 0.493 (3d7d7cc); tt 0.596 / 0.583 -> 0.587 / 0.563; ss_hot 0.547 / 0.525 -> 0.541 /
+* 0.510; ff_cold 0.609 / 0.599 -> 0.598 / 0.579. A cursor stage-0 cascode at the negative peak
+* keeps 0.48 uA at fs hot and 0.78 uA at tt (0.7 / 2.7 uA on 1ffe21b, ~0 before: cut off).
 * Each multiplier's current at code 15 (architecture sect. 3: <= 2 mA), read two ways. The sum of
 * its device currents, 30 unit input devices and the replica, by operating point of the same circuit
 * (cells of 5b7fc00): 1.91 / 1.55 / 2.40 / 1.60 mA at tt / ss_hot / ff_cold / fs hot; the units'
