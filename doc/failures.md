@@ -108,3 +108,5 @@ schematic (ngspice on the kit's models) unless a note says otherwise. An open it
 | 2026-12-21 | summer offset (DR30) | sigma 12.6 / 14.5 mV (LEVEL's / tt's trained codes), 3 sigma 44 mV against 7.5; taken to be mostly the bleeds | With the bleeds as ideal-matched resistors it stayed 12.7 / 11.5 mV: RL's heads (6.3%/sqrt(w) of ~190 ohm at w=2, times RL's fixed 0.45 V) were the largest part, then the units' input devices | RL and the sink resistors in a larger area: 6.9 / 10.4 mV; the rest is the units' input devices (open, pending dr30_sum_offset) |
 | 2026-12-21 | mult bleeds, W=9 L=1 (for the offset) | Summer bandwidth 1.70 GHz at ss_hot against 1.71; offset unchanged (7.0 / 10.5 mV) | The bleeds' drains at x; their Vt was not what was left of the offset | Not kept |
 | 2026-12-21 | summer sinks, twice the degeneration (for the offset) | The CM 49 mV off vcms at ss_hot, all codes 0 | The sink's gate needs more than the CMFB amplifier's range for RL's whole current | Not kept |
+| 2026-12-21 | summer at the sf corners (DR1; summer bench, make sweep corners, schematic, cells of 1ffe21b) | At all codes +15 the summing-node CM 141.9 mV below vcms at s_sf_hot (h_sf_high 161.5, h_sf_low 116.6, s_sf_cold 66.9, h_ff_high 63.9 mV; limit 50); mult_current 2.03 mA at h_sf_low (limit 2) | The bleed share was 0.68 at sf hot against 0.77 at fs hot (sf: the units' NMOS current highest against RL's fixed room, so the sink reached its floor). Two parts: the replica cascode (W=1, the replica's whole current: three times a stage cascode's density) held the replica's drain 0.15-0.22 V below the units' x (0.22 V at sf hot, the replica short by 9%), and the 3:4 mirror's bleeds sat 0.33 V more Vsd than the diode at fs hot (ratio 0.81 against 0.74 at sf hot) | The replica a whole unit with its own bleed (gate vbp) under a cascode that carries only its standing current into a one-finger diode, so a bleed/diode mismatch moves the share a quarter as much; 0.5 kohm bleed source resistors so that vbp clears the units' x at sf hot: share 0.76-0.78, CM within 38.3 mV and mult_current at most 1.83 mA at all 24 sweep, hot and locked corners (3d7d7cc) |
+| 2026-12-21 | mult replica and bleeds (for the share's spread, DR1; scratch copies on the summer bench's circuit, schematic) | Share sf hot / fs hot: replica cascode W=3 alone 0.714 / 0.797; with it, bleeds and diode W=9 L=1 on the 3:4 mirror 0.703 / 0.763 and the summer at 1.63 GHz at h_sf_high, or 4 kohm bleed resistors 0.692 / 0.780; the replica-unit loop with 2 kohm resistors 0.720 / 0.758 | vbp (0.75-0.77 V) below the units' x (0.81 V) at sf hot left the replica's cascode no room; the longer bleeds' drains loaded x | Not kept (the replica-unit loop kept with 0.5 kohm resistors) |
