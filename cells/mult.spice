@@ -72,7 +72,9 @@ XR r vss vss sky130_fd_pr__res_high_po w=0.5 l=6
 * corner. L=0.5 cuts the channel-length modulation that raised the old L=0.35 bleed's share to 0.93
 * at fs hot; the replica loop takes the rest of it. The source resistor is small so that vbp sits
 * above the units' x at sf hot (2 kohm left vbp 0.75 V against x 0.81 V there: the replica's
-* cascode went into triode and its drain ~0.15 V below the units'). Its rout keeps the unit's gm in
+* cascode went into triode and its drain ~0.15 V below the units'). Less degeneration lets more of
+* the bleed's Vt mismatch into the summing node's offset (DR30; the offset and mismatch samples in
+* summer.spice are of 5b7fc00's 2 kohm bleeds and were not rerun). Its rout keeps the unit's gm in
 * the signal path.
 XB x bg sb vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.5 nf=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRs vdd sb vss sky130_fd_pr__res_high_po w=1 l=1
@@ -115,18 +117,19 @@ XRcn inn gcm vss sky130_fd_pr__res_high_po w=0.35 l=40
 * replica's bleed leaves: its standing current, as a stage cascode does. That current flows through
 * the diode Md (pfet_01v8_lvt, one finger of W=1.15 L=0.5 on 3 x ~0.5 kohm, about a third of a bleed
 * at the same Vsg), which sets vbp for the replica's bleed and every unit's. The loop settles where
-* the bleed carries ~3.4 times the diode's current, so share = 3.4/4.4 ~0.77, and a bleed/diode
+* the bleed carries ~3.5 times the diode's current, so share = 3.5/4.5 ~0.78, and a bleed/diode
 * mismatch (their Vsd differ by vbp - x: +0.42 V at fs hot, ~0 at sf hot) moves the share a quarter
 * as much as the old 3:4 mirror of a 4-finger diode, whose share spread 0.68 (sf hot) to 0.77 (fs
 * hot) over the corners. The diode finger is 1.15 um, not a bleed's 1.5, to set the share's level:
 * at all codes +15 the sf hot corners need ~0.755 (RL's room: (VDD - vcms)/RL less the sink's floor,
-* over 60 units) and fs hot keeps 11.5 uA a unit at 0.78. The replica cascode is W=0.5 (twice the
+* over 60 units) and fs hot keeps 11.2 uA a unit at 0.78. The replica cascode is W=0.5 (twice the
 * stage cascodes' density), its drain ~0.08 V below the units' x: W=1 put it at x except at sf hot,
 * where vbp - x leaves it no room, and the share's spread over the corners was then 0.03 against
 * 0.02. LVT pfet: the regular pfet needs Vsg ~1.2 V and would leave vbp below the units' x.
 * Bleed share (unit bleed / unit input current, all codes +15, summer bench circuit at DC,
-* schematic): 0.771 tt, 0.771 ss_hot, 0.768 ff_cold, 0.778 fs hot (s_fs_hot), 0.756 / 0.751 sf hot /
-* cold (s_sf_hot / s_sf_cold), 0.759 h_sf_high; the 4-finger diode under a W=1 replica cascode and
+* schematic, 3d7d7cc): 0.776 tt, 0.777 ss_hot, 0.772 ff_cold, 0.782 fs hot (s_fs_hot), 0.759 /
+* 0.754 sf hot / cold (s_sf_hot / s_sf_cold), 0.762 h_sf_high; 0.754-0.783 over the 24 sweep, hot
+* and locked corners; the 4-finger diode under a W=1 replica cascode and
 * 2 kohm bleed resistors (1ffe21b): 0.731 / 0.725 / 0.727 / 0.772, 0.683 / 0.698, 0.688; the old
 * undegenerated L=0.35 bleed and no replica cascode 0.824 / 0.837 / 0.821 / 0.927 (tt / ss_hot /
 * ff_cold / fs hot).
