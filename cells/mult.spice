@@ -73,9 +73,10 @@ XR r vss vss sky130_fd_pr__res_high_po w=0.5 l=6
 * at fs hot; the replica loop takes the rest of it. The source resistor is small so that vbp sits
 * above the units' x at sf hot (2 kohm left vbp 0.75 V against x 0.81 V there: the replica's
 * cascode went into triode and its drain ~0.15 V below the units'). Less degeneration lets more of
-* the bleed's Vt mismatch into the summing node's offset (DR30; the offset and mismatch samples in
-* summer.spice are of 5b7fc00's 2 kohm bleeds and were not rerun). Its rout keeps the unit's gm in
-* the signal path.
+* the bleed's Vt mismatch into the summing node's offset (DR30), yet the summer's offset over 20
+* fixed-seed samples at tt read 5.5 / 9.6 mV (LEVEL's / tt's trained codes) against 6.9 / 10.4 on
+* the 2 kohm bleeds and the 3:4 mirror (see summer.spice); the mult bench's mismatch samples were
+* not rerun. Its rout keeps the unit's gm in the signal path.
 XB x bg sb vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.5 nf=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRs vdd sb vss sky130_fd_pr__res_high_po w=1 l=1
 .ends mult_unit

@@ -92,7 +92,9 @@
 * RL's fixed 0.45 V): with the bleeds replaced by large-area resistors (a diagnostic copy) the sigma
 * was still 12.7 / 11.5, and with RL also of very large area (w=20) 5.8 / 7.7. This build (RL w=8 l=9.2,
 * sink resistors w=8 l=4, degenerated L=0.5 bleeds): 6.9 / 10.4 mV, 3 sigma 31 mV at the trained
-* codes against the 7.5 mV share of vref. What is left is the units' input devices (W=0.75 L=0.15):
+* codes against the 7.5 mV share of vref (the cells of 1ffe21b on the same samples, seeds 1-20:
+* 6.9 / 10.4 mV; with mult's replica-unit loop and 0.5 kohm bleed resistors, 3d7d7cc: 5.5 / 9.6 mV,
+* 3 sigma 28.8 mV). What is left is the units' input devices (W=0.75 L=0.15):
 * with them 16 times larger in area (a diagnostic copy) 3.1 / 3.8 mV; their gate load on gp/gn
 * sets the multipliers' input pole, so they stay. Bleeds of twice the area (W=9 L=1) and wide source
 * and degeneration resistors moved nothing beyond the samples' spread; twice the sink resistance
