@@ -67,13 +67,13 @@
 XM x g r vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 * Rdeg: res_high_po w=0.5 l=6, ~4.7 kohm with heads: gm*Rdeg ~1.3 (eq. 1 of the reference)
 XR r vss vss sky130_fd_pr__res_high_po w=0.5 l=6
-* bleed: pfet_01v8_lvt 3 fingers of W=1.5 L=0.5 on a ~0.5 kohm source resistor (res_high_po w=1
-* l=1, ~25 mV), set by the replica unit's loop (see mult) to ~0.77 of the unit's current at every
+* bleed: pfet_01v8_lvt 3 fingers of W=1.5 L=0.5 on a ~0.5 kohm source resistor (res_high_po w=1 l=1,
+* ~25 mV), set by the replica unit's loop (see mult) to 0.75-0.78 of the unit's current at every
 * corner. L=0.5 cuts the channel-length modulation that raised the old L=0.35 bleed's share to 0.93
 * at fs hot; the replica loop takes the rest of it. The source resistor is small so that vbp sits
-* above the units' x at sf hot (2 kohm left vbp 0.75 V against x 0.81 V there: the replica's
-* cascode went into triode and its drain ~0.15 V below the units'). Less degeneration lets more of
-* the bleed's Vt mismatch into the summing node's offset (DR30), yet the summer's offset over 20
+* above the units' x at sf hot (2 kohm left vbp 0.75 V against x 0.81 V there: the replica's cascode
+* went into triode and its drain ~0.15 V below the units'). Less degeneration lets more of the
+* bleed's Vt mismatch into the summing node's offset (DR30), yet the summer's offset over 20
 * fixed-seed samples at tt read 5.5 / 9.6 mV (LEVEL's / tt's trained codes) against 6.9 / 10.4 on
 * the 2 kohm bleeds and the 3:4 mirror (see summer.spice); the mult bench's mismatch samples were
 * not rerun. Its rout keeps the unit's gm in the signal path.
@@ -119,7 +119,7 @@ XRcn inn gcm vss sky130_fd_pr__res_high_po w=0.35 l=40
 * the diode Md (pfet_01v8_lvt, one finger of W=1.15 L=0.5 on 3 x ~0.5 kohm, about a third of a bleed
 * at the same Vsg), which sets vbp for the replica's bleed and every unit's. The loop settles where
 * the bleed carries ~3.5 times the diode's current, so share = 3.5/4.5 ~0.78, and a bleed/diode
-* mismatch (their Vsd differ by vbp - x: +0.42 V at fs hot, ~0 at sf hot) moves the share a quarter
+* mismatch (their Vsd differ by vbp - x: +0.41 V at fs hot, ~0 at sf hot) moves the share a quarter
 * as much as the old 3:4 mirror of a 4-finger diode, whose share spread 0.68 (sf hot) to 0.77 (fs
 * hot) over the corners. The diode finger is 1.15 um, not a bleed's 1.5, to set the share's level:
 * at all codes +15 the sf hot corners need ~0.755 (RL's room: (VDD - vcms)/RL less the sink's floor,
