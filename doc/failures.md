@@ -111,3 +111,5 @@ schematic (ngspice on the kit's models) unless a note says otherwise. An open it
 | 2026-12-21 | summer (the multipliers' units and bleeds) | The summing node's DC offset, every input at one CM, at tt's trained codes: sigma 14.5 mV, 3 sigma 43.4 mV, worst -29.8 mV (at LEVEL's codes 12.6 / 37.9 / +24.0 mV) against the dr30_sum_offset row's 7.5 mV (mult bench, 20 mismatch samples at tt, schematic, signoff sim on ef80477 with the whole slicers as loads and on 7f9f8b2 with their front ends: the same figures) | Each unit puts ~11 uA into the node, the difference of its input device's current and its PMOS bleed's (pfet_01v8_lvt W=3 L=0.35); their mismatch adds over every unit that is on | Open (pending dr30_sum_offset): the bleeds are being sized for it |
 | 2026-12-21 | mult bench | 411 of the DC sweeps' 496 points at ff_cold fell back to gmin stepping: 236-264 CPU-s a run, ~66 CPU-minutes over the 20 mismatch samples in a review run | The three whole slicers on the node: their statically clocked latches are bistable and carry no DC current | The slicers' front ends (slicer_in in the deck: the preamplifier's devices, without the StrongARM and the SR latch) as the load: 74 fall-backs, 58.9 CPU-s at ff_cold, 35.1 at tt; the gain tables and figures unchanged (benches/mult.sp) |
 | 2026-12-21 | training (model around the RTL) | With each lane's summing-node offset drawn at today's sigma (14.5 mV, the victim's at 0) the training ended in FAIL, time-out in LEVEL, on 8 of 12 dies at tt (tests/cases/logic/real_tt.txt, seeds 1-12) | vr's reach at the summing node is ~+/-26 mV (+/-90 mV of vref through a pad-to-sum gain of ~0.29): a lane beyond it pins vr at a rail, and the sequencer fails a window with a pinned lane | Open (pending dr30_training_today): the bleeds are being sized to the dr30_sum_offset row; the model bench draws at its budget (2.5 mV), 12 of 12 dies DONE there |
+| 2026-12-21 | summer at the sf corners (DR1; summer bench, make sweep corners, schematic, cells of 1ffe21b) | At all codes +15 the summing-node CM 141.9 mV below vcms at s_sf_hot (h_sf_high 161.5, h_sf_low 116.6, s_sf_cold 66.9, h_ff_high 63.9 mV; limit 50); mult_current 2.03 mA at h_sf_low (limit 2) | The bleed share was 0.68 at sf hot against 0.77 at fs hot (sf: the units' NMOS current highest against RL's fixed room, so the sink reached its floor). Two parts: the replica cascode (W=1, the replica's whole current: three times a stage cascode's density) held the replica's drain 0.15-0.22 V below the units' x (0.22 V at sf hot, the replica short by 9%), and the 3:4 mirror's bleeds sat 0.33 V more Vsd than the diode at fs hot (ratio 0.81 against 0.74 at sf hot) | The replica a whole unit with its own bleed (gate vbp) under a cascode that carries only its standing current into a one-finger diode, so a bleed/diode mismatch moves the share a quarter as much; 0.5 kohm bleed source resistors so that vbp clears the units' x at sf hot: share 0.76-0.78, CM within 38.3 mV and mult_current at most 1.83 mA at all 24 sweep, hot and locked corners (3d7d7cc) |
+| 2026-12-21 | mult replica and bleeds (for the share's spread, DR1; scratch copies on the summer bench's circuit, schematic) | Share sf hot / fs hot: replica cascode W=3 alone 0.714 / 0.797; with it, bleeds and diode W=9 L=1 on the 3:4 mirror 0.703 / 0.763 and the summer at 1.63 GHz at h_sf_high, or 4 kohm bleed resistors 0.692 / 0.780; the replica-unit loop with 2 kohm resistors 0.720 / 0.758 | vbp (0.75-0.77 V) below the units' x (0.81 V) at sf hot left the replica's cascode no room; the longer bleeds' drains loaded x | Not kept (the replica-unit loop kept with 0.5 kohm resistors) |
