@@ -9,6 +9,17 @@
 // counted from the transmitted phase P, of the sent bit matched by the first compared bit.
 // It fails (no figures) when fewer than 127 bits are compared or the best lag's error rate
 // is above 10 %: then nothing aligns, and a count of errors would mean nothing.
+// --count N compares exactly the first N words after the skipped ones (fewer in the data fails),
+// so that what follows them in the run does not enter these figures.
+//
+// Step windows (--step NAME:FROM:TO, repeatable; needs --count): the words read after the
+// compared ones, whose sampling instants lie in [FROM, TO), are compared at the lag that the
+// compared words found, the stream's bit index running on over every word read (a word between
+// windows is read and not compared), so a bit lost or repeated shows as errors, never as a new
+// alignment. Each window prints NAME_bits_compared and NAME_bit_errors; the step windows together
+// print step_bits_compared and step_bit_errors. --window NAME:FROM:TO is the same comparison,
+// printed alone and left out of the step sums. A window must start at or after the last compared
+// word's sampling instant, end within the data, hold at least one word and overlap no other.
 #include "wave.hpp"
 
 #include <cstdio>
@@ -16,20 +27,49 @@
 static const char* kUsage =
     "usage: prbs_compare --wave FILE --clock COL --edge rise|fall --threshold V\n"
     "                    [--clock-threshold V] --delay T --words \"W0 W1 ... W7\"\n"
-    "                    [--skip N] [--phase P]\n"
+    "                    [--skip N] [--phase P] [--count N]\n"
+    "                    [--step NAME:FROM:TO ...] [--window NAME:FROM:TO ...]\n"
     "  FILE: ngspice wrdata (set wr_singlescale, set wr_vecnames); columns by name,\n"
     "  v(x) or x, any case. --words: word columns, oldest bit first (space or comma).\n"
     "  --delay: sampling time after each clock crossing (s, SPICE suffixes allowed).\n"
     "  --phase: PRBS7 phase the transmitter started at (as prbs_pwl). Prints\n"
     "  bits_compared, bit_errors, prbs_lag; exits 1 with no figures if < 127 bits\n"
-    "  or the best lag has more than 10% errors.\n";
+    "  or the best lag has more than 10% errors. --count N: exactly N words compared.\n"
+    "  --step / --window (with --count): the words read in [FROM, TO) compared at the\n"
+    "  compared words' lag: NAME_bits_compared, NAME_bit_errors; the --step windows'\n"
+    "  sums as step_bits_compared, step_bit_errors.\n";
+
+struct Span {
+    std::string name;
+    double from, to;
+    bool step;  // summed into step_*
+};
+
+// NAME:FROM:TO, NAME of [a-z0-9_], FROM < TO (SPICE suffixes allowed)
+static Span parse_span(const std::string& arg, bool step) {
+    const std::string opt = step ? "--step" : "--window";
+    size_t c1 = arg.find(':'), c2 = c1 == std::string::npos ? c1 : arg.find(':', c1 + 1);
+    if (c2 == std::string::npos || arg.find(':', c2 + 1) != std::string::npos)
+        throw wave::Error(opt + " '" + arg + "': want NAME:FROM:TO");
+    Span s{arg.substr(0, c1), 0, 0, step};
+    if (s.name.empty()) throw wave::Error(opt + " '" + arg + "': empty name");
+    for (char ch : s.name)
+        if (!(std::islower(static_cast<unsigned char>(ch)) ||
+              std::isdigit(static_cast<unsigned char>(ch)) || ch == '_'))
+            throw wave::Error(opt + " '" + arg + "': name of a-z, 0-9 and _ only");
+    if (s.name == "step") throw wave::Error(opt + " '" + arg + "': the name step is the sums'");
+    s.from = wave::parse_number(arg.substr(c1 + 1, c2 - c1 - 1), opt + " " + s.name + " FROM");
+    s.to = wave::parse_number(arg.substr(c2 + 1), opt + " " + s.name + " TO");
+    if (!(s.to > s.from)) throw wave::Error(opt + " '" + arg + "': TO must be after FROM");
+    return s;
+}
 
 int main(int argc, char** argv) {
     return wave::run_main("prbs_compare", [&]() -> int {
         wave::Args a(argc, argv,
                      {"wave", "clock", "edge", "threshold", "clock-threshold", "delay", "words",
-                      "skip", "phase"},
-                     {"help"});
+                      "skip", "phase", "count", "step", "window"},
+                     {"help"}, {"step", "window"});
         if (a.flag("help")) {
             std::fputs(kUsage, stdout);
             return 0;
@@ -45,6 +85,23 @@ int main(int argc, char** argv) {
         if (skip < 0) throw wave::Error("--skip must be >= 0");
         long phase = a.integer("phase", 0);
         if (phase < 0) throw wave::Error("--phase must be >= 0");
+        const bool counted = a.has("count");
+        long count = a.integer("count", 0);
+        if (counted && count < 1) throw wave::Error("--count must be >= 1");
+        std::vector<Span> spans;
+        for (const char* o : {"step", "window"})
+            if (a.has(o))
+                for (auto& v : a.v.at(o)) spans.push_back(parse_span(v, std::string(o) == "step"));
+        if (!spans.empty() && !counted)
+            throw wave::Error("--step and --window need --count (the compared words end first)");
+        for (size_t i = 0; i < spans.size(); ++i)
+            for (size_t j = 0; j < i; ++j) {
+                if (spans[i].name == spans[j].name)
+                    throw wave::Error("window name " + spans[i].name + " given twice");
+                if (spans[i].from < spans[j].to && spans[j].from < spans[i].to)
+                    throw wave::Error("windows " + spans[j].name + " and " + spans[i].name +
+                                      " overlap");
+            }
         std::string wl = a.str("words");
         for (auto& c : wl)
             if (c == ',') c = ' ';
@@ -67,15 +124,26 @@ int main(int argc, char** argv) {
             edges.push_back(T[i - 1] + f * (T[i] - T[i - 1]));
         }
 
-        // Received stream: one word per edge whose sampling instant lies in the data.
-        std::vector<int> r;
+        // Received stream: one word per edge whose sampling instant lies in the data; after
+        // the skipped ones, word k of the stream holds bits k*W .. k*W + W - 1 (W columns).
+        std::vector<int> all;        // every word read after the skipped ones
+        std::vector<double> when;    // its sampling instant
         long words = 0;
         for (double te : edges) {
             double ts = te + delay;
             if (ts > tb.t_last()) break;
             if (words++ < skip) continue;
-            for (size_t c : wc) r.push_back(tb.at(c, ts) >= th ? 1 : 0);
+            for (size_t c : wc) all.push_back(tb.at(c, ts) >= th ? 1 : 0);
+            when.push_back(ts);
         }
+        const long W = static_cast<long>(wc.size());
+        const long read = static_cast<long>(when.size());
+        if (counted && read < count)
+            throw wave::Error(std::to_string(read) + " words after skipping " +
+                              std::to_string(skip) + "; --count asks for " +
+                              std::to_string(count));
+        const long ncmp = counted ? count : read;
+        std::vector<int> r(all.begin(), all.begin() + ncmp * W);
         const long n = static_cast<long>(r.size());
         if (n < 127)
             throw wave::Error(std::to_string(n) + " bits after skipping " +
@@ -99,9 +167,54 @@ int main(int argc, char** argv) {
                           best_lag, best_err, n, 100.0 * best_err / n);
             throw wave::Error(b);
         }
+        // The windows, at the compared words' lag; all checked before anything is printed.
+        struct Count { long bits = 0, errors = 0; };
+        std::vector<Count> got(spans.size());
+        const double last_cmp = ncmp > 0 ? when[ncmp - 1] : tb.t_first();
+        for (size_t i = 0; i < spans.size(); ++i) {
+            const Span& s = spans[i];
+            char b[300];
+            if (s.from < last_cmp) {
+                std::snprintf(b, sizeof b,
+                              "window %s starts at %.6g s, before the last compared word's "
+                              "sampling instant %.6g s",
+                              s.name.c_str(), s.from, last_cmp);
+                throw wave::Error(b);
+            }
+            if (s.to > tb.t_last()) {
+                std::snprintf(b, sizeof b, "window %s ends at %.6g s, after the data (%.6g s)",
+                              s.name.c_str(), s.to, tb.t_last());
+                throw wave::Error(b);
+            }
+            for (long k = ncmp; k < read; ++k) {
+                if (when[k] < s.from || when[k] >= s.to) continue;
+                for (long i2 = 0; i2 < W; ++i2) {
+                    const long j = k * W + i2;
+                    got[i].errors += all[j] != wave::prbs7_bit(phase + best_lag + j);
+                    ++got[i].bits;
+                }
+            }
+            if (got[i].bits == 0)
+                throw wave::Error("window " + s.name + " holds no word");
+        }
         std::printf("bits_compared = %ld\n", n);
         std::printf("bit_errors = %ld\n", best_err);
         std::printf("prbs_lag = %ld\n", best_lag);
+        Count sum;
+        bool any_step = false;
+        for (size_t i = 0; i < spans.size(); ++i) {
+            std::printf("%s_bits_compared = %ld\n", spans[i].name.c_str(), got[i].bits);
+            std::printf("%s_bit_errors = %ld\n", spans[i].name.c_str(), got[i].errors);
+            if (spans[i].step) {
+                any_step = true;
+                sum.bits += got[i].bits;
+                sum.errors += got[i].errors;
+            }
+        }
+        if (any_step) {
+            std::printf("step_bits_compared = %ld\n", sum.bits);
+            std::printf("step_bit_errors = %ld\n", sum.errors);
+        }
         return 0;
     });
 }

@@ -10,17 +10,18 @@
 C=$BIN/prbs_compare
 need "$C"
 
-# words FILE P0 "k:i ..." [plain]: word file, flipping bit i of word k for each k:i;
-# column names v(x) unless "plain". Rows only at the edges (uneven time steps).
+# words FILE P0 "k:i ..." [plain|v] [SLIP]: word file, flipping bit i of word k for each k:i;
+# column names v(x) unless "plain"; from word SLIP on, every bit one later in the PRBS (a bit
+# lost). Rows only at the edges (uneven time steps).
 words() {
-    awk -v P0="$2" -v flips="$3" -v plain="${4:-}" '
+    awk -v P0="$2" -v flips="$3" -v plain="${4:-}" -v slip="${5:-}" '
         function emit(t,   k, m, c, w, i, bit) {
             k = int(t / T); m = t - k * T
             c = (k >= 1 && m >= 25 && m <= 775) ? 1.8 : 0
             w = int((t + T - 2425) / T)
             printf "%.6e %.4f", t * 1e-12, c
             for (i = 0; i < 8; i++) {
-                bit = b[(P0 + 8 * w + i) % 127]
+                bit = b[(P0 + 8 * w + i + (slip != "" && w >= slip + 0 ? 1 : 0)) % 127]
                 if ((w ":" i) in fl) bit = 1 - bit
                 printf " %.4f", bit * 1.8
             }
@@ -100,3 +101,46 @@ cmp_run "$TMP/onerow.txt" rise 17;  refused "one_row"
 cmp_run "$TMP/clean17.txt" both 17; refused "bad_edge"
 run "$C" --wave "$TMP/clean17.txt" --clock ck125 --edge rise --threshold 0.9 --words "$W"
 refused "missing_delay"
+
+# --count and the step windows. Rising edges: after 2 skipped words, word k is read at
+# k*T + 2 ns (k = 3..23, the last at 94 ns; data to 95.9 ns). --count 16 compares words 3..18
+# (the last at 74 ns): 128 bits, lag 24, whatever follows. Windows [75n, 83n) hold words 19 and
+# 20 (16 bits), [83n, 95.9n) words 21..23 (24 bits), [79n, 83n) word 20 alone.
+SW="--count 16 --step sa:75n:83n --step sb:83n:95.9n"
+cmp_run "$TMP/clean17.txt" rise 17 --count 16
+check "count_16" bits_compared 128 0 bit_errors 0 0 prbs_lag 24 0
+# planted errors after the counted words: none in the 128, each in its window
+words "$TMP/late.txt" 17 "20:3 22:0 22:5 23:7"
+cmp_run "$TMP/late.txt" rise 17 --count 16
+check "count_leaves_later_out" bits_compared 128 0 bit_errors 0 0 prbs_lag 24 0
+cmp_run "$TMP/late.txt" rise 17 $SW
+check "step_windows" bit_errors 0 0 sa_bits_compared 16 0 sa_bit_errors 1 0 sb_bits_compared 24 0 \
+    sb_bit_errors 3 0 step_bits_compared 40 0 step_bit_errors 4 0
+# a --window is printed and left out of the step sums
+cmp_run "$TMP/late.txt" rise 17 --count 16 --step sa:75n:83n --window pb:83n:95.9n
+check "window_not_summed" pb_bits_compared 24 0 pb_bit_errors 3 0 step_bits_compared 16 0 step_bit_errors 1 0
+# a word read between the compared ones and a window (word 19) is in no figure
+words "$TMP/gap.txt" 17 "19:2 20:6"
+cmp_run "$TMP/gap.txt" rise 17 --count 16 --step sa:79n:83n
+check "gap_not_counted" bit_errors 0 0 sa_bits_compared 8 0 sa_bit_errors 1 0 step_bit_errors 1 0
+# errors in the compared words stay there, not in a window
+words "$TMP/early.txt" 17 "10:1 12:2"
+cmp_run "$TMP/early.txt" rise 17 $SW
+check "errors_stay_in_compared" bit_errors 2 0 step_bit_errors 0 0
+# a bit lost after the compared words (from word 20 on): the windows keep the first lag, so the
+# stream one bit late reads as errors, never as a new alignment: words 20..23 hold bits
+# 177..208 of the PRBS7 from phase 0, and 17 of those 32 differ from the bit after them
+words "$TMP/slip.txt" 17 "" v 20
+cmp_run "$TMP/slip.txt" rise 17 --count 16 --step sa:79n:95.9n
+check "slip_is_errors" bit_errors 0 0 sa_bits_compared 32 0 sa_bit_errors 17 0
+# refused: a window before the last compared word; past the data; holding no word; two that
+# overlap; a window without --count; more words asked than read; a garbled or reserved window
+cmp_run "$TMP/clean17.txt" rise 17 --count 16 --step sa:70n:83n;                 refused "window_before_compared"
+cmp_run "$TMP/clean17.txt" rise 17 --count 16 --step sa:75n:99n;                 refused "window_past_data"
+cmp_run "$TMP/clean17.txt" rise 17 --count 16 --step sa:75n:77n;                 refused "window_empty"
+cmp_run "$TMP/clean17.txt" rise 17 --count 16 --step sa:75n:85n --step sb:83n:95n; refused "windows_overlap"
+cmp_run "$TMP/clean17.txt" rise 17 --step sa:75n:83n;                            refused "window_without_count"
+cmp_run "$TMP/clean17.txt" rise 17 --count 22;                                   refused "count_past_data"
+cmp_run "$TMP/clean17.txt" rise 17 --count 16 --step sa:75n;                     refused "window_spec"
+cmp_run "$TMP/clean17.txt" rise 17 --count 16 --step step:75n:83n;               refused "window_name_step"
+cmp_run "$TMP/clean17.txt" rise 17 --count 16 --step sa:75n:83n --window sa:83n:95n; refused "window_name_twice"
