@@ -180,12 +180,10 @@ main() {
   case $fext in trained|zero) ;; *) die "GWAFIR_LANE_FEXT='$fext': trained or zero" ;; esac
 
   # --- timing of the run (counts, not seconds of wall time)
-  nbits=154           # bits sent: 77 ns
-  tstop=76e-9
   trst=3e-9           # reset of the clock dividers released at 3 ns
   skip_words=1        # the first demux word is skipped (loaded before ~9 ns, while the dividers start);
-                      # the next 16 (128 bits) end at ~73 ns at tt, and ck250 may move ~2 ns later with
-                      # cd and the corner before a word is lost
+  cmp_words=16        # the next 16 (128 bits) end at ~73 ns at tt, and ck250 may move ~2 ns later with
+                      # cd and the corner before a word is lost; the PRBS figures are these 16 words
   t0=10e-9            # eye, margin, energy and level window: 127 UI from 10 ns (one whole PRBS7 period);
   t1=73.5e-9          # the summing node has settled by 6 ns at tt (the eye from 6, 10 and 14 ns agrees
                       # within 0.7 mV, lane bench, tt, schematic)
@@ -195,6 +193,30 @@ main() {
                       # rises and hold for 4 ns)
   phase_l=42          # PRBS7 phases: victim 0, neighbours 42 and 85, so that the three streams are
   phase_r=85          # not aligned (the model's eye in codes.txt is taken with the same phases)
+  # The code steps (DR29), after the compared bits, the same PRBS7 running on: the codes move as the
+  # logic's registers move them, one step at each time below (code_regs, from section 4 on):
+  #   ta: the cursor one code from its trained value (c+1, or c-1 at +15)     window step_a
+  #   tp: the cursor to 7 and fl to +15 at once (preparation: not a move the
+  #       logic makes, whose moves are one code at a time)                    window step_p
+  #   tb: the cursor 7 -> 8 (the carry through every magnitude bit; fl at +15) window step_b
+  #   tc: fl +15 -> 0 (the reach probe's step; the cursor at 8)               window step_c, to tstop
+  # Each step's words are those read from lat after it to lat after the next (a bit sliced after a
+  # step is read at the demux 3.8-7.3 ns later at tt, lane bench: the first compared word, read at
+  # 13.14 ns, holds bits 10-17), so every bit sliced after ta is in one window. The summing node's
+  # CM is measured from each step to the next. Sizes, from what the CM needs to come back within
+  # 10 mV (see benches/lane.sp): 10 ns after the one-code step; 16 ns for the preparation (it moves
+  # 7 units off the cursor and 7 onto fl at tt's codes, so the CM's slow part nearly cancels); 12 ns
+  # after 7 -> 8; 28 ns after fl's step, whose 15 units' current (~64 mV at the CM) the CMFB takes
+  # back with a ~11 ns time constant. 66 ns in all after the compared bits' 76 ns.
+  ta=76e-9; tp=86e-9; tb=102e-9; tc=114e-9
+  tstop=142e-9
+  lat=3e-9
+  nbits=$(awk -v t="$tstop" -v u="$ui" 'BEGIN { printf "%d", t / u + 2 }')   # bits sent
+  step_edge=50e-12    # 0-100% ramp of a code pin's source (a register's output edge, tens of ps) ...
+  step_rout=2k        # ... through a register's output resistance (the dfrtp_1's Q driver, W=1 / 0.65, ~1.5-3 kohm)
+  cm_end=$(awk -v t="$tstop" 'BEGIN { printf "%.6g", t - 1.5e-9 }')   # the CM's 2 ns mean needs 1 ns past its end
+  quiet_t=20e-9       # the quiet span for the CM's own wander: 20 ns to the eye window's end
+  awk -v a="$ta" -v e="$t1" 'BEGIN { exit !(a > e + 2e-9) }' || die "the first step ($ta) must come after the eye window's end ($t1)"
 
   cd "$dir"
 
@@ -226,11 +248,35 @@ main() {
     fl=0; fr=0
   fi
   [ "$neighbours" = quiet ] && echo "lane: neighbours quiet, held at '1' (GWAFIR_LANE_NEIGHBOURS=quiet)" >&2
+  # step a: the cursor one code toward +15 from its trained value (c - 1 at +15)
+  if [ "$c" -lt 15 ]; then c_a=$(( c + 1 )); else c_a=14; fi
   # sign-magnitude code -> five nodes (bit 4 = sign, 1 = negative), MSB first
   sm() { local v=$1 s=0; [ "$v" -lt 0 ] && { s=1; v=$(( -v )); }; bits 1 $s; bits 4 "$v"; }
   # unsigned code -> n nodes, MSB first; 1 = vdd_rx, 0 = ground (static CMOS levels of the registers)
   bits() { local n=$1 v=$2 i; for (( i = n - 1; i >= 0; i-- )); do
              if (( (v >> i) & 1 )); then printf ' vdd_rx'; else printf ' 0'; fi; done; }
+  # code_regs NAME CODE0 "T1 CODE1 T2 CODE2 ...": the five pins code_NAME4..0 of a sign-magnitude code,
+  # each a register's output: a source at 0 / VDD that ramps in step_edge at each time Tk where that
+  # bit changes, through step_rout (a plain bench resistor, as the reset's 1 kohm; a pin that never
+  # changes is the same static level as the tied ones)
+  code_regs() {
+    local name=$1 c0=$2 ev=$3 i
+    for (( i = 4; i >= 0; i-- )); do
+      awk -v name="$name" -v i="$i" -v c0="$c0" -v ev="$ev" -v e="$step_edge" -v vdd="$vdd" -v r="$step_rout" '
+        function bit(code, i,   m) { m = code < 0 ? -code : code
+          if (i == 4) return code < 0 ? 1 : 0
+          return int(m / 2 ^ i) % 2 }
+        BEGIN {
+          n = split(ev, E, " "); b = bit(c0, i); w = sprintf("0 %s", b * vdd)
+          for (k = 1; k < n; k += 2) {
+            nb = bit(E[k + 1], i)
+            if (nb != b) { w = w sprintf(" %s %s %.6g %s", E[k], b * vdd, E[k] + e, nb * vdd); b = nb }
+          }
+          printf "Vd_%s%d d_%s%d 0 PWL(%s)\n", name, i, name, i, w
+          printf "Rd_%s%d d_%s%d code_%s%d %s\n", name, i, name, i, name, i, r
+        }'
+    done
+  }
 
   # --- 3. the TX side's delays at this corner (DR12). Each source alone switches once up and once down
   # (the others hold '0'), with the lane bench's 67 ps 0-100% ramps and source impedances, into the
@@ -309,11 +355,16 @@ EOF
   {
     echo "* lane instance at $corner: c=$c p=$p fl=$fl fr=$fr ld=$ld cd=$cd t=$t vr=$vr es=$es ft=$ft (codes: $codes)"
     printf 'Xlane pad_v pad_l pad_r pad_ck'
-    printf '%s' "$(sm "$c")" "$(sm "$p")" "$(sm "$fl")" "$(sm "$fr")" "$(bits 4 "$ld")" "$(bits 5 "$cd")" \
+    printf '%s' " code_c4 code_c3 code_c2 code_c1 code_c0" "$(sm "$p")" " code_fl4 code_fl3 code_fl2 code_fl1 code_fl0" \
+      "$(sm "$fr")" "$(bits 4 "$ld")" "$(bits 5 "$cd")" \
       "$(bits 5 "$t")" "$(bits 4 "$vr")" "$(bits 1 "$es")"
     printf ' rstb w7 w6 w5 w4 w3 w2 w1 w0 e3 e2 e1 e0 ck125 sump sumn vref_lane vdd_rx vdd_ck vdd_nb 0'
     printf '%s lane\n' "$(bits 2 "$ft")"
     echo ".param tstop=$tstop trst=$trst"
+    echo "* the code registers of c and fl (DR29 steps): c $c, then $c_a at $ta, 7 at $tp, 8 at $tb;"
+    echo "* fl $fl, then +15 at $tp, 0 at $tc"
+    code_regs c "$c" "$ta $c_a $tp 7 $tb 8"
+    code_regs fl "$fl" "$tp 15 $tc 0"
   } > dut.spice
 
   # sources: the victim at PRBS7 phase 0 from t = 0, the forwarded clock edge-aligned with it at the TX
@@ -356,12 +407,37 @@ EOF
   # --- figures
   # The PRBS comparison fails when nothing aligns (the lane does not carry the data): it then prints
   # no bit figures, so the PRBS rows fail at this corner, and the other figures are still measured.
+  # The code steps' windows are compared at the lag of the 128 compared bits, which alone give
+  # bits_compared and bit_errors (--count); the preparation's window (step_p) is printed and left
+  # out of the step sums: the logic moves a code by one at a time, never c+1 -> 7 at once.
+  sum_t() { awk -v a="$1" -v b="$2" 'BEGIN { printf "%.6g", a + b }'; }
   if ! "$tools/prbs_compare" --wave lane.wave --clock "v(xlane.ck250)" --edge "$wedge" --threshold "$(echo "$vdd / 2" | bc -l)" \
     --delay "$wdelay" --words "v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)" --skip "$skip_words" --phase 0 \
-    > prbs.txt 2> prbs.err; then
+    --count "$cmp_words" --step "step_a:$(sum_t "$ta" "$lat"):$(sum_t "$tp" "$lat")" \
+    --window "step_p:$(sum_t "$tp" "$lat"):$(sum_t "$tb" "$lat")" --step "step_b:$(sum_t "$tb" "$lat"):$(sum_t "$tc" "$lat")" \
+    --step "step_c:$(sum_t "$tc" "$lat"):$tstop" > prbs.txt 2> prbs.err; then
     echo "lane: no PRBS figures at $corner: $(cat prbs.err)" >&2
   fi
   cat prbs.txt
+  # The summing node's CM through each step, on its running mean over 2 ns (4 UI, two clock periods):
+  # the slicers' kickback at the clock moves the raw CM by +/-20 mV, and the data's patterns move
+  # even the 2 ns mean by up to +/-12 mV, with no step (lane bench, tt, schematic, over the compared
+  # bits); the excursion from the mean of the 4 ns before the step, and the time until it is back
+  # within 10 mV (the window must hold it there for 1 ns more). The excursion over the compared
+  # bits from 20 ns on, with no step (quiet_*; no settling time: the band there is 1 V), gives the
+  # data's own share.
+  if ! "$tools/cm_step" --wave lane.wave --p "v(sump)" --n "v(sumn)" --avg 2n --before 4n --tol 10m --hold 1n \
+    --step "step_a:$ta:$tp" --step "step_b:$tb:$tc" --step "step_c:$tc:$cm_end" > cm.txt 2> cm.err; then
+    echo "lane: no CM step figures at $corner: $(cat cm.err)" >&2
+  fi
+  cat cm.txt
+  if ! "$tools/cm_step" --wave lane.wave --p "v(sump)" --n "v(sumn)" --avg 2n --before 4n --tol 1 --hold 0 \
+    --step "quiet:$quiet_t:$t1" > cmq.txt 2> cmq.err; then
+    echo "lane: no quiet CM figures at $corner: $(cat cmq.err)" >&2
+  fi
+  grep -E '^quiet_cm_(peak|raw_peak|excursion)_mv ' cmq.txt || true
+  echo "step_a_code_from = $c"
+  echo "step_a_code_to = $c_a"
   "$tools/eye" --wave lane.wave --p "v(sump)" --n "v(sumn)" --ui "$ui" --t0 "$t0" --t1 "$t1" --phase 0 --step 2e-12 > eye.txt
   cat eye.txt
   "$tools/margin" --wave lane.wave --p "v(sump)" --n "v(sumn)" --ck "v(xlane.ck)" --ckb "v(xlane.ckb)" \
@@ -407,5 +483,5 @@ EOF
   echo "lane: CPU time of the bench at $corner (user, system; then its children's):" >&2
   times >&2
 }
-main "$@"
-exit
+# one line, read whole before main runs: an edit of this file during a run cannot add a line after it
+main "$@"; exit
