@@ -440,8 +440,11 @@ EOF
   echo "step_a_code_to = $c_a"
   "$tools/eye" --wave lane.wave --p "v(sump)" --n "v(sumn)" --ui "$ui" --t0 "$t0" --t1 "$t1" --phase 0 --step 2e-12 > eye.txt
   cat eye.txt
+  # the margin figures are the compared bits' ([t0, t1)); the step windows' margins (the same sampling
+  # instants, at the lag found there) say how near the steps brought a decision to going wrong
   "$tools/margin" --wave lane.wave --p "v(sump)" --n "v(sumn)" --ck "v(xlane.ck)" --ckb "v(xlane.ckb)" \
-    --clock-threshold "$(echo "$vdd / 2" | bc -l)" --aperture "${aperture_ps}e-12" --ui "$ui" --t0 "$t0" --t1 "$t1" --phase 0
+    --clock-threshold "$(echo "$vdd / 2" | bc -l)" --aperture "${aperture_ps}e-12" --ui "$ui" --t0 "$t0" --t1 "$t1" --phase 0 \
+    --window "step_a:$ta:$tp" --window "step_p:$tp:$tb" --window "step_b:$tb:$tc" --window "step_c:$tc:$cm_end"
   "$tools/energy" --wave lane.wave --t0 "$t0" --t1 "$t1" --rate 2e9 \
     --supply "vdd_tx=i(vtx):$vdd" --supply "vdd_rx=i(vrx):$vdd" --supply "vdd_ck=i(vck):$vdd"
   "$tools/levels" --wave lane.wave --pad "v(pad_v)" --vref "v(vref_lane)" --p "v(sump)" --n "v(sumn)" --t0 "$t0" --t1 "$t1"

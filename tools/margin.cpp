@@ -20,6 +20,11 @@
 // docs/plots/eye.gp draws it).
 // The two clocks must alternate, ck, ckb, ck, ..., each instant 0.5 to 1.5 UI after the one
 // before: anything else (a missing clock, a runt, a clock at another rate) is an error.
+// Windows after [t0, t1) (--window NAME:A:B, repeatable; A >= t1): the instants in [A, B), their
+// index k running on from t0's (the clocks checked to alternate all the way), labelled at the lag
+// L found in [t0, t1) (never searched again, so a slip shows as a negative margin): NAME_margin_mv
+// = min(m1, m0) over them and NAME_margin_samples; each window in the data, holding at least one
+// instant, and overlapping no other.
 #include "wave.hpp"
 
 #include <cstdio>
@@ -34,7 +39,29 @@ static const char* kUsage =
     "  --phase: PRBS7 phase the transmitter started at (as prbs_pwl); every lag is searched.\n"
     "  Prints eye_margin_mv, margin_one_mv, margin_zero_mv, margin_even_mv, margin_odd_mv,\n"
     "  margin_samples, margin_lag_bits, sample_phase_even_ps, sample_phase_odd_ps,\n"
-    "  sample_fold_even_ps, sample_fold_odd_ps.\n";
+    "  sample_fold_even_ps, sample_fold_odd_ps. --window NAME:A:B (A >= t1): the instants in\n"
+    "  [A, B) at the lag found in [t0, t1): NAME_margin_mv, NAME_margin_samples.\n";
+
+struct Span {
+    std::string name;
+    double a, b;
+};
+
+Span parse_span(const std::string& arg) {
+    size_t c1 = arg.find(':'), c2 = c1 == std::string::npos ? c1 : arg.find(':', c1 + 1);
+    if (c2 == std::string::npos || arg.find(':', c2 + 1) != std::string::npos)
+        throw wave::Error("--window '" + arg + "': want NAME:A:B");
+    Span w{arg.substr(0, c1), 0, 0};
+    if (w.name.empty()) throw wave::Error("--window '" + arg + "': empty name");
+    for (char ch : w.name)
+        if (!(std::islower(static_cast<unsigned char>(ch)) ||
+              std::isdigit(static_cast<unsigned char>(ch)) || ch == '_'))
+            throw wave::Error("--window '" + arg + "': name of a-z, 0-9 and _ only");
+    w.a = wave::parse_number(arg.substr(c1 + 1, c2 - c1 - 1), "--window " + w.name + " A");
+    w.b = wave::parse_number(arg.substr(c2 + 1), "--window " + w.name + " B");
+    if (!(w.b > w.a)) throw wave::Error("--window '" + arg + "': B must be after A");
+    return w;
+}
 
 namespace {
 
@@ -79,8 +106,8 @@ int main(int argc, char** argv) {
     return wave::run_main("margin", [&]() -> int {
         wave::Args a(argc, argv,
                      {"wave", "diff", "p", "n", "ck", "ckb", "clock-threshold", "aperture", "ui",
-                      "t0", "t1", "phase"},
-                     {"help"});
+                      "t0", "t1", "phase", "window"},
+                     {"help"}, {"window"});
         if (a.flag("help")) {
             std::fputs(kUsage, stdout);
             return 0;
@@ -100,18 +127,37 @@ int main(int argc, char** argv) {
         if (cck == cckb) throw wave::Error("--ck and --ckb name the same column");
         tb.need_time(t0, "window start --t0");
         tb.need_time(t1, "window end --t1");
+        std::vector<Span> wins;
+        if (a.has("window"))
+            for (auto& v : a.v.at("window")) wins.push_back(parse_span(v));
+        double tend = t1;
+        for (size_t i = 0; i < wins.size(); ++i) {
+            if (wins[i].a < t1) throw wave::Error("window " + wins[i].name + " starts before --t1");
+            tb.need_time(wins[i].b, "window " + wins[i].name + "'s end");
+            tend = std::max(tend, wins[i].b);
+            for (size_t j = 0; j < i; ++j) {
+                if (wins[i].name == wins[j].name)
+                    throw wave::Error("window name " + wins[i].name + " given twice");
+                if (wins[i].a < wins[j].b && wins[j].a < wins[i].b)
+                    throw wave::Error("windows " + wins[j].name + " and " + wins[i].name +
+                                      " overlap");
+            }
+        }
 
+        // every instant in [t0, tend); the first K, those in [t0, t1), find the lag
         std::vector<Sample> s;
         for (double t : rising(tb, cck, th))
-            if (t + ap >= t0 && t + ap < t1) s.push_back({t + ap, 0});
+            if (t + ap >= t0 && t + ap < tend) s.push_back({t + ap, 0});
         for (double t : rising(tb, cckb, th))
-            if (t + ap >= t0 && t + ap < t1) s.push_back({t + ap, 1});
+            if (t + ap >= t0 && t + ap < tend) s.push_back({t + ap, 1});
         std::sort(s.begin(), s.end(), [](const Sample& x, const Sample& y) { return x.t < y.t; });
-        const long K = static_cast<long>(s.size());
+        const long KA = static_cast<long>(s.size());
+        long K = 0;
+        while (K < KA && s[K].t < t1) ++K;
         if (K < 127)
             throw wave::Error(std::to_string(K) + " sampling instants in the window; at least 127 "
                               "are needed to find the lag (is the clock running?)");
-        for (long k = 1; k < K; ++k) {
+        for (long k = 1; k < KA; ++k) {
             double d = s[k].t - s[k - 1].t;
             if (s[k].odd == s[k - 1].odd || d < 0.5 * ui || d > 1.5 * ui) {
                 char b[240];
@@ -123,8 +169,8 @@ int main(int argc, char** argv) {
                 throw wave::Error(b);
             }
         }
-        std::vector<double> y(static_cast<size_t>(K));
-        for (long k = 0; k < K; ++k)
+        std::vector<double> y(static_cast<size_t>(KA));
+        for (long k = 0; k < KA; ++k)
             y[k] = sig.at(s[k].t);
 
         // the eye fold (wave.hpp) at one lag: every sample, and the ck and the ckb samples alone
@@ -149,6 +195,18 @@ int main(int argc, char** argv) {
                 bL = L;
             }
         }
+        // the windows at that lag, checked before anything is printed
+        std::vector<wave::Fold> wf(wins.size());
+        std::vector<long> wn(wins.size(), 0);
+        for (size_t i = 0; i < wins.size(); ++i) {
+            for (long k = K; k < KA; ++k)
+                if (s[k].t >= wins[i].a && s[k].t < wins[i].b) {
+                    wf[i].add(wave::prbs7_bit(phase + bL + k), y[k]);
+                    ++wn[i];
+                }
+            if (wn[i] == 0)
+                throw wave::Error("window " + wins[i].name + " holds no sampling instant");
+        }
         std::printf("eye_margin_mv = %.3f\n", best.both.margin() * 1e3);
         std::printf("margin_one_mv = %.3f\n", best.both.one * 1e3);
         std::printf("margin_zero_mv = %.3f\n", best.both.zero * 1e3);
@@ -156,10 +214,15 @@ int main(int argc, char** argv) {
         std::printf("margin_odd_mv = %.3f\n", best.odd.all * 1e3);
         std::printf("margin_samples = %ld\n", K);
         std::printf("margin_lag_bits = %ld\n", bL);
-        std::printf("sample_phase_even_ps = %.2f\n", phase_of(s, 0, t0, ui) * 1e12);
-        std::printf("sample_phase_odd_ps = %.2f\n", phase_of(s, 1, t0, ui) * 1e12);
-        std::printf("sample_fold_even_ps = %.2f\n", phase_of(s, 0, t0, 2 * ui) * 1e12);
-        std::printf("sample_fold_odd_ps = %.2f\n", phase_of(s, 1, t0, 2 * ui) * 1e12);
+        const std::vector<Sample> s0(s.begin(), s.begin() + K);  // [t0, t1) alone
+        std::printf("sample_phase_even_ps = %.2f\n", phase_of(s0, 0, t0, ui) * 1e12);
+        std::printf("sample_phase_odd_ps = %.2f\n", phase_of(s0, 1, t0, ui) * 1e12);
+        std::printf("sample_fold_even_ps = %.2f\n", phase_of(s0, 0, t0, 2 * ui) * 1e12);
+        std::printf("sample_fold_odd_ps = %.2f\n", phase_of(s0, 1, t0, 2 * ui) * 1e12);
+        for (size_t i = 0; i < wins.size(); ++i) {
+            std::printf("%s_margin_mv = %.3f\n", wins[i].name.c_str(), wf[i].margin() * 1e3);
+            std::printf("%s_margin_samples = %ld\n", wins[i].name.c_str(), wn[i]);
+        }
         return 0;
     });
 }

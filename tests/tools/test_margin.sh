@@ -133,3 +133,23 @@ m_run "$TMP/odd_low.txt" 0 $P --t1 75n;              refused "window_past_data"
 run "$M" --wave "$TMP/odd_low.txt" $P --ck "v(xlane.ck)" --ckb "v(xlane.ckb)" --aperture 30p --ui 500p --t0 1n --t1 66n
 refused "no_clock_threshold"
 m_run "$TMP/odd_low.txt" 0 $P --diff sump;           refused "diff_and_p"
+# Windows after t1, at the lag found in [t0, t1). A bit's distance is g*A + 0.05*a*prev + 0.02*a
+# (g*A = 0.24 even, 0.12 odd). [66n, 68n) holds the instants at 66.2, 66.6, 67.2 and 67.6 ns,
+# bits 132-135, all '0' after a '0': 270, 150, 270, 150 mV, margin 150 mV; [68n, 69.9n)
+# holds bits 136-139, '0' (after a '0'), '1', '0', '0': 270, 90, 170, 150 mV, margin 90 mV. With
+# odd bit 137 on the wrong side: -0.12 - 0.05 + 0.02 = -150 mV there, the other window and the
+# main figures unchanged.
+m_run "$TMP/odd_low.txt" 0 $P --window wa:66n:68n --window wb:68n:69.9n
+check "windows" eye_margin_mv 50 0.5 margin_samples 130 0 margin_lag_bits 5 0 wa_margin_mv 150 0.5 \
+    wa_margin_samples 4 0 wb_margin_mv 90 0.5 wb_margin_samples 4 0 sample_phase_odd_ps 100 0.5
+m_run "$TMP/odd_low.txt" 0 $P --window wb:68n:69.9n --window wa:66n:68n
+check "windows_other_order" wa_margin_mv 150 0.5 wb_margin_mv 90 0.5
+wav "$TMP/flip137.txt" 200 100 0.02 137
+m_run "$TMP/flip137.txt" 0 $P --window wa:66n:68n --window wb:68n:69.9n
+check "window_bit_wrong_side" eye_margin_mv 50 0.5 margin_lag_bits 5 0 wa_margin_mv 150 0.5 wb_margin_mv -150 0.5
+m_run "$TMP/odd_low.txt" 0 $P --window wa:60n:68n;                      refused "window_before_t1"
+m_run "$TMP/odd_low.txt" 0 $P --window wa:66n:75n;                      refused "window_past_data"
+m_run "$TMP/odd_low.txt" 0 $P --window wa:69.7n:69.9n;                  refused "window_empty"
+m_run "$TMP/odd_low.txt" 0 $P --window wa:66n:68.5n --window wb:68n:69.9n; refused "windows_overlap"
+m_run "$TMP/odd_low.txt" 0 $P --window wa:66n:67n --window wa:68n:69n;  refused "window_name_twice"
+m_run "$TMP/odd_low.txt" 0 $P --window wa:66n;                          refused "window_spec"
