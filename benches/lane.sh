@@ -202,19 +202,23 @@ main() {
   #   tc: fl +15 -> 0 (the reach probe's step; the cursor at 8)               window step_c, to tstop
   # Each step's words are those read from lat after it to lat after the next (a bit sliced after a
   # step is read at the demux 3.8-7.3 ns later at tt, lane bench: the first compared word, read at
-  # 13.14 ns, holds bits 10-17), so every bit sliced after ta is in one window. The summing node's
-  # CM is measured from each step to the next. Sizes, from what the CM needs to come back within
-  # 10 mV (see benches/lane.sp): 10 ns after the one-code step; 16 ns for the preparation (it moves
-  # 7 units off the cursor and 7 onto fl at tt's codes, so the CM's slow part nearly cancels); 12 ns
-  # after 7 -> 8; 28 ns after fl's step, whose 15 units' current (~64 mV at the CM) the CMFB takes
-  # back with a ~11 ns time constant. 66 ns in all after the compared bits' 76 ns.
-  ta=76e-9; tp=86e-9; tb=102e-9; tc=114e-9
-  tstop=142e-9
+  # 13.14 ns, holds bits 10-17), so every bit sliced after ta is in one window, and those sliced in
+  # the first 5.7 ns after ta in step_a's. The summing node's CM is measured from each step to 1 ns
+  # before the next (its 2 ns mean must not reach the next step). Sizes, from where the CM came back
+  # within 10 mV (lane bench, tt, schematic, c +13 fl +8): 3-4 ns after the one-code step (window
+  # 10 ns, which the words need); the preparation, 12 ns (it moves 7 units off the cursor and 7
+  # onto fl at tt's codes, so the CM's slow part nearly cancels); ~7 ns after 7 -> 8 (12 ns); ~25-30
+  # ns after fl's step, whose 15 units' current (+64 mV at the CM) the CMFB takes back with a
+  # ~16 ns time constant (34 ns). 68 ns in all after the compared bits' 76 ns.
+  ta=76e-9; tp=86e-9; tb=98e-9; tc=110e-9
+  tstop=144e-9
   lat=3e-9
   nbits=$(awk -v t="$tstop" -v u="$ui" 'BEGIN { printf "%d", t / u + 2 }')   # bits sent
   step_edge=50e-12    # 0-100% ramp of a code pin's source (a register's output edge, tens of ps) ...
   step_rout=2k        # ... through a register's output resistance (the dfrtp_1's Q driver, W=1 / 0.65, ~1.5-3 kohm)
   cm_end=$(awk -v t="$tstop" 'BEGIN { printf "%.6g", t - 1.5e-9 }')   # the CM's 2 ns mean needs 1 ns past its end
+  cm_a=$(awk -v t="$tp" 'BEGIN { printf "%.6g", t - 1e-9 }')            # ... and must not reach the next step
+  cm_b=$(awk -v t="$tc" 'BEGIN { printf "%.6g", t - 1e-9 }')
   quiet_t=20e-9       # the quiet span for the CM's own wander: 20 ns to the eye window's end
   awk -v a="$ta" -v e="$t1" 'BEGIN { exit !(a > e + 2e-9) }' || die "the first step ($ta) must come after the eye window's end ($t1)"
 
@@ -427,7 +431,7 @@ EOF
   # bits from 20 ns on, with no step (quiet_*; no settling time: the band there is 1 V), gives the
   # data's own share.
   if ! "$tools/cm_step" --wave lane.wave --p "v(sump)" --n "v(sumn)" --avg 2n --before 4n --tol 10m --hold 1n \
-    --step "step_a:$ta:$tp" --step "step_b:$tb:$tc" --step "step_c:$tc:$cm_end" > cm.txt 2> cm.err; then
+    --step "step_a:$ta:$cm_a" --step "step_b:$tb:$cm_b" --step "step_c:$tc:$cm_end" > cm.txt 2> cm.err; then
     echo "lane: no CM step figures at $corner: $(cat cm.err)" >&2
   fi
   cat cm.txt
