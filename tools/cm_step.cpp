@@ -1,32 +1,38 @@
 // cm_step: the summing node's common mode through a code step (DR29).
 //
-// The common mode is cm(t) = (p(t) + n(t)) / 2 of two columns (--p, --n), linear between rows.
+// The common mode is cm(t) = (p(t) + n(t)) / 2 of two columns (--p, --n), linear between rows;
+// with --avg A (default 0: none) the figures below are taken on its centred running mean
+// cm_A(t) = mean of cm over [t - A/2, t + A/2], integrated exactly on the piecewise-linear
+// waveform (so a ripple of period A, such as the slicers' kickback at the clock, averages out).
 // For each step window --step NAME:T:TEND (repeatable; T the step's time, TEND the window's end):
-//   ref       = the mean of cm over [T - BEFORE, T] (--before, default 2 ns), integrated exactly
-//               on the piecewise-linear waveform: the value before the step;
-//   peak      = cm(t) - ref at the row of [T, TEND] where |cm - ref| is largest (signed: a dip
-//               is negative), printed as NAME_cm_peak_mv, and its size as NAME_cm_excursion_mv;
-//   settle    = from T to the last instant in [T, TEND] at which |cm - ref| leaves the band of
-//               --tol (default 10 mV), found on the rows and interpolated to where it re-enters
-//               the band; 0 when it never leaves. NAME_cm_settle_ns.
+//   ref       = the mean of cm over [T - BEFORE, T] (--before, default 2 ns), integrated exactly:
+//               the value before the step;
+//   peak      = cm_A(t) - ref at the point of [T, TEND] (its ends and every row inside) where
+//               |cm_A - ref| is largest (signed: a dip is negative), printed as
+//               NAME_cm_peak_mv, and its size as NAME_cm_excursion_mv; NAME_cm_raw_peak_mv is
+//               the same on cm itself (equal to the peak when A = 0);
+//   settle    = from T to the last instant in [T, TEND] at which |cm_A - ref| leaves the band
+//               of --tol (default 10 mV), found on those points and interpolated to where it
+//               re-enters the band; 0 when it never leaves. NAME_cm_settle_ns.
 // A window in which the common mode is still outside the band, or re-entered it less than --hold
 // (default 1 ns) before TEND, is too short to tell a settling time: that fails. The worst over the
 // windows: step_cm_excursion_mv (largest size) and step_cm_settle_ns (longest). The windows must
-// lie in the data (the span before each step too) and not overlap. Exits 1 with no figures on
-// any problem.
+// lie in the data (the span before each step, and A/2 beyond each end, too) and not overlap.
+// Exits 1 with no figures on any problem.
 #include "wave.hpp"
 
 #include <cstdio>
 
 static const char* kUsage =
     "usage: cm_step --wave FILE --p COL --n COL --step NAME:T:TEND [--step ...]\n"
-    "               [--before T] [--tol V] [--hold T]\n"
-    "  cm = (p + n) / 2; for each step: NAME_cm_ref_v (mean over [T - before, T]),\n"
-    "  NAME_cm_peak_mv (signed largest cm - ref in [T, TEND]), NAME_cm_excursion_mv,\n"
-    "  NAME_cm_settle_ns (from T until cm stays within tol of ref); then\n"
+    "               [--before T] [--tol V] [--hold T] [--avg A]\n"
+    "  cm = (p + n) / 2, taken as its centred mean over A with --avg; for each step:\n"
+    "  NAME_cm_ref_v (mean of cm over [T - before, T]), NAME_cm_peak_mv (signed\n"
+    "  largest cm - ref in [T, TEND]), NAME_cm_excursion_mv, NAME_cm_raw_peak_mv (on cm\n"
+    "  itself), NAME_cm_settle_ns (from T until cm stays within tol of ref); then\n"
     "  step_cm_excursion_mv and step_cm_settle_ns, the worst over the steps.\n"
-    "  Defaults: --before 2n --tol 10m --hold 1n. Fails if cm is not back within tol\n"
-    "  at least hold before TEND.\n";
+    "  Defaults: --before 2n --tol 10m --hold 1n --avg 0. Fails if cm is not back\n"
+    "  within tol at least hold before TEND.\n";
 
 struct Step {
     std::string name;
@@ -52,7 +58,7 @@ static Step parse_step(const std::string& arg) {
 
 int main(int argc, char** argv) {
     return wave::run_main("cm_step", [&]() -> int {
-        wave::Args a(argc, argv, {"wave", "p", "n", "step", "before", "tol", "hold"}, {"help"},
+        wave::Args a(argc, argv, {"wave", "p", "n", "step", "before", "tol", "hold", "avg"}, {"help"},
                      {"step"});
         if (a.flag("help")) {
             std::fputs(kUsage, stdout);
@@ -64,6 +70,8 @@ int main(int argc, char** argv) {
         if (!(before > 0)) throw wave::Error("--before must be > 0");
         if (!(tol > 0)) throw wave::Error("--tol must be > 0");
         if (!(hold >= 0)) throw wave::Error("--hold must be >= 0");
+        const double avg = a.num("avg", 0.0);
+        if (!(avg >= 0)) throw wave::Error("--avg must be >= 0");
         if (!a.has("step")) throw wave::Error("give at least one --step NAME:T:TEND");
         std::vector<Step> steps;
         for (auto& v : a.v.at("step")) steps.push_back(parse_step(v));
@@ -83,26 +91,44 @@ int main(int argc, char** argv) {
         tb.col.push_back(cm);  // the CM as a column of its own (before any reference into col)
         const size_t ccm = tb.col.size() - 1;
         const auto& T = tb.t();
-        auto cm_at = [&](double t) { return tb.at(ccm, t); };
+        // cumulative integral of cm at the rows, for the running mean
+        std::vector<double> area(T.size(), 0.0);
+        for (size_t i = 1; i < T.size(); ++i)
+            area[i] = area[i - 1] + 0.5 * (T[i] - T[i - 1]) * (cm[i] + cm[i - 1]);
+        auto integral = [&](double x) {  // of cm from T[0] to x (x within the data)
+            if (x >= T.back()) return area.back();
+            size_t i = static_cast<size_t>(std::upper_bound(T.begin(), T.end(), x) - T.begin());
+            const double t0 = T[i - 1], dx = x - t0;
+            const double slope = (cm[i] - cm[i - 1]) / (T[i] - t0);
+            return area[i - 1] + dx * (cm[i - 1] + 0.5 * slope * dx);
+        };
+        auto raw_at = [&](double t) { return tb.at(ccm, t); };
+        auto cm_at = [&](double t) {
+            if (avg <= 0) return raw_at(t);
+            return (integral(t + 0.5 * avg) - integral(t - 0.5 * avg)) / avg;
+        };
 
-        struct Result { double ref, peak, settle; };
+        struct Result { double ref, peak, raw_peak, settle; };
         std::vector<Result> res;
         for (const Step& s : steps) {
             char b[300];
             tb.need_time(s.t - before, "step " + s.name + ": start of the span before it");
             tb.need_time(s.tend, "step " + s.name + ": window end");
+            tb.need_time(s.t - 0.5 * avg, "step " + s.name + ": start of the running mean");
+            tb.need_time(s.tend + 0.5 * avg, "step " + s.name + ": end of the running mean");
             const double ref = tb.mean(ccm, s.t - before, s.t);
             // the window's points: its ends and every row strictly inside
             std::vector<double> pt{s.t};
             for (size_t i = 0; i < T.size(); ++i)
                 if (T[i] > s.t && T[i] < s.tend) pt.push_back(T[i]);
             pt.push_back(s.tend);
-            double peak = 0.0;
+            double peak = 0.0, raw_peak = 0.0;
             double out_last = -1.0;  // the last point outside the band, -1 if none
             size_t k_last = 0;
             for (size_t k = 0; k < pt.size(); ++k) {
-                const double d = cm_at(pt[k]) - ref;
+                const double d = cm_at(pt[k]) - ref, r = raw_at(pt[k]) - ref;
                 if (std::fabs(d) > std::fabs(peak)) peak = d;
+                if (std::fabs(r) > std::fabs(raw_peak)) raw_peak = r;
                 if (std::fabs(d) > tol) {
                     out_last = pt[k];
                     k_last = k;
@@ -131,7 +157,7 @@ int main(int argc, char** argv) {
                               s.name.c_str(), 1e9 * settle, 1e9 * hold);
                 throw wave::Error(b);
             }
-            res.push_back({ref, peak, settle});
+            res.push_back({ref, peak, raw_peak, settle});
         }
         double worst_exc = 0.0, worst_settle = 0.0;
         for (size_t i = 0; i < steps.size(); ++i) {
@@ -139,6 +165,7 @@ int main(int argc, char** argv) {
             std::printf("%s_cm_ref_v = %.5f\n", nm, res[i].ref);
             std::printf("%s_cm_peak_mv = %.2f\n", nm, 1e3 * res[i].peak);
             std::printf("%s_cm_excursion_mv = %.2f\n", nm, 1e3 * std::fabs(res[i].peak));
+            std::printf("%s_cm_raw_peak_mv = %.2f\n", nm, 1e3 * res[i].raw_peak);
             std::printf("%s_cm_settle_ns = %.3f\n", nm, 1e9 * res[i].settle);
             worst_exc = std::max(worst_exc, std::fabs(res[i].peak));
             worst_settle = std::max(worst_settle, res[i].settle);

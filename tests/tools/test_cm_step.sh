@@ -13,6 +13,17 @@
 #          103.5 + 0.5 * 70/80 = 103.9375 ns (3.9375 ns); swapped (+80 first, -50 at 103-104 ns),
 #          the largest is still +80 and the last exit is on the -50's rise: 103.9 ns (3.9 ns).
 # The events lie far enough apart (40-50 ns) that each one's tail is below 0.01 mV at the next.
+# Order "avg", for the running mean (--avg 2n: the mean over t +/- 1 ns):
+#   10 ns: -100 mV from 10.01 to 11.00 ns (10 ps edges: 0.100 V ns in all): the mean is
+#          -0.100 / 2 = -50 mV while the window holds it all, and back within 10 mV where it
+#          holds 0.02 V ns: 0.1 (12 ns - t) + 0.0005 = 0.02, t = 11.805 ns (1.805 ns); the raw
+#          peak is -100 mV;
+#   30 ns: the +70 mV rise of 50 ns above: past the ramp the mean of A exp(-t/tau) over t +/- h
+#          is A exp(-t/tau) sinh(h/tau) / (h/tau), so it is back within 10 mV at
+#          0.1 + 4 ln(7 sinh(0.25) / 0.25) = 7.9252 ns; its mean peaks where the window's two
+#          ends see the same value, 700 mV/ns * u = 70 mV exp(-(u + 1.9 ns) / 4 ns) with
+#          u = t - 31 ns = 0.06125 ns: (350 (0.1^2 - u^2) + 280 (1 - exp(-(u + 1.9) / 4))) / 2
+#          = (2.187 + 108.51) / 2 = 55.35 mV.
 # Prints one ok/FAIL line per case.
 . "$(dirname "$0")/lib.sh"
 C=$BIN/cm_step
@@ -36,8 +47,9 @@ cmwave() {
                 t = 10 * k
                 if (order == "dipfirst") dev = dip(t, 10000, -0.141, 200, 2000) + dip(t, 50000, 0.070, 100, 4000)
                 else                     dev = dip(t, 10000, 0.070, 100, 4000) + dip(t, 50000, -0.141, 200, 2000)
+                if (order == "avg") dev = (t > 10000 && t <= 11000 ? -0.1 : 0) + dip(t, 30000, 0.070, 100, 4000)
                 if (order == "dipfirst") dev += tri(t, 100000, -0.050) + tri(t, 103000, 0.080)
-                else                     dev += tri(t, 100000, 0.080) + tri(t, 103000, -0.050)
+                else if (order == "risefirst") dev += tri(t, 100000, 0.080) + tri(t, 103000, -0.050)
                 d = (int(t / 500) % 2) ? 0.2 : -0.2
                 printf "%.6e %.9f %.9f\n", t * 1e-12, 1.35 + d / 2 + 2 * dev, 1.35 - d / 2
             }
@@ -55,6 +67,13 @@ run "$C" --wave "$TMP/rise.txt" --p "v(sump)" --n "v(sumn)" $S3
 check "rise_first" a_cm_peak_mv 70 0.05 a_cm_settle_ns 7.8836 0.005 b_cm_peak_mv -141 0.05 \
     b_cm_settle_ns 5.4924 0.005 c_cm_peak_mv 80 0.05 c_cm_settle_ns 3.9 0.005 \
     step_cm_excursion_mv 141 0.05 step_cm_settle_ns 7.8836 0.005
+# the running mean over 2 ns
+cmwave "$TMP/avg.txt" avg
+run "$C" --wave "$TMP/avg.txt" --p sump --n sumn --avg 2n --step r:10n:20n --step e:30n:48n
+check "running_mean" r_cm_peak_mv -50 0.05 r_cm_raw_peak_mv -100 0.05 r_cm_settle_ns 1.805 0.005 \
+    e_cm_peak_mv 55.35 0.05 e_cm_settle_ns 7.9252 0.005 step_cm_excursion_mv 55.35 0.05
+# the running mean needs A/2 of data past the window's end
+run "$C" --wave "$TMP/avg.txt" --p sump --n sumn --avg 2n --step e:30n:109.5n; refused "mean_past_data"
 # the steps given in the other order on the line
 run "$C" --wave "$TMP/dip.txt" --p "v(sump)" --n "v(sumn)" --step c:100n:108n --step b:50n:68n --step a:10n:28n
 check "steps_reordered" a_cm_excursion_mv 141 0.05 step_cm_excursion_mv 141 0.05 step_cm_settle_ns 7.8836 0.005
