@@ -65,19 +65,64 @@ XR r vss vss sky130_fd_pr__res_high_po w=0.5 l=6
 XB x bg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends mult_unit
 
-* --- bit: one magnitude bit's code inverter and its stage's gate switches (all static)
-* m: the code bit (0/VDD); cg = vcas if m else vss; bg = vbp if m else vdd
+* --- bit: one magnitude bit's stage switches, ordered so that a code step keeps the signal and the
+* summing node's current (DR29). m: the code bit (0/VDD, a register's output); cg = vcas while the
+* stage conducts, else vss; bg = vbp while its bleeds are on, else vdd.
+* Order, from two equal RC delays d (m1 = m after d, m2 = m after 2d):
+*   turn-on  (m rises):  bleeds on at once (bg -> vbp), cascodes on at d (m1 rises);
+*   turn-off (m falls):  cascodes off at 2d (m2 falls), bleeds off then, after them (the cascode's
+*                        pull-down is W=1 into its gates, the bleed's pull-up W=0.42 into more gate).
+* So a stage's bleeds are on before its cascodes conduct (the bleed gates, ~10 fF a unit, take
+* ~2-3 ns to reach vbp through the switch while vbp recovers from the charge they dump on it), and
+* on a carry (7 -> 8) the stage turning on conducts from d and those turning off until 2d: the
+* cursor's signal never drops out. The switches of the first cut (every edge at once, W=0.42) let
+* stage 3 conduct ~1 ns before its bleeds arrived (summing-node CM -139 mV) and dropped the signal
+* for ~0.4 ns between the stages (a 0.9 mV difference out of 26 mV: summer with a static 0.1 V at
+* the cursor, tt, scratch) and made a bit error on the lane's 7 -> 8 step at ss_hot (lane bench of
+* 866f9de; margin -6.4 mV there). The code takes effect d later (~3 ns at tt), within a word.
 .subckt mult_bit m cg bg vcas vbp vdd vss
 * code inverter: pfet W=1, nfet W=0.5, minimum L (static loads only)
 XIp mb m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIn mb m vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cascode gate: pass pfet to vcas, pull-down nfet to vss (W=0.42, static)
-XScp vcas mb cg vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XScn cg mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* bleed gate: transmission gate from vbp (~1.1 V), pull-up pfet to vdd (W=0.42, static)
-XSbn vbp m bg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSbp vbp mb bg vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSbu bg m vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* delay d, twice: res_high_po w=0.35 l=80 (~75 kohm with heads) into a MIM 4x4 um (~35 fF),
+* tau ~2.6 ns, into an inverter whose threshold is near VDD/2 (pfet W=1.5 against nfet W=0.5), so
+* rising and falling edges take about the same d (~2.9 ns at tt, with the inverter); a MIM, not a
+* MOS gate, for a capacitance that does not change with the level. m1 = m after d.
+XR1 mb r1 vss sky130_fd_pr__res_high_po w=0.35 l=80
+XC1 r1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XD1p m1 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XD1n m1 r1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XD2p m1b m1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD2n m1b m1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* m2 = m1 after d
+XR2 m1b r2 vss sky130_fd_pr__res_high_po w=0.35 l=80
+XC2 r2 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XD3p m2 r2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XD3n m2 r2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* nc = nor(m1, m2): low (cascodes on) from m1's rise to m2's fall; series pfets W=2
+XNc1 ncx m1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNc2 nc m2 ncx vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNc3 nc m1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNc4 nc m2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* nb = nor(m, m2), eb = not nb: bleeds on from m's rise to m2's fall
+XNb1 nbx m vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNb2 nb m2 nbx vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNb3 nb m vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNb4 nb m2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XEp eb nb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEn eb nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* cascode gate: pass pfet to vcas, pull-down nfet to vss, W=1 (stage 3's 16 um of cascode gate
+* switch in ~0.2 ns, fast against d)
+XScp vcas nc cg vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XScn cg nc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bleed gate: transmission gate from vbp (~1.1 V), W=1 (W=0.42 left stage 3's bleed gates ~0.25 V
+* above vbp 1.5 ns after the edge); pull-up pfet to vdd, W=0.42, slower than the cascode's
+* pull-down, so the bleeds stop after the cascodes
+XSbn vbp eb bg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSbp vbp nb bg vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSbu bg eb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* wire loads: the cell's nets are local (< 10 um of li/met1, < 1 fF each) against the 35 fF MIMs
+* and the gate loads on nc, nb and eb: none entered
 .ends mult_bit
 
 .subckt mult inp inn sump sumn s m3 m2 m1 m0 vcas vdd vss
