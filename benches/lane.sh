@@ -203,15 +203,17 @@ main() {
   # Each step's words are those read from lat after it to lat after the next (a bit sliced after a
   # step is read at the demux 3.8-7.3 ns later at tt, lane bench: the first compared word, read at
   # 13.14 ns, holds bits 10-17), so every bit sliced after ta is in one window, and those sliced in
-  # the first 5.7 ns after ta in step_a's. The summing node's CM is measured from each step to 1 ns
-  # before the next (its 2 ns mean must not reach the next step). Sizes, from where the CM came back
-  # within 10 mV (lane bench, tt, schematic, c +13 fl +8): 3-4 ns after the one-code step (window
-  # 10 ns, which the words need); the preparation, 12 ns (it moves 7 units off the cursor and 7
-  # onto fl at tt's codes, so the CM's slow part nearly cancels); ~7 ns after 7 -> 8 (12 ns); ~25-30
-  # ns after fl's step, whose 15 units' current (+64 mV at the CM) the CMFB takes back with a
-  # ~16 ns time constant (34 ns). 68 ns in all after the compared bits' 76 ns.
-  ta=76e-9; tp=86e-9; tb=98e-9; tc=110e-9
-  tstop=144e-9
+  # the first 9.7 ns after ta in step_a's (a stage turning off stops at 2d). The summing node's CM is measured from each step to 1 ns
+  # before the next (its 2 ns mean must not reach the next step). A code acts on the multipliers d
+  # after its edge and a stage turning off stops at 2d (cells/mult.spice, mult_bit: d ~3 ns at tt,
+  # ~4 ns at ss_hot). Sizes, from where the CM came back within 10 mV before mult_bit's ordered
+  # switching (lane bench of b7f3caf, tt, schematic, c +13 fl +8), plus 2d: 3-4 ns after the one-code
+  # step (window 14 ns, for the bits a stage turning off still disturbs at 2d); the preparation, 14 ns (it moves 7 units off the cursor and 7 onto fl at
+  # tt's codes, so the CM's slow part nearly cancels); ~7 ns after 7 -> 8 (16 ns); ~25-30 ns after
+  # fl's step, whose 15 units' current (+64 mV at the CM) the CMFB takes back with a ~16 ns time
+  # constant (40 ns). 84 ns in all after the compared bits' 76 ns.
+  ta=76e-9; tp=90e-9; tb=104e-9; tc=120e-9
+  tstop=160e-9
   lat=3e-9
   nbits=$(awk -v t="$tstop" -v u="$ui" 'BEGIN { printf "%d", t / u + 2 }')   # bits sent
   step_edge=50e-12    # 0-100% ramp of a code pin's source (a register's output edge, tens of ps) ...
