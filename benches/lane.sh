@@ -203,12 +203,13 @@ main() {
   # Each step's words are those read from lat after it to lat after the next (a bit sliced after a
   # step is read at the demux 3.8-7.3 ns later at tt, lane bench: the first compared word, read at
   # 13.14 ns, holds bits 10-17), so every bit sliced after ta is in one window, and those sliced in
-  # the first 9.7 ns after ta in step_a's (a stage turning off stops at 2d). The summing node's CM is measured from each step to 1 ns
-  # before the next (its 2 ns mean must not reach the next step). A code acts on the multipliers d
-  # after its edge and a stage turning off stops at 2d (cells/mult.spice, mult_bit: d ~3 ns at tt,
-  # ~4 ns at ss_hot). Sizes, from where the CM came back within 10 mV before mult_bit's ordered
-  # switching (lane bench of b7f3caf, tt, schematic, c +13 fl +8), plus 2d: 3-4 ns after the one-code
-  # step (window 14 ns, for the bits a stage turning off still disturbs at 2d); the preparation, 14 ns (it moves 7 units off the cursor and 7 onto fl at
+  # the first 9.7 ns after ta in step_a's (a stage turning off stops at 2d). The summing node's CM is
+  # measured from each step to 1 ns before the next (its 2 ns mean must not reach the next step). A
+  # code acts on the multipliers d after its edge and a stage turning off stops at 2d
+  # (cells/mult.spice, mult_bit: d ~3 ns at tt, ~4 ns at ss_hot). Sizes, from where the CM came back
+  # within 10 mV before mult_bit's ordered switching (lane bench of b7f3caf, tt, schematic, c +13 fl
+  # +8), plus 2d: 3-4 ns after the one-code step (window 14 ns, for the bits a stage turning off
+  # still disturbs at 2d); the preparation, 14 ns (it moves 7 units off the cursor and 7 onto fl at
   # tt's codes, so the CM's slow part nearly cancels); ~7 ns after 7 -> 8 (16 ns); ~25-30 ns after
   # fl's step, whose 15 units' current (+64 mV at the CM) the CMFB takes back with a ~16 ns time
   # constant (40 ns). 84 ns in all after the compared bits' 76 ns.
@@ -217,9 +218,10 @@ main() {
   lat=3e-9
   nbits=$(awk -v t="$tstop" -v u="$ui" 'BEGIN { printf "%d", t / u + 2 }')   # bits sent
   step_edge=50e-12    # 0-100% ramp of a code pin's source (a register's output edge, tens of ps) ...
-  step_rout=2k        # ... through a register's output resistance (the dfrtp_1's Q driver, W=1 / 0.65, ~1.5-3 kohm)
-  cm_end=$(awk -v t="$tstop" 'BEGIN { printf "%.6g", t - 1.5e-9 }')   # the CM's 2 ns mean needs 1 ns past its end
-  cm_a=$(awk -v t="$tp" 'BEGIN { printf "%.6g", t - 1e-9 }')            # ... and must not reach the next step
+  step_rout=2k        # ... through a register's output resistance (dfrtp_1's Q driver: W=1 / 0.65)
+  # the CM's 2 ns mean needs 1 ns past its window's end, and must not reach the next step
+  cm_end=$(awk -v t="$tstop" 'BEGIN { printf "%.6g", t - 1.5e-9 }')
+  cm_a=$(awk -v t="$tp" 'BEGIN { printf "%.6g", t - 1e-9 }')
   cm_b=$(awk -v t="$tc" 'BEGIN { printf "%.6g", t - 1e-9 }')
   quiet_t=20e-9       # the quiet span for the CM's own wander: 20 ns to the eye window's end
   awk -v a="$ta" -v e="$t1" 'BEGIN { exit !(a > e + 2e-9) }' || die "the first step ($ta) must come after the eye window's end ($t1)"
