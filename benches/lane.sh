@@ -14,7 +14,11 @@
 #      (DR12: the pre-driver delay is not an accidental skew);
 #   4. the lane transient (benches/lane.sp), then: PRBS compare at the demux outputs, the summing-node
 #      eye, the data slicers' sampling margin about 0 V (DR14), energy and supply shares, DC levels
-#      (vref against the loaded mid-level, DR2), and the model's eye against the transistor eye.
+#      (vref against the loaded mid-level, DR2), and the model's eye against the transistor eye; all
+#      of them over the 128 compared bits alone (the eye, margin, energy and levels over 10-73.5 ns);
+#   5. the code steps (DR29) after the compared bits, in the same transient: the bits in each step's
+#      window against the PRBS sent, the margin at the samples there, the summing node's CM through
+#      each step (see the timing block below).
 # Cost: 76 ns of lane transient (154 bits sent, 128 compared at the demux, 127 in the eye). Whole bench,
 # model steps included, on the schematic with the model's codes, `signoff sim ... lane` on a shared
 # 8-core machine at a load of 10-12, before the lane's model steps left out the front-end check:
@@ -28,7 +32,13 @@
 # the training, params.txt and codes.txt identical bit for bit to the model bench's of the same
 # corner before (at tt ~215 s of wall time there). The budget is 12: the lane transient alone is over
 # it (benches/lane.sp says where its time goes). In CI (clean clone, 8 cores, before): 16.0 / 14.7
-# / 20.9 CPU-minutes at tt / ss_hot / ff_cold.
+# / 20.9 CPU-minutes at tt / ss_hot / ff_cold. The code steps (DR29) take the transient on from 76 to
+# 160 ns (322 bits sent): at tt, by hand on the codes of the lane bench of b7f3caf with mult_bit's
+# ordered switches, 1,365 CPU-s of transient against 583 for the 76 ns alone (lane bench of 8406bf3,
+# both at a load of 3-25), the bench 23.0 CPU-minutes without its model steps (~3.2 more with them):
+# ~26 against ~11.6 before, ~14.5 CPU-minutes added; at ff_cold, signoff sim on 0f3446d, 36.8
+# CPU-minutes (lane transient 1,602 CPU-s) and 32.8 minutes of wall time, against the bench's
+# 40-minute time-out.
 # Environment (from signoff): SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD.
 # Run by hand:  make lane CORNER=tt   (signoff sim signoff/gwafir.toml lane --corner tt)
 # Outside CI (make xtalk_tt) the same bench runs with:

@@ -102,3 +102,7 @@ schematic (ngspice on the kit's models) unless a note says otherwise. An open it
 | 2026-12-21 | logic (rtl/sslms.sv) | At tt slicer seed 10 p ended on 0 although its FINAL window's mean was -1 (model) | A loop applies its step two words after the word it reads, so steps still in the pipeline landed after the probe started | No code takes a loop step while the probe runs |
 | 2026-12-21 | logic (rtl/sslms.sv) | With fl and fr taking their window means, the logic case ft_tt failed fext_best (victim fl 5 against best -1; 0.77 against 0.52 mV rms) | A tap still retraining after FINAL's re-centre moves during the window, so its mean lags | fl and fr keep their last codes; c and p take their means |
 | 2026-12-21 | logic (rtl/dsearch.sv) | The ft rule "lowest ft within least + least/4 + 1,024" failed the logic case ft_tt (ft 0 chosen where ft 2 leaves 0.84 against 1.51 mV rms) | One ft's tail count spreads as widely as the differences between settings (0-3,142 over draws) | Not found; the rule was not kept (pending `fext_trim`) |
+| 2026-12-21 | lane bench (run by hand) | A run ended with "syntax error near unexpected token" after printing every figure | benches/lane.sh was edited while the run read it: bash reads the line after `main "$@"` only when main returns | `main "$@"; exit` on one line |
+| 2026-12-21 | lane bench, code steps (cm_step) | The summing node's CM read 20-24 mV off in a quiet span and never settled within 10 mV | The slicers' kickback at the clock moves the raw CM by +/-20 mV, and the data's patterns move even its 2 ns mean by up to +/-12 mV (lane bench of 8406bf3, tt) | The CM's 2 ns running mean against the mean of the 4 ns before the step; the quiet span's excursion printed beside it |
+| 2026-12-21 | lane bench, code steps (cm_step) | step_a's CM read -34.9 mV at its window's end and the bench printed no CM step figures (lane bench of b7f3caf, tt) | The 2 ns mean at the window's end reached into the next step's dip | Each CM window ends 1 ns before the next step |
+| 2026-12-21 | mult_bit (DR29) | On the lane's cursor 7 -> 8 step one bit was decided wrong at ss_hot (margin -6.4 mV in the step's window; lane bench of 866f9de) and the margin fell to 7.2 mV at tt (b7f3caf; 42 mV just before); the summing node's CM dipped 139 mV (summer alone, tt, scratch) | Every edge switched at once through W=0.42 switches: stages 0-2's cascodes stopped ~0.4 ns before stage 3's conducted (the cursor's signal fell to 0.9 of 26 mV), and stage 3 conducted ~1 ns before its bleed gates reached vbp | Two RC delays in mult_bit: bleeds on at once, cascodes on at d, off at 2d, bleeds off after them (scratch: no drop of the signal, CM -87 mV). Sizing alone was tried first (slower cascode pull-downs and bleed pull-ups, W=2 bleed switches, in two sets): the signal still fell to 0-7 mV of 26 for 0.2-1.1 ns (scratch) |
