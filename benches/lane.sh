@@ -444,11 +444,21 @@ EOF
   # within 10 mV (the window must hold it there for 1 ns more). The excursion over the compared
   # bits from 20 ns on, with no step (quiet_*; no settling time: the band there is 1 V), gives the
   # data's own share.
-  if ! "$tools/cm_step" --wave lane.wave --p "v(sump)" --n "v(sumn)" --avg 2n --before 4n --tol 10m --hold 1n \
+  # Each step alone first, so that one step whose CM is still outside the band at its window's end
+  # (it then prints no figure, and says so) leaves the others' figures; then the worst of the three,
+  # printed only when all three settled.
+  for w in "step_a:$ta:$cm_a" "step_b:$tb:$cm_b" "step_c:$tc:$cm_end"; do
+    if "$tools/cm_step" --wave lane.wave --p "v(sump)" --n "v(sumn)" --avg 2n --before 4n --tol 10m --hold 1n \
+      --step "$w" > cm.txt 2> cm.err; then
+      grep -v '^step_cm_' cm.txt
+    else
+      echo "lane: no CM figures for ${w%%:*} at $corner: $(cat cm.err)" >&2
+    fi
+  done
+  if "$tools/cm_step" --wave lane.wave --p "v(sump)" --n "v(sumn)" --avg 2n --before 4n --tol 10m --hold 1n \
     --step "step_a:$ta:$cm_a" --step "step_b:$tb:$cm_b" --step "step_c:$tc:$cm_end" > cm.txt 2> cm.err; then
-    echo "lane: no CM step figures at $corner: $(cat cm.err)" >&2
+    grep '^step_cm_' cm.txt
   fi
-  cat cm.txt
   if ! "$tools/cm_step" --wave lane.wave --p "v(sump)" --n "v(sumn)" --avg 2n --before 4n --tol 1 --hold 0 \
     --step "quiet:$quiet_t:$t1" > cmq.txt 2> cmq.err; then
     echo "lane: no quiet CM figures at $corner: $(cat cmq.err)" >&2
