@@ -36,9 +36,10 @@
 # 160 ns (322 bits sent): at tt, by hand on the codes of the lane bench of b7f3caf with mult_bit's
 # ordered switches, 1,365 CPU-s of transient against 583 for the 76 ns alone (lane bench of 8406bf3,
 # both at a load of 3-25), the bench 23.0 CPU-minutes without its model steps (~3.2 more with them):
-# ~26 against ~11.6 before, ~14.5 CPU-minutes added; at ff_cold, signoff sim on 0f3446d, 36.8
-# CPU-minutes (lane transient 1,602 CPU-s) and 32.8 minutes of wall time, against the bench's
-# 40-minute time-out.
+# ~26 against ~11.6 before, ~14.5 CPU-minutes added; the whole bench, signoff sim on 23a08ba, 29.0
+# CPU-minutes at tt (characterisation 287 CPU-s, up from 174 with mult_bit's ordered switches;
+# transient 1,420) and 36.8 at ff_cold (0f3446d; transient 1,602 CPU-s), 26.9 and 32.8 minutes of
+# wall time against the bench's 40-minute time-out.
 # Environment (from signoff): SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD.
 # Run by hand:  make lane CORNER=tt   (signoff sim signoff/gwafir.toml lane --corner tt)
 # Outside CI (make xtalk_tt) the same bench runs with:
