@@ -106,4 +106,4 @@ schematic (ngspice on the kit's models) unless a note says otherwise. An open it
 | 2026-12-21 | lane bench, code steps (cm_step) | The summing node's CM read 20-24 mV off in a quiet span and never settled within 10 mV | The slicers' kickback at the clock moves the raw CM by +/-20 mV, and the data's patterns move even its 2 ns mean by up to +/-12 mV (lane bench of 8406bf3, tt) | The CM's 2 ns running mean against the mean of the 4 ns before the step; the quiet span's excursion printed beside it |
 | 2026-12-21 | lane bench, code steps (cm_step) | step_a's CM read -34.9 mV at its window's end and the bench printed no CM step figures (lane bench of b7f3caf, tt) | The 2 ns mean at the window's end reached into the next step's dip | Each CM window ends 1 ns before the next step |
 | 2026-12-21 | mult_bit (DR29) | On the lane's cursor 7 -> 8 step one bit was decided wrong at ss_hot (margin -6.4 mV in the step's window; lane bench of 866f9de) and the margin fell to 7.2 mV at tt (b7f3caf; 42 mV just before); the summing node's CM dipped 139 mV (summer alone, tt, scratch) | Every edge switched at once through W=0.42 switches: stages 0-2's cascodes stopped ~0.4 ns before stage 3's conducted (the cursor's signal fell to 0.9 of 26 mV), and stage 3 conducted ~1 ns before its bleed gates reached vbp | Two RC delays in mult_bit: bleeds on at once, cascodes on at d, off at 2d, bleeds off after them (scratch: no drop of the signal, CM -87 mV). Sizing alone was tried first (slower cascode pull-downs and bleed pull-ups, W=2 bleed switches, in two sets): the signal still fell to 0-7 mV of 26 for 0.2-1.1 ns (scratch) |
-| 2026-12-21 | training on the model, after mult_bit's ordered switches | The lane bench's model steps at tt trained ft 3, fl +14, fr +12, ld 5 where they had trained ft 0, fl +8, fr +14, ld 4: fext_reach 1.59 (DR23's 2 missed at tt), fext_left 55.5% (61.0 before), lane energy 52.35 pJ/bit (44.10 before), eye 195.7 mV (lane bench of 23a08ba against b7f3caf, tt, schematic) | Not isolated: the characterisation moved (the left tap's reach at ft 0 4.628 -> 4.668), and the trim search's choice is known to turn on sub-mV differences (pending fext_trim, training_sensitivity); the new cell's W=1 cascode-gate and bleed-gate switches are its only change to the analog nets in steady state | Open: mult_bit with its first cut's W=0.42 switches on cg and bg (the ordering comes from the delays) is the next attempt, not run |
+| 2026-12-21 | training on the model, after mult_bit's ordered switches | The lane bench's model steps at tt trained ft 3, fl +14, fr +12, ld 5 where they had trained ft 0, fl +8, fr +14, ld 4: fext_reach 1.59 (DR23's 2 missed at tt), fext_left 55.5% (61.0 before), lane energy 52.35 pJ/bit (44.10 before), eye 195.7 mV (lane bench of 23a08ba against b7f3caf, tt, schematic) | Not isolated: the characterisation moved (the left tap's reach at ft 0 4.628 -> 4.668), and the trim search's choice is known to turn on sub-mV differences (pending fext_trim, training_sensitivity); the new cell's W=1 cascode-gate and bleed-gate switches are its only change to the analog nets in steady state | Open: mult_bit with its first cut's W=0.42 switches on cg and bg (the ordering comes from the delays) is the next attempt: its model steps alone (by hand, tt, scratch netlist) trained ft 1, fl +10, fr +15 (reach at ft 0 4.633; fext_reach 3.00, fext_left 50.35%), still not ft 0; its code steps on the lane not run |
