@@ -113,3 +113,8 @@ schematic (ngspice on the kit's models) unless a note says otherwise. An open it
 | 2026-12-21 | training (model around the RTL) | With each lane's summing-node offset drawn at today's sigma (14.5 mV, the victim's at 0) the training ended in FAIL, time-out in LEVEL, on 8 of 12 dies at tt (tests/cases/logic/real_tt.txt, seeds 1-12) | vr's reach at the summing node is ~+/-26 mV (+/-90 mV of vref through a pad-to-sum gain of ~0.29): a lane beyond it pins vr at a rail, and the sequencer fails a window with a pinned lane | Open (pending dr30_training_today): the bleeds are being sized to the dr30_sum_offset row; the model bench draws at its budget (2.5 mV), 12 of 12 dies DONE there |
 | 2026-12-21 | summer at the sf corners (DR1; summer bench, make sweep corners, schematic, cells of 1ffe21b) | At all codes +15 the summing-node CM 141.9 mV below vcms at s_sf_hot (h_sf_high 161.5, h_sf_low 116.6, s_sf_cold 66.9, h_ff_high 63.9 mV; limit 50); mult_current 2.03 mA at h_sf_low (limit 2) | The bleed share was 0.68 at sf hot against 0.77 at fs hot (sf: the units' NMOS current highest against RL's fixed room, so the sink reached its floor). Two parts: the replica cascode (W=1, the replica's whole current: three times a stage cascode's density) held the replica's drain 0.15-0.22 V below the units' x (0.22 V at sf hot, the replica short by 9%), and the 3:4 mirror's bleeds sat 0.33 V more Vsd than the diode at fs hot (ratio 0.81 against 0.74 at sf hot) | The replica a whole unit with its own bleed (gate vbp) under a cascode that carries only its standing current into a one-finger diode, so a bleed/diode mismatch moves the share a quarter as much; 0.5 kohm bleed source resistors so that vbp clears the units' x at sf hot: share 0.76-0.78, CM within 38.3 mV and mult_current at most 1.83 mA at all 24 sweep, hot and locked corners (3d7d7cc) |
 | 2026-12-21 | mult replica and bleeds (for the share's spread, DR1; scratch copies on the summer bench's circuit, schematic) | Share sf hot / fs hot: replica cascode W=3 alone 0.714 / 0.797; with it, bleeds and diode W=9 L=1 on the 3:4 mirror 0.703 / 0.763 and the summer at 1.63 GHz at h_sf_high, or 4 kohm bleed resistors 0.692 / 0.780; the replica-unit loop with 2 kohm resistors 0.720 / 0.758 | vbp (0.75-0.77 V) below the units' x (0.81 V) at sf hot left the replica's cascode no room; the longer bleeds' drains loaded x | Not kept (the replica-unit loop kept with 0.5 kohm resistors) |
+| 2026-12-21 | lane bench (run by hand) | A run ended with "syntax error near unexpected token" after printing every figure | benches/lane.sh was edited while the run read it: bash reads the line after `main "$@"` only when main returns | `main "$@"; exit` on one line |
+| 2026-12-21 | lane bench, code steps (cm_step) | The summing node's CM read 20-24 mV off in a quiet span and never settled within 10 mV | The slicers' kickback at the clock moves the raw CM by +/-20 mV, and the data's patterns move even its 2 ns mean by up to +/-12 mV (lane bench of 8406bf3, tt) | The CM's 2 ns running mean against the mean of the 4 ns before the step; the quiet span's excursion printed beside it |
+| 2026-12-21 | lane bench, code steps (cm_step) | step_a's CM read -34.9 mV at its window's end and the bench printed no CM step figures (lane bench of b7f3caf, tt) | The 2 ns mean at the window's end reached into the next step's dip | Each CM window ends 1 ns before the next step |
+| 2026-12-21 | mult_bit (DR29) | On the lane's cursor 7 -> 8 step one bit was decided wrong at ss_hot (margin -6.4 mV in the step's window; lane bench of 866f9de) and the margin fell to 7.2 mV at tt (b7f3caf; 42 mV just before); the summing node's CM dipped 139 mV (summer alone, tt, scratch) | Every edge switched at once through W=0.42 switches: stages 0-2's cascodes stopped ~0.4 ns before stage 3's conducted (the cursor's signal fell to 0.9 of 26 mV), and stage 3 conducted ~1 ns before its bleed gates reached vbp | Two RC delays in mult_bit: bleeds on at once, cascodes on at d, off at 2d, bleeds off after them (scratch: no drop of the signal, CM -87 mV). Sizing alone was tried first (slower cascode pull-downs and bleed pull-ups, W=2 bleed switches, in two sets): the signal still fell to 0-7 mV of 26 for 0.2-1.1 ns (scratch) |
+| 2026-12-21 | training on the model, after mult_bit's ordered switches | The lane bench's model steps at tt trained ft 3, fl +14, fr +12, ld 5 where they had trained ft 0, fl +8, fr +14, ld 4: fext_reach 1.59 (DR23's 2 missed at tt), fext_left 55.5% (61.0 before), lane energy 52.35 pJ/bit (44.10 before), eye 195.7 mV (lane bench of 23a08ba against b7f3caf, tt, schematic) | Not isolated: the characterisation moved (the left tap's reach at ft 0 4.628 -> 4.668), and the trim search's choice is known to turn on sub-mV differences (pending fext_trim, training_sensitivity); the new cell's W=1 cascode-gate and bleed-gate switches are its only change to the analog nets in steady state | Open: mult_bit with its first cut's W=0.42 switches on cg and bg (the ordering comes from the delays) is the next attempt: its model steps alone (by hand, tt, scratch netlist) trained ft 1, fl +10, fr +15 (reach at ft 0 4.633; fext_reach 3.00, fext_left 50.35%), still not ft 0; its code steps on the lane not run |
