@@ -217,15 +217,19 @@ main() {
   # the first 9.7 ns after ta in step_a's (a stage turning off stops at 2d). The summing node's CM is
   # measured from each step to 1 ns before the next (its 2 ns mean must not reach the next step). A
   # code acts on the multipliers d after its edge and a stage turning off stops at 2d
-  # (cells/mult.spice, mult_bit: d ~3 ns at tt, ~4 ns at ss_hot). Sizes, from where the CM came back
-  # within 10 mV before mult_bit's ordered switching (lane bench of b7f3caf, tt, schematic, c +13 fl
-  # +8), plus 2d: 3-4 ns after the one-code step (window 14 ns, for the bits a stage turning off
-  # still disturbs at 2d); the preparation, 14 ns (it moves 7 units off the cursor and 7 onto fl at
-  # tt's codes, so the CM's slow part nearly cancels); ~7 ns after 7 -> 8 (16 ns); ~25-30 ns after
-  # fl's step, whose 15 units' current (+64 mV at the CM) the CMFB takes back with a ~16 ns time
-  # constant (40 ns). 84 ns in all after the compared bits' 76 ns.
-  ta=76e-9; tp=90e-9; tb=104e-9; tc=120e-9
-  tstop=160e-9
+  # (cells/mult.spice, mult_bit: d ~3 ns at tt, ~4 ns at ss_hot, ~2 ns at ff_cold). Each window holds
+  # its step's switching to 2d and the CM's peak (the 2 ns mean's largest distance came 6.8 / 5.6 /
+  # 4.4 / 9.1 ns after the steps a / p / b / c in a lane run at ss_hot with the 84 ns windows, cells
+  # of 1ffe21b with mult_bit's ordered switches, schematic), and at least two demux words:
+  # step_a and step_p 8 ns, step_b 10 ns, step_c 14 ns to the end of the run, 40 ns in all after the
+  # compared bits' 76 ns. The CM's return within 10 mV is printed where it comes inside its window;
+  # the CMFB's slow recovery after fl's 15 units (a ~16-25 ns time constant) is not waited for, so
+  # step_c's settling and, at ss_hot, step_b's are not printed (pending dr29_cm_settle holds the
+  # longer run's figures: 84 ns of windows sized by the CM's settling, 1,365 against 583 CPU-s of
+  # transient at tt, by hand on b7f3caf's codes; the whole bench 29.0 CPU-minutes at tt and 36.8 at
+  # ff_cold, 32.8 minutes of wall, against the architecture's 12 and CI's 20-minute chain).
+  ta=76e-9; tp=84e-9; tb=92e-9; tc=102e-9
+  tstop=116e-9
   lat=3e-9
   nbits=$(awk -v t="$tstop" -v u="$ui" 'BEGIN { printf "%d", t / u + 2 }')   # bits sent
   step_edge=50e-12    # 0-100% ramp of a code pin's source (a register's output edge, tens of ps) ...
