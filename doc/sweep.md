@@ -18,15 +18,16 @@ Corners (from `benches/corners.toml`):
 
 | bench | row | limit | s_sf_hot | s_sf_cold | s_fs_hot | s_fs_cold | s_ss_cold | s_ff_hot | from |
 |---|---|---|---|---|---|---|---|---|---|
-| summer | summer_bw | at least 1.4 | 2.23536 GHz, met | 2.17112 GHz, met | 1.95798 GHz, met | 2.18313 GHz, met | 1.97696 GHz, met | 2.506 GHz, met | schematic |
-| summer | dr1_sum_cm | at most 50 | 18.0153 mV, met | 11.1124 mV, met | 18.3683 mV, met | 5.77786 mV, met | 9.55421 mV, met | 21.6164 mV, met | schematic |
-| summer | dr13_summer_bw_sch | at least 1.71 | 2.23536 GHz, met (row bound at ss_hot only) | 2.17112 GHz, met (row bound at ss_hot only) | 1.95798 GHz, met (row bound at ss_hot only) | 2.18313 GHz, met (row bound at ss_hot only) | 1.97696 GHz, met (row bound at ss_hot only) | 2.506 GHz, met (row bound at ss_hot only) | schematic |
-| summer | cursor_gain_15 | no row | 0.50585, no row | 0.61085, no row | 0.43311, no row | 0.55667, no row | 0.60679, no row | 0.47199, no row | schematic |
-| summer | sum_cm_all15_v | no row | 1.2709, no row | 1.4104, no row | 1.283, no row | 1.418, no row | 1.4181, no row | 1.2751, no row | schematic |
-| summer | sum_cm_all0_v | no row | 1.3005, no row | 1.4286, no row | 1.3009, no row | 1.4233, no row | 1.4271, no row | 1.3041, no row | schematic |
-| summer | summer_supply_all15_ma | no row | 8.6238, no row | 9.176, no row | 8.0009, no row | 8.3707, no row | 7.3895, no row | 10.006, no row | schematic |
+| summer | summer_bw | at least 1.4 | 1.94253 GHz, met | 1.9819 GHz, met | 1.9797 GHz, met | 2.10268 GHz, met | 1.82627 GHz, met | 2.31386 GHz, met | schematic |
+| summer | dr1_sum_cm | at most 50 | 141.949 mV, **missed** | 66.9054 mV, **missed** | 17.0176 mV, met | 5.88604 mV, met | 9.55887 mV, met | 33.2207 mV, met | schematic |
+| summer | mult_current | at most 2 | 1.9077 mA, met | 1.82621 mA, met | 1.17842 mA, met | 1.24678 mA, met | 1.17525 mA, met | 1.66064 mA, met | schematic |
+| summer | dr13_summer_bw_sch | at least 1.71 | 1.94253 GHz, met (row bound at ss_hot only) | 1.9819 GHz, met (row bound at ss_hot only) | 1.9797 GHz, met (row bound at ss_hot only) | 2.10268 GHz, met (row bound at ss_hot only) | 1.82627 GHz, met (row bound at ss_hot only) | 2.31386 GHz, met (row bound at ss_hot only) | schematic |
+| summer | cursor_gain_15 | no row | 0.54104, no row | 0.6483, no row | 0.53212, no row | 0.62276, no row | 0.65254, no row | 0.52603, no row | schematic |
+| summer | sum_cm_all15_v | no row | 1.1406, no row | 1.3506, no row | 1.2675, no row | 1.4122, no row | 1.4138, no row | 1.2493, no row | schematic |
+| summer | sum_cm_all0_v | no row | 1.2997, no row | 1.4287, no row | 1.2995, no row | 1.4234, no row | 1.4271, no row | 1.3035, no row | schematic |
+| summer | summer_supply_all15_ma | no row | 8.3162, no row | 8.9842, no row | 6.9538, no row | 7.4676, no row | 6.8808, no row | 8.9767, no row | schematic |
 | mult | mult_monotonic | at most 0 | 0 steps, met | 0 steps, met | 0 steps, met | 0 steps, met | 0 steps, met | 0 steps, met | schematic |
-| mult | mult_linearity | at most 5 | 0.142 %, met | 0.107 %, met | 0.168 %, met | 0.124 %, met | 0.077 %, met | 0.144 %, met | schematic |
+| mult | mult_linearity | at most 5 | 0.366 %, met | 0.1 %, met | 0.081 %, met | 0.055 %, met | 0.037 %, met | 0.124 %, met | schematic |
 
 Every run gave its figures.
 
@@ -35,8 +36,8 @@ only), and the tree the run was made on (commit; +changes: cells/ or benches/ di
 
 | bench | s_sf_hot | s_sf_cold | s_fs_hot | s_fs_cold | s_ss_cold | s_ff_hot |
 |---|---|---|---|---|---|---|
-| summer | exit 0, 4 s, 83efb7e | exit 0, 7 s, febdaa2 | exit 0, 4 s, febdaa2 | exit 0, 4 s, febdaa2 | exit 0, 4 s, febdaa2 | exit 0, 4 s, febdaa2 |
-| mult | exit 0, 51 s, febdaa2 | exit 0, 239 s, febdaa2 | exit 0, 39 s, febdaa2 | exit 0, 85 s, febdaa2 | exit 0, 69 s, febdaa2 | exit 0, 40 s, febdaa2 |
+| summer | exit 1, 6 s, 1ffe21b | exit 1, 14 s, 1ffe21b | exit 0, 8 s, 1ffe21b | exit 0, 8 s, 1ffe21b | exit 0, 10 s, 1ffe21b | exit 0, 10 s, 1ffe21b |
+| mult | exit 0, 65 s, 1ffe21b | exit 0, 331 s, 1ffe21b | exit 0, 80 s, 1ffe21b | exit 0, 180 s, 1ffe21b | exit 0, 148 s, 1ffe21b | exit 0, 68 s, 1ffe21b |
 
 ## The summer at hot, low supply: MOS corner against passives
 
@@ -45,11 +46,12 @@ only), and the tree the run was made on (commit; +changes: cells/ or benches/ di
 
 | bench | row | limit | h_tt_typ | h_tt_low | h_tt_high | h_ss_typ | h_ss_low | h_ss_high | h_ff_typ | h_ff_low | h_ff_high | h_sf_typ | h_sf_low | h_sf_high | h_fs_typ | h_fs_low | h_fs_high | from |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| summer | summer_bw | at least 1.4 | 2.18081 GHz, met | 2.40185 GHz, met | 1.99947 GHz, met | 2.09907 GHz, met | 2.29941 GHz, met | 1.93326 GHz, met | 2.26239 GHz, met | 2.506 GHz, met | 2.06463 GHz, met | 2.23536 GHz, met | 2.44796 GHz, met | 2.05867 GHz, met | 1.95798 GHz, met | 2.18951 GHz, met | 1.76927 GHz, met | schematic |
-| summer | dr1_sum_cm | at most 50 | 18.0895 mV, met | 28.5459 mV, met | 11.8799 mV, met | 23.7789 mV, met | 35.3267 mV, met | 16.92 mV, met | 11.9215 mV, met | 21.6164 mV, met | 10.8978 mV, met | 18.0153 mV, met | 26.4419 mV, met | 14.9715 mV, met | 18.3683 mV, met | 31.4098 mV, met | 10.0792 mV, met | schematic |
-| summer | dr13_summer_bw_sch | at least 1.71 | 2.18081 GHz, met (row bound at ss_hot only) | 2.40185 GHz, met (row bound at ss_hot only) | 1.99947 GHz, met (row bound at ss_hot only) | 2.09907 GHz, met (row bound at ss_hot only) | 2.29941 GHz, met (row bound at ss_hot only) | 1.93326 GHz, met (row bound at ss_hot only) | 2.26239 GHz, met (row bound at ss_hot only) | 2.506 GHz, met (row bound at ss_hot only) | 2.06463 GHz, met (row bound at ss_hot only) | 2.23536 GHz, met (row bound at ss_hot only) | 2.44796 GHz, met (row bound at ss_hot only) | 2.05867 GHz, met (row bound at ss_hot only) | 1.95798 GHz, met (row bound at ss_hot only) | 2.18951 GHz, met (row bound at ss_hot only) | 1.76927 GHz, met (row bound at ss_hot only) | schematic |
-| summer | cursor_gain_15 | no row | 0.48835, no row | 0.46317, no row | 0.50881, no row | 0.4716, no row | 0.44427, no row | 0.49424, no row | 0.49384, no row | 0.47199, no row | 0.51101, no row | 0.50585, no row | 0.479, no row | 0.52798, no row | 0.43311, no row | 0.41725, no row | 0.44358, no row | schematic |
-| summer | sum_cm_all15_v | no row | 1.2781, no row | 1.2803, no row | 1.2765, no row | 1.2822, no row | 1.2847, no row | 1.2805, no row | 1.2731, no row | 1.2751, no row | 1.2716, no row | 1.2709, no row | 1.2741, no row | 1.2675, no row | 1.283, no row | 1.2883, no row | 1.2796, no row | schematic |
+| summer | summer_bw | at least 1.4 | 2.01419 GHz, met | 2.24118 GHz, met | 1.82987 GHz, met | 1.95011 GHz, met | 2.1564 GHz, met | 1.78197 GHz, met | 2.05759 GHz, met | 2.31386 GHz, met | 1.85065 GHz, met | 1.94253 GHz, met | 2.18226 GHz, met | 1.75486 GHz, met | 1.9797 GHz, met | 2.20962 GHz, met | 1.79653 GHz, met | schematic |
+| summer | dr1_sum_cm | at most 50 | 23.3916 mV, met | 27.5214 mV, met | 35.2679 mV, met | 22.3389 mV, met | 33.7853 mV, met | 16.162 mV, met | 49.5959 mV, met | 33.2207 mV, met | 63.855 mV, **missed** | 141.949 mV, **missed** | 116.578 mV, **missed** | 161.486 mV, **missed** | 17.0176 mV, met | 30.1576 mV, met | 17.1566 mV, met | schematic |
+| summer | mult_current | at most 2 | 1.35767 mA, met | 1.45048 mA, met | 1.30098 mA, met | 1.19152 mA, met | 1.28236 mA, met | 1.12382 mA, met | 1.57618 mA, met | 1.66064 mA, met | 1.50193 mA, met | 1.9077 mA, met | 2.0305 mA, **missed** | 1.78542 mA, met | 1.17842 mA, met | 1.28314 mA, met | 1.09602 mA, met | schematic |
+| summer | dr13_summer_bw_sch | at least 1.71 | 2.01419 GHz, met (row bound at ss_hot only) | 2.24118 GHz, met (row bound at ss_hot only) | 1.82987 GHz, met (row bound at ss_hot only) | 1.95011 GHz, met (row bound at ss_hot only) | 2.1564 GHz, met (row bound at ss_hot only) | 1.78197 GHz, met (row bound at ss_hot only) | 2.05759 GHz, met (row bound at ss_hot only) | 2.31386 GHz, met (row bound at ss_hot only) | 1.85065 GHz, met (row bound at ss_hot only) | 1.94253 GHz, met (row bound at ss_hot only) | 2.18226 GHz, met (row bound at ss_hot only) | 1.75486 GHz, met (row bound at ss_hot only) | 1.9797 GHz, met (row bound at ss_hot only) | 2.20962 GHz, met (row bound at ss_hot only) | 1.79653 GHz, met (row bound at ss_hot only) | schematic |
+| summer | cursor_gain_15 | no row | 0.5438, no row | 0.50905, no row | 0.57136, no row | 0.51894, no row | 0.4831, no row | 0.54796, no row | 0.55859, no row | 0.52603, no row | 0.58427, no row | 0.54104, no row | 0.50851, no row | 0.5668, no row | 0.53212, no row | 0.49784, no row | 0.55956, no row | schematic |
+| summer | sum_cm_all15_v | no row | 1.2591, no row | 1.267, no row | 1.2472, no row | 1.2707, no row | 1.2744, no row | 1.2663, no row | 1.2329, no row | 1.2493, no row | 1.2186, no row | 1.1406, no row | 1.1659, no row | 1.121, no row | 1.2675, no row | 1.2703, no row | 1.2653, no row | schematic |
 
 Every run gave its figures.
 
@@ -58,56 +60,52 @@ only), and the tree the run was made on (commit; +changes: cells/ or benches/ di
 
 | bench | h_tt_typ | h_tt_low | h_tt_high | h_ss_typ | h_ss_low | h_ss_high | h_ff_typ | h_ff_low | h_ff_high | h_sf_typ | h_sf_low | h_sf_high | h_fs_typ | h_fs_low | h_fs_high |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| summer | exit 0, 4 s, febdaa2 | exit 0, 4 s, febdaa2 | exit 0, 3 s, febdaa2 | exit 0, 4 s, febdaa2 | exit 0, 4 s, febdaa2 | exit 0, 4 s, febdaa2 | exit 0, 5 s, febdaa2 | exit 0, 4 s, febdaa2 | exit 0, 4 s, febdaa2 | exit 0, 5 s, febdaa2 | exit 0, 5 s, febdaa2 | exit 0, 5 s, febdaa2 | exit 0, 5 s, febdaa2 | exit 0, 4 s, febdaa2 | exit 0, 5 s, febdaa2 |
+| summer | exit 0, 9 s, 1ffe21b | exit 0, 6 s, 1ffe21b | exit 0, 9 s, 1ffe21b | exit 0, 8 s, 1ffe21b | exit 0, 7 s, 1ffe21b | exit 0, 8 s, 1ffe21b | exit 0, 9 s, 1ffe21b | exit 0, 9 s, 1ffe21b | exit 1, 9 s, 1ffe21b | exit 1, 8 s, 1ffe21b | exit 1, 7 s, 1ffe21b | exit 1, 9 s, 1ffe21b | exit 0, 8 s, 1ffe21b | exit 0, 7 s, 1ffe21b | exit 0, 8 s, 1ffe21b |
 
 `summer_bw` (summer, 125 C, 1.71 V; rows MOS corner, columns passives):
 
 | MOS | typ | low | high |
 |---|---|---|---|
-| tt | 2.18081 | 2.40185 | 1.99947 |
-| ss | 2.09907 | 2.29941 | 1.93326 |
-| ff | 2.26239 | 2.506 | 2.06463 |
-| sf | 2.23536 | 2.44796 | 2.05867 |
-| fs | 1.95798 | 2.18951 | 1.76927 |
+| tt | 2.01419 | 2.24118 | 1.82987 |
+| ss | 1.95011 | 2.1564 | 1.78197 |
+| ff | 2.05759 | 2.31386 | 1.85065 |
+| sf | 1.94253 | 2.18226 | 1.75486 |
+| fs | 1.9797 | 2.20962 | 1.79653 |
 
 `cursor_gain_15` (summer, 125 C, 1.71 V; rows MOS corner, columns passives):
 
 | MOS | typ | low | high |
 |---|---|---|---|
-| tt | 0.488345 | 0.463173 | 0.508815 |
-| ss | 0.471603 | 0.444266 | 0.49424 |
-| ff | 0.493839 | 0.471993 | 0.511014 |
-| sf | 0.505852 | 0.478995 | 0.527981 |
-| fs | 0.433106 | 0.417251 | 0.44358 |
+| tt | 0.543804 | 0.509053 | 0.57136 |
+| ss | 0.518943 | 0.483096 | 0.547963 |
+| ff | 0.558592 | 0.526027 | 0.584267 |
+| sf | 0.541035 | 0.508512 | 0.566799 |
+| fs | 0.53212 | 0.497838 | 0.559562 |
 
 ## The lane
 
 | bench | row | limit | s_sf_hot | s_sf_cold | s_fs_hot | s_fs_cold | s_ss_cold | s_ff_hot | from |
 |---|---|---|---|---|---|---|---|---|---|
-| lane | prbs_tt | at most 0 | 0 bits, met | 0 bits, met | not measured | 0 bits, met | 0 bits, met | 0 bits, met | schematic |
-| lane | prbs_tt_bits | at least 127 | 128 bits, met | 128 bits, met | not measured | 128 bits, met | 128 bits, met | 128 bits, met | schematic |
-| lane | prbs | at most 0 | 0 bits, met | 0 bits, met | not measured | 0 bits, met | 0 bits, met | 0 bits, met | schematic |
-| lane | prbs_bits | at least 127 | 128 bits, met | 128 bits, met | not measured | 128 bits, met | 128 bits, met | 128 bits, met | schematic |
-| lane | eye_height | at least 120 | 176.315 mV, met | 238.536 mV, met | not measured | 176.395 mV, met | 208.9 mV, met | 156.816 mV, met | schematic |
-| lane | eye_width | at least 0.55 | 0.936 UI, met | 0.972 UI, met | not measured | 0.968 UI, met | 0.96 UI, met | 0.988 UI, met | schematic |
-| lane | energy | at most 55 | 38.7202 pJ/bit, met | 49.7384 pJ/bit, met | not measured | 48.2866 pJ/bit, met | 44.3268 pJ/bit, met | 43.2943 pJ/bit, met | schematic |
-| lane | model_agreement | at most 20 | 2.01 %, met | 3.29 %, met | not measured | 4.51 %, met | 0.68 %, met | 2.38 %, met | schematic |
-| lane | dr2_vref_offset_lo | at least -25 | -7.68 mV, met | -14.2 mV, met | not measured | -21.98 mV, met | -16.01 mV, met | -6.3 mV, met | schematic |
-| lane | dr2_vref_offset_hi | at most 25 | -7.68 mV, met | -14.2 mV, met | not measured | -21.98 mV, met | -16.01 mV, met | -6.3 mV, met | schematic |
-| lane | dr14_eye_margin | at least 60 | 86.67 mV, met | 113.79 mV, met | not measured | 84.138 mV, met | 99.006 mV, met | 76.306 mV, met | schematic |
+| lane | prbs_tt | at most 0 | 0 bits, met | 0 bits, met | 0 bits, met | 0 bits, met | 0 bits, met | 0 bits, met | schematic |
+| lane | prbs_tt_bits | at least 127 | 128 bits, met | 128 bits, met | 128 bits, met | 128 bits, met | 128 bits, met | 128 bits, met | schematic |
+| lane | prbs | at most 0 | 0 bits, met | 0 bits, met | 0 bits, met | 0 bits, met | 0 bits, met | 0 bits, met | schematic |
+| lane | prbs_bits | at least 127 | 128 bits, met | 128 bits, met | 128 bits, met | 128 bits, met | 128 bits, met | 128 bits, met | schematic |
+| lane | eye_height | at least 120 | 184.882 mV, met | 247.783 mV, met | 177.462 mV, met | 240.516 mV, met | 262.864 mV, met | 173.015 mV, met | schematic |
+| lane | eye_width | at least 0.55 | 0.952 UI, met | 0.936 UI, met | 0.976 UI, met | 0.964 UI, met | 0.976 UI, met | 0.964 UI, met | schematic |
+| lane | energy | at most 55 | 38.8273 pJ/bit, met | 50.602 pJ/bit, met | 36.9205 pJ/bit, met | 52.7911 pJ/bit, met | 48.1746 pJ/bit, met | 45.9146 pJ/bit, met | schematic |
+| lane | model_agreement | at most 20 | 4.31 %, met | 1.16 %, met | 3.76 %, met | 3.29 %, met | 3.46 %, met | 2.23 %, met | schematic |
+| lane | dr2_vref_offset_lo | at least -25 | -18.15 mV, met | -14.07 mV, met | -14.94 mV, met | -10.01 mV, met | -15.7 mV, met | -6.23 mV, met | schematic |
+| lane | dr2_vref_offset_hi | at most 25 | -18.15 mV, met | -14.07 mV, met | -14.94 mV, met | -10.01 mV, met | -15.7 mV, met | -6.23 mV, met | schematic |
+| lane | dr14_eye_margin | at least 60 | 86.353 mV, met | 122.593 mV, met | 84.975 mV, met | 116.979 mV, met | 123.218 mV, met | 76.632 mV, met | schematic |
 
-Runs that failed (a failure, not a skipped run):
-
-| bench | corner | what happened |
-|---|---|---|
-| lane | s_fs_hot | rows not measured: prbs_tt prbs_tt_bits prbs prbs_bits eye_height eye_width energy model_agreement dr2_vref_offset_lo dr2_vref_offset_hi dr14_eye_margin — lane s_fs_hot: the command of bench lane exited with 1: model: the model's responses disagree with the transistor front end at s_fs_hot: front_end_fit_pct = 10.15 > 10 (char/prbs/fit.txt holds both waveforms); see build/sweep/lane/lane/s_fs_hot/spec/lane/s_fs_hot/command.log |
+Every run gave its figures.
 
 Runs: bench, corner, exit status of `signoff sim` (1 when a row is missed), wall seconds (information
 only), and the tree the run was made on (commit; +changes: cells/ or benches/ differed from it).
 
 | bench | s_sf_hot | s_sf_cold | s_fs_hot | s_fs_cold | s_ss_cold | s_ff_hot |
 |---|---|---|---|---|---|---|
-| lane | exit 0, 1593 s, f411fe1 | exit 0, 2268 s, 2dc0792 | exit 1, 320 s, f411fe1+changes | exit 0, 2170 s, 2dc0792 | exit 0, 1710 s, 5414966 | exit 0, 1359 s, 5414966 |
+| lane | exit 0, 779 s, 1ffe21b | exit 0, 933 s, 1ffe21b | exit 0, 705 s, 1ffe21b | exit 0, 867 s, 1ffe21b | exit 0, 923 s, 1ffe21b | exit 0, 735 s, 1ffe21b |
 
 ## The CR slip (DR9): the cr_diff series capacitors ten times too small
 
@@ -115,13 +113,13 @@ A scratch copy of the tree (`build/sweep/crslip/tree`) with each MIM of `cells/c
 at w/sqrt(10) by l/sqrt(10) (its diff against the tree is below); the benches at `tt`.
 
 ```
-55,56c55,56
+59,60c59,60
 < XC0p inp ap sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 < XC0n inn an sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 ---
 > XC0p inp ap sky130_fd_pr__cap_mim_m3_1 w=1.455 l=1.455
 > XC0n inn an sky130_fd_pr__cap_mim_m3_1 w=1.455 l=1.455
-65,66c65,66
+69,70c69,70
 < XC1p ap outp sky130_fd_pr__cap_mim_m3_1 w=5.14 l=5.14
 < XC1n an outn sky130_fd_pr__cap_mim_m3_1 w=5.14 l=5.14
 ---
@@ -133,167 +131,279 @@ at w/sqrt(10) by l/sqrt(10) (its diff against the tree is below); the benches at
 
 | figure | tree | CR capacitors / 10 | ratio |
 |---|---|---|---|
-| cr_cin_ff | 43.0795 | 5.14725 | 0.119 |
-| cr_gain | 0.0494967 | 0.00490868 | 0.0992 |
-| cr_hf_gain | 0.434441 | 0.0696551 | 0.16 |
+| cr_cin_ff | 43.0789 | 5.14725 | 0.119 |
+| cr_cin_ft3_ff | 43.0997 | 5.14743 | 0.119 |
+| cr_gain | 0.049448 | 0.004904 | 0.0992 |
+| cr_hf_gain | 0.433677 | 0.0694837 | 0.16 |
 | cr_out_cm_v | 1.37148 | 1.37148 | 1 |
-| cr_phase_1g_deg | 93.5636 | 83.8705 | 0.896 |
-| cr_phase_2g_deg | 84.0697 | 76.6908 | 0.912 |
-| cr_rc_2g_ps | 9.01554 | 0.767658 | 0.0851 |
+| cr_phase_1g_deg | 93.5338 | 83.8339 | 0.896 |
+| cr_phase_2g_deg | 84.1332 | 76.731 | 0.912 |
+| cr_rc_2g_ps | 8.99031 | 0.765164 | 0.0851 |
 | cr_rc_ps | 6.82534 | 0.779253 | 0.114 |
-| cr_tau_ps | 22.5555 | 8.89035 | 0.394 |
-| f45 | 7.056149e+09 | 1.790199e+10 | 2.54 |
+| cr_tau_ft3_ps | 24.8431 | 10.8589 | 0.437 |
+| cr_tau_ps | 22.2681 | 8.94262 | 0.402 |
+| f45 | 7.147229e+09 | 1.779735e+10 | 2.49 |
+| f45_ft3 | 6.406407e+09 | 1.465662e+10 | 2.29 |
 
 `fext` at `tt`, the tree against the copy (figures as the bench prints them):
 
 | figure | tree | CR capacitors / 10 | ratio |
 |---|---|---|---|
-| best_code | 3.324 | 15 | 4.51 |
-| fext_left_at_lag_pct | 14.12 | 67.43 | 4.78 |
-| fext_left_pct | 58.79 | 78.98 | 1.34 |
-| fext_peak_mv | 11.25 | 12.98 | 1.15 |
-| fext_rms_mv | 2.588 | 2.844 | 1.1 |
-| tap_lag_ps | 54.4 | 64.04 | 1.18 |
-| tap_reach | 3.519 | 0.2964 | 0.0842 |
+| best_code | 6.518 | 15 | 2.3 |
+| best_ft | 1 | 0 | 0 |
+| fext_left_at_lag_pct | 22.12 | 71.2 | 3.22 |
+| fext_left_pct | 48.24 | 81.42 | 1.69 |
+| fext_peak_mv | 14.44 | 16.66 | 1.15 |
+| fext_rms_mv | 3.274 | 3.611 | 1.1 |
+| ft0_best_code | 3.685 | 15 | 4.07 |
+| ft0_fext_left_at_lag_pct | 13.44 | 71.2 | 5.3 |
+| ft0_fext_left_pct | 60.18 | 81.42 | 1.35 |
+| ft0_tap_lag_ps | 54.6 | 63.73 | 1.17 |
+| ft0_tap_reach | 3.135 | 0.263 | 0.0839 |
+| ft1_best_code | 6.518 | 15 | 2.3 |
+| ft1_fext_left_at_lag_pct | 22.12 | 82.19 | 3.72 |
+| ft1_fext_left_pct | 48.24 | 85.51 | 1.77 |
+| ft1_tap_lag_ps | 36.13 | 44.04 | 1.22 |
+| ft1_tap_reach | 2.063 | 0.1721 | 0.0834 |
+| ft2_best_code | 8.307 | 15 | 1.81 |
+| ft2_fext_left_at_lag_pct | 45.58 | 87.38 | 1.92 |
+| ft2_fext_left_pct | 52.49 | 88.58 | 1.69 |
+| ft2_tap_lag_ps | 21.7 | 29.27 | 1.35 |
+| ft2_tap_reach | 1.578 | 0.1315 | 0.0833 |
+| ft3_best_code | 12.09 | 15 | 1.24 |
+| ft3_fext_left_at_lag_pct | 49.25 | 91.46 | 1.86 |
+| ft3_fext_left_pct | 52.44 | 91.93 | 1.75 |
+| ft3_tap_lag_ps | 14.79 | 21.95 | 1.48 |
+| ft3_tap_reach | 1.1 | 0.09177 | 0.0834 |
+| tap_lag_ps | 36.13 | 63.73 | 1.76 |
+| tap_reach | 2.063 | 0.263 | 0.127 |
 
 `model` at `tt`, the tree against the copy (figures as the bench prints them):
 
 | figure | tree | CR capacitors / 10 | ratio |
 |---|---|---|---|
-| c_pulse_peak_mv | 242.3 | 245 | 1.01 |
-| cancelled_eye_mv | 196.79 | 198.55 | 1.01 |
-| cancelled_eye_width_ui | 0.990 | 0.980 | 0.99 |
-| char_cpu_s | 288.49 | 179.43 | 0.622 |
-| char_cpu_s_aperture | 14.78 | 8.49 | 0.574 |
-| char_cpu_s_clk_0 | 23.91 | 7.77 | 0.325 |
-| char_cpu_s_clk_16 | 21.19 | 10.55 | 0.498 |
-| char_cpu_s_clk_31 | 19.24 | 10.30 | 0.535 |
-| char_cpu_s_dc | 24.34 | 18.82 | 0.773 |
-| char_cpu_s_dly | 21.65 | 11.83 | 0.546 |
-| char_cpu_s_gains | 10.58 | 7.98 | 0.754 |
-| char_cpu_s_ladder | 3.08 | 1.95 | 0.633 |
-| char_cpu_s_prbs | 48.27 | 32.46 | 0.672 |
-| char_cpu_s_steps_a | 52.23 | 34.89 | 0.668 |
-| char_cpu_s_steps_b | 19.67 | 14.12 | 0.718 |
-| char_cpu_s_steps_c | 27.07 | 17.78 | 0.657 |
-| char_cpu_s_vref | 2.48 | 2.49 | 1 |
-| ckb_ps | 490.70 | 490.70 | 1 |
-| clk_ps_cd0 | 1546.42 | 1546.42 | 1 |
-| clk_ps_cd31 | 2548.50 | 2548.50 | 1 |
-| dly_ps_ld0 | 361.5620 | 361.5620 | 1 |
-| dly_ps_ld15 | 653.7900 | 653.7900 | 1 |
-| fext_best_rms_code_l | 2 | 15 | 7.5 |
-| fext_best_rms_code_r | 2 | 15 | 7.5 |
-| fext_best_sampled_code_l | 7 | 15 | 2.14 |
-| fext_best_sampled_code_r | 7 | 15 | 2.14 |
-| fext_lag_ps_l | 50.0 | 60.0 | 1.2 |
-| fext_lag_ps_r | 50.0 | 60.0 | 1.2 |
-| fext_left_pct_l | 52.3 | 67.0 | 1.28 |
-| fext_left_pct_r | 52.5 | 67.1 | 1.28 |
-| fext_reach_l | 4.821 | 0.409 | 0.0848 |
-| fext_reach_r | 4.793 | 0.403 | 0.0841 |
-| fext_rms_mv_l | 2.228 | 2.458 | 1.1 |
-| fext_rms_mv_r | 2.261 | 2.493 | 1.1 |
-| fl_pulse_peak_mv | -37.55 | 3.668 | -0.0977 |
-| fr_pulse_peak_mv | -38.02 | 3.705 | -0.0974 |
-| front_end_bias_mv | 0.09567 | -0.05333 | -0.557 |
-| front_end_fit_pct | 3.642 | 3.586 | 0.985 |
-| front_end_peak_err_mv | 9.425 | 9.761 | 1.04 |
-| front_end_signal_mv | 99.67 | 101 | 1.01 |
+| c_pulse_peak_mv | 279.3 | 282.8 | 1.01 |
+| cancelled_eye_mv | 212.87 | 217.48 | 1.02 |
+| cancelled_eye_width_ui | 0.970 | 0.990 | 1.02 |
+| char_cpu_s | 300.8 | 327.68 | 1.09 |
+| char_cpu_s_aperture | 12.13 | 13.12 | 1.08 |
+| char_cpu_s_clk | 44.56 | 52.55 | 1.18 |
+| char_cpu_s_dc | 20.26 | 20.63 | 1.02 |
+| char_cpu_s_dly | 23.21 | 26.89 | 1.16 |
+| char_cpu_s_gains | 16.52 | 14.96 | 0.906 |
+| char_cpu_s_ladder | 3.45 | 3.14 | 0.91 |
+| char_cpu_s_prbs | 58.25 | 61.81 | 1.06 |
+| char_cpu_s_steps_a | 36.51 | 42.25 | 1.16 |
+| char_cpu_s_steps_b | 17.09 | 17.23 | 1.01 |
+| char_cpu_s_steps_c | 65.83 | 72.00 | 1.09 |
+| char_cpu_s_vref | 2.99 | 3.10 | 1.04 |
+| ckb_ps | 495.99 | 495.99 | 1 |
+| clk_ps_cd0 | 1551.59 | 1551.59 | 1 |
+| clk_ps_cd31 | 2552.08 | 2552.08 | 1 |
+| dly_ps_ld0 | 358.5060 | 358.5060 | 1 |
+| dly_ps_ld15 | 651.0100 | 651.0100 | 1 |
+| fext_best_rms_code_l | 3 | 15 | 5 |
+| fext_best_rms_code_r | 3 | 15 | 5 |
+| fext_best_sampled_code_l | 8 | 15 | 1.88 |
+| fext_best_sampled_code_r | 8 | 15 | 1.88 |
+| fext_lag_ps_l | 55.0 | 30.0 | 0.545 |
+| fext_lag_ps_l_ft0 | 55.0 | 65.0 | 1.18 |
+| fext_lag_ps_l_ft1 | 35.0 | 45.0 | 1.29 |
+| fext_lag_ps_l_ft2 | 20.0 | 30.0 | 1.5 |
+| fext_lag_ps_l_ft3 | 15.0 | 20.0 | 1.33 |
+| fext_lag_ps_r | 55.0 | 30.0 | 0.545 |
+| fext_lag_ps_r_ft0 | 55.0 | 65.0 | 1.18 |
+| fext_lag_ps_r_ft1 | 35.0 | 45.0 | 1.29 |
+| fext_lag_ps_r_ft2 | 20.0 | 30.0 | 1.5 |
+| fext_lag_ps_r_ft3 | 15.0 | 20.0 | 1.33 |
+| fext_left_pct | 58.65 | 84.36 | 1.44 |
+| fext_left_pct_l | 58.1 | 84.3 | 1.45 |
+| fext_left_pct_l_ft0 | 58.1 | 75.0 | 1.29 |
+| fext_left_pct_l_ft1 | 45.7 | 79.9 | 1.75 |
+| fext_left_pct_l_ft2 | 51.5 | 84.3 | 1.64 |
+| fext_left_pct_l_ft3 | 51.7 | 89.0 | 1.72 |
+| fext_left_pct_r | 58.7 | 84.4 | 1.44 |
+| fext_left_pct_r_ft0 | 58.7 | 75.3 | 1.28 |
+| fext_left_pct_r_ft1 | 46.4 | 80.1 | 1.73 |
+| fext_left_pct_r_ft2 | 51.7 | 84.4 | 1.63 |
+| fext_left_pct_r_ft3 | 51.9 | 89.0 | 1.71 |
+| fext_reach | 3.650 | 0.150 | 0.0411 |
+| fext_reach_l | 3.650 | 0.150 | 0.0411 |
+| fext_reach_l_ft0 | 3.650 | 0.306 | 0.0838 |
+| fext_reach_l_ft1 | 2.387 | 0.198 | 0.0829 |
+| fext_reach_l_ft2 | 1.797 | 0.150 | 0.0835 |
+| fext_reach_l_ft3 | 1.243 | 0.103 | 0.0829 |
+| fext_reach_r | 3.680 | 0.151 | 0.041 |
+| fext_reach_r_ft0 | 3.680 | 0.308 | 0.0837 |
+| fext_reach_r_ft1 | 2.396 | 0.200 | 0.0835 |
+| fext_reach_r_ft2 | 1.807 | 0.151 | 0.0836 |
+| fext_reach_r_ft3 | 1.256 | 0.105 | 0.0836 |
+| fext_rms_mv_l | 3.220 | 3.569 | 1.11 |
+| fext_rms_mv_r | 3.237 | 3.588 | 1.11 |
+| fl_0_pulse_peak_mv | 42.66 | 4.147 | 0.0972 |
+| fl_1_pulse_peak_mv | 27.91 | 2.684 | 0.0962 |
+| fl_2_pulse_peak_mv | 21.01 | 2.034 | 0.0968 |
+| fl_3_pulse_peak_mv | 14.53 | 1.4 | 0.0964 |
+| fr_0_pulse_peak_mv | 43.35 | 4.207 | 0.097 |
+| fr_1_pulse_peak_mv | 28.22 | 2.728 | 0.0967 |
+| fr_2_pulse_peak_mv | 21.29 | 2.058 | 0.0967 |
+| fr_3_pulse_peak_mv | 14.79 | 1.43 | 0.0967 |
+| front_end_bias_mv | 0.3887 | 0.324 | 0.834 |
+| front_end_fit_pct | 2.185 | 2.185 | 1 |
+| front_end_peak_err_mv | 6.487 | 6.226 | 0.96 |
+| front_end_signal_mv | 112.9 | 115.4 | 1.02 |
+| ft | 0 | 2 | - |
 | ladder_mv_t0 | 0.0000 | 0.0000 | - |
 | ladder_mv_t31 | 357.2440 | 357.2440 | 1 |
 | ld_ref | 7 | 7 | 1 |
-| log10_ber | -337.39 | -352.75 | 1.05 |
+| log10_ber | -290.51 | -422.09 | 1.45 |
 | model_bits | 127 | 127 | 1 |
-| model_margin_mv | 94.85 | 88.42 | 0.932 |
-| p_pulse_peak_mv | 191.1 | 194.4 | 1.02 |
-| quiet_eye_mv | 199.46 | 199.37 | 1 |
-| quiet_eye_width_ui | 0.990 | 0.980 | 0.99 |
+| model_margin_mv | 105.37 | 100.53 | 0.954 |
+| p_pulse_peak_mv | 208.5 | 212.5 | 1.02 |
+| quiet_eye_mv | 214.46 | 233.72 | 1.09 |
+| quiet_eye_width_ui | 0.980 | 0.990 | 1.01 |
 | slicer_aperture_ps | -41.3257 | -41.3257 | 1 |
 | train_check_bits | 32768 | 32768 | 1 |
 | train_check_errors | 0 | 0 | - |
 | train_done | 1 | 1 | 1 |
-| train_words | 184565 | 184566 | 1 |
-| tx_delay_n_ps | 11.56 | 11.56 | 1 |
-| tx_delay_v_ps | 194.38 | 194.38 | 1 |
-| uncancelled_eye_mv | 181.30 | 187.84 | 1.04 |
-| uncancelled_eye_width_ui | 0.990 | 0.980 | 0.99 |
-| uncancelled_xtalk_eye_pct | 90.89 | 94.22 | 1.04 |
+| train_words | 226571 | 226569 | 1 |
+| tx_delay_n_ps | 11.57 | 11.57 | 1 |
+| tx_delay_v_ps | 192.08 | 192.08 | 1 |
+| uncancelled_eye_mv | 199.46 | 211.34 | 1.06 |
+| uncancelled_eye_width_ui | 0.980 | 0.970 | 0.99 |
+| uncancelled_xtalk_eye_pct | 93.01 | 90.42 | 0.972 |
 | victim_c | 13 | 13 | 1 |
-| victim_cd | 22 | 6 | 0.273 |
-| victim_fl | 6 | 15 | 2.5 |
-| victim_fr | 6 | 15 | 2.5 |
-| victim_ld | 1 | 0 | 0 |
-| victim_p | -1 | -1 | 1 |
-| victim_t | 8 | 8 | 1 |
+| victim_cd | 21 | 21 | 1 |
+| victim_fl | 8 | 15 | 1.88 |
+| victim_fr | 8 | 15 | 1.88 |
+| victim_ft | 0 | 2 | - |
+| victim_ld | 3 | 11 | 3.67 |
+| victim_p | -2 | -1 | 0.5 |
+| victim_t | 9 | 10 | 1.11 |
 | victim_vr | 7 | 7 | 1 |
 | vref_mv_vr8 | 1428.75 | 1428.75 | 1 |
-| words_run_skew0 | 184565 | 184566 | 1 |
-| words_run_worst | 184550 | 184566 | 1 |
-| worst_skew_ui | 0.6875 | 0.6250 | 0.909 |
-| xl_pulse_peak_mv | -7.789 | -8.961 | 1.15 |
-| xr_pulse_peak_mv | -7.933 | -9.199 | 1.16 |
-| xtalk_eye_pct | 98.66 | 99.59 | 1.01 |
-| y0_c_mv | -135.013 | -135.013 | 1 |
-| y1_c_mv | 125.886 | 125.886 | 1 |
+| words_run_skew0 | 226567 | 220427 | 0.973 |
+| words_run_worst | 226571 | 226569 | 1 |
+| worst_skew_ui | 0.6250 | 0.6875 | 1.1 |
+| xl_pulse_peak_mv | -11.69 | -13.55 | 1.16 |
+| xr_pulse_peak_mv | -11.78 | -13.66 | 1.16 |
+| xtalk_eye_pct | 99.26 | 93.05 | 0.937 |
+| y0_c_mv | -151.66 | -151.66 | 1 |
+| y1_c_mv | 141.644 | 141.644 | 1 |
 
 Row lines of the same runs, the tree:
 
 | bench | row | limit | tt | from |
 |---|---|---|---|---|
-| cr_diff | cr_tau_lo | at least 20 | 22.5555 ps, met | schematic |
-| cr_diff | cr_tau_hi | at most 40 | 22.5555 ps, met | schematic |
-| fext | dr23_tap_reach | at least 2 | 3.519 x, met | schematic |
-| fext | dr23_fext_left | at most 50 | 58.79 %, **missed** | schematic |
-| model | xtalk_eye | at least 80 | 98.66 %, met | schematic |
-| model | training | at most 262144 | 184565 words, met | schematic |
-| model | ber_estimate | at most -12 | -337.39 log10, met | schematic |
+| cr_diff | cr_tau_lo | at least 20 | 22.2681 ps, met | schematic |
+| cr_diff | cr_tau_hi | at most 40 | 22.2681 ps, met | schematic |
+| fext | ft0_tap_reach | no row | 3.135, no row | schematic |
+| fext | ft0_tap_lag_ps | no row | 54.6, no row | schematic |
+| fext | ft0_best_code | no row | 3.685, no row | schematic |
+| fext | ft0_fext_left_pct | no row | 60.18, no row | schematic |
+| fext | ft0_fext_left_at_lag_pct | no row | 13.44, no row | schematic |
+| fext | ft1_tap_reach | no row | 2.063, no row | schematic |
+| fext | ft1_tap_lag_ps | no row | 36.13, no row | schematic |
+| fext | ft1_best_code | no row | 6.518, no row | schematic |
+| fext | ft1_fext_left_pct | no row | 48.24, no row | schematic |
+| fext | ft1_fext_left_at_lag_pct | no row | 22.12, no row | schematic |
+| fext | ft2_tap_reach | no row | 1.578, no row | schematic |
+| fext | ft2_tap_lag_ps | no row | 21.7, no row | schematic |
+| fext | ft2_best_code | no row | 8.307, no row | schematic |
+| fext | ft2_fext_left_pct | no row | 52.49, no row | schematic |
+| fext | ft2_fext_left_at_lag_pct | no row | 45.58, no row | schematic |
+| fext | ft3_tap_reach | no row | 1.1, no row | schematic |
+| fext | ft3_tap_lag_ps | no row | 14.79, no row | schematic |
+| fext | ft3_best_code | no row | 12.09, no row | schematic |
+| fext | ft3_fext_left_pct | no row | 52.44, no row | schematic |
+| fext | ft3_fext_left_at_lag_pct | no row | 49.25, no row | schematic |
+| fext | best_ft | no row | 1, no row | schematic |
+| fext | fext_peak_mv | no row | 14.44, no row | schematic |
+| fext | fext_rms_mv | no row | 3.274, no row | schematic |
+| fext | tap_reach | no row | 2.063, no row | schematic |
+| fext | tap_lag_ps | no row | 36.13, no row | schematic |
+| fext | best_code | no row | 6.518, no row | schematic |
+| fext | fext_left_pct | no row | 48.24, no row | schematic |
+| fext | fext_left_at_lag_pct | no row | 22.12, no row | schematic |
+| model | xtalk_eye | at least 80 | 99.26 %, met | schematic |
+| model | training | at most 262144 | 226571 words, met | schematic |
+| model | ber_estimate | at most -12 | -290.51 log10, met | schematic |
 | model | long_trace |  | not measured | - |
-| model | model_front_end_fit | at most 10 | 3.642 %, met | schematic |
+| model | dr23_tap_reach | at least 2 | 3.65 x, met | schematic |
+| model | dr23_fext_left | at most 50 | 58.65 %, **missed** | schematic |
+| model | model_front_end_fit | at most 10 | 2.185 %, met | schematic |
 
 Runs that failed (a failure, not a skipped run):
 
 | bench | corner | what happened |
 |---|---|---|
-| model | tt | rows not measured: long_trace — model tt: c_pulse_peak_mv=242.3, p_pulse_peak_mv=191.1, xl_pulse_peak_mv=-7.789, xr_pulse_peak_mv=-7.933, fl_pulse_peak_mv=-37.55, fr_pulse_peak_mv=-38.02, ld_ref=7, dly_ps_ld0=361.56, dly_ps_ld15=653.79, clk_ps_cd0=1546.4, clk_ps_cd31=2548.5, ckb_ps=490.7, ladder_mv_t0=0, ladder_mv_t31=357.24, slic |
+| model | tt | rows not measured: long_trace — model tt: c_pulse_peak_mv=279.3, p_pulse_peak_mv=208.5, xl_pulse_peak_mv=-11.69, xr_pulse_peak_mv=-11.78, fl_0_pulse_peak_mv=42.66, fr_0_pulse_peak_mv=43.35, fl_1_pulse_peak_mv=27.91, fr_1_pulse_peak_mv=28.22, fl_2_pulse_peak_mv=21.01, fr_2_pulse_peak_mv=21.29, fl_3_pulse_peak_mv=14.53, fr_3_pulse_p |
 
 Runs: bench, corner, exit status of `signoff sim` (1 when a row is missed), wall seconds (information
 only), and the tree the run was made on (commit; +changes: cells/ or benches/ differed from it).
 
 | bench | tt |
 |---|---|
-| cr_diff | exit 0, 2 s, 2d5db0d |
-| fext | exit 1, 104 s, 2d5db0d |
-| model | exit 0, 175 s, 2d5db0d |
+| cr_diff | exit 0, 2 s, 1ffe21b |
+| fext | exit 0, 280 s, 1ffe21b |
+| model | exit 1, 185 s, 1ffe21b |
 
 and the copy:
 
 | bench | row | limit | tt | from |
 |---|---|---|---|---|
-| cr_diff | cr_tau_lo | at least 20 | 8.89035 ps, **missed** | schematic |
-| cr_diff | cr_tau_hi | at most 40 | 8.89035 ps, met | schematic |
-| fext | dr23_tap_reach | at least 2 | 0.2964 x, **missed** | schematic |
-| fext | dr23_fext_left | at most 50 | 78.98 %, **missed** | schematic |
-| model | xtalk_eye | at least 80 | 99.59 %, met | schematic |
-| model | training | at most 262144 | 184566 words, met | schematic |
-| model | ber_estimate | at most -12 | -352.75 log10, met | schematic |
+| cr_diff | cr_tau_lo | at least 20 | 8.94262 ps, **missed** | schematic |
+| cr_diff | cr_tau_hi | at most 40 | 8.94262 ps, met | schematic |
+| fext | ft0_tap_reach | no row | 0.263, no row | schematic |
+| fext | ft0_tap_lag_ps | no row | 63.73, no row | schematic |
+| fext | ft0_best_code | no row | 15, no row | schematic |
+| fext | ft0_fext_left_pct | no row | 81.42, no row | schematic |
+| fext | ft0_fext_left_at_lag_pct | no row | 71.2, no row | schematic |
+| fext | ft1_tap_reach | no row | 0.1721, no row | schematic |
+| fext | ft1_tap_lag_ps | no row | 44.04, no row | schematic |
+| fext | ft1_best_code | no row | 15, no row | schematic |
+| fext | ft1_fext_left_pct | no row | 85.51, no row | schematic |
+| fext | ft1_fext_left_at_lag_pct | no row | 82.19, no row | schematic |
+| fext | ft2_tap_reach | no row | 0.1315, no row | schematic |
+| fext | ft2_tap_lag_ps | no row | 29.27, no row | schematic |
+| fext | ft2_best_code | no row | 15, no row | schematic |
+| fext | ft2_fext_left_pct | no row | 88.58, no row | schematic |
+| fext | ft2_fext_left_at_lag_pct | no row | 87.38, no row | schematic |
+| fext | ft3_tap_reach | no row | 0.09177, no row | schematic |
+| fext | ft3_tap_lag_ps | no row | 21.95, no row | schematic |
+| fext | ft3_best_code | no row | 15, no row | schematic |
+| fext | ft3_fext_left_pct | no row | 91.93, no row | schematic |
+| fext | ft3_fext_left_at_lag_pct | no row | 91.46, no row | schematic |
+| fext | best_ft | no row | 0, no row | schematic |
+| fext | fext_peak_mv | no row | 16.66, no row | schematic |
+| fext | fext_rms_mv | no row | 3.611, no row | schematic |
+| fext | tap_reach | no row | 0.263, no row | schematic |
+| fext | tap_lag_ps | no row | 63.73, no row | schematic |
+| fext | best_code | no row | 15, no row | schematic |
+| fext | fext_left_pct | no row | 81.42, no row | schematic |
+| fext | fext_left_at_lag_pct | no row | 71.2, no row | schematic |
+| model | xtalk_eye | at least 80 | 93.05 %, met | schematic |
+| model | training | at most 262144 | 226569 words, met | schematic |
+| model | ber_estimate | at most -12 | -422.09 log10, met | schematic |
 | model | long_trace |  | not measured | - |
-| model | model_front_end_fit | at most 10 | 3.586 %, met | schematic |
+| model | dr23_tap_reach | at least 2 | 0.15 x, **missed** | schematic |
+| model | dr23_fext_left | at most 50 | 84.36 %, **missed** | schematic |
+| model | model_front_end_fit | at most 10 | 2.185 %, met | schematic |
 
 Runs that failed (a failure, not a skipped run):
 
 | bench | corner | what happened |
 |---|---|---|
-| model | tt | rows not measured: long_trace — model tt: c_pulse_peak_mv=245, p_pulse_peak_mv=194.4, xl_pulse_peak_mv=-8.961, xr_pulse_peak_mv=-9.199, fl_pulse_peak_mv=3.668, fr_pulse_peak_mv=3.705, ld_ref=7, dly_ps_ld0=361.56, dly_ps_ld15=653.79, clk_ps_cd0=1546.4, clk_ps_cd31=2548.5, ckb_ps=490.7, ladder_mv_t0=0, ladder_mv_t31=357.24, slicer_a |
+| model | tt | rows not measured: long_trace — model tt: c_pulse_peak_mv=282.8, p_pulse_peak_mv=212.5, xl_pulse_peak_mv=-13.55, xr_pulse_peak_mv=-13.66, fl_0_pulse_peak_mv=4.147, fr_0_pulse_peak_mv=4.207, fl_1_pulse_peak_mv=2.684, fr_1_pulse_peak_mv=2.728, fl_2_pulse_peak_mv=2.034, fr_2_pulse_peak_mv=2.058, fl_3_pulse_peak_mv=1.4, fr_3_pulse_pea |
 
 Runs: bench, corner, exit status of `signoff sim` (1 when a row is missed), wall seconds (information
 only), and the tree the run was made on (commit; +changes: cells/ or benches/ differed from it).
 
 | bench | tt |
 |---|---|
-| cr_diff | exit 1, 1 s, no git (a copy) |
-| fext | exit 1, 70 s, no git (a copy) |
-| model | exit 0, 117 s, no git (a copy) |
+| cr_diff | exit 1, 2 s, no git (a copy) |
+| fext | exit 0, 305 s, no git (a copy) |
+| model | exit 1, 199 s, no git (a copy) |
 
 ## Findings
 
