@@ -449,20 +449,28 @@ EOF
   # within 10 mV (the window must hold it there for 1 ns more). The excursion over the compared
   # bits from 20 ns on, with no step (quiet_*; no settling time: the band there is 1 V), gives the
   # data's own share.
-  # Each step alone first, so that one step whose CM is still outside the band at its window's end
-  # (it then prints no figure, and says so) leaves the others' figures; then the worst of the three,
-  # printed only when all three settled.
+  # The excursions first, with a 1 V band (so no step's settling can withhold them): each step's
+  # reference, peak and excursion, and the worst excursion of the three. Then each step alone with the
+  # 10 mV band, for its settling time only: a step whose CM is still outside the band 1 ns before its
+  # window ends prints no settling time, and says so (the windows are cut to the switching and the
+  # CM's peak, not to the CMFB's recovery); the worst settling time only when all three settled.
+  if "$tools/cm_step" --wave lane.wave --p "v(sump)" --n "v(sumn)" --avg 2n --before 4n --tol 1 --hold 0 \
+    --step "step_a:$ta:$cm_a" --step "step_b:$tb:$cm_b" --step "step_c:$tc:$cm_end" > cm.txt 2> cm.err; then
+    grep -v '_cm_settle_ns ' cm.txt
+  else
+    echo "lane: no CM excursion figures at $corner: $(cat cm.err)" >&2
+  fi
   for w in "step_a:$ta:$cm_a" "step_b:$tb:$cm_b" "step_c:$tc:$cm_end"; do
     if "$tools/cm_step" --wave lane.wave --p "v(sump)" --n "v(sumn)" --avg 2n --before 4n --tol 10m --hold 1n \
       --step "$w" > cm.txt 2> cm.err; then
-      grep -v '^step_cm_' cm.txt
+      grep -E "^${w%%:*}_cm_settle_ns " cm.txt
     else
-      echo "lane: no CM figures for ${w%%:*} at $corner: $(cat cm.err)" >&2
+      echo "lane: no CM settling time for ${w%%:*} at $corner: $(cat cm.err)" >&2
     fi
   done
   if "$tools/cm_step" --wave lane.wave --p "v(sump)" --n "v(sumn)" --avg 2n --before 4n --tol 10m --hold 1n \
     --step "step_a:$ta:$cm_a" --step "step_b:$tb:$cm_b" --step "step_c:$tc:$cm_end" > cm.txt 2> cm.err; then
-    grep '^step_cm_' cm.txt
+    grep '^step_cm_settle_ns ' cm.txt
   fi
   if ! "$tools/cm_step" --wave lane.wave --p "v(sump)" --n "v(sumn)" --avg 2n --before 4n --tol 1 --hold 0 \
     --step "quiet:$quiet_t:$t1" > cmq.txt 2> cmq.err; then
