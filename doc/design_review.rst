@@ -28,6 +28,17 @@ The reviews, in the order they were held:
   reading and hand calculation given the specification, the plan and the measured figures;
   each case was worked against the plan, the project's cells and the kit's Magic technology
   file.
+- **DR25-DR30**, the review after the logic and the model (trained codes at three corners): the
+  cells, RTL, model, benches and pending list were read; a clean-clone CI run with an empty HOME
+  on 8 cores (an earlier commit than 0f185fc: SIGNOFF OPEN, 61 of 68 spec items, the 7 failures
+  all pending, 3 of 3 faults caught, 56 min 25 s of wall time, 336 CPU-minutes); an independent
+  eye, margin and linearity computation on that run's waveforms and gain tables (equal to the
+  project's figures within 1.5 mV and 0.01%); a synthesis of the controller to sky130hd (69,234
+  cells, 11,295 flip-flops, 0.63 mm² of cells); logic runs at other couplings and skews, and the
+  lane at a corner outside CI.
+- **R3.1-R3.5**, one review of the revised plan (DR25-DR29 as first written, the next pieces of
+  work and the built cells), by reading and hand calculation; each finding is carried by a DR
+  row (named in its row).
 
 Columns
 -------
@@ -525,6 +536,207 @@ The table
        ``dr24_dead0`` (lane 12 held at '0': flagged, the other 15 train) passes (CI run
        of 0f185fc, with the reset bench and the unit bench).
      - met
+   * - DR25
+     - The canceller's path is not latency-matched. On trained codes the FEXT taps leave
+       61 / 72 / 42% of the FEXT's rms (tt / ss_hot / ff_cold, model); on transistors at tt the
+       trained taps leave the eye at its best phase below the eye with the taps at 0 (188.7
+       against 190.3 mV; quiet 203.0), though at the sampling instants they recover 63% of the
+       margin's loss. The FEXT path (neighbour's rx_in, cr_diff, two gain stages, multiplier)
+       lags the victim's (rx_in, cursor multiplier) by 54 / 88 / 33 ps at ft 0 and about
+       40 / 41 / 22 ps at each corner's best ft; advanced by its lag the same path would leave
+       14-29% (fext bench). A dozen attempts to make the FEXT path faster bought about ten
+       points. On a base set 11 of 30 live taps train to their rail though full scale is 4.6x
+       the FEXT's peak.
+     - high
+     - Give the victim path the whole lag: one delay element between rx_in and the cursor
+       multiplier and delay line, of gain 0.9-1.1 at every trim setting, linear over 0.6 V pp
+       at a 1.30-1.50 V CM, its delay the whole lag at every corner (trimmed or tracking R x MIM
+       as the lag does), within 55 pJ/bit at tt at the worst ft; not a copy of the gain stage
+       (R3.1), not the cursor taken down the delay line (R3.2). cr_diff's lead section then
+       serves shape alone.
+     - ``model`` bench rows ``dr23_fext_left`` and ``dr23_tap_reach`` at every corner; the
+       transistor crosstalk series at tt (``make xtalk_tt``: quiet / taps at 0 / trained, the
+       eye at its best phase and the margin at the samples), the trained taps recovering at
+       least half of both losses; energy at the worst ft. Not built yet: this is the first
+       step beyond the specification, after the summer is drawn and the logic routed; the
+       figures today are DR23's (``signoff/pending``: ``dr23_fext_left``, ``dr23_tap_reach``,
+       ``dr23_eye_loss``).
+     - open (built later)
+   * - DR26
+     - The reach flag misses coupling beyond reach. With the coupling at 3x the taps' reach and
+       the bundle's neighbours at a skew no logic case uses, the bundle trains DONE, error-free
+       on the model, with ``fext_reach`` down (2 taps pass the probe against a bound of 4); at
+       2x it rises at two other skews with exactly 4 taps, the bound. The probe infers the
+       residual from sign-sign counts, which PRBS7 pattern bias and runaway taps move too, and
+       needs four lanes to agree, so one over-coupled lane pair is never flagged.
+     - high
+     - A test judged per tap, of what the tap at its rail leaves at the sampling instant,
+       measured through the error slicer, so that one lane pair can raise the flag; reach, cases
+       and oracle all at the sampling instant, where the taps train (R3.4).
+     - ``logic`` cases at 2x and 3x the reach and within reach (0.9x) at four bounding skews,
+       all 16 skews in a recorded make target, and one lane pair beyond reach among nominal
+       ones: raised wherever the coupling beyond reach costs more than 5% of the quiet margin,
+       never within reach. Not built yet (it comes with the routed logic); today's probe and
+       its thin margin: ``signoff/pending``, ``reach_probe_margin``.
+     - open (built later)
+   * - DR27
+     - CI took 56 min 25 s on a clean clone on 8 cores and 336 CPU-minutes: even packed
+       perfectly that is 42 minutes, so running benches side by side cannot reach 30; the CPU
+       itself must fall, before extraction, the flow and the new cases add theirs. The long
+       poles: the lane bench 24-30 min a corner with its characterisation's runs one after
+       another; the mult bench 16.5 min at ff_cold and 66 CPU-minutes over its 20 mismatch
+       samples, a DC sweep falling back to gmin stepping on the slicers' clocked latches;
+       clk_dly 13 min a corner; demux 6-8; the logic bench 19 (cases in series), rerun whole by
+       the logic fault; then the faults, after every row.
+     - medium
+     - A budget in CPU-minutes (200 or less for the whole run, no bench's chain over 20 min of
+       wall), measured on a clean clone with the machine's load. Built: the multipliers' DC
+       gains with the slicers' front ends (their input pairs as the slicer holds them in
+       evaluation), not their latches, on the node (``benches/mult.sp``: 58.9 against 359 CPU-s
+       at ff_cold, the same gain tables; the 20 samples about 21 CPU-minutes); the model's and
+       the lane's characterisation three runs at a time (``benches/model.sh``, params.txt the
+       same bit for bit); clk_dly at 3 ps steps and demux with KLU and device bypass, each
+       against a reference run (in their decks); the logic bench's cases three at a time, and
+       the logic fault on a short bench (``logic_post``, row ``logic_post_tap``); the two
+       circuit faults on tt-only copies of their rows (``mult_monotonic_tt``,
+       ``training_tt``); the DR29 steps appended to the lane run's end; each bench's wall and
+       CPU printed at CI's end (``tools/ci_time``).
+     - The CI run of 0b81bc1 (``.ci/run`` on a clean clone, 8 cores, nothing else running; load 9.8
+       mean, 17.2 at most; ``build/ci/table.txt``): SIGNOFF OPEN, exit 0, 34.8 minutes of wall
+       and 249.3 CPU-minutes (spec 1,852 s, faults 137 s). By bench: mult 80.0 CPU-minutes (its
+       DC sweeps fall back to gmin stepping again on the merged cells: 456 of 496 points at
+       ff_cold, 652 CPU-s, ~190 a mismatch sample, against 58.9 CPU-s with 74 fall-backs before
+       the replica-unit loop and ``mult_bit``'s ordered switches), lane 77.7 (its chain at
+       ff_cold 1,851 s), model 22.9, clk_dly 13.1, demux 10.5, the faults 7.6. Each bench's
+       time is in the datasheet.
+     - missed: 249 against 200 CPU-minutes, 34.8 against 30 minutes, the lane's chain 31 against 20 minutes (``cpu_budget``)
+   * - DR28
+     - Fast NMOS with slow PMOS is the lane's weakest corner and no CI corner visits it. The
+       sweep (hand-trained codes, s_fs_hot): eye 117.5 mV against 120, margin 52.9 against 60,
+       vref offset -25.8 against +/-25; the pad-to-summing-node gain 0.221 as the cursor
+       multiplier and summer compress (small-signal 0.433, full swing 0.343). A hand check
+       (R3.5): the units' standing current at 125 C leaves the cascodes about 5 uA, so they cut
+       off on the negative peaks; at all codes +15 the node's DC room allows 12.4 uA a unit at
+       fs hot.
+     - high
+     - Cause confirmed by operating point (s_fs_hot, all +15): the bleed carried 0.93 of a
+       unit's current (0.82-0.84 at the locked corners), standing 3.8 uA, the stage-0 cascode
+       at 0.001 uA on the negative peak (``doc/failures.md``). Mend: bleeds L=0.5 on ~2 kohm
+       source resistors, the replica's diode likewise, a replica cascode at vcas (share
+       0.73-0.77 at the four corners, standing 11.8 uA at fs hot). The DC budget (RL current,
+       sink floor, standing current, peak, 3-sigma mismatch; all 0 and all +15; ss_hot, fs
+       hot, ff_cold, tt) is in ``cells/summer.spice``. Its rule, standing current twice the
+       peak at -3 sigma, is not met and cannot be at all +15 in this scheme (Is/peak <=
+       (VDD - vcms - I_floor RL)/(4 G15 Vpk) = 1.25 at tt): the mend is a CMFB that sets the
+       standing current by code count, or a lower vcms (``dr28_standing_current``).
+     - ``summer`` bench's ``cursor_gain_dc_15`` / ``cursor_gain_fs_15`` (small-signal / full
+       swing at +15): s_fs_hot 0.429 / 0.320 before, 0.532 / 0.501 after; tt 0.548 / 0.496
+       before, 0.596 / 0.583 after (schematic, cells of 5b7fc00). The lane at s_fs_hot on its
+       own trained codes (``signoff sim benches/corners.toml lane --corner s_fs_hot``, cells of
+       5b7fc00, 128 bits): 0 errors, eye 177.5 mV, width 0.976 UI, margin 85.0 mV, vref offset
+       -14.9 mV, model agreement 3.76%: every lane row met. ``make sweep`` on the cells of 1ffe21b (``doc/sweep.md``): the lane at all six sweep
+       corners error-free with every row met (s_fs_hot eye 177.5 mV, margin 85.0 mV); its summer
+       runs found ``dr1_sum_cm`` at all +15 missed at the sf corners (up to 161.5 mV), mended in
+       3d7d7cc (mult's replica-unit loop: within 38.3 mV at every sweep, hot and locked corner,
+       summer bench by ``signoff sim``), where the lane at s_fs_hot (by ``signoff sim``) gave 0
+       errors, eye 178.4 mV, margin 81.5 mV, every row met. The locked corners in the CI run of 0b81bc1:
+       eye 201.4 / 182.0 / 223.5 mV, margin 98.4 / 83.3 / 103.2 mV, ``summer_bw`` 2.05 / 1.75 /
+       2.38 GHz (1.71 at ss_hot before drawing: met).
+     - met on the lane rows at fs hot (schematic); the DC budget's rule open (``dr28_standing_current``)
+   * - DR29
+     - A code step disturbs the summing node while data flows, and the model assumes steps are
+       clean: the cursor's 7 -> 8 step dipped the node's CM 141 mV for about 3 ns, all four
+       taps 0 -> +15 at once 838 mV for more than 30 ns; the reach probe takes a FEXT tap from
+       its rail to 0 and back (about 70 mV of CM a tap). Training moves codes while the checkers
+       and the LMS read the data.
+     - high
+     - Make-before-break in ``mult_bit``: two equal RC delays d (res_high_po l=80 into a 4x4 um
+       MIM, about 3 ns at tt, 4 at ss_hot, 2 at ff_cold) order each stage's switches, the
+       bleeds on at once and the cascodes at d on turn-on, the cascodes off at 2d and the
+       bleeds after them on turn-off, so on a carry the stage turning on conducts before those
+       turning off stop and the cursor's signal never drops out (27 devices a bit, 7 before).
+       The lane run appends the steps after its 128 compared bits, the PRBS running on: the
+       cursor one code from its trained value; a preparation (the cursor to 7, fl to +15);
+       7 -> 8 with fl at +15; fl +15 -> 0 with the cursor at 8; each through a register's
+       output (50 ps edges through 2 kohm), each window compared at the compared bits' lag
+       (``prbs_compare --step``), the summing node's CM through each (``cm_step``: 2 ns mean,
+       peak, return within 10 mV) and the margin at the samples there (``margin``).
+     - ``lane`` bench, rows ``dr29_step_errors`` (0) and ``dr29_step_bits`` (48 or more):
+       0 errors in 56 bits at tt, ss_hot and ff_cold (CI run of 0b81bc1); the least margin in a step
+       window 61.1 / 31.1 / 44.8 mV (7 -> 8); before the mend one error at ss_hot on 7 -> 8
+       (margin -6.4 mV, lane bench of 866f9de). The CM excursion, largest of each step (by hand,
+       ``cm_step`` with a 1 V band on that run's waveforms; the bench prints it from 1df46d7 on):
+       7 -> 8 90.2 / 104.4 / 141.6 mV, fl +15 -> 0 116.6 / 125.6 / 103.0 mV; its return within
+       10 mV takes longer than the windows (``dr29_cm_settle``).
+     - met (0 errors); the CM's settling open (``dr29_cm_settle``) and its CPU (``dr29_steps_cpu``)
+   * - DR30
+     - The summing node's own DC offset under mismatch is in no budget, row or model (R3.3):
+       20 samples of the summer alone at tt gave sigma 14.6 mV at LEVEL's codes and 19.0 mV at
+       tt's trained codes (worst 43.6 mV); the offset loop nulls it through vref at a
+       pad-to-sum gain near 0.29, so vr's +/-90 mV pins in several lanes of a hundred; the
+       FEXT taps switching on after LEVEL add what no loop removes.
+     - high
+     - The ``mult`` bench prints the node's offset at LEVEL's and at tt's trained codes with
+       every input at one CM (``sum_offset_level_mv``, ``sum_offset_trained_mv``, signed, with a
+       known-answer check); row ``dr30_sum_offset``: mean +/- 3 sigma within +/-7.5 mV at the
+       trained codes over 20 samples at tt, the node's share of vr (+74.7 mV of upward reach at
+       ss_hot less the mixed lot's +48.2, through a gain of about 0.29; DR20's residual stays
+       its own item). Sized for it: RL and the sink resistors in a larger area (RL's heads, not
+       the bleeds, were the largest part), the bleeds degenerated; the units' input devices
+       are what is left, and their gate area sets the multipliers' input pole. The model draws
+       each lane's offset per lane from a fixed seed (``sum_sigma_mv``) at the row's budget,
+       2.5 mV; the victim's at 0 (the transistor lane has no mismatch). The offset loop run
+       again after the FEXT taps settle comes with the logic's next step (DR26's).
+     - ``mult`` bench, row ``dr30_sum_offset`` (CI run of 0b81bc1, 20 samples at tt, schematic):
+       mean -3 sigma / +3 sigma -28.48 / +32.74 mV (mean +2.13, sigma 10.20 mV) against
+       +/-7.5; before the mend (7f9f8b2) sigma 14.47 mV. Attempts recorded in
+       ``signoff/pending`` (four: RL in 27x the area, kept; larger bleeds, wider resistors and
+       twice the sink's degeneration, not kept). The model at the present sigma (by hand,
+       logic cases at 9.6 mV, seeds 1-12 at tt): 11 of 12 dies train DONE, three with a vr at a
+       rail (``dr30_training_today``); the logic case ``dr30_sum_os`` (+/-7.5 mV on six lanes)
+       passes.
+     - missed (``dr30_sum_offset``); the model's draw and its case met
+   * - R3.1
+     - A replica of the FEXT path's gain stage in the victim path copies only its ~20 ps of the
+       ~54 ps lag (about 45% of the FEXT left, not 14-29%), carries a gain of 2.9-3.5 that takes
+       rx_in's 0.46 V pp past its linear range and cuts the taps' reach by the same factor, and
+       at ft 3 costs about 58 pJ/bit.
+     - high
+     - A unity-gain delay equal to the whole lag (DR25).
+     - Carried by DR25.
+     - open (built later, DR25)
+   * - R3.2
+     - Taking the cursor one delay cell down makes its latency follow ld (46-83 ps at tt over
+       ld), loads that cell with the multiplier (a pole near 1 GHz), shortens the post tap's
+       span below a UI at ff_cold, and a ninth cell takes the line past its 4 mA.
+     - medium
+     - Option dropped (DR25).
+     - Carried by DR25 (the plan names the option as not taken).
+     - met (option dropped)
+   * - R3.3
+     - The summing node's DC offset from bleed mismatch (about 9.6 mV 1-sigma by hand) is in no
+       budget and pins vr in about 2.4% of lanes; simulated (20 mismatch samples at tt) it is
+       worse: sigma 14.6 mV at LEVEL's codes and 19.0 mV at the trained codes.
+     - high
+     - Carried by DR30.
+     - Carried by DR30.
+     - as DR30
+   * - R3.4
+     - DR26's rule, cases and oracle measure three things while the taps lag (reach at the
+       FEXT's peak, rule at the samples, oracle at the eye's best phase): "within reach" cases
+       would raise the flag.
+     - high
+     - All three at the sampling instant (DR26).
+     - Carried by DR26.
+     - open (built later, DR26)
+   * - R3.5
+     - At all codes +15 the summing node has little DC room for the fs-hot mend (12.4 uA a unit
+       at fs hot against a 7.6 uA peak), and the reach probe's rail-to-0 step moves the CM
+       about 70 mV a tap.
+     - high
+     - The summing node's DC budget (DR28); the probe's step in the code-step run (DR29).
+     - Carried by DR28 and DR29.
+     - as DR28 and DR29
 
 Proposals not adopted
 ---------------------
