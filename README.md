@@ -15,41 +15,45 @@ sign-magnitude word, with a swap switch for the sign. A controller in SystemVeri
 
 **Status.** The lane trains itself and runs on its trained codes. At each corner the `model` bench
 characterises the block schematics in ngspice, and the Verilated `gwafir_ctrl` trains a 16-lane
-bit-by-bit model built from them: DONE at tt, ss_hot and ff_cold in 226,567–226,581 words of the
-262,144 allowed (the FEXT trim's search takes 32,864 of them, by its word counts). The `lane` bench then carries PRBS7
-through the driver, the coupled 25 mm channel and the pads into the whole receive lane as
-transistors (schematics), on the victim's trained codes at the model's worst neighbour skew. It is
-error-free at all three corners (128 bits compared at each; a short run proves no low error rate).
-All figures below are from the CI run of commit 0f185fc unless a row says otherwise. Still open,
-each in `signoff/pending`:
+bit-by-bit model built from them, each lane with its own summing-node offset drawn (DR30, at the
+row's budget of 2.5 mV sigma): DONE at tt, ss_hot and ff_cold in 202,705–226,574 words of the
+262,144 allowed. The `lane` bench then carries PRBS7 through the driver, the coupled 25 mm channel
+and the pads into the whole receive lane as transistors (schematics), on the victim's trained codes
+at the model's worst neighbour skew. It is error-free at all three corners (128 bits compared at
+each; a short run proves no low error rate), and after those bits it steps the codes while the data
+flows (the cursor one code, 7 -> 8, a FEXT tap +15 -> 0; DR29): no decision goes wrong (56 bits in
+the steps' windows at each corner). All figures below are from the CI run of commit 0b81bc1 unless
+a row says otherwise. Since the review after the logic and the model:
 
-- **the flow**: the logic's stock OpenROAD flow script (`flow/`) is not built, so the slack and
-  routing rows are unmeasured;
-- **the drawn summer**: there is no layout or extraction yet, so the rows that ask for the summer
-  extracted are met on its schematic only;
-- **the canceller at the corners (DR23)**: the FEXT path now has a 2-bit corner trim `ft` in its
-  gain stage, whose settings span the corners' delay spread, but no setting leaves under half the
-  FEXT's rms with twice its reach at ss_hot or ff_cold, and the logic's trim search, which sees the
-  '1' level through ladder steps of ~11 mV, does not find the best setting at tt or ss_hot. At the
-  trained setting 61.0% of the FEXT's rms is left at tt and 71.8% at ss_hot against 50%
-  (`dr23_fext_left`), and the tap reaches 1.50× the FEXT at ff_cold against 2 (`dr23_tap_reach`);
-  cr_diff's time constant is 17.2 ps at ff_cold against 20 (`cr_tau_lo`). The eye barely moves with
-  the choice (`xtalk_eye` 97–100%, limit 80%);
-- **the reach flag's margin**: `fext_reach` now rises in the logic bench's `reach` case from a
-  probe at the end of training (5 biased taps against a bound of 4), a change from the
-  architecture's rule; its margin is thin and it cannot flag one lane pair alone.
+- **fs hot** (DR28): the multipliers' bleeds are degenerated and mirrored from a whole replica unit,
+  so the bleed's share of a unit's current stays at 0.75–0.78 at every corner (0.93 at fs hot
+  before, which cut the cascodes off on the negative peaks); the lane at fs hot on its own trained
+  codes meets every lane row (eye 178.4 mV, margin 81.5 mV; 117.5 / 52.9 mV before), and `make
+  sweep` on the first mended bleeds (cells of 1ffe21b) met every lane row at all six sweep corners. The summing node's DC
+  budget is written in `cells/summer.spice`; its rule, a standing current twice the peak at −3σ,
+  cannot hold at all codes +15 in this common-mode scheme (`dr28_standing_current`);
+- **code steps** (DR29): `mult_bit` orders each stage's switches by two RC delays (bleeds before
+  cascodes on, cascodes before bleeds off, a carry's new stage on before the old ones off); before
+  it the 7 -> 8 step cost a bit at ss_hot;
+- **the summing node's offset** (DR30): the mult bench prints it, and its row (mean ± 3σ within
+  ±7.5 mV over 20 samples at tt) is **missed**: −28.5 / +32.7 mV (σ 10.2 mV, from 14.5 before RL
+  took a larger area); the units' input devices are what is left (`dr30_sum_offset`);
+- **each multiplier's current** at code 15, as it adds to the supply: 1.46 / 1.18 / 1.83 mA at tt /
+  ss_hot / ff_cold, within 2 mA (row `mult_current`);
+- **CI's time** (DR27) is **missed**: 34.8 minutes and 249 CPU-minutes on 8 cores against 30 and
+  200, the lane bench's chain at ff_cold 31 minutes against 20 (`cpu_budget`).
 
-Also open: the driver's edge at ss_hot (`tx_edge`, 85.1 ps against 80), the stretch row on 50 mm
-traces (the model has no 50 mm responses yet), the lane at the skewed corner fs hot (its eye 117.5
-mV on hand-trained codes in `make sweep`), the lane bench's CPU (13.6 / 12.2 / 15.7 CPU-minutes at
-tt / ss_hot / ff_cold against the architecture's 12; CI itself takes 22.6 minutes against 30) and
-several block budgets (`signoff/pending`). The training's end is a draw, not a point: over 30
-trainings a corner on the model (other dies' slicer offsets, 1 µV perturbations of the responses;
-`doc/training_spread.md`) every model row but the two DR23 rows holds on every draw, and the least
-model margin is 87.1 / 70.0 / 102.0 mV at tt / ss_hot / ff_cold. Of the
-planted faults, `mult_msb7`, `ladder_crossed` and `lms_sign_post` are caught; the fourth, a missing
-contact on the summer's load, comes with the layout. The CI verdict on a clean clone is stated
-under Sign-off.
+Still open, each in `signoff/pending`: the flow (the logic's stock OpenROAD flow script, `flow/`, is
+not built, so the slack and routing rows are unmeasured); the drawn summer (no layout or extraction
+yet: the rows that ask for the summer extracted are met on its schematic only); the canceller at
+the corners (DR23: at the trained trim 62.7% of the FEXT's rms is left at ss_hot against 50%, and
+the tap reaches 1.37x the FEXT at ff_cold against 2; cr_diff's time constant is 17.2 ps at ff_cold
+against 20; the planned mend is the victim path given the FEXT path's latency, DR25); the reach
+flag's margin (DR26); the driver's edge at ss_hot (`tx_edge`, 85.1 ps against 80); the stretch row
+on 50 mm traces; and several block budgets. The training's end is a draw, not a point
+(`doc/training_spread.md`, on earlier cells). Of the planted faults, `mult_msb7`, `ladder_crossed`
+and `lms_sign_post` are caught; the fourth, a missing contact on the summer's load, comes with the
+layout. The CI verdict on a clean clone is stated under Sign-off.
 
 ## Block diagram
 
@@ -81,54 +85,62 @@ energy); the two FEXT paths (`cr_diff` and `fext_amp`) are this lane's, on `vdd_
 
 ## Results
 
-Every figure below is from the CI run of commit 0f185fc (`.ci/run` on a clean clone with nothing
+Every figure below is from the CI run of commit 0b81bc1 (`.ci/run` on a clean clone with nothing
 beside it, 8 cores: `signoff run signoff/gwafir.toml` at tt, ss_hot and ff_cold; the later commits
-change documents and plots only), **schematic** (ngspice 45 on the kit's models,
-estimated wire loads) or **model** (the bit-by-bit C++ model around the Verilated logic,
-characterised at the same corner). No figure is from an extracted layout: there is none yet. The
-lane is one transient of 76 ns a corner (154 bits sent, 128 compared at the demux outputs after
-settling, 127 in the eye), with both neighbours switching at the model's worst skew, on the codes
-(the FEXT trim ft among them) trained on the model. A short transient proves no low error rate.
+change documents, the pending list and the lane bench's printing of the code steps' CM only),
+**schematic** (ngspice 45 on the kit's models, estimated wire loads) or **model** (the bit-by-bit
+C++ model around the Verilated logic, characterised at the same corner). No figure is from an
+extracted layout: there is none yet. The lane is one transient of 116 ns a corner: 76 ns of PRBS7
+(128 bits compared at the demux outputs after settling, 127 in the eye), then 40 ns of code steps
+with the PRBS running on (56 bits compared in their windows), with both neighbours switching at the
+model's worst skew, on the codes (the FEXT trim ft among them) trained on the model. A short
+transient proves no low error rate.
 
 | row (figure) | limit | tt | ss_hot | ff_cold | run | from |
 |---|---|---|---|---|---|---|
 | prbs_tt, prbs: bit errors / bits compared | 0 / ≥ 127 | 0 / 128 | 0 / 128 | 0 / 128 | lane | schematic, trained codes |
-| eye_height (summing node, neighbours switching) | ≥ 120 mV, summer extracted | 188.7 mV | 152.7 mV | 225.9 mV | lane | schematic (not extracted) |
-| eye_width | ≥ 0.55 UI, summer extracted | 0.984 UI | 0.976 UI | 0.976 UI | lane | schematic (not extracted) |
-| energy (driver + receiver + clock path) | ≤ 55 pJ/bit at tt | 44.10 pJ/bit | 36.31 (not bound) | 62.06 (not bound) | lane | schematic |
-| model_agreement (model_eye_error_pct) | ≤ 20% | 3.14% | 0.09% | 4.57% | lane | model against schematic |
+| eye_height (summing node, neighbours switching) | ≥ 120 mV, summer extracted | 201.4 mV | 182.0 mV | 223.5 mV | lane | schematic (not extracted) |
+| eye_width | ≥ 0.55 UI, summer extracted | 0.972 UI | 0.956 UI | 0.980 UI | lane | schematic (not extracted) |
+| energy (driver + receiver + clock path) | ≤ 55 pJ/bit at tt | 46.97 pJ/bit (ft 1) | 36.37 (not bound) | 61.52 (not bound) | lane | schematic |
+| model_agreement (model_eye_error_pct) | ≤ 20% | 2.18% | 2.62% | 3.31% | lane | model against schematic |
 | mult_monotonic (steps that do not rise, each tap) | 0 | 0 | 0 | 0 | mult | schematic |
-| mult_linearity | ≤ 5%, summer extracted | 0.081% | 0.096% | 0.131% | mult | schematic (not extracted) |
-| mult_monotonic_mismatch, mult_linearity_mismatch (20 samples, tt) | 0; ≤ 5% | 0; 1.11% worst | | | mult | schematic |
-| summer_bw (all codes +15) | ≥ 1.4 GHz, summer extracted | 2.25 GHz | 1.93 GHz | 2.57 GHz | summer | schematic (not extracted) |
-| xtalk_eye (cancelled eye over quiet, worst skew) | ≥ 80% | 97.22% | 99.57% | 99.01% | model | model, 127 bits |
-| training (train_words) | ≤ 262,144 | 226,567 | 226,581 | 226,575 | model | model |
-| ber_estimate (log10_ber; stretch) | ≤ −12 | −183 | −192 | −513 | model | model, an estimate: 2 mV rms noise, 8 ps rms jitter |
+| mult_linearity | ≤ 5%, summer extracted | 0.055% | 0.077% | 0.088% | mult | schematic (not extracted) |
+| mult_monotonic_mismatch, mult_linearity_mismatch (20 samples, tt) | 0; ≤ 5% | 0; 0.374% worst | | | mult | schematic |
+| summer_bw (all codes +15) | ≥ 1.4 GHz, summer extracted | 2.05 GHz | 1.75 GHz | 2.38 GHz | summer | schematic (not extracted) |
+| xtalk_eye (cancelled eye over quiet, worst skew) | ≥ 80% | 99.12% | 99.15% | 97.44% | model | model, 127 bits |
+| training (train_words) | ≤ 262,144 | 212,234 | 202,705 | 226,574 | model | model |
+| ber_estimate (log10_ber; stretch) | ≤ −12 | −357 | −255 | −481 | model | model, an estimate: 2 mV rms noise, 8 ps rms jitter |
 | long_trace (errors_50mm; stretch) | 0 | not printed | not printed | not printed | model | the model has no 50 mm responses |
-| logic_bench, logic_cases | 0 failed; ≥ 3 cases | 0 of 19 | | | logic | model around the Verilated RTL |
+| logic_bench, logic_cases | 0 failed; ≥ 3 cases | 0 of 20 | | | logic | model around the Verilated RTL |
+| logic_post_tap (the post tap's training cases; the fault lms_sign_post's row) | 0 failed | 0 of 3 | | | logic_post | model around the Verilated RTL |
 | reset_unknown, reset_checked | 0; ≥ 1 | 0 of 592 outputs | | | reset | Icarus |
 | slack_setup, slack_hold, route_violations | ≥ 0 ns; ≥ 0 ns; 0 | not run (no flow) | | | flow | — |
-| dr1_sum_cm (summing-node CM from vcms) | ≤ 50 mV | 10.7 mV | 16.9 mV | 7.4 mV | summer | schematic |
-| dr2_vref_offset (vref against the loaded mid-level, trained vr) | ±25 mV | −9.9 mV | −19.5 mV | −11.3 mV | lane | schematic |
+| dr1_sum_cm (summing-node CM from vcms) | ≤ 50 mV | 10.6 mV | 15.8 mV | 7.7 mV | summer | schematic |
+| mult_current (each multiplier's supply increment at code 15) | ≤ 2 mA | 1.46 mA | 1.18 mA | 1.83 mA | summer | schematic |
+| dr2_vref_offset (vref against the loaded mid-level, trained vr) | ±25 mV | −9.8 mV | −19.5 mV | −11.4 mV | lane | schematic |
 | dr3_clk_rx_duty (pad moved 75 mV), dr3_ck_duty | ≤ 3%; ≤ 3% | 0.08%; 0.01% | 0.02%; 0.21% | 0.13%; 0.41% | clk_rx, clk_buf | schematic |
 | ck_skew (ck against ckb, the real slicers as load) | ≤ 10 ps | 0.62 ps | 2.21 ps | 4.62 ps | clk_buf | schematic |
 | dr5_min_pulse (ck on a 26 ps phase step) | ≥ 400 ps | 474 ps | 472 ps | 470 ps | clk_buf | schematic |
-| dr6_rx_in_bw (lower of the first −3 dB and the one-pole equivalent of the loss at 1 GHz), rx_in_current | ≥ 2.5 GHz; ≤ 3 mA at tt | 3.35 GHz; 2.84 mA | 2.83 GHz | 4.00 GHz | rx_in | schematic |
+| dr6_rx_in_bw (lower of the first −3 dB and the one-pole equivalent of the loss at 1 GHz), rx_in_current | ≥ 2.5 GHz; ≤ 3 mA at tt | 3.25 GHz; 2.84 mA | 2.75 GHz | 3.87 GHz | rx_in | schematic |
 | dr10 (Rout pull-down / pull-up, Rt) | 41.0–60.5 ohm | 49.95 / 49.96 / 49.98 | 60.06 / 59.23 / 59.47 | 41.33 / 41.95 / 41.93 | sst_drv, rx_term | schematic |
-| dr13_summer_bw_sch (floorplan loads, before drawing) | ≥ 1.71 GHz at ss_hot | | 1.93 GHz | | summer | schematic |
-| dr14_eye_margin (about the data slicers' threshold at their sampling instants) | ≥ 60 mV | 91.1 mV | 74.4 mV | 106.1 mV | lane | schematic |
+| dr13_summer_bw_sch (floorplan loads, before drawing) | ≥ 1.71 GHz at ss_hot | | 1.75 GHz | | summer | schematic |
+| dr14_eye_margin (about the data slicers' threshold at their sampling instants) | ≥ 60 mV | 98.4 mV | 83.3 mV | 103.2 mV | lane | schematic |
 | dr15_vref_trim (step; below / above vr = 8; non-monotonic) | ≤ 12; ≤ −75; ≥ 65 mV; 0 | 11.24; −89.9; +78.7; 0 | 10.68; −85.4; +74.7; 0 | 11.80; −94.4; +82.6; 0 | vref_gen | schematic |
 | dr18_slicer_offset (sigma, 20 samples, untrimmed) | ≤ 8 mV at tt | 7.52 mV | | | slicer_os | schematic |
 | dr20_es_swap (slicer decides on the reversed input) | 1 | 1 | 1 | 1 | slicer | schematic |
-| dr23_tap_reach (full-scale tap over the FEXT's peak, at the trained ft) | ≥ 2 | 4.58 (ft 0) | 4.58 (ft 1) | **1.50** (ft 1) | model | model (responses from the schematic) |
-| dr23_fext_left (FEXT rms left after the best code, at the trained ft) | ≤ 50% | **61.0%** | **71.8%** | 42.3% | model | model (responses from the schematic) |
+| dr23_tap_reach (full-scale tap over the FEXT's peak, at the trained ft) | ≥ 2 | 2.62 (ft 1) | 3.89 (ft 1) | **1.37** (ft 1) | model | model (responses from the schematic) |
+| dr23_fext_left (FEXT rms left after the best code, at the trained ft) | ≤ 50% | 45.8% | **62.7%** | 41.1% | model | model (responses from the schematic) |
 | dr24_zeros_lock (127 zeros lock a checker) | 0 | 0 | | | reset | Icarus |
-| model_front_end_fit (model against the transistor front end, PRBS7) | ≤ 10% | 3.57% | 4.66% | 3.25% | model | model against schematic |
+| dr29_step_errors, dr29_step_bits (code steps after the compared bits) | 0; ≥ 48 | 0 of 56 | 0 of 56 | 0 of 56 | lane | schematic |
+| dr30_sum_offset (summing-node DC offset at tt's trained codes, mean ± 3σ, 20 samples) | within ±7.5 mV | **−28.5 / +32.7 mV** (σ 10.2) | | | mult | schematic |
+| model_front_end_fit (model against the transistor front end, PRBS7) | ≤ 10% | 2.59% | 3.21% | 2.59% | model | model against schematic |
 
 Bold: a row missed. Rows that run once (logic, reset, the mismatch rows) fill the tt column. The
 two DR23 rows read the model bench's lines (`fext_reach`, `fext_left_pct`: the smaller reach and
 the larger share left of the two sides, at the trim ft the logic trained). The block budgets (driver edge, cr_diff's time
-constant, slicer, ladder, clock path, demux) and their figures stand in the datasheet.
+constant, slicer, ladder, clock path, demux) and their figures stand in the datasheet. The two
+rows `mult_monotonic_tt` and `training_tt` repeat `mult_monotonic` and `training` at tt for the
+planted faults `mult_msb7` and `ladder_crossed` (a fault reruns its row at every corner of that row).
 
 ### Crosstalk and the canceller (DR12, DR23)
 
@@ -208,18 +220,18 @@ project's sign-off: the project writes no runner, parser or judge of what it che
 line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed stands in
 `signoff/pending`, which CI prints on every run.
 
-`.ci/run` on a clean clone of 0f185fc (with nothing beside it, an empty HOME, 8 cores) ends
-**SIGNOFF OPEN**, exit 0, in 22.6 minutes (1,358 s: the build and the tests beside the spec's
-1,029 s, then the faults' 244 s): the spec 61 of 68 items passed (the seven that failed stand in
-`signoff/pending`: the flow's three rows, `tx_edge`, `cr_tau_lo`, `dr23_tap_reach`,
-`dr23_fext_left`), the faults 3 of 3 caught; tests 273 + 67 + 16 + 3 + 16 + 92 + 5 passed, 0
-failed, no listed miss. The figures above are that run's. `.ci/run` once more on a clean clone of
-eec59e7 (0f185fc with the aperture bisection's known-answer check; the later commits change
-documents and the pending list's text only) ended the same way in 21.7 minutes, with every row
-value of the spec equal (lane eye 188.7 / 152.7 / 225.9 mV, margin 91.1 / 74.4 / 106.1 mV; the lane
-bench's CPU 13.2 / 11.8 / 15.1 minutes there). With nothing beside the clone signoff
-compares no lock (`N/A lock`); the run of 08764bd with the lock's copy beside it compared it and
-passed (2 of 2 items).
+`.ci/run` on a clean clone of 0b81bc1 (with nothing beside it, an empty HOME, 8 cores, nothing
+else running) ends **SIGNOFF OPEN**, exit 0, in 34.8 minutes and 249 CPU-minutes (GNU time; the
+spec 1,852 s, then the faults 137 s; load 9.8 on average): the spec 67 of 75 items passed (the eight
+that failed stand in `signoff/pending`: the flow's three rows, `tx_edge`, `cr_tau_lo`,
+`dr23_tap_reach`, `dr23_fext_left`, `dr30_sum_offset`), the faults 3 of 3 caught; tests 340 + 93 +
+16 + 3 + 16 + 92 + 5 passed, 0 failed, no listed miss. The figures above are that run's. Its time
+misses the architecture's budget (30 minutes, 200 CPU-minutes, no bench's chain over 20 minutes):
+the mult bench took 80 CPU-minutes and the lane bench 78, its ff_cold run 31 minutes of wall; CI
+prints each bench's time at its end (`tools/ci_time`, `build/ci/table.txt`), and the datasheet
+holds that run's table (`signoff/pending`, `cpu_budget`). With nothing beside the clone signoff
+compares no lock (`N/A lock`); `signoff lock` in the working tree of 1df46d7, with the lock beside
+it, passed (0 of 1 locked files missing or changed).
 
 - `signoff/gwafir.limits.toml`: the locked rows of the specification (a copy of the lock).
 - `signoff/gwafir.toml`: the leaf blocks, the benches, the project's own rows (design-review
@@ -233,7 +245,7 @@ make                 # all: the measurement programs (tools/), the model around 
                      # (build/model/gwafir_model), and the logic's Verilator lint and Yosys synthesis
 make test            # tests of the measurement programs, of the model and of the logic (Icarus, Verilator)
 make lane CORNER=tt  # the lane bench at one corner: characterise, train on the model, then the
-                     # transistor lane on the trained codes (~12-16 CPU-minutes a corner)
+                     # transistor lane on the trained codes, then the code steps (~21-32 CPU-minutes a corner)
 make bench B=model CORNER=ss_hot   # any bench of signoff/gwafir.toml at one corner (signoff sim)
 make check           # test and `signoff run` on each configuration in signoff/ (side by side with -j2,
                      # as CI runs it), then the pending list
