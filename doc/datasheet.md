@@ -6,17 +6,21 @@ Receive-side CT-FIR crosstalk canceller, one lane of a 16-lane single-ended die-
 125 °C, resistors and capacitors high), ff_cold (ff, 1.89 V, −40 °C, low).
 
 **How to read the figures.** Unless a table says otherwise, every figure here comes from one run:
-the **CI run of 0f185fc** (`.ci/run` in a clean clone of commit 0f185fc with nothing beside it, an
-empty HOME, on 8 cores: the build, the project's tests, `signoff run signoff/gwafir.toml` at tt,
-ss_hot and ff_cold, and the planted faults; each bench's run is named in the table). It ended
-SIGNOFF OPEN, exit 0, in 1,358 s (22.6 minutes: spec 1,029 s, faults 244 s): 61 of the 68 spec
-items passed, the 7 that failed (`slack_setup`, `slack_hold`, `route_violations`, `tx_edge`,
-`cr_tau_lo`, `dr23_tap_reach`, `dr23_fext_left`) all stand in `signoff/pending`; the 3 planted
-faults were caught; the tests passed 273 + 67 + 16 + 3 + 16 + 92 + 5, 0 failed, no listed miss.
+the **CI run of 0b81bc1** (`.ci/run` in a clean clone of commit 0b81bc1 with nothing beside it, an
+empty HOME, on 8 cores with the machine otherwise idle: the build, the project's tests, `signoff
+run signoff/gwafir.toml` at tt, ss_hot and ff_cold, and the planted faults; each bench's run is
+named in the table). It ended SIGNOFF OPEN, exit 0, in 34 min 50 s of wall (GNU time) and 249.6
+CPU-minutes (user 14,790 s + system 185 s; spec 1,852 s, faults 137 s): 67 of the 75 spec items
+passed, the 8 that failed (`slack_setup`, `slack_hold`, `route_violations`, `tx_edge`,
+`cr_tau_lo`, `dr23_tap_reach`, `dr23_fext_left`, `dr30_sum_offset`) all stand in
+`signoff/pending`; the 3 planted faults were caught; the tests passed 340 + 93 + 16 + 3 + 16 + 92
++ 5, 0 failed. The run misses CI's time budget (DR27: below, *CI's time*).
 The `fext` and `fext_amp` benches feed no row, so that run did not run them: their figures here
-are from the older **signoff run of e92c844** (the same cells; since then the model
-characterisation's step runs, the training's FINAL step, the lane bench's sources and solver and
-some block benches' step caps changed) and say so. Each
+are from the older **signoff run of e92c844** (older cells; since then the model
+characterisation's step runs, the training's FINAL step, the lane bench's sources, solver and code
+steps, mult's replica-unit loop and `mult_bit`'s ordered switches, and some block benches' step
+caps changed) and say so. A figure that the CI run of 0b81bc1 did not make keeps the name of the
+run that made it. Each
 figure also says what it comes from. *Schematic* means ngspice 45 on the kit's models, the
 transistor schematics with estimated wire loads. *Model* means the bit-by-bit C++ model of the
 16-lane bundle around the Verilated `gwafir_ctrl`, characterised from the schematics at the same
@@ -24,8 +28,8 @@ corner; an error rate from the model is an estimate. No figure is from an extrac
 block is drawn yet. Every lane figure is on codes trained on the model at that corner, with both
 neighbours switching at the model's worst neighbour skew. A figure from another run (a hand run,
 `make xtalk_tt`, the mixed lots, the sweep, the crossed corners) names that run and the cells it
-was made on. The lane transient is 76 ns a corner:
-154 bits sent, 128 compared at the demux outputs after settling, 127 in the eye. A short
+was made on. The lane transient is 116 ns a corner: 76 ns for the PRBS, 128 bits compared at the
+demux outputs after settling, 127 in the eye; then 40 ns of code steps (DR29, 56 bits compared). A short
 transient proves no low error rate. To rerun one bench at one corner: `make bench B=BENCH
 CORNER=C` (`signoff sim signoff/gwafir.toml BENCH --corner C`); the lane: `make lane CORNER=C`.
 **Bold** marks a missed limit or budget (`doc/failures.md`, `signoff/pending`); — marks a figure
