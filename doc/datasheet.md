@@ -217,38 +217,47 @@ slicer seeds and µV moves of the characterised responses
 |---|---|---|---|---|---|---|
 | prbs_tt, prbs (bit errors / bits compared) | 0 / ≥ 127 | 0 / 128 | 0 / 128 | 0 / 128 | lane | schematic, trained codes |
 | prbs, summer extracted | 0 / ≥ 127 | — | — | — | lane | extracted (no layout yet) |
-| eye_height (summing-node eye, both phases, 127 bits) | ≥ 120 mV, extracted | 188.7 mV | 152.7 mV | 225.9 mV | lane | schematic |
-| eye_width | ≥ 0.55 UI, extracted | 0.984 UI | 0.976 UI | 0.976 UI | lane | schematic |
+| eye_height (summing-node eye, both phases, 127 bits) | ≥ 120 mV, extracted | 201.4 mV | 182.0 mV | 223.5 mV | lane | schematic |
+| eye_width | ≥ 0.55 UI, extracted | 0.972 UI | 0.956 UI | 0.980 UI | lane | schematic |
 | eye rows, summer extracted | as above | — | — | — | lane | extracted (no layout yet) |
-| energy (driver + receiver + clock path) | ≤ 55 pJ/bit, tt | 44.10 pJ/bit | 36.31 pJ/bit | 62.06 pJ/bit | lane | schematic |
-| model_agreement (model_eye_error_pct: the model's eye on the same codes, skew and bits against the transistor eye) | ≤ 20% | 3.14% (194.6 mV) | 0.09% (152.8 mV) | 4.57% (236.2 mV) | lane | model against schematic |
+| energy (driver + receiver + clock path) | ≤ 55 pJ/bit, tt | 46.97 pJ/bit | 36.37 pJ/bit | 61.52 pJ/bit | lane | schematic |
+| model_agreement (model_eye_error_pct: the model's eye on the same codes, skew and bits against the transistor eye) | ≤ 20% | 2.18% (205.8 mV) | 2.62% (186.8 mV) | 3.31% (230.9 mV) | lane | model against schematic |
+| dr29_step_errors, dr29_step_bits (bit errors / bits compared in the code steps' windows) | 0 / ≥ 48 | 0 / 56 | 0 / 56 | 0 / 56 | lane | schematic (below, *Code steps*) |
 | mult_monotonic (nonmonotonic_steps, each tap, others at 0 and +15) | 0 | 0 | 0 | 0 | mult | schematic |
-| mult_linearity (linearity_error_pct) | ≤ 5%, extracted | 0.081% | 0.096% | 0.131% | mult | schematic |
-| mult_monotonic_mismatch, mult_linearity_mismatch (20 samples) | 0; ≤ 5% | 0; 1.11% worst | | | mult | schematic |
+| mult_linearity (linearity_error_pct, others at 0 / +15) | ≤ 5%, extracted | 0.050 / 0.055% | 0.068 / 0.077% | 0.087 / 0.088% | mult | schematic |
+| mult_monotonic_mismatch, mult_linearity_mismatch (20 samples) | 0; ≤ 5% | 0; 0.374% worst (sample 10) | | | mult | schematic |
+| dr30_sum_offset (the summing node's DC offset at the trained codes c +13, p −1, fl +8, fr +14, every input at one CM; 20 samples) | mean ± 3σ within ±7.5 mV | **mean +2.13, σ 10.20: −28.48 / +32.74 mV** | | | mult | schematic |
+| sum_offset_level_mv (the same at LEVEL's codes, c +13; feeds no row) | | mean +1.68, σ 6.38 mV, worst +14.8 mV | | | mult | schematic |
 | mult rows, summer extracted | as above | — | — | — | mult | extracted (no layout yet) |
-| summer_bw (bw_ghz, all codes +15) | ≥ 1.4 GHz, extracted | 2.25 GHz | 1.93 GHz | 2.57 GHz | summer | schematic |
+| summer_bw (bw_ghz, all codes +15) | ≥ 1.4 GHz, extracted | 2.05 GHz | 1.75 GHz | 2.38 GHz | summer | schematic |
 | summer_bw, extracted | ≥ 1.4 GHz | — | — | — | summer | extracted (no layout yet) |
-| xtalk_eye (xtalk_eye_pct) | ≥ 80% | 97.22% | 99.57% | 99.01% | model | model, 127 bits |
-| training (train_words) | ≤ 262,144 | 226,567 | 226,581 | 226,575 | model | model |
-| ber_estimate (log10_ber) | ≤ −12 (stretch) | −183.2 | −191.7 | −513.0 | model | model, an estimate (below) |
+| mult_current (mult_supply_max_ma: a multiplier's supply increment from code 0 to +15, the others at +15; the four taps alike) | ≤ 2 mA | 1.46 mA | 1.18 mA | 1.83 mA | summer | schematic |
+| xtalk_eye (xtalk_eye_pct) | ≥ 80% | 99.12% | 99.15% | 97.44% | model | model, 127 bits |
+| training (train_words) | ≤ 262,144 | 212,234 | 202,705 | 226,574 | model | model |
+| ber_estimate (log10_ber) | ≤ −12 (stretch) | −356.6 | −254.7 | −481.4 | model | model, an estimate (below) |
 | long_trace (errors_50mm) | 0 (stretch) | not printed | not printed | not printed | model | the parameter file has no 50 mm responses |
-| logic_bench, logic_cases (failures, cases) | 0; ≥ 3 | 0; 19 | | | logic | model around the Verilated RTL |
+| logic_bench, logic_cases (failures, cases) | 0; ≥ 3 | 0; 20 | | | logic | model around the Verilated RTL |
+| logic_post_tap (failed cases of the post tap's training cases: normal training on tt's set, the FEXT trim cases on the characterised ss_hot and ff_cold sets) | 0 | 0 of 3 | | | logic_post | model around the Verilated RTL |
 | reset_unknown, reset_checked | 0; ≥ 1 | 0; 592 | | | reset | Icarus |
 | slack_setup, slack_hold (ns), route_violations | ≥ 0; ≥ 0; 0 | not run | | | flow | no flow script yet |
 
-Rows that run once (logic, reset, flow; the mismatch rows at tt) fill the tt column only. The
-rows that ask for the summer extracted are read by signoff on the schematic (its table says "met
-on the schematic"); they are not met as the specification asks until the summer is drawn and
-extracted. The DR rows of that run are in the lane, crosstalk and block tables below: missed are
-`dr23_tap_reach` (1.50 at ff_cold) and `dr23_fext_left` (61.0% at tt, 71.8% at ss_hot), both read
-from the model at the trained ft, `cr_tau_lo` (17.2 ps at ff_cold) and `tx_edge` (85.1 ps at
-ss_hot); not measured are `long_trace`, `slack_setup`, `slack_hold` and `route_violations`; every
+Rows that run once (logic, logic_post, reset, flow; the mismatch rows at tt) fill the tt column
+only. The `dr30_sum_offset` row's mean and σ are those of the 20 samples' `sum_offset_trained_mv`
+(each sample's run.log; σ with n − 1), which give the row's −28.48 / +32.74 mV in `values.csv`;
+at the nominal tt, ss_hot and ff_cold (no mismatch) the bench prints 0.0 mV, and its own
+known-answer check (`sum_offset_check_mv`) 3.7 mV. The rows that ask for the summer extracted are
+read by signoff on the schematic (its table says "met on the schematic"); they are not met as the
+specification asks until the summer is drawn and extracted. The DR rows of that run are in the
+lane, crosstalk and block tables below: missed are `dr23_tap_reach` (1.367 at ff_cold) and
+`dr23_fext_left` (62.67% at ss_hot), both read from the model at the trained ft, `cr_tau_lo`
+(17.2 ps at ff_cold), `tx_edge` (85.1 ps at ss_hot) and `dr30_sum_offset` (−28.48 / +32.74 mV at
+tt); not measured are `long_trace`, `slack_setup`, `slack_hold` and `route_violations`; every
 other row of the run is met.
 
 **The error-rate estimate.** `log10_ber` is the model's statistical eye of the victim on its
 trained codes at the worst skew, with Gaussian noise of 2 mV rms at the summing node and Gaussian
 jitter of 8 ps rms on the sampling instant, the slicer offsets of the model's fixed-seed draw (σ =
-8 mV a slicer, untrimmed) and its threshold table. With a margin of 74–114 mV (model, same run) against 2 mV of
+8 mV a slicer, untrimmed) and its threshold table. With a margin of 87–110 mV (model, same run) against 2 mV of
 noise, the Gaussian tails give rates far below 1e−12 at every corner; the figure says only that
 these two terms do not close the eye. It is an estimate: it holds no supply noise, no
 deterministic jitter beyond the model's clock table, and no other lanes' noise.
