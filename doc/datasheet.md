@@ -549,40 +549,48 @@ not. Schematic throughout, one sample, no mismatch.
 
 ## Open items (signoff/pending)
 
-Every row not met and every part not built, as `signoff/pending` lists them now (its own text
-holds the figures and attempts; `doc/failures.md` the design failures). The CI run of 0f185fc
-failed on exactly its seven spec rows (`slack_setup`, `slack_hold`, `route_violations`, `tx_edge`,
-`cr_tau_lo`, `dr23_tap_reach`, `dr23_fext_left`); the rest are the project's own items:
+Every row not met and every part not built, as `signoff/pending` of commit 0b81bc1 lists them (its
+own text holds the figures and attempts, some from older runs that it names; `doc/failures.md` the
+design failures). The CI run of 0b81bc1 failed on exactly its eight spec rows (`slack_setup`,
+`slack_hold`, `route_violations`, `tx_edge`, `cr_tau_lo`, `dr23_tap_reach`, `dr23_fext_left`,
+`dr30_sum_offset`); the rest are the project's own items:
 
 - Not built: the logic's OpenROAD flow (`flow`; rows `slack_setup`, `slack_hold`,
   `route_violations`: not measured; an estimate without placement shows −2.6 ns at the slow
   corner); the summer's layout, its extraction in the lane and its planted contact fault
   (`summer_layout`, `fault_summer_contact`): every transistor row here is on the schematic.
-- Rows missed: `dr23_fext_left` (61.0% at tt, 71.8% at ss_hot) and `dr23_tap_reach` (1.50 at
-  ff_cold), both at the trained ft (the canceller, above), `cr_tau_lo` (17.2 ps at ff_cold),
-  `tx_edge` (85.1 ps at ss_hot).
+- Rows missed (CI run of 0b81bc1): `dr23_fext_left` (62.67% at ss_hot; 45.84% at tt and 41.09% at
+  ff_cold, met) and `dr23_tap_reach` (1.367 at ff_cold), both at the trained ft (the canceller,
+  above), `cr_tau_lo` (17.2 ps at ff_cold), `tx_edge` (85.1 ps at ss_hot), `dr30_sum_offset`
+  (mean ± 3σ −28.48 / +32.74 mV at tt against ±7.5: σ 10.20 mV; the row's pending text still
+  quotes the signoff sims of 7f9f8b2 and 866ecf7, σ 14.47 mV); `dr30_training_today` (the model
+  draws each lane's offset at the row's σ of 2.5 mV; at 14.5 mV the training failed on 8 of 12 dies
+  at tt, model around the RTL).
 - The trim, the reach probe and the training's spread: `fext_trim` (the search does not find the
   best ft), `reach_probe_margin` (5 taps against the bound of 4; a false flag on a stand-in ff_cold
-  file), `training_sensitivity` (the training's end is a draw over slicer seeds and µV moves of the
-  characterised responses, [training_spread.md](training_spread.md), model: with FINAL keeping the
-  first sweep's eye and c and p taking their 4,096-word means, the least margin over 30 trainings a
-  corner is 87.1 / 70.0 / 102.0 mV, but the least cancelled eye at tt fell 180.9 → 176.6 mV and the
-  least xtalk_eye_pct at ff_cold 94.36 → 93.83%; fl, fr, ld and ft still end on near-flat counts);
-  over those 30 trainings the reach row is met on 26 at tt (least 1.56, on ft 3) and on 10 at
-  ff_cold (least 0.74), and the FEXT left on none at tt or ss_hot (`dr23_tap_reach`,
-  `dr23_fext_left`).
+  file; no training of the CI run of 0b81bc1 raised `fext_reach`), `training_sensitivity` (the
+  training's end is a draw over slicer seeds and µV moves of the characterised responses,
+  [training_spread.md](training_spread.md), model: with FINAL keeping the first sweep's eye and c
+  and p taking their 4,096-word means, the least margin over 30 trainings a corner is 87.1 / 70.0 /
+  102.0 mV, but the least cancelled eye at tt fell 180.9 → 176.6 mV and the least xtalk_eye_pct at
+  ff_cold 94.36 → 93.83%; fl, fr, ld and ft still end on near-flat counts).
 - Goals and budgets short of the architecture: `dr23_eye_loss` (the transistor eye loss at tt,
-  `make xtalk_tt` on the present cells: 121% of the eye-height loss left at the best phase, 37% of
-  the margin loss at the sampling instants), `summer_gain` (0.49–0.57 against ~0.8–1),
-  `summer_bw_goal` (1.93 GHz against 2), `summer_cmfb_step` (code changes glitch the summing
-  node's CM), `mult_current_ff` (2.42 mA at ff_cold against 2), `dly_line_compression` (7.0% at
-  ss_hot against 5), `dr20_es_residual` (the es tests leave 2.22 mV sigma), `ck_duty_cd` (5.3% at
-  cd = 31, ss_hot, through the whole clock path), `clk_dly_code_settle`, `energy_shares` (receiver
-  and clock shares over their budgets), `cpu_budget` (the lane bench over its 12 CPU-minutes: 13.6
-  / 12.2 / 15.7 at tt / ss_hot / ff_cold in the CI run of 0f185fc; the model characterisation 210 /
-  213 / 276 CPU-s; the whole CI 22.6 minutes on 8 cores), `bench_measure_tests` (the slicer's
-  aperture bisection has no known-answer check).
+  `make xtalk_tt` on the lane of the CI run of 0f185fc: 112% of the eye-height loss left at the
+  best phase, 37% of the margin loss at the sampling instants), `summer_gain` (cursor gain at +15
+  0.587 / 0.541 / 0.598 in the CI run of 0b81bc1 against ~0.8–1), `summer_bw_goal` (1.75 GHz at
+  ss_hot in the CI run of 0b81bc1 against the 2 GHz goal), `dr28_standing_current` (the summing
+  node's DC budget: below, *The summing node at DC*), `dly_line_compression` (7.0% at ss_hot
+  against 5), `dr20_es_residual` (the es tests leave 2.22 mV σ), `ck_duty_cd` (5.3% at cd = 31,
+  ss_hot, through the whole clock path), `clk_dly_code_settle`, `energy_shares` (receiver and
+  clock shares over their budgets), `cpu_budget` (CI's time; the CI run of 0b81bc1 misses it:
+  below, *CI's time*; the row's text still holds the older runs' estimates), `dr29_cm_settle` (the
+  summing node's CM through the code steps is not back within 10 mV inside most windows: below,
+  *Code steps*), `dr29_steps_cpu` (the code steps' cost in the lane bench), `bench_measure_tests`
+  (printed figures that feed no row are not checked on known answers).
 - Crossed corners and the sweep: `crossed_canceller`, `sweep_lane` (above).
+- Design-review cases not built or not rerun: `dr15_logic_70mv` (a logic case with DR15's 70 mV
+  vref offset), `dr17_before_after` (the hand-written cells' figures before and after, side by
+  side).
 
 ## What changed from the 1.2 V design
 
