@@ -547,6 +547,57 @@ not. Schematic throughout, one sample, no mismatch.
   real slicers), and rx_in's bandwidth under the present measure (3.09–3.60 GHz at the crossings
   with the MIM at w = l = 6).
 
+## CI's time (DR27)
+
+The CI run of 0b81bc1 (`.ci/run` on a clean clone, 8 cores, the machine otherwise idle; GNU
+time): **34 min 50 s of wall** and **249.6 CPU-minutes** (user 14,790 s + system 185 s, 716% of a
+core), exit 0. `tools/ci_time` on its run folder (`build/ci/table.txt`, printed at CI's end):
+ci_wall_min 34.83, ci_cpu_min 249.3 (the runs 14,245 CPU-s, the build, tests and signoff outside
+them 285 CPU-s); load mean 9.8, at most 17.2 (66 readings). The spec part took 1,852 s, the faults
+137 s (3 of 3 caught).
+
+Each bench's runs: wall / CPU seconds (CPU from the run's processes, user and system); *chain* is
+`tools/ci_time`'s span from the bench's first start to its last end.
+
+| bench | tt | ss_hot | ff_cold | runs | CPU-min | chain (s) |
+|---|---|---|---|---|---|---|
+| lane | 1,516 / 1,447 | 1,311 / 1,265 | **1,851 / 1,947** | 3 | **77.7** | **1,851** |
+| mult | 291 / 168 | 247 / 133 | 795 / 652 | 23 | **80.0** | **1,343** |
+| mult, 20 mismatch samples at tt | 125–386 s wall each; 3,849 CPU-s in all | | | (20) | | |
+| model | 294 / 401 | 265 / 364 | 376 / 611 | 3 | 22.9 | 415 |
+| clk_dly | 269 / 267 | 253 / 250 | 270 / 267 | 3 | 13.1 | 294 |
+| demux | 206 / 201 | 196 / 192 | 241 / 237 | 3 | 10.5 | 293 |
+| slicer_os (20 samples at tt) | 18–26 s wall each; 408 CPU-s in all | | | 20 | 6.8 | 209 |
+| logic | 306 / 354 | | | 1 | 5.9 | 306 |
+| slicer | 65 / 62 | 64 / 62 | 70 / 68 | 3 | 3.2 | 87 |
+| clk_buf | 59 / 57 | 61 / 60 | 77 / 76 | 3 | 3.2 | 97 |
+| rx_in | 46 / 38 | 51 / 38 | 46 / 39 | 3 | 1.9 | 52 |
+| dly_line | 24 / 19 | 27 / 19 | 22 / 17 | 3 | 0.9 | 27 |
+| summer | 16 / 15 | 10 / 8 | 43 / 31 | 3 | 0.9 | 59 |
+| clk_rx | 25 / 14 | 21 / 12 | 17 / 12 | 3 | 0.6 | 46 |
+| ladder | 14 / 13 | 12 / 10 | 12 / 11 | 3 | 0.6 | 31 |
+| logic_post | 15 / 33 | | | 1 | 0.5 | 15 |
+| sst_drv | 13 / 11 | 13 / 10 | 17 / 11 | 3 | 0.5 | 43 |
+| vref_gen | 10 / 6 | 7 / 4 | 16 / 13 | 3 | 0.4 | 20 |
+| cr_diff, reset, rx_term | ≤ 4 s each | | | 7 | 0.0 | ≤ 5 |
+| fault mult_msb7 (mult at tt) | 105 / 103 | | | 1 | 1.7 | 106 (whole fault) |
+| fault ladder_crossed (model at tt) | 134 / 356 | | | 1 | 5.9 | 135 |
+| fault lms_sign_post (logic_post at tt) | 2 / 2 | | | 1 | 0.0 | 30 |
+
+Against the budget (architecture sect. 7, DR27; `signoff/pending`, `cpu_budget`): **249 against
+200 CPU-minutes**, **34.8 against 30 minutes** of wall, and **the lane's chain at ff_cold 1,851 s
+(30.9 minutes) against 20 minutes** (the lane at tt 25.3 and at ss_hot 21.9 minutes, and the mult
+bench's span of 22.4 minutes as `tools/ci_time` counts it, its longest run 795 s, are over it as
+well). The two benches that take 158 of the 249 CPU-minutes:
+
+- the lane bench, 77.7 CPU-minutes: the code steps' 40 ns of transient (DR29, below) and
+  `mult_bit`'s ordered switches (27 devices a bit) in every simulation of the summer, the model
+  characterisation's included;
+- the mult bench, 80.0 CPU-minutes: its DC sweeps fall back to ngspice's dynamic gmin stepping
+  again, at ff_cold on 456 points (its `run.log`; 5 at tt, 1 at ss_hot), where 74 took it on the
+  cells before the replica-unit loop and `mult_bit`'s ordered switches were merged; 652 CPU-s at
+  ff_cold and ~190 CPU-s a mismatch sample.
+
 ## Open items (signoff/pending)
 
 Every row not met and every part not built, as `signoff/pending` of commit 0b81bc1 lists them (its
