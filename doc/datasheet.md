@@ -296,6 +296,40 @@ run of 0f185fc, 127 bits; the sampling instants are not marked on it. The
 summer is the schematic at every corner here: the rows ask for it extracted, which waits for its
 layout.
 
+## Code steps (DR29)
+
+After the 128 compared bits, the lane bench moves the codes as the logic's registers move them,
+with the same PRBS7 running on (benches/lane.sh): each code pin is driven as a register's output,
+a 50 ps edge through 2 kohm, and `mult_bit` switches make-before-break, ordered by two RC delays of
+~3 / 4 / 2 ns at tt / ss_hot / ff_cold (cells/mult.spice). Each step's window runs from its step to
+the next one's: bits are compared at the demux outputs at the lag of the 128 compared bits, the
+margin is taken at the sampling instants, and the summing node's CM on its 2 ns running mean
+against the mean of the 4 ns before the step (back within 10 mV, held 1 ns, inside the window).
+
+| step (window) | what moves | bits compared | bit errors | margin, tt / ss_hot / ff_cold (mV) |
+|---|---|---|---|---|
+| a (76 ns, 8 ns) | cursor one code from its trained value: 13 → 14 at each corner | 16 | 0 / 0 / 0 | 102.8 / 87.9 / 108.4 |
+| p (84 ns, 8 ns; preparation, not a move the logic makes: printed, not in the row) | cursor to 7 and fl to +15 at once | 16 | 0 / 0 / 0 | 56.9 / 97.9 / 59.4 |
+| b (92 ns, 10 ns) | cursor 7 → 8 (the carry through every magnitude bit; fl at +15) | 24 | 0 / 0 / 0 | 44.8 / 31.1 / 61.1 |
+| c (102 ns, 14 ns to the run's end) | fl +15 → 0 (the reach probe's step; cursor at 8) | 16 | 0 / 0 / 0 | 55.3 / 46.1 / 67.2 |
+| rows `dr29_step_errors`, `dr29_step_bits` (a, b, c) | | **56** (≥ 48) | **0** (0) | |
+
+Schematic, `lane` bench of the CI run of 0b81bc1; margins over 16 / 16 / 20 / 25 samples (a / p /
+b / c). No decision went wrong in any window at any corner; the least margin is 31.1 mV (ss_hot,
+cursor 7 → 8).
+
+The CM through the steps: the bench prints a step's excursion and settling only where the CM is
+back within 10 mV inside its window, and that happened once: step a at ff_cold, 24.5 mV (raw
+peak −35.2 mV), back in 3.9 ns. Everywhere else it printed no figure and said why (the bench's
+stderr): step a at tt settled 6.8 ns after the step, too late to be held 1 ns in its 8 ns window,
+and at ss_hot was −15.9 mV off at its window's end; at the end of step b's window the CM was
+42.9 / 104.4 / −17.3 mV off (tt / ss_hot / ff_cold), and at the end of step c's 86.7 / 112.8 /
+46.8 mV. The CM's own wander over the compared bits, with no step (2 ns mean): 15.0 / 20.1 /
+10.7 mV. The windows were cut to the switching and the CM's peak (40 ns in all, 84 ns before) for
+CI's time, so the CMFB's slow return after the cursor's carry and fl's 15 units is not waited for
+(`signoff/pending`, `dr29_cm_settle`, holds the longer windows' figures: by hand on older cells,
+7 → 8 −63.2 / −46.2 / −67.5 mV and fl +15 → 0 +58.0 / +51.1 / +71.2 mV).
+
 ## The model (bench `model`)
 
 At each corner the bench characterises the lane's blocks on the schematic (delay line, the step
