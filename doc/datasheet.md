@@ -181,35 +181,33 @@ here); it ran among the RTL unit benches of the CI run of 0f185fc (92 passed, 0 
 ## Trained codes (victim lane 7; model, then the transistor lane)
 
 Written by the model at each corner (`gwafir_model train`, the `codes.txt` of the `model` and
-`lane` runs that the transistor lane reads, the same in both; CI run of 0f185fc). The model characterises the
+`lane` runs that the transistor lane reads, the same in both; CI run of 0b81bc1). The model characterises the
 corner, trains the bundle at skew 0, sweeps the neighbours' skew in 1/16 UI on those codes with
 the FEXT taps at 0, and trains again at the skew of the lowest eye (the worst); these are that
 training's codes.
 
 | code | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| c (cursor) | +13 | +12 | +14 |
-| p (post-cursor) | −1 | −1 | −1 |
-| fl, fr (FEXT taps) | +8, +14 | +4, +5 | +15, +15 |
-| ld (delay-line load) | 4 | 4 | 5 |
-| cd (clock delay) | 6 | 12 | 16 |
-| ft (FEXT trim, the bundle's) | 0 | 1 | 1 |
-| t (threshold, dLev) | 8 | 7 | 9 |
+| c (cursor) | +13 | +13 | +13 |
+| p (post-cursor) | −2 | −2 | −1 |
+| fl, fr (FEXT taps) | +8, +9 | +6, +5 | +14, +15 |
+| ld (delay-line load) | 2 | 5 | 4 |
+| cd (clock delay) | 21 | 11 | 16 |
+| ft (FEXT trim, the bundle's) | 1 | 1 | 1 |
+| t (threshold, dLev) | 9 | 9 | 9 |
 | vr (vref trim) | 7 | 5 | 8 |
 | es (at rest) | 0 | 0 | 0 |
-| worst neighbour skew, left / right | 0.6875 / 0.6875 UI | 0.75 / 0.75 UI | 0.6875 / 0.6875 UI |
-| training at that skew | DONE, 204,058 words | DONE, 202,707 words | DONE, 226,575 words, `fext_reach` raised |
+| worst neighbour skew, left / right | 0.625 / 0.625 UI | 0.6875 / 0.6875 UI | 0.6875 / 0.6875 UI |
+| training at that skew | DONE, 212,234 words | DONE, 199,956 words | DONE, 201,999 words |
 
-At tt the right tap trains to +14, one code from its rail, and the left to +8. At ff_cold both
-taps train to their rail (+15), where the tap's reach at the trained ft is 1.50 (model) against the
-2 that DR23 asks (below), and the bundle's training at the worst skew ended DONE with `fext_reach`
-raised (the bench's `model.err`), as the reach that the `dr23_tap_reach` row misses there would
-raise it; this run does not tell that apart from the probe's thin margin (`reach_probe_margin`:
-a false flag on a stand-in ff_cold file). No other training of the three benches (skew 0 at
-every corner, the worst skew at tt and ss_hot) raised a flag. The training's end is a draw over
-slicer seeds and µV moves of the characterised responses
-([training_spread.md](training_spread.md), model): these are the codes of the bench's own seed.
-
+The codes are the same in the `model` and `lane` runs at each corner (their `codes.txt`). ft
+trains to 1 at every corner. At ff_cold fr trains to its rail (+15) and fl to +14, where the tap's
+reach at the trained ft is 1.367 (model) against the 2 that DR23 asks (below); no training of
+the six (skew 0 and the worst skew, three corners, each bench) raised `fext_reach` or another
+flag (the benches' `model.err`), though the `dr23_tap_reach` row misses at ff_cold
+(`reach_probe_margin`). The training's end is a draw over slicer seeds and µV moves of the
+characterised responses ([training_spread.md](training_spread.md), model): these are the codes
+of the bench's own seed.
 
 ## Figures of the specification's rows, per corner
 
@@ -269,30 +267,33 @@ PRBS7 through the SST driver, the coupled 25 mm channel (3.0 dB at 1 GHz, FEXT 9
 40 ps edges), their edges timed at the TX pads with the victim's and then skewed by the model's
 worst skew (DR12); forwarded clock; the trained codes above. Bits are compared at the demux
 outputs after a lag search; the eye, the margin, the energy and the levels are taken over one
-PRBS7 period (127 UI). Schematic, `lane` bench of the CI run of 0f185fc (its sources are B
+PRBS7 period (127 UI). Schematic, `lane` bench of the CI run of 0b81bc1 (its sources are B
 sources with no breakpoints, the solver bypasses devices and caps the step at 15 ps, each judged
 against a tighter reference run in `benches/lane.sp`).
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| eye margin about the data slicers' threshold at their sampling instants, smaller side (DR14) | ≥ 60 mV | 91.1 mV | 74.4 mV | 106.1 mV |
-| margin of '1's / '0's; of even / odd samples | | 91.1 / 94.9; 91.1 / 92.8 mV | 74.4 / 75.5; 74.4 / 74.4 mV | 111.7 / 106.1; 108.7 / 106.1 mV |
-| sampling instant in the two-UI fold, even / odd (ps) | | 740 / 236 | 353 / 838 | 670 / 172 |
-| eye's best phase (ps) | | 230 | 370 | 214 |
-| vref against the pad's loaded mid-level, trained vr (DR2) | ±25 mV | −9.9 mV | −19.5 mV | −11.3 mV |
-| pad levels '1' / '0' / mid (V) | | 1.945 / 0.919 / 1.428 | 1.856 / 0.845 / 1.345 | 2.036 / 0.995 / 1.512 |
-| summing-node CM at the trained codes (DR1) | vcms ±50 mV | 1.345 V | 1.288 V | 1.405 V |
-| victim's TX delay, bench / the model's | | 185.8 / 192.1 ps | 218.5 / 237.7 ps | 146.0 / 146.2 ps |
-| model's eye on the same codes and skew, 127 bits | | 194.6 mV | 152.8 mV | 236.2 mV |
-| CPU time of the whole bench (characterisation, training, lane transient; its children's user and system time) | ≤ 12 min (architecture) | **13.6 min** | **12.2 min** | **15.7 min** |
+| eye margin about the data slicers' threshold at their sampling instants, smaller side (DR14) | ≥ 60 mV | 98.4 mV | 83.3 mV | 103.2 mV |
+| margin of '1's / '0's; of even / odd samples | | 100.1 / 98.4; 98.4 / 99.0 mV | 86.4 / 83.3; 86.4 / 83.3 mV | 109.6 / 103.2; 105.5 / 103.2 mV |
+| sampling instant in the two-UI fold, even / odd (ps) | | 213 / 703 | 315 / 800 | 670 / 171 |
+| eye's best phase (ps) | | 228 | 344 | 208 |
+| vref against the pad's loaded mid-level, trained vr (DR2) | ±25 mV | −9.8 mV | −19.5 mV | −11.4 mV |
+| pad levels '1' / '0' / mid (V) | | 1.946 / 0.920 / 1.428 | 1.857 / 0.847 / 1.345 | 2.036 / 0.994 / 1.512 |
+| summing-node CM at the trained codes (DR1) | vcms ±50 mV | 1.345 V | 1.284 V | 1.404 V |
+| victim's TX delay, bench / the model's | | 185.8 / 192.1 ps | 218.5 / 237.7 ps | 146.0 / 146.3 ps |
+| neighbours' skew (the model's worst) | | 0.625 UI | 0.6875 UI | 0.6875 UI |
+| model's eye on the same codes and skew, 127 bits | | 205.8 mV | 186.8 mV | 230.9 mV |
+| code steps (DR29): bit errors / bits compared | 0 / ≥ 48 | 0 / 56 | 0 / 56 | 0 / 56 |
+| CPU time of the whole bench (characterisation, training, lane transient with the code steps; its processes' user and system time) | ≤ 12 min (architecture) | **24.1 min** | **21.1 min** | **32.4 min** |
+| wall time of the whole bench | chain ≤ 20 min (DR27) | **25.3 min** | **21.9 min** | **30.9 min** |
 
 The channel's figures are from its own bench (`make channel`), not a bench of the CI run of
-0f185fc. At ss_hot the vref offset (−19.5 mV) is the corner's nearest to the ±25 mV of DR2; the
-model times the neighbours 17.9 ps from this bench there (the lane bench's own note). The bench's
-CPU time was read on 8 cores shared by the whole CI run.
+0b81bc1. At ss_hot the vref offset (−19.5 mV) is the corner's nearest to the ±25 mV of DR2. The
+bench's times are `tools/ci_time`'s (`build/ci/table.txt`) on the 8 cores that the whole CI run
+shared (load mean 9.8).
 
 The summing-node eye at tt is plotted in [eye_tt.png](eye_tt.png): the tt `lane` run of the CI
-run of 0f185fc, 127 bits; the sampling instants are not marked on it. The
+run of 0f185fc (not replotted from the CI run of 0b81bc1), 127 bits; the sampling instants are not marked on it. The
 summer is the schematic at every corner here: the rows ask for it extracted, which waits for its
 layout.
 
@@ -312,7 +313,7 @@ against the mean of the 4 ns before the step (back within 10 mV, held 1 ns, insi
 | p (84 ns, 8 ns; preparation, not a move the logic makes: printed, not in the row) | cursor to 7 and fl to +15 at once | 16 | 0 / 0 / 0 | 56.9 / 97.9 / 59.4 |
 | b (92 ns, 10 ns) | cursor 7 → 8 (the carry through every magnitude bit; fl at +15) | 24 | 0 / 0 / 0 | 44.8 / 31.1 / 61.1 |
 | c (102 ns, 14 ns to the run's end) | fl +15 → 0 (the reach probe's step; cursor at 8) | 16 | 0 / 0 / 0 | 55.3 / 46.1 / 67.2 |
-| rows `dr29_step_errors`, `dr29_step_bits` (a, b, c) | | **56** (≥ 48) | **0** (0) | |
+| rows `dr29_step_bits`, `dr29_step_errors` (a, b and c at each corner; limits ≥ 48, 0) | | 56 | 0 / 0 / 0 | |
 
 Schematic, `lane` bench of the CI run of 0b81bc1; margins over 16 / 16 / 20 / 25 samples (a / p /
 b / c). No decision went wrong in any window at any corner; the least margin is 31.1 mV (ss_hot,
@@ -336,25 +337,26 @@ At each corner the bench characterises the lane's blocks on the schematic (delay
 responses, the FEXT paths' at each of the four ft codes, DC levels, vref trim, the four
 multipliers' 31-code tables, ladder, clock-delay table, slicer aperture), checks the model's
 responses against one transistor front-end transient of a PRBS7 pattern, and trains on the model.
-Figures: model, `model` bench of the CI run of 0f185fc (the characterisation's step runs with
+Figures: model, `model` bench of the CI run of 0b81bc1 (the characterisation's step runs with
 trtol 1, a 100 ps step cap and source-stepped operating points).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| front-end fit: rms error over rms signal (row ≤ 10%); peak error | 3.57%; 9.0 mV | 4.66%; 11.2 mV | 3.25%; 13.1 mV |
-| train_words (DONE; the larger of the trainings at skew 0 and at the worst skew) | 226,567 | 226,581 | 226,575 |
+| front-end fit: rms error over rms signal (row ≤ 10%); peak error | 2.59%; 7.7 mV | 3.21%; 9.6 mV | 2.59%; 11.3 mV |
+| train_words (DONE; the larger of the trainings at skew 0 and at the worst skew) | 212,234 | 202,705 | 226,574 |
 | CHECK on the victim: errors / bits | 0 / 32,768 | 0 / 32,768 | 0 / 32,768 |
-| worst neighbour skew | 0.6875 UI | 0.75 UI | 0.6875 UI |
-| eye height over the skew sweep (FEXT taps 0, codes of skew 0): best / worst | 200.1 / 185.3 mV | 153.3 / 140.4 mV | 236.4 / 222.4 mV |
-| eye at the worst skew, quiet / uncancelled / cancelled (127 bits) | 200.2 / 185.1 / 194.6 mV | 153.5 / 139.7 / 152.8 mV | 238.6 / 221.3 / 236.2 mV |
-| widths, quiet / uncancelled / cancelled | 0.990 / 0.990 / 0.990 UI | 0.970 / 0.970 / 0.970 UI | 0.990 / 0.990 / 0.970 UI |
-| xtalk_eye_pct (cancelled over quiet); uncancelled over quiet | 97.22%; 92.46% | 99.57%; 91.01% | 99.01%; 92.75% |
-| margin about the data slicers' threshold at the trained phase | 96.0 mV | 74.1 mV | 113.5 mV |
-| log10_ber (estimate: 2 mV rms noise, 8 ps rms jitter) | −183.2 | −191.7 | −513.0 |
-| characterisation CPU time (the architecture gives the whole model bench, training included, ≤ 240 s a corner; the CI run shares the machine) | 209.6 s | 213.0 s | **275.6 s** |
+| worst neighbour skew | 0.625 UI | 0.6875 UI | 0.6875 UI |
+| eye height over the skew sweep (FEXT taps 0, codes of skew 0): best / worst | 207.6 / 193.5 mV | 188.3 / 172.5 mV | 233.4 / 214.9 mV |
+| eye at the worst skew, quiet / uncancelled / cancelled (127 bits) | 207.7 / 193.4 / 205.8 mV | 188.4 / 172.5 / 186.8 mV | 236.9 / 214.9 / 230.9 mV |
+| widths, quiet / uncancelled / cancelled | 0.980 / 0.980 / 0.960 UI | 0.960 / 0.950 / 0.950 UI | 1.000 / 0.980 / 0.980 UI |
+| xtalk_eye_pct (cancelled over quiet); uncancelled over quiet | 99.12%; 93.12% | 99.15%; 91.57% | 97.44%; 90.71% |
+| margin about the data slicers' threshold at the trained phase | 101.8 mV | 87.2 mV | 109.6 mV |
+| log10_ber (estimate: 2 mV rms noise, 8 ps rms jitter) | −356.6 | −254.7 | −481.4 |
+| characterisation CPU time (the architecture gives the whole model bench, training included, ≤ 240 s a corner) | **376.3 s** | **346.7 s** | **585.9 s** |
+| the whole bench: wall / CPU (`tools/ci_time`) | 294 s / 401 s | 265 s / 364 s | 376 s / 611 s |
 
 The eyes at tt are plotted in [xtalk_eye_tt.png](xtalk_eye_tt.png) (from the tt `model` run of
-the CI run of 0f185fc, the figures above). The 50 mm trace (`long_trace`) is not printed: the
+the CI run of 0f185fc, not replotted from the CI run of 0b81bc1). The 50 mm trace (`long_trace`) is not printed: the
 parameter files hold no 50 mm responses.
 
 ## Crosstalk and the canceller (DR12, DR23)
