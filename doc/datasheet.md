@@ -443,7 +443,7 @@ neighbours at '0', the transistor run at '1'. On the cells and lane deck of 0e34
 83.3 / 90.9 mV; before the trim (cells of 84a1382) 203.6 / 188.1 / 192.9 mV and 95.5 / 82.5 / 93.5
 mV. (`signoff/pending`, `dr23_eye_loss`.)
 
-## Blocks (schematic; tt / ss_hot / ff_cold; block benches of the CI run of 0f185fc)
+## Blocks (schematic; tt / ss_hot / ff_cold; block benches of the CI run of 0b81bc1)
 
 | block | figure | tt | ss_hot | ff_cold | budget |
 |---|---|---|---|---|---|
@@ -454,7 +454,7 @@ mV. (`signoff/pending`, `dr23_eye_loss`.)
 | vref_gen | vref at vr = 8 (V); against the computed mid-level (mV) | 1.419; +3.7 | 1.350; +13.2 | 1.488; −8.2 | ±25 mV |
 | vref_gen | trim below / above vr = 8 (mV); largest step (mV); steps that do not rise | −89.9 / +78.7; 11.24; 0 | −85.4 / +74.7; 10.68; 0 | −94.4 / +82.6; 11.80; 0 | ≤ −75 / ≥ +65; ≤ 12; 0 |
 | vref_gen | settling from power-up, worst code (ns) | 459 | 584 | 351 | < 1000 |
-| rx_in | bandwidth into its loads: the lower of the first −3 dB crossing and the one pole that loses as much at 1 GHz (GHz; DR6) | 3.35 | 2.83 | 4.00 | ≥ 2.5 |
+| rx_in | bandwidth into its loads: the lower of the first −3 dB crossing and the one pole that loses as much at 1 GHz (GHz; DR6) | 3.25 | 2.75 | 3.87 | ≥ 2.5 |
 | rx_in | gain, output CM (V) | 0.655, 1.398 | 0.657, 1.352 | 0.651, 1.447 | CM 1.30–1.50 |
 | rx_in | current (mA) | 2.84 | 2.14 | 3.72 | ≤ 3 (tt) |
 | cr_diff | time constant into fext_amp at ft 0; at ft 3 (ps) | 22.3; 24.8 | 28.8; 31.8 | **17.2**; 19.1 | 20–40 |
@@ -464,12 +464,15 @@ mV. (`signoff/pending`, `dr23_eye_loss`.)
 | fext_amp | output CM at ft 0 / 3 (V); input at ft 0 / 3 (fF a side) (the same hand runs) | 1.41 / 1.45; 31 / 23 | 1.36 / 1.40; 32 / — | 1.46 / 1.49; 30 / — | |
 | dly_line | delay at ld 0 / 15 (ps) | 369.4 / 663.6 | 441.6 / 786.8 | 305.3 / 550.1 | ld 0 ≤ 470 at ss_hot, ld 15 ≥ 530 at ff_cold |
 | dly_line | current (mA), swing (mV pp) | 2.79, 459 | 2.11, 429 | 3.67, 456 | ≤ 4 mA |
-| mult | nonmonotonic steps; linearity error (%) (each tap, others at 0 and +15) | 0; 0.081 | 0; 0.096 | 0; 0.131 | 0; ≤ 5 |
-| mult | mismatch, 20 samples at tt: steps; worst linearity (%) | 0; 1.11 | | | 0; ≤ 5 (goal 2.5) |
-| summer | bandwidth at all +15 (GHz) | 2.25 | 1.93 | 2.57 | ≥ 1.4 extracted; ≥ 1.71 on the schematic at ss_hot (DR22) |
-| summer | cursor gain at +15 | 0.548 | 0.494 | 0.568 | target ~0.8–1 |
-| summer | worst CM distance from vcms (mV) | 10.7 | 16.9 | 7.4 | ≤ 50 |
-| summer | supply current at all +15 / all 0 (mA) | 8.56 / 2.37 | 7.01 / 1.91 | 10.72 / 2.95 | |
+| mult | nonmonotonic steps; linearity error (%) (each tap, others at 0 / +15) | 0; 0.050 / 0.055 | 0; 0.068 / 0.077 | 0; 0.087 / 0.088 | 0; ≤ 5 |
+| mult | mismatch, 20 samples at tt: steps; worst linearity (%) | 0; 0.374 | | | 0; ≤ 5 (goal 2.5) |
+| mult | summing node's DC offset, 20 samples at tt, trained codes: mean, σ; mean ± 3σ (mV; DR30) | +2.13, 10.20; **−28.48 / +32.74** | | | ±7.5 |
+| mult | the same at LEVEL's codes (c +13): mean, σ; worst sample (mV) | +1.68, 6.38; +14.8 | | | |
+| summer | bandwidth at all +15 (GHz) | 2.05 | 1.75 | 2.38 | ≥ 1.4 extracted; ≥ 1.71 on the schematic at ss_hot (DR22) |
+| summer | cursor gain at +15: the bench's figure; small-signal DC / full swing (`cursor_gain_dc_15` / `cursor_gain_fs_15`) | 0.587; 0.587 / 0.563 | 0.541; 0.541 / 0.510 | 0.598; 0.598 / 0.579 | target ~0.8–1 |
+| summer | each multiplier's supply increment from code 0 to +15, the others at +15 (mA; c, p, fl, fr alike; row `mult_current`) | 1.46 | 1.18 | 1.83 | ≤ 2 |
+| summer | worst CM distance from vcms (mV; all +15 / all 0 / cursor +14 alone: V) | 10.6 (1.344 / 1.361 / 1.356) | 15.8 (1.275 / 1.298 / 1.290) | 7.7 (1.411 / 1.425 / 1.422) | ≤ 50 |
+| summer | supply current at all +15 / all 0 (mA) | 8.16 / 2.33 | 6.58 / 1.83 | 10.26 / 2.95 | |
 | slicer | clock to q at 5 mV (ps) | 181 | 242 | 137 | ≤ 250 |
 | slicer | kickback at the summing node, single-ended (mV) | 0.55 | 0.42 | 0.69 | ≤ 10 |
 | slicer | decides ±5 mV and thresholded inputs; with es = 1 on the reversed input | 1; 1 | 1; 1 | 1; 1 | 1; 1 |
@@ -486,19 +489,17 @@ mV. (`signoff/pending`, `dr23_eye_loss`.)
 | demux | bit order errors; setup / hold margin (ps) | 0; 250 / 350 | 0; 250 / 350 | 0; 250 / 438 | 0; ≥ 50 |
 | demux | current (mA) | 0.88 | 0.83 | 0.94 | |
 
-The cells are those of the signoff run of e92c844; since then the demux (20 ps), slicer (5 ps),
-slicer_os, rx_in and clk_rx (10 ps) benches cap their steps, and the decks check their row
-measurements on known answers. Every figure of this table reads as that run's to the printed
-digit but the slicer's clock to q at tt (181 ps against 182) and its kickback at tt and ff_cold
-(0.55 / 0.69 mV against 0.56 / 0.70). Changed in the cells before that run, against the older
-runs of fa145f7 / 84a1382: the FEXT trim ft in fext_amp (switched tail legs, PMOS load legs and a
-degeneration step); rx_in's degeneration MIM at w = l = 6 and its bandwidth taken under the
-one-pole-equivalent measure (DR6), so its figures are not comparable with the older 4.15 / 3.92 /
-4.59 GHz; the demux's outputs on buf_8; clk_buf with a full-size dummy, a balanced first
-inverter, output PMOS W = 25 and a cross-coupled pair on ck/ckb. The fext_amp figures are not from
+The mult bench's offset at the nominal corners (no mismatch) is 0.0 mV; its mean and σ above are
+those of the 20 samples' `run.log` figures (σ with n − 1), which give the row's −28.48 / +32.74 mV
+in `values.csv`. Against the older CI run of 0f185fc (cells before mult's replica-unit loop and
+`mult_bit`'s ordered switches): the summer's bandwidth fell 2.25 / 1.93 / 2.57 → 2.05 / 1.75 /
+2.38 GHz, its cursor gain rose 0.548 / 0.494 / 0.568 → 0.587 / 0.541 / 0.598, the multipliers'
+linearity error fell (0.081 / 0.096 / 0.131% → 0.055 / 0.077 / 0.088%, worst in mismatch 1.11 →
+0.374%), rx_in's bandwidth into its loads fell 3.35 / 2.83 / 4.00 → 3.25 / 2.75 / 3.87 GHz; the
+other blocks' figures read the same to the printed digit. The fext_amp figures are not from
 the CI run: its bench is run by hand and its record is the comment of cells/fext_amp.spice (tt and
-ss_hot gains, currents at every corner); ff_cold's gain at each ft and the input load at ss_hot
-and ff_cold are not recorded there.
+ss_hot gains, currents at every corner; cells of the signoff run of e92c844); ff_cold's gain at
+each ft and the input load at ss_hot and ff_cold are not recorded there.
 
 ## Energy
 
