@@ -481,7 +481,7 @@ mV. (`signoff/pending`, `dr23_eye_loss`.)
 | ladder | range (mV), step (mV), current (mA) | 357, 11.5, 0.20 | 333, 10.7, 0.16 | 380, 12.3, 0.25 | ≥ 300, monotonic |
 | clk_rx | duty error (%), with the pad moved 75 mV (%) | 0.08, 0.08 | 0.01, 0.02 | 0.13, 0.13 | ≤ 3 |
 | clk_rx | current (mA) | 0.48 | 0.35 | 0.63 | |
-| clk_dly | range (ps), largest step (ps) | 979, 32.1 | 1145, 38.9 | 800.8, 25.98 | ≥ 800; ≤ 26 at ff_cold |
+| clk_dly | range (ps), largest step (ps) | 979, 32.1 | 1145, 38.9 | 800.7, 25.98 | ≥ 800; ≤ 26 at ff_cold |
 | clk_dly | current (mA) | 4.58 | 3.49 | 5.99 | |
 | clk_buf | ck duty error (%), ck/ckb skew (ps) | 0.01, 0.62 | 0.21, 2.21 | 0.41, 4.62 | ≤ 3; ≤ 10 |
 | clk_buf | shortest ck pulse on a 26 ps input phase step (ps) | 474 | 472 | 470 | ≥ 400 |
@@ -503,16 +503,16 @@ each ft and the input load at ss_hot and ff_cold are not recorded there.
 
 ## Energy
 
-Per supply, on the lane (bench `lane` of the CI run of 0f185fc, schematic, trained codes, over
+Per supply, on the lane (bench `lane` of the CI run of 0b81bc1, schematic, trained codes, over
 the 127 UI of the eye window): the mean power of each supply over 2 Gb/s. The FEXT stages run at
-the trained trim: ft 0 at tt, ft 1 at ss_hot and ff_cold.
+the trained trim: ft 1 at every corner.
 
 | share (pJ/bit) | budget (tt) | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | data driver (`vdd_tx`) | 8.5 | 2.02 | 1.98 | 2.03 |
-| receiver (`vdd_rx`: own termination, rx_in, vref, bias, delay line, the two FEXT paths (cr_diff, fext_amp), summer, slicers, ladder, demux) | 16 | **25.23** | 20.44 | 39.43 |
-| clock path (`vdd_ck`: the clock's termination, clk_rx, clk_dly, clk_buf) | 15 | **16.84** | 13.88 | 20.61 |
-| total (row `energy`) | 40 (limit 55 at tt) | 44.10 | 36.31 | 62.06 |
+| receiver (`vdd_rx`: own termination, rx_in, vref, bias, delay line, the two FEXT paths (cr_diff, fext_amp), summer, slicers, ladder, demux) | 16 | **28.08** | 20.51 | 38.88 |
+| clock path (`vdd_ck`: the clock's termination, clk_rx, clk_dly, clk_buf) | 15 | **16.87** | 13.88 | 20.61 |
+| total (row `energy`) | 40 (limit 55 at tt) | 46.97 | 36.37 | 61.52 |
 
 Each block alone, from its own bench's supply current I at the corner's supply: I × VDD ÷
 2 Gb/s (derived here from the block benches' currents of the same run, schematic; sst_drv's is
@@ -523,9 +523,9 @@ need not add up to the lane's shares above.
 |---|---|---|---|---|
 | sst_drv | 50% ones | 1.97 | 1.95 | 1.95 |
 | rx_in (victim) | its real loads | 2.56 | 1.83 | 3.51 |
-| fext_amp (two paths: left and right; `fext_amp` bench by hand, see above) | at the trained ft (0 / 1 / 1) | 4.91 | 5.93 | 11.42 |
+| fext_amp (two paths: left and right; `fext_amp` bench by hand, see above) | at the trained ft (1 / 1 / 1) | 8.30 | 5.93 | 11.42 |
 | dly_line | 8 cells | 2.51 | 1.80 | 3.47 |
-| summer | all codes +15 | 7.70 | 5.99 | 10.13 |
+| summer | all codes +15 | 7.34 | 5.62 | 9.69 |
 | slicers (3) | as the slicer bench clocks them | 1.73 | 1.39 | 2.20 |
 | ladder | | 0.18 | 0.14 | 0.24 |
 | demux | its bench's words | 0.79 | 0.71 | 0.89 |
@@ -534,18 +534,18 @@ need not add up to the lane's shares above.
 | clk_buf | | 1.57 | 1.36 | 1.84 |
 | rx_term (own and clock), vref_gen, bias_gen, cr_diff | | — | — | — |
 
-The receiver's share is over its 16 pJ/bit sub-budget at tt (25.23): the two FEXT gain stages add
-about 4.9 pJ/bit and the slicers' preamplifiers about 1.1; the clock path's is over its 15
-(16.84), clk_buf drawing 0.23 mA more with its cross-coupled pair. The total stays within the
-55 pJ/bit limit (`signoff/pending`, `energy_shares`). A faster trim code costs receiver energy: a
-FEXT path draws 2.73 mA at ft 0 and 4.61 / 5.24 / 7.07 mA at ft 1 / 2 / 3 at tt (fext_amp hand
-runs), so a lane trained to ft 1 at tt would draw about 3.4 pJ/bit more. At ff_cold, trained to
-ft 1, the lane draws 62.06 pJ/bit, above the 55 that the `energy` row holds at tt (the
-specification binds it at the typical corner only); the receiver's share grows most (39.43
-pJ/bit), with the tails that follow the resistor corner and the FEXT stages at ft 1 (about 11.4
-pJ/bit for the two paths).
+The receiver's share is over its 16 pJ/bit sub-budget at tt (28.08): the two FEXT gain stages at
+the trained ft 1 add about 8.3 pJ/bit (fext_amp hand runs: 4.61 mA a path at ft 1 against 2.73 at
+ft 0, so tt's training to ft 1 instead of 0, as in the CI run of 0f185fc, costs about 3.4 pJ/bit)
+and the slicers' preamplifiers about 1.7; the clock path's is over its 15 (16.87), clk_buf
+drawing 0.23 mA more with its cross-coupled pair. The total, 46.97 pJ/bit at tt (44.10 in the CI
+run of 0f185fc), stays within the 55 pJ/bit limit (`signoff/pending`, `energy_shares`). At
+ff_cold, trained to ft 1, the lane draws 61.52 pJ/bit, above the 55 that the `energy` row holds at
+tt (the specification binds it at the typical corner only); the receiver's share grows most
+(38.88 pJ/bit), with the tails that follow the resistor corner and the FEXT stages at ft 1 (about
+11.4 pJ/bit for the two paths).
 
-## Beyond the three corners (other runs, not the CI run of 0f185fc)
+## Beyond the three corners (other runs, not the CI run of 0b81bc1)
 
 These figures come from runs outside the CI run, each recorded in its own document with the
 tree it was made on; the mixed lots and the CR slip were rerun on the code of eec59e7, the others
