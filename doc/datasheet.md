@@ -501,6 +501,81 @@ the CI run: its bench is run by hand and its record is the comment of cells/fext
 ss_hot gains, currents at every corner; cells of the signoff run of e92c844); ff_cold's gain at
 each ft and the input load at ss_hot and ff_cold are not recorded there.
 
+## The summing node at DC (DR28, DR30) and the multipliers' current
+
+The summer holds its summing node at vcms with RL to VDD, a degenerated NMOS sink a side under a
+slow CMFB, and each multiplier unit's own PMOS bleed (cells/summer.spice, cells/mult.spice). Since
+the review after the logic and the model, each bleed (L = 0.5, three fingers of W = 1.5) sits on a
+~2 kohm res_high_po source resistor, the replica's diode likewise, and a replica cascode at vcas
+puts the replica's input device at the units' x node: the bleed's share of a unit's current is
+0.731 / 0.725 / 0.727 / 0.772 at tt / ss_hot / ff_cold / fs hot (0.82–0.84, and 0.93 at fs hot,
+before). RL (w = 8, l = 9.2) and the sink resistors (w = 8, l = 4) keep their values in a larger
+area for the node's offset.
+
+**The DC budget** (operating points of the summer bench's circuit at all codes +15, schematic,
+cells of 5b7fc00, one sample; 3σ from 20 fixed-seed mismatch samples of the same circuit; written
+into cells/summer.spice with its derivation). *Is*: a unit's standing current (its input device
+less its bleed); *peak*: a cursor unit's current swing at the negative peak of 0.6 V pp diff
+(0.46 V pp, rx_in's least swing, in brackets); 3σ: the stage-0 cascode's current.
+
+| corner | RL at all 0 / all +15 (mA) | sink at all +15 (µA) | Is (µA) | peak (µA) | 3σ, stage 0 (µA) | Is − 3σ against 2 × peak (µA) |
+|---|---|---|---|---|---|---|
+| tt | 1.03 / 1.08 | 88 | 16.6 | 14.5 (11.1) | 10.4 | **6.2 against 29.0** |
+| ss_hot | 0.81 / 0.86 | 37 | 13.7 | 11.4 (8.7) | 7.8 | **5.9 against 22.8** |
+| ff_cold | 1.31 / 1.38 | 102 | 21.2 | 17.9 (13.7) | 12.6 | **8.6 against 35.8** |
+| fs hot (s_fs_hot) | 0.91 / 0.97 | 266 | 11.8 | 12.2 (9.3) | 8.9 | **2.9 against 24.4** |
+
+The rule (architecture sect. 7: standing current at least twice the peak at −3σ) is not met at
+any corner, and at all codes +15 it cannot be in this common-mode scheme: the 60 units a side share
+RL's fixed (VDD − vcms)/RL, so Is/peak ≤ ((VDD − vcms) − I_floor·RL)/(4·G15·Vpk), 1.25 at tt with
+no floor, whatever RL, the bleeds or their share; twice the peak at 0.6 V pp needs VDD − vcms ≥
+0.72 V. A CMFB that sets the standing current by code count (about 29 µA a unit at tt's trained
+codes, N_on = 36), or a lower vcms, is the mend (`signoff/pending`, `dr28_standing_current`). What
+the bleed mend bought at fs hot: the standing current 3.8 → 11.8 µA, a cursor stage-0 cascode that
+keeps 0.7 µA on the negative peak instead of cutting off, and the cursor's DC gain at +15
+small-signal / full swing (summer bench, `cursor_gain_dc_15` / `cursor_gain_fs_15`, schematic):
+
+| corner | first cut (same deck) | cells of 5b7fc00 | CI run of 0b81bc1 (replica-unit loop, ordered switches) |
+|---|---|---|---|
+| tt | 0.548 / 0.496 | 0.596 / 0.583 | 0.587 / 0.563 |
+| ss_hot | — | 0.547 / 0.525 | 0.541 / 0.510 |
+| ff_cold | — | 0.609 / 0.599 | 0.598 / 0.579 |
+| s_fs_hot | 0.429 / 0.320 | 0.532 / 0.501 | not run |
+
+**The lane at fs hot** (`signoff sim benches/corners.toml lane --corner s_fs_hot`, schematic,
+cells of 5b7fc00, on the codes the logic trained there: c 13, p −2, fl 8, fr 9, ld 1, cd 16, ft 0,
+t 8, vr 6; 128 bits compared): 0 errors, eye 177.5 mV (≥ 120), width 0.976 UI, margin 85.0 mV
+(≥ 60), vref offset −14.9 mV (±25), model agreement 3.76%, 36.9 pJ/bit: every lane row met (before:
+eye 117.5, margin 52.9, vref −25.8 mV on hand-trained codes). The same cells' lanes at tt / ss_hot
+/ ff_cold (by hand, each on its own trained codes): eyes 207.7 / 182.1 / 223.1 mV, margins 101.3 /
+89.4 / 106.2 mV. The sweep's record is [sweep.md](sweep.md).
+
+**The node's offset** (DR30; row `dr30_sum_offset`: mean ± 3σ within ±7.5 mV at tt's trained
+codes, 20 samples, the node's share of the vref trim: 74.7 mV of upward reach at ss_hot less the
+mixed lot's 48.2 mV, through a pad-to-sum gain of ~0.29). By scratch decks of the summer's circuit
+(20 fixed-seed samples at tt, σ at LEVEL's codes / at the trained codes): first cut 12.6 / 14.5 mV;
+now 6.9 / 10.4 mV. The largest part was not the bleeds but RL's heads (their mismatch times RL's
+fixed 0.45 V): RL in 27 times the area took 13.9 / 16.3 → 6.9 / 10.4 mV (bandwidth at ss_hot
+1.92 → 1.82 GHz). Bleeds of twice the area, wider source and degeneration resistors and twice the
+sink's degeneration were tried and not kept (no gain beyond the samples' spread, or the summer
+bandwidth or the CMFB's range lost). What is left is the units' input devices (W = 0.75, L = 0.15),
+whose gate load sets the multipliers' input pole: 16 times their area (a diagnostic copy) gives
+3.1 / 3.8 mV. The mult bench of the CI run of 0b81bc1 (cells with mult's replica-unit loop, 20
+fixed-seed samples at tt, schematic) prints σ 6.38 / 10.20 mV (means +1.68 / +2.13 mV), mean ±
+3σ at the trained codes −28.48 / +32.74 mV. The row stays missed (`signoff/pending`); the model draws each lane's offset per
+lane from a fixed seed at the row's budget (σ 2.5 mV): at the first cut's 14.5 mV the training
+failed (time-out in LEVEL, vr at a rail) on 8 of 12 dies at tt (`dr30_training_today`).
+
+**Each multiplier's current at code 15** (architecture sect. 3: ≤ 2 mA), read two ways. What it
+adds to the supply from code 0 to +15, the other taps at +15 (the summer bench's
+`mult_supply_max_ma`, row `mult_current`): 1.73 mA at ff_cold (signoff sim, schematic); in the
+CI run of 0b81bc1 1.46 / 1.18 / 1.83 mA at tt / ss_hot / ff_cold, the four taps alike (met); it is its
+bleeds, since the units' standing current comes through RL, whose current is fixed and which the
+sink takes while the multiplier is off. The sum of its device currents (30 unit input devices and
+the replica, operating points, cells of 5b7fc00): 1.91 / 1.55 / 2.40 / 1.60 mA at tt / ss_hot /
+ff_cold / fs hot; the units' current is (1.42 V − Vgs)/Rdeg and follows the resistor corner, as the
+gain does (RL/Rdeg). The budget is read as the first, the current the multiplier costs the supply.
+
 ## Energy
 
 Per supply, on the lane (bench `lane` of the CI run of 0b81bc1, schematic, trained codes, over
@@ -537,7 +612,7 @@ need not add up to the lane's shares above.
 The receiver's share is over its 16 pJ/bit sub-budget at tt (28.08): the two FEXT gain stages at
 the trained ft 1 add about 8.3 pJ/bit (fext_amp hand runs: 4.61 mA a path at ft 1 against 2.73 at
 ft 0, so tt's training to ft 1 instead of 0, as in the CI run of 0f185fc, costs about 3.4 pJ/bit)
-and the slicers' preamplifiers about 1.7; the clock path's is over its 15 (16.87), clk_buf
+and the three slicers about 1.7 (their bench's current); the clock path's is over its 15 (16.87), clk_buf
 drawing 0.23 mA more with its cross-coupled pair. The total, 46.97 pJ/bit at tt (44.10 in the CI
 run of 0f185fc), stays within the 55 pJ/bit limit (`signoff/pending`, `energy_shares`). At
 ff_cold, trained to ft 1, the lane draws 61.52 pJ/bit, above the 55 that the `energy` row holds at
