@@ -369,21 +369,21 @@ e92c844 (the same cells), whose DR23 rows read it at the ft that leaves the leas
 bench's `best_ft`). The model compares its responses h_f and h_x, characterised from the same
 schematics at each ft, at the trained cursor code, and reports them at the ft the logic trained
 (the worse side for the FEXT left, the smaller for the reach); the DR23 rows read it there (since
-ddd98cd). Model figures: `model` bench of the CI run of 0f185fc.
+ddd98cd). Model figures: `model` bench of the CI run of 0b81bc1.
 
 | figure | goal | tt | ss_hot | ff_cold | run | source |
 |---|---|---|---|---|---|---|
 | FEXT at the summing node, peak / rms (mV) | | 12.07 / 2.68 | 8.44 / 1.99 | 14.25 / 3.29 | fext (e92c844) | schematic |
 | full-scale tap peak over FEXT peak, at the bench's best ft | ≥ 2 | 2.37 (ft 1) | 2.09 (ft 3) | **1.36** (ft 1) | fext (e92c844) | schematic |
 | FEXT rms left after the best code, at the bench's best ft (%) | ≤ 50 | **51.9** (ft 1) | **53.4** (ft 3) | 47.1 (ft 1) | fext (e92c844) | schematic |
-| trim ft the logic trained | | 0 | 1 | 1 | model | model |
-| dr23_tap_reach: reach at the trained ft, left / right (the row: the smaller) | ≥ 2 | 4.63 / 4.58 | 4.58 / 4.60 | **1.50** / 1.52 | model | model |
-| dr23_fext_left: FEXT rms left at the trained ft, left / right (%; the row: the worse) | ≤ 50 | **60.9 / 61.0** | **71.8 / 71.0** | 42.2 / 42.3 | model | model |
-| tap's lag at the trained ft, left / right (ps) | | 55 / 55 | 70 / 65 | 20 / 20 | model | model |
-| FEXT rms (mV) left / right | | 2.40 / 2.43 | 1.68 / 1.71 | 3.44 / 3.45 | model | model |
-| best rms code; best code at the sampling phase (left, right); trained fl, fr | | 2; 9, 9; +8, +14 | 2; 4, 5; +4, +5 | 9; 15, 15; +15, +15 | model | model |
-| worst neighbour skew (UI) | | 0.6875 | 0.75 | 0.6875 | model | model |
-| eye at the worst skew: quiet / uncancelled / cancelled (mV) | cancelled ≥ 80% of quiet | 200.2 / 185.1 / 194.6 | 153.5 / 139.7 / 152.8 | 238.6 / 221.3 / 236.2 | model | model |
+| trim ft the logic trained | | 1 | 1 | 1 | model | model |
+| dr23_tap_reach: reach at the trained ft, left / right (the row: the smaller) | ≥ 2 | 2.616 / 2.617 | 3.941 / 3.888 | **1.367** / 1.383 | model | model |
+| dr23_fext_left: FEXT rms left at the trained ft, left / right (%; the row: the worse) | ≤ 50 | 45.4 / 45.8 | **62.0 / 62.7** | 41.0 / 41.1 | model | model |
+| tap's lag at the trained ft, left / right (ps) | | 35 / 35 | 60 / 60 | 15 / 15 | model | model |
+| FEXT rms (mV) left / right | | 2.91 / 2.94 | 2.31 / 2.37 | 3.61 / 3.62 | model | model |
+| best rms code; best code at the sampling phase (left, right); trained fl, fr | | 4; 9, 10; +8, +9 | 2; 7, 7; +6, +5 | 9; 15, 15; +14, +15 | model | model |
+| worst neighbour skew (UI) | | 0.625 | 0.6875 | 0.6875 | model | model |
+| eye at the worst skew: quiet / uncancelled / cancelled (mV) | cancelled ≥ 80% of quiet | 207.7 / 193.4 / 205.8 | 188.4 / 172.5 / 186.8 | 236.9 / 214.9 / 230.9 | model | model |
 
 Each trim code (`fext` bench of the signoff run of e92c844, schematic: reach; tap lag in ps; FEXT rms left after the best code
 in %; left if the tap were advanced by its lag in %; the best code):
@@ -395,30 +395,32 @@ in %; left if the tap were advanced by its lag in %; the best code):
 | 2 | 1.82; 24.8; 55.1; 46.1; 6.9 | 2.98; 48.5; 59.7; 21.7; 3.9 | 1.04; 10.2; 60.3; 59.0; 13.3 |
 | 3 | 1.27; 18.0; 54.5; 49.7; 10.1 | 2.09; 39.3; 53.4; 25.6; 6.0 | 0.73; 4.8; 64.5; 64.3; 15 |
 
-The same from the model (`model` bench of the CI run of 0f185fc; each ft: the smaller reach; lag
+The same from the model (`model` bench of the CI run of 0b81bc1; each ft: the smaller reach; lag
 in ps, left / right where they differ; the worse side's FEXT left in %):
 
 | ft | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 0 | 4.58; 55; 61.0 | 6.91; 95; 85.0 | 2.35; 30; 46.2 |
-| 1 | 3.00; 35; 50.3 | 4.58; 70 / 65; 71.8 | 1.50; 20; 42.3 |
-| 2 | 2.28; 25; 54.7 | 3.54; 50; 62.5 | 1.11; 5; 57.7 |
-| 3 | 1.58; 15; 54.0 | 2.48; 45; 56.5 | 0.77; 0; 60.5 |
+| 0 | 4.02; 50; 57.2 | 5.92; 85 / 90; 77.0 | 2.15; 30; 44.8 |
+| 1 | 2.62; 35; 45.8 | 3.89; 60; 62.7 | 1.37; 15; 41.1 |
+| 2 | 1.97; 20; 53.1 | 2.97; 40 / 45; 54.3 | 1.01; 5; 57.6 |
+| 3 | 1.37; 10; 53.8 | 2.08; 35; 49.7 | 0.70; −5; 60.9 |
 
-The `fext` bench's best ft (the least left) was 1, 3 and 1; the model's of this run is the same.
-No ft meets both DR23 goals at every corner: the FEXT left stays above 50% at tt and ss_hot at
-every ft (both measurements); at ff_cold only ft 0 reaches 2, leaving 51.1% on the `fext` bench
-(reach 2.09) and 46.2% in the model (reach 2.35). The tap comes late at the slow codes: its delay
-follows the resistor × MIM corner while the channel's does not; the faster codes trade the stages'
-gain (so the reach) for speed. The trim search trained ft 0 at tt and ft 1 at ss_hot, where the
-model leaves 61.0% and 71.8% (the least: 50.3% at ft 1 and 56.5% at ft 3); at ff_cold it trained
-ft 1, the least (42.3%) but with reach 1.50 (`signoff/pending`: `dr23_fext_left`, `dr23_tap_reach`,
-`fext_trim`). The signoff run of e92c844 read the DR23 rows from the `fext` bench at its best ft
-(1.36 at ff_cold; 51.9% at tt, 53.4% at ss_hot: the rows of the `fext` lines above).
+The `fext` bench's best ft (the least left, signoff run of e92c844, older cells) was 1, 3 and 1;
+the model's of the CI run of 0b81bc1 is the same. In that model each corner has an ft that meets
+both DR23 goals (tt ft 1: reach 2.62, 45.8% left; ss_hot ft 3: 2.08, 49.7%; ff_cold ft 0: 2.15,
+44.8%), but no one ft does at every corner, and the `fext` bench on its older cells left over 50%
+at tt and ss_hot at every ft. The tap comes late at the slow codes: its delay follows the
+resistor × MIM corner while the channel's does not; the faster codes trade the stages' gain (so
+the reach) for speed. The trim search trained ft 1 at every corner: at tt that is the least
+(45.8%, met); at ss_hot it leaves 62.7% where ft 3 leaves 49.7%; at ff_cold it leaves the least
+(41.1%) but with reach 1.367, where ft 0 reaches 2.15 (`signoff/pending`: `dr23_fext_left`,
+`dr23_tap_reach`, `fext_trim`). The signoff run of e92c844 read the DR23 rows from the `fext`
+bench at its best ft (1.36 at ff_cold; 51.9% at tt, 53.4% at ss_hot: the rows of the `fext` lines
+above).
 
-Yet the training, which serves the sampled value, recovers 63% (tt), 95% (ss_hot) and 86%
-(ff_cold) of the eye height that FEXT costs at the worst skew (model, same run). At ff_cold the
-cancelled eye is 0.02 UI narrower than the uncancelled one (0.970 against 0.990 UI).
+Yet the training, which serves the sampled value, recovers 87% (tt), 90% (ss_hot) and 72%
+(ff_cold) of the eye height that FEXT costs at the worst skew (model, same run). At tt the
+cancelled eye is 0.02 UI narrower than the uncancelled one (0.960 against 0.980 UI).
 
 **One transistor run at tt** (the three cases of `make xtalk_tt`: the `lane` bench of the CI run of
 0f185fc on its trained codes (c +13, p −1, fl +8, fr +14, ld 4, cd 6, ft 0, t 8, vr 7) at the worst
