@@ -6,17 +6,21 @@ Receive-side CT-FIR crosstalk canceller, one lane of a 16-lane single-ended die-
 125 °C, resistors and capacitors high), ff_cold (ff, 1.89 V, −40 °C, low).
 
 **How to read the figures.** Unless a table says otherwise, every figure here comes from one run:
-the **CI run of 0f185fc** (`.ci/run` in a clean clone of commit 0f185fc with nothing beside it, an
-empty HOME, on 8 cores: the build, the project's tests, `signoff run signoff/gwafir.toml` at tt,
-ss_hot and ff_cold, and the planted faults; each bench's run is named in the table). It ended
-SIGNOFF OPEN, exit 0, in 1,358 s (22.6 minutes: spec 1,029 s, faults 244 s): 61 of the 68 spec
-items passed, the 7 that failed (`slack_setup`, `slack_hold`, `route_violations`, `tx_edge`,
-`cr_tau_lo`, `dr23_tap_reach`, `dr23_fext_left`) all stand in `signoff/pending`; the 3 planted
-faults were caught; the tests passed 273 + 67 + 16 + 3 + 16 + 92 + 5, 0 failed, no listed miss.
+the **CI run of 0b81bc1** (`.ci/run` in a clean clone of commit 0b81bc1 with nothing beside it, an
+empty HOME, on 8 cores with the machine otherwise idle: the build, the project's tests, `signoff
+run signoff/gwafir.toml` at tt, ss_hot and ff_cold, and the planted faults; each bench's run is
+named in the table). It ended SIGNOFF OPEN, exit 0, in 34 min 50 s of wall (GNU time) and 249.6
+CPU-minutes (user 14,790 s + system 185 s; spec 1,852 s, faults 137 s): 67 of the 75 spec items
+passed, the 8 that failed (`slack_setup`, `slack_hold`, `route_violations`, `tx_edge`,
+`cr_tau_lo`, `dr23_tap_reach`, `dr23_fext_left`, `dr30_sum_offset`) all stand in
+`signoff/pending`; the 3 planted faults were caught; the tests passed 340 + 93 + 16 + 3 + 16 + 92
++ 5, 0 failed. The run misses CI's time budget (DR27: below, *CI's time*).
 The `fext` and `fext_amp` benches feed no row, so that run did not run them: their figures here
-are from the older **signoff run of e92c844** (the same cells; since then the model
-characterisation's step runs, the training's FINAL step, the lane bench's sources and solver and
-some block benches' step caps changed) and say so. Each
+are from the older **signoff run of e92c844** (older cells; since then the model
+characterisation's step runs, the training's FINAL step, the lane bench's sources, solver and code
+steps, mult's replica-unit loop and `mult_bit`'s ordered switches, and some block benches' step
+caps changed) and say so. A figure that the CI run of 0b81bc1 did not make keeps the name of the
+run that made it. Each
 figure also says what it comes from. *Schematic* means ngspice 45 on the kit's models, the
 transistor schematics with estimated wire loads. *Model* means the bit-by-bit C++ model of the
 16-lane bundle around the Verilated `gwafir_ctrl`, characterised from the schematics at the same
@@ -24,8 +28,8 @@ corner; an error rate from the model is an estimate. No figure is from an extrac
 block is drawn yet. Every lane figure is on codes trained on the model at that corner, with both
 neighbours switching at the model's worst neighbour skew. A figure from another run (a hand run,
 `make xtalk_tt`, the mixed lots, the sweep, the crossed corners) names that run and the cells it
-was made on. The lane transient is 76 ns a corner:
-154 bits sent, 128 compared at the demux outputs after settling, 127 in the eye. A short
+was made on. The lane transient is 116 ns a corner: 76 ns for the PRBS, 128 bits compared at the
+demux outputs after settling, 127 in the eye; then 40 ns of code steps (DR29, 56 bits compared). A short
 transient proves no low error rate. To rerun one bench at one corner: `make bench B=BENCH
 CORNER=C` (`signoff sim signoff/gwafir.toml BENCH --corner C`); the lane: `make lane CORNER=C`.
 **Bold** marks a missed limit or budget (`doc/failures.md`, `signoff/pending`); — marks a figure
@@ -177,35 +181,33 @@ here); it ran among the RTL unit benches of the CI run of 0f185fc (92 passed, 0 
 ## Trained codes (victim lane 7; model, then the transistor lane)
 
 Written by the model at each corner (`gwafir_model train`, the `codes.txt` of the `model` and
-`lane` runs that the transistor lane reads, the same in both; CI run of 0f185fc). The model characterises the
+`lane` runs that the transistor lane reads, the same in both; CI run of 0b81bc1). The model characterises the
 corner, trains the bundle at skew 0, sweeps the neighbours' skew in 1/16 UI on those codes with
 the FEXT taps at 0, and trains again at the skew of the lowest eye (the worst); these are that
 training's codes.
 
 | code | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| c (cursor) | +13 | +12 | +14 |
-| p (post-cursor) | −1 | −1 | −1 |
-| fl, fr (FEXT taps) | +8, +14 | +4, +5 | +15, +15 |
-| ld (delay-line load) | 4 | 4 | 5 |
-| cd (clock delay) | 6 | 12 | 16 |
-| ft (FEXT trim, the bundle's) | 0 | 1 | 1 |
-| t (threshold, dLev) | 8 | 7 | 9 |
+| c (cursor) | +13 | +13 | +13 |
+| p (post-cursor) | −2 | −2 | −1 |
+| fl, fr (FEXT taps) | +8, +9 | +6, +5 | +14, +15 |
+| ld (delay-line load) | 2 | 5 | 4 |
+| cd (clock delay) | 21 | 11 | 16 |
+| ft (FEXT trim, the bundle's) | 1 | 1 | 1 |
+| t (threshold, dLev) | 9 | 9 | 9 |
 | vr (vref trim) | 7 | 5 | 8 |
 | es (at rest) | 0 | 0 | 0 |
-| worst neighbour skew, left / right | 0.6875 / 0.6875 UI | 0.75 / 0.75 UI | 0.6875 / 0.6875 UI |
-| training at that skew | DONE, 204,058 words | DONE, 202,707 words | DONE, 226,575 words, `fext_reach` raised |
+| worst neighbour skew, left / right | 0.625 / 0.625 UI | 0.6875 / 0.6875 UI | 0.6875 / 0.6875 UI |
+| training at that skew | DONE, 212,234 words | DONE, 199,956 words | DONE, 201,999 words |
 
-At tt the right tap trains to +14, one code from its rail, and the left to +8. At ff_cold both
-taps train to their rail (+15), where the tap's reach at the trained ft is 1.50 (model) against the
-2 that DR23 asks (below), and the bundle's training at the worst skew ended DONE with `fext_reach`
-raised (the bench's `model.err`), as the reach that the `dr23_tap_reach` row misses there would
-raise it; this run does not tell that apart from the probe's thin margin (`reach_probe_margin`:
-a false flag on a stand-in ff_cold file). No other training of the three benches (skew 0 at
-every corner, the worst skew at tt and ss_hot) raised a flag. The training's end is a draw over
-slicer seeds and µV moves of the characterised responses
-([training_spread.md](training_spread.md), model): these are the codes of the bench's own seed.
-
+The codes are the same in the `model` and `lane` runs at each corner (their `codes.txt`). ft
+trains to 1 at every corner. At ff_cold fr trains to its rail (+15) and fl to +14, where the tap's
+reach at the trained ft is 1.367 (model) against the 2 that DR23 asks (below); no training of
+the six (skew 0 and the worst skew, three corners, each bench) raised `fext_reach` or another
+flag (the benches' `model.err`), though the `dr23_tap_reach` row misses at ff_cold
+(`reach_probe_margin`). The training's end is a draw over slicer seeds and µV moves of the
+characterised responses ([training_spread.md](training_spread.md), model): these are the codes
+of the bench's own seed.
 
 ## Figures of the specification's rows, per corner
 
@@ -213,38 +215,47 @@ slicer seeds and µV moves of the characterised responses
 |---|---|---|---|---|---|---|
 | prbs_tt, prbs (bit errors / bits compared) | 0 / ≥ 127 | 0 / 128 | 0 / 128 | 0 / 128 | lane | schematic, trained codes |
 | prbs, summer extracted | 0 / ≥ 127 | — | — | — | lane | extracted (no layout yet) |
-| eye_height (summing-node eye, both phases, 127 bits) | ≥ 120 mV, extracted | 188.7 mV | 152.7 mV | 225.9 mV | lane | schematic |
-| eye_width | ≥ 0.55 UI, extracted | 0.984 UI | 0.976 UI | 0.976 UI | lane | schematic |
+| eye_height (summing-node eye, both phases, 127 bits) | ≥ 120 mV, extracted | 201.4 mV | 182.0 mV | 223.5 mV | lane | schematic |
+| eye_width | ≥ 0.55 UI, extracted | 0.972 UI | 0.956 UI | 0.980 UI | lane | schematic |
 | eye rows, summer extracted | as above | — | — | — | lane | extracted (no layout yet) |
-| energy (driver + receiver + clock path) | ≤ 55 pJ/bit, tt | 44.10 pJ/bit | 36.31 pJ/bit | 62.06 pJ/bit | lane | schematic |
-| model_agreement (model_eye_error_pct: the model's eye on the same codes, skew and bits against the transistor eye) | ≤ 20% | 3.14% (194.6 mV) | 0.09% (152.8 mV) | 4.57% (236.2 mV) | lane | model against schematic |
+| energy (driver + receiver + clock path) | ≤ 55 pJ/bit, tt | 46.97 pJ/bit | 36.37 pJ/bit | 61.52 pJ/bit | lane | schematic |
+| model_agreement (model_eye_error_pct: the model's eye on the same codes, skew and bits against the transistor eye) | ≤ 20% | 2.18% (205.8 mV) | 2.62% (186.8 mV) | 3.31% (230.9 mV) | lane | model against schematic |
+| dr29_step_errors, dr29_step_bits (bit errors / bits compared in the code steps' windows) | 0 / ≥ 48 | 0 / 56 | 0 / 56 | 0 / 56 | lane | schematic (below, *Code steps*) |
 | mult_monotonic (nonmonotonic_steps, each tap, others at 0 and +15) | 0 | 0 | 0 | 0 | mult | schematic |
-| mult_linearity (linearity_error_pct) | ≤ 5%, extracted | 0.081% | 0.096% | 0.131% | mult | schematic |
-| mult_monotonic_mismatch, mult_linearity_mismatch (20 samples) | 0; ≤ 5% | 0; 1.11% worst | | | mult | schematic |
+| mult_linearity (linearity_error_pct, others at 0 / +15) | ≤ 5%, extracted | 0.050 / 0.055% | 0.068 / 0.077% | 0.087 / 0.088% | mult | schematic |
+| mult_monotonic_mismatch, mult_linearity_mismatch (20 samples) | 0; ≤ 5% | 0; 0.374% worst (sample 10) | | | mult | schematic |
+| dr30_sum_offset (the summing node's DC offset at the trained codes c +13, p −1, fl +8, fr +14, every input at one CM; 20 samples) | mean ± 3σ within ±7.5 mV | **mean +2.13, σ 10.20: −28.48 / +32.74 mV** | | | mult | schematic |
+| sum_offset_level_mv (the same at LEVEL's codes, c +13; feeds no row) | | mean +1.68, σ 6.38 mV, worst +14.8 mV | | | mult | schematic |
 | mult rows, summer extracted | as above | — | — | — | mult | extracted (no layout yet) |
-| summer_bw (bw_ghz, all codes +15) | ≥ 1.4 GHz, extracted | 2.25 GHz | 1.93 GHz | 2.57 GHz | summer | schematic |
+| summer_bw (bw_ghz, all codes +15) | ≥ 1.4 GHz, extracted | 2.05 GHz | 1.75 GHz | 2.38 GHz | summer | schematic |
 | summer_bw, extracted | ≥ 1.4 GHz | — | — | — | summer | extracted (no layout yet) |
-| xtalk_eye (xtalk_eye_pct) | ≥ 80% | 97.22% | 99.57% | 99.01% | model | model, 127 bits |
-| training (train_words) | ≤ 262,144 | 226,567 | 226,581 | 226,575 | model | model |
-| ber_estimate (log10_ber) | ≤ −12 (stretch) | −183.2 | −191.7 | −513.0 | model | model, an estimate (below) |
+| mult_current (mult_supply_max_ma: a multiplier's supply increment from code 0 to +15, the others at +15; the four taps alike) | ≤ 2 mA | 1.46 mA | 1.18 mA | 1.83 mA | summer | schematic |
+| xtalk_eye (xtalk_eye_pct) | ≥ 80% | 99.12% | 99.15% | 97.44% | model | model, 127 bits |
+| training (train_words) | ≤ 262,144 | 212,234 | 202,705 | 226,574 | model | model |
+| ber_estimate (log10_ber) | ≤ −12 (stretch) | −356.6 | −254.7 | −481.4 | model | model, an estimate (below) |
 | long_trace (errors_50mm) | 0 (stretch) | not printed | not printed | not printed | model | the parameter file has no 50 mm responses |
-| logic_bench, logic_cases (failures, cases) | 0; ≥ 3 | 0; 19 | | | logic | model around the Verilated RTL |
+| logic_bench, logic_cases (failures, cases) | 0; ≥ 3 | 0; 20 | | | logic | model around the Verilated RTL |
+| logic_post_tap (failed cases of the post tap's training cases: normal training on tt's set, the FEXT trim cases on the characterised ss_hot and ff_cold sets) | 0 | 0 of 3 | | | logic_post | model around the Verilated RTL |
 | reset_unknown, reset_checked | 0; ≥ 1 | 0; 592 | | | reset | Icarus |
 | slack_setup, slack_hold (ns), route_violations | ≥ 0; ≥ 0; 0 | not run | | | flow | no flow script yet |
 
-Rows that run once (logic, reset, flow; the mismatch rows at tt) fill the tt column only. The
-rows that ask for the summer extracted are read by signoff on the schematic (its table says "met
-on the schematic"); they are not met as the specification asks until the summer is drawn and
-extracted. The DR rows of that run are in the lane, crosstalk and block tables below: missed are
-`dr23_tap_reach` (1.50 at ff_cold) and `dr23_fext_left` (61.0% at tt, 71.8% at ss_hot), both read
-from the model at the trained ft, `cr_tau_lo` (17.2 ps at ff_cold) and `tx_edge` (85.1 ps at
-ss_hot); not measured are `long_trace`, `slack_setup`, `slack_hold` and `route_violations`; every
+Rows that run once (logic, logic_post, reset, flow; the mismatch rows at tt) fill the tt column
+only. The `dr30_sum_offset` row's mean and σ are those of the 20 samples' `sum_offset_trained_mv`
+(each sample's run.log; σ with n − 1), which give the row's −28.48 / +32.74 mV in `values.csv`;
+at the nominal tt, ss_hot and ff_cold (no mismatch) the bench prints 0.0 mV, and its own
+known-answer check (`sum_offset_check_mv`) 3.7 mV. The rows that ask for the summer extracted are
+read by signoff on the schematic (its table says "met on the schematic"); they are not met as the
+specification asks until the summer is drawn and extracted. The DR rows of that run are in the
+lane, crosstalk and block tables below: missed are `dr23_tap_reach` (1.367 at ff_cold) and
+`dr23_fext_left` (62.67% at ss_hot), both read from the model at the trained ft, `cr_tau_lo`
+(17.2 ps at ff_cold), `tx_edge` (85.1 ps at ss_hot) and `dr30_sum_offset` (−28.48 / +32.74 mV at
+tt); not measured are `long_trace`, `slack_setup`, `slack_hold` and `route_violations`; every
 other row of the run is met.
 
 **The error-rate estimate.** `log10_ber` is the model's statistical eye of the victim on its
 trained codes at the worst skew, with Gaussian noise of 2 mV rms at the summing node and Gaussian
 jitter of 8 ps rms on the sampling instant, the slicer offsets of the model's fixed-seed draw (σ =
-8 mV a slicer, untrimmed) and its threshold table. With a margin of 74–114 mV (model, same run) against 2 mV of
+8 mV a slicer, untrimmed) and its threshold table. With a margin of 87–110 mV (model, same run) against 2 mV of
 noise, the Gaussian tails give rates far below 1e−12 at every corner; the figure says only that
 these two terms do not close the eye. It is an estimate: it holds no supply noise, no
 deterministic jitter beyond the model's clock table, and no other lanes' noise.
@@ -256,32 +267,69 @@ PRBS7 through the SST driver, the coupled 25 mm channel (3.0 dB at 1 GHz, FEXT 9
 40 ps edges), their edges timed at the TX pads with the victim's and then skewed by the model's
 worst skew (DR12); forwarded clock; the trained codes above. Bits are compared at the demux
 outputs after a lag search; the eye, the margin, the energy and the levels are taken over one
-PRBS7 period (127 UI). Schematic, `lane` bench of the CI run of 0f185fc (its sources are B
+PRBS7 period (127 UI). Schematic, `lane` bench of the CI run of 0b81bc1 (its sources are B
 sources with no breakpoints, the solver bypasses devices and caps the step at 15 ps, each judged
 against a tighter reference run in `benches/lane.sp`).
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| eye margin about the data slicers' threshold at their sampling instants, smaller side (DR14) | ≥ 60 mV | 91.1 mV | 74.4 mV | 106.1 mV |
-| margin of '1's / '0's; of even / odd samples | | 91.1 / 94.9; 91.1 / 92.8 mV | 74.4 / 75.5; 74.4 / 74.4 mV | 111.7 / 106.1; 108.7 / 106.1 mV |
-| sampling instant in the two-UI fold, even / odd (ps) | | 740 / 236 | 353 / 838 | 670 / 172 |
-| eye's best phase (ps) | | 230 | 370 | 214 |
-| vref against the pad's loaded mid-level, trained vr (DR2) | ±25 mV | −9.9 mV | −19.5 mV | −11.3 mV |
-| pad levels '1' / '0' / mid (V) | | 1.945 / 0.919 / 1.428 | 1.856 / 0.845 / 1.345 | 2.036 / 0.995 / 1.512 |
-| summing-node CM at the trained codes (DR1) | vcms ±50 mV | 1.345 V | 1.288 V | 1.405 V |
-| victim's TX delay, bench / the model's | | 185.8 / 192.1 ps | 218.5 / 237.7 ps | 146.0 / 146.2 ps |
-| model's eye on the same codes and skew, 127 bits | | 194.6 mV | 152.8 mV | 236.2 mV |
-| CPU time of the whole bench (characterisation, training, lane transient; its children's user and system time) | ≤ 12 min (architecture) | **13.6 min** | **12.2 min** | **15.7 min** |
+| eye margin about the data slicers' threshold at their sampling instants, smaller side (DR14) | ≥ 60 mV | 98.4 mV | 83.3 mV | 103.2 mV |
+| margin of '1's / '0's; of even / odd samples | | 100.1 / 98.4; 98.4 / 99.0 mV | 86.4 / 83.3; 86.4 / 83.3 mV | 109.6 / 103.2; 105.5 / 103.2 mV |
+| sampling instant in the two-UI fold, even / odd (ps) | | 213 / 703 | 315 / 800 | 670 / 171 |
+| eye's best phase (ps) | | 228 | 344 | 208 |
+| vref against the pad's loaded mid-level, trained vr (DR2) | ±25 mV | −9.8 mV | −19.5 mV | −11.4 mV |
+| pad levels '1' / '0' / mid (V) | | 1.946 / 0.920 / 1.428 | 1.857 / 0.847 / 1.345 | 2.036 / 0.994 / 1.512 |
+| summing-node CM at the trained codes (DR1) | vcms ±50 mV | 1.345 V | 1.284 V | 1.404 V |
+| victim's TX delay, bench / the model's | | 185.8 / 192.1 ps | 218.5 / 237.7 ps | 146.0 / 146.3 ps |
+| neighbours' skew (the model's worst) | | 0.625 UI | 0.6875 UI | 0.6875 UI |
+| model's eye on the same codes and skew, 127 bits | | 205.8 mV | 186.8 mV | 230.9 mV |
+| code steps (DR29): bit errors / bits compared | 0 / ≥ 48 | 0 / 56 | 0 / 56 | 0 / 56 |
+| CPU time of the whole bench (characterisation, training, lane transient with the code steps; its processes' user and system time) | ≤ 12 min (architecture) | **24.1 min** | **21.1 min** | **32.4 min** |
+| wall time of the whole bench | chain ≤ 20 min (DR27) | **25.3 min** | **21.9 min** | **30.9 min** |
 
 The channel's figures are from its own bench (`make channel`), not a bench of the CI run of
-0f185fc. At ss_hot the vref offset (−19.5 mV) is the corner's nearest to the ±25 mV of DR2; the
-model times the neighbours 17.9 ps from this bench there (the lane bench's own note). The bench's
-CPU time was read on 8 cores shared by the whole CI run.
+0b81bc1. At ss_hot the vref offset (−19.5 mV) is the corner's nearest to the ±25 mV of DR2. The
+bench's times are `tools/ci_time`'s (`build/ci/table.txt`) on the 8 cores that the whole CI run
+shared (load mean 9.8).
 
 The summing-node eye at tt is plotted in [eye_tt.png](eye_tt.png): the tt `lane` run of the CI
-run of 0f185fc, 127 bits; the sampling instants are not marked on it. The
+run of 0f185fc (not replotted from the CI run of 0b81bc1), 127 bits; the sampling instants are not marked on it. The
 summer is the schematic at every corner here: the rows ask for it extracted, which waits for its
 layout.
+
+## Code steps (DR29)
+
+After the 128 compared bits, the lane bench moves the codes as the logic's registers move them,
+with the same PRBS7 running on (benches/lane.sh): each code pin is driven as a register's output,
+a 50 ps edge through 2 kohm, and `mult_bit` switches make-before-break, ordered by two RC delays of
+~3 / 4 / 2 ns at tt / ss_hot / ff_cold (cells/mult.spice). Each step's window runs from its step to
+the next one's: bits are compared at the demux outputs at the lag of the 128 compared bits, the
+margin is taken at the sampling instants, and the summing node's CM on its 2 ns running mean
+against the mean of the 4 ns before the step (back within 10 mV, held 1 ns, inside the window).
+
+| step (window) | what moves | bits compared | bit errors | margin, tt / ss_hot / ff_cold (mV) |
+|---|---|---|---|---|
+| a (76 ns, 8 ns) | cursor one code from its trained value: 13 → 14 at each corner | 16 | 0 / 0 / 0 | 102.8 / 87.9 / 108.4 |
+| p (84 ns, 8 ns; preparation, not a move the logic makes: printed, not in the row) | cursor to 7 and fl to +15 at once | 16 | 0 / 0 / 0 | 56.9 / 97.9 / 59.4 |
+| b (92 ns, 10 ns) | cursor 7 → 8 (the carry through every magnitude bit; fl at +15) | 24 | 0 / 0 / 0 | 44.8 / 31.1 / 61.1 |
+| c (102 ns, 14 ns to the run's end) | fl +15 → 0 (the reach probe's step; cursor at 8) | 16 | 0 / 0 / 0 | 55.3 / 46.1 / 67.2 |
+| rows `dr29_step_bits`, `dr29_step_errors` (a, b and c at each corner; limits ≥ 48, 0) | | 56 | 0 / 0 / 0 | |
+
+Schematic, `lane` bench of the CI run of 0b81bc1; margins over 16 / 16 / 20 / 25 samples (a / p /
+b / c). No decision went wrong in any window at any corner; the least margin is 31.1 mV (ss_hot,
+cursor 7 → 8).
+
+The CM through the steps: the bench prints a step's excursion and settling only where the CM is
+back within 10 mV inside its window, and that happened once: step a at ff_cold, 24.5 mV (raw
+peak −35.2 mV), back in 3.9 ns. Everywhere else it printed no figure and said why (the bench's
+stderr): step a at tt settled 6.8 ns after the step, too late to be held 1 ns in its 8 ns window,
+and at ss_hot was −15.9 mV off at its window's end; at the end of step b's window the CM was
+42.9 / 104.4 / −17.3 mV off (tt / ss_hot / ff_cold), and at the end of step c's 86.7 / 112.8 /
+46.8 mV. The CM's own wander over the compared bits, with no step (2 ns mean): 15.0 / 20.1 /
+10.7 mV. The windows were cut to the switching and the CM's peak (40 ns in all, 84 ns before) for
+CI's time, so the CMFB's slow return after the cursor's carry and fl's 15 units is not waited for
+(`signoff/pending`, `dr29_cm_settle`, holds the longer windows' figures: by hand on older cells,
+7 → 8 −63.2 / −46.2 / −67.5 mV and fl +15 → 0 +58.0 / +51.1 / +71.2 mV).
 
 ## The model (bench `model`)
 
@@ -289,25 +337,26 @@ At each corner the bench characterises the lane's blocks on the schematic (delay
 responses, the FEXT paths' at each of the four ft codes, DC levels, vref trim, the four
 multipliers' 31-code tables, ladder, clock-delay table, slicer aperture), checks the model's
 responses against one transistor front-end transient of a PRBS7 pattern, and trains on the model.
-Figures: model, `model` bench of the CI run of 0f185fc (the characterisation's step runs with
+Figures: model, `model` bench of the CI run of 0b81bc1 (the characterisation's step runs with
 trtol 1, a 100 ps step cap and source-stepped operating points).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| front-end fit: rms error over rms signal (row ≤ 10%); peak error | 3.57%; 9.0 mV | 4.66%; 11.2 mV | 3.25%; 13.1 mV |
-| train_words (DONE; the larger of the trainings at skew 0 and at the worst skew) | 226,567 | 226,581 | 226,575 |
+| front-end fit: rms error over rms signal (row ≤ 10%); peak error | 2.59%; 7.7 mV | 3.21%; 9.6 mV | 2.59%; 11.3 mV |
+| train_words (DONE; the larger of the trainings at skew 0 and at the worst skew) | 212,234 | 202,705 | 226,574 |
 | CHECK on the victim: errors / bits | 0 / 32,768 | 0 / 32,768 | 0 / 32,768 |
-| worst neighbour skew | 0.6875 UI | 0.75 UI | 0.6875 UI |
-| eye height over the skew sweep (FEXT taps 0, codes of skew 0): best / worst | 200.1 / 185.3 mV | 153.3 / 140.4 mV | 236.4 / 222.4 mV |
-| eye at the worst skew, quiet / uncancelled / cancelled (127 bits) | 200.2 / 185.1 / 194.6 mV | 153.5 / 139.7 / 152.8 mV | 238.6 / 221.3 / 236.2 mV |
-| widths, quiet / uncancelled / cancelled | 0.990 / 0.990 / 0.990 UI | 0.970 / 0.970 / 0.970 UI | 0.990 / 0.990 / 0.970 UI |
-| xtalk_eye_pct (cancelled over quiet); uncancelled over quiet | 97.22%; 92.46% | 99.57%; 91.01% | 99.01%; 92.75% |
-| margin about the data slicers' threshold at the trained phase | 96.0 mV | 74.1 mV | 113.5 mV |
-| log10_ber (estimate: 2 mV rms noise, 8 ps rms jitter) | −183.2 | −191.7 | −513.0 |
-| characterisation CPU time (the architecture gives the whole model bench, training included, ≤ 240 s a corner; the CI run shares the machine) | 209.6 s | 213.0 s | **275.6 s** |
+| worst neighbour skew | 0.625 UI | 0.6875 UI | 0.6875 UI |
+| eye height over the skew sweep (FEXT taps 0, codes of skew 0): best / worst | 207.6 / 193.5 mV | 188.3 / 172.5 mV | 233.4 / 214.9 mV |
+| eye at the worst skew, quiet / uncancelled / cancelled (127 bits) | 207.7 / 193.4 / 205.8 mV | 188.4 / 172.5 / 186.8 mV | 236.9 / 214.9 / 230.9 mV |
+| widths, quiet / uncancelled / cancelled | 0.980 / 0.980 / 0.960 UI | 0.960 / 0.950 / 0.950 UI | 1.000 / 0.980 / 0.980 UI |
+| xtalk_eye_pct (cancelled over quiet); uncancelled over quiet | 99.12%; 93.12% | 99.15%; 91.57% | 97.44%; 90.71% |
+| margin about the data slicers' threshold at the trained phase | 101.8 mV | 87.2 mV | 109.6 mV |
+| log10_ber (estimate: 2 mV rms noise, 8 ps rms jitter) | −356.6 | −254.7 | −481.4 |
+| characterisation CPU time (the architecture gives the whole model bench, training included, ≤ 240 s a corner) | **376.3 s** | **346.7 s** | **585.9 s** |
+| the whole bench: wall / CPU (`tools/ci_time`) | 294 s / 401 s | 265 s / 364 s | 376 s / 611 s |
 
 The eyes at tt are plotted in [xtalk_eye_tt.png](xtalk_eye_tt.png) (from the tt `model` run of
-the CI run of 0f185fc, the figures above). The 50 mm trace (`long_trace`) is not printed: the
+the CI run of 0f185fc, not replotted from the CI run of 0b81bc1). The 50 mm trace (`long_trace`) is not printed: the
 parameter files hold no 50 mm responses.
 
 ## Crosstalk and the canceller (DR12, DR23)
@@ -320,21 +369,21 @@ e92c844 (the same cells), whose DR23 rows read it at the ft that leaves the leas
 bench's `best_ft`). The model compares its responses h_f and h_x, characterised from the same
 schematics at each ft, at the trained cursor code, and reports them at the ft the logic trained
 (the worse side for the FEXT left, the smaller for the reach); the DR23 rows read it there (since
-ddd98cd). Model figures: `model` bench of the CI run of 0f185fc.
+ddd98cd). Model figures: `model` bench of the CI run of 0b81bc1.
 
 | figure | goal | tt | ss_hot | ff_cold | run | source |
 |---|---|---|---|---|---|---|
 | FEXT at the summing node, peak / rms (mV) | | 12.07 / 2.68 | 8.44 / 1.99 | 14.25 / 3.29 | fext (e92c844) | schematic |
 | full-scale tap peak over FEXT peak, at the bench's best ft | ≥ 2 | 2.37 (ft 1) | 2.09 (ft 3) | **1.36** (ft 1) | fext (e92c844) | schematic |
 | FEXT rms left after the best code, at the bench's best ft (%) | ≤ 50 | **51.9** (ft 1) | **53.4** (ft 3) | 47.1 (ft 1) | fext (e92c844) | schematic |
-| trim ft the logic trained | | 0 | 1 | 1 | model | model |
-| dr23_tap_reach: reach at the trained ft, left / right (the row: the smaller) | ≥ 2 | 4.63 / 4.58 | 4.58 / 4.60 | **1.50** / 1.52 | model | model |
-| dr23_fext_left: FEXT rms left at the trained ft, left / right (%; the row: the worse) | ≤ 50 | **60.9 / 61.0** | **71.8 / 71.0** | 42.2 / 42.3 | model | model |
-| tap's lag at the trained ft, left / right (ps) | | 55 / 55 | 70 / 65 | 20 / 20 | model | model |
-| FEXT rms (mV) left / right | | 2.40 / 2.43 | 1.68 / 1.71 | 3.44 / 3.45 | model | model |
-| best rms code; best code at the sampling phase (left, right); trained fl, fr | | 2; 9, 9; +8, +14 | 2; 4, 5; +4, +5 | 9; 15, 15; +15, +15 | model | model |
-| worst neighbour skew (UI) | | 0.6875 | 0.75 | 0.6875 | model | model |
-| eye at the worst skew: quiet / uncancelled / cancelled (mV) | cancelled ≥ 80% of quiet | 200.2 / 185.1 / 194.6 | 153.5 / 139.7 / 152.8 | 238.6 / 221.3 / 236.2 | model | model |
+| trim ft the logic trained | | 1 | 1 | 1 | model | model |
+| dr23_tap_reach: reach at the trained ft, left / right (the row: the smaller) | ≥ 2 | 2.616 / 2.617 | 3.941 / 3.888 | **1.367** / 1.383 | model | model |
+| dr23_fext_left: FEXT rms left at the trained ft, left / right (%; the row: the worse) | ≤ 50 | 45.4 / 45.8 | **62.0 / 62.7** | 41.0 / 41.1 | model | model |
+| tap's lag at the trained ft, left / right (ps) | | 35 / 35 | 60 / 60 | 15 / 15 | model | model |
+| FEXT rms (mV) left / right | | 2.91 / 2.94 | 2.31 / 2.37 | 3.61 / 3.62 | model | model |
+| best rms code; best code at the sampling phase (left, right); trained fl, fr | | 4; 9, 10; +8, +9 | 2; 7, 7; +6, +5 | 9; 15, 15; +14, +15 | model | model |
+| worst neighbour skew (UI) | | 0.625 | 0.6875 | 0.6875 | model | model |
+| eye at the worst skew: quiet / uncancelled / cancelled (mV) | cancelled ≥ 80% of quiet | 207.7 / 193.4 / 205.8 | 188.4 / 172.5 / 186.8 | 236.9 / 214.9 / 230.9 | model | model |
 
 Each trim code (`fext` bench of the signoff run of e92c844, schematic: reach; tap lag in ps; FEXT rms left after the best code
 in %; left if the tap were advanced by its lag in %; the best code):
@@ -346,30 +395,32 @@ in %; left if the tap were advanced by its lag in %; the best code):
 | 2 | 1.82; 24.8; 55.1; 46.1; 6.9 | 2.98; 48.5; 59.7; 21.7; 3.9 | 1.04; 10.2; 60.3; 59.0; 13.3 |
 | 3 | 1.27; 18.0; 54.5; 49.7; 10.1 | 2.09; 39.3; 53.4; 25.6; 6.0 | 0.73; 4.8; 64.5; 64.3; 15 |
 
-The same from the model (`model` bench of the CI run of 0f185fc; each ft: the smaller reach; lag
+The same from the model (`model` bench of the CI run of 0b81bc1; each ft: the smaller reach; lag
 in ps, left / right where they differ; the worse side's FEXT left in %):
 
 | ft | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 0 | 4.58; 55; 61.0 | 6.91; 95; 85.0 | 2.35; 30; 46.2 |
-| 1 | 3.00; 35; 50.3 | 4.58; 70 / 65; 71.8 | 1.50; 20; 42.3 |
-| 2 | 2.28; 25; 54.7 | 3.54; 50; 62.5 | 1.11; 5; 57.7 |
-| 3 | 1.58; 15; 54.0 | 2.48; 45; 56.5 | 0.77; 0; 60.5 |
+| 0 | 4.02; 50; 57.2 | 5.92; 85 / 90; 77.0 | 2.15; 30; 44.8 |
+| 1 | 2.62; 35; 45.8 | 3.89; 60; 62.7 | 1.37; 15; 41.1 |
+| 2 | 1.97; 20; 53.1 | 2.97; 40 / 45; 54.3 | 1.01; 5; 57.6 |
+| 3 | 1.37; 10; 53.8 | 2.08; 35; 49.7 | 0.70; −5; 60.9 |
 
-The `fext` bench's best ft (the least left) was 1, 3 and 1; the model's of this run is the same.
-No ft meets both DR23 goals at every corner: the FEXT left stays above 50% at tt and ss_hot at
-every ft (both measurements); at ff_cold only ft 0 reaches 2, leaving 51.1% on the `fext` bench
-(reach 2.09) and 46.2% in the model (reach 2.35). The tap comes late at the slow codes: its delay
-follows the resistor × MIM corner while the channel's does not; the faster codes trade the stages'
-gain (so the reach) for speed. The trim search trained ft 0 at tt and ft 1 at ss_hot, where the
-model leaves 61.0% and 71.8% (the least: 50.3% at ft 1 and 56.5% at ft 3); at ff_cold it trained
-ft 1, the least (42.3%) but with reach 1.50 (`signoff/pending`: `dr23_fext_left`, `dr23_tap_reach`,
-`fext_trim`). The signoff run of e92c844 read the DR23 rows from the `fext` bench at its best ft
-(1.36 at ff_cold; 51.9% at tt, 53.4% at ss_hot: the rows of the `fext` lines above).
+The `fext` bench's best ft (the least left, signoff run of e92c844, older cells) was 1, 3 and 1;
+the model's of the CI run of 0b81bc1 is the same. In that model each corner has an ft that meets
+both DR23 goals (tt ft 1: reach 2.62, 45.8% left; ss_hot ft 3: 2.08, 49.7%; ff_cold ft 0: 2.15,
+44.8%), but no one ft does at every corner, and the `fext` bench on its older cells left over 50%
+at tt and ss_hot at every ft. The tap comes late at the slow codes: its delay follows the
+resistor × MIM corner while the channel's does not; the faster codes trade the stages' gain (so
+the reach) for speed. The trim search trained ft 1 at every corner: at tt that is the least
+(45.8%, met); at ss_hot it leaves 62.7% where ft 3 leaves 49.7%; at ff_cold it leaves the least
+(41.1%) but with reach 1.367, where ft 0 reaches 2.15 (`signoff/pending`: `dr23_fext_left`,
+`dr23_tap_reach`, `fext_trim`). The signoff run of e92c844 read the DR23 rows from the `fext`
+bench at its best ft (1.36 at ff_cold; 51.9% at tt, 53.4% at ss_hot: the rows of the `fext` lines
+above).
 
-Yet the training, which serves the sampled value, recovers 63% (tt), 95% (ss_hot) and 86%
-(ff_cold) of the eye height that FEXT costs at the worst skew (model, same run). At ff_cold the
-cancelled eye is 0.02 UI narrower than the uncancelled one (0.970 against 0.990 UI).
+Yet the training, which serves the sampled value, recovers 87% (tt), 90% (ss_hot) and 72%
+(ff_cold) of the eye height that FEXT costs at the worst skew (model, same run). At tt the
+cancelled eye is 0.02 UI narrower than the uncancelled one (0.960 against 0.980 UI).
 
 **One transistor run at tt** (the three cases of `make xtalk_tt`: the `lane` bench of the CI run of
 0f185fc on its trained codes (c +13, p −1, fl +8, fr +14, ld 4, cd 6, ft 0, t 8, vr 7) at the worst
@@ -394,7 +445,7 @@ neighbours at '0', the transistor run at '1'. On the cells and lane deck of 0e34
 83.3 / 90.9 mV; before the trim (cells of 84a1382) 203.6 / 188.1 / 192.9 mV and 95.5 / 82.5 / 93.5
 mV. (`signoff/pending`, `dr23_eye_loss`.)
 
-## Blocks (schematic; tt / ss_hot / ff_cold; block benches of the CI run of 0f185fc)
+## Blocks (schematic; tt / ss_hot / ff_cold; block benches of the CI run of 0b81bc1)
 
 | block | figure | tt | ss_hot | ff_cold | budget |
 |---|---|---|---|---|---|
@@ -405,7 +456,7 @@ mV. (`signoff/pending`, `dr23_eye_loss`.)
 | vref_gen | vref at vr = 8 (V); against the computed mid-level (mV) | 1.419; +3.7 | 1.350; +13.2 | 1.488; −8.2 | ±25 mV |
 | vref_gen | trim below / above vr = 8 (mV); largest step (mV); steps that do not rise | −89.9 / +78.7; 11.24; 0 | −85.4 / +74.7; 10.68; 0 | −94.4 / +82.6; 11.80; 0 | ≤ −75 / ≥ +65; ≤ 12; 0 |
 | vref_gen | settling from power-up, worst code (ns) | 459 | 584 | 351 | < 1000 |
-| rx_in | bandwidth into its loads: the lower of the first −3 dB crossing and the one pole that loses as much at 1 GHz (GHz; DR6) | 3.35 | 2.83 | 4.00 | ≥ 2.5 |
+| rx_in | bandwidth into its loads: the lower of the first −3 dB crossing and the one pole that loses as much at 1 GHz (GHz; DR6) | 3.25 | 2.75 | 3.87 | ≥ 2.5 |
 | rx_in | gain, output CM (V) | 0.655, 1.398 | 0.657, 1.352 | 0.651, 1.447 | CM 1.30–1.50 |
 | rx_in | current (mA) | 2.84 | 2.14 | 3.72 | ≤ 3 (tt) |
 | cr_diff | time constant into fext_amp at ft 0; at ft 3 (ps) | 22.3; 24.8 | 28.8; 31.8 | **17.2**; 19.1 | 20–40 |
@@ -415,12 +466,15 @@ mV. (`signoff/pending`, `dr23_eye_loss`.)
 | fext_amp | output CM at ft 0 / 3 (V); input at ft 0 / 3 (fF a side) (the same hand runs) | 1.41 / 1.45; 31 / 23 | 1.36 / 1.40; 32 / — | 1.46 / 1.49; 30 / — | |
 | dly_line | delay at ld 0 / 15 (ps) | 369.4 / 663.6 | 441.6 / 786.8 | 305.3 / 550.1 | ld 0 ≤ 470 at ss_hot, ld 15 ≥ 530 at ff_cold |
 | dly_line | current (mA), swing (mV pp) | 2.79, 459 | 2.11, 429 | 3.67, 456 | ≤ 4 mA |
-| mult | nonmonotonic steps; linearity error (%) (each tap, others at 0 and +15) | 0; 0.081 | 0; 0.096 | 0; 0.131 | 0; ≤ 5 |
-| mult | mismatch, 20 samples at tt: steps; worst linearity (%) | 0; 1.11 | | | 0; ≤ 5 (goal 2.5) |
-| summer | bandwidth at all +15 (GHz) | 2.25 | 1.93 | 2.57 | ≥ 1.4 extracted; ≥ 1.71 on the schematic at ss_hot (DR22) |
-| summer | cursor gain at +15 | 0.548 | 0.494 | 0.568 | target ~0.8–1 |
-| summer | worst CM distance from vcms (mV) | 10.7 | 16.9 | 7.4 | ≤ 50 |
-| summer | supply current at all +15 / all 0 (mA) | 8.56 / 2.37 | 7.01 / 1.91 | 10.72 / 2.95 | |
+| mult | nonmonotonic steps; linearity error (%) (each tap, others at 0 / +15) | 0; 0.050 / 0.055 | 0; 0.068 / 0.077 | 0; 0.087 / 0.088 | 0; ≤ 5 |
+| mult | mismatch, 20 samples at tt: steps; worst linearity (%) | 0; 0.374 | | | 0; ≤ 5 (goal 2.5) |
+| mult | summing node's DC offset, 20 samples at tt, trained codes: mean, σ; mean ± 3σ (mV; DR30) | +2.13, 10.20; **−28.48 / +32.74** | | | ±7.5 |
+| mult | the same at LEVEL's codes (c +13): mean, σ; worst sample (mV) | +1.68, 6.38; +14.8 | | | |
+| summer | bandwidth at all +15 (GHz) | 2.05 | 1.75 | 2.38 | ≥ 1.4 extracted; ≥ 1.71 on the schematic at ss_hot (DR22) |
+| summer | cursor gain at +15: the bench's figure; small-signal DC / full swing (`cursor_gain_dc_15` / `cursor_gain_fs_15`) | 0.587; 0.587 / 0.563 | 0.541; 0.541 / 0.510 | 0.598; 0.598 / 0.579 | target ~0.8–1 |
+| summer | each multiplier's supply increment from code 0 to +15, the others at +15 (mA; c, p, fl, fr alike; row `mult_current`) | 1.46 | 1.18 | 1.83 | ≤ 2 |
+| summer | worst CM distance from vcms (mV; all +15 / all 0 / cursor +14 alone: V) | 10.6 (1.344 / 1.361 / 1.356) | 15.8 (1.275 / 1.298 / 1.290) | 7.7 (1.411 / 1.425 / 1.422) | ≤ 50 |
+| summer | supply current at all +15 / all 0 (mA) | 8.16 / 2.33 | 6.58 / 1.83 | 10.26 / 2.95 | |
 | slicer | clock to q at 5 mV (ps) | 181 | 242 | 137 | ≤ 250 |
 | slicer | kickback at the summing node, single-ended (mV) | 0.55 | 0.42 | 0.69 | ≤ 10 |
 | slicer | decides ±5 mV and thresholded inputs; with es = 1 on the reversed input | 1; 1 | 1; 1 | 1; 1 | 1; 1 |
@@ -429,7 +483,7 @@ mV. (`signoff/pending`, `dr23_eye_loss`.)
 | ladder | range (mV), step (mV), current (mA) | 357, 11.5, 0.20 | 333, 10.7, 0.16 | 380, 12.3, 0.25 | ≥ 300, monotonic |
 | clk_rx | duty error (%), with the pad moved 75 mV (%) | 0.08, 0.08 | 0.01, 0.02 | 0.13, 0.13 | ≤ 3 |
 | clk_rx | current (mA) | 0.48 | 0.35 | 0.63 | |
-| clk_dly | range (ps), largest step (ps) | 979, 32.1 | 1145, 38.9 | 800.8, 25.98 | ≥ 800; ≤ 26 at ff_cold |
+| clk_dly | range (ps), largest step (ps) | 979, 32.1 | 1145, 38.9 | 800.7, 25.98 | ≥ 800; ≤ 26 at ff_cold |
 | clk_dly | current (mA) | 4.58 | 3.49 | 5.99 | |
 | clk_buf | ck duty error (%), ck/ckb skew (ps) | 0.01, 0.62 | 0.21, 2.21 | 0.41, 4.62 | ≤ 3; ≤ 10 |
 | clk_buf | shortest ck pulse on a 26 ps input phase step (ps) | 474 | 472 | 470 | ≥ 400 |
@@ -437,32 +491,105 @@ mV. (`signoff/pending`, `dr23_eye_loss`.)
 | demux | bit order errors; setup / hold margin (ps) | 0; 250 / 350 | 0; 250 / 350 | 0; 250 / 438 | 0; ≥ 50 |
 | demux | current (mA) | 0.88 | 0.83 | 0.94 | |
 
-The cells are those of the signoff run of e92c844; since then the demux (20 ps), slicer (5 ps),
-slicer_os, rx_in and clk_rx (10 ps) benches cap their steps, and the decks check their row
-measurements on known answers. Every figure of this table reads as that run's to the printed
-digit but the slicer's clock to q at tt (181 ps against 182) and its kickback at tt and ff_cold
-(0.55 / 0.69 mV against 0.56 / 0.70). Changed in the cells before that run, against the older
-runs of fa145f7 / 84a1382: the FEXT trim ft in fext_amp (switched tail legs, PMOS load legs and a
-degeneration step); rx_in's degeneration MIM at w = l = 6 and its bandwidth taken under the
-one-pole-equivalent measure (DR6), so its figures are not comparable with the older 4.15 / 3.92 /
-4.59 GHz; the demux's outputs on buf_8; clk_buf with a full-size dummy, a balanced first
-inverter, output PMOS W = 25 and a cross-coupled pair on ck/ckb. The fext_amp figures are not from
+The mult bench's offset at the nominal corners (no mismatch) is 0.0 mV; its mean and σ above are
+those of the 20 samples' `run.log` figures (σ with n − 1), which give the row's −28.48 / +32.74 mV
+in `values.csv`. Against the older CI run of 0f185fc (cells before mult's replica-unit loop and
+`mult_bit`'s ordered switches): the summer's bandwidth fell 2.25 / 1.93 / 2.57 → 2.05 / 1.75 /
+2.38 GHz, its cursor gain rose 0.548 / 0.494 / 0.568 → 0.587 / 0.541 / 0.598, the multipliers'
+linearity error fell (0.081 / 0.096 / 0.131% → 0.055 / 0.077 / 0.088%, worst in mismatch 1.11 →
+0.374%), rx_in's bandwidth into its loads fell 3.35 / 2.83 / 4.00 → 3.25 / 2.75 / 3.87 GHz; the
+other blocks' figures read the same to the printed digit. The fext_amp figures are not from
 the CI run: its bench is run by hand and its record is the comment of cells/fext_amp.spice (tt and
-ss_hot gains, currents at every corner); ff_cold's gain at each ft and the input load at ss_hot
-and ff_cold are not recorded there.
+ss_hot gains, currents at every corner; cells of the signoff run of e92c844); ff_cold's gain at
+each ft and the input load at ss_hot and ff_cold are not recorded there.
+
+## The summing node at DC (DR28, DR30) and the multipliers' current
+
+The summer holds its summing node at vcms with RL to VDD, a degenerated NMOS sink a side under a
+slow CMFB, and each multiplier unit's own PMOS bleed (cells/summer.spice, cells/mult.spice). Since
+the review after the logic and the model, each bleed (L = 0.5, three fingers of W = 1.5) sits on a
+~2 kohm res_high_po source resistor, the replica's diode likewise, and a replica cascode at vcas
+puts the replica's input device at the units' x node: the bleed's share of a unit's current is
+0.731 / 0.725 / 0.727 / 0.772 at tt / ss_hot / ff_cold / fs hot (0.82–0.84, and 0.93 at fs hot,
+before). RL (w = 8, l = 9.2) and the sink resistors (w = 8, l = 4) keep their values in a larger
+area for the node's offset.
+
+**The DC budget** (operating points of the summer bench's circuit at all codes +15, schematic,
+cells of 5b7fc00, one sample; 3σ from 20 fixed-seed mismatch samples of the same circuit; written
+into cells/summer.spice with its derivation). *Is*: a unit's standing current (its input device
+less its bleed); *peak*: a cursor unit's current swing at the negative peak of 0.6 V pp diff
+(0.46 V pp, rx_in's least swing, in brackets); 3σ: the stage-0 cascode's current.
+
+| corner | RL at all 0 / all +15 (mA) | sink at all +15 (µA) | Is (µA) | peak (µA) | 3σ, stage 0 (µA) | Is − 3σ against 2 × peak (µA) |
+|---|---|---|---|---|---|---|
+| tt | 1.03 / 1.08 | 88 | 16.6 | 14.5 (11.1) | 10.4 | **6.2 against 29.0** |
+| ss_hot | 0.81 / 0.86 | 37 | 13.7 | 11.4 (8.7) | 7.8 | **5.9 against 22.8** |
+| ff_cold | 1.31 / 1.38 | 102 | 21.2 | 17.9 (13.7) | 12.6 | **8.6 against 35.8** |
+| fs hot (s_fs_hot) | 0.91 / 0.97 | 266 | 11.8 | 12.2 (9.3) | 8.9 | **2.9 against 24.4** |
+
+The rule (architecture sect. 7: standing current at least twice the peak at −3σ) is not met at
+any corner, and at all codes +15 it cannot be in this common-mode scheme: the 60 units a side share
+RL's fixed (VDD − vcms)/RL, so Is/peak ≤ ((VDD − vcms) − I_floor·RL)/(4·G15·Vpk), 1.25 at tt with
+no floor, whatever RL, the bleeds or their share; twice the peak at 0.6 V pp needs VDD − vcms ≥
+0.72 V. A CMFB that sets the standing current by code count (about 29 µA a unit at tt's trained
+codes, N_on = 36), or a lower vcms, is the mend (`signoff/pending`, `dr28_standing_current`). What
+the bleed mend bought at fs hot: the standing current 3.8 → 11.8 µA, a cursor stage-0 cascode that
+keeps 0.7 µA on the negative peak instead of cutting off, and the cursor's DC gain at +15
+small-signal / full swing (summer bench, `cursor_gain_dc_15` / `cursor_gain_fs_15`, schematic):
+
+| corner | first cut (same deck) | cells of 5b7fc00 | CI run of 0b81bc1 (replica-unit loop, ordered switches) |
+|---|---|---|---|
+| tt | 0.548 / 0.496 | 0.596 / 0.583 | 0.587 / 0.563 |
+| ss_hot | — | 0.547 / 0.525 | 0.541 / 0.510 |
+| ff_cold | — | 0.609 / 0.599 | 0.598 / 0.579 |
+| s_fs_hot | 0.429 / 0.320 | 0.532 / 0.501 | not run |
+
+**The lane at fs hot** (`signoff sim benches/corners.toml lane --corner s_fs_hot`, schematic,
+cells of 5b7fc00, on the codes the logic trained there: c 13, p −2, fl 8, fr 9, ld 1, cd 16, ft 0,
+t 8, vr 6; 128 bits compared): 0 errors, eye 177.5 mV (≥ 120), width 0.976 UI, margin 85.0 mV
+(≥ 60), vref offset −14.9 mV (±25), model agreement 3.76%, 36.9 pJ/bit: every lane row met (before:
+eye 117.5, margin 52.9, vref −25.8 mV on hand-trained codes). The same cells' lanes at tt / ss_hot
+/ ff_cold (by hand, each on its own trained codes): eyes 207.7 / 182.1 / 223.1 mV, margins 101.3 /
+89.4 / 106.2 mV. The sweep's record is [sweep.md](sweep.md).
+
+**The node's offset** (DR30; row `dr30_sum_offset`: mean ± 3σ within ±7.5 mV at tt's trained
+codes, 20 samples, the node's share of the vref trim: 74.7 mV of upward reach at ss_hot less the
+mixed lot's 48.2 mV, through a pad-to-sum gain of ~0.29). By scratch decks of the summer's circuit
+(20 fixed-seed samples at tt, σ at LEVEL's codes / at the trained codes): first cut 12.6 / 14.5 mV;
+now 6.9 / 10.4 mV. The largest part was not the bleeds but RL's heads (their mismatch times RL's
+fixed 0.45 V): RL in 27 times the area took 13.9 / 16.3 → 6.9 / 10.4 mV (bandwidth at ss_hot
+1.92 → 1.82 GHz). Bleeds of twice the area, wider source and degeneration resistors and twice the
+sink's degeneration were tried and not kept (no gain beyond the samples' spread, or the summer
+bandwidth or the CMFB's range lost). What is left is the units' input devices (W = 0.75, L = 0.15),
+whose gate load sets the multipliers' input pole: 16 times their area (a diagnostic copy) gives
+3.1 / 3.8 mV. The mult bench of the CI run of 0b81bc1 (cells with mult's replica-unit loop, 20
+fixed-seed samples at tt, schematic) prints σ 6.38 / 10.20 mV (means +1.68 / +2.13 mV), mean ±
+3σ at the trained codes −28.48 / +32.74 mV. The row stays missed (`signoff/pending`); the model draws each lane's offset per
+lane from a fixed seed at the row's budget (σ 2.5 mV): at the first cut's 14.5 mV the training
+failed (time-out in LEVEL, vr at a rail) on 8 of 12 dies at tt (`dr30_training_today`).
+
+**Each multiplier's current at code 15** (architecture sect. 3: ≤ 2 mA), read two ways. What it
+adds to the supply from code 0 to +15, the other taps at +15 (the summer bench's
+`mult_supply_max_ma`, row `mult_current`): 1.73 mA at ff_cold (signoff sim, schematic); in the
+CI run of 0b81bc1 1.46 / 1.18 / 1.83 mA at tt / ss_hot / ff_cold, the four taps alike (met); it is its
+bleeds, since the units' standing current comes through RL, whose current is fixed and which the
+sink takes while the multiplier is off. The sum of its device currents (30 unit input devices and
+the replica, operating points, cells of 5b7fc00): 1.91 / 1.55 / 2.40 / 1.60 mA at tt / ss_hot /
+ff_cold / fs hot; the units' current is (1.42 V − Vgs)/Rdeg and follows the resistor corner, as the
+gain does (RL/Rdeg). The budget is read as the first, the current the multiplier costs the supply.
 
 ## Energy
 
-Per supply, on the lane (bench `lane` of the CI run of 0f185fc, schematic, trained codes, over
+Per supply, on the lane (bench `lane` of the CI run of 0b81bc1, schematic, trained codes, over
 the 127 UI of the eye window): the mean power of each supply over 2 Gb/s. The FEXT stages run at
-the trained trim: ft 0 at tt, ft 1 at ss_hot and ff_cold.
+the trained trim: ft 1 at every corner.
 
 | share (pJ/bit) | budget (tt) | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | data driver (`vdd_tx`) | 8.5 | 2.02 | 1.98 | 2.03 |
-| receiver (`vdd_rx`: own termination, rx_in, vref, bias, delay line, the two FEXT paths (cr_diff, fext_amp), summer, slicers, ladder, demux) | 16 | **25.23** | 20.44 | 39.43 |
-| clock path (`vdd_ck`: the clock's termination, clk_rx, clk_dly, clk_buf) | 15 | **16.84** | 13.88 | 20.61 |
-| total (row `energy`) | 40 (limit 55 at tt) | 44.10 | 36.31 | 62.06 |
+| receiver (`vdd_rx`: own termination, rx_in, vref, bias, delay line, the two FEXT paths (cr_diff, fext_amp), summer, slicers, ladder, demux) | 16 | **28.08** | 20.51 | 38.88 |
+| clock path (`vdd_ck`: the clock's termination, clk_rx, clk_dly, clk_buf) | 15 | **16.87** | 13.88 | 20.61 |
+| total (row `energy`) | 40 (limit 55 at tt) | 46.97 | 36.37 | 61.52 |
 
 Each block alone, from its own bench's supply current I at the corner's supply: I × VDD ÷
 2 Gb/s (derived here from the block benches' currents of the same run, schematic; sst_drv's is
@@ -473,9 +600,9 @@ need not add up to the lane's shares above.
 |---|---|---|---|---|
 | sst_drv | 50% ones | 1.97 | 1.95 | 1.95 |
 | rx_in (victim) | its real loads | 2.56 | 1.83 | 3.51 |
-| fext_amp (two paths: left and right; `fext_amp` bench by hand, see above) | at the trained ft (0 / 1 / 1) | 4.91 | 5.93 | 11.42 |
+| fext_amp (two paths: left and right; `fext_amp` bench by hand, see above) | at the trained ft (1 / 1 / 1) | 8.30 | 5.93 | 11.42 |
 | dly_line | 8 cells | 2.51 | 1.80 | 3.47 |
-| summer | all codes +15 | 7.70 | 5.99 | 10.13 |
+| summer | all codes +15 | 7.34 | 5.62 | 9.69 |
 | slicers (3) | as the slicer bench clocks them | 1.73 | 1.39 | 2.20 |
 | ladder | | 0.18 | 0.14 | 0.24 |
 | demux | its bench's words | 0.79 | 0.71 | 0.89 |
@@ -484,18 +611,18 @@ need not add up to the lane's shares above.
 | clk_buf | | 1.57 | 1.36 | 1.84 |
 | rx_term (own and clock), vref_gen, bias_gen, cr_diff | | — | — | — |
 
-The receiver's share is over its 16 pJ/bit sub-budget at tt (25.23): the two FEXT gain stages add
-about 4.9 pJ/bit and the slicers' preamplifiers about 1.1; the clock path's is over its 15
-(16.84), clk_buf drawing 0.23 mA more with its cross-coupled pair. The total stays within the
-55 pJ/bit limit (`signoff/pending`, `energy_shares`). A faster trim code costs receiver energy: a
-FEXT path draws 2.73 mA at ft 0 and 4.61 / 5.24 / 7.07 mA at ft 1 / 2 / 3 at tt (fext_amp hand
-runs), so a lane trained to ft 1 at tt would draw about 3.4 pJ/bit more. At ff_cold, trained to
-ft 1, the lane draws 62.06 pJ/bit, above the 55 that the `energy` row holds at tt (the
-specification binds it at the typical corner only); the receiver's share grows most (39.43
-pJ/bit), with the tails that follow the resistor corner and the FEXT stages at ft 1 (about 11.4
-pJ/bit for the two paths).
+The receiver's share is over its 16 pJ/bit sub-budget at tt (28.08): the two FEXT gain stages at
+the trained ft 1 add about 8.3 pJ/bit (fext_amp hand runs: 4.61 mA a path at ft 1 against 2.73 at
+ft 0, so tt's training to ft 1 instead of 0, as in the CI run of 0f185fc, costs about 3.4 pJ/bit)
+and the three slicers about 1.7 (their bench's current); the clock path's is over its 15 (16.87), clk_buf
+drawing 0.23 mA more with its cross-coupled pair. The total, 46.97 pJ/bit at tt (44.10 in the CI
+run of 0f185fc), stays within the 55 pJ/bit limit (`signoff/pending`, `energy_shares`). At
+ff_cold, trained to ft 1, the lane draws 61.52 pJ/bit, above the 55 that the `energy` row holds at
+tt (the specification binds it at the typical corner only); the receiver's share grows most
+(38.88 pJ/bit), with the tails that follow the resistor corner and the FEXT stages at ft 1 (about
+11.4 pJ/bit for the two paths).
 
-## Beyond the three corners (other runs, not the CI run of 0f185fc)
+## Beyond the three corners (other runs, not the CI run of 0b81bc1)
 
 These figures come from runs outside the CI run, each recorded in its own document with the
 tree it was made on; the mixed lots and the CR slip were rerun on the code of eec59e7, the others
@@ -534,42 +661,101 @@ not. Schematic throughout, one sample, no mismatch.
   real slicers), and rx_in's bandwidth under the present measure (3.09–3.60 GHz at the crossings
   with the MIM at w = l = 6).
 
+## CI's time (DR27)
+
+The CI run of 0b81bc1 (`.ci/run` on a clean clone, 8 cores, the machine otherwise idle; GNU
+time): **34 min 50 s of wall** and **249.6 CPU-minutes** (user 14,790 s + system 185 s, 716% of a
+core), exit 0. `tools/ci_time` on its run folder (`build/ci/table.txt`, printed at CI's end):
+ci_wall_min 34.83, ci_cpu_min 249.3 (the runs 14,245 CPU-s, the build, tests and signoff outside
+them 285 CPU-s); load mean 9.8, at most 17.2 (66 readings). The spec part took 1,852 s, the faults
+137 s (3 of 3 caught).
+
+Each bench's runs: wall / CPU seconds (CPU from the run's processes, user and system); *chain* is
+`tools/ci_time`'s span from the bench's first start to its last end.
+
+| bench | tt | ss_hot | ff_cold | runs | CPU-min | chain (s) |
+|---|---|---|---|---|---|---|
+| lane | 1,516 / 1,447 | 1,311 / 1,265 | **1,851 / 1,947** | 3 | **77.7** | **1,851** |
+| mult | 291 / 168 | 247 / 133 | 795 / 652 | 23 | **80.0** | **1,343** |
+| mult, 20 mismatch samples at tt | 125–386 s wall each; 3,849 CPU-s in all | | | (20) | | |
+| model | 294 / 401 | 265 / 364 | 376 / 611 | 3 | 22.9 | 415 |
+| clk_dly | 269 / 267 | 253 / 250 | 270 / 267 | 3 | 13.1 | 294 |
+| demux | 206 / 201 | 196 / 192 | 241 / 237 | 3 | 10.5 | 293 |
+| slicer_os (20 samples at tt) | 18–26 s wall each; 408 CPU-s in all | | | 20 | 6.8 | 209 |
+| logic | 306 / 354 | | | 1 | 5.9 | 306 |
+| slicer | 65 / 62 | 64 / 62 | 70 / 68 | 3 | 3.2 | 87 |
+| clk_buf | 59 / 57 | 61 / 60 | 77 / 76 | 3 | 3.2 | 97 |
+| rx_in | 46 / 38 | 51 / 38 | 46 / 39 | 3 | 1.9 | 52 |
+| dly_line | 24 / 19 | 27 / 19 | 22 / 17 | 3 | 0.9 | 27 |
+| summer | 16 / 15 | 10 / 8 | 43 / 31 | 3 | 0.9 | 59 |
+| clk_rx | 25 / 14 | 21 / 12 | 17 / 12 | 3 | 0.6 | 46 |
+| ladder | 14 / 13 | 12 / 10 | 12 / 11 | 3 | 0.6 | 31 |
+| logic_post | 15 / 33 | | | 1 | 0.5 | 15 |
+| sst_drv | 13 / 11 | 13 / 10 | 17 / 11 | 3 | 0.5 | 43 |
+| vref_gen | 10 / 6 | 7 / 4 | 16 / 13 | 3 | 0.4 | 20 |
+| cr_diff, reset, rx_term | ≤ 4 s each | | | 7 | 0.0 | ≤ 5 |
+| fault mult_msb7 (mult at tt) | 105 / 103 | | | 1 | 1.7 | 106 (whole fault) |
+| fault ladder_crossed (model at tt) | 134 / 356 | | | 1 | 5.9 | 135 |
+| fault lms_sign_post (logic_post at tt) | 2 / 2 | | | 1 | 0.0 | 30 |
+
+Against the budget (architecture sect. 7, DR27; `signoff/pending`, `cpu_budget`): **249 against
+200 CPU-minutes**, **34.8 against 30 minutes** of wall, and **the lane's chain at ff_cold 1,851 s
+(30.9 minutes) against 20 minutes** (the lane at tt 25.3 and at ss_hot 21.9 minutes, and the mult
+bench's span of 22.4 minutes as `tools/ci_time` counts it, its longest run 795 s, are over it as
+well). The two benches that take 158 of the 249 CPU-minutes:
+
+- the lane bench, 77.7 CPU-minutes: the code steps' 40 ns of transient (DR29, below) and
+  `mult_bit`'s ordered switches (27 devices a bit) in every simulation of the summer, the model
+  characterisation's included;
+- the mult bench, 80.0 CPU-minutes: its DC sweeps fall back to ngspice's dynamic gmin stepping
+  again, at ff_cold on 456 points (its `run.log`; 5 at tt, 1 at ss_hot), where 74 took it on the
+  cells before the replica-unit loop and `mult_bit`'s ordered switches were merged; 652 CPU-s at
+  ff_cold and ~190 CPU-s a mismatch sample.
+
 ## Open items (signoff/pending)
 
-Every row not met and every part not built, as `signoff/pending` lists them now (its own text
-holds the figures and attempts; `doc/failures.md` the design failures). The CI run of 0f185fc
-failed on exactly its seven spec rows (`slack_setup`, `slack_hold`, `route_violations`, `tx_edge`,
-`cr_tau_lo`, `dr23_tap_reach`, `dr23_fext_left`); the rest are the project's own items:
+Every row not met and every part not built, as `signoff/pending` of commit 0b81bc1 lists them (its
+own text holds the figures and attempts, some from older runs that it names; `doc/failures.md` the
+design failures). The CI run of 0b81bc1 failed on exactly its eight spec rows (`slack_setup`,
+`slack_hold`, `route_violations`, `tx_edge`, `cr_tau_lo`, `dr23_tap_reach`, `dr23_fext_left`,
+`dr30_sum_offset`); the rest are the project's own items:
 
 - Not built: the logic's OpenROAD flow (`flow`; rows `slack_setup`, `slack_hold`,
   `route_violations`: not measured; an estimate without placement shows −2.6 ns at the slow
   corner); the summer's layout, its extraction in the lane and its planted contact fault
   (`summer_layout`, `fault_summer_contact`): every transistor row here is on the schematic.
-- Rows missed: `dr23_fext_left` (61.0% at tt, 71.8% at ss_hot) and `dr23_tap_reach` (1.50 at
-  ff_cold), both at the trained ft (the canceller, above), `cr_tau_lo` (17.2 ps at ff_cold),
-  `tx_edge` (85.1 ps at ss_hot).
+- Rows missed (CI run of 0b81bc1): `dr23_fext_left` (62.67% at ss_hot; 45.84% at tt and 41.09% at
+  ff_cold, met) and `dr23_tap_reach` (1.367 at ff_cold), both at the trained ft (the canceller,
+  above), `cr_tau_lo` (17.2 ps at ff_cold), `tx_edge` (85.1 ps at ss_hot), `dr30_sum_offset`
+  (mean ± 3σ −28.48 / +32.74 mV at tt against ±7.5: σ 10.20 mV; the row's pending text still
+  quotes the signoff sims of 7f9f8b2 and 866ecf7, σ 14.47 mV); `dr30_training_today` (the model
+  draws each lane's offset at the row's σ of 2.5 mV; at 14.5 mV the training failed on 8 of 12 dies
+  at tt, model around the RTL).
 - The trim, the reach probe and the training's spread: `fext_trim` (the search does not find the
   best ft), `reach_probe_margin` (5 taps against the bound of 4; a false flag on a stand-in ff_cold
-  file), `training_sensitivity` (the training's end is a draw over slicer seeds and µV moves of the
-  characterised responses, [training_spread.md](training_spread.md), model: with FINAL keeping the
-  first sweep's eye and c and p taking their 4,096-word means, the least margin over 30 trainings a
-  corner is 87.1 / 70.0 / 102.0 mV, but the least cancelled eye at tt fell 180.9 → 176.6 mV and the
-  least xtalk_eye_pct at ff_cold 94.36 → 93.83%; fl, fr, ld and ft still end on near-flat counts);
-  over those 30 trainings the reach row is met on 26 at tt (least 1.56, on ft 3) and on 10 at
-  ff_cold (least 0.74), and the FEXT left on none at tt or ss_hot (`dr23_tap_reach`,
-  `dr23_fext_left`).
+  file; no training of the CI run of 0b81bc1 raised `fext_reach`), `training_sensitivity` (the
+  training's end is a draw over slicer seeds and µV moves of the characterised responses,
+  [training_spread.md](training_spread.md), model: with FINAL keeping the first sweep's eye and c
+  and p taking their 4,096-word means, the least margin over 30 trainings a corner is 87.1 / 70.0 /
+  102.0 mV, but the least cancelled eye at tt fell 180.9 → 176.6 mV and the least xtalk_eye_pct at
+  ff_cold 94.36 → 93.83%; fl, fr, ld and ft still end on near-flat counts).
 - Goals and budgets short of the architecture: `dr23_eye_loss` (the transistor eye loss at tt,
-  `make xtalk_tt` on the present cells: 121% of the eye-height loss left at the best phase, 37% of
-  the margin loss at the sampling instants), `summer_gain` (0.49–0.57 against ~0.8–1),
-  `summer_bw_goal` (1.93 GHz against 2), `summer_cmfb_step` (code changes glitch the summing
-  node's CM), `mult_current_ff` (2.42 mA at ff_cold against 2), `dly_line_compression` (7.0% at
-  ss_hot against 5), `dr20_es_residual` (the es tests leave 2.22 mV sigma), `ck_duty_cd` (5.3% at
-  cd = 31, ss_hot, through the whole clock path), `clk_dly_code_settle`, `energy_shares` (receiver
-  and clock shares over their budgets), `cpu_budget` (the lane bench over its 12 CPU-minutes: 13.6
-  / 12.2 / 15.7 at tt / ss_hot / ff_cold in the CI run of 0f185fc; the model characterisation 210 /
-  213 / 276 CPU-s; the whole CI 22.6 minutes on 8 cores), `bench_measure_tests` (the slicer's
-  aperture bisection has no known-answer check).
+  `make xtalk_tt` on the lane of the CI run of 0f185fc: 112% of the eye-height loss left at the
+  best phase, 37% of the margin loss at the sampling instants), `summer_gain` (cursor gain at +15
+  0.587 / 0.541 / 0.598 in the CI run of 0b81bc1 against ~0.8–1), `summer_bw_goal` (1.75 GHz at
+  ss_hot in the CI run of 0b81bc1 against the 2 GHz goal), `dr28_standing_current` (the summing
+  node's DC budget: below, *The summing node at DC*), `dly_line_compression` (7.0% at ss_hot
+  against 5), `dr20_es_residual` (the es tests leave 2.22 mV σ), `ck_duty_cd` (5.3% at cd = 31,
+  ss_hot, through the whole clock path), `clk_dly_code_settle`, `energy_shares` (receiver and
+  clock shares over their budgets), `cpu_budget` (CI's time; the CI run of 0b81bc1 misses it:
+  below, *CI's time*; the row's text still holds the older runs' estimates), `dr29_cm_settle` (the
+  summing node's CM through the code steps is not back within 10 mV inside most windows: below,
+  *Code steps*), `dr29_steps_cpu` (the code steps' cost in the lane bench), `bench_measure_tests`
+  (printed figures that feed no row are not checked on known answers).
 - Crossed corners and the sweep: `crossed_canceller`, `sweep_lane` (above).
+- Design-review cases not built or not rerun: `dr15_logic_70mv` (a logic case with DR15's 70 mV
+  vref offset), `dr17_before_after` (the hand-written cells' figures before and after, side by
+  side).
 
 ## What changed from the 1.2 V design
 
