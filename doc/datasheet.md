@@ -330,6 +330,11 @@ and at ss_hot was −15.9 mV off at its window's end; at the end of step b's win
 CI's time, so the CMFB's slow return after the cursor's carry and fl's 15 units is not waited for
 (`signoff/pending`, `dr29_cm_settle`, holds the longer windows' figures: by hand on older cells,
 7 → 8 −63.2 / −46.2 / −67.5 mV and fl +15 → 0 +58.0 / +51.1 / +71.2 mV).
+The excursions themselves, by hand (`build/tools/cm_step` with a 1 V band, so that no settling
+can withhold them, on the same run's lane waveforms; the 4 ns before steps b and c still hold the
+previous step's tail), largest distance of the 2 ns mean, tt / ss_hot / ff_cold: a 18.8 / 16.4 /
+24.5 mV, p 92.2 / 116.6 / 44.5 mV, b 90.2 / 104.4 / 141.6 mV, c 116.6 / 125.6 / 103.0 mV. From
+1df46d7 the bench prints each step's excursion this way and its settling time apart.
 
 ## The model (bench `model`)
 
@@ -508,13 +513,33 @@ each ft and the input load at ss_hot and ff_cold are not recorded there.
 The summer holds its summing node at vcms with RL to VDD, a degenerated NMOS sink a side under a
 slow CMFB, and each multiplier unit's own PMOS bleed (cells/summer.spice, cells/mult.spice). Since
 the review after the logic and the model, each bleed (L = 0.5, three fingers of W = 1.5) sits on a
-~2 kohm res_high_po source resistor, the replica's diode likewise, and a replica cascode at vcas
-puts the replica's input device at the units' x node: the bleed's share of a unit's current is
-0.731 / 0.725 / 0.727 / 0.772 at tt / ss_hot / ff_cold / fs hot (0.82–0.84, and 0.93 at fs hot,
-before). RL (w = 8, l = 9.2) and the sink resistors (w = 8, l = 4) keep their values in a larger
-area for the node's offset.
+res_high_po source resistor and mirrors a whole replica unit (its input device, degeneration and
+bleed), whose cascode carries only the replica's standing current into a one-finger diode (cells
+of 3d7d7cc): the bleed's share of a unit's current is 0.754–0.783 over the 24 sweep, hot and locked
+corners (tt 0.776, ss_hot 0.777, ff_cold 0.772, s_fs_hot 0.782, s_sf_hot 0.759; operating points,
+schematic). Before: 0.82–0.84 at the locked corners and 0.93 at fs hot (the first cut), then
+0.73–0.77 with a degenerated 3:4 mirror (cells of 5b7fc00 and 1ffe21b), which fell to 0.68 at the
+sf corners and took the CM at all +15 up to 161.5 mV off vcms there. RL (w = 8, l = 9.2) and the
+sink resistors (w = 8, l = 4) keep their values in a larger area for the node's offset.
 
-**The DC budget** (operating points of the summer bench's circuit at all codes +15, schematic,
+**The DC budget on the present cells** (operating points of the summer bench's circuit at all codes
++15, schematic, cells of 3d7d7cc, one sample; cells/summer.spice): *Is*, a unit's standing current
+(its input device less its bleed); *peak*, a cursor unit's current swing at the negative peak of
+0.6 V pp diff; the cursor's stage-0 cascode current there.
+
+| corner | RL at all 0 / all +15 (mA) | sink at all +15 (µA) | Is (µA) | peak (µA) | stage-0 cascode at the peak (µA) |
+|---|---|---|---|---|---|
+| tt | 1.03 / 1.07 | 241 | 13.8 | 14.3 | 0.78 |
+| ss_hot | 0.81 / 0.85 | 173 | 11.2 | 11.2 | 0.97 |
+| ff_cold | 1.31 / 1.35 | 298 | 17.8 | 17.6 | 1.42 |
+| fs hot (s_fs_hot) | 0.91 / 0.98 | 296 | 11.2 | 12.1 | 0.48 |
+| sf hot (s_sf_hot) | 0.91 / 1.01 | 46 | 16.3 | 13.2 | 4.07 |
+| h_sf_high | 0.81 / 0.91 | 33 | 14.9 | 12.2 | 3.61 |
+
+The 3σ of the stage-0 cascode's current was measured on the cells of 5b7fc00 only (20 fixed-seed
+samples, not rerun since); that budget follows.
+
+**The DC budget on the cells of 5b7fc00** (operating points of the summer bench's circuit at all codes +15, schematic,
 cells of 5b7fc00, one sample; 3σ from 20 fixed-seed mismatch samples of the same circuit; written
 into cells/summer.spice with its derivation). *Is*: a unit's standing current (its input device
 less its bleed); *peak*: a cursor unit's current swing at the negative peak of 0.6 V pp diff

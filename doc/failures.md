@@ -118,5 +118,5 @@ schematic (ngspice on the kit's models) unless a note says otherwise. An open it
 | 2026-12-21 | lane bench, code steps (cm_step) | step_a's CM read -34.9 mV at its window's end and the bench printed no CM step figures (lane bench of b7f3caf, tt) | The 2 ns mean at the window's end reached into the next step's dip | Each CM window ends 1 ns before the next step |
 | 2026-12-21 | mult_bit (DR29) | On the lane's cursor 7 -> 8 step one bit was decided wrong at ss_hot (margin -6.4 mV in the step's window; lane bench of 866f9de) and the margin fell to 7.2 mV at tt (b7f3caf; 42 mV just before); the summing node's CM dipped 139 mV (summer alone, tt, scratch) | Every edge switched at once through W=0.42 switches: stages 0-2's cascodes stopped ~0.4 ns before stage 3's conducted (the cursor's signal fell to 0.9 of 26 mV), and stage 3 conducted ~1 ns before its bleed gates reached vbp | Two RC delays in mult_bit: bleeds on at once, cascodes on at d, off at 2d, bleeds off after them (scratch: no drop of the signal, CM -87 mV). Sizing alone was tried first (slower cascode pull-downs and bleed pull-ups, W=2 bleed switches, in two sets): the signal still fell to 0-7 mV of 26 for 0.2-1.1 ns (scratch) |
 | 2026-12-21 | training on the model, after mult_bit's ordered switches | The lane bench's model steps at tt trained ft 3, fl +14, fr +12, ld 5 where they had trained ft 0, fl +8, fr +14, ld 4: fext_reach 1.59 (DR23's 2 missed at tt), fext_left 55.5% (61.0 before), lane energy 52.35 pJ/bit (44.10 before), eye 195.7 mV (lane bench of 23a08ba against b7f3caf, tt, schematic) | Not isolated: the characterisation moved (the left tap's reach at ft 0 4.628 -> 4.668), and the trim search's choice is known to turn on sub-mV differences (pending fext_trim, training_sensitivity); the new cell's W=1 cascode-gate and bleed-gate switches are its only change to the analog nets in steady state | Open: mult_bit with its first cut's W=0.42 switches on cg and bg (the ordering comes from the delays) is the next attempt: its model steps alone (by hand, tt, scratch netlist) trained ft 1, fl +10, fr +15 (reach at ft 0 4.633; fext_reach 3.00, fext_left 50.35%), still not ft 0; its code steps on the lane not run |
-| 2026-12-21 | mult bench (DR27) | 652 CPU-s at ff_cold and ~190 a mismatch sample in the CI run of 0b81bc1, against 58.9 CPU-s measured with the slicers' front ends on the node: 80 CPU-minutes for the bench | 456 of the 496 DC-sweep points at ff_cold fall back to dynamic gmin stepping again on the merged cells (the replica-unit loop and mult_bit's ordered switches); 74 did on the cells before either | Open (pending `cpu_budget`): not yet isolated between the two changes |
+| 2026-12-21 | mult bench (DR27) | 652 CPU-s at ff_cold and ~190 a mismatch sample in the CI run of 0b81bc1, against 58.9 CPU-s measured with the slicers' front ends on the node: 80 CPU-minutes for the bench | 456 of the 496 DC-sweep points at ff_cold fall back to dynamic gmin stepping again on the merged cells (the replica-unit loop and mult_bit's ordered switches); 74 did on the cells before either (a hand run of signoff's deck on 7f9f8b2) | Open (pending `cpu_budget`): not yet isolated between the two changes |
 | 2026-12-21 | lane bench (DR29) | With the code steps' windows cut from 84 to 40 ns, the CI run of 0b81bc1 printed no CM figure for any step at any corner | cm_step printed a step's excursion only with its settling, and the CM was not back within 10 mV before the shorter windows ended | The excursion printed apart, with a 1 V band (1df46d7); the settling time only where it comes in the window |
