@@ -739,7 +739,7 @@ well). The two benches that take 158 of the 249 CPU-minutes:
 
 ## Open items (signoff/pending)
 
-Every row not met and every part not built, as `signoff/pending` of commit 0b81bc1 lists them (its
+Every row not met and every part not built, as `signoff/pending` lists them (its
 own text holds the figures and attempts, some from older runs that it names; `doc/failures.md` the
 design failures). The CI run of 0b81bc1 failed on exactly its eight spec rows (`slack_setup`,
 `slack_hold`, `route_violations`, `tx_edge`, `cr_tau_lo`, `dr23_tap_reach`, `dr23_fext_left`,
@@ -752,10 +752,10 @@ design failures). The CI run of 0b81bc1 failed on exactly its eight spec rows (`
 - Rows missed (CI run of 0b81bc1): `dr23_fext_left` (62.67% at ss_hot; 45.84% at tt and 41.09% at
   ff_cold, met) and `dr23_tap_reach` (1.367 at ff_cold), both at the trained ft (the canceller,
   above), `cr_tau_lo` (17.2 ps at ff_cold), `tx_edge` (85.1 ps at ss_hot), `dr30_sum_offset`
-  (mean ± 3σ −28.48 / +32.74 mV at tt against ±7.5: σ 10.20 mV; the row's pending text still
-  quotes the signoff sims of 7f9f8b2 and 866ecf7, σ 14.47 mV); `dr30_training_today` (the model
+  (mean ± 3σ −28.48 / +32.74 mV at tt against ±7.5: σ 10.20 mV; 14.47 mV before the mends, signoff sims of
+  7f9f8b2 and 866ecf7); `dr30_training_today` (the model
   draws each lane's offset at the row's σ of 2.5 mV; at 14.5 mV the training failed on 8 of 12 dies
-  at tt, model around the RTL).
+  at tt, at 9.6 mV on 1 of 12, three with a vr at a rail; model around the RTL).
 - The trim, the reach probe and the training's spread: `fext_trim` (the search does not find the
   best ft), `reach_probe_margin` (5 taps against the bound of 4; a false flag on a stand-in ff_cold
   file; no training of the CI run of 0b81bc1 raised `fext_reach`), `training_sensitivity` (the
@@ -773,8 +773,9 @@ design failures). The CI run of 0b81bc1 failed on exactly its eight spec rows (`
   against 5), `dr20_es_residual` (the es tests leave 2.22 mV σ), `ck_duty_cd` (5.3% at cd = 31,
   ss_hot, through the whole clock path), `clk_dly_code_settle`, `energy_shares` (receiver and
   clock shares over their budgets), `cpu_budget` (CI's time; the CI run of 0b81bc1 misses it:
-  below, *CI's time*; the row's text still holds the older runs' estimates), `dr29_cm_settle` (the
-  summing node's CM through the code steps is not back within 10 mV inside most windows: below,
+  below, *CI's time*), `dr29_cm_settle` (the
+  summing node's CM through the code steps is not back within 10 mV inside most windows, and the
+  CI run of 0b81bc1 printed no excursion for them (printed from 1df46d7 on): below,
   *Code steps*), `dr29_steps_cpu` (the code steps' cost in the lane bench), `bench_measure_tests`
   (printed figures that feed no row are not checked on known answers).
 - Crossed corners and the sweep: `crossed_canceller`, `sweep_lane` (above).
