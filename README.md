@@ -230,7 +230,10 @@ misses the architecture's budget (30 minutes, 200 CPU-minutes, no bench's chain 
 the mult bench took 80 CPU-minutes and the lane bench 78, its ff_cold run 31 minutes of wall; CI
 prints each bench's time at its end (`tools/ci_time`, `build/ci/table.txt`), and the datasheet
 holds that run's table (`signoff/pending`, `cpu_budget`). With nothing beside the clone signoff
-compares no lock (`N/A lock`); `signoff lock` in the working tree of 1df46d7, with the lock beside
+compares no lock (`N/A lock`). `.ci/run` once more on a clean clone of 1df46d7 (0b81bc1 with the
+lane bench printing each code step's CM excursion) ended the same way: SIGNOFF OPEN, exit 0, spec 67
+of 75, faults 3 of 3, every test passed, in 36.3 minutes and 265 CPU-minutes (load 9.7), and printed
+the steps' excursions (7 -> 8: 90.2 / 104.4 / 141.6 mV at tt / ss_hot / ff_cold). `signoff lock` in the working tree of 1df46d7, with the lock beside
 it, passed (0 of 1 locked files missing or changed).
 
 - `signoff/gwafir.limits.toml`: the locked rows of the specification (a copy of the lock).
