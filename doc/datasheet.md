@@ -688,6 +688,12 @@ not. Schematic throughout, one sample, no mismatch.
 
 ## CI's time (DR27)
 
+The last run: `.ci/run` on a clean clone of 1df46d7 (0b81bc1 with the lane bench printing each code
+step's CM excursion; 8 cores, the machine otherwise idle; GNU time): **36 min 17 s of wall** and
+**265.3 CPU-minutes** (user 15,728 s + system 193 s), exit 0, SIGNOFF OPEN, spec 67 of 75 (1,928 s),
+faults 3 of 3 (149 s); `tools/ci_time`: ci_wall_min 36.29, ci_cpu_min 265.1, load mean 9.7. Both runs
+miss the 30 minutes and 200 CPU-minutes (`cpu_budget`). The table below is the earlier run's.
+
 The CI run of 0b81bc1 (`.ci/run` on a clean clone, 8 cores, the machine otherwise idle; GNU
 time): **34 min 50 s of wall** and **249.6 CPU-minutes** (user 14,790 s + system 185 s, 716% of a
 core), exit 0. `tools/ci_time` on its run folder (`build/ci/table.txt`, printed at CI's end):
