@@ -25,13 +25,16 @@
 // L found in [t0, t1) (never searched again, so a slip shows as a negative margin): NAME_margin_mv
 // = min(m1, m0) over them and NAME_margin_samples; each window in the data, holding at least one
 // instant, and overlapping no other.
+// --lag L (0..126) gives the lag instead of searching it: one found by an earlier run of the same
+// deck and sources over the same t0 (so that instant k is the same sent bit in both); [t0, t1) then
+// needs one instant, not 127, and its figures and the windows' are taken at L.
 #include "wave.hpp"
 
 #include <cstdio>
 
 static const char* kUsage =
     "usage: margin --wave FILE (--diff COL | --p COL --n COL) --ck COL --ckb COL\n"
-    "              --clock-threshold V --aperture T --ui T --t0 T --t1 T [--phase P]\n"
+    "              --clock-threshold V --aperture T --ui T --t0 T --t1 T [--phase P] [--lag L]\n"
     "  FILE: ngspice wrdata (set wr_singlescale, set wr_vecnames), volts; columns by name,\n"
     "  v(x) or x, any case. y = p - n, sliced against 0 V. Samples at each rising crossing\n"
     "  of --clock-threshold by ck (even bits) and ckb (odd bits), plus --aperture (s,\n"
@@ -40,7 +43,8 @@ static const char* kUsage =
     "  Prints eye_margin_mv, margin_one_mv, margin_zero_mv, margin_even_mv, margin_odd_mv,\n"
     "  margin_samples, margin_lag_bits, sample_phase_even_ps, sample_phase_odd_ps,\n"
     "  sample_fold_even_ps, sample_fold_odd_ps. --window NAME:A:B (A >= t1): the instants in\n"
-    "  [A, B) at the lag found in [t0, t1): NAME_margin_mv, NAME_margin_samples.\n";
+    "  [A, B) at the lag found in [t0, t1): NAME_margin_mv, NAME_margin_samples.\n"
+    "  --lag L (0..126): that lag, not searched ([t0, t1) needs one instant).\n";
 
 struct Span {
     std::string name;
@@ -106,7 +110,7 @@ int main(int argc, char** argv) {
     return wave::run_main("margin", [&]() -> int {
         wave::Args a(argc, argv,
                      {"wave", "diff", "p", "n", "ck", "ckb", "clock-threshold", "aperture", "ui",
-                      "t0", "t1", "phase", "window"},
+                      "t0", "t1", "phase", "lag", "window"},
                      {"help"}, {"window"});
         if (a.flag("help")) {
             std::fputs(kUsage, stdout);
@@ -117,6 +121,9 @@ int main(int argc, char** argv) {
         const double th = a.num("clock-threshold"), ap = a.num("aperture");
         const long phase = a.integer("phase", 0);
         if (phase < 0) throw wave::Error("--phase must be >= 0");
+        const bool given = a.has("lag");
+        const long glag = a.integer("lag", 0);
+        if (given && (glag < 0 || glag > 126)) throw wave::Error("--lag must be 0..126");
         if (!(ui > 0)) throw wave::Error("--ui must be > 0");
         if (!(t1 > t0)) throw wave::Error("--t1 must be after --t0");
         if (!(std::fabs(ap) < ui)) throw wave::Error("--aperture must lie within one UI");
@@ -154,7 +161,9 @@ int main(int argc, char** argv) {
         const long KA = static_cast<long>(s.size());
         long K = 0;
         while (K < KA && s[K].t < t1) ++K;
-        if (K < 127)
+        if (given && K < 1)
+            throw wave::Error("no sampling instant in the window [t0, t1) (is the clock running?)");
+        if (!given && K < 127)
             throw wave::Error(std::to_string(K) + " sampling instants in the window; at least 127 "
                               "are needed to find the lag (is the clock running?)");
         for (long k = 1; k < KA; ++k) {
@@ -186,9 +195,9 @@ int main(int argc, char** argv) {
             }
             return r;
         };
-        long bL = 0;
-        M best = at_lag(0);
-        for (long L = 1; L < 127; ++L) {
+        long bL = given ? glag : 0;
+        M best = at_lag(bL);
+        for (long L = 1; L < 127 && !given; ++L) {
             M r = at_lag(L);
             if (r.both.margin() > best.both.margin()) {
                 best = r;

@@ -20,6 +20,11 @@
 // print step_bits_compared and step_bit_errors. --window NAME:FROM:TO is the same comparison,
 // printed alone and left out of the step sums. A window must start at or after the last compared
 // word's sampling instant, end within the data, hold at least one word and overlap no other.
+// --lag L (0..126) gives the lag instead of searching it: a lag found by an earlier comparison of
+// the same stream (another run of the same deck and sources, words skipped alike, so that stream
+// bit j is the same sent bit in both). With --count N the N words are compared at L (no least
+// count and no 10 % gate: at a known lag every error counts) and prbs_lag prints L; without
+// --count nothing but the windows is compared and printed (at least one window then).
 #include "wave.hpp"
 
 #include <cstdio>
@@ -27,7 +32,7 @@
 static const char* kUsage =
     "usage: prbs_compare --wave FILE --clock COL --edge rise|fall --threshold V\n"
     "                    [--clock-threshold V] --delay T --words \"W0 W1 ... W7\"\n"
-    "                    [--skip N] [--phase P] [--count N]\n"
+    "                    [--skip N] [--phase P] [--count N] [--lag L]\n"
     "                    [--step NAME:FROM:TO ...] [--window NAME:FROM:TO ...]\n"
     "  FILE: ngspice wrdata (set wr_singlescale, set wr_vecnames); columns by name,\n"
     "  v(x) or x, any case. --words: word columns, oldest bit first (space or comma).\n"
@@ -37,7 +42,9 @@ static const char* kUsage =
     "  or the best lag has more than 10% errors. --count N: exactly N words compared.\n"
     "  --step / --window (with --count): the words read in [FROM, TO) compared at the\n"
     "  compared words' lag: NAME_bits_compared, NAME_bit_errors; the --step windows'\n"
-    "  sums as step_bits_compared, step_bit_errors.\n";
+    "  sums as step_bits_compared, step_bit_errors.\n"
+    "  --lag L (0..126): that lag, not searched; with --count the N words at L (no\n"
+    "  least count or 10% gate), without it the windows alone.\n";
 
 struct Span {
     std::string name;
@@ -68,7 +75,7 @@ int main(int argc, char** argv) {
     return wave::run_main("prbs_compare", [&]() -> int {
         wave::Args a(argc, argv,
                      {"wave", "clock", "edge", "threshold", "clock-threshold", "delay", "words",
-                      "skip", "phase", "count", "step", "window"},
+                      "skip", "phase", "count", "lag", "step", "window"},
                      {"help"}, {"step", "window"});
         if (a.flag("help")) {
             std::fputs(kUsage, stdout);
@@ -92,8 +99,14 @@ int main(int argc, char** argv) {
         for (const char* o : {"step", "window"})
             if (a.has(o))
                 for (auto& v : a.v.at(o)) spans.push_back(parse_span(v, std::string(o) == "step"));
-        if (!spans.empty() && !counted)
-            throw wave::Error("--step and --window need --count (the compared words end first)");
+        const bool given = a.has("lag");
+        long glag = a.integer("lag", 0);
+        if (given && (glag < 0 || glag > 126)) throw wave::Error("--lag must be 0..126");
+        if (!spans.empty() && !counted && !given)
+            throw wave::Error("--step and --window need --count or --lag (the compared words end "
+                              "first, or the lag is given)");
+        if (given && !counted && spans.empty())
+            throw wave::Error("--lag without --count compares the windows alone: give one");
         for (size_t i = 0; i < spans.size(); ++i)
             for (size_t j = 0; j < i; ++j) {
                 if (spans[i].name == spans[j].name)
@@ -142,16 +155,16 @@ int main(int argc, char** argv) {
             throw wave::Error(std::to_string(read) + " words after skipping " +
                               std::to_string(skip) + "; --count asks for " +
                               std::to_string(count));
-        const long ncmp = counted ? count : read;
+        const long ncmp = counted ? count : (given ? 0 : read);
         std::vector<int> r(all.begin(), all.begin() + ncmp * W);
         const long n = static_cast<long>(r.size());
-        if (n < 127)
+        if (n < 127 && !given)
             throw wave::Error(std::to_string(n) + " bits after skipping " +
                               std::to_string(skip) + " of " + std::to_string(words) +
                               " words; at least 127 are needed to align with PRBS7");
 
         long best_lag = -1, best_err = n + 1;
-        for (long lag = 0; lag < 127; ++lag) {
+        for (long lag = given ? glag : 0; lag < (given ? glag + 1 : 127); ++lag) {
             long e = 0;
             for (long j = 0; j < n; ++j) e += r[j] != wave::prbs7_bit(phase + lag + j);
             if (e < best_err) {
@@ -159,7 +172,7 @@ int main(int argc, char** argv) {
                 best_lag = lag;
             }
         }
-        if (10 * best_err > n) {
+        if (!given && 10 * best_err > n) {
             char b[200];
             std::snprintf(b, sizeof b,
                           "nothing aligns: best lag %ld has %ld errors in %ld bits (%.1f%%, "
@@ -197,9 +210,11 @@ int main(int argc, char** argv) {
             if (got[i].bits == 0)
                 throw wave::Error("window " + s.name + " holds no word");
         }
-        std::printf("bits_compared = %ld\n", n);
-        std::printf("bit_errors = %ld\n", best_err);
-        std::printf("prbs_lag = %ld\n", best_lag);
+        if (ncmp > 0) {
+            std::printf("bits_compared = %ld\n", n);
+            std::printf("bit_errors = %ld\n", best_err);
+            std::printf("prbs_lag = %ld\n", best_lag);
+        }
         Count sum;
         bool any_step = false;
         for (size_t i = 0; i < spans.size(); ++i) {
