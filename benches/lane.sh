@@ -261,7 +261,7 @@ main() {
   cm_a=$(awk -v t="$tp" 'BEGIN { printf "%.6g", t - 1e-9 }')
   cm_b=$(awk -v t="$tc" 'BEGIN { printf "%.6g", t - 1e-9 }')
   quiet_t=20e-9       # the quiet span for the CM's own wander (compared run): 20 ns to the eye window's end
-  awk -v a="$ta" -v s="$t0" 'BEGIN { exit !(a > s && a - 4e-9 >= 8e-9) }' \
+  awk -v a="$ta" -v s="$t0" 'BEGIN { exit !(a > s && a - 4e-9 > 8e-9 - 1e-12) }' \
     || die "the first step ($ta) must come after the margin's t0 ($t0), its CM reference (4 ns) from 8 ns on"
   awk -v t="$tcmp" -v e="$t1" 'BEGIN { exit !(t > e + 1e-9) }' || die "the compared run ($tcmp) must outlast the eye window ($t1) by 1 ns"
 
