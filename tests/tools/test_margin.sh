@@ -70,10 +70,10 @@ wav() {
             }
         }' > "$1"
 }
-m_run() {  # m_run FILE PHASE [options]
+m_run() {  # [T1=t1] m_run FILE PHASE [options]; t1 66n unless T1 is set
     local f=$1 p=$2; shift 2
     run "$M" --wave "$f" --ck "v(xlane.ck)" --ckb "v(xlane.ckb)" --clock-threshold 0.9 --aperture 30p \
-        --ui 500p --t0 1n --t1 66n --phase "$p" "$@"
+        --ui 500p --t0 1n --t1 "${T1:-66n}" --phase "$p" "$@"
 }
 P="--p v(sump) --n v(sumn)"
 
@@ -128,8 +128,8 @@ awk 'NR > 1 && $1 > 30e-9 { $5 = "0.0000" } { print }' "$TMP/odd_low.txt" > "$TM
 m_run "$TMP/ckb_stops.txt" 0 $P;                     refused "ckb_stops"
 run "$M" --wave "$TMP/odd_low.txt" $P --ck "v(xlane.ck)" --ckb "v(xlane.ck)" --clock-threshold 0.9 --aperture 30p --ui 500p --t0 1n --t1 66n
 refused "same_clock_twice"
-m_run "$TMP/odd_low.txt" 0 $P --t1 60n;              refused "fewer_than_127_instants"
-m_run "$TMP/odd_low.txt" 0 $P --t1 75n;              refused "window_past_data"
+T1=60n m_run "$TMP/odd_low.txt" 0 $P;               refused "fewer_than_127_instants"
+T1=75n m_run "$TMP/odd_low.txt" 0 $P;               refused "t1_past_data"
 run "$M" --wave "$TMP/odd_low.txt" $P --ck "v(xlane.ck)" --ckb "v(xlane.ckb)" --aperture 30p --ui 500p --t0 1n --t1 66n
 refused "no_clock_threshold"
 m_run "$TMP/odd_low.txt" 0 $P --diff sump;           refused "diff_and_p"
@@ -153,3 +153,26 @@ m_run "$TMP/odd_low.txt" 0 $P --window wa:69.7n:69.9n;                  refused 
 m_run "$TMP/odd_low.txt" 0 $P --window wa:66n:68.5n --window wb:68n:69.9n; refused "windows_overlap"
 m_run "$TMP/odd_low.txt" 0 $P --window wa:66n:67n --window wa:68n:69n;  refused "window_name_twice"
 m_run "$TMP/odd_low.txt" 0 $P --window wa:66n;                          refused "window_spec"
+
+# --lag L: the lag given, not searched (an earlier run of the same deck found it). [t0, t1) then
+# needs one instant: [1n, 6n) holds 10 (bits 2-11). At the right lag (5) the windows read as above;
+# one bit later (6) bit 136 ('0' after '0', even: -0.24 - 0.05 + 0.02 = -270 mV) is taken for a '1'
+# and bit 137 ('1', odd: +90 mV) for a '0', so wb's margin is -270 mV; wa's bits 132-136 are all '0',
+# so it reads 150 mV at both lags.
+T1=6n m_run "$TMP/odd_low.txt" 0 $P --lag 5 --window wa:66n:68n --window wb:68n:69.9n
+check "lag_given_windows" margin_samples 10 0 margin_lag_bits 5 0 wa_margin_mv 150 0.5 wa_margin_samples 4 0 \
+    wb_margin_mv 90 0.5 wb_margin_samples 4 0
+T1=6n m_run "$TMP/odd_low.txt" 0 $P --lag 6 --window wa:66n:68n --window wb:68n:69.9n
+check "lag_given_one_late" margin_lag_bits 6 0 wa_margin_mv 150 0.5 wb_margin_mv -270 0.5
+# over [t0, t1) too the given lag is kept, never searched: the right one gives the found figures,
+# a wrong one puts bits on the wrong side
+m_run "$TMP/odd_low.txt" 0 $P --lag 5
+check "lag_given_main" eye_margin_mv 50 0.5 margin_one_mv 90 0.5 margin_zero_mv 50 0.5 margin_samples 130 0 margin_lag_bits 5 0
+m_run "$TMP/odd_low.txt" 0 $P --lag 6
+if [ "$RC" -eq 0 ] && printf '%s\n' "$OUT" | awk '$1 == "eye_margin_mv" { f = ($3 < 0) } $1 == "margin_lag_bits" { l = $3 } END { exit !(f && l == 6) }'
+then ok "lag_given_not_searched"; else fail "lag_given_not_searched" "want a negative eye_margin_mv at lag 6: $OUT $ERR"; fi
+# refused: a lag out of 0..126 or garbled; no instant in [t0, t1) even with a given lag
+m_run "$TMP/odd_low.txt" 0 $P --lag 127;          refused "lag_127"
+m_run "$TMP/odd_low.txt" 0 $P --lag -1;           refused "lag_negative"
+m_run "$TMP/odd_low.txt" 0 $P --lag five;         refused "lag_garbled"
+T1=1.05n m_run "$TMP/odd_low.txt" 0 $P --lag 5;   refused "lag_no_instant"

@@ -144,3 +144,35 @@ cmp_run "$TMP/clean17.txt" rise 17 --count 22;                                  
 cmp_run "$TMP/clean17.txt" rise 17 --count 16 --step sa:75n;                     refused "window_spec"
 cmp_run "$TMP/clean17.txt" rise 17 --count 16 --step step:75n:83n;               refused "window_name_step"
 cmp_run "$TMP/clean17.txt" rise 17 --count 16 --step sa:75n:83n --window sa:83n:95n; refused "window_name_twice"
+
+# --lag L: the lag given (found by an earlier run of the same stream), not searched. Rising edges,
+# 2 words skipped: the stream's bit j is sent bit 17 + 24 + j, so lag 24. Without --count only the
+# windows are compared and printed: [0, 75n) holds words 3..18 (128 bits), then the windows above.
+cmp_run "$TMP/late.txt" rise 17 --lag 24 --window lead:0:75n --step sa:75n:83n --step sb:83n:95.9n
+check "lag_given_windows" lead_bits_compared 128 0 lead_bit_errors 0 0 sa_bits_compared 16 0 sa_bit_errors 1 0 \
+    sb_bits_compared 24 0 sb_bit_errors 3 0 step_bits_compared 40 0 step_bit_errors 4 0
+if printf '%s\n' "$OUT" | grep -qE '^(bits_compared|bit_errors|prbs_lag) '; then
+    fail "lag_windows_alone" "figures of compared words printed without --count: $OUT"; else ok "lag_windows_alone"; fi
+# one bit off (25): every bit compared with the next one sent; in bits 41..168 of the PRBS7 that is
+# each place where the sequence changes (counted here from the PRBS itself), far above 10 %, and
+# printed all the same (the lag is not searched and no gate applies)
+n25=$(awk 'BEGIN { for (n = 0; n < 127; n++) b[n] = n < 7 ? 1 : (b[n-6] + b[n-7]) % 2
+                   for (j = 0; j < 128; j++) e += b[(41 + j) % 127] != b[(42 + j) % 127]; print e }')
+cmp_run "$TMP/clean17.txt" rise 17 --lag 25 --window lead:0:75n
+check "lag_given_one_late" lead_bits_compared 128 0 lead_bit_errors "$n25" 0
+cmp_run "$TMP/clean17.txt" rise 17 --lag 25 --count 16
+check "lag_given_count" bits_compared 128 0 bit_errors "$n25" 0 prbs_lag 25 0
+# with --count: the words at the given lag, however few (16 bits), planted errors counted
+cmp_run "$TMP/three.txt" rise 17 --lag 24 --count 2
+check "lag_given_few_words" bits_compared 16 0 bit_errors 0 0 prbs_lag 24 0
+cmp_run "$TMP/three.txt" rise 17 --lag 24 --count 16 --step sa:75n:83n
+check "lag_given_count_errors" bits_compared 128 0 bit_errors 3 0 prbs_lag 24 0 sa_bit_errors 0 0
+# the lag counts from the first word after the skipped ones: skipping 3 moves it by 8 bits
+run "$C" --wave "$TMP/clean17.txt" --clock ck125 --edge rise --threshold 0.9 --delay 2n --words "$W" --skip 3 --phase 17 \
+    --lag 32 --window lead:0:75n
+check "lag_after_skip" lead_bits_compared 120 0 lead_bit_errors 0 0
+# refused: a lag out of 0..126 or garbled; --lag with nothing to compare
+cmp_run "$TMP/clean17.txt" rise 17 --lag 127 --window lead:0:75n;   refused "lag_127"
+cmp_run "$TMP/clean17.txt" rise 17 --lag -1 --window lead:0:75n;    refused "lag_negative"
+cmp_run "$TMP/clean17.txt" rise 17 --lag x24 --window lead:0:75n;   refused "lag_garbled"
+cmp_run "$TMP/clean17.txt" rise 17 --lag 24;                        refused "lag_nothing_compared"
