@@ -12,34 +12,31 @@
 #      delay and the neighbours' bench sources' delay, source to TX pad, at this corner, so that the
 #      neighbours' edges leave the TX pads with the victim's and then skew_l_ui / skew_r_ui later
 #      (DR12: the pre-driver delay is not an accidental skew);
-#   4. the lane transient (benches/lane.sp), then: PRBS compare at the demux outputs, the summing-node
-#      eye, the data slicers' sampling margin about 0 V (DR14), energy and supply shares, DC levels
-#      (vref against the loaded mid-level, DR2), and the model's eye against the transistor eye; all
-#      of them over the 128 compared bits alone (the eye, margin, energy and levels over 10-73.5 ns);
-#   5. the code steps (DR29) after the compared bits, in the same transient: the bits in each step's
-#      window against the PRBS sent, the margin at the samples there, the summing node's CM through
-#      each step (see the timing block below).
-# Cost: 76 ns of lane transient (154 bits sent, 128 compared at the demux, 127 in the eye). Whole bench,
-# model steps included, on the schematic with the model's codes, `signoff sim ... lane` on a shared
-# 8-core machine at a load of 10-12, before the lane's model steps left out the front-end check:
-# 19.5 CPU-minutes at tt (characterisation 268.6 CPU-s in 13 runs, training ~16, the TX delay run
-# ~3, the lane transient ~885, the measurement programs < 1) and 25.3 at ff_cold (characterisation
-# 385.7, training ~22, the lane transient ~1,110: 5.9 Newton iterations a time point against tt's
-# 4.3); ss_hot not run here. Leaving out the prbs run takes 45.5 / 53.0 CPU-s from them (a run with
-# it left out and other deck options, since withdrawn, took 18.4 / 24.5 with the same lane figures
-# and summing-node waveform to the last digit). The model steps as they are now (--for-lane), by
-# hand at tt and ss_hot (load 5-8): characterisation 205 / 184 CPU-s, 134 / 115 s of wall time with
-# the training, params.txt and codes.txt identical bit for bit to the model bench's of the same
-# corner before (at tt ~215 s of wall time there). The budget is 12: the lane transient alone is over
-# it (benches/lane.sp says where its time goes). In CI (clean clone, 8 cores, before): 16.0 / 14.7
-# / 20.9 CPU-minutes at tt / ss_hot / ff_cold. The code steps (DR29) take the transient on from 76 to
-# 160 ns (322 bits sent): at tt, by hand on the codes of the lane bench of b7f3caf with mult_bit's
-# ordered switches, 1,365 CPU-s of transient against 583 for the 76 ns alone (lane bench of 8406bf3,
-# both at a load of 3-25), the bench 23.0 CPU-minutes without its model steps (~3.2 more with them):
-# ~26 against ~11.6 before, ~14.5 CPU-minutes added; the whole bench, signoff sim on 23a08ba, 29.0
-# CPU-minutes at tt (characterisation 287 CPU-s, up from 174 with mult_bit's ordered switches;
-# transient 1,420) and 36.8 at ff_cold (0f3446d; transient 1,602 CPU-s), 26.9 and 32.8 minutes of
-# wall time against the bench's 40-minute time-out.
+#   4. two lane transients side by side, one thread each (benches/lane.sp; the same deck but for the
+#      code registers): the compared run, to 76 ns on the trained codes, then PRBS compare at the
+#      demux outputs, the summing-node eye, the data slicers' sampling margin about 0 V (DR14), energy
+#      and supply shares, DC levels (vref against the loaded mid-level, DR2), the model's eye against
+#      the transistor eye and the CM's own wander (quiet_cm_*); all of them over the 128 compared
+#      bits alone (the eye, margin, energy and levels over 10-73.5 ns);
+#   5. the code steps (DR29) in the steps run, the same sources and codes from t = 0 and the steps
+#      after a 12 ns lead-in, to 52 ns: the bits in each step's window against the PRBS sent, at the
+#      compared run's lag (and the 8 bits read before the first step, lead_*, which must be
+#      error-free), the margin at the samples there at the compared run's lag, the summing node's CM
+#      through each step (see the timing block below).
+# Cost: 154 bits sent, 128 compared at the demux, 127 in the eye; the steps run's 52 ns carry 104 of
+# them, 56 compared in the step windows. The whole bench, `signoff sim ... lane` on the schematic with the model's
+# codes, by hand on a shared 8-core machine at a load of 4-6 (lane bench of 08f6bc3 at tt, 5e306fc at
+# ff_cold): at tt 23.4 CPU-minutes and ~14 minutes of wall (the model steps and the TX delay run ~190
+# s, the compared run 645 CPU-s / 646 s of wall, 8,243 time points; the steps run beside it 455 /
+# 455, 5,717 points);
+# at ff_cold 33.7 CPU-minutes and 19.0 minutes of wall (the model steps 196 s, the TX delay run 3,
+# the compared run 912 CPU-s / 942 s, 7,738 points; the steps run 635 / 636, 5,329 points; the
+# figures 1 s). One 116 ns transient of both (CI run of 1df46d7: clean clone, 8 cores, load ~10)
+# took 1,125 CPU-s / 1,298 s of wall at tt (12,692 points) and 1,370 / 1,543 at ff_cold (11,900),
+# the bench 25.2 and 33.1 CPU-minutes, its chain at ff_cold 1,927 s (the model steps 376). The split
+# repeats the lead-in's ~1,100 time points and the netlist's parsing (~30 s) in the steps run, and
+# the compared run at ff_cold is now the long pole. The architecture's budget is 12 CPU-minutes a
+# corner (benches/lane.sp says where the transient's time goes).
 # Environment (from signoff): SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD.
 # Run by hand:  make lane CORNER=tt   (signoff sim signoff/gwafir.toml lane --corner tt)
 # Outside CI (make xtalk_tt) the same bench runs with:

@@ -120,3 +120,4 @@ schematic (ngspice on the kit's models) unless a note says otherwise. An open it
 | 2026-12-21 | training on the model, after mult_bit's ordered switches | The lane bench's model steps at tt trained ft 3, fl +14, fr +12, ld 5 where they had trained ft 0, fl +8, fr +14, ld 4: fext_reach 1.59 (DR23's 2 missed at tt), fext_left 55.5% (61.0 before), lane energy 52.35 pJ/bit (44.10 before), eye 195.7 mV (lane bench of 23a08ba against b7f3caf, tt, schematic) | Not isolated: the characterisation moved (the left tap's reach at ft 0 4.628 -> 4.668), and the trim search's choice is known to turn on sub-mV differences (pending fext_trim, training_sensitivity); the new cell's W=1 cascode-gate and bleed-gate switches are its only change to the analog nets in steady state | Open: mult_bit with its first cut's W=0.42 switches on cg and bg (the ordering comes from the delays) is the next attempt: its model steps alone (by hand, tt, scratch netlist) trained ft 1, fl +10, fr +15 (reach at ft 0 4.633; fext_reach 3.00, fext_left 50.35%), still not ft 0; its code steps on the lane not run |
 | 2026-12-21 | mult bench (DR27) | 652 CPU-s at ff_cold and ~190 a mismatch sample in the CI run of 0b81bc1, against 58.9 CPU-s measured with the slicers' front ends on the node: 80 CPU-minutes for the bench | 456 of the 496 DC-sweep points at ff_cold fall back to dynamic gmin stepping again on the merged cells (the replica-unit loop and mult_bit's ordered switches); 74 did on the cells before either (a hand run of signoff's deck on 7f9f8b2) | Open (pending `cpu_budget`): not yet isolated between the two changes |
 | 2026-12-21 | lane bench (DR29) | With the code steps' windows cut from 84 to 40 ns, the CI run of 0b81bc1 printed no CM figure for any step at any corner | cm_step printed a step's excursion only with its settling, and the CM was not back within 10 mV before the shorter windows ended | The excursion printed apart, with a 1 V band (1df46d7); the settling time only where it comes in the window |
+| 2026-12-21 | margin tests (tests/tools/test_margin.sh) | The cases fewer_than_127_instants and window_past_data (the one with t1 at 75 ns) passed as refusals, but margin refused both for "option --t1 given twice", never reaching the checks they are named for | The case helper m_run always gave --t1 66n, and these cases gave a second --t1 | The helper takes t1 from T1 (66n unless set); both are refused for their own reasons now (118 instants in the window; t1 outside the data), the second renamed t1_past_data |
