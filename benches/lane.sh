@@ -26,14 +26,16 @@
 # Cost: 154 bits sent, 128 compared at the demux, 127 in the eye; the steps run's 52 ns carry 104 of
 # them, 56 compared in the step windows. The whole bench, `signoff sim ... lane` on the schematic with the model's
 # codes, by hand on a shared 8-core machine at a load of 4-6 (lane bench of 08f6bc3 at tt, 5e306fc at
-# ff_cold): at tt 23.4 CPU-minutes and ~14 minutes of wall (the model steps and the TX delay run ~190
+# ss_hot and ff_cold): at tt 23.4 CPU-minutes and ~14 minutes of wall (the model steps and the TX delay run ~190
 # s, the compared run 645 CPU-s / 646 s of wall, 8,243 time points; the steps run beside it 455 /
-# 455, 5,717 points);
+# 455, 5,717 points); at ss_hot 21.0 CPU-minutes and 11.6 minutes of wall (the model steps 139 s,
+# the compared run 552 CPU-s / 554 s, 7,275 points; the steps run 383 / 383, 5,007 points);
 # at ff_cold 33.7 CPU-minutes and 19.0 minutes of wall (the model steps 196 s, the TX delay run 3,
 # the compared run 912 CPU-s / 942 s, 7,738 points; the steps run 635 / 636, 5,329 points; the
 # figures 1 s). One 116 ns transient of both (CI run of 1df46d7: clean clone, 8 cores, load ~10)
 # took 1,125 CPU-s / 1,298 s of wall at tt (12,692 points) and 1,370 / 1,543 at ff_cold (11,900),
-# the bench 25.2 and 33.1 CPU-minutes, its chain at ff_cold 1,927 s (the model steps 376). The split
+# the bench 25.2 / 22.1 / 33.1 CPU-minutes at tt / ss_hot / ff_cold, its chain at ff_cold 1,927 s
+# (the model steps 376). The split
 # repeats the lead-in's ~1,100 time points and the netlist's parsing (~30 s) in the steps run, and
 # the compared run at ff_cold is now the long pole. The architecture's budget is 12 CPU-minutes a
 # corner (benches/lane.sp says where the transient's time goes).

@@ -79,12 +79,13 @@ Rrst rsrc rstb 1k
 * settings, which their figures need as much as the compared bits' do (decisions at the samples, the
 * summing node's CM to mV). The steps run's code pins' PWL sources add ~20 breakpoints after its
 * 12 ns lead-in, none before, and the two runs are the same before it: every time point and every
-* saved node to the last printed digit up to 11.998 ns (1,080 points at tt, 1,068 at ff_cold; lane
-* bench of 08f6bc3 / 5e306fc, schematic), where the steps run's first breakpoint cuts its step. The
+* saved node to the last printed digit up to 11.998 ns (1,080 points at tt, 1,012 at ss_hot, 1,068 at
+* ff_cold; lane bench of 08f6bc3 / 5e306fc / 5e306fc, schematic), where the steps run's first breakpoint cuts its step. The
 * compared run's figures are those of the one 116 ns run of compared bits and steps (CI run of
-* 1df46d7) to the last digit at tt and ff_cold. Transient (signoff sim, load 4-6): the compared run
-* 645 CPU-s at tt (8,243 time points) and 912 at ff_cold (7,738); the steps run 455 (5,717) and 635
-* (5,329); the one 116 ns run took 1,125 (12,692) and 1,370 (11,900) in that CI run (load ~10).
+* 1df46d7) to the last digit at tt, ss_hot and ff_cold. Transient (signoff sim, load 4-6): the
+* compared run 645 / 552 / 912 CPU-s at tt / ss_hot / ff_cold (8,243 / 7,275 / 7,738 time points),
+* the steps run 455 / 383 / 635 (5,717 / 5,007 / 5,329); the one 116 ns run took 1,125 CPU-s at tt
+* (12,692 points) and 1,370 at ff_cold (11,900) in that CI run (load ~10).
 .options klu reltol=2e-3 abstol=1e-10 vntol=1e-5 bypass=1
 .save v(pad_v) v(sump) v(sumn) v(vref_lane) v(xlane.ck250) v(xlane.ck) v(xlane.ckb) v(tv) v(tl) v(tr) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
 + v(e0) v(e1) v(e2) v(e3) i(Vtx) i(Vrx) i(Vck)
