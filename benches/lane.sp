@@ -79,8 +79,9 @@ Rrst rsrc rstb 1k
 * settings, which their figures need as much as the compared bits' do (decisions at the samples, the
 * summing node's CM to mV). The steps run's code pins' PWL sources add ~20 breakpoints after its
 * 12 ns lead-in, none before, and the two runs are the same before it: every time point and every
-* saved node to the last printed digit up to 11.998 ns (1,080 points at tt, 1,012 at ss_hot, 1,068 at
-* ff_cold; lane bench of 08f6bc3 / 5e306fc / 5e306fc, schematic), where the steps run's first breakpoint cuts its step. The
+* saved node to the last printed digit up to the last point before 12 ns (11.998 / 11.990 / 11.994
+* ns, 1,080 / 1,012 / 1,068 points at tt / ss_hot / ff_cold; lane bench of 08f6bc3 / 5e306fc /
+* 5e306fc, schematic), where the steps run's first breakpoint cuts its step. The
 * compared run's figures are those of the one 116 ns run of compared bits and steps (CI run of
 * 1df46d7) to the last digit at tt, ss_hot and ff_cold. Transient (signoff sim, load 4-6): the
 * compared run 645 / 552 / 912 CPU-s at tt / ss_hot / ff_cold (8,243 / 7,275 / 7,738 time points),
