@@ -243,7 +243,13 @@ main() {
   #    as many words, read at the same times after its step, with the clock at the same phase, as
   #    with the steps at 76 ns; the data at the steps are those at 76 ns one bit earlier (64 ns are
   #    one PRBS7 period and one bit).
-  # The two runs are the same deck before L (the step registers' sources differ only after it).
+  # The two runs are the same deck before L (the step registers' sources differ only after it). The
+  # steps' figures move with the steps' place in the data and the clock, not with L: against the steps
+  # at 76 ns (CI run of 1df46d7), the steps run at 12 ns moved the CM excursions by -3.7..+3.3 mV and
+  # the window margins by -2.5..+3.4 mV at tt, and 7 -> 8's margin from 31.1 to 40.5 mV at ss_hot; the
+  # same run by hand with the steps at 12.5 ns (the data at the steps as at 76 ns, the clock half a
+  # period later; on those lane bench runs' decks) read the CM excursions within 1.8 mV of 76 ns's at
+  # tt (7 -> 8 91.2 against 90.2 mV) and 7 -> 8's margin at ss_hot 36.1 mV.
   lead=12e-9
   ta=$lead
   tp=$(awk -v l="$lead" 'BEGIN { printf "%.6g", l + 8e-9 }')
