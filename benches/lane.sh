@@ -37,7 +37,10 @@
 # the bench 25.2 / 22.1 / 33.1 CPU-minutes at tt / ss_hot / ff_cold, its chain at ff_cold 1,927 s
 # (the model steps 376). The split
 # repeats the lead-in's ~1,100 time points and the netlist's parsing (~30 s) in the steps run, and
-# the compared run at ff_cold is now the long pole. The architecture's budget is 12 CPU-minutes a
+# the compared run at ff_cold is now the long pole. The CPU time moves with the machine's load: the
+# same bench again at tt (dedec69, load 6-9; every figure, time point and iteration the same) took
+# 882 / 645 CPU-s for the two runs, 922 / 680 s of wall, 32.8 CPU-minutes and 18.8 minutes of wall
+# for the bench. The architecture's budget is 12 CPU-minutes a
 # corner (benches/lane.sp says where the transient's time goes).
 # Environment (from signoff): SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD.
 # Run by hand:  make lane CORNER=tt   (signoff sim signoff/gwafir.toml lane --corner tt)
