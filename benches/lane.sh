@@ -235,7 +235,7 @@ main() {
   #    period (63.5 ns) later within 0.3-1.9 mV rms (4.4 mV at most) over each ns at tt, ss_hot and
   #    ff_cold (the deck's own numerical spread, benches/lane.sp), and the CM's 2 ns mean within
   #    2.2 / 5.5 / 1.3 mV at 9-10 ns (tt / ss_hot / ff_cold; a tail of ~12 ns at ss_hot), against the
-  #    data's own wander of the 2 ns mean by +/-10 mV (quiet_cm_excursion_mv 15.0 / 20.1 / 10.7 mV);
+  #    data's own wander of the 2 ns mean by +/-8-13 mV (quiet_cm_excursion_mv 15.0 / 20.1 / 10.7);
   #  - the CM's reference, the 4 ns before the first step, is 8-12 ns: the 2 ns mean's largest
   #    distance from it over the next 40 ns, with no step, is 9.1 / 11.3 / 8.1 mV, against 11.7 /
   #    14.9 / 9.5 from a reference at 16-20 ns and 14.1 / 18.5 / 11.0 at 28-32 ns;
