@@ -18,16 +18,17 @@ Corners (from `benches/corners.toml`):
 
 | bench | row | limit | s_sf_hot | s_sf_cold | s_fs_hot | s_fs_cold | s_ss_cold | s_ff_hot | from |
 |---|---|---|---|---|---|---|---|---|---|
-| summer | summer_bw | at least 1.4 | 1.94253 GHz, met | 1.9819 GHz, met | 1.9797 GHz, met | 2.10268 GHz, met | 1.82627 GHz, met | 2.31386 GHz, met | schematic |
-| summer | dr1_sum_cm | at most 50 | 141.949 mV, **missed** | 66.9054 mV, **missed** | 17.0176 mV, met | 5.88604 mV, met | 9.55887 mV, met | 33.2207 mV, met | schematic |
-| summer | mult_current | at most 2 | 1.9077 mA, met | 1.82621 mA, met | 1.17842 mA, met | 1.24678 mA, met | 1.17525 mA, met | 1.66064 mA, met | schematic |
-| summer | dr13_summer_bw_sch | at least 1.71 | 1.94253 GHz, met (row bound at ss_hot only) | 1.9819 GHz, met (row bound at ss_hot only) | 1.9797 GHz, met (row bound at ss_hot only) | 2.10268 GHz, met (row bound at ss_hot only) | 1.82627 GHz, met (row bound at ss_hot only) | 2.31386 GHz, met (row bound at ss_hot only) | schematic |
-| summer | cursor_gain_15 | no row | 0.54104, no row | 0.6483, no row | 0.53212, no row | 0.62276, no row | 0.65254, no row | 0.52603, no row | schematic |
-| summer | sum_cm_all15_v | no row | 1.1406, no row | 1.3506, no row | 1.2675, no row | 1.4122, no row | 1.4138, no row | 1.2493, no row | schematic |
+| summer | summer_bw | at least 1.4 | 1.99536 GHz, met | 1.97396 GHz, met | 1.96545 GHz, met | 2.0856 GHz, met | 1.80341 GHz, met | 2.29686 GHz, met | schematic |
+| summer | dr1_sum_cm | at most 50 | 25.8086 mV, met | 11.2031 mV, met | 17.0177 mV, met | 5.88604 mV, met | 9.55887 mV, met | 21.0192 mV, met | schematic |
+| summer | mult_current | at most 2 | 1.63353 mA, met | 1.67745 mA, met | 1.19316 mA, met | 1.26966 mA, met | 1.23632 mA, met | 1.69174 mA, met | schematic |
+| summer | dr13_summer_bw_sch | at least 1.71 | 1.99536 GHz, met (row bound at ss_hot only) | 1.97396 GHz, met (row bound at ss_hot only) | 1.96545 GHz, met (row bound at ss_hot only) | 2.0856 GHz, met (row bound at ss_hot only) | 1.80341 GHz, met (row bound at ss_hot only) | 2.29686 GHz, met (row bound at ss_hot only) | schematic |
+| summer | cursor_gain_15 | no row | 0.54133, no row | 0.63754, no row | 0.52806, no row | 0.61657, no row | 0.64277, no row | 0.51777, no row | schematic |
+| summer | sum_cm_all15_v | no row | 1.2567, no row | 1.4112, no row | 1.2683, no row | 1.4129, no row | 1.4161, no row | 1.2667, no row | schematic |
 | summer | sum_cm_all0_v | no row | 1.2997, no row | 1.4287, no row | 1.2995, no row | 1.4234, no row | 1.4271, no row | 1.3035, no row | schematic |
-| summer | summer_supply_all15_ma | no row | 8.3162, no row | 8.9842, no row | 6.9538, no row | 7.4676, no row | 6.8808, no row | 8.9767, no row | schematic |
+| summer | summer_supply_all15_ma | no row | 8.4715, no row | 9.2061, no row | 7.0252, no row | 7.5624, no row | 7.1333, no row | 9.3185, no row | schematic |
 | mult | mult_monotonic | at most 0 | 0 steps, met | 0 steps, met | 0 steps, met | 0 steps, met | 0 steps, met | 0 steps, met | schematic |
-| mult | mult_linearity | at most 5 | 0.366 %, met | 0.1 %, met | 0.081 %, met | 0.055 %, met | 0.037 %, met | 0.124 %, met | schematic |
+| mult | mult_linearity | at most 5 | 0.138 %, met | 0.072 %, met | 0.086 %, met | 0.062 %, met | 0.049 %, met | 0.114 %, met | schematic |
+| mult | mult_monotonic_tt | at most 0 | 0 steps, met (row bound at tt only) | 0 steps, met (row bound at tt only) | 0 steps, met (row bound at tt only) | 0 steps, met (row bound at tt only) | 0 steps, met (row bound at tt only) | 0 steps, met (row bound at tt only) | schematic |
 
 Every run gave its figures.
 
@@ -36,8 +37,8 @@ only), and the tree the run was made on (commit; +changes: cells/ or benches/ di
 
 | bench | s_sf_hot | s_sf_cold | s_fs_hot | s_fs_cold | s_ss_cold | s_ff_hot |
 |---|---|---|---|---|---|---|
-| summer | exit 1, 6 s, 1ffe21b | exit 1, 14 s, 1ffe21b | exit 0, 8 s, 1ffe21b | exit 0, 8 s, 1ffe21b | exit 0, 10 s, 1ffe21b | exit 0, 10 s, 1ffe21b |
-| mult | exit 0, 65 s, 1ffe21b | exit 0, 331 s, 1ffe21b | exit 0, 80 s, 1ffe21b | exit 0, 180 s, 1ffe21b | exit 0, 148 s, 1ffe21b | exit 0, 68 s, 1ffe21b |
+| summer | exit 0, 13 s, c71809b | exit 0, 28 s, c71809b | exit 0, 14 s, c71809b | exit 0, 18 s, c71809b | exit 0, 19 s, c71809b | exit 0, 13 s, c71809b |
+| mult | exit 0, 117 s, c71809b | exit 0, 566 s, c71809b | exit 0, 79 s, c71809b | exit 0, 238 s, c71809b | exit 0, 335 s, c71809b | exit 0, 101 s, c71809b |
 
 ## The summer at hot, low supply: MOS corner against passives
 
@@ -46,12 +47,12 @@ only), and the tree the run was made on (commit; +changes: cells/ or benches/ di
 
 | bench | row | limit | h_tt_typ | h_tt_low | h_tt_high | h_ss_typ | h_ss_low | h_ss_high | h_ff_typ | h_ff_low | h_ff_high | h_sf_typ | h_sf_low | h_sf_high | h_fs_typ | h_fs_low | h_fs_high | from |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| summer | summer_bw | at least 1.4 | 2.01419 GHz, met | 2.24118 GHz, met | 1.82987 GHz, met | 1.95011 GHz, met | 2.1564 GHz, met | 1.78197 GHz, met | 2.05759 GHz, met | 2.31386 GHz, met | 1.85065 GHz, met | 1.94253 GHz, met | 2.18226 GHz, met | 1.75486 GHz, met | 1.9797 GHz, met | 2.20962 GHz, met | 1.79653 GHz, met | schematic |
-| summer | dr1_sum_cm | at most 50 | 23.3916 mV, met | 27.5214 mV, met | 35.2679 mV, met | 22.3389 mV, met | 33.7853 mV, met | 16.162 mV, met | 49.5959 mV, met | 33.2207 mV, met | 63.855 mV, **missed** | 141.949 mV, **missed** | 116.578 mV, **missed** | 161.486 mV, **missed** | 17.0176 mV, met | 30.1576 mV, met | 17.1566 mV, met | schematic |
-| summer | mult_current | at most 2 | 1.35767 mA, met | 1.45048 mA, met | 1.30098 mA, met | 1.19152 mA, met | 1.28236 mA, met | 1.12382 mA, met | 1.57618 mA, met | 1.66064 mA, met | 1.50193 mA, met | 1.9077 mA, met | 2.0305 mA, **missed** | 1.78542 mA, met | 1.17842 mA, met | 1.28314 mA, met | 1.09602 mA, met | schematic |
-| summer | dr13_summer_bw_sch | at least 1.71 | 2.01419 GHz, met (row bound at ss_hot only) | 2.24118 GHz, met (row bound at ss_hot only) | 1.82987 GHz, met (row bound at ss_hot only) | 1.95011 GHz, met (row bound at ss_hot only) | 2.1564 GHz, met (row bound at ss_hot only) | 1.78197 GHz, met (row bound at ss_hot only) | 2.05759 GHz, met (row bound at ss_hot only) | 2.31386 GHz, met (row bound at ss_hot only) | 1.85065 GHz, met (row bound at ss_hot only) | 1.94253 GHz, met (row bound at ss_hot only) | 2.18226 GHz, met (row bound at ss_hot only) | 1.75486 GHz, met (row bound at ss_hot only) | 1.9797 GHz, met (row bound at ss_hot only) | 2.20962 GHz, met (row bound at ss_hot only) | 1.79653 GHz, met (row bound at ss_hot only) | schematic |
-| summer | cursor_gain_15 | no row | 0.5438, no row | 0.50905, no row | 0.57136, no row | 0.51894, no row | 0.4831, no row | 0.54796, no row | 0.55859, no row | 0.52603, no row | 0.58427, no row | 0.54104, no row | 0.50851, no row | 0.5668, no row | 0.53212, no row | 0.49784, no row | 0.55956, no row | schematic |
-| summer | sum_cm_all15_v | no row | 1.2591, no row | 1.267, no row | 1.2472, no row | 1.2707, no row | 1.2744, no row | 1.2663, no row | 1.2329, no row | 1.2493, no row | 1.2186, no row | 1.1406, no row | 1.1659, no row | 1.121, no row | 1.2675, no row | 1.2703, no row | 1.2653, no row | schematic |
+| summer | summer_bw | at least 1.4 | 1.9877 GHz, met | 2.20335 GHz, met | 1.81331 GHz, met | 1.91213 GHz, met | 2.1072 GHz, met | 1.75242 GHz, met | 2.05864 GHz, met | 2.29686 GHz, met | 1.86733 GHz, met | 1.99536 GHz, met | 2.20534 GHz, met | 1.82146 GHz, met | 1.96545 GHz, met | 2.18672 GHz, met | 1.78801 GHz, met | schematic |
+| summer | dr1_sum_cm | at most 50 | 17.0572 mV, met | 27.5214 mV, met | 13.5833 mV, met | 22.3389 mV, met | 33.7853 mV, met | 15.7875 mV, met | 19.3519 mV, met | 21.0192 mV, met | 23.009 mV, met | 25.8086 mV, met | 25.6155 mV, met | 38.2905 mV, met | 17.0177 mV, met | 30.1576 mV, met | 16.5302 mV, met | schematic |
+| summer | mult_current | at most 2 | 1.40905 mA, met | 1.53725 mA, met | 1.30838 mA, met | 1.26915 mA, met | 1.37804 mA, met | 1.18302 mA, met | 1.54407 mA, met | 1.69174 mA, met | 1.43093 mA, met | 1.63353 mA, met | 1.73898 mA, met | 1.55569 mA, met | 1.19316 mA, met | 1.30554 mA, met | 1.1056 mA, met | schematic |
+| summer | dr13_summer_bw_sch | at least 1.71 | 1.9877 GHz, met (row bound at ss_hot only) | 2.20335 GHz, met (row bound at ss_hot only) | 1.81331 GHz, met (row bound at ss_hot only) | 1.91213 GHz, met (row bound at ss_hot only) | 2.1072 GHz, met (row bound at ss_hot only) | 1.75242 GHz, met (row bound at ss_hot only) | 2.05864 GHz, met (row bound at ss_hot only) | 2.29686 GHz, met (row bound at ss_hot only) | 1.86733 GHz, met (row bound at ss_hot only) | 1.99536 GHz, met (row bound at ss_hot only) | 2.20534 GHz, met (row bound at ss_hot only) | 1.82146 GHz, met (row bound at ss_hot only) | 1.96545 GHz, met (row bound at ss_hot only) | 2.18672 GHz, met (row bound at ss_hot only) | 1.78801 GHz, met (row bound at ss_hot only) | schematic |
+| summer | cursor_gain_15 | no row | 0.53601, no row | 0.50192, no row | 0.56331, no row | 0.51298, no row | 0.47798, no row | 0.54127, no row | 0.55048, no row | 0.51777, no row | 0.57643, no row | 0.54133, no row | 0.50797, no row | 0.56775, no row | 0.52806, no row | 0.494, no row | 0.55532, no row | schematic |
+| summer | sum_cm_all15_v | no row | 1.2713, no row | 1.2742, no row | 1.2689, no row | 1.277, no row | 1.2798, no row | 1.2749, no row | 1.2632, no row | 1.2667, no row | 1.2595, no row | 1.2567, no row | 1.2679, no row | 1.2442, no row | 1.2683, no row | 1.2714, no row | 1.266, no row | schematic |
 
 Every run gave its figures.
 
@@ -60,27 +61,27 @@ only), and the tree the run was made on (commit; +changes: cells/ or benches/ di
 
 | bench | h_tt_typ | h_tt_low | h_tt_high | h_ss_typ | h_ss_low | h_ss_high | h_ff_typ | h_ff_low | h_ff_high | h_sf_typ | h_sf_low | h_sf_high | h_fs_typ | h_fs_low | h_fs_high |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| summer | exit 0, 9 s, 1ffe21b | exit 0, 6 s, 1ffe21b | exit 0, 9 s, 1ffe21b | exit 0, 8 s, 1ffe21b | exit 0, 7 s, 1ffe21b | exit 0, 8 s, 1ffe21b | exit 0, 9 s, 1ffe21b | exit 0, 9 s, 1ffe21b | exit 1, 9 s, 1ffe21b | exit 1, 8 s, 1ffe21b | exit 1, 7 s, 1ffe21b | exit 1, 9 s, 1ffe21b | exit 0, 8 s, 1ffe21b | exit 0, 7 s, 1ffe21b | exit 0, 8 s, 1ffe21b |
+| summer | exit 0, 14 s, c71809b | exit 0, 10 s, c71809b | exit 0, 10 s, c71809b | exit 0, 10 s, c71809b | exit 0, 10 s, c71809b | exit 0, 11 s, c71809b | exit 0, 11 s, c71809b | exit 0, 11 s, c71809b | exit 0, 17 s, c71809b | exit 0, 12 s, c71809b | exit 0, 12 s, c71809b | exit 0, 14 s, c71809b | exit 0, 14 s, c71809b | exit 0, 13 s, c71809b | exit 0, 12 s, c71809b |
 
 `summer_bw` (summer, 125 C, 1.71 V; rows MOS corner, columns passives):
 
 | MOS | typ | low | high |
 |---|---|---|---|
-| tt | 2.01419 | 2.24118 | 1.82987 |
-| ss | 1.95011 | 2.1564 | 1.78197 |
-| ff | 2.05759 | 2.31386 | 1.85065 |
-| sf | 1.94253 | 2.18226 | 1.75486 |
-| fs | 1.9797 | 2.20962 | 1.79653 |
+| tt | 1.9877 | 2.20335 | 1.81331 |
+| ss | 1.91213 | 2.1072 | 1.75242 |
+| ff | 2.05864 | 2.29686 | 1.86733 |
+| sf | 1.99536 | 2.20534 | 1.82146 |
+| fs | 1.96545 | 2.18672 | 1.78801 |
 
 `cursor_gain_15` (summer, 125 C, 1.71 V; rows MOS corner, columns passives):
 
 | MOS | typ | low | high |
 |---|---|---|---|
-| tt | 0.543804 | 0.509053 | 0.57136 |
-| ss | 0.518943 | 0.483096 | 0.547963 |
-| ff | 0.558592 | 0.526027 | 0.584267 |
-| sf | 0.541035 | 0.508512 | 0.566799 |
-| fs | 0.53212 | 0.497838 | 0.559562 |
+| tt | 0.53601 | 0.501924 | 0.563313 |
+| ss | 0.512976 | 0.47798 | 0.541269 |
+| ff | 0.550485 | 0.517771 | 0.576431 |
+| sf | 0.541333 | 0.507974 | 0.567746 |
+| fs | 0.528061 | 0.493999 | 0.555324 |
 
 ## The lane
 
@@ -90,13 +91,15 @@ only), and the tree the run was made on (commit; +changes: cells/ or benches/ di
 | lane | prbs_tt_bits | at least 127 | 128 bits, met | 128 bits, met | 128 bits, met | 128 bits, met | 128 bits, met | 128 bits, met | schematic |
 | lane | prbs | at most 0 | 0 bits, met | 0 bits, met | 0 bits, met | 0 bits, met | 0 bits, met | 0 bits, met | schematic |
 | lane | prbs_bits | at least 127 | 128 bits, met | 128 bits, met | 128 bits, met | 128 bits, met | 128 bits, met | 128 bits, met | schematic |
-| lane | eye_height | at least 120 | 184.882 mV, met | 247.783 mV, met | 177.462 mV, met | 240.516 mV, met | 262.864 mV, met | 173.015 mV, met | schematic |
-| lane | eye_width | at least 0.55 | 0.952 UI, met | 0.936 UI, met | 0.976 UI, met | 0.964 UI, met | 0.976 UI, met | 0.964 UI, met | schematic |
-| lane | energy | at most 55 | 38.8273 pJ/bit, met | 50.602 pJ/bit, met | 36.9205 pJ/bit, met | 52.7911 pJ/bit, met | 48.1746 pJ/bit, met | 45.9146 pJ/bit, met | schematic |
-| lane | model_agreement | at most 20 | 4.31 %, met | 1.16 %, met | 3.76 %, met | 3.29 %, met | 3.46 %, met | 2.23 %, met | schematic |
-| lane | dr2_vref_offset_lo | at least -25 | -18.15 mV, met | -14.07 mV, met | -14.94 mV, met | -10.01 mV, met | -15.7 mV, met | -6.23 mV, met | schematic |
-| lane | dr2_vref_offset_hi | at most 25 | -18.15 mV, met | -14.07 mV, met | -14.94 mV, met | -10.01 mV, met | -15.7 mV, met | -6.23 mV, met | schematic |
-| lane | dr14_eye_margin | at least 60 | 86.353 mV, met | 122.593 mV, met | 84.975 mV, met | 116.979 mV, met | 123.218 mV, met | 76.632 mV, met | schematic |
+| lane | eye_height | at least 120 | 185.793 mV, met | 239.796 mV, met | 177.841 mV, met | 240.394 mV, met | 268.268 mV, met | 167.629 mV, met | schematic |
+| lane | eye_width | at least 0.55 | 0.956 UI, met | 0.984 UI, met | 0.968 UI, met | 0.968 UI, met | 0.952 UI, met | 0.98 UI, met | schematic |
+| lane | energy | at most 55 | 37.9001 pJ/bit, met | 50.7413 pJ/bit, met | 36.8187 pJ/bit, met | 52.2199 pJ/bit, met | 53.9398 pJ/bit, met | 42.9028 pJ/bit, met | schematic |
+| lane | model_agreement | at most 20 | 2.07 %, met | 1.33 %, met | 2.23 %, met | 0.17 %, met | 3.53 %, met | 5.95 %, met | schematic |
+| lane | dr2_vref_offset_lo | at least -25 | -18.2 mV, met | -14.15 mV, met | -14.73 mV, met | -10 mV, met | -15.68 mV, met | -6.17 mV, met | schematic |
+| lane | dr2_vref_offset_hi | at most 25 | -18.2 mV, met | -14.15 mV, met | -14.73 mV, met | -10 mV, met | -15.68 mV, met | -6.17 mV, met | schematic |
+| lane | dr14_eye_margin | at least 60 | 84.888 mV, met | 117.061 mV, met | 82.627 mV, met | 115.354 mV, met | 128.695 mV, met | 78.65 mV, met | schematic |
+| lane | dr29_step_errors | at most 0 | 0 bits, met | 0 bits, met | 0 bits, met | 0 bits, met | 0 bits, met | 0 bits, met | schematic |
+| lane | dr29_step_bits | at least 48 | 56 bits, met | 56 bits, met | 56 bits, met | 56 bits, met | 56 bits, met | 56 bits, met | schematic |
 
 Every run gave its figures.
 
@@ -105,7 +108,7 @@ only), and the tree the run was made on (commit; +changes: cells/ or benches/ di
 
 | bench | s_sf_hot | s_sf_cold | s_fs_hot | s_fs_cold | s_ss_cold | s_ff_hot |
 |---|---|---|---|---|---|---|
-| lane | exit 0, 779 s, 1ffe21b | exit 0, 933 s, 1ffe21b | exit 0, 705 s, 1ffe21b | exit 0, 867 s, 1ffe21b | exit 0, 923 s, 1ffe21b | exit 0, 735 s, 1ffe21b |
+| lane | exit 0, 1190 s, c71809b | exit 0, 1543 s, c71809b | exit 0, 949 s, c71809b | exit 0, 1481 s, c71809b | exit 0, 1685 s, c71809b | exit 0, 1254 s, c71809b |
 
 ## The CR slip (DR9): the cr_diff series capacitors ten times too small
 
@@ -133,277 +136,279 @@ at w/sqrt(10) by l/sqrt(10) (its diff against the tree is below); the benches at
 |---|---|---|---|
 | cr_cin_ff | 43.0789 | 5.14725 | 0.119 |
 | cr_cin_ft3_ff | 43.0997 | 5.14743 | 0.119 |
-| cr_gain | 0.049448 | 0.004904 | 0.0992 |
+| cr_gain | 0.0494482 | 0.00490401 | 0.0992 |
 | cr_hf_gain | 0.433677 | 0.0694837 | 0.16 |
 | cr_out_cm_v | 1.37148 | 1.37148 | 1 |
-| cr_phase_1g_deg | 93.5338 | 83.8339 | 0.896 |
-| cr_phase_2g_deg | 84.1332 | 76.731 | 0.912 |
-| cr_rc_2g_ps | 8.99031 | 0.765164 | 0.0851 |
+| cr_phase_1g_deg | 93.5339 | 83.834 | 0.896 |
+| cr_phase_2g_deg | 84.1324 | 76.7304 | 0.912 |
+| cr_rc_2g_ps | 8.99054 | 0.765188 | 0.0851 |
 | cr_rc_ps | 6.82534 | 0.779253 | 0.114 |
-| cr_tau_ft3_ps | 24.8431 | 10.8589 | 0.437 |
-| cr_tau_ps | 22.2681 | 8.94262 | 0.402 |
-| f45 | 7.147229e+09 | 1.779735e+10 | 2.49 |
-| f45_ft3 | 6.406407e+09 | 1.465662e+10 | 2.29 |
+| cr_tau_ft3_ps | 24.8437 | 10.8576 | 0.437 |
+| cr_tau_ps | 22.2649 | 8.94261 | 0.402 |
+| f45 | 7.148247e+09 | 1.779738e+10 | 2.49 |
+| f45_ft3 | 6.406237e+09 | 1.465836e+10 | 2.29 |
 
 `fext` at `tt`, the tree against the copy (figures as the bench prints them):
 
 | figure | tree | CR capacitors / 10 | ratio |
 |---|---|---|---|
-| best_code | 6.518 | 15 | 2.3 |
+| best_code | 6.176 | 15 | 2.43 |
 | best_ft | 1 | 0 | 0 |
-| fext_left_at_lag_pct | 22.12 | 71.2 | 3.22 |
-| fext_left_pct | 48.24 | 81.42 | 1.69 |
-| fext_peak_mv | 14.44 | 16.66 | 1.15 |
-| fext_rms_mv | 3.274 | 3.611 | 1.1 |
-| ft0_best_code | 3.685 | 15 | 4.07 |
-| ft0_fext_left_at_lag_pct | 13.44 | 71.2 | 5.3 |
-| ft0_fext_left_pct | 60.18 | 81.42 | 1.35 |
-| ft0_tap_lag_ps | 54.6 | 63.73 | 1.17 |
-| ft0_tap_reach | 3.135 | 0.263 | 0.0839 |
-| ft1_best_code | 6.518 | 15 | 2.3 |
-| ft1_fext_left_at_lag_pct | 22.12 | 82.19 | 3.72 |
-| ft1_fext_left_pct | 48.24 | 85.51 | 1.77 |
-| ft1_tap_lag_ps | 36.13 | 44.04 | 1.22 |
-| ft1_tap_reach | 2.063 | 0.1721 | 0.0834 |
-| ft2_best_code | 8.307 | 15 | 1.81 |
-| ft2_fext_left_at_lag_pct | 45.58 | 87.38 | 1.92 |
-| ft2_fext_left_pct | 52.49 | 88.58 | 1.69 |
-| ft2_tap_lag_ps | 21.7 | 29.27 | 1.35 |
-| ft2_tap_reach | 1.578 | 0.1315 | 0.0833 |
-| ft3_best_code | 12.09 | 15 | 1.24 |
-| ft3_fext_left_at_lag_pct | 49.25 | 91.46 | 1.86 |
-| ft3_fext_left_pct | 52.44 | 91.93 | 1.75 |
-| ft3_tap_lag_ps | 14.79 | 21.95 | 1.48 |
-| ft3_tap_reach | 1.1 | 0.09177 | 0.0834 |
-| tap_lag_ps | 36.13 | 63.73 | 1.76 |
-| tap_reach | 2.063 | 0.263 | 0.127 |
+| fext_left_at_lag_pct | 24.43 | 69.26 | 2.84 |
+| fext_left_pct | 48.16 | 79.95 | 1.66 |
+| fext_peak_mv | 13.18 | 15.17 | 1.15 |
+| fext_rms_mv | 3.03 | 3.326 | 1.1 |
+| ft0_best_code | 3.523 | 15 | 4.26 |
+| ft0_fext_left_at_lag_pct | 15.04 | 69.26 | 4.61 |
+| ft0_fext_left_pct | 59.14 | 79.95 | 1.35 |
+| ft0_tap_lag_ps | 54.39 | 63.76 | 1.17 |
+| ft0_tap_reach | 3.34 | 0.2814 | 0.0843 |
+| ft1_best_code | 6.176 | 15 | 2.43 |
+| ft1_fext_left_at_lag_pct | 24.43 | 81.09 | 3.32 |
+| ft1_fext_left_pct | 48.16 | 84.52 | 1.75 |
+| ft1_tap_lag_ps | 35.89 | 44.08 | 1.23 |
+| ft1_tap_reach | 2.198 | 0.184 | 0.0837 |
+| ft2_best_code | 7.803 | 15 | 1.92 |
+| ft2_fext_left_at_lag_pct | 47.81 | 86.75 | 1.81 |
+| ft2_fext_left_pct | 53.8 | 87.95 | 1.63 |
+| ft2_tap_lag_ps | 21.25 | 29.1 | 1.37 |
+| ft2_tap_reach | 1.68 | 0.1405 | 0.0836 |
+| ft3_best_code | 11.32 | 15 | 1.33 |
+| ft3_fext_left_at_lag_pct | 51.43 | 91.04 | 1.77 |
+| ft3_fext_left_pct | 54.13 | 91.51 | 1.69 |
+| ft3_tap_lag_ps | 14.33 | 21.79 | 1.52 |
+| ft3_tap_reach | 1.171 | 0.09802 | 0.0837 |
+| tap_lag_ps | 35.89 | 63.76 | 1.78 |
+| tap_reach | 2.198 | 0.2814 | 0.128 |
 
 `model` at `tt`, the tree against the copy (figures as the bench prints them):
 
 | figure | tree | CR capacitors / 10 | ratio |
 |---|---|---|---|
-| c_pulse_peak_mv | 279.3 | 282.8 | 1.01 |
-| cancelled_eye_mv | 212.87 | 217.48 | 1.02 |
-| cancelled_eye_width_ui | 0.970 | 0.990 | 1.02 |
-| char_cpu_s | 300.8 | 327.68 | 1.09 |
-| char_cpu_s_aperture | 12.13 | 13.12 | 1.08 |
-| char_cpu_s_clk | 44.56 | 52.55 | 1.18 |
-| char_cpu_s_dc | 20.26 | 20.63 | 1.02 |
-| char_cpu_s_dly | 23.21 | 26.89 | 1.16 |
-| char_cpu_s_gains | 16.52 | 14.96 | 0.906 |
-| char_cpu_s_ladder | 3.45 | 3.14 | 0.91 |
-| char_cpu_s_prbs | 58.25 | 61.81 | 1.06 |
-| char_cpu_s_steps_a | 36.51 | 42.25 | 1.16 |
-| char_cpu_s_steps_b | 17.09 | 17.23 | 1.01 |
-| char_cpu_s_steps_c | 65.83 | 72.00 | 1.09 |
-| char_cpu_s_vref | 2.99 | 3.10 | 1.04 |
+| c_pulse_peak_mv | 270.7 | 274 | 1.01 |
+| cancelled_eye_mv | 205.83 | 209.82 | 1.02 |
+| cancelled_eye_width_ui | 0.960 | 0.990 | 1.03 |
+| char_cpu_s | 406.27 | 360.49 | 0.887 |
+| char_cpu_s_aperture | 14.02 | 13.20 | 0.942 |
+| char_cpu_s_clk | 47.81 | 42.08 | 0.88 |
+| char_cpu_s_dc | 31.57 | 27.88 | 0.883 |
+| char_cpu_s_dly | 36.53 | 33.03 | 0.904 |
+| char_cpu_s_gains | 47.87 | 53.49 | 1.12 |
+| char_cpu_s_ladder | 2.82 | 2.36 | 0.837 |
+| char_cpu_s_prbs | 64.73 | 54.11 | 0.836 |
+| char_cpu_s_steps_a | 50.95 | 46.07 | 0.904 |
+| char_cpu_s_steps_b | 23.80 | 17.33 | 0.728 |
+| char_cpu_s_steps_c | 83.09 | 68.40 | 0.823 |
+| char_cpu_s_vref | 3.08 | 2.54 | 0.825 |
 | ckb_ps | 495.99 | 495.99 | 1 |
 | clk_ps_cd0 | 1551.59 | 1551.59 | 1 |
 | clk_ps_cd31 | 2552.08 | 2552.08 | 1 |
-| dly_ps_ld0 | 358.5060 | 358.5060 | 1 |
-| dly_ps_ld15 | 651.0100 | 651.0100 | 1 |
-| fext_best_rms_code_l | 3 | 15 | 5 |
-| fext_best_rms_code_r | 3 | 15 | 5 |
-| fext_best_sampled_code_l | 8 | 15 | 1.88 |
-| fext_best_sampled_code_r | 8 | 15 | 1.88 |
-| fext_lag_ps_l | 55.0 | 30.0 | 0.545 |
-| fext_lag_ps_l_ft0 | 55.0 | 65.0 | 1.18 |
-| fext_lag_ps_l_ft1 | 35.0 | 45.0 | 1.29 |
-| fext_lag_ps_l_ft2 | 20.0 | 30.0 | 1.5 |
-| fext_lag_ps_l_ft3 | 15.0 | 20.0 | 1.33 |
-| fext_lag_ps_r | 55.0 | 30.0 | 0.545 |
-| fext_lag_ps_r_ft0 | 55.0 | 65.0 | 1.18 |
-| fext_lag_ps_r_ft1 | 35.0 | 45.0 | 1.29 |
-| fext_lag_ps_r_ft2 | 20.0 | 30.0 | 1.5 |
-| fext_lag_ps_r_ft3 | 15.0 | 20.0 | 1.33 |
-| fext_left_pct | 58.65 | 84.36 | 1.44 |
-| fext_left_pct_l | 58.1 | 84.3 | 1.45 |
-| fext_left_pct_l_ft0 | 58.1 | 75.0 | 1.29 |
-| fext_left_pct_l_ft1 | 45.7 | 79.9 | 1.75 |
-| fext_left_pct_l_ft2 | 51.5 | 84.3 | 1.64 |
-| fext_left_pct_l_ft3 | 51.7 | 89.0 | 1.72 |
-| fext_left_pct_r | 58.7 | 84.4 | 1.44 |
-| fext_left_pct_r_ft0 | 58.7 | 75.3 | 1.28 |
-| fext_left_pct_r_ft1 | 46.4 | 80.1 | 1.73 |
-| fext_left_pct_r_ft2 | 51.7 | 84.4 | 1.63 |
-| fext_left_pct_r_ft3 | 51.9 | 89.0 | 1.71 |
-| fext_reach | 3.650 | 0.150 | 0.0411 |
-| fext_reach_l | 3.650 | 0.150 | 0.0411 |
-| fext_reach_l_ft0 | 3.650 | 0.306 | 0.0838 |
-| fext_reach_l_ft1 | 2.387 | 0.198 | 0.0829 |
-| fext_reach_l_ft2 | 1.797 | 0.150 | 0.0835 |
-| fext_reach_l_ft3 | 1.243 | 0.103 | 0.0829 |
-| fext_reach_r | 3.680 | 0.151 | 0.041 |
-| fext_reach_r_ft0 | 3.680 | 0.308 | 0.0837 |
-| fext_reach_r_ft1 | 2.396 | 0.200 | 0.0835 |
-| fext_reach_r_ft2 | 1.807 | 0.151 | 0.0836 |
-| fext_reach_r_ft3 | 1.256 | 0.105 | 0.0836 |
-| fext_rms_mv_l | 3.220 | 3.569 | 1.11 |
-| fext_rms_mv_r | 3.237 | 3.588 | 1.11 |
-| fl_0_pulse_peak_mv | 42.66 | 4.147 | 0.0972 |
-| fl_1_pulse_peak_mv | 27.91 | 2.684 | 0.0962 |
-| fl_2_pulse_peak_mv | 21.01 | 2.034 | 0.0968 |
-| fl_3_pulse_peak_mv | 14.53 | 1.4 | 0.0964 |
-| fr_0_pulse_peak_mv | 43.35 | 4.207 | 0.097 |
-| fr_1_pulse_peak_mv | 28.22 | 2.728 | 0.0967 |
-| fr_2_pulse_peak_mv | 21.29 | 2.058 | 0.0967 |
-| fr_3_pulse_peak_mv | 14.79 | 1.43 | 0.0967 |
-| front_end_bias_mv | 0.3887 | 0.324 | 0.834 |
-| front_end_fit_pct | 2.185 | 2.185 | 1 |
-| front_end_peak_err_mv | 6.487 | 6.226 | 0.96 |
-| front_end_signal_mv | 112.9 | 115.4 | 1.02 |
-| ft | 0 | 2 | - |
+| dly_ps_ld0 | 360.2740 | 360.2740 | 1 |
+| dly_ps_ld15 | 653.0150 | 653.0150 | 1 |
+| fext_best_rms_code_l | 4 | 15 | 3.75 |
+| fext_best_rms_code_r | 4 | 15 | 3.75 |
+| fext_best_sampled_code_l | 9 | 15 | 1.67 |
+| fext_best_sampled_code_r | 10 | 15 | 1.5 |
+| fext_lag_ps_l | 35.0 | 25.0 | 0.714 |
+| fext_lag_ps_l_ft0 | 50.0 | 60.0 | 1.2 |
+| fext_lag_ps_l_ft1 | 35.0 | 40.0 | 1.14 |
+| fext_lag_ps_l_ft2 | 20.0 | 25.0 | 1.25 |
+| fext_lag_ps_l_ft3 | 10.0 | 20.0 | 2 |
+| fext_lag_ps_r | 35.0 | 25.0 | 0.714 |
+| fext_lag_ps_r_ft0 | 50.0 | 60.0 | 1.2 |
+| fext_lag_ps_r_ft1 | 35.0 | 40.0 | 1.14 |
+| fext_lag_ps_r_ft2 | 20.0 | 25.0 | 1.25 |
+| fext_lag_ps_r_ft3 | 10.0 | 20.0 | 2 |
+| fext_left_pct | 45.84 | 83.14 | 1.81 |
+| fext_left_pct_l | 45.4 | 83.0 | 1.83 |
+| fext_left_pct_l_ft0 | 56.8 | 72.0 | 1.27 |
+| fext_left_pct_l_ft1 | 45.4 | 77.8 | 1.71 |
+| fext_left_pct_l_ft2 | 53.1 | 83.0 | 1.56 |
+| fext_left_pct_l_ft3 | 53.8 | 88.1 | 1.64 |
+| fext_left_pct_r | 45.8 | 83.1 | 1.81 |
+| fext_left_pct_r_ft0 | 57.2 | 72.4 | 1.27 |
+| fext_left_pct_r_ft1 | 45.8 | 78.1 | 1.71 |
+| fext_left_pct_r_ft2 | 53.1 | 83.1 | 1.56 |
+| fext_left_pct_r_ft3 | 53.8 | 88.2 | 1.64 |
+| fext_reach | 2.616 | 0.165 | 0.0631 |
+| fext_reach_l | 2.616 | 0.165 | 0.0631 |
+| fext_reach_l_ft0 | 4.027 | 0.339 | 0.0842 |
+| fext_reach_l_ft1 | 2.616 | 0.219 | 0.0837 |
+| fext_reach_l_ft2 | 1.966 | 0.165 | 0.0839 |
+| fext_reach_l_ft3 | 1.367 | 0.114 | 0.0834 |
+| fext_reach_r | 2.617 | 0.165 | 0.063 |
+| fext_reach_r_ft0 | 4.021 | 0.337 | 0.0838 |
+| fext_reach_r_ft1 | 2.617 | 0.218 | 0.0833 |
+| fext_reach_r_ft2 | 1.976 | 0.165 | 0.0835 |
+| fext_reach_r_ft3 | 1.371 | 0.114 | 0.0832 |
+| fext_rms_mv_l | 2.911 | 3.215 | 1.1 |
+| fext_rms_mv_r | 2.942 | 3.252 | 1.11 |
+| fl_0_pulse_peak_mv | -41.75 | 4.053 | -0.0971 |
+| fl_1_pulse_peak_mv | 27.13 | 2.62 | 0.0966 |
+| fl_2_pulse_peak_mv | 20.39 | 1.979 | 0.0971 |
+| fl_3_pulse_peak_mv | 14.17 | 1.368 | 0.0965 |
+| fr_0_pulse_peak_mv | -42.17 | 4.102 | -0.0973 |
+| fr_1_pulse_peak_mv | 27.44 | 2.656 | 0.0968 |
+| fr_2_pulse_peak_mv | 20.72 | 2.002 | 0.0966 |
+| fr_3_pulse_peak_mv | 14.37 | 1.392 | 0.0969 |
+| front_end_bias_mv | 0.2564 | 0.154 | 0.601 |
+| front_end_fit_pct | 2.592 | 2.552 | 0.985 |
+| front_end_peak_err_mv | 7.733 | 8.473 | 1.1 |
+| front_end_signal_mv | 109.8 | 112.2 | 1.02 |
+| ft | 1 | 2 | 2 |
 | ladder_mv_t0 | 0.0000 | 0.0000 | - |
 | ladder_mv_t31 | 357.2440 | 357.2440 | 1 |
 | ld_ref | 7 | 7 | 1 |
-| log10_ber | -290.51 | -422.09 | 1.45 |
+| log10_ber | -356.59 | -410.97 | 1.15 |
 | model_bits | 127 | 127 | 1 |
-| model_margin_mv | 105.37 | 100.53 | 0.954 |
-| p_pulse_peak_mv | 208.5 | 212.5 | 1.02 |
-| quiet_eye_mv | 214.46 | 233.72 | 1.09 |
+| model_margin_mv | 101.75 | 96.90 | 0.952 |
+| p_pulse_peak_mv | 204.5 | 208.2 | 1.02 |
+| quiet_eye_mv | 207.65 | 226.17 | 1.09 |
 | quiet_eye_width_ui | 0.980 | 0.990 | 1.01 |
 | slicer_aperture_ps | -41.3257 | -41.3257 | 1 |
 | train_check_bits | 32768 | 32768 | 1 |
 | train_check_errors | 0 | 0 | - |
 | train_done | 1 | 1 | 1 |
-| train_words | 226571 | 226569 | 1 |
+| train_words | 212234 | 226584 | 1.07 |
 | tx_delay_n_ps | 11.57 | 11.57 | 1 |
 | tx_delay_v_ps | 192.08 | 192.08 | 1 |
-| uncancelled_eye_mv | 199.46 | 211.34 | 1.06 |
-| uncancelled_eye_width_ui | 0.980 | 0.970 | 0.99 |
-| uncancelled_xtalk_eye_pct | 93.01 | 90.42 | 0.972 |
+| uncancelled_eye_mv | 193.36 | 207.58 | 1.07 |
+| uncancelled_eye_width_ui | 0.980 | 0.990 | 1.01 |
+| uncancelled_xtalk_eye_pct | 93.12 | 91.78 | 0.986 |
 | victim_c | 13 | 13 | 1 |
-| victim_cd | 21 | 21 | 1 |
+| victim_cd | 21 | 6 | 0.286 |
 | victim_fl | 8 | 15 | 1.88 |
-| victim_fr | 8 | 15 | 1.88 |
-| victim_ft | 0 | 2 | - |
-| victim_ld | 3 | 11 | 3.67 |
+| victim_fr | 9 | 15 | 1.67 |
+| victim_ft | 1 | 2 | 2 |
+| victim_ld | 2 | 1 | 0.5 |
 | victim_p | -2 | -1 | 0.5 |
-| victim_t | 9 | 10 | 1.11 |
+| victim_t | 9 | 9 | 1 |
 | victim_vr | 7 | 7 | 1 |
 | vref_mv_vr8 | 1428.75 | 1428.75 | 1 |
-| words_run_skew0 | 226567 | 220427 | 0.973 |
-| words_run_worst | 226571 | 226569 | 1 |
+| words_run_skew0 | 210906 | 226570 | 1.07 |
+| words_run_worst | 212234 | 226584 | 1.07 |
 | worst_skew_ui | 0.6250 | 0.6875 | 1.1 |
-| xl_pulse_peak_mv | -11.69 | -13.55 | 1.16 |
-| xr_pulse_peak_mv | -11.78 | -13.66 | 1.16 |
-| xtalk_eye_pct | 99.26 | 93.05 | 0.937 |
-| y0_c_mv | -151.66 | -151.66 | 1 |
-| y1_c_mv | 141.644 | 141.644 | 1 |
+| xl_pulse_peak_mv | -10.37 | -11.97 | 1.15 |
+| xr_pulse_peak_mv | -10.49 | -12.16 | 1.16 |
+| xtalk_eye_pct | 99.12 | 92.77 | 0.936 |
+| y0_c_mv | -148.274 | -148.274 | 1 |
+| y1_c_mv | 138.582 | 138.582 | 1 |
 
 Row lines of the same runs, the tree:
 
 | bench | row | limit | tt | from |
 |---|---|---|---|---|
-| cr_diff | cr_tau_lo | at least 20 | 22.2681 ps, met | schematic |
-| cr_diff | cr_tau_hi | at most 40 | 22.2681 ps, met | schematic |
-| fext | ft0_tap_reach | no row | 3.135, no row | schematic |
-| fext | ft0_tap_lag_ps | no row | 54.6, no row | schematic |
-| fext | ft0_best_code | no row | 3.685, no row | schematic |
-| fext | ft0_fext_left_pct | no row | 60.18, no row | schematic |
-| fext | ft0_fext_left_at_lag_pct | no row | 13.44, no row | schematic |
-| fext | ft1_tap_reach | no row | 2.063, no row | schematic |
-| fext | ft1_tap_lag_ps | no row | 36.13, no row | schematic |
-| fext | ft1_best_code | no row | 6.518, no row | schematic |
-| fext | ft1_fext_left_pct | no row | 48.24, no row | schematic |
-| fext | ft1_fext_left_at_lag_pct | no row | 22.12, no row | schematic |
-| fext | ft2_tap_reach | no row | 1.578, no row | schematic |
-| fext | ft2_tap_lag_ps | no row | 21.7, no row | schematic |
-| fext | ft2_best_code | no row | 8.307, no row | schematic |
-| fext | ft2_fext_left_pct | no row | 52.49, no row | schematic |
-| fext | ft2_fext_left_at_lag_pct | no row | 45.58, no row | schematic |
-| fext | ft3_tap_reach | no row | 1.1, no row | schematic |
-| fext | ft3_tap_lag_ps | no row | 14.79, no row | schematic |
-| fext | ft3_best_code | no row | 12.09, no row | schematic |
-| fext | ft3_fext_left_pct | no row | 52.44, no row | schematic |
-| fext | ft3_fext_left_at_lag_pct | no row | 49.25, no row | schematic |
+| cr_diff | cr_tau_lo | at least 20 | 22.2649 ps, met | schematic |
+| cr_diff | cr_tau_hi | at most 40 | 22.2649 ps, met | schematic |
+| fext | ft0_tap_reach | no row | 3.34, no row | schematic |
+| fext | ft0_tap_lag_ps | no row | 54.39, no row | schematic |
+| fext | ft0_best_code | no row | 3.523, no row | schematic |
+| fext | ft0_fext_left_pct | no row | 59.14, no row | schematic |
+| fext | ft0_fext_left_at_lag_pct | no row | 15.04, no row | schematic |
+| fext | ft1_tap_reach | no row | 2.198, no row | schematic |
+| fext | ft1_tap_lag_ps | no row | 35.89, no row | schematic |
+| fext | ft1_best_code | no row | 6.176, no row | schematic |
+| fext | ft1_fext_left_pct | no row | 48.16, no row | schematic |
+| fext | ft1_fext_left_at_lag_pct | no row | 24.43, no row | schematic |
+| fext | ft2_tap_reach | no row | 1.68, no row | schematic |
+| fext | ft2_tap_lag_ps | no row | 21.25, no row | schematic |
+| fext | ft2_best_code | no row | 7.803, no row | schematic |
+| fext | ft2_fext_left_pct | no row | 53.8, no row | schematic |
+| fext | ft2_fext_left_at_lag_pct | no row | 47.81, no row | schematic |
+| fext | ft3_tap_reach | no row | 1.171, no row | schematic |
+| fext | ft3_tap_lag_ps | no row | 14.33, no row | schematic |
+| fext | ft3_best_code | no row | 11.32, no row | schematic |
+| fext | ft3_fext_left_pct | no row | 54.13, no row | schematic |
+| fext | ft3_fext_left_at_lag_pct | no row | 51.43, no row | schematic |
 | fext | best_ft | no row | 1, no row | schematic |
-| fext | fext_peak_mv | no row | 14.44, no row | schematic |
-| fext | fext_rms_mv | no row | 3.274, no row | schematic |
-| fext | tap_reach | no row | 2.063, no row | schematic |
-| fext | tap_lag_ps | no row | 36.13, no row | schematic |
-| fext | best_code | no row | 6.518, no row | schematic |
-| fext | fext_left_pct | no row | 48.24, no row | schematic |
-| fext | fext_left_at_lag_pct | no row | 22.12, no row | schematic |
-| model | xtalk_eye | at least 80 | 99.26 %, met | schematic |
-| model | training | at most 262144 | 226571 words, met | schematic |
-| model | ber_estimate | at most -12 | -290.51 log10, met | schematic |
+| fext | fext_peak_mv | no row | 13.18, no row | schematic |
+| fext | fext_rms_mv | no row | 3.03, no row | schematic |
+| fext | tap_reach | no row | 2.198, no row | schematic |
+| fext | tap_lag_ps | no row | 35.89, no row | schematic |
+| fext | best_code | no row | 6.176, no row | schematic |
+| fext | fext_left_pct | no row | 48.16, no row | schematic |
+| fext | fext_left_at_lag_pct | no row | 24.43, no row | schematic |
+| model | xtalk_eye | at least 80 | 99.12 %, met | schematic |
+| model | training | at most 262144 | 212234 words, met | schematic |
+| model | ber_estimate | at most -12 | -356.59 log10, met | schematic |
 | model | long_trace |  | not measured | - |
-| model | dr23_tap_reach | at least 2 | 3.65 x, met | schematic |
-| model | dr23_fext_left | at most 50 | 58.65 %, **missed** | schematic |
-| model | model_front_end_fit | at most 10 | 2.185 %, met | schematic |
+| model | dr23_tap_reach | at least 2 | 2.616 x, met | schematic |
+| model | dr23_fext_left | at most 50 | 45.84 %, met | schematic |
+| model | model_front_end_fit | at most 10 | 2.592 %, met | schematic |
+| model | training_tt | at most 262144 | 212234 words, met (row bound at tt only) | schematic |
 
 Runs that failed (a failure, not a skipped run):
 
 | bench | corner | what happened |
 |---|---|---|
-| model | tt | rows not measured: long_trace — model tt: c_pulse_peak_mv=279.3, p_pulse_peak_mv=208.5, xl_pulse_peak_mv=-11.69, xr_pulse_peak_mv=-11.78, fl_0_pulse_peak_mv=42.66, fr_0_pulse_peak_mv=43.35, fl_1_pulse_peak_mv=27.91, fr_1_pulse_peak_mv=28.22, fl_2_pulse_peak_mv=21.01, fr_2_pulse_peak_mv=21.29, fl_3_pulse_peak_mv=14.53, fr_3_pulse_p |
+| model | tt | rows not measured: long_trace — model tt: c_pulse_peak_mv=270.7, p_pulse_peak_mv=204.5, xl_pulse_peak_mv=-10.37, xr_pulse_peak_mv=-10.49, fl_0_pulse_peak_mv=-41.75, fr_0_pulse_peak_mv=-42.17, fl_1_pulse_peak_mv=27.13, fr_1_pulse_peak_mv=27.44, fl_2_pulse_peak_mv=20.39, fr_2_pulse_peak_mv=20.72, fl_3_pulse_peak_mv=14.17, fr_3_pulse |
 
 Runs: bench, corner, exit status of `signoff sim` (1 when a row is missed), wall seconds (information
 only), and the tree the run was made on (commit; +changes: cells/ or benches/ differed from it).
 
 | bench | tt |
 |---|---|
-| cr_diff | exit 0, 2 s, 1ffe21b |
-| fext | exit 0, 280 s, 1ffe21b |
-| model | exit 1, 185 s, 1ffe21b |
+| cr_diff | exit 0, 3 s, c71809b |
+| fext | exit 0, 337 s, c71809b |
+| model | exit 0, 172 s, c71809b |
 
 and the copy:
 
 | bench | row | limit | tt | from |
 |---|---|---|---|---|
-| cr_diff | cr_tau_lo | at least 20 | 8.94262 ps, **missed** | schematic |
-| cr_diff | cr_tau_hi | at most 40 | 8.94262 ps, met | schematic |
-| fext | ft0_tap_reach | no row | 0.263, no row | schematic |
-| fext | ft0_tap_lag_ps | no row | 63.73, no row | schematic |
+| cr_diff | cr_tau_lo | at least 20 | 8.94261 ps, **missed** | schematic |
+| cr_diff | cr_tau_hi | at most 40 | 8.94261 ps, met | schematic |
+| fext | ft0_tap_reach | no row | 0.2814, no row | schematic |
+| fext | ft0_tap_lag_ps | no row | 63.76, no row | schematic |
 | fext | ft0_best_code | no row | 15, no row | schematic |
-| fext | ft0_fext_left_pct | no row | 81.42, no row | schematic |
-| fext | ft0_fext_left_at_lag_pct | no row | 71.2, no row | schematic |
-| fext | ft1_tap_reach | no row | 0.1721, no row | schematic |
-| fext | ft1_tap_lag_ps | no row | 44.04, no row | schematic |
+| fext | ft0_fext_left_pct | no row | 79.95, no row | schematic |
+| fext | ft0_fext_left_at_lag_pct | no row | 69.26, no row | schematic |
+| fext | ft1_tap_reach | no row | 0.184, no row | schematic |
+| fext | ft1_tap_lag_ps | no row | 44.08, no row | schematic |
 | fext | ft1_best_code | no row | 15, no row | schematic |
-| fext | ft1_fext_left_pct | no row | 85.51, no row | schematic |
-| fext | ft1_fext_left_at_lag_pct | no row | 82.19, no row | schematic |
-| fext | ft2_tap_reach | no row | 0.1315, no row | schematic |
-| fext | ft2_tap_lag_ps | no row | 29.27, no row | schematic |
+| fext | ft1_fext_left_pct | no row | 84.52, no row | schematic |
+| fext | ft1_fext_left_at_lag_pct | no row | 81.09, no row | schematic |
+| fext | ft2_tap_reach | no row | 0.1405, no row | schematic |
+| fext | ft2_tap_lag_ps | no row | 29.1, no row | schematic |
 | fext | ft2_best_code | no row | 15, no row | schematic |
-| fext | ft2_fext_left_pct | no row | 88.58, no row | schematic |
-| fext | ft2_fext_left_at_lag_pct | no row | 87.38, no row | schematic |
-| fext | ft3_tap_reach | no row | 0.09177, no row | schematic |
-| fext | ft3_tap_lag_ps | no row | 21.95, no row | schematic |
+| fext | ft2_fext_left_pct | no row | 87.95, no row | schematic |
+| fext | ft2_fext_left_at_lag_pct | no row | 86.75, no row | schematic |
+| fext | ft3_tap_reach | no row | 0.09802, no row | schematic |
+| fext | ft3_tap_lag_ps | no row | 21.79, no row | schematic |
 | fext | ft3_best_code | no row | 15, no row | schematic |
-| fext | ft3_fext_left_pct | no row | 91.93, no row | schematic |
-| fext | ft3_fext_left_at_lag_pct | no row | 91.46, no row | schematic |
+| fext | ft3_fext_left_pct | no row | 91.51, no row | schematic |
+| fext | ft3_fext_left_at_lag_pct | no row | 91.04, no row | schematic |
 | fext | best_ft | no row | 0, no row | schematic |
-| fext | fext_peak_mv | no row | 16.66, no row | schematic |
-| fext | fext_rms_mv | no row | 3.611, no row | schematic |
-| fext | tap_reach | no row | 0.263, no row | schematic |
-| fext | tap_lag_ps | no row | 63.73, no row | schematic |
+| fext | fext_peak_mv | no row | 15.17, no row | schematic |
+| fext | fext_rms_mv | no row | 3.326, no row | schematic |
+| fext | tap_reach | no row | 0.2814, no row | schematic |
+| fext | tap_lag_ps | no row | 63.76, no row | schematic |
 | fext | best_code | no row | 15, no row | schematic |
-| fext | fext_left_pct | no row | 81.42, no row | schematic |
-| fext | fext_left_at_lag_pct | no row | 71.2, no row | schematic |
-| model | xtalk_eye | at least 80 | 93.05 %, met | schematic |
-| model | training | at most 262144 | 226569 words, met | schematic |
-| model | ber_estimate | at most -12 | -422.09 log10, met | schematic |
+| fext | fext_left_pct | no row | 79.95, no row | schematic |
+| fext | fext_left_at_lag_pct | no row | 69.26, no row | schematic |
+| model | xtalk_eye | at least 80 | 92.77 %, met | schematic |
+| model | training | at most 262144 | 226584 words, met | schematic |
+| model | ber_estimate | at most -12 | -410.97 log10, met | schematic |
 | model | long_trace |  | not measured | - |
-| model | dr23_tap_reach | at least 2 | 0.15 x, **missed** | schematic |
-| model | dr23_fext_left | at most 50 | 84.36 %, **missed** | schematic |
-| model | model_front_end_fit | at most 10 | 2.185 %, met | schematic |
+| model | dr23_tap_reach | at least 2 | 0.165 x, **missed** | schematic |
+| model | dr23_fext_left | at most 50 | 83.14 %, **missed** | schematic |
+| model | model_front_end_fit | at most 10 | 2.552 %, met | schematic |
+| model | training_tt | at most 262144 | 226584 words, met (row bound at tt only) | schematic |
 
 Runs that failed (a failure, not a skipped run):
 
 | bench | corner | what happened |
 |---|---|---|
-| model | tt | rows not measured: long_trace — model tt: c_pulse_peak_mv=282.8, p_pulse_peak_mv=212.5, xl_pulse_peak_mv=-13.55, xr_pulse_peak_mv=-13.66, fl_0_pulse_peak_mv=4.147, fr_0_pulse_peak_mv=4.207, fl_1_pulse_peak_mv=2.684, fr_1_pulse_peak_mv=2.728, fl_2_pulse_peak_mv=2.034, fr_2_pulse_peak_mv=2.058, fl_3_pulse_peak_mv=1.4, fr_3_pulse_pea |
+| model | tt | rows not measured: long_trace — model tt: c_pulse_peak_mv=274, p_pulse_peak_mv=208.2, xl_pulse_peak_mv=-11.97, xr_pulse_peak_mv=-12.16, fl_0_pulse_peak_mv=4.053, fr_0_pulse_peak_mv=4.102, fl_1_pulse_peak_mv=2.62, fr_1_pulse_peak_mv=2.656, fl_2_pulse_peak_mv=1.979, fr_2_pulse_peak_mv=2.002, fl_3_pulse_peak_mv=1.368, fr_3_pulse_peak |
 
 Runs: bench, corner, exit status of `signoff sim` (1 when a row is missed), wall seconds (information
 only), and the tree the run was made on (commit; +changes: cells/ or benches/ differed from it).
 
 | bench | tt |
 |---|---|
-| cr_diff | exit 1, 2 s, no git (a copy) |
-| fext | exit 0, 305 s, no git (a copy) |
-| model | exit 1, 199 s, no git (a copy) |
+| cr_diff | exit 1, 3 s, no git (a copy) |
+| fext | exit 0, 317 s, no git (a copy) |
+| model | exit 1, 152 s, no git (a copy) |
 
 ## Findings
 
