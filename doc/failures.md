@@ -120,4 +120,4 @@ schematic (ngspice on the kit's models) unless a note says otherwise. An open it
 | 2026-12-21 | training on the model, after mult_bit's ordered switches | The lane bench's model steps at tt trained ft 3, fl +14, fr +12, ld 5 where they had trained ft 0, fl +8, fr +14, ld 4: fext_reach 1.59 (DR23's 2 missed at tt), fext_left 55.5% (61.0 before), lane energy 52.35 pJ/bit (44.10 before), eye 195.7 mV (lane bench of 23a08ba against b7f3caf, tt, schematic) | Not isolated: the characterisation moved (the left tap's reach at ft 0 4.628 -> 4.668), and the trim search's choice is known to turn on sub-mV differences (pending fext_trim, training_sensitivity); the new cell's W=1 cascode-gate and bleed-gate switches are its only change to the analog nets in steady state | Open: mult_bit with its first cut's W=0.42 switches on cg and bg (the ordering comes from the delays) is the next attempt: its model steps alone (by hand, tt, scratch netlist) trained ft 1, fl +10, fr +15 (reach at ft 0 4.633; fext_reach 3.00, fext_left 50.35%), still not ft 0; its code steps on the lane not run |
 | 2026-12-21 | mult bench (DR27) | 652 CPU-s at ff_cold and ~190 a mismatch sample in the CI run of 0b81bc1, against 58.9 CPU-s measured with the slicers' front ends on the node: 80 CPU-minutes for the bench | 456 of the 496 DC-sweep points at ff_cold fall back to dynamic gmin stepping again on the merged cells (the replica-unit loop and mult_bit's ordered switches); 74 did on the cells before either (a hand run of signoff's deck on 7f9f8b2) | Open (pending `cpu_budget`): not yet isolated between the two changes |
 | 2026-12-21 | lane bench (DR29) | With the code steps' windows cut from 84 to 40 ns, the CI run of 0b81bc1 printed no CM figure for any step at any corner | cm_step printed a step's excursion only with its settling, and the CM was not back within 10 mV before the shorter windows ended | The excursion printed apart, with a 1 V band (1df46d7); the settling time only where it comes in the window |
-| 2026-12-21 | mult bench (DR27), the row above isolated | The DC sweeps' cost on the merged cells: side by side at tt 142.8 CPU-s (22,710 Newton iterations, 5 points to gmin stepping), at ff_cold 767 CPU-s (456 points to gmin stepping) | Under signoff's start-up (ngbehavior=hsa) ngspice solves every point of a dc sweep as an operating point from the junction guess, not from the point before (itl2 and the sweep's order change nothing). At tt each such point costs ~46 iterations, and an iteration costs more with mult_bit's 27 devices a bit (7 before: the same iterations, 63 against 107 CPU-s). At ff_cold mult_bit's XScn (nfet_01v8 W=1 L=0.15, one finger) at Vds = 0 on an off stage's cascode gates makes plain Newton iteration from the junction guess fail (one bit: 146 iterations through gmin stepping; 12 with XScn as two 0.5 um fingers); the replica-unit loop is not the cause (vbp from an ideal source: 456). 5b7fc00's degenerated bleeds had taken ff_cold from 74 to 211 before | Bench: nodesets on sump and sumn at vcms with reltol 1e-6 (benches/mult.sp): tt 102.7 CPU-s (14,284 iterations), ss_hot 150.1 against 157.3, ff_cold 915.5 against 767.1 (every point to gmin stepping); every gain table and figure unchanged. Open: XScn as two fingers (a cell change and a lane rerun; the deck at ff_cold with that copy: 287 points to gmin stepping) |
+| 2026-12-21 | mult bench (DR27), the row above isolated | The DC sweeps' cost on the merged cells: side by side at tt 142.8 CPU-s (22,710 Newton iterations, 5 points to gmin stepping), at ff_cold 767 CPU-s (456 points to gmin stepping) | Under signoff's start-up (ngbehavior=hsa) ngspice solves every point of a dc sweep as an operating point from the junction guess, not from the point before (itl2 and the sweep's order change nothing). At tt each such point costs ~46 iterations, and an iteration costs more with mult_bit's 27 devices a bit (7 before: the same iterations, 63 against 107 CPU-s). At ff_cold mult_bit's XScn (nfet_01v8 W=1 L=0.15, one finger) at Vds = 0 on an off stage's cascode gates makes plain Newton iteration from the junction guess fail (one bit: 146 iterations through gmin stepping; 12 with XScn as two 0.5 um fingers); the replica-unit loop is not the cause (vbp from an ideal source: 456). 5b7fc00's degenerated bleeds had taken ff_cold from 74 to 211 before | Bench: nodesets on sump and sumn at vcms with reltol 1e-7 (benches/mult.sp): iterations tt 22,710 -> 14,300, a mismatch sample 35,034 -> 25,350, ss_hot 17,008 -> 14,479, ff_cold 114,162 -> 127,927 (every point to gmin stepping); side by side at reltol 1e-6 tt 142.8 -> 102.7 CPU-s, the sample 257.4 -> 211.7, ss_hot 157.3 -> 150.1, ff_cold 767.1 -> 915.5; every gain table and figure unchanged (a mismatch sample: one entry of 248 in its last printed digit against a reltol 1e-7 reference). Open: XScn as two fingers (a cell change and a lane rerun; the deck at ff_cold with that copy and no nodesets: 287 points to gmin stepping; with the nodesets still 499) |
