@@ -258,21 +258,23 @@ foreach oth 0 15
     * two of its sweeps, c with the others at 0 and fr with the others at +15, 5,720 without
     * nodesets): the sweep's loops swapped (code outer: 5,493) and a dc of the input step per code
     * (both still an operating point from the junction guess per point; the latter 40 against 18
-    * CPU-s); the code pins ramped through 3 unrecorded points between codes (four times the points:
-    * 120 against 18 CPU-s); the sweep as a slow transient, each point from the one before (5,078
-    * iterations, but gains up to 2e-4 off the dc's; at ff_cold stopped part-way); nodesets on each
-    * multiplier's vbp as well (the six: 3,188 iterations but 29.2 CPU-s against 20.1 for the two
-    * and 30.7 for none, side by side: ngspice clears the row of every nodeset node against every
-    * circuit node at each of a point's first iterations, ~0.3 ms a nodeset and iteration here), on
-    * vbp alone at VDD - 0.85 V (6,487), on the CMFB's output, the CM sense node or the slicers'
-    * floating pair-B sources (no fewer iterations); every node of the circuit at one code's
-    * solution (8 iterations at that code against 82, 26 with only the 187 code-independent nodes:
-    * too many nodesets); noopiter (skips the plain Newton that fails at ff_cold: 32 against 65
-    * CPU-s there for 62 points, but 43 against 29 at tt); KLU (29 against 18 CPU-s) and device
-    * bypass (18 against 18); itl1 (no effect on an operating point here). Before the present cells
-    * (reference runs of 7f9f8b2's deck): itl2=200, gminsteps=0 (source stepping: gains moved by up
-    * to 3.3e-4) and gshunt 1e-12..1e-14 were tried and not adopted; the slicers' whole latches on
-    * the node had taken 411 fall-backs at ff_cold (the front ends 74), their gain tables the same.
+    * CPU-s, not side by side); the code pins ramped through 3 unrecorded points between codes (four
+    * times the points: 120 against 18 CPU-s, not side by side); the sweep as a slow transient, each
+    * point from the one before (5,078 iterations, but gains up to 2e-4 off the dc's; at ff_cold
+    * stopped part-way); nodesets on each multiplier's vbp as well (the six: 3,188 iterations but
+    * 29.2 CPU-s against 20.1 for the two and 30.7 for none, side by side: ngspice clears the row of
+    * every nodeset node against every circuit node at each of a point's first iterations, ~0.3 ms a
+    * nodeset and iteration here), on vbp alone at VDD - 0.85 V (6,487), on the CMFB's output, the
+    * CM sense node or the slicers' floating pair-B sources (no fewer iterations); every node of the
+    * circuit at one code's solution (8 iterations at that code against 82, 26 with only the 187
+    * code-independent nodes: too many nodesets); noopiter (skips the plain Newton that fails at
+    * ff_cold: 32 against 65 CPU-s there for 62 operating points, but 43 against 29 at tt, not side
+    * by side); KLU (29 against 18 CPU-s) and device bypass (18 against 18; not side by side); itl1
+    * (no effect on an operating point here). Before the present cells (reference runs of 7f9f8b2's
+    * deck): itl2=200, gminsteps=0 (source stepping: gains moved by up to 3.3e-4) and gshunt
+    * 1e-12..1e-14 were tried and not adopted; the slicers' whole latches on the node had taken 411
+    * fall-backs at ff_cold (the front ends 74, a copy without the front ends' signal pair B, whose
+    * source floats behind its off tail switch as in the slicer, 40), their gain tables the same.
     dc vk -15 15 1 vdif -0.1 0.1 0.2
     let vdd_ = v(sump) - v(sumn)
     let g = (vdd_[31,61] - vdd_[0,30]) / 0.2
