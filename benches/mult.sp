@@ -230,51 +230,53 @@ foreach oth 0 15
     *   ss_hot        157.3   17,008     1     150.1   14,379     0     (93.0)   14,479     0
     *   ff_cold       767.1  114,162   456     915.5  127,230   499     (641.6) 127,927   499
     * At reltol 1e-5 (side by side with the first two columns): tt 103.3 CPU-s, 14,083 iterations;
-    * ff_cold 978.8, 126,232, 499. Every gain table (gains_*.txt, 6 digits) of the kept deck the
-    * same line for line as without the nodesets at tt, ss_hot and ff_cold but for code 0's ~1e-12,
-    * and every printed figure with it: linearity_error_pct 0.050 / 0.055 (tt), 0.068 / 0.077
-    * (ss_hot), 0.087 / 0.088 (ff_cold), nonmonotonic_steps 0, sum_cm_v, the offset check 3.70; the
-    * two offsets are ~1e-11 mV either way (the last digits of a zero). Mismatch sample 1 (seed 1)
-    * against a reltol 1e-7 run of the deck without the nodesets (the reference; at the default
-    * reltol that deck gave its tables to 1e-12): every line but one of 248 (c, others at 0, code
-    * +2: 0.0778451 against 0.077845, its last printed digit), linearity 0.115-0.218 and the offsets
-    * 5.22979 / 9.3858 mV the same; at reltol 1e-6 also fr, others at 0, code -10 (-0.396592 against
-    * -0.396591) and the trained offset (9.38581). The reference at reltol 1e-6 gave the same tables
-    * to 4e-13 at tt. The nodesets at the default reltol were as fast at tt but moved the gains at
-    * codes -12..+12 by up to 1.9e-5 (linearity 0.051 / 0.054), and at reltol 1e-5 five codes of
-    * each others-15 table by 3e-7 (a last digit). At ff_cold plain Newton iteration from the
-    * junction guess fails at nearly every point with or without the nodesets. Diagnostic copies of
-    * the cells (outside the project) put it on mult_bit's cascode-gate pull-down XScn (nfet_01v8
-    * W=1 L=0.15, one finger), which sits at Vds = 0 on the stage's cascode gates while its bit is
-    * off: one mult_bit at m = 0 went to gmin stepping (146 iterations) and converged in 12 with
-    * XScn as two fingers of 0.5 um (or one of W <= 0.75); one mult at code 0: 157 against 31; this
-    * deck at ff_cold with that copy 287 fall-backs against 456 (a cell change, not made here). Not
-    * the replica-unit loop: vbp from an ideal source left 456 fall-backs, 5b7fc00's replica under
-    * the present units 491. Before mult_bit's change the degenerated bleeds of 5b7fc00 had taken
-    * the fall-backs from 74 (7f9f8b2, 64 CPU-s in this session) to 211 (85 CPU-s); the present
-    * cells with 7f9f8b2's direct switches 286 (164 CPU-s). At tt the old switches took as many
-    * iterations (22,034 against 22,710) at 63 against 107 CPU-s: what mult_bit's 27 devices a bit
-    * (7 before) cost an iteration. Tried and not kept (tt unless named; the deck's iterations for
-    * two of its sweeps, c with the others at 0 and fr with the others at +15, 5,720 without
-    * nodesets): the sweep's loops swapped (code outer: 5,493) and a dc of the input step per code
-    * (both still an operating point from the junction guess per point; the latter 40 against 18
-    * CPU-s, not side by side); the code pins ramped through 3 unrecorded points between codes (four
-    * times the points: 120 against 18 CPU-s, not side by side); the sweep as a slow transient, each
-    * point from the one before (5,078 iterations, but gains up to 2e-4 off the dc's; at ff_cold
-    * stopped part-way); nodesets on each multiplier's vbp as well (the six: 3,188 iterations but
-    * 29.2 CPU-s against 20.1 for the two and 30.7 for none, side by side: ngspice clears the row of
-    * every nodeset node against every circuit node at each of a point's first iterations, ~0.3 ms a
-    * nodeset and iteration here), on vbp alone at VDD - 0.85 V (6,487), on the CMFB's output, the
-    * CM sense node or the slicers' floating pair-B sources (no fewer iterations); every node of the
-    * circuit at one code's solution (8 iterations at that code against 82, 26 with only the 187
-    * code-independent nodes: too many nodesets); noopiter (skips the plain Newton that fails at
-    * ff_cold: 32 against 65 CPU-s there for 62 operating points, but 43 against 29 at tt, not side
-    * by side); KLU (29 against 18 CPU-s) and device bypass (18 against 18; not side by side); itl1
-    * (no effect on an operating point here). Before the present cells (reference runs of 7f9f8b2's
-    * deck): itl2=200, gminsteps=0 (source stepping: gains moved by up to 3.3e-4) and gshunt
-    * 1e-12..1e-14 were tried and not adopted; the slicers' whole latches on the node had taken 411
-    * fall-backs at ff_cold (the front ends 74, a copy without the front ends' signal pair B, whose
-    * source floats behind its off tail switch as in the slicer, 40), their gain tables the same.
+    * ff_cold 978.8, 126,232, 499. signoff sim of this deck at a load of ~3-4: tt 81.0 CPU-s,
+    * ff_cold 718.6, tt with two mismatch samples (--samples 2 -j 2) 458.0 in all. Every gain table
+    * (gains_*.txt, 6 digits) of the kept deck the same line for line as without the nodesets at tt,
+    * ss_hot and ff_cold but for code 0's ~1e-12, and every printed figure with it:
+    * linearity_error_pct 0.050 / 0.055 (tt), 0.068 / 0.077 (ss_hot), 0.087 / 0.088 (ff_cold),
+    * nonmonotonic_steps 0, sum_cm_v, the offset check 3.70; the two offsets are ~1e-11 mV either
+    * way (the last digits of a zero). Mismatch sample 1 (seed 1) against a reltol 1e-7 run of the
+    * deck without the nodesets (the reference; at the default reltol that deck gave its tables to
+    * 1e-12): every line but one of 248 (c, others at 0, code +2: 0.0778451 against 0.077845, its
+    * last printed digit), linearity 0.115-0.218 and the offsets 5.22979 / 9.3858 mV the same; at
+    * reltol 1e-6 also fr, others at 0, code -10 (-0.396592 against -0.396591) and the trained
+    * offset (9.38581). The reference at reltol 1e-6 gave the same tables to 4e-13 at tt. The
+    * nodesets at the default reltol were as fast at tt but moved the gains at codes -12..+12 by up
+    * to 1.9e-5 (linearity 0.051 / 0.054), and at reltol 1e-5 five codes of each others-15 table by
+    * 3e-7 (a last digit). At ff_cold plain Newton iteration from the junction guess fails at nearly
+    * every point with or without the nodesets. Diagnostic copies of the cells (outside the project)
+    * put it on mult_bit's cascode-gate pull-down XScn (nfet_01v8 W=1 L=0.15, one finger), which
+    * sits at Vds = 0 on the stage's cascode gates while its bit is off: one mult_bit at m = 0 went
+    * to gmin stepping (146 iterations) and converged in 12 with XScn as two fingers of 0.5 um (or
+    * one of W <= 0.75); one mult at code 0: 157 against 31; this deck at ff_cold with that copy 287
+    * fall-backs against 456 (a cell change, not made here). Not the replica-unit loop: vbp from an
+    * ideal source left 456 fall-backs, 5b7fc00's replica under the present units 491. Before
+    * mult_bit's change the degenerated bleeds of 5b7fc00 had taken the fall-backs from 74 (7f9f8b2,
+    * 64 CPU-s in this session) to 211 (85 CPU-s); the present cells with 7f9f8b2's direct switches
+    * 286 (164 CPU-s). At tt the old switches took as many iterations (22,034 against 22,710) at 63
+    * against 107 CPU-s: what mult_bit's 27 devices a bit (7 before) cost an iteration. Tried and
+    * not kept (tt unless named; the deck's iterations for two of its sweeps, c with the others at 0
+    * and fr with the others at +15, 5,720 without nodesets): the sweep's loops swapped (code outer:
+    * 5,493) and a dc of the input step per code (both still an operating point from the junction
+    * guess per point; the latter 40 against 18 CPU-s, not side by side); the code pins ramped
+    * through 3 unrecorded points between codes (four times the points: 120 against 18 CPU-s, not
+    * side by side); the sweep as a slow transient, each point from the one before (5,078
+    * iterations, but gains up to 2e-4 off the dc's; at ff_cold stopped part-way); nodesets on each
+    * multiplier's vbp as well (the six: 3,188 iterations but 29.2 CPU-s against 20.1 for the two
+    * and 30.7 for none, side by side: ngspice clears the row of every nodeset node against every
+    * circuit node at each of a point's first iterations, ~0.3 ms a nodeset and iteration here), on
+    * vbp alone at VDD - 0.85 V (6,487), on the CMFB's output, the CM sense node or the slicers'
+    * floating pair-B sources (no fewer iterations); every node of the circuit at one code's
+    * solution (8 iterations at that code against 82, 26 with only the 187 code-independent nodes:
+    * too many nodesets); noopiter (skips the plain Newton that fails at ff_cold: 32 against 65
+    * CPU-s there for 62 operating points, but 43 against 29 at tt, not side by side); KLU (29
+    * against 18 CPU-s) and device bypass (18 against 18; not side by side); itl1 (no effect on an
+    * operating point here). Before the present cells (reference runs of 7f9f8b2's deck): itl2=200,
+    * gminsteps=0 (source stepping: gains moved by up to 3.3e-4) and gshunt 1e-12..1e-14 were tried
+    * and not adopted; the slicers' whole latches on the node had taken 411 fall-backs at ff_cold
+    * (the front ends 74, a copy without the front ends' signal pair B, whose source floats behind
+    * its off tail switch as in the slicer, 40), their gain tables the same.
     dc vk -15 15 1 vdif -0.1 0.1 0.2
     let vdd_ = v(sump) - v(sumn)
     let g = (vdd_[31,61] - vdd_[0,30]) / 0.2
