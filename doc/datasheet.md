@@ -650,8 +650,8 @@ tt (the specification binds it at the typical corner only); the receiver's share
 ## Beyond the three corners (other runs, not the CI run of 0b81bc1)
 
 These figures come from runs outside the CI run, each recorded in its own document with the
-tree it was made on; the mixed lots and the CR slip were rerun on the code of eec59e7, the others
-not. Schematic throughout, one sample, no mismatch.
+tree it was made on: the sweep on c71809b, the mixed lots and the earlier CR slip on the code of
+eec59e7, the crossed corners on the trees their runs table names. Schematic throughout, one sample, no mismatch.
 
 - **Mixed lots** (DR15, DR20; [mixed_lots.md](mixed_lots.md), `make mixed_lots`, run by hand on the
   code of eec59e7, the cells of 0f185fc): TX and RX dies at opposite resistor limits, the
@@ -667,14 +667,15 @@ not. Schematic throughout, one sample, no mismatch.
   (missed), the model's `dr23_tap_reach` from 4.58 to 0.249 and `dr23_fext_left` from 61.0 to
   77.7% (both missed: caught), while `xtalk_eye` reads 99.41% (97.22% unslipped; the locked row
   met, as DR9 expects). Schematic (cr_diff, fext) and model.
-- **The sweep** (DR19; [sweep.md](sweep.md), `make sweep`): the lane on the cells of 84a1382 (as
-  above) at s_sf_hot, s_sf_cold, s_fs_cold, s_ss_cold and s_ff_hot was error-free in 128 bits with
-  every lane row met, smallest eye 156.8 mV and margin 76.3 mV at s_ff_hot. **At s_fs_hot the
-  bench stopped**: the model's front-end check read 10.15% against its 10%, so no lane row was
-  measured; on codes trained by hand on that characterisation the lane there was error-free but
-  **missed the eye (117.5 mV against 120), the margin (52.9 mV against 60) and the vref offset
-  (−25.8 mV against 25)**, with the pad-to-summing-node gain down to 0.221. The summer's slowest
-  corner is fs hot with high passives (1.769 GHz at h_fs_high, DR22's 1.71 GHz held by 0.06 GHz).
+- **The sweep** (DR19; [sweep.md](sweep.md), `make sweep` on the tree of c71809b, the present
+  cells): the lane at all six sweep corners error-free in 128 bits with every lane row met and 0
+  errors in 56 step bits at each; at s_fs_hot (DR28) eye 177.8 mV, margin 82.6 mV, vref offset
+  −14.7 mV (on the cells of 84a1382, before the bleeds' mend, **117.5 / 52.9 / −25.8 mV, three
+  rows missed**); smallest eye 167.6 mV and margin 78.7 mV at s_ff_hot. The summer and the
+  multipliers met every row at the six sweep corners and the 15 hot corners (DR1's CM at all +15
+  within 38.3 mV, each multiplier within 1.74 mA); the summer's slowest corner is h_ss_high, 1.752
+  GHz against DR22's 1.71. The CR slip on the same tree is caught by `cr_tau_lo`, `dr23_tap_reach`
+  and `dr23_fext_left`.
 - **Crossed corners** ([crossed.md](crossed.md), `make crossed`, and its hand reruns after the
   mends): the runs table there names each bench's tree. Still missed at the crossings: cr_diff's
   **time constant 18.1 / 17.6 ps** at x_ff_hot / x_ss_rclo (≥ 20), and the FEXT canceller's DR23

@@ -412,64 +412,38 @@ only), and the tree the run was made on (commit; +changes: cells/ or benches/ di
 
 ## Findings
 
-Written by hand from the runs above (2026-12-20); kept by `benches/sweep.sh` when it rewrites the
+Written by hand from the runs above (2026-12-21); kept by `benches/sweep.sh` when it rewrites the
 tables. Figures are schematic figures (ngspice, the kit's models) from the runs named, one sample,
-no mismatch. Every run here is on the cells of commit 84a1382: the commits in the runs tables are
-later commits of the same branch that changed benches/sweep.sh, benches/corners.toml (new corners
-only) and the mixed-lot bench files, no cell and no bench deck that these runs use.
+no mismatch. Every run here is `make sweep` (JOBS=2) on the tree of c71809b: the cells with mult's
+replica-unit loop (3d7d7cc) and mult_bit's ordered switches (DR29), the lane bench with its code
+steps in the same transient as the compared bits.
 
-- The summer and its multipliers hold every row at the six sweep corners, with the same figures as
-  the record before (rerun here: the script writes these tables from the runs under build/sweep/,
-  which a fresh tree lacks): monotonic, linearity error <= 0.168%, sum CM within 21.6 mV of vcms
-  (DR1), bandwidth >= 1.958 GHz (`summer/s_fs_hot`).
-- The summer's slowest corner is fs hot with high passives: 1.769 GHz at `h_fs_high` against
-  1.933 GHz at `h_ss_high` (ss_hot under another name), both at 125 C and 1.71 V. DR22's schematic
-  target (>= 1.71 GHz before extraction) holds there by 0.06 GHz; the row `dr13_summer_bw_sch` is
-  bound at ss_hot alone and does not see it.
-- The cursor gain at +15 (1 MHz, input CM 1.42 V) is lowest with fs MOS: 0.433 at `s_fs_hot` and
-  0.417 at `h_fs_low`; the PMOS sets it more than the NMOS (fs lowest, sf highest: 0.433 against
-  0.506 at typical passives).
-- The lane at the sweep corners (`lane` bench: model steps, training on the model, then the
+- The summer and its multipliers hold every row at the six sweep corners and at the 15 hot corners:
+  monotonic, linearity error <= 0.138% (`mult/s_sf_hot`), the summing node's CM within 38.3 mV of
+  vcms at all codes +15 (DR1; `h_sf_high`), each multiplier within 1.74 mA at code 15
+  (`h_sf_low`). The record before (cells of 1ffe21b, before the replica-unit loop) missed DR1 at
+  the sf corners (up to 161.5 mV) and the current at `h_sf_low` (2.03 mA).
+- The summer's slowest corner is ss with high passives at 125 C, 1.71 V: 1.752 GHz at `h_ss_high`
+  (the locked ss_hot under another name), then 1.788 GHz at `h_fs_high`; DR22's 1.71 GHz before
+  extraction holds by 0.04 GHz.
+- The cursor gain at +15 (1 MHz, input CM 1.42 V) is lowest at `h_ss_low` (0.478) and `h_fs_low`
+  (0.494); 0.528 at `s_fs_hot`.
+- The lane at the six sweep corners (`lane` bench: model steps, training on the model, then the
   transistor lane on the trained codes at the model's worst skew; 128 bits compared, 127 in the
-  eye): error-free with every lane row met at five corners. Smallest eye 156.8 mV and margin
-  76.3 mV at `s_ff_hot` (ff, 1.71 V, 125 C, passives low); then 176.3 mV at `s_sf_hot` and 176.4 mV at
-  `s_fs_cold`. The vref offset after training is largest at `s_fs_cold`: -21.98 mV against 25.
-- `s_fs_hot` is a failure: the bench stopped in its model steps, whose front-end check found the
-  model's responses 10.15% (rms of the signal) from the transistor front end, over its 10% bound;
-  no lane row was measured. The front end's signal is small there: the pad-to-summing-node DC gain
-  (cursor +15, same pad levels 1006.7 / 1710 mV) is 0.221 against 0.333 at `s_sf_hot`, the cursor's
-  pulse peak 134.4 mV against 220.3, and the check's signal 57.1 mV rms against 89.1 with a peak error
-  of 16.1 mV against 5.4. rx_in keeps its gain there (`rx_in` bench at `s_fs_hot` / `s_sf_hot`, by
-  hand: 0.646 / 0.639, 0.475 / 0.462 V pp out, output CM 1.371 / 1.345 V), so the loss is in the
-  cursor multiplier and the summer: small-signal they lose 14% (0.433 / 0.506), while the DC levels
-  over rx_in's output at full swing (its bench gain times the pad swing) give 0.343 / 0.521 (-34%).
-  About a fifth of the gain is lost at fs hot at large signal, beyond the summer bench's
-  small-signal figure; no operating point of the multiplier has been run there to say where (input
-  pair, PMOS swap switches or the summer's PMOS load).
-- The same corner outside the bench, as a diagnosis (not a sweep run): the logic trained by hand on
-  that run's params.txt (`build/model/gwafir_model train`, the characterisation that failed the
-  check), then the `lane` bench at `s_fs_hot` on those codes (GWAFIR_LANE_CODES, patience 2): 0
-  errors in 128 bits, eye 117.5 mV (row 120: missed) and 0.98 UI, margin 52.9 mV (DR14, 60:
-  missed), vref offset -25.79 mV (DR2, 25: missed), 36.5 pJ/bit; codes c 13, p -1, fl fr 4, ld 10,
-  cd 17, t 5, vr 5. The model on the same codes gave 108.4 mV and a 49.3 mV margin (7.7% under the
-  transistor eye; log10 error rate -72.6, 2 mV rms noise and 8 ps rms jitter, an estimate). fs hot
-  is the lane's smallest eye, as the summer's matrix suggested, and it misses two lane rows.
-- The vref miss at `s_fs_hot` comes from the offset loop centring the summing node, not the pad:
-  at vr = 8 vref sits 1.0 mV under the pad's mid-level (DC table) but the summing node is at -5.6 mV
-  ((y0 + y1)/2, cursor +15, characterisation); through the low pad-to-sum gain of 0.221 that takes
-  about 25 mV of vref, and the loop trained vr = 5 (33 mV down by the DC table). The same
-  mechanism is in the -21.98 mV at `s_fs_cold`. DR2's row measures vref at the pad while the loop
-  nulls the offset where the slicers see it; at a low-gain corner the two part.
-- Run time: the first `s_fs_cold` run was killed at the bench's 30 minutes of wall time (1802 s on
-  the shared machine at a load of ~10); the sweep's lane runs now take patience 2. The lane runs
-  took 1359 to 2268 s of wall time; `s_sf_hot` took 18.8 CPU-minutes (the bench's budget is 12).
-- The CR slip (DR9) at tt, rerun on the present FEXT path (cr_diff into fext_amp), each MIM of
-  cr_diff at a tenth of its area: `cr_diff` gives 0.114 of the in-band R*C (0.78 against 6.83 ps) and
-  a tau of 8.9 ps against 22.6 (`cr_tau_lo`, 20 ps: met on the tree, missed on the copy); `fext`
-  gives a reach of 0.30 against 3.52 (`dr23_tap_reach`, 2: met on the tree, missed on the copy) and
-  79.0% of the FEXT's rms left against 58.8% (`dr23_fext_left`, 50: missed on both). The slip is
-  caught by two rows that the tree meets. The `model` bench does not catch it: training puts both
-  FEXT codes at +15 (6 on the tree), the model's FEXT reach falls from 4.8 to 0.41, and
-  `xtalk_eye_pct` reads 99.59% against 98.66% (row 80%), since the FEXT lands on the crossings
-  (DR9). The model's log10 error rates, -352.8 and -337.4, are estimates (2 mV rms noise, 8 ps rms
-  jitter).
+  eye, then the code steps, 56 bits compared in their windows): error-free, every lane row met, 0
+  errors in the steps at each. `s_fs_hot`, the corner of DR28: eye 177.8 mV, margin 82.6 mV, vref
+  offset -14.7 mV, 36.8 pJ/bit (on the cells of 84a1382, before the bleeds' mend, the bench stopped
+  there and the lane on hand-trained codes missed three rows: 117.5 / 52.9 / -25.8 mV). Smallest
+  eye 167.6 mV and margin 78.7 mV at `s_ff_hot`; the largest vref offset -18.2 mV at `s_sf_hot`;
+  the largest energy 53.9 pJ/bit at `s_ss_cold` (limit 55).
+- Run time: the lane runs took 949 to 1,685 s of wall (two at a time on the shared machine).
+- The CR slip (DR9) at tt, each MIM of cr_diff at a tenth of its area: `cr_diff`'s tau 8.94 ps
+  against 22.26 (`cr_tau_lo`, 20 ps: met on the tree, missed on the copy); the `model` bench's
+  `dr23_tap_reach` 0.165 against 2.616 and `dr23_fext_left` 83.1% against 45.8% (both met on the
+  tree, missed on the copy): the slip is caught by three rows that the tree meets. `xtalk_eye`
+  reads 92.8% against 99.1% (row 80%: met on both, as DR9 expects; the FEXT lands near the
+  crossings) and training ends in 226,584 words against 212,234. The `fext` bench gives a reach of
+  0.28 against 3.34 at ft 0. The model's log10 error rates, -411.0 and -356.6, are estimates (2 mV
+  rms noise, 8 ps rms jitter).
+- The one failed run of the record: the slip's `model` runs print no `long_trace` figure (the
+  stretch row's 50 mm responses are not built), on the tree and on the copy.
