@@ -650,8 +650,7 @@ tt (the specification binds it at the typical corner only); the receiver's share
 ## Beyond the three corners (other runs, not the CI run of 0b81bc1)
 
 These figures come from runs outside the CI run, each recorded in its own document with the
-tree it was made on: the sweep on c71809b, the mixed lots and the earlier CR slip on the code of
-eec59e7, the crossed corners on the trees their runs table names. Schematic throughout, one sample, no mismatch.
+tree it was made on: the sweep and the CR slip on c71809b, the mixed lots on the code of eec59e7, the crossed corners on the trees their runs table names. Schematic throughout, one sample, no mismatch.
 
 - **Mixed lots** (DR15, DR20; [mixed_lots.md](mixed_lots.md), `make mixed_lots`, run by hand on the
   code of eec59e7, the cells of 0f185fc): TX and RX dies at opposite resistor limits, the
@@ -661,12 +660,11 @@ eec59e7, the crossed corners on the trees their runs table names. Schematic thro
   UI, margin 101.0 mV, vref offset −3.2 mV, 47.8 pJ/bit (vr 3). A fixed vr = 8 would leave −53.7 /
   +48.2 mV (model characterisation of the same lots). On the cells of 84a1382 the same cases gave
   −17.2 / −3.4 mV.
-- **The CR slip** (DR9; `PARTS=slip bash benches/sweep.sh` by hand on the code of eec59e7, tt; its
-  record stays in the run's scratch copy, and [sweep.md](sweep.md) keeps the slip of the older FEXT
-  path): cr_diff's series capacitors ten times too small move cr_tau_lo from 22.27 to 8.94 ps
-  (missed), the model's `dr23_tap_reach` from 4.58 to 0.249 and `dr23_fext_left` from 61.0 to
-  77.7% (both missed: caught), while `xtalk_eye` reads 99.41% (97.22% unslipped; the locked row
-  met, as DR9 expects). Schematic (cr_diff, fext) and model.
+- **The CR slip** (DR9; `make sweep` on the tree of c71809b, [sweep.md](sweep.md), tt): cr_diff's
+  series capacitors ten times too small move cr_tau_lo from 22.26 to 8.94 ps (missed), the model's
+  `dr23_tap_reach` from 2.616 to 0.165 and `dr23_fext_left` from 45.8 to 83.1% (both missed:
+  caught), while `xtalk_eye` reads 92.8% (99.1% unslipped; the locked row met, as DR9 expects).
+  Schematic (cr_diff) and model.
 - **The sweep** (DR19; [sweep.md](sweep.md), `make sweep` on the tree of c71809b, the present
   cells): the lane at all six sweep corners error-free in 128 bits with every lane row met and 0
   errors in 56 step bits at each; at s_fs_hot (DR28) eye 177.8 mV, margin 82.6 mV, vref offset
