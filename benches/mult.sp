@@ -32,10 +32,10 @@
 * DC current (the kit's MOS models have no gate-tunnelling current: no igcmod or igbmod in them), so
 * nothing behind those gates, the StrongARM and the SR latch included, can draw from or feed the
 * node, and a DC gain cannot depend on them. With the latches on the node 411 of the sweeps' 496
-* points at ff_cold fell back to gmin stepping on the cells of 7f9f8b2 (74 with the front ends;
-* cost below): a statically clocked latch is a bistable circuit that carries no DC current, on which
-* an operating point's Newton iteration fails. The front end keeps the devices the node does see at
-* DC (their gates, overlaps and junctions) at the operating point the slicer holds them at.
+* points at ff_cold fell back to gmin stepping (74 with the front ends; cost below): a statically
+* clocked latch is a bistable circuit that carries no DC current, on which Newton's iteration from
+* the last point fails. The front end keeps the devices the node does see at DC (their gates, overlaps and
+* junctions) at the operating point the slicer holds them at.
 .include ../cells/mult.spice
 .include ../cells/summer.spice
 .include ../cells/bias_gen.spice
@@ -135,21 +135,6 @@ Xsx sump sumn vcms vcms 0 vdd 0 slicer_in
 * measurement check of the offset lines (ideal, not part of any path): kop - kon = +3.70 mV
 vkop kop 0 1.3037
 vkon kon 0 1.3
-* Starting guess of every operating point: the summing node at its CM target, vcms = 0.75 VDD
-* (bias_gen's divider and the CMFB's reference; each side within ~40 mV of it at every code and
-* setting, its CM within ~16 mV: operating points at tt, ss_hot and ff_cold). Under signoff's
-* start-up (ngbehavior=hsa) ngspice solves each point of a dc sweep as an operating point of its own
-* from the junction guess (its DC-sweep code calls CKTop from MODEINITJCT in the HSPICE mode), not
-* by Newton iteration from the point before: itl2 changes nothing (the same 1141 iterations for 31
-* codes at itl2 = 1, 5, 50 and 400) and neither does the order of the sweep (code inner or outer). A
-* nodeset holds its node through the first iterations of each point (INITJCT, INITFIX), then lets it
-* go; the point converges to its own solution. reltol 1e-7: from the released nodeset a point stops
-* nearer the tolerance than from the junction guess (at the default reltol the gains at codes
-* -12..+12 moved by up to 1.9e-5 against the reference below; at 1e-5 by 3e-7, at 1e-6 two entries
-* of a mismatch sample's by a last digit). Cost and figures against the deck without these two
-* lines: see the sweeps below.
-.nodeset v(sump)={0.75*vdd} v(sumn)={0.75*vdd}
-.options reltol=1e-7
 .control
 op
 let vh0 = v(vdd)
@@ -218,65 +203,39 @@ foreach oth 0 15
       alter vs_$u dc = 0
     end
     alter vs_$t dc = 1
-    * Cost (schematic, the cells of c71809b; hand runs of signoff's deck, one thread each, on a
-    * shared 8-core machine; user + system CPU of ngspice, the first operating point and the
-    * offset's two included; Newton iterations; fall-backs: points whose operating point went on to
-    * dynamic gmin stepping, as the log's notes count them). The runs of a row without the nodesets
-    * and with them at reltol 1e-6 ran side by side (a load of 4-7), those at 1e-7 later (a load of
-    * ~4, CPU-s in brackets): the iterations compare, the CPU-s within a pair only:
-    *   run           no nodesets              nodesets, reltol 1e-6    nodesets, 1e-7 (kept)
-    *   tt            142.8   22,710     5     102.7   14,284     0     (79.5)   14,300     0
-    *   tt sample 1   257.4   35,034    76     211.7   25,293    52     (169.0)  25,350    52
-    *   ss_hot        157.3   17,008     1     150.1   14,379     0     (93.0)   14,479     0
-    *   ff_cold       767.1  114,162   456     915.5  127,230   499     (641.6) 127,927   499
-    * At reltol 1e-5 (side by side with the first two columns): tt 103.3 CPU-s, 14,083 iterations;
-    * ff_cold 978.8, 126,232, 499. signoff sim of this deck at a load of ~3-4: tt 81.0 CPU-s,
-    * ff_cold 718.6, tt with two mismatch samples (--samples 2 -j 2) 458.0 in all. Every gain table
-    * (gains_*.txt, 6 digits) of the kept deck the same line for line as without the nodesets at tt,
-    * ss_hot and ff_cold but for code 0's ~1e-12, and every printed figure with it:
-    * linearity_error_pct 0.050 / 0.055 (tt), 0.068 / 0.077 (ss_hot), 0.087 / 0.088 (ff_cold),
-    * nonmonotonic_steps 0, sum_cm_v, the offset check 3.70; the two offsets are ~1e-11 mV either
-    * way (the last digits of a zero). Mismatch sample 1 (seed 1) against a reltol 1e-7 run of the
-    * deck without the nodesets (the reference; at the default reltol that deck gave its tables to
-    * 1e-12): every line but one of 248 (c, others at 0, code +2: 0.0778451 against 0.077845, its
-    * last printed digit), linearity 0.115-0.218 and the offsets 5.22979 / 9.3858 mV the same; at
-    * reltol 1e-6 also fr, others at 0, code -10 (-0.396592 against -0.396591) and the trained
-    * offset (9.38581). The reference at reltol 1e-6 gave the same tables to 4e-13 at tt. The
-    * nodesets at the default reltol were as fast at tt but moved the gains at codes -12..+12 by up
-    * to 1.9e-5 (linearity 0.051 / 0.054), and at reltol 1e-5 five codes of each others-15 table by
-    * 3e-7 (a last digit). At ff_cold plain Newton iteration from the junction guess fails at nearly
-    * every point with or without the nodesets. Diagnostic copies of the cells (outside the project)
-    * put it on mult_bit's cascode-gate pull-down XScn (nfet_01v8 W=1 L=0.15, one finger), which
-    * sits at Vds = 0 on the stage's cascode gates while its bit is off: one mult_bit at m = 0 went
-    * to gmin stepping (146 iterations) and converged in 12 with XScn as two fingers of 0.5 um (or
-    * one of W <= 0.75); one mult at code 0: 157 against 31; this deck at ff_cold with that copy 287
-    * fall-backs against 456 (a cell change, not made here). Not the replica-unit loop: vbp from an
-    * ideal source left 456 fall-backs, 5b7fc00's replica under the present units 491. Before
-    * mult_bit's change the degenerated bleeds of 5b7fc00 had taken the fall-backs from 74 (7f9f8b2,
-    * 64 CPU-s in this session) to 211 (85 CPU-s); the present cells with 7f9f8b2's direct switches
-    * 286 (164 CPU-s). At tt the old switches took as many iterations (22,034 against 22,710) at 63
-    * against 107 CPU-s: what mult_bit's 27 devices a bit (7 before) cost an iteration. Tried and
-    * not kept (tt unless named; the deck's iterations for two of its sweeps, c with the others at 0
-    * and fr with the others at +15, 5,720 without nodesets): the sweep's loops swapped (code outer:
-    * 5,493) and a dc of the input step per code (both still an operating point from the junction
-    * guess per point; the latter 40 against 18 CPU-s, not side by side); the code pins ramped
-    * through 3 unrecorded points between codes (four times the points: 120 against 18 CPU-s, not
-    * side by side); the sweep as a slow transient, each point from the one before (5,078
-    * iterations, but gains up to 2e-4 off the dc's; at ff_cold stopped part-way); nodesets on each
-    * multiplier's vbp as well (the six: 3,188 iterations but 29.2 CPU-s against 20.1 for the two
-    * and 30.7 for none, side by side: ngspice clears the row of every nodeset node against every
-    * circuit node at each of a point's first iterations, ~0.3 ms a nodeset and iteration here), on
-    * vbp alone at VDD - 0.85 V (6,487), on the CMFB's output, the CM sense node or the slicers'
-    * floating pair-B sources (no fewer iterations); every node of the circuit at one code's
-    * solution (8 iterations at that code against 82, 26 with only the 187 code-independent nodes:
-    * too many nodesets); noopiter (skips the plain Newton that fails at ff_cold: 32 against 65
-    * CPU-s there for 62 operating points, but 43 against 29 at tt, not side by side); KLU (29
-    * against 18 CPU-s) and device bypass (18 against 18; not side by side); itl1 (no effect on an
-    * operating point here). Before the present cells (reference runs of 7f9f8b2's deck): itl2=200,
-    * gminsteps=0 (source stepping: gains moved by up to 3.3e-4) and gshunt 1e-12..1e-14 were tried
-    * and not adopted; the slicers' whole latches on the node had taken 411 fall-backs at ff_cold
-    * (the front ends 74, a copy without the front ends' signal pair B, whose source floats behind
-    * its off tail switch as in the slicer, 40), their gain tables the same.
+    * Default DC-sweep settings. Cost (schematic, hand runs of signoff's deck on a shared 8-core
+    * machine at a load of 20-50, the two offset operating points included, user + system CPU):
+    * 35.1 CPU-s at tt and 58.9 at ff_cold with the slicers' front ends as loads, against 42.0 and
+    * 359 with the whole slicers (the deck before, same session; 236 at ff_cold at a load of 10-15
+    * in an earlier hand run); 20 of the sweeps' points fall back from Newton
+    * iteration on the last point to dynamic gmin stepping at tt, 74 at ff_cold (the whole slicers:
+    * 18 and 411). About half of the rest is signal pair B's source, which floats behind its off tail
+    * switch as in the slicer (a diagnostic copy without pair B: 40 fall-backs, 29.9 CPU-s at
+    * ff_cold; not a change, the load is the slicer's own devices). Equal figures: every gain table
+    * (gains_*.txt) and every printed figure (nonmonotonic_steps, linearity_error_pct 0.078 / 0.081
+    * at tt and 0.131 at ff_cold, sum_cm_v, the two offsets at ~1e-11 mV) equal with either load,
+    * but for code 0's ~1e-12 and one last printed digit (1e-6) at tt (fl, others +15, code -10) and
+    * at ff_cold (each tap, others +15, code 9), where the values sit on a rounding edge: fresh
+    * operating points there give -0.364635505964 / -0.364635505963 (tt) and 0.3404110981995 /
+    * 0.3404110981993 (ff_cold) with the whole slicers / the front ends, and 0.3404110982003 /
+    * 0.3404110982000 at reltol 1e-5, vntol 1e-9: the digit is the sweep's own convergence from
+    * the point before, not the load. Before the front ends, reference runs (reltol 1e-4: 58.5
+    * CPU-s at tt, 261 at ff_cold) gave the same gains to 1e-12 at both corners.
+    * Tried before and not adopted: itl2=200 (the same fall-backs; 43.5 / 296 CPU-s, the same
+    * figures), noopiter (every point then goes to gmin stepping: slower), gminsteps=0 (source
+    * stepping; 52.2 / 199 CPU-s, but gains moved by up to 1.3e-4 at tt and 3.3e-4 at ff_cold),
+    * gshunt=1e-12 (at tt 41.1 CPU-s, the same 24 fall-backs and gains moved by 1e-6, a printed
+    * digit; at ff_cold fall-backs at the rate of the present setting, stopped part-way) and
+    * gshunt=1e-13 or 1e-14 (likewise at ff_cold).
+    * Under signoff's start-up (ngbehavior=hsa) every point of a dc sweep is an operating point
+    * from the junction guess, not Newton from the point before (itl2 and the sweep's order change
+    * nothing): ~46 iterations a point at tt, each dearer with mult_bit's 27 devices a bit; at
+    * ff_cold plain Newton fails at most points and goes on to gmin stepping (doc/failures.md).
+    * Tried and not kept: nodesets on sump and sumn at vcms with reltol 1e-7 (hand runs at a load
+    * of 4-7: tt 102.7 against 142.8 CPU-s, a sample 211.7 against 257.4, ff_cold 915.5 against
+    * 767.1; the same tables); in the CI run of d0b41a0 (load 10.7 mean) the bench took 99.2
+    * CPU-minutes against 85.8 (1df46d7): ff_cold 1,130 against 635 CPU-s, the 20 samples 4,509
+    * against 4,235.
     dc vk -15 15 1 vdif -0.1 0.1 0.2
     let vdd_ = v(sump) - v(sumn)
     let g = (vdd_[31,61] - vdd_[0,30]) / 0.2

@@ -17,11 +17,11 @@
 * of the CI run of 0b81bc1. Hand runs of this deck on the cells of c71809b (a load of 4-7): tt 75.8
 * CPU-s, 8,654 Newton iterations for the 248 points and none to gmin stepping; ff_cold 310.4, every
 * point to gmin stepping. Under signoff's start-up (ngbehavior=hsa) each point of a dc sweep is an
-* operating point from the junction guess (see benches/mult.sp): ~35 iterations a point at tt, each
+* operating point from the junction guess (doc/failures.md): ~35 iterations a point at tt, each
 * dearer with mult_bit's 27 devices a bit. At ff_cold the mult bench's diagnostic copies put the
 * failing plain Newton iteration on mult_bit's XScn (W=1, one finger) at Vds = 0 on an off stage's
 * cascode gates (doc/failures.md; not rerun on this deck). A reltol 1e-7 run gave the same tables
-* line for line at tt. Tried and not kept: the summing node's nodesets of benches/mult.sp (with
+* line for line at tt. Tried and not kept: the summing node's nodesets tried on benches/mult.sp (with
 * reltol 1e-5 9,168 iterations, with 1e-6 9,184, against 8,654; 96.7 and 100.5 CPU-s, not side by
 * side; the same tables to 7e-13): here, without the slicers' loads and with the other taps at 0,
 * they save no iterations, and each nodeset costs time in every iteration it holds.

@@ -121,5 +121,6 @@ schematic (ngspice on the kit's models) unless a note says otherwise. An open it
 | 2026-12-21 | mult bench (DR27) | 652 CPU-s at ff_cold and ~190 a mismatch sample in the CI run of 0b81bc1, against 58.9 CPU-s measured with the slicers' front ends on the node: 80 CPU-minutes for the bench | 456 of the 496 DC-sweep points at ff_cold fall back to dynamic gmin stepping again on the merged cells (the replica-unit loop and mult_bit's ordered switches); 74 did on the cells before either (a hand run of signoff's deck on 7f9f8b2) | Open (pending `cpu_budget`): not yet isolated between the two changes |
 | 2026-12-21 | lane bench (DR29) | With the code steps' windows cut from 84 to 40 ns, the CI run of 0b81bc1 printed no CM figure for any step at any corner | cm_step printed a step's excursion only with its settling, and the CM was not back within 10 mV before the shorter windows ended | The excursion printed apart, with a 1 V band (1df46d7); the settling time only where it comes in the window |
 | 2026-12-21 | margin tests (tests/tools/test_margin.sh) | The cases fewer_than_127_instants and window_past_data (the one with t1 at 75 ns) passed as refusals, but margin refused both for "option --t1 given twice", never reaching the checks they are named for | The case helper m_run always gave --t1 66n, and these cases gave a second --t1 | The helper takes t1 from T1 (66n unless set); both are refused for their own reasons now (118 instants in the window; t1 outside the data), the second renamed t1_past_data |
-| 2026-12-21 | mult bench (DR27), the row above isolated | The DC sweeps' cost on the merged cells: side by side at tt 142.8 CPU-s (22,710 Newton iterations, 5 points to gmin stepping), at ff_cold 767 CPU-s (456 points to gmin stepping) | Under signoff's start-up (ngbehavior=hsa) ngspice solves every point of a dc sweep as an operating point from the junction guess, not from the point before (itl2 and the sweep's order change nothing). At tt each such point costs ~46 iterations, and an iteration costs more with mult_bit's 27 devices a bit (7 before: the same iterations, 63 against 107 CPU-s). At ff_cold mult_bit's XScn (nfet_01v8 W=1 L=0.15, one finger) at Vds = 0 on an off stage's cascode gates makes plain Newton iteration from the junction guess fail (one bit: 146 iterations through gmin stepping; 12 with XScn as two 0.5 um fingers); the replica-unit loop is not the cause (vbp from an ideal source: 456). 5b7fc00's degenerated bleeds had taken ff_cold from 74 to 211 before | Bench: nodesets on sump and sumn at vcms with reltol 1e-7 (benches/mult.sp): iterations tt 22,710 -> 14,300, a mismatch sample 35,034 -> 25,350, ss_hot 17,008 -> 14,479, ff_cold 114,162 -> 127,927 (every point to gmin stepping); side by side at reltol 1e-6 tt 142.8 -> 102.7 CPU-s, the sample 257.4 -> 211.7, ss_hot 157.3 -> 150.1, ff_cold 767.1 -> 915.5; every gain table and figure unchanged (a mismatch sample: one entry of 248 in its last printed digit against a reltol 1e-7 reference). Open: XScn as two fingers (a cell change and a lane rerun; the deck at ff_cold with that copy and no nodesets: 287 points to gmin stepping; with the nodesets still 499) |
+| 2026-12-21 | mult bench (DR27), the row above isolated | The DC sweeps' cost on the merged cells: side by side at tt 142.8 CPU-s (22,710 Newton iterations, 5 points to gmin stepping), at ff_cold 767 CPU-s (456 points to gmin stepping) | Under signoff's start-up (ngbehavior=hsa) ngspice solves every point of a dc sweep as an operating point from the junction guess, not from the point before (itl2 and the sweep's order change nothing). At tt each such point costs ~46 iterations, and an iteration costs more with mult_bit's 27 devices a bit (7 before: the same iterations, 63 against 107 CPU-s). At ff_cold mult_bit's XScn (nfet_01v8 W=1 L=0.15, one finger) at Vds = 0 on an off stage's cascode gates makes plain Newton iteration from the junction guess fail (one bit: 146 iterations through gmin stepping; 12 with XScn as two 0.5 um fingers); the replica-unit loop is not the cause (vbp from an ideal source: 456). 5b7fc00's degenerated bleeds had taken ff_cold from 74 to 211 before | Tried and not kept: nodesets on sump and sumn at vcms with reltol 1e-7 (benches/mult.sp): iterations tt 22,710 -> 14,300, a mismatch sample 35,034 -> 25,350, ss_hot 17,008 -> 14,479, ff_cold 114,162 -> 127,927 (every point to gmin stepping); side by side at reltol 1e-6 tt 142.8 -> 102.7 CPU-s, the sample 257.4 -> 211.7, ss_hot 157.3 -> 150.1, ff_cold 767.1 -> 915.5; every gain table and figure unchanged (a mismatch sample: one entry of 248 in its last printed digit against a reltol 1e-7 reference). Open: XScn as two fingers (a cell change and a lane rerun; the deck at ff_cold with that copy and no nodesets: 287 points to gmin stepping; with the nodesets still 499). In the CI run of d0b41a0 (load 10.7 mean) the bench with the nodesets took 99.2 CPU-minutes against 85.8 in the CI run of 1df46d7 (ff_cold 1,130 against 635 CPU-s; the 20 samples 4,509 against 4,235): the deck went back to the settings of 1df46d7 |
 | 2026-12-21 | CI's time (DR27), mult_bit's XScn | The mult bench's and the gains characterisation's points at ff_cold go to gmin stepping (the row above: XScn, nfet W=1 in one finger at Vds = 0) | One cell's diagnosis did not carry to the decks around it | Tried on scratch copies, not kept: XScn as two 0.5 um fingers (w=1 nf=2). The gains characterisation at ff_cold (benches/char/gains.sp, run side by side with the cell as it is): 217 of 248 points to gmin stepping against 248, 248.0 against 250.5 CPU-s, the same tables; the lane's compared run at ff_cold to 30 ns (the codes of the CI run of 1df46d7): 17,684 Newton iterations in 3,075 time points against 17,574 in 3,079 (5.7 a point either way), 331 against 383 CPU-s side by side (a difference of load, not of work). The cell stays as it is |
+| 2026-12-21 | CI's time (DR27), the lane bench | The code steps in a transient of their own beside the compared bits' (a 12 ns lead-in, benches/lane.sh of d0b41a0) took the lane's chain at ff_cold to 19.0 minutes by signoff sim at a load of 4-6, but in the CI run of d0b41a0 to 1,989 s (1,927 in one transient, CI run of 1df46d7) and the bench to 105.3 CPU-minutes (80.4) | On a machine loaded past its cores (10.7 mean in that run) a second thread gains the bench no share worth having: the model steps took 548 s of wall there (char 772 CPU-s, gains.sp alone 308 at ff_cold) and the compared run 1,439 s for 1,088 CPU-s; the lead-in and the second netlist cost CPU, which every bench pays for under that load | Not kept: the bench went back to one transient (the code steps after the compared bits); prbs_compare's and margin's --lag stay, with their tests |
