@@ -411,14 +411,16 @@ The table
      - ``make sweep`` (``doc/sweep.md``: summer and mult at sf and fs hot and cold, ss cold,
        ff hot; the CR slip) and ``make crossed`` (``doc/crossed.md``: each block's bench at
        the four crossed corners), recorded with their failures (schematic, run by hand
-       outside CI). The sweep: summer and mult meet every row at the six sweep corners; the
-       summer's slowest corner is fs hot with high passives (1.769 GHz, cursor gain 0.433),
-       not ss_hot. The lane at the sweep corners, on the cells of 84a1382 (before the FEXT
-       trim, the rx_in, demux and clk_buf changes): every lane row met at s_sf_hot,
-       s_sf_cold, s_fs_cold, s_ss_cold and s_ff_hot (least eye 156.8 mV, margin 76.3 mV, at
-       s_ff_hot); at s_fs_hot the model's front-end check read 10.15% against 10 and stopped
-       the bench, and on hand-trained codes the lane there was error-free but missed the eye
-       (117.5 mV), the margin (52.9 mV) and the vref offset (-25.8 mV) (``signoff/pending``,
+       outside CI). The sweep, on the present cells (``make sweep`` on c71809b): summer and mult
+       meet every row at the six sweep corners and the 15 hot corners (DR1's CM at all +15
+       within 38.3 mV, each multiplier within 1.74 mA); the summer's slowest corner is ss with
+       high passives at 125 C (1.752 GHz at h_ss_high). The lane at the six sweep corners:
+       error-free in 128 bits with every lane row met and 0 errors in 56 step bits at each
+       (s_fs_hot eye 177.8 mV, margin 82.6 mV; least eye 167.6 mV and margin 78.7 mV at
+       s_ff_hot). On the cells of 84a1382 the lane at s_fs_hot had missed the eye (117.5 mV),
+       the margin (52.9 mV) and the vref offset (-25.8 mV); the CR slip is caught by
+       ``cr_tau_lo``, ``dr23_tap_reach`` and ``dr23_fext_left`` (the record's one failed run, the
+       stretch row ``long_trace`` not printed, stands in ``signoff/pending``,
        ``sweep_lane``). The crossings, first run: ``demux_order`` (11 bits wrong) and
        ``ck_skew`` (15.9 ps) at ss / 1.71 V / -40 C and ``rx_in``'s bandwidth unreadable
        there; mended by hand on the present cells (0 bits with buf_8 outputs, 1.30 ps, rx_in
@@ -426,8 +428,7 @@ The table
        (before the rx_in MIM change, by hand with the trim: at its best ft 46.9% left with
        reach 1.19 at x_ss_rclo, 51.7% with reach 2.04 at x_ff_rchi) and ``cr_tau_lo`` (17.6 /
        18.1 ps) (``signoff/pending``, ``crossed_canceller``).
-     - partly met; the canceller at the crossings and the lane at s_fs_hot open; the sweep not
-       rerun on the present cells
+     - partly met: the sweep met on the present cells; the canceller at the crossings open
    * - DR20
      - The planned offset loop swapped only the ladder's outputs, so the error slicer's own
        offset kept its sign in both tests and the loop nulled that offset instead of vref's
@@ -639,7 +640,9 @@ The table
        runs found ``dr1_sum_cm`` at all +15 missed at the sf corners (up to 161.5 mV), mended in
        3d7d7cc (mult's replica-unit loop: within 38.3 mV at every sweep, hot and locked corner,
        summer bench by ``signoff sim``), where the lane at s_fs_hot (by ``signoff sim``) gave 0
-       errors, eye 178.4 mV, margin 81.5 mV, every row met. The locked corners in the CI run of 0b81bc1:
+       errors, eye 178.4 mV, margin 81.5 mV, every row met; ``make sweep`` on the present cells
+       (c71809b, mult_bit's ordered switches as well): every lane row met at all six sweep corners,
+       s_fs_hot eye 177.8 mV, margin 82.6 mV, vref offset -14.7 mV. The locked corners in the CI run of 0b81bc1:
        eye 201.4 / 182.0 / 223.5 mV, margin 98.4 / 83.3 / 103.2 mV, ``summer_bw`` 2.05 / 1.75 /
        2.38 GHz (1.71 at ss_hot before drawing: met).
      - met on the lane rows at fs hot (schematic); the DC budget's rule open (``dr28_standing_current``)

@@ -28,8 +28,9 @@ a row says otherwise. Since the review after the logic and the model:
 - **fs hot** (DR28): the multipliers' bleeds are degenerated and mirrored from a whole replica unit,
   so the bleed's share of a unit's current stays at 0.75–0.78 at every corner (0.93 at fs hot
   before, which cut the cascodes off on the negative peaks); the lane at fs hot on its own trained
-  codes meets every lane row (eye 178.4 mV, margin 81.5 mV; 117.5 / 52.9 mV before), and `make
-  sweep` on the first mended bleeds (cells of 1ffe21b) met every lane row at all six sweep corners. The summing node's DC
+  codes meets every lane row, and `make sweep` on the present cells (c71809b, `doc/sweep.md`) met
+  every lane, summer and multiplier row at all six sweep corners (at fs hot eye 177.8 mV, margin
+  82.6 mV, 0 errors in the code steps; 117.5 / 52.9 mV before). The summing node's DC
   budget is written in `cells/summer.spice`; its rule, a standing current twice the peak at −3σ,
   cannot hold at all codes +15 in this common-mode scheme (`dr28_standing_current`);
 - **code steps** (DR29): `mult_bit` orders each stage's switches by two RC delays (bleeds before
