@@ -610,7 +610,15 @@ The table
        the replica-unit loop and ``mult_bit``'s ordered switches), lane 77.7 (its chain at
        ff_cold 1,851 s), model 22.9, clk_dly 13.1, demux 10.5, the faults 7.6. Each bench's
        time is in the datasheet.
-     - missed: 249 against 200 CPU-minutes, 34.8 against 30 minutes, the lane's chain 31 against 20 minutes (``cpu_budget``)
+       Then, tried and not kept (``doc/failures.md``): the DR29 steps in a lane transient of their
+       own beside the compared bits' and nodesets on the summing node in the mult bench; with
+       both, the CI run of d0b41a0 took 42.9 minutes and 311.8 CPU-minutes (load 10.7 mean). The
+       last CI run, of 7ef373b (the benches and cells of 1df46d7): 41.6 minutes, 301.6
+       CPU-minutes at a load of 9.7 mean, the lane's chain at ff_cold 2,215 s, the same figures
+       (1df46d7: 36.3 minutes, 265 CPU-minutes, the same mean load: the CPU figure spreads ~14%
+       between runs here). What is left to cut is work: ``mult_bit``'s 27 devices a bit in every
+       simulation of the summer, and operating points that fail plain Newton at ff_cold.
+     - missed: 249 to 312 against 200 CPU-minutes, 34.8 to 42.9 against 30 minutes, the lane's chain 31 to 37 against 20 minutes (``cpu_budget``)
    * - DR28
      - Fast NMOS with slow PMOS is the lane's weakest corner and no CI corner visits it. The
        sweep (hand-trained codes, s_fs_hot): eye 117.5 mV against 120, margin 52.9 against 60,

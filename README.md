@@ -41,8 +41,10 @@ a row says otherwise. Since the review after the logic and the model:
   took a larger area); the units' input devices are what is left (`dr30_sum_offset`);
 - **each multiplier's current** at code 15, as it adds to the supply: 1.46 / 1.18 / 1.83 mA at tt /
   ss_hot / ff_cold, within 2 mA (row `mult_current`);
-- **CI's time** (DR27) is **missed**: 34.8 minutes and 249 CPU-minutes on 8 cores against 30 and
-  200, the lane bench's chain at ff_cold 31 minutes against 20 (`cpu_budget`).
+- **CI's time** (DR27) is **missed**: 34.8 to 42.9 minutes and 249 to 312 CPU-minutes on 8 cores
+  over four CI runs against 30 and 200, the lane bench's chain at ff_cold 31 to 37 minutes against
+  20 (`cpu_budget`); the code steps in a lane transient of their own and nodesets in the mult bench
+  were tried and cost more under CI's load than they saved.
 
 Still open, each in `signoff/pending`: the flow (the logic's stock OpenROAD flow script, `flow/`, is
 not built, so the slack and routing rows are unmeasured); the drawn summer (no layout or extraction
@@ -235,7 +237,12 @@ compares no lock (`N/A lock`). `.ci/run` once more on a clean clone of 1df46d7 (
 lane bench printing each code step's CM excursion) ended the same way: SIGNOFF OPEN, exit 0, spec 67
 of 75, faults 3 of 3, every test passed, in 36.3 minutes and 265 CPU-minutes (load 9.7), and printed
 the steps' excursions (7 -> 8: 90.2 / 104.4 / 141.6 mV at tt / ss_hot / ff_cold). `signoff lock` in the working tree of 1df46d7, with the lock beside
-it, passed (0 of 1 locked files missing or changed).
+it, passed (0 of 1 locked files missing or changed). The last run, on a clean clone of 7ef373b (the benches
+and cells of 1df46d7), ended the same way: SIGNOFF OPEN, exit 0, spec 67 of 75, faults 3 of 3, every
+test passed, every figure the same, in 41.6 minutes and 302 CPU-minutes (load 9.7 mean): the same
+work took 14% more CPU than in the run of 1df46d7, and a CI run's CPU figure here spreads by that
+much. Between them the CI run of d0b41a0 (the code steps in a lane transient of their own, the mult
+bench's nodesets; both not kept) took 42.9 minutes and 312 CPU-minutes.
 
 - `signoff/gwafir.limits.toml`: the locked rows of the specification (a copy of the lock).
 - `signoff/gwafir.toml`: the leaf blocks, the benches, the project's own rows (design-review

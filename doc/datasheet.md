@@ -687,11 +687,25 @@ tree it was made on: the sweep and the CR slip on c71809b, the mixed lots on the
 
 ## CI's time (DR27)
 
-The last run: `.ci/run` on a clean clone of 1df46d7 (0b81bc1 with the lane bench printing each code
+The last run: `.ci/run` on a clean clone of 7ef373b (the benches and cells of 1df46d7; 8 cores, the
+machine otherwise idle; GNU time): **41 min 37 s of wall** and **301.6 CPU-minutes** (user 17,869 s +
+system 246 s), exit 0, SIGNOFF OPEN, spec 67 of 75 (2,242 s), faults 3 of 3 (146 s), every figure
+the same as in the runs of 1df46d7 and 0b81bc1; `tools/ci_time`: load 9.7 mean, 15.9 at most; by
+bench mult 103.5 CPU-minutes (ff_cold's run 951 s of wall), lane 89.5 (its chain at ff_cold 2,215
+s), model 31.4, clk_dly 13.5, demux 10.7, logic 7.7, slicer_os 6.6, the faults 8.5. The same work
+took 14% more CPU than in the run of 1df46d7 at the same mean load: a CI run's CPU figure on this
+machine spreads by that much. Two cuts were tried in between and not kept (`doc/failures.md`): the
+code steps in a lane transient of their own beside the compared bits' (19.0 minutes of the lane's
+wall at ff_cold by `signoff sim` at a load of 4-6, but 1,989 s of chain in CI) and nodesets on the
+summing node in the mult bench (tt −28% by hand, ff_cold +19%); with both the CI run of d0b41a0
+took 42.9 minutes and 311.8 CPU-minutes (load 10.7 mean), the lane 105.3 and the mult bench 99.2
+CPU-minutes.
+
+The run before: `.ci/run` on a clean clone of 1df46d7 (0b81bc1 with the lane bench printing each code
 step's CM excursion; 8 cores, the machine otherwise idle; GNU time): **36 min 17 s of wall** and
 **265.3 CPU-minutes** (user 15,728 s + system 193 s), exit 0, SIGNOFF OPEN, spec 67 of 75 (1,928 s),
-faults 3 of 3 (149 s); `tools/ci_time`: ci_wall_min 36.29, ci_cpu_min 265.1, load mean 9.7. Both runs
-miss the 30 minutes and 200 CPU-minutes (`cpu_budget`). The table below is the earlier run's.
+faults 3 of 3 (149 s); `tools/ci_time`: ci_wall_min 36.29, ci_cpu_min 265.1, load mean 9.7. Every run
+misses the 30 minutes and 200 CPU-minutes (`cpu_budget`). The table below is the earlier run's.
 
 The CI run of 0b81bc1 (`.ci/run` on a clean clone, 8 cores, the machine otherwise idle; GNU
 time): **34 min 50 s of wall** and **249.6 CPU-minutes** (user 14,790 s + system 185 s, 716% of a
