@@ -791,13 +791,14 @@ design failures). The CI run of 0b81bc1 failed on exactly its eight spec rows (`
   node's DC budget: below, *The summing node at DC*), `dly_line_compression` (7.0% at ss_hot
   against 5), `dr20_es_residual` (the es tests leave 2.22 mV σ), `ck_duty_cd` (5.3% at cd = 31,
   ss_hot, through the whole clock path), `clk_dly_code_settle`, `energy_shares` (receiver and
-  clock shares over their budgets), `cpu_budget` (CI's time; the CI run of 0b81bc1 misses it:
-  below, *CI's time*), `dr29_cm_settle` (the
+  clock shares over their budgets), `cpu_budget` (CI's time; every CI run misses it, the last, of
+  7ef373b, in 41.6 minutes and 302 CPU-minutes: below, *CI's time*), `dr29_cm_settle` (the
   summing node's CM through the code steps is not back within 10 mV inside most windows, and the
   CI run of 0b81bc1 printed no excursion for them (printed from 1df46d7 on): below,
   *Code steps*), `dr29_steps_cpu` (the code steps' cost in the lane bench), `bench_measure_tests`
   (printed figures that feed no row are not checked on known answers).
-- Crossed corners and the sweep: `crossed_canceller`, `sweep_lane` (above).
+- Crossed corners and the sweep: `crossed_canceller`, `sweep_lane` (the sweep's one failed run, the
+  stretch row `long_trace` not printed; every other run of `make sweep` on c71809b met its rows).
 - Design-review cases not built or not rerun: `dr15_logic_70mv` (a logic case with DR15's 70 mV
   vref offset), `dr17_before_after` (the hand-written cells' figures before and after, side by
   side).
