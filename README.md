@@ -28,7 +28,7 @@ a row says otherwise. Since the review after the logic and the model:
 - **fs hot** (DR28): the multipliers' bleeds are degenerated and mirrored from a whole replica unit,
   so the bleed's share of a unit's current stays at 0.75–0.78 at every corner (0.93 at fs hot
   before, which cut the cascodes off on the negative peaks); the lane at fs hot on its own trained
-  codes meets every lane row, and `make sweep` on the present cells (c71809b, `doc/sweep.md`) met
+  codes meets every lane row, and `make sweep` on the present cells (c71809b, `doc/sweep.md`, schematic) met
   every lane, summer and multiplier row at all six sweep corners (at fs hot eye 177.8 mV, margin
   82.6 mV, 0 errors in the code steps; 117.5 / 52.9 mV before). The summing node's DC
   budget is written in `cells/summer.spice`; its rule, a standing current twice the peak at −3σ,
