@@ -687,6 +687,11 @@ tree it was made on: the sweep and the CR slip on c71809b, the mixed lots on the
 
 ## CI's time (DR27)
 
+The run at the stop: `.ci/run` on a clean clone of 6fea1db (7ef373b with documents only changed; 8
+cores, the machine otherwise idle; GNU time): **42 min 54 s of wall** and **317.1 CPU-minutes** (user
+18,774 s + system 253 s), exit 0, SIGNOFF OPEN, spec 67 of 75 (2,315 s), faults 3 of 3 (146 s);
+`tools/ci_time`: ci_cpu_min 316.8, load mean 9.7. It misses the 30 minutes and 200 CPU-minutes.
+
 The last run: `.ci/run` on a clean clone of 7ef373b (the benches and cells of 1df46d7; 8 cores, the
 machine otherwise idle; GNU time): **41 min 37 s of wall** and **301.6 CPU-minutes** (user 17,869 s +
 system 246 s), exit 0, SIGNOFF OPEN, spec 67 of 75 (2,242 s), faults 3 of 3 (146 s), every figure
@@ -792,7 +797,7 @@ design failures). The CI run of 0b81bc1 failed on exactly its eight spec rows (`
   against 5), `dr20_es_residual` (the es tests leave 2.22 mV σ), `ck_duty_cd` (5.3% at cd = 31,
   ss_hot, through the whole clock path), `clk_dly_code_settle`, `energy_shares` (receiver and
   clock shares over their budgets), `cpu_budget` (CI's time; every CI run misses it, the last, of
-  7ef373b, in 41.6 minutes and 302 CPU-minutes: below, *CI's time*), `dr29_cm_settle` (the
+  6fea1db, in 42.9 minutes and 317 CPU-minutes: below, *CI's time*), `dr29_cm_settle` (the
   summing node's CM through the code steps is not back within 10 mV inside most windows, and the
   CI run of 0b81bc1 printed no excursion for them (printed from 1df46d7 on): below,
   *Code steps*), `dr29_steps_cpu` (the code steps' cost in the lane bench), `bench_measure_tests`
