@@ -135,10 +135,26 @@ Xsx sump sumn vcms vcms 0 vdd 0 slicer_in
 * measurement check of the offset lines (ideal, not part of any path): kop - kon = +3.70 mV
 vkop kop 0 1.3037
 vkon kon 0 1.3
+* Solver settings of every analysis here (the cost and the reference runs at the sweeps, below):
+* reltol 1e-6, and a nodeset on each side of the summing node, taken from
+* this run's own first operating point (every tap at code 0, the inputs at their CM): ns_sump and
+* ns_sumn start at 0.75 VDD, where bias_gen puts vcms, for that first operating point only.
+.options reltol=1e-6
+.param ns_sump={0.75*vdd} ns_sumn={0.75*vdd}
+.nodeset v(sump)={ns_sump} v(sumn)={ns_sumn}
 .control
 op
 let vh0 = v(vdd)
 set vh = "$&vh0"
+* the summing node's nodesets from this operating point, then the circuit read again with them
+* (a sample keeps its mismatch across alterparam and reset)
+let ns0p = v(sump)
+let ns0n = v(sumn)
+set nsp = "$&ns0p"
+set nsn = "$&ns0n"
+alterparam ns_sump = $nsp
+alterparam ns_sumn = $nsn
+reset
 * --- summing-node DC offset (DR30): no tap swept, every input at the CM; at each code set an
 * operating point, the offset line dmv() on the summing node and on the check pair, and the code
 * pins read back (sign-magnitude, threshold VDD/2)
@@ -203,39 +219,39 @@ foreach oth 0 15
       alter vs_$u dc = 0
     end
     alter vs_$t dc = 1
-    * Default DC-sweep settings. Cost (schematic, hand runs of signoff's deck on a shared 8-core
-    * machine at a load of 20-50, the two offset operating points included, user + system CPU):
-    * 35.1 CPU-s at tt and 58.9 at ff_cold with the slicers' front ends as loads, against 42.0 and
-    * 359 with the whole slicers (the deck before, same session; 236 at ff_cold at a load of 10-15
-    * in an earlier hand run); 20 of the sweeps' points fall back from Newton
-    * iteration on the last point to dynamic gmin stepping at tt, 74 at ff_cold (the whole slicers:
-    * 18 and 411). About half of the rest is signal pair B's source, which floats behind its off tail
-    * switch as in the slicer (a diagnostic copy without pair B: 40 fall-backs, 29.9 CPU-s at
-    * ff_cold; not a change, the load is the slicer's own devices). Equal figures: every gain table
-    * (gains_*.txt) and every printed figure (nonmonotonic_steps, linearity_error_pct 0.078 / 0.081
-    * at tt and 0.131 at ff_cold, sum_cm_v, the two offsets at ~1e-11 mV) equal with either load,
-    * but for code 0's ~1e-12 and one last printed digit (1e-6) at tt (fl, others +15, code -10) and
-    * at ff_cold (each tap, others +15, code 9), where the values sit on a rounding edge: fresh
-    * operating points there give -0.364635505964 / -0.364635505963 (tt) and 0.3404110981995 /
-    * 0.3404110981993 (ff_cold) with the whole slicers / the front ends, and 0.3404110982003 /
-    * 0.3404110982000 at reltol 1e-5, vntol 1e-9: the digit is the sweep's own convergence from
-    * the point before, not the load. Before the front ends, reference runs (reltol 1e-4: 58.5
-    * CPU-s at tt, 261 at ff_cold) gave the same gains to 1e-12 at both corners.
-    * Tried before and not adopted: itl2=200 (the same fall-backs; 43.5 / 296 CPU-s, the same
-    * figures), noopiter (every point then goes to gmin stepping: slower), gminsteps=0 (source
-    * stepping; 52.2 / 199 CPU-s, but gains moved by up to 1.3e-4 at tt and 3.3e-4 at ff_cold),
-    * gshunt=1e-12 (at tt 41.1 CPU-s, the same 24 fall-backs and gains moved by 1e-6, a printed
-    * digit; at ff_cold fall-backs at the rate of the present setting, stopped part-way) and
-    * gshunt=1e-13 or 1e-14 (likewise at ff_cold).
-    * Under signoff's start-up (ngbehavior=hsa) every point of a dc sweep is an operating point
-    * from the junction guess, not Newton from the point before (itl2 and the sweep's order change
-    * nothing): ~46 iterations a point at tt, each dearer with mult_bit's 27 devices a bit; at
-    * ff_cold plain Newton fails at most points and goes on to gmin stepping (doc/failures.md).
-    * Tried and not kept: nodesets on sump and sumn at vcms with reltol 1e-7 (hand runs at a load
-    * of 4-7: tt 102.7 against 142.8 CPU-s, a sample 211.7 against 257.4, ff_cold 915.5 against
-    * 767.1; the same tables); in the CI run of d0b41a0 (load 10.7 mean) the bench took 99.2
-    * CPU-minutes against 85.8 (1df46d7): ff_cold 1,130 against 635 CPU-s, the 20 samples 4,509
-    * against 4,235.
+    * Cost. Under signoff's start-up (ngbehavior=hsa) ngspice solves every point of a dc sweep as
+    * an operating point of its own from the junction guess, not by Newton iteration from the point
+    * before (the HSPICE-compatible sweep; a deck of one mult_bit under ngbehavior=a, not the kit's
+    * setting, takes ~2 iterations a point): 496 operating points a run, ~46 iterations each at tt
+    * with the default settings, most of them in evaluating the devices (mult_bit's logic, 23 MOS a
+    * bit, is near half of the 727). A nodeset on the summing node holds the slowest part of that
+    * start: from this run's own operating point (above) it takes the iterations at tt from 22,710 to
+    * 14,330, a mismatch sample's (seed 3) from 35,273 to 26,836 and ss_hot's from 17,008 to 14,434;
+    * at ff_cold, where plain Newton iteration fails on every point from the junction guess and each
+    * goes to gmin stepping (mult_bit's logic chain to XScn at Vds = 0, doc/failures.md), from
+    * 114,162 to 127,141. Side by side, one thread each, 4 runs on an idle 8-core machine: tt 106.3
+    * -> 54.0 CPU-s, the sample 153.3 -> 114.7 (hand runs of signoff's decks of this bench with and
+    * without the nodesets, cells of 27d0dbf). The nodeset is released before the last Newton phase,
+    * which then stops at the first step under reltol: at the default reltol (1e-3) the gain tables
+    * moved by up to 1.3e-4, so
+    * reltol is 1e-6, where every table and printed figure equals a reference run without nodesets
+    * at reltol 1e-6 (and the default) to 1e-12 in gain at tt, ss_hot, ff_cold and the sample, but
+    * for one last printed digit (1e-6) on a rounding edge.
+    * Tried and not kept: device bypass (with the nodesets: tt 54 -> 49 CPU-s, but at ff_cold three
+    * of the eight sweeps ended on a false operating point, the summing node's CM at 0.29 V and the
+    * gain 6e-5: bypass skips a device's evaluation while its voltages move by less than the
+    * tolerance, which gmin stepping's small steps allow); KLU (with the nodesets and bypass: ss_hot
+    * 14,434 -> 47,304 iterations, 176 points to gmin stepping against 0); the sweeps as a loop of
+    * alter and op (a sample: 22 points to gmin stepping against 139, 23,319 iterations against
+    * 38,988, yet the same time: each op re-reads the models' temperature and reorders the matrix,
+    * ~0.11 s a point); nodesets on more nodes (the replica loops, CMFB, bias: each nodeset costs
+    * time in every iteration it holds, 114 of them x4.6 a load); the summing node's nodesets at
+    * vcms with reltol 1e-7 and none from the run's own operating point (CI run of d0b41a0: 99.2
+    * CPU-minutes against 85.8, ff_cold 1,130 against 635 CPU-s); itl2=200, noopiter (at tt every
+    * point to gmin stepping), gminsteps=0 (source stepping moved the gains by up to 3.3e-4),
+    * gshunt 1e-12..1e-14. The slicers' front ends as loads, not the whole slicers: with the latches
+    * 411 of the 496 points at ff_cold went to gmin stepping (a statically clocked latch is bistable
+    * and carries no DC current), 74 with the front ends, the same gain tables to 1e-12.
     dc vk -15 15 1 vdif -0.1 0.1 0.2
     let vdd_ = v(sump) - v(sumn)
     let g = (vdd_[31,61] - vdd_[0,30]) / 0.2
