@@ -228,15 +228,15 @@ foreach oth 0 15
     * start: from this run's own operating point (above) it takes the iterations at tt from 22,710 to
     * 14,330, a mismatch sample's (seed 3) from 35,273 to 26,836 and ss_hot's from 17,008 to 14,434;
     * at ff_cold, where plain Newton iteration fails on every point from the junction guess and each
-    * goes to gmin stepping (mult_bit's logic chain to XScn at Vds = 0, doc/failures.md), from
-    * 114,162 to 127,141. Side by side, one thread each, 4 runs on an idle 8-core machine: tt 106.3
+    * goes to gmin stepping (mult_bit's W=1 single-finger switches XScn and XSbn and the slicer
+    * front ends' esb inverter, doc/failures.md), from 114,162 to 127,141. Side by side, one thread each, 4 runs on an idle 8-core machine: tt 106.3
     * -> 54.0 CPU-s, the sample 153.3 -> 114.7 (hand runs of signoff's decks of this bench with and
     * without the nodesets, cells of 27d0dbf). The nodeset is released before the last Newton phase,
     * which then stops at the first step under reltol: at the default reltol (1e-3) the gain tables
     * moved by up to 1.3e-4, so
     * reltol is 1e-6, where every table and printed figure equals a reference run without nodesets
-    * at reltol 1e-6 (and the default) to 1e-12 in gain at tt, ss_hot, ff_cold and the sample, but
-    * for one last printed digit (1e-6) on a rounding edge.
+    * at reltol 1e-6 (and the default) to 1e-12 in gain at tt, ss_hot, ff_cold and the samples,
+    * but for one last printed digit (1e-6 or 1e-7) on a rounding edge.
     * Tried and not kept: device bypass (with the nodesets: tt 54 -> 49 CPU-s, but at ff_cold three
     * of the eight sweeps ended on a false operating point, the summing node's CM at 0.29 V and the
     * gain 6e-5: bypass skips a device's evaluation while its voltages move by less than the
@@ -245,7 +245,9 @@ foreach oth 0 15
     * alter and op (a sample: 22 points to gmin stepping against 139, 23,319 iterations against
     * 38,988, yet the same time: each op re-reads the models' temperature and reorders the matrix,
     * ~0.11 s a point); nodesets on more nodes (the replica loops, CMFB, bias: each nodeset costs
-    * time in every iteration it holds, 114 of them x4.6 a load); the summing node's nodesets at
+    * time in every iteration it holds, 114 of them x4.6 a load; the three slicer front ends' esb
+    * with vcas +34% at tt for no fewer iterations; vcas alone helps most samples but sends others'
+    * points to gmin stepping, doc/failures.md); the summing node's nodesets at
     * vcms with reltol 1e-7 and none from the run's own operating point (CI run of d0b41a0: 99.2
     * CPU-minutes against 85.8, ff_cold 1,130 against 635 CPU-s); itl2=200, noopiter (at tt every
     * point to gmin stepping), gminsteps=0 (source stepping moved the gains by up to 3.3e-4),
