@@ -101,15 +101,13 @@ XDUT cp cn pp pn flp fln frp frn sump sumn c4 c3 c2 c1 c0 p4 p3 p2 p1 p0
 + fl4 fl3 fl2 fl1 fl0 fr4 fr3 fr2 fr1 fr0 vcas vcms vdd 0 summer
 * slicer_in: one slicer's front end as a DC load, the same devices, sizes, junction areas and
 * wire loads as cells/slicer.spice's preamplifier (its signal pairs A and B, the threshold pair,
-* cascodes, tail resistors and switches and loads), without the StrongARM and the SR latch behind
-* xp/xn and without the es inverter: es and esb are ports, held at the levels the slicer's inverter
-* gives them (es = 0, esb = VDD). The inverter's two devices drive only the tail switches' gates and
-* see nothing of the summing node; with them in, at ff_cold its start from the junction guess was
-* among what made every point's plain Newton iteration fail (doc/failures.md). The signal pairs'
-* sources (spa, spc) are held as in the slicer, in evaluation and in reset alike: the preamplifier
-* is static, each pair's tail a res_high_po to a switch on es or esb. Kept equal to the slicer's
-* preamplifier by hand: a change there is made here too.
-.subckt slicer_in inp inn thp thn es esb vdd vss
+* cascodes, tail resistors and switches, loads and the es inverter), without the StrongARM and the SR
+* latch behind xp/xn. The signal pairs' sources (spa, spc) are held as in the slicer, in evaluation
+* and in reset alike: the preamplifier is static, each pair's tail a res_high_po to a switch on es or
+* esb. Kept equal to the slicer's preamplifier by hand: a change there is made here too.
+.subckt slicer_in inp inn thp thn es vdd vss
+XMsi1 esb es vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsi2 esb es vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XM1 cn inp spa vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
 XM2 cp inn spa vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
 XM1b cp inp spc vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=4 ad=2.32 as=2.32 pd=10.32 ps=10.32
@@ -131,9 +129,9 @@ Cw_xn  xn  vss 1.2f
 .ends slicer_in
 * slicer loads: the three slicers' front ends (even, odd, error), thresholds at vcms, es = 0 (as
 * the data slicers, and the error slicer in its '1' test)
-Xse sump sumn vcms vcms 0 vdd vdd 0 slicer_in
-Xso sump sumn vcms vcms 0 vdd vdd 0 slicer_in
-Xsx sump sumn vcms vcms 0 vdd vdd 0 slicer_in
+Xse sump sumn vcms vcms 0 vdd 0 slicer_in
+Xso sump sumn vcms vcms 0 vdd 0 slicer_in
+Xsx sump sumn vcms vcms 0 vdd 0 slicer_in
 * measurement check of the offset lines (ideal, not part of any path): kop - kon = +3.70 mV
 vkop kop 0 1.3037
 vkon kon 0 1.3
@@ -229,21 +227,16 @@ foreach oth 0 15
     * bit, is near half of the 727). A nodeset on the summing node holds the slowest part of that
     * start: from this run's own operating point (above) it takes the iterations at tt from 22,710 to
     * 14,330, a mismatch sample's (seed 3) from 35,273 to 26,836 and ss_hot's from 17,008 to 14,434;
-    * side by side, one thread each, 4 runs on an idle 8-core machine, tt 106.3 -> 54.0 CPU-s and the
-    * sample 153.3 -> 114.7 (hand runs of signoff's decks of this bench with and without the
-    * nodesets, cells of 27d0dbf). At ff_cold plain Newton iteration from the junction guess failed
-    * on every point (each then went to gmin stepping: 127,141 iterations with the nodesets) on
-    * mult_bit's W=1 single-finger switches XScn and XSbn and on the slicer front ends' es inverter
-    * (doc/failures.md): with the switches in 0.5 um fingers and slicer_in without the inverter,
-    * 129 points go there and the run takes 47,658 iterations and 121.8 CPU-s (370.0 before, the
-    * two run at the same time on an idle machine).
-    * A nodeset is released before the last Newton phase, which then stops at the first step under
-    * reltol: at the default reltol (1e-3) the gain tables moved by up to 1.3e-4, so reltol is 1e-6,
-    * where every table and printed figure equals a reference run without nodesets at reltol 1e-6
-    * (and the default) to 1e-12 in gain at tt, ss_hot, ff_cold and the samples, but for one last
-    * printed digit (1e-6 or 1e-7) on a rounding edge; the split switches and slicer_in without its
-    * inverter left every table the same to 1e-12 at ff_cold and within the printed digit (4 of 248
-    * entries by 1e-6) at ss_hot, and every printed figure the same at tt, ss_hot and ff_cold.
+    * at ff_cold, where plain Newton iteration fails on every point from the junction guess and each
+    * goes to gmin stepping (mult_bit's W=1 single-finger switches XScn and XSbn and the slicer
+    * front ends' esb inverter, doc/failures.md), from 114,162 to 127,141. Side by side, one thread each, 4 runs on an idle 8-core machine: tt 106.3
+    * -> 54.0 CPU-s, the sample 153.3 -> 114.7 (hand runs of signoff's decks of this bench with and
+    * without the nodesets, cells of 27d0dbf). The nodeset is released before the last Newton phase,
+    * which then stops at the first step under reltol: at the default reltol (1e-3) the gain tables
+    * moved by up to 1.3e-4, so
+    * reltol is 1e-6, where every table and printed figure equals a reference run without nodesets
+    * at reltol 1e-6 (and the default) to 1e-12 in gain at tt, ss_hot, ff_cold and the samples,
+    * but for one last printed digit (1e-6 or 1e-7) on a rounding edge.
     * Tried and not kept: device bypass (with the nodesets: tt 54 -> 49 CPU-s, but at ff_cold three
     * of the eight sweeps ended on a false operating point, the summing node's CM at 0.29 V and the
     * gain 6e-5: bypass skips a device's evaluation while its voltages move by less than the

@@ -128,22 +128,13 @@ XNb4 nb m2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.5
 XEp eb nb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XEn eb nb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * cascode gate: pass pfet to vcas, pull-down nfet to vss, W=1 (stage 3's 16 um of cascode gate
-* switch in ~0.2 ns, fast against d). The two nfet switches, XScn and XSbn, are two fingers of
-* 0.5 um sharing their drain: with the kit's single 1 um finger a multiplier's operating point at
-* ff_cold (the mult alone at ideal biases) failed plain Newton iteration from the junction guess
-* at every code but 15 (the switch on at Vds = 0 behind the code logic; fingers of 0.6 or 0.65 um
-* fail again), which sent every DC point of the mult bench and the gains characterisation to gmin
-* stepping (doc/failures.md). The two fingers carry 14-19% less in triode (Vds 0.1 V) and 6-9%
-* less in saturation than the one (operating points at tt, ss_hot and ff_cold): XScn's pull-down
-* stays fast against d (~3 ns) and far stronger than the bleed's W=0.42 pull-up, and in the bleed
-* gate's transmission gate the pfet has the larger drive (Vsg 1.1-1.8 V against the nfet's Vgs of
-* ~0.7 V).
+* switch in ~0.2 ns, fast against d)
 XScp vcas nc cg vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XScn cg nc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+XScn cg nc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * bleed gate: transmission gate from vbp (~1.1 V), W=1 (W=0.42 left stage 3's bleed gates ~0.25 V
 * above vbp 1.5 ns after the edge); pull-up pfet to vdd, W=0.42, slower than the cascode's
 * pull-down, so the bleeds stop after the cascodes
-XSbn vbp eb bg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+XSbn vbp eb bg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSbp vbp nb bg vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSbu bg eb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * wire loads: the cell's nets are local (< 10 um of li/met1, < 1 fF each) against the 35 fF MIMs

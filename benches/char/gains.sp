@@ -18,11 +18,12 @@
 * CPU-s, 8,654 Newton iterations for the 248 points and none to gmin stepping; ff_cold 310.4, every
 * point to gmin stepping. Under signoff's start-up (ngbehavior=hsa) each point of a dc sweep is an
 * operating point from the junction guess (doc/failures.md): ~35 iterations a point at tt, each
-* dearer with mult_bit's 27 devices a bit. At ff_cold plain Newton iteration failed on mult_bit's
-* W=1 single-finger switches XScn and XSbn (doc/failures.md); with both as two 0.5 um fingers
-* (cells/mult.spice) 56 of the 248 points go to gmin stepping: 191.1 -> 66.5 CPU-s on scratch
-* copies of this deck run at the same time (load 4-8), the same tables to 1e-12. A reltol 1e-7 run
-* gave the same tables line for line at tt. Tried and not kept: the summing node's nodesets, as on
+* dearer with mult_bit's 27 devices a bit. At ff_cold plain Newton iteration fails on mult_bit's
+* W=1 single-finger switches XScn and XSbn (doc/failures.md). A reltol 1e-7 run gave the same
+* tables line for line at tt. Tried and not kept: both switches as two 0.5 um fingers (56 of the
+* 248 points to gmin stepping, 191.1 -> 66.5 CPU-s on scratch copies of this deck run at the same
+* time, load 4-8, the same tables to 1e-12; but the lane's own operating point at ff_cold then
+* failed source stepping as well, doc/failures.md); the summing node's nodesets, as on
 * benches/mult.sp (with reltol 1e-5 9,168 iterations, with 1e-6 9,184, against 8,654; 96.7 and
 * 100.5 CPU-s, not side by side; the same tables to 7e-13; from the run's own operating point 8,960
 * against 8,654): here, without the slicers' loads and with the other taps at 0, they save no
