@@ -618,7 +618,15 @@ The table
        (1df46d7: 36.3 minutes, 265 CPU-minutes, the same mean load: the CPU figure spreads ~14%
        between runs here). What is left to cut is work: ``mult_bit``'s 27 devices a bit in every
        simulation of the summer, and operating points that fail plain Newton at ff_cold.
-     - missed: 249 to 312 against 200 CPU-minutes, 34.8 to 42.9 against 30 minutes, the lane's chain 31 to 37 against 20 minutes (``cpu_budget``)
+       Under signoff's start-up ngspice-45 solves every point of a dc sweep from the junction
+       guess with its whole operating-point ladder; the mult bench's nodesets on the summing node,
+       taken from each run's own first operating point, with reltol 1e-6 (every gain table the
+       same to 1e-12), took the bench to 46.3 CPU-minutes in the CI run of 911c2aa: 32.9 minutes
+       and 208.2 CPU-minutes (load 8.7 mean), the lane 74.1 CPU-minutes and its chain at ff_cold
+       1,751 s. Tried and not kept: a nodeset on vcas, and ``mult_bit``'s nfet switches in 0.5 um
+       fingers (the DC points at ff_cold then converge, but the lane's own operating point there
+       did not: the CI run of 02a708a, stopped).
+     - missed, narrowly: 208 against 200 CPU-minutes, 32.9 against 30 minutes, the lane's chain 29.2 against 20 minutes in the last CI run (249 to 317 CPU-minutes and 34.8 to 42.9 minutes before) (``cpu_budget``)
    * - DR28
      - Fast NMOS with slow PMOS is the lane's weakest corner and no CI corner visits it. The
        sweep (hand-trained codes, s_fs_hot): eye 117.5 mV against 120, margin 52.9 against 60,

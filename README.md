@@ -41,10 +41,11 @@ a row says otherwise. Since the review after the logic and the model:
   took a larger area); the units' input devices are what is left (`dr30_sum_offset`);
 - **each multiplier's current** at code 15, as it adds to the supply: 1.46 / 1.18 / 1.83 mA at tt /
   ss_hot / ff_cold, within 2 mA (row `mult_current`);
-- **CI's time** (DR27) is **missed**: 34.8 to 42.9 minutes and 249 to 312 CPU-minutes on 8 cores
-  over four CI runs against 30 and 200, the lane bench's chain at ff_cold 31 to 37 minutes against
-  20 (`cpu_budget`); the code steps in a lane transient of their own and nodesets in the mult bench
-  were tried and cost more under CI's load than they saved.
+- **CI's time** (DR27) is **missed**, narrowly: the last CI run, of 911c2aa, took 32.9 minutes and
+  208.2 CPU-minutes on 8 cores against 30 and 200, the lane bench's chain at ff_cold 29.2 minutes
+  against 20 (`cpu_budget`; 34.8 to 42.9 minutes and 249 to 317 CPU-minutes in the four runs
+  before). The mult bench went from 86-104 to 46 CPU-minutes on nodesets taken from each run's own
+  operating point: under signoff's start-up ngspice solves every DC point from the junction guess.
 
 Still open, each in `signoff/pending`: the flow (the logic's stock OpenROAD flow script, `flow/`, is
 not built, so the slack and routing rows are unmeasured); the drawn summer (no layout or extraction
@@ -242,7 +243,11 @@ and cells of 1df46d7), ended the same way: SIGNOFF OPEN, exit 0, spec 67 of 75, 
 test passed, every figure the same, in 41.6 minutes and 302 CPU-minutes (load 9.7 mean): the same
 work took 14% more CPU than in the run of 1df46d7, and a CI run's CPU figure here spreads by that
 much. Between them the CI run of d0b41a0 (the code steps in a lane transient of their own, the mult
-bench's nodesets; both not kept) took 42.9 minutes and 312 CPU-minutes.
+bench's nodesets at vcms; both not kept) took 42.9 minutes and 312 CPU-minutes. The run at the
+stop, on a clean clone of 911c2aa (the same cells; the mult bench's nodesets from each run's own
+operating point), ended the same way, with every figure the same: SIGNOFF OPEN, exit 0, spec 67 of
+75, faults 3 of 3, every test passed, in 32.9 minutes and 208.2 CPU-minutes (load 8.7 mean); the
+mult bench took 46.3 CPU-minutes and the lane 74.1, its chain at ff_cold 1,751 s.
 
 - `signoff/gwafir.limits.toml`: the locked rows of the specification (a copy of the lock).
 - `signoff/gwafir.toml`: the leaf blocks, the benches, the project's own rows (design-review

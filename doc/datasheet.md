@@ -14,7 +14,9 @@ CPU-minutes (user 14,790 s + system 185 s; spec 1,852 s, faults 137 s): 67 of th
 passed, the 8 that failed (`slack_setup`, `slack_hold`, `route_violations`, `tx_edge`,
 `cr_tau_lo`, `dr23_tap_reach`, `dr23_fext_left`, `dr30_sum_offset`) all stand in
 `signoff/pending`; the 3 planted faults were caught; the tests passed 340 + 93 + 16 + 3 + 16 + 92
-+ 5, 0 failed. The run misses CI's time budget (DR27: below, *CI's time*).
++ 5, 0 failed. The run misses CI's time budget (DR27: below, *CI's time*). The CI run at this stop,
+of 911c2aa (the same cells; only the mult bench's solver settings changed), gave every figure of the
+specification's rows the same, in 32.9 minutes and 208.2 CPU-minutes.
 The `fext` and `fext_amp` benches feed no row, so that run did not run them: their figures here
 are from the older **signoff run of e92c844** (older cells; since then the model
 characterisation's step runs, the training's FINAL step, the lane bench's sources, solver and code
@@ -284,13 +286,13 @@ against a tighter reference run in `benches/lane.sp`).
 | neighbours' skew (the model's worst) | | 0.625 UI | 0.6875 UI | 0.6875 UI |
 | model's eye on the same codes and skew, 127 bits | | 205.8 mV | 186.8 mV | 230.9 mV |
 | code steps (DR29): bit errors / bits compared | 0 / ≥ 48 | 0 / 56 | 0 / 56 | 0 / 56 |
-| CPU time of the whole bench (characterisation, training, lane transient with the code steps; its processes' user and system time) | ≤ 12 min (architecture) | **24.1 min** | **21.1 min** | **32.4 min** |
-| wall time of the whole bench | chain ≤ 20 min (DR27) | **25.3 min** | **21.9 min** | **30.9 min** |
+| CPU time of the whole bench (characterisation, training, lane transient with the code steps; its processes' user and system time; CI run of 911c2aa, in brackets that of 0b81bc1) | ≤ 12 min (architecture) | **23.2 min** (24.1) | **20.6 min** (21.1) | **30.2 min** (32.4) |
+| wall time of the whole bench (the same runs) | chain ≤ 20 min (DR27) | **24.8 min** (25.3) | **22.3 min** (21.9) | **29.2 min** (30.9) |
 
 The channel's figures are from its own bench (`make channel`), not a bench of the CI run of
 0b81bc1. At ss_hot the vref offset (−19.5 mV) is the corner's nearest to the ±25 mV of DR2. The
 bench's times are `tools/ci_time`'s (`build/ci/table.txt`) on the 8 cores that the whole CI run
-shared (load mean 9.8).
+shared (load mean 8.7 in the run of 911c2aa, 9.8 in that of 0b81bc1).
 
 The summing-node eye at tt is plotted in [eye_tt.png](eye_tt.png): the tt `lane` run of the CI
 run of 0f185fc (not replotted from the CI run of 0b81bc1), 127 bits; the sampling instants are not marked on it. The
@@ -687,7 +689,43 @@ tree it was made on: the sweep and the CR slip on c71809b, the mixed lots on the
 
 ## CI's time (DR27)
 
-The run at the stop: `.ci/run` on a clean clone of 6fea1db (7ef373b with documents only changed; 8
+The run at the stop: `.ci/run` on a clean clone of 911c2aa (8 cores, the machine otherwise idle; GNU
+time): **32 min 56 s of wall** and **208.2 CPU-minutes** (user 12,291 s + system 201 s), exit 0,
+SIGNOFF OPEN, spec 67 of 75 (1,752 s; the same eight items fail, all in `signoff/pending`), faults 3
+of 3 (123 s), tests 359 + 93 + 16 + 3 + 16 + 92 + 5 passed; `tools/ci_time`: ci_cpu_min 208.0, load
+8.7 mean, 16.0 at most. Its cells are those of the runs below, and every figure of the
+specification's rows is the same as theirs; what changed is the mult bench (benches/mult.sp): a
+nodeset on each side of the summing node taken from the run's own first operating point, and
+reltol 1e-6, at which every gain table equals a reference run without the nodeset to 1e-12.
+Under signoff's start-up (ngbehavior=hsa) ngspice-45 solves every point of a dc sweep from the
+junction guess with its whole operating-point ladder, and the nodeset holds the slowest part of
+that start (`doc/failures.md`). It still misses the 200 CPU-minutes and the 30 minutes, narrowly,
+and the lane's chain at ff_cold, 29.2 minutes, misses the 20 (`cpu_budget`).
+
+| bench | tt | ss_hot | ff_cold | runs | CPU-min | chain (s) |
+|---|---|---|---|---|---|---|
+| lane | 1,489 / 1,394 | 1,336 / 1,236 | **1,751 / 1,814** | 3 | **74.1** | **1,751** |
+| mult | 157 / 79 | 150 / 75 | 636 / 513 | 23 | 46.3 | 929 |
+| mult, 20 mismatch samples at tt | 69–325 s wall each; 2,595 CPU-s in all | | | (20) | | |
+| model | 312 / 444 | 293 / 416 | 420 / 746 | 3 | 26.8 | 460 |
+| clk_dly | 191 / 188 | 167 / 166 | 212 / 210 | 3 | 9.4 | 241 |
+| demux | 164 / 163 | 149 / 146 | 186 / 183 | 3 | 8.2 | 271 |
+| logic | 350 / 395 | | | 1 | 6.6 | 350 |
+| slicer_os (20 samples at tt) | 351 CPU-s in all | | | 20 | 5.9 | 132 |
+| faults (mult_msb7, ladder_crossed, lms_sign_post) | 56 / 121 / 25 s of wall | | | 3 | 6.2 | 121 |
+| every other bench | | | | | 13.4 | ≤ 100 |
+| the rest (the build, tests, signoff; 3.6 of it by command name) | | | | | 11.1 | |
+
+Each cell is wall / CPU seconds of the bench's run at that corner (`tools/ci_time`,
+`build/ci/table.txt`). Two more changes were tried this stop and not kept (`doc/failures.md`): a
+nodeset on vcas as well (most mismatch samples faster, three of them sent ~200 points to gmin
+stepping), and `mult_bit`'s nfet switches in 0.5 µm fingers with the mult bench's slicer front ends
+left without their es inverter, which took the mult bench at ff_cold from 370 to 122 CPU-s and the
+gains characterisation there from 191 to 66, with the same tables, but left the lane's own
+operating point at ff_cold to ngspice's transient operating point (the CI run of 02a708a, stopped
+after 40 minutes).
+
+The run before: `.ci/run` on a clean clone of 6fea1db (7ef373b with documents only changed; 8
 cores, the machine otherwise idle; GNU time): **42 min 54 s of wall** and **317.1 CPU-minutes** (user
 18,774 s + system 253 s), exit 0, SIGNOFF OPEN, spec 67 of 75 (2,315 s), faults 3 of 3 (146 s);
 `tools/ci_time`: ci_cpu_min 316.8, load mean 9.7. It misses the 30 minutes and 200 CPU-minutes.
@@ -797,7 +835,8 @@ design failures). The CI run of 0b81bc1 failed on exactly its eight spec rows (`
   against 5), `dr20_es_residual` (the es tests leave 2.22 mV σ), `ck_duty_cd` (5.3% at cd = 31,
   ss_hot, through the whole clock path), `clk_dly_code_settle`, `energy_shares` (receiver and
   clock shares over their budgets), `cpu_budget` (CI's time; every CI run misses it, the last, of
-  6fea1db, in 42.9 minutes and 317 CPU-minutes: below, *CI's time*), `dr29_cm_settle` (the
+  911c2aa, narrowly, in 32.9 minutes and 208.2 CPU-minutes, the lane's chain at ff_cold 29.2
+  minutes: above, *CI's time*), `dr29_cm_settle` (the
   summing node's CM through the code steps is not back within 10 mV inside most windows, and the
   CI run of 0b81bc1 printed no excursion for them (printed from 1df46d7 on): below,
   *Code steps*), `dr29_steps_cpu` (the code steps' cost in the lane bench), `bench_measure_tests`
