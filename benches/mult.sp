@@ -229,14 +229,15 @@ foreach oth 0 15
     * 14,330, a mismatch sample's (seed 3) from 35,273 to 26,836 and ss_hot's from 17,008 to 14,434;
     * at ff_cold, where plain Newton iteration fails on every point from the junction guess and each
     * goes to gmin stepping (mult_bit's W=1 single-finger switches XScn and XSbn and the slicer
-    * front ends' esb inverter, doc/failures.md), from 114,162 to 127,141. Side by side, one thread each, 4 runs on an idle 8-core machine: tt 106.3
-    * -> 54.0 CPU-s, the sample 153.3 -> 114.7 (hand runs of signoff's decks of this bench with and
-    * without the nodesets, cells of 27d0dbf). The nodeset is released before the last Newton phase,
-    * which then stops at the first step under reltol: at the default reltol (1e-3) the gain tables
-    * moved by up to 1.3e-4, so
-    * reltol is 1e-6, where every table and printed figure equals a reference run without nodesets
-    * at reltol 1e-6 (and the default) to 1e-12 in gain at tt, ss_hot, ff_cold and the samples,
-    * but for one last printed digit (1e-6 or 1e-7) on a rounding edge.
+    * front ends' esb inverter, doc/failures.md), from 114,162 to 127,141. Side by side, one thread
+    * each, 4 runs on an idle 8-core machine: tt 106.3 -> 54.0 CPU-s, the sample 153.3 -> 114.7 (hand
+    * runs of signoff's decks of this bench with and without the nodesets, cells of 27d0dbf); in the
+    * CI run of 911c2aa the bench took 46.3 CPU-minutes (85.8 to 103.5 in the CI runs before). The
+    * nodeset is released before the last Newton phase, which then stops at the first step under
+    * reltol: at the default reltol (1e-3) the gain tables moved by up to 1.3e-4, so reltol is 1e-6,
+    * where every table and printed figure equals a reference run without nodesets at reltol 1e-6
+    * (and the default) to 1e-12 in gain at tt, ss_hot, ff_cold and the samples, but for one last
+    * printed digit (1e-6 or 1e-7) on a rounding edge.
     * Tried and not kept: device bypass (with the nodesets: tt 54 -> 49 CPU-s, but at ff_cold three
     * of the eight sweeps ended on a false operating point, the summing node's CM at 0.29 V and the
     * gain 6e-5: bypass skips a device's evaluation while its voltages move by less than the
