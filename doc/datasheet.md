@@ -730,7 +730,7 @@ cores, the machine otherwise idle; GNU time): **42 min 54 s of wall** and **317.
 18,774 s + system 253 s), exit 0, SIGNOFF OPEN, spec 67 of 75 (2,315 s), faults 3 of 3 (146 s);
 `tools/ci_time`: ci_cpu_min 316.8, load mean 9.7. It misses the 30 minutes and 200 CPU-minutes.
 
-The last run: `.ci/run` on a clean clone of 7ef373b (the benches and cells of 1df46d7; 8 cores, the
+The run before that: `.ci/run` on a clean clone of 7ef373b (the benches and cells of 1df46d7; 8 cores, the
 machine otherwise idle; GNU time): **41 min 37 s of wall** and **301.6 CPU-minutes** (user 17,869 s +
 system 246 s), exit 0, SIGNOFF OPEN, spec 67 of 75 (2,242 s), faults 3 of 3 (146 s), every figure
 the same as in the runs of 1df46d7 and 0b81bc1; `tools/ci_time`: load 9.7 mean, 15.9 at most; by
@@ -744,7 +744,7 @@ summing node in the mult bench (tt −28% by hand, ff_cold +19%); with both the 
 took 42.9 minutes and 311.8 CPU-minutes (load 10.7 mean), the lane 105.3 and the mult bench 99.2
 CPU-minutes.
 
-The run before: `.ci/run` on a clean clone of 1df46d7 (0b81bc1 with the lane bench printing each code
+Before it: `.ci/run` on a clean clone of 1df46d7 (0b81bc1 with the lane bench printing each code
 step's CM excursion; 8 cores, the machine otherwise idle; GNU time): **36 min 17 s of wall** and
 **265.3 CPU-minutes** (user 15,728 s + system 193 s), exit 0, SIGNOFF OPEN, spec 67 of 75 (1,928 s),
 faults 3 of 3 (149 s); `tools/ci_time`: ci_wall_min 36.29, ci_cpu_min 265.1, load mean 9.7. Every run
