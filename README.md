@@ -43,7 +43,7 @@ a row says otherwise. Since the review after the logic and the model:
   ss_hot / ff_cold, within 2 mA (row `mult_current`);
 - **CI's time** (DR27) is **missed**, narrowly: the last CI run, of 911c2aa, took 32.9 minutes and
   208.2 CPU-minutes on 8 cores against 30 and 200, the lane bench's chain at ff_cold 29.2 minutes
-  against 20 (`cpu_budget`; 34.8 to 42.9 minutes and 249 to 317 CPU-minutes in the four runs
+  against 20 (`cpu_budget`; 34.8 to 42.9 minutes and 249 to 317 CPU-minutes in the five runs
   before). The mult bench went from 86-104 to 46 CPU-minutes on nodesets taken from each run's own
   operating point: under signoff's start-up ngspice solves every DC point from the junction guess.
 
@@ -238,7 +238,7 @@ compares no lock (`N/A lock`). `.ci/run` once more on a clean clone of 1df46d7 (
 lane bench printing each code step's CM excursion) ended the same way: SIGNOFF OPEN, exit 0, spec 67
 of 75, faults 3 of 3, every test passed, in 36.3 minutes and 265 CPU-minutes (load 9.7), and printed
 the steps' excursions (7 -> 8: 90.2 / 104.4 / 141.6 mV at tt / ss_hot / ff_cold). `signoff lock` in the working tree of 1df46d7, with the lock beside
-it, passed (0 of 1 locked files missing or changed). The last run, on a clean clone of 7ef373b (the benches
+it, passed (0 of 1 locked files missing or changed). A run on a clean clone of 7ef373b (the benches
 and cells of 1df46d7), ended the same way: SIGNOFF OPEN, exit 0, spec 67 of 75, faults 3 of 3, every
 test passed, every figure the same, in 41.6 minutes and 302 CPU-minutes (load 9.7 mean): the same
 work took 14% more CPU than in the run of 1df46d7, and a CI run's CPU figure here spreads by that
