@@ -717,8 +717,8 @@ and the lane's chain at ff_cold, 29.2 minutes, misses the 20 (`cpu_budget`).
 | the rest (the build, tests, signoff; 3.6 of it by command name) | | | | | 11.1 | |
 
 Each cell is wall / CPU seconds of the bench's run at that corner (`tools/ci_time`,
-`build/ci/table.txt`). Two more changes were tried this stop and not kept (`doc/failures.md`): a
-nodeset on vcas as well (most mismatch samples faster, three of them sent ~200 points to gmin
+`build/ci/table.txt`). Tried this stop and not kept (`doc/failures.md`; device bypass, KLU and the
+sweeps as loops of alter and op in `benches/mult.sp`'s comment), among them: a nodeset on vcas as well (most mismatch samples faster, three of them sent ~200 points to gmin
 stepping), and `mult_bit`'s nfet switches in 0.5 µm fingers with the mult bench's slicer front ends
 left without their es inverter, which took the mult bench at ff_cold from 370 to 122 CPU-s and the
 gains characterisation there from 191 to 66, with the same tables, but left the lane's own
