@@ -41,10 +41,10 @@ a row says otherwise. Since the review after the logic and the model:
   took a larger area); the units' input devices are what is left (`dr30_sum_offset`);
 - **each multiplier's current** at code 15, as it adds to the supply: 1.46 / 1.18 / 1.83 mA at tt /
   ss_hot / ff_cold, within 2 mA (row `mult_current`);
-- **CI's time** (DR27) is **missed**, narrowly: the last CI run, of 911c2aa, took 32.9 minutes and
-  208.2 CPU-minutes on 8 cores against 30 and 200, the lane bench's chain at ff_cold 29.2 minutes
-  against 20 (`cpu_budget`; 34.8 to 42.9 minutes and 249 to 317 CPU-minutes in the five runs
-  before). The mult bench went from 86-104 to 46 CPU-minutes on nodesets taken from each run's own
+- **CI's time** (DR27) is **missed**, narrowly: the last CI run, of fa22405, took 32.7 minutes and
+  204.9 CPU-minutes on 8 cores against 30 and 200, the lane bench's chain at ff_cold 29.1 minutes
+  against 20 (`cpu_budget`; 911c2aa 32.9 minutes and 208.2 CPU-minutes; 34.8 to 42.9 minutes and
+  249 to 317 CPU-minutes in the five runs before those). The mult bench went from 86-104 to 46 CPU-minutes on nodesets taken from each run's own
   operating point: under signoff's start-up ngspice solves every DC point from the junction guess.
 
 Still open, each in `signoff/pending`: the flow (the logic's stock OpenROAD flow script, `flow/`, is
@@ -247,7 +247,9 @@ bench's nodesets at vcms; both not kept) took 42.9 minutes and 312 CPU-minutes. 
 stop, on a clean clone of 911c2aa (the same cells; the mult bench's nodesets from each run's own
 operating point), ended the same way, with every figure the same: SIGNOFF OPEN, exit 0, spec 67 of
 75, faults 3 of 3, every test passed, in 32.9 minutes and 208.2 CPU-minutes (load 8.7 mean); the
-mult bench took 46.3 CPU-minutes and the lane 74.1, its chain at ff_cold 1,751 s.
+mult bench took 46.3 CPU-minutes and the lane 74.1, its chain at ff_cold 1,751 s. Once more on a
+clean clone of fa22405 (documents and one deck comment after 911c2aa): the same verdict and figures,
+in 32.7 minutes and 204.9 CPU-minutes (load 8.7 mean).
 
 - `signoff/gwafir.limits.toml`: the locked rows of the specification (a copy of the lock).
 - `signoff/gwafir.toml`: the leaf blocks, the benches, the project's own rows (design-review

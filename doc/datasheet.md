@@ -14,9 +14,10 @@ CPU-minutes (user 14,790 s + system 185 s; spec 1,852 s, faults 137 s): 67 of th
 passed, the 8 that failed (`slack_setup`, `slack_hold`, `route_violations`, `tx_edge`,
 `cr_tau_lo`, `dr23_tap_reach`, `dr23_fext_left`, `dr30_sum_offset`) all stand in
 `signoff/pending`; the 3 planted faults were caught; the tests passed 340 + 93 + 16 + 3 + 16 + 92
-+ 5, 0 failed. The run misses CI's time budget (DR27: below, *CI's time*). The CI run at this stop,
-of 911c2aa (the same cells; only the mult bench's solver settings changed), gave every figure of the
-specification's rows the same, in 32.9 minutes and 208.2 CPU-minutes.
++ 5, 0 failed. The run misses CI's time budget (DR27: below, *CI's time*). The CI runs at this stop,
+of 911c2aa and fa22405 (the same cells; only the mult bench's solver settings changed), gave every
+figure of the specification's rows the same, in 32.9 and 32.7 minutes and 208.2 and 204.9
+CPU-minutes.
 The `fext` and `fext_amp` benches feed no row, so that run did not run them: their figures here
 are from the older **signoff run of e92c844** (older cells; since then the model
 characterisation's step runs, the training's FINAL step, the lane bench's sources, solver and code
@@ -689,7 +690,16 @@ tree it was made on: the sweep and the CR slip on c71809b, the mixed lots on the
 
 ## CI's time (DR27)
 
-The run at the stop: `.ci/run` on a clean clone of 911c2aa (8 cores, the machine otherwise idle; GNU
+The run at the stop: `.ci/run` on a clean clone of fa22405 (911c2aa with documents and one deck
+comment changed; 8 cores, the machine otherwise idle; GNU time): **32 min 41 s of wall** and
+**204.9 CPU-minutes** (user 12,082 s + system 214 s), exit 0, SIGNOFF OPEN, spec 67 of 75 (1,744 s;
+the same eight items fail), faults 3 of 3 (120 s), tests 359 + 93 + 16 + 3 + 16 + 92 + 5 passed,
+every figure the same; `tools/ci_time`: ci_cpu_min 204.7, load 8.7 mean, 16.0 at most; lane 73.9
+CPU-minutes (its chain at ff_cold 1,744 s), mult 47.6, model 25.1, clk_dly 10.6, demux 8.1, logic
+6.0, slicer_os 4.7, the faults 6.0. It misses the 30 minutes and the 200 CPU-minutes, narrowly
+(`cpu_budget`). The table below is the run of 911c2aa.
+
+The run before: `.ci/run` on a clean clone of 911c2aa (8 cores, the machine otherwise idle; GNU
 time): **32 min 56 s of wall** and **208.2 CPU-minutes** (user 12,291 s + system 201 s), exit 0,
 SIGNOFF OPEN, spec 67 of 75 (1,752 s; the same eight items fail, all in `signoff/pending`), faults 3
 of 3 (123 s), tests 359 + 93 + 16 + 3 + 16 + 92 + 5 passed; `tools/ci_time`: ci_cpu_min 208.0, load
@@ -725,7 +735,7 @@ gains characterisation there from 191 to 66, with the same tables, but left the 
 operating point at ff_cold to ngspice's transient operating point (the CI run of 02a708a, stopped
 after 40 minutes).
 
-The run before: `.ci/run` on a clean clone of 6fea1db (7ef373b with documents only changed; 8
+Before it: `.ci/run` on a clean clone of 6fea1db (7ef373b with documents only changed; 8
 cores, the machine otherwise idle; GNU time): **42 min 54 s of wall** and **317.1 CPU-minutes** (user
 18,774 s + system 253 s), exit 0, SIGNOFF OPEN, spec 67 of 75 (2,315 s), faults 3 of 3 (146 s);
 `tools/ci_time`: ci_cpu_min 316.8, load mean 9.7. It misses the 30 minutes and 200 CPU-minutes.
@@ -835,7 +845,7 @@ design failures). The CI run of 0b81bc1 failed on exactly its eight spec rows (`
   against 5), `dr20_es_residual` (the es tests leave 2.22 mV σ), `ck_duty_cd` (5.3% at cd = 31,
   ss_hot, through the whole clock path), `clk_dly_code_settle`, `energy_shares` (receiver and
   clock shares over their budgets), `cpu_budget` (CI's time; every CI run misses it, the last, of
-  911c2aa, narrowly, in 32.9 minutes and 208.2 CPU-minutes, the lane's chain at ff_cold 29.2
+  fa22405, narrowly, in 32.7 minutes and 204.9 CPU-minutes, the lane's chain at ff_cold 29.1
   minutes: above, *CI's time*), `dr29_cm_settle` (the
   summing node's CM through the code steps is not back within 10 mV inside most windows, and the
   CI run of 0b81bc1 printed no excursion for them (printed from 1df46d7 on): below,
