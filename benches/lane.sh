@@ -12,28 +12,39 @@
 #      delay and the neighbours' bench sources' delay, source to TX pad, at this corner, so that the
 #      neighbours' edges leave the TX pads with the victim's and then skew_l_ui / skew_r_ui later
 #      (DR12: the pre-driver delay is not an accidental skew);
-#   4. two lane transients side by side, one thread each (benches/lane.sp; the same deck but for the
-#      code registers): the compared run, to 76 ns on the trained codes, then PRBS compare at the
-#      demux outputs, the summing-node eye, the data slicers' sampling margin about 0 V (DR14), energy
-#      and supply shares, DC levels (vref against the loaded mid-level, DR2), the model's eye against
-#      the transistor eye and the CM's own wander (quiet_cm_*); all of them over the 128 compared
-#      bits alone (the eye, margin, energy and levels over 10-73.5 ns);
-#   5. the code steps (DR29) in the steps run, the same sources and codes from t = 0 and the steps
-#      after a 12 ns lead-in, to 52 ns: the bits in each step's window against the PRBS sent, at the
-#      compared run's lag (and the 8 bits read before the first step, lead_*, which must be
-#      error-free), the margin at the samples there at the compared run's lag, the summing node's CM
-#      through each step (see the timing block below).
-# Cost: 154 bits sent, 128 compared at the demux, 127 in the eye; the steps run's 52 ns carry 104 of
-# them, 56 compared in the step windows. The two transients side by side take the bench's chain to
-# its model steps and the longer of the two runs, for the steps run's lead-in and second parsing in
-# CPU: `signoff sim ... lane --corner ff_cold` on an AMD EPYC 8-core machine, otherwise idle, with the
-# model's codes (schematic): 634 s of wall and 19.3 CPU-minutes (the model steps and the TX delay run
-# ~120 s; the compared run 510 CPU-s / 510 s of wall, 7,738 time points; the steps run beside it
-# 367 / 367, 5,329 points), against 826 s and 16.4 CPU-minutes for one 116 ns transient of both on
-# the same machine and codes, with every figure of the compared bits the same to the printed digit.
-# On a machine loaded past its cores a second thread gains no wall (doc/failures.md); CI's time,
-# bench by bench, is in the datasheet. The architecture's budget is 12 CPU-minutes a corner
-# (benches/lane.sp says where the transient's time goes).
+#   4. the lane transient (benches/lane.sp), then: PRBS compare at the demux outputs, the summing-node
+#      eye, the data slicers' sampling margin about 0 V (DR14), energy and supply shares, DC levels
+#      (vref against the loaded mid-level, DR2), and the model's eye against the transistor eye; all
+#      of them over the 128 compared bits alone (the eye, margin, energy and levels over 10-73.5 ns);
+#   5. the code steps (DR29) after the compared bits, in the same transient: the bits in each step's
+#      window against the PRBS sent, the margin at the samples there, the summing node's CM through
+#      each step (see the timing block below).
+# Cost: 76 ns of lane transient (154 bits sent, 128 compared at the demux, 127 in the eye). Whole bench,
+# model steps included, on the schematic with the model's codes, `signoff sim ... lane` on a shared
+# 8-core machine at a load of 10-12, before the lane's model steps left out the front-end check:
+# 19.5 CPU-minutes at tt (characterisation 268.6 CPU-s in 13 runs, training ~16, the TX delay run
+# ~3, the lane transient ~885, the measurement programs < 1) and 25.3 at ff_cold (characterisation
+# 385.7, training ~22, the lane transient ~1,110: 5.9 Newton iterations a time point against tt's
+# 4.3); ss_hot not run here. Leaving out the prbs run takes 45.5 / 53.0 CPU-s from them (a run with
+# it left out and other deck options, since withdrawn, took 18.4 / 24.5 with the same lane figures
+# and summing-node waveform to the last digit). The model steps as they are now (--for-lane), by
+# hand at tt and ss_hot (load 5-8): characterisation 205 / 184 CPU-s, 134 / 115 s of wall time with
+# the training, params.txt and codes.txt identical bit for bit to the model bench's of the same
+# corner before (at tt ~215 s of wall time there). The budget is 12: the lane transient alone is over
+# it (benches/lane.sp says where its time goes). In CI (clean clone, 8 cores, before): 16.0 / 14.7
+# / 20.9 CPU-minutes at tt / ss_hot / ff_cold. The code steps (DR29) take the transient on from 76 to
+# 160 ns (322 bits sent): at tt, by hand on the codes of the lane bench of b7f3caf with mult_bit's
+# ordered switches, 1,365 CPU-s of transient against 583 for the 76 ns alone (lane bench of 8406bf3,
+# both at a load of 3-25), the bench 23.0 CPU-minutes without its model steps (~3.2 more with them):
+# ~26 against ~11.6 before, ~14.5 CPU-minutes added; the whole bench, signoff sim on 23a08ba, 29.0
+# CPU-minutes at tt (characterisation 287 CPU-s, up from 174 with mult_bit's ordered switches;
+# transient 1,420) and 36.8 at ff_cold (0f3446d; transient 1,602 CPU-s), 26.9 and 32.8 minutes of
+# wall time against the bench's 40-minute time-out.
+# One transient, not the compared bits and the code steps side by side: a lane run holds 2.6 GB
+# (2.64 GB in a run of this deck to 1 ns as well: the circuit's, not the waveforms'), and two runs a
+# corner beside the model bench's characterisation passed the machine's 24 GiB in CI, where the
+# kernel killed two of them (doc/failures.md). At ff_cold on an idle AMD EPYC 8-core machine
+# (signoff sim): 826 s of wall and 16.4 CPU-minutes.
 # Environment (from signoff): SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD.
 # Run by hand:  make lane CORNER=tt   (signoff sim signoff/gwafir.toml lane --corner tt)
 # Outside CI (make xtalk_tt) the same bench runs with:
@@ -176,7 +187,7 @@ main() {
   netlist=${SIGNOFF_NETLIST:?lane: SIGNOFF_NETLIST is not set}
   vdd=${SIGNOFF_VDD:?lane: SIGNOFF_VDD is not set}
   tools=$root/build/tools
-  for t in prbs_pwl prbs_compare eye margin energy levels cm_step; do
+  for t in prbs_pwl prbs_compare eye margin energy levels; do
     [ -x "$tools/$t" ] || die "$tools/$t is not built; run make first"
   done
   neighbours=${GWAFIR_LANE_NEIGHBOURS:-switching}
@@ -198,10 +209,8 @@ main() {
                       # rises and hold for 4 ns)
   phase_l=42          # PRBS7 phases: victim 0, neighbours 42 and 85, so that the three streams are
   phase_r=85          # not aligned (the model's eye in codes.txt is taken with the same phases)
-  tcmp=76e-9          # the compared run's end (the 17th word is read by ~73 ns)
-  # The code steps (DR29) run in a transient of their own beside the compared bits' (section 4): the
-  # steps run, in steps/, is the same deck with the same sources and codes from t = 0, its code
-  # registers moving (code_regs) one step at each time below after a lead-in of L:
+  # The code steps (DR29), after the compared bits, the same PRBS7 running on: the codes move as the
+  # logic's registers move them, one step at each time below (code_regs, from section 4 on):
   #   ta: the cursor one code from its trained value (c+1, or c-1 at +15)     window step_a
   #   tp: the cursor to 7 and fl to +15 at once (preparation: not a move the
   #       logic makes, whose moves are one code at a time)                    window step_p
@@ -217,53 +226,25 @@ main() {
   # its step's switching to 2d and the CM's peak (the 2 ns mean's largest distance came 6.8 / 5.6 /
   # 4.4 / 9.1 ns after the steps a / p / b / c in a lane run at ss_hot with the 84 ns windows, cells
   # of 1ffe21b with mult_bit's ordered switches, schematic), and at least two demux words:
-  # step_a and step_p 8 ns, step_b 10 ns, step_c 14 ns to the end of the run, 40 ns in all. The CM's
-  # return within 10 mV is printed where it comes inside its window; the CMFB's slow recovery after
-  # fl's 15 units (a ~16-25 ns time constant) is not waited for, so step_c's settling and, at ss_hot,
-  # step_b's are not printed (pending dr29_cm_settle holds the figures of the 84 ns windows).
-  # The lead-in L = 12 ns, as short as these allow (figures of the lane bench's CI run of 1df46d7,
-  # schematic, whose steps came at 76 ns after the compared bits, on its waveforms):
-  #  - the lane has settled: from 5 ns on, the summing node's difference repeats itself one PRBS7
-  #    period (63.5 ns) later within 0.3-1.9 mV rms (4.4 mV at most) over each ns at tt, ss_hot and
-  #    ff_cold (the deck's own numerical spread, benches/lane.sp), and the CM's 2 ns mean within
-  #    2.2 / 5.5 / 1.3 mV at 9-10 ns (tt / ss_hot / ff_cold; a tail of ~12 ns at ss_hot), against the
-  #    data's own wander of the 2 ns mean by +/-8-13 mV (quiet_cm_excursion_mv 15.0 / 20.1 / 10.7);
-  #  - the CM's reference, the 4 ns before the first step, is 8-12 ns: the 2 ns mean's largest
-  #    distance from it over the next 40 ns, with no step, is 9.1 / 11.3 / 8.1 mV, against 11.7 /
-  #    14.9 / 9.5 from a reference at 16-20 ns and 14.1 / 18.5 / 11.0 at 28-32 ns;
-  #  - the demux runs: the first compared word is read at 12.6-13.0 ns, before L + lat = 15 ns, so
-  #    the steps run's words before the first step (lead, 8 bits) are compared at the compared run's
-  #    lag (prbs_compare --lag), and must be error-free;
-  #  - L is a whole number of demux words (8 UI, 4 ns, so of clock periods too): every window holds
-  #    as many words, read at the same times after its step, with the clock at the same phase, as
-  #    with the steps at 76 ns; the data at the steps are those at 76 ns one bit earlier (64 ns are
-  #    one PRBS7 period and one bit).
-  # The two runs are the same deck before L (the step registers' sources differ only after it). The
-  # steps' figures move with the steps' place in the data and the clock: against the steps
-  # at 76 ns (CI run of 1df46d7), the steps run at 12 ns moved the CM excursions by -3.7..+3.3 mV and
-  # the window margins by -2.5..+3.4 mV at tt, and 7 -> 8's margin from 31.1 to 40.5 mV at ss_hot; the
-  # same run by hand with the steps at 12.5 ns (the data at the steps as at 76 ns, the clock half a
-  # period later; on those lane bench runs' decks) read the CM excursions within 1.8 mV of 76 ns's at
-  # tt (7 -> 8 91.2 against 90.2 mV) and 7 -> 8's margin at ss_hot 36.1 mV.
-  lead=12e-9
-  ta=$lead
-  tp=$(awk -v l="$lead" 'BEGIN { printf "%.6g", l + 8e-9 }')
-  tb=$(awk -v l="$lead" 'BEGIN { printf "%.6g", l + 16e-9 }')
-  tc=$(awk -v l="$lead" 'BEGIN { printf "%.6g", l + 26e-9 }')
-  tstop=$(awk -v l="$lead" 'BEGIN { printf "%.6g", l + 40e-9 }')    # the steps run's end
+  # step_a and step_p 8 ns, step_b 10 ns, step_c 14 ns to the end of the run, 40 ns in all after the
+  # compared bits' 76 ns. The CM's return within 10 mV is printed where it comes inside its window;
+  # the CMFB's slow recovery after fl's 15 units (a ~16-25 ns time constant) is not waited for, so
+  # step_c's settling and, at ss_hot, step_b's are not printed (pending dr29_cm_settle holds the
+  # longer run's figures: 84 ns of windows sized by the CM's settling, 1,365 against 583 CPU-s of
+  # transient at tt, by hand on b7f3caf's codes; the whole bench 29.0 CPU-minutes at tt and 36.8 at
+  # ff_cold, 32.8 minutes of wall, against the architecture's 12 and CI's 20-minute chain).
+  ta=76e-9; tp=84e-9; tb=92e-9; tc=102e-9
+  tstop=116e-9
   lat=3e-9
-  # bits sent: the longer run's (the same sources in both)
-  nbits=$(awk -v a="$tcmp" -v b="$tstop" -v u="$ui" 'BEGIN { t = a > b ? a : b; printf "%d", t / u + 2 }')
+  nbits=$(awk -v t="$tstop" -v u="$ui" 'BEGIN { printf "%d", t / u + 2 }')   # bits sent
   step_edge=50e-12    # 0-100% ramp of a code pin's source (a register's output edge, tens of ps) ...
   step_rout=2k        # ... through a register's output resistance (dfrtp_1's Q driver: W=1 / 0.65)
   # the CM's 2 ns mean needs 1 ns past its window's end, and must not reach the next step
   cm_end=$(awk -v t="$tstop" 'BEGIN { printf "%.6g", t - 1.5e-9 }')
   cm_a=$(awk -v t="$tp" 'BEGIN { printf "%.6g", t - 1e-9 }')
   cm_b=$(awk -v t="$tc" 'BEGIN { printf "%.6g", t - 1e-9 }')
-  quiet_t=20e-9       # the quiet span for the CM's own wander (compared run): 20 ns to the eye window's end
-  awk -v a="$ta" -v s="$t0" 'BEGIN { exit !(a > s && a - 4e-9 > 8e-9 - 1e-12) }' \
-    || die "the first step ($ta) must come after the margin's t0 ($t0), its CM reference (4 ns) from 8 ns on"
-  awk -v t="$tcmp" -v e="$t1" 'BEGIN { exit !(t > e + 1e-9) }' || die "the compared run ($tcmp) must outlast the eye window ($t1) by 1 ns"
+  quiet_t=20e-9       # the quiet span for the CM's own wander: 20 ns to the eye window's end
+  awk -v a="$ta" -v e="$t1" 'BEGIN { exit !(a > e + 2e-9) }' || die "the first step ($ta) must come after the eye window's end ($t1)"
 
   cd "$dir"
 
@@ -398,10 +379,8 @@ EOF
   read -r dl_s ph_l <<<"$(nb_timing "$dvr" "$dvf" "$dlr" "$dlf" "$skew_l" "$phase_l")"
   read -r dr_s ph_r <<<"$(nb_timing "$dvr" "$dvf" "$drr" "$drf" "$skew_r" "$phase_r")"
 
-  # --- 4. the lane: two transients side by side, one thread each, the same deck but for dut.spice:
-  # the compared run (this folder) to tcmp on the trained codes, its code registers never moving; the
-  # steps run (steps/) to tstop, its c and fl registers stepping at ta, tp, tb and tc
-  lane_dut() {  # lane_dut TSTOP STEPS(0/1)
+  # --- 4. the lane
+  {
     echo "* lane instance at $corner: c=$c p=$p fl=$fl fr=$fr ld=$ld cd=$cd t=$t vr=$vr es=$es ft=$ft (codes: $codes)"
     printf 'Xlane pad_v pad_l pad_r pad_ck'
     printf '%s' " code_c4 code_c3 code_c2 code_c1 code_c0" "$(sm "$p")" " code_fl4 code_fl3 code_fl2 code_fl1 code_fl0" \
@@ -409,21 +388,12 @@ EOF
       "$(bits 5 "$t")" "$(bits 4 "$vr")" "$(bits 1 "$es")"
     printf ' rstb w7 w6 w5 w4 w3 w2 w1 w0 e3 e2 e1 e0 ck125 sump sumn vref_lane vdd_rx vdd_ck vdd_nb 0'
     printf '%s lane\n' "$(bits 2 "$ft")"
-    echo ".param tstop=$1 trst=$trst"
-    if [ "$2" = 1 ]; then
-      echo "* the code registers of c and fl (DR29 steps): c $c, then $c_a at $ta, 7 at $tp, 8 at $tb;"
-      echo "* fl $fl, then +15 at $tp, 0 at $tc"
-      code_regs c "$c" "$ta $c_a $tp 7 $tb 8"
-      code_regs fl "$fl" "$tp 15 $tc 0"
-    else
-      echo "* the code registers of c and fl, static (c $c, fl $fl), as in the steps run before its first step"
-      code_regs c "$c" ""
-      code_regs fl "$fl" ""
-    fi
-  }
-  rm -rf steps && mkdir steps
-  lane_dut "$tcmp" 0 > dut.spice
-  lane_dut "$tstop" 1 > steps/dut.spice
+    echo ".param tstop=$tstop trst=$trst"
+    echo "* the code registers of c and fl (DR29 steps): c $c, then $c_a at $ta, 7 at $tp, 8 at $tb;"
+    echo "* fl $fl, then +15 at $tp, 0 at $tc"
+    code_regs c "$c" "$ta $c_a $tp 7 $tb 8"
+    code_regs fl "$fl" "$tp 15 $tc 0"
+  } > dut.spice
 
   # sources: the victim at PRBS7 phase 0 from t = 0, the forwarded clock edge-aligned with it at the TX
   # (both through sst_drv: same delay); the neighbours timed at the TX pads as above
@@ -446,98 +416,66 @@ EOF
     echo "Bclk cksrc 0 V = $vdd * ck_wave(time - 1n * floor(time / 1n))"
   } > sources.spice
 
-  for d in . steps; do
-    cat > $d/deck.sp <<EOF
-* gwafir lane at $corner ($( [ $d = . ] && echo "compared run, to $tcmp" || echo "code steps run, to $tstop"))
+  cat > deck.sp <<EOF
+* gwafir lane at $corner
 .include $header
 .include $netlist
 .include $root/cells/lane.spice
 .include $root/channel/ch_25mm.spice
 .include $dir/sources.spice
-.include $dir/$d/dut.spice
+.include $dir/dut.spice
 .include $root/benches/lane.sp
 .end
 EOF
-  done
-  # each run's wall and CPU time (bash's time: real, user, system) in its time.txt
-  lane_run() { ( cd "$1" && TIMEFORMAT='%R %U %S' && { time ngspice -b deck.sp > ngspice.log 2>&1; } 2> time.txt ); }
-  lane_run . & pid_c=$!
-  lane_run steps & pid_s=$!
-  rc_c=0; rc_s=0
-  wait "$pid_c" || rc_c=$?
-  wait "$pid_s" || rc_s=$?
-  for d in . steps; do
-    read -r w u sy < "$d/time.txt" || true
-    echo "lane: $( [ $d = . ] && echo compared || echo steps) run at $corner: $(awk -v u="${u:-0}" -v s="${sy:-0}" 'BEGIN { printf "%.0f", u + s }') CPU-s, ${w:-?} s of wall; $(grep -E '^Transient timepoints' "$d/ngspice.log" || echo 'no time point count')" >&2
-  done
-  for d in . steps; do
-    rc=$rc_c; [ $d = steps ] && rc=$rc_s
-    [ "$rc" = 0 ] || { echo "lane: ngspice failed at $corner; see $dir/$d/ngspice.log" >&2; tail -20 "$d/ngspice.log" >&2; exit 1; }
-    grep -qiE '^(error|.*timestep too small)' "$d/ngspice.log" && { echo "lane: ngspice reported an error; see $dir/$d/ngspice.log" >&2; exit 1; }
-    [ -s "$d/lane.wave" ] || { echo "lane: no waveform written in $dir/$d" >&2; exit 1; }
-  done
 
-  # --- figures: the compared bits' from the compared run (lane.wave), the steps' from the steps run
-  # (steps/lane.wave)
+  ngspice -b deck.sp > ngspice.log 2>&1 || { echo "lane: ngspice failed at $corner; see $dir/ngspice.log" >&2; tail -20 ngspice.log >&2; exit 1; }
+  grep -qiE '^(error|.*timestep too small)' ngspice.log && { echo "lane: ngspice reported an error; see $dir/ngspice.log" >&2; exit 1; }
+  [ -s lane.wave ] || { echo "lane: no waveform written" >&2; exit 1; }
+
+  # --- figures
   # The PRBS comparison fails when nothing aligns (the lane does not carry the data): it then prints
   # no bit figures, so the PRBS rows fail at this corner, and the other figures are still measured.
-  # The 128 compared bits alone give bits_compared and bit_errors (--count). The steps run's words are
-  # compared at their lag (--lag: the same deck and sources, the same words skipped, so the same
-  # stream): those read before lat after the first step (lead, sliced before it) must be error-free,
-  # as the same words of the compared run; then each step's window. The preparation's window (step_p)
-  # is printed and left out of the step sums: the logic moves a code by one at a time, never c+1 -> 7
-  # at once.
+  # The code steps' windows are compared at the lag of the 128 compared bits, which alone give
+  # bits_compared and bit_errors (--count); the preparation's window (step_p) is printed and left
+  # out of the step sums: the logic moves a code by one at a time, never c+1 -> 7 at once.
   sum_t() { awk -v a="$1" -v b="$2" 'BEGIN { printf "%.6g", a + b }'; }
-  words="v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)"
-  wth=$(echo "$vdd / 2" | bc -l)
-  if ! "$tools/prbs_compare" --wave lane.wave --clock "v(xlane.ck250)" --edge "$wedge" --threshold "$wth" \
-    --delay "$wdelay" --words "$words" --skip "$skip_words" --phase 0 --count "$cmp_words" > prbs.txt 2> prbs.err; then
+  if ! "$tools/prbs_compare" --wave lane.wave --clock "v(xlane.ck250)" --edge "$wedge" --threshold "$(echo "$vdd / 2" | bc -l)" \
+    --delay "$wdelay" --words "v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)" --skip "$skip_words" --phase 0 \
+    --count "$cmp_words" --step "step_a:$(sum_t "$ta" "$lat"):$(sum_t "$tp" "$lat")" \
+    --window "step_p:$(sum_t "$tp" "$lat"):$(sum_t "$tb" "$lat")" --step "step_b:$(sum_t "$tb" "$lat"):$(sum_t "$tc" "$lat")" \
+    --step "step_c:$(sum_t "$tc" "$lat"):$tstop" > prbs.txt 2> prbs.err; then
     echo "lane: no PRBS figures at $corner: $(cat prbs.err)" >&2
   fi
   cat prbs.txt
-  lag=$(awk '$1 == "prbs_lag" && $2 == "=" { print $3 }' prbs.txt)
-  if [ -z "$lag" ]; then
-    echo "lane: no step bit figures at $corner: the compared run gave no lag" >&2
-  elif "$tools/prbs_compare" --wave steps/lane.wave --clock "v(xlane.ck250)" --edge "$wedge" --threshold "$wth" \
-    --delay "$wdelay" --words "$words" --skip "$skip_words" --phase 0 --lag "$lag" \
-    --window "lead:0:$(sum_t "$ta" "$lat")" --step "step_a:$(sum_t "$ta" "$lat"):$(sum_t "$tp" "$lat")" \
-    --window "step_p:$(sum_t "$tp" "$lat"):$(sum_t "$tb" "$lat")" --step "step_b:$(sum_t "$tb" "$lat"):$(sum_t "$tc" "$lat")" \
-    --step "step_c:$(sum_t "$tc" "$lat"):$tstop" > steps/prbs.txt 2> steps/prbs.err; then
-    cat steps/prbs.txt
-    awk '$1 == "lead_bit_errors" && $2 == "=" { e = $3 } END { exit !(e == "0") }' steps/prbs.txt \
-      || echo "lane: the steps run's $(awk '$1 == "lead_bits_compared" { print $3 }' steps/prbs.txt) bits before its first step have errors at the compared run's lag: it is not the compared run's lane there, and its step figures do not stand" >&2
-  else
-    echo "lane: no step bit figures at $corner: $(cat steps/prbs.err)" >&2
-  fi
-  # The summing node's CM through each step (steps run), on its running mean over 2 ns (4 UI, two
-  # clock periods): the slicers' kickback at the clock moves the raw CM by +/-20 mV, and the data's
-  # patterns move even the 2 ns mean by up to +/-12 mV, with no step (lane bench, tt, schematic, over
-  # the compared bits); the excursion from the mean of the 4 ns before the step, and the time until it
-  # is back within 10 mV (the window must hold it there for 1 ns more). The excursion over the
-  # compared bits from 20 ns on, with no step (quiet_*, compared run; no settling time: the band
-  # there is 1 V), gives the data's own share.
+  # The summing node's CM through each step, on its running mean over 2 ns (4 UI, two clock periods):
+  # the slicers' kickback at the clock moves the raw CM by +/-20 mV, and the data's patterns move
+  # even the 2 ns mean by up to +/-12 mV, with no step (lane bench, tt, schematic, over the compared
+  # bits); the excursion from the mean of the 4 ns before the step, and the time until it is back
+  # within 10 mV (the window must hold it there for 1 ns more). The excursion over the compared
+  # bits from 20 ns on, with no step (quiet_*; no settling time: the band there is 1 V), gives the
+  # data's own share.
   # The excursions first, with a 1 V band (so no step's settling can withhold them): each step's
   # reference, peak and excursion, and the worst excursion of the three. Then each step alone with the
   # 10 mV band, for its settling time only: a step whose CM is still outside the band 1 ns before its
   # window ends prints no settling time, and says so (the windows are cut to the switching and the
   # CM's peak, not to the CMFB's recovery); the worst settling time only when all three settled.
-  if "$tools/cm_step" --wave steps/lane.wave --p "v(sump)" --n "v(sumn)" --avg 2n --before 4n --tol 1 --hold 0 \
-    --step "step_a:$ta:$cm_a" --step "step_b:$tb:$cm_b" --step "step_c:$tc:$cm_end" > steps/cm.txt 2> steps/cm.err; then
-    grep -v '_cm_settle_ns ' steps/cm.txt
+  if "$tools/cm_step" --wave lane.wave --p "v(sump)" --n "v(sumn)" --avg 2n --before 4n --tol 1 --hold 0 \
+    --step "step_a:$ta:$cm_a" --step "step_b:$tb:$cm_b" --step "step_c:$tc:$cm_end" > cm.txt 2> cm.err; then
+    grep -v '_cm_settle_ns ' cm.txt
   else
-    echo "lane: no CM excursion figures at $corner: $(cat steps/cm.err)" >&2
+    echo "lane: no CM excursion figures at $corner: $(cat cm.err)" >&2
   fi
   for w in "step_a:$ta:$cm_a" "step_b:$tb:$cm_b" "step_c:$tc:$cm_end"; do
-    if "$tools/cm_step" --wave steps/lane.wave --p "v(sump)" --n "v(sumn)" --avg 2n --before 4n --tol 10m --hold 1n \
-      --step "$w" > steps/cm.txt 2> steps/cm.err; then
-      grep -E "^${w%%:*}_cm_settle_ns " steps/cm.txt
+    if "$tools/cm_step" --wave lane.wave --p "v(sump)" --n "v(sumn)" --avg 2n --before 4n --tol 10m --hold 1n \
+      --step "$w" > cm.txt 2> cm.err; then
+      grep -E "^${w%%:*}_cm_settle_ns " cm.txt
     else
-      echo "lane: no CM settling time for ${w%%:*} at $corner: $(cat steps/cm.err)" >&2
+      echo "lane: no CM settling time for ${w%%:*} at $corner: $(cat cm.err)" >&2
     fi
   done
-  if "$tools/cm_step" --wave steps/lane.wave --p "v(sump)" --n "v(sumn)" --avg 2n --before 4n --tol 10m --hold 1n \
-    --step "step_a:$ta:$cm_a" --step "step_b:$tb:$cm_b" --step "step_c:$tc:$cm_end" > steps/cm.txt 2> steps/cm.err; then
-    grep '^step_cm_settle_ns ' steps/cm.txt
+  if "$tools/cm_step" --wave lane.wave --p "v(sump)" --n "v(sumn)" --avg 2n --before 4n --tol 10m --hold 1n \
+    --step "step_a:$ta:$cm_a" --step "step_b:$tb:$cm_b" --step "step_c:$tc:$cm_end" > cm.txt 2> cm.err; then
+    grep '^step_cm_settle_ns ' cm.txt
   fi
   if ! "$tools/cm_step" --wave lane.wave --p "v(sump)" --n "v(sumn)" --avg 2n --before 4n --tol 1 --hold 0 \
     --step "quiet:$quiet_t:$t1" > cmq.txt 2> cmq.err; then
@@ -548,24 +486,11 @@ EOF
   echo "step_a_code_to = $c_a"
   "$tools/eye" --wave lane.wave --p "v(sump)" --n "v(sumn)" --ui "$ui" --t0 "$t0" --t1 "$t1" --phase 0 --step 2e-12 > eye.txt
   cat eye.txt
-  # the margin figures are the compared bits' ([t0, t1), compared run); the step windows' margins (the
-  # steps run's sampling instants, counted from the same t0, at the lag found in the compared run) say
-  # how near the steps brought a decision to going wrong
-  mth=$(echo "$vdd / 2" | bc -l)
+  # the margin figures are the compared bits' ([t0, t1)); the step windows' margins (the same sampling
+  # instants, at the lag found there) say how near the steps brought a decision to going wrong
   "$tools/margin" --wave lane.wave --p "v(sump)" --n "v(sumn)" --ck "v(xlane.ck)" --ckb "v(xlane.ckb)" \
-    --clock-threshold "$mth" --aperture "${aperture_ps}e-12" --ui "$ui" --t0 "$t0" --t1 "$t1" --phase 0 > margin.txt
-  cat margin.txt
-  mlag=$(awk '$1 == "margin_lag_bits" && $2 == "=" { print $3 }' margin.txt)
-  if [ -z "$mlag" ]; then
-    echo "lane: no step margin figures at $corner: the compared run's margin gave no lag" >&2
-  elif "$tools/margin" --wave steps/lane.wave --p "v(sump)" --n "v(sumn)" --ck "v(xlane.ck)" --ckb "v(xlane.ckb)" \
-    --clock-threshold "$mth" --aperture "${aperture_ps}e-12" --ui "$ui" --t0 "$t0" --t1 "$ta" --phase 0 --lag "$mlag" \
-    --window "step_a:$ta:$tp" --window "step_p:$tp:$tb" --window "step_b:$tb:$tc" --window "step_c:$tc:$cm_end" \
-    > steps/margin.txt 2> steps/margin.err; then
-    grep -E '^step_[a-z]_margin_' steps/margin.txt
-  else
-    echo "lane: no step margin figures at $corner: $(cat steps/margin.err)" >&2
-  fi
+    --clock-threshold "$(echo "$vdd / 2" | bc -l)" --aperture "${aperture_ps}e-12" --ui "$ui" --t0 "$t0" --t1 "$t1" --phase 0 \
+    --window "step_a:$ta:$tp" --window "step_p:$tp:$tb" --window "step_b:$tb:$tc" --window "step_c:$tc:$cm_end"
   "$tools/energy" --wave lane.wave --t0 "$t0" --t1 "$t1" --rate 2e9 \
     --supply "vdd_tx=i(vtx):$vdd" --supply "vdd_rx=i(vrx):$vdd" --supply "vdd_ck=i(vck):$vdd"
   "$tools/levels" --wave lane.wave --pad "v(pad_v)" --vref "v(vref_lane)" --p "v(sump)" --n "v(sumn)" --t0 "$t0" --t1 "$t1"

@@ -74,19 +74,12 @@ Rrst rsrc rstb 1k
 * that is its own numerical spread. Tried before and not adopted: a looser trtol (moved the summing
 * node 3.2 mV), noopiter (the operating point never converges by plain Newton iteration here).
 * Netlist expansion and parsing take 25-35 s more.
-* The code steps (DR29, benches/lane.sh) run this deck as a second transient (the steps run, to
-* 52 ns) beside the compared bits' (the compared run, to 76 ns), one thread each, on the same
-* settings, which their figures need as much as the compared bits' do (decisions at the samples, the
-* summing node's CM to mV). The steps run's code pins' PWL sources add ~20 breakpoints after its
-* 12 ns lead-in, none before, and the two runs are the same before it: every time point and every
-* saved node to the last printed digit up to the last point before 12 ns (11.998 / 11.990 / 11.994
-* ns, 1,080 / 1,012 / 1,068 points at tt / ss_hot / ff_cold; lane bench of 08f6bc3 / 5e306fc /
-* 5e306fc, schematic), where the steps run's first breakpoint cuts its step. The
-* compared run's figures are those of the one 116 ns run of compared bits and steps (CI run of
-* 1df46d7) to the last digit at tt, ss_hot and ff_cold. Transient (signoff sim, load 4-6): the
-* compared run 645 / 552 / 912 CPU-s at tt / ss_hot / ff_cold (8,243 / 7,275 / 7,738 time points),
-* the steps run 455 / 383 / 635 (5,717 / 5,007 / 5,329); the one 116 ns run took 1,125 CPU-s at tt
-* (12,692 points) and 1,370 at ff_cold (11,900) in that CI run (load ~10).
+* The code steps after the compared bits (DR29, benches/lane.sh) run on the same settings, which
+* their figures need as much as the compared bits' do (decisions at the samples, the summing node's
+* CM to mV). Their code pins' PWL sources add ~20 breakpoints after 76 ns, none before. They take
+* the transient from 76 to 160 ns: 1,365 CPU-s of transient at tt with mult_bit's ordered switches
+* (17,444 time points; by hand on the codes of the lane bench of b7f3caf), against 583 CPU-s for
+* the 76 ns before the steps (lane bench of 8406bf3), so ~780 CPU-s (13 CPU-minutes) more.
 .options klu reltol=2e-3 abstol=1e-10 vntol=1e-5 bypass=1
 .save v(pad_v) v(sump) v(sumn) v(vref_lane) v(xlane.ck250) v(xlane.ck) v(xlane.ckb) v(tv) v(tl) v(tr) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
 + v(e0) v(e1) v(e2) v(e3) i(Vtx) i(Vrx) i(Vck)
