@@ -625,8 +625,13 @@ The table
        and 208.2 CPU-minutes (load 8.7 mean), the lane 74.1 CPU-minutes and its chain at ff_cold
        1,751 s. Tried and not kept: a nodeset on vcas, and ``mult_bit``'s nfet switches in 0.5 um
        fingers (the DC points at ff_cold then converge, but the lane's own operating point there
-       did not: the CI run of 02a708a, stopped).
-     - missed, narrowly: 208 against 200 CPU-minutes, 32.9 against 30 minutes, the lane's chain 29.2 against 20 minutes in the last CI run (249 to 317 CPU-minutes and 34.8 to 42.9 minutes before) (``cpu_budget``)
+       did not: the CI run of 02a708a, stopped). The CI run of 5a97750 (the same benches and
+       cells, on an AMD EPYC 8-core machine, load 7.7 mean): SIGNOFF OPEN, exit 0, 19.7 minutes
+       and 113.2 CPU-minutes, the lane's chain at ff_cold 1,054 s, every figure the same; the
+       lane's code steps in a second transient beside its compared bits (CI run of e8b53a4) ran
+       the machine out of memory (six 2.6 GB lane runs beside the model bench's), and were not
+       kept.
+     - met on an AMD EPYC 8-core machine: 113 of 200 CPU-minutes, 19.7 of 30 minutes, the lane's chain 17.6 of 20 minutes (CI run of 5a97750); the runs before, on a slower machine, missed it (208 to 317 CPU-minutes, 32.9 to 42.9 minutes)
    * - DR28
      - Fast NMOS with slow PMOS is the lane's weakest corner and no CI corner visits it. The
        sweep (hand-trained codes, s_fs_hot): eye 117.5 mV against 120, margin 52.9 against 60,

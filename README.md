@@ -41,11 +41,12 @@ a row says otherwise. Since the review after the logic and the model:
   took a larger area); the units' input devices are what is left (`dr30_sum_offset`);
 - **each multiplier's current** at code 15, as it adds to the supply: 1.46 / 1.18 / 1.83 mA at tt /
   ss_hot / ff_cold, within 2 mA (row `mult_current`);
-- **CI's time** (DR27) is **missed**, narrowly: the last CI run, of fa22405, took 32.7 minutes and
-  204.9 CPU-minutes on 8 cores against 30 and 200, the lane bench's chain at ff_cold 29.1 minutes
-  against 20 (`cpu_budget`; 911c2aa 32.9 minutes and 208.2 CPU-minutes; 34.8 to 42.9 minutes and
-  249 to 317 CPU-minutes in the five runs before those). The mult bench went from 86-104 to 46 CPU-minutes on nodesets taken from each run's own
-  operating point: under signoff's start-up ngspice solves every DC point from the junction guess.
+- **CI's time** (DR27) is within its budget: `.ci/run` on a clean clone of 5a97750 took 19.7
+  minutes and 113.2 CPU-minutes on an AMD EPYC 8-core machine (load 7.7 mean), the lane bench's
+  chain at ff_cold 17.6 minutes, against 30, 200 and 20; the same work took 32.7 minutes and 204.9
+  CPU-minutes on the machine of the runs before (the datasheet, *CI's time*). The mult bench went
+  from 86-104 to 46 CPU-minutes there on nodesets taken from each run's own operating point: under
+  signoff's start-up ngspice solves every DC point from the junction guess.
 
 Still open, each in `signoff/pending`: the flow (the logic's stock OpenROAD flow script, `flow/`, is
 not built, so the slack and routing rows are unmeasured); the drawn summer (no layout or extraction
@@ -224,32 +225,16 @@ project's sign-off: the project writes no runner, parser or judge of what it che
 line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed stands in
 `signoff/pending`, which CI prints on every run.
 
-`.ci/run` on a clean clone of 0b81bc1 (with nothing beside it, an empty HOME, 8 cores, nothing
-else running) ends **SIGNOFF OPEN**, exit 0, in 34.8 minutes and 249 CPU-minutes (GNU time; the
-spec 1,852 s, then the faults 137 s; load 9.8 on average): the spec 67 of 75 items passed (the eight
-that failed stand in `signoff/pending`: the flow's three rows, `tx_edge`, `cr_tau_lo`,
-`dr23_tap_reach`, `dr23_fext_left`, `dr30_sum_offset`), the faults 3 of 3 caught; tests 340 + 93 +
-16 + 3 + 16 + 92 + 5 passed, 0 failed, no listed miss. The figures above are that run's. Its time
-misses the architecture's budget (30 minutes, 200 CPU-minutes, no bench's chain over 20 minutes):
-the mult bench took 80 CPU-minutes and the lane bench 78, its ff_cold run 31 minutes of wall; CI
-prints each bench's time at its end (`tools/ci_time`, `build/ci/table.txt`), and the datasheet
-holds that run's table (`signoff/pending`, `cpu_budget`). With nothing beside the clone signoff
-compares no lock (`N/A lock`). `.ci/run` once more on a clean clone of 1df46d7 (0b81bc1 with the
-lane bench printing each code step's CM excursion) ended the same way: SIGNOFF OPEN, exit 0, spec 67
-of 75, faults 3 of 3, every test passed, in 36.3 minutes and 265 CPU-minutes (load 9.7), and printed
-the steps' excursions (7 -> 8: 90.2 / 104.4 / 141.6 mV at tt / ss_hot / ff_cold). `signoff lock` in the working tree of 1df46d7, with the lock beside
-it, passed (0 of 1 locked files missing or changed). A run on a clean clone of 7ef373b (the benches
-and cells of 1df46d7), ended the same way: SIGNOFF OPEN, exit 0, spec 67 of 75, faults 3 of 3, every
-test passed, every figure the same, in 41.6 minutes and 302 CPU-minutes (load 9.7 mean): the same
-work took 14% more CPU than in the run of 1df46d7, and a CI run's CPU figure here spreads by that
-much. Between them the CI run of d0b41a0 (the code steps in a lane transient of their own, the mult
-bench's nodesets at vcms; both not kept) took 42.9 minutes and 312 CPU-minutes. The run at the
-stop, on a clean clone of 911c2aa (the same cells; the mult bench's nodesets from each run's own
-operating point), ended the same way, with every figure the same: SIGNOFF OPEN, exit 0, spec 67 of
-75, faults 3 of 3, every test passed, in 32.9 minutes and 208.2 CPU-minutes (load 8.7 mean); the
-mult bench took 46.3 CPU-minutes and the lane 74.1, its chain at ff_cold 1,751 s. Once more on a
-clean clone of fa22405 (documents and one deck comment after 911c2aa): the same verdict and figures,
-in 32.7 minutes and 204.9 CPU-minutes (load 8.7 mean).
+`.ci/run` on a clean clone of 5a97750 (with nothing beside it, an empty HOME, an AMD EPYC machine
+with 8 cores and 24 GiB, nothing else running) ends **SIGNOFF OPEN**, exit 0, in 19.7 minutes and
+113.2 CPU-minutes (GNU time; the spec 1,055 s, then the faults 72 s; load 7.7 on average): the spec
+67 of 75 items passed (the eight that failed stand in `signoff/pending`: the flow's three rows,
+`tx_edge`, `cr_tau_lo`, `dr23_tap_reach`, `dr23_fext_left`, `dr30_sum_offset`), the faults 3 of 3
+caught; tests 359 + 93 + 16 + 3 + 16 + 92 + 5 passed, 0 failed, no listed miss. Every figure of the
+table above is the same in that run as in the CI run of 0b81bc1, whose figures it cites. CI prints
+each bench's time at its end (`tools/ci_time`, `build/ci/table.txt`); the datasheet holds that run's
+table, and the earlier runs', made on a slower machine (32.7 minutes and more). With nothing beside
+the clone signoff compares no lock (`N/A lock`).
 
 - `signoff/gwafir.limits.toml`: the locked rows of the specification (a copy of the lock).
 - `signoff/gwafir.toml`: the leaf blocks, the benches, the project's own rows (design-review
@@ -263,7 +248,8 @@ make                 # all: the measurement programs (tools/), the model around 
                      # (build/model/gwafir_model), and the logic's Verilator lint and Yosys synthesis
 make test            # tests of the measurement programs, of the model and of the logic (Icarus, Verilator)
 make lane CORNER=tt  # the lane bench at one corner: characterise, train on the model, then the
-                     # transistor lane on the trained codes, then the code steps (~21-32 CPU-minutes a corner)
+                     # transistor lane on the trained codes, then the code steps (12-18 CPU-minutes a
+                     # corner on an AMD EPYC core)
 make bench B=model CORNER=ss_hot   # any bench of signoff/gwafir.toml at one corner (signoff sim)
 make check           # test and `signoff run` on each configuration in signoff/ (side by side with -j2,
                      # as CI runs it), then the pending list

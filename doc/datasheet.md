@@ -14,10 +14,11 @@ CPU-minutes (user 14,790 s + system 185 s; spec 1,852 s, faults 137 s): 67 of th
 passed, the 8 that failed (`slack_setup`, `slack_hold`, `route_violations`, `tx_edge`,
 `cr_tau_lo`, `dr23_tap_reach`, `dr23_fext_left`, `dr30_sum_offset`) all stand in
 `signoff/pending`; the 3 planted faults were caught; the tests passed 340 + 93 + 16 + 3 + 16 + 92
-+ 5, 0 failed. The run misses CI's time budget (DR27: below, *CI's time*). The CI runs at this stop,
-of 911c2aa and fa22405 (the same cells; only the mult bench's solver settings changed), gave every
-figure of the specification's rows the same, in 32.9 and 32.7 minutes and 208.2 and 204.9
-CPU-minutes.
++ 5, 0 failed. The CI runs of 911c2aa and fa22405 (the same cells; only the mult bench's solver
+settings changed) gave every figure of the specification's rows the same, in 32.9 and 32.7 minutes
+and 208.2 and 204.9 CPU-minutes, over CI's time budget on their machine; the CI run of 5a97750 (the
+same benches and cells, on an AMD EPYC 8-core machine) gave them the same again, in 19.7 minutes and
+113.2 CPU-minutes, within it (DR27: below, *CI's time*).
 The `fext` and `fext_amp` benches feed no row, so that run did not run them: their figures here
 are from the older **signoff run of e92c844** (older cells; since then the model
 characterisation's step runs, the training's FINAL step, the lane bench's sources, solver and code
@@ -287,13 +288,14 @@ against a tighter reference run in `benches/lane.sp`).
 | neighbours' skew (the model's worst) | | 0.625 UI | 0.6875 UI | 0.6875 UI |
 | model's eye on the same codes and skew, 127 bits | | 205.8 mV | 186.8 mV | 230.9 mV |
 | code steps (DR29): bit errors / bits compared | 0 / ≥ 48 | 0 / 56 | 0 / 56 | 0 / 56 |
-| CPU time of the whole bench (characterisation, training, lane transient with the code steps; its processes' user and system time; CI run of 911c2aa, in brackets that of 0b81bc1) | ≤ 12 min (architecture) | **23.2 min** (24.1) | **20.6 min** (21.1) | **30.2 min** (32.4) |
-| wall time of the whole bench (the same runs) | chain ≤ 20 min (DR27) | **24.8 min** (25.3) | **22.3 min** (21.9) | **29.2 min** (30.9) |
+| CPU time of the whole bench (characterisation, training, lane transient with the code steps; its processes' user and system time; CI run of 5a97750 on an AMD EPYC 8-core machine, in brackets that of 911c2aa on the machine before) | ≤ 12 min (architecture) | **13.5 min** (23.2) | **12.0 min** (720.1 s; 20.6) | **18.0 min** (30.2) |
+| wall time of the whole bench (the same runs) | chain ≤ 20 min (DR27) | 14.1 min (**24.8**) | 12.8 min (**22.3**) | 17.6 min (**29.2**) |
 
 The channel's figures are from its own bench (`make channel`), not a bench of the CI run of
 0b81bc1. At ss_hot the vref offset (−19.5 mV) is the corner's nearest to the ±25 mV of DR2. The
 bench's times are `tools/ci_time`'s (`build/ci/table.txt`) on the 8 cores that the whole CI run
-shared (load mean 8.7 in the run of 911c2aa, 9.8 in that of 0b81bc1).
+shared (load mean 7.7 in the run of 5a97750, 8.7 in that of 911c2aa); the CI run of 5a97750 gave
+every lane figure above the same as the run of 0b81bc1.
 
 The summing-node eye at tt is plotted in [eye_tt.png](eye_tt.png): the tt `lane` run of the CI
 run of 0f185fc (not replotted from the CI run of 0b81bc1), 127 bits; the sampling instants are not marked on it. The
@@ -690,14 +692,55 @@ tree it was made on: the sweep and the CR slip on c71809b, the mixed lots on the
 
 ## CI's time (DR27)
 
-The run at the stop: `.ci/run` on a clean clone of fa22405 (911c2aa with documents and one deck
+The run at this stop: `.ci/run` on a clean clone of 5a97750 (nothing beside it, an empty HOME, CI=true;
+an AMD EPYC machine, 8 cores under KVM, 24 GiB, nothing else running; GNU time): **19 min 44 s of
+wall** and **113.2 CPU-minutes** (user 6,664 s + system 128 s), exit 0, SIGNOFF OPEN, spec 67 of 75
+(1,055 s; the same eight items fail, all in `signoff/pending`), faults 3 of 3 (72 s), tests 359 + 93
++ 16 + 3 + 16 + 92 + 5 passed; `tools/ci_time`: ci_wall_min 19.73, ci_cpu_min 113.1, load 7.7 mean,
+14.8 at most (38 readings). Every figure of the specification's rows equals the CI runs' of 0b81bc1,
+911c2aa and fa22405 (`values.csv`, the mismatch samples included). The benches and cells are those
+of fa22405: the same work took 32.7 minutes and 204.9 CPU-minutes on the machine of the runs below,
+so those runs' times are that machine's. Against the budget (architecture sect. 7): **met**, 19.7
+of 30 minutes, 113 of 200 CPU-minutes, and the longest chain, the lane's at ff_cold, 1,054 s of the
+20 minutes. Memory: the machine's used memory (`free`, every 5 s) peaked at 21.0 of its 23.5 GiB,
+while the three lane transients (2.6 GB each) ran beside the model bench's characterisation (three
+runs a corner, ~1.5 GB each); a run of this CI before it, of e8b53a4, with each lane's code steps in
+a second transient beside its compared bits (six lane runs at once), ran out of memory, the kernel
+killed two lane runs, and it ended SIGNOFF FAIL (`doc/failures.md`; the lane bench went back to one
+transient).
+
+| bench | tt | ss_hot | ff_cold | runs | CPU-min | chain (s) |
+|---|---|---|---|---|---|---|
+| lane | 848 / 812 | 765 / 720 | **1,054 / 1,079** | 3 | 43.5 | **1,054** |
+| mult | 78 / 39 | 76 / 37 | 295 / 230 | 23 | 21.2 | 440 |
+| mult, 20 mismatch samples at tt | 33–145 s wall each; 967 CPU-s in all | | | (20) | | |
+| model | 167 / 226 | 155 / 214 | 217 / 350 | 3 | 13.2 | 231 |
+| clk_dly | 117 / 116 | 120 / 118 | 123 / 121 | 3 | 5.9 | 132 |
+| demux | 78 / 76 | 82 / 82 | 88 / 87 | 3 | 4.1 | 162 |
+| logic | 183 / 220 | | | 1 | 3.7 | 183 |
+| slicer_os (20 samples at tt) | 11–13 s wall each; 210 CPU-s in all | | | 20 | 3.5 | 71 |
+| slicer | 34 / 33 | 34 / 33 | 34 / 33 | 3 | 1.7 | 40 |
+| clk_buf | 29 / 28 | 28 / 27 | 31 / 30 | 3 | 1.4 | 60 |
+| rx_in | 22 / 18 | 23 / 19 | 28 / 20 | 3 | 1.0 | 31 |
+| every other bench (dly_line, summer, clk_rx, ladder, sst_drv, vref_gen, logic_post, reset, cr_diff, rx_term) | ≤ 17 s each | | | | 2.4 | ≤ 26 |
+| faults (mult_msb7, ladder_crossed, lms_sign_post) | 30 / 71 / 17 s of wall | | | 3 | 3.6 | 71 |
+| the rest (the build, tests, signoff) | | | | | 2.1 | |
+
+Each cell is wall / CPU seconds of the bench's run at that corner (`tools/ci_time`,
+`build/ci/table.txt`, printed at CI's end). The lane bench's chain at ff_cold is its model steps
+(characterisation three runs at a time, then the training) and one transient of 116 ns (11,900 time
+points), 18.0 CPU-minutes in all.
+
+The runs below were made on another 8-core machine, before this stop.
+
+The run before, on that machine: `.ci/run` on a clean clone of fa22405 (911c2aa with documents and one deck
 comment changed; 8 cores, the machine otherwise idle; GNU time): **32 min 41 s of wall** and
 **204.9 CPU-minutes** (user 12,082 s + system 214 s), exit 0, SIGNOFF OPEN, spec 67 of 75 (1,744 s;
 the same eight items fail), faults 3 of 3 (120 s), tests 359 + 93 + 16 + 3 + 16 + 92 + 5 passed,
 every figure the same; `tools/ci_time`: ci_cpu_min 204.7, load 8.7 mean, 16.0 at most; lane 73.9
 CPU-minutes (its chain at ff_cold 1,744 s), mult 47.6, model 25.1, clk_dly 10.6, demux 8.1, logic
-6.0, slicer_os 4.7, the faults 6.0. It misses the 30 minutes and the 200 CPU-minutes, narrowly
-(`cpu_budget`). The table below is the run of 911c2aa.
+6.0, slicer_os 4.7, the faults 6.0. On that machine it missed the 30 minutes and the 200
+CPU-minutes, narrowly. The table below is the run of 911c2aa.
 
 The run before: `.ci/run` on a clean clone of 911c2aa (8 cores, the machine otherwise idle; GNU
 time): **32 min 56 s of wall** and **208.2 CPU-minutes** (user 12,291 s + system 201 s), exit 0,
@@ -710,7 +753,7 @@ reltol 1e-6, at which every gain table equals a reference run without the nodese
 Under signoff's start-up (ngbehavior=hsa) ngspice-45 solves every point of a dc sweep from the
 junction guess with its whole operating-point ladder, and the nodeset holds the slowest part of
 that start (`doc/failures.md`). It still misses the 200 CPU-minutes and the 30 minutes, narrowly,
-and the lane's chain at ff_cold, 29.2 minutes, misses the 20 (`cpu_budget`).
+and the lane's chain at ff_cold, 29.2 minutes, misses the 20 (on that machine).
 
 | bench | tt | ss_hot | ff_cold | runs | CPU-min | chain (s) |
 |---|---|---|---|---|---|---|
@@ -758,7 +801,7 @@ Before it: `.ci/run` on a clean clone of 1df46d7 (0b81bc1 with the lane bench pr
 step's CM excursion; 8 cores, the machine otherwise idle; GNU time): **36 min 17 s of wall** and
 **265.3 CPU-minutes** (user 15,728 s + system 193 s), exit 0, SIGNOFF OPEN, spec 67 of 75 (1,928 s),
 faults 3 of 3 (149 s); `tools/ci_time`: ci_wall_min 36.29, ci_cpu_min 265.1, load mean 9.7. Every run
-misses the 30 minutes and 200 CPU-minutes (`cpu_budget`). The table below is the earlier run's.
+there missed the 30 minutes and 200 CPU-minutes. The table below is the earlier run's.
 
 The CI run of 0b81bc1 (`.ci/run` on a clean clone, 8 cores, the machine otherwise idle; GNU
 time): **34 min 50 s of wall** and **249.6 CPU-minutes** (user 14,790 s + system 185 s, 716% of a
@@ -795,7 +838,7 @@ Each bench's runs: wall / CPU seconds (CPU from the run's processes, user and sy
 | fault ladder_crossed (model at tt) | 134 / 356 | | | 1 | 5.9 | 135 |
 | fault lms_sign_post (logic_post at tt) | 2 / 2 | | | 1 | 0.0 | 30 |
 
-Against the budget (architecture sect. 7, DR27; `signoff/pending`, `cpu_budget`): **249 against
+Against the budget (architecture sect. 7, DR27), on that machine: **249 against
 200 CPU-minutes**, **34.8 against 30 minutes** of wall, and **the lane's chain at ff_cold 1,851 s
 (30.9 minutes) against 20 minutes** (the lane at tt 25.3 and at ss_hot 21.9 minutes, and the mult
 bench's span of 22.4 minutes as `tools/ci_time` counts it, its longest run 795 s, are over it as
@@ -844,9 +887,7 @@ design failures). The CI run of 0b81bc1 failed on exactly its eight spec rows (`
   node's DC budget: below, *The summing node at DC*), `dly_line_compression` (7.0% at ss_hot
   against 5), `dr20_es_residual` (the es tests leave 2.22 mV σ), `ck_duty_cd` (5.3% at cd = 31,
   ss_hot, through the whole clock path), `clk_dly_code_settle`, `energy_shares` (receiver and
-  clock shares over their budgets), `cpu_budget` (CI's time; every CI run misses it, the last, of
-  fa22405, narrowly, in 32.7 minutes and 204.9 CPU-minutes, the lane's chain at ff_cold 29.1
-  minutes: above, *CI's time*), `dr29_cm_settle` (the
+  clock shares over their budgets), `dr29_cm_settle` (the
   summing node's CM through the code steps is not back within 10 mV inside most windows, and the
   CI run of 0b81bc1 printed no excursion for them (printed from 1df46d7 on): below,
   *Code steps*), `dr29_steps_cpu` (the code steps' cost in the lane bench), `bench_measure_tests`
