@@ -21,8 +21,8 @@
 #   clk.sp    the clock path's delay table clk_ps (cd 0..31) and ckb_ps
 #   aperture.sp  the slicer's aperture, by bisection on the timing of a small input step
 #   prbs.sp   one front-end transient of a short PRBS7 pattern, for the model's check
-# At most three ngspice runs at a time (GWAFIR_CHAR_RUNS, 1..8, default 3; 1 runs them one after
-# another); each is one thread. They start longest first (the estimates in est_cpu below); the runs
+# At most three ngspice runs at a time for the lane bench's steps and two for the model bench
+# (GWAFIR_CHAR_RUNS, 1..8; 1 runs them one after another); each is one thread. They start longest first (the estimates in est_cpu below); the runs
 # that need no ld_ref (the clock path, the aperture and the DC tables) beside the delay line's.
 # Cost (schematic, one thread a run; the tree before the changes below and this one run side by
 # side, one ngspice run at a time each, on the shared 8 cores at a load of 9-12; user CPU of the
@@ -88,10 +88,14 @@ tools=$root/build/tools
 for t in step_resp fe_fit clk_table char_tables prbs_pwl; do
   [ -x "$tools/$t" ] || { echo "model: $tools/$t is not built; run make first" >&2; exit 2; }
 done
-# runs side by side (each one ngspice thread): a count, 1..8
-pool=${GWAFIR_CHAR_RUNS:-3}
+# runs side by side (each one ngspice thread): a count, 1..8. Three for the lane bench's steps, whose
+# chain is CI's longest; two for the model bench, which signoff runs beside the three lane transients
+# (2.6 GB each): a characterisation run holds ~1.5 GB, and three a corner took CI's used memory to
+# 21.0 of its 23.5 GiB (the datasheet, CI's time). The runs' results do not depend on the count.
+default_pool=2; [ $for_lane = 1 ] && default_pool=3
+pool=${GWAFIR_CHAR_RUNS:-$default_pool}
 [[ $pool =~ ^[1-8]$ ]] || { echo "model: GWAFIR_CHAR_RUNS='$pool' is not a count of 1..8" >&2; exit 2; }
-[ "$pool" = 3 ] || echo "model: $pool characterisation runs at a time (GWAFIR_CHAR_RUNS)" >&2
+[ "$pool" = "$default_pool" ] || echo "model: $pool characterisation runs at a time (GWAFIR_CHAR_RUNS)" >&2
 [ -s "$header" ] || { echo "model: kit header $header is missing or empty" >&2; exit 2; }
 [ -s "$netlist" ] || { echo "model: cell netlist $netlist is missing or empty" >&2; exit 2; }
 for f in dly steps dc vref gains ladder clk aperture prbs front_end; do
