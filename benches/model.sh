@@ -91,7 +91,7 @@ done
 # runs side by side (each one ngspice thread): a count, 1..8. Three for the lane bench's steps, whose
 # chain is CI's longest; two for the model bench, which signoff runs beside the three lane transients
 # (2.6 GB each): a characterisation run holds ~1.5 GB, and three a corner took CI's used memory to
-# 21.0 of its 23.5 GiB (the datasheet, CI's time). The runs' results do not depend on the count.
+# 20.5 of its 23.5 GiB (the datasheet, CI's time). The runs' results do not depend on the count.
 default_pool=2; [ $for_lane = 1 ] && default_pool=3
 pool=${GWAFIR_CHAR_RUNS:-$default_pool}
 [[ $pool =~ ^[1-8]$ ]] || { echo "model: GWAFIR_CHAR_RUNS='$pool' is not a count of 1..8" >&2; exit 2; }

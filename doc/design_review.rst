@@ -594,9 +594,9 @@ The table
        wall), measured on a clean clone with the machine's load. Built: the multipliers' DC
        gains with the slicers' front ends (their input pairs as the slicer holds them in
        evaluation), not their latches, on the node (``benches/mult.sp``: 58.9 against 359 CPU-s
-       at ff_cold, the same gain tables; the 20 samples about 21 CPU-minutes); the model's and
-       the lane's characterisation three runs at a time (``benches/model.sh``, params.txt the
-       same bit for bit); clk_dly at 3 ps steps and demux with KLU and device bypass, each
+       at ff_cold, the same gain tables; the 20 samples about 21 CPU-minutes); the lane's
+       characterisation three runs at a time and the model bench's two, beside the lane's
+       2.6 GB transients (``benches/model.sh``, params.txt the same bit for bit); clk_dly at 3 ps steps and demux with KLU and device bypass, each
        against a reference run (in their decks); the logic bench's cases three at a time, and
        the logic fault on a short bench (``logic_post``, row ``logic_post_tap``); the two
        circuit faults on tt-only copies of their rows (``mult_monotonic_tt``,
@@ -625,13 +625,15 @@ The table
        and 208.2 CPU-minutes (load 8.7 mean), the lane 74.1 CPU-minutes and its chain at ff_cold
        1,751 s. Tried and not kept: a nodeset on vcas, and ``mult_bit``'s nfet switches in 0.5 um
        fingers (the DC points at ff_cold then converge, but the lane's own operating point there
-       did not: the CI run of 02a708a, stopped). The CI run of 5a97750 (the same benches and
-       cells, on an AMD EPYC 8-core machine, load 7.7 mean): SIGNOFF OPEN, exit 0, 19.7 minutes
-       and 113.2 CPU-minutes, the lane's chain at ff_cold 1,054 s, every figure the same; the
+       did not: the CI run of 02a708a, stopped). The CI run of 80accbe (the same cells, on an
+       AMD EPYC 8-core machine, load 7.5 mean): SIGNOFF OPEN, exit 0, 21.1 minutes and 121.2
+       CPU-minutes, the lane's chain at ff_cold 1,091 s, every figure the same (5a97750, with the
+       model bench's characterisation three runs a corner: 19.7 minutes, 113.2 CPU-minutes, its
+       used memory at 20.5 of 23.5 GiB, 16.4 with two); the
        lane's code steps in a second transient beside its compared bits (CI run of e8b53a4) ran
        the machine out of memory (six 2.6 GB lane runs beside the model bench's), and were not
        kept.
-     - met on an AMD EPYC 8-core machine: 113 of 200 CPU-minutes, 19.7 of 30 minutes, the lane's chain 17.6 of 20 minutes (CI run of 5a97750); the runs before, on a slower machine, missed it (208 to 317 CPU-minutes, 32.9 to 42.9 minutes)
+     - met on an AMD EPYC 8-core machine: 121 of 200 CPU-minutes, 21.1 of 30 minutes, the lane's chain 18.2 of 20 minutes (CI run of 80accbe); the runs before, on a slower machine, missed it (208 to 317 CPU-minutes, 32.9 to 42.9 minutes)
    * - DR28
      - Fast NMOS with slow PMOS is the lane's weakest corner and no CI corner visits it. The
        sweep (hand-trained codes, s_fs_hot): eye 117.5 mV against 120, margin 52.9 against 60,

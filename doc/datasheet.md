@@ -16,9 +16,9 @@ passed, the 8 that failed (`slack_setup`, `slack_hold`, `route_violations`, `tx_
 `signoff/pending`; the 3 planted faults were caught; the tests passed 340 + 93 + 16 + 3 + 16 + 92
 + 5, 0 failed. The CI runs of 911c2aa and fa22405 (the same cells; only the mult bench's solver
 settings changed) gave every figure of the specification's rows the same, in 32.9 and 32.7 minutes
-and 208.2 and 204.9 CPU-minutes, over CI's time budget on their machine; the CI run of 5a97750 (the
-same benches and cells, on an AMD EPYC 8-core machine) gave them the same again, in 19.7 minutes and
-113.2 CPU-minutes, within it (DR27: below, *CI's time*).
+and 208.2 and 204.9 CPU-minutes, over CI's time budget on their machine; the CI runs of 5a97750 and
+80accbe (the same cells, on an AMD EPYC 8-core machine) gave them the same again, in 19.7 and 21.1
+minutes and 113.2 and 121.2 CPU-minutes, within it (DR27: below, *CI's time*).
 The `fext` and `fext_amp` benches feed no row, so that run did not run them: their figures here
 are from the older **signoff run of e92c844** (older cells; since then the model
 characterisation's step runs, the training's FINAL step, the lane bench's sources, solver and code
@@ -288,14 +288,14 @@ against a tighter reference run in `benches/lane.sp`).
 | neighbours' skew (the model's worst) | | 0.625 UI | 0.6875 UI | 0.6875 UI |
 | model's eye on the same codes and skew, 127 bits | | 205.8 mV | 186.8 mV | 230.9 mV |
 | code steps (DR29): bit errors / bits compared | 0 / ≥ 48 | 0 / 56 | 0 / 56 | 0 / 56 |
-| CPU time of the whole bench (characterisation, training, lane transient with the code steps; its processes' user and system time; CI run of 5a97750 on an AMD EPYC 8-core machine, in brackets that of 911c2aa on the machine before) | ≤ 12 min (architecture) | **13.5 min** (23.2) | **12.0 min** (720.1 s; 20.6) | **18.0 min** (30.2) |
-| wall time of the whole bench (the same runs) | chain ≤ 20 min (DR27) | 14.1 min (**24.8**) | 12.8 min (**22.3**) | 17.6 min (**29.2**) |
+| CPU time of the whole bench (characterisation, training, lane transient with the code steps; its processes' user and system time; CI run of 80accbe on an AMD EPYC 8-core machine, in brackets that of 911c2aa on the machine before) | ≤ 12 min (architecture) | **14.8 min** (23.2) | **13.1 min** (20.6) | **19.2 min** (30.2) |
+| wall time of the whole bench (the same runs) | chain ≤ 20 min (DR27) | 15.0 min (**24.8**) | 13.8 min (**22.3**) | 18.2 min (**29.2**) |
 
 The channel's figures are from its own bench (`make channel`), not a bench of the CI run of
 0b81bc1. At ss_hot the vref offset (−19.5 mV) is the corner's nearest to the ±25 mV of DR2. The
 bench's times are `tools/ci_time`'s (`build/ci/table.txt`) on the 8 cores that the whole CI run
-shared (load mean 7.7 in the run of 5a97750, 8.7 in that of 911c2aa); the CI run of 5a97750 gave
-every lane figure above the same as the run of 0b81bc1.
+shared (load mean 7.5 in the run of 80accbe, 8.7 in that of 911c2aa); the CI runs of 5a97750 and
+80accbe gave every lane figure above the same as the run of 0b81bc1.
 
 The summing-node eye at tt is plotted in [eye_tt.png](eye_tt.png): the tt `lane` run of the CI
 run of 0f185fc (not replotted from the CI run of 0b81bc1), 127 bits; the sampling instants are not marked on it. The
@@ -692,44 +692,53 @@ tree it was made on: the sweep and the CR slip on c71809b, the mixed lots on the
 
 ## CI's time (DR27)
 
-The run at this stop: `.ci/run` on a clean clone of 5a97750 (nothing beside it, an empty HOME, CI=true;
-an AMD EPYC machine, 8 cores under KVM, 24 GiB, nothing else running; GNU time): **19 min 44 s of
-wall** and **113.2 CPU-minutes** (user 6,664 s + system 128 s), exit 0, SIGNOFF OPEN, spec 67 of 75
-(1,055 s; the same eight items fail, all in `signoff/pending`), faults 3 of 3 (72 s), tests 359 + 93
-+ 16 + 3 + 16 + 92 + 5 passed; `tools/ci_time`: ci_wall_min 19.73, ci_cpu_min 113.1, load 7.7 mean,
-14.8 at most (38 readings). Every figure of the specification's rows equals the CI runs' of 0b81bc1,
-911c2aa and fa22405 (`values.csv`, the mismatch samples included). The benches and cells are those
-of fa22405: the same work took 32.7 minutes and 204.9 CPU-minutes on the machine of the runs below,
-so those runs' times are that machine's. Against the budget (architecture sect. 7): **met**, 19.7
-of 30 minutes, 113 of 200 CPU-minutes, and the longest chain, the lane's at ff_cold, 1,054 s of the
-20 minutes. Memory: the machine's used memory (`free`, every 5 s) peaked at 21.0 of its 23.5 GiB,
-while the three lane transients (2.6 GB each) ran beside the model bench's characterisation (three
-runs a corner, ~1.5 GB each); a run of this CI before it, of e8b53a4, with each lane's code steps in
-a second transient beside its compared bits (six lane runs at once), ran out of memory, the kernel
-killed two lane runs, and it ended SIGNOFF FAIL (`doc/failures.md`; the lane bench went back to one
-transient).
+The run at this stop: `.ci/run` on a clean clone of 80accbe (nothing beside it, an empty HOME,
+CI=true; an AMD EPYC machine, 8 cores under KVM, 24 GiB, nothing else running; GNU time): **21 min
+6 s of wall** and **121.2 CPU-minutes** (user 7,152 s + system 122 s), exit 0, SIGNOFF OPEN, spec 67
+of 75 (1,092 s; the same eight items fail, all in `signoff/pending`), faults 3 of 3 (112 s), tests
+359 + 93 + 16 + 3 + 16 + 92 + 5 passed; `tools/ci_time`: ci_wall_min 21.10, ci_cpu_min 121.1, load
+7.5 mean, 12.9 at most (40 readings). Every figure of the specification's rows, the mismatch
+samples' included, equals the CI runs' of 5a97750 (all 217 lines of `values.csv`), 0b81bc1, 911c2aa
+and fa22405. Against the budget (architecture sect. 7): **met**, 21.1 of 30 minutes, 121 of 200
+CPU-minutes, and the longest chain, the lane's at ff_cold, 1,091 s of the 20 minutes. Memory: the
+machine's used memory (`free -m`, every 5 s) peaked at 16.4 of its 23.5 GiB.
+
+The run before it, of 5a97750 (the same machine; the model bench's characterisation three runs a
+corner at a time, as the lane's steps): 19 min 44 s of wall and 113.2 CPU-minutes (user 6,664 s +
+system 128 s), load 7.7 mean, spec 1,055 s, faults 72 s, the lane's chain at ff_cold 1,054 s, the
+same verdict and figures; its used memory peaked at 20.5 GiB while the three lane transients (2.6
+GB each) ran beside the model bench's nine characterisation runs (~1.5 GB each), so the model bench
+now runs two a corner (`benches/model.sh`; params.txt and codes.txt the same at tt). Its planted
+fault `ladder_crossed`, which reruns the model bench at tt alone at CI's end, took 110 s against 71
+s that way. A run before that, of e8b53a4, with each lane's code steps in a second transient beside
+its compared bits (six lane runs at once), ran out of memory: the kernel killed two lane runs, and
+it ended SIGNOFF FAIL (`doc/failures.md`; the lane bench went back to one transient). The benches
+and cells of these runs are those of fa22405: the same work took 32.7 minutes and 204.9
+CPU-minutes on the machine of the runs further below, so those runs' times are that machine's.
 
 | bench | tt | ss_hot | ff_cold | runs | CPU-min | chain (s) |
 |---|---|---|---|---|---|---|
-| lane | 848 / 812 | 765 / 720 | **1,054 / 1,079** | 3 | 43.5 | **1,054** |
-| mult | 78 / 39 | 76 / 37 | 295 / 230 | 23 | 21.2 | 440 |
-| mult, 20 mismatch samples at tt | 33–145 s wall each; 967 CPU-s in all | | | (20) | | |
-| model | 167 / 226 | 155 / 214 | 217 / 350 | 3 | 13.2 | 231 |
-| clk_dly | 117 / 116 | 120 / 118 | 123 / 121 | 3 | 5.9 | 132 |
-| demux | 78 / 76 | 82 / 82 | 88 / 87 | 3 | 4.1 | 162 |
-| logic | 183 / 220 | | | 1 | 3.7 | 183 |
-| slicer_os (20 samples at tt) | 11–13 s wall each; 210 CPU-s in all | | | 20 | 3.5 | 71 |
-| slicer | 34 / 33 | 34 / 33 | 34 / 33 | 3 | 1.7 | 40 |
-| clk_buf | 29 / 28 | 28 / 27 | 31 / 30 | 3 | 1.4 | 60 |
-| rx_in | 22 / 18 | 23 / 19 | 28 / 20 | 3 | 1.0 | 31 |
-| every other bench (dly_line, summer, clk_rx, ladder, sst_drv, vref_gen, logic_post, reset, cr_diff, rx_term) | ≤ 17 s each | | | | 2.4 | ≤ 26 |
-| faults (mult_msb7, ladder_crossed, lms_sign_post) | 30 / 71 / 17 s of wall | | | 3 | 3.6 | 71 |
-| the rest (the build, tests, signoff) | | | | | 2.1 | |
+| lane | 902 / **886** | 826 / **787** | 1,091 / **1,150** | 3 | 47.0 | 1,091 |
+| mult | 86 / 43 | 84 / 41 | 332 / 254 | 23 | 23.3 | 471 |
+| mult, 20 mismatch samples at tt | 38–148 s wall each; 1,060 CPU-s in all | | | (20) | | |
+| model | 186 / 229 | 178 / 219 | 291 / 392 | 3 | 14.0 | 306 |
+| clk_dly | | | | 3 | 6.1 | 138 |
+| demux | | | | 3 | 4.5 | 142 |
+| logic | 164 / 213 | | | 1 | 3.5 | 164 |
+| slicer_os (20 samples at tt) | 11–12 s wall each; 203 CPU-s in all | | | 20 | 3.4 | 86 |
+| slicer | | | | 3 | 2.1 | 59 |
+| clk_buf | | | | 3 | 1.4 | 60 |
+| rx_in | | | | 3 | 1.2 | 46 |
+| every other bench (dly_line, summer, clk_rx, ladder, sst_drv, vref_gen, logic_post, reset, cr_diff, rx_term) | | | | | 2.6 | ≤ 36 |
+| faults (mult_msb7, ladder_crossed, lms_sign_post) | 31 / 111 / 17 s of wall | | | 3 | 3.7 | 111 |
+| the rest (the build, tests, signoff) | | | | | 2.2 | |
 
 Each cell is wall / CPU seconds of the bench's run at that corner (`tools/ci_time`,
-`build/ci/table.txt`, printed at CI's end). The lane bench's chain at ff_cold is its model steps
+`build/ci/table.txt`, printed at CI's end); the blocks' benches, whose runs take 2 minutes or less
+each, give their CPU-minutes and chain only. Bold: the lane bench's CPU at each corner, over the
+architecture's 12 minutes (`dr29_steps_cpu`). The lane bench's chain at ff_cold is its model steps
 (characterisation three runs at a time, then the training) and one transient of 116 ns (11,900 time
-points), 18.0 CPU-minutes in all.
+points), 19.2 CPU-minutes in all.
 
 The runs below were made on another 8-core machine, before this stop.
 
