@@ -234,7 +234,8 @@ caught; tests 359 + 93 + 16 + 3 + 16 + 92 + 5 passed, 0 failed, no listed miss. 
 table above is the same in that run as in the CI run of 0b81bc1, whose figures it cites. CI prints
 each bench's time at its end (`tools/ci_time`, `build/ci/table.txt`); the datasheet holds that run's
 table, and the earlier runs', made on a slower machine (32.7 minutes and more). With nothing beside
-the clone signoff compares no lock (`N/A lock`).
+the clone signoff compares no lock (`N/A lock`); `signoff lock` in the working tree of 0ea3291, with
+the lock beside it, passed (0 of 1 locked files missing or changed).
 
 - `signoff/gwafir.limits.toml`: the locked rows of the specification (a copy of the lock).
 - `signoff/gwafir.toml`: the leaf blocks, the benches, the project's own rows (design-review
@@ -248,7 +249,7 @@ make                 # all: the measurement programs (tools/), the model around 
                      # (build/model/gwafir_model), and the logic's Verilator lint and Yosys synthesis
 make test            # tests of the measurement programs, of the model and of the logic (Icarus, Verilator)
 make lane CORNER=tt  # the lane bench at one corner: characterise, train on the model, then the
-                     # transistor lane on the trained codes, then the code steps (12-18 CPU-minutes a
+                     # transistor lane on the trained codes, then the code steps (12-19 CPU-minutes a
                      # corner on an AMD EPYC core)
 make bench B=model CORNER=ss_hot   # any bench of signoff/gwafir.toml at one corner (signoff sim)
 make check           # test and `signoff run` on each configuration in signoff/ (side by side with -j2,
