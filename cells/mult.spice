@@ -16,28 +16,21 @@
 * would load the node by ~100 fF). With the bleed a unit puts ~1/4 of its current (its standing
 * current) into the summing node while its full gm stays in the signal path. The standing current
 * must stay above the unit's signal current on the negative peaks, or the stage's cascode cuts off
-* (the fs hot compression, DR28): the summing node's DC budget, with the figures a unit, is in
-* summer.spice.
+* (the fs hot compression, DR28): the summing node's DC room is derived in summer.spice, its
+* figures a unit are in the datasheet.
 * Unit: input nfet_01v8 W=0.75 L=0.15 at ~62 uA (tt, CM 1.42 V), Rdeg res_high_po w=0.5 l=6
 * (~4.7 kohm with heads) -> Vs ~0.29 V, gm ~0.28 mS, gm*Rdeg ~1.3, Gm_eff = gm/(1+gm*Rdeg)
 * ~0.12 mS per side (eq. 1 of the reference); the gain tracks RL/Rdeg across corners since
 * both are res_high_po.
 * Summing-node load (DR13, DR22): one shared cascode a stage and side, as the reference keeps its
 * cascodes small (sect. III): the node sees 4 cascode drains a side per multiplier instead of 15,
-* in fingers that share their drain strips (half the junction of 15 single devices): 37 fF a
-* side for the four multipliers at ss_hot against the first cut's 47 fF, and the
+* in fingers that share their drain strips (half the junction of 15 single devices), and the
 * cascodes sit at the trunk end of the multiplier's row, so the trunk need not run along the
 * units (floorplan in summer.spice). The input devices' gate load on gp/gn sets the other pole:
-* L=0.15 (W=0.75) has a quarter of the gate area of the first cut's W=1 L=0.3, and the swap switch
-* grew to W=6 with its shared strip on gp; the driver saw ~39 fF a side at 1 GHz (first cut
-* 40 fF; AC admittance at the cursor input, a copy of the summer bench deck, tt, schematic), so
-* rx_in, dly_line and cr_diff kept their load. The degenerated bleeds lengthened the row and its
-* gp/gn wire by ~2 fF a side: rx_in's bandwidth into this load (rx_in bench, schematic, cells of
-* 5b7fc00) 3.29 / 2.79 / 3.92 GHz at tt / ss_hot / ff_cold against 3.35 / 2.83 / 4.00 before.
-* The smaller gate (0.11 against 0.3 um^2) raises the units' Vt sigma ~1.6x (Pelgrom): mult
-* bench, 20 mismatch samples at tt, worst linearity error 1.11% (first cut 0.35%), no step that
-* fails to rise; with the degenerated bleeds 0.231%, no step that fails to rise (signoff sim, 20
-* samples at tt, schematic, the circuit of 5b7fc00).
+* L=0.15 W=0.75 keeps it small (~39 fF a side at 1 GHz with the swap switches, at the cursor input,
+* tt), so rx_in, dly_line and cr_diff drive the load they were sized for. The small gate raises the
+* units' Vt sigma (Pelgrom); the multiplier's linearity in mismatch stays far inside its 5% (mult
+* bench, 20 samples at tt; datasheet).
 * Swap switches are PMOS: an NMOS pass device cannot conduct at a 1.42 V CM from a 1.8 V gate.
 * A magnitude bit switches its stage's cascode gates between vcas and vss and its bleed gates
 * between vbp and vdd, so an off stage draws no current and the summing node sees the same
@@ -69,14 +62,10 @@ XM x g r vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 p
 XR r vss vss sky130_fd_pr__res_high_po w=0.5 l=6
 * bleed: pfet_01v8_lvt 3 fingers of W=1.5 L=0.5 on a ~0.5 kohm source resistor (res_high_po w=1 l=1,
 * ~25 mV), set by the replica unit's loop (see mult) to 0.75-0.78 of the unit's current at every
-* corner. L=0.5 cuts the channel-length modulation that raised the old L=0.35 bleed's share to 0.93
-* at fs hot; the replica loop takes the rest of it. The source resistor is small so that vbp sits
-* above the units' x at sf hot (2 kohm left vbp 0.75 V against x 0.81 V there: the replica's cascode
-* went into triode and its drain ~0.15 V below the units'). Less degeneration lets more of the
-* bleed's Vt mismatch into the summing node's offset (DR30), yet the summer's offset over 20
-* fixed-seed samples at tt read 5.5 / 9.6 mV (LEVEL's / tt's trained codes) against 6.9 / 10.4 on
-* the 2 kohm bleeds and the 3:4 mirror (see summer.spice); the mult bench's mismatch samples were
-* not rerun. Its rout keeps the unit's gm in the signal path.
+* corner. L=0.5 keeps channel-length modulation from raising the share where its Vsd is large (fs
+* hot); the replica loop takes the rest. The source resistor is small so that vbp sits above the
+* units' x at sf hot, where a larger drop leaves the replica's cascode no room. Its rout keeps the
+* unit's gm in the signal path.
 XB x bg sb vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.5 nf=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRs vdd sb vss sky130_fd_pr__res_high_po w=1 l=1
 .ends mult_unit
@@ -91,11 +80,9 @@ XRs vdd sb vss sky130_fd_pr__res_high_po w=1 l=1
 * So a stage's bleeds are on before its cascodes conduct (the bleed gates, ~10 fF a unit, take
 * ~2-3 ns to reach vbp through the switch while vbp recovers from the charge they dump on it), and
 * on a carry (7 -> 8) the stage turning on conducts from d and those turning off until 2d: the
-* cursor's signal never drops out. The switches of the first cut (every edge at once, W=0.42) let
-* stage 3 conduct ~1 ns before its bleeds arrived (summing-node CM -139 mV) and dropped the signal
-* for ~0.4 ns between the stages (a 0.9 mV difference out of 26 mV: summer with a static 0.1 V at
-* the cursor, tt, scratch) and made a bit error on the lane's 7 -> 8 step at ss_hot (lane bench of
-* 866f9de; margin -6.4 mV there). The code takes effect d later (~3 ns at tt), within a word.
+* cursor's signal never drops out. Switching every edge at once would let a stage conduct before its
+* bleeds arrive (a CM dip) and drop the signal between stages on a carry (doc/failures.md). The
+* code takes effect d later (~3 ns at tt), within a word.
 .subckt mult_bit m cg bg vcas vbp vdd vss
 * code inverter: pfet W=1, nfet W=0.5, minimum L (static loads only)
 XIp mb m vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -165,20 +152,13 @@ XRcn inn gcm vss sky130_fd_pr__res_high_po w=0.35 l=40
 * at the same Vsg), which sets vbp for the replica's bleed and every unit's. The loop settles where
 * the bleed carries ~3.5 times the diode's current, so share = 3.5/4.5 ~0.78, and a bleed/diode
 * mismatch (their Vsd differ by vbp - x: +0.41 V at fs hot, ~0 at sf hot) moves the share a quarter
-* as much as the old 3:4 mirror of a 4-finger diode, whose share spread 0.68 (sf hot) to 0.77 (fs
-* hot) over the corners. The diode finger is 1.15 um, not a bleed's 1.5, to set the share's level:
-* at all codes +15 the sf hot corners need ~0.755 (RL's room: (VDD - vcms)/RL less the sink's floor,
-* over 60 units) and fs hot keeps 11.2 uA a unit at 0.78. The replica cascode is W=0.5 (twice the
-* stage cascodes' density), its drain ~0.08 V below the units' x: W=1 put it at x except at sf hot,
-* where vbp - x leaves it no room, and the share's spread over the corners was then 0.03 against
-* 0.02. LVT pfet: the regular pfet needs Vsg ~1.2 V and would leave vbp below the units' x.
-* Bleed share (unit bleed / unit input current, all codes +15, summer bench circuit at DC,
-* schematic, 3d7d7cc): 0.776 tt, 0.777 ss_hot, 0.772 ff_cold, 0.782 fs hot (s_fs_hot), 0.759 /
-* 0.754 sf hot / cold (s_sf_hot / s_sf_cold), 0.762 h_sf_high; 0.754-0.783 over the 24 sweep, hot
-* and locked corners; the 4-finger diode under a W=1 replica cascode and
-* 2 kohm bleed resistors (1ffe21b): 0.731 / 0.725 / 0.727 / 0.772, 0.683 / 0.698, 0.688; the old
-* undegenerated L=0.35 bleed and no replica cascode 0.824 / 0.837 / 0.821 / 0.927 (tt / ss_hot /
-* ff_cold / fs hot).
+* as much as a plain mirror of a diode would. The diode finger is 1.15 um, not a bleed's 1.5, to set
+* the share's level: at all codes +15 the sf hot corners need ~0.755 (RL's room: (VDD - vcms)/RL
+* less the sink's floor, over 60 units) and fs hot keeps 11.2 uA a unit at 0.78. The replica
+* cascode is W=0.5 (twice the stage cascodes' density), its drain ~0.08 V below the units' x, which
+* leaves it room at sf hot, where vbp - x is least. LVT pfet: the regular pfet needs Vsg ~1.2 V and
+* would leave vbp below the units' x. The share over the sweep, hot and locked corners (0.754-0.783,
+* operating points, schematic) is in the datasheet.
 XRep gcm xrr xr vdd vss mult_unit
 XMrc xr vcas xrr vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMd xr xr sd vdd sky130_fd_pr__pfet_01v8_lvt w=1.15 l=0.5 ad=0.334 as=0.334 pd=2.88 ps=2.88
@@ -193,8 +173,8 @@ Xbit1 m1 cg1 bg1 vcas xr vdd vss mult_bit
 Xbit2 m2 cg2 bg2 vcas xr vdd vss mult_bit
 Xbit3 m3 cg3 bg3 vcas xr vdd vss mult_bit
 * --- stage cascodes: one a stage and side, nfet_01v8_lvt L=0.15, 1 um of W a unit in fingers of
-* 1 um (the first cut's per-unit density: the same Vgs, so the input devices keep their Vds at
-* ss_hot; a 0.5 um/unit trial lost 8% of the gain there), drains on the shared inner strips.
+* 1 um (a density that keeps the units' Vgs, so the input devices keep their Vds at ss_hot; half
+* of it lost ~8% of the gain there), drains on the shared inner strips.
 * LVT: vcas stays below VDD-0.2 V with the source at ~0.8 V. Side a drains to sumn, b to sump.
 XCa0 sumn cg0 xa0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCa1 sumn cg1 xa1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
@@ -242,12 +222,9 @@ Xb15 gn xb3 bg3 vdd vss mult_unit
 * wire loads (estimates, removed once drawn). The row, from the trunk end: cascodes, stage 0, 1,
 * 2, 3 (a units above b, ~3.5 um a unit column), then bits, replica, swap switches and MIM.
 * gp/gn: ~60 um of met1 along the 15 unit columns. x<side><k>: met2 (w=0.3, ~0.08 fF/um with
-* its fringe, 0.1 fF/um with the crossings) from the cascodes to the stage's far unit: stage 0
-* ~5 um, stage 1 ~12 um, stage 2 ~25 um, stage 3 ~52 um. Those were the first cut's lengths; with
-* the degenerated bleeds (1.5 um fingers, and a 2 kohm source resistor, w=0.5 and ~3 um long with
-* its heads, beside each bleed) a unit column was ~4.5 um: gp/gn ~77 um, x ~6 / 15 / 32 / 67 um;
-* the 0.5 kohm source resistor (w=1, ~2 um long with its heads) widens it to ~5 um: gp/gn ~85 um,
-* x ~7 / 17 / 35 / 74 um, entered below.
+* its fringe, 0.1 fF/um with the crossings) from the cascodes to the stage's far unit. A unit
+* column is ~5 um with its bleed (1.5 um fingers) and the bleed's source resistor (w=1, ~2 um long
+* with its heads): gp/gn ~85 um, x ~7 / 17 / 35 / 74 um for stages 0-3, entered below.
 Cw_gp gp vss 11f
 Cw_gn gn vss 11f
 Cw_xa0 xa0 vss 0.7f

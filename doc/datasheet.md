@@ -608,6 +608,54 @@ the replica, operating points, cells of 5b7fc00): 1.91 / 1.55 / 2.40 / 1.60 mA a
 ff_cold / fs hot; the units' current is (1.42 V − Vgs)/Rdeg and follows the resistor corner, as the
 gain does (RL/Rdeg). The budget is read as the first, the current the multiplier costs the supply.
 
+**How the summer's and the multipliers' sizes came** (schematic; the runs named; the cells hold
+only the design and its reasons, `doc/failures.md` the failures):
+
+- *Summing-node capacitance a side* at ss_hot on the first cut (summer bench deck, AC admittance,
+  30 fF of estimated wire): slicers 62 fF, 60 cascode drains 47 fF, wire 30 fF, RL, sinks and sense
+  10 fF, ~150 fF. One shared cascode a stage and side took the four multipliers' drains to 37 fF a
+  side; the wire now comes from the floorplan (cells/summer.spice).
+- *RL*: 505 ohm gave 1.33 GHz at ss_hot on the first cut's node and 430 ohm 1.45 GHz. In w = 2,
+  l = 1.35 its mismatch (σ ~2.1%, ~9 mV a side) was the largest part of the node's offset; in
+  w = 8, l = 9.2 (σ ~0.33%) the summer bench gives 1.78 GHz at ss_hot (1.93 with the w = 2 body)
+  and a cursor gain at code 15 of 0.60 / 0.55 / 0.61 at tt / ss_hot / ff_cold.
+- *Wire loads' margin*: on the first cut the summer bench gave 1.95 GHz at ss_hot with the
+  floorplan's loads and 1.78 GHz with them doubled (32 fF a side, 4 fF between; a copy of the deck
+  with the loads as parameters, not rerun since).
+- *The DC budget in mismatch* (cells of 5b7fc00, 20 fixed-seed samples at all codes +15): the sink
+  fell to 9.0 / 8.3 / 7.0 µA at tt / ss_hot / ff_cold in the worst sample, as the replica's own
+  mismatch moves a multiplier's 30 bleeds together; the CM distance (DR1) in mismatch was not run.
+- *The cursor's DC gain at +15* at s_fs_hot on the cells of 3d7d7cc (summer bench, small-signal /
+  full swing): 0.528 / 0.493; a cursor stage-0 cascode at the negative peak keeps 0.48 µA at fs hot
+  and 0.78 µA at tt (0.7 / 2.7 µA on 1ffe21b, ~0 on the first cut: cut off). What a multiplier
+  adds to the supply from code 0 to +15 by the same operating points (cells of 5b7fc00): 1.38 /
+  1.12 / 1.18 mA at tt / ss_hot / fs hot.
+- *The node's offset* (scratch decks of the summer's circuit, 20 fixed-seed samples at tt, σ at
+  LEVEL's / the trained codes): with the bleeds as large-area resistors (a diagnostic copy) 12.7 /
+  11.5 mV, and with RL also of very large area (w = 20) 5.8 / 7.7 mV; RL w = 8 l = 9.2 and the sink
+  resistors w = 8 l = 4 with the degenerated L = 0.5 bleeds 6.9 / 10.4 mV (cells of 1ffe21b); with
+  the replica-unit loop and 0.5 kohm bleed source resistors 5.5 / 9.6 mV, 3σ 28.8 mV (cells of
+  3d7d7cc; against 6.9 / 10.4 on the 2 kohm bleeds and the 3:4 mirror, the same samples).
+- *The units' input devices*: W = 0.75, L = 0.15 has a quarter of the first cut's gate area (W = 1,
+  L = 0.3), with the swap switch at W = 6: the driver saw ~39 fF a side at 1 GHz (40 fF on the first
+  cut; AC admittance at the cursor input, tt). Their Vt σ rose ~1.6×: the mult bench's 20 samples at
+  tt gave a worst linearity error of 1.11% (0.35% on the first cut), 0.231% with the degenerated
+  bleeds (cells of 5b7fc00). The degenerated bleeds lengthened the row and its gp/gn wire by ~2 fF a
+  side: rx_in's bandwidth into this load 3.29 / 2.79 / 3.92 GHz at tt / ss_hot / ff_cold against
+  3.35 / 2.83 / 4.00 before (rx_in bench, cells of 5b7fc00).
+- *Bleeds and replica*: 2 kohm bleed source resistors left vbp at 0.75 V against the units' x at
+  0.81 V at sf hot (the replica's cascode in triode, its drain ~0.15 V below the units'). The bleed
+  share (all codes +15, operating points, cells of 3d7d7cc): 0.776 tt, 0.777 ss_hot, 0.772 ff_cold,
+  0.782 s_fs_hot, 0.759 / 0.754 s_sf_hot / s_sf_cold, 0.762 h_sf_high; with a 4-finger diode mirrored
+  3:4 under a W = 1 replica cascode and 2 kohm bleed resistors (cells of 1ffe21b) 0.731 / 0.725 /
+  0.727 / 0.772, 0.683 / 0.698, 0.688; the first cut's undegenerated L = 0.35 bleed with no replica
+  cascode 0.824 / 0.837 / 0.821 / 0.927 (tt / ss_hot / ff_cold / fs hot). A W = 1 replica cascode
+  spread the share over the corners by 0.03 against 0.02 at W = 0.5.
+- *Stage cascodes*: 0.5 µm of W a unit (half the density) lost 8% of the gain at ss_hot.
+- *Wire lengths*: on the first cut a unit column was ~3.5 µm (x ~5 / 12 / 25 / 52 µm for stages
+  0-3); with 2 kohm bleed source resistors (w = 0.5) ~4.5 µm (gp/gn ~77 µm, x ~6 / 15 / 32 / 67 µm);
+  now ~5 µm (gp/gn ~85 µm, x ~7 / 17 / 35 / 74 µm).
+
 ## Energy
 
 Per supply, on the lane (bench `lane` of the CI run of 0b81bc1, schematic, trained codes, over
