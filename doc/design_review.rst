@@ -649,7 +649,8 @@ The table
        source resistors, the replica's diode likewise, a replica cascode at vcas (share
        0.73-0.77 at the four corners, standing 11.8 uA at fs hot). The DC budget (RL current,
        sink floor, standing current, peak, 3-sigma mismatch; all 0 and all +15; ss_hot, fs
-       hot, ff_cold, tt) is in ``cells/summer.spice``. Its rule, standing current twice the
+       hot, ff_cold, tt) is in the datasheet's summer section, its derivation in
+       ``cells/summer.spice``. Its rule, standing current twice the
        peak at -3 sigma, is not met and cannot be at all +15 in this scheme (Is/peak <=
        (VDD - vcms - I_floor RL)/(4 G15 Vpk) = 1.25 at tt): the mend is a CMFB that sets the
        standing current by code count, or a lower vcms (``dr28_standing_current``).

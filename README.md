@@ -31,7 +31,7 @@ a row says otherwise. Since the review after the logic and the model:
   codes meets every lane row, and `make sweep` on the present cells (c71809b, `doc/sweep.md`, schematic) met
   every lane, summer and multiplier row at all six sweep corners (at fs hot eye 177.8 mV, margin
   82.6 mV, 0 errors in the code steps; 117.5 / 52.9 mV before). The summing node's DC
-  budget is written in `cells/summer.spice`; its rule, a standing current twice the peak at −3σ,
+  budget is in the datasheet, its derivation in `cells/summer.spice`; its rule, a standing current twice the peak at −3σ,
   cannot hold at all codes +15 in this common-mode scheme (`dr28_standing_current`);
 - **code steps** (DR29): `mult_bit` orders each stage's switches by two RC delays (bleeds before
   cascodes on, cascodes before bleeds off, a carry's new stage on before the old ones off); before

@@ -528,7 +528,7 @@ sf corners and took the CM at all +15 up to 161.5 mV off vcms there. RL (w = 8, 
 sink resistors (w = 8, l = 4) keep their values in a larger area for the node's offset.
 
 **The DC budget on the present cells** (operating points of the summer bench's circuit at all codes
-+15, schematic, cells of 3d7d7cc, one sample; cells/summer.spice): *Is*, a unit's standing current
++15, schematic, cells of 3d7d7cc, one sample; the derivation in cells/summer.spice): *Is*, a unit's standing current
 (its input device less its bleed); *peak*, a cursor unit's current swing at the negative peak of
 0.6 V pp diff; the cursor's stage-0 cascode current there.
 
@@ -546,7 +546,7 @@ samples, not rerun since); that budget follows.
 
 **The DC budget on the cells of 5b7fc00** (operating points of the summer bench's circuit at all codes +15, schematic,
 cells of 5b7fc00, one sample; 3σ from 20 fixed-seed mismatch samples of the same circuit; written
-into cells/summer.spice with its derivation). *Is*: a unit's standing current (its input device
+into cells/summer.spice with its derivation then; the table is here now). *Is*: a unit's standing current (its input device
 less its bleed); *peak*: a cursor unit's current swing at the negative peak of 0.6 V pp diff
 (0.46 V pp, rx_in's least swing, in brackets); 3σ: the stage-0 cascode's current.
 

@@ -128,3 +128,18 @@ schematic (ngspice on the kit's models) unless a note says otherwise. An open it
 | 2026-12-21 | CI's time (DR27), the mult bench's samples and ff_cold | A mismatch sample sent 0 to 139 of its 496 DC points to gmin stepping (sample 20: 139, 38,988 iterations against tt's 14,315); at ff_cold every point goes there | Plain Newton iteration from the junction guess fails where the start leaves vcas and some logic nodes far from their values: in a sample, mostly the sweeps with the other taps at +15, held by vcas (a nodeset on vcas alone: 45 -> 0 points of sample 20's cursor sweep); at ff_cold, mult_bit's W=1 single-finger switches XScn and XSbn (a mult alone at ideal biases: every code but 15 to gmin stepping; with both as two 0.5 um fingers every code converges; with fingers of 0.6 or 0.65 um the codes with two bits set fail again), and with the slicer front ends on the node the esb inverter's start as well (nodesets on the three esb and vcas: 63 -> 8 points of one ff_cold sweep, with the split switches) | Not kept: a nodeset on vcas from the run's own operating point beside the summing node's (benches/mult.sp by hand): sample 20 38,988 -> 17,594 iterations, sample 3 26,817 -> 17,392, tt and ss_hot ~+5%, the same tables to 1e-12; but over signoff sim's 20 samples at tt the points to gmin stepping went from 802 to 656 while samples 2, 7 and 16 went from 53 / 106 / 98 to 191 / 206 / 193 (~300 s of wall each, the bench's longest runs): which points fail Newton iteration from a start is close to chance, and the total moved ~6%. Nor nodesets on esb (+34% at tt, where they save nothing: each nodeset costs time in every iteration it holds, so a corner's own remedy taxes the 21 runs at tt). Nor XScn and XSbn as two 0.5 um fingers each with the mult bench's slicer front ends without their es inverter (14-19% less drive in triode, 6-9% in saturation): benches/char/gains.sp at ff_cold 191 -> 66 CPU-s (248 -> 56 points to gmin stepping) and the mult bench at ff_cold 370.0 -> 121.8 CPU-s (500 -> 129 points), every table the same to 1e-12, and the lane at ss_hot met every row with 0 errors in its 56 step bits (signoff sim); but in the CI run of 02a708a the lane's own transient operating point at ff_cold failed gmin and source stepping both (with the single fingers source stepping had found it) and went on to ngspice's transient operating point, still running after 33 minutes, so the run was stopped and the cells went back. On scratch copies of that lane deck at ff_cold (its operating point alone): the single fingers find it by source stepping (3,061 iterations, 41.6 CPU-s); with the split switches neither a nodeset on the summing node at 0.75 VDD, nor fixed gmin steps (gminsteps=100), nor fixed source steps (srcsteps=100) found it before the transient operating point. The model's trained ft had moved with the cells too (ss_hot 1 -> 0), a draw of the trim search |
 | 2026-12-21 | CI's time (DR27), the lane bench, on an AMD EPYC 8-core machine | The lane's chain at ff_cold is CI's long pole: one 116 ns transient of the compared bits and the code steps took 826 s of wall and 16.4 CPU-minutes by `signoff sim` with the machine otherwise idle, and a clean-clone CI run at the review after the summer's mend (another 8-core machine, 22 min 32 s, 129.6 CPU-minutes) gave the chain 1,204 s against 20 minutes. The code steps in a transient of their own beside the compared bits again (benches/lane.sh of d0b41a0, the same code) took it to 634 s of wall and 19.3 CPU-minutes by `signoff sim` (every compared figure the same), but in the CI run of e8b53a4 the kernel's out-of-memory killer ended two lane runs (tt's compared run and one other), and six rows gave no value at tt and ss_hot (SIGNOFF FAIL, exit 2) | Each lane run holds 2.6 GB (2.64 GB in a run of the deck to 1 ns too: the circuit's, not the waveforms'); six at once beside the model bench's characterisation at three corners passed the machine's 24 GiB | Not kept: back to one transient a corner (three lane runs at once, as in every CI run before). Open: a lane run of less memory (the demux's 1,198 of its 3,777 MOS) would let the two transients run side by side |
 | 2026-12-21 | CI's memory, the model bench | In the CI run of 5a97750 (SIGNOFF OPEN, every figure met as before) the machine's used memory peaked at 20.5 of its 23.5 GiB (`free -m` every 5 s), 3 GiB from the out-of-memory kill of the run before | The model bench's characterisation, three ngspice runs a corner (~1.5 GB each, nine at once), ran beside the three lane transients (2.6 GB each) | The model bench's characterisation two runs a corner at a time (the lane bench's steps, CI's longest chain, keep three): in the CI run of 80accbe the peak was 16.4 GiB, params.txt and codes.txt the same at tt, the wall 21.1 against 19.7 minutes (the ladder_crossed fault, which reruns the model bench at CI's end, 110 against 71 s) |
+
+## Open items' records
+
+The full records of the open items of `signoff/pending` whose rows there now give only their
+figure, limit, corner and run (moved on 2026-12-22, as the rows stood; the figures name their runs).
+
+- **`gwafir:spec:dr23_fext_left`**: rms of the FEXT left after the tap's best code, at the trim ft the logic trains (model bench, the characterised schematic responses, worse side; CI run of 0b81bc1): 62.67% at ss_hot (ft 1) against 50; 45.84% at tt and 41.09% at ff_cold (ft 1), met. With each lane's summing-node offset drawn (DR30) and mult_bit's ordered switches the bundle's ft search moved (tt ft 0 -> 1, ff_cold 1 -> 1); the trained setting is a draw (training_sensitivity). Attempts before the trim: lead-lag cr_diff alone, a plain CML gain stage, one degenerated stage, a wide pair, a cascoded stage, two stages with three R1/MIM choices, three stages (56.3/75.8/53.0%); then cr_diff's R's x0.5 as a trim (48.5/75.9%, half the reach) and the trim in fext_amp's tails, loads and degeneration (built); the mend planned is the victim path given the FEXT path's latency (DR25)
+- **`gwafir:spec:dr30_sum_offset`**: the summing node's DC offset at tt's trained codes (c +13, p -1, fl +8, fr +14), mean +/- 3 sigma over 20 samples against +/-7.5 mV: mean - 3 sigma -28.48 mV, mean + 3 sigma +32.74 mV (mean +2.13, sigma 10.20 mV; mult bench, 20 mismatch samples at tt, schematic, CI run of 0b81bc1, the cells with the replica-unit loop). Before the bleeds were mended (mult bench, 20 mismatch samples at tt, schematic, signoff sim on 7f9f8b2 and 866ecf7): sigma 14.47 mV about a mean of -3.02, -46.4 / +40.4 mV (at LEVEL's codes sigma 12.65). By a scratch deck of the summer's circuit (the summing node's own DC offset, the summer's circuit at one CM with no differential input, 20 fixed-seed samples at tt (scratch deck, schematic, cells of 5b7fc00): sigma 6.9 mV at LEVEL's codes (c +13) and 10.4 mV at tt's trained codes (c +13, p -1, fl +8, fr +14), 3 sigma 31 mV against the 7.5 mV share of vref; on the cells of 3d7d7cc (mult's replica-unit loop, 0.5 kohm bleed resistors; the same deck and seeds 1-20, scratch, schematic) 5.5 / 9.6 mV, 3 sigma 28.8 mV (1ffe21b on those samples 6.9 / 10.4); the first cut gave 12.6 / 14.5 mV on the same deck. Attempts: (1) RL and the sink resistors in a larger area (RL w=8 l=9.2, 27x: its heads' mismatch was the largest part): 13.9 / 16.3 -> 6.9 / 10.4 mV, kept, bandwidth 1.92 -> 1.82 GHz at ss_hot; (2) bleeds of twice the area (W=9 L=1): 7.0 / 10.5 mV, 1.70 GHz at ss_hot (below 1.71), not kept; (3) wide bleed source and degeneration resistors (w=2 l=11.1, w=1 l=13.3): 7.1 / 10.7 mV, not kept; (4) twice the sink's degeneration: 6.8 / 10.4 mV, the CM 49 mV off at ss_hot at all 0, not kept. What is left is the units' input devices (W=0.75 L=0.15): with 16x their area (a diagnostic copy) 3.1 / 3.8 mV, at a gate load the multipliers' input pole cannot carry. the committed mult bench now prints it)
+- **`dr30_training_today`**: the model draws each lane's summing-node offset at the dr30_sum_offset row's budget (sigma 2.5 mV, benches/model.sh); at today's 14.5 mV the training ends in FAIL (time-out in LEVEL, vr pinned at a rail on one to four lanes) on 8 of 12 dies at tt, DONE on the other 4 (model around the RTL on tests/cases/logic/real_tt.txt, seeds 1-12, neighbours at skew 0; at 2.5 mV 12 of 12 DONE with every vr within one code of its nominal and off its rails): the model bench takes today's figure once the bleeds meet the row; at 9.6 mV (the present cells' sigma at the trained codes, scratch deck of the summer's circuit, 3d7d7cc) 11 of 12 dies train DONE and one FAILs (seed 8), and three of the twelve end with a lane's vr at a rail (model around the RTL, logic cases on tests/cases/logic/real_tt.txt at skew 0, seeds 1-12, sum_sigma_mv = 9.6, run by hand on the model of 0b81bc1)
+- **`fext_trim`**: the trim ft (fext_amp's tails, loads and degeneration; register and logic built) is trained by the '1' level's tails at +/-1 and +/-2 ladder codes: it picks ft 0 at tt and ft 1 at ss_hot where ft 1 and ft 3 leave the least FEXT (model on the characterised files: tt 0.495 / 0.290 / 0.808 / 0.726 mV rms at the samples for ft 0..3, ss_hot 0.862 / 0.848 / 0.705 / 0.699), though the eye with the trained codes held moves under 0.2 mV between the choices (model refs). The whole '1' level (1.5-2.7 mV rms) sits inside one ladder code (10.7-11.5 mV), so the counts cannot resolve it; three rules tried (the tail counts; 16 rounds of adapt and count; the FEXT sign products split by boundary), none kept better. The logic cases judge the trained ft within 0.25 mV of the best, which is as large as most of the spread between settings; a fourth rule (keep the lowest ft whose tail count is within least + least/4 + 1,024) met the reach on 30/30 draws at tt and 22/30 at ff_cold but failed the logic case ft_tt (one ft's count spreads 0-3,142 over draws) and lowered the least xtalk_eye_pct: not kept
+- **`dr23_eye_loss`**: transistor lane at tt (make xtalk_tt's cases: the lane bench of the CI run of 0f185fc, trained ft 0, fl +8, fr +14, the model's worst skew 0.6875 UI, and by hand on the same commit and codes the taps at 0 and the neighbours quiet; 128 bits each, error-free): eye height at its best phase quiet 203.0 / taps at 0 190.3 / trained taps 188.7 mV, so 112% of the FEXT's eye-height loss is left against DR23's half (at the sampling instants, where the taps train, the margin 95.5 / 83.5 / 91.1 mV leaves 37%: met there). The taps' response lags the FEXT (55 ps at ft 0, model; see dr23_fext_left), so what they remove at the samples they add at other phases. The model at tt: quiet / uncancelled / cancelled 200.2 / 185.1 / 194.6 mV (37% left)
+- **`dr28_standing_current`**: the summing node's DC budget (cells/summer.spice; operating points and 20 fixed-seed mismatch samples of the summer bench's circuit, scratch decks, schematic, cells of 5b7fc00): a unit's standing current at -3 sigma of its stage-0 cascode's current against twice its peak signal current (0.6 V pp input), all codes +15: tt 16.6 - 10.4 = 6.2 uA against 29.0; ss_hot 13.7 - 7.8 = 5.9 against 22.8; ff_cold 21.2 - 12.6 = 8.6 against 35.8; s_fs_hot 11.8 - 8.9 = 2.9 against 24.4. At all +15 the ratio standing/peak is bounded by (VDD - vcms - I_floor*RL)/(4*G15*Vpk), 1.25 at tt, whatever RL, bleed size or sharing: the rule needs VDD - vcms >= 0.72 V. Kept: the bleed share held at 0.73-0.77 over the corners (5b7fc00), which took the fs hot standing current from 3.8 to 11.8 uA but fell to 0.68 at the sf corners, where the CM at all +15 left vcms by up to 161 mV; now (3d7d7cc, mult's replica-unit loop) 0.76-0.78 at every sweep, hot and locked corner, the CM within 38 mV at all +15, and the standing current a unit (operating points, schematic, one sample; the mismatch samples not rerun) tt 13.8, ss_hot 11.2, ff_cold 17.8, s_fs_hot 11.2 uA against peaks of 14.3 / 11.2 / 17.6 / 12.1 uA (a cursor stage-0 cascode keeps 0.78 / 0.97 / 1.42 / 0.48 uA on the negative peak); a share the same at every corner leaves tt ~2.5 uA a unit below its room (sink 241 uA), which the loop below would give back. Not built: a CMFB that sets the standing current by code count through a bleed-gate port on mult (the benches that load a stage with a bare mult carry its port list: rx_in, cr_diff, fext_amp, fext, char/dly.sp, char/front_end.spice), and a lower vcms traced through the slicers, ladder and bias_gen. What such a loop would buy at the trained codes (a scratch copy with the share fixed at 0.6, which only those codes' room allows; at all +15 it would take the CM off vcms): standing 24.5 uA at tt and 18.3 at s_fs_hot, 1.66x and 1.45x the 0.6 V pp peak before mismatch; a cursor stage-0 cascode keeps 10.1 / 6.0 uA on the negative peak
+- **`dr29_cm_settle`**: the summing node's CM through the lane's code steps (2 ns mean, against the 4 ns before each step; lane bench, schematic, mult_bit's ordered switches): cursor +1 at its trained value 9.7 / 5.2 / 6.2 mV (tt / ss_hot / ff_cold), 7 -> 8 -63.2 / -46.2 / -67.5 mV back within 10 mV in 6.0 / - / 4.7 ns, fl +15 -> 0 +58.0 / +51.1 / +71.2 mV in 25.7 / - / 20.9 ns (before the mend, b7f3caf at tt: 7 -> 8 -86 mV). At ss_hot the bench prints no settling time for 7 -> 8 and fl's step: the CM is 10.7 mV off 15 ns after 7 -> 8 (the 2 ns mean wanders 14.9 mV there with no step) and 13.6 mV off 38.5 ns after fl's step (the CMFB takes the 15 units' current back with ~25 ns; within 15 mV at 37.5 ns), where the windows end; a window sized for it (~55 ns) adds ~15 ns of transient at every corner. No decision went wrong in any window (dr29_step_errors); the smallest margin there 28.0 mV at ss_hot (7 -> 8). Those figures are from the 84 ns windows; in the present 40 ns windows the CM is not back within 10 mV before the windows of 7 -> 8 and fl's step end at any corner of the CI run of 0b81bc1, so the bench prints no settling time there (it printed no CM figure at all for the steps in that run; from 1df46d7 it prints each step's excursion apart from the settling, with a 1 V band). By hand, build/tools/cm_step with a 1 V band on that run's lane waveforms (the 2 ns mean against the 4 ns before each step, which for b and c still holds the previous step's tail): the largest excursions tt / ss_hot / ff_cold: cursor +1 18.8 / 16.4 / 24.5 mV, preparation 92.2 / 116.6 / 44.5 mV, 7 -> 8 90.2 / 104.4 / 141.6 mV, fl +15 -> 0 116.6 / 125.6 / 103.0 mV; no decision went wrong (dr29_step_errors 0 at every corner; the least margin in a window 31.1 mV, 7 -> 8 at ss_hot)
+- **`sweep_lane`**: make sweep's record (doc/sweep.md) holds one failed run: the CR slip's model run at tt, on the tree and on the slipped copy, prints no figure for the stretch row long_trace (the model has no 50 mm responses: not built). Every other run of the record gave its figures, on the present cells (c71809b: mult's replica-unit loop and mult_bit's ordered switches; schematic, 128 bits a lane): the lane at all six sweep corners error-free with every lane row met and 0 errors in 56 step bits at each; s_fs_hot eye 177.8 mV, margin 82.6 mV, vref offset -14.7 mV (before the bleeds' mend: 117.5 / 52.9 / -25.8 mV); the smallest eye 167.6 mV and margin 78.7 mV at s_ff_hot; the summer and mult met every row at the six sweep corners and the 15 hot corners (dr1_sum_cm at most 38.3 mV, mult_current at most 1.74 mA)
+- **`training_sensitivity`**: the training's end is a draw (doc/training_spread.md; model on the schematic's responses, slicer seeds and 1 uV rms draws on the responses and the DC levels, all DONE error-free): before the fixes (0e3483f, 60 trainings a corner) xtalk_eye, training and ber_estimate held on every draw and the model's margin read 59.42 mV at ss_hot on slicer seed 11 (c 11, p -2) against the lane's 60, as FINAL's re-centre chose between two equal eyes a UI apart and p, fl, fr froze on their dither. With FINAL keeping the first sweep's eye and c and p taking 4,096-word means (30 trainings a corner, the same seeds): cd stays in the first eye at tt and ss_hot, p no longer ends on -2 at tt or ff_cold, the least margin rises to 87.1 / 70.0 / 102.0 mV, but the least cancelled eye at tt falls 180.9 -> 176.6 mV (c takes its majority code 12) and the least xtalk_eye_pct at ff_cold 94.36 -> 93.83%. fl, fr (their means broke the ft_tt logic case), ld and ft still end on near-flat counts
