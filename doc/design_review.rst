@@ -633,7 +633,7 @@ The table
        lane's code steps in a second transient beside its compared bits (CI run of e8b53a4) ran
        the machine out of memory (six 2.6 GB lane runs beside the model bench's), and were not
        kept.
-     - met on an AMD EPYC 8-core machine: 121 of 200 CPU-minutes, 21.1 of 30 minutes, the lane's chain 18.2 of 20 minutes (CI run of 80accbe); the runs before, on a slower machine, missed it (208 to 317 CPU-minutes, 32.9 to 42.9 minutes)
+     - met on an AMD EPYC 8-core machine: 132 of 200 CPU-minutes, 23.0 of 30 minutes, the lane's chain 19.9 of 20 minutes (CI run of 3e6d927; 80accbe 121, 21.1 and 18.2), the chain at its edge; the runs before, on a slower machine, missed it (208 to 317 CPU-minutes, 32.9 to 42.9 minutes)
    * - DR28
      - Fast NMOS with slow PMOS is the lane's weakest corner and no CI corner visits it. The
        sweep (hand-trained codes, s_fs_hot): eye 117.5 mV against 120, margin 52.9 against 60,

@@ -41,9 +41,10 @@ a row says otherwise. Since the review after the logic and the model:
   took a larger area); the units' input devices are what is left (`dr30_sum_offset`);
 - **each multiplier's current** at code 15, as it adds to the supply: 1.46 / 1.18 / 1.83 mA at tt /
   ss_hot / ff_cold, within 2 mA (row `mult_current`);
-- **CI's time** (DR27) is within its budget: `.ci/run` on a clean clone of 80accbe took 21.1
-  minutes and 121.2 CPU-minutes on an AMD EPYC 8-core machine (load 7.5 mean), the lane bench's
-  chain at ff_cold 18.2 minutes, against 30, 200 and 20; the same work took 32.7 minutes and 204.9
+- **CI's time** (DR27) is within its budget: `.ci/run` on a clean clone of 3e6d927 took 23.0
+  minutes and 132.1 CPU-minutes on an AMD EPYC 8-core machine (load 7.4 mean), the lane bench's
+  chain at ff_cold 19.9 minutes, against 30, 200 and 20 (80accbe: 21.1 minutes, 121.2
+  CPU-minutes, 18.2); the same work took 32.7 minutes and 204.9
   CPU-minutes on the machine of the runs before (the datasheet, *CI's time*). The mult bench went
   from 86-104 to 46 CPU-minutes there on nodesets taken from each run's own operating point: under
   signoff's start-up ngspice solves every DC point from the junction guess.
@@ -225,9 +226,9 @@ project's sign-off: the project writes no runner, parser or judge of what it che
 line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed stands in
 `signoff/pending`, which CI prints on every run.
 
-`.ci/run` on a clean clone of 80accbe (with nothing beside it, an empty HOME, an AMD EPYC machine
-with 8 cores and 24 GiB, nothing else running) ends **SIGNOFF OPEN**, exit 0, in 21.1 minutes and
-121.2 CPU-minutes (GNU time; the spec 1,092 s, then the faults 112 s; load 7.5 on average): the spec
+`.ci/run` on a clean clone of 3e6d927 (with nothing beside it, an empty HOME, an AMD EPYC machine
+with 8 cores and 24 GiB, nothing else running) ends **SIGNOFF OPEN**, exit 0, in 23.0 minutes and
+132.1 CPU-minutes (GNU time; the spec 1,194 s, then the faults 124 s; load 7.4 on average): the spec
 67 of 75 items passed (the eight that failed stand in `signoff/pending`: the flow's three rows,
 `tx_edge`, `cr_tau_lo`, `dr23_tap_reach`, `dr23_fext_left`, `dr30_sum_offset`), the faults 3 of 3
 caught; tests 359 + 93 + 16 + 3 + 16 + 92 + 5 passed, 0 failed, no listed miss. Every figure of the

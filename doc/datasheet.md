@@ -16,9 +16,9 @@ passed, the 8 that failed (`slack_setup`, `slack_hold`, `route_violations`, `tx_
 `signoff/pending`; the 3 planted faults were caught; the tests passed 340 + 93 + 16 + 3 + 16 + 92
 + 5, 0 failed. The CI runs of 911c2aa and fa22405 (the same cells; only the mult bench's solver
 settings changed) gave every figure of the specification's rows the same, in 32.9 and 32.7 minutes
-and 208.2 and 204.9 CPU-minutes, over CI's time budget on their machine; the CI runs of 5a97750 and
-80accbe (the same cells, on an AMD EPYC 8-core machine) gave them the same again, in 19.7 and 21.1
-minutes and 113.2 and 121.2 CPU-minutes, within it (DR27: below, *CI's time*).
+and 208.2 and 204.9 CPU-minutes, over CI's time budget on their machine; the CI runs of 5a97750,
+80accbe and 3e6d927 (the same cells, on an AMD EPYC 8-core machine) gave them the same again, in
+19.7, 21.1 and 23.0 minutes and 113.2, 121.2 and 132.1 CPU-minutes, within it (DR27: below, *CI's time*).
 The `fext` and `fext_amp` benches feed no row, so that run did not run them: their figures here
 are from the older **signoff run of e92c844** (older cells; since then the model
 characterisation's step runs, the training's FINAL step, the lane bench's sources, solver and code
@@ -740,8 +740,20 @@ tree it was made on: the sweep and the CR slip on c71809b, the mixed lots on the
 
 ## CI's time (DR27)
 
-The run at this stop: `.ci/run` on a clean clone of 80accbe (nothing beside it, an empty HOME,
-CI=true; an AMD EPYC machine, 8 cores under KVM, 24 GiB, nothing else running; GNU time): **21 min
+The run at the stop: `.ci/run` on a clean clone of 3e6d927 (80accbe with comments of the cells,
+the pending list's rows and documents changed; nothing beside it, an empty HOME, CI=true; an AMD
+EPYC machine, 8 cores under KVM, 24 GiB, nothing else running; GNU time): **23 min 2 s of wall**
+and **132.1 CPU-minutes** (user 7,790 s + system 136 s), exit 0, SIGNOFF OPEN, spec 67 of 75 (1,194
+s; the same eight items fail), faults 3 of 3 (124 s), tests 359 + 93 + 16 + 3 + 16 + 92 + 5 passed;
+`tools/ci_time`: ci_wall_min 23.04, ci_cpu_min 132.0, load 7.4 mean, 13.0 at most (44 readings);
+every line of `values.csv` the same as in the run of 80accbe; used memory at most 16.3 GiB. By
+bench: lane 50.9 CPU-minutes (tt / ss_hot / ff_cold 1,007 / 877 / 1,193 s of wall, 971 / 841 /
+1,245 CPU-s), mult 25.4, model 15.9, clk_dly 6.3, demux 5.2, logic 4.0, slicer_os 3.9. Against the
+budget: met, 23.0 of 30 minutes and 132 of 200 CPU-minutes; the lane's chain at ff_cold, 1,193 s,
+**only 7 s inside its 20 minutes**: the same work took 9% more CPU than in the run of 80accbe, and
+that chain spread over 1,054-1,193 s in the three runs here.
+
+The run before it, of 80accbe (the same machine and benches): `.ci/run` on a clean clone: **21 min
 6 s of wall** and **121.2 CPU-minutes** (user 7,152 s + system 122 s), exit 0, SIGNOFF OPEN, spec 67
 of 75 (1,092 s; the same eight items fail, all in `signoff/pending`), faults 3 of 3 (112 s), tests
 359 + 93 + 16 + 3 + 16 + 92 + 5 passed; `tools/ci_time`: ci_wall_min 21.10, ci_cpu_min 121.1, load
@@ -751,7 +763,7 @@ and fa22405. Against the budget (architecture sect. 7): **met**, 21.1 of 30 minu
 CPU-minutes, and the longest chain, the lane's at ff_cold, 1,091 s of the 20 minutes. Memory: the
 machine's used memory (`free -m`, every 5 s) peaked at 16.4 of its 23.5 GiB.
 
-The run before it, of 5a97750 (the same machine; the model bench's characterisation three runs a
+The run before those, of 5a97750 (the same machine; the model bench's characterisation three runs a
 corner at a time, as the lane's steps): 19 min 44 s of wall and 113.2 CPU-minutes (user 6,664 s +
 system 128 s), load 7.7 mean, spec 1,055 s, faults 72 s, the lane's chain at ff_cold 1,054 s, the
 same verdict and figures; its used memory peaked at 20.5 GiB while the three lane transients (2.6
