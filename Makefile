@@ -16,8 +16,15 @@
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tools model logic test lane bench check signoff plots clean channel training_spread
-all: tools model logic
+.PHONY: all tools model logic kitcells test lane bench check signoff plots clean channel training_spread
+all: tools model logic kitcells
+
+# the kit's standard cells that the lane instances, extracted from the kit's layout (C only) by
+# signoff's own extraction into build/extracted/CELL.spice; demux and clk_buf simulate these
+# (signoff/gwafir.toml)
+KIT_CELLS := dfrtp_1 dfrbp_1 mux2_1 buf_2 buf_4 buf_8 clkbuf_4 nor2_1 xor2_1 and2_1
+kitcells:
+	signoff extract signoff/gwafir.toml $(addprefix sky130_fd_sc_hd__,$(KIT_CELLS))
 
 tools:
 	$(MAKE) -C tools
@@ -40,13 +47,13 @@ test: tools model
 
 
 
-lane: tools
+lane: tools kitcells
 	signoff sim signoff/gwafir.toml lane --corner $(CORNER)
 
-bench: tools
+bench: tools kitcells
 	signoff sim signoff/gwafir.toml $(B) --corner $(CORNER)
 
-signoff: tools
+signoff: tools kitcells
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 # `make -j2 check` (as CI runs it) runs the tests and signoff side by side; either failing fails it
@@ -71,11 +78,11 @@ plots: channel
 # Corners in benches/corners.toml (outside signoff/, so CI's signoff run does not take them); at most
 # two simulations at once. A run that fails is recorded as a failure and the target then fails.
 .PHONY: crossed sweep mixed_lots
-crossed: tools
+crossed: tools kitcells
 	bash benches/crossed.sh
 
 LANE ?= 1
-sweep: tools
+sweep: tools kitcells
 	LANE=$(LANE) bash benches/sweep.sh
 
 clean:
@@ -125,7 +132,7 @@ xtalk_tt: all
 
 # the mixed-lot lane (DR15, DR20): TX and RX dies at opposite resistor limits, both ways, recorded in
 # doc/mixed_lots.md (outside CI)
-mixed_lots: tools model
+mixed_lots: tools model kitcells
 	bash benches/mixed_lots.sh
 
 # how far the training's end spreads (doc/training_spread.md; outside CI): the model bench's
@@ -133,7 +140,7 @@ mixed_lots: tools model
 SPREAD_DIR ?= build/training_spread
 SPREAD_CORNERS ?= tt ss_hot ff_cold
 SPREAD_SEEDS ?= 20
-training_spread: tools model
+training_spread: tools model kitcells
 	@mkdir -p $(SPREAD_DIR)
 	@for c in $(SPREAD_CORNERS); do f=$(SPREAD_DIR)/sim_$$c/spec/model/$$c/params.txt; \
 	  test -s $$f || signoff sim signoff/gwafir.toml model --corner $$c --out $(SPREAD_DIR)/sim_$$c > $(SPREAD_DIR)/sim_$$c.log 2>&1; \
