@@ -22,7 +22,7 @@ all: tools model logic kitcells
 # the kit's standard cells that the lane instances, extracted from the kit's layout (C only) by
 # signoff's own extraction into build/extracted/CELL.spice; demux and clk_buf simulate these
 # (signoff/gwafir.toml)
-KIT_CELLS := dfrtp_1 dfrbp_1 mux2_1 buf_2 buf_4 buf_8 clkbuf_4 nor2_1 xor2_1 and2_1
+KIT_CELLS := dfrtp_1 dfrbp_1 dlxtp_1 dlclkp_4 buf_2 buf_8 clkbuf_4 nor2_1
 kitcells:
 	signoff extract signoff/gwafir.toml $(addprefix sky130_fd_sc_hd__,$(KIT_CELLS))
 

@@ -24,7 +24,7 @@ set -uo pipefail
 
 config=benches/corners.toml
 corners="x_ss_cold x_ff_hot x_ss_rclo x_ff_rchi"
-benches="sst_drv rx_term vref_gen rx_in cr_diff dly_line slicer ladder clk_rx clk_dly clk_buf demux bias_gen summer mult"
+benches="sst_drv rx_term vref_gen rx_in cr_diff dly_line slicer ladder clk_rx clk_dly clk_buf demux demux_path bias_gen summer mult"
 jobs=2
 runs=build/crossed
 record=doc/crossed.md

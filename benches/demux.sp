@@ -16,14 +16,17 @@ demux bench: bit order of w[7:0] and e[3:0], and the slicer-output timing window
 * Nominal run (tq = 200 ps, the middle of the slicers' 150-250 ps): a word is read on each
 * ck250 falling edge (the edge the lane samples on) from 11 ns, 3 words. The ck edge kc that
 * loaded it is the ck rising edge 2 ns before that ck250 edge, and then
-*   w(2m) = qe bit kc-5+m, w(2m+1) = qo bit kc-5+m, e(m) = qx bit kc-5+m, m = 0..3 (w0 oldest).
+*   w(2m) = qe bit kc-6+m, w(2m+1) = qo bit kc-6+m, e(m) = qx bit kc-6+m, m = 0..3 (w0 oldest).
 * Each word is read 1 ns before, at, and 1 ns after that ck250 falling edge and must match all
 * three times (the lane's sampling window). A measure that fails counts as an error.
-* Prints demux_ma (the demux's supply current over three words, on its own supply), demux_errors, demux_words, qe_delay_ps (the data timing as measured), retime_slack_ps (the qe and qx samples' arrival at E0/X0 before the
-* demux's ck edge, the half-cycle path; the flop's setup, ~60-80 ps at ss_hot, comes off it).
+* Prints demux_ma (the demux's supply current over three words, on its own supply), demux_errors, demux_words, qe_delay_ps (the data timing as measured), retime_slack_ps (the ckbi samples e0q and x0q
+* arriving before cki falls, which closes the latches that carry them into the cki chains; the
+* latch's setup comes off it).
 * Margin runs: 3-step bisections of the latest tq that passes (start bracket 250..750 ps) and the
-* earliest (-550..150 ps), each a 9.8 ns run that reads the first shift stages E0, O0, X0
-* (after ck edge k they hold qe, qo, qx bit k-1) at ck edges 3..8 + 0.85 ns.
+* earliest (-550..150 ps), each a 10.4 ns run that reads the first sampling stages E0, X0 (on ckbi)
+* at ck edges 3..8 + 0.6 ns and O0 (on cki) at ck edges 3..8 + 1.1 ns, when they hold qe, qx and qo
+* bit k-1 (E0 and X0 take bit k-1 at ckb edge k-1/2 and show it ~0.4-0.8 ns later; O0 takes bit k-1
+* at ck edge k and shows it ~0.5-0.9 ns later, ff_cold to ss / 1.71 V / -40 C).
 * demux_setup_ps = latest passing tq - 250 ps; demux_hold_ps = 150 ps - earliest passing tq;
 * resolution 62 and 88 ps, rounded toward the smaller margin; no passing step leaves 0.
 * Run 0 (3 ns) finds clk_buf's delay dck so that tq is counted from the real ck edge.
@@ -85,7 +88,7 @@ Xdm qe qo qx ck ckb ck500 ck250 rstb w7 w6 w5 w4 w3 w2 w1 w0 e3 e2 e1 e0 vddm 0 
 
 .control
 save v(vdd) i(Vddm) v(ck) v(ck250) v(qe) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(e0) v(e1) v(e2) v(e3)
-save v(xdm.e0q) v(xdm.o0q) v(xdm.x0q) v(xdm.qe1) v(xdm.qx1) v(xdm.cki)
+save v(xdm.e0q) v(xdm.o0q) v(xdm.x0q) v(xdm.cki)
 * cross-run state lives in control variables (vectors belong to one run's plot)
 * (the pattern words are retyped after each run: a control variable keeps 6 digits)
 * Steps of at most 20 ps in every run (without a tmax ngspice caps the step at tstep, 5 ps). Cost
@@ -134,7 +137,7 @@ let xb = (kv - 3e-9 + 20e-12)/40e-12
 let kck250 = kvd*((abs(xa) - abs(xa - 1) + 1)/2 - (abs(xb) - abs(xb - 1) + 1)/2)
 let kw = 9 + 4*floor((time - kf0 + 2e-9)/4e-9)
 foreach m 0 1 2 3
-  let kb = kw - 5 + $m
+  let kb = kw - 6 + $m
   let ev = 2*$m
   let od = 2*$m + 1
   let re = 7 - 2*$m
@@ -183,7 +186,7 @@ foreach set 1 2 0
         meas tran {$pf}w$j$d$i find {$sw}{$i} at=$&tsd
         let got = -1
         let got = {$pf}w$j$d$i gt $vh
-        let k = kc - 5 + m
+        let k = kc - 6 + m
         let xb = floor(Pev/2^k) - 2*floor(Pev/2^(k+1))
         if got ne xb
           let nerr = nerr + 1
@@ -195,7 +198,7 @@ foreach set 1 2 0
         meas tran {$pf}w$j$d$i find {$sw}{$i} at=$&tsd
         let got = -1
         let got = {$pf}w$j$d$i gt $vh
-        let k = kc - 5 + m
+        let k = kc - 6 + m
         let xb = floor(Pov/2^k) - 2*floor(Pov/2^(k+1))
         if got ne xb
           let nerr = nerr + 1
@@ -206,7 +209,7 @@ foreach set 1 2 0
         meas tran {$pf}e$j$d$i find {$se}{$i} at=$&tsd
         let got = -1
         let got = {$pf}e$j$d$i gt $vh
-        let k = kc - 5 + $i
+        let k = kc - 6 + $i
         let xb = floor(Pxv/2^k) - 2*floor(Pxv/2^(k+1))
         if got ne xb
           let nerr = nerr + 1
@@ -231,11 +234,11 @@ let tckq = tqe1 - 0.7n
 meas tran tckb1 when v(ck)=$vh rise=1 td=$&tckq
 let qe_delay_ps = 0
 let qe_delay_ps = (tqe1 - tckb1)*1e12
-* half-cycle path: last change of qe1 / qx1 before the cki edge that follows it
-meas tran tq1 when v(xdm.qe1)=$vh cross=1 td=11n
-meas tran tci1 when v(xdm.cki)=$vh rise=1 td=$&tq1
-meas tran tx1 when v(xdm.qx1)=$vh cross=1 td=11n
-meas tran tci2 when v(xdm.cki)=$vh rise=1 td=$&tx1
+* ckbi-to-cki path: a change of e0q / x0q and the cki falling edge after it (the latches close)
+meas tran tq1 when v(xdm.e0q)=$vh cross=1 td=11n
+meas tran tci1 when v(xdm.cki)=$vh fall=1 td=$&tq1
+meas tran tx1 when v(xdm.x0q)=$vh cross=1 td=11n
+meas tran tci2 when v(xdm.cki)=$vh fall=1 td=$&tx1
 let sl1 = 0
 let sl2 = 0
 let sl1 = tci1 - tq1
@@ -288,7 +291,7 @@ foreach set 1 2 0
     if $set eq 0
       alterparam tq = $&tqv
       reset
-      tran 5p 9.8n 0 20p
+      tran 5p 10.4n 0 20p
       set pf = ""
       set s0 = "v(xdm.e0q)"
       set s1 = "v(xdm.o0q)"
@@ -308,9 +311,10 @@ foreach set 1 2 0
     let Pxv = 123962809143060
     let nerr = 0
     foreach k 3 4 5 6 7 8
-      let tsv = $tck0 + $k*1n + 0.85n
+      let tsv = $tck0 + $k*1n + 0.6n
+      let tso = $tck0 + $k*1n + 1.1n
       meas tran {$pf}se$r$k find $s0 at=$&tsv
-      meas tran {$pf}so$r$k find $s1 at=$&tsv
+      meas tran {$pf}so$r$k find $s1 at=$&tso
       meas tran {$pf}sx$r$k find $s2 at=$&tsv
       let kb = $k - 1
       let xe = floor(Pev/2^kb) - 2*floor(Pev/2^(kb+1))

@@ -216,10 +216,10 @@ main() {
   #       logic makes, whose moves are one code at a time)                    window step_p
   #   tb: the cursor 7 -> 8 (the carry through every magnitude bit; fl at +15) window step_b
   #   tc: fl +15 -> 0 (the reach probe's step; the cursor at 8)               window step_c, to tstop
-  # Each step's words are those read from lat after it to lat after the next (a bit sliced after a
-  # step is read at the demux 3.8-7.3 ns later at tt, lane bench: the first compared word, read at
-  # 13.14 ns, holds bits 10-17), so every bit sliced after ta is in one window, and those sliced in
-  # the first 9.7 ns after ta in step_a's (a stage turning off stops at 2d). The summing node's CM is
+  # Each step's words are those read from lat after it to lat after the next (a bit decided 2.5-6 ns
+  # before the ck edge that loads its word is read on ck250's falling edge ~2.6 ns after that edge at
+  # tt, so 5.1-8.6 ns after it is decided; cells/demux.spice), so every bit sliced after ta is in one
+  # window, and those sliced in the first 2.4 ns after ta in step_a's. The summing node's CM is
   # measured from each step to 1 ns before the next (its 2 ns mean must not reach the next step). A
   # code acts on the multipliers d after its edge and a stage turning off stops at 2d
   # (cells/mult.spice, mult_bit: d ~3 ns at tt, ~4 ns at ss_hot, ~2 ns at ff_cold). Each window holds

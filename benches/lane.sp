@@ -80,7 +80,14 @@ Rrst rsrc rstb 1k
 * the transient from 76 to 160 ns: 1,365 CPU-s of transient at tt with mult_bit's ordered switches
 * (17,444 time points; by hand on the codes of the lane bench of b7f3caf), against 583 CPU-s for
 * the 76 ns before the steps (lane bench of 8406bf3), so ~780 CPU-s (13 CPU-minutes) more.
-.options klu reltol=2e-3 abstol=1e-10 vntol=1e-5 bypass=1
+* rshunt: 1 Gohm from every node to ground (<= 1.9 nA a node). At ff_cold on its trained codes
+* (c +13, p -1, fl +14, fr +15, ld 4, cd 16, ft 0) plain Newton iteration, gmin stepping and source
+* stepping all fail and ngspice falls back to its transient operating point: ~1,530 CPU-s of it
+* without the shunts, ~120 with them (signoff sim, schematic with the kit cells as laid out); on those
+* codes the lane read 0 / 0 bit errors, eye 221.71 / 220.13 mV and margin 93.75 / 93.03 mV without /
+* with them, within the margin's own spread above. At tt the operating point still converges by gmin
+* stepping.
+.options klu reltol=2e-3 abstol=1e-10 vntol=1e-5 bypass=1 rshunt=1e9
 .save v(pad_v) v(sump) v(sumn) v(vref_lane) v(xlane.ck250) v(xlane.ck) v(xlane.ckb) v(tv) v(tl) v(tr) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
 + v(e0) v(e1) v(e2) v(e3) i(Vtx) i(Vrx) i(Vck)
 .tran 2p {tstop} 0 15p

@@ -19,17 +19,17 @@
 * a falling one late), which takes back most of the overlap where the mirror is slowest; the output
 * drivers' P/N ratio centres what is left over the corners, and a cross-coupled pair on ck/ckb
 * halves the rest.
-* Dividers: synchronous counter of kit standard cells clocked by ckd (a copy of ck), so ck500, ck250 and ck125
+* Dividers: synchronous twisted rings of kit standard cells clocked by ckd (a copy of ck), so ck500, ck250 and ck125
 * all change a fixed clock-to-q after the same ck rising edge; rstb is released through a two-flop
 * synchroniser on ck, so a rstb edge near a ck edge cannot leave the counter metastable.
 * Schematic figures, benches/clk_buf.sp with the lane's three slicers (cells/slicer.spice) and the
-* demux's clock buffers on ck/ckb, tt / ss_hot / ff_cold: skew 0.62 / 2.21 / 4.62 ps, duty error
-* 0.01 / 0.21 / 0.41%, shortest pulse on a one-LSB phase step 473.9 / 472.2 / 469.9 ps, 1.74 / 1.59 /
-* 1.95 mA; at the crossings (benches/corners.toml) x_ss_cold / x_ff_hot / x_ss_rclo / x_ff_rchi: skew
-* 1.30 / 3.09 / 4.46 / 5.57 ps, duty <= 0.51%, shortest pulse >= 468.9 ps. Before (inverter 1 at
-* Wp/Wn = 2, output pfet W=22, no pair on ck/ckb, a W=4 dummy): 9.25 ps at tt with the real slicers
-* (0.46 with the bench's former W=4 stand-ins) and 15.9 ps at x_ss_cold; 1.51 mA at tt.
-* Kit standard cells (sky130_fd_sc_hd) are instantiated by name; the bench includes their netlists.
+* demux's clock buffers on ck/ckb, tt / ss_hot / ff_cold: skew 0.63 / 2.70 / 3.98 ps, duty error
+* 0.05 / 0.27 / 0.37%, shortest pulse on a one-LSB phase step 473.7 / 471.5 / 470.3 ps, 2.01 / 1.85 /
+* 2.24 mA, ck125 0.65 / 0.90 / 0.50 ns after ck; at the crossings (benches/corners.toml) x_ss_cold /
+* x_ff_hot / x_ss_rclo / x_ff_rchi: skew 0.53 / 3.52 / 4.93 / 4.85 ps, duty <= 0.50%, shortest pulse
+* >= 469.2 ps, ck125 <= 0.95 ns after ck.
+* Kit standard cells (sky130_fd_sc_hd) are instantiated by name; they are simulated from their
+* extracted layouts (signoff/gwafir.toml).
 .subckt clk_buf inp inn rstb ck ckb ck500 ck250 ck125 vdd vss
 
 * ---- local bias (no bias port): kit poly resistor into a diode nfet, ~50 uA at tt.
@@ -99,12 +99,13 @@ XMxap ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=
 XMxbn ck ckb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMxbp ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=17.16
 
-* ---- divider clock ckd: its own inverter off b2, in phase with ck, so the five divider flops do
-* not load ck; the same inverter on a2 (output unused) keeps a2 and b2 loaded alike
-XM10bn ckd b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM10bp ckd b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM10an ckdb a2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM10ap ckdb a2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- divider clock ckd: its own inverter off b2, in phase with ck, so the nine divider flops do
+* not load ck (~25 fF with their wire: nfet W=2, pfet W=4); the same inverter on a2 (output unused)
+* keeps a2 and b2 loaded alike
+XM10bn ckd b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM10bp ckd b2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM10an ckdb a2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM10ap ckdb a2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- dummy slicer clock input on ckb (ck drives the even and error slicers, ckb the odd one):
 * the gates of one slicer's clock input (cells/slicer.spice): clocked tail nfet W=16 nf=8, the
@@ -115,17 +116,23 @@ XMdp vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=5 ad=1.74 as=2.32 pd
 * ---- reset synchroniser: rstb asserts the dividers at once, releases them on a ck edge
 Xs1 ckd vdd rstb vss vss vdd vdd rs1 sky130_fd_sc_hd__dfrtp_1
 Xs2 ckd rs1 rstb vss vss vdd vdd rsb sky130_fd_sc_hd__dfrtp_1
-* ---- synchronous /2 /4 /8: q0 toggles every ck; q1 toggles when q0 = 1; q2 when q0 = q1 = 1
+* ---- synchronous /2 /4 /8 with no gate between flops: a flop's D is another flop's output, so each
+* path is one clock to Q (0.3-0.6 ns as laid out, ff_cold to ss_hot) and a setup inside the 1 ns of
+* ckd. A binary counter's xor and and2 after the clock to Q passed 1 ns at ss_hot. /2 toggles; /4 and
+* /8 are twisted rings of 2 and 4 flops, which from reset (all 0) give the binary counter's bits: q1
+* rises on the 2nd ckd edge and falls on the 4th, q2 rises on the 4th and falls on the 8th
 Xf0 ckd q0n rsb vss vss vdd vdd q0 q0n sky130_fd_sc_hd__dfrbp_1
-Xx1 q0 q1 vss vss vdd vdd d1 sky130_fd_sc_hd__xor2_1
-Xf1 ckd d1 rsb vss vss vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
-Xa01 q0 q1 vss vss vdd vdd a01 sky130_fd_sc_hd__and2_1
-Xx2 a01 q2 vss vss vdd vdd d2 sky130_fd_sc_hd__xor2_1
-Xf2 ckd d2 rsb vss vss vdd vdd q2 sky130_fd_sc_hd__dfrtp_1
-* output buffers: ck500, ck250 go ~50 um to the demux; ck125 ~1 mm to the controller
+Xf1a ckd q1n rsb vss vss vdd vdd q1a sky130_fd_sc_hd__dfrtp_1
+Xf1b ckd q1a rsb vss vss vdd vdd q1 q1n sky130_fd_sc_hd__dfrbp_1
+Xf2a ckd q2n rsb vss vss vdd vdd q2a sky130_fd_sc_hd__dfrtp_1
+Xf2b ckd q2a rsb vss vss vdd vdd q2b sky130_fd_sc_hd__dfrtp_1
+Xf2c ckd q2b rsb vss vss vdd vdd q2c sky130_fd_sc_hd__dfrtp_1
+Xf2d ckd q2c rsb vss vss vdd vdd q2 q2n sky130_fd_sc_hd__dfrbp_1
+* output buffers: ck500, ck250 go ~50 um to the demux; ck125 ~1 mm (~150 fF) to the
+* controller through buf_8, which keeps ck125 within 1 ns of ck at ss_hot (buf_4: 1.02 ns)
 Xb0 q0 vss vss vdd vdd ck500 sky130_fd_sc_hd__buf_2
 Xb1 q1 vss vss vdd vdd ck250 sky130_fd_sc_hd__buf_2
-Xb2 q2 vss vss vdd vdd ck125 sky130_fd_sc_hd__buf_4
+Xb2 q2 vss vss vdd vdd ck125 sky130_fd_sc_hd__buf_8
 
 * ---- wire loads (estimates, met1/met2 ~0.15 fF/um)
 * amplifier inputs: ~60 um of met2 from clk_dly
@@ -134,9 +141,9 @@ Cw_inn inn vss 9f
 * amplifier outputs to inverter 1: ~10 um of met1
 Cw_oa oa vss 1.5f
 Cw_ob ob vss 1.5f
-* divider clock: ~30 um of met1 over five flops
-Cw_ckd ckd vss 4.5f
-Cw_ckdb ckdb vss 4.5f
+* divider clock: ~50 um of met1 over nine flops
+Cw_ckd ckd vss 7.5f
+Cw_ckdb ckdb vss 7.5f
 * ck and ckb: ~200 um of met2 across the three slicers and the demux
 Cw_ck ck vss 30f
 Cw_ckb ckb vss 30f

@@ -10,9 +10,10 @@
 * clk_rx's self-reference starts at the pad's mean (the .ic of benches/lane.sp): the bench's ~100 ns
 * could not settle its 52 ns low-pass from a stopped clock.
 * Loads, as in cells/lane.spice: ck drives the even and error slicers' clock pins and the demux's ck
-* buffer (kit clkbuf_4, cells/demux.spice, driving its ~27 flops: ~60 fF), ckb the odd slicer's and
-* the demux's ckb buffer (2 flops: ~10 fF), with the lane's top-level wires. The slicers' inputs sit
-* ~50 mV apart (vcm against vcms), so they decide at once as on data, never metastable.
+* buffer (kit clkbuf_4, cells/demux.spice, driving 14 flops, two latches and three clock gates:
+* ~70 fF), ckb the odd slicer's and the demux's ckb buffer (2 flops: ~10 fF), with the lane's
+* top-level wires. The slicers' inputs sit ~50 mV apart (vcm against vcms), so they decide at once
+* as on data, never metastable.
 * rstb is held low: the dividers rest in reset (ck and ckb do not depend on them).
 * Code: cd is static (register levels) from t = 0, one code a transient, each from its own DC
 * operating point. A code moved within a transient needs > 2 ns to settle (its code nets are shared
@@ -68,7 +69,7 @@ Xslx vcms vcm vcms vcms 0 ck qx qxb vdd_rx 0 slicer
 Xslo vcms vcm vcms vcms 0 ckb qo qob vdd_rx 0 slicer
 Xbk ck 0 0 vdd_rx vdd_rx cki sky130_fd_sc_hd__clkbuf_4
 Xbkb ckb 0 0 vdd_rx vdd_rx ckbi sky130_fd_sc_hd__clkbuf_4
-Cki cki 0 60f
+Cki cki 0 70f
 Ckbi ckbi 0 10f
 .options reltol=1e-3 abstol=1e-10 vntol=1e-5
 .tran 1p 5.55n 0 10p
