@@ -633,7 +633,7 @@ The table
        lane's code steps in a second transient beside its compared bits (CI run of e8b53a4) ran
        the machine out of memory (six 2.6 GB lane runs beside the model bench's), and were not
        kept.
-     - met on an AMD EPYC 8-core machine: 132 of 200 CPU-minutes, 23.0 of 30 minutes, the lane's chain 19.9 of 20 minutes (CI run of 3e6d927; 80accbe 121, 21.1 and 18.2), the chain at its edge; the runs before, on a slower machine, missed it (208 to 317 CPU-minutes, 32.9 to 42.9 minutes)
+     - whole run met on an AMD EPYC 8-core machine, 166 of 200 CPU-minutes and 27.8 of 30 minutes, the lane's chain **missed**, 24.2 of 20 minutes (CI run of 9c36ede, the kit cells as laid out; 3e6d927: 132, 23.0, 19.9); the runs on a slower machine missed all three (208 to 317 CPU-minutes, 32.9 to 42.9 minutes)
    * - DR28
      - Fast NMOS with slow PMOS is the lane's weakest corner and no CI corner visits it. The
        sweep (hand-trained codes, s_fs_hot): eye 117.5 mV against 120, margin 52.9 against 60,
@@ -764,6 +764,12 @@ The table
      - The summing node's DC budget (DR28); the probe's step in the code-step run (DR29).
      - Carried by DR28 and DR29.
      - as DR28 and DR29
+   * - K1
+     - Kit cells simulated without layout parasitics; as laid out the demux lost words at tt, ss_hot.
+     - high
+     - Cells from their extractions; demux word register on clock gates, latch retime; clk_buf rings.
+     - ``demux_path``, ``demux``, ``clk_buf``, ``lane`` (CI run of 9c36ede)
+     - met
 
 Proposals not adopted
 ---------------------

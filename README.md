@@ -16,13 +16,14 @@ sign-magnitude word, with a swap switch for the sign. A controller in SystemVeri
 **Status.** The lane trains itself and runs on its trained codes. At each corner the `model` bench
 characterises the block schematics in ngspice, and the Verilated `gwafir_ctrl` trains a 16-lane
 bit-by-bit model built from them, each lane with its own summing-node offset drawn (DR30, at the
-row's budget of 2.5 mV sigma): DONE at tt, ss_hot and ff_cold in 202,705–226,574 words of the
+row's budget of 2.5 mV sigma): DONE at tt, ss_hot and ff_cold in 200,658–226,572 words of the
 262,144 allowed. The `lane` bench then carries PRBS7 through the driver, the coupled 25 mm channel
-and the pads into the whole receive lane as transistors (schematics), on the victim's trained codes
-at the model's worst neighbour skew. It is error-free at all three corners (128 bits compared at
+and the pads into the whole receive lane as transistors (schematics; the kit's standard cells of the demux
+and the clock buffer from their own layouts, extracted), on the victim's trained codes at the
+model's worst neighbour skew. It is error-free at all three corners (128 bits compared at
 each; a short run proves no low error rate), and after those bits it steps the codes while the data
 flows (the cursor one code, 7 -> 8, a FEXT tap +15 -> 0; DR29): no decision goes wrong (56 bits in
-the steps' windows at each corner). All figures below are from the CI run of commit 0b81bc1 unless
+the steps' windows at each corner). All figures below are from the CI run of commit 9c36ede unless
 a row says otherwise. Since the review after the logic and the model:
 
 - **fs hot** (DR28): the multipliers' bleeds are degenerated and mirrored from a whole replica unit,
@@ -41,22 +42,30 @@ a row says otherwise. Since the review after the logic and the model:
   took a larger area); the units' input devices are what is left (`dr30_sum_offset`);
 - **each multiplier's current** at code 15, as it adds to the supply: 1.46 / 1.18 / 1.83 mA at tt /
   ss_hot / ff_cold, within 2 mA (row `mult_current`);
-- **CI's time** (DR27) is within its budget: `.ci/run` on a clean clone of 3e6d927 took 23.0
-  minutes and 132.1 CPU-minutes on an AMD EPYC 8-core machine (load 7.4 mean), the lane bench's
-  chain at ff_cold 19.9 minutes, against 30, 200 and 20 (80accbe: 21.1 minutes, 121.2
-  CPU-minutes, 18.2); the same work took 32.7 minutes and 204.9
-  CPU-minutes on the machine of the runs before (the datasheet, *CI's time*). The mult bench went
-  from 86-104 to 46 CPU-minutes there on nodesets taken from each run's own operating point: under
-  signoff's start-up ngspice solves every DC point from the junction guess.
+- **the kit's standard cells as laid out**: the demux and the clock buffer (clk_buf's dividers)
+  are kit cells, and every bench now simulates them from the cells' own layouts, extracted
+  (capacitance only: junction areas and the cells' wiring), which `signoff extract` writes (`make
+  kitcells`) and the two blocks' schematic lists carry, because signoff gives a block's kit cells
+  their plain netlists even with `parasitics = "c"` (`kit_cells_parasitics`, a tool item). The
+  demux takes its ckbi samples into its cki chains through latches and loads a word register of
+  plain flops on three clock gates, so that no path is a half cycle from flop to flop or carries a
+  select fanned out to twelve cells; clk_buf's ÷4 and ÷8 are twisted rings of flops. The
+  `demux_path` bench drives the demux through the lane's clock path and slicers: 0 of 128 bits
+  wrong at each corner, and at the four crossed corners (by hand);
+- **CI's time** (DR27) is within its budget: `.ci/run` on a clean clone of 9c36ede took 27.8
+  minutes and 166.3 CPU-minutes on an AMD EPYC 8-core machine (load 7.6 mean), against 30 and 200;
+  the lane bench's chain at ff_cold, 24.2 minutes, is over its 20 (`ci_lane_chain`; the datasheet,
+  *CI's time*).
 
 Still open, each in `signoff/pending`: the flow (the logic's stock OpenROAD flow script, `flow/`, is
 not built, so the slack and routing rows are unmeasured); the drawn summer (no layout or extraction
 yet: the rows that ask for the summer extracted are met on its schematic only); the canceller at
-the corners (DR23: at the trained trim 62.7% of the FEXT's rms is left at ss_hot against 50%, and
-the tap reaches 1.37x the FEXT at ff_cold against 2; cr_diff's time constant is 17.2 ps at ff_cold
+the corners (DR23: at the trained trim 57.2% of the FEXT's rms is left at tt and 54.3% at ss_hot
+against 50%; cr_diff's time constant is 17.2 ps at ff_cold
 against 20; the planned mend is the victim path given the FEXT path's latency, DR25); the reach
 flag's margin (DR26); the driver's edge at ss_hot (`tx_edge`, 85.1 ps against 80); the stretch row
-on 50 mm traces; and several block budgets. The training's end is a draw, not a point
+on 50 mm traces; the lane bench's chain in CI (`ci_lane_chain`); signoff's kit cells without their
+parasitics (`kit_cells_parasitics`, a tool item); and several block budgets. The training's end is a draw, not a point
 (`doc/training_spread.md`, on earlier cells). Of the planted faults, `mult_msb7`, `ladder_crossed`
 and `lms_sign_post` are caught; the fourth, a missing contact on the summer's load, comes with the
 layout. The CI verdict on a clean clone is stated under Sign-off.
@@ -91,31 +100,31 @@ energy); the two FEXT paths (`cr_diff` and `fext_amp`) are this lane's, on `vdd_
 
 ## Results
 
-Every figure below is from the CI run of commit 0b81bc1 (`.ci/run` on a clean clone with nothing
-beside it, 8 cores: `signoff run signoff/gwafir.toml` at tt, ss_hot and ff_cold; the later commits
-change documents, the pending list and the lane bench's printing of the code steps' CM only),
-**schematic** (ngspice 45 on the kit's models, estimated wire loads) or **model** (the bit-by-bit
-C++ model around the Verilated logic, characterised at the same corner). No figure is from an
-extracted layout: there is none yet. The lane is one transient of 116 ns a corner: 76 ns of PRBS7
-(128 bits compared at the demux outputs after settling, 127 in the eye), then 40 ns of code steps
-with the PRBS running on (56 bits compared in their windows), with both neighbours switching at the
-model's worst skew, on the codes (the FEXT trim ft among them) trained on the model. A short
+Every figure below is from the CI run of commit 9c36ede (`.ci/run` on a clean clone with nothing
+beside it, 8 cores: `signoff run signoff/gwafir.toml` at tt, ss_hot and ff_cold), **schematic**
+(ngspice 45 on the kit's models, estimated wire loads, the kit's standard cells in the demux and
+clk_buf from their own layouts, extracted) or **model** (the bit-by-bit C++ model around the
+Verilated logic, characterised at the same corner). No figure is from an extracted layout of the
+project's own blocks: there is none yet. The lane is one transient of 116 ns a corner: 76 ns of
+PRBS7 (128 bits compared at the demux outputs after settling, 127 in the eye), then 40 ns of code
+steps with the PRBS running on (56 bits compared in their windows), with both neighbours switching
+at the model's worst skew, on the codes (the FEXT trim ft among them) trained on the model. A short
 transient proves no low error rate.
 
 | row (figure) | limit | tt | ss_hot | ff_cold | run | from |
 |---|---|---|---|---|---|---|
-| prbs_tt, prbs: bit errors / bits compared | 0 / ≥ 127 | 0 / 128 | 0 / 128 | 0 / 128 | lane | schematic, trained codes |
-| eye_height (summing node, neighbours switching) | ≥ 120 mV, summer extracted | 201.4 mV | 182.0 mV | 223.5 mV | lane | schematic (not extracted) |
-| eye_width | ≥ 0.55 UI, summer extracted | 0.972 UI | 0.956 UI | 0.980 UI | lane | schematic (not extracted) |
-| energy (driver + receiver + clock path) | ≤ 55 pJ/bit at tt | 46.97 pJ/bit (ft 1) | 36.37 (not bound) | 61.52 (not bound) | lane | schematic |
-| model_agreement (model_eye_error_pct) | ≤ 20% | 2.18% | 2.62% | 3.31% | lane | model against schematic |
+| prbs_tt, prbs: bit errors / bits compared | 0 / ≥ 127 | 0 / 128 | 0 / 128 | 0 / 128 | lane | schematic (the kit cells as laid out), trained codes |
+| eye_height (summing node, neighbours switching) | ≥ 120 mV, summer extracted | 205.7 mV | 185.4 mV | 220.1 mV | lane | schematic (not extracted) |
+| eye_width | ≥ 0.55 UI, summer extracted | 0.956 UI | 0.960 UI | 0.988 UI | lane | schematic (not extracted) |
+| energy (driver + receiver + clock path) | ≤ 55 pJ/bit at tt | 45.22 pJ/bit (ft 0) | 37.57 (not bound) | 57.56 (not bound) | lane | schematic |
+| model_agreement (model_eye_error_pct) | ≤ 20% | 3.71% | 1.44% | 3.46% | lane | model against schematic |
 | mult_monotonic (steps that do not rise, each tap) | 0 | 0 | 0 | 0 | mult | schematic |
 | mult_linearity | ≤ 5%, summer extracted | 0.055% | 0.077% | 0.088% | mult | schematic (not extracted) |
 | mult_monotonic_mismatch, mult_linearity_mismatch (20 samples, tt) | 0; ≤ 5% | 0; 0.374% worst | | | mult | schematic |
 | summer_bw (all codes +15) | ≥ 1.4 GHz, summer extracted | 2.05 GHz | 1.75 GHz | 2.38 GHz | summer | schematic (not extracted) |
-| xtalk_eye (cancelled eye over quiet, worst skew) | ≥ 80% | 99.12% | 99.15% | 97.44% | model | model, 127 bits |
-| training (train_words) | ≤ 262,144 | 212,234 | 202,705 | 226,574 | model | model |
-| ber_estimate (log10_ber; stretch) | ≤ −12 | −357 | −255 | −481 | model | model, an estimate: 2 mV rms noise, 8 ps rms jitter |
+| xtalk_eye (cancelled eye over quiet, worst skew) | ≥ 80% | 94.33% | 99.86% | 96.13% | model | model, 127 bits |
+| training (train_words) | ≤ 262,144 | 226,570 | 200,658 | 226,572 | model | model |
+| ber_estimate (log10_ber; stretch) | ≤ −12 | −338 | −311 | −371 | model | model, an estimate: 2 mV rms noise, 8 ps rms jitter |
 | long_trace (errors_50mm; stretch) | 0 | not printed | not printed | not printed | model | the model has no 50 mm responses |
 | logic_bench, logic_cases | 0 failed; ≥ 3 cases | 0 of 20 | | | logic | model around the Verilated RTL |
 | logic_post_tap (the post tap's training cases; the fault lms_sign_post's row) | 0 failed | 0 of 3 | | | logic_post | model around the Verilated RTL |
@@ -123,23 +132,25 @@ transient proves no low error rate.
 | slack_setup, slack_hold, route_violations | ≥ 0 ns; ≥ 0 ns; 0 | not run (no flow) | | | flow | — |
 | dr1_sum_cm (summing-node CM from vcms) | ≤ 50 mV | 10.6 mV | 15.8 mV | 7.7 mV | summer | schematic |
 | mult_current (each multiplier's supply increment at code 15) | ≤ 2 mA | 1.46 mA | 1.18 mA | 1.83 mA | summer | schematic |
-| dr2_vref_offset (vref against the loaded mid-level, trained vr) | ±25 mV | −9.8 mV | −19.5 mV | −11.4 mV | lane | schematic |
-| dr3_clk_rx_duty (pad moved 75 mV), dr3_ck_duty | ≤ 3%; ≤ 3% | 0.08%; 0.01% | 0.02%; 0.21% | 0.13%; 0.41% | clk_rx, clk_buf | schematic |
-| ck_skew (ck against ckb, the real slicers as load) | ≤ 10 ps | 0.62 ps | 2.21 ps | 4.62 ps | clk_buf | schematic |
-| dr5_min_pulse (ck on a 26 ps phase step) | ≥ 400 ps | 474 ps | 472 ps | 470 ps | clk_buf | schematic |
+| dr2_vref_offset (vref against the loaded mid-level, trained vr) | ±25 mV | −13.1 mV | −23.2 mV | −14.1 mV | lane | schematic |
+| dr3_clk_rx_duty (pad moved 75 mV), dr3_ck_duty | ≤ 3%; ≤ 3% | 0.08%; 0.05% | 0.02%; 0.27% | 0.13%; 0.37% | clk_rx, clk_buf | schematic |
+| ck_skew (ck against ckb, the real slicers as load) | ≤ 10 ps | 0.63 ps | 2.70 ps | 3.98 ps | clk_buf | schematic |
+| dr5_min_pulse (ck on a 26 ps phase step) | ≥ 400 ps | 474 ps | 471 ps | 470 ps | clk_buf | schematic |
 | dr6_rx_in_bw (lower of the first −3 dB and the one-pole equivalent of the loss at 1 GHz), rx_in_current | ≥ 2.5 GHz; ≤ 3 mA at tt | 3.25 GHz; 2.84 mA | 2.75 GHz | 3.87 GHz | rx_in | schematic |
 | dr10 (Rout pull-down / pull-up, Rt) | 41.0–60.5 ohm | 49.95 / 49.96 / 49.98 | 60.06 / 59.23 / 59.47 | 41.33 / 41.95 / 41.93 | sst_drv, rx_term | schematic |
 | dr13_summer_bw_sch (floorplan loads, before drawing) | ≥ 1.71 GHz at ss_hot | | 1.75 GHz | | summer | schematic |
-| dr14_eye_margin (about the data slicers' threshold at their sampling instants) | ≥ 60 mV | 98.4 mV | 83.3 mV | 103.2 mV | lane | schematic |
+| dr14_eye_margin (about the data slicers' threshold at their sampling instants) | ≥ 60 mV | 101.0 mV | 91.7 mV | 93.0 mV | lane | schematic |
 | dr15_vref_trim (step; below / above vr = 8; non-monotonic) | ≤ 12; ≤ −75; ≥ 65 mV; 0 | 11.24; −89.9; +78.7; 0 | 10.68; −85.4; +74.7; 0 | 11.80; −94.4; +82.6; 0 | vref_gen | schematic |
 | dr18_slicer_offset (sigma, 20 samples, untrimmed) | ≤ 8 mV at tt | 7.52 mV | | | slicer_os | schematic |
 | dr20_es_swap (slicer decides on the reversed input) | 1 | 1 | 1 | 1 | slicer | schematic |
-| dr23_tap_reach (full-scale tap over the FEXT's peak, at the trained ft) | ≥ 2 | 2.62 (ft 1) | 3.89 (ft 1) | **1.37** (ft 1) | model | model (responses from the schematic) |
-| dr23_fext_left (FEXT rms left after the best code, at the trained ft) | ≤ 50% | 45.8% | **62.7%** | 41.1% | model | model (responses from the schematic) |
+| dr23_tap_reach (full-scale tap over the FEXT's peak, at the trained ft) | ≥ 2 | 4.02 (ft 0) | 2.97 (ft 2) | 2.15 (ft 0) | model | model (responses from the schematic) |
+| dr23_fext_left (FEXT rms left after the best code, at the trained ft) | ≤ 50% | **57.2%** | **54.3%** | 44.8% | model | model (responses from the schematic) |
 | dr24_zeros_lock (127 zeros lock a checker) | 0 | 0 | | | reset | Icarus |
 | dr29_step_errors, dr29_step_bits (code steps after the compared bits) | 0; ≥ 48 | 0 of 56 | 0 of 56 | 0 of 56 | lane | schematic |
 | dr30_sum_offset (summing-node DC offset at tt's trained codes, mean ± 3σ, 20 samples) | within ±7.5 mV | **−28.5 / +32.7 mV** (σ 10.2) | | | mult | schematic |
 | model_front_end_fit (model against the transistor front end, PRBS7) | ≤ 10% | 2.59% | 3.21% | 2.59% | model | model against schematic |
+| demux_path_errors, demux_path_bits (the demux on the lane's clock path and slicers) | 0; ≥ 127 | 0 of 128 | 0 of 128 | 0 of 128 | demux_path | schematic (the kit cells as laid out) |
+| demux_order, demux_setup, demux_hold | 0; ≥ 50 ps; ≥ 50 ps | 0; 250 / 350 ps | 0; 250 / 262.5 ps | 0; 250 / 350 ps | demux | schematic (the kit cells as laid out) |
 
 Bold: a row missed. Rows that run once (logic, reset, the mismatch rows) fill the tt column. The
 two DR23 rows read the model bench's lines (`fext_reach`, `fext_left_pct`: the smaller reach and
@@ -160,31 +171,32 @@ aggressor step against the FEXT itself, on transistors, at each ft.
 
 | figure | tt | ss_hot | ff_cold | run | from |
 |---|---|---|---|---|---|
-| worst neighbour skew (both sides) | 0.6875 UI | 0.75 UI | 0.6875 UI | model | model |
-| eye height, quiet / uncancelled / cancelled | 200.2 / 185.1 / 194.6 mV | 153.5 / 139.7 / 152.8 mV | 238.6 / 221.3 / 236.2 mV | model | model, 127 bits |
-| cancelled, uncancelled over quiet | 97.2%, 92.5% | 99.6%, 91.0% | 99.0%, 92.8% | model | model |
-| eye width, quiet / uncancelled / cancelled | 0.990 / 0.990 / 0.990 UI | 0.970 / 0.970 / 0.970 UI | 0.990 / 0.990 / 0.970 UI | model | model |
-| trained ft; FEXT codes fl, fr; best code at the sampling phase | 0; +8, +14; 9, 9 | 1; +4, +5; 4, 5 | 1; +15, +15; 15, 15 | model | model |
-| FEXT tap's reach at the trained ft (left / right) | 4.63 / 4.58 | 4.58 / 4.60 | 1.50 / 1.52 | model | model (responses from the schematic) |
-| FEXT tap's lag behind the FEXT at the trained ft | 55 ps | 70 / 65 ps | 20 ps | model | model (responses from the schematic) |
-| FEXT rms left after the best rms code at the trained ft (left / right) | 60.9 / 61.0% | 71.8 / 71.0% | 42.2 / 42.3% | model | model (responses from the schematic) |
-| each ft 0 / 1 / 2 / 3 (left): reach; rms left | 4.63, 3.01, 2.29, 1.58; 60.9, 50.3, 54.5, 53.8% | 6.91, 4.58, 3.54, 2.48; 85.0, 71.8, 62.5, 56.5% | 2.35, 1.50, 1.11, 0.77; 46.2, 42.2, 57.6, 60.5% | model | model (responses from the schematic) |
+| worst neighbour skew (both sides) | 0.75 UI | 0.6875 UI | 0.6875 UI | model | model |
+| eye height, quiet / uncancelled / cancelled | 226.2 / 204.1 / 213.4 mV | 188.4 / 172.5 / 188.1 mV | 236.9 / 214.9 / 227.8 mV | model | model, 127 bits |
+| cancelled, uncancelled over quiet | 94.3%, 90.2% | 99.9%, 91.6% | 96.1%, 90.7% | model | model |
+| eye width, quiet / uncancelled / cancelled | 0.990 / 0.990 / 0.930 UI | 0.960 / 0.960 / 0.960 UI | 1.000 / 0.980 / 0.980 UI | model | model |
+| trained ft; FEXT codes fl, fr; best code at the sampling phase | 0; +15, +15; 12, 13 | 2; +4, +4; 4, 4 | 0; +14, +15; 15, 15 | model | model |
+| FEXT tap's reach at the trained ft (left / right) | 4.03 / 4.02 | 3.01 / 2.97 | 2.15 / 2.16 | model | model (responses from the schematic) |
+| FEXT tap's lag behind the FEXT at the trained ft | 50 ps | 40 / 45 ps | 30 ps | model | model (responses from the schematic) |
+| FEXT rms left after the best rms code at the trained ft (left / right) | 56.8 / 57.2% | 53.9 / 54.3% | 44.8 / 44.8% | model | model (responses from the schematic) |
+| each ft 0 / 1 / 2 / 3 (left): reach; rms left | 4.03, 2.62, 1.97, 1.37; 56.8, 45.4, 53.1, 53.8% | 6.00, 3.94, 3.01, 2.11; 76.5, 62.0, 53.9, 49.5% | 2.15, 1.37, 1.01, 0.70; 44.8, 41.0, 57.6, 60.9% | model | model (responses from the schematic) |
 | FEXT at the summing node, peak / rms | 12.07 / 2.68 mV | 8.44 / 1.99 mV | 14.25 / 3.29 mV | fext (signoff run of e92c844) | schematic |
 | each ft 0 / 1 / 2 / 3: rms left after the best code | 63.4 / 51.9 / 55.1 / 54.5% | 86.0 / 70.9 / 59.7 / 53.4% | 51.1 / 47.1 / 60.3 / 64.5% | fext (signoff run of e92c844) | schematic |
 | each ft 0 / 1 / 2 / 3: reach; lag | 3.59, 2.37, 1.82, 1.27; 57, 39, 25, 18 ps | 5.59, 3.80, 2.98, 2.09; 91, 64, 48, 39 ps | 2.09, 1.36, 1.04, 0.73; 36, 23, 10, 5 ps | fext (signoff run of e92c844) | schematic |
 
 The trim's range covers the corners' spread of the path's delay (the lag falls from 57 to 18 ps at
-tt), but at no corner does a setting leave under half the FEXT's rms with twice its reach, and the
-logic's trim search (the '1' level's tails at ±1 and ±2 ladder codes) does not find the best
-setting at tt or ss_hot: the FEXT left differs between settings by under 1 mV rms at the samples,
-inside one ladder code. In the CI run of 0f185fc it trains ft 1 at ff_cold, where ft 0 would meet
-both DR23 rows on the model (reach 2.35, 46.2% left). The eye moves little with it (model,
-trained codes held, each ft at its best taps: within 0.2 mV of the best setting's eye at the three
-corners, signoff run of e92c844). The `fext` bench is not in CI (no row reads it): its rows above
-are from the signoff run of e92c844, on the same FEXT cells. `signoff/pending` holds both DR23
-rows, the trim search and the attempts.
+tt on the `fext` bench). On the model each corner has a setting that leaves under half the FEXT's
+rms with twice its reach (tt ft 1, ss_hot ft 3, ff_cold ft 0), none at every corner, and the
+logic's trim search (the '1' level's tails at ±1 and ±2 ladder codes) does not find it at tt or
+ss_hot: the FEXT left differs between settings by under 1 mV rms at the samples, inside one
+ladder code. In the CI run of 9c36ede it trains ft 0 at tt (57.2% left), ft 2 at ss_hot (54.3%)
+and ft 0 at ff_cold (reach 2.15, 44.8% left: both DR23 rows met there). The eye moves little with
+it (model, trained codes held, each ft at its best taps: within 0.2 mV of the best setting's eye
+at the three corners, signoff run of e92c844). The `fext` bench is not in CI (no row reads it):
+its rows above are from the signoff run of e92c844, on the same FEXT cells. `signoff/pending`
+holds `dr23_fext_left`, the trim search and the attempts.
 
-**One transistor run at tt** (the three cases of `make xtalk_tt`: the `lane` bench of the CI run of
+**One transistor run at tt** (older cells and codes: the three cases of `make xtalk_tt`: the `lane` bench of the CI run of
 0f185fc on its trained codes (c +13, p −1, fl +8, fr +14, ld 4, cd 6, ft 0) at the worst skew 0.6875
 UI, then, by hand on the same commit, codes and skew, fl = fr = 0, and the neighbours held quiet at
 '1'; schematic, 128 bits compared each):
@@ -226,17 +238,16 @@ project's sign-off: the project writes no runner, parser or judge of what it che
 line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed stands in
 `signoff/pending`, which CI prints on every run.
 
-`.ci/run` on a clean clone of 3e6d927 (with nothing beside it, an empty HOME, an AMD EPYC machine
-with 8 cores and 24 GiB, nothing else running) ends **SIGNOFF OPEN**, exit 0, in 23.0 minutes and
-132.1 CPU-minutes (GNU time; the spec 1,194 s, then the faults 124 s; load 7.4 on average): the spec
-67 of 75 items passed (the eight that failed stand in `signoff/pending`: the flow's three rows,
-`tx_edge`, `cr_tau_lo`, `dr23_tap_reach`, `dr23_fext_left`, `dr30_sum_offset`), the faults 3 of 3
-caught; tests 359 + 93 + 16 + 3 + 16 + 92 + 5 passed, 0 failed, no listed miss. Every figure of the
-table above is the same in that run as in the CI run of 0b81bc1, whose figures it cites. CI prints
-each bench's time at its end (`tools/ci_time`, `build/ci/table.txt`); the datasheet holds that run's
-table, and the earlier runs', made on a slower machine (32.7 minutes and more). With nothing beside
-the clone signoff compares no lock (`N/A lock`); `signoff lock` in the working tree of 0ea3291, with
-the lock beside it, passed (0 of 1 locked files missing or changed).
+`.ci/run` on a clean clone of 9c36ede (with nothing beside it, an empty HOME, an AMD EPYC machine
+with 8 cores and 24 GiB, nothing else running) ends **SIGNOFF OPEN**, exit 0, in 27.8 minutes and
+166.3 CPU-minutes (GNU time; the spec 1,450 s, then the faults 136 s; load 7.6 on average): the spec
+70 of 77 items passed (the seven that failed stand in `signoff/pending`: the flow's three rows,
+`tx_edge`, `cr_tau_lo`, `dr23_fext_left`, `dr30_sum_offset`), the faults 3 of 3 caught; tests 359 +
+93 + 16 + 3 + 16 + 92 + 5 passed, 0 failed, no listed miss. The figures above are that run's. CI
+prints each bench's time at its end (`tools/ci_time`, `build/ci/table.txt`); the datasheet holds
+that run's table and the earlier runs'. With nothing beside the clone signoff compares no lock
+(`N/A lock`); `signoff lock` in the working tree of 9c36ede, with the lock beside it, passed (0 of
+1 locked files missing or changed).
 
 - `signoff/gwafir.limits.toml`: the locked rows of the specification (a copy of the lock).
 - `signoff/gwafir.toml`: the leaf blocks, the benches, the project's own rows (design-review
@@ -247,10 +258,11 @@ the lock beside it, passed (0 of 1 locked files missing or changed).
 
 ```
 make                 # all: the measurement programs (tools/), the model around the Verilated logic
-                     # (build/model/gwafir_model), and the logic's Verilator lint and Yosys synthesis
+                     # (build/model/gwafir_model), the logic's Verilator lint and Yosys synthesis, and
+                     # the kit cells' extractions (make kitcells: signoff extract into build/extracted)
 make test            # tests of the measurement programs, of the model and of the logic (Icarus, Verilator)
 make lane CORNER=tt  # the lane bench at one corner: characterise, train on the model, then the
-                     # transistor lane on the trained codes, then the code steps (12-19 CPU-minutes a
+                     # transistor lane on the trained codes, then the code steps (16-25 CPU-minutes a
                      # corner on an AMD EPYC core)
 make bench B=model CORNER=ss_hot   # any bench of signoff/gwafir.toml at one corner (signoff sim)
 make check           # test and `signoff run` on each configuration in signoff/ (side by side with -j2,

@@ -6,38 +6,39 @@ Receive-side CT-FIR crosstalk canceller, one lane of a 16-lane single-ended die-
 125 °C, resistors and capacitors high), ff_cold (ff, 1.89 V, −40 °C, low).
 
 **How to read the figures.** Unless a table says otherwise, every figure here comes from one run:
-the **CI run of 0b81bc1** (`.ci/run` in a clean clone of commit 0b81bc1 with nothing beside it, an
-empty HOME, on 8 cores with the machine otherwise idle: the build, the project's tests, `signoff
-run signoff/gwafir.toml` at tt, ss_hot and ff_cold, and the planted faults; each bench's run is
-named in the table). It ended SIGNOFF OPEN, exit 0, in 34 min 50 s of wall (GNU time) and 249.6
-CPU-minutes (user 14,790 s + system 185 s; spec 1,852 s, faults 137 s): 67 of the 75 spec items
-passed, the 8 that failed (`slack_setup`, `slack_hold`, `route_violations`, `tx_edge`,
-`cr_tau_lo`, `dr23_tap_reach`, `dr23_fext_left`, `dr30_sum_offset`) all stand in
-`signoff/pending`; the 3 planted faults were caught; the tests passed 340 + 93 + 16 + 3 + 16 + 92
-+ 5, 0 failed. The CI runs of 911c2aa and fa22405 (the same cells; only the mult bench's solver
-settings changed) gave every figure of the specification's rows the same, in 32.9 and 32.7 minutes
-and 208.2 and 204.9 CPU-minutes, over CI's time budget on their machine; the CI runs of 5a97750,
-80accbe and 3e6d927 (the same cells, on an AMD EPYC 8-core machine) gave them the same again, in
-19.7, 21.1 and 23.0 minutes and 113.2, 121.2 and 132.1 CPU-minutes, within it (DR27: below, *CI's time*).
-The `fext` and `fext_amp` benches feed no row, so that run did not run them: their figures here
-are from the older **signoff run of e92c844** (older cells; since then the model
-characterisation's step runs, the training's FINAL step, the lane bench's sources, solver and code
-steps, mult's replica-unit loop and `mult_bit`'s ordered switches, and some block benches' step
-caps changed) and say so. A figure that the CI run of 0b81bc1 did not make keeps the name of the
-run that made it. Each
-figure also says what it comes from. *Schematic* means ngspice 45 on the kit's models, the
-transistor schematics with estimated wire loads. *Model* means the bit-by-bit C++ model of the
-16-lane bundle around the Verilated `gwafir_ctrl`, characterised from the schematics at the same
-corner; an error rate from the model is an estimate. No figure is from an extracted layout: no
-block is drawn yet. Every lane figure is on codes trained on the model at that corner, with both
-neighbours switching at the model's worst neighbour skew. A figure from another run (a hand run,
-`make xtalk_tt`, the mixed lots, the sweep, the crossed corners) names that run and the cells it
-was made on. The lane transient is 116 ns a corner: 76 ns for the PRBS, 128 bits compared at the
-demux outputs after settling, 127 in the eye; then 40 ns of code steps (DR29, 56 bits compared). A short
-transient proves no low error rate. To rerun one bench at one corner: `make bench B=BENCH
-CORNER=C` (`signoff sim signoff/gwafir.toml BENCH --corner C`); the lane: `make lane CORNER=C`.
-**Bold** marks a missed limit or budget (`doc/failures.md`, `signoff/pending`); — marks a figure
-that no run has made.
+the **CI run of 9c36ede** (`.ci/run` in a clean clone of commit 9c36ede with nothing beside it, an
+empty HOME, CI=true, on an AMD EPYC machine with 8 cores and nothing else running: the build, the
+project's tests, `signoff run signoff/gwafir.toml` at tt, ss_hot and ff_cold, and the planted
+faults; each bench's run is named in the table). It ended SIGNOFF OPEN, exit 0, in 27 min 49 s of
+wall (GNU time) and 166.3 CPU-minutes (user 9,821 s + system 157 s; spec 1,450 s, faults 136 s): 70
+of the 77 spec items passed, the 7 that failed (`slack_setup`, `slack_hold`, `route_violations`,
+`tx_edge`, `cr_tau_lo`, `dr23_fext_left`, `dr30_sum_offset`) all stand in `signoff/pending`; the 3
+planted faults were caught; the tests passed 359 + 93 + 16 + 3 + 16 + 92 + 5, 0 failed. That commit
+simulates the kit's standard cells from their layouts (below) and mends the demux and clk_buf for
+them. Every block figure of the blocks it did not change (all but the demux and clk_buf) reads as in
+the CI run of 0b81bc1 and the runs after it on the same cells (the 101 values of their rows in this
+run's `values.csv`, each found among the figures here); the lane's and the model's figures moved,
+because the clock table that the model trains on moved and the training's end is a draw
+(`training_sensitivity`): the codes trained at each corner changed. Parts that quote earlier runs
+name them (the summing node at DC, the transistor crosstalk record of `make xtalk_tt`, the earlier
+CI runs' times). The `fext` and `fext_amp` benches feed no row, so CI does not run them: their
+figures here are from the older **signoff run of e92c844** (older cells) and say so. A figure that
+the CI run of 9c36ede did not make keeps the name of the run that made it. Each figure also says
+what it comes from. *Schematic* means ngspice 45 on the kit's models, the transistor schematics with
+estimated wire loads, and the kit's standard cells in the demux and clk_buf from their own layouts,
+extracted by `signoff extract` (capacitance only: the cells' junction areas and wiring; `make
+kitcells`); the slicer benches' load stand-in `dfxtp_1`, which no block instances, is the kit's
+plain netlist. *Model* means the bit-by-bit C++ model of the 16-lane bundle around the Verilated
+`gwafir_ctrl`, characterised from the schematics at the same corner; an error rate from the model is
+an estimate. No figure is from an extracted layout of the project's own blocks: none is drawn yet.
+Every lane figure is on codes trained on the model at that corner, with both neighbours switching at
+the model's worst neighbour skew. A figure from another run (a hand run, `make xtalk_tt`, the mixed
+lots, the sweep, the crossed corners) names that run and the cells it was made on. The lane
+transient is 116 ns a corner: 76 ns for the PRBS, 128 bits compared at the demux outputs after
+settling, 127 in the eye; then 40 ns of code steps (DR29, 56 bits compared). A short transient
+proves no low error rate. To rerun one bench at one corner: `make bench B=BENCH CORNER=C` (`signoff
+sim signoff/gwafir.toml BENCH --corner C`); the lane: `make lane CORNER=C`. **Bold** marks a missed
+limit or budget (`doc/failures.md`, `signoff/pending`); — marks a figure that no run has made.
 
 ## Pins of the lane (cells/lane.spice)
 
@@ -185,45 +186,47 @@ here); it ran among the RTL unit benches of the CI run of 0f185fc (92 passed, 0 
 ## Trained codes (victim lane 7; model, then the transistor lane)
 
 Written by the model at each corner (`gwafir_model train`, the `codes.txt` of the `model` and
-`lane` runs that the transistor lane reads, the same in both; CI run of 0b81bc1). The model characterises the
-corner, trains the bundle at skew 0, sweeps the neighbours' skew in 1/16 UI on those codes with
-the FEXT taps at 0, and trains again at the skew of the lowest eye (the worst); these are that
-training's codes.
+`lane` runs that the transistor lane reads, the same in both; CI run of 9c36ede). The model
+characterises the corner, trains the bundle at skew 0, sweeps the neighbours' skew in 1/16 UI on
+those codes with the FEXT taps at 0, and trains again at the skew of the lowest eye (the worst);
+these are that training's codes.
 
 | code | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | c (cursor) | +13 | +13 | +13 |
-| p (post-cursor) | −2 | −2 | −1 |
-| fl, fr (FEXT taps) | +8, +9 | +6, +5 | +14, +15 |
-| ld (delay-line load) | 2 | 5 | 4 |
-| cd (clock delay) | 21 | 11 | 16 |
-| ft (FEXT trim, the bundle's) | 1 | 1 | 1 |
+| p (post-cursor) | −1 | −2 | −1 |
+| fl, fr (FEXT taps) | +15, +15 | +4, +4 | +14, +15 |
+| ld (delay-line load) | 2 | 3 | 4 |
+| cd (clock delay) | 6 | 12 | 16 |
+| ft (FEXT trim, the bundle's) | 0 | 2 | 0 |
 | t (threshold, dLev) | 9 | 9 | 9 |
 | vr (vref trim) | 7 | 5 | 8 |
 | es (at rest) | 0 | 0 | 0 |
-| worst neighbour skew, left / right | 0.625 / 0.625 UI | 0.6875 / 0.6875 UI | 0.6875 / 0.6875 UI |
-| training at that skew | DONE, 212,234 words | DONE, 199,956 words | DONE, 201,999 words |
+| worst neighbour skew, left / right | 0.75 / 0.75 UI | 0.6875 / 0.6875 UI | 0.6875 / 0.6875 UI |
+| training at that skew | DONE, 222,490 words | DONE, 200,658 words | DONE, 212,240 words |
 
-The codes are the same in the `model` and `lane` runs at each corner (their `codes.txt`). ft
-trains to 1 at every corner. At ff_cold fr trains to its rail (+15) and fl to +14, where the tap's
-reach at the trained ft is 1.367 (model) against the 2 that DR23 asks (below); no training of
-the six (skew 0 and the worst skew, three corners, each bench) raised `fext_reach` or another
-flag (the benches' `model.err`), though the `dr23_tap_reach` row misses at ff_cold
-(`reach_probe_margin`). The training's end is a draw over slicer seeds and µV moves of the
-characterised responses ([training_spread.md](training_spread.md), model): these are the codes
-of the bench's own seed.
+The codes are the same in the `model` and `lane` runs at each corner (their `codes.txt`). At tt
+both FEXT taps train to their rail (+15) at ft 0, where the tap's reach is 4.02 (model); at
+ff_cold fr trains to its rail and fl to +14 at ft 0, reach 2.15 against the 2 that DR23 asks
+(below). No training of the six (skew 0 and the worst skew, three corners) raised `fext_reach` or
+another flag (the `model` bench's `model.err`). Against the CI run of 0b81bc1 (tt: p −2, fl +8,
+fr +9, cd 21, ft 1; ss_hot: fl +6, fr +5, ld 5, cd 11, ft 1; ff_cold: ft 1) the codes moved with
+the clock-delay table that the model characterises (clk_buf and the demux's clock buffers as
+laid out); the training's end is a draw over slicer seeds and µV moves of the characterised
+responses ([training_spread.md](training_spread.md), model): these are the codes of the bench's
+own seed.
 
 ## Figures of the specification's rows, per corner
 
 | row (figure) | limit | tt | ss_hot | ff_cold | run | source |
 |---|---|---|---|---|---|---|
-| prbs_tt, prbs (bit errors / bits compared) | 0 / ≥ 127 | 0 / 128 | 0 / 128 | 0 / 128 | lane | schematic, trained codes |
+| prbs_tt, prbs (bit errors / bits compared) | 0 / ≥ 127 | 0 / 128 | 0 / 128 | 0 / 128 | lane | schematic (the kit cells as laid out), trained codes |
 | prbs, summer extracted | 0 / ≥ 127 | — | — | — | lane | extracted (no layout yet) |
-| eye_height (summing-node eye, both phases, 127 bits) | ≥ 120 mV, extracted | 201.4 mV | 182.0 mV | 223.5 mV | lane | schematic |
-| eye_width | ≥ 0.55 UI, extracted | 0.972 UI | 0.956 UI | 0.980 UI | lane | schematic |
+| eye_height (summing-node eye, both phases, 127 bits) | ≥ 120 mV, extracted | 205.7 mV | 185.4 mV | 220.1 mV | lane | schematic |
+| eye_width | ≥ 0.55 UI, extracted | 0.956 UI | 0.960 UI | 0.988 UI | lane | schematic |
 | eye rows, summer extracted | as above | — | — | — | lane | extracted (no layout yet) |
-| energy (driver + receiver + clock path) | ≤ 55 pJ/bit, tt | 46.97 pJ/bit | 36.37 pJ/bit | 61.52 pJ/bit | lane | schematic |
-| model_agreement (model_eye_error_pct: the model's eye on the same codes, skew and bits against the transistor eye) | ≤ 20% | 2.18% (205.8 mV) | 2.62% (186.8 mV) | 3.31% (230.9 mV) | lane | model against schematic |
+| energy (driver + receiver + clock path) | ≤ 55 pJ/bit, tt | 45.22 pJ/bit | 37.57 pJ/bit | 57.56 pJ/bit | lane | schematic |
+| model_agreement (model_eye_error_pct: the model's eye on the same codes, skew and bits against the transistor eye) | ≤ 20% | 3.71% (213.4 mV) | 1.44% (188.1 mV) | 3.46% (227.8 mV) | lane | model against schematic |
 | dr29_step_errors, dr29_step_bits (bit errors / bits compared in the code steps' windows) | 0 / ≥ 48 | 0 / 56 | 0 / 56 | 0 / 56 | lane | schematic (below, *Code steps*) |
 | mult_monotonic (nonmonotonic_steps, each tap, others at 0 and +15) | 0 | 0 | 0 | 0 | mult | schematic |
 | mult_linearity (linearity_error_pct, others at 0 / +15) | ≤ 5%, extracted | 0.050 / 0.055% | 0.068 / 0.077% | 0.087 / 0.088% | mult | schematic |
@@ -234,9 +237,9 @@ of the bench's own seed.
 | summer_bw (bw_ghz, all codes +15) | ≥ 1.4 GHz, extracted | 2.05 GHz | 1.75 GHz | 2.38 GHz | summer | schematic |
 | summer_bw, extracted | ≥ 1.4 GHz | — | — | — | summer | extracted (no layout yet) |
 | mult_current (mult_supply_max_ma: a multiplier's supply increment from code 0 to +15, the others at +15; the four taps alike) | ≤ 2 mA | 1.46 mA | 1.18 mA | 1.83 mA | summer | schematic |
-| xtalk_eye (xtalk_eye_pct) | ≥ 80% | 99.12% | 99.15% | 97.44% | model | model, 127 bits |
-| training (train_words) | ≤ 262,144 | 212,234 | 202,705 | 226,574 | model | model |
-| ber_estimate (log10_ber) | ≤ −12 (stretch) | −356.6 | −254.7 | −481.4 | model | model, an estimate (below) |
+| xtalk_eye (xtalk_eye_pct) | ≥ 80% | 94.33% | 99.86% | 96.13% | model | model, 127 bits |
+| training (train_words) | ≤ 262,144 | 226,570 | 200,658 | 226,572 | model | model |
+| ber_estimate (log10_ber) | ≤ −12 (stretch) | −337.8 | −311.0 | −370.9 | model | model, an estimate (below) |
 | long_trace (errors_50mm) | 0 (stretch) | not printed | not printed | not printed | model | the parameter file has no 50 mm responses |
 | logic_bench, logic_cases (failures, cases) | 0; ≥ 3 | 0; 20 | | | logic | model around the Verilated RTL |
 | logic_post_tap (failed cases of the post tap's training cases: normal training on tt's set, the FEXT trim cases on the characterised ss_hot and ff_cold sets) | 0 | 0 of 3 | | | logic_post | model around the Verilated RTL |
@@ -250,16 +253,18 @@ at the nominal tt, ss_hot and ff_cold (no mismatch) the bench prints 0.0 mV, and
 known-answer check (`sum_offset_check_mv`) 3.7 mV. The rows that ask for the summer extracted are
 read by signoff on the schematic (its table says "met on the schematic"); they are not met as the
 specification asks until the summer is drawn and extracted. The DR rows of that run are in the
-lane, crosstalk and block tables below: missed are `dr23_tap_reach` (1.367 at ff_cold) and
-`dr23_fext_left` (62.67% at ss_hot), both read from the model at the trained ft, `cr_tau_lo`
-(17.2 ps at ff_cold), `tx_edge` (85.1 ps at ss_hot) and `dr30_sum_offset` (−28.48 / +32.74 mV at
-tt); not measured are `long_trace`, `slack_setup`, `slack_hold` and `route_violations`; every
-other row of the run is met.
+lane, crosstalk and block tables below: missed are `dr23_fext_left` (57.19% at tt, 54.30% at
+ss_hot), read from the model at the trained ft, `cr_tau_lo` (17.2 ps at ff_cold), `tx_edge` (85.1
+ps at ss_hot) and `dr30_sum_offset` (−28.48 / +32.74 mV at tt); not measured are `long_trace`,
+`slack_setup`, `slack_hold` and `route_violations`; every other row of the run is met, among them
+`dr23_tap_reach` (4.02 / 2.97 / 2.15 at the trained ft, 1.367 at ff_cold in the CI run of 0b81bc1,
+which trained ft 1 there) and the demux's on the lane's clock path, `demux_path_errors` and
+`demux_path_bits` (0 of 128 at each corner; below, *Blocks*).
 
 **The error-rate estimate.** `log10_ber` is the model's statistical eye of the victim on its
 trained codes at the worst skew, with Gaussian noise of 2 mV rms at the summing node and Gaussian
 jitter of 8 ps rms on the sampling instant, the slicer offsets of the model's fixed-seed draw (σ =
-8 mV a slicer, untrimmed) and its threshold table. With a margin of 87–110 mV (model, same run) against 2 mV of
+8 mV a slicer, untrimmed) and its threshold table. With a margin of 91–112 mV (model, same run) against 2 mV of
 noise, the Gaussian tails give rates far below 1e−12 at every corner; the figure says only that
 these two terms do not close the eye. It is an estimate: it holds no supply noise, no
 deterministic jitter beyond the model's clock table, and no other lanes' noise.
@@ -271,34 +276,38 @@ PRBS7 through the SST driver, the coupled 25 mm channel (3.0 dB at 1 GHz, FEXT 9
 40 ps edges), their edges timed at the TX pads with the victim's and then skewed by the model's
 worst skew (DR12); forwarded clock; the trained codes above. Bits are compared at the demux
 outputs after a lag search; the eye, the margin, the energy and the levels are taken over one
-PRBS7 period (127 UI). Schematic, `lane` bench of the CI run of 0b81bc1 (its sources are B
-sources with no breakpoints, the solver bypasses devices and caps the step at 15 ps, each judged
-against a tighter reference run in `benches/lane.sp`).
+PRBS7 period (127 UI). Schematic (the kit cells as laid out), `lane` bench of the CI run of
+9c36ede (its sources are B sources with no breakpoints, the solver bypasses devices, caps the step
+at 15 ps and shunts every node to ground through 1 Gohm for the operating point, each judged
+against a reference run in `benches/lane.sp`).
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| eye margin about the data slicers' threshold at their sampling instants, smaller side (DR14) | ≥ 60 mV | 98.4 mV | 83.3 mV | 103.2 mV |
-| margin of '1's / '0's; of even / odd samples | | 100.1 / 98.4; 98.4 / 99.0 mV | 86.4 / 83.3; 86.4 / 83.3 mV | 109.6 / 103.2; 105.5 / 103.2 mV |
-| sampling instant in the two-UI fold, even / odd (ps) | | 213 / 703 | 315 / 800 | 670 / 171 |
-| eye's best phase (ps) | | 228 | 344 | 208 |
-| vref against the pad's loaded mid-level, trained vr (DR2) | ±25 mV | −9.8 mV | −19.5 mV | −11.4 mV |
-| pad levels '1' / '0' / mid (V) | | 1.946 / 0.920 / 1.428 | 1.857 / 0.847 / 1.345 | 2.036 / 0.994 / 1.512 |
-| summing-node CM at the trained codes (DR1) | vcms ±50 mV | 1.345 V | 1.284 V | 1.404 V |
+| eye margin about the data slicers' threshold at their sampling instants, smaller side (DR14) | ≥ 60 mV | 101.0 mV | 91.7 mV | 93.0 mV |
+| margin of '1's / '0's; of even / odd samples | | 102.5 / 101.0; 102.7 / 101.0 mV | 92.8 / 91.7; 91.9 / 91.7 mV | 93.0 / 99.6; 102.1 / 93.0 mV |
+| sampling instant in the two-UI fold, even / odd (ps) | | 745 / 240 | 358 / 843 | 648 / 219 |
+| eye's best phase (ps) | | 254 | 386 | 190 |
+| vref against the pad's loaded mid-level, trained vr (DR2) | ±25 mV | −13.1 mV | −23.2 mV | −14.1 mV |
+| pad levels '1' / '0' / mid (V) | | 1.947 / 0.919 / 1.428 | 1.857 / 0.845 / 1.345 | 2.036 / 0.998 / 1.512 |
+| summing-node CM at the trained codes (DR1) | vcms ±50 mV | 1.341 V | 1.284 V | 1.404 V |
 | victim's TX delay, bench / the model's | | 185.8 / 192.1 ps | 218.5 / 237.7 ps | 146.0 / 146.3 ps |
-| neighbours' skew (the model's worst) | | 0.625 UI | 0.6875 UI | 0.6875 UI |
-| model's eye on the same codes and skew, 127 bits | | 205.8 mV | 186.8 mV | 230.9 mV |
+| neighbours' skew (the model's worst) | | 0.75 UI | 0.6875 UI | 0.6875 UI |
+| model's eye on the same codes and skew, 127 bits | | 213.4 mV | 188.1 mV | 227.8 mV |
 | code steps (DR29): bit errors / bits compared | 0 / ≥ 48 | 0 / 56 | 0 / 56 | 0 / 56 |
-| CPU time of the whole bench (characterisation, training, lane transient with the code steps; its processes' user and system time; CI run of 80accbe on an AMD EPYC 8-core machine, in brackets that of 911c2aa on the machine before) | ≤ 12 min (architecture) | **14.8 min** (23.2) | **13.1 min** (20.6) | **19.2 min** (30.2) |
-| wall time of the whole bench (the same runs) | chain ≤ 20 min (DR27) | 15.0 min (**24.8**) | 13.8 min (**22.3**) | 18.2 min (**29.2**) |
+| CPU time of the whole bench (characterisation, training, lane transient with the code steps; its processes' user and system time, `tools/ci_time`) | ≤ 12 min (architecture) | **18.8 min** | **15.9 min** | **25.2 min** |
+| wall time of the whole bench (the same runs) | chain ≤ 20 min (DR27) | 18.9 min | 16.3 min | **24.2 min** |
 
-The channel's figures are from its own bench (`make channel`), not a bench of the CI run of
-0b81bc1. At ss_hot the vref offset (−19.5 mV) is the corner's nearest to the ±25 mV of DR2. The
-bench's times are `tools/ci_time`'s (`build/ci/table.txt`) on the 8 cores that the whole CI run
-shared (load mean 7.5 in the run of 80accbe, 8.7 in that of 911c2aa); the CI runs of 5a97750 and
-80accbe gave every lane figure above the same as the run of 0b81bc1.
+The channel's figures are from its own bench (`make channel`), not a bench of the CI run. At
+ss_hot the vref offset (−23.2 mV, −19.5 in the CI run of 0b81bc1 on its codes) is the corner's
+nearest to the ±25 mV of DR2. The bench's times are `tools/ci_time`'s (`build/ci/table.txt`) on the
+8 cores that the whole CI run shared (load mean 7.6); against the CI run of 3e6d927 on the same
+machine (1,007 / 877 / 1,193 s of wall) the bench took 12-22% longer at each corner: the kit cells'
+extractions in the demux and clk_buf, the demux's larger cell count, and at ff_cold its operating
+point, which Newton iteration, gmin stepping and source stepping miss on these codes and
+ngspice's transient operating point reaches (~120 CPU-s with the shunts; `benches/lane.sp`).
 
 The summing-node eye at tt is plotted in [eye_tt.png](eye_tt.png): the tt `lane` run of the CI
-run of 0f185fc (not replotted from the CI run of 0b81bc1), 127 bits; the sampling instants are not marked on it. The
+run of 0f185fc (not replotted since), 127 bits; the sampling instants are not marked on it. The
 summer is the schematic at every corner here: the rows ask for it extracted, which waits for its
 layout.
 
@@ -314,32 +323,25 @@ against the mean of the 4 ns before the step (back within 10 mV, held 1 ns, insi
 
 | step (window) | what moves | bits compared | bit errors | margin, tt / ss_hot / ff_cold (mV) |
 |---|---|---|---|---|
-| a (76 ns, 8 ns) | cursor one code from its trained value: 13 → 14 at each corner | 16 | 0 / 0 / 0 | 102.8 / 87.9 / 108.4 |
-| p (84 ns, 8 ns; preparation, not a move the logic makes: printed, not in the row) | cursor to 7 and fl to +15 at once | 16 | 0 / 0 / 0 | 56.9 / 97.9 / 59.4 |
-| b (92 ns, 10 ns) | cursor 7 → 8 (the carry through every magnitude bit; fl at +15) | 24 | 0 / 0 / 0 | 44.8 / 31.1 / 61.1 |
-| c (102 ns, 14 ns to the run's end) | fl +15 → 0 (the reach probe's step; cursor at 8) | 16 | 0 / 0 / 0 | 55.3 / 46.1 / 67.2 |
+| a (76 ns, 8 ns) | cursor one code from its trained value: 13 → 14 at each corner | 16 | 0 / 0 / 0 | 105.1 / 96.6 / 110.6 |
+| p (84 ns, 8 ns; preparation, not a move the logic makes: printed, not in the row) | cursor to 7 and fl to +15 at once | 16 | 0 / 0 / 0 | 59.3 / 99.7 / 59.7 |
+| b (92 ns, 10 ns) | cursor 7 → 8 (the carry through every magnitude bit; fl at +15) | 16 | 0 / 0 / 0 | 56.6 / 24.9 / 60.5 |
+| c (102 ns, 14 ns to the run's end) | fl +15 → 0 (the reach probe's step; cursor at 8) | 24 | 0 / 0 / 0 | 64.2 / 39.8 / 66.5 |
 | rows `dr29_step_bits`, `dr29_step_errors` (a, b and c at each corner; limits ≥ 48, 0) | | 56 | 0 / 0 / 0 | |
 
-Schematic, `lane` bench of the CI run of 0b81bc1; margins over 16 / 16 / 20 / 25 samples (a / p /
-b / c). No decision went wrong in any window at any corner; the least margin is 31.1 mV (ss_hot,
-cursor 7 → 8).
+Schematic, `lane` bench of the CI run of 9c36ede; margins over 16 / 16 / 20 / 25 samples (a / p /
+b / c). No decision went wrong in any window at any corner; the least margin is 24.9 mV (ss_hot,
+cursor 7 → 8; 31.1 mV in the CI run of 0b81bc1 on its codes).
 
-The CM through the steps: the bench prints a step's excursion and settling only where the CM is
-back within 10 mV inside its window, and that happened once: step a at ff_cold, 24.5 mV (raw
-peak −35.2 mV), back in 3.9 ns. Everywhere else it printed no figure and said why (the bench's
-stderr): step a at tt settled 6.8 ns after the step, too late to be held 1 ns in its 8 ns window,
-and at ss_hot was −15.9 mV off at its window's end; at the end of step b's window the CM was
-42.9 / 104.4 / −17.3 mV off (tt / ss_hot / ff_cold), and at the end of step c's 86.7 / 112.8 /
-46.8 mV. The CM's own wander over the compared bits, with no step (2 ns mean): 15.0 / 20.1 /
-10.7 mV. The windows were cut to the switching and the CM's peak (40 ns in all, 84 ns before) for
-CI's time, so the CMFB's slow return after the cursor's carry and fl's 15 units is not waited for
-(`signoff/pending`, `dr29_cm_settle`, holds the longer windows' figures: by hand on older cells,
-7 → 8 −63.2 / −46.2 / −67.5 mV and fl +15 → 0 +58.0 / +51.1 / +71.2 mV).
-The excursions themselves, by hand (`build/tools/cm_step` with a 1 V band, so that no settling
-can withhold them, on the same run's lane waveforms; the 4 ns before steps b and c still hold the
-previous step's tail), largest distance of the 2 ns mean, tt / ss_hot / ff_cold: a 18.8 / 16.4 /
-24.5 mV, p 92.2 / 116.6 / 44.5 mV, b 90.2 / 104.4 / 141.6 mV, c 116.6 / 125.6 / 103.0 mV. From
-1df46d7 the bench prints each step's excursion this way and its settling time apart.
+The CM through the steps (the largest distance of its 2 ns mean from the mean of the 4 ns before
+the step; the bench prints it for a, b and c, and the settling time where the CM is back within 10
+mV, held 1 ns, inside the window), tt / ss_hot / ff_cold: a 19.1 / 18.1 / 24.6 mV (back in 3.9 ns
+at ff_cold; at tt and ss_hot not inside its 8 ns window), b 127.7 / 121.7 / 143.8 mV, c 97.4 /
+136.6 / 103.0 mV, neither back inside its window; the CM's own wander over the compared bits, with
+no step: 13.5 / 20.3 / 10.5 mV. The windows were cut to the switching and the CM's peak (40 ns in
+all, 84 ns before) for CI's time, so the CMFB's slow return after the cursor's carry and fl's 15
+units is not waited for (`signoff/pending`, `dr29_cm_settle`, holds the longer windows' figures:
+by hand on older cells, 7 → 8 −63.2 / −46.2 / −67.5 mV and fl +15 → 0 +58.0 / +51.1 / +71.2 mV).
 
 ## The model (bench `model`)
 
@@ -347,26 +349,26 @@ At each corner the bench characterises the lane's blocks on the schematic (delay
 responses, the FEXT paths' at each of the four ft codes, DC levels, vref trim, the four
 multipliers' 31-code tables, ladder, clock-delay table, slicer aperture), checks the model's
 responses against one transistor front-end transient of a PRBS7 pattern, and trains on the model.
-Figures: model, `model` bench of the CI run of 0b81bc1 (the characterisation's step runs with
+Figures: model, `model` bench of the CI run of 9c36ede (the characterisation's step runs with
 trtol 1, a 100 ps step cap and source-stepped operating points).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | front-end fit: rms error over rms signal (row ≤ 10%); peak error | 2.59%; 7.7 mV | 3.21%; 9.6 mV | 2.59%; 11.3 mV |
-| train_words (DONE; the larger of the trainings at skew 0 and at the worst skew) | 212,234 | 202,705 | 226,574 |
+| train_words (DONE; the larger of the trainings at skew 0 and at the worst skew) | 226,570 | 200,658 | 226,572 |
 | CHECK on the victim: errors / bits | 0 / 32,768 | 0 / 32,768 | 0 / 32,768 |
-| worst neighbour skew | 0.625 UI | 0.6875 UI | 0.6875 UI |
-| eye height over the skew sweep (FEXT taps 0, codes of skew 0): best / worst | 207.6 / 193.5 mV | 188.3 / 172.5 mV | 233.4 / 214.9 mV |
-| eye at the worst skew, quiet / uncancelled / cancelled (127 bits) | 207.7 / 193.4 / 205.8 mV | 188.4 / 172.5 / 186.8 mV | 236.9 / 214.9 / 230.9 mV |
-| widths, quiet / uncancelled / cancelled | 0.980 / 0.980 / 0.960 UI | 0.960 / 0.950 / 0.950 UI | 1.000 / 0.980 / 0.980 UI |
-| xtalk_eye_pct (cancelled over quiet); uncancelled over quiet | 99.12%; 93.12% | 99.15%; 91.57% | 97.44%; 90.71% |
-| margin about the data slicers' threshold at the trained phase | 101.8 mV | 87.2 mV | 109.6 mV |
-| log10_ber (estimate: 2 mV rms noise, 8 ps rms jitter) | −356.6 | −254.7 | −481.4 |
-| characterisation CPU time (the architecture gives the whole model bench, training included, ≤ 240 s a corner) | **376.3 s** | **346.7 s** | **585.9 s** |
-| the whole bench: wall / CPU (`tools/ci_time`) | 294 s / 401 s | 265 s / 364 s | 376 s / 611 s |
+| worst neighbour skew | 0.75 UI | 0.6875 UI | 0.6875 UI |
+| eye height over the skew sweep (FEXT taps 0, codes of skew 0): best / worst | 226.3 / 203.5 mV | 189.0 / 172.0 mV | 233.5 / 215.6 mV |
+| eye at the worst skew, quiet / uncancelled / cancelled (127 bits) | 226.2 / 204.1 / 213.4 mV | 188.4 / 172.5 / 188.1 mV | 236.9 / 214.9 / 227.8 mV |
+| widths, quiet / uncancelled / cancelled | 0.990 / 0.990 / 0.930 UI | 0.960 / 0.960 / 0.960 UI | 1.000 / 0.980 / 0.980 UI |
+| xtalk_eye_pct (cancelled over quiet); uncancelled over quiet | 94.33%; 90.23% | 99.86%; 91.59% | 96.13%; 90.71% |
+| margin about the data slicers' threshold at the trained phase | 104.9 mV | 90.7 mV | 111.5 mV |
+| log10_ber (estimate: 2 mV rms noise, 8 ps rms jitter) | −337.8 | −311.0 | −370.9 |
+| characterisation CPU time (the architecture gives the whole model bench, training included, ≤ 240 s a corner) | **258.1 s** | **251.7 s** | **425.9 s** |
+| the whole bench: wall / CPU (`tools/ci_time`) | 222 s / 275 s | 210 s / 267 s | 331 s / 443 s |
 
 The eyes at tt are plotted in [xtalk_eye_tt.png](xtalk_eye_tt.png) (from the tt `model` run of
-the CI run of 0f185fc, not replotted from the CI run of 0b81bc1). The 50 mm trace (`long_trace`) is not printed: the
+the CI run of 0f185fc, not replotted since). The 50 mm trace (`long_trace`) is not printed: the
 parameter files hold no 50 mm responses.
 
 ## Crosstalk and the canceller (DR12, DR23)
@@ -379,21 +381,21 @@ e92c844 (the same cells), whose DR23 rows read it at the ft that leaves the leas
 bench's `best_ft`). The model compares its responses h_f and h_x, characterised from the same
 schematics at each ft, at the trained cursor code, and reports them at the ft the logic trained
 (the worse side for the FEXT left, the smaller for the reach); the DR23 rows read it there (since
-ddd98cd). Model figures: `model` bench of the CI run of 0b81bc1.
+ddd98cd). Model figures: `model` bench of the CI run of 9c36ede.
 
 | figure | goal | tt | ss_hot | ff_cold | run | source |
 |---|---|---|---|---|---|---|
 | FEXT at the summing node, peak / rms (mV) | | 12.07 / 2.68 | 8.44 / 1.99 | 14.25 / 3.29 | fext (e92c844) | schematic |
 | full-scale tap peak over FEXT peak, at the bench's best ft | ≥ 2 | 2.37 (ft 1) | 2.09 (ft 3) | **1.36** (ft 1) | fext (e92c844) | schematic |
 | FEXT rms left after the best code, at the bench's best ft (%) | ≤ 50 | **51.9** (ft 1) | **53.4** (ft 3) | 47.1 (ft 1) | fext (e92c844) | schematic |
-| trim ft the logic trained | | 1 | 1 | 1 | model | model |
-| dr23_tap_reach: reach at the trained ft, left / right (the row: the smaller) | ≥ 2 | 2.616 / 2.617 | 3.941 / 3.888 | **1.367** / 1.383 | model | model |
-| dr23_fext_left: FEXT rms left at the trained ft, left / right (%; the row: the worse) | ≤ 50 | 45.4 / 45.8 | **62.0 / 62.7** | 41.0 / 41.1 | model | model |
-| tap's lag at the trained ft, left / right (ps) | | 35 / 35 | 60 / 60 | 15 / 15 | model | model |
+| trim ft the logic trained | | 0 | 2 | 0 | model | model |
+| dr23_tap_reach: reach at the trained ft, left / right (the row: the smaller) | ≥ 2 | 4.027 / 4.021 | 3.013 / 2.973 | 2.145 / 2.162 | model | model |
+| dr23_fext_left: FEXT rms left at the trained ft, left / right (%; the row: the worse) | ≤ 50 | **56.8 / 57.2** | **53.9 / 54.3** | 44.8 / 44.8 | model | model |
+| tap's lag at the trained ft, left / right (ps) | | 50 / 50 | 40 / 45 | 30 / 30 | model | model |
 | FEXT rms (mV) left / right | | 2.91 / 2.94 | 2.31 / 2.37 | 3.61 / 3.62 | model | model |
-| best rms code; best code at the sampling phase (left, right); trained fl, fr | | 4; 9, 10; +8, +9 | 2; 7, 7; +6, +5 | 9; 15, 15; +14, +15 | model | model |
-| worst neighbour skew (UI) | | 0.625 | 0.6875 | 0.6875 | model | model |
-| eye at the worst skew: quiet / uncancelled / cancelled (mV) | cancelled ≥ 80% of quiet | 207.7 / 193.4 / 205.8 | 188.4 / 172.5 / 186.8 | 236.9 / 214.9 / 230.9 | model | model |
+| best rms code; best code at the sampling phase (left, right); trained fl, fr | | 3; 12, 13; +15, +15 | 3; 4, 4; +4, +4 | 5; 15, 15; +14, +15 | model | model |
+| worst neighbour skew (UI) | | 0.75 | 0.6875 | 0.6875 | model | model |
+| eye at the worst skew: quiet / uncancelled / cancelled (mV) | cancelled ≥ 80% of quiet | 226.2 / 204.1 / 213.4 | 188.4 / 172.5 / 188.1 | 236.9 / 214.9 / 227.8 | model | model |
 
 Each trim code (`fext` bench of the signoff run of e92c844, schematic: reach; tap lag in ps; FEXT rms left after the best code
 in %; left if the tap were advanced by its lag in %; the best code):
@@ -405,7 +407,7 @@ in %; left if the tap were advanced by its lag in %; the best code):
 | 2 | 1.82; 24.8; 55.1; 46.1; 6.9 | 2.98; 48.5; 59.7; 21.7; 3.9 | 1.04; 10.2; 60.3; 59.0; 13.3 |
 | 3 | 1.27; 18.0; 54.5; 49.7; 10.1 | 2.09; 39.3; 53.4; 25.6; 6.0 | 0.73; 4.8; 64.5; 64.3; 15 |
 
-The same from the model (`model` bench of the CI run of 0b81bc1; each ft: the smaller reach; lag
+The same from the model (`model` bench of the CI run of 9c36ede, as in that of 0b81bc1; each ft: the smaller reach; lag
 in ps, left / right where they differ; the worse side's FEXT left in %):
 
 | ft | tt | ss_hot | ff_cold |
@@ -416,23 +418,20 @@ in ps, left / right where they differ; the worse side's FEXT left in %):
 | 3 | 1.37; 10; 53.8 | 2.08; 35; 49.7 | 0.70; −5; 60.9 |
 
 The `fext` bench's best ft (the least left, signoff run of e92c844, older cells) was 1, 3 and 1;
-the model's of the CI run of 0b81bc1 is the same. In that model each corner has an ft that meets
-both DR23 goals (tt ft 1: reach 2.62, 45.8% left; ss_hot ft 3: 2.08, 49.7%; ff_cold ft 0: 2.15,
-44.8%), but no one ft does at every corner, and the `fext` bench on its older cells left over 50%
-at tt and ss_hot at every ft. The tap comes late at the slow codes: its delay follows the
-resistor × MIM corner while the channel's does not; the faster codes trade the stages' gain (so
-the reach) for speed. The trim search trained ft 1 at every corner: at tt that is the least
-(45.8%, met); at ss_hot it leaves 62.7% where ft 3 leaves 49.7%; at ff_cold it leaves the least
-(41.1%) but with reach 1.367, where ft 0 reaches 2.15 (`signoff/pending`: `dr23_fext_left`,
-`dr23_tap_reach`, `fext_trim`). The signoff run of e92c844 read the DR23 rows from the `fext`
-bench at its best ft (1.36 at ff_cold; 51.9% at tt, 53.4% at ss_hot: the rows of the `fext` lines
-above).
+the model's is the same. Each corner has an ft that meets both DR23 goals (tt ft 1: reach 2.62,
+45.8% left; ss_hot ft 3: 2.08, 49.7%; ff_cold ft 0: 2.15, 44.8%), but no one ft does at every
+corner, and the `fext` bench on its older cells left over 50% at tt and ss_hot at every ft. The tap
+comes late at the slow codes: its delay follows the resistor × MIM corner while the channel's does
+not; the faster codes trade the stages' gain (so the reach) for speed. The trim search trained ft
+0, 2 and 0: at ff_cold that meets both goals; at tt it leaves 57.2% where ft 1 leaves 45.8%, and
+at ss_hot 54.3% where ft 3 leaves 49.7% (`signoff/pending`: `dr23_fext_left`, `fext_trim`). The
+CI run of 0b81bc1 trained ft 1 at every corner (62.7% left at ss_hot, reach 1.367 at ff_cold).
 
-Yet the training, which serves the sampled value, recovers 87% (tt), 90% (ss_hot) and 72%
+Yet the training, which serves the sampled value, recovers 42% (tt), 98% (ss_hot) and 58%
 (ff_cold) of the eye height that FEXT costs at the worst skew (model, same run). At tt the
-cancelled eye is 0.02 UI narrower than the uncancelled one (0.960 against 0.980 UI).
+cancelled eye is 0.06 UI narrower than the uncancelled one (0.930 against 0.990 UI).
 
-**One transistor run at tt** (the three cases of `make xtalk_tt`: the `lane` bench of the CI run of
+**One transistor run at tt** (older cells and codes: the three cases of `make xtalk_tt`: the `lane` bench of the CI run of
 0f185fc on its trained codes (c +13, p −1, fl +8, fr +14, ld 4, cd 6, ft 0, t 8, vr 7) at the worst
 skew 0.6875 UI, then, run by hand on the same commit, codes and skew, fl = fr = 0, and the
 neighbours held at '1'; schematic, 128 bits compared each):
@@ -455,7 +454,7 @@ neighbours at '0', the transistor run at '1'. On the cells and lane deck of 0e34
 83.3 / 90.9 mV; before the trim (cells of 84a1382) 203.6 / 188.1 / 192.9 mV and 95.5 / 82.5 / 93.5
 mV. (`signoff/pending`, `dr23_eye_loss`.)
 
-## Blocks (schematic; tt / ss_hot / ff_cold; block benches of the CI run of 0b81bc1)
+## Blocks (schematic; tt / ss_hot / ff_cold; block benches of the CI run of 9c36ede)
 
 | block | figure | tt | ss_hot | ff_cold | budget |
 |---|---|---|---|---|---|
@@ -495,11 +494,13 @@ mV. (`signoff/pending`, `dr23_eye_loss`.)
 | clk_rx | current (mA) | 0.48 | 0.35 | 0.63 | |
 | clk_dly | range (ps), largest step (ps) | 979, 32.1 | 1145, 38.9 | 800.7, 25.98 | ≥ 800; ≤ 26 at ff_cold |
 | clk_dly | current (mA) | 4.58 | 3.49 | 5.99 | |
-| clk_buf | ck duty error (%), ck/ckb skew (ps) | 0.01, 0.62 | 0.21, 2.21 | 0.41, 4.62 | ≤ 3; ≤ 10 |
-| clk_buf | shortest ck pulse on a 26 ps input phase step (ps) | 474 | 472 | 470 | ≥ 400 |
-| clk_buf | current (mA) | 1.74 | 1.59 | 1.95 | |
-| demux | bit order errors; setup / hold margin (ps) | 0; 250 / 350 | 0; 250 / 350 | 0; 250 / 438 | 0; ≥ 50 |
-| demux | current (mA) | 0.88 | 0.83 | 0.94 | |
+| clk_buf | ck duty error (%), ck/ckb skew (ps) | 0.05, 0.63 | 0.27, 2.70 | 0.37, 3.98 | ≤ 3; ≤ 10 |
+| clk_buf | shortest ck pulse on a 26 ps input phase step (ps) | 474 | 471 | 470 | ≥ 400 |
+| clk_buf | dividers after reset (periods 2 / 4 / 8 ns); ck125 after ck (ps) | 1; 648 | 1; 901 | 1; 505 | 1 |
+| clk_buf | current (mA) | 2.01 | 1.85 | 2.24 | |
+| demux | bit order errors; setup / hold margin (ps) | 0; 250 / 350 | 0; 250 / 262.5 | 0; 250 / 350 | 0; ≥ 50 |
+| demux | current (mA) | 1.36 | 1.26 | 1.43 | |
+| demux_path (the demux on the lane's clock path and slicers) | PRBS7 bits wrong / compared at the words | 0 / 128 | 0 / 128 | 0 / 128 | 0 / ≥ 127 |
 
 The mult bench's offset at the nominal corners (no mismatch) is 0.0 mV; its mean and σ above are
 those of the 20 samples' `run.log` figures (σ with n − 1), which give the row's −28.48 / +32.74 mV
@@ -512,6 +513,24 @@ other blocks' figures read the same to the printed digit. The fext_amp figures a
 the CI run: its bench is run by hand and its record is the comment of cells/fext_amp.spice (tt and
 ss_hot gains, currents at every corner; cells of the signoff run of e92c844); ff_cold's gain at
 each ft and the input load at ss_hot and ff_cold are not recorded there.
+
+**The demux and clk_buf.** Both are kit standard cells (sky130_fd_sc_hd), simulated from the
+cells' extracted layouts (junction areas and cell wiring; capacitance only). The demux samples qe
+and qx on ckbi and qo on cki in the middle of their windows, carries the ckbi samples into the cki
+chains through latches transparent while cki is high, and loads its word register of plain flops
+on three clock gates once every four cycles (cells/demux.spice): w(2m) is qe's bit kc − 6 + m for
+the loading ck edge kc. Its internal timing, by hand on the demux of 9c36ede (the demux bench's
+circuit, nominal run; tt / ss_hot / ff_cold / ss, 1.71 V, −40 °C): the gated clocks 228 / 309 /
+174 / 329 ps after cki; from the last gated clock edge to the first chain output that moves 173 /
+261 / 116 / 268 ps (the word's hold race); ldq in 546 / 361 / 664 / 332 ps before the clock gates'
+cki edge; ldn settled 594 / 379 / 734 / 332 ps before the cki edge that samples it and moving 278
+/ 471 / 168 / 426 ps after it; e0q in 737 / 577 / 830 / 515 ps before cki falls and closes its
+latch. clk_buf's ÷4 and ÷8 are twisted rings of flops, so that no gate sits between two flops, and
+ck125 leaves on buf_8. The `demux_path` bench drives the demux through the lane's clock path (the
+forwarded clock through the channel's clock trace, rx_term, clk_rx, clk_dly at cd 16, clk_buf) and
+the lane's three slicers fed PRBS7 at ±100 mV through 420 ohm; it compares the words on ck250's
+falling edge with `prbs_compare`, and the slicers' outputs too (0 of 128 wrong at each corner), so
+that a wrong word is the demux's.
 
 ## The summing node at DC (DR28, DR30) and the multipliers' current
 
@@ -658,16 +677,16 @@ only the design and its reasons, `doc/failures.md` the failures):
 
 ## Energy
 
-Per supply, on the lane (bench `lane` of the CI run of 0b81bc1, schematic, trained codes, over
+Per supply, on the lane (bench `lane` of the CI run of 9c36ede, schematic, trained codes, over
 the 127 UI of the eye window): the mean power of each supply over 2 Gb/s. The FEXT stages run at
-the trained trim: ft 1 at every corner.
+the trained trim: ft 0 / 2 / 0 at tt / ss_hot / ff_cold.
 
 | share (pJ/bit) | budget (tt) | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | data driver (`vdd_tx`) | 8.5 | 2.02 | 1.98 | 2.03 |
-| receiver (`vdd_rx`: own termination, rx_in, vref, bias, delay line, the two FEXT paths (cr_diff, fext_amp), summer, slicers, ladder, demux) | 16 | **28.08** | 20.51 | 38.88 |
-| clock path (`vdd_ck`: the clock's termination, clk_rx, clk_dly, clk_buf) | 15 | **16.87** | 13.88 | 20.61 |
-| total (row `energy`) | 40 (limit 55 at tt) | 46.97 | 36.37 | 61.52 |
+| receiver (`vdd_rx`: own termination, rx_in, vref, bias, delay line, the two FEXT paths (cr_diff, fext_amp), summer, slicers, ladder, demux) | 16 | **26.11** | 21.48 | 34.63 |
+| clock path (`vdd_ck`: the clock's termination, clk_rx, clk_dly, clk_buf) | 15 | **17.10** | 14.11 | 20.90 |
+| total (row `energy`) | 40 (limit 55 at tt) | 45.22 | 37.57 | 57.56 |
 
 Each block alone, from its own bench's supply current I at the corner's supply: I × VDD ÷
 2 Gb/s (derived here from the block benches' currents of the same run, schematic; sst_drv's is
@@ -678,29 +697,27 @@ need not add up to the lane's shares above.
 |---|---|---|---|---|
 | sst_drv | 50% ones | 1.97 | 1.95 | 1.95 |
 | rx_in (victim) | its real loads | 2.56 | 1.83 | 3.51 |
-| fext_amp (two paths: left and right; `fext_amp` bench by hand, see above) | at the trained ft (1 / 1 / 1) | 8.30 | 5.93 | 11.42 |
+| fext_amp (two paths: left and right; `fext_amp` bench by hand, see above) | at the trained ft (0 / 2 / 0) | 4.91 | 6.72 | 6.75 |
 | dly_line | 8 cells | 2.51 | 1.80 | 3.47 |
 | summer | all codes +15 | 7.34 | 5.62 | 9.69 |
 | slicers (3) | as the slicer bench clocks them | 1.73 | 1.39 | 2.20 |
 | ladder | | 0.18 | 0.14 | 0.24 |
-| demux | its bench's words | 0.79 | 0.71 | 0.89 |
+| demux | its bench's words | 1.22 | 1.08 | 1.35 |
 | clk_rx | | 0.43 | 0.30 | 0.59 |
 | clk_dly | | 4.12 | 2.98 | 5.66 |
-| clk_buf | | 1.57 | 1.36 | 1.84 |
+| clk_buf | | 1.81 | 1.58 | 2.11 |
 | rx_term (own and clock), vref_gen, bias_gen, cr_diff | | — | — | — |
 
-The receiver's share is over its 16 pJ/bit sub-budget at tt (28.08): the two FEXT gain stages at
-the trained ft 1 add about 8.3 pJ/bit (fext_amp hand runs: 4.61 mA a path at ft 1 against 2.73 at
-ft 0, so tt's training to ft 1 instead of 0, as in the CI run of 0f185fc, costs about 3.4 pJ/bit)
-and the three slicers about 1.7 (their bench's current); the clock path's is over its 15 (16.87), clk_buf
-drawing 0.23 mA more with its cross-coupled pair. The total, 46.97 pJ/bit at tt (44.10 in the CI
-run of 0f185fc), stays within the 55 pJ/bit limit (`signoff/pending`, `energy_shares`). At
-ff_cold, trained to ft 1, the lane draws 61.52 pJ/bit, above the 55 that the `energy` row holds at
-tt (the specification binds it at the typical corner only); the receiver's share grows most
-(38.88 pJ/bit), with the tails that follow the resistor corner and the FEXT stages at ft 1 (about
-11.4 pJ/bit for the two paths).
+The receiver's share is over its 16 pJ/bit sub-budget at tt (26.11): the two FEXT gain stages at
+the trained ft 0 add about 4.9 pJ/bit (fext_amp hand runs: 2.73 mA a path at ft 0, 4.61 at ft 1),
+the three slicers about 1.7 (their bench's current) and the demux 1.2; the clock path's is over
+its 15 (17.10). The total, 45.22 pJ/bit at tt
+(46.97 in the CI run of 0b81bc1, which trained ft 1), stays within the 55 pJ/bit limit
+(`signoff/pending`, `energy_shares`). At ff_cold the lane draws 57.56 pJ/bit, above the 55 that
+the `energy` row holds at tt (the specification binds it at the typical corner only); the
+receiver's share grows most (34.63 pJ/bit), with the tails that follow the resistor corner.
 
-## Beyond the three corners (other runs, not the CI run of 0b81bc1)
+## Beyond the three corners (other runs, not the CI run of 9c36ede)
 
 These figures come from runs outside the CI run, each recorded in its own document with the
 tree it was made on: the sweep and the CR slip on c71809b, the mixed lots on the code of eec59e7, the crossed corners on the trees their runs table names. Schematic throughout, one sample, no mismatch.
@@ -727,6 +744,14 @@ tree it was made on: the sweep and the CR slip on c71809b, the mixed lots on the
   within 38.3 mV, each multiplier within 1.74 mA); the summer's slowest corner is h_ss_high, 1.752
   GHz against DR22's 1.71. The CR slip on the same tree is caught by `cr_tau_lo`, `dr23_tap_reach`
   and `dr23_fext_left`.
+- **The demux, demux_path and clk_buf at the crossings**, with the kit cells as laid out
+  (`signoff sim benches/corners.toml BENCH --corner x_ss_cold,x_ff_hot,x_ss_rclo,x_ff_rchi`, by
+  hand on the cells of 9c36ede; schematic): every row met.
+  demux: 0 bit order errors, setup 250 ps at each, hold 175 / 350 / 262.5 / 350 ps (x_ss_cold /
+  x_ff_hot / x_ss_rclo / x_ff_rchi); demux_path: 0 of 128 bits wrong at each; clk_buf: skew 0.53 /
+  3.52 / 4.93 / 4.85 ps, duty error ≤ 0.50%, shortest pulse ≥ 469.2 ps, dividers right, ck125 ≤ 0.95
+  ns after ck. [crossed.md](crossed.md) still holds these benches' earlier runs on the
+  kit's plain netlists.
 - **Crossed corners** ([crossed.md](crossed.md), `make crossed`, and its hand reruns after the
   mends): the runs table there names each bench's tree. Still missed at the crossings: cr_diff's
   **time constant 18.1 / 17.6 ps** at x_ff_hot / x_ss_rclo (≥ 20), and the FEXT canceller's DR23
@@ -740,7 +765,39 @@ tree it was made on: the sweep and the CR slip on c71809b, the mixed lots on the
 
 ## CI's time (DR27)
 
-The run at the stop: `.ci/run` on a clean clone of 3e6d927 (80accbe with comments of the cells,
+The run at the stop: `.ci/run` on a clean clone of 9c36ede (the kit's standard cells as laid out,
+the mended demux and clk_buf, the `demux_path` bench; nothing beside it, an empty HOME, CI=true; the
+same AMD EPYC machine, 8 cores, nothing else running; GNU time): **27 min 49 s of wall** and
+**166.3 CPU-minutes** (user 9,821 s + system 157 s), exit 0, SIGNOFF OPEN, spec 70 of 77 (1,450 s;
+the seven failures all in `signoff/pending`), faults 3 of 3 (136 s), tests 359 + 93 + 16 + 3 + 16 +
+92 + 5 passed; `tools/ci_time`: ci_wall_min 27.61, ci_cpu_min 166.0, load 7.6 mean, 13.6 at most
+(53 readings); its memory was not sampled. Against the budget (architecture sect. 7): 27.8 of 30
+minutes and 166 of 200 CPU-minutes, met, with 2.2 minutes to spare; the lane's chain at ff_cold,
+**1,450 s against its 20 minutes**, is missed (`signoff/pending`, `ci_lane_chain`).
+
+| bench | tt | ss_hot | ff_cold | runs | CPU-min | chain (s) |
+|---|---|---|---|---|---|---|
+| lane | 1,132 / **1,128** | 979 / **953** | **1,450** / **1,510** | 3 | 59.9 | 1,450 |
+| mult | 83 / 45 | 98 / 52 | 423 / 325 | 23 | 29.5 | 553 |
+| mult, 20 mismatch samples at tt | 43–167 s wall each; 1,350 CPU-s in all | | | (20) | | |
+| model | 222 / 275 | 210 / 267 | 331 / 443 | 3 | 16.4 | 343 |
+| demux_path | 304 / 301 | 271 / 269 | 352 / 348 | 3 | 15.3 | 455 |
+| demux | 149 / 146 | 139 / 138 | 167 / 166 | 3 | 7.5 | 204 |
+| clk_dly | | | | 3 | 6.7 | 147 |
+| slicer_os (20 samples at tt) | 12–18 s wall each; 260 CPU-s in all | | | 20 | 4.3 | 118 |
+| logic | 178 / 222 | | | 1 | 3.7 | 178 |
+| slicer | | | | 3 | 2.3 | 62 |
+| clk_buf | | | | 3 | 2.2 | 97 |
+| rx_in | | | | 3 | 1.3 | 65 |
+| faults (mult_msb7, ladder_crossed, lms_sign_post) | 44 / 135 / 21 s of wall | | | 3 | 4.6 | 135 |
+
+Against the run of 3e6d927 below: the lane bench took 12-22% longer at each corner (the kit cells'
+extractions, the demux's cells, and at ff_cold its operating point, which plain Newton iteration,
+gmin and source stepping miss on these codes and ngspice's transient operating point reaches), the
+demux bench 7.5 against 5.2 CPU-minutes, and `demux_path` is new (15.3 CPU-minutes). The chain of
+CI is the lane at ff_cold (1,450 s) and then the fault `ladder_crossed` (135 s).
+
+The run of 3e6d927 (80accbe with comments of the cells,
 the pending list's rows and documents changed; nothing beside it, an empty HOME, CI=true; an AMD
 EPYC machine, 8 cores under KVM, 24 GiB, nothing else running; GNU time): **23 min 2 s of wall**
 and **132.1 CPU-minutes** (user 7,790 s + system 136 s), exit 0, SIGNOFF OPEN, spec 67 of 75 (1,194
@@ -925,24 +982,28 @@ well). The two benches that take 158 of the 249 CPU-minutes:
 
 Every row not met and every part not built, as `signoff/pending` lists them (its
 own text holds the figures and attempts, some from older runs that it names; `doc/failures.md` the
-design failures). The CI run of 0b81bc1 failed on exactly its eight spec rows (`slack_setup`,
-`slack_hold`, `route_violations`, `tx_edge`, `cr_tau_lo`, `dr23_tap_reach`, `dr23_fext_left`,
-`dr30_sum_offset`); the rest are the project's own items:
+design failures). The CI run of 9c36ede failed on exactly its seven spec rows (`slack_setup`,
+`slack_hold`, `route_violations`, `tx_edge`, `cr_tau_lo`, `dr23_fext_left`, `dr30_sum_offset`);
+the rest are the project's own items:
 
 - Not built: the logic's OpenROAD flow (`flow`; rows `slack_setup`, `slack_hold`,
   `route_violations`: not measured; an estimate without placement shows −2.6 ns at the slow
   corner); the summer's layout, its extraction in the lane and its planted contact fault
   (`summer_layout`, `fault_summer_contact`): every transistor row here is on the schematic.
-- Rows missed (CI run of 0b81bc1): `dr23_fext_left` (62.67% at ss_hot; 45.84% at tt and 41.09% at
-  ff_cold, met) and `dr23_tap_reach` (1.367 at ff_cold), both at the trained ft (the canceller,
-  above), `cr_tau_lo` (17.2 ps at ff_cold), `tx_edge` (85.1 ps at ss_hot), `dr30_sum_offset`
-  (mean ± 3σ −28.48 / +32.74 mV at tt against ±7.5: σ 10.20 mV; 14.47 mV before the mends, signoff sims of
-  7f9f8b2 and 866ecf7); `dr30_training_today` (the model
-  draws each lane's offset at the row's σ of 2.5 mV; at 14.5 mV the training failed on 8 of 12 dies
-  at tt, at 9.6 mV on 1 of 12, three with a vr at a rail; model around the RTL).
+- The tool: `kit_cells_parasitics` (signoff gives a block's kit cells the kit's plain netlists
+  even with `parasitics = "c"` on them; the blocks' schematic lists carry the cells' extractions
+  instead, above).
+- Rows missed (CI run of 9c36ede): `dr23_fext_left` (57.19% at tt, 54.30% at ss_hot; 44.81% at
+  ff_cold, met) at the trained ft (the canceller, above), `cr_tau_lo` (17.2 ps at ff_cold),
+  `tx_edge` (85.1 ps at ss_hot), `dr30_sum_offset` (mean ± 3σ −28.48 / +32.74 mV at tt against
+  ±7.5: σ 10.20 mV; 14.47 mV before the mends, signoff sims of 7f9f8b2 and 866ecf7);
+  `dr30_training_today` (the model draws each lane's offset at the row's σ of 2.5 mV; at 14.5 mV
+  the training failed on 8 of 12 dies at tt, at 9.6 mV on 1 of 12, three with a vr at a rail;
+  model around the RTL). `dr23_tap_reach` is met at the trained ft (2.15 at ff_cold, ft 0; 1.367 at
+  ft 1 in the CI run of 0b81bc1).
 - The trim, the reach probe and the training's spread: `fext_trim` (the search does not find the
   best ft), `reach_probe_margin` (5 taps against the bound of 4; a false flag on a stand-in ff_cold
-  file; no training of the CI run of 0b81bc1 raised `fext_reach`), `training_sensitivity` (the
+  file; no training of the CI run of 9c36ede raised `fext_reach`), `training_sensitivity` (the
   training's end is a draw over slicer seeds and µV moves of the characterised responses,
   [training_spread.md](training_spread.md), model: with FINAL keeping the first sweep's eye and c
   and p taking their 4,096-word means, the least margin over 30 trainings a corner is 87.1 / 70.0 /
@@ -951,15 +1012,15 @@ design failures). The CI run of 0b81bc1 failed on exactly its eight spec rows (`
 - Goals and budgets short of the architecture: `dr23_eye_loss` (the transistor eye loss at tt,
   `make xtalk_tt` on the lane of the CI run of 0f185fc: 112% of the eye-height loss left at the
   best phase, 37% of the margin loss at the sampling instants), `summer_gain` (cursor gain at +15
-  0.587 / 0.541 / 0.598 in the CI run of 0b81bc1 against ~0.8–1), `summer_bw_goal` (1.75 GHz at
-  ss_hot in the CI run of 0b81bc1 against the 2 GHz goal), `dr28_standing_current` (the summing
+  0.587 / 0.541 / 0.598 against ~0.8–1), `summer_bw_goal` (1.75 GHz at ss_hot against the 2 GHz
+  goal), `dr28_standing_current` (the summing
   node's DC budget: below, *The summing node at DC*), `dly_line_compression` (7.0% at ss_hot
   against 5), `dr20_es_residual` (the es tests leave 2.22 mV σ), `ck_duty_cd` (5.3% at cd = 31,
   ss_hot, through the whole clock path), `clk_dly_code_settle`, `energy_shares` (receiver and
   clock shares over their budgets), `dr29_cm_settle` (the
-  summing node's CM through the code steps is not back within 10 mV inside most windows, and the
-  CI run of 0b81bc1 printed no excursion for them (printed from 1df46d7 on): below,
-  *Code steps*), `dr29_steps_cpu` (the code steps' cost in the lane bench), `bench_measure_tests`
+  summing node's CM through the code steps is not back within 10 mV inside most windows: above,
+  *Code steps*), `dr29_steps_cpu` (the code steps' cost in the lane bench), `ci_lane_chain` (the
+  lane bench's chain at ff_cold, 1,450 s against 20 minutes), `bench_measure_tests`
   (printed figures that feed no row are not checked on known answers).
 - Crossed corners and the sweep: `crossed_canceller`, `sweep_lane` (the sweep's one failed run, the
   stretch row `long_trace` not printed; every other run of `make sweep` on c71809b met its rows).

@@ -132,6 +132,7 @@ schematic (ngspice on the kit's models) unless a note says otherwise. An open it
 | 2026-12-22 | demux | As laid out, the word register took the shifted chains: the strobe's return to hold (cki, XLD clock to Q 0.45 ns, buf_4 0.21 ns into 12 mux2 selects, mux 0.32 ns) reached the word flops 17 ps before the next cki edge at tt; at ss_hot the ckbi-to-cki half-cycle retime left 85 ps less the flop's setup (clock to Q 0.55 ns) | A one-cycle path carrying a select fanned out to 12 cells and a half-cycle flop-to-flop path, both budgeted on the plain netlists' ~0.3 ns clock to Q | Word register of plain flops on three clock gates (dlclkp_4) whose enable has a whole cycle; the ckbi samples enter the cki chains through latches transparent while cki is high, so the chains are one stage longer (w(2m) = bit kc-6+m): 0 errors in the demux and demux_path benches at tt, ss_hot, ff_cold and the four crossings |
 | 2026-12-22 | clk_buf | As laid out, ck125's period read 5.18 ns at ss_hot (clk_dividers missed) | The /8 bit's D passed and2 and xor2 after q0's and q1's clock to Q (~0.6 ns): past ckd's 1 ns | /4 and /8 as twisted rings of flops, no gate between flops; ckd's inverter nfet/pfet W 1/2 -> 2/4 for nine flops |
 | 2026-12-22 | clk_buf | Then ck125 came 1.02 ns after ck at ss_hot, past the 1 ns within which the bench pairs it with its ck edge (div_ok 0) | buf_4 into ck125's ~150 fF | buf_8: 0.90 ns at ss_hot, at most 0.95 ns at the crossings |
+| 2026-12-22 | lane bench (ff_cold) | On the ff_cold codes trained with the kit cells as laid out (c +13, p -1, fl +14, fr +15, ld 4, ft 0) the lane transient's operating point took ~1,530 CPU-s and the bench 42 minutes of wall (signoff sim, three corners side by side) | Plain Newton iteration, gmin stepping and source stepping all fail there (with the demux and clk_buf before the mend too, and with the kit cells' junction areas removed), and ngspice's fallback, a 10 us transient operating point, crawled | 1 Gohm from every node to ground (rshunt) in the lane deck: the transient operating point in ~120 CPU-s; on the same codes 0 / 0 errors, eye 221.71 / 220.13 mV, margin 93.75 / 93.03 mV without / with |
 
 ## Open items' records
 
