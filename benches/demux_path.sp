@@ -33,8 +33,9 @@ demux_path bench: PRBS7 through the lane's slicers into the demux, clocked by th
 *     after one word (loaded while the dividers start), 16 words: bits_compared, bit_errors,
 *     prbs_lag (the rows demux_path_errors and demux_path_bits).
 * Where nothing aligns (the best lag has more than 10% of its bits wrong) prbs_compare prints no
-* figure and exits 1; the post then fails, and with it the bench's rows at that corner: a failure
-* with prbs_compare's count in the message, never a pass.
+* figure and exits 1; the post then stops and fails, and with it the bench's rows at that corner: a
+* failure with prbs_compare's count in the message, never a pass. The error words e0..e3 are not
+* compared here: the demux bench checks their order (benches/demux.sp).
 * Why a deck and not a command bench: signoff reads a deck's .include of the project's own files into
 * the deck (it drops only the kit's models and cells and the listed cells' own definitions, which it
 * supplies), so the channel comes in as in benches/fext.sp; the PRBS7 is typed in as three words,

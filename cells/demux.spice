@@ -20,7 +20,8 @@
 *    less than a chain flop's clock to Q, so the word takes the chains as they were before that cki
 *    edge (0.12-0.27 ns between the last gated edge and the first chain output to move);
 *  - the register loads on the cki edge of the ck rising edge on which ck250 rises.
-*  => w and e change ~1.0-1.4 ns after that ck edge; sample them on ck250 falling (2 ns later).
+*  => w and e change 0.84 / 1.09 / 1.48 ns after that ck edge (ff_cold / tt / ss_hot, the demux_path
+*     bench); sample them on ck250 falling (2 ns later).
 *     In a word, w0 is the oldest bit and w7 the newest; w(2m) are even samples, w(2m+1) odd; e(m)
 *     is the error sample taken with w(2m). The newest bit (w7) was decided 2.5 ns before the loading
 *     ck edge, the oldest (w0) 6 ns before it: w(2m) = qe's bit kc-6+m, w(2m+1) = qo's bit kc-6+m,
@@ -85,9 +86,9 @@ XQ2 gckx x2q rstb vss vss vdd vdd rx2 sky130_fd_sc_hd__dfrtp_1
 XQ1 gckx x3q rstb vss vss vdd vdd rx1 sky130_fd_sc_hd__dfrtp_1
 XQ0 gckx x4q rstb vss vss vdd vdd rx0 sky130_fd_sc_hd__dfrtp_1
 
-* ---- output buffers: buf_8 on each of the twelve ~1 mm met2 runs (~150 fF): 0.19 ns to 0.855 V at
-* ss / 1.71 V / -40 C where buf_2 (two HVT PMOS of W=1) took 0.93 ns; 7.0 fF on the register flop's Q,
-* no load on a clock
+* ---- output buffers: buf_8 on each of the twelve ~1 mm met2 runs (~150 fF): into 150 fF it reached
+* 0.855 V in 0.28 ns at ss / 1.71 V / -40 C where buf_2 (two HVT PMOS of W=1) took 0.93 ns (the kit's
+* plain netlists, a scratch run); 7.0 fF on the register flop's Q, no load on a clock
 Xbw7 r7 vss vss vdd vdd w7 sky130_fd_sc_hd__buf_8
 Xbw6 r6 vss vss vdd vdd w6 sky130_fd_sc_hd__buf_8
 Xbw5 r5 vss vss vdd vdd w5 sky130_fd_sc_hd__buf_8

@@ -51,7 +51,8 @@ a row says otherwise. Since the review after the logic and the model:
   plain flops on three clock gates, so that no path is a half cycle from flop to flop or carries a
   select fanned out to twelve cells; clk_buf's ÷4 and ÷8 are twisted rings of flops. The
   `demux_path` bench drives the demux through the lane's clock path and slicers: 0 of 128 bits
-  wrong at each corner, and at the four crossed corners (by hand);
+  wrong at each corner, and at the four crossed corners (`signoff sim` by hand on the cells of
+  9c36ede; schematic);
 - **CI's time** (DR27) is within its budget: `.ci/run` on a clean clone of 9c36ede took 27.8
   minutes and 166.3 CPU-minutes on an AMD EPYC 8-core machine (load 7.6 mean), against 30 and 200;
   the lane bench's chain at ff_cold, 24.2 minutes, is over its 20 (`ci_lane_chain`; the datasheet,

@@ -514,8 +514,8 @@ the CI run: its bench is run by hand and its record is the comment of cells/fext
 ss_hot gains, currents at every corner; cells of the signoff run of e92c844); ff_cold's gain at
 each ft and the input load at ss_hot and ff_cold are not recorded there.
 
-**The demux and clk_buf.** Both are kit standard cells (sky130_fd_sc_hd), simulated from the
-cells' extracted layouts (junction areas and cell wiring; capacitance only). The demux samples qe
+**The demux and clk_buf.** Both are of kit standard cells (sky130_fd_sc_hd), simulated from the
+cells' extracted layouts (junction areas and cell wiring; capacitance only): schematic figures. The demux samples qe
 and qx on ckbi and qo on cki in the middle of their windows, carries the ckbi samples into the cki
 chains through latches transparent while cki is high, and loads its word register of plain flops
 on three clock gates once every four cycles (cells/demux.spice): w(2m) is qe's bit kc − 6 + m for

@@ -128,11 +128,11 @@ schematic (ngspice on the kit's models) unless a note says otherwise. An open it
 | 2026-12-21 | CI's time (DR27), the mult bench's samples and ff_cold | A mismatch sample sent 0 to 139 of its 496 DC points to gmin stepping (sample 20: 139, 38,988 iterations against tt's 14,315); at ff_cold every point goes there | Plain Newton iteration from the junction guess fails where the start leaves vcas and some logic nodes far from their values: in a sample, mostly the sweeps with the other taps at +15, held by vcas (a nodeset on vcas alone: 45 -> 0 points of sample 20's cursor sweep); at ff_cold, mult_bit's W=1 single-finger switches XScn and XSbn (a mult alone at ideal biases: every code but 15 to gmin stepping; with both as two 0.5 um fingers every code converges; with fingers of 0.6 or 0.65 um the codes with two bits set fail again), and with the slicer front ends on the node the esb inverter's start as well (nodesets on the three esb and vcas: 63 -> 8 points of one ff_cold sweep, with the split switches) | Not kept: a nodeset on vcas from the run's own operating point beside the summing node's (benches/mult.sp by hand): sample 20 38,988 -> 17,594 iterations, sample 3 26,817 -> 17,392, tt and ss_hot ~+5%, the same tables to 1e-12; but over signoff sim's 20 samples at tt the points to gmin stepping went from 802 to 656 while samples 2, 7 and 16 went from 53 / 106 / 98 to 191 / 206 / 193 (~300 s of wall each, the bench's longest runs): which points fail Newton iteration from a start is close to chance, and the total moved ~6%. Nor nodesets on esb (+34% at tt, where they save nothing: each nodeset costs time in every iteration it holds, so a corner's own remedy taxes the 21 runs at tt). Nor XScn and XSbn as two 0.5 um fingers each with the mult bench's slicer front ends without their es inverter (14-19% less drive in triode, 6-9% in saturation): benches/char/gains.sp at ff_cold 191 -> 66 CPU-s (248 -> 56 points to gmin stepping) and the mult bench at ff_cold 370.0 -> 121.8 CPU-s (500 -> 129 points), every table the same to 1e-12, and the lane at ss_hot met every row with 0 errors in its 56 step bits (signoff sim); but in the CI run of 02a708a the lane's own transient operating point at ff_cold failed gmin and source stepping both (with the single fingers source stepping had found it) and went on to ngspice's transient operating point, still running after 33 minutes, so the run was stopped and the cells went back. On scratch copies of that lane deck at ff_cold (its operating point alone): the single fingers find it by source stepping (3,061 iterations, 41.6 CPU-s); with the split switches neither a nodeset on the summing node at 0.75 VDD, nor fixed gmin steps (gminsteps=100), nor fixed source steps (srcsteps=100) found it before the transient operating point. The model's trained ft had moved with the cells too (ss_hot 1 -> 0), a draw of the trim search |
 | 2026-12-21 | CI's time (DR27), the lane bench, on an AMD EPYC 8-core machine | The lane's chain at ff_cold is CI's long pole: one 116 ns transient of the compared bits and the code steps took 826 s of wall and 16.4 CPU-minutes by `signoff sim` with the machine otherwise idle, and a clean-clone CI run at the review after the summer's mend (another 8-core machine, 22 min 32 s, 129.6 CPU-minutes) gave the chain 1,204 s against 20 minutes. The code steps in a transient of their own beside the compared bits again (benches/lane.sh of d0b41a0, the same code) took it to 634 s of wall and 19.3 CPU-minutes by `signoff sim` (every compared figure the same), but in the CI run of e8b53a4 the kernel's out-of-memory killer ended two lane runs (tt's compared run and one other), and six rows gave no value at tt and ss_hot (SIGNOFF FAIL, exit 2) | Each lane run holds 2.6 GB (2.64 GB in a run of the deck to 1 ns too: the circuit's, not the waveforms'); six at once beside the model bench's characterisation at three corners passed the machine's 24 GiB | Not kept: back to one transient a corner (three lane runs at once, as in every CI run before). Open: a lane run of less memory (the demux's 1,198 of its 3,777 MOS) would let the two transients run side by side |
 | 2026-12-21 | CI's memory, the model bench | In the CI run of 5a97750 (SIGNOFF OPEN, every figure met as before) the machine's used memory peaked at 20.5 of its 23.5 GiB (`free -m` every 5 s), 3 GiB from the out-of-memory kill of the run before | The model bench's characterisation, three ngspice runs a corner (~1.5 GB each, nine at once), ran beside the three lane transients (2.6 GB each) | The model bench's characterisation two runs a corner at a time (the lane bench's steps, CI's longest chain, keep three): in the CI run of 80accbe the peak was 16.4 GiB, params.txt and codes.txt the same at tt, the wall 21.1 against 19.7 minutes (the ladder_crossed fault, which reruns the model bench at CI's end, 110 against 71 s) |
-| 2026-12-22 | demux, clk_buf (the kit's standard cells) | With the cells simulated from their own layouts, extracted, the demux bench read 33 / 43 of its word bits wrong at tt / ss_hot (0 at ff_cold), and the new demux_path bench (the lane's clock path and slicers) 55 of 128 at its best lag at tt and 32 at ss_hot; every earlier demux, clk_buf and lane figure came from the kit's plain netlists, without junction areas or cell wiring | signoff supplies a kit cell's plain SPICE to the block that instances it even with parasitics = "c" on the cell (also with the cell in [library] cells, a layout or a netlist key; signoff 1.6c) | The cells' C-only extractions by `signoff extract` (make kitcells) ahead of the blocks' own files in their schematic lists; the tool's part stays open (kit_cells_parasitics) |
-| 2026-12-22 | demux | As laid out, the word register took the shifted chains: the strobe's return to hold (cki, XLD clock to Q 0.45 ns, buf_4 0.21 ns into 12 mux2 selects, mux 0.32 ns) reached the word flops 17 ps before the next cki edge at tt; at ss_hot the ckbi-to-cki half-cycle retime left 85 ps less the flop's setup (clock to Q 0.55 ns) | A one-cycle path carrying a select fanned out to 12 cells and a half-cycle flop-to-flop path, both budgeted on the plain netlists' ~0.3 ns clock to Q | Word register of plain flops on three clock gates (dlclkp_4) whose enable has a whole cycle; the ckbi samples enter the cki chains through latches transparent while cki is high, so the chains are one stage longer (w(2m) = bit kc-6+m): 0 errors in the demux and demux_path benches at tt, ss_hot, ff_cold and the four crossings |
-| 2026-12-22 | clk_buf | As laid out, ck125's period read 5.18 ns at ss_hot (clk_dividers missed) | The /8 bit's D passed and2 and xor2 after q0's and q1's clock to Q (~0.6 ns): past ckd's 1 ns | /4 and /8 as twisted rings of flops, no gate between flops; ckd's inverter nfet/pfet W 1/2 -> 2/4 for nine flops |
-| 2026-12-22 | clk_buf | Then ck125 came 1.02 ns after ck at ss_hot, past the 1 ns within which the bench pairs it with its ck edge (div_ok 0) | buf_4 into ck125's ~150 fF | buf_8: 0.90 ns at ss_hot, at most 0.95 ns at the crossings |
-| 2026-12-22 | lane bench (ff_cold) | On the ff_cold codes trained with the kit cells as laid out (c +13, p -1, fl +14, fr +15, ld 4, ft 0) the lane transient's operating point took ~1,530 CPU-s and the bench 42 minutes of wall (signoff sim, three corners side by side) | Plain Newton iteration, gmin stepping and source stepping all fail there (with the demux and clk_buf before the mend too, and with the kit cells' junction areas removed), and ngspice's fallback, a 10 us transient operating point, crawled | 1 Gohm from every node to ground (rshunt) in the lane deck: the transient operating point in ~120 CPU-s; on the same codes 0 / 0 errors, eye 221.71 / 220.13 mV, margin 93.75 / 93.03 mV without / with |
+| 2026-12-22 | demux, clk_buf (the kit's standard cells) | With the cells simulated from their own layouts, extracted (signoff sim by hand on the cells of 17e2e9a, schematic), the demux bench read 33 / 43 of its word bits wrong at tt / ss_hot (0 at ff_cold), and the new demux_path bench (the lane's clock path and slicers) 55 of 128 at its best lag at tt and 32 at ss_hot; every earlier demux, clk_buf and lane figure came from the kit's plain netlists, without junction areas or cell wiring | signoff supplies a kit cell's plain SPICE to the block that instances it even with parasitics = "c" on the cell (also with the cell in [library] cells, a layout or a netlist key; signoff 1.6c) | The cells' C-only extractions by `signoff extract` (make kitcells) ahead of the blocks' own files in their schematic lists; the tool's part stays open (kit_cells_parasitics) |
+| 2026-12-22 | demux | As laid out (the nominal run of the demux bench by hand on the cells of 17e2e9a, tt and ss_hot, schematic), the word register took the shifted chains: the strobe's return to hold (cki, XLD clock to Q 0.45 ns, buf_4 0.21 ns into 12 mux2 selects, mux 0.32 ns) reached the word flops 17 ps before the next cki edge at tt; at ss_hot the ckbi-to-cki half-cycle retime left 85 ps less the flop's setup (clock to Q 0.55 ns) | A one-cycle path carrying a select fanned out to 12 cells and a half-cycle flop-to-flop path, both budgeted on the plain netlists' ~0.3 ns clock to Q | Word register of plain flops on three clock gates (dlclkp_4) whose enable has a whole cycle; the ckbi samples enter the cki chains through latches transparent while cki is high, so the chains are one stage longer (w(2m) = bit kc-6+m): 0 errors in the demux and demux_path benches at tt, ss_hot, ff_cold and the four crossings |
+| 2026-12-22 | clk_buf | As laid out, ck125's period read 5.18 ns at ss_hot (clk_dividers missed; clk_buf bench, signoff sim by hand, schematic) | The /8 bit's D passed and2 and xor2 after q0's and q1's clock to Q (~0.6 ns): past ckd's 1 ns | /4 and /8 as twisted rings of flops, no gate between flops; ckd's inverter nfet/pfet W 1/2 -> 2/4 for nine flops |
+| 2026-12-22 | clk_buf | Then ck125 came 1.02 ns after ck at ss_hot (the same bench), past the 1 ns within which the bench pairs it with its ck edge (div_ok 0) | buf_4 into ck125's ~150 fF | buf_8: 0.90 ns at ss_hot, at most 0.95 ns at the crossings |
+| 2026-12-22 | lane bench (ff_cold) | On the ff_cold codes trained with the kit cells as laid out (c +13, p -1, fl +14, fr +15, ld 4, ft 0) the lane transient's operating point took ~1,530 CPU-s and the bench 42 minutes of wall (signoff sim by hand on the cells of 9c36ede before the shunts, three corners side by side, schematic) | Plain Newton iteration, gmin stepping and source stepping all fail there (with the demux and clk_buf before the mend too, and with the kit cells' junction areas removed), and ngspice's fallback, a 10 us transient operating point, crawled | 1 Gohm from every node to ground (rshunt) in the lane deck: the transient operating point in ~120 CPU-s; on the same codes 0 / 0 errors, eye 221.71 / 220.13 mV, margin 93.75 / 93.03 mV without / with |
 
 ## Open items' records
 
