@@ -633,7 +633,7 @@ The table
        lane's code steps in a second transient beside its compared bits (CI run of e8b53a4) ran
        the machine out of memory (six 2.6 GB lane runs beside the model bench's), and were not
        kept.
-     - whole run met on an AMD EPYC 8-core machine, 166 of 200 CPU-minutes and 27.8 of 30 minutes, the lane's chain **missed**, 24.2 of 20 minutes (CI run of 9c36ede, the kit cells as laid out; 3e6d927: 132, 23.0, 19.9); the runs on a slower machine missed all three (208 to 317 CPU-minutes, 32.9 to 42.9 minutes)
+     - whole run met on an AMD EPYC 8-core machine, 146 of 200 CPU-minutes and 23.6 of 30 minutes, the lane's chain **missed**, 20.6 of 20 minutes (CI run of 650f665, the kit cells as laid out; 9c36ede: 166, 27.8, 24.2; 3e6d927: 132, 23.0, 19.9); the runs on a slower machine missed all three (208 to 317 CPU-minutes, 32.9 to 42.9 minutes)
    * - DR28
      - Fast NMOS with slow PMOS is the lane's weakest corner and no CI corner visits it. The
        sweep (hand-trained codes, s_fs_hot): eye 117.5 mV against 120, margin 52.9 against 60,

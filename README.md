@@ -53,10 +53,10 @@ a row says otherwise. Since the review after the logic and the model:
   `demux_path` bench drives the demux through the lane's clock path and slicers: 0 of 128 bits
   wrong at each corner, and at the four crossed corners (`signoff sim` by hand on the cells of
   9c36ede; schematic);
-- **CI's time** (DR27) is within its budget: `.ci/run` on a clean clone of 9c36ede took 27.8
-  minutes and 166.3 CPU-minutes on an AMD EPYC 8-core machine (load 7.6 mean), against 30 and 200;
-  the lane bench's chain at ff_cold, 24.2 minutes, is over its 20 (`ci_lane_chain`; the datasheet,
-  *CI's time*).
+- **CI's time** (DR27) is within its budget: `.ci/run` on a clean clone of 650f665 took 23.6
+  minutes and 146.3 CPU-minutes on an AMD EPYC 8-core machine (load 7.9 mean), against 30 and 200
+  (9c36ede, the same work: 27.8 and 166.3); the lane bench's chain at ff_cold, 20.6 minutes (24.2),
+  is over its 20 (`ci_lane_chain`; the datasheet, *CI's time*).
 
 Still open, each in `signoff/pending`: the flow (the logic's stock OpenROAD flow script, `flow/`, is
 not built, so the slack and routing rows are unmeasured); the drawn summer (no layout or extraction
@@ -239,15 +239,16 @@ project's sign-off: the project writes no runner, parser or judge of what it che
 line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed stands in
 `signoff/pending`, which CI prints on every run.
 
-`.ci/run` on a clean clone of 9c36ede (with nothing beside it, an empty HOME, an AMD EPYC machine
-with 8 cores and 24 GiB, nothing else running) ends **SIGNOFF OPEN**, exit 0, in 27.8 minutes and
-166.3 CPU-minutes (GNU time; the spec 1,450 s, then the faults 136 s; load 7.6 on average): the spec
+`.ci/run` on a clean clone of 650f665 (with nothing beside it, an AMD EPYC machine with 8 cores
+and 24 GiB, nothing else running) ends **SIGNOFF OPEN**, exit 0, in 23.6 minutes and 146.3
+CPU-minutes (GNU time; the spec 1,236 s, then the faults 112 s; load 7.9 on average): the spec
 70 of 77 items passed (the seven that failed stand in `signoff/pending`: the flow's three rows,
 `tx_edge`, `cr_tau_lo`, `dr23_fext_left`, `dr30_sum_offset`), the faults 3 of 3 caught; tests 359 +
-93 + 16 + 3 + 16 + 92 + 5 passed, 0 failed, no listed miss. The figures above are that run's. CI
+93 + 16 + 3 + 16 + 92 + 5 passed, 0 failed, no listed miss. The figures above are the CI run's of
+9c36ede, and every line of `values.csv` is the same in the run of 650f665. CI
 prints each bench's time at its end (`tools/ci_time`, `build/ci/table.txt`); the datasheet holds
 that run's table and the earlier runs'. With nothing beside the clone signoff compares no lock
-(`N/A lock`); `signoff lock` in the working tree of 9c36ede, with the lock beside it, passed (0 of
+(`N/A lock`); `signoff lock` in the working tree of 650f665, with the lock beside it, passed (0 of
 1 locked files missing or changed).
 
 - `signoff/gwafir.limits.toml`: the locked rows of the specification (a copy of the lock).

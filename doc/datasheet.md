@@ -13,32 +13,35 @@ faults; each bench's run is named in the table). It ended SIGNOFF OPEN, exit 0, 
 wall (GNU time) and 166.3 CPU-minutes (user 9,821 s + system 157 s; spec 1,450 s, faults 136 s): 70
 of the 77 spec items passed, the 7 that failed (`slack_setup`, `slack_hold`, `route_violations`,
 `tx_edge`, `cr_tau_lo`, `dr23_fext_left`, `dr30_sum_offset`) all stand in `signoff/pending`; the 3
-planted faults were caught; the tests passed 359 + 93 + 16 + 3 + 16 + 92 + 5, 0 failed. That commit
-simulates the kit's standard cells from their layouts (below) and mends the demux and clk_buf for
-them. Every block figure of the blocks it did not change (all but the demux and clk_buf) reads as in
-the CI run of 0b81bc1 and the runs after it on the same cells (the 101 values of their rows in this
-run's `values.csv`, each found among the figures here); the lane's and the model's figures moved,
-because the clock table that the model trains on moved and the training's end is a draw
-(`training_sensitivity`): the codes trained at each corner changed. Parts that quote earlier runs
-name them (the summing node at DC, the transistor crosstalk record of `make xtalk_tt`, the earlier
-CI runs' times). The `fext` and `fext_amp` benches feed no row, so CI does not run them: their
-figures here are from the older **signoff run of e92c844** (older cells) and say so. A figure that
-the CI run of 9c36ede did not make keeps the name of the run that made it. Each figure also says
-what it comes from. *Schematic* means ngspice 45 on the kit's models, the transistor schematics with
-estimated wire loads, and the kit's standard cells in the demux and clk_buf from their own layouts,
-extracted by `signoff extract` (capacitance only: the cells' junction areas and wiring; `make
-kitcells`); the slicer benches' load stand-in `dfxtp_1`, which no block instances, is the kit's
-plain netlist. *Model* means the bit-by-bit C++ model of the 16-lane bundle around the Verilated
-`gwafir_ctrl`, characterised from the schematics at the same corner; an error rate from the model is
-an estimate. No figure is from an extracted layout of the project's own blocks: none is drawn yet.
-Every lane figure is on codes trained on the model at that corner, with both neighbours switching at
-the model's worst neighbour skew. A figure from another run (a hand run, `make xtalk_tt`, the mixed
-lots, the sweep, the crossed corners) names that run and the cells it was made on. The lane
-transient is 116 ns a corner: 76 ns for the PRBS, 128 bits compared at the demux outputs after
-settling, 127 in the eye; then 40 ns of code steps (DR29, 56 bits compared). A short transient
-proves no low error rate. To rerun one bench at one corner: `make bench B=BENCH CORNER=C` (`signoff
-sim signoff/gwafir.toml BENCH --corner C`); the lane: `make lane CORNER=C`. **Bold** marks a missed
-limit or budget (`doc/failures.md`, `signoff/pending`); — marks a figure that no run has made.
+planted faults were caught; the tests passed 359 + 93 + 16 + 3 + 16 + 92 + 5, 0 failed. The CI run
+of 650f665 (the same cells and benches; the `demux_path` post chained, comments and documents
+changed) gave all 366 lines of `values.csv` the same, in 23 min 37 s and 146.3 CPU-minutes (*CI's
+time*, below). Commit 9c36ede simulates the kit's standard cells from their layouts (below) and mends
+the demux and clk_buf for them. Every block figure of the blocks it did not change (all but the
+demux and clk_buf) reads as in the CI run of 0b81bc1 and the runs after it on the same cells (the
+101 values of their rows in this run's `values.csv`, each found among the figures here); the lane's
+and the model's figures moved, because the clock table that the model trains on moved and the
+training's end is a draw (`training_sensitivity`): the codes trained at each corner changed. Parts
+that quote earlier runs name them (the summing node at DC, the transistor crosstalk record of `make
+xtalk_tt`, the earlier CI runs' times). The `fext` and `fext_amp` benches feed no row, so CI does
+not run them: their figures here are from the older **signoff run of e92c844** (older cells) and say
+so. A figure that the CI run of 9c36ede did not make keeps the name of the run that made it. Each
+figure also says what it comes from. *Schematic* means ngspice 45 on the kit's models, the
+transistor schematics with estimated wire loads, and the kit's standard cells in the demux and
+clk_buf from their own layouts, extracted by `signoff extract` (capacitance only: the cells'
+junction areas and wiring; `make kitcells`); the slicer benches' load stand-in `dfxtp_1`, which no
+block instances, is the kit's plain netlist. *Model* means the bit-by-bit C++ model of the 16-lane
+bundle around the Verilated `gwafir_ctrl`, characterised from the schematics at the same corner; an
+error rate from the model is an estimate. No figure is from an extracted layout of the project's own
+blocks: none is drawn yet. Every lane figure is on codes trained on the model at that corner, with
+both neighbours switching at the model's worst neighbour skew. A figure from another run (a hand
+run, `make xtalk_tt`, the mixed lots, the sweep, the crossed corners) names that run and the cells
+it was made on. The lane transient is 116 ns a corner: 76 ns for the PRBS, 128 bits compared at the
+demux outputs after settling, 127 in the eye; then 40 ns of code steps (DR29, 56 bits compared). A
+short transient proves no low error rate. To rerun one bench at one corner: `make bench B=BENCH
+CORNER=C` (`signoff sim signoff/gwafir.toml BENCH --corner C`); the lane: `make lane CORNER=C`.
+**Bold** marks a missed limit or budget (`doc/failures.md`, `signoff/pending`); — marks a figure
+that no run has made.
 
 ## Pins of the lane (cells/lane.spice)
 
@@ -765,15 +768,31 @@ tree it was made on: the sweep and the CR slip on c71809b, the mixed lots on the
 
 ## CI's time (DR27)
 
-The run at the stop: `.ci/run` on a clean clone of 9c36ede (the kit's standard cells as laid out,
+The run at the stop: `.ci/run` on a clean clone of 650f665 (9c36ede with the `demux_path` bench's
+post chained so that a failed compare stops it, comments, the pending list's text and documents
+changed; `d=$(mktemp -d) && git clone -q . "$d/clean" && cd "$d/clean" && /usr/bin/time -v bash
+.ci/run`, nothing else running; the machine: AMD EPYC, 8 cores under KVM, 24 GiB): **23 min 37 s
+of wall** and **146.3 CPU-minutes** (user 8,632 s + system 147 s; 619% of a CPU), exit 0, SIGNOFF
+OPEN, spec 70 of 77 (1,236 s; the same seven failures, all in `signoff/pending`), faults 3 of 3
+(112 s), tests 359 + 93 + 16 + 3 + 16 + 92 + 5 passed; `tools/ci_time`: ci_wall_min 23.61,
+ci_cpu_min 146.2, load 7.9 mean, 13.0 at most (45 readings). All 366 lines of `values.csv` are the
+same as in the run of 9c36ede. By bench (wall / CPU s): lane 1,009 / 987 (tt), 887 / 853 (ss_hot),
+**1,236** / 1,293 (ff_cold), 52.2 CPU-minutes; mult 25.6; model 14.3; demux_path 12.3 (its chain
+338 s); demux 7.1; clk_dly 6.4; slicer_os 4.1; logic 3.6; the faults 3.8. Against the budget: 23.6
+of 30 minutes and 146 of 200 CPU-minutes, met; the lane's chain at ff_cold, **1,236 s against its
+20 minutes**, missed (`ci_lane_chain`). The same work took 27.8 minutes and 166.3 CPU-minutes in
+the run of 9c36ede below (lane at ff_cold 1,450 s), at a load of 7.6 mean: the runs spread by ~15%
+on this machine.
+
+The run of 9c36ede (the kit's standard cells as laid out,
 the mended demux and clk_buf, the `demux_path` bench; nothing beside it, an empty HOME, CI=true; the
 same AMD EPYC machine, 8 cores, nothing else running; GNU time): **27 min 49 s of wall** and
 **166.3 CPU-minutes** (user 9,821 s + system 157 s), exit 0, SIGNOFF OPEN, spec 70 of 77 (1,450 s;
 the seven failures all in `signoff/pending`), faults 3 of 3 (136 s), tests 359 + 93 + 16 + 3 + 16 +
 92 + 5 passed; `tools/ci_time`: ci_wall_min 27.61, ci_cpu_min 166.0, load 7.6 mean, 13.6 at most
 (53 readings); its memory was not sampled. Against the budget (architecture sect. 7): 27.8 of 30
-minutes and 166 of 200 CPU-minutes, met, with 2.2 minutes to spare; the lane's chain at ff_cold,
-**1,450 s against its 20 minutes**, is missed (`signoff/pending`, `ci_lane_chain`).
+minutes and 166 of 200 CPU-minutes, met; the lane's chain at ff_cold, **1,450 s against its 20
+minutes**, missed (`signoff/pending`, `ci_lane_chain`).
 
 | bench | tt | ss_hot | ff_cold | runs | CPU-min | chain (s) |
 |---|---|---|---|---|---|---|
