@@ -3,7 +3,8 @@
 # the bit-by-bit model. Each case of tests/cases/logic/*.case runs the 16-lane model around the
 # Verilated gwafir_ctrl (build/model/gwafir_model logic --case F) on a committed parameter set and
 # checks what the case names (model/logic_case.hpp lists the checks). A case with a failed check
-# stays in and counts as one failure.
+# stays in and counts as one failure. A check a case lists as a miss at a skew (`listed_miss`)
+# and that fails there is printed as a listed miss and counted in misses, not in failures.
 # Arguments: none (every case, the `logic` bench), or case names (tests/cases/logic/NAME.case), for
 # a bench of a few cases (`logic_post`: the cases that train the post tap on the characterised
 # files of the three corners, where a wrong LMS sign on p takes p to a rail and the lanes err). A
@@ -18,8 +19,9 @@
 # minutes. The CI run of 8406bf3 ran them one after another at a load of ~20-30 and stopped at its
 # 20-minute time-out. With the post tap's LMS sign inverted a case stops in ~1.5 CPU-s (training
 # ends FAIL on a time-out).
-# Prints: failures = N (cases with a failed check), cases = N (cases run), and each case's
-# case_NAME_failed = 0|1; on stderr each case's first log line and its wall and CPU seconds, and
+# Prints: failures = N (cases with a failed check), cases = N (cases run), misses = N (listed
+# misses, every case), each case's case_NAME_failed = 0|1 and, for a case with listed misses,
+# case_NAME_misses = N; on stderr each case's first log line, its listed misses, its wall and CPU seconds, and
 # the bench's CPU seconds (logic_cpu_s, the cases' user and system time). Exits non-zero,
 # printing no figure, when the model is not built, there is no case, or a case cannot run (a bad
 # file, a crash).
@@ -68,6 +70,7 @@ done
 wait
 
 failures=0
+misses=0
 n=0
 lines=()
 for c in "${cases[@]}"; do
@@ -79,9 +82,16 @@ for c in "${cases[@]}"; do
     fi
     f=$(awk '$1 == "case_failures" && $2 == "=" && NF == 3 { print $3 }' "$dir/$name.out")
     [[ $f =~ ^[0-9]+$ ]] || { echo "logic: case $name printed no case_failures line" >&2; exit 1; }
+    m=$(awk '$1 == "case_misses" && $2 == "=" && NF == 3 { print $3 }' "$dir/$name.out")
+    [[ $m =~ ^[0-9]+$ ]] || { echo "logic: case $name printed no case_misses line" >&2; exit 1; }
     n=$((n + 1))
     read -r wall user sys < "$dir/$name.time" || { echo "logic: case $name left no time record" >&2; exit 1; }
     echo "logic: $(head -1 "$dir/$name.log") [${wall} s wall, $(awk -v u="$user" -v s="$sys" 'BEGIN { print u + s }') CPU-s]" >&2
+    if [ "$m" -gt 0 ]; then
+        misses=$((misses + m))
+        grep -E '^MISS ' "$dir/$name.log" | sed "s/^/logic: $name: /" >&2
+        lines+=("case_${name}_misses = $m")
+    fi
     if [ "$f" -gt 0 ]; then
         failures=$((failures + 1))
         grep -E '^(ok|FAIL) ' "$dir/$name.log" | sed "s/^/logic: $name: /" >&2
@@ -93,6 +103,7 @@ done
 printf '%s\n' "${lines[@]}"
 echo "failures = $failures"
 echo "cases = $n"
+echo "misses = $misses"
 # the bench's CPU time: the cases' model runs, user and system (GNU time's records above)
 for c in "${cases[@]}"; do cat "$dir/$(basename "$c" .case).time"; done |
   awk '{ s += $2 + $3 } END { printf "logic: logic_cpu_s %.1f (the cases, user and system), %d cases\n", s, NR }' >&2

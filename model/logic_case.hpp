@@ -21,6 +21,11 @@
 //   ft_tol_mv = X            the FEXT-left tolerance of ft_best (required with it), mV rms
 //   reg = ADDR DATA          optional, repeatable: register writes right after the reset
 //                            (rtl/regs.sv has the map), decimal or 0x hex
+//   listed_miss = CHECK K .. optional, repeatable: the check, one of the case's, is a listed miss
+//                            at the skews K/N (a `skews = N` case; K = 0..N-1, each once) or, with
+//                            no K, at the case's one skew: failed there it prints MISS and counts
+//                            in case_misses, not case_failures; passed there it is a failure (the
+//                            list is out of date)
 //   expect = CHECK ...       the checks, from:
 //     done           DONE, and every live lane error-free on the model after it
 //     fail           FAIL
@@ -82,6 +87,7 @@ struct LogicCase {
     long cap = 524288;
     std::vector<std::pair<unsigned, unsigned>> regs;
     std::vector<std::string> expect;
+    std::set<std::pair<std::string, int>> listed;   // (check, skew index; -1: the one skew)
 };
 
 inline LogicCase read_case(const std::string& path) {
@@ -95,7 +101,7 @@ inline LogicCase read_case(const std::string& path) {
     c.name = base.substr(0, base.find('.'));
     const std::set<std::string> keys = {"params", "skew_ui", "skews", "seed", "dead", "es_offset_mv",
                                         "cap_words", "reg", "expect", "fext_tol_mv", "ft_tol_mv",
-                                        "sum_sigma_mv", "sum_os_mv"};
+                                        "sum_sigma_mv", "sum_os_mv", "listed_miss"};
     const std::set<std::string> checks = {"done", "fail", "fext_reach", "no_fext_reach", "timeout",
                                           "cd_step", "cd_centre", "c_band", "t_settled",
                                           "dead_flagged", "vr_nominal", "vr_inside", "fext_best",
@@ -125,7 +131,7 @@ inline LogicCase read_case(const std::string& path) {
         if (eq == std::string::npos) throw Error(where + "not a `key = value` line");
         std::string key = detail::trim(s.substr(0, eq)), val = detail::trim(s.substr(eq + 1));
         if (!keys.count(key)) throw Error(where + "unknown key '" + key + "'");
-        if (key != "reg" && key != "sum_os_mv" && seen.count(key))
+        if (key != "reg" && key != "sum_os_mv" && key != "listed_miss" && seen.count(key))
             throw Error(where + "key '" + key + "' repeated");
         seen.insert(key);
         if (val.empty()) throw Error(where + "key '" + key + "' has no value");
@@ -187,11 +193,33 @@ inline LogicCase read_case(const std::string& path) {
                 if (!checks.count(x)) throw Error(where + "unknown check '" + x + "'");
                 c.expect.push_back(x);
             }
+        } else if (key == "listed_miss") {
+            if (!checks.count(w[0])) throw Error(where + "unknown check '" + w[0] + "'");
+            if (w.size() == 1) {
+                if (!c.listed.insert({w[0], -1}).second) throw Error(where + "listed_miss: '" + w[0] + "' given twice");
+            }
+            for (size_t i = 1; i < w.size(); ++i) {
+                const int k = static_cast<int>(uint_(w[i], where));
+                if (!c.listed.insert({w[0], k}).second)
+                    throw Error(where + "listed_miss: " + w[0] + " at skew index " + w[i] + " given twice");
+            }
         }
     }
     if (!seen.count("params")) throw Error(path + ": missing key 'params'");
     if (!seen.count("expect")) throw Error(path + ": missing key 'expect'");
     if (seen.count("skews") && seen.count("skew_ui")) throw Error(path + ": give skew_ui or skews, not both");
+    for (const auto& q : c.listed) {
+        bool there = false;
+        for (const auto& x : c.expect) there = there || x == q.first;
+        if (!there) throw Error(path + ": listed_miss names '" + q.first + "', which the case does not expect");
+        if (c.skews > 0 && q.second < 0)
+            throw Error(path + ": listed_miss of a `skews` case names its skews (K of K/N)");
+        if (c.skews == 0 && q.second >= 0)
+            throw Error(path + ": listed_miss of a one-skew case takes no skew index");
+        if (c.skews > 0 && q.second >= c.skews)
+            throw Error(path + ": listed_miss: skew index " + std::to_string(q.second) + " out of 0.." +
+                        std::to_string(c.skews - 1));
+    }
     for (const auto& x : c.expect)
         if (x == "fext_best" && c.fext_tol_mv < 0)
             throw Error(path + ": check fext_best needs its tolerance (key 'fext_tol_mv')");
@@ -289,9 +317,11 @@ inline int cmd_logic(int argc, char** argv) {
         for (int q = 0; q < lc.skews; ++q) skews.push_back(static_cast<double>(q) / lc.skews);
     else
         skews.push_back(lc.skew_ui);
-    int failures = 0;
+    int failures = 0, misses = 0;
     long words_max = 0;
-    for (double skew_ui : skews) {
+    for (size_t ks = 0; ks < skews.size(); ++ks) {
+    const double skew_ui = skews[ks];
+    const int kidx = lc.skews > 0 ? static_cast<int>(ks) : -1;
     const std::string at = lc.skews > 0 ? " at skew " + std::to_string(skew_ui).substr(0, 6) + " UI" : "";
     Bundle B(P, R, lc.seed);
     B.set_skew(skew_ui * P.ui_ps);
@@ -343,8 +373,18 @@ inline int cmd_logic(int argc, char** argv) {
 
     words_max = std::max(words_max, r.words);
     auto result = [&](const std::string& name, bool ok, const std::string& detail) {
-        std::fprintf(stderr, "%s %s%s: %s\n", ok ? "ok" : "FAIL", name.c_str(), at.c_str(), detail.c_str());
-        if (!ok) ++failures;
+        const bool listed = lc.listed.count({name, kidx}) > 0;
+        if (listed && !ok) {
+            std::fprintf(stderr, "MISS %s%s: %s (listed miss)\n", name.c_str(), at.c_str(), detail.c_str());
+            ++misses;
+        } else if (listed) {
+            std::fprintf(stderr, "FAIL %s%s: %s; listed as a miss but met (the case's list is out of date)\n",
+                         name.c_str(), at.c_str(), detail.c_str());
+            ++failures;
+        } else {
+            std::fprintf(stderr, "%s %s%s: %s\n", ok ? "ok" : "FAIL", name.c_str(), at.c_str(), detail.c_str());
+            if (!ok) ++failures;
+        }
     };
     for (const auto& x : lc.expect) {
         if (x == "done") {
@@ -476,6 +516,7 @@ inline int cmd_logic(int argc, char** argv) {
     std::printf("case = %s\n", lc.name.c_str());
     std::printf("case_checks = %zu\n", lc.expect.size() * skews.size());
     std::printf("case_failures = %d\n", failures);
+    std::printf("case_misses = %d\n", misses);
     std::printf("case_words = %ld\n", words_max);
     return 0;
 }

@@ -3,7 +3,8 @@
 //
 // cd: every change goes through one walker that moves cd one code a word towards its target, so
 // no sweep, search result or manual write ever jumps it (cd clocks the controller itself through
-// clk_dly and clk_buf, DR5). A sweep walks to code 0, then dwells DWELL words at each code up to
+// clk_dly and clk_buf, DR5); outside a sweep the reach probe's schedule (rtl/reach_sched.sv,
+// cd_req) walks it to the ends of the open run and back. A sweep walks to code 0, then dwells DWELL words at each code up to
 // N_CD - 1; after BLANK words (the checkers re-acquire after a step) a lane passes a code when
 // none of its remaining words is bad (unlocked or with an error). A lane with no passing code is
 // left out of the bundle's AND and flagged (excl, DR8); cd_window centres the widest run of the
@@ -94,6 +95,8 @@ module dsearch #(
   input  logic            ld_start,
   input  logic            manual,       // cd follows cd_man (one code a word); ld loads ld_in
   input  logic [4:0]      cd_man,
+  input  logic            cd_req,       // outside a sweep, cd walks to cd_req_tgt (the reach probe)
+  input  logic [4:0]      cd_req_tgt,
   input  logic            ld_load,
   input  logic [NL*4-1:0] ld_in,
   input  logic [1:0]      ft_man,       // ft in manual mode (walked one code a word)
@@ -218,6 +221,8 @@ module dsearch #(
             tgt_q <= '0;
             keep_q <= sweep_keep; cd0_q <= cd_q;
             sw_q  <= SW_WALK0;
+          end else if (cd_req) begin
+            tgt_q <= cd_req_tgt;
           end
           SW_WALK0: if (cd_q == '0) begin
             k_q <= '0; dw_q <= '0; pass_q <= '1;

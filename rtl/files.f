@@ -13,3 +13,4 @@ dsearch.sv
 seq.sv
 regs.sv
 reach_probe.sv
+reach_sched.sv

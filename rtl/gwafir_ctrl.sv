@@ -74,6 +74,10 @@ module gwafir_ctrl #(
   // ---- sequencer and searches
   logic            sweep_start, sweep_keep, ld_start, seq_load, en_c, en_p, en_f, en_t, en_vr, f_hold, vr_fix, seq_es, clr;
   logic            probe, fwin;
+  logic            cd_req;           // the reach probe's schedule drives cd's walker
+  logic [4:0]      cd_tgt;
+  logic [2:0]      pcmd;             // its command and group, to every lane
+  logic [1:0]      pgrp;
   logic [4:0]      c_init;
   logic            sweep_done, sweep_no_eye, ld_done, ld_adapt;
   logic            ft_start, ft_done, ft_adapt;
@@ -90,7 +94,7 @@ module gwafir_ctrl #(
     localparam bit HR = (i < NL - 1);
     localparam int IL = (i > 0) ? i - 1 : i;
     localparam int IR = (i < NL - 1) ? i + 1 : i;
-    lane_ctrl #(.HAS_L(HL), .HAS_R(HR)) u_lane (
+    lane_ctrl #(.HAS_L(HL), .HAS_R(HR), .ODD(i % 2 == 1)) u_lane (
       .clk250(clk250), .rst250_n(rl250_q[i][1]), .clk125(clk125), .rst_n(rl125_q[i][1]),
       .w8(w[8*i +: 8]), .e4(e[4*i +: 4]),
       .x(x[i]), .xp(xp[i]), .locked(locked[i]), .bad(bad[i]),
@@ -104,7 +108,7 @@ module gwafir_ctrl #(
       .fr_ld(manual ? ov_fr[5*i +: 5] : 5'd0),
       .t_ld (manual ? ov_t[5*i +: 5]  : t_init),
       .vr_ld(manual ? ov_vr[4*i +: 4] : vr_init),
-      .en_c(en_c), .en_p(en_p), .en_f(en_f), .en_t(en_t), .en_vr(en_vr), .f_hold(f_hold), .vr_fix(vr_fix), .probe(probe), .fwin(fwin), .t_off(t_off),
+      .en_c(en_c), .en_p(en_p), .en_f(en_f), .en_t(en_t), .en_vr(en_vr), .f_hold(f_hold), .vr_fix(vr_fix), .probe(probe), .pcmd(pcmd), .pgrp(pgrp), .fwin(fwin), .t_off(t_off),
       .c(c[5*i +: 5]), .p(p[5*i +: 5]), .fl(fl[5*i +: 5]), .fr(fr[5*i +: 5]), .t(t[5*i +: 5]),
       .vr(vr[4*i +: 4]), .miss(miss[4*i +: 4]),
       .t_rest(t_rest[i]), .vr_rest(vr_rest[i]), .pinned(pinned[i]), .reach_l(reach_l[i]), .reach_r(reach_r[i]),
@@ -114,7 +118,7 @@ module gwafir_ctrl #(
   dsearch #(.NL(NL)) u_search (
     .clk(clk125), .rst_n(rst125_n), .tscale(tscale), .bad(bad), .miss(miss),
     .sweep_start(sweep_start), .sweep_keep(sweep_keep), .ld_start(ld_start),
-    .manual(manual), .cd_man(cd_man), .ld_load(lane_load),
+    .manual(manual), .cd_man(cd_man), .cd_req(cd_req), .cd_req_tgt(cd_tgt), .ld_load(lane_load),
     .ld_in(manual ? ov_ld : {NL{LD_INIT}}),
     .ft_man(ft_man), .ft_start(ft_start), .locked(locked),
     .cd(cd), .ld(ld), .sweep_done(sweep_done), .no_eye(sweep_no_eye), .excl(excl),
@@ -122,9 +126,16 @@ module gwafir_ctrl #(
     .ld_done(ld_done), .ld_adapt(ld_adapt), .ft(ft), .ft_done(ft_done), .ft_adapt(ft_adapt),
     .t_off(t_off));
 
+  // the reach probe's schedule: cd to the ends of FINAL's open run and back, the taps' groups
+  reach_sched u_rsched (
+    .clk(clk125), .rst_n(rst125_n), .clear(lane_load), .probe(probe), .tscale(tscale),
+    .centre(win_centre), .width(win_width), .cd(cd), .cd_req(cd_req), .cd_tgt(cd_tgt),
+    .pcmd(pcmd), .pgrp(pgrp));
+
   // fext_reach: the bundle's count of FEXT taps that pass the reach probe (rtl/reach_probe.sv),
-  // registered, against REACH_TAPS: coupling beyond reach biases the taps of every lane whose
-  // skew puts the FEXT on its samples, the PRBS7 phases' pattern bias a lane pair here and there
+  // registered, against REACH_TAPS: coupling beyond reach shows on the taps of every lane whose
+  // skew puts the FEXT left on an end of the open run, the PRBS7 phases' pattern bias on a lane
+  // pair here and there
   // (two pipeline stages: bytes counted by an adder tree, gwafir_pkg::pop8, then the bytes'
   // counts summed)
   localparam int NB = (2 * NL + 7) / 8;

@@ -3,7 +3,8 @@
 // taps as the aggressor's (lane i-1 is the left neighbour, lane i+1 the right).
 module lane_ctrl #(
   parameter bit HAS_L = 1'b1,       // lane 0 has no left neighbour, lane NL-1 no right
-  parameter bit HAS_R = 1'b1
+  parameter bit HAS_R = 1'b1,
+  parameter bit ODD   = 1'b0        // the lane's parity (the reach probe's groups)
 ) (
   input  logic        clk250,
   input  logic        rst250_n,
@@ -30,6 +31,8 @@ module lane_ctrl #(
   input  logic [4:0]  c_ld, p_ld, fl_ld, fr_ld, t_ld,
   input  logic [3:0]  vr_ld,
   input  logic        en_c, en_p, en_f, en_t, en_vr, f_hold, vr_fix, probe, fwin,
+  input  logic [2:0]  pcmd,         // the reach probe's command and group (rtl/reach_sched.sv)
+  input  logic [1:0]  pgrp,
   input  logic signed [2:0] t_off,
   output logic [4:0]  c, p, fl, fr, t,
   output logic [3:0]  vr,
@@ -58,17 +61,19 @@ module lane_ctrl #(
   logic [4:0]        cld_q, pld_q, flld_q, frld_q, tld_q;
   logic [3:0]        vrld_q;
   logic signed [2:0] toff_q;
+  logic [2:0]        pcmd_q;
+  logic [1:0]        pgrp_q;
   always_ff @(posedge clk125 or negedge rst_n)
     if (!rst_n) begin
       load_q <= 1'b0; enc_q <= 1'b0; enp_q <= 1'b0; enf_q <= 1'b0; ent_q <= 1'b0; envr_q <= 1'b0;
       fhold_q <= 1'b0; clr_q <= 1'b0; vrfix_q <= 1'b0; probe_q <= 1'b0; fwin_q <= 1'b0;
       cld_q <= '0; pld_q <= '0; flld_q <= '0; frld_q <= '0; tld_q <= 5'd16; vrld_q <= 4'd8;
-      toff_q <= '0;
+      toff_q <= '0; pcmd_q <= '0; pgrp_q <= '0;
     end else begin
       load_q <= load; enc_q <= en_c; enp_q <= en_p; enf_q <= en_f; ent_q <= en_t; envr_q <= en_vr;
       fhold_q <= f_hold; clr_q <= clr; vrfix_q <= vr_fix; probe_q <= probe; fwin_q <= fwin;
       cld_q <= c_ld; pld_q <= p_ld; flld_q <= fl_ld; frld_q <= fr_ld; tld_q <= t_ld; vrld_q <= vr_ld;
-      toff_q <= t_off;
+      toff_q <= t_off; pcmd_q <= pcmd; pgrp_q <= pgrp;
     end
 
   // the checker, and its reference generator loaded with the received bits at lock
@@ -89,12 +94,12 @@ module lane_ctrl #(
     else          errcnt_q <= errsum[16] ? 16'hffff : errsum[15:0];
   assign errcnt = errcnt_q;
 
-  sslms #(.HAS_L(HAS_L), .HAS_R(HAS_R)) u_lms (
+  sslms #(.HAS_L(HAS_L), .HAS_R(HAS_R), .ODD(ODD)) u_lms (
     .clk(clk125), .rst_n(rst_n), .x(x), .xp(xp_q), .ex(ex),
     .al(al), .alp(alp), .al_lock(al_lock), .ar(ar), .arp(arp), .ar_lock(ar_lock),
     .load(load_q), .c_ld(cld_q), .p_ld(pld_q), .fl_ld(flld_q), .fr_ld(frld_q), .t_ld(tld_q),
     .vr_ld(vrld_q), .en_c(enc_q), .en_p(enp_q), .en_f(enf_q), .en_t(ent_q), .en_vr(envr_q),
-    .f_hold(fhold_q), .vr_fix(vrfix_q), .probe(probe_q), .fwin(fwin_q), .t_off(toff_q),
+    .f_hold(fhold_q), .vr_fix(vrfix_q), .probe(probe_q), .pcmd(pcmd_q), .pgrp(pgrp_q), .fwin(fwin_q), .t_off(toff_q),
     .c(c), .p(p), .fl(fl), .fr(fr), .t(t), .vr(vr), .miss(miss),
     .t_rest(t_rest), .vr_rest(vr_rest), .pinned(pinned), .reach_l(reach_l), .reach_r(reach_r),
     .reach_und_l(reach_und_l), .reach_und_r(reach_und_r));

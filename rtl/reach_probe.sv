@@ -1,162 +1,136 @@
-// reach_probe: the reach test of one FEXT tap (rtl/sslms.sv has one a side), run once at the end
-// of FINAL while every loop is frozen (seq: the probe words); gwafir_ctrl raises fext_reach from
-// the bundle's count of the taps it passes (REACH_TAPS there).
+// reach_probe: the reach test of one FEXT tap (rtl/sslms.sv has one a side), run at the end of
+// FINAL while every loop is frozen, on the word commands of rtl/reach_sched.sv; gwafir_ctrl raises
+// fext_reach from the bundle's count of the taps it passes (REACH_TAPS there).
 //
-// The rule, a change from the architecture's (a tap at +/-15 over the last 1,024 updates, >= 3/4
-// of them outward), and its reasons. Figures: the logic bench's model (gwafir_model logic, the
-// cases reach.case, within_reach.case and normal.case on tests/cases/logic/*_tt.txt), and the
-// same model on the tt / ss_hot / ff_cold parameter files of a model bench's characterisation
-// (schematic), every lane's tap at its rail read at the end of training.
-//   * What a residue beyond reach looks like: the error slicer's sign carries every other error
-//     too, so the residue shows only as a bias of the outward share. In the model (noiseless,
-//     loops frozen) a tap sees 16 distinct update patterns a PRBS7 period, so its share over a
-//     window comes in steps of 1/16 and does not spread at all: any window of whole periods gives
-//     the same count. On silicon noise spreads it binomially, sigma = 0.5/sqrt(N) = 1.6% of the
-//     share over N = 1,024 updates.
-//   * The bias a residue gives: coupling 2x beyond reach (reach.case, neighbours 0.75 UI): on the
-//     lanes where the skew puts the FEXT on the samples the least-squares code at the samples is
-//     40-45 (3x the rail; residue ~3.5 mV rms after the tap's 1.9 mV), and the share at the rail
-//     is 9/16 to 3/4, 11 of 15 taps at 11/16 or more; on the other lanes (code 15-16 at the
-//     samples) 1/2. With the coupling 0.9 of the reach (within_reach.case), the tap's shape,
-//     which lags the FEXT's, leaves codes of 17-20 at the samples at skews 4-6/16 and 13-15/16,
-//     and the share at the rail reaches 3/4 on up to 2 taps a skew.
-//   * The PRBS7 phases' pattern bias: a tap with no leverage at the samples (skew 0: the FEXT on
-//     the crossings) runs to a rail and holds 9/16 to 3/4 (exactly 3/4 on two lanes where the
-//     architecture's rule, counted per boundary, raised a false flag); on the tt file at skew
-//     1/16, where the tap has 2.1-2.5 mV rms of leverage on 0.1 mV of FEXT, 6 taps hold 11/16 to
-//     3/4 at their rails, and their share falls as they are moved inward (3/4 at 15, 1/2 at 0,
-//     1/4 to 3/8 at -15): the tap's own output drives its error, and the loop runs away to the
-//     rail by itself.
-//   * So no bound on one tap's share tells coupling beyond reach from a tap that merely sits at
-//     its rail (the share curves over the code are the same, 2x beyond and within reach, on some
-//     taps), and the 3/4 bound also misses the 2x case on most taps. Two facts do separate them:
-//     a residue is the aggressor's, so taking the tap's cancellation away (the tap held at 0, the
-//     state every lane trains from) leaves the share no smaller, while a runaway's or a
-//     pattern-held tap's falls wherever the tap has leverage; and coupling beyond reach is the
-//     channel's and the canceller's, biasing the taps of every lane whose skew puts the FEXT on
-//     its samples, while the pattern bias and the shape mismatch catch a lane pair here and there.
-// The rule: a tap at its rail (+/-15), frozen, counts N_UPD = 1,024 updates, o_A of them pushing
-// towards that rail; held at 0 it counts N_UPD more, o_B towards the same rail. It passes when
-// o_A >= 11/16 N_UPD (biased) and o_B >= o_A + N_UPD/16 (one pattern more: the tap has leverage
-// at the samples, of the sign that cancels). fext_reach needs REACH_TAPS = 4 passing taps.
-// Attempts, each run on the logic bench's cases (2 and 4-6 also as logic on the tt / ss_hot /
-// ff_cold files at every skew; 3 counted from the share curves of attempt 2's trainings): 1. the slope of the share between the rail and 8 codes inward,
-// extrapolated to the balance point (>= 22.5 codes): false flags at 6 of the 16 within-reach
-// skews. 2. one window, bound 11/16, 5 taps: false flag on the tt file at 1/16 UI (runaways). 3.
-// a second window 8 codes inward, no smaller: 7 taps on ff_cold at 1/16 UI.
-// 4. the second window at the opposite rail: separates (11 against 4), but the tap there doubles
-// the FEXT and closed the eye of the logic's smoke bench (tests/rtl/bundle_smoke.sv). 5. the
-// second window at 0, no smaller, 7 taps: 9 in reach.case, but 7 on a ss_hot file with per-ft
-// responses at 13/16 UI. 6. (this rule) at 0, one pattern more, 4 taps.
-// Its figures (the model; logic bench at tt, and the tt / ss_hot / ff_cold files of a model
-// bench's characterisation with the per-ft stand-in responses of make_params.sh, trained at all
-// 16 skews): passing taps 5 in reach.case, at most 1 in every other case (the within-reach sweep
-// included), 0 on tt and on ss_hot at every skew; on ff_cold 6 at 11/16 UI (fext_reach raised:
-// a false flag, listed), at most 3 at the other skews. The margins are thin: 5 against the bound
-// of 4 in reach.case, and the count moves with the state the probe starts from (with c rounded
-// towards the band's middle at FINAL's end instead of to the nearest code, reach.case gave 3). 11/16 sits one pattern (1/16) above the 5/8 that 6 to 8 taps of the within
-// set show at skews 4-6/16; on silicon, with noise, the share spreads by 1.6% (sigma) over N_UPD
-// and the leverage step of 1/16 is 2.8 sigma of the difference of two windows.
-// What it cannot do: flag one lane pair beyond reach alone (the bound needs four taps), and
-// judge the coupling at a skew where the FEXT misses the samples (there it costs no eye).
-// A tap off its rail is not tested. A probe that cannot finish (the aggressor unlocks, or the
-// probe's words end before both windows are full) raises nothing and sets undecided (read back).
+// Reach is the tap's full scale over the FEXT's peak (architecture; model/xtalk.hpp). The logic
+// sees the FEXT only at its sampling phase, through the sign products of the tap's SS-LMS loop
+// (the error slicer's sign times the aggressor's edge beside the sample).
+//   * At the final phase the coupling does not show: the clock sweeps place cd where the eye is
+//     widest, and with coupling beyond reach that is where the FEXT at the samples is small, within
+//     the tap's range or where neither the FEXT nor the tap reaches the samples. A tap there sits
+//     within its range, or at a rail by the PRBS7 phases' pattern bias, as it does with the
+//     coupling within reach.
+//   * At the edges of the open run of cd codes that FINAL's sweep found (lo and hi, every lane
+//     error-free there on the trained codes) the eye is bounded by what closes it; with coupling
+//     beyond reach that is the FEXT left after the tap, on the side where the sweep moved away from
+//     the FEXT's peak. There a tap at its full scale still leaves FEXT of the aggressor's sign at
+//     the samples: pushed outward at the rail. Within reach the tap at full scale cancels or
+//     overshoots the FEXT at the edges.
+//   * A tap at its rail is also pushed outward by the pattern bias, or by its own output where the
+//     loop runs away (the tap's response lags the FEXT's, and it can be of the other sign at the
+//     sample). A residue is the aggressor's: taking the tap away (code 0) leaves the outward share
+//     no smaller, and one pattern larger where the tap has leverage; a runaway's or a
+//     pattern-held tap's share does not grow.
+//   * Each tap is tested alone in its group, the other taps on their trained codes: with every
+//     tap at 0 at once the FEXT left closes eyes at the edge, and a lane's wrong decisions are its
+//     neighbours' regressors. The four groups (lane parity x side) hold no tap whose victim or
+//     aggressor is another tested tap's victim, so a group's taps judge independently.
+// The rule, for a tap whose aggressor is locked and whose code is not 0 when the probe starts (the
+// rail is the code's sign): at each edge, window A with the tap at its rail counts N_UPD updates,
+// o_A of them towards that rail; window B with the tap at 0 counts N_UPD more, o_B towards the same
+// rail. The tap passes when, at either edge, o_A >= 11/16 N_UPD (biased) and o_B >= o_A + N_UPD/16
+// (one pattern more). After each group's windows the tap goes back to its trained code.
+// Counts: in the model a tap sees 16 distinct update patterns a PRBS7 period (128 updates in 127
+// words), so a window of 256 updates holds whole periods and its shares come in steps of 1/16; on
+// silicon noise spreads a share binomially, sigma = 0.5/sqrt(256) = 3.1% over a window, and the
+// step of 1/16 between the two windows is 1.4 sigma of their difference (two windows of 1,024 at
+// one phase made it 2.8 sigma; sixteen windows now share the probe's 9,216 words).
+// What it cannot do: flag one lane pair beyond reach alone (the bound needs four taps), or a skew
+// at which neither edge of the open run is set by the FEXT left (the datasheet names the skews).
+// A window not filled (the aggressor unlocked in it, or its slot ended first) passes nothing and
+// sets undecided (read back, regs REACH_UND).
 module reach_probe #(
-  parameter int N_UPD    = 1024,  // updates in each window
+  parameter int N_UPD    = 256,   // updates in each window
   parameter int BIAS_NUM = 11,    // biased: outward >= BIAS_NUM/BIAS_DEN of N_UPD at the rail
   parameter int BIAS_DEN = 16,
   parameter int LEV_DIV  = 16,    // leverage: o_B >= o_A + N_UPD/LEV_DIV
-  parameter int BLANK    = 4      // words skipped after the tap moves (pipeline: slicer, A, B)
+  parameter bit ODD      = 1'b0,  // this tap's group: its lane's parity
+  parameter bit RIGHT    = 1'b0   //   and its side
 ) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       load,        // clears the result
-  input  logic       probe,       // the sequencer's probe words (loops frozen)
+  input  logic [2:0] pcmd,        // the probe's command this word (gwafir_pkg PR_*)
+  input  logic [1:0] pgrp,        // the group it addresses: {side, parity}
   input  logic       use_a,       // the aggressor is there and locked
   input  logic [4:0] code,        // the tap, sign-magnitude
   input  logic [3:0] nup,         // this word's updates that push the code up / down
   input  logic [3:0] ndn,
-  output logic       set_in,      // one cycle: the tap goes to 0 (sslms)
-  output logic       set_out,     // one cycle: the tap goes back to its rail
-  output logic       rail_neg,    // the rail the probe started at is -15 (for set_out)
+  output logic       set,         // one cycle: the tap takes set_code (sslms)
+  output logic [4:0] set_code,
   output logic       flag,        // counts towards fext_reach (held until load or the next probe)
-  output logic       undecided    // the last probe did not fill both windows
+  output logic       undecided    // a window of the last probe was not filled
 );
+  import gwafir_pkg::*;
   localparam int CW = $clog2(N_UPD + 16) + 1;
   localparam int QW = CW + $clog2(BIAS_DEN) + 1;
-  // The two windows are one counting unit run twice: P_BLANK skips BLANK words, then P_COUNT
-  // counts until N_UPD updates; in_q tells which window it is (0: A, the tap at its rail; 1: B,
-  // the tap held at 0). At A's end its counts move to n1_q, o1_q and the tap goes to 0; at B's
-  // end the tap goes back to its rail and the counts are compared.
-  typedef enum logic [2:0] {P_IDLE, P_BLANK, P_COUNT, P_CMP, P_END} p_t;
-  p_t            st_q;
-  logic          probe_q, in_q, flag_q, und_q;
-  logic          neg_q;                 // the rail the probe started at is -15
-  logic [CW-1:0] n_q, o_q, n1_q, o1_q;
-  logic [3:0]    bl_q;
+
+  logic          mine;
+  assign mine = (pgrp == {RIGHT, ODD});
+  logic          tst_q;                 // tested: aggressor locked and code not 0 at the start
+  logic [4:0]    sv_q;                  // the trained code, restored after each group's windows
+  logic          bad_q;                 // the aggressor unlocked in this edge's windows
+  logic          pass_q, und_q;
+  logic [CW-1:0] na_q, oa_q, nb_q, ob_q;
 
   logic [3:0] nout;
-  assign nout = neg_q ? ndn : nup;       // towards the rail the probe started at
-  logic [CW-1:0] n_next, o_next;
-  assign n_next = n_q + CW'(nup) + CW'(ndn);
-  assign o_next = o_q + CW'(nout);
+  assign nout = sv_q[4] ? ndn : nup;    // towards the rail of the code's sign
+
+  // a window counts until it holds N_UPD updates (a word adds at most 8)
+  logic afull, bfull;
+  assign afull = (na_q >= CW'(N_UPD));
+  assign bfull = (nb_q >= CW'(N_UPD));
+  // the rule on full windows (the two windows' lengths differ by less than one word's updates)
+  logic biased, lever;
+  assign biased = (QW'(oa_q) * QW'(BIAS_DEN)) >= (QW'(na_q) * QW'(BIAS_NUM));
+  assign lever  = (ob_q >= oa_q + CW'(N_UPD / LEV_DIV));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      st_q <= P_IDLE; probe_q <= 1'b0; in_q <= 1'b0; flag_q <= 1'b0; und_q <= 1'b0; neg_q <= 1'b0;
-      n_q <= '0; o_q <= '0; n1_q <= '0; o1_q <= '0; bl_q <= '0;
-      set_in <= 1'b0; set_out <= 1'b0;
+      tst_q <= 1'b0; sv_q <= '0; bad_q <= 1'b0; pass_q <= 1'b0; und_q <= 1'b0;
+      na_q <= '0; oa_q <= '0; nb_q <= '0; ob_q <= '0;
+      set <= 1'b0; set_code <= '0;
     end else begin
-      probe_q <= probe;
-      set_in  <= 1'b0;
-      set_out <= 1'b0;
+      set <= 1'b0;
       if (load) begin
-        st_q <= P_IDLE; flag_q <= 1'b0; und_q <= 1'b0; in_q <= 1'b0;
-      end else if (probe && !probe_q) begin
-        // the probe starts: only a tap at its rail is tested
-        flag_q <= 1'b0; und_q <= 1'b0; n_q <= '0; o_q <= '0; bl_q <= '0; in_q <= 1'b0;
-        neg_q  <= code[4];
-        if (use_a && code[3:0] == 4'd15) st_q <= P_BLANK;
-        else                             st_q <= P_IDLE;
-      end else if (st_q != P_IDLE && st_q != P_END && st_q != P_CMP && (!probe || !use_a)) begin
-        // cut short: nothing raised; the tap goes back to its rail (a tap whose aggressor
-        // unlocked is zeroed by its loop)
-        und_q <= 1'b1;
-        if (in_q) set_out <= 1'b1;
-        in_q <= 1'b0;
-        st_q <= P_IDLE;
+        tst_q <= 1'b0; pass_q <= 1'b0; und_q <= 1'b0;
       end else begin
-        case (st_q)
-          P_BLANK: begin
-            bl_q <= bl_q + 4'd1;
-            if (bl_q == 4'(BLANK - 1)) st_q <= P_COUNT;
+        case (pcmd)
+          PR_START: begin
+            tst_q  <= use_a && (code[3:0] != 4'd0);
+            sv_q   <= code;
+            pass_q <= 1'b0; und_q <= 1'b0;
           end
-          P_COUNT: begin
-            n_q <= n_next; o_q <= o_next;
-            if (n_next >= CW'(N_UPD)) begin
-              if (!in_q) begin            // window A full: keep it, the tap to 0, window B
-                n1_q <= n_next; o1_q <= o_next; n_q <= '0; o_q <= '0; bl_q <= '0;
-                set_in <= 1'b1; in_q <= 1'b1;
-                st_q <= P_BLANK;
-              end else begin              // window B full: the tap back to its rail, compare
-                set_out <= 1'b1; in_q <= 1'b0;
-                st_q <= P_CMP;
-              end
-            end
+          PR_RAIL: if (mine && tst_q) begin
+            set <= 1'b1; set_code <= {sv_q[4], 4'd15};
+            na_q <= '0; oa_q <= '0; bad_q <= 1'b0;
           end
-          P_CMP: begin
-            // biased at the rail, and at least N_UPD/LEV_DIV more pushes towards it from code 0
-            // (the windows' lengths differ by less than one word's updates, at most 8 of N_UPD)
-            flag_q <= ((QW'(o1_q) * QW'(BIAS_DEN)) >= (QW'(n1_q) * QW'(BIAS_NUM))) &&
-                      (o_q >= o1_q + CW'(N_UPD / LEV_DIV));
-            st_q <= P_END;
+          PR_CNTA: if (mine && tst_q) begin
+            if (!use_a) bad_q <= 1'b1;
+            if (!afull) begin na_q <= na_q + CW'(nup) + CW'(ndn); oa_q <= oa_q + CW'(nout); end
           end
-          default: ;                    // P_IDLE, P_END: the result holds
+          PR_ZERO: if (mine && tst_q) begin
+            set <= 1'b1; set_code <= 5'd0;
+            nb_q <= '0; ob_q <= '0;
+          end
+          PR_CNTB: if (mine && tst_q) begin
+            if (!use_a) bad_q <= 1'b1;
+            if (!bfull) begin nb_q <= nb_q + CW'(nup) + CW'(ndn); ob_q <= ob_q + CW'(nout); end
+          end
+          PR_CMP: if (mine && tst_q) begin
+            set <= 1'b1; set_code <= sv_q;
+            if (bad_q || !afull || !bfull) und_q <= 1'b1;
+            else if (biased && lever)      pass_q <= 1'b1;
+          end
+          PR_ABORT: if (tst_q) begin
+            set <= 1'b1; set_code <= sv_q;
+            und_q <= 1'b1;
+          end
+          default: ;                        // PR_NONE: the result holds
         endcase
       end
     end
 
-  assign rail_neg  = neg_q;
-  assign flag      = flag_q;
+  assign flag      = pass_q;
   assign undecided = und_q;
 endmodule

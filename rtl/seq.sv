@@ -25,8 +25,9 @@
 //               open codes that holds the first sweep's cd, unless another run is wider by two
 //               codes or more (sweep_keep; rtl/cd_window.sv), then c, p, fl, fr
 //               and dLev adapt T_FINAL words at that final phase; then, every loop frozen, the
-//               reach probe (T_PROBE words, rtl/reach_probe.sv) counts each FEXT tap at its rail
-//               and at code 0 at that phase, and fext_reach is taken at its end.
+//               reach probe (T_PROBE words; rtl/reach_sched.sv walks cd to both ends of the open
+//               run the sweep kept and back, rtl/reach_probe.sv counts each FEXT tap at its rail
+//               and at code 0 at each end), and fext_reach is taken at its end.
 //               FWIN + FWIN_END words before FINAL's end, fwin starts the lanes' final mean
 //               window: at the probe's first word c and p take their means over it
 //               (rtl/sslms.sv; with steps shortened by tscale to less than the window, no fwin).
@@ -51,7 +52,7 @@ module seq #(
   parameter int T_FTS       = 4 * (6144 + 4 * 512 + 8) + 64,  // the FEXT trim search and its walks
   parameter int T_FEXT      = 16384,
   parameter int T_FINAL     = 16384,
-  parameter int T_PROBE     = 9216,           // two windows of 1,024 updates at ~0.25 a word, +12%
+  parameter int T_PROBE     = 9216,           // the reach probe's schedule, 8,870 words (reach_sched)
   parameter int T_CHECK     = 4096,
   parameter int CHECK_SLACK = 64,
   parameter int ES_HALF     = 32,

@@ -51,17 +51,21 @@
 // codes: with their means as well the logic bench's ft_tt case ended a victim tap at 5 where its
 // best is -1 (a tap retraining after FINAL's re-centre still moves in the window, and its mean
 // lags). Without a full 4,096-word window since the load (a test's shortened steps) c takes its
-// last 256-word window's mean and p holds. The reach probe starts a word later, on the taps' final codes; through the
-// probe no loop step lands (the last adapted words' steps are still in the pipeline at its start,
-// and one would move a code off its mean, or a tap off the rail the probe tests).
+// last 256-word window's mean and p holds. The reach probe starts a word later, on the taps' final
+// codes; through the probe no loop step lands (the last adapted words' steps are still in the
+// pipeline at its start, and one would move a code off its mean, or a tap off the code the probe
+// keeps), and a tap whose aggressor unlocks keeps its code (the probe walks cd to the ends of the
+// open run and holds taps at 0 there, where a checker may lose lock a while; after the probe the
+// DR8 rule holds again).
 // Rest and range, for the sequencer: the SS-LMS equilibrium is a median, which wanders a code or
 // two where the sampled levels leave a gap (ISI not yet cancelled), so t is at rest when it moved
 // at most once over the last two mean windows and vr when it is within one code of where it stood
 // a window before; a loop that pushes its code against a rail (t at 0 or 31, vr at 0 or 15) is
 // pinned: the level or the offset lies outside the code's range.
 // Reach (rtl/reach_probe.sv, one a side): during the sequencer's probe words, every loop frozen,
-// a tap at +/-15 counts its outward updates there and at code 0; gwafir_ctrl raises
-// fext_reach from the bundle's count of the taps that pass (rtl/reach_probe.sv has the rule).
+// on the commands of rtl/reach_sched.sv, a tap counts its outward updates at its rail and at code 0
+// at both ends of the open run of cd codes; gwafir_ctrl raises fext_reach from the bundle's count
+// of the taps that pass (rtl/reach_probe.sv has the rule).
 module sslms #(
   parameter int  K_C       = 32,     // dump thresholds (sign products)
   parameter int  K_P       = 32,
@@ -73,9 +77,10 @@ module sslms #(
   parameter int  MEAN_LOG2 = 8,      // mean of c over 2^MEAN_LOG2 words (dLev)
   parameter int  FMEAN_LOG2 = 12,    // FINAL's end: c and p take their mean over 2^FMEAN_LOG2 words
   parameter int  VR_SIGN   = 1,
-  parameter int  REACH_UPD = 1024,   // reach probe: updates in each of its windows
+  parameter int  REACH_UPD = 256,    // reach probe: updates in each of its windows
   parameter bit  HAS_L     = 1'b1,
-  parameter bit  HAS_R     = 1'b1
+  parameter bit  HAS_R     = 1'b1,
+  parameter bit  ODD       = 1'b0    // the lane's parity (the reach probe's groups)
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -100,6 +105,8 @@ module sslms #(
   input  logic        f_hold,     // FEXT taps frozen, not zeroed by an unlocked aggressor (sweeps)
   input  logic        vr_fix,     // vr takes its mean over the last mean window (LEVEL's end)
   input  logic        probe,      // the reach probe's words (every loop frozen)
+  input  logic [2:0]  pcmd,       // the reach probe's command this word (rtl/reach_sched.sv)
+  input  logic [1:0]  pgrp,       //   and the group it addresses
   input  logic        fwin,       // one word: the final mean window starts (seq, FINAL)
   input  logic signed [2:0] t_off, // threshold moved by t_off codes (load search's tail count)
   output logic [4:0]  c, p, fl, fr,  // sign-magnitude, bit 4 = sign
@@ -232,8 +239,8 @@ module sslms #(
   // ---------------------------------------------------------------- stage C: codes
   logic [4:0]  c_q, p_q, fl_q, fr_q, t_q, tout_q;
   logic [3:0]  vr_q;
-  logic        pl_in, pl_out, pr_in, pr_out;  // reach probes: a tap goes to 0 / back
-  logic        pl_neg, pr_neg;                // the rail it goes back to is -15
+  logic        pl_set, pr_set;                // reach probes: a tap takes the probe's code
+  logic [4:0]  pl_code, pr_code;
   logic [MEAN_LOG2-1:0] mcnt_q;
   logic [MEAN_LOG2+4:0] msum_q, mfin_q;   // sum of c over the window (c > 0 counted)
   logic        mend_q, mdec_q, tup_q, tdn_q;
@@ -355,25 +362,21 @@ module sslms #(
       if (fmean)       p_q <= fmp_q;
       else if (!probe) p_q <= smv(p_q, stp_q, -6'sd15, 6'sd15);
 
-      // FEXT taps: adapt while the aggressor is locked, else hold 0; kept through a sweep
-      // (the reach probe moves a tap at its rail to 0 and back while the loops are frozen)
+      // FEXT taps: adapt while the aggressor is locked, else hold 0; kept through a sweep and
+      // through the reach probe, which moves a tap to its rail, to 0 and back to its code
       if (f_hold) begin
+      end else if (pl_set) begin
+        fl_q <= pl_code;
       end else if (!use_l) begin
-        fl_q <= '0;
-      end else if (pl_in) begin
-        fl_q <= 5'd0;                       // to 0
-      end else if (pl_out) begin
-        fl_q <= {pl_neg, 4'd15};            // and back to its rail
+        if (!probe) fl_q <= '0;
       end else if (!probe) begin
         fl_q <= smv(fl_q, stfl_q, -6'sd15, 6'sd15);
       end
       if (f_hold) begin
+      end else if (pr_set) begin
+        fr_q <= pr_code;
       end else if (!use_r) begin
-        fr_q <= '0;
-      end else if (pr_in) begin
-        fr_q <= 5'd0;
-      end else if (pr_out) begin
-        fr_q <= {pr_neg, 4'd15};
+        if (!probe) fr_q <= '0;
       end else if (!probe) begin
         fr_q <= smv(fr_q, stfr_q, -6'sd15, 6'sd15);
       end
@@ -426,12 +429,12 @@ module sslms #(
   assign pinned  = tpin_q || vpin_q;
 
   // ---------------------------------------------------------------- reach probes
-  reach_probe #(.N_UPD(REACH_UPD)) u_reach_l (
-    .clk(clk), .rst_n(rst_n), .load(load), .probe(probe_d_q), .use_a(use_l), .code(fl_q),
-    .nup(nflu_a), .ndn(nfld_a), .set_in(pl_in), .set_out(pl_out), .rail_neg(pl_neg), .flag(reach_l),
+  reach_probe #(.N_UPD(REACH_UPD), .ODD(ODD), .RIGHT(1'b0)) u_reach_l (
+    .clk(clk), .rst_n(rst_n), .load(load), .pcmd(pcmd), .pgrp(pgrp), .use_a(use_l), .code(fl_q),
+    .nup(nflu_a), .ndn(nfld_a), .set(pl_set), .set_code(pl_code), .flag(reach_l),
     .undecided(reach_und_l));
-  reach_probe #(.N_UPD(REACH_UPD)) u_reach_r (
-    .clk(clk), .rst_n(rst_n), .load(load), .probe(probe_d_q), .use_a(use_r), .code(fr_q),
-    .nup(nfru_a), .ndn(nfrd_a), .set_in(pr_in), .set_out(pr_out), .rail_neg(pr_neg), .flag(reach_r),
+  reach_probe #(.N_UPD(REACH_UPD), .ODD(ODD), .RIGHT(1'b1)) u_reach_r (
+    .clk(clk), .rst_n(rst_n), .load(load), .pcmd(pcmd), .pgrp(pgrp), .use_a(use_r), .code(fr_q),
+    .nup(nfru_a), .ndn(nfrd_a), .set(pr_set), .set_code(pr_code), .flag(reach_r),
     .undecided(reach_und_r));
 endmodule

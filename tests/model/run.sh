@@ -358,6 +358,39 @@ elif ! printf '%s\n' "$ERR" | grep -qx 'FAIL vr_inside: on a rail: lane 3 vr 15 
     fail vr_inside_rails "no 'FAIL vr_inside: on a rail: lane 3 vr 15 lane 12 vr 0' in: $(printf '%s\n' "$ERR" | grep vr_inside)"
 elif ! printf '%s\n' "$OUT" | grep -qx 'case_failures = 1'; then fail vr_inside_rails "case_failures not 1: $OUT"
 else ok vr_inside_rails; fi
+# a listed miss (listed_miss): the same failed check listed is printed MISS and counted in
+# case_misses, not case_failures; a check listed but met (cd_step, met on every training) is a
+# failure, the list being out of date
+printf 'params = real_tt.txt\nskew_ui = 0\nsum_os_mv = 3 60\nsum_os_mv = 12 -60\nexpect = vr_inside cd_step\nlisted_miss = vr_inside\n' > "$TMP/farl.case"
+run "$M" logic --case "$TMP/farl.case"
+if [ "$RC" -ne 0 ]; then fail listed_miss_counted "exit $RC: $ERR"
+elif ! printf '%s\n' "$ERR" | grep -qx 'MISS vr_inside: on a rail: lane 3 vr 15 lane 12 vr 0 (listed miss)'; then
+    fail listed_miss_counted "no MISS line in: $(printf '%s\n' "$ERR" | grep vr_inside)"
+elif ! printf '%s\n' "$OUT" | grep -qx 'case_failures = 0' || ! printf '%s\n' "$OUT" | grep -qx 'case_misses = 1'; then
+    fail listed_miss_counted "not 0 failures and 1 miss: $OUT"
+else ok listed_miss_counted; fi
+printf 'params = real_tt.txt\nskew_ui = 0\nsum_os_mv = 3 60\nsum_os_mv = 12 -60\nexpect = vr_inside cd_step\nlisted_miss = cd_step\n' > "$TMP/farm.case"
+run "$M" logic --case "$TMP/farm.case"
+if [ "$RC" -ne 0 ]; then fail listed_miss_met_fails "exit $RC: $ERR"
+elif ! printf '%s\n' "$ERR" | grep -q '^FAIL cd_step: .*listed as a miss but met'; then
+    fail listed_miss_met_fails "no out-of-date FAIL line in: $(printf '%s\n' "$ERR" | grep cd_step)"
+elif ! printf '%s\n' "$OUT" | grep -qx 'case_failures = 2' || ! printf '%s\n' "$OUT" | grep -qx 'case_misses = 0'; then
+    fail listed_miss_met_fails "not 2 failures (vr_inside, cd_step) and 0 misses: $OUT"
+else ok listed_miss_met_fails; fi
+# refused: a listed check the case does not expect, a skew index on a one-skew case, an unknown
+# check, a check listed twice; on a `skews` case no index, one out of range, one twice, a garbled one
+lm() {  # lm NAME SKEW-LINE LISTED-LINES
+    printf 'params = p.txt\n%s\nexpect = cd_step\n%b\n' "$2" "$3" > "$TMP/lm.case"
+    run "$M" logic --case "$TMP/lm.case";                      refused "$1"
+}
+lm case_listed_miss_not_expected 'skew_ui = 0' 'listed_miss = done'
+lm case_listed_miss_index_one_skew 'skew_ui = 0' 'listed_miss = cd_step 3'
+lm case_listed_miss_unknown_check 'skew_ui = 0' 'listed_miss = finished'
+lm case_listed_miss_twice 'skew_ui = 0' 'listed_miss = cd_step\nlisted_miss = cd_step'
+lm case_listed_miss_skews_no_index 'skews = 16' 'listed_miss = cd_step'
+lm case_listed_miss_index_range 'skews = 16' 'listed_miss = cd_step 16'
+lm case_listed_miss_index_twice 'skews = 16' 'listed_miss = cd_step 2 2'
+lm case_listed_miss_index_garbled 'skews = 16' 'listed_miss = cd_step x'
 # faults: a negative, garbled, out-of-range or two-valued sigma fails the file; so does a file
 # without it asked for its draws, and a garbled --sum-os-mv
 for bad in -1 10mV abc nan 1e9 "10 12"; do

@@ -63,6 +63,7 @@ module tb_search;
   logic [NL-1:0]   locked = '1;
   dsearch #(.NL(NL)) u_s (.clk(clk), .rst_n(rst_n), .tscale(3'd0), .bad(bad), .miss(miss),
     .sweep_start(sweep_start), .sweep_keep(sweep_keep), .ld_start(ld_start), .manual(manual), .cd_man(cd_man),
+    .cd_req(1'b0), .cd_req_tgt(5'd0),
     .ld_load(ld_load), .ld_in('0), .cd(cd), .ld(ld), .sweep_done(sweep_done), .no_eye(s_no_eye),
     .excl(excl), .win_centre(wc), .win_width(ww), .ld_done(ld_done), .ld_adapt(ld_adapt),
     .ft_man(ft_man), .ft_start(ft_start), .locked(locked), .ft(ft), .ft_done(ft_done),

@@ -1,9 +1,14 @@
 // Unit bench of sslms (Icarus): the accumulate-and-dump's rate (K = 32 sign products a code),
 // its signs, saturation at +15 / -15 (c at C_MIN) with no wind-up, the dLev loop's direction,
 // the '0' test's direction for vr, the FEXT taps held at 0 while their aggressor is unlocked, and
-// the reach probe (rtl/reach_probe.sv): a tap at its rail counted there and at code 0.
+// the reach probe (rtl/reach_probe.sv) on the schedule's commands: a tap counted at its rail and
+// at code 0, and put back on its code.
 `timescale 1ns/1ps
 module tb_sslms;
+  // the reach probe's commands as rtl/gwafir_pkg.sv encodes them (the bench is compiled ahead of
+  // the package)
+  localparam logic [2:0] PR_NONE = 3'd0, PR_START = 3'd1, PR_RAIL = 3'd2, PR_CNTA = 3'd3,
+                         PR_ZERO = 3'd4, PR_CNTB = 3'd5, PR_CMP = 3'd6, PR_ABORT = 3'd7;
   logic        clk = 1'b0, rst_n = 1'b1;
   logic [15:0] x = '0, al = '0, ar = '0;
   logic        xp = 1'b0, alp = 1'b0, arp = 1'b0, al_lock = 1'b0, ar_lock = 1'b0;
@@ -12,6 +17,8 @@ module tb_sslms;
   logic [4:0]  c_ld = 5'd13, p_ld = '0, fl_ld = '0, fr_ld = '0, t_ld = 5'd16;
   logic [3:0]  vr_ld = 4'd8;
   logic        en_c = 0, en_p = 0, en_f = 0, en_t = 0, en_vr = 0, f_hold = 0, vr_fix = 0, probe = 0;
+  logic [2:0]  pcmd = 3'd0;       // the reach probe's command (gwafir_pkg PR_*) and group
+  logic [1:0]  pgrp = 2'b10;      // {side, parity}: this bench's lane is even (ODD = 0), fr is right
   logic        fwin = 0;
   logic signed [2:0] t_off = '0;
   logic [4:0]  c, p, fl, fr, t;
@@ -30,19 +37,34 @@ module tb_sslms;
     load = 1'b1; word(); load = 1'b0;
   endtask
 
-  // one reach probe: load fr, probe 300 words, ex from ex_a at the loaded code and ex_b while the
-  // probe holds fr elsewhere; in_seen: the code it was held at (99 if never)
-  int in_seen;
-  task automatic run_probe(input logic [4:0] code, input logic [7:0] ex_a, input logic [7:0] ex_b);
+  // one reach probe at one end, as rtl/reach_sched.sv runs it for one group: load fr, START,
+  // RAIL, 4 blank words, SLOT words of window A, ZERO, 4 blank words, SLOT words of window B,
+  // CMP. ex comes from ex_a while fr is off 0 (its rail, or its code before and after) and from
+  // ex_b while it is at 0; rail_seen and in_seen: the codes fr held in windows A and B.
+  int in_seen, rail_seen;
+  task automatic pword(input logic [2:0] cmd, input logic [7:0] ex_a, input logic [7:0] ex_b);
+    pcmd = cmd;
+    ex = (s(fr) == 0) ? ex_b : ex_a;
+    if (cmd == PR_CNTA) rail_seen = s(fr);
+    if (cmd == PR_CNTB) in_seen = s(fr);
+    word();
+    pcmd = PR_NONE;
+  endtask
+  task automatic run_probe(input logic [4:0] code, input logic [7:0] ex_a, input logic [7:0] ex_b,
+                           input int slot = 40, input logic [1:0] grp = 2'b10);
     fr_ld = code; do_load();
-    in_seen = 99;
-    probe = 1;
-    for (int i = 0; i < 300; i++) begin
-      ex = (s(fr) == s(code)) ? ex_a : ex_b;
-      if (s(fr) != s(code)) in_seen = s(fr);
-      word();
-    end
-    probe = 0; repeat (4) word();
+    in_seen = 99; rail_seen = 99;
+    probe = 1; pgrp = grp;
+    pword(PR_START, ex_a, ex_b);
+    pword(PR_RAIL, ex_a, ex_b);
+    repeat (4) pword(PR_NONE, ex_a, ex_b);
+    repeat (slot) pword(PR_CNTA, ex_a, ex_b);
+    pword(PR_ZERO, ex_a, ex_b);
+    repeat (4) pword(PR_NONE, ex_a, ex_b);
+    repeat (slot) pword(PR_CNTB, ex_a, ex_b);
+    pword(PR_CMP, ex_a, ex_b);
+    repeat (4) pword(PR_NONE, ex_a, ex_b);
+    probe = 0; pgrp = 2'b10; repeat (4) word();
   endtask
 
   // sslms answers a word two words later (products, then the dump, then the code)
@@ -116,16 +138,22 @@ module tb_sslms;
     else $display("FAIL fext_no_edge_no_update: fl = %0d", s(fl));
     en_f = 0; al_lock = 0;
 
-    // reach probe: fr at its rail, the loops frozen (en_f = 0), 8 updates a word (ar = 2222 gives
-    // one right edge beside every even sample). ex_a feeds the words while fr is at its rail, ex_b
-    // while it is held at 0; each probe runs 300 words (two windows of 1,024 updates take ~270).
+    // reach probe: the loops frozen (en_f = 0), 8 updates a word (ar = 2222 gives one right edge
+    // beside every even sample), so a window of 256 updates fills in 32 of the 40 slot words.
     // Every update of ex = 1010_1010 pushes fr up (towards +15).
     ar_lock = 1; ar = 16'h2222; arp = 1'b0; en_f = 0;
-    // 6 of 8 updates towards +15 at +15 (75%), every one at 0: passed; fr 0 while held there, 15 after
+    // 6 of 8 updates towards +15 at +15 (75%), every one at 0: passed; fr 0 in window B, 15 after
     run_probe(5'd15, 8'b1010_1111, 8'b1010_1010);
-    if (reach_r && !reach_und_r && s(fr) == 15 && in_seen == 0) $display("ok reach_flag (fr 15 -> 0 -> 15)");
-    else $display("FAIL reach_flag: reach_r = %0d und %0d, fr = %0d, held at %0d (1, 0, 15, 0 expected)",
-                  reach_r, reach_und_r, s(fr), in_seen);
+    if (reach_r && !reach_und_r && s(fr) == 15 && in_seen == 0 && rail_seen == 15)
+      $display("ok reach_flag (fr 15 -> 0 -> 15)");
+    else $display("FAIL reach_flag: reach_r = %0d und %0d, fr = %0d, held at %0d and %0d (1, 0, 15, 15, 0 expected)",
+                  reach_r, reach_und_r, s(fr), rail_seen, in_seen);
+    // a tap off its rail: +9 goes to +15 in window A, 0 in B and back to +9; passed as above
+    run_probe(5'd9, 8'b1010_1111, 8'b1010_1010);
+    if (reach_r && !reach_und_r && s(fr) == 9 && rail_seen == 15 && in_seen == 0)
+      $display("ok reach_from_code (9 -> 15 -> 0 -> 9)");
+    else $display("FAIL reach_from_code: reach_r = %0d und %0d, fr = %0d, held at %0d and %0d (1, 0, 9, 15, 0 expected)",
+                  reach_r, reach_und_r, s(fr), rail_seen, in_seen);
     // the bound, 11/16 towards the rail at the rail (every update towards it at 0): 5 of 8 (62.5%)
     // no, 6 of 8 (75%) yes
     run_probe(5'd15, 8'b1011_1111, 8'b1010_1010);                  // m = 0, 2, 4 pull inward
@@ -148,16 +176,28 @@ module tb_sslms;
     if (n == 0 && reach_r == 0) $display("ok reach_runaway (75%% then 62.5%%: no; 62.5%% then 75%%: no)");
     else $display("FAIL reach_runaway: %0d, %0d (0, 0 expected)", n, reach_r);
     // the sign: pushes up on a tap at -15 are away from its rail: not passed; pushes down on it
-    // (ex = 0101_0101 gives every update down; 0101_0000 six of eight) pass, held at 0 meanwhile
+    // (ex = 0101_0101 gives every update down; 0101_0000 six of eight) pass; a tap at -6 goes to
+    // -15, not +15
     run_probe(5'b11111, 8'b1010_1111, 8'b1010_1010);
     n = reach_r;
-    run_probe(5'b11111, 8'b0101_0000, 8'b0101_0101);
-    if (reach_r && in_seen == 0 && s(fr) == -15) $display("ok reach_negative_rail (-15 -> 0 -> -15)");
-    else $display("FAIL reach_negative_rail: reach_r %0d, held at %0d, fr %0d (1, 0, -15 expected)", reach_r, in_seen, s(fr));
-    // off its rail (14): not tested, nothing raised, not unfinished
-    run_probe(5'd14, 8'b1010_1010, 8'b1010_1010);
-    if (n == 0 && reach_r == 0 && !reach_und_r) $display("ok reach_sign_and_rail (-15: no; 14: no)");
-    else $display("FAIL reach_sign_and_rail: %0d at -15, %0d at 14, und %0d (0, 0, 0 expected)", n, reach_r, reach_und_r);
+    run_probe(5'b10110, 8'b0101_0000, 8'b0101_0101);
+    if (n == 0 && reach_r && in_seen == 0 && rail_seen == -15 && s(fr) == -6)
+      $display("ok reach_negative_rail (-15 pushed up: no; -6 -> -15 -> 0 -> -6: yes)");
+    else $display("FAIL reach_negative_rail: %0d at -15; reach_r %0d, held at %0d and %0d, fr %0d (0, 1, -15, 0, -6 expected)",
+                  n, reach_r, rail_seen, in_seen, s(fr));
+    // a tap at 0 is not tested (nothing raised, not unfinished, never moved); nor is a tap whose
+    // group is not addressed (the odd lanes' right taps, {1, 1})
+    run_probe(5'd0, 8'b1010_1010, 8'b1010_1010);
+    n = reach_r + reach_und_r + (rail_seen != 0) + (in_seen != 0);
+    run_probe(5'd15, 8'b1010_1111, 8'b1010_1010, 40, 2'b11);
+    if (n == 0 && reach_r == 0 && !reach_und_r && rail_seen == 15 && in_seen == 15)
+      $display("ok reach_not_tested (code 0; another group)");
+    else $display("FAIL reach_not_tested: %0d for code 0; reach %0d und %0d held at %0d and %0d for another group (0, 0, 0, 15, 15 expected)",
+                  n, reach_r, reach_und_r, rail_seen, in_seen);
+    // the windows unfilled (10 words of 8 updates, 80 of 256): unfinished, nothing raised, fr back
+    run_probe(5'd15, 8'b1010_1010, 8'b1010_1010, 10);
+    if (!reach_r && reach_und_r && s(fr) == 15) $display("ok reach_window_unfilled");
+    else $display("FAIL reach_window_unfilled: reach %0d und %0d, fr %0d (0, 1, 15 expected)", reach_r, reach_und_r, s(fr));
     // c's mean at the probe's first word: c held at 13 over the mean windows (balanced errors),
     // then pulled to 11 in the last 8 words; the probe's first word puts it back at 13, its mean
     ar_lock = 0; en_f = 0;
@@ -173,16 +213,25 @@ module tb_sslms;
     else $display("FAIL c_mean_at_final: c %0d before the probe, %0d after (11, 13 expected)", n, s(c));
     ar_lock = 1; ar = 16'h2222; arp = 1'b0;
 
-    // cut short: the probe ends inside the second window: unfinished, nothing raised, fr back at 15
-    fr_ld = 5'd15; do_load();
-    ex = 8'b1010_1010;
+    // cut short: ABORT in window B puts fr back on its code (9), unfinished, nothing raised; the
+    // aggressor's checker losing lock in the probe leaves the tap on its code, and after the
+    // probe the tap goes to 0 (DR8)
+    fr_ld = 5'd9; do_load();
     probe = 1;
-    for (int i = 0; i < 200; i++) word();
+    pword(PR_START, 8'b1010_1010, 8'b1010_1010);
+    pword(PR_ZERO, 8'b1010_1010, 8'b1010_1010);
+    repeat (8) pword(PR_CNTB, 8'b1010_1010, 8'b1010_1010);
     n = s(fr);
+    pword(PR_ABORT, 8'b1010_1010, 8'b1010_1010);
+    repeat (4) word();
+    moved_at = s(fr);
+    ar_lock = 0; repeat (4) word();
+    in_seen = s(fr);
     probe = 0; repeat (4) word();
-    if (n == 0 && !reach_r && reach_und_r && s(fr) == 15) $display("ok reach_cut_short");
-    else $display("FAIL reach_cut_short: fr %0d inside, %0d after; reach %0d und %0d (0, 15, 0, 1 expected)",
-                  n, s(fr), reach_r, reach_und_r);
+    if (n == 0 && moved_at == 9 && !reach_r && reach_und_r && in_seen == 9 && s(fr) == 0)
+      $display("ok reach_cut_short (9 -> 0 -> 9; kept while unlocked in the probe, 0 after)");
+    else $display("FAIL reach_cut_short: fr %0d inside, %0d after ABORT, %0d unlocked in the probe, %0d after; reach %0d und %0d (0, 9, 9, 0, 0, 1 expected)",
+                  n, moved_at, in_seen, s(fr), reach_r, reach_und_r);
     ar_lock = 0;
 
     // dLev: c held at 10 (< 12) over a 256-word window moves t up; at 15 moves it down

@@ -3,6 +3,9 @@
 # parameter file, the params.txt that the `model` bench's characterisation step writes:
 #   bash tests/cases/logic/make_params.sh build/signoff/gwafir.sim.model/spec/model/tt/params.txt "RUN"
 # RUN names the run that made it (bench, corner, schematic or extracted), for the files' headers.
+# With --reach-only it writes only the two reach sets, named after the input (NAME_tt.txt gives
+# NAME_reach_tt.txt and NAME_within_tt.txt), from a parameter file that has its per-ft responses:
+#   bash tests/cases/logic/make_params.sh --reach-only tests/cases/logic/real_tt.txt "RUN"
 # Each output is the characterised file with its header, plus at most one edit, named in its header
 # (and the FEXT trim's stand-in responses below, where the characterised file has no per-ft ones):
 #   base_tt.txt      the characterised file as it is
@@ -36,8 +39,11 @@
 # The model binary (build/model/gwafir_model fext) gives the taps' reach (every ft).
 set -euo pipefail
 trap 'echo "make_params: failed at line $LINENO" >&2' ERR
-base=${1:?usage: make_params.sh CHARACTERISED_TT_PARAMS "RUN"}
-run=${2:?usage: make_params.sh CHARACTERISED_TT_PARAMS "RUN"}
+mode=all
+if [ "${1:-}" = "--reach-only" ]; then mode=reach; shift; fi
+base=${1:?usage: make_params.sh [--reach-only] CHARACTERISED_TT_PARAMS "RUN"}
+run=${2:?usage: make_params.sh [--reach-only] CHARACTERISED_TT_PARAMS "RUN"}
+[ -f "$base" ] || { echo "make_params: $base: no such file" >&2; exit 1; }
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../../.." && pwd)
 model=$root/build/model/gwafir_model
@@ -82,6 +88,7 @@ edit() {
     awk -v REACH="$reach" -v RX="$REACH_X" -v REACH_LO="$reach_lo" -v WX="$WITHIN_X" \
         -v FTD="$ft_derive" -v FTC="$FT_CHAR" -v FTS="$FT_STEP_PS" -v FTG="$FT_GAIN" -v DT="$dt" -v VFLAT="$vref_flat" -v V8="$vref8" '
         function emit(   s, i) { s = k " ="; for (i = 1; i <= n; i++) s = s " " v[i]; print s }
+        /^# gwafir logic-bench parameter set/ || /^# edit:/ { next }   # a logic-bench set'"'"'s own header
         /^[ \t]*#/ || /^[ \t]*$/ { print; next }
         {
             line = $0; sub(/#.*/, "", line)
@@ -104,14 +111,33 @@ edit() {
         }' "$base" >> "$here/$out"
 }
 
+if [ "$mode" = reach ]; then
+    [ "$ft_derive" = 0 ] || { echo "make_params: --reach-only takes a file with per-ft responses (s_fl_0..3, s_fr_0..3)" >&2; exit 1; }
+    stem=$(basename "$base" .txt)
+    [[ $stem == *_tt ]] || { echo "make_params: --reach-only takes a file named NAME_tt.txt" >&2; exit 1; }
+    stem=${stem%_tt}
+    "$model" fext --params "$base" > "$here/.reach.tmp"
+else
 reach=0; reach_lo=0    # not known before the base set is written (its edit uses neither)
 edit base_tt.txt "none" ''
 # the taps' reach at every ft, from the base set as written (the model refuses anything malformed)
 "$model" fext --params "$here/base_tt.txt" > "$here/.reach.tmp"
+fi
 reach=$(awk '$1 ~ /^fext_reach_[lr]_ft[0-3]$/ { if ($3 > m) m = $3 } END { print m }' "$here/.reach.tmp")
 reach_lo=$(awk '$1 ~ /^fext_reach_[lr]_ft[0-3]$/ { if (m == "" || $3 < m) m = $3 } END { print m }' "$here/.reach.tmp")
 rm -f "$here/.reach.tmp"
 [ -n "$reach" ] && [ -n "$reach_lo" ] || { echo "make_params: no reach from the model" >&2; exit 1; }
+if [ "$mode" = reach ]; then
+    edit "${stem}_reach_tt.txt" "s_xl and s_xr x $REACH_X x $reach (the taps' largest reach, every ft)" \
+        'if (k == "s_xl" || k == "s_xr") for (i = 1; i <= n; i++) v[i] = sprintf("%.6g", v[i] * RX * REACH)'
+    edit "${stem}_within_tt.txt" "s_xl and s_xr x $WITHIN_X x $reach_lo (the taps' smallest reach, every ft)" \
+        'if (k == "s_xl" || k == "s_xr") for (i = 1; i <= n; i++) v[i] = sprintf("%.6g", v[i] * WX * REACH_LO)'
+    for f in "${stem}_reach" "${stem}_within"; do
+        "$model" fext --params "$here/${f}_tt.txt" > /dev/null || { echo "make_params: ${f}_tt.txt does not read" >&2; exit 1; }
+    done
+    echo "make_params: wrote ${stem}_reach_tt.txt and ${stem}_within_tt.txt in $here (reach $reach, smallest $reach_lo)"
+    exit 0
+fi
 edit reach_tt.txt "s_xl and s_xr x $REACH_X x $reach (the taps' largest reach, every ft)" \
     'if (k == "s_xl" || k == "s_xr") for (i = 1; i <= n; i++) v[i] = sprintf("%.6g", v[i] * RX * REACH)'
 edit within_tt.txt "s_xl and s_xr x $WITHIN_X x $reach_lo (the taps' smallest reach, every ft)" \
