@@ -12,12 +12,10 @@
 # The cases run side by side, at most three at a time (GWAFIR_LOGIC_RUNS, 1..8), one model process
 # (one thread) each, a case over several skews first (the longest); their lines are printed in the
 # cases' order whatever order they end in.
-# Cost (the cases of 8406bf3, `signoff sim ... logic` by hand, a shared 8-core machine): with
-# within_reach first, at a load of 5-7, 326 CPU-s and 2.8 minutes of wall, the chain being
-# within_reach (16 skews: 165 CPU-s, 166 s) while the other 18 cases (6-10 CPU-s each) take the
-# other two slots; in name order (within_reach last) at a load of 22-30, 310 CPU-s and 8.5
-# minutes. The CI run of 8406bf3 ran them one after another at a load of ~20-30 and stopped at its
-# 20-minute time-out. With the post tap's LMS sign inverted a case stops in ~1.5 CPU-s (training
+# Cost (the cases of 4973f22, `signoff sim ... logic` by hand on an otherwise idle 8-core machine,
+# load ~2): 22 cases, 451 CPU-s and 2.6 minutes of wall; the three cases over 16 skews first
+# (within_real 128 CPU-s, within_reach 117, reach_real 82), the other 19 (6-10 CPU-s each) in the
+# slots they free. With the post tap's LMS sign inverted a case stops in ~1.5 CPU-s (training
 # ends FAIL on a time-out).
 # Prints: failures = N (cases with a failed check), cases = N (cases run), misses = N (listed
 # misses, every case), each case's case_NAME_failed = 0|1 and, for a case with listed misses,

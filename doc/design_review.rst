@@ -770,6 +770,12 @@ The table
      - Cells from their extractions; demux word register on clock gates, latch retime; clk_buf rings.
      - ``demux_path``, ``demux``, ``clk_buf``, ``lane`` (CI run of 9c36ede)
      - met
+   * - K2
+     - At the final phase the reach probe missed twice-reach coupling on characterised tt responses.
+     - high
+     - Probe at both ends of the open run, one tap group at a time.
+     - ``reach_real``, ``within_real`` (logic bench, 4973f22)
+     - partly met: 7 skews listed
 
 Proposals not adopted
 ---------------------
@@ -789,17 +795,13 @@ Made while building the lane, each with its reason; none eases a limit of the sp
 
 - **The reach flag** (sect. 4: "a FEXT tap at +/-15 over the last 1,024 updates, >= 75%
   outward"). On the model that rule saw 51-72% outward with the coupling twice beyond reach,
-  because the error slicer's sign carries every other error too; counting the two boundaries
-  apart raised a false flag at skew 0 from the PRBS7 phases' pattern bias. Now
-  (``rtl/reach_probe.sv``, its header holds the statistics and six attempts): at the end of
-  FINAL, with every loop frozen, each tap at its rail counts 1,024 updates there and 1,024 held
-  at 0; it passes when >= 11/16 push towards the rail and one pattern (1/16) more do so at 0 (a
-  residue is the aggressor's, so taking the tap away leaves it no smaller, while a tap held at
-  its rail by the pattern bias or its own runaway loses it); ``fext_reach`` needs 4 passing taps
-  in the bundle. The logic bench's ``reach`` case passes (5 taps, as ``rtl/reach_probe.sv``
-  records) and no other of its 19 cases raises it (CI run of 0f185fc); the
-  margin is thin, a ff_cold file with stand-in responses raised it falsely at one skew, and one
-  lane pair beyond reach alone is not flagged (``signoff/pending``, ``reach_probe_margin``).
+  because the error slicer's sign carries every other error too. Now (``rtl/reach_probe.sv``,
+  ``rtl/reach_sched.sv``): at the end of FINAL, every loop frozen, cd walks to both ends of the
+  run of open codes that FINAL's sweep kept; there each tap off 0, one group (lane parity x side)
+  at a time, counts 256 updates at its rail and 256 at 0, and passes at >= 11/16 towards the rail
+  and one pattern (1/16) more at 0; ``fext_reach`` needs 4 passing taps in the bundle. Its cases,
+  the skews it misses and its false flag on the characterised ff_cold responses are in the
+  datasheet (``signoff/pending``, ``reach_probe_margin``).
 - **The FEXT trim** (sect. 3 ``cr_diff``, DR23): a 2-bit code ``ft`` for the bundle in
   ``fext_amp`` (switched tail legs with PMOS load legs, and a degeneration step), read back and
   overridable in the registers (CD_MAN [9:8], STATUS [10:9]); the logic searches it in the FEXT

@@ -15,7 +15,10 @@
 //     beyond reach that is the FEXT left after the tap, on the side where the sweep moved away from
 //     the FEXT's peak. There a tap at its full scale still leaves FEXT of the aggressor's sign at
 //     the samples: pushed outward at the rail. Within reach the tap at full scale cancels or
-//     overshoots the FEXT at the edges.
+//     overshoots the FEXT at the edges. (The characterised tt responses with the coupling at twice
+//     the reach, neighbours 0.625 UI late, ft 0, model: at the final cd 10 the FEXT a transition
+//     puts on the samples is 21 mV against the tap's 29 mV at full scale; at the run's lower end,
+//     cd 8, 49 mV against 36.)
 //   * A tap at its rail is also pushed outward by the pattern bias, or by its own output where the
 //     loop runs away (the tap's response lags the FEXT's, and it can be of the other sign at the
 //     sample). A residue is the aggressor's: taking the tap away (code 0) leaves the outward share
@@ -35,8 +38,9 @@
 // silicon noise spreads a share binomially, sigma = 0.5/sqrt(256) = 3.1% over a window, and the
 // step of 1/16 between the two windows is 1.4 sigma of their difference (two windows of 1,024 at
 // one phase made it 2.8 sigma; sixteen windows now share the probe's 9,216 words).
-// What it cannot do: flag one lane pair beyond reach alone (the bound needs four taps), or a skew
-// at which neither edge of the open run is set by the FEXT left (the datasheet names the skews).
+// What it cannot do: flag one lane pair beyond reach alone (the bound needs four taps), or flag
+// coupling beyond reach at every skew (the datasheet names the skews it misses on the
+// characterised tt responses).
 // A window not filled (the aggressor unlocked in it, or its slot ended first) passes nothing and
 // sets undecided (read back, regs REACH_UND).
 module reach_probe #(

@@ -25,9 +25,10 @@
 //                      CTRL.manual copies the live cd and ft here
 //   0x06 EXCL      R   [NL-1:0] lanes left out of the last clock sweep (no passing code)
 //   0x07 REACH_L   R   [NL-1:0] lanes whose left FEXT tap the last reach probe found beyond reach
-//   0x08 REACH_R   R   [NL-1:0] the same for the right taps (fext_reach = any of them, at FINAL's end)
-//   0x09 REACH_UND R   [NL-1:0] lanes with a tap whose last reach probe did not finish (its
-//                      aggressor unlocked, or the probe's words ended first): nothing was raised
+//   0x08 REACH_R   R   [NL-1:0] the same for the right taps (fext_reach: 4 or more of both, at FINAL's end)
+//   0x09 REACH_UND R   [NL-1:0] lanes with a tap that had a window of the last reach probe not
+//                      filled (its aggressor unlocked in it, or its slot or the probe's words
+//                      ended first): that end passed nothing for it
 //   0x40 + 4i      RW  lane i codes: [4:0] c, [9:5] p (sign-magnitude, bit 4 = sign); reads
 //                      [15] the lane's lock. A write sets the manual override.
 //   0x41 + 4i      RW  lane i FEXT codes: [4:0] fl, [9:5] fr (the edge lanes' outer taps read 0)

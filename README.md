@@ -64,7 +64,8 @@ yet: the rows that ask for the summer extracted are met on its schematic only); 
 the corners (DR23: at the trained trim 57.2% of the FEXT's rms is left at tt and 54.3% at ss_hot
 against 50%; cr_diff's time constant is 17.2 ps at ff_cold
 against 20; the planned mend is the victim path given the FEXT path's latency, DR25); the reach
-flag's margin (DR26); the driver's edge at ss_hot (`tx_edge`, 85.1 ps against 80); the stretch row
+flag (on the characterised tt responses at twice the reach it stays down at 7 of 16 skews, and
+it rises falsely at one skew on the characterised ff_cold responses; DR26); the driver's edge at ss_hot (`tx_edge`, 85.1 ps against 80); the stretch row
 on 50 mm traces; the lane bench's chain in CI (`ci_lane_chain`); signoff's kit cells without their
 parasitics (`kit_cells_parasitics`, a tool item); and several block budgets. The training's end is a draw, not a point
 (`doc/training_spread.md`, on earlier cells). Of the planted faults, `mult_msb7`, `ladder_crossed`

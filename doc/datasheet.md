@@ -65,7 +65,7 @@ that no run has made.
 ## Pins of the controller gwafir_ctrl (rtl/gwafir_ctrl.sv, 16 lanes)
 
 Synthesisable SystemVerilog at 125 MHz (architecture sect. 4): 16 × `lane_ctrl` { `demux8to16`,
-`prbs7_gen`, `prbs7_chk`, `sslms` (with a `reach_probe` a side) } + `dsearch` + `seq` + `regs`. Lane i's left neighbour is lane
+`prbs7_gen`, `prbs7_chk`, `sslms` (with a `reach_probe` a side) } + `dsearch` + `seq` + `reach_sched` + `regs`. Lane i's left neighbour is lane
 i−1, its right lane i+1; lane 0 has no left and lane 15 no right, and their outer FEXT taps hold 0.
 Every output comes straight from a register. Its Verilator `-Wall` lint and Yosys (`read_slang`)
 synthesis ran in the build of the CI run of 0f185fc (`make -C rtl lint synth`): the lint printed
@@ -111,7 +111,7 @@ corner (model).
 | LEVEL | c and p (SS-LMS on even '1' samples against +dLev), t (dLev on a 256-update mean of c: up below 12, down above 14, with half a code of hysteresis, DR7, DR21), vr (the offset loop: '0's tested with es = 1 against −dLev, DR15, DR20); es alternates every 32 words, the first 8 of each half skipped; ends once every lane's t and vr are at rest (after 4,096 words at least); vr then takes its mean over the last window | 32,768 (min 4,096) | 10,240 (ended at rest) |
 | LOAD_SEARCH | ld: for each of the 16 codes, c and p adapt 4,096 words, then each lane counts both tails of its '1' level (4 × 512 words); the centre of the widest run at the least count | 16 × 6,144 + 64 | 98,304 |
 | FEXT | first the trim search (rtl/dsearch.sv): ft = 0..3 in turn, one code a word; at each, c, p, fl, fr and dLev adapt 6,144 words, then, frozen, the error slicer counts the bundle's '1' samples beyond ±1 and ±2 ladder codes of dLev (4 × 512 words); the ft with the least count is kept (the lower on a tie). Then fl, fr: SS-LMS at the sampling phase the sweep chose, on the kept ft, the regressor the aggressor's transition at the boundaries either side of the sample, only where the victim's bit holds (DR12, DR23); a tap adapts only while its aggressor is locked (DR8); c, p and dLev keep adapting | 4 × (6,144 + 4 × 512 + 8) + 64, then 16,384 | 49,216 (search and taps) |
-| FINAL | a second clock sweep on the trained codes (FEXT taps held through it and 64 words after) that keeps cd in the run of open codes that holds the first sweep's cd unless another run is wider by two codes or more, then c, p, fl, fr and dLev adapt at that phase and c and p take their means over the last 4,096 adapting words (no loop step lands after them); then, every loop frozen, the reach probe (below) tests each FEXT tap at its rail, and `fext_reach` is taken at its end | 8,192 + 16,384 + 9,216 (probe) | 33,856 |
+| FINAL | a second clock sweep on the trained codes (FEXT taps held through it and 64 words after) that keeps cd in the run of open codes that holds the first sweep's cd unless another run is wider by two codes or more, then c, p, fl, fr and dLev adapt at that phase and c and p take their means over the last 4,096 adapting words (no loop step lands after them); then, every loop frozen, the reach probe (below) tests the FEXT taps at both ends of the open run, and `fext_reach` is taken at its end | 8,192 + 16,384 + 9,216 (probe) | 33,856 |
 | CHECK | codes frozen: 4,096 consecutive words with no lane in the window unlocked or in error | 4,096 (+ 64) | 4,058 |
 | DONE / FAIL | rest there until a restart; FAIL keeps its cause | | DONE at 204,058 |
 
@@ -142,21 +142,48 @@ Flags: `fext_reach` (the reach probe's count, below), `no_eye` (no passing clock
 (lanes whose checker never locked; a lock needs PRBS7 weight, at least 64 ones and 32 transitions
 in 127 bits, so a lane stuck at '0' stays unlocked, DR24), `done`, `fail`.
 
-**The reach probe** (rtl/reach_probe.sv; a change from the architecture's rule of a tap at ±15
-with 75% of its last 1,024 updates outward, which missed coupling twice beyond reach). At the end
-of FINAL, every loop frozen, each FEXT tap at its rail (±15) counts 1,024 updates, o_A of them
-pushing towards that rail; held at 0 it counts 1,024 more, o_B towards the same rail. It passes
-when o_A ≥ 11/16 of them and o_B ≥ o_A + 1/16 of them (the residue is the aggressor's, so taking
-the tap's cancellation away leaves the push no smaller). `fext_reach` rises when 4 or more taps of
-the bundle pass; REACH_L, REACH_R and REACH_UND (below) say which taps passed and which probes did
-not finish (a probe that cannot finish raises nothing). In the logic bench of the CI run of
-0f185fc the `reach` case (coupling twice beyond the tap's reach) raises `fext_reach` and no other
-case does; 19 cases, 0 failures (model around the Verilated RTL; the three `ft_real_*` cases on
-the characterised tt, ss_hot and ff_cold files among them). The margin is thin (5 passing
-taps in `reach` against the bound of 4), a ff_cold parameter file with stand-in per-ft responses
-raised a false flag at 11/16 UI skew (6 taps), and one lane pair beyond reach alone cannot raise
-it (`rtl/reach_probe.sv`; `signoff/pending`, `reach_probe_margin`). On the characterised ff_cold
-corner the bench's own training at the worst skew ended DONE with `fext_reach` raised (below).
+**The reach probe** (rtl/reach_probe.sv, rtl/reach_sched.sv; a change from the architecture's rule
+of a tap at ±15 with 75% of its last 1,024 updates outward, which missed coupling twice beyond
+reach). Reach is the tap's full scale over the FEXT's peak; the logic sees the FEXT only at its
+sampling phase, through the taps' sign products. At the final phase the coupling does not show:
+the clock sweeps place cd where the FEXT at the samples is small (on the characterised tt
+responses with the coupling at twice the reach, the probe at the final phase passed 0 to 2 taps at
+every skew and never raised the flag: RTL of 3849fac, by hand). So at the end of FINAL, every loop
+frozen, cd walks one code a word to the lower end of the run of open codes that FINAL's sweep kept,
+then to its upper end, and back. At each end every tap whose aggressor is locked and whose code is
+not 0 is tested, one group (lane parity × side) at a time, so that no tested tap's victim or
+aggressor moves with it: at its rail (the code's sign) it counts 256 updates, o_A of them towards
+that rail; at 0 it counts 256 more, o_B towards the same rail; it passes when, at either end,
+o_A ≥ 11/16 of them and o_B ≥ o_A + 1/16 of them (a residue is the aggressor's, so taking the tap
+away leaves the push no smaller), and goes back to its trained code after each group. `fext_reach`
+rises when 4 or more taps of the bundle pass; REACH_L, REACH_R and REACH_UND (below) say which
+taps passed and which had a window not filled. The schedule takes 8,870 of the probe's 9,216
+words; the training's steps and words are as before, and the codes it ends on too (the probe puts
+every tap and cd back).
+
+The logic bench (`signoff sim signoff/gwafir.toml logic --corner tt` by hand on 4973f22; model
+around the Verilated RTL; every training of these cases ended DONE with 0 errors in 1,024 bits a
+lane, 22 cases, 0 failures, 7 listed misses):
+
+| case | responses | FEXT through the victim's path | skews | `fext_reach` | passing taps at each skew (0 to 15/16 UI) |
+|---|---|---|---|---|---|
+| `reach_real` | characterised tt (`real_tt.txt`) | × 2 × 4.788 (twice the largest reach, every ft) | 16 | raised at 9: 4/16–8/16 and 10/16–13/16 UI (0.625 and 0.75 UI among them) | 0 2 1 2 7 9 9 6 11 3 5 5 4 4 0 0 |
+| `within_real` | characterised tt | × 0.9 × 1.561 (0.9 of the smallest reach) | 16 | never | at most 1 |
+| `reach` | tt with stand-in per-ft responses (`reach_tt.txt`) | × 2 × 0.941 | 0.75 UI | raised | 5 |
+| `within_reach` | stand-in (`within_tt.txt`) | × 0.9 × 0.633 | 16 | never | 0 |
+
+No other case raises it (at most 3 taps: `dr20_es_m8`, on the stand-in file at skew 0). The
+flag is missed, and stays in the bench as listed misses of `reach_real`, at 0, 1/16, 2/16, 3/16,
+9/16, 14/16 and 15/16 UI (0 to 3 taps). The margin is thin where it is raised: 4 taps against the
+bound of 4 at 0.75 and 13/16 UI. On silicon the count's noise matters more than before: a share
+over 256 updates spreads by 3.1% (σ), and the step of 1/16 between the two windows is 1.4 σ of
+their difference (2.8 σ with the former single phase's windows of 1,024). On the characterised
+ff_cold responses as they are (`real_ff_cold.txt`, 16 skews, by hand on 4973f22, all DONE
+error-free) the flag rose at 2/16, 12/16 and 15/16 UI, where the training kept ft 3 and the
+tap's reach is 0.76–0.78 (the coupling beyond reach at the trained trim), and at 3/16 UI with ft 1,
+reach 1.49–1.52: a false flag (7 taps); on the characterised ss_hot responses (reach ≥ 2.5 at
+every ft) it never rose. One lane pair beyond reach alone cannot raise it (the bound needs four
+taps). `signoff/pending`, `reach_probe_margin`.
 
 ## Registers (rtl/regs.sv)
 
@@ -175,7 +202,7 @@ it is registered; `reg_rdata` returns the register addressed two edges before. R
 | 0x06 | EXCL | R | [15:0] lanes left out of the last clock sweep (no passing code) |
 | 0x07 | REACH_L | R | [15:0] lanes whose left FEXT tap the last reach probe found beyond reach |
 | 0x08 | REACH_R | R | [15:0] the same for the right taps (`fext_reach` counts both, at FINAL's end) |
-| 0x09 | REACH_UND | R | [15:0] lanes with a tap whose last reach probe did not finish (its aggressor unlocked, or the probe's words ended first): nothing was raised for it |
+| 0x09 | REACH_UND | R | [15:0] lanes with a tap that had a window of the last reach probe not filled (its aggressor unlocked in it, or its slot or the probe's words ended first): that end passed nothing for it |
 | 0x40 + 4i | LANE_i_TAPS | RW | [4:0] c, [9:5] p (sign-magnitude); reads [15] the lane's lock; a write sets the manual override |
 | 0x41 + 4i | LANE_i_FEXT | RW | [4:0] fl, [9:5] fr (the edge lanes' outer taps read 0) |
 | 0x42 + 4i | LANE_i_LEVEL | RW | [3:0] ld, [8:4] t, [12:9] vr, [13] es |
@@ -1021,8 +1048,10 @@ the rest are the project's own items:
   model around the RTL). `dr23_tap_reach` is met at the trained ft (2.15 at ff_cold, ft 0; 1.367 at
   ft 1 in the CI run of 0b81bc1).
 - The trim, the reach probe and the training's spread: `fext_trim` (the search does not find the
-  best ft), `reach_probe_margin` (5 taps against the bound of 4; a false flag on a stand-in ff_cold
-  file; no training of the CI run of 9c36ede raised `fext_reach`), `training_sensitivity` (the
+  best ft), `reach_probe_margin` (on the characterised tt responses at twice the reach the flag
+  rises at 9 of 16 skews, 0.625 and 0.75 UI among them, and is missed at 7, listed in the logic
+  bench; 4 taps against the bound of 4 at 0.75 UI; a false flag on the characterised ff_cold
+  responses at 3/16 UI; no training of the CI run of 9c36ede raised `fext_reach`), `training_sensitivity` (the
   training's end is a draw over slicer seeds and µV moves of the characterised responses,
   [training_spread.md](training_spread.md), model: with FINAL keeping the first sweep's eye and c
   and p taking their 4,096-word means, the least margin over 30 trainings a corner is 87.1 / 70.0 /

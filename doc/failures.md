@@ -133,6 +133,7 @@ schematic (ngspice on the kit's models) unless a note says otherwise. An open it
 | 2026-12-22 | clk_buf | As laid out, ck125's period read 5.18 ns at ss_hot (clk_dividers missed; clk_buf bench, signoff sim by hand, schematic) | The /8 bit's D passed and2 and xor2 after q0's and q1's clock to Q (~0.6 ns): past ckd's 1 ns | /4 and /8 as twisted rings of flops, no gate between flops; ckd's inverter nfet/pfet W 1/2 -> 2/4 for nine flops |
 | 2026-12-22 | clk_buf | Then ck125 came 1.02 ns after ck at ss_hot (the same bench), past the 1 ns within which the bench pairs it with its ck edge (div_ok 0) | buf_4 into ck125's ~150 fF | buf_8: 0.90 ns at ss_hot, at most 0.95 ns at the crossings |
 | 2026-12-22 | lane bench (ff_cold) | On the ff_cold codes trained with the kit cells as laid out (c +13, p -1, fl +14, fr +15, ld 4, ft 0) the lane transient's operating point took ~1,530 CPU-s and the bench 42 minutes of wall (signoff sim by hand on the cells of 9c36ede before the shunts, three corners side by side, schematic) | Plain Newton iteration, gmin stepping and source stepping all fail there (with the demux and clk_buf before the mend too, and with the kit cells' junction areas removed), and ngspice's fallback, a 10 us transient operating point, crawled | 1 Gohm from every node to ground (rshunt) in the lane deck: the transient operating point in ~120 CPU-s; on the same codes 0 / 0 errors, eye 221.71 / 220.13 mV, margin 93.75 / 93.03 mV without / with |
+| 2026-12-22 | logic (reach probe) | On the characterised tt responses with the FEXT through the victim's path at twice the taps' largest reach (real_tt.txt x 2 x 4.788), 16 skews: every training DONE error-free with fext_reach down; 0 to 2 taps passed the probe (model around the RTL of 3849fac, by hand). The committed `reach` case passed only on stand-in per-ft responses | The probe judged the taps at the final phase, where the clock sweeps had placed cd with the FEXT at the samples small (0.625 UI, ft 0: 21 mV a transition against the tap's 29 mV at full scale; cd moved 22 -> 10 with the coupling scaled); there a tap within its range or at a rail by pattern bias looks as it does within reach | The probe walks cd to both ends of FINAL's open run and tests every tap off 0 there, one group (lane parity x side) at a time, at its rail and at 0 (256 updates each; rtl/reach_sched.sv, rtl/reach_probe.sv): raised at 9 of 16 skews, 0.625 and 0.75 UI among them, never at 0.9x on the same responses (logic bench by hand on 4973f22). Three rules tried before it: records below. Open: 7 skews missed, `reach_probe_margin` |
 
 ## Open items' records
 
@@ -148,3 +149,4 @@ figure, limit, corner and run (moved on 2026-12-22, as the rows stood; the figur
 - **`dr29_cm_settle`**: the summing node's CM through the lane's code steps (2 ns mean, against the 4 ns before each step; lane bench, schematic, mult_bit's ordered switches): cursor +1 at its trained value 9.7 / 5.2 / 6.2 mV (tt / ss_hot / ff_cold), 7 -> 8 -63.2 / -46.2 / -67.5 mV back within 10 mV in 6.0 / - / 4.7 ns, fl +15 -> 0 +58.0 / +51.1 / +71.2 mV in 25.7 / - / 20.9 ns (before the mend, b7f3caf at tt: 7 -> 8 -86 mV). At ss_hot the bench prints no settling time for 7 -> 8 and fl's step: the CM is 10.7 mV off 15 ns after 7 -> 8 (the 2 ns mean wanders 14.9 mV there with no step) and 13.6 mV off 38.5 ns after fl's step (the CMFB takes the 15 units' current back with ~25 ns; within 15 mV at 37.5 ns), where the windows end; a window sized for it (~55 ns) adds ~15 ns of transient at every corner. No decision went wrong in any window (dr29_step_errors); the smallest margin there 28.0 mV at ss_hot (7 -> 8). Those figures are from the 84 ns windows; in the present 40 ns windows the CM is not back within 10 mV before the windows of 7 -> 8 and fl's step end at any corner of the CI run of 0b81bc1, so the bench prints no settling time there (it printed no CM figure at all for the steps in that run; from 1df46d7 it prints each step's excursion apart from the settling, with a 1 V band). By hand, build/tools/cm_step with a 1 V band on that run's lane waveforms (the 2 ns mean against the 4 ns before each step, which for b and c still holds the previous step's tail): the largest excursions tt / ss_hot / ff_cold: cursor +1 18.8 / 16.4 / 24.5 mV, preparation 92.2 / 116.6 / 44.5 mV, 7 -> 8 90.2 / 104.4 / 141.6 mV, fl +15 -> 0 116.6 / 125.6 / 103.0 mV; no decision went wrong (dr29_step_errors 0 at every corner; the least margin in a window 31.1 mV, 7 -> 8 at ss_hot)
 - **`sweep_lane`**: make sweep's record (doc/sweep.md) holds one failed run: the CR slip's model run at tt, on the tree and on the slipped copy, prints no figure for the stretch row long_trace (the model has no 50 mm responses: not built). Every other run of the record gave its figures, on the present cells (c71809b: mult's replica-unit loop and mult_bit's ordered switches; schematic, 128 bits a lane): the lane at all six sweep corners error-free with every lane row met and 0 errors in 56 step bits at each; s_fs_hot eye 177.8 mV, margin 82.6 mV, vref offset -14.7 mV (before the bleeds' mend: 117.5 / 52.9 / -25.8 mV); the smallest eye 167.6 mV and margin 78.7 mV at s_ff_hot; the summer and mult met every row at the six sweep corners and the 15 hot corners (dr1_sum_cm at most 38.3 mV, mult_current at most 1.74 mA)
 - **`training_sensitivity`**: the training's end is a draw (doc/training_spread.md; model on the schematic's responses, slicer seeds and 1 uV rms draws on the responses and the DC levels, all DONE error-free): before the fixes (0e3483f, 60 trainings a corner) xtalk_eye, training and ber_estimate held on every draw and the model's margin read 59.42 mV at ss_hot on slicer seed 11 (c 11, p -2) against the lane's 60, as FINAL's re-centre chose between two equal eyes a UI apart and p, fl, fr froze on their dither. With FINAL keeping the first sweep's eye and c and p taking 4,096-word means (30 trainings a corner, the same seeds): cd stays in the first eye at tt and ss_hot, p no longer ends on -2 at tt or ff_cold, the least margin rises to 87.1 / 70.0 / 102.0 mV, but the least cancelled eye at tt falls 180.9 -> 176.6 mV (c takes its majority code 12) and the least xtalk_eye_pct at ff_cold 94.36 -> 93.83%. fl, fr (their means broke the ft_tt logic case), ld and ft still end on near-flat counts
+- **`reach_probe_margin`** (the probe at the ends of the open run; scratch analyses on the model, model/bundle.hpp, each tap's sign-product counts over one PRBS7 period on the trained codes of the logic runs of 3849fac, real_tt.txt with the reach edit (x 2 x 4.788) and the within edit (x 0.9 x 1.561), 16 skews each, against the rule's bound of 4 taps): (1) at the final phase, any bound on the share at the rail with or without the tap held at 0 (11/16 to 13/16, leverage 0 to 2 patterns): no bound separates, e.g. at 12/16 the 0.9x set passes 5 taps at 3/16 UI where the 2x set passes 2 at 0.75 UI; (2) at both ends of the open run with every tap moved at once: window B (every tap at 0) closes eyes at the end (up to 1,824 bit errors over the bundle in one period at the lower end), and the 2x set passes 0 to 4 taps; (3) the same, every tap at once, with window B at the trained code or at half of it: 0 to 8 taps at 2x, 2 or 3 at 0.75 UI; (4) one group of taps at a time (this rule): 2x passes >= 4 at 9 skews, 0.9x at most 1 (each skew's count within one tap of the RTL's in the logic bench on 4973f22). One code inward of the run's ends the 2x set passes at most 6 taps (2 at 0.625 UI, 1 at 0.75 UI); a bias bound of 12/16 or two patterns of leverage drop 0.75 UI to 3 taps; 10/16 gives the 0.9x set 6 taps at 6/16 UI. On the characterised ff_cold responses as they are the rule raises a false flag at 3/16 UI (ft 1, reach 1.49; 7 taps) that no bound removes without losing 0.75 UI on tt (6 taps at 12/16, against 3 at 0.75 UI on tt).
