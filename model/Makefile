@@ -1,6 +1,8 @@
 # The bit-by-bit model: model/*.cpp around the Verilated gwafir_ctrl (rtl/), one program,
 # $(BUILD)/model/gwafir_model. Verilator 5 writes and builds the C++ of the logic in $(BUILD)/model/obj.
-# Portable code generation only: no host-specific -march flag.
+# Portable code generation only: no host-specific -march flag. The logic's generated C++ is built
+# at -O2 (OPT_FAST; Verilator's own default is -Os): a logic case's training takes ~25% less CPU,
+# with its output the same to the byte (ft_real_tt, by hand).
 BUILD    ?= ../build
 RTL      ?= ../rtl
 OBJ      := $(BUILD)/model/obj
@@ -20,6 +22,7 @@ $(BIN): $(SRCS) $(HDRS) $(RTL_LIST) FORCE
 	@mkdir -p $(OBJ)
 	$(VERILATOR) --cc --exe --build -j 2 --top-module gwafir_ctrl --Mdir $(OBJ) \
 	  -CFLAGS "-std=c++17 -O2 -I$(CURDIR)" -o gwafir_model \
+	  -MAKEFLAGS "OPT_FAST=-O2" \
 	  $(abspath $(SRCS)) $(abspath $(RTL_LIST))
 	cp $(OBJ)/gwafir_model $@
 

@@ -157,7 +157,7 @@ that rail; at 0 it counts 256 more, o_B towards the same rail; it passes when, a
 o_A ≥ 11/16 of them and o_B ≥ o_A + 1/16 of them (a residue is the aggressor's, so taking the tap
 away leaves the push no smaller), and goes back to its trained code after each group. `fext_reach`
 rises when 4 or more taps of the bundle pass; REACH_L, REACH_R and REACH_UND (below) say which
-taps passed and which had a window not filled. The schedule takes 8,870 of the probe's 9,216
+taps passed and which had a window not filled. The schedule takes at most 8,870 of the probe's 9,216
 words; the training's steps and words are as before, and the codes it ends on too (the probe puts
 every tap and cd back).
 
