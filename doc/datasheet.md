@@ -161,9 +161,10 @@ taps passed and which had a window not filled. The schedule takes at most 8,870 
 words; the training's steps and words are as before, and the codes it ends on too (the probe puts
 every tap and cd back).
 
-The logic bench (`signoff sim signoff/gwafir.toml logic --corner tt` by hand on 4973f22; model
-around the Verilated RTL; every training of these cases ended DONE with 0 errors in 1,024 bits a
-lane, 22 cases, 0 failures, 7 listed misses):
+The logic bench (`signoff sim signoff/gwafir.toml logic --corner tt` by hand on 4973f22, and the
+CI run of 7620116, every case's output the same to the byte; model around the Verilated RTL;
+every training of these cases ended DONE with 0 errors in 1,024 bits a lane, 22 cases, 0
+failures, 7 listed misses):
 
 | case | responses | FEXT through the victim's path | skews | `fext_reach` | passing taps at each skew (0 to 15/16 UI) |
 |---|---|---|---|---|---|
@@ -238,8 +239,12 @@ these are that training's codes.
 The codes are the same in the `model` and `lane` runs at each corner (their `codes.txt`). At tt
 both FEXT taps train to their rail (+15) at ft 0, where the tap's reach is 4.02 (model); at
 ff_cold fr trains to its rail and fl to +14 at ft 0, reach 2.15 against the 2 that DR23 asks
-(below). No training of the six (skew 0 and the worst skew, three corners) raised `fext_reach` or
-another flag (the `model` bench's `model.err`). Against the CI run of 0b81bc1 (tt: p −2, fl +8,
+(below). In the CI run of 9c36ede no training of the six (skew 0 and the worst skew, three
+corners) raised `fext_reach` or another flag (the `model` bench's `model.err`); in that of
+7620116, on the same codes, the ff_cold training at skew 0 raised `fext_reach` (10 taps): it
+trained ft 3, where the tap's reach is 0.70 (the coupling as characterised beyond reach at that
+trim; the trim search's choice, `fext_trim`), while the worst-skew training, whose codes these
+are, kept ft 0 (reach 2.15) and raised nothing. Against the CI run of 0b81bc1 (tt: p −2, fl +8,
 fr +9, cd 21, ft 1; ss_hot: fl +6, fr +5, ld 5, cd 11, ft 1; ff_cold: ft 1) the codes moved with
 the clock-delay table that the model characterises (clk_buf and the demux's clock buffers as
 laid out); the training's end is a draw over slicer seeds and µV moves of the characterised
@@ -271,7 +276,7 @@ own seed.
 | training (train_words) | ≤ 262,144 | 226,570 | 200,658 | 226,572 | model | model |
 | ber_estimate (log10_ber) | ≤ −12 (stretch) | −337.8 | −311.0 | −370.9 | model | model, an estimate (below) |
 | long_trace (errors_50mm) | 0 (stretch) | not printed | not printed | not printed | model | the parameter file has no 50 mm responses |
-| logic_bench, logic_cases (failures, cases) | 0; ≥ 3 | 0; 20 | | | logic | model around the Verilated RTL |
+| logic_bench, logic_cases (failures, cases) | 0; ≥ 3 | 0; 22 (7 listed misses; CI run of 7620116) | | | logic | model around the Verilated RTL |
 | logic_post_tap (failed cases of the post tap's training cases: normal training on tt's set, the FEXT trim cases on the characterised ss_hot and ff_cold sets) | 0 | 0 of 3 | | | logic_post | model around the Verilated RTL |
 | reset_unknown, reset_checked | 0; ≥ 1 | 0; 592 | | | reset | Icarus |
 | slack_setup, slack_hold (ns), route_violations | ≥ 0; ≥ 0; 0 | not run | | | flow | no flow script yet |
@@ -795,21 +800,41 @@ tree it was made on: the sweep and the CR slip on c71809b, the mixed lots on the
 
 ## CI's time (DR27)
 
-The run at the stop: `.ci/run` on a clean clone of 650f665 (9c36ede with the `demux_path` bench's
-post chained so that a failed compare stops it, comments, the pending list's text and documents
-changed; `d=$(mktemp -d) && git clone -q . "$d/clean" && cd "$d/clean" && /usr/bin/time -v bash
-.ci/run`, nothing else running; the machine: AMD EPYC, 8 cores under KVM, 24 GiB): **23 min 37 s
-of wall** and **146.3 CPU-minutes** (user 8,632 s + system 147 s; 619% of a CPU), exit 0, SIGNOFF
-OPEN, spec 70 of 77 (1,236 s; the same seven failures, all in `signoff/pending`), faults 3 of 3
-(112 s), tests 359 + 93 + 16 + 3 + 16 + 92 + 5 passed; `tools/ci_time`: ci_wall_min 23.61,
-ci_cpu_min 146.2, load 7.9 mean, 13.0 at most (45 readings). All 366 lines of `values.csv` are the
-same as in the run of 9c36ede. By bench (wall / CPU s): lane 1,009 / 987 (tt), 887 / 853 (ss_hot),
-**1,236** / 1,293 (ff_cold), 52.2 CPU-minutes; mult 25.6; model 14.3; demux_path 12.3 (its chain
-338 s); demux 7.1; clk_dly 6.4; slicer_os 4.1; logic 3.6; the faults 3.8. Against the budget: 23.6
-of 30 minutes and 146 of 200 CPU-minutes, met; the lane's chain at ff_cold, **1,236 s against its
-20 minutes**, missed (`ci_lane_chain`). The same work took 27.8 minutes and 166.3 CPU-minutes in
-the run of 9c36ede below (lane at ff_cold 1,450 s), at a load of 7.6 mean: the runs spread by ~15%
-on this machine.
+The run at the stop: `.ci/run` on a clean clone of 7620116 (the reach probe at the ends of the
+open run, the logic bench's cases `reach_real` and `within_real`, the logic's generated C++ at
+-O2; `d=$(mktemp -d) && git clone -q . "$d/clean" && cd "$d/clean" && /usr/bin/time -v bash
+.ci/run`, nothing else running; the machine: AMD EPYC, 8 cores under KVM, 24 GiB): **26 min 11 s
+of wall** and **160.6 CPU-minutes** (user 9,482 s + system 153 s; 613% of a CPU), exit 0, SIGNOFF
+OPEN, spec 70 of 77 (1,342 s; the same seven failures, all in `signoff/pending`), faults 3 of 3
+(158 s), tests 359 + 103 + 16 + 3 + 16 + 98 + 5 passed; `tools/ci_time`: ci_wall_min 26.18,
+ci_cpu_min 160.4, load 7.9 mean, 13.8 at most (50 readings); at most 2.6 GB resident in one
+process. `values.csv` (366 lines) is that of the run of 650f665 but `logic_cases` (20 then, 22
+now). Against the budget: 26.2 of 30 minutes and 161 of 200 CPU-minutes, met; the lane's chain at
+ff_cold, **1,341 s against its 20 minutes**, missed (`ci_lane_chain`).
+
+| bench | tt | ss_hot | ff_cold | runs | CPU-min | chain (s) |
+|---|---|---|---|---|---|---|
+| lane | 1,084 / 1,073 | 981 / 957 | **1,341** / 1,422 | 3 | 57.5 | 1,341 |
+| mult | 113 / 58 | 115 / 61 | 410 / 314 | 23 | 27.7 | 561 |
+| model | 209 / 253 | 199 / 238 | 299 / 383 | 3 | 14.6 | 304 |
+| demux_path | | | | 3 | 13.3 | 384 |
+| demux | | | | 3 | 7.7 | 225 |
+| clk_dly | | | | 3 | 7.4 | 162 |
+| logic (22 cases, three at a time) | 171 / 286 | | | 1 | 4.8 | 171 |
+| slicer_os (20 samples at tt) | | | | 20 | 4.1 | 114 |
+| clk_buf | | | | 3 | 3.0 | 127 |
+| faults (mult_msb7, ladder_crossed, lms_sign_post) | 46 / 156 / 26 s of wall | | | 3 | 5.4 | 156 |
+
+The logic bench took 7.5 CPU-minutes in the run of 46c788e below (its 22 cases with the logic's
+C++ at Verilator's -Os), 4.8 here (-O2), against 3.6 for its 20 cases in the run of 650f665. The
+run before it, of 46c788e (the same work with the
+logic's C++ at -Os; same machine, nothing else running): 29 min 4 s and 188.9 CPU-minutes, load
+8.5 mean, SIGNOFF OPEN, exit 0, its `values.csv` the same as this run's; there the mult bench,
+unchanged, took 39.7 CPU-minutes against 27.7 here and 25.6 in the run of 650f665, and the lane
+66.5 (lane at ff_cold 1,526 s): this machine's runs of the same work spread by up to ~30%. The run
+of 650f665 (9c36ede with the `demux_path` bench's post chained, comments and documents changed):
+23 min 37 s and 146.3 CPU-minutes, load 7.9 mean, lane at ff_cold 1,236 s; all 366 lines of its
+`values.csv` the same as in the run of 9c36ede.
 
 The run of 9c36ede (the kit's standard cells as laid out,
 the mended demux and clk_buf, the `demux_path` bench; nothing beside it, an empty HOME, CI=true; the
@@ -1051,7 +1076,8 @@ the rest are the project's own items:
   best ft), `reach_probe_margin` (on the characterised tt responses at twice the reach the flag
   rises at 9 of 16 skews, 0.625 and 0.75 UI among them, and is missed at 7, listed in the logic
   bench; 4 taps against the bound of 4 at 0.75 UI; a false flag on the characterised ff_cold
-  responses at 3/16 UI; no training of the CI run of 9c36ede raised `fext_reach`), `training_sensitivity` (the
+  responses at 3/16 UI; in the CI run of 7620116 the `model` bench's ff_cold training at skew 0
+  raised it at ft 3, reach 0.70), `training_sensitivity` (the
   training's end is a draw over slicer seeds and µV moves of the characterised responses,
   [training_spread.md](training_spread.md), model: with FINAL keeping the first sweep's eye and c
   and p taking their 4,096-word means, the least margin over 30 trainings a corner is 87.1 / 70.0 /
