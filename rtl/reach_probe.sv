@@ -75,24 +75,27 @@ module reach_probe #(
   logic [4:0]    sv_q;                  // the trained code, restored after each group's windows
   logic          bad_q;                 // the aggressor unlocked in this edge's windows
   logic          pass_q, und_q;
-  logic [CW-1:0] na_q, oa_q, nb_q, ob_q;
+  // the two windows, one counter pair each: [0] A, the tap at its rail; [1] B, the tap at 0
+  logic [CW-1:0] n_q [2];               // updates counted
+  logic [CW-1:0] o_q [2];               // of them towards the rail of the code's sign
+  logic          w;                     // the window this word's command is for
+  assign w = (pcmd == PR_ZERO) || (pcmd == PR_CNTB);
 
   logic [3:0] nout;
   assign nout = sv_q[4] ? ndn : nup;    // towards the rail of the code's sign
 
   // a window counts until it holds N_UPD updates (a word adds at most 8)
-  logic afull, bfull;
-  assign afull = (na_q >= CW'(N_UPD));
-  assign bfull = (nb_q >= CW'(N_UPD));
+  logic [1:0] full;
+  assign full = {n_q[1] >= CW'(N_UPD), n_q[0] >= CW'(N_UPD)};
   // the rule on full windows (the two windows' lengths differ by less than one word's updates)
   logic biased, lever;
-  assign biased = (QW'(oa_q) * QW'(BIAS_DEN)) >= (QW'(na_q) * QW'(BIAS_NUM));
-  assign lever  = (ob_q >= oa_q + CW'(N_UPD / LEV_DIV));
+  assign biased = (QW'(o_q[0]) * QW'(BIAS_DEN)) >= (QW'(n_q[0]) * QW'(BIAS_NUM));
+  assign lever  = (o_q[1] >= o_q[0] + CW'(N_UPD / LEV_DIV));
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       tst_q <= 1'b0; sv_q <= '0; bad_q <= 1'b0; pass_q <= 1'b0; und_q <= 1'b0;
-      na_q <= '0; oa_q <= '0; nb_q <= '0; ob_q <= '0;
+      n_q[0] <= '0; o_q[0] <= '0; n_q[1] <= '0; o_q[1] <= '0;
       set <= 1'b0; set_code <= '0;
     end else begin
       set <= 1'b0;
@@ -105,26 +108,19 @@ module reach_probe #(
             sv_q   <= code;
             pass_q <= 1'b0; und_q <= 1'b0;
           end
-          PR_RAIL: if (mine && tst_q) begin
-            set <= 1'b1; set_code <= {sv_q[4], 4'd15};
-            na_q <= '0; oa_q <= '0; bad_q <= 1'b0;
+          PR_RAIL, PR_ZERO: if (mine && tst_q) begin      // the tap to its rail (A) or to 0 (B)
+            set <= 1'b1; set_code <= w ? 5'd0 : {sv_q[4], 4'd15};
+            n_q[w] <= '0; o_q[w] <= '0;
+            if (!w) bad_q <= 1'b0;
           end
-          PR_CNTA: if (mine && tst_q) begin
+          PR_CNTA, PR_CNTB: if (mine && tst_q) begin
             if (!use_a) bad_q <= 1'b1;
-            if (!afull) begin na_q <= na_q + CW'(nup) + CW'(ndn); oa_q <= oa_q + CW'(nout); end
-          end
-          PR_ZERO: if (mine && tst_q) begin
-            set <= 1'b1; set_code <= 5'd0;
-            nb_q <= '0; ob_q <= '0;
-          end
-          PR_CNTB: if (mine && tst_q) begin
-            if (!use_a) bad_q <= 1'b1;
-            if (!bfull) begin nb_q <= nb_q + CW'(nup) + CW'(ndn); ob_q <= ob_q + CW'(nout); end
+            if (!full[w]) begin n_q[w] <= n_q[w] + CW'(nup) + CW'(ndn); o_q[w] <= o_q[w] + CW'(nout); end
           end
           PR_CMP: if (mine && tst_q) begin
             set <= 1'b1; set_code <= sv_q;
-            if (bad_q || !afull || !bfull) und_q <= 1'b1;
-            else if (biased && lever)      pass_q <= 1'b1;
+            if (bad_q || full != 2'b11) und_q <= 1'b1;
+            else if (biased && lever)   pass_q <= 1'b1;
           end
           PR_ABORT: if (tst_q) begin
             set <= 1'b1; set_code <= sv_q;

@@ -33,10 +33,11 @@ module reach_sched #(
 );
   import gwafir_pkg::*;
   typedef enum logic [2:0] {S_IDLE, S_WALK, S_SETTLE, S_GROUP, S_HOME, S_END} st_t;
-  typedef enum logic [2:0] {G_RAIL, G_BLA, G_CNTA, G_ZERO, G_BLB, G_CNTB, G_CMP} gs_t;
+  typedef enum logic [1:0] {G_SET, G_BLANK, G_COUNT, G_CMP} gs_t;
   st_t        st_q;
   gs_t        gs_q;
   logic       probe_q, edge_q, req_q;
+  logic       win_q;            // the group's window: 0 A (taps at their rails), 1 B (at 0)
   logic [1:0] grp_q, gout_q;    // the group; the group of this word's command
   logic [9:0] cnt_q;
   logic [4:0] hi_q, home_q, tgt_q;
@@ -57,7 +58,7 @@ module reach_sched #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      st_q <= S_IDLE; gs_q <= G_RAIL; probe_q <= 1'b0; edge_q <= 1'b0; req_q <= 1'b0;
+      st_q <= S_IDLE; gs_q <= G_SET; probe_q <= 1'b0; edge_q <= 1'b0; req_q <= 1'b0; win_q <= 1'b0;
       grp_q <= '0; gout_q <= '0; cnt_q <= '0; hi_q <= '0; home_q <= '0; tgt_q <= '0; cmd_q <= PR_NONE;
     end else begin
       probe_q <= probe;
@@ -85,28 +86,26 @@ module reach_sched #(
           S_SETTLE: begin
             cnt_q <= cnt_q + 10'd1;
             if (cnt_q == 10'(SETTLE - 1)) begin
-              grp_q <= '0; gs_q <= G_RAIL;
+              grp_q <= '0; gs_q <= G_SET; win_q <= 1'b0;
               st_q  <= S_GROUP;
             end
           end
           S_GROUP: begin
             cnt_q <= cnt_q + 10'd1;
             case (gs_q)
-              G_RAIL: begin cmd_q <= PR_RAIL; cnt_q <= '0; gs_q <= G_BLA; end
-              G_BLA:  if (cnt_q == 10'(BLANK - 1)) begin cnt_q <= '0; gs_q <= G_CNTA; end
-              G_CNTA: begin
-                cmd_q <= PR_CNTA;
-                if (cnt_q == slot_last) gs_q <= G_ZERO;
-              end
-              G_ZERO: begin cmd_q <= PR_ZERO; cnt_q <= '0; gs_q <= G_BLB; end
-              G_BLB:  if (cnt_q == 10'(BLANK - 1)) begin cnt_q <= '0; gs_q <= G_CNTB; end
-              G_CNTB: begin
-                cmd_q <= PR_CNTB;
-                if (cnt_q == slot_last) gs_q <= G_CMP;
+              G_SET:   begin cmd_q <= win_q ? PR_ZERO : PR_RAIL; cnt_q <= '0; gs_q <= G_BLANK; end
+              G_BLANK: if (cnt_q == 10'(BLANK - 1)) begin cnt_q <= '0; gs_q <= G_COUNT; end
+              G_COUNT: begin
+                cmd_q <= win_q ? PR_CNTB : PR_CNTA;
+                if (cnt_q == slot_last) begin
+                  win_q <= !win_q;
+                  if (win_q) gs_q <= G_CMP;         // after B, the judgement
+                  else       gs_q <= G_SET;         // after A, window B
+                end
               end
               default: begin              // G_CMP
                 cmd_q <= PR_CMP;
-                gs_q  <= G_RAIL;
+                gs_q  <= G_SET;
                 if (grp_q != 2'd3) grp_q <= grp_q + 2'd1;
                 else if (!edge_q) begin edge_q <= 1'b1; tgt_q <= hi_q; st_q <= S_WALK; end
                 else begin tgt_q <= home_q; st_q <= S_HOME; end

@@ -349,34 +349,27 @@ run "$M" eye --params "$TMP/q.txt" --codes "$TMP/c15.txt" --bits 127 --sum-os-mv
 check sum_os_margin_down model_margin_mv 70 0.5 model_eye_mv 200 0.5
 # the logic bench's vr_inside on a training (the committed tt set, skew 0): +60 mV on lane 3 and
 # -60 mV on lane 12, beyond vr's ~+/-26 mV of reach at the summing node, pin lane 3's vr at 15
-# (a higher vref lowers the node) and lane 12's at 0, and the check names both, no other lane
+# (a higher vref lowers the node) and lane 12's at 0, and the check names both, no other lane.
+# Listed misses (listed_miss) on the same training: the failed check listed is printed MISS and
+# counted in case_misses, not case_failures; a check listed but met (cd_step, met on every
+# training) is a failure, the list being out of date.
 cp "$ROOT/tests/cases/logic/real_tt.txt" "$TMP/real_tt.txt"
-printf 'params = real_tt.txt\nskew_ui = 0\nsum_os_mv = 3 60\nsum_os_mv = 12 -60\nexpect = vr_inside\n' > "$TMP/far.case"
-run "$M" logic --case "$TMP/far.case"
-if [ "$RC" -ne 0 ]; then fail vr_inside_rails "exit $RC: $ERR"
-elif ! printf '%s\n' "$ERR" | grep -qx 'FAIL vr_inside: on a rail: lane 3 vr 15 lane 12 vr 0'; then
-    fail vr_inside_rails "no 'FAIL vr_inside: on a rail: lane 3 vr 15 lane 12 vr 0' in: $(printf '%s\n' "$ERR" | grep vr_inside)"
-elif ! printf '%s\n' "$OUT" | grep -qx 'case_failures = 1'; then fail vr_inside_rails "case_failures not 1: $OUT"
-else ok vr_inside_rails; fi
-# a listed miss (listed_miss): the same failed check listed is printed MISS and counted in
-# case_misses, not case_failures; a check listed but met (cd_step, met on every training) is a
-# failure, the list being out of date
-printf 'params = real_tt.txt\nskew_ui = 0\nsum_os_mv = 3 60\nsum_os_mv = 12 -60\nexpect = vr_inside cd_step\nlisted_miss = vr_inside\n' > "$TMP/farl.case"
-run "$M" logic --case "$TMP/farl.case"
-if [ "$RC" -ne 0 ]; then fail listed_miss_counted "exit $RC: $ERR"
-elif ! printf '%s\n' "$ERR" | grep -qx 'MISS vr_inside: on a rail: lane 3 vr 15 lane 12 vr 0 (listed miss)'; then
-    fail listed_miss_counted "no MISS line in: $(printf '%s\n' "$ERR" | grep vr_inside)"
-elif ! printf '%s\n' "$OUT" | grep -qx 'case_failures = 0' || ! printf '%s\n' "$OUT" | grep -qx 'case_misses = 1'; then
-    fail listed_miss_counted "not 0 failures and 1 miss: $OUT"
-else ok listed_miss_counted; fi
-printf 'params = real_tt.txt\nskew_ui = 0\nsum_os_mv = 3 60\nsum_os_mv = 12 -60\nexpect = vr_inside cd_step\nlisted_miss = cd_step\n' > "$TMP/farm.case"
-run "$M" logic --case "$TMP/farm.case"
-if [ "$RC" -ne 0 ]; then fail listed_miss_met_fails "exit $RC: $ERR"
-elif ! printf '%s\n' "$ERR" | grep -q '^FAIL cd_step: .*listed as a miss but met'; then
-    fail listed_miss_met_fails "no out-of-date FAIL line in: $(printf '%s\n' "$ERR" | grep cd_step)"
-elif ! printf '%s\n' "$OUT" | grep -qx 'case_failures = 2' || ! printf '%s\n' "$OUT" | grep -qx 'case_misses = 0'; then
-    fail listed_miss_met_fails "not 2 failures (vr_inside, cd_step) and 0 misses: $OUT"
-else ok listed_miss_met_fails; fi
+# far NAME LISTED-LINE LINE FAILURES MISSES: the training with `expect = vr_inside cd_step` and the
+# case line LISTED-LINE (or none); stderr must hold LINE (an extended regex, the whole line) and
+# stdout case_failures = FAILURES, case_misses = MISSES
+far() {
+    printf 'params = real_tt.txt\nskew_ui = 0\nsum_os_mv = 3 60\nsum_os_mv = 12 -60\nexpect = vr_inside cd_step\n%s\n' "$2" > "$TMP/far.case"
+    run "$M" logic --case "$TMP/far.case"
+    if [ "$RC" -ne 0 ]; then fail "$1" "exit $RC: $ERR"
+    elif ! printf '%s\n' "$ERR" | grep -qxE "$3"; then
+        fail "$1" "no line '$3' in: $(printf '%s\n' "$ERR" | grep -E '^(ok|FAIL|MISS) ')"
+    elif ! printf '%s\n' "$OUT" | grep -qx "case_failures = $4" || ! printf '%s\n' "$OUT" | grep -qx "case_misses = $5"; then
+        fail "$1" "not $4 failures and $5 misses: $OUT"
+    else ok "$1"; fi
+}
+far vr_inside_rails '' 'FAIL vr_inside: on a rail: lane 3 vr 15 lane 12 vr 0' 1 0
+far listed_miss_counted 'listed_miss = vr_inside' 'MISS vr_inside: on a rail: lane 3 vr 15 lane 12 vr 0 \(listed miss\)' 0 1
+far listed_miss_met_fails 'listed_miss = cd_step' 'FAIL cd_step: .*listed as a miss but met.*' 2 0
 # refused: a listed check the case does not expect, a skew index on a one-skew case, an unknown
 # check, a check listed twice; on a `skews` case no index, one out of range, one twice, a garbled one
 lm() {  # lm NAME SKEW-LINE LISTED-LINES

@@ -58,7 +58,7 @@ else echo "FAIL rtl_files_listed:$why"; failed=$((failed + 1)); fi
 for tb in "$HERE"/tb_*.sv; do
     name=$(basename "$tb" .sv)
     echo "== $name"
-    if ! iverilog -g2012 -s "$name" -I "$HERE" -o "$WORK/$name.vvp" "$tb" "${rtl[@]}" > "$WORK/$name.compile.log" 2>&1; then
+    if ! iverilog -g2012 -s "$name" -I "$HERE" -o "$WORK/$name.vvp" "${rtl[@]}" "$tb" > "$WORK/$name.compile.log" 2>&1; then
         echo "FAIL $name: does not compile ($(grep -m1 error "$WORK/$name.compile.log"))"
         failed=$((failed + 1)); continue
     fi

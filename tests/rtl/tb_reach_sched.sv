@@ -5,10 +5,7 @@
 // end first.
 `timescale 1ns/1ps
 module tb_reach_sched;
-  // the reach probe's commands as rtl/gwafir_pkg.sv encodes them (the bench is compiled ahead of
-  // the package)
-  localparam logic [2:0] PR_NONE = 3'd0, PR_START = 3'd1, PR_RAIL = 3'd2, PR_CNTA = 3'd3,
-                         PR_ZERO = 3'd4, PR_CNTB = 3'd5, PR_CMP = 3'd6, PR_ABORT = 3'd7;
+  import gwafir_pkg::*;          // the reach probe's commands, PR_*
   localparam int SLOT = 40;
   logic       clk = 1'b0, rst_n = 1'b1, clear = 1'b0, probe = 1'b0;
   logic [2:0] tscale = '0;
@@ -75,7 +72,8 @@ module tb_reach_sched;
     centre = 5'd15; width = 6'd15; cd = 5'd15;
     clear_record();
     probe = 1'b1;
-    while (nrail < 3) word();
+    words = 0;
+    while (nrail < 3 && words < 12000) begin word(); words++; end   // a schedule that stalls fails below
     repeat (10) word();
     probe = 1'b0;
     repeat (40) word();
@@ -85,7 +83,8 @@ module tb_reach_sched;
     // clear (RESET, manual) idles the schedule: the next probe starts afresh
     clear_record();
     probe = 1'b1;
-    while (nrail < 1) word();
+    words = 0;
+    while (nrail < 1 && words < 12000) begin word(); words++; end
     clear = 1'b1; word(); clear = 1'b0; probe = 1'b0; repeat (4) word();
     clear_record(); cd = 5'd15;
     probe = 1'b1; repeat (40) word();

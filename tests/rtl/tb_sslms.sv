@@ -5,10 +5,7 @@
 // at code 0, and put back on its code.
 `timescale 1ns/1ps
 module tb_sslms;
-  // the reach probe's commands as rtl/gwafir_pkg.sv encodes them (the bench is compiled ahead of
-  // the package)
-  localparam logic [2:0] PR_NONE = 3'd0, PR_START = 3'd1, PR_RAIL = 3'd2, PR_CNTA = 3'd3,
-                         PR_ZERO = 3'd4, PR_CNTB = 3'd5, PR_CMP = 3'd6, PR_ABORT = 3'd7;
+  import gwafir_pkg::*;          // the reach probe's commands, PR_*
   logic        clk = 1'b0, rst_n = 1'b1;
   logic [15:0] x = '0, al = '0, ar = '0;
   logic        xp = 1'b0, alp = 1'b0, arp = 1'b0, al_lock = 1'b0, ar_lock = 1'b0;

@@ -182,8 +182,8 @@ their difference (2.8 σ with the former single phase's windows of 1,024). On th
 ff_cold responses as they are (`real_ff_cold.txt`, 16 skews, by hand on 4973f22, all DONE
 error-free) the flag rose at 2/16, 12/16 and 15/16 UI, where the training kept ft 3 and the
 tap's reach is 0.76–0.78 (the coupling beyond reach at the trained trim), and at 3/16 UI with ft 1,
-reach 1.49–1.52: a false flag (7 taps); on the characterised ss_hot responses (reach ≥ 2.5 at
-every ft) it never rose. One lane pair beyond reach alone cannot raise it (the bound needs four
+reach 1.49–1.52: a false flag (7 taps); on the characterised ss_hot responses (`real_ss_hot.txt`,
+16 skews, the same runs; reach ≥ 2.5 at every ft) it never rose. One lane pair beyond reach alone cannot raise it (the bound needs four
 taps). `signoff/pending`, `reach_probe_margin`.
 
 ## Registers (rtl/regs.sv)
