@@ -58,10 +58,10 @@ a row says otherwise. Since the review after the logic and the model:
   one group at a time. The logic bench's `reach_real` raises it at 9 of 16 skews, 0.625 and 0.75
   UI among them (the 7 others are listed misses), and `within_real` (0.9 of the reach) never does
   (model around the Verilated RTL, CI run of 7620116);
-- **CI's time** (DR27) is within its budget: `.ci/run` on a clean clone of 7620116 took 26.2
-  minutes and 160.6 CPU-minutes on an AMD EPYC 8-core machine (load 7.9 mean), against 30 and 200
-  (46c788e, the same work with the logic's C++ at -Os: 29.1 and 188.9); the lane bench's chain at
-  ff_cold, 22.4 minutes (25.4), is over its 20 (`ci_lane_chain`; the datasheet, *CI's time*).
+- **CI's time** (DR27) is within its budget: `.ci/run` on a clean clone of 571915d took 24.9
+  minutes and 154.0 CPU-minutes on an AMD EPYC 8-core machine (load 8.1 mean), against 30 and 200
+  (46c788e, the reach probe with the logic's C++ at -Os: 29.1 and 188.9); the lane bench's chain
+  at ff_cold, 21.9 minutes (25.4), is over its 20 (`ci_lane_chain`; the datasheet, *CI's time*).
 
 Still open, each in `signoff/pending`: the flow (the logic's stock OpenROAD flow script, `flow/`, is
 not built, so the slack and routing rows are unmeasured); the drawn summer (no layout or extraction
@@ -133,7 +133,7 @@ transient proves no low error rate.
 | training (train_words) | ≤ 262,144 | 226,570 | 200,658 | 226,572 | model | model |
 | ber_estimate (log10_ber; stretch) | ≤ −12 | −338 | −311 | −371 | model | model, an estimate: 2 mV rms noise, 8 ps rms jitter |
 | long_trace (errors_50mm; stretch) | 0 | not printed | not printed | not printed | model | the model has no 50 mm responses |
-| logic_bench, logic_cases | 0 failed; ≥ 3 cases | 0 of 22 (7 listed misses; CI run of 7620116) | | | logic | model around the Verilated RTL |
+| logic_bench, logic_cases | 0 failed; ≥ 3 cases | 0 of 22 (7 listed misses; CI runs of 7620116 and 571915d) | | | logic | model around the Verilated RTL |
 | logic_post_tap (the post tap's training cases; the fault lms_sign_post's row) | 0 failed | 0 of 3 | | | logic_post | model around the Verilated RTL |
 | reset_unknown, reset_checked | 0; ≥ 1 | 0 of 592 outputs | | | reset | Icarus |
 | slack_setup, slack_hold, route_violations | ≥ 0 ns; ≥ 0 ns; 0 | not run (no flow) | | | flow | — |
@@ -245,17 +245,17 @@ project's sign-off: the project writes no runner, parser or judge of what it che
 line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed stands in
 `signoff/pending`, which CI prints on every run.
 
-`.ci/run` on a clean clone of 7620116 (with nothing beside it, an AMD EPYC machine with 8 cores
-and 24 GiB, nothing else running) ends **SIGNOFF OPEN**, exit 0, in 26.2 minutes and 160.6
-CPU-minutes (GNU time; the spec 1,342 s, then the faults 158 s; load 7.9 on average): the spec
+`.ci/run` on a clean clone of 571915d (with nothing beside it, an AMD EPYC machine with 8 cores
+and 24 GiB, nothing else running) ends **SIGNOFF OPEN**, exit 0, in 24.9 minutes and 154.0
+CPU-minutes (GNU time; the spec 1,313 s, then the faults 113 s; load 8.1 on average): the spec
 70 of 77 items passed (the seven that failed stand in `signoff/pending`: the flow's three rows,
 `tx_edge`, `cr_tau_lo`, `dr23_fext_left`, `dr30_sum_offset`), the faults 3 of 3 caught; tests 359 +
 103 + 16 + 3 + 16 + 98 + 5 passed, 0 failed, no listed miss. The figures above are the CI run's of
-9c36ede, and every line of `values.csv` is the same in the run of 7620116 but `logic_cases` (20
+9c36ede, and every line of `values.csv` is the same in the run of 571915d but `logic_cases` (20
 then, 22 now; the logic bench's 7 listed misses are `reach_real`'s). CI
 prints each bench's time at its end (`tools/ci_time`, `build/ci/table.txt`); the datasheet holds
 that run's table and the earlier runs'. With nothing beside the clone signoff compares no lock
-(`N/A lock`); `signoff lock` in the working tree of 7620116, with the lock beside it, passed (0 of
+(`N/A lock`); `signoff lock` in the working tree of 571915d, with the lock beside it, passed (0 of
 1 locked files missing or changed).
 
 - `signoff/gwafir.limits.toml`: the locked rows of the specification (a copy of the lock).

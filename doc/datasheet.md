@@ -162,7 +162,7 @@ words; the training's steps and words are as before, and the codes it ends on to
 every tap and cd back).
 
 The logic bench (`signoff sim signoff/gwafir.toml logic --corner tt` by hand on 4973f22, and the
-CI run of 7620116, every case's output the same to the byte; model around the Verilated RTL;
+CI runs of 7620116 and 571915d, every case's output the same to the byte; model around the Verilated RTL;
 every training of these cases ended DONE with 0 errors in 1,024 bits a lane, 22 cases, 0
 failures, 7 listed misses):
 
@@ -276,7 +276,7 @@ own seed.
 | training (train_words) | ≤ 262,144 | 226,570 | 200,658 | 226,572 | model | model |
 | ber_estimate (log10_ber) | ≤ −12 (stretch) | −337.8 | −311.0 | −370.9 | model | model, an estimate (below) |
 | long_trace (errors_50mm) | 0 (stretch) | not printed | not printed | not printed | model | the parameter file has no 50 mm responses |
-| logic_bench, logic_cases (failures, cases) | 0; ≥ 3 | 0; 22 (7 listed misses; CI run of 7620116) | | | logic | model around the Verilated RTL |
+| logic_bench, logic_cases (failures, cases) | 0; ≥ 3 | 0; 22 (7 listed misses; CI runs of 7620116 and 571915d) | | | logic | model around the Verilated RTL |
 | logic_post_tap (failed cases of the post tap's training cases: normal training on tt's set, the FEXT trim cases on the characterised ss_hot and ff_cold sets) | 0 | 0 of 3 | | | logic_post | model around the Verilated RTL |
 | reset_unknown, reset_checked | 0; ≥ 1 | 0; 592 | | | reset | Icarus |
 | slack_setup, slack_hold (ns), route_violations | ≥ 0; ≥ 0; 0 | not run | | | flow | no flow script yet |
@@ -800,41 +800,45 @@ tree it was made on: the sweep and the CR slip on c71809b, the mixed lots on the
 
 ## CI's time (DR27)
 
-The run at the stop: `.ci/run` on a clean clone of 7620116 (the reach probe at the ends of the
+The run at the stop: `.ci/run` on a clean clone of 571915d (the reach probe at the ends of the
 open run, the logic bench's cases `reach_real` and `within_real`, the logic's generated C++ at
--O2; `d=$(mktemp -d) && git clone -q . "$d/clean" && cd "$d/clean" && /usr/bin/time -v bash
-.ci/run`, nothing else running; the machine: AMD EPYC, 8 cores under KVM, 24 GiB): **26 min 11 s
-of wall** and **160.6 CPU-minutes** (user 9,482 s + system 153 s; 613% of a CPU), exit 0, SIGNOFF
-OPEN, spec 70 of 77 (1,342 s; the same seven failures, all in `signoff/pending`), faults 3 of 3
-(158 s), tests 359 + 103 + 16 + 3 + 16 + 98 + 5 passed; `tools/ci_time`: ci_wall_min 26.18,
-ci_cpu_min 160.4, load 7.9 mean, 13.8 at most (50 readings); at most 2.6 GB resident in one
-process. `values.csv` (366 lines) is that of the run of 650f665 but `logic_cases` (20 then, 22
-now). Against the budget: 26.2 of 30 minutes and 161 of 200 CPU-minutes, met; the lane's chain at
-ff_cold, **1,341 s against its 20 minutes**, missed (`ci_lane_chain`).
+-O2, the review's mends; `d=$(mktemp -d) && git clone -q . "$d/clean" && cd "$d/clean" &&
+/usr/bin/time -v bash .ci/run`, nothing else running; the machine: AMD EPYC, 8 cores under KVM,
+24 GiB): **24 min 55 s of wall** and **154.0 CPU-minutes** (user 9,087 s + system 151 s; 617% of a
+CPU), exit 0, SIGNOFF OPEN, spec 70 of 77 (1,313 s; the same seven failures, all in
+`signoff/pending`), faults 3 of 3 (113 s), tests 359 + 103 + 16 + 3 + 16 + 98 + 5 passed;
+`tools/ci_time`: ci_wall_min 24.92, ci_cpu_min 153.8, load 8.1 mean, 13.7 at most (47 readings);
+at most 2.6 GB resident in one process. `values.csv` (366 lines) is that of the run of 7620116,
+and that of the run of 650f665 but `logic_cases` (20 then, 22 now). Against the budget: 24.9 of 30
+minutes and 154 of 200 CPU-minutes, met; the lane's chain at ff_cold, **1,313 s against its 20
+minutes**, missed (`ci_lane_chain`).
 
 | bench | tt | ss_hot | ff_cold | runs | CPU-min | chain (s) |
 |---|---|---|---|---|---|---|
-| lane | 1,084 / 1,073 | 981 / 957 | **1,341** / 1,422 | 3 | 57.5 | 1,341 |
-| mult | 113 / 58 | 115 / 61 | 410 / 314 | 23 | 27.7 | 561 |
-| model | 209 / 253 | 199 / 238 | 299 / 383 | 3 | 14.6 | 304 |
-| demux_path | | | | 3 | 13.3 | 384 |
-| demux | | | | 3 | 7.7 | 225 |
-| clk_dly | | | | 3 | 7.4 | 162 |
-| logic (22 cases, three at a time) | 171 / 286 | | | 1 | 4.8 | 171 |
-| slicer_os (20 samples at tt) | | | | 20 | 4.1 | 114 |
-| clk_buf | | | | 3 | 3.0 | 127 |
-| faults (mult_msb7, ladder_crossed, lms_sign_post) | 46 / 156 / 26 s of wall | | | 3 | 5.4 | 156 |
+| lane | 1,078 / 1,055 | 978 / 962 | **1,313** / 1,408 | 3 | 57.1 | 1,313 |
+| mult | 106 / 55 | 110 / 57 | 389 / 291 | 23 | 26.9 | 544 |
+| model | 214 / 254 | 212 / 255 | 326 / 427 | 3 | 15.6 | 347 |
+| demux_path | | | | 3 | 11.4 | 317 |
+| clk_dly | | | | 3 | 6.6 | 148 |
+| demux | | | | 3 | 6.4 | 183 |
+| logic (22 cases, three at a time) | 177 / 301 | | | 1 | 5.0 | 177 |
+| slicer_os (20 samples at tt) | | | | 20 | 3.6 | 113 |
+| clk_buf | | | | 3 | 2.3 | 98 |
+| faults (mult_msb7, ladder_crossed, lms_sign_post) | 31 / 112 / 18 s of wall | | | 3 | 3.8 | 112 |
 
-The logic bench took 7.5 CPU-minutes in the run of 46c788e below (its 22 cases with the logic's
-C++ at Verilator's -Os), 4.8 here (-O2), against 3.6 for its 20 cases in the run of 650f665. The
-run before it, of 46c788e (the same work with the
-logic's C++ at -Os; same machine, nothing else running): 29 min 4 s and 188.9 CPU-minutes, load
-8.5 mean, SIGNOFF OPEN, exit 0, its `values.csv` the same as this run's; there the mult bench,
-unchanged, took 39.7 CPU-minutes against 27.7 here and 25.6 in the run of 650f665, and the lane
-66.5 (lane at ff_cold 1,526 s): this machine's runs of the same work spread by up to ~30%. The run
-of 650f665 (9c36ede with the `demux_path` bench's post chained, comments and documents changed):
-23 min 37 s and 146.3 CPU-minutes, load 7.9 mean, lane at ff_cold 1,236 s; all 366 lines of its
-`values.csv` the same as in the run of 9c36ede.
+The run of 7620116 (the reach probe and the -O2 build, before the review's mends; same machine,
+nothing else running): 26 min 11 s and 160.6 CPU-minutes, load 7.9 mean, SIGNOFF OPEN, exit 0,
+lane at ff_cold 1,341 s, logic 4.8 CPU-minutes; that of 40bf35c (its documents): 24 min 54 s and
+157.7 CPU-minutes, load 8.3 mean, lane at ff_cold 1,300 s; both with this run's `values.csv`.
+The logic bench took 7.5 CPU-minutes in the run of 46c788e (its 22 cases with the logic's C++ at
+Verilator's -Os), 5.0 here (-O2), against 3.6 for its 20 cases in the run of 650f665. The run of
+46c788e (the reach probe with the logic's C++ at -Os; same machine, nothing else running): 29 min
+4 s and 188.9 CPU-minutes, load 8.5 mean, SIGNOFF OPEN, exit 0, its `values.csv` the same as this
+run's; there the mult bench, unchanged, took 39.7 CPU-minutes against 26.9 here and 25.6 in the
+run of 650f665, and the lane 66.5 (lane at ff_cold 1,526 s): this machine's runs of the same work
+spread by up to ~30%. The run of 650f665 (9c36ede with the `demux_path` bench's post chained,
+comments and documents changed): 23 min 37 s and 146.3 CPU-minutes, load 7.9 mean, lane at
+ff_cold 1,236 s; all 366 lines of its `values.csv` the same as in the run of 9c36ede.
 
 The run of 9c36ede (the kit's standard cells as laid out,
 the mended demux and clk_buf, the `demux_path` bench; nothing beside it, an empty HOME, CI=true; the
